@@ -1,0 +1,1 @@
+"""Sign-off checks: Magic DRC/extraction, the kit KLayout deck, netgen LVS, ngspice."""

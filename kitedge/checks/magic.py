@@ -1,0 +1,78 @@
+"""Magic in batch: DRC with the full style, and extraction to SPICE."""
+from __future__ import annotations
+
+import json
+import subprocess
+import tempfile
+from pathlib import Path
+
+from ..tools import ToolError, pdk_file, tool
+
+DRC_TCL = r"""
+gds read {gds}
+load {top}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set fh [open {out} w]
+set res {{}}
+foreach {{why boxes}} [drc listall why] {{ lappend res [list $why [llength $boxes]] }}
+puts $fh [join [lmap r $res {{format "%s\t%d" [lindex $r 0] [lindex $r 1]}}] "\n"]
+close $fh
+quit -noprompt
+"""
+
+
+def run_tcl(script: str, cwd: Path, timeout: int = 600) -> subprocess.CompletedProcess:
+    rc = pdk_file("libs.tech/magic/sky130A.magicrc")
+    tcl = Path(cwd).resolve() / "run.tcl"
+    tcl.write_text(script)
+    cp = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
+                        cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    return cp
+
+
+def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:
+    """Magic drc(full) on one cell of a GDS: {rule text: error count}. Empty = clean."""
+    gds = Path(gds).resolve()
+    work = Path(workdir or tempfile.mkdtemp(prefix="magicdrc_")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / f"{top}.drc.txt"
+    out.unlink(missing_ok=True)
+    cp = run_tcl(DRC_TCL.format(gds=gds, top=top, out=out), work)
+    if not out.exists():
+        raise ToolError(f"Magic DRC of {gds}:{top} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+    errs: dict[str, int] = {}
+    for line in out.read_text().splitlines():
+        if line.strip():
+            why, n = line.rsplit("\t", 1)
+            errs[why] = errs.get(why, 0) + int(n)
+    return errs
+
+
+EXTRACT_TCL = r"""
+gds read {gds}
+load {top}
+select top cell
+extract path {work}
+extract all
+ext2spice lvs
+{parasitic}
+ext2spice -p {work} -o {out}
+quit -noprompt
+"""
+
+
+def extract(gds: Path, top: str, workdir: Path, parasitics: bool = False) -> Path:
+    """Magic extraction to SPICE (lvs style; with parasitic capacitances if asked)."""
+    gds = Path(gds).resolve()
+    work = Path(workdir).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / f"{top}{'.pex' if parasitics else ''}.spice"
+    out.unlink(missing_ok=True)
+    par = "ext2spice cthresh 0" if parasitics else ""
+    cp = run_tcl(EXTRACT_TCL.format(gds=gds, top=top, work=work, out=out, parasitic=par), work)
+    if not out.exists():
+        raise ToolError(f"Magic extraction of {gds}:{top} wrote no netlist:\n{cp.stdout[-2000:]}")
+    return out

@@ -1,0 +1,128 @@
+"""The design-rule table: load, validate and serve the numbers of sky130.yaml.
+
+    from kitedge.rules import RULES
+    RULES["poly.width"]      -> 0.15      (um)
+    RULES.dbu("poly.width")  -> 150       (database units)
+    RULES.layer("poly")      -> (66, 20)
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+TABLE = Path(__file__).with_name("sky130.yaml")
+KINDS = {"width", "spacing", "enclosure", "extension", "area", "exact", "device"}
+UNITS = {"area": "um2"}  # every other kind is a length in um
+# Layers that appear as `inner` but are derived, not drawn.
+DERIVED = {"gate"}
+
+
+class RuleTableError(ValueError):
+    """A malformed rule table; the message names the entry at fault."""
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value: float
+    unit: str
+    rule: str
+    kind: str
+    layer: str
+    other: str | None = None
+    inner: str | None = None
+    stdcell: bool = False
+
+
+class RuleTable:
+    def __init__(self, path: Path | str = TABLE):
+        self.path = Path(path)
+        try:
+            raw = yaml.safe_load(self.path.read_text())
+        except (OSError, yaml.YAMLError) as e:
+            raise RuleTableError(f"{self.path}: cannot read rule table: {e}") from None
+        if not isinstance(raw, dict):
+            raise RuleTableError(f"{self.path}: rule table is not a mapping")
+        for key in ("grid", "dbu", "layers", "rules"):
+            if key not in raw:
+                raise RuleTableError(f"{self.path}: missing top-level entry '{key}'")
+        self.grid = self._num("grid", raw["grid"])
+        self.dbu_um = self._num("dbu", raw["dbu"])
+        if round(self.grid / self.dbu_um) * self.dbu_um - self.grid > 1e-9:
+            raise RuleTableError(f"{self.path}: grid {self.grid} is not a multiple of dbu {self.dbu_um}")
+        self.layers: dict[str, tuple[int, int]] = {}
+        for name, ent in raw["layers"].items():
+            gds = (ent or {}).get("gds")
+            if not (isinstance(gds, list) and len(gds) == 2 and all(isinstance(x, int) for x in gds)):
+                raise RuleTableError(f"layer '{name}': 'gds' must be [layer, datatype], got {gds!r}")
+            self.layers[name] = (gds[0], gds[1])
+        self.rules: dict[str, Rule] = {}
+        for name, ent in raw["rules"].items():
+            self.rules[name] = self._rule(name, ent)
+
+    # -- validation -------------------------------------------------------
+    def _num(self, name, v):
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise RuleTableError(f"entry '{name}': value must be a number, got {v!r}")
+        return float(v)
+
+    def _rule(self, name, ent) -> Rule:
+        if not isinstance(ent, dict):
+            raise RuleTableError(f"rule '{name}': entry must be a mapping")
+        for key in ("value", "unit", "rule", "kind", "layer"):
+            if key not in ent:
+                raise RuleTableError(f"rule '{name}': missing field '{key}'")
+        kind = ent["kind"]
+        if kind not in KINDS:
+            raise RuleTableError(f"rule '{name}': unknown kind '{kind}' (one of {sorted(KINDS)})")
+        value = self._num(f"rules.{name}", ent["value"])
+        want = UNITS.get(kind, "um")
+        if ent["unit"] != want:
+            raise RuleTableError(f"rule '{name}': unit '{ent['unit']}' is wrong for a {kind} rule, want '{want}'")
+        if value <= 0:
+            raise RuleTableError(f"rule '{name}': value {value} must be positive")
+        step = self.grid * self.grid if kind == "area" else self.grid
+        if abs(value / step - round(value / step)) > 1e-6:
+            raise RuleTableError(f"rule '{name}': value {value} {want} is off the {self.grid} um grid")
+        for key in ("layer", "other", "inner"):
+            lay = ent.get(key)
+            if lay is not None and lay not in self.layers and lay not in DERIVED:
+                raise RuleTableError(f"rule '{name}': unknown layer '{lay}' in '{key}'")
+        return Rule(name=name, value=value, unit=ent["unit"], rule=str(ent["rule"]), kind=kind,
+                    layer=ent["layer"], other=ent.get("other"), inner=ent.get("inner"),
+                    stdcell=bool(ent.get("stdcell", False)))
+
+    # -- access -----------------------------------------------------------
+    def __getitem__(self, name: str) -> float:
+        try:
+            return self.rules[name].value
+        except KeyError:
+            raise RuleTableError(f"rule table {self.path.name} has no entry '{name}'") from None
+
+    def dbu(self, name: str) -> int:
+        """A length rule in database units."""
+        return round(self[name] / self.dbu_um)
+
+    def layer(self, name: str) -> tuple[int, int]:
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise RuleTableError(f"rule table {self.path.name} has no layer '{name}'") from None
+
+    def to_dbu(self, um: float) -> int:
+        d = round(um / self.dbu_um)
+        g = round(self.grid / self.dbu_um)
+        if d % g:
+            raise RuleTableError(f"{um} um is off the {self.grid} um grid")
+        return d
+
+    def snap_up(self, um: float) -> float:
+        """Round a length up to the manufacturing grid."""
+        g = self.grid
+        return round(-(-round(um / g, 6) // 1) * g, 6)
+
+
+RULES = RuleTable(os.environ.get("KITEDGE_RULES", TABLE))
