@@ -1,0 +1,271 @@
+"""Logic equivalence of a transistor netlist against the cell's Verilog model.
+
+`compare(cell, netlist, subckt, corner)` drives ANY netlist of a cell (hand schematic,
+Magic extraction with or without parasitics) with the cell's stimulus from
+kitedge.checks.stimuli in an ngspice transient, simulates the Verilog model
+(verilog/<CELL>.v) with Icarus on the same vectors, and compares every output at every
+check time. The subckt is instantiated by port NAME: its port order is read from its
+.subckt line, so an extracted netlist with Magic's port order works unchanged.
+
+An analog output counts as 1 above (1 - tol) * VDD and as 0 below tol * VDD (tol = 10 %);
+anything in between is a mismatch. Check times where the Verilog model gives x/z
+(e.g. a flip-flop before its first clock edge) are reported as unchecked.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from bisect import bisect_left
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..tools import BUILD, REPO, ToolError, pdk_file, tool
+from .stimuli import STIMULI, Stimulus, check_times
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+VERILOG_DIR = REPO / "verilog"
+
+
+@dataclass
+class Check:
+    time_ns: float
+    pin: str
+    expected: str          # Verilog value: '0', '1', 'x', 'z'
+    volts: float
+    got: str               # '0', '1' or '?' (between the thresholds)
+
+    @property
+    def checked(self) -> bool:
+        return self.expected in "01"
+
+    @property
+    def ok(self) -> bool:
+        return not self.checked or self.expected == self.got
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    checks: list[Check] = field(default_factory=list)
+
+    @property
+    def mismatches(self) -> list[Check]:
+        return [c for c in self.checks if not c.ok]
+
+    @property
+    def n_checked(self) -> int:
+        return sum(c.checked for c in self.checks)
+
+    @property
+    def passed(self) -> bool:
+        return self.n_checked > 0 and not self.mismatches
+
+    def summary(self) -> str:
+        lines = [f"{self.cell} @ {self.corner}: {self.n_checked} checked, "
+                 f"{len(self.mismatches)} mismatches"]
+        for c in self.mismatches:
+            lines.append(f"  t={c.time_ns:.3f} ns {c.pin}: expected {c.expected}, "
+                         f"got {c.volts:.3f} V ({c.got})")
+        return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- netlist ports
+
+def subckt_ports(netlist: Path, subckt: str) -> list[str]:
+    """Ports of `subckt` as written on its .subckt line (continuation lines joined)."""
+    text = Path(netlist).read_text()
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == subckt.lower():
+            return [t for t in tok[2:] if "=" not in t]
+    raise ValueError(f"no .subckt {subckt} in {netlist}")
+
+
+# ---------------------------------------------------------------- SPICE side
+
+def _pwl(values: list[int], stim: Stimulus, vdd: float) -> str:
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t0 = k * stim.step_ns
+            pts += [(t0, values[k - 1]), (t0 + stim.slew_ns, values[k])]
+    return " ".join(f"{t:.4f}n {v * vdd:g}" for t, v in pts)
+
+
+def _deck(stim: Stimulus, netlist: Path, subckt: str, ports: list[str], corner: str,
+          vdd: float, temp: float, load_ff: float, out: Path) -> str:
+    inputs = {p.lower(): p for p in stim.inputs}
+    outputs = {p.lower(): p for p in stim.outputs}
+    supply = {"vpwr": "vpwr", "vgnd": "0", "vpb": "vpwr", "vnb": "0"}
+    nodes = []
+    for p in ports:
+        lp = p.lower()
+        if lp in inputs:
+            nodes.append(f"in_{lp}")
+        elif lp in outputs:
+            nodes.append(f"out_{lp}")
+        elif lp in supply:
+            nodes.append(supply[lp])
+        else:
+            raise ValueError(f"{subckt}: port {p} is neither a pin of the stimulus "
+                             f"({stim.inputs} -> {stim.outputs}) nor a supply")
+    missing = [p for p in stim.inputs + stim.outputs if p.lower() not in {q.lower() for q in ports}]
+    if missing:
+        raise ValueError(f"{subckt}: ports {missing} missing from the .subckt line {ports}")
+    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
+    tstop = len(stim.vectors) * stim.step_ns
+    d = [f"* logic_equiv {subckt} {corner}",
+         f".lib {lib} {corner}",
+         ".option scale=1.0u",
+         f".temp {temp:g}",
+         f".include {Path(netlist).resolve()}",
+         f"Vvpwr vpwr 0 {vdd:g}"]
+    for i, p in enumerate(stim.inputs):
+        d.append(f"Vin_{p.lower()} in_{p.lower()} 0 PWL({_pwl([v[i] for v in stim.vectors], stim, vdd)})")
+    for p in stim.outputs:
+        d.append(f"Cload_{p.lower()} out_{p.lower()} 0 {load_ff:g}f")
+    d.append(f"Xdut {' '.join(nodes)} {subckt}")
+    vecs = " ".join(f"v(out_{p.lower()})" for p in stim.outputs)
+    d += [".control",
+          "set wr_singlescale",
+          f"tran 5p {tstop:.4f}n",
+          f"wrdata {out} {vecs}",
+          ".endc",
+          ".end"]
+    return "\n".join(d) + "\n"
+
+
+def _interp(ts: list[float], vs: list[float], t: float) -> float:
+    k = bisect_left(ts, t)
+    if k <= 0:
+        return vs[0]
+    if k >= len(ts):
+        return vs[-1]
+    t0, t1 = ts[k - 1], ts[k]
+    return vs[k - 1] + (vs[k] - vs[k - 1]) * (t - t0) / (t1 - t0) if t1 > t0 else vs[k]
+
+
+def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Path,
+              vdd: float = 1.8, temp: float = 25.0, load_ff: float = 5.0) -> dict[str, list[float]]:
+    """Output voltages at every check time: {pin: [volts per step]}."""
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
+    ports = subckt_ports(netlist, subckt)
+    data = work / "out.txt"
+    data.unlink(missing_ok=True)
+    deck = work / "deck.sp"
+    deck.write_text(_deck(stim, netlist, subckt, ports, corner, vdd, temp, load_ff, data.name))
+    cp = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=work, capture_output=True,
+                        text=True, timeout=600)
+    (work / "ngspice.log").write_text(cp.stdout + cp.stderr)
+    if cp.returncode != 0 or not data.exists():
+        raise ToolError(f"ngspice failed on {deck} (see {work / 'ngspice.log'}):\n"
+                        + (cp.stdout + cp.stderr)[-2000:])
+    ts: list[float] = []
+    cols: list[list[float]] = [[] for _ in stim.outputs]
+    for line in data.read_text().splitlines():
+        f = line.split()
+        try:
+            vals = [float(x) for x in f]
+        except ValueError:
+            continue  # header
+        if len(vals) != 1 + len(stim.outputs):
+            continue
+        ts.append(vals[0] * 1e9)
+        for i in range(len(stim.outputs)):
+            cols[i].append(vals[1 + i])
+    if not ts:
+        raise ToolError(f"ngspice wrote no data ({work / 'ngspice.log'})")
+    times = check_times(stim)
+    return {p: [_interp(ts, cols[i], t) for t in times] for i, p in enumerate(stim.outputs)}
+
+
+# ---------------------------------------------------------------- Verilog side
+
+def run_verilog(cell: str, stim: Stimulus, work: Path,
+                model: Path | None = None) -> dict[str, list[str]]:
+    """Verilog model outputs at every check time: {pin: ['0'|'1'|'x'|'z' per step]}."""
+    work.mkdir(parents=True, exist_ok=True)
+    model = Path(model or VERILOG_DIR / f"{cell}.v").resolve()
+    times = check_times(stim)
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {p} = 1'b0;" for p in stim.inputs]
+    tb += [f"  wire {p};" for p in stim.outputs]
+    conns = ", ".join(f".{p}({p})" for p in stim.inputs + stim.outputs)
+    tb.append(f"  kitedge_{cell} dut ({conns});")
+    tb.append("  initial begin")
+    t_now = 0.0
+    for k, vec in enumerate(stim.vectors):
+        t_start = k * stim.step_ns
+        if t_start > t_now:
+            tb.append(f"    #{t_start - t_now:.4f};")
+            t_now = t_start
+        for p, v in zip(stim.inputs, vec):
+            tb.append(f"    {p} = 1'b{v};")
+        tb.append(f"    #{times[k] - t_now:.4f};")
+        t_now = times[k]
+        fmt = " ".join("%b" for _ in stim.outputs)
+        tb.append(f'    $display("CHK {k} {fmt}", {", ".join(stim.outputs)});')
+    tb += ["    $finish;", "  end", "endmodule"]
+    (work / "tb.v").write_text("\n".join(tb) + "\n")
+    vvp_file = work / "tb.vvp"
+    cp = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp_file), str(work / "tb.v"),
+                         str(model)], capture_output=True, text=True, timeout=120)
+    if cp.returncode != 0:
+        raise ToolError(f"iverilog failed:\n{cp.stdout}{cp.stderr}")
+    cp = subprocess.run([tool("vvp"), "-n", str(vvp_file)], capture_output=True, text=True,
+                        timeout=120)
+    res: dict[str, list[str]] = {p: ["x"] * len(times) for p in stim.outputs}
+    for line in cp.stdout.splitlines():
+        m = re.match(r"CHK (\d+) (.*)$", line.strip())
+        if m:
+            for p, v in zip(stim.outputs, m.group(2).split()):
+                res[p][int(m.group(1))] = v.lower()
+    return res
+
+
+# ---------------------------------------------------------------- comparison
+
+def compare(cell: str, netlist_path, subckt_name: str | None = None, corner: str = "tt", *,
+            workdir: Path | None = None, vdd: float = 1.8, temp: float = 25.0,
+            load_ff: float = 5.0, tol: float = 0.10, model: Path | None = None) -> Result:
+    """Simulate `netlist_path` (subckt `subckt_name`, default kitedge_<cell>) at `corner`
+    and compare with the Verilog model at every check time. Returns a Result;
+    Result.mismatches lists each failing (time, pin)."""
+    if cell not in STIMULI:
+        raise KeyError(f"no stimulus for cell {cell}")
+    if corner not in CORNERS and not corner.endswith("_mm") and corner != "mc":
+        raise ValueError(f"unknown corner {corner}")
+    stim = STIMULI[cell]
+    subckt = subckt_name or f"kitedge_{cell}"
+    work = Path(workdir or BUILD / "logic_equiv" / f"{cell}_{subckt}_{corner}").resolve()
+    volts = run_spice(stim, Path(netlist_path), subckt, corner, work, vdd, temp, load_ff)
+    expect = run_verilog(cell, stim, work, model)
+    res = Result(cell, corner)
+    for p in stim.outputs:
+        for t, v, e in zip(check_times(stim), volts[p], expect[p]):
+            got = "1" if v > (1 - tol) * vdd else "0" if v < tol * vdd else "?"
+            res.checks.append(Check(t, p, e, v, got))
+    return res
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("netlist", nargs="?")
+    ap.add_argument("--subckt")
+    ap.add_argument("--corner", default="tt")
+    a = ap.parse_args()
+    r = compare(a.cell, a.netlist or REPO / "schematics" / f"{a.cell}.spice", a.subckt, a.corner)
+    print(r.summary())
+    raise SystemExit(0 if r.passed else 1)

@@ -1,0 +1,109 @@
+"""Per-cell stimuli for the logic-equivalence check (kitedge.checks.logic_equiv).
+
+A stimulus is a list of input vectors applied one per step. Every step changes the
+inputs once (sequential cells: exactly one input per step, so clock and data never
+move together), and every output is checked near the end of every step against the
+Verilog model simulated on the same vectors.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from itertools import product
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    vectors: tuple[tuple[int, ...], ...]   # one value per input, per step
+    step_ns: float = 2.0                   # step length
+    slew_ns: float = 0.05                  # input ramp (0-100 %)
+    check_before_end_ns: float = 0.1       # check time = step end - this
+    sequential: bool = False
+    note: str = field(default="", compare=False)
+
+
+def _truth_table(n: int) -> tuple[tuple[int, ...], ...]:
+    """Every input combination in binary order, then back in reverse-binary order, so
+    each vector is reached from two different predecessors."""
+    fwd = list(product((0, 1), repeat=n))
+    return tuple(fwd + fwd[::-1][1:])
+
+
+def _comb(inputs, outputs, note=""):
+    return Stimulus(tuple(inputs), tuple(outputs), _truth_table(len(inputs)), note=note)
+
+
+# Latch (D, G) with G active high: capture, transparency in both directions, hold of
+# both values while D toggles with the gate closed. One input changes per step.
+_LATCH_HI = (
+    (0, 0),  # unknown state
+    (0, 1),  # open: capture 0
+    (1, 1),  # transparent 0 -> 1
+    (1, 0),  # close: hold 1
+    (0, 0),  # D moves, hold 1
+    (0, 1),  # open: 0
+    (0, 0),  # close: hold 0
+    (1, 0),  # D moves, hold 0
+    (1, 1),  # open: 1
+    (0, 1),  # transparent 1 -> 0
+    (1, 1),  # transparent 0 -> 1
+    (1, 0),  # close: hold 1
+    (0, 0),  # D moves, hold 1
+    (1, 0),  # D moves back, hold 1
+    (0, 0),  # hold 1
+    (0, 1),  # open: 0
+)
+
+# DFF (D, CLK): rising-edge capture of 0 and 1, D toggling while CLK is high and while
+# CLK is low must not reach Q, falling edges must not change Q, a rising edge with an
+# unchanged D keeps Q.
+_DFF = (
+    (0, 0),  # unknown state
+    (0, 1),  # rise: Q = 0
+    (1, 1),  # D moves while high: hold 0
+    (1, 0),  # fall: hold 0 (master opens)
+    (0, 0),  # D moves while low: hold 0
+    (1, 0),  # hold 0
+    (1, 1),  # rise: Q = 1
+    (0, 1),  # hold 1
+    (0, 0),  # fall: hold 1
+    (1, 0),  # hold 1
+    (0, 0),  # hold 1
+    (0, 1),  # rise: Q = 0
+    (0, 0),  # fall: hold 0
+    (1, 0),  # hold 0
+    (1, 1),  # rise: Q = 1
+    (1, 0),  # fall: hold 1
+    (1, 1),  # rise, same D: Q = 1
+    (0, 1),  # hold 1
+    (0, 0),  # fall: hold 1
+    (0, 1),  # rise: Q = 0
+    (1, 1),  # hold 0
+)
+
+STIMULI: dict[str, Stimulus] = {
+    "INV_X1": _comb("A", "Y"),
+    "INV_X2": _comb("A", "Y"),
+    "INV_X4": _comb("A", "Y"),
+    "BUF_X2": _comb("A", "X"),
+    "DLYBUF": _comb("A", "X"),
+    "TIEHI": Stimulus((), ("HI",), ((),)),
+    "TIELO": Stimulus((), ("LO",), ((),)),
+    "NAND2": _comb("AB", "Y"),
+    "NOR2": _comb("AB", "Y"),
+    "XOR2": _comb("AB", "Y"),
+    "OR4": _comb("ABCD", "X"),
+    "LATCHP": Stimulus(("D", "G"), ("Q",), _LATCH_HI, sequential=True),
+    "LATCHN": Stimulus(("D", "GN"), ("Q",),
+                       tuple((d, 1 - g) for d, g in _LATCH_HI), sequential=True),
+    "DFF": Stimulus(("D", "CLK"), ("Q",), _DFF, sequential=True),
+}
+
+# Cells with no logic function (no devices): nothing to simulate.
+PHYSICAL_ONLY = ("TAP", "FILL1", "FILL2", "FILL4")
+
+
+def check_times(stim: Stimulus) -> list[float]:
+    """Check time (ns) of each step."""
+    return [(k + 1) * stim.step_ns - stim.check_before_end_ns for k in range(len(stim.vectors))]

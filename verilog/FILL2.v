@@ -1,0 +1,8 @@
+// kitedge_FILL2: no logic function (physical-only cell). Power pins only with USE_POWER_PINS.
+`timescale 1ns/1ps
+module kitedge_FILL2 (
+`ifdef USE_POWER_PINS
+    inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+endmodule
