@@ -132,7 +132,9 @@ def fet(layout: db.Layout, device: str, w: float, l: float, nf: int = 1,
         lics = [db.Box(gx[k] + snap_down((L - cs) // 2), y, gx[k] + snap_down((L - cs) // 2) + cs, y + cs) for k in ks]
         for c in lics:
             box(cell, "licon1", c)
-            npc.insert(c.enlarged(r("npc.enc_polycont"), r("npc.enc_polycont")))
+        # one npc rectangle per bar: separate per-licon squares would leave npc.2 gaps
+        e = r("npc.enc_polycont")
+        npc.insert(db.Box(lics[0].left - e, y - e, lics[-1].right + e, y + cs + e))
         bar = db.Box(min(gx[ks[0]], lics[0].left - ep), y - epe, max(gx[ks[-1]] + L, lics[-1].right + ep), y + cs + epe)
         box(cell, "poly", bar)
         g = db.Box(lics[0].left - ext, y, lics[-1].right + ext, y + cs)
