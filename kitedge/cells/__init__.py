@@ -1,0 +1,34 @@
+"""Cell generators. Each module has build(layout) -> db.Cell; CELLS maps name -> module.
+
+`python -m kitedge.build [CELL ...]` writes build/gds/<CELL>.gds.
+"""
+from __future__ import annotations
+
+import importlib
+
+import klayout.db as db
+
+PREFIX = "kitedge_"
+# cell name -> (module, keyword arguments of its build())
+CELLS: dict[str, tuple[str, dict]] = {
+    "TAP":   ("tap", {}),
+    "FILL1": ("fill", {"n_sites": 1}),
+    "FILL2": ("fill", {"n_sites": 2}),
+    "FILL4": ("fill", {"n_sites": 4}),
+}
+
+
+class UnknownCell(KeyError):
+    pass
+
+
+def build(name: str, layout: db.Layout | None = None) -> db.Cell:
+    """Generate one cell (named kitedge_<name>) into `layout` (a new one if None)."""
+    if name not in CELLS:
+        raise UnknownCell(f"unknown cell '{name}'; the library has: {', '.join(CELLS)}")
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    mod, kw = CELLS[name]
+    gen = importlib.import_module(f"{__name__}.{mod}")
+    return gen.build(layout, PREFIX + name, **kw)

@@ -1,0 +1,58 @@
+"""netgen LVS of a Magic-extracted netlist against a hand schematic.
+
+netgen exits 0 and prints "Circuits match uniquely" even when W/L differ, so a
+pass needs the match line AND an empty property-error / bad-net / bad-device list
+in its JSON report.
+"""
+from __future__ import annotations
+
+import json
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..tools import ToolError, pdk_file, tool
+
+
+@dataclass
+class LvsResult:
+    match: bool                 # "Circuits match uniquely"
+    property_errors: int
+    bad_nets: int
+    bad_devices: int
+    report: Path
+    notes: list[str] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return self.match and not (self.property_errors or self.bad_nets or self.bad_devices)
+
+
+def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str, workdir: Path) -> LvsResult:
+    work = Path(workdir).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / f"{layout_cell}.lvs.txt"
+    js = out.with_suffix(".json")
+    for p in (out, js):
+        p.unlink(missing_ok=True)
+    setup = pdk_file("libs.tech/netgen/sky130A_setup.tcl")
+    cp = subprocess.run([tool("netgen"), "-batch", "lvs",
+                         f"{Path(layout_spice).resolve()} {layout_cell}",
+                         f"{Path(schematic_spice).resolve()} {schematic_cell}",
+                         str(setup), str(out), "-json"],
+                        cwd=work, capture_output=True, text=True, timeout=600)
+    if not out.exists():
+        raise ToolError(f"netgen wrote no report for {layout_cell}:\n{cp.stdout[-2000:]}")
+    text = out.read_text()
+    match = "Circuits match uniquely" in text and "Netlists do not match" not in text
+    perr = bad_n = bad_d = 0
+    if js.exists():
+        for c in json.loads(js.read_text()):
+            bad_n += len(c.get("badnets", []))
+            bad_d += len(c.get("badelements", []))
+            perr += len(c.get("properties", []))
+    else:
+        raise ToolError(f"netgen wrote no JSON for {layout_cell}")
+    if "Property errors were found" in text:
+        perr = max(perr, 1)
+    return LvsResult(match, perr, bad_n, bad_d, out)
