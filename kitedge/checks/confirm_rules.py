@@ -19,13 +19,12 @@ import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import yaml
 
 from ..rules import RULES, RuleTable
 from ..tools import BUILD, REPO, ToolError
 from . import klayout_deck
 from .magic import run_tcl
-from .rule_patterns import PITCH, ROW, Pattern, build_gds, patterns
+from .rule_patterns import PITCH, ROW, Gen, Pattern, build_gds, patterns
 
 OUT = BUILD / "rules"
 REPORT = REPO / "reports" / "rules.md"
@@ -38,6 +37,11 @@ gds read {gds}
 drc style drc(full)
 foreach c {{{cells}}} {{
     load $c
+    # select/check twice: right after `load` the first selection can miss part of the
+    # cell and `drc listall why` then misses errors (seen: nwell.1 on a 0.835 um well).
+    select top cell
+    drc check
+    drc catchup
     select top cell
     drc check
     drc catchup
@@ -96,11 +100,9 @@ def names_in(why: str) -> set[str]:
     return set(re.findall(r"[A-Za-z][\w/]*\.\w+", why.rsplit("(", 1)[-1])) if "(" in why else set()
 
 
-def magic_name(rt: RuleTable, entry: str) -> str:
+def magic_name(rt: RuleTable, gen: Gen, entry: str) -> str:
     """The name Magic prints for an entry: `magic:` field if given (names differ), else `rule`."""
-    # the loader keeps only the fields it knows; read the optional `magic:` field from the file
-    raw = yaml.safe_load(rt.path.read_text())["rules"].get(entry) or {}
-    return raw.get("magic") or rt.rules[entry].rule
+    return gen.opt(entry, "magic") or rt.rules[entry].rule
 
 
 def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -> dict:
@@ -116,10 +118,11 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
         magic = {k: v for f in mg for k, v in f.result().items()}
         klay = kl.result()
     by = {(p.entry, p.variant): p for p in pats}
+    gen = Gen(rt)
     results = {}
     for entry in dict.fromkeys(p.entry for p in pats):
         r = rt.rules[entry]
-        name = magic_name(rt, entry)
+        name = magic_name(rt, gen, entry)
         at, un = by[(entry, "at")], by[(entry, "under")]
         m_at, m_un = magic[at.cell], magic[un.cell]
         k_at, k_un = klay[at.cell], klay[un.cell]

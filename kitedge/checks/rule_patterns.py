@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
+import yaml
 
 from ..rules import RULES, Rule, RuleTable
 
@@ -54,6 +55,12 @@ class Gen:
     def __init__(self, rt: RuleTable = RULES):
         self.rt = rt
         self.g = rt.grid
+        # optional per-entry fields the loader does not keep: `magic` (Magic's name for the
+        # rule where it differs) and `well` (the well the pattern sits in, e.g. p+ diff: nwell)
+        self.raw = yaml.safe_load(rt.path.read_text())["rules"]
+
+    def opt(self, entry: str, key: str):
+        return (self.raw.get(entry) or {}).get(key)
 
     # -- table look-ups ---------------------------------------------------
     def find(self, kind: str, layer: str, other: str | None = None, inner: str | None = None,
@@ -91,14 +98,26 @@ class Gen:
         e = self.rt["%s.enc_diff" % self.implant(well)]
         p.add(self.implant(well), grow(box, e))
 
-    def tap(self, p: Pattern, box: Box, well: str | None = None, contact: bool = True):
-        """A contacted tap (taps must be contacted: licon.16); box must hold the contact."""
+    def tap(self, p: Pattern, box: Box, well: str | None = None, contact: bool = True, metal: bool = False):
+        """A contacted tap (taps must be contacted: licon.16); box must hold the contact.
+
+        metal: also mcon + met1 on it -- Magic's nwell.4 wants a metal-connected n+ tap in
+        every well, and its error over a tap-less well hides other well errors (nwell.1).
+        """
         p.add("tap", box)
         imp = self.tap_implant(well)
-        p.add(imp, grow(box, self.rt[f"{imp}.enc_diff"]))
+        p.add(imp, grow(box, self.enc(imp, "tap")[1] or self.enc(imp, "diff")[1]))
         if contact:
             e = self.enc("tap", "licon1")[1]
             self.cut(p, "licon1", box[0] + e, box[1] + e, base="tap", draw_base=False)
+            if metal:
+                self.cut(p, "mcon", box[0] + e, box[1] + e)
+
+    def well(self, p: Pattern, box: Box):
+        """An nwell with a metal-connected n+ tap in its top-left corner."""
+        p.add("nwell", box)
+        e, t = self.rt["nwell.enc_ntap"], self.tap_min()
+        self.tap(p, (box[0] + e, box[3] - e - t, box[0] + e + t, box[3] - e), well="nwell", metal=True)
 
     def tap_min(self) -> float:
         """Smallest tap square holding a contact with the tap enclosure."""
@@ -154,7 +173,7 @@ class Gen:
     def fit(self, layer: str, box: Box, side: str = "top") -> Box:
         """Grow a box on one side until it meets the layer's width and area rules."""
         x1, y1, x2, y2 = box
-        w = self.width(layer) if layer in ("li1", "met1", "met2", "met3", "met4", "met5", "poly", "tap", "diff") else 0
+        w = self.width(layer) if layer in ("li1", "met1", "met2", "met3", "met4", "met5", "poly", "tap", "diff", "nwell") else 0
         a = self.area(layer)
         if side == "top":
             need = max(w, a / (x2 - x1) if a else 0)
@@ -189,10 +208,14 @@ class Gen:
         v = r.value if variant == "at" else round(r.value - step, 6)
         p = Pattern(name, variant, v)
         getattr(self, "k_" + r.kind)(p, r, v)
+        bbox = (min(b[0] for _, b in p.shapes), min(b[1] for _, b in p.shapes),
+                max(b[2] for _, b in p.shapes), max(b[3] for _, b in p.shapes))
         if r.stdcell:
-            x1 = min(b[0] for _, b in p.shapes); y1 = min(b[1] for _, b in p.shapes)
-            x2 = max(b[2] for _, b in p.shapes); y2 = max(b[3] for _, b in p.shapes)
-            p.add("stdcell", grow((x1, y1, x2, y2), 0.5))
+            p.add("stdcell", grow(bbox, 0.5))
+        # A boundary with margin, as a real cell has: Magic clips its error search to the
+        # cell bbox, and a width error (reported outside the shape) on the bbox edge is lost
+        # (nwell 0.835 wide was seen clean or flagged depending on the run).
+        p.add("prboundary", grow(bbox, snap(1.0 + r.value)))
         return p
 
     def obj(self, p: Pattern, layer: str, box: Box, well: str | None = None, near: str | None = None):
@@ -204,6 +227,8 @@ class Gen:
         elif layer == "licon1":
             # a contact near diff is a poly contact; otherwise a diff contact
             self.cut(p, "licon1", box[0], box[1], base="poly" if near == "diff" else "diff")
+        elif layer == "nwell":
+            self.well(p, box)
         elif layer in STACK_TOP:
             self.cut(p, layer, box[0], box[1])
         else:
@@ -237,10 +262,13 @@ class Gen:
         sa, sb = self.obj_size(r.layer), self.obj_size(other)
         a = (0, 0, sa, sa)
         b = (sa + v, 0, sa + v + sb, sb)
-        wa = wb = None
-        self.obj(p, r.layer, a, near=other)
-        self.obj(p, other, b, near=r.layer)
-        self.clip_implants(p, snap(sa + v / 2))
+        well = self.opt(r.name, "well")
+        self.obj(p, r.layer, a, near=other, well=well)
+        self.obj(p, other, b, near=r.layer, well=well)
+        if not {r.layer, other} & {"nsdm", "psdm"}:   # implants under test stay as drawn
+            self.clip_implants(p, snap(sa + v / 2))
+        if well == "nwell":
+            p.add("nwell", grow((0, 0, b[2], max(sa, sb)), self.rt["nwell.enc_pdiff"]))
 
     def obj_size(self, layer: str) -> float:
         if layer == "tap":
@@ -252,8 +280,14 @@ class Gen:
         return self.legal_size(layer)
 
     def clip_implants(self, p: Pattern, xmid: float):
-        """Two implants of different type must not overlap: split them at the middle of the gap."""
+        """Two implants of different type must not overlap: split them at the middle of the gap;
+        two of the same type are merged (a sliver between them would break implant spacing)."""
         kinds = {l for l, b in p.shapes if l in ("nsdm", "psdm")}
+        if len(kinds) == 1:         # one implant for both objects: one rectangle over both
+            k = kinds.pop()
+            bs = [b for l, b in p.shapes if l == k]
+            p.shapes[:] = [(l, b) for l, b in p.shapes if l != k]
+            p.add(k, (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs)))
         if len(kinds) < 2:
             return
         out = []
@@ -274,18 +308,22 @@ class Gen:
         elif inner == "gate":           # e.g. hvtp around a pfet gate
             gate = self.fet(p, w=self.rt["fet.w_min"], well="nwell")
             p.add(lay, grow(gate, v))
+            p.shapes[:] = [(l, self.fit("nwell", b) if l == "nwell" else b) for l, b in p.shapes]
         elif lay == "nwell":            # a p+ diff / n+ tap inside the well
             s = self.obj_size(inner)
             box = (0, 0, s, s)
             self.obj(p, inner, box, well="nwell")
-            p.add("nwell", grow(box, v))
-        else:                           # an implant around diff
-            well = "nwell" if lay == self.implant("nwell") else None
-            box = (0, 0, 1.0, 1.0)
-            p.add(inner, box)
+            # the well must also meet its width: grow it up and right, keep left/bottom at v
+            p.add("nwell", self.fit("nwell", grow(box, v)))
+        else:                           # an implant around diff or tap: the implant it takes in a well
+            well = "nwell" if lay == (self.implant if inner == "diff" else self.tap_implant)("nwell") else None
+            s = self.obj_size(inner)
+            box = (0, 0, s, s)
+            self.obj(p, inner, box, well=well)
+            p.shapes[:] = [(l, b) for l, b in p.shapes if l != lay]   # redraw the implant at v
             p.add(lay, grow(box, v))
             if well:
-                p.add("nwell", grow(box, self.rt["nwell.enc_pdiff"]))
+                p.add("nwell", self.fit("nwell", grow(box, self.rt["nwell.enc_pdiff"])))
 
     def k_extension(self, p, r, v):
         w = self.rt["fet.w_min"]
