@@ -14,7 +14,7 @@ import pytest
 from kitedge.checks.extracted import fet_summary, subckt_devices
 from kitedge.checks.sweep import klayout_batch, magic_batch
 from kitedge.primitives.fet import DEVICES, fet, fet_info
-from kitedge.primitives.guard_ring import guard_ring, ring_width
+from kitedge.primitives.guard_ring import guard_ring
 from kitedge.primitives.place import min_pitch
 from kitedge.primitives.tap import min_tap_size, substrate_tap, well_tap
 from kitedge.primitives.via_stack import STACK, via_stack

@@ -1,7 +1,6 @@
 """Parse the devices of a Magic-extracted SPICE netlist (ext2spice lvs output)."""
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -10,7 +10,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..rules import RULES
-from .common import half, box, check_min, cuts_1d, fmt, new_cell, r, region, snap_up, um
+from .common import half, box, check_min, cuts_1d, fmt, new_cell, r, um
 
 
 def tap_licons(x0: int, y0: int, x1: int, y1: int) -> list[db.Box]:
