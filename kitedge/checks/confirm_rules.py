@@ -188,6 +188,23 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
                      f"{yn(r['magic_flagged_under'])} {'; '.join(r['magic_under_text'])} | {other} | "
                      f"{yn(r['klayout_clean_at'])} | {yn(r['klayout_flagged_under'])} {', '.join(r['klayout_under_new'])} | "
                      f"{'; '.join(notes)} |")
+    bad = [n for n, r in e.items() if not r["confirmed"]]
+    lines += ["", "## Not confirmed by Magic (the tests fail for these)", "",
+              "Magic has no check for them: nsdm/psdm/hvtp/npc are not drawn layers in Magic (its GDS writer "
+              "generates them), via4's met4 enclosure is implied by Magic's via4 contact type (VIA4 grown 0.19), and a "
+              "p-tap abutting an nwell is not flagged by diff/tap.11 in these patterns. Where the KLayout deck has the "
+              "rule it is listed in the KLayout column. To resolve: move them to a separate table section enforced by "
+              "the generators' argument checks (not done here: kitedge/primitives fet.py, tap.py, place.py read them "
+              "through RULES and would break).", ""] + [f"- {n} ({e[n]['rule']}, {e[n]['value']} {e[n]['unit']}): "
+              f"KLayout {'flags ' + ', '.join(e[n]['klayout_under_new']) if e[n]['klayout_flagged_under'] else 'has no check either'}"
+              for n in bad]
+    lines += ["", "## Disagreements", "",
+              "The KLayout deck has no rule for the well/diff/poly-to-diff/licon-enclosure relations Magic checks "
+              "(diff/tap.8-11, poly.4/5/7/8, licon.5a/5c/7/8/8a/9/11/14, diff/tap.2 device width): for those the under "
+              "pattern is flagged by Magic only. No pattern is flagged by KLayout at value.", "",
+              "Magic quirk found: right after `load`, the first `select top cell; drc check` can miss errors (a 0.835 um "
+              "nwell passed); checking twice per cell, and a prBoundary with margin around each pattern, make it "
+              "reproducible. kitedge.checks.magic.drc has the single-check form."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
