@@ -11,10 +11,18 @@ from ..tools import ToolError, pdk_file, tool
 DRC_TCL = r"""
 gds read {gds}
 load {top}
-select top cell
 drc style drc(full)
+# Right after `load` a single check can miss errors at the cell's edge (seen with a
+# 0.835 um nwell): check a box grown beyond the cell, twice.
+select top cell
+box grow c 2um
 drc check
 drc catchup
+select top cell
+box grow c 2um
+drc check
+drc catchup
+select top cell
 set fh [open {out} w]
 set res {{}}
 foreach {{why boxes}} [drc listall why] {{ lappend res [list $why [llength $boxes]] }}
