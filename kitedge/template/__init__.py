@@ -86,7 +86,7 @@ def frame(layout: db.Layout, name: str, n_sites: int, implants: str | None = "lo
     box(cell, "nwell_pin", 0, e, w, H)
     label(cell, "nwell_label", "VPB", w / 2, (e + H) / 2)
     box(cell, "pwell_pin", 0, 0, w, e)
-    label(cell, "nwell_label", "VNB", w / 2, e / 2)
+    label(cell, "pwell_label", "VNB", w / 2, e / 2)
     if implants:
         lo, hi = ("nsdm", "psdm") if implants == "logic" else ("psdm", "nsdm")
         box(cell, lo, 0, 0, w, e)

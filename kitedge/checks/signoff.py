@@ -1,0 +1,169 @@
+"""Per-cell sign-off: DRC (Magic full + kit KLayout deck) between TAPs and in an
+abutment array, netgen LVS against the hand schematic, and the Magic-extracted
+netlist with parasitics simulated against the Verilog model at tt and ss.
+
+    python -m kitedge.checks.signoff CELL [CELL ...]    (make signoff runs one job per cell)
+
+Cells without logic get a stated test instead of LVS/simulation:
+  TAP    extraction merges VPB into VPWR and VNB into VGND (two nets, not four);
+  FILL*  extraction holds no device;
+  TIEHI/TIELO  hold their rail (within 10 %) into a 10 kOhm load to the other rail.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ..cells import CELLS, PREFIX, build
+from ..tools import BUILD, REPO, pdk_file, tool
+from . import klayout_deck, lvs as netgen, magic
+from .extracted import subckt_devices
+from .rows import abutment_array, between_taps
+
+OUT = BUILD / "signoff"
+NO_LOGIC = {"TAP", "FILL1", "FILL2", "FILL4", "TIEHI", "TIELO"}
+CORNERS = ("tt", "ss")
+# neighbours placed beside the cell in its abutment array (those that exist)
+NEIGHBOURS = ["INV_X1", "NAND2", "DFF", "FILL1", "TAP"]
+
+
+def work(cell: str, step: str = "") -> Path:
+    """build/signoff/<cell>/<step>: each step its own folder, so steps run in parallel."""
+    p = OUT / cell / step
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+def cell_gds(cell: str, wd: Path | None = None) -> Path:
+    """The lone cell, freshly generated."""
+    wd = wd or work(cell)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    build(cell, ly)
+    p = wd / f"{cell}.gds"
+    ly.write(str(p))
+    return p
+
+
+def drc(ly: db.Layout, top: db.Cell, wd: Path) -> dict[str, dict[str, int]]:
+    gds = wd / f"{top.name}.gds"
+    ly.write(str(gds))
+    return {"magic": magic.drc(gds, top.name, wd / "magic"),
+            "klayout": klayout_deck.drc(gds, top.name, wd / f"{top.name}.lyrdb")}
+
+
+def drc_between_taps(cell: str) -> dict:
+    return drc(*between_taps(cell), work(cell, "drc_taps"))
+
+
+def drc_array(cell: str) -> dict:
+    return drc(*abutment_array(cell, [n for n in NEIGHBOURS if n in CELLS and n != cell]), work(cell, "drc_array"))
+
+
+def extract(cell: str, parasitics: bool = False, gds: Path | None = None, tag: str = "") -> Path:
+    """Extract the cell (or a given GDS of it) in its own folder; `tag` keeps callers apart."""
+    wd = work(cell, ("pex" if parasitics else "ext") + (f"_{tag}" if tag else "") + ("_given" if gds else ""))
+    return magic.extract(gds or cell_gds(cell, wd), PREFIX + cell, wd, parasitics)
+
+
+def lvs(cell: str, gds: Path | None = None, schematic: Path | None = None) -> netgen.LvsResult:
+    sp = extract(cell, gds=gds)
+    sch = schematic or REPO / "schematics" / f"{cell}.spice"
+    return netgen.lvs(sp, PREFIX + cell, sch, PREFIX + cell, sp.parent / "lvs")
+
+
+def ports(spice: Path, subckt: str) -> list[str]:
+    text = spice.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{subckt}\s+(.*)$", text, re.M | re.I)
+    return m.group(1).split() if m else []
+
+
+def tap_nets(gds: Path | None = None) -> list[str]:
+    """Ports of the extracted TAP: two (VPWR~VPB, VGND~VNB) when the taps strap the wells."""
+    return ports(extract("TAP", gds=gds), PREFIX + "TAP")
+
+
+def devices(cell: str) -> int:
+    return sum(len(v) for v in subckt_devices(extract(cell, tag="count")).values())
+
+
+def tie_level(cell: str, corner: str) -> float:
+    """DC output of the extracted TIEHI/TIELO into 10 kOhm to the opposite rail, in volts."""
+    sp = extract(cell, parasitics=True, tag=corner)
+    wd = work(cell, f"tie_{corner}")
+    (wd / ".spiceinit").write_text(pdk_file("libs.tech/combined/spinit").read_text())
+    pins = ports(sp, PREFIX + cell)
+    out = "HI" if cell == "TIEHI" else "LO"
+    other = "0" if cell == "TIEHI" else "vdd"
+    nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", out: "out"}
+    deck = f"""* {cell} tie level, {corner}
+.lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {corner}
+.option scale=1.0u
+.include {sp}
+Vdd vdd 0 1.8
+X1 {' '.join(nodes[p] for p in pins)} {PREFIX}{cell}
+Rload out {other} 10k
+.control
+op
+print v(out)
+.endc
+.end
+"""
+    (wd / "tie.sp").write_text(deck)
+    cp = subprocess.run([tool("ngspice"), "-b", "tie.sp"], cwd=wd, capture_output=True, text=True, timeout=300)
+    m = re.search(r"v\(out\)\s*=\s*([-0-9.eE+]+)", cp.stdout)
+    if not m:
+        raise RuntimeError(f"ngspice gave no v(out) for {cell}:\n{cp.stdout[-1500:]}{cp.stderr[-1500:]}")
+    return float(m.group(1))
+
+
+def sim(cell: str, corner: str):
+    from .logic_equiv import compare
+    sp = extract(cell, parasitics=True, tag=corner)
+    return compare(cell, sp, PREFIX + cell, corner, workdir=work(cell, f"sim_{corner}"))
+
+
+def run(cell: str) -> list[tuple[str, bool, str]]:
+    """Every sign-off step of one cell: [(step, passed, detail)]."""
+    if cell not in CELLS:
+        raise KeyError(f"unknown cell '{cell}'")
+    res = []
+    for name, f in (("drc between taps", drc_between_taps), ("drc abutment array", drc_array)):
+        d = f(cell)
+        res.append((name, not (d["magic"] or d["klayout"]), str(d)))
+    if cell == "TAP":
+        p = tap_nets()
+        res.append(("tap straps wells", sorted(p) in (["VGND", "VPWR"], ["VNB", "VPB"], ["VGND", "VPB"], ["VNB", "VPWR"]), str(p)))
+    elif cell.startswith("FILL"):
+        n = devices(cell)
+        res.append(("fill has no device", n == 0, f"{n} devices"))
+    else:
+        r = lvs(cell)
+        res.append(("lvs", r.ok, f"match={r.match} property_errors={r.property_errors} ({r.report})"))
+        for c in CORNERS:
+            if cell in ("TIEHI", "TIELO"):
+                v = tie_level(cell, c)
+                ok = v > 0.9 * 1.8 if cell == "TIEHI" else v < 0.1 * 1.8
+                res.append((f"tie level {c}", ok, f"{v:.3f} V into 10k"))
+            else:
+                s = sim(cell, c)
+                res.append((f"extracted sim {c}", s.passed, s.summary()))
+    return res
+
+
+def main(argv=None) -> int:
+    cells = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
+    bad = 0
+    for c in cells:
+        for step, ok, detail in run(c):
+            bad += not ok
+            print(f"{c:8s} {step:22s} {'PASS' if ok else 'FAIL'}  {detail if not ok else ''}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
