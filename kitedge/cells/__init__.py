@@ -15,6 +15,9 @@ CELLS: dict[str, tuple[str, dict]] = {
     "FILL1": ("fill", {"n_sites": 1}),
     "FILL2": ("fill", {"n_sites": 2}),
     "FILL4": ("fill", {"n_sites": 4}),
+    "INV_X1": ("inv", {"nf": 1}),
+    "INV_X2": ("inv", {"nf": 2}),
+    "INV_X4": ("inv", {"nf": 4}),
 }
 
 
