@@ -18,6 +18,8 @@ CELLS: dict[str, tuple[str, dict]] = {
     "INV_X1": ("inv", {"nf": 1}),
     "INV_X2": ("inv", {"nf": 2}),
     "INV_X4": ("inv", {"nf": 4}),
+    "NAND2": ("gate2", {"kind": "nand"}),
+    "NOR2": ("gate2", {"kind": "nor"}),
 }
 
 
