@@ -1,13 +1,19 @@
 # Kitedge — SKY130 standard cells with Razor II flip-flops.
-#   make        install the project venv, build the library into build/
-#   make test   rebuild from source and run every check (pytest)
+#   make          install the project venv (.venv) and build the library into build/gds/
+#   make test     rebuild every cell from source and run every check (pytest, parallel)
+# Capabilities, one target each:
+#   make rules       confirm each rule-table entry with Magic/KLayout -> reports/rules.md
+#   make primitives  primitive sweep (FETs, taps, guard rings, via stacks), both decks + extraction
+#   make signoff     per-cell DRC / LVS / extracted simulation, one job per cell (make -j)
+#   make views       regenerate lib/ (LEF, Liberty tt and ss)
+#   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
 SHELL   := bash
 VENV    := .venv
 PY      := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv library rules primitives test clean
+.PHONY: all venv library rules primitives signoff views tapspacing test clean
 all: library
 
 $(VENV)/.done: requirements.txt
@@ -16,13 +22,27 @@ $(VENV)/.done: requirements.txt
 	touch $@
 venv: $(VENV)/.done
 
-# Generate every primitive and cell GDS into build/.
 library: venv
 	$(PY) -m kitedge.build
 
-# Confirm every rule-table entry with Magic (and the KLayout deck); writes reports/rules.md.
 rules: venv
 	$(PY) -m kitedge.checks.confirm_rules --jobs $(JOBS)
+
+primitives: venv
+	$(PY) -m pytest -n $(JOBS) tests/test_primitives.py
+
+CELL_NAMES = $(shell $(PY) -c "from kitedge.cells import CELLS; print(' '.join(CELLS))" 2>/dev/null)
+signoff: venv
+	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(CELL_NAMES))
+signoff-%: venv
+	@$(PY) -m kitedge.checks.signoff $*
+
+views: venv
+	$(PY) -m kitedge.views.lef
+	$(PY) -m kitedge.views.liberty
+
+tapspacing: venv
+	$(PY) -m kitedge.checks.latchup
 
 test: venv
 	$(PY) -m pytest -n $(JOBS) tests
