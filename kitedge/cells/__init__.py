@@ -20,6 +20,11 @@ CELLS: dict[str, tuple[str, dict]] = {
     "INV_X4": ("inv", {"nf": 4}),
     "NAND2": ("gate2", {"kind": "nand"}),
     "NOR2": ("gate2", {"kind": "nor"}),
+    "TIEHI": ("tie", {"kind": "hi"}),
+    "TIELO": ("tie", {"kind": "lo"}),
+    "LATCHP": ("latch", {"polarity": "P"}),
+    "LATCHN": ("latch", {"polarity": "N"}),
+    "DFF": ("dff", {}),
 }
 
 
