@@ -1,4 +1,7 @@
-"""Every rule-table entry confirmed by Magic drc(full): clean at its value, flagged one step under.
+"""Every rule-table entry confirmed by its checker: clean at its value, flagged one step under.
+
+Default checker Magic drc(full); `checker: klayout` entries (Magic has no such check) by the
+kit KLayout deck; `checker: none` entries must stay unflagged by both decks.
 
 Runs the real confirmation (Magic and the KLayout deck) once per test session into a
 temporary folder; nothing is read from committed results.
@@ -15,12 +18,40 @@ def results(tmp_path_factory):
     return confirm(jobs=2, out=tmp_path_factory.mktemp("rules"))["entries"]
 
 
-@pytest.mark.parametrize("entry", list(RULES.rules))
+BY = {c: [n for n, r in RULES.rules.items() if r.checker == c] for c in ("magic", "klayout", "none")}
+
+
+@pytest.mark.parametrize("entry", BY["magic"])
 def test_entry_confirmed_by_magic(results, entry):
     r = results[entry]
     assert r["magic_clean_at"], f"{entry}: Magic flags {r['magic_rule']} at the value {r['value']}"
     assert r["magic_flagged_under"], (f"{entry}: Magic does not flag {r['magic_rule']} at {r['under_value']} "
                                       "(not confirmed: Magic has no such check, or the value is wrong)")
+
+
+@pytest.mark.parametrize("entry", BY["klayout"])
+def test_entry_confirmed_by_klayout(results, entry):
+    """Magic has no check for these (entry `why`); the kit KLayout deck confirms them both ways."""
+    r = results[entry]
+    assert r["klayout_clean_at_rule"], f"{entry}: KLayout flags {r['klayout_rule']} at the value {r['value']}"
+    assert r["klayout_flagged_under_rule"], (f"{entry}: KLayout does not flag {r['klayout_rule']} at "
+                                             f"{r['under_value']} (it flags {r['klayout_under_new']})")
+
+
+@pytest.mark.parametrize("entry", BY["none"])
+def test_unconfirmable_entry_unchecked_by_both_decks(results, entry):
+    """checker none: neither deck checks the number. If one starts flagging the under pattern,
+    this fails: move the entry to that checker."""
+    r = results[entry]
+    assert not r["magic_under_new"], f"{entry}: Magic now flags the under pattern: {r['magic_under_new']}"
+    assert not r["klayout_under_new"], f"{entry}: KLayout now flags the under pattern: {r['klayout_under_new']}"
+
+
+@pytest.mark.parametrize("entry", list(RULES.rules))
+def test_at_value_pattern_has_no_unexpected_errors(results, entry):
+    """Any error of the at-value pattern (either deck; tap/latch-up context aside) must be
+    one the entry declares in `at_also`."""
+    assert not results[entry]["unexpected_at"], f"{entry}: at the value: {results[entry]['unexpected_at']}"
 
 
 def test_damaged_spacing_caught_by_magic_and_klayout(tmp_path):
@@ -39,3 +70,21 @@ def test_damaged_spacing_caught_by_magic_and_klayout(tmp_path):
     assert not mg[ok.cell] and not kl[ok.cell]
     assert any("poly.2" in names_in(w) for w in mg[bad.cell]), mg[bad.cell]
     assert "poly.2" in kl[bad.cell], kl[bad.cell]
+
+
+@pytest.mark.parametrize("checker, why, msg", [
+    ("klayout", None, "needs a 'why'"),
+    ("none", None, "needs a 'why'"),
+    ("calibre", "x", "unknown checker"),
+])
+def test_checker_field_validated(tmp_path, checker, why, msg):
+    import yaml
+    from kitedge.rules import RuleTable, RuleTableError
+    raw = yaml.safe_load(RULES.path.read_text())
+    raw["rules"]["poly.width"]["checker"] = checker
+    if why:
+        raw["rules"]["poly.width"]["why"] = why
+    (tmp_path / "t.yaml").write_text(yaml.safe_dump(raw))
+    with pytest.raises(RuleTableError) as e:
+        RuleTable(tmp_path / "t.yaml")
+    assert "poly.width" in str(e.value) and msg in str(e.value), str(e.value)

@@ -3,8 +3,11 @@
     python -m kitedge.checks.confirm_rules --jobs N
 
 Each entry gets two patterns (rule_patterns): "at" the value must be clean of the rule,
-"under" (one grid step into violation) must be flagged with the rule's name in Magic's
-why text. All patterns go into one GDS (build/rules/patterns.gds); Magic checks the
+"under" (one grid step into violation) must be flagged. By whom is the entry's `checker`:
+magic (default): Magic's why text names the rule; klayout (Magic has no such check): the
+kit deck's category (`klayout` field, default the rule name); none (neither deck checks
+it): confirmed by nobody, and the result records that neither deck flags the under
+pattern, so a deck that starts checking it is noticed. All patterns go into one GDS (build/rules/patterns.gds); Magic checks the
 pattern cells in N parallel sessions (one `load` per cell: one Magic start-up per chunk),
 the KLayout deck runs once on the whole GDS concurrently and its errors are mapped back
 to patterns by location. Writes build/rules/results.json and reports/rules.md.
@@ -120,6 +123,7 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
     by = {(p.entry, p.variant): p for p in pats}
     gen = Gen(rt)
     results = {}
+    rule_names = lambda errs: set().union(*(names_in(w) or {w} for w in errs)) if errs else set()
     for entry in dict.fromkeys(p.entry for p in pats):
         r = rt.rules[entry]
         name = magic_name(rt, gen, entry)
@@ -127,22 +131,40 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
         m_at, m_un = magic[at.cell], magic[un.cell]
         k_at, k_un = klay[at.cell], klay[un.cell]
         hits = lambda errs: sorted(w for w in errs if name in names_in(w))
+        kname = gen.opt(entry, "klayout") or r.rule
+        at_also = set(gen.opt(entry, "at_also") or [])
         results[entry] = {
             "value": r.value, "unit": r.unit, "kind": r.kind, "rule": r.rule, "magic_rule": name,
+            "checker": r.checker, "why": r.why, "klayout_rule": kname, "at_also": sorted(at_also),
+            "pattern": gen.opt(entry, "pattern") or r.kind,
             "under_value": un.value,
             "magic_clean_at": not hits(m_at),
             "magic_at_other": sorted(w for w in m_at if not CONTEXT.search(w)),
             "magic_at_context": sorted(w for w in m_at if CONTEXT.search(w)),
             "magic_flagged_under": bool(hits(m_un)),
             "magic_under_text": hits(m_un),
+            "magic_under_new": sorted(set(m_un) - set(m_at)),
             "klayout_clean_at": not k_at,
             "klayout_at": k_at,
             "klayout_flagged_under": bool(set(k_un) - set(k_at)),
             "klayout_under_new": sorted(set(k_un) - set(k_at)),
+            "klayout_clean_at_rule": kname not in k_at,
+            "klayout_flagged_under_rule": kname in k_un,
             "cells": [at.cell, un.cell],
         }
         res = results[entry]
-        res["confirmed"] = res["magic_clean_at"] and res["magic_flagged_under"]
+        # errors of the at-value pattern other than tap/latch-up context and the entry's
+        # declared at_also: there must be none (for every checker)
+        res["unexpected_at"] = sorted((rule_names(res["magic_at_other"]) | set(k_at)) - at_also)
+        if r.checker == "magic":
+            res["confirmed"] = res["magic_clean_at"] and res["magic_flagged_under"]
+        elif r.checker == "klayout":
+            res["confirmed"] = res["klayout_clean_at_rule"] and res["klayout_flagged_under_rule"]
+        else:
+            res["confirmed"] = False
+        # for checker none: does any deck (now) flag the under pattern at all?
+        res["unflagged_by_both"] = not res["magic_under_new"] and not res["klayout_under_new"]
+        res["ok"] = (res["confirmed"] if r.checker != "none" else res["unflagged_by_both"]) and not res["unexpected_at"]
     data = {"gds": str(gds), "jobs": jobs, "seconds": round(time.time() - t0, 1), "entries": results}
     (out / "results.json").write_text(json.dumps(data, indent=1))
     return data
@@ -152,56 +174,106 @@ def yn(b: bool) -> str:
     return "yes" if b else "**no**"
 
 
+REMOVED = [
+    ("nwell.space_ptap", "diff/tap.11", "0.13 um",
+     "removed from the table: no generator reads it, and no deck can confirm it. Magic's GDS reader paints "
+     "pwell over TAP-not-in-NWELL grown by 0.13 (cifinput `layer pwell TAP,DIFF ... grow 130`), which cuts "
+     "back any nwell closer than 0.13 to a p-tap, so its 'P-tap spacing to N-well (diff/tap.11)' check can "
+     "never fire from GDS (a 0.05 um gap was clean); sky130A_mr.drc has no difftap.11 (only the kit's older "
+     "sky130A.lydrc, FEOL off by default, has it at 0.13)"),
+]
+
+
 def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
     e = data["entries"]
-    ok = sum(r["confirmed"] for r in e.values())
+    by = {c: [n for n, r in e.items() if r["checker"] == c] for c in ("magic", "klayout", "none")}
+    conf = {c: sum(e[n]["confirmed"] for n in by[c]) for c in by}
+    failing = [n for n, r in e.items() if not r["ok"]]
     lines = [
         "# Rule table confirmation (`make rules`)",
         "",
         f"Measured: {wall or '(not measured)'}; confirm run itself {data['seconds']} s with --jobs {data['jobs']}.",
         "",
-        f"{ok}/{len(e)} entries confirmed by Magic drc(full): clean of the rule at the value, flagged one grid step "
-        "(0.005 um; area: long side one step shorter) into violation. Patterns: build/rules/patterns.gds "
-        "(one cell per pattern), machine-readable result: build/rules/results.json.",
+        f"{len(e)} entries. Confirmed both ways (clean at the value, flagged one grid step into violation: "
+        "0.005 um; area: long side one step shorter):",
         "",
-        "Columns: *Magic clean@v* = no why text naming the rule at the value; *other@v* = any other Magic error "
-        "of the at-value pattern (tap/latch-up rules nwell.4, LU.2, LU.3 are listed separately: a lone pattern has "
-        "no taps); *KLayout clean@v* = the kit deck (feol, beol, offgrid) reports nothing at all in the at-value "
-        "pattern; *KLayout flagged* = the under pattern shows a deck category the at-value pattern does not.",
+        f"- by Magic drc(full) (checker magic, the default): {conf['magic']}/{len(by['magic'])}",
+        f"- by the kit KLayout deck sky130A_mr.drc only, because Magic has no check for them (checker klayout): "
+        f"{conf['klayout']}/{len(by['klayout'])}",
+        f"- by neither deck (checker none): {len(by['none'])} entries, listed in the next section",
+        f"- failing (test failures): {len(failing)}" + (" -- " + ", ".join(failing) if failing else ""),
         "",
-        "| entry | value | kit rule (Magic name) | Magic clean@v | Magic flagged@v-step (text) | other Magic errors @v | KLayout clean@v | KLayout flagged (category) | notes |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "Patterns: build/rules/patterns.gds (one cell per pattern), machine-readable result: build/rules/results.json.",
+        "",
+        "## Not confirmable by either deck",
+        "",
+        "**These numbers are NOT confirmed by any DRC deck.** They are real kit rules that generators read, so "
+        "they stay in the table with `checker: none`. tests/test_rules.py asserts for each that neither Magic nor "
+        "the KLayout deck flags the one-step-under pattern (any new error at all), so the test fails -- and the "
+        "entry must move to a checker -- as soon as a deck starts checking it.",
+        "",
     ]
+    for n in by["none"]:
+        r = e[n]
+        st = "neither deck flags the under pattern (as expected)" if r["unflagged_by_both"] else \
+            "**a deck now flags the under pattern: " + "; ".join(r["magic_under_new"] + r["klayout_under_new"]) + "**"
+        lines.append(f"- **{n}** ({r['rule']}, {r['value']} {r['unit']}): {r['why']}. Measured: {st}.")
+    for n, rule, v, why in REMOVED:
+        lines.append(f"- *{n}* ({rule}, {v}): {why}.")
+    lines += ["", "## Confirmed by KLayout only (Magic cannot confirm these)", "",
+              "Magic has no check for these entries; the kit deck (feol, beol, offgrid) confirms them both ways: "
+              "its category is absent at the value and present one step under.", ""]
+    for n in by["klayout"]:
+        r = e[n]
+        lines.append(f"- {n} ({r['rule']}, {r['value']} {r['unit']}): KLayout `{r['klayout_rule']}` "
+                     f"clean@v {yn(r['klayout_clean_at_rule'])}, flagged@v-step {yn(r['klayout_flagged_under_rule'])}. "
+                     f"Magic cannot: {r['why']}.")
+    lines += ["", "## Butted-junction patterns (nsd/psd.5a/5b)", "",
+              "Magic encodes the implant enclosures nsd.5a/5b and psd.5a/5b (0.125) as edge checks between a diff and "
+              "an opposite-type tap ('P-Diffusion to N-tap spacing < 0.125um across butted junction (nsd.5a)', ...). "
+              "nsdm.enc_diff, nsdm.enc_tap, psdm.enc_diff, psdm.enc_tap use that pattern (`pattern: butted_junction`): "
+              "a contacted tap with the diff `v` above it, each implant enclosing its own object, meeting half-way. "
+              "A non-butting diff-tap gap below 0.27 also violates diff/tap.3, so the at-value pattern shows "
+              "diff/tap.3 (Magic) and difftap.3 (KLayout) -- declared in the entry's `at_also`; the tests allow "
+              "nothing else at the value.", "",
+              "## All entries", "",
+              "Columns: *checker* = who must confirm it; *Magic clean@v* = no why text naming the rule at the value; "
+              "*other@v* = any other Magic error of the at-value pattern (tap/latch-up rules nwell.4, LU.2, LU.3 are "
+              "listed separately as context: a lone pattern has no taps); *KLayout clean@v* = the kit deck reports "
+              "nothing at all in the at-value pattern; *KLayout flagged* = the under pattern shows a deck category "
+              "the at-value pattern does not.", "",
+              "| entry | value | kit rule (Magic name) | checker | confirmed | Magic clean@v | Magic flagged@v-step (text) | other Magic errors @v | KLayout clean@v | KLayout flagged (category) | notes |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, r in e.items():
         rn = r["rule"] + (f" ({r['magic_rule']})" if r["magic_rule"] != r["rule"] else "")
         other = "; ".join(r["magic_at_other"]) or "-"
         if r["magic_at_context"]:
             other += " / context: " + ", ".join(sorted({CONTEXT.search(w).group(1) for w in r["magic_at_context"]}))
         notes = []
-        if not r["confirmed"]:
-            notes.append("NOT CONFIRMED by Magic")
-        if r["magic_clean_at"] != r["klayout_clean_at"] and not r["klayout_at"] == {}:
-            notes.append("KLayout not clean at value: " + ", ".join(r["klayout_at"]))
-        if r["magic_flagged_under"] != r["klayout_flagged_under"]:
-            notes.append("Magic and KLayout disagree on the under pattern")
-        lines.append(f"| {name} | {r['value']} {r['unit']} | {rn} | {yn(r['magic_clean_at'])} | "
+        if r["checker"] == "none":
+            notes.append("NOT CONFIRMABLE by either deck")
+        elif not r["confirmed"]:
+            notes.append(f"NOT CONFIRMED by {r['checker']}")
+        if r["unexpected_at"]:
+            notes.append("unexpected errors at value: " + ", ".join(r["unexpected_at"]))
+        if r["at_also"]:
+            notes.append("expected at value: " + ", ".join(r["at_also"]))
+        if r["pattern"] != r["kind"]:
+            notes.append(f"pattern {r['pattern']}")
+        if r["checker"] == "magic" and r["magic_flagged_under"] != r["klayout_flagged_under"]:
+            notes.append("KLayout does not flag the under pattern")
+        if r["checker"] == "klayout" and r["magic_under_new"]:
+            notes.append("Magic flags: " + "; ".join(r["magic_under_new"]))
+        conf_by = {"magic": "Magic", "klayout": "KLayout", "none": "**none**"}[r["checker"]] if r["confirmed"] or r["checker"] == "none" else "**no**"
+        lines.append(f"| {name} | {r['value']} {r['unit']} | {rn} | {r['checker']} | {conf_by} | {yn(r['magic_clean_at'])} | "
                      f"{yn(r['magic_flagged_under'])} {'; '.join(r['magic_under_text'])} | {other} | "
                      f"{yn(r['klayout_clean_at'])} | {yn(r['klayout_flagged_under'])} {', '.join(r['klayout_under_new'])} | "
                      f"{'; '.join(notes)} |")
-    bad = [n for n, r in e.items() if not r["confirmed"]]
-    lines += ["", "## Not confirmed by Magic (the tests fail for these)", "",
-              "Magic has no check for them: nsdm/psdm/hvtp/npc are not drawn layers in Magic (its GDS writer "
-              "generates them), via4's met4 enclosure is implied by Magic's via4 contact type (VIA4 grown 0.19), and a "
-              "p-tap abutting an nwell is not flagged by diff/tap.11 in these patterns. Where the KLayout deck has the "
-              "rule it is listed in the KLayout column. To resolve: move them to a separate table section enforced by "
-              "the generators' argument checks (not done here: kitedge/primitives fet.py, tap.py, place.py read them "
-              "through RULES and would break).", ""] + [f"- {n} ({e[n]['rule']}, {e[n]['value']} {e[n]['unit']}): "
-              f"KLayout {'flags ' + ', '.join(e[n]['klayout_under_new']) if e[n]['klayout_flagged_under'] else 'has no check either'}"
-              for n in bad]
     lines += ["", "## Disagreements", "",
               "The KLayout deck has no rule for the well/diff/poly-to-diff/licon-enclosure relations Magic checks "
-              "(diff/tap.8-11, poly.4/5/7/8, licon.5a/5c/7/8/8a/9/11/14, diff/tap.2 device width): for those the under "
-              "pattern is flagged by Magic only. No pattern is flagged by KLayout at value.", "",
+              "(diff/tap.8-10, poly.4/5/7/8, licon.5a/5c/7/8/8a/9/11/14, diff/tap.2 device width, nsd/psd.5a/5b): for "
+              "those the under pattern is flagged by Magic only. Magic has no implant, HVTP or NPC layer rules and "
+              "does not check the met4 enclosure of via4 (klayout section above).", "",
               "Magic quirk found: right after `load`, the first `select top cell; drc check` can miss errors (a 0.835 um "
               "nwell passed); checking twice per cell, and a prBoundary with margin around each pattern, make it "
               "reproducible. kitedge.checks.magic.drc has the single-check form."]
@@ -217,10 +289,14 @@ def main(argv=None):
     t0 = time.time()
     data = confirm(a.jobs)
     write_report(data, wall=a.wall or f"{time.time() - t0:.1f} s wall for the confirm run (--jobs {a.jobs})")
-    bad = [n for n, r in data["entries"].items() if not r["confirmed"]]
-    print(f"{len(data['entries']) - len(bad)}/{len(data['entries'])} confirmed in {time.time() - t0:.1f} s; report {REPORT}")
+    e = data["entries"]
+    bad = [n for n, r in e.items() if not r["ok"]]
+    counts = ", ".join(f"{c} {sum(r['confirmed'] for r in e.values() if r['checker'] == c)}/"
+                       f"{sum(r['checker'] == c for r in e.values())}" for c in ("magic", "klayout"))
+    print(f"confirmed: {counts}; checker none: {sum(r['checker'] == 'none' for r in e.values())}; "
+          f"failing {len(bad)}; {time.time() - t0:.1f} s; report {REPORT}")
     for n in bad:
-        print("NOT CONFIRMED:", n)
+        print("FAILING:", n, e[n]["checker"], e[n]["unexpected_at"])
     return 1 if bad else 0
 
 

@@ -207,7 +207,8 @@ class Gen:
         step = self.g
         v = r.value if variant == "at" else round(r.value - step, 6)
         p = Pattern(name, variant, v)
-        getattr(self, "k_" + r.kind)(p, r, v)
+        # the entry's `pattern` field picks a style other than its kind's (e.g. butted_junction)
+        getattr(self, "k_" + (self.opt(name, "pattern") or r.kind))(p, r, v)
         bbox = (min(b[0] for _, b in p.shapes), min(b[1] for _, b in p.shapes),
                 max(b[2] for _, b in p.shapes), max(b[3] for _, b in p.shapes))
         if r.stdcell:
@@ -324,6 +325,33 @@ class Gen:
             p.add(lay, grow(box, v))
             if well:
                 p.add("nwell", self.fit("nwell", grow(box, self.rt["nwell.enc_pdiff"])))
+
+    def k_butted_junction(self, p, r, v):
+        """The diff / opposite-type tap pair Magic's butted-junction checks measure.
+
+        Magic encodes nsd.5a/5b and psd.5a/5b (implant enclosure of diff / tap, 0.125) as
+        edge checks between p-diff and n-tap (nsd) or n-diff and p-tap (psd): no tap within
+        the value of a diff edge, and no diff within it of a tap edge, unless they butt.
+        Drawn: a contacted tap with a diff above it, `v` apart; each implant encloses its own
+        object and the two implants meet half-way in the gap. nsdm entries: p-diff and n-tap
+        in an nwell; psdm entries: n-diff and p-tap in the substrate. A non-butting diff-tap
+        gap under 0.27 is also diff/tap.3 in both decks (entry field `at_also`).
+        """
+        nw = r.layer == "nsdm"
+        timp, dimp = self.tap_implant("nwell" if nw else None), self.implant("nwell" if nw else None)
+        t = self.tap_min()
+        et, ed = self.rt[timp + ".enc_tap"], self.rt[dimp + ".enc_diff"]
+        w = snap(max(self.width("diff"), 0.5))
+        p.add("tap", (0, 0, t, t))
+        e = self.enc("tap", "licon1")[1]
+        self.cut(p, "licon1", e, e, base="tap", draw_base=False)
+        self.cut(p, "mcon", e, e)               # metal-connected tap (nwell.4 / LU.2,3 context)
+        split = t + snap(v / 2)
+        p.add("diff", (0, t + v, t, t + v + w))
+        p.add(timp, (-et, -et, t + et, split))
+        p.add(dimp, (-ed, split, t + ed, t + v + w + ed))
+        if nw:
+            p.add("nwell", self.fit("nwell", grow((0, 0, t, t + v + w), self.rt["nwell.enc_pdiff"])))
 
     def k_extension(self, p, r, v):
         w = self.rt["fet.w_min"]

@@ -18,6 +18,9 @@ KINDS = {"width", "spacing", "enclosure", "extension", "area", "exact", "device"
 UNITS = {"area": "um2"}  # every other kind is a length in um
 # Layers that appear as `inner` but are derived, not drawn.
 DERIVED = {"gate"}
+# Who confirms an entry in `make rules`: Magic drc(full) (default), the kit KLayout deck
+# (Magic has no check for it), or nobody (neither deck checks it; `why` says so).
+CHECKERS = ("magic", "klayout", "none")
 
 
 class RuleTableError(ValueError):
@@ -35,6 +38,8 @@ class Rule:
     other: str | None = None
     inner: str | None = None
     stdcell: bool = False
+    checker: str = "magic"
+    why: str | None = None
 
 
 class RuleTable:
@@ -91,9 +96,15 @@ class RuleTable:
             lay = ent.get(key)
             if lay is not None and lay not in self.layers and lay not in DERIVED:
                 raise RuleTableError(f"rule '{name}': unknown layer '{lay}' in '{key}'")
+        checker = ent.get("checker", "magic")
+        if checker not in CHECKERS:
+            raise RuleTableError(f"rule '{name}': unknown checker '{checker}' (one of {list(CHECKERS)})")
+        why = ent.get("why")
+        if checker != "magic" and not why:
+            raise RuleTableError(f"rule '{name}': checker '{checker}' needs a 'why' (why Magic cannot confirm it)")
         return Rule(name=name, value=value, unit=ent["unit"], rule=str(ent["rule"]), kind=kind,
                     layer=ent["layer"], other=ent.get("other"), inner=ent.get("inner"),
-                    stdcell=bool(ent.get("stdcell", False)))
+                    stdcell=bool(ent.get("stdcell", False)), checker=checker, why=why)
 
     # -- access -----------------------------------------------------------
     def __getitem__(self, name: str) -> float:
