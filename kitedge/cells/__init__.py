@@ -22,6 +22,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "NOR2": ("gate2", {"kind": "nor"}),
     "TIEHI": ("tie", {"kind": "hi"}),
     "TIELO": ("tie", {"kind": "lo"}),
+    "BUF_X2": ("buf", {}),
     "LATCHP": ("latch", {"polarity": "P"}),
     "LATCHN": ("latch", {"polarity": "N"}),
     "DFF": ("dff", {}),

@@ -8,9 +8,9 @@ says, for the n row and the p row: "rail" (contacted, li1 run to VGND / VPWR),
 "sig" (contacted, li1 over the licons only: route it yourself) or None (uncontacted,
 e.g. the inner node of a series pair).
 
-Gates of different W side by side share their strip: the strip holds the narrower W
-fully and the wider W from poly.space_diff off the narrower gate (a diff jog); its
-licons sit in the narrower part.
+Gates of different W side by side share their strip (MID_JOG wide): the strip holds
+the narrower W fully and the wider W from poly.space_diff off the narrower gate (a diff
+jog, keeping poly.7 beyond the wider gate); its licons sit in the narrower part.
 
 All dimensions come from RULES and the template. Coordinates in um.
 """
@@ -31,6 +31,9 @@ GSP = RULES["licon.space_gate"]
 # strip widths: end strip (diff end to gate), contacted mid strip (gate to gate)
 END = max(RULES["poly.diff_ext"], GSP + CS + RULES["licon.enc_diff"])
 MID = 2 * GSP + CS
+# a jog strip (gates of different W) holds poly.7 diff extension beyond the wider gate
+# past the poly.space_diff step off the narrower one
+MID_JOG = max(MID, RULES["poly.diff_ext"] + RULES["poly.space_diff"])
 # n diff bottom: the drain li1 (licon.enc_diff_end + li.enc_licon_end past the diff end)
 # keeps li.space from the li1 rail; also at least half diff.space off the cell edge.
 YN0 = RULES.snap_up(max(LI_W / 2 + RULES["li.space"] + RULES["li.enc_licon_end"] - RULES["licon.enc_diff_end"],
@@ -75,8 +78,12 @@ def r6(v):
     return round(v, 6)
 
 
+def _mid(a: Gate, b: Gate) -> float:
+    return MID if (a.wn, a.wp) == (b.wn, b.wp) else MID_JOG
+
+
 def group_length(g: list[Gate]) -> float:
-    return r6(2 * END + sum(x.l for x in g) + (len(g) - 1) * MID)
+    return r6(2 * END + sum(x.l for x in g) + sum(_mid(a, b) for a, b in zip(g, g[1:])))
 
 
 def stack_length(groups, breaks=None) -> float:
@@ -117,7 +124,7 @@ def draw(cell: db.Cell, x0: float, groups, n_nets, p_nets, breaks=None) -> Place
     for gi, g in enumerate(groups):
         xl = x
         for k, gate in enumerate(g):
-            w = END if k == 0 else MID
+            w = END if k == 0 else _mid(g[k - 1], gate)
             strips.append((x, x + w, g[k - 1] if k else None, gate))
             x = r6(x + w)
             pl.gates.append((x, r6(x + gate.l)))
