@@ -23,6 +23,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "TIEHI": ("tie", {"kind": "hi"}),
     "TIELO": ("tie", {"kind": "lo"}),
     "BUF_X2": ("buf", {}),
+    "DLYBUF": ("dlybuf", {}),
     "LATCHP": ("latch", {"polarity": "P"}),
     "LATCHN": ("latch", {"polarity": "N"}),
     "DFF": ("dff", {}),
