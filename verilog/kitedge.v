@@ -18,3 +18,7 @@
 `include "LATCHP.v"
 `include "LATCHN.v"
 `include "DFF.v"
+`include "RZ2DFF.v"
+`include "RZ2DFFS.v"
+`include "DCGEN.v"
+`include "ERRSYNC.v"

@@ -82,6 +82,65 @@ _DFF = (
     (1, 1),  # hold 0
 )
 
+# Razor II flip-flop with internal DC (D, CLK). Every D change while CLK = 1 happens a
+# full step (2 ns) after the rise, i.e. inside the error window (DC rises ~0.4 ns after
+# the rise): early data (D moves while CLK = 0) must be captured at the rise with
+# ERR = 0; late data (D moves while CLK = 1) must reach Q and set ERR, held through
+# the low phase and cleared by the next rise.
+_RZ2DFF = (
+    (0, 0),  # unknown state
+    (0, 1),  # rise: Q = 0, ERR cleared
+    (0, 0),  # fall
+    (1, 0),  # early data 0 -> 1: hold
+    (1, 1),  # rise: Q = 1, no error
+    (1, 0),  # fall
+    (0, 0),  # early data 1 -> 0
+    (0, 1),  # rise: Q = 0, no error
+    (1, 1),  # LATE 0 -> 1 in the window: Q = 1, ERR = 1
+    (1, 0),  # fall: ERR held
+    (0, 0),  # early data: ERR still held, Q = 1
+    (0, 1),  # rise: Q = 0, ERR cleared
+    (0, 0),  # fall
+    (1, 0),  # early data 0 -> 1
+    (1, 1),  # rise: Q = 1, no error
+    (0, 1),  # LATE 1 -> 0: Q = 0, ERR = 1
+    (0, 0),  # fall: ERR held
+    (0, 1),  # rise, same D: Q = 0, ERR cleared
+    (0, 0),  # fall
+    (1, 0),  # early data
+    (1, 1),  # rise: Q = 1, no error
+    (1, 0),  # fall
+)
+
+# Razor II flip-flop with DC as an input (D, CLK, DC): DC low pulse around each rise
+# as kitedge_DCGEN makes it, stretched to whole steps; a D change while CLK = 1 and
+# DC = 0 is borrowing (no error), while CLK = 1 and DC = 1 it is an error.
+_RZ2DFFS = (
+    (0, 0, 1),  # unknown state
+    (0, 0, 0),  # DC low: ERR cleared
+    (0, 1, 0),  # rise: Q = 0
+    (0, 1, 1),  # window opens
+    (0, 0, 1),  # fall
+    (1, 0, 1),  # early data: hold
+    (1, 0, 0),  # DC low
+    (1, 1, 0),  # rise: Q = 1, no error
+    (0, 1, 0),  # borrowing: Q = 0, no error
+    (0, 1, 1),  # window opens
+    (1, 1, 1),  # LATE 0 -> 1: Q = 1, ERR = 1
+    (1, 0, 1),  # fall: ERR held
+    (0, 0, 1),  # early data: hold
+    (0, 0, 0),  # DC low: ERR cleared
+    (0, 1, 0),  # rise: Q = 0
+    (0, 1, 1),  # window opens
+    (0, 0, 1),  # fall
+    (1, 0, 1),  # early data
+    (1, 0, 0),  # DC low
+    (1, 1, 0),  # rise: Q = 1
+    (1, 1, 1),  # window opens
+    (0, 1, 1),  # LATE 1 -> 0: Q = 0, ERR = 1
+    (0, 0, 1),  # fall: ERR held
+)
+
 STIMULI: dict[str, Stimulus] = {
     "INV_X1": _comb("A", "Y"),
     "INV_X2": _comb("A", "Y"),
@@ -98,6 +157,11 @@ STIMULI: dict[str, Stimulus] = {
     "LATCHN": Stimulus(("D", "GN"), ("Q",),
                        tuple((d, 1 - g) for d, g in _LATCH_HI), sequential=True),
     "DFF": Stimulus(("D", "CLK"), ("Q",), _DFF, sequential=True),
+    "RZ2DFF": Stimulus(("D", "CLK"), ("Q", "ERR"), _RZ2DFF, sequential=True),
+    "RZ2DFFS": Stimulus(("D", "CLK", "DC"), ("Q", "ERR"), _RZ2DFFS, sequential=True),
+    "DCGEN": Stimulus(("CLK",), ("DC",), ((0,), (1,), (0,), (1,), (0,), (1,)),
+                      sequential=True),
+    "ERRSYNC": Stimulus(("ERR_IN", "CLK"), ("ERR_OUT",), _DFF, sequential=True),
 }
 
 # Cells with no logic function (no devices): nothing to simulate.
