@@ -8,7 +8,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..cells import build
-from ..template import H, width_of
+from ..template import H, SITE, T, width_of
 
 
 def _place(top: db.Cell, cell: db.Cell, x: float, y_row: int, mirror_x=False) -> float:
@@ -46,9 +46,29 @@ def between_taps(name: str) -> tuple[db.Layout, db.Cell]:
     return row(["TAP", name, "TAP"], f"{name}_between_taps")
 
 
+def with_taps(names: list[str], layout: db.Layout) -> list[str]:
+    """`names` with a TAP inserted wherever the gap since the last TAP would pass the
+    template's tap_gap_sites (as a placer's tapcell step does)."""
+    limit = T("tap_gap_sites") * SITE + 1e-6
+    out, gap = ["TAP"], 0.0
+    for n in names:
+        w = width_of(build(n.lstrip("~"), layout)) if n.lstrip("~") != "TAP" else 0.0
+        if n == "TAP":
+            gap = 0.0
+        elif gap + w > limit:
+            out.append("TAP")
+            gap = 0.0
+        out.append(n)
+        gap += w
+    return out + ["TAP"]
+
+
 def abutment_array(name: str, neighbours: list[str] = ()) -> tuple[db.Layout, db.Cell]:
-    """Two rows sharing VPWR: TAP | C | C | ~C | ~C | neighbours | TAP, row 2 flipped in y."""
-    seq = ["TAP", name, name, "~" + name, "~" + name, *neighbours, "TAP"]
+    """Two rows sharing VPWR: TAP | C | C | ~C | ~C | neighbours | TAP, row 2 flipped in y,
+    with TAPs added where the row would pass the tap spacing."""
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    seq = with_taps([name, name, "~" + name, "~" + name, *neighbours], scratch)
     ly = db.Layout()
     ly.dbu = 0.001
     cells = _cells(ly, [n.lstrip("~") for n in seq])

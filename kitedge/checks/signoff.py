@@ -7,7 +7,8 @@ netlist with parasitics simulated against the Verilog model at tt and ss.
 Cells without logic get a stated test instead of LVS/simulation:
   TAP    extraction merges VPB into VPWR and VNB into VGND (two nets, not four);
   FILL*  extraction holds no device;
-  TIEHI/TIELO  hold their rail (within 10 %) into a 10 kOhm load to the other rail.
+  TIEHI/TIELO  hold their rail (within 10 %) into TIE_LOAD_OHM to the other rail: 100 kOhm,
+         18 uA, a hundred times the gate leakage of the inputs a tie cell drives.
 """
 from __future__ import annotations
 
@@ -27,6 +28,7 @@ from .rows import abutment_array, between_taps
 OUT = BUILD / "signoff"
 NO_LOGIC = {"TAP", "FILL1", "FILL2", "FILL4", "TIEHI", "TIELO"}
 CORNERS = ("tt", "ss")
+TIE_LOAD_OHM = 100e3
 # neighbours placed beside the cell in its abutment array (those that exist)
 NEIGHBOURS = ["INV_X1", "NAND2", "DFF", "FILL1", "TAP"]
 
@@ -106,7 +108,7 @@ def tie_level(cell: str, corner: str) -> float:
 .include {sp}
 Vdd vdd 0 1.8
 X1 {' '.join(nodes[p] for p in pins)} {PREFIX}{cell}
-Rload out {other} 10k
+Rload out {other} {TIE_LOAD_OHM}
 .control
 op
 print v(out)
@@ -148,7 +150,7 @@ def run(cell: str) -> list[tuple[str, bool, str]]:
             if cell in ("TIEHI", "TIELO"):
                 v = tie_level(cell, c)
                 ok = v > 0.9 * 1.8 if cell == "TIEHI" else v < 0.1 * 1.8
-                res.append((f"tie level {c}", ok, f"{v:.3f} V into 10k"))
+                res.append((f"tie level {c}", ok, f"{v:.3f} V into {TIE_LOAD_OHM:.0f} Ohm"))
             else:
                 s = sim(cell, c)
                 res.append((f"extracted sim {c}", s.passed, s.summary()))
