@@ -4,6 +4,71 @@ VERSION 5.7 ;
   DIVIDERCHAR "/" ;
   BUSBITCHARS "[]" ;
 
+MACRO kitedge_BUF_X2
+  CLASS CORE ;
+  FOREIGN kitedge_BUF_X2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE kitedge_12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 0.235 1.705 0.235 1.785 0.145 1.785 0.145 1.955 0.235 1.955 0.235 2.035 0.405 2.035 0.405 1.705 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 1.480 0.265 1.480 1.615 1.910 1.615 1.910 2.125 1.480 2.125 1.480 3.810 1.650 3.810 1.650 2.295 2.080 2.295 2.080 1.445 1.650 1.445 1.650 0.265 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        POLYGON 1.910 2.800 1.910 3.995 1.175 3.995 1.175 3.150 1.005 3.150 1.005 3.995 0.000 3.995 0.000 4.165 2.300 4.165 2.300 3.995 2.080 3.995 2.080 2.800 ;
+        POLYGON 0.575 0.320 0.575 3.820 0.745 3.820 0.745 1.955 1.515 1.955 1.515 1.785 0.745 1.785 0.745 0.320 ;
+        POLYGON 0.000 -0.085 0.000 0.085 1.005 0.085 1.005 0.650 1.175 0.650 1.175 0.085 1.910 0.085 1.910 0.935 2.080 0.935 2.080 0.085 2.300 0.085 2.300 -0.085 ;
+  END
+END kitedge_BUF_X2
+
 MACRO kitedge_DFF
   CLASS CORE ;
   FOREIGN kitedge_DFF ;
@@ -24,7 +89,7 @@ MACRO kitedge_DFF
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.555 0.830 1.555 1.445 1.525 1.445 1.525 1.615 1.555 1.615 1.555 2.875 1.725 2.875 1.725 0.830 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
     END
   END D
   PIN Q
@@ -32,7 +97,7 @@ MACRO kitedge_DFF
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 6.255 0.545 6.255 1.445 6.125 1.445 6.125 1.615 6.255 1.615 6.255 3.225 6.425 3.225 6.425 0.545 ;
+        POLYGON 6.375 0.545 6.375 3.295 6.545 3.295 6.545 1.955 6.755 1.955 6.755 1.785 6.545 1.785 6.545 0.545 ;
     END
   END Q
   PIN VGND
@@ -71,26 +136,93 @@ MACRO kitedge_DFF
   END VPWR
   OBS
       LAYER li1 ;
-        POLYGON 0.605 2.205 0.605 3.995 0.000 3.995 0.000 4.165 6.900 4.165 6.900 3.995 5.995 3.995 5.995 2.215 5.825 2.215 5.825 3.995 4.955 3.995 4.955 2.265 4.785 2.265 4.785 3.995 3.085 3.995 3.085 2.265 2.915 2.265 2.915 3.995 0.775 3.995 0.775 2.205 ;
-        RECT 0.945 3.045 1.115 3.375 ;
-        RECT 1.770 3.045 1.940 3.375 ;
-        RECT 2.250 3.045 2.420 3.375 ;
-        RECT 3.645 3.045 3.815 3.375 ;
-        RECT 4.125 3.045 4.295 3.375 ;
-        RECT 0.175 0.830 0.345 3.295 ;
-        RECT 1.035 0.410 1.205 2.875 ;
-        POLYGON 3.430 0.830 3.430 1.815 2.530 1.815 2.530 1.985 3.430 1.985 3.430 2.875 3.600 2.875 3.600 0.830 ;
-        POLYGON 5.305 0.830 5.305 1.815 4.405 1.815 4.405 1.985 5.305 1.985 5.305 2.875 5.475 2.875 5.475 0.830 ;
-        POLYGON 2.010 0.830 2.010 2.595 2.180 2.595 2.180 1.565 3.090 1.565 3.090 1.645 3.260 1.645 3.260 1.315 3.090 1.315 3.090 1.395 2.180 1.395 2.180 0.830 ;
-        POLYGON 3.885 0.830 3.885 2.595 4.055 2.595 4.055 1.565 4.965 1.565 4.965 1.645 5.135 1.645 5.135 1.315 4.965 1.315 4.965 1.395 4.055 1.395 4.055 0.830 ;
-        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.915 0.085 2.915 1.160 3.085 1.160 3.085 0.085 4.785 0.085 4.785 1.160 4.955 1.160 4.955 0.085 5.825 0.085 5.825 1.215 5.995 1.215 5.995 0.085 6.900 0.085 6.900 -0.085 ;
+        POLYGON 0.605 2.275 0.605 3.995 0.000 3.995 0.000 4.165 6.900 4.165 6.900 3.995 6.115 3.995 6.115 2.285 5.945 2.285 5.945 3.995 5.075 3.995 5.075 2.335 4.905 2.335 4.905 3.995 3.145 3.995 3.145 2.335 2.975 2.335 2.975 3.995 0.775 3.995 0.775 2.275 ;
+        RECT 0.945 3.115 1.115 3.445 ;
+        RECT 1.770 3.115 1.940 3.445 ;
+        RECT 2.250 3.115 2.420 3.445 ;
+        RECT 3.705 3.115 3.875 3.445 ;
+        RECT 4.185 3.115 4.355 3.445 ;
+        RECT 0.175 0.830 0.345 3.365 ;
+        RECT 1.035 0.410 1.205 2.945 ;
+        POLYGON 3.490 0.830 3.490 1.885 2.590 1.885 2.590 2.055 3.490 2.055 3.490 2.945 3.660 2.945 3.660 0.830 ;
+        POLYGON 5.425 0.830 5.425 1.885 4.525 1.885 4.525 2.055 5.425 2.055 5.425 2.945 5.595 2.945 5.595 0.830 ;
+        POLYGON 2.010 0.830 2.010 2.665 2.180 2.665 2.180 1.635 3.150 1.635 3.150 1.715 3.320 1.715 3.320 1.385 3.150 1.385 3.150 1.465 2.180 1.465 2.180 0.830 ;
+        POLYGON 3.945 0.830 3.945 2.665 4.115 2.665 4.115 1.635 5.085 1.635 5.085 1.715 5.255 1.715 5.255 1.385 5.085 1.385 5.085 1.465 4.115 1.465 4.115 0.830 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.975 0.085 2.975 1.160 3.145 1.160 3.145 0.085 4.905 0.085 4.905 1.160 5.075 1.160 5.075 0.085 5.945 0.085 5.945 1.215 6.115 1.215 6.115 0.085 6.900 0.085 6.900 -0.085 ;
         RECT 2.250 0.330 2.420 0.660 ;
-        RECT 3.645 0.330 3.815 0.660 ;
+        RECT 3.705 0.330 3.875 0.660 ;
       LAYER met1 ;
-        POLYGON 0.115 3.095 0.115 3.325 0.175 3.325 0.175 3.605 3.815 3.605 3.815 3.325 3.875 3.325 3.875 3.095 3.585 3.095 3.585 3.325 3.645 3.325 3.645 3.465 2.420 3.465 2.420 3.325 2.480 3.325 2.480 3.095 2.190 3.095 2.190 3.325 2.250 3.325 2.250 3.465 1.115 3.465 1.115 3.325 1.175 3.325 1.175 3.095 0.885 3.095 0.885 3.325 0.945 3.325 0.945 3.465 0.345 3.465 0.345 3.325 0.405 3.325 0.405 3.095 ;
-        POLYGON 0.975 0.380 0.975 0.610 1.770 0.610 1.770 3.095 1.710 3.095 1.710 3.325 2.000 3.325 2.000 3.095 1.940 3.095 1.940 0.610 4.125 0.610 4.125 3.095 4.065 3.095 4.065 3.325 4.355 3.325 4.355 3.095 4.295 3.095 4.295 0.610 4.355 0.610 4.355 0.380 ;
+        POLYGON 0.115 3.165 0.115 3.395 0.175 3.395 0.175 3.675 3.875 3.675 3.875 3.395 3.935 3.395 3.935 3.165 3.645 3.165 3.645 3.395 3.705 3.395 3.705 3.535 2.420 3.535 2.420 3.395 2.480 3.395 2.480 3.165 2.190 3.165 2.190 3.395 2.250 3.395 2.250 3.535 1.115 3.535 1.115 3.395 1.175 3.395 1.175 3.165 0.885 3.165 0.885 3.395 0.945 3.395 0.945 3.535 0.345 3.535 0.345 3.395 0.405 3.395 0.405 3.165 ;
+        POLYGON 0.975 0.380 0.975 0.610 1.770 0.610 1.770 3.165 1.710 3.165 1.710 3.395 2.000 3.395 2.000 3.165 1.940 3.165 1.940 0.610 4.185 0.610 4.185 3.165 4.125 3.165 4.125 3.395 4.415 3.395 4.415 3.165 4.355 3.165 4.355 0.610 4.415 0.610 4.415 0.380 ;
   END
 END kitedge_DFF
+
+MACRO kitedge_DLYBUF
+  CLASS CORE ;
+  FOREIGN kitedge_DLYBUF ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.140 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE kitedge_12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 0.235 1.365 0.235 1.445 0.145 1.445 0.145 1.615 0.235 1.615 0.235 1.695 0.405 1.695 0.405 1.365 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.140 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 4.140 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 4.140 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 3.775 0.265 3.775 3.810 3.945 3.810 3.945 1.955 3.995 1.955 3.995 1.785 3.945 1.785 3.945 0.265 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        POLYGON 3.345 2.800 3.345 3.995 2.165 3.995 2.165 3.150 1.995 3.150 1.995 3.995 0.360 3.995 0.360 3.150 0.190 3.150 0.190 3.995 0.000 3.995 0.000 4.165 4.140 4.165 4.140 3.995 3.515 3.995 3.515 2.800 ;
+        POLYGON 0.620 0.320 0.620 3.820 0.790 3.820 0.790 2.375 0.995 2.375 0.995 2.045 0.790 2.045 0.790 0.320 ;
+        POLYGON 1.165 0.320 1.165 3.820 1.335 3.820 1.335 1.955 2.410 1.955 2.410 2.035 2.580 2.035 2.580 1.705 2.410 1.705 2.410 1.785 1.335 1.785 1.335 0.320 ;
+        POLYGON 2.825 0.320 2.825 3.820 2.995 3.820 2.995 1.955 3.345 1.955 3.345 2.035 3.515 2.035 3.515 1.705 3.345 1.705 3.345 1.785 2.995 1.785 2.995 0.320 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.190 0.085 0.190 0.650 0.360 0.650 0.360 0.085 1.995 0.085 1.995 0.650 2.165 0.650 2.165 0.085 3.345 0.085 3.345 0.935 3.515 0.935 3.515 0.085 4.140 0.085 4.140 -0.085 ;
+  END
+END kitedge_DLYBUF
 
 MACRO kitedge_FILL1
   CLASS CORE SPACER ;
@@ -440,7 +572,7 @@ MACRO kitedge_LATCHN
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.555 0.830 1.555 1.445 1.525 1.445 1.525 1.615 1.555 1.615 1.555 2.875 1.725 2.875 1.725 0.830 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
     END
   END D
   PIN GN
@@ -456,7 +588,7 @@ MACRO kitedge_LATCHN
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 4.380 0.545 4.380 1.445 4.285 1.445 4.285 1.615 4.380 1.615 4.380 3.225 4.550 3.225 4.550 0.545 ;
+        POLYGON 4.440 0.545 4.440 3.295 4.610 3.295 4.610 1.955 4.915 1.955 4.915 1.785 4.610 1.785 4.610 0.545 ;
     END
   END Q
   PIN VGND
@@ -495,19 +627,19 @@ MACRO kitedge_LATCHN
   END VPWR
   OBS
       LAYER li1 ;
-        POLYGON 0.605 2.205 0.605 3.995 0.000 3.995 0.000 4.165 5.060 4.165 5.060 3.995 4.120 3.995 4.120 2.215 3.950 2.215 3.950 3.995 3.085 3.995 3.085 2.265 2.915 2.265 2.915 3.995 0.775 3.995 0.775 2.205 ;
-        RECT 0.945 3.045 1.115 3.375 ;
-        RECT 1.770 3.045 1.940 3.375 ;
-        RECT 2.250 3.045 2.420 3.375 ;
-        RECT 0.175 0.830 0.345 3.295 ;
-        RECT 1.035 0.410 1.205 2.875 ;
-        POLYGON 3.430 0.830 3.430 1.815 2.530 1.815 2.530 1.985 3.430 1.985 3.430 2.875 3.600 2.875 3.600 1.985 4.040 1.985 4.040 2.065 4.210 2.065 4.210 1.735 4.040 1.735 4.040 1.815 3.600 1.815 3.600 0.830 ;
-        POLYGON 2.010 0.830 2.010 2.595 2.180 2.595 2.180 1.565 3.090 1.565 3.090 1.645 3.260 1.645 3.260 1.315 3.090 1.315 3.090 1.395 2.180 1.395 2.180 0.830 ;
-        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.915 0.085 2.915 1.160 3.085 1.160 3.085 0.085 3.950 0.085 3.950 1.215 4.120 1.215 4.120 0.085 5.060 0.085 5.060 -0.085 ;
+        POLYGON 0.605 2.275 0.605 3.995 0.000 3.995 0.000 4.165 5.060 4.165 5.060 3.995 4.180 3.995 4.180 2.285 4.010 2.285 4.010 3.995 3.145 3.995 3.145 2.335 2.975 2.335 2.975 3.995 0.775 3.995 0.775 2.275 ;
+        RECT 0.945 3.115 1.115 3.445 ;
+        RECT 1.770 3.115 1.940 3.445 ;
+        RECT 2.250 3.115 2.420 3.445 ;
+        RECT 0.175 0.830 0.345 3.365 ;
+        RECT 1.035 0.410 1.205 2.945 ;
+        POLYGON 3.490 0.830 3.490 1.885 2.590 1.885 2.590 2.055 3.490 2.055 3.490 2.945 3.660 2.945 3.660 1.635 4.100 1.635 4.100 1.715 4.270 1.715 4.270 1.385 4.100 1.385 4.100 1.465 3.660 1.465 3.660 0.830 ;
+        POLYGON 2.010 0.830 2.010 2.665 2.180 2.665 2.180 1.635 3.150 1.635 3.150 1.715 3.320 1.715 3.320 1.385 3.150 1.385 3.150 1.465 2.180 1.465 2.180 0.830 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.975 0.085 2.975 1.160 3.145 1.160 3.145 0.085 4.010 0.085 4.010 1.215 4.180 1.215 4.180 0.085 5.060 0.085 5.060 -0.085 ;
         RECT 2.250 0.330 2.420 0.660 ;
       LAYER met1 ;
-        POLYGON 0.115 3.095 0.115 3.325 0.175 3.325 0.175 3.605 2.420 3.605 2.420 3.325 2.480 3.325 2.480 3.095 2.190 3.095 2.190 3.325 2.250 3.325 2.250 3.465 1.115 3.465 1.115 3.325 1.175 3.325 1.175 3.095 0.885 3.095 0.885 3.325 0.945 3.325 0.945 3.465 0.345 3.465 0.345 3.325 0.405 3.325 0.405 3.095 ;
-        POLYGON 0.975 0.380 0.975 0.610 1.770 0.610 1.770 3.095 1.710 3.095 1.710 3.325 2.000 3.325 2.000 3.095 1.940 3.095 1.940 0.610 2.480 0.610 2.480 0.380 ;
+        POLYGON 0.115 3.165 0.115 3.395 0.175 3.395 0.175 3.675 2.420 3.675 2.420 3.395 2.480 3.395 2.480 3.165 2.190 3.165 2.190 3.395 2.250 3.395 2.250 3.535 1.115 3.535 1.115 3.395 1.175 3.395 1.175 3.165 0.885 3.165 0.885 3.395 0.945 3.395 0.945 3.535 0.345 3.535 0.345 3.395 0.405 3.395 0.405 3.165 ;
+        POLYGON 0.975 0.380 0.975 0.610 1.770 0.610 1.770 3.165 1.710 3.165 1.710 3.395 2.000 3.395 2.000 3.165 1.940 3.165 1.940 0.610 2.480 0.610 2.480 0.380 ;
   END
 END kitedge_LATCHN
 
@@ -523,7 +655,7 @@ MACRO kitedge_LATCHP
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.555 0.830 1.555 1.445 1.525 1.445 1.525 1.615 1.555 1.615 1.555 2.875 1.725 2.875 1.725 0.830 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
     END
   END D
   PIN G
@@ -539,7 +671,7 @@ MACRO kitedge_LATCHP
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 4.380 0.545 4.380 1.445 4.285 1.445 4.285 1.615 4.380 1.615 4.380 3.225 4.550 3.225 4.550 0.545 ;
+        POLYGON 4.440 0.545 4.440 3.295 4.610 3.295 4.610 1.955 4.915 1.955 4.915 1.785 4.610 1.785 4.610 0.545 ;
     END
   END Q
   PIN VGND
@@ -578,19 +710,19 @@ MACRO kitedge_LATCHP
   END VPWR
   OBS
       LAYER li1 ;
-        POLYGON 0.605 2.205 0.605 3.995 0.000 3.995 0.000 4.165 5.060 4.165 5.060 3.995 4.120 3.995 4.120 2.215 3.950 2.215 3.950 3.995 3.085 3.995 3.085 2.265 2.915 2.265 2.915 3.995 0.775 3.995 0.775 2.205 ;
-        RECT 0.945 3.045 1.115 3.375 ;
-        RECT 1.770 3.045 1.940 3.375 ;
-        RECT 2.250 3.045 2.420 3.375 ;
-        RECT 0.175 0.830 0.345 3.295 ;
-        RECT 1.035 0.410 1.205 2.875 ;
-        POLYGON 3.430 0.830 3.430 1.815 2.530 1.815 2.530 1.985 3.430 1.985 3.430 2.875 3.600 2.875 3.600 1.985 4.040 1.985 4.040 2.065 4.210 2.065 4.210 1.735 4.040 1.735 4.040 1.815 3.600 1.815 3.600 0.830 ;
-        POLYGON 2.010 0.830 2.010 2.595 2.180 2.595 2.180 1.565 3.090 1.565 3.090 1.645 3.260 1.645 3.260 1.315 3.090 1.315 3.090 1.395 2.180 1.395 2.180 0.830 ;
-        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.915 0.085 2.915 1.160 3.085 1.160 3.085 0.085 3.950 0.085 3.950 1.215 4.120 1.215 4.120 0.085 5.060 0.085 5.060 -0.085 ;
+        POLYGON 0.605 2.275 0.605 3.995 0.000 3.995 0.000 4.165 5.060 4.165 5.060 3.995 4.180 3.995 4.180 2.285 4.010 2.285 4.010 3.995 3.145 3.995 3.145 2.335 2.975 2.335 2.975 3.995 0.775 3.995 0.775 2.275 ;
+        RECT 0.945 3.115 1.115 3.445 ;
+        RECT 1.770 3.115 1.940 3.445 ;
+        RECT 2.250 3.115 2.420 3.445 ;
+        RECT 0.175 0.830 0.345 3.365 ;
+        RECT 1.035 0.410 1.205 2.945 ;
+        POLYGON 3.490 0.830 3.490 1.885 2.590 1.885 2.590 2.055 3.490 2.055 3.490 2.945 3.660 2.945 3.660 1.635 4.100 1.635 4.100 1.715 4.270 1.715 4.270 1.385 4.100 1.385 4.100 1.465 3.660 1.465 3.660 0.830 ;
+        POLYGON 2.010 0.830 2.010 2.665 2.180 2.665 2.180 1.635 3.150 1.635 3.150 1.715 3.320 1.715 3.320 1.385 3.150 1.385 3.150 1.465 2.180 1.465 2.180 0.830 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.975 0.085 2.975 1.160 3.145 1.160 3.145 0.085 4.010 0.085 4.010 1.215 4.180 1.215 4.180 0.085 5.060 0.085 5.060 -0.085 ;
         RECT 1.770 0.330 1.940 0.660 ;
       LAYER met1 ;
-        POLYGON 0.115 3.095 0.115 3.325 0.175 3.325 0.175 3.605 1.940 3.605 1.940 3.325 2.000 3.325 2.000 3.095 1.710 3.095 1.710 3.325 1.770 3.325 1.770 3.465 1.115 3.465 1.115 3.325 1.175 3.325 1.175 3.095 0.885 3.095 0.885 3.325 0.945 3.325 0.945 3.465 0.345 3.465 0.345 3.325 0.405 3.325 0.405 3.095 ;
-        POLYGON 0.975 0.380 0.975 0.610 2.250 0.610 2.250 3.095 2.190 3.095 2.190 3.325 2.480 3.325 2.480 3.095 2.420 3.095 2.420 0.610 2.480 0.610 2.480 0.380 ;
+        POLYGON 0.115 3.165 0.115 3.395 0.175 3.395 0.175 3.675 1.940 3.675 1.940 3.395 2.000 3.395 2.000 3.165 1.710 3.165 1.710 3.395 1.770 3.395 1.770 3.535 1.115 3.535 1.115 3.395 1.175 3.395 1.175 3.165 0.885 3.165 0.885 3.395 0.945 3.395 0.945 3.535 0.345 3.535 0.345 3.395 0.405 3.395 0.405 3.165 ;
+        POLYGON 0.975 0.380 0.975 0.610 2.250 0.610 2.250 3.165 2.190 3.165 2.190 3.395 2.480 3.395 2.480 3.165 2.420 3.165 2.420 0.610 2.480 0.610 2.480 0.380 ;
   END
 END kitedge_LATCHP
 
