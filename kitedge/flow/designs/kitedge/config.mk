@@ -1,0 +1,18 @@
+# pipe8 on the Kitedge platform
+export KITEDGE_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../../../..)
+export DESIGN_NAME   = pipe8
+export DESIGN_NICKNAME = pipe8
+export PLATFORM      = kitedge
+export PLATFORM_DIR  = $(KITEDGE_ROOT)/kitedge/flow/platform
+export VERILOG_FILES = $(KITEDGE_ROOT)/kitedge/flow/designs/src/pipe8.v
+export SDC_FILE      = $(KITEDGE_ROOT)/kitedge/flow/designs/src/constraint.sdc
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export TNS_END_PERCENT = 100
+export REMOVE_CELLS_FOR_EQY = kitedge_TAP*
+# KITEDGE_FLOPS=dff (the design as specified) or latchpair (bring-up: registers as
+# LATCHP master-slave pairs, platform/cells_dff_latchpair.v)
+KITEDGE_FLOPS ?= dff
+ifeq ($(KITEDGE_FLOPS),latchpair)
+export DFF_MAP_FILE = $(PLATFORM_DIR)/cells_dff_latchpair.v
+endif
