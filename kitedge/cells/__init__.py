@@ -27,6 +27,8 @@ CELLS: dict[str, tuple[str, dict]] = {
     "LATCHP": ("latch", {"polarity": "P"}),
     "LATCHN": ("latch", {"polarity": "N"}),
     "DFF": ("dff", {}),
+    "XOR2": ("xor2", {}),
+    "OR4": ("or4", {}),
 }
 
 
