@@ -870,6 +870,100 @@ MACRO kitedge_NOR2
   END
 END kitedge_NOR2
 
+MACRO kitedge_OR4
+  CLASS CORE ;
+  FOREIGN kitedge_OR4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.760 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE kitedge_12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 2.125 2.425 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 1.445 1.995 1.615 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.235 2.125 1.695 2.295 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.805 1.445 1.235 1.615 ;
+    END
+  END D
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.760 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.760 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 0.195 0.265 0.195 0.765 0.145 0.765 0.145 0.935 0.365 0.935 0.365 0.265 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        POLYGON 0.625 2.800 0.625 3.995 0.000 3.995 0.000 4.165 2.760 4.165 2.760 3.995 0.795 3.995 0.795 2.800 ;
+        RECT 0.195 2.800 0.365 3.810 ;
+        RECT 2.390 2.800 2.560 3.810 ;
+        POLYGON 1.100 0.320 1.100 1.105 0.325 1.105 0.325 1.285 0.655 1.285 0.655 1.275 2.560 1.275 2.560 1.105 2.130 1.105 2.130 0.320 1.960 0.320 1.960 1.105 1.270 1.105 1.270 0.320 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.625 0.085 0.625 0.650 0.795 0.650 0.795 0.085 1.530 0.085 1.530 0.650 1.700 0.650 1.700 0.085 2.390 0.085 2.390 0.650 2.560 0.650 2.560 0.085 2.760 0.085 2.760 -0.085 ;
+      LAYER met1 ;
+        RECT 0.165 0.380 0.395 3.110 ;
+        RECT 2.360 1.045 2.590 3.110 ;
+  END
+END kitedge_OR4
+
 MACRO kitedge_TAP
   CLASS CORE WELLTAP ;
   FOREIGN kitedge_TAP ;
@@ -1031,5 +1125,84 @@ MACRO kitedge_TIELO
         POLYGON 0.000 -0.085 0.000 0.085 0.390 0.085 0.390 0.650 0.560 0.650 0.560 0.085 1.380 0.085 1.380 -0.085 ;
   END
 END kitedge_TIELO
+
+MACRO kitedge_XOR2
+  CLASS CORE ;
+  FOREIGN kitedge_XOR2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE kitedge_12t_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 1.230 2.135 1.230 2.305 2.445 2.305 2.445 2.635 2.615 2.635 2.615 2.305 2.950 2.305 2.950 2.135 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 0.605 1.785 0.605 1.795 0.540 1.795 0.540 1.965 2.470 1.965 2.470 1.795 0.775 1.795 0.775 1.785 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.220 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.220 4.320 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.265 1.695 0.935 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        POLYGON 0.620 3.150 0.620 3.995 0.000 3.995 0.000 4.165 3.220 4.165 3.220 3.995 2.555 3.995 2.555 3.150 2.385 3.150 2.385 3.995 0.790 3.995 0.790 3.150 ;
+        POLYGON 0.190 0.320 0.190 3.820 0.360 3.820 0.360 2.505 0.830 2.505 0.830 2.585 1.000 2.585 1.000 2.255 0.830 2.255 0.830 2.335 0.360 2.335 0.360 1.285 2.470 1.285 2.470 1.115 0.360 1.115 0.360 0.320 ;
+        RECT 2.860 3.150 3.030 3.820 ;
+        RECT 1.525 2.800 1.695 3.810 ;
+        POLYGON 2.860 0.320 2.860 1.455 1.660 1.455 1.660 1.625 3.030 1.625 3.030 0.320 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.620 0.085 0.620 0.650 0.790 0.650 0.790 0.085 2.385 0.085 2.385 0.650 2.555 0.650 2.555 0.085 3.220 0.085 3.220 -0.085 ;
+      LAYER met1 ;
+        RECT 2.830 0.380 3.060 3.460 ;
+        RECT 1.495 0.380 1.725 3.110 ;
+  END
+END kitedge_XOR2
 
 END LIBRARY
