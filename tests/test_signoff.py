@@ -90,3 +90,44 @@ def test_damaged_spacing_is_caught_by_both_decks(tmp_path):
     k = klayout_deck.drc(gds, name, tmp_path / "k.lyrdb")
     assert any("li.3" in r for r in m), m
     assert any("li.3" in r for r in k), k
+
+
+def _lvs_of(cell, gds):
+    return signoff.lvs(cell, gds=gds)
+
+
+def test_damaged_gate_contact_removed_fails_lvs(tmp_path):
+    """INV_X1 with the licons of its poly (gate) contact removed: A reaches no gate."""
+    def cut(ly, top):
+        npc = db.Region(top.shapes(_layer(ly, "npc")))
+        lic = top.shapes(_layer(ly, "licon1"))
+        gone = [s for s in lic.each() if not (db.Region(s.bbox()) & npc).is_empty()]
+        assert gone
+        for s in gone:
+            lic.erase(s)
+    gds, _ = _damaged("INV_X1", cut, tmp_path)
+    assert not _lvs_of("INV_X1", gds).ok
+
+
+def test_damaged_inputs_swapped_fails_lvs(tmp_path):
+    """DFF with its D and CLK pin labels swapped."""
+    def swap(ly, top):
+        for li in (_layer(ly, "li1_label"), _layer(ly, "li1_pin")):
+            for s in top.shapes(li).each():
+                if s.is_text() and s.text_string in ("D", "CLK"):
+                    s.text_string = "CLK" if s.text_string == "D" else "D"
+    gds, _ = _damaged("DFF", swap, tmp_path)
+    assert not _lvs_of("DFF", gds).ok
+
+
+def test_damaged_inner_node_cut_fails_lvs(tmp_path):
+    """DFF with the mcons of its internal met1 jumpers removed (rails untouched)."""
+    from kitedge.template import H
+    def cut(ly, top):
+        m = top.shapes(_layer(ly, "mcon"))
+        gone = [s for s in m.each() if 0.5 < s.dbbox().center().y < H - 0.5]
+        assert gone
+        for s in gone:
+            m.erase(s)
+    gds, _ = _damaged("DFF", cut, tmp_path)
+    assert not _lvs_of("DFF", gds).ok
