@@ -7,13 +7,14 @@
 #   make signoff     per-cell DRC / LVS / extracted simulation, one job per cell (make -j)
 #   make views       regenerate lib/ (LEF, Liberty tt and ss)
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
+#   make block       pipe8 through ORFS (Kitedge platform + sky130hd), STA/DRC/LVS/sim -> reports/block.md
 SHELL   := bash
 VENV    := .venv
 PY      := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv library rules primitives signoff views tapspacing test clean
+.PHONY: all venv library rules primitives signoff views tapspacing block test clean
 all: library
 
 $(VENV)/.done: requirements.txt
@@ -43,6 +44,10 @@ views: venv
 
 tapspacing: venv
 	$(PY) -m kitedge.checks.latchup
+
+# KITEDGE_FLOPS=latchpair: registers as LATCHP pairs (bring-up while DFF D has no access point)
+block: library
+	NUM_CORES=2 $(PY) -m kitedge.flow.block --flops $${KITEDGE_FLOPS:-dff}
 
 test: venv
 	$(PY) -m pytest -n $(JOBS) tests

@@ -7,6 +7,9 @@ export PLATFORM_DIR  = $(KITEDGE_ROOT)/kitedge/flow/platform
 export VERILOG_FILES = $(KITEDGE_ROOT)/kitedge/flow/designs/src/pipe8.v
 export SDC_FILE      = $(KITEDGE_ROOT)/kitedge/flow/designs/src/constraint.sdc
 export CORE_UTILIZATION = 40
+# 2 um core margin: with the default, a met1-met4 PDN via stack at the core edge came
+# within 0.18 um of an IO pin on met3 (Magic met3.2; the router did not flag it)
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 export REMOVE_CELLS_FOR_EQY = kitedge_TAP*
