@@ -1,0 +1,647 @@
+"""Monte Carlo of the Razor II flip-flop (kitedge_RZ2DFF) followed by kitedge_ERRSYNC.
+
+ONE ngspice session per corner (tt_mm, ss_mm: process corner + local mismatch) loops
+over samples: `setseed N` + `reset` draws mismatch sample N reproducibly, one transient
+per sample holds every test cycle, and `meas` statements read the results (no waveform
+files). The two corners run as two parallel ngspice processes.
+
+Netlists are passed in (the hand schematics now, Magic extractions later): both cells
+are instantiated by port NAME, read from their .subckt lines.
+
+Each sample's transient (CLK period PERIOD, high time HIGH; event times are D's 50 %
+crossing relative to CLK's 50 % rising crossing):
+  * early data: D settles (rise and fall) EARLY_NS before CLK rises, down to the library
+    setup time SETUP_NS -> must give NO error (ERR_OUT of the next cycle = 0, raw ERR
+    before the next rise = 0) and Q = new D;
+  * borrowing: D moves BORROW_NS after CLK rises (while DC is still low): reported,
+    not asserted (late capture without error is the intended behaviour there, but its
+    end depends on the TD response: see the measured margin);
+  * late data: D moves at LATE_NS after CLK rises (rise and fall) -> an event counts as
+    "must detect" if it lies inside [window open + guard, CLK fall - latch setup], where
+      open + guard = mean + 4 sigma (over the corner's samples) of DC reaching 90 % VDD
+                     (footer fully on) after CLK rises,
+      latch setup  = mean + 4 sigma of the transparent D -> NB delay (storage node flipped)
+    both MEASURED in this same run; must-detect events need ERR_OUT = 1 next cycle and
+    Q = the late value at the end of the cycle. Late-grid points outside that interval
+    are reported as edge events, not asserted.
+Measured per sample (first early pair, both N directions):
+  * DC low-pulse width (50 % to 50 %), DC fall/rise after CLK rise;
+  * false-error margin = DC rising through 20 % VDD (footer starts to conduct) minus the
+    END of the TD response to the normal clock-to-N transition (the late gate of the
+    conducting pulse stack, X2 for N rising / X3 for N falling, falling through 20 % VDD:
+    that stack is off); the worse of the two directions per sample.
+Planted fault (`plant_dc_stuck`): a copy of the flop whose TD devices have their DC gate
+cut and tied to a rail. Stuck at 1 (VPWR): footer always on, precharge always off: the
+detector is enabled at the normal clock-to-N transition, so early data gives FALSE errors
+(ERR can then never clear: only the DC low pulse precharges DYN). Stuck at 0 (VGND):
+precharge always on, footer off: ERR never rises, every late event is MISSED.
+
+CLI: python -m kitedge.checks.razor_mc [--samples 1000] [--report reports/razor_mc.md]
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..tools import BUILD, REPO, ToolError, pdk_file, tool
+from .logic_equiv import subckt_ports
+
+VDD = 1.8
+PERIOD = 2.5          # ns
+HIGH = 1.25           # ns, CLK high time (50 % to 50 %)
+SLEW = 0.05           # ns, CLK and D 0-100 % ramps
+T0 = 1.0              # ns, first CLK rise (50 %)
+SETUP_NS = 0.05       # library setup time (early data must settle this long before CLK)
+EARLY_NS = (1.0, 0.3, 0.1, SETUP_NS)
+BORROW_NS = (0.03,)
+LATE_NS = (0.50, 0.70, 0.90, 1.10)
+TSTEP_PS = 20         # transient step (= max internal step): 20 ps
+K_SIGMA = 4.0         # guards = mean + K_SIGMA * sigma of the measured quantity
+CORNERS = ("tt_mm", "ss_mm")
+LOAD_Q_FF = 5.0
+LOAD_ERR_FF = 2.0     # wiring / OR-tree input on ERR besides ERRSYNC
+PROBES = {"dc": "dc", "n": "n", "nb": "nb", "x2": "x2", "x3": "x3"}
+
+SCH = REPO / "schematics"
+FF_NETLIST = SCH / "RZ2DFF.spice"
+SYNC_NETLIST = SCH / "ERRSYNC.spice"
+
+
+# ------------------------------------------------------------------ events
+
+@dataclass(frozen=True)
+class Event:
+    kind: str          # 'early' | 'borrow' | 'late'
+    t: float           # ns: early = before the rise, borrow/late = after the rise
+    rising: bool       # direction of D
+    cycle: int
+
+
+def events() -> list[Event]:
+    """Test cycles in order; D is 0 before and after every pair (rise, fall)."""
+    ev: list[Event] = []
+    cyc = 1            # cycle 0 initialises (D = 0 captured)
+    for kind, times in (("early", EARLY_NS), ("borrow", BORROW_NS), ("late", LATE_NS)):
+        for t in times:
+            for rising in (True, False):
+                ev.append(Event(kind, t, rising, cyc))
+                cyc += 1
+    return ev
+
+
+def n_cycles() -> int:
+    return len(events()) + 2      # + init cycle + one rise to synchronise the last flag
+
+
+def rise_at(cycle: int) -> float:
+    return T0 + cycle * PERIOD
+
+
+def d_pwl() -> str:
+    pts = [(0.0, 0)]
+    for e in events():
+        t50 = rise_at(e.cycle) + (-e.t if e.kind == "early" else e.t)
+        v0, v1 = (0, 1) if e.rising else (1, 0)
+        pts += [(t50 - SLEW / 2, v0), (t50 + SLEW / 2, v1)]
+    return " ".join(f"{t:.4f}n {v * VDD:g}" for t, v in pts)
+
+
+# ------------------------------------------------------------------ netlist helpers
+
+def _subckt_name(netlist: Path, prefer: str) -> str:
+    names = re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)
+    for n in names:
+        if n.lower() == prefer.lower():
+            return n
+    if len(names) == 1:
+        return names[0]
+    raise ValueError(f"{netlist}: no .subckt {prefer} among {names}")
+
+
+def _subckt_lines(netlist: Path, subckt: str) -> list[str]:
+    out, inside = [], False
+    for ln in Path(netlist).read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1:
+            inside = tok[1].lower() == subckt.lower()
+            continue
+        if tok and tok[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            out.append(ln)
+    return out
+
+
+def transistor_count(netlist: Path, subckt: str | None = None) -> int:
+    sub = _subckt_name(netlist, subckt or "")
+    return sum(1 for ln in _subckt_lines(netlist, sub)
+               if ln.strip() and ln.strip()[0].upper() in "XM"
+               and re.search(r"(nfet|pfet)", ln, re.I))
+
+
+def plant_dc_stuck(netlist: Path, out: Path, level: int = 1, subckt: str = "kitedge_RZ2DFF",
+                   dc_net: str = "DC") -> Path:
+    """Copy `netlist` with every device GATE on net `dc_net` (the TD's precharge pfet,
+    footer nfet) cut from DC and tied to VPWR (level 1) or VGND (level 0). The DC
+    generator itself (which drives DC) is left in place."""
+    rail = "VPWR" if level else "VGND"
+    lines, inside, n = [], False, 0
+    for ln in Path(netlist).read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt" and len(tok) > 1:
+            inside = tok[1].lower() == subckt.lower()
+        elif tok and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok and tok[0][0].upper() in "XM" and len(tok) > 5 \
+                and tok[2].lower() == dc_net.lower():
+            tok[2] = rail
+            ln = " ".join(tok)
+            n += 1
+        lines.append(ln)
+    if not n:
+        raise ValueError(f"no device gate on {dc_net} in {subckt} of {netlist}")
+    hdr = (f"* PLANTED FAULT (kitedge.checks.razor_mc.plant_dc_stuck): copy of {Path(netlist).name}"
+           f" with the DC gate of the {n} transition-detector devices cut and tied to {rail}"
+           f" (DC stuck at {level}).\n")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(hdr + "\n".join(lines) + "\n")
+    return out
+
+
+# ------------------------------------------------------------------ deck
+
+def _instance(name: str, netlist: Path, subckt: str, conn: dict[str, str]) -> str:
+    ports = subckt_ports(netlist, subckt)
+    nodes = []
+    for p in ports:
+        if p.upper() not in conn:
+            raise ValueError(f"{subckt}: unexpected port {p} (ports {ports})")
+        nodes.append(conn[p.upper()])
+    return f"{name} {' '.join(nodes)} {subckt}"
+
+
+def _meas(ff: str) -> tuple[list[str], list[str]]:
+    """meas statements and the names echoed per sample."""
+    p = {k: f"{ff}.{v}" for k, v in PROBES.items()}
+    m: list[str] = []
+    names: list[str] = []
+    ev = events()
+
+    def add(name, stmt):
+        m.append(f"meas tran {name} {stmt}")
+        names.append(name)
+
+    # characterisation on the first early pair (N rises at the clock, then falls)
+    for e in ev[:2]:
+        tr = rise_at(e.cycle)
+        td = f"td={tr - 0.3:.4f}n"
+        s = "r" if e.rising else "f"
+        add(f"clk_{s}", f"when v(clk)={VDD / 2} rise=1 {td}")
+        add(f"dcf_{s}", f"when v({p['dc']})={VDD / 2} fall=1 {td}")
+        add(f"dcr_{s}", f"when v({p['dc']})={VDD / 2} rise=1 {td}")
+        add(f"dcr20_{s}", f"when v({p['dc']})={0.2 * VDD} rise=1 {td}")
+        add(f"dcr90_{s}", f"when v({p['dc']})={0.9 * VDD} rise=1 {td}")
+        add(f"n_{s}", f"when v({p['n']})={VDD / 2} cross=1 {td}")
+        late = p["x2"] if e.rising else p["x3"]
+        add(f"tde_{s}", f"when v({late})={0.2 * VDD} fall=1 {td}")
+    # latch D -> NB delay on the first late pair
+    for e in [x for x in ev if x.kind == "late"][:2]:
+        t50 = rise_at(e.cycle) + e.t
+        s = "r" if e.rising else "f"
+        add(f"dnb_{s}", f"when v({p['nb']})={VDD / 2} cross=1 td={t50 - 0.02:.4f}n")
+        names.append(f"dnb0_{s}")
+        m.append(f"let dnb0_{s} = {t50 * 1e-9:.6e}")
+    # per event: ERR_OUT next cycle, raw ERR before next rise, Q at end of cycle
+    for e in ev:
+        nxt = rise_at(e.cycle + 1)
+        add(f"eo{e.cycle}", f"find v(errout) at={nxt + HIGH:.4f}n")
+        add(f"er{e.cycle}", f"find v(err) at={nxt - 0.3:.4f}n")
+        add(f"q{e.cycle}", f"find v(q) at={nxt - 0.3:.4f}n")
+    return m, names
+
+
+def deck(ff_netlist: Path, sync_netlist: Path, corner: str, samples: int,
+         first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
+         sync_subckt: str = "kitedge_ERRSYNC") -> tuple[str, list[str]]:
+    ff_sub = _subckt_name(ff_netlist, ff_subckt)
+    sy_sub = _subckt_name(sync_netlist, sync_subckt)
+    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    tstop = rise_at(n_cycles())
+    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
+    meas, names = _meas("xff")
+    incl = [f".include {Path(ff_netlist).resolve()}"]
+    if Path(sync_netlist).resolve() != Path(ff_netlist).resolve():
+        incl.append(f".include {Path(sync_netlist).resolve()}")
+    d = [f"* razor_mc {ff_sub} -> {sy_sub} @ {corner}",
+         f".lib {lib} {corner}",
+         ".option scale=1.0u",
+         ".temp 25",
+         *incl,
+         f"Vvpwr vpwr 0 {VDD}",
+         f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n "
+         f"{HIGH - SLEW:.4f}n {PERIOD}n)",
+         f"Vd d 0 PWL({d_pwl()})",
+         _instance("Xff", ff_netlist, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err", **sup}),
+         _instance("Xsync", sync_netlist, sy_sub,
+                   {"ERR_IN": "err", "CLK": "clk", "ERR_OUT": "errout", **sup}),
+         f"Cq q 0 {LOAD_Q_FF}f",
+         f"Cerr err 0 {LOAD_ERR_FF}f",
+         f"Ceo errout 0 {LOAD_Q_FF}f",
+         ".control",
+         f"let run = {first_seed}",
+         f"while run < {first_seed + samples}",
+         "  setseed $&run",
+         "  reset",
+         f"  tran {TSTEP_PS}p {tstop:.4f}n",
+         *("  " + x for x in meas),
+         '  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names) + '"',
+         "  destroy all",
+         "  let run = run + 1",
+         "end",
+         ".endc",
+         ".end"]
+    return "\n".join(d) + "\n", names
+
+
+# ------------------------------------------------------------------ run + analysis
+
+@dataclass
+class Sample:
+    seed: int
+    v: dict[str, float | None]
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    samples: list[Sample]
+    seconds: float
+    stats: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def false_errors(self) -> int:
+        return self.counts.get("false", 0)
+
+    @property
+    def missed_errors(self) -> int:
+        return self.counts.get("missed", 0)
+
+
+def _parse(text: str, names: list[str]) -> list[Sample]:
+    out = []
+    for ln in text.splitlines():
+        if not ln.startswith("@R "):
+            continue
+        f = ln.split()
+        seed = int(float(f[1]))
+        v: dict[str, float | None] = {n: None for n in names}
+        for tok in f[2:]:
+            k, _, val = tok.partition("=")
+            try:
+                v[k] = float(val)
+            except ValueError:
+                v[k] = None
+        out.append(Sample(seed, v))
+    return out
+
+
+def run_corner(corner: str, samples: int, ff_netlist: Path = FF_NETLIST,
+               sync_netlist: Path = SYNC_NETLIST, work: Path | None = None,
+               first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF") -> CornerResult:
+    work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{corner}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
+    text, names = deck(Path(ff_netlist), Path(sync_netlist), corner, samples, first_seed,
+                       ff_subckt=ff_subckt)
+    (work / "mc.sp").write_text(text)
+    t0 = time.time()
+    with open(work / "ngspice.log", "w") as log:
+        cp = subprocess.run([tool("ngspice"), "-b", "mc.sp"], cwd=work, stdout=log,
+                            stderr=subprocess.STDOUT, text=True, timeout=6 * 3600)
+    secs = time.time() - t0
+    res = _parse((work / "ngspice.log").read_text(), names)
+    if cp.returncode != 0 or len(res) != samples:
+        raise ToolError(f"ngspice MC {corner}: {len(res)}/{samples} samples "
+                        f"(rc {cp.returncode}), see {work / 'ngspice.log'}")
+    return analyse(CornerResult(corner, res, secs))
+
+
+def _st(xs: list[float]) -> dict:
+    xs = [x for x in xs if x is not None and math.isfinite(x)]
+    if not xs:
+        return {"n": 0}
+    return {"n": len(xs), "mean": statistics.fmean(xs),
+            "sigma": statistics.stdev(xs) if len(xs) > 1 else 0.0,
+            "min": min(xs), "max": max(xs)}
+
+
+def _lvl(v: float | None) -> int | None:
+    if v is None:
+        return None
+    return 1 if v > 0.9 * VDD else 0 if v < 0.1 * VDD else None
+
+
+def analyse(r: CornerResult) -> CornerResult:
+    ns = 1e9
+    per: dict[str, list] = {k: [] for k in ("width", "dcf", "dcr", "dc90", "margin",
+                                            "margin_r", "margin_f", "tdend", "dnb")}
+    for s in r.samples:
+        v = s.v
+        try:
+            for d in "rf":
+                c = v[f"clk_{d}"]
+                per["width"].append((v[f"dcr_{d}"] - v[f"dcf_{d}"]) * ns)
+                per["dcf"].append((v[f"dcf_{d}"] - c) * ns)
+                per["dcr"].append((v[f"dcr_{d}"] - c) * ns)
+                per["dc90"].append((v[f"dcr90_{d}"] - c) * ns)
+                per["tdend"].append((v[f"tde_{d}"] - c) * ns)
+            mr = (v["dcr20_r"] - v["tde_r"]) * ns
+            mf = (v["dcr20_f"] - v["tde_f"]) * ns
+            per["margin_r"].append(mr)
+            per["margin_f"].append(mf)
+            per["margin"].append(min(mr, mf))
+            per["dnb"].append(max(v["dnb_r"] - v["dnb0_r"], v["dnb_f"] - v["dnb0_f"]) * ns)
+        except TypeError:
+            r.failures.append(f"seed {s.seed}: characterisation measurement missing")
+    r.stats = {k: _st(x) for k, x in per.items()}
+    dc90, dnb = r.stats["dc90"], r.stats["dnb"]
+    if dc90["n"] and dnb["n"]:
+        late_lo = dc90["mean"] + K_SIGMA * dc90["sigma"]
+        setup = dnb["mean"] + K_SIGMA * dnb["sigma"]
+    else:
+        late_lo, setup = math.inf, math.inf
+    late_hi = HIGH - setup
+    r.stats["late_lo"], r.stats["late_hi"], r.stats["latch_setup"] = late_lo, late_hi, setup
+    c = {"early": 0, "false": 0, "q_early_bad": 0, "late_checked": 0, "missed": 0,
+         "q_late_bad": 0, "late_edge": 0, "late_edge_flagged": 0, "borrow": 0,
+         "borrow_flagged": 0, "q_borrow_bad": 0, "raw_err_mismatch": 0}
+    for s in r.samples:
+        for e in events():
+            eo, er, q = (_lvl(s.v[f"eo{e.cycle}"]), _lvl(s.v[f"er{e.cycle}"]),
+                         _lvl(s.v[f"q{e.cycle}"]))
+            qexp = 1 if e.rising else 0
+            tag = f"seed {s.seed} {e.kind} {'rise' if e.rising else 'fall'} {e.t:g} ns"
+            if e.kind == "early":
+                c["early"] += 1
+                if eo != 0:
+                    c["false"] += 1
+                    r.failures.append(f"{tag}: false error (ERR_OUT {s.v[f'eo{e.cycle}']})")
+                if er != 0:
+                    c["raw_err_mismatch"] += 1
+                if q != qexp:
+                    c["q_early_bad"] += 1
+                    r.failures.append(f"{tag}: Q wrong ({s.v[f'q{e.cycle}']})")
+            elif e.kind == "borrow":
+                c["borrow"] += 1
+                c["borrow_flagged"] += eo == 1
+                c["q_borrow_bad"] += q != qexp
+            elif late_lo <= e.t <= late_hi:
+                c["late_checked"] += 1
+                if eo != 1:
+                    c["missed"] += 1
+                    r.failures.append(f"{tag}: missed error (ERR_OUT {s.v[f'eo{e.cycle}']})")
+                if er != 1:
+                    c["raw_err_mismatch"] += 1
+                if q != qexp:
+                    c["q_late_bad"] += 1
+                    r.failures.append(f"{tag}: Q wrong ({s.v[f'q{e.cycle}']})")
+            else:
+                c["late_edge"] += 1
+                c["late_edge_flagged"] += eo == 1
+    r.counts = c
+    return r
+
+
+def run(samples: int = 200, corners=CORNERS, ff_netlist: Path = FF_NETLIST,
+        sync_netlist: Path = SYNC_NETLIST, tag: str | None = None,
+        ff_subckt: str = "kitedge_RZ2DFF") -> dict[str, CornerResult]:
+    """One ngspice session per corner, corners in parallel."""
+    tag = tag or Path(ff_netlist).stem
+    with ThreadPoolExecutor(len(corners)) as ex:
+        futs = {c: ex.submit(run_corner, c, samples, ff_netlist, sync_netlist,
+                             BUILD / "razor_mc" / f"{tag}_{c}", 1, ff_subckt)
+                for c in corners}
+        return {c: f.result() for c, f in futs.items()}
+
+
+# ------------------------------------------------------------------ report
+
+def _fmt(st: dict, unit: str = "ns", k: int = 3) -> str:
+    if not st.get("n"):
+        return "n/a"
+    return (f"{st['mean']:.{k}f} / {st['sigma']:.{k}f} / {st['min']:.{k}f} / "
+            f"{st['max']:.{k}f}")
+
+
+def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None) -> str:
+    n_ff = transistor_count(FF_NETLIST, "kitedge_RZ2DFF")
+    n_ffs = transistor_count(SCH / "RZ2DFFS.spice", "kitedge_RZ2DFFS")
+    n_dcg = transistor_count(SCH / "DCGEN.spice", "kitedge_DCGEN")
+    n_sync = transistor_count(SYNC_NETLIST, "kitedge_ERRSYNC")
+    L = ["# Razor II flip-flop Monte Carlo (kitedge_RZ2DFF -> kitedge_ERRSYNC)", "",
+         f"Command: `{cmd}`", "",
+         "Generated by `kitedge/checks/razor_mc.py` (see its docstring for the method). "
+         "Hand schematics, 25 C, VDD 1.8 V, CLK period "
+         f"{PERIOD} ns, high {HIGH} ns, slews {SLEW} ns; Q and ERR_OUT loaded "
+         f"{LOAD_Q_FF} fF, ERR {LOAD_ERR_FF} fF + ERRSYNC. Mismatch sample N = `setseed N` "
+         "+ `reset` in one ngspice session per corner.", "",
+         "## Design and timing contract", "",
+         "- RZ2DFF = local clock inverters (4) + positive latch (TG, storage inverter, "
+         "clocked keeper, output inverter: 10) + DC generator (CKN -> two long-L inverters "
+         "-> NAND with CLK: 8) + transition detector (3-inverter chain from NB, two 2-high "
+         "pulse stacks (N, X2) / (NB, X3), DC footer, DC precharge, keeper inverter + full "
+         "keeper, ERR output inverter: 18). RZ2DFFS = the same without the DC generator, "
+         "DC a pin; DCGEN = the DC generator with a two-finger NAND for >= 4 RZ2DFFS.",
+         "- DC is high except a low pulse right after every CLK rise; that pulse precharges "
+         "the TD's dynamic node (clears ERR) and masks the normal clock-to-N transition. "
+         "The false-error margin is DC rising (through 20 % VDD, footer starting to conduct) "
+         "against the END of the TD response (late pulse-stack gate below 20 % VDD), a few "
+         "gate delays after N moves.",
+         "- Error window: DC rising -> CLK falling. A transition of N inside it sets ERR "
+         "(a latched flag, held by a full keeper until the next DC low pulse, i.e. ~0.1 ns "
+         "after the next CLK rise); ERRSYNC samples it at that next rise (master open "
+         "during the low phase: a TD left metastable at a window edge has the rest of the "
+         "cycle to resolve; the slave adds the second latch).",
+         f"- Setup (library): D settled {SETUP_NS} ns before CLK rises -> flip-flop behaviour, no "
+         "error. Borrowing region: D settling after CLK rises but so early that N's "
+         "transition AND the TD response end before DC rises (D + D->N + TD response < DC "
+         "rise) is captured late WITHOUT error (Q later by the borrowed time). Between the "
+         "end of the borrowing region and DC rising the TD response overlaps the window "
+         "opening: the flag may or may not rise (ERRSYNC resolves it); the tables below "
+         "report that edge region separately and assert only inside the guarded window.",
+         "- Hold (short-path) constraint imposed by the window: a new value may not reach D "
+         "before CLK falls (+ latch hold) in the same cycle, i.e. the minimum path delay "
+         "from the launching CLK rise must exceed the CLK high time, or the next cycle's "
+         "data is flagged as an error (and captured). The duty cycle trades window length "
+         "against hold buffering, as in the paper.",
+         "- No pfet_01v8_hvt: the dynamic node has a full keeper (the nfet keeper runs "
+         "through the DC footer), so nothing relies on an off pull-up's leakage being low.",
+         "",
+         "## Transistor counts", "",
+         "| cell | devices | paper (Razor II, ISSCC 2008) |", "|---|---|---|",
+         f"| RZ2DFF (own DC generator) | {n_ff} | 47 |",
+         f"| RZ2DFFS (shared DC) | {n_ffs} | 39 |",
+         f"| DCGEN (shared, drives >= 4 RZ2DFFS) | {n_dcg} | - |",
+         f"| ERRSYNC | {n_sync} | - |", "",
+         "## Timing spread (mean / sigma / min / max, ns, relative to CLK rising 50 %)", "",
+         "| quantity | " + " | ".join(results) + " |",
+         "|---|" + "---|" * len(results)]
+    rows = [("DC low-pulse width (50 %-50 %)", "width"),
+            ("DC falls (50 %)", "dcf"), ("DC rises (50 %) = window opens", "dcr"),
+            ("DC rises (90 %)", "dc90"),
+            ("TD response end (pulse-stack gate < 20 % VDD)", "tdend"),
+            ("false-error margin: DC 20 % rise - TD end (worse dir.)", "margin"),
+            ("  margin, N rising at the clock", "margin_r"),
+            ("  margin, N falling at the clock", "margin_f"),
+            ("latch D -> NB delay (transparent)", "dnb")]
+    for label, k in rows:
+        L.append(f"| {label} | " + " | ".join(_fmt(r.stats[k]) for r in results.values()) + " |")
+    L += ["", "## Window and guards (derived from the spread above)", "",
+          "| | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
+    L.append("| late-data check from (DC 90 % mean + 4 sigma), ns | "
+             + " | ".join(f"{r.stats['late_lo']:.3f}" for r in results.values()) + " |")
+    L.append("| latch setup at CLK fall (D->NB mean + 4 sigma), ns | "
+             + " | ".join(f"{r.stats['latch_setup']:.3f}" for r in results.values()) + " |")
+    L.append("| late-data check to (CLK fall - latch setup), ns | "
+             + " | ".join(f"{r.stats['late_hi']:.3f}" for r in results.values()) + " |")
+    L += ["", "## Results", "",
+          "| | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
+    crow = [("samples", None), ("seconds (one session)", None),
+            ("early-data events", "early"), ("FALSE errors", "false"),
+            ("early Q wrong", "q_early_bad"),
+            ("late events checked (inside guarded window)", "late_checked"),
+            ("MISSED errors", "missed"), ("late Q wrong", "q_late_bad"),
+            ("raw ERR disagreeing with ERR_OUT expectation", "raw_err_mismatch"),
+            ("late-grid events outside guarded window (not asserted)", "late_edge"),
+            ("  of which flagged", "late_edge_flagged"),
+            (f"borrowing events (D {BORROW_NS} ns after CLK rise)", "borrow"),
+            ("  of which flagged (expected 0)", "borrow_flagged"),
+            ("  borrowing Q wrong", "q_borrow_bad")]
+    for label, k in crow:
+        if k is None:
+            vals = [str(len(r.samples)) if "samples" in label else f"{r.seconds:.0f}"
+                    for r in results.values()]
+        else:
+            vals = [str(r.counts[k]) for r in results.values()]
+        L.append(f"| {label} | " + " | ".join(vals) + " |")
+    if fault:
+        L += ["", "## Planted fault: TD's DC input cut", ""]
+        for lvl, (res, note) in fault.items():
+            r = next(iter(res.values()))
+            L.append(f"- DC stuck at {lvl} ({note}), {r.corner}, {len(r.samples)} samples: "
+                     f"false errors {r.counts['false']}/{r.counts['early']} early events, "
+                     f"missed {r.counts['missed']}/{r.counts['late_checked']} late events.")
+    fails = [f for r in results.values() for f in r.failures]
+    if fails:
+        L += ["", "## Failures (first 30)", ""] + [f"- {f}" for f in fails[:30]]
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--samples", type=int, default=200)
+    ap.add_argument("--netlist", type=Path, default=FF_NETLIST)
+    ap.add_argument("--sync-netlist", type=Path, default=SYNC_NETLIST)
+    ap.add_argument("--subckt", default="kitedge_RZ2DFF")
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS))
+    ap.add_argument("--fault-samples", type=int, default=50)
+    ap.add_argument("--report", type=Path, help="write a Markdown report here")
+    a = ap.parse_args(argv)
+    res = run(a.samples, tuple(a.corners), a.netlist, a.sync_netlist, ff_subckt=a.subckt)
+    fault = None
+    if a.fault_samples:
+        fdir = BUILD / "razor_mc" / "fault"
+        fault = {}
+        for lvl, note in ((1, "detector always enabled"), (0, "detector always disabled")):
+            p = plant_dc_stuck(a.netlist, fdir / f"RZ2DFF_dc_stuck{lvl}.spice", lvl, a.subckt)
+            fault[lvl] = (run(a.fault_samples, ("tt_mm",), p, a.sync_netlist,
+                              tag=f"fault{lvl}", ff_subckt=a.subckt), note)
+    text = report(res, "python -m kitedge.checks.razor_mc " + " ".join(sys.argv[1:] if argv is None else argv), fault)
+    print(text)
+    if a.report:
+        a.report.parent.mkdir(parents=True, exist_ok=True)
+        a.report.write_text(text)
+    ok = all(r.false_errors == 0 and r.missed_errors == 0 and r.counts["late_checked"] > 0
+             and not r.failures for r in res.values())
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
+
+
+# ------------------------------------------------------------------ shared DC fan-out
+
+def dcgen_fanout(corner: str = "tt", fanout: int = 4, work: Path | None = None,
+                 dcgen_netlist: Path = SCH / "DCGEN.spice",
+                 ffs_netlist: Path = SCH / "RZ2DFFS.spice") -> dict:
+    """One kitedge_DCGEN driving `fanout` kitedge_RZ2DFFS on one CLK (nominal corner).
+    Even-numbered flops get early data (D toggles 0.3 ns before every rise), odd ones
+    late data (D toggles 0.7 ns after every rise, inside the window). Returns the DC
+    pulse width (ns) and, per flop and cycle, ERR before the next rise and Q; the
+    expectation: early flops never flag and capture, late flops always flag."""
+    work = Path(work or BUILD / "razor_mc" / f"dcgen_fanout_{corner}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
+    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    ncyc = 6
+    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
+    d = [f"* DCGEN fan-out {fanout} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
+         f".include {Path(dcgen_netlist).resolve()}", f".include {Path(ffs_netlist).resolve()}",
+         f"Vvpwr vpwr 0 {VDD}",
+         f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n {HIGH - SLEW:.4f}n {PERIOD}n)",
+         _instance("Xdcg", dcgen_netlist, _subckt_name(dcgen_netlist, "kitedge_DCGEN"),
+                   {"CLK": "clk", "DC": "dc", **sup})]
+    for i in range(fanout):
+        pts, v = [(0.0, 0)], 0
+        for c in range(1, ncyc):
+            t50 = rise_at(c) + (-0.3 if i % 2 == 0 else 0.7)
+            pts += [(t50 - SLEW / 2, v), (t50 + SLEW / 2, 1 - v)]
+            v = 1 - v
+        d.append(f"Vd{i} d{i} 0 PWL(" + " ".join(f"{t:.4f}n {x * VDD:g}" for t, x in pts) + ")")
+        d.append(_instance(f"Xf{i}", ffs_netlist, _subckt_name(ffs_netlist, "kitedge_RZ2DFFS"),
+                           {"D": f"d{i}", "CLK": "clk", "DC": "dc", "Q": f"q{i}",
+                            "ERR": f"err{i}", **sup}))
+        d.append(f"Cq{i} q{i} 0 {LOAD_Q_FF}f")
+    d.append(f"Cdc dc 0 2f")  # local DC wiring
+    d += [".control", f"tran {TSTEP_PS}p {rise_at(ncyc):.4f}n",
+          f"meas tran dcf when v(dc)={VDD / 2} fall=1 td={rise_at(2) - 0.3:.4f}n",
+          f"meas tran dcr when v(dc)={VDD / 2} rise=1 td={rise_at(2) - 0.3:.4f}n"]
+    names = ["dcf", "dcr"]
+    for i in range(fanout):
+        for c in range(1, ncyc - 1):
+            for sig, nm in (("err", "e"), ("q", "q")):
+                d.append(f"meas tran {nm}{i}_{c} find v({sig}{i}) at={rise_at(c + 1) - 0.1:.4f}n")
+                names.append(f"{nm}{i}_{c}")
+    d += ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names) + '"', ".endc", ".end"]
+    (work / "fanout.sp").write_text("\n".join(d) + "\n")
+    cp = subprocess.run([tool("ngspice"), "-b", "fanout.sp"], cwd=work, capture_output=True,
+                        text=True, timeout=600)
+    (work / "ngspice.log").write_text(cp.stdout + cp.stderr)
+    s = _parse(cp.stdout, names)
+    if not s:
+        raise ToolError(f"ngspice failed, see {work / 'ngspice.log'}")
+    v = s[0].v
+    bad = []
+    for i in range(fanout):
+        for c in range(1, ncyc - 1):
+            e, q = _lvl(v[f"e{i}_{c}"]), _lvl(v[f"q{i}_{c}"])
+            qexp = c % 2       # D toggles 0 -> 1 in cycle 1, 1 -> 0 in cycle 2, ...
+            eexp = 0 if i % 2 == 0 else 1
+            if e != eexp or q != qexp:
+                bad.append(f"flop {i} cycle {c}: ERR {v[f'e{i}_{c}']:.2f} (exp {eexp}), "
+                           f"Q {v[f'q{i}_{c}']:.2f} (exp {qexp})")
+    return {"width_ns": (v["dcr"] - v["dcf"]) * 1e9, "bad": bad}

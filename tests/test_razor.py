@@ -1,0 +1,107 @@
+"""Razor II cells (RZ2DFF, RZ2DFFS, DCGEN, ERRSYNC) at schematic level.
+
+* static checks of the hand schematics (port order, device names/sizes, counts);
+* ngspice vs Icarus on each cell's Verilog model (kitedge.checks.logic_equiv, stimuli in
+  kitedge.checks.stimuli: RZ2DFF early-data sequence checking Q and late-data cases
+  checking ERR; RZ2DFFS with DC as a pin, borrowing and late cases);
+* one DCGEN driving four RZ2DFFS;
+* the Monte Carlo (kitedge.checks.razor_mc) at 200 samples per corner (tt_mm, ss_mm):
+  zero false errors on early data, zero missed errors on late data;
+* the planted fault (TD's DC input cut, stuck at the enabling level) must give false
+  errors on early data.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from kitedge.checks import logic_equiv, razor_mc
+from kitedge.checks.stimuli import STIMULI
+from kitedge.tools import BUILD, REPO
+
+SCH = REPO / "schematics"
+CASES = REPO / "tests" / "cases" / "razor"
+CELLS = ["RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"]
+DEVICES = {"RZ2DFF": 40, "RZ2DFFS": 32, "DCGEN": 14, "ERRSYNC": 22}
+MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+          "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}
+DEV_RE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([\d.]+)\s+l=([\d.]+)\s*$",
+                    re.I)
+MC_SAMPLES = 200
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_razor_static(cell):
+    path = SCH / f"{cell}.spice"
+    text = path.read_text()
+    assert len(re.findall(r"^\.subckt\s", text, re.M | re.I)) == 1
+    st = STIMULI[cell]
+    assert logic_equiv.subckt_ports(path, f"kitedge_{cell}") == \
+        [*st.inputs, *st.outputs, "VPWR", "VGND", "VPB", "VNB"]
+    devs = [ln for ln in text.splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
+    assert len(devs) == DEVICES[cell] == razor_mc.transistor_count(path)
+    for ln in devs:
+        m = DEV_RE.match(ln)
+        assert m, ln
+        d, g, s, b, model, w, l = m.groups()
+        w, l = float(w), float(l)
+        assert model in MODELS and l >= 0.15, ln
+        if "nfet" in model:
+            assert b == "VNB" and w >= 0.36, ln
+            assert (model == "sky130_fd_pr__special_nfet_01v8") == (w < 0.42), ln
+        else:
+            assert b == "VPB" and w >= 0.42, ln
+        if model.endswith("_hvt"):
+            assert re.search(r"^\*.*hvt", text, re.M | re.I)
+        assert g not in ("VPWR", "VGND"), ln
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_razor_vs_verilog(cell):
+    r = logic_equiv.compare(cell, SCH / f"{cell}.spice", corner="tt",
+                            workdir=BUILD / "razor" / f"equiv_{cell}")
+    assert r.passed, r.summary()
+    if cell in ("RZ2DFF", "RZ2DFFS"):
+        # the stimulus really exercises both ERR values
+        errs = {c.expected for c in r.checks if c.pin == "ERR" and c.checked}
+        assert errs == {"0", "1"}
+
+
+def test_dcgen_drives_four_rz2dffs():
+    r = razor_mc.dcgen_fanout("tt", 4)
+    assert not r["bad"], r["bad"]
+    assert 0.2 < r["width_ns"] < 0.6
+
+
+def test_planted_fault_case_is_current():
+    """The committed planted-fault netlist is what plant_dc_stuck makes of RZ2DFF."""
+    out = razor_mc.plant_dc_stuck(SCH / "RZ2DFF.spice", BUILD / "razor" / "stuck1.spice", 1)
+    assert out.read_text() == (CASES / "RZ2DFF_dc_stuck1.spice").read_text()
+    cut = [ln for ln in out.read_text().splitlines() if ln.startswith("X") and " VPWR " in ln
+           and ln.split()[2] == "VPWR"]
+    assert len(cut) == 2       # precharge pfet and footer nfet of the TD
+
+
+@pytest.fixture(scope="module")
+def mc():
+    return razor_mc.run(MC_SAMPLES, tag="test_RZ2DFF")
+
+
+@pytest.mark.parametrize("corner", razor_mc.CORNERS)
+def test_mc_no_false_no_missed(mc, corner):
+    r = mc[corner]
+    assert len(r.samples) == MC_SAMPLES
+    assert r.counts["early"] == MC_SAMPLES * 2 * len(razor_mc.EARLY_NS)
+    assert r.counts["late_checked"] >= MC_SAMPLES * 2 * 2     # >= 2 late times checked
+    assert r.false_errors == 0, r.failures[:10]
+    assert r.missed_errors == 0, r.failures[:10]
+    assert r.counts["q_early_bad"] == 0 and r.counts["q_late_bad"] == 0
+    assert r.stats["margin"]["min"] > 0      # DC rises after the TD response ends
+    assert not r.failures, r.failures[:10]
+
+
+def test_planted_fault_gives_false_errors():
+    res = razor_mc.run(20, ("tt_mm",), CASES / "RZ2DFF_dc_stuck1.spice", tag="test_fault1")
+    r = res["tt_mm"]
+    assert r.false_errors > 0
