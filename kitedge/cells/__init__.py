@@ -29,6 +29,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "DFF": ("dff", {}),
     "XOR2": ("xor2", {}),
     "OR4": ("or4", {}),
+    "ERRSYNC": ("errsync", {}),
 }
 
 
