@@ -337,6 +337,10 @@ def main(argv=None) -> int:
         res["notes"].append("kitedge_DFF/D and kitedge_LATCHN/D: OpenROAD DRT-0073 'No access point' — the D pin "
                             "(li1, x 1.555-1.725 in DFF) is flanked by the cell's own met1 (x 1.770) and li1 "
                             "obstructions, so no mcon+met1 landing fits (cell issue; flow run with --flops latchpair).")
+        res["notes"].append("With latch-pair registers OpenSTA lets paths borrow time through the transparent "
+                            "latches: a setup WNS of exactly 0 means borrowing, not a zero-margin flop path.")
+    res["notes"].append("ORFS repairs timing at the tt Liberty only (LIB_FILES); the ss figures are an "
+                        "after-the-fact OpenSTA run on the routed netlist + SPEF with the ss Liberty, on both platforms.")
     res["notes"].append(f"total `make block` time {res['total_s']:.0f} s (both ORFS runs sequential, NUM_CORES={NUM_CORES}, plus checks).")
     (OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
     print(write_report(res))
