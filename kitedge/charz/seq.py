@@ -1,0 +1,226 @@
+"""Latch and flip-flop benches.
+
+Clock pulse k (k = 1, 2, 3) opens at T0 + (k-1)P (the capture edge of a DFF, the opening
+edge of a latch) and closes half a period later. Pulse 1 sets the stored state.
+  edge->Q tables   D changes while closed; pulse 2 captures 1 (Q rises), pulse 3 captures 0.
+  D->Q (latch)     enable held open; D rises and falls (comb.point).
+  setup            D changes t before the examined edge (DFF: capture, latch: closing);
+                   pass = Q ends at the new value and its delay (from the clock edge for
+                   a DFF, from D for a latch) is at most PUSHOUT x the relaxed-timing value.
+  hold             D holds the value to capture, then changes t after the edge;
+                   DFF pass = captured value kept with delay <= PUSHOUT x relaxed;
+                   latch pass = Q never crosses 50 % after D's late change.
+  setup/hold = smallest passing t, by bisection to CONSTRAINT_RES.
+"""
+from __future__ import annotations
+
+from .comb import RAMP, T0, leakage, point, window_energy
+from .ngspice import Session, SimError
+from .spec import CONSTRAINT_RES, CONSTRAINT_SLEWS, PUSHOUT, SLEWS, Cell
+
+PW = 2.0          # ns each clock phase lasts beyond its ramp
+D_SLEW = 0.05     # ns data slew used for edge->Q tables
+
+
+class Timing:
+    def __init__(self, s: Session, cell: Cell, slew_c: float):
+        self.s, self.cell, self.v = s, cell, s.vdd
+        self.trc = slew_c * RAMP
+        self.pw = PW
+        self.P = 2 * (self.trc + self.pw)
+        self.ck = cell.clock
+        hi = cell.clock_active_high
+        self.open_w, self.close_w = ("rise", "fall") if hi else ("fall", "rise")
+        v1, v2 = (0, self.v) if hi else (self.v, 0)
+        s.pulse(self.ck, v1, v2, T0, self.trc, self.trc, self.pw, self.P)
+
+    def open_start(self, k):
+        return T0 + (k - 1) * self.P
+
+    def open50(self, k):
+        return self.open_start(k) + self.trc / 2
+
+    def close_start(self, k):
+        return self.open_start(k) + self.trc + self.pw
+
+    def close50(self, k):
+        return self.close_start(k) + self.trc / 2
+
+
+def d_steps(s: Session, v0: int, t1: float, t2: float | None, trd: float, stop: float):
+    """D starts at v0, changes with 50 % at t1 and (if t2) back with 50 % at t2."""
+    v = s.vdd
+    a, b = (0, v) if v0 == 0 else (v, 0)
+    td = t1 - trd / 2
+    pw = (t2 - trd / 2) - (td + trd) if t2 is not None else 10 * stop
+    if pw <= 0:
+        raise SimError("D pulse too short")
+    s.pulse("D", a, b, td, trd, trd, pw, 20 * stop)
+
+
+def edge_q(s: Session, cell: Cell, slew_c: float, load: float, power: bool = False) -> dict:
+    """Edge->Q delay/transition (and energies) at one clock slew and load."""
+    tm = Timing(s, cell, slew_c)
+    v, h = s.vdd, s.vdd / 2
+    trd = D_SLEW * RAMP
+    gap = tm.P - (tm.close_start(1) + tm.trc - tm.open_start(1))      # closed phase
+    tr1 = tm.close_start(1) + tm.trc + 0.7 * gap
+    tr2 = tm.close_start(2) + tm.trc + 0.7 * gap
+    stop = tm.close_start(3) + tm.trc + 0.5
+    d_steps(s, 0, tr1, tr2, trd, stop)
+    s.load("Q", load)
+    s.tran(stop)
+    r = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v(Q) val={h} rise=1 td={tm.open_start(2)}n")
+    f = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=3 targ v(Q) val={h} fall=1 td={tm.open_start(3)}n")
+    tr = s.meas(f"trig v(Q) val={0.2*v} rise=1 td={tm.open_start(2)}n targ v(Q) val={0.8*v} rise=1 td={tm.open_start(2)}n")
+    tf = s.meas(f"trig v(Q) val={0.8*v} fall=1 td={tm.open_start(3)}n targ v(Q) val={0.2*v} fall=1 td={tm.open_start(3)}n")
+    if None in (r, f, tr, tf):
+        raise SimError(f"{cell.name} edge->Q slew {slew_c} load {load}: {r} {f} {tr} {tf}")
+    res = {"cell_rise": r * 1e9, "cell_fall": f * 1e9,
+           "rise_transition": tr * 1e9, "fall_transition": tf * 1e9}
+    if power:
+        cv2 = load * v * v
+        res["rise_power"] = window_energy(s, tm.open_start(2), tm.close_start(2)) - cv2
+        res["fall_power"] = window_energy(s, tm.open_start(3), tm.close_start(3))
+        leak = []
+        for a, b in ((tm.close_start(1) - 0.5, tm.close_start(1)),
+                     (tr2 - trd - 0.3, tr2 - trd),
+                     (tm.close_start(2) - 0.5, tm.close_start(2)),
+                     (tr1 - trd - 0.3, tr1 - trd)):
+            i = sum(s.meas(f"avg i({x}) from={a}n to={b}n") for x in ("vxpwr", "vxpb"))
+            leak.append(-i * v * 1e9)
+        res["leakage"] = leak
+        # pin charge: D rise (clock closed) and the first opening clock edge
+        qd = s.meas(f"integ i(VID) from={tr1 - trd}n to={tr1 + trd + 0.3}n")
+        qdf = s.meas(f"integ i(VID) from={tr2 - trd}n to={tr2 + trd + 0.3}n")
+        qc = s.meas(f"integ i(VI{tm.ck}) from={tm.open_start(1)}n to={tm.open_start(1) + tm.trc + 0.3}n")
+        qcf = s.meas(f"integ i(VI{tm.ck}) from={tm.close_start(1)}n to={tm.close_start(1) + tm.trc + 0.3}n")
+        res["caps"] = {"D": (-qd / v * 1e12, qdf / v * 1e12)}
+        sgn = 1 if cell.clock_active_high else -1
+        res["caps"][tm.ck] = (-sgn * qc / v * 1e12, sgn * qcf / v * 1e12)
+    return res
+
+
+def clock_energy(s: Session, cell: Cell, slew_c: float) -> tuple[float, float]:
+    """Clock-pin energy with D constant = state (Q does not change): (rise, fall) pJ."""
+    tm = Timing(s, cell, slew_c)
+    stop = tm.open_start(3)
+    s.const("D", 0)
+    s.load("Q", cell.loads[2])
+    s.tran(stop)
+    eo = window_energy(s, tm.open_start(2), tm.close_start(2))
+    ec = window_energy(s, tm.close_start(2), tm.open_start(3))
+    return (eo, ec) if cell.clock_active_high else (ec, eo)
+
+
+def _check(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_d: float,
+           t: float, ref: float | None = None) -> tuple[bool, float | None]:
+    """One constraint trial; returns (pass, measured delay)."""
+    tm = Timing(s, cell, slew_c)
+    v, h = s.vdd, s.vdd / 2
+    trd = slew_d * RAMP
+    ff = cell.kind == "ff"
+    tc = tm.open50(2) if ff else tm.close50(2)
+    new = 1 if rising else 0
+    # end before the next clock pulse opens (it would store D again)
+    stop = min(tc + max(t, 0) + trd + 2.0, tm.open_start(3))
+    qdir = "rise" if rising else "fall"
+    if kind == "setup":
+        # state before: the old value, stored by pulse 1; D changes t before the edge
+        d_steps(s, 1 - new, tc - t, None, trd, stop)
+        s.tran(stop)
+        if ff:
+            d = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v(Q) val={h} {qdir}=1 td={tm.open_start(2)}n")
+        else:
+            d = s.meas(f"trig v(D) val={h} {qdir}=1 targ v(Q) val={h} {qdir}=1 td={tm.open_start(2)}n")
+        qend = s.meas(f"find v(Q) at={stop - 0.01}n")
+        ok_end = qend is not None and ((qend > 0.8 * v) if new else (qend < 0.2 * v))
+    else:
+        # hold: D = value to capture well before the edge, changes back t after it
+        if ff:
+            t_set = tm.close_start(1) + tm.trc + 0.3
+        else:
+            t_set = tm.open_start(2) + tm.trc + 0.1
+        d_steps(s, 1 - new, t_set, tc + t, trd, stop)
+        s.tran(stop)
+        if ff:
+            d = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v(Q) val={h} {qdir}=1 td={tm.open_start(2)}n")
+        else:
+            back = "fall" if rising else "rise"
+            glitch = s.meas(f"when v(Q)={h} {back}=1 td={tc + t - 0.5 * trd - 0.05}n")
+            d = 0.0 if glitch is None else None
+        qend = s.meas(f"find v(Q) at={stop - 0.01}n")
+        ok_end = qend is not None and ((qend > 0.8 * v) if new else (qend < 0.2 * v))
+    if d is None or not ok_end:
+        return False, d
+    if ref is not None and d > PUSHOUT * ref:
+        return False, d
+    return True, d
+
+
+def constraint(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_d: float) -> float:
+    """Smallest t that passes (ns). Constrained-pin direction: rising = D's examined change
+    (setup: the new value rises; hold: the late change of D is a rise)."""
+    # in hold, a late *rising* D means the captured value was 0: the trial's `new` is 0
+    r = rising if kind == "setup" else not rising
+    hi, lo = 0.8, -0.6
+    ok, ref = _check(s, cell, kind, r, slew_c, slew_d, hi)
+    if not ok:
+        raise SimError(f"{cell.name} {kind} {'rise' if rising else 'fall'}: relaxed trial fails")
+    if ref is not None and ref <= 0:
+        ref = None
+    if _check(s, cell, kind, r, slew_c, slew_d, lo, ref)[0]:
+        return lo
+    while hi - lo > CONSTRAINT_RES:
+        mid = (hi + lo) / 2
+        if _check(s, cell, kind, r, slew_c, slew_d, mid, ref)[0]:
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def characterize(s: Session, cell: Cell) -> dict:
+    loads = cell.loads
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    ck = cell.clock
+    tabs = {k: [[0.0] * len(loads) for _ in SLEWS] for k in keys}
+    clk_e = [clock_energy(s, cell, sl) for sl in SLEWS]
+    res = {"caps": {}, "leakage": []}
+    for i, sl in enumerate(SLEWS):
+        for j, ld in enumerate(loads):
+            mid = (i == 2 and j == 2)
+            r = edge_q(s, cell, sl, ld, power=True)
+            # the clock pin's own energy is booked on the clock pin: keep only the extra
+            r["rise_power"] -= clk_e[i][0 if cell.clock_active_high else 1]
+            r["fall_power"] -= clk_e[i][0 if cell.clock_active_high else 1]
+            for k in keys:
+                tabs[k][i][j] = r[k]
+            if mid:
+                res["caps"] = r["caps"]
+                res["leakage"] = r["leakage"]
+    res["edge_arc"] = {"pin": ck, "slews": SLEWS, "loads": loads, "tables": tabs}
+    res["clock_power"] = {"slews": SLEWS, "rise": [e[0] for e in clk_e], "fall": [e[1] for e in clk_e]}
+    if cell.kind == "latch":
+        dt = {k: [[0.0] * len(loads) for _ in SLEWS] for k in keys}
+        side = {ck: 1 if cell.clock_active_high else 0}
+        for i, sl in enumerate(SLEWS):
+            for j, ld in enumerate(loads):
+                r = point(s, cell, "D", "Q", side, True, sl, ld)
+                for k in keys:
+                    dt[k][i][j] = r[k]
+        res["d_arc"] = {"pin": "D", "slews": SLEWS, "loads": loads, "tables": dt}
+    s.load("Q", loads[2])
+    cons = {}
+    for kind in ("setup", "hold"):
+        for rising in (True, False):
+            cons[(kind, rising)] = [[constraint(s, cell, kind, rising, sc, sd)
+                                     for sd in CONSTRAINT_SLEWS] for sc in CONSTRAINT_SLEWS]
+    res["constraints"] = cons
+    # leakage: DC operating points over (D, clock); the storage loop settles in one of
+    # its states (transient averages carry ~10 nA of integration noise: not used)
+    for p in ("Q",):
+        s.load(p, 0.0)
+    _, res["leakage_avg"] = leakage(s, cell)
+    res["leakage"] = []
+    return res

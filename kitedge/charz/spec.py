@@ -1,0 +1,76 @@
+"""Per-cell description for characterization and Liberty writing."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from itertools import product
+
+CORNERS = {
+    # name: (model section, temperature C, supply V)
+    "tt_025C_1v80": ("tt", 25.0, 1.80),
+    "ss_100C_1v60": ("ss", 100.0, 1.60),
+}
+
+# table axes (ns, pF). Loads are for drive 1 and scale with the cell's drive strength.
+SLEWS = [0.01, 0.05, 0.15, 0.5, 1.5]
+LOADS_X1 = [0.0005, 0.002, 0.005, 0.015, 0.05]
+# setup/hold tables: related (clock) slew x constrained (data) slew
+CONSTRAINT_SLEWS = [0.05, 0.5]
+# bisection resolution of setup/hold (ns) and the CLK->Q push-out criterion
+CONSTRAINT_RES = 0.002
+PUSHOUT = 1.10
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str                    # comb | tie | phys | latch | ff
+    inputs: list[str] = field(default_factory=list)
+    outputs: dict[str, str] = field(default_factory=dict)   # pin -> liberty function
+    py: dict[str, object] = field(default_factory=dict)     # pin -> python f(dict)->bool
+    drive: float = 1.0
+    settle: float = 2.0          # ns allowed for the output to settle after an input edge
+    clock: str = ""              # latch enable / ff clock pin
+    clock_active_high: bool = True
+
+    @property
+    def loads(self) -> list[float]:
+        return [round(c * self.drive, 6) for c in LOADS_X1]
+
+    def sensitizations(self, pin: str, out: str) -> list[tuple[dict, bool]]:
+        """Side-input assignments under which `out` follows `pin`; (assignment, positive?)."""
+        f = self.py[out]
+        others = [p for p in self.inputs if p != pin]
+        res = []
+        for bits in product([0, 1], repeat=len(others)):
+            side = dict(zip(others, bits))
+            lo, hi = f({**side, pin: 0}), f({**side, pin: 1})
+            if lo != hi:
+                res.append((side, bool(hi)))
+        return res
+
+
+def _c(name, ins, out, fn, py, **kw):
+    return Cell(name, "comb", ins, {out: fn}, {out: py}, **kw)
+
+
+CELLS: dict[str, Cell] = {c.name: c for c in [
+    _c("INV_X1", ["A"], "Y", "(!A)", lambda v: not v["A"]),
+    _c("INV_X2", ["A"], "Y", "(!A)", lambda v: not v["A"], drive=2),
+    _c("INV_X4", ["A"], "Y", "(!A)", lambda v: not v["A"], drive=4),
+    _c("BUF_X2", ["A"], "X", "(A)", lambda v: bool(v["A"]), drive=2),
+    _c("DLYBUF", ["A"], "X", "(A)", lambda v: bool(v["A"]), settle=5.0),
+    _c("NAND2", ["A", "B"], "Y", "(!(A&B))", lambda v: not (v["A"] and v["B"])),
+    _c("NOR2", ["A", "B"], "Y", "(!(A|B))", lambda v: not (v["A"] or v["B"])),
+    _c("XOR2", ["A", "B"], "Y", "(A^B)", lambda v: bool(v["A"]) != bool(v["B"])),
+    _c("OR4", ["A", "B", "C", "D"], "X", "(A|B|C|D)",
+       lambda v: bool(v["A"] or v["B"] or v["C"] or v["D"])),
+    Cell("TIEHI", "tie", [], {"HI": "1"}),
+    Cell("TIELO", "tie", [], {"LO": "0"}),
+    Cell("TAP", "phys"),
+    Cell("FILL1", "phys"),
+    Cell("FILL2", "phys"),
+    Cell("FILL4", "phys"),
+    Cell("LATCHP", "latch", ["D", "G"], {"Q": "IQ"}, clock="G", clock_active_high=True),
+    Cell("LATCHN", "latch", ["D", "GN"], {"Q": "IQ"}, clock="GN", clock_active_high=False),
+    Cell("DFF", "ff", ["D", "CLK"], {"Q": "IQ"}, clock="CLK", clock_active_high=True),
+]}

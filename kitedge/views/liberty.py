@@ -1,0 +1,400 @@
+"""Liberty (NLDM) views at tt_025C_1v80 and ss_100C_1v60, characterized with ngspice.
+
+    python -m kitedge.views.liberty                 characterize every cell, write lib/*.lib
+    python -m kitedge.views.liberty -j 2            worker processes (default 2)
+    python -m kitedge.views.liberty --cells DFF     re-characterize only these; the others
+                                                    come from build/liberty/<corner>/<cell>.json
+
+Each (cell, corner) is one ngspice session (kitedge.charz.ngspice) on the Magic-extracted
+netlist with parasitics when the cell has a layout, else on the hand schematic; the .lib
+header records which, per cell. Area = prBoundary width x 4.08 um from the layout
+(kitedge.cells.build), or an estimate (marked) when the layout does not exist yet.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from ..charz import comb, seq
+from ..charz.netlist import netlist
+from ..charz.ngspice import Session
+from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, SLEWS, Cell
+from ..tools import BUILD, REPO
+
+LIB_DIR = REPO / "lib"
+WORK = BUILD / "liberty"
+ROW_H = 4.08
+SITE_W = 0.46
+LIBNAME = "kitedge"
+
+
+def lib_path(corner: str) -> Path:
+    return LIB_DIR / f"{LIBNAME}_{corner}.lib"
+
+
+# --------------------------------------------------------------------------- area
+def area(cell: str) -> tuple[float, str]:
+    from ..cells import CELLS as LAYOUTS, build
+    if cell in LAYOUTS:
+        import klayout.db as db
+        ly = db.Layout()
+        ly.dbu = 0.001
+        c = build(cell, ly)
+        li = ly.find_layer(235, 4)
+        if li is not None:
+            bb = c.bbox_per_layer(li)
+            if not bb.empty():
+                w = bb.width() * ly.dbu
+                return round(w * ROW_H, 4), f"layout prBoundary {w:.2f} x {ROW_H}"
+    # no layout yet: estimate one site per device pair plus one
+    sch = (REPO / "schematics" / f"{cell}.spice").read_text().splitlines()
+    ndev = sum(1 for l in sch if l[:1].upper() == "X")
+    sites = max(1, math.ceil(ndev / 2) + 1)
+    return round(sites * SITE_W * ROW_H, 4), f"ESTIMATE (no layout yet): {sites} sites"
+
+
+# ---------------------------------------------------------------- characterization
+def characterize(cell: str, corner: str) -> dict:
+    c = CELLS[cell]
+    model, temp, vdd = CORNERS[corner]
+    t = time.time()
+    a, a_src = area(cell)
+    res = {"cell": cell, "corner": corner, "area": a, "area_src": a_src}
+    if c.kind == "phys":
+        # no devices: nothing to simulate. pg_pins follow the schematic's ports (TAP:
+        # VPWR VGND; its extraction names the merged nets after the well labels instead)
+        from ..checks import signoff
+        ports = signoff.ports(REPO / "schematics" / f"{cell}.spice", "kitedge_" + cell)
+        res.update(ports=ports, source="physical-only cell, no devices: not simulated")
+    else:
+        sp, ports, src = netlist(cell, corner)
+        res.update(ports=ports, source=src)
+        wd = WORK / corner / cell
+        with Session(wd, sp, "kitedge_" + cell, ports, c.inputs, list(c.outputs),
+                     model, temp, vdd) as s:
+            if c.kind == "comb":
+                res.update(comb.characterize(s, c))
+            elif c.kind == "tie":
+                for o in c.outputs:
+                    s.load(o, 0.0)
+                res["leakage"], res["leakage_avg"] = comb.leakage(s, c)
+            else:
+                r = seq.characterize(s, c)
+                r["constraints"] = {f"{k}_{'rise' if rr else 'fall'}": v
+                                    for (k, rr), v in r["constraints"].items()}
+                res.update(r)
+            res["n_tran"] = s.n_tran
+    res["seconds"] = round(time.time() - t, 1)
+    out = WORK / corner / f"{cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(res))
+    return res
+
+
+# --------------------------------------------------------------------------- writer
+def f(x: float) -> str:
+    return f"{x:.6g}" if abs(x) >= 1e-12 else "0"
+
+
+def idx(vals) -> str:
+    return '"' + ", ".join(f(v) for v in vals) + '"'
+
+
+def table(name: str, tmpl: str, ind: int, i1, i2, vals) -> list[str]:
+    p = " " * ind
+    out = [f"{p}{name} (\"{tmpl}\") {{", f"{p}    index_1({idx(i1)});"]
+    if i2 is not None:
+        out.append(f"{p}    index_2({idx(i2)});")
+        rows = ", \\\n".join(f"{p}        {idx(r)}" for r in vals)
+        out.append(f"{p}    values(\\\n{rows});")
+    else:
+        out.append(f"{p}    values({idx(vals)});")
+    out.append(f"{p}}}")
+    return out
+
+
+def pg_pins(ports: list[str]) -> list[str]:
+    spec = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+            "VPB": ("nwell", None), "VNB": ("pwell", None)}
+    out = []
+    for n in ("VGND", "VNB", "VPB", "VPWR"):
+        if n not in ports:
+            continue
+        typ, bias = spec[n]
+        out.append(f'        pg_pin ("{n}") {{')
+        out.append(f'            pg_type : "{typ}";')
+        if bias and bias in ports:
+            out.append(f'            related_bias_pin : "{bias}";')
+        if typ in ("nwell", "pwell"):
+            out.append('            physical_connection : "device_layer";')
+        out.append(f'            voltage_name : "{n}";')
+        out.append("        }")
+    return out
+
+
+def in_pin(name: str, caps, clock: bool = False, extra: list[str] = ()) -> list[str]:
+    rc, fc = caps
+    out = [f'        pin ("{name}") {{', '            direction : "input";',
+           f'            capacitance : {f((rc + fc) / 2)};',
+           f'            rise_capacitance : {f(rc)};', f'            fall_capacitance : {f(fc)};',
+           f'            clock : "{"true" if clock else "false"}";',
+           '            max_transition : 1.5;',
+           '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    out += list(extra)
+    out.append("        }")
+    return out
+
+
+def nldm(arc: dict, related: str, sense: str, ttype: str) -> list[str]:
+    t = arc["tables"]
+    out = ["            timing () {", f'                related_pin : "{related}";',
+           f'                timing_sense : "{sense}";', f'                timing_type : "{ttype}";']
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        out += table(k, "del_5x5", 16, arc["slews"], arc["loads"], t[k])
+    out.append("            }")
+    return out
+
+
+def ipower(arc: dict, related: str) -> list[str]:
+    t = arc["tables"]
+    out = ["            internal_power () {", f'                related_pin : "{related}";']
+    for k in ("rise_power", "fall_power"):
+        out += table(k, "pwr_5x5", 16, arc["slews"], arc["loads"], t[k])
+    out.append("            }")
+    return out
+
+
+def out_pin(name: str, func: str, loads, body: list[str]) -> list[str]:
+    out = [f'        pin ("{name}") {{', '            direction : "output";',
+           f'            function : "{func}";']
+    if loads:
+        out.append(f'            max_capacitance : {f(loads[-1])};')
+        out.append('            max_transition : 1.5;')
+    out += ['            power_down_function : "(!VPWR + VGND)";',
+            '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    out += body
+    out.append("        }")
+    return out
+
+
+def cell_text(r: dict) -> list[str]:
+    c: Cell = CELLS[r["cell"]]
+    out = [f'    cell ("kitedge_{c.name}") {{', f"        area : {f(r['area'])};"]
+    if c.kind != "phys":
+        out.append(f"        cell_leakage_power : {f(r['leakage_avg'])};")
+        for w, v in r.get("leakage", []) or []:
+            if w:
+                out += ["        leakage_power () {", f"            value : {f(v)};",
+                        f'            when : "{w}";', "        }"]
+    out += pg_pins(r["ports"])
+    if c.kind == "comb":
+        for p in c.inputs:
+            caps = r["pins"][p]
+            out += in_pin(p, (caps["rise_cap"], caps["fall_cap"]))
+        for o, fn in c.outputs.items():
+            body = []
+            for a in r["arcs"]:
+                if a["out"] == o:
+                    body += ipower(a, a["pin"])
+                    body += nldm(a, a["pin"], a["sense"], "combinational")
+            out += out_pin(o, fn, c.loads, body)
+    elif c.kind == "tie":
+        for o, fn in c.outputs.items():
+            out += out_pin(o, fn, None, [])
+    elif c.kind in ("latch", "ff"):
+        ck = c.clock
+        if c.kind == "ff":
+            out += ['        ff ("IQ", "IQN") {', f'            clocked_on : "{ck}";',
+                    '            next_state : "D";', "        }"]
+            edge = "rising"
+        else:
+            en = ck if c.clock_active_high else f"!{ck}"
+            out += ['        latch ("IQ", "IQN") {', f'            enable : "{en}";',
+                    '            data_in : "D";', "        }"]
+            edge = "falling" if c.clock_active_high else "rising"   # closing edge
+        cons = []
+        for kind in ("setup", "hold"):
+            cons += ["            timing () {", f'                related_pin : "{ck}";',
+                     f'                timing_type : "{kind}_{edge}";']
+            for d in ("rise", "fall"):
+                cons += table(f"{d}_constraint", "vio_2x2", 16, CONSTRAINT_SLEWS,
+                              CONSTRAINT_SLEWS, r["constraints"][f"{kind}_{d}"])
+            cons.append("            }")
+        out += in_pin("D", r["caps"]["D"], extra=cons)
+        cp = r["clock_power"]
+        ckpow = ["            internal_power () {"]
+        ckpow += table("rise_power", "pwr_in_5", 16, cp["slews"], None, cp["rise"])
+        ckpow += table("fall_power", "pwr_in_5", 16, cp["slews"], None, cp["fall"])
+        ckpow.append("            }")
+        out += in_pin(ck, r["caps"][ck], clock=True, extra=ckpow)
+        ea = r["edge_arc"]
+        etype = "rising_edge" if c.clock_active_high else "falling_edge"
+        body = ipower(ea, ck) + nldm(ea, ck, "non_unate", etype)
+        if c.kind == "latch":
+            body += ipower(r["d_arc"], "D") + nldm(r["d_arc"], "D", "positive_unate", "combinational")
+        out += out_pin("Q", "IQ", c.loads, body)
+    out.append("    }")
+    return out
+
+
+def header(corner: str, results: dict[str, dict]) -> list[str]:
+    model, temp, vdd = CORNERS[corner]
+    h = [f"/* Kitedge SKY130 standard cells, corner {corner}: models '{model}', {temp:g} C, {vdd:.2f} V.",
+         " * Generated by `python -m kitedge.views.liberty` (kitedge/charz ngspice benches); do not edit.",
+         " * Delays 50 %-50 %, transitions 20 %-80 %; input ramps linear; NLDM axes: input slew",
+         " * (20-80 %, ns) x output load (pF, scaled by drive). Internal energy (pJ) = VPWR+VPB energy",
+         " * minus static current minus C_load*V^2 on a rising output; edge->Q energy excludes the",
+         " * clock pin's own energy (booked on the clock pin). Setup/hold: bisection, 10 % push-out.",
+         " * Per cell: netlist simulated; area source.",]
+    for name in CELLS:
+        r = results[name]
+        h.append(f" *   kitedge_{name}: {r['source']}; area {r['area_src']}")
+    h.append(" */")
+    return h
+
+
+def write(corner: str, results: dict[str, dict], path: Path | None = None) -> Path:
+    model, temp, vdd = CORNERS[corner]
+    L = header(corner, results)
+    name = f"{LIBNAME}_{corner}"
+    L += [f'library ("{name}") {{', '    technology ("cmos");', '    delay_model : "table_lookup";',
+          '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+          '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
+          '    capacitive_load_unit (1.0, "pf");',
+          '    default_max_transition : 1.5;', '    default_cell_leakage_power : 0;',
+          '    default_fanout_load : 1;', '    default_inout_pin_cap : 0;',
+          '    default_input_pin_cap : 0;', '    default_output_pin_cap : 0;',
+          '    input_threshold_pct_rise : 50;', '    input_threshold_pct_fall : 50;',
+          '    output_threshold_pct_rise : 50;', '    output_threshold_pct_fall : 50;',
+          '    slew_lower_threshold_pct_rise : 20;', '    slew_lower_threshold_pct_fall : 20;',
+          '    slew_upper_threshold_pct_rise : 80;', '    slew_upper_threshold_pct_fall : 80;',
+          '    slew_derate_from_library : 1;',
+          f'    nom_process : 1;', f'    nom_temperature : {temp:g};', f'    nom_voltage : {vdd:g};',
+          f'    voltage_map ("VPWR", {vdd:g});', '    voltage_map ("VGND", 0);',
+          f'    voltage_map ("VPB", {vdd:g});', '    voltage_map ("VNB", 0);',
+          f'    operating_conditions ("{corner}") {{', '        process : 1;',
+          f'        temperature : {temp:g};', f'        voltage : {vdd:g};',
+          '        tree_type : "balanced_tree";', '    }',
+          f'    default_operating_conditions : "{corner}";']
+    n = len(SLEWS)
+    dummy = ", ".join(str(i + 1) for i in range(n))
+    L += ['    lu_table_template ("del_5x5") {', '        variable_1 : "input_net_transition";',
+          '        variable_2 : "total_output_net_capacitance";',
+          f'        index_1("{dummy}");', f'        index_2("{dummy}");', '    }',
+          '    power_lut_template ("pwr_5x5") {', '        variable_1 : "input_transition_time";',
+          '        variable_2 : "total_output_net_capacitance";',
+          f'        index_1("{dummy}");', f'        index_2("{dummy}");', '    }',
+          '    power_lut_template ("pwr_in_5") {', '        variable_1 : "input_transition_time";',
+          f'        index_1("{dummy}");', '    }',
+          '    lu_table_template ("vio_2x2") {', '        variable_1 : "related_pin_transition";',
+          '        variable_2 : "constrained_pin_transition";',
+          '        index_1("1, 2");', '        index_2("1, 2");', '    }']
+    for cname in CELLS:
+        L += cell_text(results[cname])
+    L.append("}")
+    p = path or lib_path(corner)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(L) + "\n")
+    return p
+
+
+# ----------------------------------------------------------------------------- main
+COST = {"DFF": 9, "LATCHP": 9, "LATCHN": 9, "OR4": 4, "XOR2": 4, "NAND2": 2, "NOR2": 2}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--cells", nargs="*", help="re-characterize only these (others from cache)")
+    ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    a = ap.parse_args(argv)
+    todo = a.cells if a.cells is not None else list(CELLS)
+    bad = [c for c in todo if c not in CELLS]
+    if bad:
+        ap.error(f"unknown cells {bad}")
+    t0 = time.time()
+    results = {k: {} for k in a.corners}
+    jobs = sorted(((c, k) for c in todo for k in a.corners), key=lambda j: -COST.get(j[0], 1))
+    with ProcessPoolExecutor(a.jobs) as ex:
+        futs = {ex.submit(characterize, c, k): (c, k) for c, k in jobs}
+        for fu in as_completed(futs):
+            c, k = futs[fu]
+            r = fu.result()
+            results[k][c] = r
+            print(f"{k} {c}: {r['seconds']} s, {r.get('n_tran', 0)} transients", flush=True)
+    for k in a.corners:
+        for c in CELLS:
+            if c not in results[k]:
+                cache = WORK / k / f"{c}.json"
+                if not cache.exists():
+                    print(f"no result for {c} at {k}: run without --cells first", file=sys.stderr)
+                    return 1
+                results[k][c] = json.loads(cache.read_text())
+        print("wrote", write(k, results[k]))
+    print(f"total {time.time() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# ------------------------------------------------------------- reading back (tests)
+def _blocks(text: str, head: str):
+    """Yield (args, body) for every `head (args) {body}` group at any depth."""
+    import re
+    for m in re.finditer(rf"\b{head}\s*\(([^)]*)\)\s*{{", text):
+        depth, i = 1, m.end()
+        while depth:
+            c = text[i]
+            depth += (c == "{") - (c == "}")
+            i += 1
+        yield m.group(1).strip().strip('"'), text[m.end():i - 1]
+
+
+def _nums(s: str) -> list[float]:
+    import re
+    return [float(x) for x in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)]
+
+
+def read_table(text: str, cell: str, pin: str, related: str, key: str, ttype: str | None = None):
+    """(index_1, index_2, rows) of a timing table in a .lib text."""
+    import re
+    body = next(b for a, b in _blocks(text, "cell") if a == f"kitedge_{cell}")
+    pbody = next(b for a, b in _blocks(body, "pin") if a == pin)
+    for _, t in _blocks(pbody, "timing"):
+        if f'related_pin : "{related}"' not in t:
+            continue
+        if ttype and f'timing_type : "{ttype}"' not in t:
+            continue
+        for _, tb in _blocks(t, key):
+            i1 = _nums(re.search(r"index_1\((.*?)\);", tb).group(1))
+            m2 = re.search(r"index_2\((.*?)\);", tb)
+            i2 = _nums(m2.group(1)) if m2 else None
+            vals = _nums(re.search(r"values\((.*?)\);", tb, re.S).group(1))
+            n = len(i2) if i2 else len(vals)
+            return i1, i2, [vals[k:k + n] for k in range(0, len(vals), n)]
+    raise KeyError(f"{cell}/{pin} {key} related {related} not found")
+
+
+def resim(cell: str, corner: str, slew: float, load: float) -> dict:
+    """Re-simulate one table point of a cell's first arc (comb: first input -> output;
+    latch/ff: clock edge -> Q) on the same netlist the generator uses."""
+    c = CELLS[cell]
+    model, temp, vdd = CORNERS[corner]
+    sp, ports, _ = netlist(cell, corner)
+    with Session(WORK / "resim" / corner / cell, sp, "kitedge_" + cell, ports, c.inputs,
+                 list(c.outputs), model, temp, vdd) as s:
+        if c.kind == "comb":
+            out = next(iter(c.outputs))
+            pin = c.inputs[0]
+            rows = []
+            for side, pos in c.sensitizations(pin, out):
+                rows.append(comb.point(s, c, pin, out, side, pos, slew, load))
+            return {k: max(r[k] for r in rows) for k in comb.KEYS}
+        return seq.edge_q(s, c, slew, load)
