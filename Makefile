@@ -13,6 +13,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1   # one ngspice thread per job: make -j and pytest -n supply the parallelism
 
 .PHONY: all venv library rules primitives signoff views tapspacing block test clean
 all: library
