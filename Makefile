@@ -41,7 +41,13 @@ signoff-%: venv
 
 views: venv
 	$(PY) -m kitedge.views.lef
-	$(PY) -m kitedge.views.liberty
+	$(PY) -m kitedge.views.liberty -j $(JOBS)
+
+# Razor II Monte Carlo (tt_mm, ss_mm): CI size, and the long run committed as a report
+mc: venv
+	$(PY) -m kitedge.checks.razor_mc --samples 200
+mc-long: venv
+	$(PY) -m kitedge.checks.razor_mc --samples 1000 --report reports/razor_mc.md
 
 tapspacing: venv
 	$(PY) -m kitedge.checks.latchup
