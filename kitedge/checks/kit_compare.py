@@ -519,6 +519,22 @@ def _ratio(a, b) -> str:
     return f"{a / b:.2f}"
 
 
+def _leak_outliers(rows: dict) -> list[str]:
+    """Cells whose leakage ratio ours/kit at a corner exceeds 10x that corner's median ratio."""
+    out = []
+    for corner in CORNERS:
+        rat = {c: r[("leak", corner)] / r[("kit_leak", corner)] for c, r in rows.items()
+               if r.get(("leak", corner)) and r.get(("kit_leak", corner))}
+        if not rat:
+            continue
+        med = sorted(rat.values())[len(rat) // 2]
+        for c, x in rat.items():
+            if med > 0 and x > 10 * med:
+                out.append(f"- LEAKAGE OUTLIER at {corner}: {c} ours/kit {x:.1f}, over 10x the median ratio "
+                           f"{med:.2f} of that corner: check our Liberty value ({rows[c][('leak', corner)]:.4g} nW).")
+    return out
+
+
 def verdicts(r: dict, cell: str) -> tuple[bool, bool | None]:
     area_ok = r["area"] <= AREA_AIM * r["kit_area"] + 1e-9
     if ("arc", "tt_025C_1v80") not in r:
@@ -632,6 +648,7 @@ def render(rows: dict, seconds: float, lib_dir: Path = OURS_LIB_DIR) -> str:
           "- DLYBUF is a hold-fixing delay cell: its delay aim is read like the others (<= 1.10 x "
           "dlygate4sd3_1), although a delay cell shorter than the kit's is not better per se.",
           "- Input cap and leakage ratios are figures, not aims.",
+          ] + _leak_outliers(rows) + [
           ]
     L.append("")
     return "\n".join(L)
