@@ -49,6 +49,10 @@ mc: venv
 mc-long: venv
 	$(PY) -m kitedge.checks.razor_mc --samples 1000 --report reports/razor_mc.md
 
+# Benchmark against sky130_fd_sc_hd (a report, not a pass mark)
+kitcompare: venv
+	$(PY) -m kitedge.checks.kit_compare -j $(JOBS)
+
 tapspacing: venv
 	$(PY) -m kitedge.checks.latchup
 
