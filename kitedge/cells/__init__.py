@@ -30,6 +30,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "XOR2": ("xor2", {}),
     "OR4": ("or4", {}),
     "ERRSYNC": ("errsync", {}),
+    "DCGEN": ("dcgen", {}),
 }
 
 
