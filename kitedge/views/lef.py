@@ -141,7 +141,7 @@ def under(reg: db.Region, p: db.Point) -> list[db.Polygon]:
 def verilog_ports(name: str) -> dict[str, str]:
     """Port -> input/output/inout from the module header of verilog/<name>.v."""
     src = (REPO / "verilog" / f"{name}.v").read_text()
-    m = re.search(r"\bmodule\s+" + re.escape(PREFIX + name) + r"\s*\((.*?)\)\s*;", src, re.S)
+    m = re.search(r"\bmodule\s+" + re.escape(PREFIX + name) + r"\s*(?:#\s*\([^;]*?\)\s*)?\((.*?)\)\s*;", src, re.S)
     if not m:
         raise LefError(f"verilog/{name}.v: no module {PREFIX + name}")
     body = "\n".join(l for l in m.group(1).splitlines() if not l.strip().startswith("`"))
