@@ -69,6 +69,77 @@ MACRO kitedge_BUF_X2
   END
 END kitedge_BUF_X2
 
+MACRO kitedge_DCGEN
+  CLASS CORE ;
+  FOREIGN kitedge_DCGEN ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE kitedge_12t_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 2.475 1.705 2.475 1.785 1.015 1.785 1.015 1.955 2.475 1.955 2.475 2.035 2.645 2.035 2.645 1.705 ;
+    END
+  END CLK
+  PIN DC
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 1.095 0.265 1.095 1.445 0.665 1.445 0.665 3.810 0.835 3.810 0.835 2.295 1.525 2.295 1.525 3.810 1.695 3.810 1.695 2.125 0.835 2.125 0.835 1.615 1.265 1.615 1.265 0.265 ;
+    END
+  END DC
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 5.520 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 5.520 4.320 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        POLYGON 0.235 2.800 0.235 3.995 0.000 3.995 0.000 4.165 5.520 4.165 5.520 3.995 4.450 3.995 4.450 3.150 4.280 3.150 4.280 3.995 2.645 3.995 2.645 3.150 2.475 3.150 2.475 3.995 2.125 3.995 2.125 2.800 1.955 2.800 1.955 3.995 1.265 3.995 1.265 2.800 1.095 2.800 1.095 3.995 0.405 3.995 0.405 2.800 ;
+        POLYGON 2.905 0.320 2.905 3.820 3.075 3.820 3.075 2.035 3.280 2.035 3.280 1.705 3.075 1.705 3.075 0.320 ;
+        POLYGON 3.450 0.320 3.450 3.820 3.620 3.820 3.620 1.955 4.695 1.955 4.695 2.035 4.865 2.035 4.865 1.705 4.695 1.705 4.695 1.785 3.620 1.785 3.620 0.320 ;
+        RECT 5.110 0.320 5.280 3.820 ;
+        RECT 0.235 1.365 0.405 1.695 ;
+        RECT 1.660 1.445 1.990 1.615 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.235 0.085 0.235 0.935 0.405 0.935 0.405 0.085 1.955 0.085 1.955 0.935 2.125 0.935 2.125 0.085 2.475 0.085 2.475 0.650 2.645 0.650 2.645 0.085 4.280 0.085 4.280 0.650 4.450 0.650 4.450 0.085 5.520 0.085 5.520 -0.085 ;
+      LAYER met1 ;
+        RECT 0.175 1.415 5.340 1.645 ;
+  END
+END kitedge_DCGEN
+
 MACRO kitedge_DFF
   CLASS CORE ;
   FOREIGN kitedge_DFF ;
@@ -223,6 +294,94 @@ MACRO kitedge_DLYBUF
         POLYGON 0.000 -0.085 0.000 0.085 0.190 0.085 0.190 0.650 0.360 0.650 0.360 0.085 1.995 0.085 1.995 0.650 2.165 0.650 2.165 0.085 3.345 0.085 3.345 0.935 3.515 0.935 3.515 0.085 4.140 0.085 4.140 -0.085 ;
   END
 END kitedge_DLYBUF
+
+MACRO kitedge_ERRSYNC
+  CLASS CORE ;
+  FOREIGN kitedge_ERRSYNC ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.900 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE kitedge_12t_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 0.265 0.330 0.265 0.425 0.145 0.425 0.145 0.595 0.265 0.595 0.265 0.660 0.435 0.660 0.435 0.330 ;
+    END
+  END CLK
+  PIN ERR_IN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
+    END
+  END ERR_IN
+  PIN ERR_OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        POLYGON 6.375 0.545 6.375 3.295 6.545 3.295 6.545 1.955 6.755 1.955 6.755 1.785 6.545 1.785 6.545 0.545 ;
+    END
+  END ERR_OUT
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.900 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 6.900 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 6.900 4.320 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        POLYGON 0.605 2.275 0.605 3.995 0.000 3.995 0.000 4.165 6.900 4.165 6.900 3.995 6.115 3.995 6.115 2.285 5.945 2.285 5.945 3.995 5.075 3.995 5.075 2.335 4.905 2.335 4.905 3.995 3.145 3.995 3.145 2.335 2.975 2.335 2.975 3.995 0.775 3.995 0.775 2.275 ;
+        RECT 0.945 3.115 1.115 3.445 ;
+        RECT 1.770 3.115 1.940 3.445 ;
+        RECT 2.250 3.115 2.420 3.445 ;
+        RECT 3.705 3.115 3.875 3.445 ;
+        RECT 4.185 3.115 4.355 3.445 ;
+        RECT 0.175 0.830 0.345 3.365 ;
+        RECT 1.035 0.410 1.205 2.945 ;
+        POLYGON 3.490 0.830 3.490 1.885 2.590 1.885 2.590 2.055 3.490 2.055 3.490 2.945 3.660 2.945 3.660 0.830 ;
+        POLYGON 5.425 0.830 5.425 1.885 4.525 1.885 4.525 2.055 5.425 2.055 5.425 2.945 5.595 2.945 5.595 0.830 ;
+        POLYGON 2.010 0.830 2.010 2.665 2.180 2.665 2.180 1.635 3.150 1.635 3.150 1.715 3.320 1.715 3.320 1.385 3.150 1.385 3.150 1.465 2.180 1.465 2.180 0.830 ;
+        POLYGON 3.945 0.830 3.945 2.665 4.115 2.665 4.115 1.635 5.085 1.635 5.085 1.715 5.255 1.715 5.255 1.385 5.085 1.385 5.085 1.465 4.115 1.465 4.115 0.830 ;
+        POLYGON 0.000 -0.085 0.000 0.085 0.605 0.085 0.605 1.160 0.775 1.160 0.775 0.085 2.975 0.085 2.975 1.160 3.145 1.160 3.145 0.085 4.905 0.085 4.905 1.160 5.075 1.160 5.075 0.085 5.945 0.085 5.945 1.215 6.115 1.215 6.115 0.085 6.900 0.085 6.900 -0.085 ;
+        RECT 2.250 0.330 2.420 0.660 ;
+        RECT 3.705 0.330 3.875 0.660 ;
+      LAYER met1 ;
+        POLYGON 0.115 3.165 0.115 3.395 0.175 3.395 0.175 3.675 3.875 3.675 3.875 3.395 3.935 3.395 3.935 3.165 3.645 3.165 3.645 3.395 3.705 3.395 3.705 3.535 2.420 3.535 2.420 3.395 2.480 3.395 2.480 3.165 2.190 3.165 2.190 3.395 2.250 3.395 2.250 3.535 1.115 3.535 1.115 3.395 1.175 3.395 1.175 3.165 0.885 3.165 0.885 3.395 0.945 3.395 0.945 3.535 0.345 3.535 0.345 3.395 0.405 3.395 0.405 3.165 ;
+        POLYGON 0.975 0.380 0.975 0.610 1.770 0.610 1.770 3.165 1.710 3.165 1.710 3.395 2.000 3.395 2.000 3.165 1.940 3.165 1.940 0.610 4.185 0.610 4.185 3.165 4.125 3.165 4.125 3.395 4.415 3.395 4.415 3.165 4.355 3.165 4.355 0.610 4.415 0.610 4.415 0.380 ;
+  END
+END kitedge_ERRSYNC
 
 MACRO kitedge_FILL1
   CLASS CORE SPACER ;
