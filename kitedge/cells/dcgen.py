@@ -10,7 +10,7 @@ Band wiring on three li1 rows (lo < mid < hi):
   * DC: n strip b2 up to lo, lo over to b1, b1 up to the p strip; b3's p strip down to
     hi, hi over to b1 (DC pin on hi);
   * CLK: pad on b2 bridging the two CLK gates, mid to the right over to inv0's pad on its
-    rail strip c0 (CLK pin on mid);
+    rail strip c0, up to the CLK pin on hi between b3 and c0;
   * S2: pads on b0 (first finger) and centred on g3 (second finger), joined with the S2
     strip d2 by a met1 line on lo (the only met1: S2 must cross DC and CLK);
   * CKN: poly arm of the long CKN gate into the (widened) second break, its licon joined
@@ -71,8 +71,10 @@ def build(layout, name):
     assert b2 - b1 >= PAD_CLR - 1e-9
     poly_contact(cell, c0, y_mid, *G[4], li="v")
     li_h(cell, b2, c0, y_mid)
-    col = min((k for k in range(n) if b2 <= pin_x(k) <= c0), key=lambda k: abs(pin_x(k) - (b3 + b4) / 2))
-    pin(cell, "CLK", col, mid)
+    # pin on hi, right of DC's hi line (an L1M1 via there keeps met1.space off the S2 line)
+    col = next(k for k in range(n) if b3 + PAD_CLR - 1e-9 <= pin_x(k) <= c0 - PAD_CLR + 1e-9)
+    li_v(cell, pin_x(col), y_mid, y_hi)
+    pin(cell, "CLK", col, hi)
     # ---- S2: pads on b0 and centred on g3, met1 on lo to the S2 strip d2
     cx0 = max(b0, PAD_EDGE)
     assert b1 - cx0 >= PAD_CLR - 1e-9
