@@ -81,7 +81,7 @@ MACRO kitedge_DCGEN
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 2.475 1.705 2.475 1.785 1.015 1.785 1.015 1.955 2.475 1.955 2.475 2.035 2.645 2.035 2.645 1.705 ;
+        POLYGON 2.475 1.705 2.475 1.785 1.015 1.785 1.015 1.955 1.985 1.955 1.985 2.295 2.155 2.295 2.155 1.955 2.475 1.955 2.475 2.035 2.645 2.035 2.645 1.705 ;
     END
   END CLK
   PIN DC
