@@ -1108,6 +1108,8 @@ MACRO kitedge_OR4
     PORT
       LAYER li1 ;
         POLYGON 0.195 0.265 0.195 0.765 0.145 0.765 0.145 0.935 0.365 0.935 0.365 0.265 ;
+      LAYER met1 ;
+        RECT 0.165 0.380 0.395 3.110 ;
     END
   END X
   OBS
@@ -1118,7 +1120,6 @@ MACRO kitedge_OR4
         POLYGON 1.100 0.320 1.100 1.105 0.325 1.105 0.325 1.285 0.655 1.285 0.655 1.275 2.560 1.275 2.560 1.105 2.130 1.105 2.130 0.320 1.960 0.320 1.960 1.105 1.270 1.105 1.270 0.320 ;
         POLYGON 0.000 -0.085 0.000 0.085 0.625 0.085 0.625 0.650 0.795 0.650 0.795 0.085 1.530 0.085 1.530 0.650 1.700 0.650 1.700 0.085 2.390 0.085 2.390 0.650 2.560 0.650 2.560 0.085 2.760 0.085 2.760 -0.085 ;
       LAYER met1 ;
-        RECT 0.165 0.380 0.395 3.110 ;
         RECT 2.360 1.045 2.590 3.110 ;
   END
 END kitedge_OR4
@@ -1348,6 +1349,8 @@ MACRO kitedge_XOR2
     PORT
       LAYER li1 ;
         RECT 1.525 0.265 1.695 0.935 ;
+      LAYER met1 ;
+        RECT 1.495 0.380 1.725 3.110 ;
     END
   END Y
   OBS
@@ -1360,7 +1363,6 @@ MACRO kitedge_XOR2
         POLYGON 0.000 -0.085 0.000 0.085 0.620 0.085 0.620 0.650 0.790 0.650 0.790 0.085 2.385 0.085 2.385 0.650 2.555 0.650 2.555 0.085 3.220 0.085 3.220 -0.085 ;
       LAYER met1 ;
         RECT 2.830 0.380 3.060 3.460 ;
-        RECT 1.495 0.380 1.725 3.110 ;
   END
 END kitedge_XOR2
 

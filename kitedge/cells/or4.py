@@ -6,7 +6,8 @@ One diffusion, six strips, five poly columns:
 The series p nodes are uncontacted. XN: li1 line low in the band from the inverter's
 gate pad over the n strips XN, then a met1 jumper up to the p strip XN (the input pads
 sit between the line and the p row). X: met1 jumper from its n strip to its p strip
-(its li1 would leave no room for the inverter gate pad); the X pin is on the n strip.
+(its li1 would leave no room for the inverter gate pad); the X pin is on the n strip
+and on the jumper's met1 (which covers the li1 pin: the router lands on the met1).
 Input pads alternate in height (D, B low; C, A high) so neighbouring pads keep
 poly.space. Sizes from schematics/OR4.spice.
 """
@@ -31,6 +32,16 @@ def jumper(cell, x, y0, y1):
     mcon_m1(cell, x, y1)
     c = CS / 2
     box(cell, "met1", r6(x - c - M1E), r6(min(y0, y1)), r6(x + c + M1E), r6(max(y0, y1)))
+
+
+def jumper_pin(cell, net, x, y0, y1):
+    """Label the met1 jumper from (x, y0) to (x, y1) as a met1 pin of `net` (pin shape over
+    its straight part, met1_label at its middle). For an output jumper that covers the
+    net's own li1 pin: the router then reaches the net on the jumper's met1."""
+    from ..template import label
+    c = CS / 2
+    box(cell, "met1_pin", r6(x - c - M1E), r6(min(y0, y1)), r6(x + c + M1E), r6(max(y0, y1)))
+    label(cell, "met1_label", net, x, r6((y0 + y1) / 2))
 
 
 def m1_lo():
@@ -107,6 +118,7 @@ def build(layout, name):
     # X: met1 jumper between its strips, pin on the n strip
     y_lo = m1_lo()
     jumper(cell, s[0], y_lo, y_top)
+    jumper_pin(cell, "X", s[0], y_lo, y_top)      # X reachable on the jumper (li1 pin under it)
     li_box(cell, s[0] - CS / 2, y_lo - CS / 2, s[0] + CS / 2, pl.n_top[0])
     pin(cell, "X", 0, 2)
     npc_close(cell)

@@ -5,7 +5,7 @@ One diffusion, seven strips, six poly columns (c0 .. c5):
     p  BN | B  | VPWR | BN | P1 | A | Y | AN | P2 | B  | VPWR | A | AN
 c0 = B's inverter, c5 = A's inverter; c1 and c4 are split in the band (n gate and p
 gate on different nets). Band wiring, four li1 tracks T1 < T2 < T3 < T4 through the
-Y column (Y itself is a met1 jumper from its n strip to its p strip):
+Y column (Y itself is a met1 jumper from its n strip to its p strip, and a met1 pin):
     T1  BN: from BN's strip (li1 through the band at the left edge) to c4's n gate
     T2  AN: c3's pad to AN's n strip (AN's p strip by a met1 jumper)
     T3  B : poly pad bridging c0 and c1's n gate, over to c4's p gate
@@ -17,7 +17,7 @@ import klayout.db as db
 
 from ..rules import RULES
 from ..template import box, frame, pin_x, pin_y
-from .or4 import jumper, m1_lo, npc_close
+from .or4 import jumper, jumper_pin, m1_lo, npc_close
 from .route import LI_W, li_box, li_h, li_v, pin, poly_contact
 from .stack import CS, YN0, YP1, Gate, centre_x0, draw, r6, sch, sites_for, stack_length
 
@@ -100,7 +100,10 @@ def build(layout, name):
     y_lo = m1_lo()
     jumper(cell, s[6], y_lo, r6(pl.p_bot[6] + RULES["li.enc_licon_end"] + CS / 2))
     # ---- Y: met1 from its n strip to its p strip, pin on the n strip
-    jumper(cell, s[3], y_lo, r6(pl.p_bot[3] + RULES["li.enc_licon_end"] + CS / 2))
+    y_top = r6(pl.p_bot[3] + RULES["li.enc_licon_end"] + CS / 2)
+    jumper(cell, s[3], y_lo, y_top)
     pin(cell, "Y", 3, 2)
+    # the jumper covers the li1 pin: Y is also a met1 pin on it, where the router lands
+    jumper_pin(cell, "Y", s[3], y_lo, y_top)
     npc_close(cell)
     return cell
