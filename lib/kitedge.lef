@@ -160,7 +160,7 @@ MACRO kitedge_DFF
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.375 1.785 1.375 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
     END
   END D
   PIN Q
@@ -315,7 +315,7 @@ MACRO kitedge_ERRSYNC
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.375 1.785 1.375 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
     END
   END ERR_IN
   PIN ERR_OUT
@@ -731,7 +731,7 @@ MACRO kitedge_LATCHN
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        POLYGON 1.555 0.830 1.555 1.785 1.525 1.785 1.525 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
+        POLYGON 1.555 0.830 1.555 1.785 1.375 1.785 1.375 1.955 1.555 1.955 1.555 2.945 1.725 2.945 1.725 0.830 ;
     END
   END D
   PIN GN

@@ -28,6 +28,8 @@ def build(layout, name):
     g.poly_h(g.g["D2"]["x"], g.g["E"]["x"], g.y_bar)
     g.poly_v(g.g["E"]["x"], g.y_nt, g.y_pb)
     g.poly_v(g.g["D2"]["x"], g.y_nt, g.y_pb)
-    g.strip_pin("D", 3)
+    # D's strip has a met1 jumper beside it (type 1 pair: X2 to A's p gate): widen D's li1
+    # on its row to where an mcon with met1 keeps met1.space (no-op when there is room)
+    g.via_landing(*g.strip_pin("D", 3))
     g.strip_pin("Q", 13, +1)
     return g.finish()

@@ -30,6 +30,7 @@ def build(layout, name):
     g.poly_h(g.g["D2"]["x"], g.g["E"]["x"], g.y_bar)
     g.poly_v(g.g["E"]["x"], g.y_nt, g.y_pb)
     g.poly_v(g.g["D2"]["x"], g.y_nt, g.y_pb)
-    g.strip_pin("ERR_IN", 3)
+    # as the DFF's D: widen ERR_IN's li1 clear of the X2 jumper beside it for an mcon
+    g.via_landing(*g.strip_pin("ERR_IN", 3))
     g.strip_pin("ERR_OUT", 13, +1)
     return g.finish()

@@ -27,6 +27,8 @@ def build(layout, name, polarity="P"):
     # output inverter: M2 (strip 7) on the low row to E's gate, pad off the Q strip
     xe, _ = g.band_pad("E", "low", -SHIFT, "y")
     g.li_h(g.s[7]["xc"], xe, g.y_lo)
-    g.strip_pin("D", 3)
+    # D's strip has a met1 jumper beside it (type 1 pair: X2 to A's p gate): widen D's li1
+    # on its row to where an mcon with met1 keeps met1.space (no-op when there is room)
+    g.via_landing(*g.strip_pin("D", 3))
     g.strip_pin("Q", 9, +1)
     return g.finish()

@@ -218,6 +218,60 @@ class Gen:
         label(self.cell, "li1_label", net, px, py)
         return px, py
 
+    def via_landing(self, px, py):
+        """Make the li1 pin at (px, py) reachable from met1: an mcon there needs its met1
+        (L1M1 via: CS + 2 M1E wide in x, CS + 2 M1EE in y) met1.space from the cell's
+        met1. Where no such via fits on the pin column (a met1 jumper beside it), the
+        pin's li1 is widened along its row towards the side with room, as far as li.space
+        to other li1 and met1.space for the via allow. Call after all wiring.
+        Returns the li1 landing box added (None when the pin column is free)."""
+        dbu = R.dbu_um
+        layer = lambda n: self.ly.layer(*R.layer(n))
+        m1 = db.Region(self.cell.shapes(layer("met1"))).merged()
+        li = db.Region(self.cell.shapes(layer("li1"))).merged()
+        pt = db.DPoint(px, py).to_itype(dbu)
+        own = db.Region([q for q in li.each() if q.inside(pt)])
+        other_li = li - own
+        hx, hy, h = CS / 2 + M1E, CS / 2 + M1EE, CS / 2
+        bb = self.cell.dbbox()
+
+        def ibox(x0, y0, x1, y1):
+            return db.Region(db.DBox(x0, y0, x1, y1).to_itype(dbu))
+
+        def via_ok(c):
+            return (ibox(c - hx - M1S, py - hy - M1S, c + hx + M1S, py + hy + M1S) & m1).is_empty()
+
+        def land(c):
+            return (min(c - h, px - h), py - h, max(c + h, px + h), py + h)
+
+        def li_ok(c):
+            x0, y0, x1, y1 = land(c)
+            return x0 >= LIS / 2 and x1 <= bb.right - LIS / 2 and \
+                (ibox(x0 - LIS, y0 - LIS, x1 + LIS, y1 + LIS) & other_li).is_empty()
+
+        if via_ok(px):
+            return None
+        best = None
+        n = round(SITE / G)
+        for d in (-1, +1):
+            run = [sn(px + d * i * G) for i in range(1, n + 1)]
+            ok = [c for c in run if via_ok(c) and li_ok(c)]
+            if not ok:
+                continue
+            first = ok[0]
+            far = first
+            for c in run[run.index(first):]:        # the contiguous run beyond the first fit
+                if not (via_ok(c) and li_ok(c)):
+                    break
+                far = c
+            if best is None or abs(first - px) < abs(best[0] - px):
+                best = (first, far)
+        if best is None:
+            raise ValueError(f"pin at ({px}, {py}): no room for an mcon with met1 beside it")
+        box_ = land(best[1])
+        self.b("li1", *box_)
+        return box_
+
     # ---------------------------------------------------------------- devices
     def _devices(self):
         s = self.s
