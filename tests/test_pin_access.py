@@ -26,7 +26,8 @@ def test_every_cell_is_checked(library):
 
 @pytest.mark.parametrize("cell", list(CELLS))
 def test_every_signal_pin_has_access(library, cell):
-    bad, _ = library
+    bad, info = library
+    assert cell not in info["missing"], f"{cell}: no MACRO in lib/kitedge.lef (run python -m kitedge.views.lef)"
     assert not bad.get(cell), f"{cell}: no access point for pin(s) {bad[cell]}"
 
 

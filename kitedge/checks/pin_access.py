@@ -7,20 +7,29 @@ floorplan is made on our site (`initialize_floorplan`), the routing tracks come 
 platform's own kitedge/flow/platform/make_tracks.tcl and the routing layers from its
 fastroute.tcl (MIN/MAX_ROUTING_LAYER read from platform/config.mk), so the router sees
 exactly what `make block` gives it. Each cell is placed in two rows (an R0 row and an
-MX row), as abutting copies alternating with their Y-mirror (R0/MY, MX/R180); the copy
-pitch is chosen so the copies meet every offset of the site grid (0.46) against the
-met1 x tracks (0.34): 17 offsets x 4 orientations. Every signal pin gets a net of its
-own (a generated Verilog netlist, linked against the LEF masters). Then drt's `pin_access` runs (the stage `detailed_route` starts with, and what
-ORFS runs before global routing); a pin drt finds no access point for is reported by it
+MX row), as abutting copies alternating with their Y-mirror (R0/MY, MX/R180): all four
+orientations the placer may use, each beside a copy of itself. Every signal pin gets a
+net of its own (a generated Verilog netlist, linked against the LEF masters). Then drt's
+`pin_access` runs (the stage `detailed_route` starts with, and what ORFS runs before
+global routing); a pin drt finds no access point for is reported by it
 as DRT-0073 "No access point for <inst>/<pin>". After the run every signal ITerm is
 also asked for its access points (dbITerm getPrefAccessPoints) when drt completed, so
 every copy, not only the unique instances drt analyses, is counted.
+
+drt (this OpenROAD) groups instances into unique instances by master and orientation
+(136 copies of two cells gave 8 unique instances), so one copy per orientation is what
+it analyses anyway; `offsets=17` (--offsets 17) places 17 copies per orientation at
+every offset of the site grid (0.46) against the met1 x tracks (0.34) for a version
+that tells them apart. Run time: about 10 s for the library with one copy per
+orientation (the row-pattern stage grows fast with the number of copies: about 90 s
+with 17).
 
 Result: {cell: [pins without access]} (empty lists = every pin is reachable).
 """
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -49,13 +58,13 @@ def platform_var(name: str) -> str:
 
 
 def signal_pins(lef_text: str, cells) -> dict[str, tuple[int, list[str]]]:
-    """cell -> (width in sites, signal pin names) from the LEF."""
+    """cell -> (width in sites, signal pin names) from the LEF (cells without a MACRO left out)."""
     macros = lefv.parse_lef(lef_text)
     out = {}
     for c in cells:
         m = macros.get(PREFIX + c)
         if m is None:
-            raise KeyError(f"no MACRO {PREFIX + c} in the LEF")
+            continue
         pins = [p for p, d in m.pins.items() if (d["use"] or "SIGNAL") not in ("POWER", "GROUND")]
         out[c] = (round(m.size[0] / SITE_X), sorted(pins))
     return out
@@ -71,15 +80,17 @@ def copy_pitch(w: int) -> int:
 
 
 def tcl_script(pins: dict[str, tuple[int, list[str]]], cell_lef: Path, site_lef: Path,
-               verilog: Path) -> str:
+               verilog: Path, offsets: int = 1, threads: int = 0) -> str:
     """The OpenROAD script; writes the netlist (one instance per copy, a net per signal pin) to `verilog`."""
-    n_copies = 2 * N_OFFSETS
+    n_copies = 2 * offsets
+    threads = threads or min(8, os.cpu_count() or 1)
     row_sites = max(copy_pitch(w) * n_copies for w, _ in pins.values()) + 4
     n_rows = 2 * len(pins)
     mx, my = 5 * SITE_X, ROW_H          # core margin: whole sites and rows, nothing snaps
     die_w = row_sites * SITE_X + 2 * mx
     die_h = n_rows * ROW_H + 2 * my
     lines = [
+        f"set_thread_count {threads}",
         f"set ::env(MIN_ROUTING_LAYER) {platform_var('MIN_ROUTING_LAYER').split('?')[0]}",
         f"set ::env(MAX_ROUTING_LAYER) {platform_var('MAX_ROUTING_LAYER')}",
         f"set ::env(MIN_CLK_ROUTING_LAYER) {platform_var('MIN_CLK_ROUTING_LAYER')}",
@@ -142,16 +153,17 @@ def tcl_script(pins: dict[str, tuple[int, list[str]]], cell_lef: Path, site_lef:
 
 
 def run(cells=None, cell_lef: Path = lefv.CELL_LEF, site_lef: Path = lefv.SITE_LEF,
-        workdir: Path | None = None) -> tuple[dict[str, list[str]], dict]:
+        workdir: Path | None = None, offsets: int = 1) -> tuple[dict[str, list[str]], dict]:
     """{cell: sorted pins without an access point}, info (runtime, log path, counts)."""
     cells = list(CELLS) if cells is None else list(cells)
     pins = signal_pins(Path(cell_lef).read_text(), cells)
+    missing = [c for c in cells if c not in pins]        # LEF not regenerated yet
     pins = {c: v for c, v in pins.items() if v[1]}        # TAP/FILL: nothing to reach
     with tempfile.TemporaryDirectory(prefix="kitedge_pa_") as td:
         wd = Path(workdir or td)
         wd.mkdir(parents=True, exist_ok=True)
         tcl = wd / "pin_access.tcl"
-        tcl.write_text(tcl_script(pins, Path(cell_lef), Path(site_lef), wd / "pa.v"))
+        tcl.write_text(tcl_script(pins, Path(cell_lef), Path(site_lef), wd / "pa.v", offsets))
         t0 = time.time()
         cp = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
                             capture_output=True, text=True, timeout=1200, cwd=wd)
@@ -173,14 +185,14 @@ def run(cells=None, cell_lef: Path = lefv.CELL_LEF, site_lef: Path = lefv.SITE_L
             raise RuntimeError("pin_access failed without DRT-0073:\n" + "\n".join(out.splitlines()[-30:]))
     else:
         aps = re.findall(r"^APS (\S+) (\S+) (\d+) (\S+)", out, re.M)
-        n_expected = sum(2 * 2 * N_OFFSETS * len(pl) for _, pl in pins.values())
+        n_expected = sum(2 * 2 * offsets * len(pl) for _, pl in pins.values())
         if len(aps) != n_expected:
             raise RuntimeError(f"pin_access: {len(aps)} pin reports, expected {n_expected}")
         for inst, pin, n, orient in aps:
             if int(n) == 0:
                 bad[inst.split("__")[0]].add(pin)
                 failed.append((inst, pin))
-    info = {"runtime_s": round(dt, 1), "pins": sum(2 * 2 * N_OFFSETS * len(pl) for _, pl in pins.values()),
+    info = {"runtime_s": round(dt, 1), "missing": missing, "pins": sum(2 * 2 * offsets * len(pl) for _, pl in pins.values()),
             "no_access": sorted(f"{i}/{p}" for i, p in set(failed))}
     return {c: sorted(v) for c, v in bad.items()}, info
 
@@ -189,15 +201,19 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cells (default: all of CELLS)")
     ap.add_argument("--lef", type=Path, default=lefv.CELL_LEF, help="cell LEF (default lib/kitedge.lef)")
+    ap.add_argument("--offsets", type=int, default=1,
+                    help=f"copies per orientation (default 1; {N_OFFSETS} = every met1 track offset)")
     ap.add_argument("--workdir", type=Path, help="keep the Tcl script and the log here")
     a = ap.parse_args(argv)
-    bad, info = run(a.cells or None, a.lef, workdir=a.workdir)
+    bad, info = run(a.cells or None, a.lef, workdir=a.workdir, offsets=a.offsets)
     for c, pl in bad.items():
         print(f"{c:10s} {'no access: ' + ', '.join(pl) if pl else 'ok'}")
+    for c in info["missing"]:
+        print(f"{c:10s} no MACRO in {a.lef} (regenerate: python -m kitedge.views.lef)")
     for k in info["no_access"]:
         print(f"  no access point: {k}")
     print(f"{info['pins']} pin instances, OpenROAD {info['runtime_s']} s")
-    return 1 if any(bad.values()) else 0
+    return 1 if any(bad.values()) or info["missing"] else 0
 
 
 if __name__ == "__main__":
