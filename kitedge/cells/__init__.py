@@ -31,6 +31,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "OR4": ("or4", {}),
     "ERRSYNC": ("errsync", {}),
     "DCGEN": ("dcgen", {}),
+    "RZ2DFFS": ("rz2dffs", {}),
 }
 
 
