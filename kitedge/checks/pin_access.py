@@ -159,6 +159,8 @@ def run(cells=None, cell_lef: Path = lefv.CELL_LEF, site_lef: Path = lefv.SITE_L
     pins = signal_pins(Path(cell_lef).read_text(), cells)
     missing = [c for c in cells if c not in pins]        # LEF not regenerated yet
     pins = {c: v for c, v in pins.items() if v[1]}        # TAP/FILL: nothing to reach
+    if not pins:
+        return {}, {"runtime_s": 0.0, "missing": missing, "pins": 0, "no_access": []}
     with tempfile.TemporaryDirectory(prefix="kitedge_pa_") as td:
         wd = Path(workdir or td)
         wd.mkdir(parents=True, exist_ok=True)
