@@ -87,6 +87,30 @@ def test_cells_and_groups(corner):
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
+def test_leakage_sane(corner):
+    """Leakage is positive for every cell with an off device between the rails (the tie
+    cells have none: 0, never negative), every state of a cell is within 10x of its
+    average (a bistable loop caught on its metastable point draws uA: LATCHN at ss once
+    read 5292 nW), and the flops/latches agree within 10x at each corner."""
+    cells = dict(L._blocks(text(corner), "cell"))
+    seq = {}
+    for name, c in CELLS.items():
+        if c.kind == "phys":
+            continue
+        b = cells[f"kitedge_{name}"]
+        avg = float(re.search(r"cell_leakage_power : ([-+\d.eE]+);", b).group(1))
+        states = [float(v) for v in re.findall(r"leakage_power \(\) \{\s*value : ([-+\d.eE]+);", b)]
+        if c.kind == "tie":
+            assert avg >= 0 and all(v >= 0 for v in states), (name, avg, states)
+            continue
+        assert avg > 0 and states and all(v > 0 for v in states), (name, avg, states)
+        assert max(states) <= 10 * avg, (name, avg, states)
+        if c.kind in ("latch", "ff"):
+            seq[name] = avg
+    assert len(seq) >= 3 and max(seq.values()) <= 10 * min(seq.values()), seq
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_delay_grows_with_load(corner):
     t = text(corner)
     for cell in SIM_CELLS:

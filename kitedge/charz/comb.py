@@ -14,6 +14,17 @@ def when(assign: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in assign.items())
 
 
+# resolution of a supply branch current in op/tran (A): below it the KCL round-off of the
+# solution (~1e-17 A) decides the sign. Measured on the tie cells, whose rails see no
+# off device: the VPWR/VPB branch currents are 2e-17 A of either sign (-3.7e-8 nW).
+I_RES = 1e-15
+
+
+def floor(i: float) -> float:
+    """A supply current at the solver's resolution: values under I_RES read as 0."""
+    return 0.0 if abs(i) < I_RES else i
+
+
 def leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], float]:
     """Per input state (when, nW) and the average."""
     out = []
@@ -21,7 +32,7 @@ def leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], float]:
         st = dict(zip(cell.inputs, bits))
         for p, v in st.items():
             s.const(p, v)
-        out.append((when(st), s.op_supply_current() * s.vdd * 1e9))
+        out.append((when(st), floor(s.op_supply_current()) * s.vdd * 1e9))
     avg = sum(v for _, v in out) / len(out)
     return (out if cell.inputs else []), avg
 

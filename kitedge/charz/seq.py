@@ -14,7 +14,7 @@ edge of a latch) and closes half a period later. Pulse 1 sets the stored state.
 """
 from __future__ import annotations
 
-from .comb import RAMP, T0, leakage, point, window_energy
+from .comb import RAMP, T0, floor, point, window_energy
 from .ngspice import Session, SimError
 from .spec import CONSTRAINT_RES, CONSTRAINT_SLEWS, PUSHOUT, SLEWS, Cell
 
@@ -217,10 +217,76 @@ def characterize(s: Session, cell: Cell) -> dict:
             cons[(kind, rising)] = [[constraint(s, cell, kind, rising, sc, sd)
                                      for sd in CONSTRAINT_SLEWS] for sc in CONSTRAINT_SLEWS]
     res["constraints"] = cons
-    # leakage: DC operating points over (D, clock); the storage loop settles in one of
-    # its states (transient averages carry ~10 nA of integration noise: not used)
-    for p in ("Q",):
-        s.load(p, 0.0)
-    _, res["leakage_avg"] = leakage(s, cell)
-    res["leakage"] = []
+    s.load("Q", 0.0)
+    res["leakage"], res["leakage_avg"] = state_leakage(s, cell)
     return res
+
+
+LEAK_HOLD = 2000.0  # ns the state is held before the supply current is read: internal
+                    # nodes between off devices settle slowly (LATCHN ss, Q held at 1 with
+                    # GN = 1, D = 0: 4.47 nW after 200 ns, 4.29 after 1 us; op: 4.27)
+
+
+def leak_states(cell: Cell) -> list[tuple[int, int, int]]:
+    """(clock level, D, Q) states as in the kit's dlxtp/dlxtn/dfxtp leakage groups: a latch
+    open (Q = D) and closed (D, Q free); a flip-flop at either clock level, D and Q free."""
+    if cell.kind == "latch":
+        op = 1 if cell.clock_active_high else 0
+        return ([(op, d, d) for d in (0, 1)] +
+                [(1 - op, d, q) for d in (0, 1) for q in (0, 1)])
+    return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+
+
+def state_leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], float]:
+    """Leakage per (clock, D, Q) state (when, nW) and the average.
+
+    A DC operating point cannot be used: with the storage loop closed the circuit is
+    bistable and `op` may land on the metastable point (LATCHN at ss, D=1 GN=1: Q = 1.08 V,
+    13 uA crowbar, 21 uW). Instead a transient stores Q (latch: open with D = Q, then
+    close; flip-flop: D = Q at the rising edge, then the clock goes to its level), D is
+    then set, and the VPWR+VPB current is read after LEAK_HOLD ns of quiet, with Q
+    checked at its rail. Gear integration for these runs: with trapezoidal integration the
+    source currents ring at large time steps (D=1 GN=1 Q=0: -20 nW after 200 ns, -423 nW
+    after 1 us), with Gear they settle onto the DC value."""
+    ck, v = cell.clock, s.vdd
+    s.cmd("option method=gear")
+    try:
+        return _state_leakage(s, cell)
+    finally:
+        s.cmd("option method=trap")
+
+
+def _state_leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], float]:
+    ck, v = cell.clock, s.vdd
+    long = 100 * LEAK_HOLD
+    out = []
+    for c, d, q in leak_states(cell):
+        if cell.kind == "latch":
+            op = 1 if cell.clock_active_high else 0
+            # open at t=0, close at 1 ns unless the state is the open one
+            if c == op:
+                s.const(ck, c)
+            else:
+                s.pulse(ck, op * v, c * v, 1.0, 0.05, 0.05, long, 2 * long)
+            t_d = 2.0
+        else:
+            # rising capture edge at 1 ns; for CLK = 0 it falls again at 2 ns
+            if c == 1:
+                s.pulse(ck, 0, v, 1.0, 0.05, 0.05, long, 2 * long)
+            else:
+                s.pulse(ck, 0, v, 1.0, 0.05, 0.05, 0.95, 2 * long)
+            t_d = 1.5 if c == 1 else 3.0
+        if d == q:
+            s.const("D", d)
+        else:
+            s.pulse("D", q * v, d * v, t_d, 0.05, 0.05, long, 2 * long)
+        stop = t_d + LEAK_HOLD
+        s.tran(stop)
+        qv = s.meas(f"find v(Q) at={stop}n")
+        if qv is None or abs(qv - q * v) > 0.05 * v:
+            raise SimError(f"{cell.name} leakage state {ck}={c} D={d} Q={q}: Q = {qv} V")
+        i = sum(s.meas(f"find i({x}) at={stop}n") for x in ("vxpwr", "vxpb"))
+        names = {ck: c, "D": d}
+        w = "&".join(p if names[p] else f"!{p}" for p in cell.inputs) + ("&Q" if q else "&!Q")
+        out.append((w, floor(-i) * v * 1e9))
+    return out, sum(x for _, x in out) / len(out)

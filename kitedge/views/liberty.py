@@ -96,6 +96,30 @@ def characterize(cell: str, corner: str) -> dict:
     return res
 
 
+def characterize_leakage(cell: str, corner: str, sp: Path | None = None) -> dict:
+    """Re-measure only the leakage figures of a cell into its cached result (the other
+    figures are kept). `sp`: the netlist to use (default: extracted now, as characterize)."""
+    c = CELLS[cell]
+    model, temp, vdd = CORNERS[corner]
+    cache = WORK / corner / f"{cell}.json"
+    res = json.loads(cache.read_text())
+    if c.kind == "phys":
+        return res
+    ports = res["ports"]
+    if sp is None:
+        sp, ports, _ = netlist(cell, corner)
+    with Session(WORK / corner / cell, sp, "kitedge_" + cell, ports, c.inputs,
+                 list(c.outputs), model, temp, vdd) as s:
+        for o in c.outputs:
+            s.load(o, 0.0)
+        if c.kind in ("latch", "ff"):
+            res["leakage"], res["leakage_avg"] = seq.state_leakage(s, c)
+        else:
+            res["leakage"], res["leakage_avg"] = comb.leakage(s, c)
+    cache.write_text(json.dumps(res))
+    return res
+
+
 # --------------------------------------------------------------------------- writer
 def f(x: float) -> str:
     return f"{x:.6g}" if abs(x) >= 1e-12 else "0"
@@ -312,6 +336,8 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--cells", nargs="*", help="re-characterize only these (others from cache)")
     ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    ap.add_argument("--leakage-only", action="store_true",
+                    help="with --cells: re-measure only their leakage, keep the other cached figures")
     a = ap.parse_args(argv)
     todo = a.cells if a.cells is not None else list(CELLS)
     bad = [c for c in todo if c not in CELLS]
@@ -321,12 +347,14 @@ def main(argv=None) -> int:
     results = {k: {} for k in a.corners}
     jobs = sorted(((c, k) for c in todo for k in a.corners), key=lambda j: -COST.get(j[0], 1))
     with ProcessPoolExecutor(a.jobs) as ex:
-        futs = {ex.submit(characterize, c, k): (c, k) for c, k in jobs}
+        fn = characterize_leakage if a.leakage_only else characterize
+        futs = {ex.submit(fn, c, k): (c, k) for c, k in jobs}
         for fu in as_completed(futs):
             c, k = futs[fu]
             r = fu.result()
             results[k][c] = r
-            print(f"{k} {c}: {r['seconds']} s, {r.get('n_tran', 0)} transients", flush=True)
+            print(f"{k} {c}: {r.get('seconds')} s, {r.get('n_tran', 0)} transients"
+                  + (f", leakage {r.get('leakage_avg')} nW" if a.leakage_only else ""), flush=True)
     for k in a.corners:
         for c in CELLS:
             if c not in results[k]:
