@@ -3,22 +3,24 @@
 Left: the LATCHP column plan of kitedge.cells.seqgen (latch node N = M1, NB = M2, G = CLK).
 Right of it the transition detector (TD), bottom-aligned n / top-aligned p diffusions:
 
-    n  VGND|NB|X1 . VGND|X1|X2 . VGND|X2|X3 . VGND [DC] FT [X2] P1 [N] DYN [NB] P2 [X3] FT [K] DYN . K|DYN|VGND|DYN|ERR
-    p  VPWR|NB|X1 . VPWR|X1|X2 . VPWR|X2|X3 . VPWR [DC] DYN           (MP16: DYN [K, L 0.5] VPWR) . K|DYN|VPWR|DYN|ERR
-       (delay chain, one-gate inverters)      (pulse stacks + footer MN18 / precharge MP14)          (K and ERR inverters)
+    n  VGND|NB|X1 . VGND|X1|X2 . VGND|X2|X3 . ERR|DYN|VGND|DYN|K . DYN [K] FT [X3] P2 [NB] DYN [N] P1 [X2] FT [DC] VGND
+    p  VPWR|NB|X1 . VPWR|X1|X2 . VPWR|X2|X3 . ERR|DYN|VPWR|DYN|K . VPWR [K] DYN (MP16, L 0.5)        DYN [DC] VPWR (MP14)
+       (delay chain, one-gate inverters)     (ERR, K inverters)   (pulse stacks, keeper MN20/MP16, footer MN18)
 
-The four n-only stack columns (X2, N, NB, X3) take their gate pads in the empty p area
-in a staircase (X2 low, N high, NB middle, X3 low-middle) so that a column rising past
-a neighbour's pad keeps poly.space; the series strips P1, P2 are widened for that.
+The DC column sits at the right end so DC leaves on li1 straight to the right edge
+(kitedge_RZ2DFF abuts a kitedge_DCGEN there, DC pin row = DCGEN's DC pin row).
+The four n-only stack columns take their gate pads in the empty p area in a staircase
+(X3 < X2 < NB < N, one met1 row each, landings met1.space apart): a column rising past
+a neighbour's pad needs the widened series strips P1, P2; NB's and N's pads sit side by
+side (wider DYN strip, pads moved apart for npc.space).
 Wiring:
-  * li1 rows: FT (joins the two FT strips over the stack), X1 and X2 (X2 runs from the
-    chain through the X2 gate pad of the third inverter to the stack's X2 pad), K (from
-    the K-column pad to the K strip of the inverters), DYN on top (MP14 drain to MP16);
-  * met1: N (mcon on the latch's N row right of the B jumper, up and over at the N pad
-    row), NB (mcon on the latch's NB strip, over to the first chain gate and the NB pad),
-    X3 (jumper from its n strip, over to the X3 pad: X2 crosses under it), DYN (a line
-    low over the n row on the DYN strips, up to the shared DYN pad of the two inverters
-    and up to the top DYN li1 row). All met1 clear of the rails.
+  * li1: FT row over the stack; X1, X2 to the next chain gate; K from the K inverter to
+    the K-column pad; DYN on top (MP16 drain to MP14 drain);
+  * met1 rows from the left: X3, X2 (mcon on the chain outputs), NB (mcon on the latch's
+    NB strip, through the first chain gate's pad), N (mcon on the latch's N row right of
+    the B jumper, up to its row); DYN: a line low over the n row on the DYN strips, up
+    to the inverters' shared DYN bar pad and up right of the X2 pad to the top DYN row.
+  All met1 clear of the rails.
 Internal nets N, NB, X2, X3 carry plain li1 labels (named nodes in extraction).
 Sizes from schematics/RZ2DFFS.spice.
 """
@@ -110,34 +112,30 @@ def _td_plan(d, x):
     for _ in range(3):
         p["chain"].append(x)                       # left diff edge of one inverter
         x = r6(x + 2 * END + L + DS)
-    sl = x                                         # stack left diffusion edge
+    # ERR | DYN (MN21/MP17) | rail (jog) | DYN (MN19/MP15) | K
+    p["inv"] = x
+    x = r6(x + 2 * END + 2 * L + MID_JOG)
+    p["inv_end"] = x
+    lk = d["XMP16"][1]
+    # stack: MP16 (L lk, centred on the K column) keeps diff.space from the inverters' p
+    sl = r6(max(x + DS, x + DS + lk / 2 + END - (END + L / 2)))
     p["sl"] = sl
-    # widened series strips (pad staircase): P1 so that N's column passes X2's pad at
-    # poly.space, P2 so that the NB and X3 pads (rows closer than a pad height +
-    # poly.space) keep poly.space side by side
-    wide = r6(PAD_X / 2 + PS - L / 2)
-    wide2 = r6(PAD_X + PS - L)
+    wide = r6(PAD_X / 2 + PS - L / 2)              # a column rising past a neighbour's pad
+    wdyn = r6(PAD_X + PS - L)                      # NB and N pads side by side
     gx = []
     x = r6(sl + END)
-    gx.append(r6(x + L / 2)); x = r6(x + L + MID)           # DC | FT
-    gx.append(r6(x + L / 2)); x = r6(x + L + wide)          # X2 | P1
-    gx.append(r6(x + L / 2)); x = r6(x + L + MID)           # N  | DYN
-    gx.append(r6(x + L / 2)); x = r6(x + L + wide2)         # NB | P2
-    gx.append(r6(x + L / 2)); x = r6(x + L + MID_JOG)       # X3 | FT (jog to K's W)
-    gx.append(r6(x + L / 2)); x = r6(x + L + END)           # K  | DYN
+    gx.append(r6(x + L / 2)); x = r6(x + L + MID_JOG)       # K  | FT (jog from K's W)
+    gx.append(r6(x + L / 2)); x = r6(x + L + wide)          # X3 | P2
+    gx.append(r6(x + L / 2)); x = r6(x + L + wdyn)          # NB | DYN
+    gx.append(r6(x + L / 2)); x = r6(x + L + wide)          # N  | P1
+    gx.append(r6(x + L / 2)); x = r6(x + L + MID)           # X2 | FT
+    gx.append(r6(x + L / 2)); x = r6(x + L + END)           # DC | VGND
     p["gx"] = gx
-    p["wide"] = wide
-    p["n_end"] = x
-    lk = d["XMP16"][1]
-    p["p16_end"] = r6(gx[5] + lk / 2 + END)
-    kx = r6(max(p["n_end"], p["p16_end"]) + DS)
-    p["kx"] = kx
-    p["k_end"] = r6(kx + 2 * END + 2 * L + MID_JOG)
-    p["end"] = p["k_end"]
+    p["end"] = x
     return p
 
 
-def build(layout, name, n_sites=None, cell_name="RZ2DFFS"):
+def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     d = sch(cell_name)
     S = lambda n, p=None, c=True, e=0.0: ("s", n, p or n, c, e)
     items = [S("CKN"), ("g", "c0", "XMN0", "XMP0"), S("VGND", "VPWR"), ("g", "c1", "XMN1", "XMP1"), S("CK"),
@@ -176,16 +174,17 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS"):
     g.li_h(g.s[7]["xc"], xe, g.y_lo)
 
     # ------------------------------------------------ TD rows (li1 / met1 centres)
-    y_ft = r6(YN0 + d["XMN14"][0] + 0.005 + LIS + LI_W / 2)   # FT row: li.space over the 1.0 strips' li1
-    y_ft = _ft_row(y_ft)
-    y_x2 = r6(y_ft + LI_W + LIS)                  # X1 / X2 li1 row, X2 pad
-    y_x3 = r6(y_x2 + LI_W + LIS)                  # X3 met1 row and pad
-    y_nb = r6(max(y_x3 + M1_ROW, 2.6))            # NB met1 row and pad
-    y_n = r6(y_nb + PAD_H + PS)                    # N met1 row and pad (above NB's column top)
+    y_ft = sn(YN0 + d["XMN14"][0] + 0.005 + LIS + LI_W / 2)   # FT row: li.space over the 1.0 strips' li1
+    y_c = r6(y_ft + LI_W + LIS)                   # X1 / X2 li1 row of the chain, K row
+    y_x3 = y_c                                    # met1 rows: X3, X2, NB, N (mcon landings at met1.space)
+    y_x2 = r6(y_x3 + M1_ROW)
+    y_nb = r6(y_x2 + M1_ROW)
+    y_n = r6(y_nb + M1_ROW)
     y_dyn = r6(y_n + LI_W + LIS)                  # DYN top li1 row
     y_dp = 1.3                                    # shared DYN pad of the inverters
-    y_dc = pin_y(7)                               # DC pad / pin row
-    y_lo = r6(T("rail_width") / 2 + M1S + CS / 2 + M1E)     # low met1 line (DYN, X3 foot)
+    y_dc = pin_y(6)                               # DC pad / pin row (DCGEN's DC pin row)
+    y_lo = r6(T("rail_width") / 2 + M1S + CS / 2 + M1E)     # low met1 line (DYN)
+    y_cp = y_ft                                   # chain 2 / 3 gate pads
     assert y_dyn + LI_W / 2 + LIS <= H - LI_W / 2 + 1e-9
     assert y_dyn + CS / 2 + M1E <= H - T("rail_width") / 2 - M1S + 1e-9
 
@@ -204,128 +203,132 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS"):
         nlo, nhi = strip(cell, "n", xo, wn_c)
         plo, phi = strip(cell, "p", xo, wp_c)
         outs.append(dict(x=xo, nhi=nhi, plo=plo, gx=gxc))
-        if i < 2:
-            li_v(cell, xo, nhi - LI_W / 2, plo + LI_W / 2)          # output through the band
+        li_v(cell, xo, nhi - LI_W / 2, plo + LI_W / 2)          # output through the band
     c0, c1, c2 = outs
-    # NB: chain 1's gate, pad shifted off X1's strip, mcon for the NB met1 line
+    gx = plan["gx"]
+    # NB: chain 1's gate, pad shifted off X1's strip, mcon on the NB met1 line
     xp = r6(c0["gx"] - SHIFT)
     poly_contact(cell, xp, y_nb, c0["gx"] - L / 2, c0["gx"] + L / 2, li="v")
     mcon(cell, xp, y_nb)
-    # X1 -> chain 2's gate
-    xp1 = r6(c1["gx"] - SHIFT)
-    poly_contact(cell, xp1, y_x2, c1["gx"] - L / 2, c1["gx"] + L / 2, li="v")
-    li_h(cell, c0["x"], xp1, y_x2)
-    # X2 -> chain 3's gate and on to the stack's X2 pad
-    xp2 = r6(c2["gx"] - SHIFT)
-    poly_contact(cell, xp2, y_x2, c2["gx"] - L / 2, c2["gx"] + L / 2, li="v")
-    gx = plan["gx"]
-    li_h(cell, c1["x"], gx[1], y_x2)
-    label(cell, "li1_label", "X2", c1["x"], y_x2)
-    # X3: p strip li1 down to the X3 row, n strip by a met1 jumper
-    li_v(cell, c2["x"], y_x3, c2["plo"] + LI_W / 2)
-    label(cell, "li1_label", "X3", c2["x"], y_x3)
-    mcon(cell, c2["x"], y_lo)
+    # X1 -> chain 2's gate, X2 -> chain 3's gate (li1)
+    for src, dst in ((c0, c1), (c1, c2)):
+        xq = r6(dst["gx"] - SHIFT)
+        poly_contact(cell, xq, y_cp, dst["gx"] - L / 2, dst["gx"] + L / 2, li="v")
+        li_h(cell, src["x"], xq, y_cp)
+    # X2, X3 on met1 to the stack
+    mcon(cell, c1["x"], y_x2)
+    m1_h(cell, c1["x"], gx[4], y_x2)
+    label(cell, "li1_label", "X2", c1["x"], y_cp)
     mcon(cell, c2["x"], y_x3)
-    m1_v(cell, c2["x"], y_lo, y_x3)
+    m1_h(cell, c2["x"], gx[1], y_x3)
+    label(cell, "li1_label", "X3", c2["x"], y_x3)
+    # ------------------------------------------------ ERR / K inverters
+    kx = plan["inv"]
+    wn19, wp15, wn21, wp17 = d["XMN19"][0], d["XMP15"][0], d["XMN21"][0], d["XMP17"][0]
+    ga = r6(kx + END + L / 2)                     # MN21 / MP17 (ERR)
+    gb = r6(ga + L + MID_JOG)                     # MN19 / MP15 (K)
+    for row, wa, wb in (("n", wn21, wn19), ("p", wp17, wp15)):
+        diff(cell, row, kx, ga + L / 2 + MID_JOG - SDS, wa)
+        diff(cell, row, ga + L / 2, gb + L / 2 + END, wb)
+    for x in (ga, gb):
+        poly_col(cell, x, L, YN0 - ENDCAP, YP1 + ENDCAP)
+    xerr, xrail, xk = r6(kx + END - GSP - CS / 2), r6(ga + L / 2 + GSP + CS / 2), r6(gb + L / 2 + GSP + CS / 2)
+    en = strip(cell, "n", xerr, wn21)
+    ep = strip(cell, "p", xerr, wp17)
+    strip(cell, "n", xrail, wn19, rail=True)
+    strip(cell, "p", xrail, wp15, rail=True)
+    kn = strip(cell, "n", xk, wn19)
+    kp = strip(cell, "p", xk, wp15)
+    li_v(cell, xk, kn[1] - LI_W / 2, kp[0] + LI_W / 2)
+    li_v(cell, xerr, en[1] - LI_W / 2, ep[0] + LI_W / 2)
+    poly_contact(cell, xrail, y_dp, ga - L / 2, gb + L / 2, li="h")   # DYN bar pad
+    mcon(cell, xrail, y_dp)
+    m1_v(cell, xrail, y_lo, y_dp)
+    # ERR pin on the grid column nearest its strip, li1 clear of X3's strip on the left
+    xmin = c2["x"] + CS / 2 + LIS + LI_W / 2
+    col = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
+    y_err = pin_y(5)
+    li_h(cell, pin_x(col), xerr, y_err)
+    _pin(cell, "ERR", pin_x(col), y_err)
     # ------------------------------------------------ stack
     sl = plan["sl"]
     wN, wK = d["XMN14"][0], d["XMN20"][0]
     wP14 = d["XMP14"][0]
     xs = [r6(sl + END - GSP - CS / 2)] + [r6(x + L / 2 + GSP + CS / 2) for x in gx]   # strip licon x
-    # n diffusion: one piece, K narrower (jog strip before it)
-    diff(cell, "n", sl, gx[4] + L / 2 + MID_JOG - SDS, wN)
-    diff(cell, "n", gx[4] + L / 2, plan["n_end"], wK)
-    # p of MP14 (DC column): VPWR | DC | DYN
-    diff(cell, "p", sl, r6(gx[0] + L / 2 + END), wP14)
-    poly_col(cell, gx[0], L, YN0 - ENDCAP, YP1 + ENDCAP)
-    strip(cell, "n", xs[0], wN, rail=True)
-    strip(cell, "p", xs[0], wP14, rail=True)
-    ft1 = strip(cell, "n", xs[1], wN)
-    dyn_p = strip(cell, "p", xs[1], wP14)
+    # n diffusion: K narrower (jog strip after it), then the 1.0 um stacks and footer
+    diff(cell, "n", sl, gx[0] + L / 2 + MID_JOG, wK)
+    diff(cell, "n", gx[1] - L / 2 - MID_JOG + SDS, plan["end"], wN)
+    # p of MP14 (DC column): DYN | DC | VPWR
+    diff(cell, "p", gx[5] - L / 2 - END, plan["end"], wP14)
+    poly_col(cell, gx[5], L, YN0 - ENDCAP, YP1 + ENDCAP)
+    dyn_e = strip(cell, "n", xs[0], wK)
+    ft1 = strip(cell, "n", xs[1], wK)
     dyn_m = strip(cell, "n", xs[3], wN)
-    ft2 = strip(cell, "n", xs[5], wK)
-    dyn_e = strip(cell, "n", xs[6], wK)
+    ft2 = strip(cell, "n", xs[5], wN)
+    strip(cell, "n", xs[6], wN, rail=True)
+    dyn_p = strip(cell, "p", xs[5], wP14)
+    strip(cell, "p", xs[6], wP14, rail=True)
     # FT row
     li_v(cell, xs[1], ft1[1] - LI_W, y_ft)
     li_v(cell, xs[5], ft2[1] - LI_W, y_ft)
     li_h(cell, xs[1], xs[5], y_ft)
     # n-only columns with their staircase pads
-    for k, y in ((1, y_x2), (2, y_n), (3, y_nb), (4, y_x3)):
+    # NB's and N's pads (rows a pad height apart) move apart so their npc keeps npc.space
+    npc_w = CS + 2 * R["npc.enc_polycont"]
+    spread = r6(max(0.0, npc_w + R["npc.space"] - (gx[3] - gx[2])))
+    px = {1: gx[1], 2: r6(gx[2] - spread + 0.06), 3: r6(gx[3] + 0.06), 4: gx[4]}
+    for k, y in ((1, y_x3), (2, y_nb), (3, y_n), (4, y_x2)):
         poly_col(cell, gx[k], L, YN0 - ENDCAP, y)
-        poly_contact(cell, gx[k], y, gx[k] - L / 2, gx[k] + L / 2, li="h")
-    mcon(cell, gx[2], y_n)
-    mcon(cell, gx[3], y_nb)
-    mcon(cell, gx[4], y_x3)
-    label(cell, "li1_label", "N", gx[2], y_n)
-    label(cell, "li1_label", "NB", gx[3], y_nb)
-    m1_h(cell, c2["x"], gx[4], y_x3)
-    # K column: MN20 (L 0.15) below, MP16 (L 0.5) above: DYN [K] VPWR in p
+        poly_contact(cell, px[k], y, gx[k] - L / 2, gx[k] + L / 2, li="h")
+        mcon(cell, px[k], y)
+    label(cell, "li1_label", "N", px[3], y_n)
+    label(cell, "li1_label", "NB", px[2], y_nb)
+    # K column: MN20 (L 0.15) below, MP16 (L 0.5) above: VPWR [K] DYN in p
     lk = d["XMP16"][1]
     wp16 = d["XMP16"][0]
-    kxg = gx[5]
+    kxg = gx[0]
     poly_col(cell, kxg, L, YN0 - ENDCAP, YP1 - wp16)
     poly_col(cell, kxg, lk, YP1 - wp16 - ENDCAP, YP1 + ENDCAP)
     diff(cell, "p", kxg - lk / 2 - END, kxg + lk / 2 + END, wp16)
     x16l, x16r = r6(kxg - lk / 2 - GSP - CS / 2), r6(kxg + lk / 2 + GSP + CS / 2)
-    strip(cell, "p", x16l, wp16)
-    strip(cell, "p", x16r, wp16, rail=True)
-    # K pad: right of the column so its landing clears the X3 pad's corner (poly.space)
-    xkp = r6(kxg + 0.01)
-    poly_contact(cell, xkp, y_x2, kxg - L / 2, kxg + L / 2, li="h")
-    # DC: pad on its column, pin on the grid left of it (clear of X3's li1)
-    poly_contact(cell, gx[0], y_dc, gx[0] - L / 2, gx[0] + L / 2, li="h")
-    xmin = c2["x"] + CS / 2 + LIS + LI_W / 2
-    col = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
-    li_h(cell, pin_x(col), gx[0], y_dc)
-    _pin(cell, "DC", pin_x(col), y_dc)
-    # DYN top row: MP14 drain to MP16 drain, on to the riser
-    x_r = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
-    li_h(cell, xs[1], x_r, y_dyn)
-    mcon(cell, x_r, y_dyn)
-    m1_v(cell, x_r, y_lo, y_dyn)
-    # ------------------------------------------------ K / ERR inverters
-    kx = plan["kx"]
-    wn19, wp15, wn21, wp17 = d["XMN19"][0], d["XMP15"][0], d["XMN21"][0], d["XMP17"][0]
-    g1 = r6(kx + END + L / 2)
-    g2 = r6(g1 + L + MID_JOG)
-    for row, wa, wb in (("n", wn19, wn21), ("p", wp15, wp17)):
-        diff(cell, row, kx, g1 + L / 2 + MID_JOG, wa)
-        diff(cell, row, g2 - L / 2 - MID_JOG + SDS, g2 + L / 2 + END, wb)
-    for x in (g1, g2):
-        poly_col(cell, x, L, YN0 - ENDCAP, YP1 + ENDCAP)
-    xk, xrail, xerr = r6(kx + END - GSP - CS / 2), r6(g1 + L / 2 + GSP + CS / 2), r6(g2 + L / 2 + GSP + CS / 2)
-    kn = strip(cell, "n", xk, wn19)
-    kp = strip(cell, "p", xk, wp15)
-    strip(cell, "n", xrail, wn19, rail=True)
-    strip(cell, "p", xrail, wp15, rail=True)
-    en = strip(cell, "n", xerr, wn21)
-    ep = strip(cell, "p", xerr, wp17)
-    li_v(cell, xk, kn[1] - LI_W / 2, kp[0] + LI_W / 2)
-    li_v(cell, xerr, en[1] - LI_W / 2, ep[0] + LI_W / 2)
-    li_h(cell, kxg, xk, y_x2)                                  # K
-    poly_contact(cell, xrail, y_dp, g1 - L / 2, g2 + L / 2, li="h")   # DYN bar pad
-    mcon(cell, xrail, y_dp)
-    m1_v(cell, xrail, y_lo, y_dp)
-    # DYN low met1 line over the DYN strips
-    for x in (xs[3], xs[6]):
-        mcon(cell, x, y_lo)
-    m1(cell, xs[3] - CS / 2 - M1EE, y_lo - CS / 2 - M1E, xrail + CS / 2 + M1EE, y_lo + CS / 2 + M1E)
-    # ERR pin
-    col = next(k for k in range(200) if pin_x(k) >= xerr - 1e-9)
+    strip(cell, "p", x16l, wp16, rail=True)
+    strip(cell, "p", x16r, wp16)
+    # K pad: left of the column so it clears the X3 pad (poly.space, li.space)
+    xkp = r6(kxg - 0.03)
+    poly_contact(cell, xkp, y_c, kxg - L / 2, kxg + L / 2, li="h")
+    li_h(cell, xk, xkp, y_c)
+    # DC: pad right of its column (clear of X2's pad), li1 to the pin on the right
+    xdp = r6(gx[5] + 0.06)
+    poly_contact(cell, xdp, y_dc, gx[5] - L / 2, gx[5] + L / 2, li="v")
+    col = next(k for k in range(200) if pin_x(k) >= xdp - 1e-9)
     assert pin_x(col) + LI_W / 2 <= w + 1e-9
-    y_err = pin_y(4)
-    li_h(cell, xerr, pin_x(col), y_err)
-    _pin(cell, "ERR", pin_x(col), y_err)
+    li_h(cell, xdp, pin_x(col), y_dc)
+    if dc_pin:
+        _pin(cell, "DC", pin_x(col), y_dc)
+    else:
+        label(cell, "li1_label", "DC", pin_x(col), y_dc)
+    # DYN top row: MP16 drain to MP14 drain; riser right of the X2 pad to the low line
+    li_h(cell, x16r, xs[5], y_dyn)
+    li_box(cell, x16r - CS / 2, y_dyn, x16r + CS / 2, YP1 - wp16 / 2)
+    x_r = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
+    mcon(cell, xs[5], y_dyn)
+    m1_h(cell, xs[5], x_r + M1W / 2, y_dyn)
+    m1_v(cell, x_r, y_lo, y_dyn + M1W / 2)
+    # DYN low met1 line over the DYN strips, from the inverters' pad to the riser
+    for x in (xs[0], xs[3]):
+        mcon(cell, x, y_lo)
+    m1(cell, xrail - CS / 2 - M1EE, y_lo - CS / 2 - M1E, x_r + M1W / 2, y_lo + CS / 2 + M1E)
+
     # ------------------------------------------------ N and NB from the latch
     s4, s7 = g.s[4], g.s[7]
     xn = r6(g.g["B"]["x"] + CS / 2 + M1EE + M1S + CS / 2 + M1EE + 0.05)   # right of the B jumper
     yn0 = r6(g.y_lo + CS / 2)
     mcon(cell, xn, yn0)
     m1_v(cell, xn, yn0, y_n + M1W / 2)
-    m1_h(cell, xn - M1W / 2, gx[2], y_n)
+    m1_h(cell, xn - M1W / 2, px[3], y_n)
     label(cell, "li1_label", "N", xn, yn0)
     mcon(cell, s7["xc"], y_nb)
-    m1_h(cell, s7["xc"], gx[3], y_nb)
+    m1_h(cell, s7["xc"], px[2], y_nb)
     label(cell, "li1_label", "NB", s7["xc"], y_nb)
     # pins of the latch
     g.via_landing(*g.strip_pin("D", 3))
@@ -336,22 +339,22 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS"):
 
 
 def npc_pairs(cell):
-    """Join npc pieces closer than npc.space pairwise by their bounding box (a cluster's
-    bounding box could cover a diffusion licon: licon.4a)."""
+    """Fill every npc gap narrower than npc.space with the box of the offending edge pair
+    (a cluster's bounding box could reach a diffusion licon: licon.4)."""
     import klayout.db as db
     ly = cell.layout()
     li = ly.layer(*R.layer("npc"))
-    boxes = [p.bbox() for p in db.Region(cell.shapes(li)).merged().each()]
-    h = round(R["npc.space"] / 2 / ly.dbu)
-    reg = db.Region()
-    for b in boxes:
-        reg.insert(b)
-    for i, a in enumerate(boxes):
-        for b in boxes[i + 1:]:
-            if a.enlarged(h, h).overlaps(b.enlarged(h, h)) or a.enlarged(h, h).touches(b.enlarged(h, h)):
-                reg.insert(a + b)
+    d = round(R["npc.space"] / ly.dbu)
+    reg = db.Region(cell.shapes(li)).merged()
+    for _ in range(20):
+        ep = reg.space_check(d)
+        if ep.is_empty():
+            break
+        for e in ep.each():
+            reg.insert(e.bbox())
+        reg = reg.merged()
     cell.shapes(li).clear()
-    cell.shapes(li).insert(reg.merged())
+    cell.shapes(li).insert(reg)
 
 
 def _ft_row(y):
