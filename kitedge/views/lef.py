@@ -10,7 +10,9 @@ the shapes of that GDS, following the kit's sky130_fd_sc_hd.lef conventions:
 * MACRO <kitedge_NAME>: CLASS CORE (TAP: CORE WELLTAP, FILL*: CORE SPACER,
   TIEHI/TIELO: CORE TIEHIGH/TIELOW), FOREIGN, ORIGIN 0 0, SIZE = prBoundary,
   SYMMETRY X Y, SITE <template.yaml site_name>.
-* PINs in name order (as the kit). A pin is every text on a label layer; its geometry
+* PINs in name order (as the kit). A pin is every text on a label layer that sits on
+  that layer's pin shape (x/16): a text without a pin shape only names an internal
+  node (the Razor cells' N, NB, X2, X3) and is not a pin. Its geometry
   is the whole merged conductor polygon under the text (li1 67/5 -> li1 67/20,
   met1 68/5 -> met1 68/20); body pins take their pin shape (VPB: 64/16 under the
   64/5 text -> LAYER nwell; VNB: 122/16 under the 64/59 text -> LAYER pwell).
@@ -201,6 +203,13 @@ class Pin:
     shapes: dict[str, list[db.Polygon]] = field(default_factory=dict)   # LEF layer -> polygons
 
 
+def pin_texts(cell: db.Cell, lef_layer: str) -> list[tuple[str, db.Point]]:
+    """Texts on the label layer of `lef_layer` that lie on its pin shape (x/16)."""
+    lab, _, pin_layer = PIN_LAYERS[lef_layer]
+    pins = region(cell, pin_layer)
+    return [(n, p) for n, p in texts(cell, lab) if any(q.inside(p) for q in pins.each())]
+
+
 def layout_pins(cell: db.Cell) -> dict[str, Pin]:
     """Every labelled pin of the layout with its conductor polygons per LEF layer."""
     pins: dict[str, Pin] = {}
@@ -208,7 +217,7 @@ def layout_pins(cell: db.Cell) -> dict[str, Pin]:
     for lay, (lab, cond, _) in PIN_LAYERS.items():
         reg = region(cell, cond)
         polys = list(reg.each())
-        for net, p in texts(cell, lab):
+        for net, p in pin_texts(cell, lay):
             hit = [i for i, q in enumerate(polys) if q.inside(p)]
             if not hit:
                 raise LefError(f"{cell.name}: label {net} on {lab} at "
@@ -446,8 +455,8 @@ def check_geometry(lef_text: str, names=None, workdir: Path | None = None) -> li
                         bad.append(f"{cname}: {lay} point ({x}, {y}) off the 0.005 um grid")
             # labels of the layout, per LEF layer
             labelled: dict[str, dict[str, list[db.Point]]] = {}
-            for lay, (lab, _, _) in PIN_LAYERS.items():
-                for net, p in texts(cell, lab):
+            for lay in PIN_LAYERS:
+                for net, p in pin_texts(cell, lay):
                     labelled.setdefault(net, {}).setdefault(lay, []).append(p)
             for net in labelled:
                 if net not in m.pins:
