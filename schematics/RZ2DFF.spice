@@ -2,6 +2,17 @@
 * detection-clock (DC) generator. One positive (high-transparent) latch + a transition
 * detector (TD) that watches latch node N while DC = 1.
 *
+* Built as kitedge_DCGEN + kitedge_RZ2DFFS (flat, same devices and sizes as those two
+* schematics; the layout abuts the two cells and flattens them). Why: one DC generator
+* design (the shared DCGEN, sized to drive four RZ2DFFS, is the only one to characterise
+* and verify) and routing (the RZ2DFFS layout brings DC out on li1 at its right edge, next
+* to DCGEN's DC pin; the earlier private 8-device generator had to reach CLK on the
+* far side of the latch's met1 jumper). The DCGEN part keeps its own clock inverter
+* (DCKN) and series nodes (DP1, DP2); it is larger than the old private generator
+* (two NAND fingers) and loads DC with one flop only.
+* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 46 here (DCGEN 14 +
+* RZ2DFFS 32) vs 47; RZ2DFFS 32 vs 39 (the paper's flop with a shared DC generator).
+*
 * Contract: for D settled before CLK rises (setup, 0.05 ns) Q is D sampled at the rising
 * edge, as a positive-edge flip-flop. The latch stays transparent while CLK = 1:
 *   - D that changes after CLK rises but early enough that the TD has finished
@@ -20,10 +31,12 @@
 *   CKN, CK      local clock inverters (CK = CLK buffered)
 *   N            latch node (polarity of D), NB = !N storage inverter output
 *   F1, F2       clocked feedback (keeper) inverter inner nodes, keeper on while CLK = 0
-*   S1, S2       DC generator slow chain from CKN (long-L L = 0.55: cheap delay, no
-*                capacitor loading of the clock)
-*   DC           = NAND(CLK, S2) (P3 = series node): high except a low pulse of ~(CKN + S1 + S2) after CLK
-*                rises; the pulse masks the normal clock-to-N transition
+*   DCKN, S1, S2 DC generator (kitedge_DCGEN): own clock inverter and slow chain
+*                DCKN -> S1 -> S2 (long-L L = 0.55: cheap delay, no capacitor loading of
+*                the clock)
+*   DC           = NAND(CLK, S2) (two fingers, series nodes DP1, DP2): high except a low
+*                pulse of ~(DCKN + S1 + S2 + NAND) after CLK rises; the pulse masks the
+*                normal clock-to-N transition
 *   X1, X2, X3   TD delay chain from NB (X1 = N delayed, X2 = NB delayed, X3 = N delayed)
 *   P1, P2       pulse stacks: N rising -> (N, X2) both high for ~3 gate delays;
 *                N falling -> (NB, X3) both high for ~3 gate delays
@@ -41,6 +54,22 @@
 * (nfet keeper through the DC footer) holds DYN low statically, so standard-Vt pull-ups
 * are used everywhere and no hvtp implant is required in the layout.
 .subckt kitedge_RZ2DFF D CLK Q ERR VPWR VGND VPB VNB
+* DC generator (kitedge_DCGEN): clock inverter, slow chain DCKN -> S1 -> S2 (long L)
+XMN22 DCKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP22 DCKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN23 S1 DCKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.55
+XMP23 S1 DCKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.55
+XMN24 S2 S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.55
+XMP24 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.55
+* DC generator: DC = NAND(CLK, S2), two fingers
+XMN25 DC CLK DP1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN26 DC CLK DP2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN27 DP1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN28 DP2 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP25 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP26 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP27 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP28 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * clock inverters
 XMN0 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
@@ -60,16 +89,6 @@ XMN5 F2 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverter NB -> Q (Q = N)
 XMN6 Q NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP6 Q NB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-* DC generator: two long-L inverters CKN -> S1 -> S2 (S2 = CLK delayed, inverted)
-XMN7 S1 CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.55
-XMP7 S1 CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.55
-XMN8 S2 S1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.55
-XMP8 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.55
-* DC generator: DC = NAND(CLK, S2)
-XMN9 DC CLK P3 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN10 P3 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP9 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMP10 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD delay chain NB -> X1 -> X2 -> X3
 XMN11 X1 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP11 X1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15

@@ -32,6 +32,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "ERRSYNC": ("errsync", {}),
     "DCGEN": ("dcgen", {}),
     "RZ2DFFS": ("rz2dffs", {}),
+    "RZ2DFF": ("rz2dff", {}),
 }
 
 
