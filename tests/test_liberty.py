@@ -1,7 +1,9 @@
 """Liberty views lib/kitedge_<corner>.lib: they parse (OpenSTA), carry every cell with the
 required groups, delays grow with load, and one arc per cell re-simulated now (on the
 same extracted / schematic netlist) lands within 10 % of the committed table value.
-A copy with one delay halved must be caught by that same check.
+A copy with one delay halved must be caught by that same check. Razor II cells
+(RZ2DFF, RZ2DFFS, DCGEN, ERRSYNC): their groups and arcs, the window hold against the
+contract, and an OpenSTA run timing DCGEN -> RZ2DFFS -> ERRSYNC and the window hold.
 """
 from __future__ import annotations
 
@@ -21,7 +23,8 @@ CASES = REPO / "tests" / "cases" / "liberty"
 TOL = 0.10
 # the re-simulated point: slew index, load index (INV_X1: 0.05 ns, 5 fF)
 PT = (1, 2)
-SIM_CELLS = [c for c, s in CELLS.items() if s.kind in ("comb", "latch", "ff")]
+SIM_CELLS = [c for c, s in CELLS.items() if s.kind in ("comb", "latch", "ff", "razor", "pulse")]
+RAZOR = ["RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"]
 
 
 def text(corner: str) -> str:
@@ -32,8 +35,10 @@ def committed_point(t: str, cell: str, key: str) -> tuple[float, float, float]:
     c = CELLS[cell]
     if c.kind == "comb":
         pin, rel, tt = next(iter(c.outputs)), c.inputs[0], "combinational"
+    elif c.kind == "pulse":
+        pin, rel, tt = next(iter(c.outputs)), c.clock, "rising_edge"
     else:
-        pin, rel = "Q", c.clock
+        pin, rel = c.q, c.clock
         tt = "rising_edge" if c.clock_active_high else "falling_edge"
     i1, i2, rows = L.read_table(t, cell, pin, rel, key, tt)
     return i1[PT[0]], i2[PT[1]], rows[PT[0]][PT[1]]
@@ -71,17 +76,34 @@ def test_cells_and_groups(corner):
             continue
         assert "cell_leakage_power" in b
         for o, fn in c.outputs.items():
-            assert f'function : "{fn}"' in pins[o]
+            if fn:
+                assert f'function : "{fn}"' in pins[o]
+            else:   # Razor ERR / DCGEN DC: no Boolean function
+                assert not re.search(r"^\s*function :", pins[o], re.M), (name, o)
         if c.kind == "comb":
             assert pins[next(iter(c.outputs))].count("timing ()") == len(c.inputs)
             assert "internal_power ()" in pins[next(iter(c.outputs))]
-        if c.kind in ("latch", "ff"):
-            grp = "ff" if c.kind == "ff" else "latch"
+        if c.kind in ("latch", "ff", "razor"):
+            grp = "latch" if c.kind == "latch" else "ff"
             assert re.search(rf"\b{grp} \(\"IQ\", \"IQN\"\)", b)
-            edge = "rising" if (c.kind == "ff" or not c.clock_active_high) else "falling"
+            if grp == "ff":
+                assert f'next_state : "{c.data}";' in b and f'clocked_on : "{c.clock}";' in b
+            edge = "rising" if (c.kind != "latch" or not c.clock_active_high) else "falling"
             for k in ("setup", "hold"):
-                assert f'timing_type : "{k}_{edge}"' in pins["D"], (name, k)
+                assert f'timing_type : "{k}_{edge}"' in pins[c.data], (name, k)
             assert 'clock : "true"' in pins[c.clock]
+        if c.kind == "razor":
+            err = pins[c.err]
+            assert re.search(rf'related_pin : "{c.data}";\s*timing_sense : "non_unate";\s*'
+                             r'timing_type : "combinational";', err), name
+            clr = c.dc or c.clock
+            assert f'related_pin : "{clr}"' in err and "cell_fall" in err, name
+            if c.dc:
+                assert "capacitance" in pins[c.dc]
+        if c.kind == "pulse":
+            o = pins[next(iter(c.outputs))]
+            assert 'timing_type : "rising_edge"' in o and 'timing_sense : "non_unate"' in o
+            assert "internal_power ()" in o and 'clock : "true"' in pins[c.clock]
     assert 'function : "1"' in cells["kitedge_TIEHI"]
     assert 'function : "0"' in cells["kitedge_TIELO"]
 
@@ -115,10 +137,19 @@ def test_delay_grows_with_load(corner):
     t = text(corner)
     for cell in SIM_CELLS:
         c = CELLS[cell]
-        arcs = ([(next(iter(c.outputs)), p, "combinational") for p in c.inputs] if c.kind == "comb"
-                else [("Q", c.clock, "rising_edge" if c.clock_active_high else "falling_edge")])
-        for pin, rel, tt in arcs:
-            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        ALL = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+        if c.kind == "comb":
+            arcs = [(next(iter(c.outputs)), p, "combinational", ALL) for p in c.inputs]
+        elif c.kind == "pulse":
+            arcs = [(next(iter(c.outputs)), c.clock, "rising_edge", ALL)]
+        else:
+            arcs = [(c.q, c.clock, "rising_edge" if c.clock_active_high else "falling_edge", ALL)]
+        if c.kind == "razor":
+            arcs += [(c.err, c.data, "combinational", ("cell_rise", "rise_transition")),
+                     (c.err, c.dc or c.clock, "combinational" if c.dc else "rising_edge",
+                      ("cell_fall", "fall_transition"))]
+        for pin, rel, tt, keys in arcs:
+            for key in keys:
                 _, _, rows = L.read_table(t, cell, pin, rel, key, tt)
                 for r in rows:
                     assert all(b > a for a, b in zip(r, r[1:])), (cell, rel, key, r)
@@ -164,3 +195,46 @@ def test_damaged_copy_is_caught(resim_tt, tmp_path):
     assert dv == pytest.approx(v / 2, rel=1e-5)
     assert within(v, resim_tt["INV_X1"]["cell_rise"])
     assert not within(dv, resim_tt["INV_X1"]["cell_rise"])
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_razor_contract(corner):
+    """Razor II figures against the timing contract (reports/razor_mc.md): the window hold
+    of RZ2DFF/RZ2DFFS is past 70 % of the CLK high time used for it (the window closes at
+    CLK falling) and below it plus 0.3 ns; the DCGEN pulse (DC rise - DC fall at 5 fF)
+    is at least 0.2 ns and ends before CLK falls; ERRSYNC's hold is a flip-flop's (small)."""
+    from kitedge.charz.spec import RZ_HIGH
+    t = text(corner)
+    for cell in ("RZ2DFF", "RZ2DFFS"):
+        for d in ("rise", "fall"):
+            _, _, rows = L.read_table(t, cell, "D", "CLK", f"{d}_constraint", "hold_rising")
+            for v in sum(rows, []):
+                assert 0.7 * RZ_HIGH < v < RZ_HIGH + 0.3, (cell, d, v)
+    _, _, fall = L.read_table(t, "DCGEN", "DC", "CLK", "cell_fall", "rising_edge")
+    _, _, rise = L.read_table(t, "DCGEN", "DC", "CLK", "cell_rise", "rising_edge")
+    # a pulse, and it ends (the window opens) before CLK falls at the characterization clock
+    w = rise[1][2] - fall[1][2]
+    assert 0.2 < w and rise[1][2] < RZ_HIGH, (w, rise[1][2])
+    for d in ("rise", "fall"):
+        _, _, rows = L.read_table(t, "ERRSYNC", "ERR_IN", "CLK", f"{d}_constraint", "hold_rising")
+        assert all(abs(v) < 0.3 for v in sum(rows, [])), rows
+
+
+def test_opensta_razor_paths(tmp_path):
+    """OpenSTA times a DCGEN -> RZ2DFFS -> ERRSYNC netlist: CLK->DC arrives from the clock's
+    rising edge, DC->ERR and the ERRSYNC setup are checked, and the RZ2DFF window hold
+    shows up as a hold check on the rising edge."""
+    sta = shutil.which("sta")
+    if not sta:
+        pytest.skip("OpenSTA not on PATH")
+    cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "razor_sta.tcl")],
+                        env={**os.environ, "LIB": str(L.lib_path("tt_025C_1v80")),
+                             "NETLIST": str(CASES / "razor_sta.v")},
+                        capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    out = cp.stdout + cp.stderr
+    assert "KITEDGE_RAZOR_STA_OK" in out, out[-3000:]
+    assert not re.search(r"\b(Error)\b", out), out[-3000:]
+    assert "dcg/DC (kitedge_DCGEN)" in out and "rzs/ERR (kitedge_RZ2DFFS)" in out, out[-3000:]
+    # the window hold: a library hold time of about the CLK high time on rz/D
+    holds = [float(x) for x in re.findall(r"([-\d.]+)\s+[-\d.]+\s+library hold time", out)]
+    assert holds and all(0.8 < h < 1.6 for h in holds), (holds, out[-3000:])

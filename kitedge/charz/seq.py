@@ -16,23 +16,35 @@ from __future__ import annotations
 
 from .comb import RAMP, T0, floor, point, window_energy
 from .ngspice import Session, SimError
-from .spec import CONSTRAINT_RES, CONSTRAINT_SLEWS, PUSHOUT, SLEWS, Cell
+from .spec import (CONSTRAINT_RES, CONSTRAINT_SLEWS, DC_PULSE, DC_SLEW, PUSHOUT, RZ_HIGH,
+                   SLEWS, Cell)
 
 PW = 2.0          # ns each clock phase lasts beyond its ramp
 D_SLEW = 0.05     # ns data slew used for edge->Q tables
 
 
 class Timing:
-    def __init__(self, s: Session, cell: Cell, slew_c: float):
+    """Clock pulses; `high`: the clock's high time 50 %-50 % (default PW + ramp). A cell with
+    a DC pin (RZ2DFFS) gets the DCGEN waveform on it, locked to the clock (spec.DC_PULSE)."""
+
+    def __init__(self, s: Session, cell: Cell, slew_c: float, high: float | None = None,
+                 slew_dc: float = DC_SLEW):
         self.s, self.cell, self.v = s, cell, s.vdd
         self.trc = slew_c * RAMP
-        self.pw = PW
+        self.pw = PW if high is None else high - self.trc
+        if self.pw <= 0.05:
+            raise SimError(f"clock high {high} ns too short for slew {slew_c}")
         self.P = 2 * (self.trc + self.pw)
         self.ck = cell.clock
         hi = cell.clock_active_high
         self.open_w, self.close_w = ("rise", "fall") if hi else ("fall", "rise")
         v1, v2 = (0, self.v) if hi else (self.v, 0)
         s.pulse(self.ck, v1, v2, T0, self.trc, self.trc, self.pw, self.P)
+        if cell.dc:
+            dcf, dcw = DC_PULSE[s.corner]
+            tr = slew_dc * RAMP
+            self.dc_fall50 = lambda k: self.open50(k) + dcf
+            s.pulse(cell.dc, self.v, 0, self.open50(1) + dcf - tr / 2, tr, tr, dcw - tr, self.P)
 
     def open_start(self, k):
         return T0 + (k - 1) * self.P
@@ -47,19 +59,21 @@ class Timing:
         return self.close_start(k) + self.trc / 2
 
 
-def d_steps(s: Session, v0: int, t1: float, t2: float | None, trd: float, stop: float):
-    """D starts at v0, changes with 50 % at t1 and (if t2) back with 50 % at t2."""
+def d_steps(s: Session, v0: int, t1: float, t2: float | None, trd: float, stop: float,
+            pin: str = "D"):
+    """D (`pin`) starts at v0, changes with 50 % at t1 and (if t2) back with 50 % at t2."""
     v = s.vdd
     a, b = (0, v) if v0 == 0 else (v, 0)
     td = t1 - trd / 2
     pw = (t2 - trd / 2) - (td + trd) if t2 is not None else 10 * stop
     if pw <= 0:
         raise SimError("D pulse too short")
-    s.pulse("D", a, b, td, trd, trd, pw, 20 * stop)
+    s.pulse(pin, a, b, td, trd, trd, pw, 20 * stop)
 
 
 def edge_q(s: Session, cell: Cell, slew_c: float, load: float, power: bool = False) -> dict:
     """Edge->Q delay/transition (and energies) at one clock slew and load."""
+    D, Q = cell.data, cell.q
     tm = Timing(s, cell, slew_c)
     v, h = s.vdd, s.vdd / 2
     trd = D_SLEW * RAMP
@@ -67,13 +81,13 @@ def edge_q(s: Session, cell: Cell, slew_c: float, load: float, power: bool = Fal
     tr1 = tm.close_start(1) + tm.trc + 0.7 * gap
     tr2 = tm.close_start(2) + tm.trc + 0.7 * gap
     stop = tm.close_start(3) + tm.trc + 0.5
-    d_steps(s, 0, tr1, tr2, trd, stop)
-    s.load("Q", load)
+    d_steps(s, 0, tr1, tr2, trd, stop, D)
+    s.load(Q, load)
     s.tran(stop)
-    r = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v(Q) val={h} rise=1 td={tm.open_start(2)}n")
-    f = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=3 targ v(Q) val={h} fall=1 td={tm.open_start(3)}n")
-    tr = s.meas(f"trig v(Q) val={0.2*v} rise=1 td={tm.open_start(2)}n targ v(Q) val={0.8*v} rise=1 td={tm.open_start(2)}n")
-    tf = s.meas(f"trig v(Q) val={0.8*v} fall=1 td={tm.open_start(3)}n targ v(Q) val={0.2*v} fall=1 td={tm.open_start(3)}n")
+    r = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v({Q}) val={h} rise=1 td={tm.open_start(2)}n")
+    f = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=3 targ v({Q}) val={h} fall=1 td={tm.open_start(3)}n")
+    tr = s.meas(f"trig v({Q}) val={0.2*v} rise=1 td={tm.open_start(2)}n targ v({Q}) val={0.8*v} rise=1 td={tm.open_start(2)}n")
+    tf = s.meas(f"trig v({Q}) val={0.8*v} fall=1 td={tm.open_start(3)}n targ v({Q}) val={0.2*v} fall=1 td={tm.open_start(3)}n")
     if None in (r, f, tr, tf):
         raise SimError(f"{cell.name} edge->Q slew {slew_c} load {load}: {r} {f} {tr} {tf}")
     res = {"cell_rise": r * 1e9, "cell_fall": f * 1e9,
@@ -91,22 +105,30 @@ def edge_q(s: Session, cell: Cell, slew_c: float, load: float, power: bool = Fal
             leak.append(-i * v * 1e9)
         res["leakage"] = leak
         # pin charge: D rise (clock closed) and the first opening clock edge
-        qd = s.meas(f"integ i(VID) from={tr1 - trd}n to={tr1 + trd + 0.3}n")
-        qdf = s.meas(f"integ i(VID) from={tr2 - trd}n to={tr2 + trd + 0.3}n")
+        qd = s.meas(f"integ i(VI{D}) from={tr1 - trd}n to={tr1 + trd + 0.3}n")
+        qdf = s.meas(f"integ i(VI{D}) from={tr2 - trd}n to={tr2 + trd + 0.3}n")
         qc = s.meas(f"integ i(VI{tm.ck}) from={tm.open_start(1)}n to={tm.open_start(1) + tm.trc + 0.3}n")
         qcf = s.meas(f"integ i(VI{tm.ck}) from={tm.close_start(1)}n to={tm.close_start(1) + tm.trc + 0.3}n")
-        res["caps"] = {"D": (-qd / v * 1e12, qdf / v * 1e12)}
+        res["caps"] = {D: (-qd / v * 1e12, qdf / v * 1e12)}
         sgn = 1 if cell.clock_active_high else -1
         res["caps"][tm.ck] = (-sgn * qc / v * 1e12, sgn * qcf / v * 1e12)
+        if cell.dc:
+            # DC's first low pulse: falls, then rises dcw later (spec.DC_PULSE)
+            tf0 = tm.dc_fall50(1)
+            qf = s.meas(f"integ i(VI{cell.dc}) from={tf0 - 0.1}n to={tf0 + 0.15}n")
+            tw = tf0 + DC_PULSE[s.corner][1]
+            qr = s.meas(f"integ i(VI{cell.dc}) from={tw - 0.1}n to={tw + 0.25}n")
+            res["caps"][cell.dc] = (-qr / v * 1e12, qf / v * 1e12)
     return res
 
 
 def clock_energy(s: Session, cell: Cell, slew_c: float) -> tuple[float, float]:
     """Clock-pin energy with D constant = state (Q does not change): (rise, fall) pJ."""
+    D, Q = cell.data, cell.q
     tm = Timing(s, cell, slew_c)
     stop = tm.open_start(3)
-    s.const("D", 0)
-    s.load("Q", cell.loads[2])
+    s.const(D, 0)
+    s.load(Q, cell.loads[2])
     s.tran(stop)
     eo = window_energy(s, tm.open_start(2), tm.close_start(2))
     ec = window_energy(s, tm.close_start(2), tm.open_start(3))
@@ -116,10 +138,13 @@ def clock_energy(s: Session, cell: Cell, slew_c: float) -> tuple[float, float]:
 def _check(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_d: float,
            t: float, ref: float | None = None) -> tuple[bool, float | None]:
     """One constraint trial; returns (pass, measured delay)."""
-    tm = Timing(s, cell, slew_c)
+    D, Q = cell.data, cell.q
+    razor = cell.kind == "razor"
+    # razor: the characterization clock (its high time bounds the window)
+    tm = Timing(s, cell, slew_c, high=RZ_HIGH if razor else None)
     v, h = s.vdd, s.vdd / 2
     trd = slew_d * RAMP
-    ff = cell.kind == "ff"
+    ff = cell.kind in ("ff", "razor")
     tc = tm.open50(2) if ff else tm.close50(2)
     new = 1 if rising else 0
     # end before the next clock pulse opens (it would store D again)
@@ -127,13 +152,13 @@ def _check(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_
     qdir = "rise" if rising else "fall"
     if kind == "setup":
         # state before: the old value, stored by pulse 1; D changes t before the edge
-        d_steps(s, 1 - new, tc - t, None, trd, stop)
+        d_steps(s, 1 - new, tc - t, None, trd, stop, D)
         s.tran(stop)
         if ff:
-            d = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v(Q) val={h} {qdir}=1 td={tm.open_start(2)}n")
+            d = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v({Q}) val={h} {qdir}=1 td={tm.open_start(2)}n")
         else:
-            d = s.meas(f"trig v(D) val={h} {qdir}=1 targ v(Q) val={h} {qdir}=1 td={tm.open_start(2)}n")
-        qend = s.meas(f"find v(Q) at={stop - 0.01}n")
+            d = s.meas(f"trig v({D}) val={h} {qdir}=1 targ v({Q}) val={h} {qdir}=1 td={tm.open_start(2)}n")
+        qend = s.meas(f"find v({Q}) at={stop - 0.01}n")
         ok_end = qend is not None and ((qend > 0.8 * v) if new else (qend < 0.2 * v))
     else:
         # hold: D = value to capture well before the edge, changes back t after it
@@ -141,16 +166,20 @@ def _check(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_
             t_set = tm.close_start(1) + tm.trc + 0.3
         else:
             t_set = tm.open_start(2) + tm.trc + 0.1
-        d_steps(s, 1 - new, t_set, tc + t, trd, stop)
+        d_steps(s, 1 - new, t_set, tc + t, trd, stop, D)
         s.tran(stop)
         if ff:
-            d = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v(Q) val={h} {qdir}=1 td={tm.open_start(2)}n")
+            d = s.meas(f"trig v({tm.ck}) val={h} {tm.open_w}=2 targ v({Q}) val={h} {qdir}=1 td={tm.open_start(2)}n")
         else:
             back = "fall" if rising else "rise"
-            glitch = s.meas(f"when v(Q)={h} {back}=1 td={tc + t - 0.5 * trd - 0.05}n")
+            glitch = s.meas(f"when v({Q})={h} {back}=1 td={tc + t - 0.5 * trd - 0.05}n")
             d = 0.0 if glitch is None else None
-        qend = s.meas(f"find v(Q) at={stop - 0.01}n")
+        qend = s.meas(f"find v({Q}) at={stop - 0.01}n")
         ok_end = qend is not None and ((qend > 0.8 * v) if new else (qend < 0.2 * v))
+    if razor and ok_end:
+        # flip-flop behaviour: no error flagged either
+        e = s.meas(f"max v({cell.err}) from={tc}n to={stop - 0.01}n")
+        ok_end = e is not None and e < h
     if d is None or not ok_end:
         return False, d
     if ref is not None and d > PUSHOUT * ref:
@@ -181,6 +210,7 @@ def constraint(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, s
 
 
 def characterize(s: Session, cell: Cell) -> dict:
+    D, Q = cell.data, cell.q
     loads = cell.loads
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
     ck = cell.clock
@@ -206,18 +236,23 @@ def characterize(s: Session, cell: Cell) -> dict:
         side = {ck: 1 if cell.clock_active_high else 0}
         for i, sl in enumerate(SLEWS):
             for j, ld in enumerate(loads):
-                r = point(s, cell, "D", "Q", side, True, sl, ld)
+                r = point(s, cell, D, Q, side, True, sl, ld)
                 for k in keys:
                     dt[k][i][j] = r[k]
-        res["d_arc"] = {"pin": "D", "slews": SLEWS, "loads": loads, "tables": dt}
-    s.load("Q", loads[2])
+        res["d_arc"] = {"pin": D, "slews": SLEWS, "loads": loads, "tables": dt}
+    s.load(Q, loads[2])
     cons = {}
     for kind in ("setup", "hold"):
         for rising in (True, False):
+            if cell.kind == "razor" and kind == "hold":
+                from .razor import window_hold
+                cons[(kind, rising)] = [[window_hold(s, cell, rising, sc, sd)
+                                         for sd in CONSTRAINT_SLEWS] for sc in CONSTRAINT_SLEWS]
+                continue
             cons[(kind, rising)] = [[constraint(s, cell, kind, rising, sc, sd)
                                      for sd in CONSTRAINT_SLEWS] for sc in CONSTRAINT_SLEWS]
     res["constraints"] = cons
-    s.load("Q", 0.0)
+    s.load(Q, 0.0)
     res["leakage"], res["leakage_avg"] = state_leakage(s, cell)
     return res
 
@@ -234,6 +269,9 @@ def leak_states(cell: Cell) -> list[tuple[int, int, int]]:
         op = 1 if cell.clock_active_high else 0
         return ([(op, d, d) for d in (0, 1)] +
                 [(1 - op, d, q) for d in (0, 1) for q in (0, 1)])
+    if cell.kind == "razor":
+        # transparent while CLK = 1: Q = D there
+        return [(1, d, d) for d in (0, 1)] + [(0, d, q) for d in (0, 1) for q in (0, 1)]
     return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
@@ -257,6 +295,7 @@ def state_leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], floa
 
 
 def _state_leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], float]:
+    D, Q = cell.data, cell.q
     ck, v = cell.clock, s.vdd
     long = 100 * LEAK_HOLD
     out = []
@@ -276,17 +315,22 @@ def _state_leakage(s: Session, cell: Cell) -> tuple[list[tuple[str, float]], flo
             else:
                 s.pulse(ck, 0, v, 1.0, 0.05, 0.05, 0.95, 2 * long)
             t_d = 1.5 if c == 1 else 3.0
+            if cell.dc:
+                # the DCGEN low pulse after the capture edge (clears ERR), then DC = 1
+                s.pulse(cell.dc, v, 0, 1.05, 0.05, 0.05, 0.3, 2 * long)
         if d == q:
-            s.const("D", d)
+            s.const(D, d)
         else:
-            s.pulse("D", q * v, d * v, t_d, 0.05, 0.05, long, 2 * long)
+            s.pulse(D, q * v, d * v, t_d, 0.05, 0.05, long, 2 * long)
         stop = t_d + LEAK_HOLD
         s.tran(stop)
-        qv = s.meas(f"find v(Q) at={stop}n")
+        qv = s.meas(f"find v({Q}) at={stop}n")
         if qv is None or abs(qv - q * v) > 0.05 * v:
             raise SimError(f"{cell.name} leakage state {ck}={c} D={d} Q={q}: Q = {qv} V")
         i = sum(s.meas(f"find i({x}) at={stop}n") for x in ("vxpwr", "vxpb"))
-        names = {ck: c, "D": d}
-        w = "&".join(p if names[p] else f"!{p}" for p in cell.inputs) + ("&Q" if q else "&!Q")
+        names = {ck: c, D: d}
+        if cell.dc:
+            names[cell.dc] = 1
+        w = "&".join(p if names[p] else f"!{p}" for p in cell.inputs) + (f"&{Q}" if q else f"&!{Q}")
         out.append((w, floor(-i) * v * 1e9))
     return out, sum(x for _, x in out) / len(out)

@@ -19,11 +19,23 @@ CONSTRAINT_SLEWS = [0.05, 0.5]
 CONSTRAINT_RES = 0.002
 PUSHOUT = 1.10
 
+# Razor II characterization clock (reports/razor_mc.md): CLK high time 50 %-50 % (ns) used by
+# the razor setup/hold benches; the error window and so the hold figure depend on it.
+RZ_HIGH = 1.25
+# DC waveform driven into RZ2DFFS (no internal generator): falls this long after CLK rises
+# (50 %-50 %) and stays low this long (50 %-50 %), ns: kitedge_DCGEN as characterized here
+# (Magic-extracted with parasitics) at 0.05 ns clock slew and 10 fF (four RZ2DFFS DC pins,
+# 2.4 fF each), interpolated from its CLK->DC tables. The hand-schematic Monte Carlo of
+# reports/razor_mc.md has a shorter pulse (tt 0.029 / 0.373, ss 0.032 / 0.433): the
+# extracted long-L delay chain is slower.
+DC_PULSE = {"tt_025C_1v80": (0.059, 0.594), "ss_100C_1v60": (0.088, 0.883)}
+DC_SLEW = 0.05
+
 
 @dataclass
 class Cell:
     name: str
-    kind: str                    # comb | tie | phys | latch | ff
+    kind: str                    # comb | tie | phys | latch | ff | razor | pulse
     inputs: list[str] = field(default_factory=list)
     outputs: dict[str, str] = field(default_factory=dict)   # pin -> liberty function
     py: dict[str, object] = field(default_factory=dict)     # pin -> python f(dict)->bool
@@ -31,6 +43,10 @@ class Cell:
     settle: float = 2.0          # ns allowed for the output to settle after an input edge
     clock: str = ""              # latch enable / ff clock pin
     clock_active_high: bool = True
+    data: str = "D"              # latch / ff / razor data pin
+    q: str = "Q"                 # latch / ff / razor stored-state output
+    dc: str = ""                 # razor: detection-clock input pin (RZ2DFFS), "" = internal
+    err: str = ""                # razor: error-flag output pin
 
     @property
     def loads(self) -> list[float]:
@@ -73,4 +89,16 @@ CELLS: dict[str, Cell] = {c.name: c for c in [
     Cell("LATCHP", "latch", ["D", "G"], {"Q": "IQ"}, clock="G", clock_active_high=True),
     Cell("LATCHN", "latch", ["D", "GN"], {"Q": "IQ"}, clock="GN", clock_active_high=False),
     Cell("DFF", "ff", ["D", "CLK"], {"Q": "IQ"}, clock="CLK", clock_active_high=True),
+    # Razor II: positive-edge error synchroniser (master + slave latch = flip-flop)
+    Cell("ERRSYNC", "ff", ["ERR_IN", "CLK"], {"ERR_OUT": "IQ"}, clock="CLK",
+         data="ERR_IN", q="ERR_OUT"),
+    # Razor II detection-clock generator: DC low pulse after every CLK rise (drives >= 4
+    # RZ2DFFS);
+    # loads to 50 fF: 4 RZ2DFFS DC pins are ~10 fF; at 100 fF the ~0.4 ns pulse no longer
+    # reaches 20 % VDD (measured, tt and ss)
+    Cell("DCGEN", "pulse", ["CLK"], {"DC": ""}, clock="CLK"),
+    # Razor II flip-flops: ERR has no Boolean function (a flag set by D moving in the window)
+    Cell("RZ2DFFS", "razor", ["D", "CLK", "DC"], {"Q": "IQ", "ERR": ""}, clock="CLK",
+         dc="DC", err="ERR"),
+    Cell("RZ2DFF", "razor", ["D", "CLK"], {"Q": "IQ", "ERR": ""}, clock="CLK", err="ERR"),
 ]}

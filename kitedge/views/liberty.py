@@ -20,10 +20,10 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from ..charz import comb, seq
-from ..charz.netlist import netlist
+from ..charz import comb, razor, seq
+from ..charz.netlist import has_layout, netlist
 from ..charz.ngspice import Session
-from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, SLEWS, Cell
+from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, DC_PULSE, RZ_HIGH, SLEWS, Cell
 from ..tools import BUILD, REPO
 
 LIB_DIR = REPO / "lib"
@@ -39,8 +39,8 @@ def lib_path(corner: str) -> Path:
 
 # --------------------------------------------------------------------------- area
 def area(cell: str) -> tuple[float, str]:
-    from ..cells import CELLS as LAYOUTS, build
-    if cell in LAYOUTS:
+    from ..cells import build
+    if has_layout(cell):
         import klayout.db as db
         ly = db.Layout()
         ly.dbu = 0.001
@@ -77,14 +77,17 @@ def characterize(cell: str, corner: str) -> dict:
         wd = WORK / corner / cell
         with Session(wd, sp, "kitedge_" + cell, ports, c.inputs, list(c.outputs),
                      model, temp, vdd) as s:
+            s.corner = corner
             if c.kind == "comb":
                 res.update(comb.characterize(s, c))
+            elif c.kind == "pulse":
+                res.update(razor.dcgen_characterize(s, c))
             elif c.kind == "tie":
                 for o in c.outputs:
                     s.load(o, 0.0)
                 res["leakage"], res["leakage_avg"] = comb.leakage(s, c)
             else:
-                r = seq.characterize(s, c)
+                r = razor.characterize(s, c) if c.kind == "razor" else seq.characterize(s, c)
                 r["constraints"] = {f"{k}_{'rise' if rr else 'fall'}": v
                                     for (k, rr), v in r["constraints"].items()}
                 res.update(r)
@@ -110,9 +113,10 @@ def characterize_leakage(cell: str, corner: str, sp: Path | None = None) -> dict
         sp, ports, _ = netlist(cell, corner)
     with Session(WORK / corner / cell, sp, "kitedge_" + cell, ports, c.inputs,
                  list(c.outputs), model, temp, vdd) as s:
+        s.corner = corner
         for o in c.outputs:
             s.load(o, 0.0)
-        if c.kind in ("latch", "ff"):
+        if c.kind in ("latch", "ff", "razor"):
             res["leakage"], res["leakage_avg"] = seq.state_leakage(s, c)
         else:
             res["leakage"], res["leakage_avg"] = comb.leakage(s, c)
@@ -161,25 +165,30 @@ def pg_pins(ports: list[str]) -> list[str]:
     return out
 
 
-def in_pin(name: str, caps, clock: bool = False, extra: list[str] = ()) -> list[str]:
+def in_pin(name: str, caps, clock: bool = False, extra: list[str] = (),
+           max_tr: float = 1.5) -> list[str]:
     rc, fc = caps
     out = [f'        pin ("{name}") {{', '            direction : "input";',
            f'            capacitance : {f((rc + fc) / 2)};',
            f'            rise_capacitance : {f(rc)};', f'            fall_capacitance : {f(fc)};',
            f'            clock : "{"true" if clock else "false"}";',
-           '            max_transition : 1.5;',
+           f'            max_transition : {f(max_tr)};',
            '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
     out += list(extra)
     out.append("        }")
     return out
 
 
-def nldm(arc: dict, related: str, sense: str, ttype: str) -> list[str]:
+def nldm(arc: dict, related: str, sense: str, ttype: str, comment: str = "") -> list[str]:
     t = arc["tables"]
-    out = ["            timing () {", f'                related_pin : "{related}";',
-           f'                timing_sense : "{sense}";', f'                timing_type : "{ttype}";']
+    out = ["            timing () {"]
+    if comment:
+        out += [f"                /* {l} */" for l in comment.split("\n")]
+    out += [f'                related_pin : "{related}";',
+            f'                timing_sense : "{sense}";', f'                timing_type : "{ttype}";']
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        out += table(k, "del_5x5", 16, arc["slews"], arc["loads"], t[k])
+        if k in t:
+            out += table(k, "del_5x5", 16, arc["slews"], arc["loads"], t[k])
     out.append("            }")
     return out
 
@@ -194,8 +203,9 @@ def ipower(arc: dict, related: str) -> list[str]:
 
 
 def out_pin(name: str, func: str, loads, body: list[str]) -> list[str]:
-    out = [f'        pin ("{name}") {{', '            direction : "output";',
-           f'            function : "{func}";']
+    out = [f'        pin ("{name}") {{', '            direction : "output";']
+    if func:
+        out.append(f'            function : "{func}";')
     if loads:
         out.append(f'            max_capacitance : {f(loads[-1])};')
         out.append('            max_transition : 1.5;')
@@ -230,39 +240,113 @@ def cell_text(r: dict) -> list[str]:
     elif c.kind == "tie":
         for o, fn in c.outputs.items():
             out += out_pin(o, fn, None, [])
-    elif c.kind in ("latch", "ff"):
-        ck = c.clock
-        if c.kind == "ff":
-            out += ['        ff ("IQ", "IQN") {', f'            clocked_on : "{ck}";',
-                    '            next_state : "D";', "        }"]
-            edge = "rising"
-        else:
-            en = ck if c.clock_active_high else f"!{ck}"
-            out += ['        latch ("IQ", "IQN") {', f'            enable : "{en}";',
-                    '            data_in : "D";', "        }"]
-            edge = "falling" if c.clock_active_high else "rising"   # closing edge
-        cons = []
-        for kind in ("setup", "hold"):
-            cons += ["            timing () {", f'                related_pin : "{ck}";',
-                     f'                timing_type : "{kind}_{edge}";']
-            for d in ("rise", "fall"):
-                cons += table(f"{d}_constraint", "vio_2x2", 16, CONSTRAINT_SLEWS,
-                              CONSTRAINT_SLEWS, r["constraints"][f"{kind}_{d}"])
-            cons.append("            }")
-        out += in_pin("D", r["caps"]["D"], extra=cons)
-        cp = r["clock_power"]
-        ckpow = ["            internal_power () {"]
-        ckpow += table("rise_power", "pwr_in_5", 16, cp["slews"], None, cp["rise"])
-        ckpow += table("fall_power", "pwr_in_5", 16, cp["slews"], None, cp["fall"])
-        ckpow.append("            }")
-        out += in_pin(ck, r["caps"][ck], clock=True, extra=ckpow)
-        ea = r["edge_arc"]
-        etype = "rising_edge" if c.clock_active_high else "falling_edge"
-        body = ipower(ea, ck) + nldm(ea, ck, "non_unate", etype)
-        if c.kind == "latch":
-            body += ipower(r["d_arc"], "D") + nldm(r["d_arc"], "D", "positive_unate", "combinational")
-        out += out_pin("Q", "IQ", c.loads, body)
+    elif c.kind in ("latch", "ff", "razor"):
+        out += seq_text(c, r)
+    elif c.kind == "pulse":
+        out += pulse_text(c, r)
     out.append("    }")
+    return out
+
+
+def _cons(ck: str, kind: str, edge: str, vals: dict, comment: list[str] = ()) -> list[str]:
+    out = ["            timing () {"] + [f"                /* {l} */" for l in comment]
+    out += [f'                related_pin : "{ck}";', f'                timing_type : "{kind}_{edge}";']
+    for d in ("rise", "fall"):
+        out += table(f"{d}_constraint", "vio_2x2", 16, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS,
+                     vals[f"{kind}_{d}"])
+    out.append("            }")
+    return out
+
+
+def seq_text(c: Cell, r: dict) -> list[str]:
+    ck, D, Q = c.clock, c.data, c.q
+    out = []
+    if c.kind in ("ff", "razor"):
+        out += ['        ff ("IQ", "IQN") {', f'            clocked_on : "{ck}";',
+                f'            next_state : "{D}";', "        }"]
+        edge = "rising"
+    else:
+        en = ck if c.clock_active_high else f"!{ck}"
+        out += ['        latch ("IQ", "IQN") {', f'            enable : "{en}";',
+                f'            data_in : "{D}";', "        }"]
+        edge = "falling" if c.clock_active_high else "rising"   # closing edge
+    cons = _cons(ck, "setup", edge, r["constraints"], [
+        "Razor: D settled this long before CLK rises -> flip-flop behaviour (Q from the",
+        "edge within 10 % push-out, ERR stays low). Negative: the borrowing region - D",
+        "arriving after CLK rises but before the detection window opens (DC rising) is",
+        "captured late through the transparent latch WITHOUT error (Q later by the",
+        "borrowed time); later D (up to CLK fall) is captured AND flags ERR."]
+        if c.kind == "razor" else [])
+    if c.kind == "razor":
+        dcf, dcw = DC_PULSE[r["corner"]]
+        cons += _cons(ck, "hold", edge, r["constraints"], [
+            "Razor window hold: the next value may not reach D before the window closes",
+            "(CLK falling + latch hold), else it is captured into this cycle's Q and flagged.",
+            "Stated as a same-edge hold_rising (what OpenSTA checks against the launching",
+            f"edge), value MEASURED at the characterization clock: CLK high {RZ_HIGH:g} ns",
+            "(50 %-50 %). For another high time T_H use hold + (T_H - " + f"{RZ_HIGH:g}" + ") ns",
+            "(e.g. set_min_delay / a derated library); a hold_falling would be checked against",
+            "the previous falling edge by STA and not constrain the short path at all."])
+    else:
+        cons += _cons(ck, "hold", edge, r["constraints"])
+    out += in_pin(D, r["caps"][D], extra=cons)
+    cp = r["clock_power"]
+    ckpow = ["            internal_power () {"]
+    ckpow += table("rise_power", "pwr_in_5", 16, cp["slews"], None, cp["rise"])
+    ckpow += table("fall_power", "pwr_in_5", 16, cp["slews"], None, cp["fall"])
+    ckpow.append("            }")
+    out += in_pin(ck, r["caps"][ck], clock=True, extra=ckpow)
+    if c.dc:
+        out += in_pin(c.dc, r["caps"][c.dc], extra=[
+            "            /* detection clock from kitedge_DCGEN DC (not a clock pin: data-like, its",
+            "               arrival comes through DCGEN's CLK->DC rising_edge arc) */"])
+    ea = r["edge_arc"]
+    etype = "rising_edge" if c.clock_active_high else "falling_edge"
+    body = ipower(ea, ck) + nldm(ea, ck, "non_unate", etype)
+    if c.kind == "latch":
+        body += ipower(r["d_arc"], D) + nldm(r["d_arc"], D, "positive_unate", "combinational")
+    out += out_pin(Q, "IQ", c.loads, body)
+    if c.kind == "razor":
+        body = nldm(r["err_arc"], D, "non_unate", "combinational",
+                    "ERR rise when D (either direction) moves inside the error window\n"
+                    "(DC high .. CLK falling): data-triggered, so its arrival is D's + this.\n"
+                    "Measured with the whole D ramp inside the window.")
+        ca = r["clear_arc"]
+        if c.dc:
+            body += nldm(ca, c.dc, "positive_unate", "combinational",
+                         "ERR clear: DC falling (the DCGEN low pulse) resets the flag.")
+        else:
+            body += nldm(ca, ck, "non_unate", "rising_edge",
+                         "ERR clear: the internal DC low pulse after CLK rises resets the flag\n"
+                         "(cell_fall only; ERR rise is the D->ERR arc).")
+        lt = r.get("err_latest")
+        if lt:
+            body.insert(0, f"            /* latest ERR rise seen: D at {lt['t_d']:.3f} ns after CLK rise "
+                           f"(window edge) -> ERR at {lt['t_err']:.3f} ns after CLK rise (CLK high "
+                           f"{RZ_HIGH:g} ns, slews {lt['slew_c']:g}/{lt['slew_d']:g}); ERR is sampled "
+                           "by kitedge_ERRSYNC at the next rise */")
+        out += out_pin(c.err, "", c.loads, body)
+    return out
+
+
+def pulse_text(c: Cell, r: dict) -> list[str]:
+    ck = c.clock
+    o = next(iter(c.outputs))
+    cp = r["clock_power"]
+    ckpow = ["            internal_power () {"]
+    ckpow += table("rise_power", "pwr_in_5", 16, cp["slews"], None, cp["rise"])
+    ckpow += table("fall_power", "pwr_in_5", 16, cp["slews"], None, cp["fall"])
+    ckpow.append("            }")
+    out = in_pin(ck, r["caps"][ck], clock=True, extra=ckpow)
+    ea = r["edge_arc"]
+    body = ipower(ea, ck) + nldm(ea, ck, "non_unate", "rising_edge",
+        "DC = NAND(CLK, CLK inverted and delayed): a low pulse started by every CLK rise.\n"
+        "Modelled as a rising_edge arc (like CLK->Q): only the rising CLK edge produces\n"
+        "DC edges - cell_fall = pulse start, cell_rise = pulse end (window opens); a\n"
+        "combinational non_unate arc would let STA propagate CLK falls to DC as well.\n"
+        "CLK-rise event energy on fall_power (DC rise only recharges the load); the\n"
+        "CLK-fall event energy on the CLK pin.")
+    out += out_pin(o, "", c.loads, body)
     return out
 
 
@@ -274,6 +358,11 @@ def header(corner: str, results: dict[str, dict]) -> list[str]:
          " * (20-80 %, ns) x output load (pF, scaled by drive). Internal energy (pJ) = VPWR+VPB energy",
          " * minus static current minus C_load*V^2 on a rising output; edge->Q energy excludes the",
          " * clock pin's own energy (booked on the clock pin). Setup/hold: bisection, 10 % push-out.",
+         " * Razor II (RZ2DFF, RZ2DFFS, DCGEN, ERRSYNC; reports/razor_mc.md): RZ2DFF(S) is an ff on",
+         " * the rising CLK edge (next_state D); its hold_rising is the error-window hold measured",
+         f" * at a CLK high time of {RZ_HIGH:g} ns (see the comments in the cells). RZ2DFFS is",
+         f" * characterized with DC driven as DCGEN drives it: falls {DC_PULSE[corner][0]:g} ns after",
+         f" * CLK rises, low {DC_PULSE[corner][1]:g} ns.",
          " * Per cell: netlist simulated; area source.",]
     for name in CELLS:
         r = results[name]
@@ -328,7 +417,7 @@ def write(corner: str, results: dict[str, dict], path: Path | None = None) -> Pa
 
 
 # ----------------------------------------------------------------------------- main
-COST = {"DFF": 9, "LATCHP": 9, "LATCHN": 9, "OR4": 4, "XOR2": 4, "NAND2": 2, "NOR2": 2}
+COST = {"RZ2DFF": 14, "RZ2DFFS": 14, "ERRSYNC": 9, "DCGEN": 2, "DFF": 9, "LATCHP": 9, "LATCHN": 9, "OR4": 4, "XOR2": 4, "NAND2": 2, "NOR2": 2}
 
 
 def main(argv=None) -> int:
@@ -412,7 +501,7 @@ def read_table(text: str, cell: str, pin: str, related: str, key: str, ttype: st
 
 def resim(cell: str, corner: str, slew: float, load: float) -> dict:
     """Re-simulate one table point of a cell's first arc (comb: first input -> output;
-    latch/ff: clock edge -> Q) on the same netlist the generator uses."""
+    latch/ff/razor: clock edge -> Q; DCGEN: CLK rise -> DC) on the same netlist the generator uses."""
     c = CELLS[cell]
     model, temp, vdd = CORNERS[corner]
     sp, ports, _ = netlist(cell, corner)
@@ -425,4 +514,7 @@ def resim(cell: str, corner: str, slew: float, load: float) -> dict:
             for side, pos in c.sensitizations(pin, out):
                 rows.append(comb.point(s, c, pin, out, side, pos, slew, load))
             return {k: max(r[k] for r in rows) for k in comb.KEYS}
+        s.corner = corner
+        if c.kind == "pulse":
+            return razor.dcgen_point(s, c, slew, load)
         return seq.edge_q(s, c, slew, load)
