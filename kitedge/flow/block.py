@@ -1,19 +1,28 @@
-"""`make block`: pipe8 through ORFS on the Kitedge platform and on the kit's sky130hd, checks, report.
+"""`make block`: designs through ORFS on the Kitedge platform and on the kit's sky130hd, checks, report.
 
-    python -m kitedge.flow.block [--flops dff|latchpair] [--skip-hd] [--seed N]
+    python -m kitedge.flow.block [--flops dff|latchpair] [--skip-hd] [--only RUN ...] [--seed N] [--jobs N]
 
-Into build/block/:
-  kitedge/, sky130hd/        ORFS WORK_HOME of each run (fresh each time)
-  checks/                    STA, DRC, LVS, simulation work folders
-  results.json               every figure, read by tests/test_flow.py
-and reports/block.md (the side-by-side table).
+Runs (each an ORFS WORK_HOME under build/block/<run>/, fresh each time):
+  kitedge          pipe8, output register -> kitedge_RZ2DFF + OR tree + ERRSYNC (port stage_err)
+  kitedge_rz2dffs  pipe8, output register -> kitedge_RZ2DFFS, one kitedge_DCGEN per <= 4 flops
+  kitedge_cover    libcover.v: the cells pipe8 does not need (latches, ties, X2/X4, DLYBUF, ...)
+  sky130hd         pipe8 on the kit's library (plain flops), the side-by-side reference
+The Razor insertion is the Yosys step kitedge/flow/platform/razor.tcl (KITEDGE_RAZOR).
+build/block/results.json holds every figure (read by tests/test_flow.py); reports/block.md
+the side-by-side table.
 
-Checks on the Kitedge run: routing DRC (ORFS 5_route_drc.rpt), Magic drc(full) and the kit
+Checks on every Kitedge run: routing DRC (ORFS 5_route_drc.rpt), Magic drc(full) and the kit
 KLayout deck on 6_final.gds (our cell GDS merged under the routed DEF), netgen LVS of
 the Magic extraction against the routed netlist (OpenROAD write_verilog -include_pwr_gnd,
-turned into SPICE) with schematics/*.spice as cell definitions, Icarus simulation of the
-routed netlist (verilog/kitedge.v) against the RTL on random vectors, OpenSTA at tt and ss
-on the routed netlist with the ORFS SPEF.
+turned into SPICE) with schematics/*.spice as cell definitions, OpenSTA at tt and ss on the
+routed netlist with the ORFS SPEF (setup, hold, and the hold of every Razor D pin), and for
+pipe8 Icarus: the routed netlist (verilog/ models) against the RTL on random vectors, every
+cycle, stage_err 0 throughout; then a late-data case (a Razor flop's D forced to a new
+value inside the error window) that must raise the stage error in the next cycle.
+The functional models have no delays; a Razor flop is a latch open while CLK = 1, so the
+simulation gives each Razor D pin (and the ERRSYNC input) its minimum data arrival from
+OpenSTA (tt, routed, less the clock latency of the capturing pin) as a transport delay:
+the short-path condition the hold repair establishes is then part of what is simulated.
 """
 from __future__ import annotations
 
@@ -26,6 +35,8 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from kitedge.checks import klayout_deck, lvs as lvs_mod, magic
@@ -34,46 +45,66 @@ from kitedge.tools import BUILD, REPO
 
 OUT = BUILD / "block"
 FLOW = REPO / "kitedge" / "flow"
-DESIGN = "pipe8"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 HD_LIB = PDK / "libs.ref/sky130_fd_sc_hd/lib"
-NUM_CORES = os.environ.get("NUM_CORES", "2")
+NUM_CORES = int(os.environ.get("NUM_CORES", "2"))
 os.environ.setdefault("PDK_ROOT", str(PDK.parent))
+CLK_PERIOD, CLK_HIGH = 5.0, 1.25          # designs/src/constraint.sdc
+RAZOR_CELLS = ("kitedge_RZ2DFF", "kitedge_RZ2DFFS")
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    platform: str
+    design: str
+    razor: str = "none"
+
+    @property
+    def kitedge(self) -> bool:
+        return self.platform == "kitedge"
+
+
+RUNS = (Run("kitedge", "kitedge", "pipe8", "rz2dff"),
+        Run("kitedge_rz2dffs", "kitedge", "pipe8", "rz2dffs"),
+        Run("sky130hd", "sky130hd", "pipe8"),
+        Run("kitedge_cover", "kitedge", "libcover"))
 
 
 def sh(cmd, **kw) -> subprocess.CompletedProcess:
     return subprocess.run(cmd, capture_output=True, text=True, **kw)
 
 
-def paths(platform: str) -> dict[str, Path]:
-    w = OUT / platform
-    return {"work": w, "res": w / "results" / platform / DESIGN / "base",
-            "rep": w / "reports" / platform / DESIGN / "base",
-            "logs": w / "logs" / platform / DESIGN / "base"}
+def paths(run: Run) -> dict[str, Path]:
+    w = OUT / run.name
+    sub = Path(run.platform) / run.design / "base"
+    return {"work": w, "res": w / "results" / sub, "rep": w / "reports" / sub,
+            "logs": w / "logs" / sub, "checks": OUT / "checks" / run.name}
 
 
 # -- ORFS ----------------------------------------------------------------------------
-def run_orfs(platform: str, flops: str) -> dict:
-    p = paths(platform)
+def run_orfs(run: Run, flops: str, cores: int) -> dict:
+    p = paths(run)
     shutil.rmtree(p["work"], ignore_errors=True)
     p["work"].mkdir(parents=True)
-    cmd = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={FLOW / 'designs' / platform / 'config.mk'}",
-           f"WORK_HOME={p['work']}", f"NUM_CORES={NUM_CORES}", f"KITEDGE_FLOPS={flops}"]
+    cmd = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={FLOW / 'designs' / run.platform / 'config.mk'}",
+           f"WORK_HOME={p['work']}", f"NUM_CORES={cores}", f"KITEDGE_FLOPS={flops}",
+           f"KITEDGE_DESIGN={run.design}", f"KITEDGE_RAZOR={run.razor}"]
     t0 = time.time()
     with open(p["work"] / "flow.log", "w") as log:
         rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT,
-                            env={**os.environ, "PDK_ROOT": str(PDK.parent)}).returncode
+                            env={**os.environ, "PDK_ROOT": str(PDK.parent), "TMPDIR": "/tmp"}).returncode
     dt = time.time() - t0
-    r = {"platform": platform, "rc": rc, "runtime_s": round(dt, 1), "ok": rc == 0 and (p["res"] / "6_final.gds").exists()}
+    r = {"rc": rc, "runtime_s": round(dt, 1), "ok": rc == 0 and (p["res"] / "6_final.gds").exists()}
     if not r["ok"]:
         errs = [l for l in (p["work"] / "flow.log").read_text().splitlines() if "ERROR" in l or "Error" in l]
         r["errors"] = errs[:10]
     return r
 
 
-def orfs_metrics(platform: str) -> dict:
-    p = paths(platform)
+def orfs_metrics(run: Run) -> dict:
+    p = paths(run)
     m = {}
     for f in ("2_1_floorplan.json", "5_2_route.json", "6_report.json"):
         fp = p["logs"] / f
@@ -92,13 +123,23 @@ def orfs_metrics(platform: str) -> dict:
                         if k.startswith("finish__design__instance__count__class:")}}
 
 
-def cell_counts(platform: str) -> dict[str, int]:
-    txt = (paths(platform)["res"] / "6_final.def").read_text()
+def cell_counts(run: Run) -> dict[str, int]:
+    txt = (paths(run)["res"] / "6_final.def").read_text()
     comp = txt[txt.index("COMPONENTS"):txt.index("END COMPONENTS")]
     counts: dict[str, int] = {}
     for m in re.finditer(r"^\s*- \S+ (\S+)", comp, re.M):
         counts[m.group(1)] = counts.get(m.group(1), 0) + 1
     return dict(sorted(counts.items()))
+
+
+def razor_instances(run: Run) -> dict[str, list[tuple[str, str]]]:
+    """Razor flops and ERRSYNCs of the routed netlist: {cell: [(instance, data pin)]}."""
+    txt = (paths(run)["res"] / "6_final.v").read_text()
+    out: dict[str, list] = {}
+    for cell, inst in re.findall(r"^\s*(kitedge_RZ2DFFS?|kitedge_ERRSYNC|kitedge_DCGEN)\s+(\\\S+|\w+)", txt, re.M):
+        pin = {"kitedge_ERRSYNC": "ERR_IN", "kitedge_DCGEN": "CLK"}.get(cell, "D")
+        out.setdefault(cell, []).append((inst.lstrip("\\"), pin))
+    return out
 
 
 # -- STA -----------------------------------------------------------------------------
@@ -121,45 +162,77 @@ puts "WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 puts "HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "HOLDTNS [sta::format_time [sta::total_negative_slack_cmd min] 4]"
+foreach pin {{{pins}}} {{
+  puts "PINPATH $pin"
+  report_checks -path_delay min -to [get_pins $pin] -format full -digits 4
+  puts "PINEND"
+  puts "PINMAX $pin"
+  report_checks -path_delay max -to [get_pins $pin] -format full -digits 4
+  puts "PINEND"
+}}
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 exit
 """
 
 
-def sta(platform: str) -> dict:
-    res = paths(platform)["res"]
+def _pin_paths(log: str) -> dict[str, dict]:
+    """PINPATH/PINMAX sections -> {pin: {hold_slack, min_arrival, clock_latency, setup_slack}}."""
+    out: dict[str, dict] = {}
+    for kind, pin, body in re.findall(r"^(PINPATH|PINMAX) (\S+)\n(.*?)^PINEND", log, re.M | re.S):
+        d = out.setdefault(pin, {})
+        sl = re.search(r"^\s*(-?[\d.]+)\s+slack", body, re.M)
+        if kind == "PINPATH":
+            arr = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", body, re.M)
+            lat = re.findall(r"^\s*-?[\d.]+\s+(-?[\d.]+)\s+clock network delay", body, re.M)
+            d.update(hold_slack=float(sl.group(1)) if sl else None,
+                     min_arrival=float(arr.group(1)) if arr else None,
+                     clock_latency=float(lat[-1]) if lat else 0.0)
+        else:
+            d["setup_slack"] = float(sl.group(1)) if sl else None
+    return out
+
+
+def sta(run: Run) -> dict:
+    res = paths(run)["res"]
+    w = paths(run)["checks"] / "sta"
+    w.mkdir(parents=True, exist_ok=True)
+    rz = razor_instances(run) if run.kitedge else {}
+    pins = [f"{i}/{p}" for c in (*RAZOR_CELLS, "kitedge_ERRSYNC") for i, p in rz.get(c, [])]
     out = {}
-    for corner, lib in libs(platform).items():
-        w = OUT / "checks" / platform / "sta"
-        w.mkdir(parents=True, exist_ok=True)
+    for corner, lib in libs(run.platform).items():
         tcl = w / f"{corner}.tcl"
-        tcl.write_text(STA_TCL.format(lib=lib, res=res, top=DESIGN))
+        tcl.write_text(STA_TCL.format(lib=lib, res=res, top=run.design, pins=" ".join(pins)))
         cp = sh(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], timeout=600)
         (w / f"{corner}.log").write_text(cp.stdout + cp.stderr)
         vals = {k: float(v) for k, v in re.findall(r"^(WNS|TNS|HOLD|HOLDTNS) (\S+)", cp.stdout, re.M)}
+        pp = _pin_paths(cp.stdout)
+        rzp = {k: v for k, v in pp.items() if k.rsplit("/", 1)[1] == "D"}
         out[corner] = {"wns_ns": vals.get("WNS"), "tns_ns": vals.get("TNS"),
-                       "hold_ns": vals.get("HOLD"), "hold_tns_ns": vals.get("HOLDTNS"), "lib": str(lib)}
+                       "hold_ns": vals.get("HOLD"), "hold_tns_ns": vals.get("HOLDTNS"), "lib": str(lib),
+                       "pins": pp,
+                       "razor_hold_ns": min((v["hold_slack"] for v in rzp.values() if v.get("hold_slack") is not None), default=None),
+                       "razor_min_arrival_ns": min((v["min_arrival"] - v["clock_latency"] for v in rzp.values()
+                                                    if v.get("min_arrival") is not None), default=None)}
     return out
 
 
 # -- DRC -----------------------------------------------------------------------------
-def drc(platform: str) -> dict:
-    gds = paths(platform)["res"] / "6_final.gds"
-    w = OUT / "checks" / platform
+def drc(run: Run) -> dict:
+    gds = paths(run)["res"] / "6_final.gds"
+    w = paths(run)["checks"]
     t0 = time.time()
-    mg = magic.drc(gds, DESIGN, w / "magic_drc")
+    mg = magic.drc(gds, run.design, w / "magic_drc")
     t1 = time.time()
-    kl = klayout_deck.drc(gds, DESIGN, w / "klayout_drc.lyrdb")
+    kl = klayout_deck.drc(gds, run.design, w / "klayout_drc.lyrdb")
     t2 = time.time()
     return {"magic": mg, "magic_count": sum(mg.values()), "magic_s": round(t1 - t0, 1),
             "klayout": kl, "klayout_count": sum(kl.values()), "klayout_s": round(t2 - t1, 1)}
 
 
 # -- LVS -----------------------------------------------------------------------------
-def powered_verilog(platform: str, out: Path) -> Path:
-    res = paths(platform)["res"]
-    p = paths(platform)
+def powered_verilog(run: Run, out: Path) -> Path:
+    res = paths(run)["res"]
     tcl = out.with_suffix(".tcl")
     tcl.write_text(f"read_db {res}/6_final.odb\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
     cp = sh(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], timeout=300)
@@ -219,41 +292,111 @@ def verilog_to_spice(v: Path, top: str, out: Path) -> Path:
     return out
 
 
-def lvs(platform: str) -> dict:
-    w = OUT / "checks" / platform / "lvs"
+def lvs(run: Run) -> dict:
+    w = paths(run)["checks"] / "lvs"
     w.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    pv = powered_verilog(platform, w / f"{DESIGN}_pwr.v")
-    schem = verilog_to_spice(pv, DESIGN, w / f"{DESIGN}_schematic.spice")
-    lay = magic.extract(paths(platform)["res"] / "6_final.gds", DESIGN, w / "ext")
-    r = lvs_mod.lvs(lay, DESIGN, schem, DESIGN, w)
+    top = run.design
+    pv = powered_verilog(run, w / f"{top}_pwr.v")
+    schem = verilog_to_spice(pv, top, w / f"{top}_schematic.spice")
+    lay = magic.extract(paths(run)["res"] / "6_final.gds", top, w / "ext")
+    r = lvs_mod.lvs(lay, top, schem, top, w)
     return {"match": r.match, "ok": r.ok, "property_errors": r.property_errors, "bad_nets": r.bad_nets,
             "bad_devices": r.bad_devices, "report": str(r.report), "seconds": round(time.time() - t0, 1)}
 
 
 # -- simulation ------------------------------------------------------------------------
-def simulate(platform: str, n: int = 2000, seed: int = 1) -> dict:
-    w = OUT / "checks" / platform / "sim"
+def sim_netlist(run: Run, sta_tt: dict, out: Path) -> tuple[Path, dict]:
+    """The routed netlist, module renamed <top>_gl, with each Razor D / ERRSYNC ERR_IN pin fed
+    through a transport delay = its OpenSTA minimum data arrival (tt) less the capturing
+    clock latency (the zero-delay clock tree of the simulation)."""
+    top = run.design
+    gl = (paths(run)["res"] / "6_final.v").read_text()
+    gl = re.sub(r"\bmodule\s+" + top + r"\b", f"module {top}_gl", gl, count=1)
+    delays, decl = {}, []
+    pins = sta_tt.get("pins", {})
+
+    def patch(m):
+        cell, inst, conns = m.group(1), m.group(2), m.group(3)
+        name = inst.lstrip("\\").strip()
+        pin = "ERR_IN" if cell == "kitedge_ERRSYNC" else "D"
+        info = pins.get(f"{name}/{pin}")
+        if not info or info.get("min_arrival") is None:
+            raise RuntimeError(f"no OpenSTA min arrival for {name}/{pin}")
+        t = max(info["min_arrival"] - info["clock_latency"], 0.0)
+        k = len(delays)
+        delays[f"{name}/{pin}"] = round(t, 4)
+
+        def sub(mm):
+            decl.append((f"  wire simdly_{k};", f"  assign #({t:.4f}) simdly_{k} = {mm.group(1)};"))
+            return f".{pin}(simdly_{k})"
+        conns2, n = re.subn(r"\." + pin + r"\s*\(([^()]*)\)", sub, conns, count=1)
+        if n != 1:
+            raise RuntimeError(f"{name}: no {pin} connection")
+        return f"{cell} {inst} ({conns2});"
+    gl = re.sub(r"\b(kitedge_RZ2DFFS?|kitedge_ERRSYNC)\s+(\\\S+ |\w+)\s*\((.*?)\);", patch, gl, flags=re.S)
+    hdr = re.search(r"\bmodule\s+" + top + r"_gl\s*\(.*?\);", gl, re.S)    # declare before use
+    gl = gl[:hdr.end()] + "\n" + "\n".join(d for d, _ in decl) + gl[hdr.end():]
+    gl = gl.replace("endmodule", "\n".join(a for _, a in decl) + "\nendmodule", 1)
+    out.write_text(gl)
+    return out, delays
+
+
+def _vvp(w: Path, name: str, defines: list[str], sources: list[Path]) -> str:
+    vvp = w / f"{name}.vvp"
+    cp = sh(["iverilog", "-g2012", "-o", str(vvp), "-I", str(REPO / "verilog"), *defines,
+             *map(str, sources)], cwd=w, timeout=300)
+    if cp.returncode:
+        raise RuntimeError(cp.stderr[-2000:])
+    cp = sh(["vvp", "-n", str(vvp)], cwd=w, timeout=600)
+    (w / f"{name}.log").write_text(cp.stdout + cp.stderr)
+    return cp.stdout
+
+
+def simulate(run: Run, sta_res: dict, n: int = 2000, seed: int = 1) -> dict:
+    w = paths(run)["checks"] / "sim"
     w.mkdir(parents=True, exist_ok=True)
-    gl = (paths(platform)["res"] / "6_final.v").read_text()
-    gl = re.sub(r"\bmodule\s+" + DESIGN + r"\b", f"module {DESIGN}_gl", gl, count=1)
-    (w / f"{DESIGN}_gl.v").write_text(gl)
+    top = run.design
+    razor = run.razor != "none"
+    try:
+        gl, delays = sim_netlist(run, sta_res["tt_025C_1v80"], w / f"{top}_gl.v")
+    except RuntimeError as e:
+        return {"ok": False, "error": str(e)}
     rnd = random.Random(seed)
     (w / "vectors.hex").write_text("".join(f"{rnd.getrandbits(19):05x}\n" for _ in range(n)))
     tb = FLOW / "sim" / "tb_pipe8.v"
-    vvp = w / "tb.vvp"
-    cp = sh(["iverilog", "-g2012", "-o", str(vvp), "-I", str(REPO / "verilog"), f"-DNVEC={n}",
-             f'-DVECFILE="{w / "vectors.hex"}"', str(tb), str(FLOW / "designs/src/pipe8.v"),
-             str(w / f"{DESIGN}_gl.v"), str(REPO / "verilog/kitedge.v")], cwd=w, timeout=300)
-    if cp.returncode:
-        return {"ok": False, "error": cp.stderr[-2000:]}
-    cp = sh(["vvp", "-n", str(vvp)], cwd=w, timeout=600)
-    (w / "sim.log").write_text(cp.stdout + cp.stderr)
-    m = re.search(r"RESULT cycles=(\d+) compared=(\d+) mismatches=(\d+)", cp.stdout)
+    src = [tb, FLOW / "designs/src/pipe8.v", gl, REPO / "verilog/kitedge.v"]
+    base = [f"-DNVEC={n}", f'-DVECFILE="{w / "vectors.hex"}"', f"-DPERIOD={CLK_PERIOD}", f"-DHIGH={CLK_HIGH}"]
+    base += ["-DRAZOR"] if razor else []
+    out = {"seed": seed, "razor_pin_delays_ns": delays}
+    try:
+        log = _vvp(w, "equal", base, src)
+    except RuntimeError as e:
+        return {"ok": False, "error": str(e)}
+    m = re.search(r"RESULT cycles=(\d+) compared=(\d+) mismatches=(\d+) stage_err=(\d+)", log)
     if not m:
-        return {"ok": False, "error": cp.stdout[-2000:]}
-    cyc, cmp_, bad = map(int, m.groups())
-    return {"ok": bad == 0 and cmp_ > 0, "cycles": cyc, "compared": cmp_, "mismatches": bad, "seed": seed}
+        return {"ok": False, "error": log[-2000:]}
+    cyc, cmp_, bad, serr = map(int, m.groups())
+    out.update(cycles=cyc, compared=cmp_, mismatches=bad, stage_err_cycles=serr,
+               ok=bad == 0 and cmp_ > 0 and serr == 0)
+    if razor:
+        rz = [i for c in RAZOR_CELLS for i, _ in razor_instances(run).get(c, [])]
+        target = sorted(rz)[0]
+        try:
+            log = _vvp(w, "late", base + [f"-DLATE=gl.{target}"], src)
+        except RuntimeError as e:
+            out["late"] = {"ok": False, "error": str(e)}
+            return out
+        m = re.search(r"LATE cycle=(\d+) err=(\S) q_late=(\S) stage_err_before=(\S) stage_err_after=(\S) "
+                      r"stage_err_other=(\d+) mismatches=(\d+)", log)
+        if not m:
+            out["late"] = {"ok": False, "error": log[-2000:]}
+            return out
+        cyc, err, ql, sb, sa, so, mm = m.groups()
+        out["late"] = {"flop": target, "cycle": int(cyc), "err": err, "q_late": ql, "stage_err_before": sb,
+                       "stage_err_after": sa, "stage_err_other_cycles": int(so), "mismatches": int(mm),
+                       "ok": err == "1" and ql == "1" and sb == "0" and sa == "1" and so == "0"}
+    return out
 
 
 # -- report ----------------------------------------------------------------------------
@@ -262,86 +405,136 @@ def f(x, fmt="{:.3f}"):
 
 
 def write_report(res: dict) -> Path:
-    k, h = res.get("kitedge", {}), res.get("sky130hd", {})
-    L = ["# pipe8 block: Kitedge vs sky130_fd_sc_hd", "",
+    cols = [(r.name, res.get(r.name, {})) for r in RUNS if r.name in res]
+    L = ["# Kitedge blocks vs sky130_fd_sc_hd", "",
          "Generated by `python -m kitedge.flow.block` (`make block`); do not edit by hand.", "",
-         f"Design: kitedge/flow/designs/src/pipe8.v (8-bit input register, add/sub/and/xor slice, "
-         f"output register), clock 5.0 ns, CORE_UTILIZATION 40, PLACE_DENSITY 0.60, NUM_CORES={NUM_CORES}.", "",
-         f"Kitedge registers: **{res.get('flops')}**"
-         + (" (bring-up: each flop is a LATCHP master-slave pair, because kitedge_DFF D and "
-            "kitedge_LATCHN D have no router access point; see below)" if res.get("flops") == "latchpair" else ""), "",
-         f"Kitedge Liberty: **{res.get('liberty_kind')}**"
-         + (" — timing figures of the Kitedge column are bring-up estimates, not sign-off"
-            if res.get("liberty_kind") != "characterized" else ""), "",
-         "| | Kitedge | sky130hd |", "|---|---|---|"]
+         "Designs: kitedge/flow/designs/src/pipe8.v (8-bit input register, add/sub/and/xor slice, "
+         "output register marked `(* razor *)`) and libcover.v (the cells pipe8 does not need). "
+         f"Clock {CLK_PERIOD} ns, high {CLK_HIGH} ns (the Razor flops' characterization high time); "
+         f"CORE_UTILIZATION 40, PLACE_DENSITY 0.60; {res.get('jobs')} runs in parallel, "
+         f"NUM_CORES={NUM_CORES} in all.", "",
+         "- **kitedge**: pipe8, output register -> kitedge_RZ2DFF per flop, ERR OR tree -> kitedge_ERRSYNC -> `stage_err` "
+         "(Yosys step kitedge/flow/platform/razor.tcl, KITEDGE_RAZOR=rz2dff)",
+         "- **kitedge_rz2dffs**: the same with kitedge_RZ2DFFS, one kitedge_DCGEN per group of <= 4 flops (KITEDGE_RAZOR=rz2dffs)",
+         "- **sky130hd**: pipe8 on the kit's library (no Razor cells: plain flops)",
+         "- **kitedge_cover**: libcover.v", "",
+         f"Registers other than the Razor ones: **{res.get('flops')}**. Liberty: {res.get('liberty')}", "",
+         "| | " + " | ".join(n for n, _ in cols) + " |", "|---" * (len(cols) + 1) + "|"]
 
     def row(name, fn):
-        L.append(f"| {name} | {fn(k)} | {fn(h)} |")
+        L.append(f"| {name} | " + " | ".join(fn(r) for _, r in cols) + " |")
     row("flow result", lambda r: "ok" if r.get("flow", {}).get("ok") else f"FAILED {r.get('flow', {}).get('errors', '')}")
     row("run time ORFS (s)", lambda r: f(r.get("flow", {}).get("runtime_s"), "{:.0f}"))
+    row("run time ORFS + checks (s)", lambda r: f(r.get("total_s"), "{:.0f}"))
     row("die area (um²)", lambda r: f(r.get("metrics", {}).get("die_area_um2"), "{:.1f}"))
     row("core area (um²)", lambda r: f(r.get("metrics", {}).get("core_area_um2"), "{:.1f}"))
     row("cell area (um², incl. taps, excl. fill)", lambda r: f(r.get("metrics", {}).get("cell_area_um2"), "{:.1f}"))
     row("utilisation", lambda r: f(r.get("metrics", {}).get("utilisation"), "{:.3f}"))
     row("wirelength (um)", lambda r: f(r.get("metrics", {}).get("wirelength_um"), "{:.0f}"))
+    row("instances (excl. fill/tap)", lambda r: f(sum(v for k, v in r.get("cells", {}).items()
+                                                      if not re.search(r"FILL|TAP|fill|tapvpwr|decap", k)) if r.get("cells") else None, "{}"))
     row("routing DRC", lambda r: f(r.get("metrics", {}).get("route_drc"), "{}"))
     for c in prepare.CORNERS:
         row(f"WNS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("wns_ns")))
         row(f"TNS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("tns_ns")))
         row(f"hold WS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("hold_ns")))
+        row(f"Razor D hold WS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("razor_hold_ns")))
+    row("Razor D min arrival tt, from CLK at the pin (ns)", lambda r: f(r.get("sta", {}).get("tt_025C_1v80", {}).get("razor_min_arrival_ns")))
     row("Magic drc(full) on 6_final.gds", lambda r: f(r.get("drc", {}).get("magic_count"), "{}"))
     row("KLayout kit deck on 6_final.gds", lambda r: f(r.get("drc", {}).get("klayout_count"), "{}"))
     row("netgen LVS", lambda r: "—" if "lvs" not in r else ("match" if r["lvs"]["ok"] else f"FAIL {r['lvs']}"))
     row("Icarus routed vs RTL", lambda r: "—" if "sim" not in r else
-        (f"equal ({r['sim']['compared']} cycles)" if r["sim"]["ok"] else f"FAIL {r['sim']}"))
+        (f"equal ({r['sim']['compared']} cycles, stage_err 0)" if r["sim"].get("ok") else f"FAIL {r['sim']}"))
+    row("late data in the window", lambda r: "—" if "late" not in r.get("sim", {}) else
+        ("stage_err raised" if r["sim"]["late"].get("ok") else f"FAIL {r['sim']['late']}"))
     L += ["", "## Cell counts by type", ""]
-    for name, r in (("Kitedge", k), ("sky130hd", h)):
+    for name, r in cols:
         cc = r.get("cells", {})
         L.append(f"**{name}** ({sum(cc.values())} instances): " + ", ".join(f"{c} {n}" for c, n in cc.items()))
         L.append("")
-    if k.get("drc"):
-        L += ["## DRC detail (Kitedge)", "", f"Magic: {k['drc']['magic'] or 'clean'}; KLayout: {k['drc']['klayout'] or 'clean'}", ""]
+    L += ["## Library coverage", "",
+          f"Kitedge cells used across the Kitedge designs: {len(res.get('cells_used', []))} of "
+          f"{len(res.get('library_cells', []))}; unused: {', '.join(res.get('cells_unused', [])) or 'none'}", ""]
+    k = res.get("kitedge", {})
+    if k.get("sim", {}).get("late"):
+        lt = k["sim"]["late"]
+        L += ["## Late-data case (kitedge)", "",
+              f"Flop {lt.get('flop')}: D forced to the inverse of the captured value 0.7 ns after CLK rises in cycle "
+              f"{lt.get('cycle')} (inside the window), released at CLK fall: ERR {lt.get('err')}, Q took the late value "
+              f"{lt.get('q_late')}, stage_err before {lt.get('stage_err_before')}, after the next rising edge "
+              f"{lt.get('stage_err_after')}, in other cycles {lt.get('stage_err_other_cycles')} times.", ""]
     L += ["## Notes", ""] + [f"- {n}" for n in res.get("notes", [])]
     out = REPO / "reports" / "block.md"
     out.write_text("\n".join(L) + "\n")
     return out
 
 
+def do_run(run: Run, flops: str, cores: int, seed: int) -> dict:
+    t0 = time.time()
+    r = {"design": run.design, "platform": run.platform, "razor": run.razor,
+         "flow": run_orfs(run, flops, cores)}
+    print(f"[{run.name}] ORFS {'ok' if r['flow']['ok'] else 'FAILED'} in {r['flow']['runtime_s']} s", flush=True)
+    if not r["flow"]["ok"]:
+        print("\n".join(r["flow"].get("errors", [])), flush=True)
+        return r
+    shutil.rmtree(paths(run)["checks"], ignore_errors=True)
+    r["metrics"] = orfs_metrics(run)
+    r["cells"] = cell_counts(run)
+    r["sta"] = sta(run)
+    if run.kitedge:
+        r["drc"] = drc(run)
+        r["lvs"] = lvs(run)
+        if run.design == "pipe8":
+            r["sim"] = simulate(run, r["sta"], seed=seed)
+    r["total_s"] = round(time.time() - t0, 1)
+    print(f"[{run.name}] done in {r['total_s']} s " + json.dumps(
+        {x: r.get(x) for x in ("drc", "lvs")}, default=str)[:600], flush=True)
+    return r
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--flops", choices=("dff", "latchpair"), default=os.environ.get("KITEDGE_FLOPS", "dff"))
     ap.add_argument("--skip-hd", action="store_true")
+    ap.add_argument("--only", nargs="*", help="run names (default: all)")
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("BLOCK_JOBS", "2")),
+                    help="runs in parallel; NUM_CORES is shared among them")
     a = ap.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    prepare.main()
-    res = {"flops": a.flops, "liberty_kind": re.search(r"KITEDGE_LIB_KIND = (.*)", (prepare.RUN / "liberty.mk").read_text()).group(1).strip(),
-           "notes": []}
+    try:
+        prepare.main()
+    except prepare.LibertyMissing as e:
+        print(f"ERROR {e}", file=sys.stderr)
+        return 2
+    runs = [r for r in RUNS if (not a.only or r.name in a.only) and not (a.skip_hd and r.platform == "sky130hd")]
+    jobs = max(1, min(a.jobs, len(runs)))
+    cores = max(1, NUM_CORES // jobs)
+    res = {"flops": a.flops, "liberty": " / ".join(str(p) for p in libs("kitedge").values()),
+           "jobs": jobs, "notes": []}
     t_all = time.time()
-    for plat in ("kitedge",) + (() if a.skip_hd else ("sky130hd",)):
-        r = res[plat] = {"flow": run_orfs(plat, a.flops)}
-        print(f"[{plat}] ORFS {'ok' if r['flow']['ok'] else 'FAILED'} in {r['flow']['runtime_s']} s", flush=True)
-        if not r["flow"]["ok"]:
-            print("\n".join(r["flow"].get("errors", [])))
-            continue
-        r["metrics"] = orfs_metrics(plat)
-        r["cells"] = cell_counts(plat)
-        r["sta"] = sta(plat)
-        if plat == "kitedge":
-            r["drc"] = drc(plat)
-            r["lvs"] = lvs(plat)
-            r["sim"] = simulate(plat, seed=a.seed)
-        print(f"[{plat}] " + json.dumps({x: r.get(x) for x in ("sta", "drc", "lvs", "sim")}, default=str)[:1500], flush=True)
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = {r.name: ex.submit(do_run, r, a.flops, cores, a.seed) for r in runs}
+        for name, fu in futs.items():
+            res[name] = fu.result()
     res["total_s"] = round(time.time() - t_all, 1)
-    if a.flops == "latchpair":
-        res["notes"].append("kitedge_DFF/D and kitedge_LATCHN/D: OpenROAD DRT-0073 'No access point' — the D pin "
-                            "(li1, x 1.555-1.725 in DFF) is flanked by the cell's own met1 (x 1.770) and li1 "
-                            "obstructions, so no mcon+met1 landing fits (cell issue; flow run with --flops latchpair).")
-        res["notes"].append("With latch-pair registers OpenSTA lets paths borrow time through the transparent "
-                            "latches: a setup WNS of exactly 0 means borrowing, not a zero-margin flop path.")
+    res["library_cells"] = prepare.lef_cells()
+    used = set()
+    for r in runs:
+        if r.kitedge:
+            used |= set(res[r.name].get("cells", {}))
+    res["cells_used"] = sorted(used & set(res["library_cells"]))
+    res["cells_unused"] = sorted(set(res["library_cells"]) - used)
     res["notes"].append("ORFS repairs timing at the tt Liberty only (LIB_FILES); the ss figures are an "
                         "after-the-fact OpenSTA run on the routed netlist + SPEF with the ss Liberty, on both platforms.")
-    res["notes"].append(f"total `make block` time {res['total_s']:.0f} s (both ORFS runs sequential, NUM_CORES={NUM_CORES}, plus checks).")
+    res["notes"].append("Razor hold: the Liberty hold of RZ2DFF/RZ2DFFS D is the window hold (CLK high time "
+                        f"{CLK_HIGH} ns + latch hold, a same-edge check); the POST_CTS hook platform/hold_fix.tcl "
+                        "repairs it with kitedge_DLYBUF only.")
+    res["notes"].append("Icarus: functional models without delays; every Razor D pin and the ERRSYNC input get their "
+                        "OpenSTA tt minimum arrival (routed, less the capturing clock latency) as a transport delay "
+                        "(see block.py).")
+    res["notes"].append(f"total `make block` time {res['total_s']:.0f} s ({jobs} runs in parallel, "
+                        f"NUM_CORES={NUM_CORES} shared, {cores} per ORFS run).")
     (OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
     print(write_report(res))
     return 0

@@ -2,28 +2,54 @@
 
   kitedge_merged.lef  lib/kitedge_site.lef + lib/kitedge.lef (ORFS reads SC_LEF as one file;
                       the SITE must precede the MACROs that name it)
-  liberty.mk          KITEDGE_LIB_TT / KITEDGE_LIB_SS / KITEDGE_LIB_KIND: the characterized
-                      lib/kitedge_{tt_025C_1v80,ss_100C_1v60}.lib when both exist, otherwise
-                      the bring-up estimate of kitedge/flow/templib.py
+  liberty.mk          KITEDGE_LIB_TT / KITEDGE_LIB_SS: the characterized
+                      lib/kitedge_{tt_025C_1v80,ss_100C_1v60}.lib
+
+Every MACRO of lib/kitedge.lef must be a cell of both Liberty files; a missing file or cell
+stops the flow with its name (there is no stand-in Liberty any more). KITEDGE_LIB_DIR
+points at another folder holding the two files (a candidate Liberty; default lib/).
 """
 from __future__ import annotations
 
+import os
+import re
 import sys
 from pathlib import Path
 
 from kitedge.tools import BUILD, REPO
-from kitedge.flow import templib
 
 RUN = BUILD / "flow" / "platform"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
 
-def liberty() -> tuple[dict[str, Path], str]:
-    real = {c: REPO / "lib" / f"kitedge_{c}.lib" for c in CORNERS}
-    if all(p.exists() for p in real.values()):
-        return real, "characterized"
-    templib.main()
-    return {c: templib.OUT / f"kitedge_tmp_{c}.lib" for c in CORNERS}, "bring-up estimate"
+class LibertyMissing(RuntimeError):
+    pass
+
+
+def lef_cells() -> list[str]:
+    return re.findall(r"^MACRO\s+(\S+)", (REPO / "lib" / "kitedge.lef").read_text(), re.M)
+
+
+def lib_cells(p: Path) -> set[str]:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', p.read_text(), re.M))
+
+
+def liberty() -> dict[str, Path]:
+    d = Path(os.environ.get("KITEDGE_LIB_DIR", REPO / "lib"))
+    libs = {c: d / f"kitedge_{c}.lib" for c in CORNERS}
+    need = lef_cells()
+    problems = []
+    for c, p in libs.items():
+        if not p.exists():
+            problems.append(f"{p}: no such file")
+            continue
+        miss = [m for m in need if m not in lib_cells(p)]
+        if miss:
+            problems.append(f"{p.name}: no Liberty for {', '.join(miss)}")
+    if problems:
+        raise LibertyMissing("Kitedge Liberty incomplete (every LEF macro needs a cell; run `make views`):\n  "
+                             + "\n  ".join(problems))
+    return libs
 
 
 def merged_lef(out: Path) -> Path:
@@ -42,14 +68,17 @@ def merged_lef(out: Path) -> Path:
 def main() -> int:
     RUN.mkdir(parents=True, exist_ok=True)
     lef = merged_lef(RUN / "kitedge_merged.lef")
-    libs, kind = liberty()
+    libs = liberty()
     (RUN / "liberty.mk").write_text(
         f"export KITEDGE_LIB_TT = {libs['tt_025C_1v80']}\n"
-        f"export KITEDGE_LIB_SS = {libs['ss_100C_1v60']}\n"
-        f"export KITEDGE_LIB_KIND = {kind}\n")
-    print(f"{lef}\nLiberty ({kind}): {libs['tt_025C_1v80']} {libs['ss_100C_1v60']}")
+        f"export KITEDGE_LIB_SS = {libs['ss_100C_1v60']}\n")
+    print(f"{lef}\nLiberty: {libs['tt_025C_1v80']} {libs['ss_100C_1v60']}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except LibertyMissing as e:
+        print(f"ERROR {e}", file=sys.stderr)
+        sys.exit(2)

@@ -10,14 +10,17 @@ export PROCESS = 130
 # (ORFS reads SC_LEF as one file: site LEF + lib/kitedge.lef concatenated at run time)
 export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF   = $(KITEDGE_RUN)/kitedge_merged.lef
-# Liberty: the characterized lib/ files once they exist, else the bring-up estimate
-# (the choice is made by prepare.py and written to liberty.mk)
+# Liberty: the characterized lib/ files (prepare.py checks that every LEF macro has a cell
+# and writes liberty.mk)
 include $(KITEDGE_RUN)/liberty.mk
 export LIB_FILES = $(KITEDGE_LIB_TT) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(KITEDGE_ROOT)/build/gds/kitedge.gds $(ADDITIONAL_GDS)
 
 # DLYBUF is for hold fixing only: dont_use everywhere, released in hold_fix.tcl (POST_CTS)
 export DONT_USE_CELLS += kitedge_DLYBUF
+# Razor cells only where platform/razor.tcl instantiates them: never picked by dfflibmap
+# (RZ2DFF/RZ2DFFS/ERRSYNC are flip-flops in Liberty) nor by the resizer
+export DONT_USE_CELLS += kitedge_RZ2DFF kitedge_RZ2DFFS kitedge_DCGEN kitedge_ERRSYNC
 export FILL_CELLS ?= kitedge_FILL4 kitedge_FILL2 kitedge_FILL1
 
 #-- Yosys -----------------------------------------------------------------------

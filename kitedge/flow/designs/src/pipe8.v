@@ -1,9 +1,10 @@
 // pipe8: an 8-bit pipeline stage.
 //   input register (DFF) -> 8-bit ALU slice -> output register (DFF)
 //   op: 00 a + b + cin, 01 a - b (a + ~b + 1), 10 a & b, 11 a ^ b; co = carry out (0 for logic ops)
-// Razor hook: the output register is the only register whose flops carry (* razor *).
-// A later Yosys pass can select them, e.g.  select w:* a:razor %i %ci1:+[Q]  (the
-// driving cells of the marked wires), and swap those DFF into RZ2DFF + ERRSYNC.
+// Razor: the output register is the only register whose flops carry (* razor *); on the
+// Kitedge platform the Yosys step kitedge/flow/platform/razor.tcl turns them into
+// RZ2DFF (or RZ2DFFS + DCGEN) and adds the output stage_err (OR of the ERR flags through
+// ERRSYNC). Elsewhere (sky130hd) they stay plain flops.
 // No reset: a stage is flushed by two clock cycles.
 module pipe8 (
     input            clk,
