@@ -44,6 +44,56 @@ by measurement: a row TAP | 63 sites of full-width n- and p-diffusion | TAP is c
 Magic `drc(full)` (LU.2, LU.3, nwell.4), and 64 sites is flagged
 (`make tapspacing`; asserted in `tests/test_template.py`).
 
+## Cells
+
+| cell | sites | what |
+|---|---|---|
+| INV_X1 / X2 / X4 | 3 / 3 / 5 | inverters, 1 / 2 / 4 fingers (n 0.65, p 1.0 per finger) |
+| BUF_X2, DLYBUF | 5, 9 | buffer; 4-stage delay buffer (long-L middle stages) for hold fixing only |
+| TIEHI, TIELO | 3 | tie cells (a diode-connected device drives the tie device's gate) |
+| TAP | 2 | p+ tap to VGND, n+ tap to VPWR (CORE WELLTAP) |
+| FILL1/2/4 | 1/2/4 | spacers, no devices |
+| NAND2, NOR2, XOR2, OR4 | 3, 3, 7, 6 | static CMOS (XOR2 12T; OR4 = NOR4 + inverter) |
+| LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
+| RZ2DFFS | 27 | Razor II latch + transition detector, DC as an input pin |
+| DCGEN | 12 | detection-clock generator (DC = NAND(CLK, delayed CLK)), drives 4 RZ2DFFS |
+| RZ2DFF | 39 | RZ2DFFS + DCGEN in one flat cell (46 transistors; the paper's has 47) |
+| ERRSYNC | 15 | double-latched error (master-slave) |
+
+All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
+No `pfet_01v8_hvt` is used: the only place leakage could matter is the transition
+detector's dynamic node, and it has a full keeper, so nothing relies on an off
+pull-up leaking little. The price is leakage: our INV_X1 leaks 0.51 nW at tt with A=1
+against 0.006 nW for the kit's inv_1, whose pull-up is hvt (measured in one ngspice op
+bench on both netlists; see `reports/kit_compare.md`).
+
+**Area, honestly.** Every cell is larger than its `sky130_fd_sc_hd` counterpart: the
+single-finger cells need the same 3 sites as the kit (one finger with contacts on both
+sides plus the abutment spacing does not fit in 2), so the taller row makes them 1.5x;
+the latches and DFF are narrower than the kit's but not by enough (DFF 28.15 um^2 vs
+20.02, 1.41x). Delays meet the aim (key arcs 0.39-1.05x the kit at tt). Full table:
+`reports/kit_compare.md` (`make kitcompare`).
+
+## Views
+- `schematics/<CELL>.spice`: hand-written subckts (never derived from layout), one device per finger.
+- `verilog/<CELL>.v`, `verilog/kitedge.v`: functional models; RZ2DFF raises ERR for a D change inside the window.
+- `lib/kitedge.lef`, `lib/kitedge_site.lef`: written from the cell GDS by `kitedge/views/lef.py`.
+- `lib/kitedge_tt_025C_1v80.lib`, `lib/kitedge_ss_100C_1v60.lib`: characterized on the
+  Magic-extracted netlists with parasitics. **Which tool made which table:** every table
+  (NLDM delay/transition 5x5, internal power, pin capacitance, leakage per state,
+  setup/hold by bisection, the Razor window hold) comes from our ngspice benches in
+  `kitedge/charz/`. The issue named `charlib`; it is served on PyPI but its 1.0.0 imports
+  a forked PySpice that is only available from git, has no latch support and no
+  `pg_pin`, so it could not characterize our cells; our benches are used instead.
+  OpenSTA parses both files in the tests.
+- `make views` regenerates lib/; tests compare the committed LEF with a fresh one, and
+  re-simulate one arc per cell within 10 % of the committed Liberty.
+
+## Razor II
+See `reports/razor_mc.md` for the design, the timing contract (window from DC rising
+to CLK falling; the borrowing region; the hold constraint that short paths exceed the
+CLK high time), and the Monte Carlo over `tt_mm`/`ss_mm` (`make mc`, `make mc-long`).
+
 ## Checks and what each proves
 - `make rules`: each rule-table entry drawn at its value (clean) and one 0.005 um step under
   (flagged), in Magic and the kit KLayout deck -> `reports/rules.md`.
