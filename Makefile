@@ -7,7 +7,8 @@
 #   make signoff     per-cell DRC / LVS / extracted simulation, one job per cell (make -j)
 #   make views       regenerate lib/ (LEF, Liberty tt and ss)
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
-#   make block       pipe8 through ORFS (Kitedge platform + sky130hd), STA/DRC/LVS/sim -> reports/block.md
+#   make block       pipe8 with Razor II (RZ2DFF; RZ2DFFS+DCGEN) + libcover through ORFS, and pipe8 on
+#                    sky130hd; STA/DRC/LVS/sim -> reports/block.md
 SHELL   := bash
 VENV    := .venv
 PY      := $(VENV)/bin/python

@@ -1,4 +1,5 @@
-"""pipe8 through ORFS on the Kitedge platform (`make block`, really run here) and its checks.
+"""`make block` (really run here): pipe8 with Razor II output registers (RZ2DFF; RZ2DFFS + DCGEN),
+the libcover design, and pipe8 on sky130hd, through ORFS, with their checks.
 
 The run writes build/block/results.json; every figure below comes from that fresh run.
 KITEDGE_FLOPS=latchpair selects the bring-up register mapping (then test_registers_are_dff
@@ -39,6 +40,16 @@ def k(res):
     return kk
 
 
+KITEDGE_RUNS = ("kitedge", "kitedge_rz2dffs", "kitedge_cover")
+PIPE8_RUNS = ("kitedge", "kitedge_rz2dffs")
+
+
+def run_of(res, name):
+    r = res[name]
+    assert r["flow"]["ok"], f"ORFS run {name} failed: {r['flow'].get('errors')}"
+    return r
+
+
 def test_registers_are_dff(res):
     assert res["flops"] == "dff", "run with the bring-up latch-pair registers, not the specified DFF"
 
@@ -47,32 +58,96 @@ def test_runtime(res):
     assert res["_elapsed"] < 15 * 60
 
 
-def test_routing_drc_zero(k):
-    assert k["metrics"]["route_drc"] == 0
-    assert k["metrics"]["route_drc_rpt"] == 0
+@pytest.mark.parametrize("name", KITEDGE_RUNS)
+def test_routing_drc_zero(res, name):
+    r = run_of(res, name)
+    assert r["metrics"]["route_drc"] == 0
+    assert r["metrics"]["route_drc_rpt"] == 0
 
 
-def test_magic_drc_full_clean(k):
-    assert k["drc"]["magic_count"] == 0, k["drc"]["magic"]
+@pytest.mark.parametrize("name", KITEDGE_RUNS)
+def test_magic_drc_full_clean(res, name):
+    r = run_of(res, name)
+    assert r["drc"]["magic_count"] == 0, r["drc"]["magic"]
 
 
-def test_klayout_deck_clean(k):
-    assert k["drc"]["klayout_count"] == 0, k["drc"]["klayout"]
+@pytest.mark.parametrize("name", KITEDGE_RUNS)
+def test_klayout_deck_clean(res, name):
+    r = run_of(res, name)
+    assert r["drc"]["klayout_count"] == 0, r["drc"]["klayout"]
 
 
-def test_lvs_match(k):
-    assert k["lvs"]["ok"], k["lvs"]
+@pytest.mark.parametrize("name", KITEDGE_RUNS)
+def test_lvs_match(res, name):
+    r = run_of(res, name)
+    assert r["lvs"]["ok"], r["lvs"]
 
 
-def test_icarus_equal(k):
-    assert k["sim"]["ok"], k["sim"]
-    assert k["sim"]["compared"] > 1000
-
-
+@pytest.mark.parametrize("name", KITEDGE_RUNS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_hold_met(k, corner):
-    h = k["sta"][corner]["hold_ns"]
-    assert h is not None and h >= 0, k["sta"][corner]
+def test_hold_met(res, name, corner):
+    r = run_of(res, name)
+    h = r["sta"][corner]["hold_ns"]
+    assert h is not None and h >= 0, r["sta"][corner]
+
+
+@pytest.mark.parametrize("name", PIPE8_RUNS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_razor_window_hold(res, name, corner):
+    """Every Razor D pin: hold slack >= 0 against the window hold (CLK high time + latch hold)."""
+    r = run_of(res, name)
+    s = r["sta"][corner]
+    d = {p: v for p, v in s["pins"].items() if p.endswith("/D")}
+    assert len(d) == 9
+    assert all(v["hold_slack"] is not None and v["hold_slack"] >= 0 for v in d.values()), d
+    assert s["razor_hold_ns"] >= 0
+
+
+@pytest.mark.parametrize("name", PIPE8_RUNS)
+def test_icarus_equal(res, name):
+    r = run_of(res, name)
+    assert r["sim"]["ok"], r["sim"]
+    assert r["sim"]["compared"] > 1000 and r["sim"]["mismatches"] == 0
+    assert r["sim"]["stage_err_cycles"] == 0
+
+
+@pytest.mark.parametrize("name", PIPE8_RUNS)
+def test_late_data_raises_stage_error(res, name):
+    lt = run_of(res, name)["sim"]["late"]
+    assert lt["ok"], lt
+    assert lt["err"] == "1" and lt["stage_err_before"] == "0" and lt["stage_err_after"] == "1"
+    assert lt["stage_err_other_cycles"] == 0
+
+
+def _netlist(name):
+    design = "libcover" if name == "kitedge_cover" else "pipe8"
+    return (BUILD / f"block/{name}/results/kitedge/{design}/base/6_final.v").read_text()
+
+
+def test_razor_insertion_rz2dff(res):
+    c = run_of(res, "kitedge")["cells"]
+    assert c.get("kitedge_RZ2DFF") == 9 and c.get("kitedge_ERRSYNC") == 1
+    assert "kitedge_RZ2DFFS" not in c and "kitedge_DCGEN" not in c
+    assert c.get("kitedge_DFF") == 19          # the input register stays plain
+    assert re.search(r"output\s+stage_err", _netlist("kitedge"))
+
+
+def test_razor_insertion_rz2dffs_dcgen_fanout(res):
+    c = run_of(res, "kitedge_rz2dffs")["cells"]
+    assert c.get("kitedge_RZ2DFFS") == 9 and c.get("kitedge_DCGEN") == 3 and c.get("kitedge_ERRSYNC") == 1
+    v = _netlist("kitedge_rz2dffs")
+    dc = re.findall(r"kitedge_DCGEN\s+\S+\s*\((.*?)\);", v, re.S)
+    nets = [re.search(r"\.DC\(([^()]*)\)", x).group(1).strip() for x in dc]
+    for n in nets:
+        sinks = re.findall(r"kitedge_RZ2DFFS\s+\S+\s*\([^;]*?\.DC\(" + re.escape(n) + r"\)", v, re.S)
+        assert 1 <= len(sinks) <= 4, (n, len(sinks))
+
+
+def test_every_library_cell_used(res):
+    for name in KITEDGE_RUNS:
+        run_of(res, name)
+    assert res["cells_unused"] == [], res["cells_unused"]
+    assert "kitedge_DLYBUF" in res["cells_used"]
 
 
 def test_taps_cover_every_row(k, res):

@@ -44,6 +44,10 @@ export MACRO_PLACE_HALO ?= 40 40
 export PLACE_DENSITY ?= 0.60
 export CTS_BUF_LIST ?= kitedge_BUF_X2
 export POST_CTS_TCL ?= $(PLATFORM_DIR)/hold_fix.tcl
+# ORFS's own post-CTS repair_timing would fix the Razor window hold (~1.3 ns) with BUF_X2
+# chains before hold_fix.tcl runs; hold is repaired by hold_fix.tcl alone (DLYBUF only),
+# setup by the post-global-route repair_timing
+export SKIP_CTS_REPAIR_TIMING ?= 1
 export HOLD_BUF_CELL = kitedge_DLYBUF
 
 #-- Route -----------------------------------------------------------------------
