@@ -59,9 +59,16 @@ HIGH = 1.25           # ns, CLK high time (50 % to 50 %)
 SLEW = 0.05           # ns, CLK and D 0-100 % ramps
 T0 = 1.0              # ns, first CLK rise (50 %)
 SETUP_NS = 0.05       # library setup time (early data must settle this long before CLK)
-EARLY_NS = (1.0, 0.3, 0.1, SETUP_NS)
+# Event grid (chosen against the extracted netlists' measured window, see the report):
+#   early 1.0 ns = 0.25 ns after the previous CLK fall (the latch's hold side) and the
+#   library setup time (the edge that matters); 0.3 / 0.1 ns lie between and gave the
+#   same result on every sample of the 200-sample runs, so they were dropped for time.
+#   late 0.60 = just before DC rises (edge region, reported, not asserted); 0.90 and 1.00
+#   lie inside the guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] of both
+#   corners (ss_mm 200 samples: 0.82 .. 1.03 ns).
+EARLY_NS = (1.0, SETUP_NS)
 BORROW_NS = (0.03,)
-LATE_NS = (0.50, 0.70, 0.90, 1.10)
+LATE_NS = (0.60, 0.90, 1.00)
 TSTEP_PS = 20         # transient step (= max internal step): 20 ps
 K_SIGMA = 4.0         # guards = mean + K_SIGMA * sigma of the measured quantity
 CORNERS = ("tt_mm", "ss_mm")
@@ -177,6 +184,148 @@ def plant_dc_stuck(netlist: Path, out: Path, level: int = 1, subckt: str = "kite
     return out
 
 
+# ------------------------------------------------------------------ extracted netlists
+
+@dataclass
+class Netlists:
+    """What the bench instantiates: the flop (RZ2DFF ports D CLK Q ERR), ERRSYNC, and the
+    names of the flop's internal nodes (PROBES keys -> node path below the instance)."""
+    ff: Path
+    sync: Path
+    ff_subckt: str
+    probes: dict
+    source: str                      # human description for the report
+    counts: dict = field(default_factory=dict)   # cell -> devices in the extracted netlist
+
+
+def _pex(cell: str, tag: str) -> Path:
+    from .signoff import extract
+    return extract(cell, parasitics=True, tag=tag)
+
+
+def composite_rz2dff(ffs: Path, dcgen: Path, out: Path) -> Path:
+    """kitedge_RZ2DFF as a SPICE wrapper of an extracted RZ2DFFS and an extracted DCGEN
+    (DC and CLK joined in the netlist): the stand-in while the RZ2DFF layout is missing."""
+    s_sub, g_sub = _subckt_name(ffs, "kitedge_RZ2DFFS"), _subckt_name(dcgen, "kitedge_DCGEN")
+    sup = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
+    lines = [f"* kitedge_RZ2DFF composite (razor_mc.composite_rz2dff): {Path(ffs).name} + "
+             f"{Path(dcgen).name}, DC/CLK joined here",
+             f".include {Path(ffs).resolve()}", f".include {Path(dcgen).resolve()}",
+             ".subckt kitedge_RZ2DFF D CLK Q ERR VPWR VGND VPB VNB",
+             _instance("Xs", ffs, s_sub, {"D": "D", "CLK": "CLK", "Q": "Q", "ERR": "ERR",
+                                          "DC": "DC", **sup}),
+             _instance("Xg", dcgen, g_sub, {"CLK": "CLK", "DC": "DC", **sup}),
+             ".ends"]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def extracted_netlists(tag: str = "mc", composite: bool | None = None) -> Netlists:
+    """Magic-extracted netlists with parasitic capacitances (kitedge.checks.signoff.extract,
+    parasitics=True) of RZ2DFF and ERRSYNC, freshly generated from the cell sources. RZ2DFF
+    = its own layout (flat DCGEN + RZ2DFFS) when the library has it; otherwise (or with
+    composite=True) RZ2DFFS + DCGEN, each extracted, joined in a SPICE wrapper."""
+    from ..cells import CELLS
+    if composite is None:
+        composite = "RZ2DFF" not in CELLS
+    sync = _pex("ERRSYNC", tag)
+    counts = {"ERRSYNC": transistor_count(sync)}
+    ffs = _pex("RZ2DFFS", tag)
+    dcg = _pex("DCGEN", tag)
+    counts["RZ2DFFS"] = transistor_count(ffs)
+    counts["DCGEN"] = transistor_count(dcg)
+    if composite:
+        ff = composite_rz2dff(ffs, dcg, BUILD / "razor_mc" / "netlists" / "RZ2DFF_composite.spice")
+        counts["RZ2DFF"] = counts["RZ2DFFS"] + counts["DCGEN"]
+        probes = {"dc": "dc", "n": "xs.n", "nb": "xs.nb", "x2": "xs.x2", "x3": "xs.x3"}
+        src = ("Magic-extracted with parasitic C: RZ2DFFS + DCGEN (each extracted, joined "
+               "in a SPICE wrapper) and ERRSYNC")
+    else:
+        ff = _pex("RZ2DFF", tag)
+        counts["RZ2DFF"] = transistor_count(ff)
+        probes = dict(PROBES)
+        src = "Magic-extracted with parasitic C (ext2spice cthresh 0): RZ2DFF layout and ERRSYNC"
+    return Netlists(ff, sync, "kitedge_RZ2DFF", probes, src, counts)
+
+
+def schematic_netlists() -> Netlists:
+    counts = {c: transistor_count(SCH / f"{c}.spice") for c in
+              ("RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC")}
+    return Netlists(FF_NETLIST, SYNC_NETLIST, "kitedge_RZ2DFF", dict(PROBES),
+                    "hand schematics", counts)
+
+
+def expose_nodes(netlist: Path, subckt: str, nodes: list[str], out: Path) -> Path:
+    """Copy of `netlist` with internal nodes of `subckt` appended to its port list, so a
+    bench can drive or load them (a tie source, an SEU current source)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    pat = re.compile(rf"^(\.subckt\s+{re.escape(subckt)}\s+.*)$", re.M | re.I)
+    m = pat.search(text)
+    if not m:
+        raise ValueError(f"no .subckt {subckt} in {netlist}")
+    body = text[m.end():text.lower().index(".ends", m.end())]
+    for n in nodes:
+        if not re.search(rf"(?<![\w#/.]){re.escape(n)}(?![\w#/])", body):
+            raise ValueError(f"{subckt}: no node {n} in {netlist}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(pat.sub(lambda mm: mm.group(1) + " " + " ".join(nodes), text, count=1))
+    return out
+
+
+FAULT_NODE = "DCTD"     # the detector's side of the cut DC line (label added in the fault GDS)
+
+
+def plant_dc_cut_layout(work: Path | None = None) -> dict:
+    """Planted LAYOUT fault: the RZ2DFF GDS with the li1 line that joins the DC generator's
+    output to the transition detector's DC column (TD footer nfet and precharge pfet gates)
+    cut: a 0.30 um gap in the li1 line between the RZ2DFFS part's DC label and DCGEN's DC
+    column (nothing else on li1 in that box; no met1/contact joins them elsewhere). The TD
+    side keeps a plain label DCTD so the extraction names it. Re-extracted with parasitic C;
+    DCTD appended to the subckt ports so the bench can tie it (the cut leaves it undriven).
+    Returns {'gds', 'netlist', 'gates': devices gated by DCTD, 'dc_gates': by DC}."""
+    import klayout.db as db
+    from ..cells import build
+    from ..rules import RULES
+    from . import magic
+    work = Path(work or BUILD / "razor_mc" / "fault_layout").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = build("RZ2DFF", ly)
+    li = ly.layer(*RULES.layer("li1"))
+    lab = ly.layer(*RULES.layer("li1_label"))
+    dcs = sorted((s for s in top.shapes(lab).each() if s.is_text() and s.text.string == "DC"),
+                 key=lambda s: s.dtext.x)
+    if len(dcs) != 2:
+        raise ToolError(f"RZ2DFF layout: expected two DC labels (TD side, DCGEN), got {len(dcs)}")
+    x, y = dcs[0].dtext.x, dcs[0].dtext.y
+    cut = db.DBox(x + 0.11, y - 0.11, x + 0.41, y + 0.11)
+    ci = cut.to_itype(ly.dbu)
+    allli = db.Region(top.begin_shapes_rec(li)).merged()
+    inbox = allli & db.Region(ci)
+    # the box must hold one horizontal strip of li1 (the DC line) running right through it
+    if inbox.count() != 1 or inbox.bbox().left != ci.left or inbox.bbox().right != ci.right:
+        raise ToolError(f"fault cut box {cut} does not hold exactly the DC li1 line: {inbox}")
+    top.flatten(-1, True)
+    li_shapes = db.Region(top.shapes(li))
+    top.shapes(li).clear()
+    top.shapes(li).insert(li_shapes - db.Region(ci))
+    t = dcs[0].text.dup() if hasattr(dcs[0].text, "dup") else dcs[0].text
+    top.shapes(lab).erase(dcs[0])
+    top.shapes(lab).insert(db.Text(FAULT_NODE, t.trans))
+    gds = work / "kitedge_RZ2DFF_dc_cut.gds"
+    ly.write(str(gds))
+    sp = magic.extract(gds, top.name, work / "pex", parasitics=True)
+    net = expose_nodes(sp, top.name, [FAULT_NODE], work / "kitedge_RZ2DFF_dc_cut.pex.spice")
+    gates = {n: [ln.split()[0] for ln in _subckt_lines(sp, top.name)
+                 if ln.startswith("X") and ln.split()[2] == n] for n in (FAULT_NODE, "DC")}
+    return {"gds": gds, "netlist": net, "cut": cut, "gates": gates[FAULT_NODE],
+            "dc_gates": gates["DC"]}
+
+
 # ------------------------------------------------------------------ deck
 
 def _instance(name: str, netlist: Path, subckt: str, conn: dict[str, str]) -> str:
@@ -189,14 +338,17 @@ def _instance(name: str, netlist: Path, subckt: str, conn: dict[str, str]) -> st
     return f"{name} {' '.join(nodes)} {subckt}"
 
 
-def _meas(ff: str) -> tuple[list[str], list[str]]:
-    """meas statements and the names echoed per sample."""
-    p = {k: f"{ff}.{v}" for k, v in PROBES.items()}
+def _meas(ff: str, probes: dict | None = None, sfx: str = "") -> tuple[list[str], list[str]]:
+    """meas statements and the names echoed per sample. ff = '': probes are full node
+    paths; sfx: appended to the bench signals (q, err, errout) and to every name."""
+    p = {k: (f"{ff}.{v}" if ff else v) for k, v in (probes or PROBES).items()}
     m: list[str] = []
     names: list[str] = []
     ev = events()
 
     def add(name, stmt):
+        name += sfx
+        stmt = re.sub(r"v\((q|err|errout)\)", lambda mm: f"v({mm.group(1)}{sfx})", stmt)
         m.append(f"meas tran {name} {stmt}")
         names.append(name)
 
@@ -218,8 +370,8 @@ def _meas(ff: str) -> tuple[list[str], list[str]]:
         t50 = rise_at(e.cycle) + e.t
         s = "r" if e.rising else "f"
         add(f"dnb_{s}", f"when v({p['nb']})={VDD / 2} cross=1 td={t50 - 0.02:.4f}n")
-        names.append(f"dnb0_{s}")
-        m.append(f"let dnb0_{s} = {t50 * 1e-9:.6e}")
+        names.append(f"dnb0_{s}{sfx}")
+        m.append(f"let dnb0_{s}{sfx} = {t50 * 1e-9:.6e}")
     # per event: ERR_OUT next cycle, raw ERR before next rise, Q at end of cycle
     for e in ev:
         nxt = rise_at(e.cycle + 1)
@@ -231,13 +383,14 @@ def _meas(ff: str) -> tuple[list[str], list[str]]:
 
 def deck(ff_netlist: Path, sync_netlist: Path, corner: str, samples: int,
          first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
-         sync_subckt: str = "kitedge_ERRSYNC") -> tuple[str, list[str]]:
+         sync_subckt: str = "kitedge_ERRSYNC", probes: dict | None = None,
+         extra: list[str] = (), tstep_ps: float | None = None) -> tuple[str, list[str]]:
     ff_sub = _subckt_name(ff_netlist, ff_subckt)
     sy_sub = _subckt_name(sync_netlist, sync_subckt)
     sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     tstop = rise_at(n_cycles())
     lib = pdk_file("libs.tech/combined/sky130.lib.spice")
-    meas, names = _meas("xff")
+    meas, names = _meas("xff", probes)
     incl = [f".include {Path(ff_netlist).resolve()}"]
     if Path(sync_netlist).resolve() != Path(ff_netlist).resolve():
         incl.append(f".include {Path(sync_netlist).resolve()}")
@@ -250,18 +403,20 @@ def deck(ff_netlist: Path, sync_netlist: Path, corner: str, samples: int,
          f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n "
          f"{HIGH - SLEW:.4f}n {PERIOD}n)",
          f"Vd d 0 PWL({d_pwl()})",
-         _instance("Xff", ff_netlist, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err", **sup}),
+         _instance("Xff", ff_netlist, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err",
+                                               FAULT_NODE: FAULT_NODE.lower(), **sup}),
          _instance("Xsync", sync_netlist, sy_sub,
                    {"ERR_IN": "err", "CLK": "clk", "ERR_OUT": "errout", **sup}),
          f"Cq q 0 {LOAD_Q_FF}f",
          f"Cerr err 0 {LOAD_ERR_FF}f",
          f"Ceo errout 0 {LOAD_Q_FF}f",
+         *extra,
          ".control",
          f"let run = {first_seed}",
          f"while run < {first_seed + samples}",
          "  setseed $&run",
          "  reset",
-         f"  tran {TSTEP_PS}p {tstop:.4f}n",
+         f"  tran {tstep_ps or TSTEP_PS}p {tstop:.4f}n",
          *("  " + x for x in meas),
          '  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names) + '"',
          "  destroy all",
@@ -318,12 +473,14 @@ def _parse(text: str, names: list[str]) -> list[Sample]:
 
 def run_corner(corner: str, samples: int, ff_netlist: Path = FF_NETLIST,
                sync_netlist: Path = SYNC_NETLIST, work: Path | None = None,
-               first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF") -> CornerResult:
+               first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
+               probes: dict | None = None, extra: list[str] = (),
+               tstep_ps: float | None = None) -> CornerResult:
     work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{corner}").resolve()
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     text, names = deck(Path(ff_netlist), Path(sync_netlist), corner, samples, first_seed,
-                       ff_subckt=ff_subckt)
+                       ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps)
     (work / "mc.sp").write_text(text)
     t0 = time.time()
     with open(work / "ngspice.log", "w") as log:
@@ -423,14 +580,21 @@ def analyse(r: CornerResult) -> CornerResult:
     return r
 
 
-def run(samples: int = 200, corners=CORNERS, ff_netlist: Path = FF_NETLIST,
-        sync_netlist: Path = SYNC_NETLIST, tag: str | None = None,
-        ff_subckt: str = "kitedge_RZ2DFF") -> dict[str, CornerResult]:
-    """One ngspice session per corner, corners in parallel."""
+def run(samples: int = 200, corners=CORNERS, ff_netlist: Path | None = None,
+        sync_netlist: Path | None = None, tag: str | None = None,
+        ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None,
+        extra: list[str] = ()) -> dict[str, CornerResult]:
+    """One ngspice session per corner, corners in parallel. Without netlists: the
+    Magic-extracted ones (extracted_netlists())."""
+    if ff_netlist is None:
+        nl = extracted_netlists()
+        ff_netlist, probes = nl.ff, nl.probes
+        sync_netlist = sync_netlist or nl.sync
+    sync_netlist = sync_netlist or SYNC_NETLIST
     tag = tag or Path(ff_netlist).stem
     with ThreadPoolExecutor(len(corners)) as ex:
         futs = {c: ex.submit(run_corner, c, samples, ff_netlist, sync_netlist,
-                             BUILD / "razor_mc" / f"{tag}_{c}", 1, ff_subckt)
+                             BUILD / "razor_mc" / f"{tag}_{c}", 1, ff_subckt, probes, extra)
                 for c in corners}
         return {c: f.result() for c, f in futs.items()}
 
@@ -444,15 +608,17 @@ def _fmt(st: dict, unit: str = "ns", k: int = 3) -> str:
             f"{st['max']:.{k}f}")
 
 
-def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None) -> str:
-    n_ff = transistor_count(FF_NETLIST, "kitedge_RZ2DFF")
-    n_ffs = transistor_count(SCH / "RZ2DFFS.spice", "kitedge_RZ2DFFS")
-    n_dcg = transistor_count(SCH / "DCGEN.spice", "kitedge_DCGEN")
-    n_sync = transistor_count(SYNC_NETLIST, "kitedge_ERRSYNC")
+def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None,
+           nl: Netlists | None = None, wall: float | None = None, notes: list[str] = ()) -> str:
+    nl = nl or schematic_netlists()
+    sch = schematic_netlists().counts
+    n_ff, n_ffs, n_dcg, n_sync = (nl.counts[c] for c in ("RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"))
+    wall_s = f"Wall time {wall / 60:.1f} min. " if wall else ""
     L = ["# Razor II flip-flop Monte Carlo (kitedge_RZ2DFF -> kitedge_ERRSYNC)", "",
-         f"Command: `{cmd}`", "",
+         f"{wall_s}Command: `{cmd}`", "",
          "Generated by `kitedge/checks/razor_mc.py` (see its docstring for the method). "
-         "Hand schematics, 25 C, VDD 1.8 V, CLK period "
+         f"Netlists: {nl.source} ({nl.ff.name}, {nl.sync.name}). "
+         "25 C, VDD 1.8 V, CLK period "
          f"{PERIOD} ns, high {HIGH} ns, slews {SLEW} ns; Q and ERR_OUT loaded "
          f"{LOAD_Q_FF} fF, ERR {LOAD_ERR_FF} fF + ERRSYNC. Mismatch sample N = `setseed N` "
          "+ `reset` in one ngspice session per corner.", "",
@@ -488,12 +654,17 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
          "- No pfet_01v8_hvt: the dynamic node has a full keeper (the nfet keeper runs "
          "through the DC footer), so nothing relies on an off pull-up's leakage being low.",
          "",
-         "## Transistor counts", "",
-         "| cell | devices | paper (Razor II, ISSCC 2008) |", "|---|---|---|",
-         f"| RZ2DFF (own DC generator) | {n_ff} | 47 |",
-         f"| RZ2DFFS (shared DC) | {n_ffs} | 39 |",
-         f"| DCGEN (shared, drives >= 4 RZ2DFFS) | {n_dcg} | - |",
-         f"| ERRSYNC | {n_sync} | - |", "",
+         *notes,
+         "## Transistor counts (counted in the netlists simulated here)", "",
+         "| cell | devices (these netlists) | hand schematic | paper (Razor II, ISSCC 2008) |",
+         "|---|---|---|---|",
+         f"| RZ2DFF (own DC generator) | {n_ff} | {sch['RZ2DFF']} | 47 |",
+         f"| RZ2DFFS (shared DC) | {n_ffs} | {sch['RZ2DFFS']} | 39 |",
+         f"| DCGEN (shared, drives >= 4 RZ2DFFS) | {n_dcg} | {sch['DCGEN']} | - |",
+         f"| ERRSYNC | {n_sync} | {sch['ERRSYNC']} | - |", "",
+         "The paper's 47/39 include its own clock buffering and TD; ours: RZ2DFF = RZ2DFFS + "
+         "DCGEN (DCGEN is sized for four flops, so the self-contained flop pays 14 devices for "
+         "its DC), RZ2DFFS 32 (7 fewer than the paper's 39).", "",
          "## Timing spread (mean / sigma / min / max, ns, relative to CLK rising 50 %)", "",
          "| quantity | " + " | ".join(results) + " |",
          "|---|" + "---|" * len(results)]
@@ -536,10 +707,22 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
             vals = [str(r.counts[k]) for r in results.values()]
         L.append(f"| {label} | " + " | ".join(vals) + " |")
     if fault:
-        L += ["", "## Planted fault: TD's DC input cut", ""]
+        info = fault.get("layout", {})
+        L += ["", "## Planted fault: TD's DC input cut in the LAYOUT", "",
+              f"A copy of the RZ2DFF GDS (`plant_dc_cut_layout`) with the li1 line from DCGEN's "
+              f"DC output to the detector's DC column cut (box {info.get('cut')} um, li1 "
+              f"removed; the only connection), re-extracted with parasitic C. The extraction "
+              f"shows the detector's DC gates on their own net {FAULT_NODE} "
+              f"({', '.join(info.get('gates', []))}: footer nfet, precharge pfet) and no "
+              f"device gate left on DC. The cut leaves {FAULT_NODE} undriven (only coupling "
+              f"capacitance, no DC path): modelled as stuck at a rail through a voltage "
+              f"source in the bench. Stuck at 1 keeps the detector enabled (footer on, "
+              f"precharge off) - the fault model asserted; stuck at 0 shown for completeness.", ""]
         for lvl, (res, note) in fault.items():
+            if lvl == "layout":
+                continue
             r = next(iter(res.values()))
-            L.append(f"- DC stuck at {lvl} ({note}), {r.corner}, {len(r.samples)} samples: "
+            L.append(f"- {FAULT_NODE} stuck at {lvl} ({note}), {r.corner}, {len(r.samples)} samples: "
                      f"false errors {r.counts['false']}/{r.counts['early']} early events, "
                      f"missed {r.counts['missed']}/{r.counts['late_checked']} late events.")
     fails = [f for r in results.values() for f in r.failures]
@@ -553,30 +736,59 @@ def main(argv=None) -> int:
     import sys
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--samples", type=int, default=200)
-    ap.add_argument("--netlist", type=Path, default=FF_NETLIST)
-    ap.add_argument("--sync-netlist", type=Path, default=SYNC_NETLIST)
+    ap.add_argument("--netlist", type=Path, help="flop netlist (default: Magic-extracted RZ2DFF)")
+    ap.add_argument("--sync-netlist", type=Path, help="ERRSYNC netlist (default: extracted)")
+    ap.add_argument("--schematics", action="store_true", help="simulate the hand schematics")
+    ap.add_argument("--composite", action="store_true",
+                    help="RZ2DFF = extracted RZ2DFFS + extracted DCGEN joined in SPICE")
     ap.add_argument("--subckt", default="kitedge_RZ2DFF")
     ap.add_argument("--corners", nargs="+", default=list(CORNERS))
-    ap.add_argument("--fault-samples", type=int, default=50)
+    ap.add_argument("--fault-samples", type=int, default=20)
     ap.add_argument("--report", type=Path, help="write a Markdown report here")
     a = ap.parse_args(argv)
-    res = run(a.samples, tuple(a.corners), a.netlist, a.sync_netlist, ff_subckt=a.subckt)
+    t0 = time.time()
+    if a.schematics:
+        nl = schematic_netlists()
+    else:
+        nl = extracted_netlists(composite=True if a.composite else None)
+    if a.netlist:
+        nl.ff, nl.probes = a.netlist, dict(PROBES)
+        nl.source = f"given ({a.netlist})"
+    if a.sync_netlist:
+        nl.sync = a.sync_netlist
+    res = run(a.samples, tuple(a.corners), nl.ff, nl.sync, ff_subckt=a.subckt, probes=nl.probes,
+              tag="mc_" + nl.ff.stem)
     fault = None
     if a.fault_samples:
-        fdir = BUILD / "razor_mc" / "fault"
-        fault = {}
-        for lvl, note in ((1, "detector always enabled"), (0, "detector always disabled")):
-            p = plant_dc_stuck(a.netlist, fdir / f"RZ2DFF_dc_stuck{lvl}.spice", lvl, a.subckt)
-            fault[lvl] = (run(a.fault_samples, ("tt_mm",), p, a.sync_netlist,
-                              tag=f"fault{lvl}", ff_subckt=a.subckt), note)
-    text = report(res, "python -m kitedge.checks.razor_mc " + " ".join(sys.argv[1:] if argv is None else argv), fault)
+        fault = run_layout_fault(a.fault_samples)
+    cmd = "python -m kitedge.checks.razor_mc " + " ".join(sys.argv[1:] if argv is None else argv)
+    text = report(res, cmd, fault, nl, time.time() - t0)
     print(text)
     if a.report:
         a.report.parent.mkdir(parents=True, exist_ok=True)
         a.report.write_text(text)
     ok = all(r.false_errors == 0 and r.missed_errors == 0 and r.counts["late_checked"] > 0
              and not r.failures for r in res.values())
+    if fault:
+        ok = ok and next(iter(fault[1][0].values())).false_errors > 0
     return 0 if ok else 1
+
+
+def run_layout_fault(samples: int = 20, corner: str = "tt_mm", levels=(1, 0)) -> dict:
+    """The planted layout fault (plant_dc_cut_layout) simulated with the cut node tied to
+    each level: {'layout': info, level: ({corner: CornerResult}, note)}."""
+    info = plant_dc_cut_layout()
+    sync = _pex("ERRSYNC", "mc")
+    out: dict = {"layout": info}
+    notes = {1: "detector always enabled", 0: "detector always disabled"}
+    with ThreadPoolExecutor(len(levels)) as ex:
+        futs = {lvl: ex.submit(run, samples, (corner,), info["netlist"], sync,
+                               f"fault_layout{lvl}", "kitedge_RZ2DFF", dict(PROBES),
+                               [f"V{FAULT_NODE.lower()} {FAULT_NODE.lower()} 0 {VDD if lvl else 0}"])
+                for lvl in levels}
+        for lvl in levels:
+            out[lvl] = (futs[lvl].result(), notes[lvl])
+    return out
 
 
 if __name__ == "__main__":

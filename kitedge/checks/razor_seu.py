@@ -1,0 +1,245 @@
+"""Soft-error (SEU) injection at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC).
+
+Strike model: a double-exponential current I(t) = I0 (exp(-t/TAU_F) - exp(-t/TAU_R)),
+TAU_R = 5 ps, TAU_F = 50 ps (ngspice EXP source with td1 = td2), charge Q = I0 (TAU_F -
+TAU_R), injected INTO N (positive polarity: charges N up) or OUT OF N (negative), for each
+charge in CHARGES_FC, each stored value of N (D held at 0 or 1, so N = D), and each strike
+time in STRIKE_NS (relative to the CLK rise of the strike cycle; CLK high 0 .. 1.25 ns):
+DC low (detector disabled) at 0.10 / 0.35 / 0.55 ns, CLK high with DC high at 0.90 ns,
+CLK low (latch opaque) at 1.60 / 2.30 / 2.45 ns.
+
+Every strike has its own cycle A followed by a quiet cycle B (one transient per corner,
+nominal tt and ss, 25 C, no mismatch). Outcome of a strike:
+  * DETECTED: ERR_OUT = 1 after ERRSYNC (read at the next rise + CLK high time);
+  * BENIGN: no ERR_OUT, and N is back at its value when DC re-enables the detector after
+    the strike (DC through 90 % VDD) and Q is correct before the next rise (what the next
+    stage samples) and at the end of cycle B;
+  * UNDETECTED CORRUPTION (fails): neither.
+Also reported: whether N crossed VDD/2 after the strike (the node was flipped).
+
+CLI: python -m kitedge.checks.razor_seu [--report reports/razor_seu.md]
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..tools import BUILD, ToolError, pdk_file, tool
+from . import razor_mc as R
+
+TAU_R_PS = 5.0
+TAU_F_PS = 50.0
+CHARGES_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
+STRIKE_NS = (0.10, 0.35, 0.55, 0.90, 1.60, 2.30, 2.45)
+CORNERS = ("tt", "ss")
+TSTEP_PS = 10
+
+
+@dataclass(frozen=True)
+class Strike:
+    k: int
+    state: int          # stored value of N (= D)
+    pol: int            # +1 charges N up, -1 pulls it down
+    t: float            # ns after the CLK rise of cycle A
+    q_fc: float
+    cycle: int          # cycle A
+
+
+def strikes() -> list[Strike]:
+    out, cyc, k = [], 2, 0          # cycles 0, 1: settle with D = 0
+    for state in (0, 1):
+        if state == 1:
+            cyc += 1                # one cycle to load D = 1 (D moves 1 ns before that rise)
+        for pol in (1, -1):
+            for t in STRIKE_NS:
+                for q in CHARGES_FC:
+                    out.append(Strike(k, state, pol, t, q, cyc))
+                    cyc += 2
+                    k += 1
+    return out
+
+
+def _d_pwl(st: list[Strike]) -> str:
+    first1 = min(s.cycle for s in st if s.state == 1)
+    t50 = R.rise_at(first1 - 1) - 1.0
+    return (f"PWL(0 0 {t50 - R.SLEW / 2:.4f}n 0 {t50 + R.SLEW / 2:.4f}n {R.VDD})")
+
+
+def deck(corner: str, ff: Path, sync: Path, st: list[Strike]) -> tuple[str, list[str]]:
+    ff_sub = R._subckt_name(ff, "kitedge_RZ2DFF")
+    sy_sub = R._subckt_name(sync, "kitedge_ERRSYNC")
+    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
+    last = max(s.cycle for s in st) + 2
+    d = [f"* razor_seu {ff_sub} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
+         ".temp 25", f".include {Path(ff).resolve()}", f".include {Path(sync).resolve()}",
+         f"Vvpwr vpwr 0 {R.VDD}",
+         f"Vclk clk 0 PULSE(0 {R.VDD} {R.T0 - R.SLEW / 2:.4f}n {R.SLEW}n {R.SLEW}n "
+         f"{R.HIGH - R.SLEW:.4f}n {R.PERIOD}n)",
+         f"Vd d 0 {_d_pwl(st)}",
+         R._instance("Xff", ff, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err",
+                                         "N": "n", **sup}),
+         R._instance("Xsync", sync, sy_sub, {"ERR_IN": "err", "CLK": "clk", "ERR_OUT": "errout",
+                                             **sup}),
+         f"Cq q 0 {R.LOAD_Q_FF}f", f"Cerr err 0 {R.LOAD_ERR_FF}f", f"Ceo errout 0 {R.LOAD_Q_FF}f"]
+    tr, tf = TAU_R_PS * 1e-12, TAU_F_PS * 1e-12
+    for s in st:
+        i0 = s.q_fc * 1e-15 / (tf - tr)
+        td = R.rise_at(s.cycle) + s.t
+        a, b = ("0", "n") if s.pol > 0 else ("n", "0")
+        d.append(f"Iseu{s.k} {a} {b} EXP(0 {i0:.6e} {td:.4f}n {tr:.3e} {td:.4f}n {tf:.3e})")
+    d += [".control", f"tran {TSTEP_PS}p {R.rise_at(last):.4f}n"]
+    names = []
+    for s in st:
+        t0 = R.rise_at(s.cycle) + s.t
+        nxt, nxt2 = R.rise_at(s.cycle + 1), R.rise_at(s.cycle + 2)
+        k = s.k
+        d += [f"meas tran eo{k} find v(errout) at={nxt + R.HIGH:.4f}n",
+              f"meas tran qa{k} find v(q) at={nxt - 0.02:.4f}n",
+              f"meas tran qb{k} find v(q) at={nxt2 - 0.02:.4f}n",
+              f"meas tran nmax{k} max v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+              f"meas tran nmin{k} min v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+              f"meas tran ten{k} when v(xff.dc)={0.9 * R.VDD} rise=1 td={t0:.4f}n",
+              f"meas tran nen{k} find v(n) at=$&ten{k}"]
+        names += [f"{x}{k}" for x in ("eo", "qa", "qb", "nmax", "nmin", "ten", "nen")]
+    # echo in chunks (long lines)
+    for i in range(0, len(names), 40):
+        chunk = names[i:i + 40]
+        d.append('echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in chunk) + '"')
+    d += [".endc", ".end"]
+    return "\n".join(d) + "\n", names
+
+
+def run_corner(corner: str, ff: Path, sync: Path, work: Path) -> dict:
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
+    st = strikes()
+    text, names = deck(corner, ff, sync, st)
+    (work / "seu.sp").write_text(text)
+    t0 = time.time()
+    cp = subprocess.run([tool("ngspice"), "-b", "seu.sp"], cwd=work, capture_output=True,
+                        text=True, timeout=3600)
+    (work / "ngspice.log").write_text(cp.stdout + cp.stderr)
+    v: dict = {}
+    for smp in R._parse(cp.stdout, names):
+        v.update({k: x for k, x in smp.v.items() if x is not None})
+    missing = [n for n in names if n not in v]
+    if cp.returncode or missing:
+        raise ToolError(f"ngspice SEU {corner}: {len(missing)} measurements missing "
+                        f"(e.g. {missing[:5]}), see {work / 'ngspice.log'}")
+    rows = []
+    for s in st:
+        k = s.k
+        eo, qa, qb, nen = (R._lvl(v[f"{x}{k}"]) for x in ("eo", "qa", "qb", "nen"))
+        flipped = (v[f"nmax{k}"] > R.VDD / 2) if s.state == 0 else (v[f"nmin{k}"] < R.VDD / 2)
+        if eo == 1:
+            out = "detected"
+        elif eo == 0 and qa == s.state and qb == s.state and nen == s.state:
+            out = "benign"
+        else:
+            out = "UNDETECTED"
+        why = ""
+        if out == "UNDETECTED":
+            why = "q" if (qa != s.state or qb != s.state) else "n"
+        rows.append({"strike": s, "outcome": out, "why": why, "flipped": flipped,
+                     "t_en": (v[f"ten{k}"] * 1e9 - R.rise_at(s.cycle)),
+                     **{x: v[f"{x}{k}"] for x in ("eo", "qa", "qb", "nen", "nmax", "nmin")}})
+    return {"corner": corner, "rows": rows, "seconds": time.time() - t0}
+
+
+def run(corners=CORNERS, tag: str = "seu") -> dict:
+    nl = R.extracted_netlists(tag="seu")
+    ff = R.expose_nodes(nl.ff, nl.ff_subckt, ["N"], BUILD / "razor_seu" / "RZ2DFF_N.pex.spice")
+    with ThreadPoolExecutor(len(corners)) as ex:
+        futs = {c: ex.submit(run_corner, c, ff, nl.sync, (BUILD / "razor_seu" / f"{tag}_{c}").resolve())
+                for c in corners}
+        res = {c: f.result() for c, f in futs.items()}
+    res["_netlists"] = nl
+    return res
+
+
+def undetected(res: dict) -> list[str]:
+    return [f"{c} N={r['strike'].state} pol={r['strike'].pol:+d} t={r['strike'].t} ns "
+            f"Q={r['strike'].q_fc:g} fC: " + ("Q wrong" if r["why"] == "q" else
+                                               f"N {r['nen']:.2f} V when DC re-enables, Q correct")
+            for c, x in res.items() if not c.startswith("_")
+            for r in x["rows"] if r["outcome"] == "UNDETECTED"]
+
+
+def report(res: dict, cmd: str, wall: float) -> str:
+    nl = res["_netlists"]
+    corners = [c for c in res if not c.startswith("_")]
+    L = ["# Razor II soft-error injection at latch node N (kitedge_RZ2DFF -> ERRSYNC)", "",
+         f"Wall time {wall:.0f} s. Command: `{cmd}`", "",
+         f"Generated by `kitedge/checks/razor_seu.py` (method in its docstring). Netlists: "
+         f"{nl.source}; N appended to the RZ2DFF subckt ports for the current source. "
+         f"Corners {', '.join(corners)} (nominal, no mismatch), 25 C, VDD {R.VDD} V, CLK "
+         f"{R.PERIOD} ns period / {R.HIGH} ns high.", "",
+         f"Strike: double exponential, tau_rise {TAU_R_PS:g} ps, tau_fall {TAU_F_PS:g} ps, "
+         f"charge {', '.join(f'{q:g}' for q in CHARGES_FC)} fC, both polarities (+ = into N, "
+         f"charging it up; - = out of N), N holding 0 and 1. Times after the CLK rise: "
+         f"{', '.join(f'{t:g}' for t in STRIKE_NS)} ns (DC is low from ~0.03 to ~0.6 (tt) / "
+         f"~0.7 (ss) ns: the first three strike times hit the detector-disabled phase with "
+         f"the latch transparent; 1.60-2.45 ns hit the opaque (CLK low) phase).", "",
+         "Outcome: **detected** = ERR_OUT 1 after ERRSYNC; **benign** = no error, N back at "
+         "its value when DC re-enables the detector and Q correct before the next rise and "
+         "after cycle B; **UNDETECTED** = a corruption that got through (fails).", ""]
+    for c in corners:
+        rows = res[c]["rows"]
+        n = {o: sum(r["outcome"] == o for r in rows) for o in ("detected", "benign", "UNDETECTED")}
+        fl = sum(r["flipped"] for r in rows)
+        L.append(f"- **{c}**: {len(rows)} strikes: detected {n['detected']}, benign "
+                 f"{n['benign']}, UNDETECTED {n['UNDETECTED']}; N flipped past VDD/2 in {fl} "
+                 f"({res[c]['seconds']:.0f} s).")
+    L.append("")
+    for c in corners:
+        L += [f"## {c}: every strike", "",
+              "Cell = outcome: D detected, b benign, **Xq** UNDETECTED with Q wrong before the "
+              "next rise or after cycle B (a corruption delivered), **Xn** UNDETECTED with Q "
+              "correct but N not back within 10 % of its rail when DC re-enables the detector "
+              "(the stated criterion not met); `*` = N crossed VDD/2.", "",
+              "| N | pol | t (ns) | " + " | ".join(f"{q:g} fC" for q in CHARGES_FC) + " |",
+              "|---|---|---|" + "---|" * len(CHARGES_FC)]
+        rows = res[c]["rows"]
+        for state in (0, 1):
+            for pol in (1, -1):
+                for t in STRIKE_NS:
+                    cells = []
+                    for q in CHARGES_FC:
+                        r = next(r for r in rows if r["strike"].state == state and
+                                 r["strike"].pol == pol and r["strike"].t == t and
+                                 r["strike"].q_fc == q)
+                        sym = {"detected": "D", "benign": "b",
+                               "UNDETECTED": f"**X{r['why']}**"}[r["outcome"]]
+                        cells.append(sym + ("*" if r["flipped"] else ""))
+                    L.append(f"| {state} | {'+' if pol > 0 else '-'} | {t:g} | " + " | ".join(cells) + " |")
+        L.append("")
+    bad = undetected(res)
+    L += ["## Verdict", "", "No undetected corruption." if not bad else
+          "UNDETECTED corruptions:\n" + "\n".join(f"- {b}" for b in bad), ""]
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS))
+    ap.add_argument("--report", type=Path)
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    res = run(tuple(a.corners))
+    cmd = "python -m kitedge.checks.razor_seu " + " ".join(sys.argv[1:] if argv is None else argv)
+    text = report(res, cmd, time.time() - t0)
+    print(text)
+    if a.report:
+        a.report.write_text(text)
+    return 0 if not undetected(res) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
