@@ -5,10 +5,10 @@
   kitedge.checks.stimuli: RZ2DFF early-data sequence checking Q and late-data cases
   checking ERR; RZ2DFFS with DC as a pin, borrowing and late cases);
 * one DCGEN driving four RZ2DFFS;
-* the Monte Carlo (kitedge.checks.razor_mc) at 200 samples per corner (tt_mm, ss_mm):
-  zero false errors on early data, zero missed errors on late data;
-* the planted fault (TD's DC input cut, stuck at the enabling level) must give false
-  errors on early data.
+* the planted netlist fault (TD's DC gates tied to the enabling level) must give false
+  errors on early data (20 samples, schematic level).
+The 200-sample Monte Carlo, the planted LAYOUT fault, the 4-bit bank and the soft-error
+injection run on the Magic-extracted netlists: tests/test_razor_ext.py.
 """
 from __future__ import annotations
 
@@ -28,7 +28,6 @@ MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}
 DEV_RE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([\d.]+)\s+l=([\d.]+)\s*$",
                     re.I)
-MC_SAMPLES = 200
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -83,25 +82,8 @@ def test_planted_fault_case_is_current():
     assert len(cut) == 2       # precharge pfet and footer nfet of the TD
 
 
-@pytest.fixture(scope="module")
-def mc():
-    return razor_mc.run(MC_SAMPLES, tag="test_RZ2DFF")
-
-
-@pytest.mark.parametrize("corner", razor_mc.CORNERS)
-def test_mc_no_false_no_missed(mc, corner):
-    r = mc[corner]
-    assert len(r.samples) == MC_SAMPLES
-    assert r.counts["early"] == MC_SAMPLES * 2 * len(razor_mc.EARLY_NS)
-    assert r.counts["late_checked"] >= MC_SAMPLES * 2 * 2     # >= 2 late times checked
-    assert r.false_errors == 0, r.failures[:10]
-    assert r.missed_errors == 0, r.failures[:10]
-    assert r.counts["q_early_bad"] == 0 and r.counts["q_late_bad"] == 0
-    assert r.stats["margin"]["min"] > 0      # DC rises after the TD response ends
-    assert not r.failures, r.failures[:10]
-
-
 def test_planted_fault_gives_false_errors():
-    res = razor_mc.run(20, ("tt_mm",), CASES / "RZ2DFF_dc_stuck1.spice", tag="test_fault1")
+    res = razor_mc.run(20, ("tt_mm",), CASES / "RZ2DFF_dc_stuck1.spice", razor_mc.SYNC_NETLIST,
+                       tag="test_fault1")
     r = res["tt_mm"]
     assert r.false_errors > 0
