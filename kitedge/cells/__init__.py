@@ -29,7 +29,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "DFF": ("dff", {}),
     "XOR2": ("xor2", {}),
     "OR4": ("or4", {}),
-    "ERRSYNC": ("errsync", {}),
+    "ERRSYNC": ("dff", {"sch": "ERRSYNC", "d": "ERR_IN", "q": "ERR_OUT"}),  # a DFF with other pin names
     "DCGEN": ("dcgen", {}),
     "RZ2DFFS": ("rz2dffs", {}),
     "RZ2DFF": ("rz2dff", {}),
