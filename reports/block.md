@@ -14,8 +14,8 @@ Registers other than the Razor ones: **dff**. Liberty: /work/main/lib/kitedge_tt
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | FAILED ['[ERROR DRT-0073] No access point for rz_0/CLK (kitedge_RZ2DFF).', '[ERROR DRT-0073] No access point for rz_1/CLK (kitedge_RZ2DFF).', 'Error: global_route.tcl, 121 DRT-0073', 'make[2]: *** [Makefile:549: do-5_1_grt] Error 1', 'make[1]: *** [Makefile:549: /work/main/build/block/kitedge/results/kitedge/pipe8/base/5_1_grt.odb] Error 2'] | ok | ok | ok |
-| run time ORFS (s) | 26 | 253 | 116 | 47 |
-| run time ORFS + checks (s) | — | 331 | 117 | 67 |
+| run time ORFS (s) | 21 | 208 | 96 | 38 |
+| run time ORFS + checks (s) | — | 285 | 97 | 56 |
 | die area (um²) | — | 7955.8 | 3154.5 | 6518.1 |
 | core area (um²) | — | 6906.6 | 2522.4 | 5607.9 |
 | cell area (um², incl. taps, excl. fill) | — | 4436.8 | 1416.4 | 844.6 |
@@ -57,4 +57,4 @@ Kitedge cells used across the Kitedge designs: 21 of 22; unused: kitedge_RZ2DFF
 - ORFS repairs timing at the tt Liberty only (LIB_FILES); the ss figures are an after-the-fact OpenSTA run on the routed netlist + SPEF with the ss Liberty, on both platforms.
 - Razor hold: the Liberty hold of RZ2DFF/RZ2DFFS D is the window hold (CLK high time 1.25 ns + latch hold, a same-edge check); the POST_CTS hook platform/hold_fix.tcl repairs it with kitedge_DLYBUF only.
 - Icarus: functional models without delays; every Razor D pin and the ERRSYNC input get their OpenSTA tt minimum arrival (routed, less the capturing clock latency) as a transport delay (see block.py).
-- total `make block` time 331 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
+- total `make block` time 285 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
