@@ -94,5 +94,9 @@ def build(layout, name):
     w2 = R["met2.width"]
     box(top, "met2", r6(xa), r6(ya - w2 / 2), r6(xb + w2 / 2), r6(ya + w2 / 2))
     box(top, "met2", r6(xb - w2 / 2), r6(ya - w2 / 2), r6(xb + w2 / 2), r6(yb))
+    # The stack on the li1 CLK pin covers it with met1/met2, so the router could not land
+    # on the li1: the bridge's met2 is the CLK pin (the router reaches CLK on met2).
+    box(top, "met2_pin", r6(xa), r6(ya - w2 / 2), r6(xb + w2 / 2), r6(ya + w2 / 2))
+    label(top, "met2_label", "CLK", r6((xa + xb) / 2), r6(ya))
     rz2dffs.npc_pairs(top)
     return top
