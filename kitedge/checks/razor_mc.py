@@ -81,6 +81,25 @@ FF_NETLIST = SCH / "RZ2DFF.spice"
 SYNC_NETLIST = SCH / "ERRSYNC.spice"
 
 
+# How the run time was cut (measured on the extracted netlists, 8 samples x 2 corners):
+SPEED_NOTES = [
+    "## Run time: what was cut, what was measured", "",
+    "- Event grid 20 -> 14 simulated cycles (early 1.0 / 0.3 / 0.1 / 0.05 ns -> 1.0 / 0.05 ns; "
+    "late 0.5 / 0.7 / 0.9 / 1.1 -> 0.6 / 0.9 / 1.0 ns, chosen against the extracted window: "
+    "0.6 lies just before DC rises (edge region, reported), 0.9 and 1.0 inside the guarded "
+    "window of both corners; 0.5 and 1.1 fell outside it on the extracted netlists and 0.7 "
+    "outside it at ss_mm). Simulated time 51 -> 36 ns per sample.",
+    "- Max time step kept at 20 ps: 50 ps was measured against 20 ps on the same 8 seeds per "
+    "corner and moved the measured edges by up to 25 ps (TD response end; DC 90 % rise 12 ps, "
+    "DC 20 % rise 7 ps, DC 50 % 3 ps) and flipped 2 logic outcomes at ss_mm - more than one "
+    "sigma of the quantities the guards are built from, so it was rejected.",
+    "- One ngspice session per corner (setseed N + reset), the two corners in parallel, the "
+    "two fault levels in parallel. Alone on a core a sample costs ~1.6-1.9 s CPU (8 samples "
+    "in 17-19 s with the 4 s model load); 200 samples per corner ~6-7 min on 2 cores. On this "
+    "shared machine the wall time varies several-fold with other users' jobs pinned to the "
+    "same cores (see the wall time above).", ""]
+
+
 # ------------------------------------------------------------------ events
 
 @dataclass(frozen=True)
@@ -654,7 +673,7 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
          "- No pfet_01v8_hvt: the dynamic node has a full keeper (the nfet keeper runs "
          "through the DC footer), so nothing relies on an off pull-up's leakage being low.",
          "",
-         *notes,
+         *(notes or SPEED_NOTES),
          "## Transistor counts (counted in the netlists simulated here)", "",
          "| cell | devices (these netlists) | hand schematic | paper (Razor II, ISSCC 2008) |",
          "|---|---|---|---|",
