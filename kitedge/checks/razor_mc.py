@@ -737,9 +737,10 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
               f"capacitance, no DC path): modelled as stuck at a rail through a voltage "
               f"source in the bench. Stuck at 1 keeps the detector enabled (footer on, "
               f"precharge off) - the fault model asserted; stuck at 0 shown for completeness.", ""]
-        for lvl, (res, note) in fault.items():
+        for lvl, val in fault.items():
             if lvl == "layout":
                 continue
+            res, note = val
             r = next(iter(res.values()))
             L.append(f"- {FAULT_NODE} stuck at {lvl} ({note}), {r.corner}, {len(r.samples)} samples: "
                      f"false errors {r.counts['false']}/{r.counts['early']} early events, "
