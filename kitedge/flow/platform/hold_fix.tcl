@@ -10,7 +10,9 @@ foreach c [get_lib_cells *] {
 unset_dont_use $hold_cell
 set_dont_use $others
 estimate_parasitics -placement
-repair_timing -hold -hold_margin 0.05 -verbose
+# margin: placement-time parasitics under-estimate the routed ones (0.05 left a
+# routed Razor D pin 0.10 ns short), so repair with 0.2 ns in hand
+repair_timing -hold -hold_margin 0.2 -verbose
 unset_dont_use $others
 set_dont_use $::env(DONT_USE_CELLS)
 detailed_placement

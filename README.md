@@ -105,4 +105,18 @@ CLK high time), and the Monte Carlo over `tt_mm`/`ss_mm` (`make mc`, `make mc-lo
 - Every check has a damaged case in `tests/` that it must catch.
 
 ## Measured times
-(see the end of this file; each figure with its command)
+Each with its command; "loaded" means other jobs shared the machine, so the figure is an upper bound.
+
+| what | command | time |
+|---|---|---|
+| rule confirmation | `time taskset -c 0,1 make rules JOBS=2` | 7.2 s (later 8.7 s) |
+| primitive sweep | `time .venv/bin/python -m pytest tests/test_primitives.py -n 2` | 33 s |
+| tap spacing search | `time make tapspacing` | 9.7 s |
+| foundation tests (rules, table, primitives, template, errors) | `taskset -c 2-5 pytest -n 4 tests/test_{rules,rule_table,primitives,template,errors}.py` | 204 passed, 85 s (loaded) |
+| cell sign-off, LEF, kit XOR, schematics, pin access | `taskset -c 2-5 pytest -n 4 tests/test_{signoff,lef,kit_xor,schematics,cells_seq,pin_access}.py` | 235 passed, 11 min 11 s (heavily loaded) |
+| Liberty, 18 first-release cells, both corners | `time taskset -c 0,1 python -m kitedge.views.liberty -j 2` | 2 min 49 s |
+| Liberty, the four Razor cells | per corner: RZ2DFF 191 s, RZ2DFFS 130 s, ERRSYNC 56 s, DCGEN 8 s | (loaded) |
+| kit comparison | `make kitcompare` | 29-37 s |
+| block flow, four designs | `make block` | 285-331 s before the Razor variants; 975 s and 1589 s per Razor design under load |
+| Razor MC, 200 samples x 2 corners | `make mc` | 7 min 06 s on schematics; about 6-7 min estimated on extracted netlists on 2 free cores (8 samples took 17-19 s alone) |
+| whole `make test` on 2 cores | `time taskset -c 0,1 make test JOBS=2` | **not measured to the end**: both attempts in this session shared the machine with up to 17 other jobs and were stopped |
