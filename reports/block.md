@@ -14,8 +14,8 @@ Registers other than the Razor ones: **dff**. Liberty: /work/main/lib/kitedge_tt
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| run time ORFS (s) | 154 | 218 | 98 | 47 |
-| run time ORFS + checks (s) | 243 | 305 | 100 | 63 |
+| run time ORFS (s) | 180 | 240 | 105 | 51 |
+| run time ORFS + checks (s) | 258 | 320 | 106 | 68 |
 | die area (um²) | 8309.2 | 7955.8 | 3154.5 | 6518.1 |
 | core area (um²) | 7056.8 | 6906.6 | 2522.4 | 5607.9 |
 | cell area (um², incl. taps, excl. fill) | 4498.7 | 4511.8 | 1416.4 | 844.6 |
@@ -61,4 +61,4 @@ Flop rz_0: D forced to the inverse of the captured value 0.7 ns after CLK rises 
 - ORFS repairs timing at the tt Liberty only (LIB_FILES); the ss figures are an after-the-fact OpenSTA run on the routed netlist + SPEF with the ss Liberty, on both platforms.
 - Razor hold: the Liberty hold of RZ2DFF/RZ2DFFS D is the window hold (CLK high time 1.25 ns + latch hold, a same-edge check); the POST_CTS hook platform/hold_fix.tcl repairs it with kitedge_DLYBUF only.
 - Icarus: functional models without delays; every Razor D pin and the ERRSYNC input get their OpenSTA tt minimum arrival (routed, less the capturing clock latency) as a transport delay (see block.py).
-- total `make block` time 368 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
+- total `make block` time 388 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
