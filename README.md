@@ -117,6 +117,6 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 | Liberty, 18 first-release cells, both corners | `time taskset -c 0,1 python -m kitedge.views.liberty -j 2` | 2 min 49 s |
 | Liberty, the four Razor cells | per corner: RZ2DFF 191 s, RZ2DFFS 130 s, ERRSYNC 56 s, DCGEN 8 s | (loaded) |
 | kit comparison | `make kitcompare` | 29-37 s |
-| block flow, four designs | `make block` | 285-331 s before the Razor variants; 975 s and 1589 s per Razor design under load |
+| block flow, four designs (two Razor variants, sky130hd, libcover) | `time make block` | 6 min 08 s; `pytest tests/test_flow.py` 34 passed in 6 min 29 s |
 | Razor MC, 200 samples x 2 corners | `make mc` | 7 min 06 s on schematics; about 6-7 min estimated on extracted netlists on 2 free cores (8 samples took 17-19 s alone) |
 | whole `make test` on 2 cores | `time taskset -c 0,1 make test JOBS=2` | **not measured to the end**: both attempts in this session shared the machine with up to 17 other jobs and were stopped |
