@@ -32,6 +32,26 @@ def _value(v: str) -> float | str:
         return v
 
 
+def spice_lines(text: str) -> list[str]:
+    """SPICE lines with '+' continuation lines joined."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def subckt_ports(netlist: Path, subckt: str) -> list[str]:
+    """Ports of `subckt` as written on its .subckt line (Magic's order for extractions)."""
+    for line in spice_lines(Path(netlist).read_text()):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == subckt.lower():
+            return [t for t in tok[2:] if "=" not in t]
+    raise ValueError(f"no .subckt {subckt} in {netlist}")
+
+
 def subckt_devices(spice: Path | str) -> dict[str, list[Device]]:
     """{subckt name: [Device]} for every X/M device line inside each .subckt.
 
@@ -39,12 +59,7 @@ def subckt_devices(spice: Path | str) -> dict[str, list[Device]]:
     continuation lines start with '+'. Lines outside a .subckt go under ''.
     """
     text = Path(spice).read_text() if not isinstance(spice, str) or "\n" not in spice else spice
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = spice_lines(text)
     out: dict[str, list[Device]] = {}
     cur = ""
     for ln in lines:

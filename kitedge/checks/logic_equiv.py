@@ -21,6 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..tools import BUILD, REPO, ToolError, pdk_file, tool
+from .extracted import subckt_ports  # noqa: F401 (re-exported for callers)
 from .stimuli import STIMULI, Stimulus, check_times
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -73,21 +74,6 @@ class Result:
 
 
 # ---------------------------------------------------------------- netlist ports
-
-def subckt_ports(netlist: Path, subckt: str) -> list[str]:
-    """Ports of `subckt` as written on its .subckt line (continuation lines joined)."""
-    text = Path(netlist).read_text()
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == subckt.lower():
-            return [t for t in tok[2:] if "=" not in t]
-    raise ValueError(f"no .subckt {subckt} in {netlist}")
 
 
 # ---------------------------------------------------------------- SPICE side

@@ -22,7 +22,7 @@ import klayout.db as db
 from ..cells import CELLS, PREFIX, build
 from ..tools import BUILD, REPO, pdk_file, tool
 from . import klayout_deck, lvs as netgen, magic
-from .extracted import subckt_devices
+from .extracted import subckt_devices, subckt_ports
 from .rows import abutment_array, between_taps
 
 OUT = BUILD / "signoff"
@@ -79,9 +79,11 @@ def lvs(cell: str, gds: Path | None = None, schematic: Path | None = None) -> ne
 
 
 def ports(spice: Path, subckt: str) -> list[str]:
-    text = spice.read_text().replace("\n+", " ")
-    m = re.search(rf"^\.subckt\s+{subckt}\s+(.*)$", text, re.M | re.I)
-    return m.group(1).split() if m else []
+    """Ports of `subckt` in `spice`, [] if it has none."""
+    try:
+        return subckt_ports(spice, subckt)
+    except ValueError:
+        return []
 
 
 def tap_nets(gds: Path | None = None) -> list[str]:
