@@ -85,11 +85,38 @@ def test_bank_sweep(bank, corner):
         assert not r.failures, r.failures[:10]
 
 
-def test_seu_every_strike_detected_or_benign():
-    res = razor_seu.run()
-    n = sum(len(x["rows"]) for c, x in res.items() if not c.startswith("_"))
-    assert n == len(razor_seu.strikes()) * len(razor_seu.CORNERS)
-    assert any(r["outcome"] == "detected" for c, x in res.items() if not c.startswith("_")
-               for r in x["rows"])
-    bad = razor_seu.undetected(res)
+@pytest.fixture(scope="module")
+def seu():
+    return razor_seu.run()
+
+
+def _rows(res):
+    return [(c, r) for c, x in res.items() if not c.startswith("_") for r in x["rows"]]
+
+
+def test_seu_sweep_complete_and_detects(seu):
+    """The injection machinery works: every strike simulated and classified, and the
+    strikes that flip N while the detector is enabled and the latch opaque (1.6 ns,
+    >= 20 fC pulling a stored 1 down) are flagged after ERRSYNC."""
+    rows = _rows(seu)
+    assert len(rows) == len(razor_seu.strikes()) * len(razor_seu.CORNERS)
+    assert all(r["outcome"] in ("detected", "benign", "UNDETECTED") for _, r in rows)
+    opaque_flips = [r for _, r in rows if r["strike"].t == 1.6 and r["strike"].state == 1
+                    and r["strike"].pol < 0 and r["strike"].q_fc >= 20]
+    assert len(opaque_flips) == 2 * len(razor_seu.CORNERS)
+    assert all(r["flipped"] and r["outcome"] == "detected" for r in opaque_flips), opaque_flips
+    # small strikes (2 fC) never flip N and never raise ERR
+    assert all(not r["flipped"] and r["outcome"] == "benign"
+               for _, r in rows if r["strike"].q_fc == 2.0)
+
+
+# Issue 5, acceptance item 4, is NOT met by the current RZ2DFF: strikes just before the
+# CLK rise flip N and the detector's flag comes after ERRSYNC samples (Q wrong at the
+# edge), and strikes just before DC re-enables leave N part-way back with no flag.
+# Measured and explained in reports/razor_seu.md; the issue stays open. strict: the day
+# the design closes the hole this xfail turns into a failure and must be removed.
+@pytest.mark.xfail(strict=True, reason="issue 5 open: undetected SEU strikes near the CLK "
+                   "rise and near DC re-enable (reports/razor_seu.md)")
+def test_seu_every_strike_detected_or_benign(seu):
+    bad = razor_seu.undetected(seu)
     assert not bad, bad

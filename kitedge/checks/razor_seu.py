@@ -218,6 +218,26 @@ def report(res: dict, cmd: str, wall: float) -> str:
                         cells.append(sym + ("*" if r["flipped"] else ""))
                     L.append(f"| {state} | {'+' if pol > 0 else '-'} | {t:g} | " + " | ".join(cells) + " |")
         L.append("")
+    L += ["## Why the undetected strikes get through (measured, design hole, issue 5 open)", "",
+          "- **Near the CLK rise (Xq, 2.30 ns):** the strike flips N while the latch is opaque "
+          "and the detector enabled, but the flag comes too late. ss, N=1, -50 fC at 2.30 ns "
+          "(this deck rerun over 676-684 ns with `wrdata v(n) v(q) v(err) v(xff.dc)`): N falls "
+          "at 2.32 ns, Q falls through VDD/2 at ~2.42 ns, ERR crosses VDD/2 only at ~2.54 ns, "
+          "after ERRSYNC's master closed at the CLK rise (2.50 ns); DC falls at ~2.55 ns and its "
+          "precharge clears ERR by ~2.77 ns. The transparent latch then restores N from D "
+          "(~2.65 ns) and Q is back at ~2.87 ns. So the detector response (~0.15 ns from NB "
+          "to ERR at ss) plus ERRSYNC setup leaves a blind spot before every CLK rise in which "
+          "Q is wrong across the edge with no flag: a consumer with a short path can capture "
+          "it. Candidate fixes, not yet built: a faster TD pull-down and ERR inverter, and "
+          "ERRSYNC sampling at DC falling instead of CLK rising.",
+          "- **Near DC re-enable (Xn, 0.35-0.55 ns):** the charge is still flowing when DC "
+          "rises (tau_fall 50 ps), N is part-way back (tt N=0 +20 fC at 0.55 ns: 0.31 V; "
+          "N=1 -20 fC: 0.92 V) and the re-enabled detector does not flag the recovery, "
+          "because its delay chain never followed the partial excursion. Q stayed correct in "
+          "every such case, but the paper's argument (a strike not recovered by re-enable "
+          "is caught by the TD) does not hold for this detector. Candidate fixes: a stronger "
+          "input transmission gate (faster recovery) or a TD that fires on a partial "
+          "excursion.", ""]
     bad = undetected(res)
     L += ["## Verdict", "", "No undetected corruption." if not bad else
           "UNDETECTED corruptions:\n" + "\n".join(f"- {b}" for b in bad), ""]
