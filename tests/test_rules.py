@@ -1,7 +1,9 @@
 """Every rule-table entry confirmed by its checker: clean at its value, flagged one step under.
 
 Default checker Magic drc(full); `checker: klayout` entries (Magic has no such check) by the
-kit KLayout deck; `checker: none` entries must stay unflagged by both decks.
+kit KLayout deck; `checker: lydrc` entries (neither Magic nor sky130A_mr.drc checks them)
+by the kit's older sky130A.lydrc with FEOL on; `checker: none` entries must stay unflagged
+by both decks.
 
 Runs the real confirmation (Magic and the KLayout deck) once per test session into a
 temporary folder; nothing is read from committed results.
@@ -18,7 +20,7 @@ def results(tmp_path_factory):
     return confirm(jobs=2, out=tmp_path_factory.mktemp("rules"))["entries"]
 
 
-BY = {c: [n for n, r in RULES.rules.items() if r.checker == c] for c in ("magic", "klayout", "none")}
+BY = {c: [n for n, r in RULES.rules.items() if r.checker == c] for c in ("magic", "klayout", "lydrc", "none")}
 
 
 @pytest.mark.parametrize("entry", BY["magic"])
@@ -36,6 +38,27 @@ def test_entry_confirmed_by_klayout(results, entry):
     assert r["klayout_clean_at_rule"], f"{entry}: KLayout flags {r['klayout_rule']} at the value {r['value']}"
     assert r["klayout_flagged_under_rule"], (f"{entry}: KLayout does not flag {r['klayout_rule']} at "
                                              f"{r['under_value']} (it flags {r['klayout_under_new']})")
+
+
+@pytest.mark.parametrize("entry", BY["lydrc"])
+def test_entry_confirmed_by_lydrc(results, entry):
+    """Neither Magic nor sky130A_mr.drc checks these (entry `why`); sky130A.lydrc (FEOL on) does."""
+    r = results[entry]
+    assert r["lydrc_clean_at_rule"], f"{entry}: sky130A.lydrc flags {r['lydrc_rule']} at the value {r['value']}"
+    assert r["lydrc_flagged_under_rule"], (f"{entry}: sky130A.lydrc does not flag {r['lydrc_rule']} at "
+                                           f"{r['under_value']} (it flags {r['lydrc_under_new']})")
+    # and the reason it needs this deck still holds: the other two do not flag it
+    assert not r["magic_flagged_under"] and not r["klayout_flagged_under_rule"], entry
+
+
+def test_lydrc_runtime_copy_only_switches_feol(tmp_path):
+    from kitedge.checks.klayout_deck import lydrc_deck
+    from kitedge.tools import pdk_file
+    kit = pdk_file("libs.tech/klayout/drc/sky130A.lydrc").read_text().splitlines()
+    ours = lydrc_deck().read_text().splitlines()
+    diff = [(a, b) for a, b in zip(kit, ours) if a != b]
+    assert len(kit) == len(ours) and diff == [("FEOL    = false # front-end-of-line checks",
+                                               "FEOL    = true # front-end-of-line checks")], diff
 
 
 @pytest.mark.parametrize("entry", BY["none"])

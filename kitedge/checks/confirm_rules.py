@@ -5,7 +5,9 @@
 Each entry gets two patterns (rule_patterns): "at" the value must be clean of the rule,
 "under" (one grid step into violation) must be flagged. By whom is the entry's `checker`:
 magic (default): Magic's why text names the rule; klayout (Magic has no such check): the
-kit deck's category (`klayout` field, default the rule name); none (neither deck checks
+kit deck's category (`klayout` field, default the rule name); lydrc (neither Magic nor
+sky130A_mr.drc checks it, the kit's older sky130A.lydrc does, run with its FEOL switch on:
+its category, `lydrc` field, default the rule name); none (no deck checks
 it): confirmed by nobody, and the result records that neither deck flags the under
 pattern, so a deck that starts checking it is noticed. All patterns go into one GDS (build/rules/patterns.gds); Magic checks the
 pattern cells in N parallel sessions (one `load` per cell: one Magic start-up per chunk),
@@ -76,9 +78,14 @@ def magic_cells(gds: Path, cells: list[str], work: Path) -> dict[str, dict[str, 
     return res
 
 
-def klayout_cells(gds: Path, pats: list[Pattern], report: Path) -> dict[str, dict[str, int]]:
-    """The kit deck once on the batch GDS; each error goes to its pattern cell (or the slot holding it)."""
-    klayout_deck.drc(gds, "TOP", report)
+def klayout_cells(gds: Path, pats: list[Pattern], report: Path,
+                  deck: str = "mr") -> dict[str, dict[str, int]]:
+    """A kit deck once on the batch GDS; each error goes to its pattern cell (or the slot holding it).
+    deck "mr": sky130A_mr.drc (feol, beol, offgrid); "lydrc": sky130A.lydrc with FEOL on."""
+    if deck == "mr":
+        klayout_deck.drc(gds, "TOP", report)
+    else:
+        klayout_deck.drc_lydrc(gds, report)
     res: dict[str, dict[str, int]] = {p.cell: {} for p in pats}
     num = re.compile(r"-?\d+(?:\.\d+)?")
     for item in ET.parse(report).getroot().iter("item"):
@@ -117,9 +124,11 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
     chunks = [cells[i::jobs] for i in range(jobs)]
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         kl = ex.submit(klayout_cells, gds, pats, out / "patterns.lyrdb")
+        ly = ex.submit(klayout_cells, gds, pats, out / "patterns_lydrc.lyrdb", "lydrc")
         mg = [ex.submit(magic_cells, gds, ch, out / f"magic{i}") for i, ch in enumerate(chunks) if ch]
         magic = {k: v for f in mg for k, v in f.result().items()}
         klay = kl.result()
+        lyd = ly.result()
     by = {(p.entry, p.variant): p for p in pats}
     gen = Gen(rt)
     results = {}
@@ -130,6 +139,8 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
         at, un = by[(entry, "at")], by[(entry, "under")]
         m_at, m_un = magic[at.cell], magic[un.cell]
         k_at, k_un = klay[at.cell], klay[un.cell]
+        l_at, l_un = lyd[at.cell], lyd[un.cell]
+        lname = gen.opt(entry, "lydrc") or r.rule
         hits = lambda errs: sorted(w for w in errs if name in names_in(w))
         kname = gen.opt(entry, "klayout") or r.rule
         at_also = set(gen.opt(entry, "at_also") or [])
@@ -150,6 +161,10 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
             "klayout_under_new": sorted(set(k_un) - set(k_at)),
             "klayout_clean_at_rule": kname not in k_at,
             "klayout_flagged_under_rule": kname in k_un,
+            "lydrc_rule": lname,
+            "lydrc_clean_at_rule": lname not in l_at,
+            "lydrc_flagged_under_rule": lname in l_un,
+            "lydrc_under_new": sorted(set(l_un) - set(l_at)),
             "cells": [at.cell, un.cell],
         }
         res = results[entry]
@@ -160,6 +175,8 @@ def confirm(jobs: int = 2, rt: RuleTable = RULES, names=None, out: Path = OUT) -
             res["confirmed"] = res["magic_clean_at"] and res["magic_flagged_under"]
         elif r.checker == "klayout":
             res["confirmed"] = res["klayout_clean_at_rule"] and res["klayout_flagged_under_rule"]
+        elif r.checker == "lydrc":
+            res["confirmed"] = res["lydrc_clean_at_rule"] and res["lydrc_flagged_under_rule"]
         else:
             res["confirmed"] = False
         # for checker none: does any deck (now) flag the under pattern at all?
@@ -180,13 +197,13 @@ REMOVED = [
      "pwell over TAP-not-in-NWELL grown by 0.13 (cifinput `layer pwell TAP,DIFF ... grow 130`), which cuts "
      "back any nwell closer than 0.13 to a p-tap, so its 'P-tap spacing to N-well (diff/tap.11)' check can "
      "never fire from GDS (a 0.05 um gap was clean); sky130A_mr.drc has no difftap.11 (only the kit's older "
-     "sky130A.lydrc, FEOL off by default, has it at 0.13)"),
+     "sky130A.lydrc has it at 0.13; it could now be confirmed there, but nothing reads it)"),
 ]
 
 
 def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
     e = data["entries"]
-    by = {c: [n for n, r in e.items() if r["checker"] == c] for c in ("magic", "klayout", "none")}
+    by = {c: [n for n, r in e.items() if r["checker"] == c] for c in ("magic", "klayout", "lydrc", "none")}
     conf = {c: sum(e[n]["confirmed"] for n in by[c]) for c in by}
     failing = [n for n, r in e.items() if not r["ok"]]
     lines = [
@@ -200,14 +217,17 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
         f"- by Magic drc(full) (checker magic, the default): {conf['magic']}/{len(by['magic'])}",
         f"- by the kit KLayout deck sky130A_mr.drc only, because Magic has no check for them (checker klayout): "
         f"{conf['klayout']}/{len(by['klayout'])}",
-        f"- by neither deck (checker none): {len(by['none'])} entries, listed in the next section",
+        f"- by the kit's older deck sky130A.lydrc (FEOL switched on in a run-time copy in build/klayout/), because "
+        f"neither Magic nor sky130A_mr.drc checks them (checker lydrc): {conf['lydrc']}/{len(by['lydrc'])}",
+        f"- by no deck (checker none): {len(by['none'])} entries, listed in the next section",
         f"- failing (test failures): {len(failing)}" + (" -- " + ", ".join(failing) if failing else ""),
         "",
         "Patterns: build/rules/patterns.gds (one cell per pattern), machine-readable result: build/rules/results.json.",
         "",
         "## Not confirmable by either deck",
         "",
-        "**These numbers are NOT confirmed by any DRC deck.** They are real kit rules that generators read, so "
+        "Entries with `checker: none` would be listed here: "
+        "**such numbers are NOT confirmed by any DRC deck.** They are real kit rules that generators read, so "
         "they stay in the table with `checker: none`. tests/test_rules.py asserts for each that neither Magic nor "
         "the KLayout deck flags the one-step-under pattern (any new error at all), so the test fails -- and the "
         "entry must move to a checker -- as soon as a deck starts checking it.",
@@ -218,6 +238,8 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
         st = "neither deck flags the under pattern (as expected)" if r["unflagged_by_both"] else \
             "**a deck now flags the under pattern: " + "; ".join(r["magic_under_new"] + r["klayout_under_new"]) + "**"
         lines.append(f"- **{n}** ({r['rule']}, {r['value']} {r['unit']}): {r['why']}. Measured: {st}.")
+    if not by["none"]:
+        lines.append("- none left in the table: every entry is confirmed by a deck (Magic, sky130A_mr.drc or sky130A.lydrc).")
     for n, rule, v, why in REMOVED:
         lines.append(f"- *{n}* ({rule}, {v}): {why}.")
     lines += ["", "## Confirmed by KLayout only (Magic cannot confirm these)", "",
@@ -228,6 +250,14 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
         lines.append(f"- {n} ({r['rule']}, {r['value']} {r['unit']}): KLayout `{r['klayout_rule']}` "
                      f"clean@v {yn(r['klayout_clean_at_rule'])}, flagged@v-step {yn(r['klayout_flagged_under_rule'])}. "
                      f"Magic cannot: {r['why']}.")
+    lines += ["", "## Confirmed by sky130A.lydrc only (neither Magic nor sky130A_mr.drc checks these)", "",
+              "The kit's older KLayout deck has these FEOL rules; its `FEOL = false` is hard-coded, so "
+              "kitedge.checks.klayout_deck runs a copy in build/klayout/ with only that line switched on.", ""]
+    for n in by["lydrc"]:
+        r = e[n]
+        lines.append(f"- {n} ({r['rule']}, {r['value']} {r['unit']}): sky130A.lydrc `{r['lydrc_rule']}` "
+                     f"clean@v {yn(r['lydrc_clean_at_rule'])}, flagged@v-step {yn(r['lydrc_flagged_under_rule'])}. "
+                     f"Why not Magic / sky130A_mr.drc: {r['why']}.")
     lines += ["", "## Butted-junction patterns (nsd/psd.5a/5b)", "",
               "Magic encodes the implant enclosures nsd.5a/5b and psd.5a/5b (0.125) as edge checks between a diff and "
               "an opposite-type tap ('P-Diffusion to N-tap spacing < 0.125um across butted junction (nsd.5a)', ...). "
@@ -264,7 +294,7 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
             notes.append("KLayout does not flag the under pattern")
         if r["checker"] == "klayout" and r["magic_under_new"]:
             notes.append("Magic flags: " + "; ".join(r["magic_under_new"]))
-        conf_by = {"magic": "Magic", "klayout": "KLayout", "none": "**none**"}[r["checker"]] if r["confirmed"] or r["checker"] == "none" else "**no**"
+        conf_by = {"magic": "Magic", "klayout": "KLayout", "lydrc": "lydrc", "none": "**none**"}[r["checker"]] if r["confirmed"] or r["checker"] == "none" else "**no**"
         lines.append(f"| {name} | {r['value']} {r['unit']} | {rn} | {r['checker']} | {conf_by} | {yn(r['magic_clean_at'])} | "
                      f"{yn(r['magic_flagged_under'])} {'; '.join(r['magic_under_text'])} | {other} | "
                      f"{yn(r['klayout_clean_at'])} | {yn(r['klayout_flagged_under'])} {', '.join(r['klayout_under_new'])} | "
@@ -292,7 +322,7 @@ def main(argv=None):
     e = data["entries"]
     bad = [n for n, r in e.items() if not r["ok"]]
     counts = ", ".join(f"{c} {sum(r['confirmed'] for r in e.values() if r['checker'] == c)}/"
-                       f"{sum(r['checker'] == c for r in e.values())}" for c in ("magic", "klayout"))
+                       f"{sum(r['checker'] == c for r in e.values())}" for c in ("magic", "klayout", "lydrc"))
     print(f"confirmed: {counts}; checker none: {sum(r['checker'] == 'none' for r in e.values())}; "
           f"failing {len(bad)}; {time.time() - t0:.1f} s; report {REPORT}")
     for n in bad:

@@ -1,11 +1,18 @@
-"""The kit's KLayout DRC deck (sky130A_mr.drc) with FEOL, BEOL and off-grid on."""
+"""The kit's KLayout DRC decks.
+
+drc():        sky130A_mr.drc with FEOL, BEOL and off-grid on (the sign-off deck).
+drc_lydrc():  the kit's older sky130A.lydrc, which has a few FEOL rules sky130A_mr.drc lacks
+              (licon.15 npc enclosure of poly licon, hvtp.3 hvtp enclosure of pfet gate);
+              its FEOL switch is hard-coded off, so it runs from a run-time copy in
+              build/klayout/ with only that switch turned on.
+"""
 from __future__ import annotations
 
 import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from ..tools import ToolError, pdk_file, tool
+from ..tools import BUILD, ToolError, pdk_file, tool
 
 
 def drc(gds: Path, top: str, report: Path) -> dict[str, int]:
@@ -22,8 +29,43 @@ def drc(gds: Path, top: str, report: Path) -> dict[str, int]:
                         capture_output=True, text=True, timeout=900)
     if not report.exists():
         raise ToolError(f"KLayout deck on {gds} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+    return _count(report)
+
+
+def _count(report: Path) -> dict[str, int]:
     errs: dict[str, int] = {}
     for item in ET.parse(report).getroot().iter("item"):
         cat = (item.findtext("category") or "?").strip("'")
         errs[cat] = errs.get(cat, 0) + 1
     return errs
+
+
+LYDRC_OFF = "FEOL    = false"
+
+
+def lydrc_deck() -> Path:
+    """Run-time copy of sky130A.lydrc with FEOL on (nothing else changed)."""
+    src = pdk_file("libs.tech/klayout/drc/sky130A.lydrc")
+    text = src.read_text()
+    if text.count(LYDRC_OFF) != 1:
+        raise ToolError(f"{src}: expected exactly one '{LYDRC_OFF}' line to switch FEOL on; "
+                        "the kit deck changed, update kitedge.checks.klayout_deck")
+    out = BUILD / "klayout" / "sky130A_feol.lydrc"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text.replace(LYDRC_OFF, "FEOL    = true"))
+    tmp.replace(out)
+    return out
+
+
+def drc_lydrc(gds: Path, report: Path) -> dict[str, int]:
+    """sky130A.lydrc (FEOL on) on the top cell of gds: {rule category: count}."""
+    deck = lydrc_deck()
+    gds, report = Path(gds).resolve(), Path(report).resolve()
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.unlink(missing_ok=True)
+    cp = subprocess.run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",
+                         "-rd", f"report={report}"], capture_output=True, text=True, timeout=900)
+    if not report.exists():
+        raise ToolError(f"sky130A.lydrc on {gds} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+    return _count(report)

@@ -20,7 +20,7 @@ UNITS = {"area": "um2"}  # every other kind is a length in um
 DERIVED = {"gate"}
 # Who confirms an entry in `make rules`: Magic drc(full) (default), the kit KLayout deck
 # (Magic has no check for it), or nobody (neither deck checks it; `why` says so).
-CHECKERS = ("magic", "klayout", "none")
+CHECKERS = ("magic", "klayout", "lydrc", "none")
 
 
 class RuleTableError(ValueError):

@@ -1,23 +1,23 @@
 # Rule table confirmation (`make rules`)
 
-Measured: `time make rules JOBS=2` real 8.7 s and 7.7 s (two runs, 8 cores); `time .venv/bin/python -m pytest tests/test_rules.py tests/test_rule_table.py -n 2`: 184 passed, real 16.3 s (15.4 s before the 3 loader tests were added); confirm run itself 6.7 s with --jobs 2.
+Measured: 14.9 s wall for the confirm run (--jobs 4); confirm run itself 14.9 s with --jobs 4.
 
 87 entries. Confirmed both ways (clean at the value, flagged one grid step into violation: 0.005 um; area: long side one step shorter):
 
 - by Magic drc(full) (checker magic, the default): 76/76
 - by the kit KLayout deck sky130A_mr.drc only, because Magic has no check for them (checker klayout): 9/9
-- by neither deck (checker none): 2 entries, listed in the next section
+- by the kit's older deck sky130A.lydrc (FEOL switched on in a run-time copy in build/klayout/), because neither Magic nor sky130A_mr.drc checks them (checker lydrc): 2/2
+- by no deck (checker none): 0 entries, listed in the next section
 - failing (test failures): 0
 
 Patterns: build/rules/patterns.gds (one cell per pattern), machine-readable result: build/rules/results.json.
 
 ## Not confirmable by either deck
 
-**These numbers are NOT confirmed by any DRC deck.** They are real kit rules that generators read, so they stay in the table with `checker: none`. tests/test_rules.py asserts for each that neither Magic nor the KLayout deck flags the one-step-under pattern (any new error at all), so the test fails -- and the entry must move to a checker -- as soon as a deck starts checking it.
+Entries with `checker: none` would be listed here: **such numbers are NOT confirmed by any DRC deck.** They are real kit rules that generators read, so they stay in the table with `checker: none`. tests/test_rules.py asserts for each that neither Magic nor the KLayout deck flags the one-step-under pattern (any new error at all), so the test fails -- and the entry must move to a checker -- as soon as a deck starts checking it.
 
-- **npc.enc_polycont** (licon.15, 0.1 um): Magic ignores drawn NPC on GDS input (its GDS writer generates NPC around poly contacts); the kit deck sky130A_mr.drc has no licon.15 (only the kit's older sky130A.lydrc, FEOL off by default, has it: npc enclosing poly licon 0.1). Measured: neither deck flags the under pattern (as expected).
-- **hvtp.enc_gate** (hvtp.3, 0.18 um): Magic only checks hvt-pfet to normal pfet spacing 0.36 (its 'hvtp.4' = hvtp.3 + hvtp.4), not the HVTP enclosure of the gate; the kit deck sky130A_mr.drc has only hvtp.1/hvtp.2 (the kit's older sky130A.lydrc has hvtp.3). Measured: neither deck flags the under pattern (as expected).
-- *nwell.space_ptap* (diff/tap.11, 0.13 um): removed from the table: no generator reads it, and no deck can confirm it. Magic's GDS reader paints pwell over TAP-not-in-NWELL grown by 0.13 (cifinput `layer pwell TAP,DIFF ... grow 130`), which cuts back any nwell closer than 0.13 to a p-tap, so its 'P-tap spacing to N-well (diff/tap.11)' check can never fire from GDS (a 0.05 um gap was clean); sky130A_mr.drc has no difftap.11 (only the kit's older sky130A.lydrc, FEOL off by default, has it at 0.13).
+- none left in the table: every entry is confirmed by a deck (Magic, sky130A_mr.drc or sky130A.lydrc).
+- *nwell.space_ptap* (diff/tap.11, 0.13 um): removed from the table: no generator reads it, and no deck can confirm it. Magic's GDS reader paints pwell over TAP-not-in-NWELL grown by 0.13 (cifinput `layer pwell TAP,DIFF ... grow 130`), which cuts back any nwell closer than 0.13 to a p-tap, so its 'P-tap spacing to N-well (diff/tap.11)' check can never fire from GDS (a 0.05 um gap was clean); sky130A_mr.drc has no difftap.11 (only the kit's older sky130A.lydrc has it at 0.13; it could now be confirmed there, but nothing reads it).
 
 ## Confirmed by KLayout only (Magic cannot confirm these)
 
@@ -32,6 +32,13 @@ Magic has no check for these entries; the kit deck (feol, beol, offgrid) confirm
 - via4.enc_met4 (via4.4, 0.19 um): KLayout `via4.4` clean@v yes, flagged@v-step yes. Magic cannot: Magic's GDS reader makes its via4 contact from VIA4 grown by 0.19 whatever MET4 encloses, so the met4 enclosure is never checked.
 - npc.width (npc.1, 0.27 um): KLayout `npc.1` clean@v yes, flagged@v-step yes. Magic cannot: Magic ignores drawn NPC on GDS input (its GDS writer generates it), so it has no NPC width/spacing rule.
 - npc.space (npc.2, 0.27 um): KLayout `npc.2` clean@v yes, flagged@v-step yes. Magic cannot: Magic ignores drawn NPC on GDS input (its GDS writer generates it), so it has no NPC width/spacing rule.
+
+## Confirmed by sky130A.lydrc only (neither Magic nor sky130A_mr.drc checks these)
+
+The kit's older KLayout deck has these FEOL rules; its `FEOL = false` is hard-coded, so kitedge.checks.klayout_deck runs a copy in build/klayout/ with only that line switched on.
+
+- npc.enc_polycont (licon.15, 0.1 um): sky130A.lydrc `licon.15` clean@v yes, flagged@v-step yes. Why not Magic / sky130A_mr.drc: Magic ignores drawn NPC on GDS input (its GDS writer generates NPC around poly contacts); the kit deck sky130A_mr.drc has no licon.15; the kit's older sky130A.lydrc has it (npc enclosing poly licon 0.1), FEOL on.
+- hvtp.enc_gate (hvtp.3, 0.18 um): sky130A.lydrc `hvtp.3` clean@v yes, flagged@v-step yes. Why not Magic / sky130A_mr.drc: Magic only checks hvt-pfet to normal pfet spacing 0.36 (its 'hvtp.4' = hvtp.3 + hvtp.4), not the HVTP enclosure of the gate; the kit deck sky130A_mr.drc has only hvtp.1/hvtp.2; the kit's older sky130A.lydrc has hvtp.3, FEOL on.
 
 ## Butted-junction patterns (nsd/psd.5a/5b)
 
@@ -69,7 +76,7 @@ Columns: *checker* = who must confirm it; *Magic clean@v* = no why text naming t
 | licon.enc_poly_end | 0.08 um | licon.8a | magic | Magic | yes | yes poly overlap of poly contact < 0.08um in one direction (licon.8a) | - | yes | **no**  | KLayout does not flag the under pattern |
 | licon.space_gate | 0.055 um | licon.11 | magic | Magic | yes | yes Diffusion contact to gate < 0.055um (licon.11) | - / context: LU.2 | yes | **no**  | KLayout does not flag the under pattern |
 | licon.poly_space_diff | 0.19 um | licon.14 | magic | Magic | yes | yes poly contact spacing to diffusion < 0.19um (licon.14) | - / context: LU.2 | yes | **no**  | KLayout does not flag the under pattern |
-| npc.enc_polycont | 0.1 um | licon.15 | none | **none** | yes | **no**  | - | yes | **no**  | NOT CONFIRMABLE by either deck |
+| npc.enc_polycont | 0.1 um | licon.15 | lydrc | lydrc | yes | **no**  | - | yes | **no**  |  |
 | nsdm.width | 0.38 um | nsd.1 | klayout | KLayout | yes | **no**  | - | yes | yes nsdm.2 |  |
 | nsdm.space | 0.38 um | nsd.2 | klayout | KLayout | yes | **no**  | - | yes | yes nsdm.1 |  |
 | nsdm.enc_diff | 0.125 um | nsd.5a | magic | Magic | yes | yes P-Diffusion to N-tap spacing < 0.125um across butted junction (nsd.5a) | Diffusion spacing < 0.27um (diff/tap.3) | **no** | **no**  | expected at value: diff/tap.3, difftap.3; pattern butted_junction; KLayout does not flag the under pattern |
@@ -78,7 +85,7 @@ Columns: *checker* = who must confirm it; *Magic clean@v* = no why text naming t
 | psdm.enc_diff | 0.125 um | psd.5a | magic | Magic | yes | yes N-Diffusion to P-tap spacing < 0.125um across butted junction (psd.5a) | Diffusion spacing < 0.27um (diff/tap.3) | **no** | **no**  | expected at value: diff/tap.3, difftap.3; pattern butted_junction; KLayout does not flag the under pattern |
 | hvtp.width | 0.38 um | hvtp.1 | klayout | KLayout | yes | **no**  | - | yes | yes hvtp.1 |  |
 | hvtp.space | 0.38 um | hvtp.2 | klayout | KLayout | yes | **no**  | - | yes | yes hvtp.2 |  |
-| hvtp.enc_gate | 0.18 um | hvtp.3 | none | **none** | yes | **no**  | - / context: LU.3, nwell.4 | yes | **no**  | NOT CONFIRMABLE by either deck |
+| hvtp.enc_gate | 0.18 um | hvtp.3 | lydrc | lydrc | yes | **no**  | - / context: LU.3, nwell.4 | yes | **no**  |  |
 | li.width | 0.17 um | li.1 | magic | Magic | yes | yes Local interconnect width < 0.17um (li.1) | - | yes | yes li.1 |  |
 | li.space | 0.17 um | li.3 | magic | Magic | yes | yes Local interconnect spacing < 0.17um (li.3) | - | yes | yes li.3 |  |
 | li.width_core | 0.17 um | li.1 | magic | Magic | yes | yes Local interconnect width < 0.17um (li.1) | - | yes | yes li.1 |  |
