@@ -8,6 +8,7 @@ contract, and an OpenSTA run timing DCGEN -> RZ2DFFS -> ERRSYNC and the window h
 from __future__ import annotations
 
 import os
+import sys
 import re
 import shutil
 import subprocess
@@ -238,3 +239,48 @@ def test_opensta_razor_paths(tmp_path):
     # the window hold: a library hold time of about the CLK high time on rz/D
     holds = [float(x) for x in re.findall(r"([-\d.]+)\s+[-\d.]+\s+library hold time", out)]
     assert holds and all(0.8 < h < 1.6 for h in holds), (holds, out[-3000:])
+
+
+# ------------------------------------------------------- committed == regenerated
+def lib_diff(a: str, b: str) -> list[str]:
+    """Cells (and the first differing line of each) where two .lib texts differ."""
+    cell, out = "(header)", {}
+    for la, lb in zip(a.splitlines(), b.splitlines()):
+        m = re.match(r'\s*cell \("([^"]+)"\)', la)
+        if m:
+            cell = m.group(1)
+        if la != lb and cell not in out:
+            out[cell] = f"{cell}: committed {la.strip()!r} vs regenerated {lb.strip()!r}"
+    if len(a.splitlines()) != len(b.splitlines()):
+        out.setdefault("(length)", "line counts differ")
+    return list(out.values())
+
+
+@pytest.fixture(scope="session")
+def regenerated(tmp_path_factory):
+    """Every cell characterized again from its source (extracted netlist) at both corners,
+    written to a temporary folder by the same command as `make views`."""
+    out = tmp_path_factory.mktemp("lib_regen")
+    cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(os.cpu_count() or 2),
+                         "--out", str(out)], cwd=REPO, capture_output=True, text=True, timeout=3600)
+    assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-3000:]
+    return out
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_committed_liberty_equals_regenerated(regenerated, corner):
+    new = (regenerated / L.lib_path(corner).name).read_text()
+    assert not lib_diff(text(corner), new), lib_diff(text(corner), new)[:5]
+
+
+def test_lib_diff_catches_halved_delay():
+    """The comparison above names the cell of a damaged copy (one delay halved)."""
+    t = text("tt_025C_1v80")
+    body = next(b for a, b in L._blocks(t, "cell") if a == "kitedge_NAND2")
+    tab = next(b for _, b in L._blocks(body, "cell_rise"))
+    first = re.search(r'values\(\\\s*"([-\d.e]+)', tab)
+    v = first.group(1)
+    bad = t.replace(body, body.replace(tab, tab.replace(v, f"{float(v) / 2:.6g}", 1)))
+    assert bad != t
+    d = lib_diff(t, bad)
+    assert len(d) == 1 and d[0].startswith("kitedge_NAND2:"), d

@@ -59,7 +59,9 @@ def area(cell: str) -> tuple[float, str]:
 
 
 # ---------------------------------------------------------------- characterization
-def characterize(cell: str, corner: str) -> dict:
+def characterize(cell: str, corner: str, work: Path | None = None) -> dict:
+    """One (cell, corner): simulate, cache the figures in <work>/<corner>/<cell>.json."""
+    work = Path(work or WORK)
     c = CELLS[cell]
     model, temp, vdd = CORNERS[corner]
     t = time.time()
@@ -74,7 +76,7 @@ def characterize(cell: str, corner: str) -> dict:
     else:
         sp, ports, src = netlist(cell, corner)
         res.update(ports=ports, source=src)
-        wd = WORK / corner / cell
+        wd = work / corner / cell
         with Session(wd, sp, "kitedge_" + cell, ports, c.inputs, list(c.outputs),
                      model, temp, vdd) as s:
             s.corner = corner
@@ -93,7 +95,7 @@ def characterize(cell: str, corner: str) -> dict:
                 res.update(r)
             res["n_tran"] = s.n_tran
     res["seconds"] = round(time.time() - t, 1)
-    out = WORK / corner / f"{cell}.json"
+    out = work / corner / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res))
     return res
@@ -425,10 +427,15 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--cells", nargs="*", help="re-characterize only these (others from cache)")
     ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    ap.add_argument("--out", type=Path, help="write the .lib files (and the simulation work) under this "
+                    "folder instead of lib/ (a regeneration to compare with the committed files)")
     ap.add_argument("--leakage-only", action="store_true",
                     help="with --cells: re-measure only their leakage, keep the other cached figures")
     a = ap.parse_args(argv)
     todo = a.cells if a.cells is not None else list(CELLS)
+    if a.out and (a.cells is not None or a.leakage_only):
+        ap.error("--out regenerates every cell: no --cells / --leakage-only with it")
+    work = (a.out / "work").resolve() if a.out else WORK
     bad = [c for c in todo if c not in CELLS]
     if bad:
         ap.error(f"unknown cells {bad}")
@@ -436,8 +443,10 @@ def main(argv=None) -> int:
     results = {k: {} for k in a.corners}
     jobs = sorted(((c, k) for c in todo for k in a.corners), key=lambda j: -COST.get(j[0], 1))
     with ProcessPoolExecutor(a.jobs) as ex:
-        fn = characterize_leakage if a.leakage_only else characterize
-        futs = {ex.submit(fn, c, k): (c, k) for c, k in jobs}
+        if a.leakage_only:
+            futs = {ex.submit(characterize_leakage, c, k): (c, k) for c, k in jobs}
+        else:
+            futs = {ex.submit(characterize, c, k, work): (c, k) for c, k in jobs}
         for fu in as_completed(futs):
             c, k = futs[fu]
             r = fu.result()
@@ -452,7 +461,7 @@ def main(argv=None) -> int:
                     print(f"no result for {c} at {k}: run without --cells first", file=sys.stderr)
                     return 1
                 results[k][c] = json.loads(cache.read_text())
-        print("wrote", write(k, results[k]))
+        print("wrote", write(k, results[k], a.out / lib_path(k).name if a.out else None))
     print(f"total {time.time() - t0:.1f} s")
     return 0
 
