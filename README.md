@@ -86,17 +86,31 @@ the latches and DFF are narrower than the kit's but not by enough (DFF 28.15 um^
   a forked PySpice that is only available from git, has no latch support and no
   `pg_pin`, so it could not characterize our cells; our benches are used instead.
   OpenSTA parses both files in the tests.
-- `make views` regenerates lib/; tests compare the committed LEF with a fresh one, and
-  re-simulate one arc per cell within 10 % of the committed Liberty.
+- `make views` regenerates lib/; tests compare the committed LEF with a fresh one, compare
+  the committed Liberty text with a full regeneration from the extracted netlists
+  (`python -m kitedge.views.liberty --out DIR`, both corners, exact equality: ngspice is
+  deterministic here), and re-simulate one arc per cell within 10 % of the committed table.
 
 ## Razor II
+**Open defect (issue 5):** soft-error strikes at latch node N are not all caught.
+`reports/razor_seu.md` tables 140 strikes per corner; 5 (tt) and 3 (ss) are undetected: a
+strike ~0.2 ns before the CLK rise flips N and Q, the detector's flag reaches ERR only after
+ERRSYNC has sampled (ss: ERR at ~2.54 ns vs the rise at 2.50 ns) and the DC low pulse then
+clears it; strikes just before DC re-enables leave N part-way back with no flag (Q stays
+correct). `tests/test_razor_ext.py::test_seu_every_strike_detected_or_benign` states the
+requirement unchanged and is marked `xfail(strict=True)` until the cell is fixed.
+
 See `reports/razor_mc.md` for the design, the timing contract (window from DC rising
 to CLK falling; the borrowing region; the hold constraint that short paths exceed the
 CLK high time), and the Monte Carlo over `tt_mm`/`ss_mm` (`make mc`, `make mc-long`).
 
 ## Checks and what each proves
 - `make rules`: each rule-table entry drawn at its value (clean) and one 0.005 um step under
-  (flagged), in Magic and the kit KLayout deck -> `reports/rules.md`.
+  (flagged), in Magic and the kit KLayout deck -> `reports/rules.md`. 76 entries are confirmed
+  by Magic `drc(full)`, 9 that Magic has no rule for (implants, NPC, HVTP width/space,
+  via4.4) by `sky130A_mr.drc`, and 2 that neither checks (licon.15 NPC enclosure of a poly
+  contact, hvtp.3 HVTP enclosure of a pfet gate) by the kit's older `sky130A.lydrc`, whose
+  hard-coded `FEOL = false` is switched on in a run-time copy under `build/klayout/`.
 - `make primitives`: FET sweep (3 devices x 5 W x 3 L x 4 nf), taps, guard rings, via
   stacks, alone and in 3x3 arrays at minimum pitch, both decks; extracted W/L/nf equal the request.
 - `make signoff`: per cell, DRC (both decks) between TAPs and in a two-row abutment array,
