@@ -31,24 +31,19 @@ def test_entry_confirmed_by_magic(results, entry):
                                       "(not confirmed: Magic has no such check, or the value is wrong)")
 
 
-@pytest.mark.parametrize("entry", BY["klayout"])
-def test_entry_confirmed_by_klayout(results, entry):
-    """Magic has no check for these (entry `why`); the kit KLayout deck confirms them both ways."""
-    r = results[entry]
-    assert r["klayout_clean_at_rule"], f"{entry}: KLayout flags {r['klayout_rule']} at the value {r['value']}"
-    assert r["klayout_flagged_under_rule"], (f"{entry}: KLayout does not flag {r['klayout_rule']} at "
-                                             f"{r['under_value']} (it flags {r['klayout_under_new']})")
+DECK_NAME = {"klayout": "sky130A_mr.drc", "lydrc": "sky130A.lydrc (FEOL on)"}
 
 
-@pytest.mark.parametrize("entry", BY["lydrc"])
-def test_entry_confirmed_by_lydrc(results, entry):
-    """Neither Magic nor sky130A_mr.drc checks these (entry `why`); sky130A.lydrc (FEOL on) does."""
-    r = results[entry]
-    assert r["lydrc_clean_at_rule"], f"{entry}: sky130A.lydrc flags {r['lydrc_rule']} at the value {r['value']}"
-    assert r["lydrc_flagged_under_rule"], (f"{entry}: sky130A.lydrc does not flag {r['lydrc_rule']} at "
-                                           f"{r['under_value']} (it flags {r['lydrc_under_new']})")
-    # and the reason it needs this deck still holds: the other two do not flag it
-    assert not r["magic_flagged_under"] and not r["klayout_flagged_under_rule"], entry
+@pytest.mark.parametrize("checker, entry", [(c, n) for c in DECK_NAME for n in BY[c]])
+def test_entry_confirmed_by_klayout_deck(results, checker, entry):
+    """Magic has no check for these (entry `why`); the named kit KLayout deck confirms them
+    both ways. lydrc entries: sky130A_mr.drc must still not flag them (else move them)."""
+    r, deck = results[entry], DECK_NAME[checker]
+    assert r[f"{checker}_clean_at_rule"], f"{entry}: {deck} flags {r[f'{checker}_rule']} at the value {r['value']}"
+    assert r[f"{checker}_flagged_under_rule"], (f"{entry}: {deck} does not flag {r[f'{checker}_rule']} at "
+                                                f"{r['under_value']} (it flags {r[f'{checker}_under_new']})")
+    if checker == "lydrc":
+        assert not r["magic_flagged_under"] and not r["klayout_flagged_under_rule"], entry
 
 
 def test_lydrc_runtime_copy_only_switches_feol(tmp_path):
