@@ -7,6 +7,7 @@ contract, and an OpenSTA run timing DCGEN -> RZ2DFFS -> ERRSYNC and the window h
 """
 from __future__ import annotations
 
+import math
 import os
 import sys
 import re
@@ -242,18 +243,42 @@ def test_opensta_razor_paths(tmp_path):
 
 
 # ------------------------------------------------------- committed == regenerated
+NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+
+
+def same_number(x: str, y: str) -> bool:
+    """Equal as printed (%.6g), allowing one unit of the sixth significant digit: a
+    regeneration reproduces every figure to that digit, but a few leakage values (from a
+    held-state transient) land on the other side of a rounding edge (0.402318 vs 0.402319)."""
+    a, b = float(x), float(y)
+    if a == b:
+        return True
+    ulp = 10 ** (math.floor(math.log10(max(abs(a), abs(b)))) - 5)
+    return abs(a - b) <= ulp * 1.0001
+
+
 def lib_diff(a: str, b: str) -> list[str]:
-    """Cells (and the first differing line of each) where two .lib texts differ."""
+    """Cells (and the first differing line of each) where two .lib texts differ: the text
+    around the numbers must be identical, the numbers equal as same_number() says."""
     cell, out = "(header)", {}
     for la, lb in zip(a.splitlines(), b.splitlines()):
         m = re.match(r'\s*cell \("([^"]+)"\)', la)
         if m:
             cell = m.group(1)
-        if la != lb and cell not in out:
+        na, nb = NUM.findall(la), NUM.findall(lb)
+        same = (NUM.sub("#", la) == NUM.sub("#", lb) and len(na) == len(nb)
+                and all(same_number(x, y) for x, y in zip(na, nb)))
+        if not same and cell not in out:
             out[cell] = f"{cell}: committed {la.strip()!r} vs regenerated {lb.strip()!r}"
     if len(a.splitlines()) != len(b.splitlines()):
         out.setdefault("(length)", "line counts differ")
     return list(out.values())
+
+
+def test_same_number_resolution():
+    assert same_number("0.402318", "0.402319") and same_number("1.5", "1.5")
+    assert not same_number("0.402318", "0.402320") and not same_number("0.0412109", "0.0412129")
+    assert not same_number("2", "1")
 
 
 @pytest.fixture(scope="session")
