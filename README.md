@@ -123,7 +123,7 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 
 | what | command | time |
 |---|---|---|
-| rule confirmation | `time taskset -c 0,1 make rules JOBS=2` | 7.2 s (later 8.7 s) |
+| rule confirmation (Magic, sky130A_mr.drc, sky130A.lydrc) | `time make rules JOBS=4` | 14.9-16.6 s (machine shared with other jobs) |
 | primitive sweep | `time .venv/bin/python -m pytest tests/test_primitives.py -n 2` | 33 s |
 | tap spacing search | `time make tapspacing` | 9.7 s |
 | foundation tests (rules, table, primitives, template, errors) | `taskset -c 2-5 pytest -n 4 tests/test_{rules,rule_table,primitives,template,errors}.py` | 204 passed, 85 s (loaded) |
@@ -132,5 +132,8 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 | Liberty, the four Razor cells | per corner: RZ2DFF 191 s, RZ2DFFS 130 s, ERRSYNC 56 s, DCGEN 8 s | (loaded) |
 | kit comparison | `make kitcompare` | 29-37 s |
 | block flow, four designs (two Razor variants, sky130hd, libcover) | `time make block` | 6 min 08 s; `pytest tests/test_flow.py` 34 passed in 6 min 29 s |
-| Razor MC, 200 samples x 2 corners | `make mc` | 7 min 06 s on schematics; about 6-7 min estimated on extracted netlists on 2 free cores (8 samples took 17-19 s alone) |
-| whole `make test` on 2 cores | `time taskset -c 0,1 make test JOBS=2` | **not measured to the end**: both attempts in this session shared the machine with up to 17 other jobs and were stopped |
+| Razor MC, 200 samples x 2 corners | `make mc` | inside `make test`: 317 s (the MC fixture of tests/test_razor_ext.py, extracted netlists) |
+| Razor MC, 1000 samples x 2 corners + layout fault | `make mc-long` | 25.6 min (reports/razor_mc.md) |
+| Liberty, full regeneration, both corners | `time python -m kitedge.views.liberty -j 3` | 7 min 14 s (shared); inside `make test` 273 s with -j 8 |
+| whole `make test` on a fresh clone | `git clone . /tmp/ci2 && cd /tmp/ci2 && time make test JOBS=2` | **21 min 52 s** (532 passed, 1 skipped: no `checker: none` entry left, 1 xfailed: the SEU defect); user time 95 min, because the Liberty regeneration and ORFS spawn their own processes beyond the two pytest workers |
+| note on pinning | `taskset -c 0,1 make test JOBS=2` | not usable here: this machine shows 8 CPUs but gives about 2 cores of throughput, and pinned ngspice sessions ran ~10x slower per sample (28 s vs 2-3 s CPU); the last CI run (1 worker, before the Liberty regeneration test) took 24 min 21 s |
