@@ -56,13 +56,11 @@ def test_lydrc_runtime_copy_only_switches_feol(tmp_path):
                                                "FEOL    = true # front-end-of-line checks")], diff
 
 
-@pytest.mark.parametrize("entry", BY["none"])
-def test_unconfirmable_entry_unchecked_by_both_decks(results, entry):
-    """checker none: neither deck checks the number. If one starts flagging the under pattern,
-    this fails: move the entry to that checker."""
-    r = results[entry]
-    assert not r["magic_under_new"], f"{entry}: Magic now flags the under pattern: {r['magic_under_new']}"
-    assert not r["klayout_under_new"], f"{entry}: KLayout now flags the under pattern: {r['klayout_under_new']}"
+def test_no_unconfirmed_entry():
+    """Issue 2: an entry no deck confirms is a failing test, not a footnote. The loader still
+    accepts `checker: none` (so such a rule can be recorded with its why), but the table
+    must not hold one."""
+    assert not BY["none"], f"entries confirmed by no deck: {BY['none']}"
 
 
 @pytest.mark.parametrize("entry", list(RULES.rules))
