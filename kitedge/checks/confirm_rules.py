@@ -242,22 +242,20 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
         lines.append("- none left in the table: every entry is confirmed by a deck (Magic, sky130A_mr.drc or sky130A.lydrc).")
     for n, rule, v, why in REMOVED:
         lines.append(f"- *{n}* ({rule}, {v}): {why}.")
-    lines += ["", "## Confirmed by KLayout only (Magic cannot confirm these)", "",
+    decks = [("klayout", "KLayout", "Confirmed by KLayout only (Magic cannot confirm these)",
               "Magic has no check for these entries; the kit deck (feol, beol, offgrid) confirms them both ways: "
-              "its category is absent at the value and present one step under.", ""]
-    for n in by["klayout"]:
-        r = e[n]
-        lines.append(f"- {n} ({r['rule']}, {r['value']} {r['unit']}): KLayout `{r['klayout_rule']}` "
-                     f"clean@v {yn(r['klayout_clean_at_rule'])}, flagged@v-step {yn(r['klayout_flagged_under_rule'])}. "
-                     f"Magic cannot: {r['why']}.")
-    lines += ["", "## Confirmed by sky130A.lydrc only (neither Magic nor sky130A_mr.drc checks these)", "",
+              "its category is absent at the value and present one step under.", "Magic cannot"),
+             ("lydrc", "sky130A.lydrc", "Confirmed by sky130A.lydrc only (neither Magic nor sky130A_mr.drc checks these)",
               "The kit's older KLayout deck has these FEOL rules; its `FEOL = false` is hard-coded, so "
-              "kitedge.checks.klayout_deck runs a copy in build/klayout/ with only that line switched on.", ""]
-    for n in by["lydrc"]:
-        r = e[n]
-        lines.append(f"- {n} ({r['rule']}, {r['value']} {r['unit']}): sky130A.lydrc `{r['lydrc_rule']}` "
-                     f"clean@v {yn(r['lydrc_clean_at_rule'])}, flagged@v-step {yn(r['lydrc_flagged_under_rule'])}. "
-                     f"Why not Magic / sky130A_mr.drc: {r['why']}.")
+              "kitedge.checks.klayout_deck runs a copy in build/klayout/ with only that line switched on.",
+              "Why not Magic / sky130A_mr.drc")]
+    for ck, deck, title, intro, why in decks:
+        lines += ["", f"## {title}", "", intro, ""]
+        for n in by[ck]:
+            r = e[n]
+            lines.append(f"- {n} ({r['rule']}, {r['value']} {r['unit']}): {deck} `{r[f'{ck}_rule']}` "
+                         f"clean@v {yn(r[f'{ck}_clean_at_rule'])}, flagged@v-step {yn(r[f'{ck}_flagged_under_rule'])}. "
+                         f"{why}: {r['why']}.")
     lines += ["", "## Butted-junction patterns (nsd/psd.5a/5b)", "",
               "Magic encodes the implant enclosures nsd.5a/5b and psd.5a/5b (0.125) as edge checks between a diff and "
               "an opposite-type tap ('P-Diffusion to N-tap spacing < 0.125um across butted junction (nsd.5a)', ...). "

@@ -1,6 +1,6 @@
 # Rule table confirmation (`make rules`)
 
-Measured: 14.9 s wall for the confirm run (--jobs 4); confirm run itself 14.9 s with --jobs 4.
+Measured: 18.3 s wall for the confirm run (--jobs 2); confirm run itself 18.3 s with --jobs 2.
 
 87 entries. Confirmed both ways (clean at the value, flagged one grid step into violation: 0.005 um; area: long side one step shorter):
 
