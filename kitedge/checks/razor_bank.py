@@ -107,13 +107,8 @@ def bank_deck(sp: Path, top: str, sync: Path, corner: str, samples: int) -> tupl
     if absent:
         raise ToolError(f"bank extraction: ports {absent} missing (have {ports})")
     sy_sub = R._subckt_name(sync, "kitedge_ERRSYNC")
-    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
-    d = [f"* razor_bank {top} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
-         ".temp 25", f".include {Path(sp).resolve()}", f".include {Path(sync).resolve()}",
-         f"Vvpwr vpwr 0 {R.VDD}",
-         f"Vclk clk 0 PULSE(0 {R.VDD} {R.T0 - R.SLEW / 2:.4f}n {R.SLEW}n {R.SLEW}n "
-         f"{R.HIGH - R.SLEW:.4f}n {R.PERIOD}n)",
+    sup = R.SUP
+    d = [*R.bench_head(f"razor_bank {top}", corner, [sp, sync]),
          f"Vd d 0 PWL({R.d_pwl()})",
          f"Xbank {' '.join(conn[p.upper()] for p in ports)} {top}"]
     meas, names = [], []
@@ -138,20 +133,13 @@ def bank_deck(sp: Path, top: str, sync: Path, corner: str, samples: int) -> tupl
 
 def run_bank_corner(corner: str, samples: int, sp: Path, top: str, sync: Path) -> list[R.CornerResult]:
     work = (WORK / f"mc_{corner}").resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     text, names = bank_deck(sp, top, sync, corner, samples)
-    (work / "bank.sp").write_text(text)
-    t0 = time.time()
-    with open(work / "ngspice.log", "w") as log:
-        cp = subprocess.run([tool("ngspice"), "-b", "bank.sp"], cwd=work, stdout=log,
-                            stderr=subprocess.STDOUT, text=True, timeout=6 * 3600)
-    secs = time.time() - t0
-    parts = R._parse((work / "ngspice.log").read_text(), names)
+    rc, out, secs = R.run_ngspice(work, "bank.sp", text, 6 * 3600)
+    parts = R._parse(out, names)
     merged: dict[int, dict] = {}
     for s in parts:
         merged.setdefault(s.seed, {}).update({k: x for k, x in s.v.items() if x is not None})
-    if cp.returncode or len(merged) != samples:
+    if rc or len(merged) != samples:
         raise ToolError(f"bank MC {corner}: {len(merged)}/{samples} samples, see {work / 'ngspice.log'}")
     out = []
     base = [n[:-2] for n in names if n.endswith("_0")]

@@ -400,27 +400,45 @@ def _meas(ff: str, probes: dict | None = None, sfx: str = "") -> tuple[list[str]
     return m, names
 
 
+# Supplies of every cell instance in the Razor benches (rails as sources, body = rail).
+SUP = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+
+
+def bench_head(title: str, corner: str, includes, temp: float | None = 25) -> list[str]:
+    """First lines of every Razor bench: models at corner, scale, netlists, VPWR and CLK."""
+    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
+    incl = list(dict.fromkeys(str(Path(p).resolve()) for p in includes))
+    return [f"* {title} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
+            *([f".temp {temp:g}"] if temp is not None else []),
+            *(f".include {p}" for p in incl),
+            f"Vvpwr vpwr 0 {VDD}",
+            f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n "
+            f"{HIGH - SLEW:.4f}n {PERIOD}n)"]
+
+
+def run_ngspice(work: Path, name: str, text: str, timeout: float) -> tuple[int, str, float]:
+    """Write deck `name` (with the kit's spinit beside it) into work, run ngspice -b there;
+    the whole output goes to work/ngspice.log. Returns (exit code, output, seconds)."""
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
+    (work / name).write_text(text)
+    t0 = time.time()
+    with open(work / "ngspice.log", "w") as log:
+        cp = subprocess.run([tool("ngspice"), "-b", name], cwd=work, stdout=log,
+                            stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    return cp.returncode, (work / "ngspice.log").read_text(), time.time() - t0
+
+
 def deck(ff_netlist: Path, sync_netlist: Path, corner: str, samples: int,
          first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
          sync_subckt: str = "kitedge_ERRSYNC", probes: dict | None = None,
          extra: list[str] = (), tstep_ps: float | None = None) -> tuple[str, list[str]]:
     ff_sub = _subckt_name(ff_netlist, ff_subckt)
     sy_sub = _subckt_name(sync_netlist, sync_subckt)
-    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    sup = SUP
     tstop = rise_at(n_cycles())
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
     meas, names = _meas("xff", probes)
-    incl = [f".include {Path(ff_netlist).resolve()}"]
-    if Path(sync_netlist).resolve() != Path(ff_netlist).resolve():
-        incl.append(f".include {Path(sync_netlist).resolve()}")
-    d = [f"* razor_mc {ff_sub} -> {sy_sub} @ {corner}",
-         f".lib {lib} {corner}",
-         ".option scale=1.0u",
-         ".temp 25",
-         *incl,
-         f"Vvpwr vpwr 0 {VDD}",
-         f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n "
-         f"{HIGH - SLEW:.4f}n {PERIOD}n)",
+    d = [*bench_head(f"razor_mc {ff_sub} -> {sy_sub}", corner, [ff_netlist, sync_netlist]),
          f"Vd d 0 PWL({d_pwl()})",
          _instance("Xff", ff_netlist, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err",
                                                FAULT_NODE: FAULT_NODE.lower(), **sup}),
@@ -496,20 +514,13 @@ def run_corner(corner: str, samples: int, ff_netlist: Path = FF_NETLIST,
                probes: dict | None = None, extra: list[str] = (),
                tstep_ps: float | None = None) -> CornerResult:
     work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{corner}").resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     text, names = deck(Path(ff_netlist), Path(sync_netlist), corner, samples, first_seed,
                        ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps)
-    (work / "mc.sp").write_text(text)
-    t0 = time.time()
-    with open(work / "ngspice.log", "w") as log:
-        cp = subprocess.run([tool("ngspice"), "-b", "mc.sp"], cwd=work, stdout=log,
-                            stderr=subprocess.STDOUT, text=True, timeout=6 * 3600)
-    secs = time.time() - t0
-    res = _parse((work / "ngspice.log").read_text(), names)
-    if cp.returncode != 0 or len(res) != samples:
+    rc, out, secs = run_ngspice(work, "mc.sp", text, 6 * 3600)
+    res = _parse(out, names)
+    if rc != 0 or len(res) != samples:
         raise ToolError(f"ngspice MC {corner}: {len(res)}/{samples} samples "
-                        f"(rc {cp.returncode}), see {work / 'ngspice.log'}")
+                        f"(rc {rc}), see {work / 'ngspice.log'}")
     return analyse(CornerResult(corner, res, secs))
 
 
@@ -826,15 +837,9 @@ def dcgen_fanout(corner: str = "tt", fanout: int = 4, work: Path | None = None,
     pulse width (ns) and, per flop and cycle, ERR before the next rise and Q; the
     expectation: early flops never flag and capture, late flops always flag."""
     work = Path(work or BUILD / "razor_mc" / f"dcgen_fanout_{corner}").resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
-    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+    sup = SUP
     ncyc = 6
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
-    d = [f"* DCGEN fan-out {fanout} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
-         f".include {Path(dcgen_netlist).resolve()}", f".include {Path(ffs_netlist).resolve()}",
-         f"Vvpwr vpwr 0 {VDD}",
-         f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n {HIGH - SLEW:.4f}n {PERIOD}n)",
+    d = [*bench_head(f"DCGEN fan-out {fanout}", corner, [dcgen_netlist, ffs_netlist], temp=None),
          _instance("Xdcg", dcgen_netlist, _subckt_name(dcgen_netlist, "kitedge_DCGEN"),
                    {"CLK": "clk", "DC": "dc", **sup})]
     for i in range(fanout):
@@ -859,11 +864,8 @@ def dcgen_fanout(corner: str = "tt", fanout: int = 4, work: Path | None = None,
                 d.append(f"meas tran {nm}{i}_{c} find v({sig}{i}) at={rise_at(c + 1) - 0.1:.4f}n")
                 names.append(f"{nm}{i}_{c}")
     d += ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names) + '"', ".endc", ".end"]
-    (work / "fanout.sp").write_text("\n".join(d) + "\n")
-    cp = subprocess.run([tool("ngspice"), "-b", "fanout.sp"], cwd=work, capture_output=True,
-                        text=True, timeout=600)
-    (work / "ngspice.log").write_text(cp.stdout + cp.stderr)
-    s = _parse(cp.stdout, names)
+    _, out, _ = run_ngspice(work, "fanout.sp", "\n".join(d) + "\n", 600)
+    s = _parse(out, names)
     if not s:
         raise ToolError(f"ngspice failed, see {work / 'ngspice.log'}")
     v = s[0].v

@@ -21,14 +21,12 @@ CLI: python -m kitedge.checks.razor_seu [--report reports/razor_seu.md]
 """
 from __future__ import annotations
 
-import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..tools import BUILD, ToolError, pdk_file, tool
+from ..tools import BUILD, ToolError
 from . import razor_mc as R
 
 TAU_R_PS = 5.0
@@ -72,14 +70,9 @@ def _d_pwl(st: list[Strike]) -> str:
 def deck(corner: str, ff: Path, sync: Path, st: list[Strike]) -> tuple[str, list[str]]:
     ff_sub = R._subckt_name(ff, "kitedge_RZ2DFF")
     sy_sub = R._subckt_name(sync, "kitedge_ERRSYNC")
-    sup = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
+    sup = R.SUP
     last = max(s.cycle for s in st) + 2
-    d = [f"* razor_seu {ff_sub} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
-         ".temp 25", f".include {Path(ff).resolve()}", f".include {Path(sync).resolve()}",
-         f"Vvpwr vpwr 0 {R.VDD}",
-         f"Vclk clk 0 PULSE(0 {R.VDD} {R.T0 - R.SLEW / 2:.4f}n {R.SLEW}n {R.SLEW}n "
-         f"{R.HIGH - R.SLEW:.4f}n {R.PERIOD}n)",
+    d = [*R.bench_head(f"razor_seu {ff_sub}", corner, [ff, sync]),
          f"Vd d 0 {_d_pwl(st)}",
          R._instance("Xff", ff, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err",
                                          "N": "n", **sup}),
@@ -115,20 +108,15 @@ def deck(corner: str, ff: Path, sync: Path, st: list[Strike]) -> tuple[str, list
 
 
 def run_corner(corner: str, ff: Path, sync: Path, work: Path) -> dict:
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     st = strikes()
     text, names = deck(corner, ff, sync, st)
-    (work / "seu.sp").write_text(text)
     t0 = time.time()
-    cp = subprocess.run([tool("ngspice"), "-b", "seu.sp"], cwd=work, capture_output=True,
-                        text=True, timeout=3600)
-    (work / "ngspice.log").write_text(cp.stdout + cp.stderr)
+    rc, out, _ = R.run_ngspice(work, "seu.sp", text, 3600)
     v: dict = {}
-    for smp in R._parse(cp.stdout, names):
+    for smp in R._parse(out, names):
         v.update({k: x for k, x in smp.v.items() if x is not None})
     missing = [n for n in names if n not in v]
-    if cp.returncode or missing:
+    if rc or missing:
         raise ToolError(f"ngspice SEU {corner}: {len(missing)} measurements missing "
                         f"(e.g. {missing[:5]}), see {work / 'ngspice.log'}")
     rows = []
