@@ -87,8 +87,8 @@ XMP5 N CK F1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN4 N CKN F2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN5 F2 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverter NB -> Q (Q = N)
-XMN6 Q NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP6 Q NB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN6 Q X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP6 Q X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * TD delay chain NB -> X1 -> X2 -> X3
 XMN11 X1 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP11 X1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15

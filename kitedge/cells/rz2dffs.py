@@ -170,8 +170,7 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     g.clocked_pair("A", "B", 2)
     g.clock_lines()
     g.inverter_core("A", "B", "C", "Dc", 3, 4, 7, "N")
-    xe, _ = g.band_pad("E", "low", -SHIFT, "y")
-    g.li_h(g.s[7]["xc"], xe, g.y_lo)
+    xe, _ = g.band_pad("E", "low", -SHIFT, "y")     # Q inverter gate: X2, on met1 below
 
     # ------------------------------------------------ TD rows (li1 / met1 centres)
     y_ft = sn(YN0 + d["XMN14"][0] + 0.005 + LIS + LI_W / 2)   # FT row: li.space over the 1.0 strips' li1
@@ -217,7 +216,10 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
         li_h(cell, src["x"], xq, y_cp)
     # X2, X3 on met1 to the stack
     mcon(cell, c1["x"], y_x2)
-    m1_h(cell, c1["x"], gx[4], y_x2)
+    m1_h(cell, xe - M1W / 2, gx[4], y_x2)
+    # Q inverter (E) gate from X2: Q follows the detector's chain, never ahead of it
+    g.mcon(xe, g.y_lo, ext="y")
+    m1_v(cell, xe, g.y_lo + CS / 2, y_x2 + M1W / 2)
     label(cell, "li1_label", "X2", c1["x"], y_cp)
     mcon(cell, c2["x"], y_x3)
     m1_h(cell, c2["x"], gx[1], y_x3)
