@@ -9,7 +9,9 @@
   enabling level the early-data MC reports false errors;
 * 4-bit bank (DCGEN + 4 x RZ2DFFS placed in one row, extracted as a whole): the same
   early/late sweep on every bit, zero false / missed;
-* soft errors at latch node N (kitedge.checks.razor_seu): every strike detected or benign.
+* soft errors at latch node N (kitedge.checks.razor_seu): no strike delivers a wrong Q
+  without ERR_OUT, and a damaged copy (Q wired from NB) is caught; the full criterion
+  (every strike detected or benign) is an xfail, issue 5.
 """
 from __future__ import annotations
 
@@ -110,13 +112,29 @@ def test_seu_sweep_complete_and_detects(seu):
                for _, r in rows if r["strike"].q_fc == 2.0)
 
 
-# Issue 5, acceptance item 4, is NOT met by the current RZ2DFF: strikes just before the
-# CLK rise flip N and the detector's flag comes after ERRSYNC samples (Q wrong at the
-# edge), and strikes just before DC re-enables leave N part-way back with no flag.
-# Measured and explained in reports/razor_seu.md; the issue stays open. strict: the day
-# the design closes the hole this xfail turns into a failure and must be removed.
-@pytest.mark.xfail(strict=True, reason="issue 5 open: undetected SEU strikes near the CLK "
-                   "rise and near DC re-enable (reports/razor_seu.md)")
+def test_seu_no_corruption_delivered(seu):
+    """No strike leaves Q wrong (before the next rise or after the quiet cycle) without
+    ERR_OUT: in particular none in the dense strike times just before the CLK rise."""
+    bad = [b for b in razor_seu.undetected(seu) if b.endswith("Q wrong")]
+    assert not bad, bad
+
+
+def test_seu_damaged_q_from_nb_caught():
+    """Damaged copy: the Q inverter wired from NB again (the design before the fix). The
+    same bench must then report Q wrong with no flag for strikes just before the rise."""
+    st = razor_seu.strikes(times=(2.30, 2.35), charges=(20.0, 50.0), cases=((1, -1),))
+    res = razor_seu.run(corners=("ss",), tag="seu_damaged", damage=razor_seu.q_from_nb, st=st)
+    assert len(res["ss"]["rows"]) == len(st)
+    bad = [b for b in razor_seu.undetected(res) if b.endswith("Q wrong")]
+    assert bad, "the Q-from-NB copy passed the SEU sweep"
+
+
+# Issue 5, acceptance item 4, is NOT met in full: strikes just before DC re-enables
+# (latch transparent) leave N part-way back with no flag; Q stays correct. Measured and
+# explained in reports/razor_seu.md; the issue stays open. strict: the day the design
+# closes the hole this xfail turns into a failure and must be removed.
+@pytest.mark.xfail(strict=True, reason="issue 5 open: strikes near DC re-enable leave N "
+                   "part-way back without a flag (reports/razor_seu.md)")
 def test_seu_every_strike_detected_or_benign(seu):
     bad = razor_seu.undetected(seu)
     assert not bad, bad

@@ -6,7 +6,8 @@ TAU_R), injected INTO N (positive polarity: charges N up) or OUT OF N (negative)
 charge in CHARGES_FC, each stored value of N (D held at 0 or 1, so N = D), and each strike
 time in STRIKE_NS (relative to the CLK rise of the strike cycle; CLK high 0 .. 1.25 ns):
 DC low (detector disabled) at 0.10 / 0.35 / 0.55 ns, CLK high with DC high at 0.90 ns,
-CLK low (latch opaque) at 1.60 / 2.30 / 2.45 ns.
+CLK low (latch opaque) at 1.60 ns and, densely, in the last 0.3 ns before the next rise
+(2.20 / 2.30 / 2.35 / 2.40 / 2.45 ns), where the detector's flag races ERRSYNC's sampling.
 
 Every strike has its own cycle A followed by a quiet cycle B (one transient per corner,
 nominal tt and ss, 25 C, no mismatch). Outcome of a strike:
@@ -32,7 +33,7 @@ from . import razor_mc as R
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
 CHARGES_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
-STRIKE_NS = (0.10, 0.35, 0.55, 0.90, 1.60, 2.30, 2.45)
+STRIKE_NS = (0.10, 0.35, 0.55, 0.90, 1.60, 2.20, 2.30, 2.35, 2.40, 2.45)
 CORNERS = ("tt", "ss")
 TSTEP_PS = 10
 
@@ -47,14 +48,17 @@ class Strike:
     cycle: int          # cycle A
 
 
-def strikes() -> list[Strike]:
+def strikes(times=None, charges=None, cases=((0, 1), (0, -1), (1, 1), (1, -1))) -> list[Strike]:
+    """cases: (stored N, polarity) pairs; both stored values are always loaded in turn."""
     out, cyc, k = [], 2, 0          # cycles 0, 1: settle with D = 0
     for state in (0, 1):
         if state == 1:
             cyc += 1                # one cycle to load D = 1 (D moves 1 ns before that rise)
         for pol in (1, -1):
-            for t in STRIKE_NS:
-                for q in CHARGES_FC:
+            if (state, pol) not in cases:
+                continue
+            for t in times or STRIKE_NS:
+                for q in charges or CHARGES_FC:
                     out.append(Strike(k, state, pol, t, q, cyc))
                     cyc += 2
                     k += 1
@@ -62,7 +66,7 @@ def strikes() -> list[Strike]:
 
 
 def _d_pwl(st: list[Strike]) -> str:
-    first1 = min(s.cycle for s in st if s.state == 1)
+    first1 = min((s.cycle for s in st if s.state == 1), default=max(s.cycle for s in st) + 3)
     t50 = R.rise_at(first1 - 1) - 1.0
     return (f"PWL(0 0 {t50 - R.SLEW / 2:.4f}n 0 {t50 + R.SLEW / 2:.4f}n {R.VDD})")
 
@@ -107,8 +111,8 @@ def deck(corner: str, ff: Path, sync: Path, st: list[Strike]) -> tuple[str, list
     return "\n".join(d) + "\n", names
 
 
-def run_corner(corner: str, ff: Path, sync: Path, work: Path) -> dict:
-    st = strikes()
+def run_corner(corner: str, ff: Path, sync: Path, work: Path, st: list[Strike] | None = None) -> dict:
+    st = st or strikes()
     text, names = deck(corner, ff, sync, st)
     t0 = time.time()
     rc, out, _ = R.run_ngspice(work, "seu.sp", text, 3600)
@@ -139,11 +143,33 @@ def run_corner(corner: str, ff: Path, sync: Path, work: Path) -> dict:
     return {"corner": corner, "rows": rows, "seconds": time.time() - t0}
 
 
-def run(corners=CORNERS, tag: str = "seu") -> dict:
+def q_from_nb(netlist: Path, out: Path, subckt: str = "kitedge_RZ2DFF") -> Path:
+    """Damaged copy: the Q inverter's gates moved from X2 back to NB (the design before
+    the SEU fix). The sweep must then report Q wrong with no flag before the CLK rise."""
+    lines = Path(netlist).read_text().replace("\n+", " ").splitlines()
+    n = 0
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if len(f) > 4 and f[0][0] in "Xx" and "Q" in (f[1], f[3]) and f[2] == "X2":
+            f[2] = "NB"
+            lines[i] = " ".join(f)
+            n += 1
+    if n != 2:
+        raise ValueError(f"{netlist}: expected 2 Q-inverter devices gated by X2, found {n}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def run(corners=CORNERS, tag: str = "seu", damage=None, st: list[Strike] | None = None) -> dict:
+    """damage: None, or a function (netlist, out) -> damaged netlist (e.g. q_from_nb)."""
     nl = R.extracted_netlists(tag="seu")
-    ff = R.expose_nodes(nl.ff, nl.ff_subckt, ["N"], BUILD / "razor_seu" / "RZ2DFF_N.pex.spice")
+    ff = R.expose_nodes(nl.ff, nl.ff_subckt, ["N"], BUILD / "razor_seu" / f"{tag}_RZ2DFF_N.pex.spice")
+    if damage:
+        ff = damage(ff, BUILD / "razor_seu" / f"{tag}_RZ2DFF_N_damaged.pex.spice")
     with ThreadPoolExecutor(len(corners)) as ex:
-        futs = {c: ex.submit(run_corner, c, ff, nl.sync, (BUILD / "razor_seu" / f"{tag}_{c}").resolve())
+        futs = {c: ex.submit(run_corner, c, ff, nl.sync, (BUILD / "razor_seu" / f"{tag}_{c}").resolve(), st)
                 for c in corners}
         res = {c: f.result() for c, f in futs.items()}
     res["_netlists"] = nl
@@ -206,26 +232,27 @@ def report(res: dict, cmd: str, wall: float) -> str:
                         cells.append(sym + ("*" if r["flipped"] else ""))
                     L.append(f"| {state} | {'+' if pol > 0 else '-'} | {t:g} | " + " | ".join(cells) + " |")
         L.append("")
-    L += ["## Why the undetected strikes get through (measured, design hole, issue 5 open)", "",
-          "- **Near the CLK rise (Xq, 2.30 ns):** the strike flips N while the latch is opaque "
-          "and the detector enabled, but the flag comes too late. ss, N=1, -50 fC at 2.30 ns "
-          "(this deck rerun over 676-684 ns with `wrdata v(n) v(q) v(err) v(xff.dc)`): N falls "
-          "at 2.32 ns, Q falls through VDD/2 at ~2.42 ns, ERR crosses VDD/2 only at ~2.54 ns, "
-          "after ERRSYNC's master closed at the CLK rise (2.50 ns); DC falls at ~2.55 ns and its "
-          "precharge clears ERR by ~2.77 ns. The transparent latch then restores N from D "
-          "(~2.65 ns) and Q is back at ~2.87 ns. So the detector response (~0.15 ns from NB "
-          "to ERR at ss) plus ERRSYNC setup leaves a blind spot before every CLK rise in which "
-          "Q is wrong across the edge with no flag: a consumer with a short path can capture "
-          "it. Candidate fixes, not yet built: a faster TD pull-down and ERR inverter, and "
-          "ERRSYNC sampling at DC falling instead of CLK rising.",
-          "- **Near DC re-enable (Xn, 0.35-0.55 ns):** the charge is still flowing when DC "
-          "rises (tau_fall 50 ps), N is part-way back (tt N=0 +20 fC at 0.55 ns: 0.31 V; "
-          "N=1 -20 fC: 0.92 V) and the re-enabled detector does not flag the recovery, "
-          "because its delay chain never followed the partial excursion. Q stayed correct in "
-          "every such case, but the paper's argument (a strike not recovered by re-enable "
-          "is caught by the TD) does not hold for this detector. Candidate fixes: a stronger "
-          "input transmission gate (faster recovery) or a TD that fires on a partial "
-          "excursion.", ""]
+    L += ["## Near the CLK rise: why Q is driven from the detector's chain", "",
+          "The strikes at 2.20-2.45 ns flip N while the latch is opaque and the detector "
+          "enabled, just before the next rise. In the earlier design Q was driven from NB: "
+          "Q (N -> NB -> Q) turned wrong before the rise while the flag (N -> NB -> DYN -> "
+          "ERR, one stage more, then ERRSYNC's master) arrived after the master had closed, "
+          "and the DC low pulse then cleared it: Q wrong across the edge with no error "
+          "(ss, N=1, -50 fC at 2.30 ns: N fell at 2.32 ns, Q crossed VDD/2 at ~2.42 ns, ERR "
+          "only at ~2.54 ns). Q is now driven from X2, two inverters after NB on the "
+          "detector's delay chain, so Q cannot change before the detector has started "
+          "flagging. `q_from_nb()` rebuilds that earlier wiring in the extracted netlist as a "
+          "damaged copy, and tests/test_razor_ext.py asserts that the sweep catches it.", "",
+          "## Near DC re-enable (Xn)", "",
+          "Strikes at 0.35-0.55 ns hit while DC is low and the latch is transparent. The "
+          "charge is still flowing when DC rises (tau_fall 50 ps), so N is part-way back "
+          "when the detector re-enables. The detector does not flag the rest of the "
+          "recovery: its delay chain never followed a partial excursion. The latch is "
+          "transparent until CLK falls, D drives N back, and Q was correct in every such "
+          "case. But the stated criterion (recovered by re-enable, or flagged) is not met. "
+          "A stronger input transmission gate only moves the boundary: in a fine sweep of "
+          "strike time and charge on the schematic, such cases remain for every size tried "
+          "(TG nfet/pfet up to 1.0/1.5 um).", ""]
     bad = undetected(res)
     L += ["## Verdict", "", "No undetected corruption." if not bad else
           "UNDETECTED corruptions:\n" + "\n".join(f"- {b}" for b in bad), ""]
