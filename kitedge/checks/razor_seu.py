@@ -255,7 +255,7 @@ def report(res: dict, cmd: str, wall: float) -> str:
           "(TG nfet/pfet up to 1.0/1.5 um).", ""]
     bad = undetected(res)
     L += ["## Verdict", "", "No undetected corruption." if not bad else
-          "UNDETECTED corruptions:\n" + "\n".join(f"- {b}" for b in bad), ""]
+          "Strikes that fail the criterion (no ERR_OUT, and not benign):\n" + "\n".join(f"- {b}" for b in bad), ""]
     return "\n".join(L)
 
 
