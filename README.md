@@ -92,13 +92,24 @@ the latches and DFF are narrower than the kit's but not by enough (DFF 28.15 um^
   deterministic here), and re-simulate one arc per cell within 10 % of the committed table.
 
 ## Razor II
-**Open defect (issue 5):** soft-error strikes at latch node N are not all caught.
-`reports/razor_seu.md` tables 140 strikes per corner; 5 (tt) and 3 (ss) are undetected: a
-strike ~0.2 ns before the CLK rise flips N and Q, the detector's flag reaches ERR only after
-ERRSYNC has sampled (ss: ERR at ~2.54 ns vs the rise at 2.50 ns) and the DC low pulse then
-clears it; strikes just before DC re-enables leave N part-way back with no flag (Q stays
-correct). `tests/test_razor_ext.py::test_seu_every_strike_detected_or_benign` states the
-requirement unchanged and is marked `xfail(strict=True)` until the cell is fixed.
+**Soft errors (issue 5, partly open).** `reports/razor_seu.md` (`python -m
+kitedge.checks.razor_seu --report reports/razor_seu.md`) tables 200 strikes per corner
+(2-50 fC, both polarities, N holding 0 and 1, ten strike times including five in the last
+0.3 ns before the CLK rise).
+- **Fixed: Q wrong across the CLK rise with no flag.** Q used to be driven from NB. A
+  strike just before the rise turned Q wrong before the rise, while the detector's flag
+  (one stage more) reached ERRSYNC after it had sampled. Q is now driven from X2 on the
+  detector's delay chain, so Q never changes before the detector flags. No strike now
+  leaves Q wrong without ERR_OUT. A damaged copy with Q wired from NB again is caught by
+  the same bench (`tests/test_razor_ext.py`).
+  - Cost: CLK->Q about 0.11 ns longer at tt (0.361 vs 0.250 ns rise, 0.357 vs 0.239 ns
+    fall, smallest slew and load; lib/).
+- **Still open:** strikes 0.1-0.3 ns before DC re-enables (latch transparent) leave N
+  part-way back when the detector turns on, with no flag: 4 strikes (tt) and 1 (ss).
+  Q stays correct because D drives N until CLK falls. But the criterion "recovered by
+  re-enable, or flagged" is not met.
+  `tests/test_razor_ext.py::test_seu_every_strike_detected_or_benign` states it
+  unchanged and is `xfail(strict=True)`.
 
 See `reports/razor_mc.md` for the design, the timing contract (window from DC rising
 to CLK falling; the borrowing region; the hold constraint that short paths exceed the
