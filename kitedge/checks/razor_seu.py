@@ -18,7 +18,7 @@ nominal tt and ss, 25 C, no mismatch). Outcome of a strike:
   * UNDETECTED CORRUPTION (fails): neither.
 Also reported: whether N crossed VDD/2 after the strike (the node was flipped).
 
-CLI: python -m kitedge.checks.razor_seu [--report reports/razor_seu.md]
+CLI: python -m kitedge.checks.razor_seu [--report reports/razor_seu.md] [--times NS..] [--charges FC..]
 """
 from __future__ import annotations
 
@@ -265,7 +265,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="+", default=list(CORNERS))
     ap.add_argument("--report", type=Path)
+    ap.add_argument("--times", nargs="+", type=float, help="strike times (ns after the rise) "
+                    "instead of STRIKE_NS, e.g. a fine sweep around DC re-enable")
+    ap.add_argument("--charges", nargs="+", type=float, help="charges (fC) instead of CHARGES_FC")
     a = ap.parse_args(argv)
+    global STRIKE_NS, CHARGES_FC
+    STRIKE_NS = tuple(a.times or STRIKE_NS)
+    CHARGES_FC = tuple(a.charges or CHARGES_FC)
     t0 = time.time()
     res = run(tuple(a.corners))
     cmd = "python -m kitedge.checks.razor_seu " + " ".join(sys.argv[1:] if argv is None else argv)
