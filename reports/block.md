@@ -14,24 +14,24 @@ Registers other than the Razor ones: **dff**. Liberty: /work/main/lib/kitedge_tt
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| run time ORFS (s) | 180 | 240 | 105 | 51 |
-| run time ORFS + checks (s) | 258 | 320 | 106 | 68 |
+| run time ORFS (s) | 348 | 237 | 188 | 88 |
+| run time ORFS + checks (s) | 496 | 397 | 190 | 122 |
 | die area (um²) | 8309.2 | 7955.8 | 3154.5 | 6518.1 |
 | core area (um²) | 7056.8 | 6906.6 | 2522.4 | 5607.9 |
-| cell area (um², incl. taps, excl. fill) | 4498.7 | 4511.8 | 1416.4 | 844.6 |
-| utilisation | 0.637 | 0.653 | 0.562 | 0.151 |
-| wirelength (um) | 5274 | 5817 | 1456 | 636 |
-| instances (excl. fill/tap) | 390 | 402 | 113 | 41 |
+| cell area (um², incl. taps, excl. fill) | 4528.7 | 4511.8 | 1416.4 | 844.6 |
+| utilisation | 0.642 | 0.653 | 0.562 | 0.151 |
+| wirelength (um) | 5380 | 5580 | 1456 | 612 |
+| instances (excl. fill/tap) | 394 | 402 | 113 | 41 |
 | routing DRC | 0 | 0 | 0 | 0 |
-| WNS tt_025C_1v80 (ns) | 0.457 | 0.776 | 0.982 | 3.433 |
+| WNS tt_025C_1v80 (ns) | 0.589 | 0.818 | 0.982 | 3.443 |
 | TNS tt_025C_1v80 (ns) | 0.000 | 0.000 | 0.000 | 0.000 |
-| hold WS tt_025C_1v80 (ns) | 0.241 | 0.096 | 0.569 | 0.409 |
-| Razor D hold WS tt_025C_1v80 (ns) | 0.241 | 0.096 | — | — |
-| WNS ss_100C_1v60 (ns) | -1.758 | -1.317 | -3.689 | 2.780 |
-| TNS ss_100C_1v60 (ns) | -5.663 | -2.224 | -15.829 | 0.000 |
-| hold WS ss_100C_1v60 (ns) | 0.211 | 0.366 | 1.144 | 0.602 |
-| Razor D hold WS ss_100C_1v60 (ns) | 1.018 | 0.814 | — | — |
-| Razor D min arrival tt, from CLK at the pin (ns) | 1.584 | 1.414 | — | — |
+| hold WS tt_025C_1v80 (ns) | 0.237 | 0.086 | 0.569 | 0.409 |
+| Razor D hold WS tt_025C_1v80 (ns) | 0.237 | 0.086 | — | — |
+| WNS ss_100C_1v60 (ns) | -1.534 | -1.252 | -3.689 | 2.790 |
+| TNS ss_100C_1v60 (ns) | -4.261 | -2.116 | -15.829 | 0.000 |
+| hold WS ss_100C_1v60 (ns) | 0.214 | 0.379 | 1.144 | 0.602 |
+| Razor D hold WS ss_100C_1v60 (ns) | 1.013 | 0.798 | — | — |
+| Razor D min arrival tt, from CLK at the pin (ns) | 1.584 | 1.406 | — | — |
 | Magic drc(full) on 6_final.gds | 0 | 0 | — | 0 |
 | KLayout kit deck on 6_final.gds | 0 | 0 | — | 0 |
 | netgen LVS | match | match | — | match |
@@ -40,13 +40,13 @@ Registers other than the Razor ones: **dff**. Liberty: /work/main/lib/kitedge_tt
 
 ## Cell counts by type
 
-**kitedge** (932 instances): kitedge_BUF_X2 40, kitedge_DFF 19, kitedge_DLYBUF 52, kitedge_ERRSYNC 1, kitedge_FILL1 101, kitedge_FILL2 91, kitedge_FILL4 270, kitedge_INV_X1 36, kitedge_INV_X2 1, kitedge_INV_X4 2, kitedge_NAND2 90, kitedge_NOR2 110, kitedge_OR4 13, kitedge_RZ2DFF 9, kitedge_TAP 80, kitedge_XOR2 17
+**kitedge** (936 instances): kitedge_BUF_X2 45, kitedge_DFF 19, kitedge_DLYBUF 51, kitedge_ERRSYNC 1, kitedge_FILL1 107, kitedge_FILL2 90, kitedge_FILL4 265, kitedge_INV_X1 36, kitedge_INV_X2 1, kitedge_INV_X4 2, kitedge_NAND2 90, kitedge_NOR2 110, kitedge_OR4 13, kitedge_RZ2DFF 9, kitedge_TAP 80, kitedge_XOR2 17
 
-**kitedge_rz2dffs** (915 instances): kitedge_BUF_X2 42, kitedge_DCGEN 3, kitedge_DFF 19, kitedge_DLYBUF 60, kitedge_ERRSYNC 1, kitedge_FILL1 96, kitedge_FILL2 84, kitedge_FILL4 253, kitedge_INV_X1 36, kitedge_INV_X4 2, kitedge_NAND2 90, kitedge_NOR2 110, kitedge_OR4 13, kitedge_RZ2DFFS 9, kitedge_TAP 80, kitedge_XOR2 17
+**kitedge_rz2dffs** (913 instances): kitedge_BUF_X2 42, kitedge_DCGEN 3, kitedge_DFF 19, kitedge_DLYBUF 60, kitedge_ERRSYNC 1, kitedge_FILL1 92, kitedge_FILL2 86, kitedge_FILL4 253, kitedge_INV_X1 36, kitedge_INV_X4 2, kitedge_NAND2 90, kitedge_NOR2 110, kitedge_OR4 13, kitedge_RZ2DFFS 9, kitedge_TAP 80, kitedge_XOR2 17
 
 **sky130hd** (358 instances): sky130_fd_sc_hd__a21oi_1 7, sky130_fd_sc_hd__a22oi_1 1, sky130_fd_sc_hd__a22oi_2 1, sky130_fd_sc_hd__and2_4 1, sky130_fd_sc_hd__clkbuf_4 3, sky130_fd_sc_hd__clkbuf_8 1, sky130_fd_sc_hd__clkdlybuf4s50_1 28, sky130_fd_sc_hd__dfxtp_1 28, sky130_fd_sc_hd__fa_1 6, sky130_fd_sc_hd__fill_1 58, sky130_fd_sc_hd__fill_2 39, sky130_fd_sc_hd__fill_4 49, sky130_fd_sc_hd__fill_8 69, sky130_fd_sc_hd__ha_1 11, sky130_fd_sc_hd__inv_1 2, sky130_fd_sc_hd__mux2i_1 7, sky130_fd_sc_hd__nand2b_1 1, sky130_fd_sc_hd__nor2_1 8, sky130_fd_sc_hd__nor2_2 2, sky130_fd_sc_hd__nor3_2 1, sky130_fd_sc_hd__o211ai_2 1, sky130_fd_sc_hd__o21ai_0 1, sky130_fd_sc_hd__o21ai_2 1, sky130_fd_sc_hd__tapvpwrvgnd_1 30, sky130_fd_sc_hd__xor2_1 2
 
-**kitedge_cover** (799 instances): kitedge_BUF_X2 14, kitedge_DFF 5, kitedge_DLYBUF 1, kitedge_FILL1 40, kitedge_FILL2 43, kitedge_FILL4 603, kitedge_INV_X1 1, kitedge_INV_X2 1, kitedge_INV_X4 1, kitedge_LATCHN 4, kitedge_LATCHP 4, kitedge_NAND2 1, kitedge_NOR2 1, kitedge_OR4 1, kitedge_TAP 72, kitedge_TIEHI 1, kitedge_TIELO 1, kitedge_XOR2 5
+**kitedge_cover** (801 instances): kitedge_BUF_X2 14, kitedge_DFF 5, kitedge_DLYBUF 1, kitedge_FILL1 44, kitedge_FILL2 41, kitedge_FILL4 603, kitedge_INV_X1 1, kitedge_INV_X2 1, kitedge_INV_X4 1, kitedge_LATCHN 4, kitedge_LATCHP 4, kitedge_NAND2 1, kitedge_NOR2 1, kitedge_OR4 1, kitedge_TAP 72, kitedge_TIEHI 1, kitedge_TIELO 1, kitedge_XOR2 5
 
 ## Library coverage
 
@@ -61,4 +61,4 @@ Flop rz_0: D forced to the inverse of the captured value 0.7 ns after CLK rises 
 - ORFS repairs timing at the tt Liberty only (LIB_FILES); the ss figures are an after-the-fact OpenSTA run on the routed netlist + SPEF with the ss Liberty, on both platforms.
 - Razor hold: the Liberty hold of RZ2DFF/RZ2DFFS D is the window hold (CLK high time 1.25 ns + latch hold, a same-edge check); the POST_CTS hook platform/hold_fix.tcl repairs it with kitedge_DLYBUF only.
 - Icarus: functional models without delays; every Razor D pin and the ERRSYNC input get their OpenSTA tt minimum arrival (routed, less the capturing clock latency) as a transport delay (see block.py).
-- total `make block` time 388 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
+- total `make block` time 618 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
