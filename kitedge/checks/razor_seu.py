@@ -247,11 +247,16 @@ def report(res: dict, cmd: str, wall: float) -> str:
           "Strikes at 0.35-0.55 ns hit while DC is low and the latch is transparent. The "
           "charge is still flowing when DC rises (tau_fall 50 ps), so N is part-way back "
           "when the detector re-enables. The detector does not flag the rest of the "
-          "recovery: its delay chain never followed a partial excursion. The latch is "
+          "recovery: its delay chain had not followed the excursion far enough. The latch is "
           "transparent until CLK falls, D drives N back, and Q was correct in every such "
           "case. But the stated criterion (recovered by re-enable, or flagged) is not met. "
-          "A stronger input transmission gate only moves the boundary: in a fine sweep of "
-          "strike time and charge on the schematic, such cases remain for every size tried "
+          "A fine sweep on the extracted cell (`python -m kitedge.checks.razor_seu --times "
+          "0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 --charges 5 10 20 30 50 --report "
+          "reports/razor_seu_reenable.md`) maps the band: strikes up to about 0.25 ns before "
+          "DC reaches 90 % (0.66 ns tt, 0.77 ns ss), 5-30 fC, fail the criterion at both corners; "
+          "50 fC is flagged in all but one (ss, 0.40 ns); "
+          "Q is correct in every case. A stronger input transmission gate only "
+          "moves the band: on the schematic such cases remain for every size tried "
           "(TG nfet/pfet up to 1.0/1.5 um).", ""]
     bad = undetected(res)
     L += ["## Verdict", "", "No undetected corruption." if not bad else

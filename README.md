@@ -104,8 +104,10 @@ kitedge.checks.razor_seu --report reports/razor_seu.md`) tables 200 strikes per 
   the same bench (`tests/test_razor_ext.py`).
   - Cost: CLK->Q about 0.11 ns longer at tt (0.361 vs 0.250 ns rise, 0.357 vs 0.239 ns
     fall, smallest slew and load; lib/).
-- **Still open:** strikes 0.1-0.3 ns before DC re-enables (latch transparent) leave N
-  part-way back when the detector turns on, with no flag: 4 strikes (tt) and 1 (ss).
+- **Still open:** strikes up to about 0.25 ns before DC re-enables (latch transparent)
+  leave N part-way back when the detector turns on, with no flag: 4 strikes (tt) and 1
+  (ss) of the 200. A finer sweep maps the band (`reports/razor_seu_reenable.md`, command
+  in its header): 18 of 160 (tt) and 24 of 160 (ss), 5-30 fC.
   Q stays correct because D drives N until CLK falls. But the criterion "recovered by
   re-enable, or flagged" is not met.
   `tests/test_razor_ext.py::test_seu_every_strike_detected_or_benign` states it
@@ -142,7 +144,7 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 | Liberty, 18 first-release cells, both corners | `time taskset -c 0,1 python -m kitedge.views.liberty -j 2` | 2 min 49 s |
 | Liberty, the four Razor cells | per corner: RZ2DFF 191 s, RZ2DFFS 130 s, ERRSYNC 56 s, DCGEN 8 s | (loaded) |
 | kit comparison | `make kitcompare` | 29-37 s |
-| block flow, four designs (two Razor variants, sky130hd, libcover) | `time make block` | 6 min 08 s; `pytest tests/test_flow.py` 34 passed in 6 min 29 s |
+| block flow, four designs (two Razor variants, sky130hd, libcover) | `time make block` | 10 min 20 s (the flow itself reports 618 s); `pytest tests/test_flow.py` 34 passed in 6 min 29 s (earlier run) |
 | Razor MC, 200 samples x 2 corners | `make mc` | inside `make test`: 317 s (the MC fixture of tests/test_razor_ext.py, extracted netlists) |
 | Razor MC, 1000 samples x 2 corners + layout fault | `make mc-long` | 25.6 min (reports/razor_mc.md) |
 | Liberty, full regeneration, both corners | `time python -m kitedge.views.liberty -j 3` | 7 min 14 s (shared); inside `make test` 273 s with -j 8 |
