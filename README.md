@@ -146,7 +146,7 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 | kit comparison | `make kitcompare` | 29-37 s |
 | block flow, four designs (two Razor variants, sky130hd, libcover) | `time make block` | 10 min 20 s (the flow itself reports 618 s); `pytest tests/test_flow.py` 34 passed in 6 min 29 s (earlier run) |
 | Razor MC, 200 samples x 2 corners | `make mc` | inside `make test`: 317 s (the MC fixture of tests/test_razor_ext.py, extracted netlists) |
-| Razor MC, 1000 samples x 2 corners + layout fault | `make mc-long` | 25.6 min (reports/razor_mc.md) |
+| Razor MC, 1000 samples x 2 corners + layout fault | `make mc-long` | 26.1 min (reports/razor_mc.md) |
 | Liberty, full regeneration, both corners | `time python -m kitedge.views.liberty -j 3` | 7 min 14 s (shared); inside `make test` 273 s with -j 8 |
 | whole `make test` on a fresh clone | `git clone . /tmp/ci2 && cd /tmp/ci2 && time make test JOBS=2` | **16 min 35 s** (533 passed, 1 xfailed: the SEU defect; `git clone /work/main /tmp/ci3`, after the --dist loadgroup fix; 21 min 52 s before it); user time 95 min, because the Liberty regeneration and ORFS spawn their own processes beyond the two pytest workers |
 | note on pinning | `taskset -c 0,1 make test JOBS=2` | not usable here: this machine shows 8 CPUs but gives about 2 cores of throughput, and pinned ngspice sessions ran ~10x slower per sample (28 s vs 2-3 s CPU); the last CI run (1 worker, before the Liberty regeneration test) took 24 min 21 s |
