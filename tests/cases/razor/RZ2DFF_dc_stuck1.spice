@@ -87,9 +87,14 @@ XMP4 F1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP5 N CK F1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN4 N CKN F2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN5 F2 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* output inverter NB -> Q (Q = N)
-XMN6 Q NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP6 Q NB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* output inverter X2 -> Q (Q = N): Q is taken off the TD delay chain, two inverters after
+* NB, so Q never changes before the detector has seen N move. With Q driven from NB an
+* upset of N in the ~0.2 ns before a CLK rise turned Q wrong before the rise while the
+* flag (NB -> DYN -> ERR, one stage more than NB -> Q) reached ERRSYNC after its master
+* had closed; the DC low pulse then cleared it (kitedge.checks.razor_seu, issue 5).
+* Cost: clock-to-Q two inverter delays longer (see the Liberty).
+XMN6 Q X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP6 Q X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * TD delay chain NB -> X1 -> X2 -> X3
 XMN11 X1 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP11 X1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
