@@ -102,6 +102,8 @@ kitedge.checks.razor_seu --report reports/razor_seu.md`) tables 200 strikes per 
   detector's delay chain, so Q never changes before the detector flags. No strike now
   leaves Q wrong without ERR_OUT. A damaged copy with Q wired from NB again is caught by
   the same bench (`tests/test_razor_ext.py`).
+  A dense sweep of the last 0.3 ns before the rise (`reports/razor_seu_edge.md`, 13 times,
+  5-100 fC, command in its header): 0 of 260 strikes fail at tt and at ss.
   - Cost: CLK->Q about 0.11 ns longer at tt (0.361 vs 0.250 ns rise, 0.357 vs 0.239 ns
     fall, smallest slew and load; lib/).
 - **Still open:** strikes up to about 0.25 ns before DC re-enables (latch transparent)
