@@ -115,7 +115,7 @@ def test_seu_sweep_complete_and_detects(seu):
 def test_seu_no_corruption_delivered(seu):
     """No strike leaves Q wrong (before the next rise or after the quiet cycle) without
     ERR_OUT: in particular none in the dense strike times just before the CLK rise."""
-    bad = [b for b in razor_seu.undetected(seu) if b.endswith("Q wrong")]
+    bad = razor_seu.undetected(seu, why="q")
     assert not bad, bad
 
 
@@ -125,7 +125,7 @@ def test_seu_damaged_q_from_nb_caught():
     st = razor_seu.strikes(times=(2.30, 2.35), charges=(20.0, 50.0), cases=((1, -1),))
     res = razor_seu.run(corners=("ss",), tag="seu_damaged", damage=razor_seu.q_from_nb, st=st)
     assert len(res["ss"]["rows"]) == len(st)
-    bad = [b for b in razor_seu.undetected(res) if b.endswith("Q wrong")]
+    bad = razor_seu.undetected(res, why="q")
     assert bad, "the Q-from-NB copy passed the SEU sweep"
 
 

@@ -88,8 +88,10 @@ the latches and DFF are narrower than the kit's but not by enough (DFF 28.15 um^
   OpenSTA parses both files in the tests.
 - `make views` regenerates lib/; tests compare the committed LEF with a fresh one, compare
   the committed Liberty text with a full regeneration from the extracted netlists
-  (`python -m kitedge.views.liberty --out DIR`, both corners, exact equality: ngspice is
-  deterministic here), and re-simulate one arc per cell within 10 % of the committed table.
+  (`python -m kitedge.views.liberty --out DIR`, both corners, number by number at the
+  printed 6 significant digits, allowing one unit in the last digit: LATCHP's D&G&Q
+  leakage lands on 0.402318 or 0.402319 between runs; every other figure repeats
+  exactly), and re-simulate one arc per cell within 10 % of the committed table.
 
 ## Razor II
 **Soft errors (issue 5, partly open).** `reports/razor_seu.md` (`python -m
