@@ -100,9 +100,11 @@ def deck(corner: str, ff: Path, sync: Path, st: list[Strike]) -> tuple[str, list
               f"meas tran qb{k} find v(q) at={nxt2 - 0.02:.4f}n",
               f"meas tran nmax{k} max v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
               f"meas tran nmin{k} min v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+              f"meas tran bmax{k} max v(xff.nb) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+              f"meas tran bmin{k} min v(xff.nb) from={t0:.4f}n to={t0 + 0.4:.4f}n",
               f"meas tran ten{k} when v(xff.dc)={0.9 * R.VDD} rise=1 td={t0:.4f}n",
               f"meas tran nen{k} find v(n) at=$&ten{k}"]
-        names += [f"{x}{k}" for x in ("eo", "qa", "qb", "nmax", "nmin", "ten", "nen")]
+        names += [f"{x}{k}" for x in ("eo", "qa", "qb", "nmax", "nmin", "bmax", "bmin", "ten", "nen")]
     # echo in chunks (long lines)
     for i in range(0, len(names), 40):
         chunk = names[i:i + 40]
@@ -128,6 +130,9 @@ def run_corner(corner: str, ff: Path, sync: Path, work: Path, st: list[Strike] |
         k = s.k
         eo, qa, qb, nen = (R._lvl(v[f"{x}{k}"]) for x in ("eo", "qa", "qb", "nen"))
         flipped = (v[f"nmax{k}"] > R.VDD / 2) if s.state == 0 else (v[f"nmin{k}"] < R.VDD / 2)
+        # largest move (V) of NB, the output of the first gate reading N, away from its rail:
+        # while it stays small no logic node downstream of N has seen the strike
+        nb_move = (R.VDD - v[f"bmin{k}"]) if s.state == 0 else v[f"bmax{k}"]
         if eo == 1:
             out = "detected"
         elif eo == 0 and qa == s.state and qb == s.state and nen == s.state:
@@ -138,6 +143,7 @@ def run_corner(corner: str, ff: Path, sync: Path, work: Path, st: list[Strike] |
         if out == "UNDETECTED":
             why = "q" if (qa != s.state or qb != s.state) else "n"
         rows.append({"strike": s, "outcome": out, "why": why, "flipped": flipped,
+                     "nb_move": nb_move,
                      "t_en": (v[f"ten{k}"] * 1e9 - R.rise_at(s.cycle)),
                      **{x: v[f"{x}{k}"] for x in ("eo", "qa", "qb", "nen", "nmax", "nmin")}})
     return {"corner": corner, "rows": rows, "seconds": time.time() - t0}
@@ -181,7 +187,8 @@ def undetected(res: dict, why: str | None = None) -> list[str]:
     corruption delivered), why="n" those with Q correct but N not back at re-enable."""
     return [f"{c} N={r['strike'].state} pol={r['strike'].pol:+d} t={r['strike'].t} ns "
             f"Q={r['strike'].q_fc:g} fC: " + ("Q wrong" if r["why"] == "q" else
-                                               f"N {r['nen']:.2f} V when DC re-enables, Q correct")
+                                               f"N {r['nen']:.2f} V when DC re-enables, NB moved "
+                                               f"{r['nb_move']:.2f} V at most, Q correct")
             for c, x in res.items() if not c.startswith("_")
             for r in x["rows"] if r["outcome"] == "UNDETECTED" and why in (None, r["why"])]
 
@@ -262,10 +269,57 @@ def report(res: dict, cmd: str, wall: float) -> str:
           "Q is correct in every case. A stronger input transmission gate only "
           "moves the band: on the schematic such cases remain for every size tried "
           "(TG nfet/pfet up to 1.0/1.5 um).", ""]
+    L += _why_no_detector(res, corners)
     bad = undetected(res)
     L += ["## Verdict", "", "No undetected corruption." if not bad else
           "Strikes that fail the criterion (no ERR_OUT, and not benign):\n" + "\n".join(f"- {b}" for b in bad), ""]
     return "\n".join(L)
+
+
+def _why_no_detector(res: dict, corners: list[str]) -> list[str]:
+    """Measured evidence that the Xn cases are a property of the criterion's boundary at
+    the DC 90 % instant rather than of this detector (see the README, issue 5)."""
+    xn = [(c, r) for c in corners for r in res[c]["rows"] if r["why"] == "n"]
+    if not xn:
+        return []
+    quiet = [(c, r) for c, r in xn if r["nb_move"] < 0.1 * R.VDD]
+    twins = []
+    for c, r in xn:
+        if not r["flipped"]:
+            continue
+        s = r["strike"]
+        later = [x for x in res[c]["rows"] if x["outcome"] == "benign" and x["flipped"]
+                 and (x["strike"].state, x["strike"].pol, x["strike"].q_fc) ==
+                 (s.state, s.pol, s.q_fc) and r["t_en"] <= x["strike"].t < R.HIGH]
+        if later:
+            twins.append((c, r, min(later, key=lambda x: x["strike"].t)))
+    L = ["## Why no transition detector closes the Xn band", "",
+         f"{len(xn)} strikes are Xn. Two measured facts about them:", "",
+         f"- **{len(quiet)}** of them never moved NB, the output of the first static gate "
+         f"that reads N, by more than 10 % of VDD: N is more than 10 % off its rail at the "
+         f"DC 90 % instant, but no logic node has changed state. To flag these a detector "
+         f"would have to switch on an excursion that does not switch an inverter, and the "
+         f"latch cannot pull N back within 10 % while the strike current still flows (a "
+         f"stronger transmission gate only moves where in time such strikes fall).",
+         f"- **{len(twins)}** of them flipped N past VDD/2 and have a twin (same stored value, "
+         f"polarity and charge, struck after DC has re-enabled and while CLK is still high, "
+         f"i.e. wholly inside the error window) that also flips N past VDD/2 without a flag and is classed benign, because N is back before the "
+         f"*next* re-enable. The same excursion passes or fails depending only on whether the "
+         f"DC 90 % instant falls inside it.", ""]
+    if quiet:
+        L += ["| corner | N | pol | t (ns) | charge (fC) | N at re-enable (V) | NB moved (V) |",
+              "|---|---|---|---|---|---|---|"]
+        L += [f"| {c} | {r['strike'].state} | {'+' if r['strike'].pol > 0 else '-'} | "
+              f"{r['strike'].t:g} | {r['strike'].q_fc:g} | {r['nen']:.2f} | {r['nb_move']:.2f} |"
+              for c, r in quiet]
+        L.append("")
+    if twins:
+        L += ["| corner | N | pol | charge (fC) | Xn at t (ns) | benign twin at t (ns) |",
+              "|---|---|---|---|---|---|"]
+        L += [f"| {c} | {r['strike'].state} | {'+' if r['strike'].pol > 0 else '-'} | "
+              f"{r['strike'].q_fc:g} | {r['strike'].t:g} | {b['strike'].t:g} |" for c, r, b in twins]
+        L.append("")
+    return L
 
 
 def main(argv=None) -> int:
