@@ -162,5 +162,5 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 | Razor MC, 200 samples x 2 corners | `make mc` | inside `make test`: 317 s (the MC fixture of tests/test_razor_ext.py, extracted netlists) |
 | Razor MC, 1000 samples x 2 corners + layout fault | `make mc-long` | 26.1 min (reports/razor_mc.md) |
 | Liberty, full regeneration, both corners | `time python -m kitedge.views.liberty -j 3` | 7 min 14 s (shared); inside `make test` 273 s with -j 8 |
-| whole `make test` on a fresh clone | `git clone . /tmp/ci5 && cd /tmp/ci5 && time make test JOBS=2` | **22 min 10 s** (535 passed, 1 xfailed: SEU strikes near DC re-enable, issue 5); user time 95 min, because the Liberty regeneration and ORFS spawn their own processes beyond the two pytest workers. The previous CI run took 38 min 45 s (2325 s) |
+| whole `make test` on a fresh clone | `git clone . /tmp/ci6 && cd /tmp/ci6 && time make test JOBS=2` | **23 min 28 s** (535 passed, 1 xfailed: SEU strikes near DC re-enable, issue 5); user time 104 min, because the Liberty regeneration and ORFS spawn their own processes beyond the two pytest workers. The last CI run took 45 min 20 s (2720 s) |
 | note on pinning | `taskset -c 0,1 make test JOBS=2` | not usable here: this machine shows 8 CPUs but gives about 2 cores of throughput, and pinned ngspice sessions ran ~10x slower per sample (28 s vs 2-3 s CPU); the last CI run (1 worker, before the Liberty regeneration test) took 24 min 21 s |
