@@ -119,8 +119,8 @@ kitedge.checks.razor_seu --report reports/razor_seu.md`) tables 200 strikes per 
 - **Why we think no detector meets that criterion** (section "Why no transition detector
   closes the Xn band" of both reports, measured): in the fine sweep 15 of the 42 failing
   strikes never moved NB, the first gate reading N, by more than 10 % of VDD (no logic
-  node changed state, yet N is more than 10 % off its rail at the DC 90 % instant); 12
-  others have a twin, the same strike made after DC re-enables while CLK is high, which
+  node changed state, yet N is more than 10 % off its rail at the DC 90 % instant), and 12
+  have a twin, the same strike made after DC re-enables while CLK is high, which
   flips N the same way without a flag and is classed benign because N is back before the
   next re-enable. Pass or fail then depends only on where the DC 90 % instant falls
   inside the excursion. Widening the detector stacks, the footer or the storage inverter
