@@ -1,30 +1,53 @@
-* kitedge_RZ2DFFS: Razor II flip-flop with a SHARED detection clock: the latch, local
-* clock inverters and transition detector (TD) of kitedge_RZ2DFF, with DC an input pin
-* driven by one kitedge_DCGEN per group of (up to) four flops on the same CLK.
-* Same contract as kitedge_RZ2DFF (see its header): positive-edge flip-flop for D
-* settled before CLK rises; borrowing (late capture, no error) while DC is low after CLK
-* rises; a transition of latch node N while DC = 1 raises ERR (latched flag, cleared by
-* the DC low pulse, i.e. precharge of DYN while DC = 0). With DC held high permanently
-* every capture of a new value would raise ERR; with DC held low ERR never rises.
+* kitedge_RZ2DFFS: Razor II flip-flop with a SHARED detection clock: the latch, one local
+* clock inverter and the transition detector (TD), with DC an input pin driven by one
+* kitedge_DCGEN per group of (up to) eight flops on the same CLK (kitedge_RZ2DFF holds its
+* own, smaller generator, kitedge_DCGEN_X1).
+* Contract: for D settled before CLK rises Q is D sampled at the rising edge, as a
+* positive-edge flip-flop. The latch stays transparent while CLK = 1:
+*   - D that changes after CLK rises but early enough that the TD has finished responding
+*     before DC rises is captured late WITHOUT error (borrowing region);
+*   - D that changes between DC rising and CLK falling (minus the latch setup) moves N
+*     while the TD is enabled: ERR is raised and Q ends at the late value.
+* Hold (short-path) constraint imposed by the window: the earliest next-cycle data must
+* not reach D before CLK falls (+ hold), or it is flagged as an error (and captured).
+* ERR is a LATCHED flag: DYN is precharged (ERR = 0) during the DC low pulse after every
+* CLK rise; a pulse of the TD while DC = 1 discharges DYN (ERR = 1) and a full keeper holds
+* it until the next DC low pulse; kitedge_ERRSYNC samples it at the next CLK rise. With DC
+* held high every capture of a new value raises ERR; with DC held low ERR never rises.
 * The TD also watches N while CLK = 0 (DC = 1): an upset of the latch node is flagged.
-* Nets and device names: as kitedge_RZ2DFF (CKN, CK, N, NB, F1, F2, X1-X3, P1, P2, FT,
-* DYN, K); the DC generator devices XMN7-10, XMP7-10 of RZ2DFF are absent here.
-* hvt: none used (full keeper on DYN; see kitedge_RZ2DFF).
+*
+* Clock energy (issue 10): the clock is what a Razor flop pays for, not the detector.
+*   - ONE local clock inverter CLK -> CKN: the TG nfet and the keeper pfet take CLK itself
+*     (the earlier CLK -> CKN -> CK buffer toggled two nodes per edge);
+*   - the TG pfet and the CKN inverter are minimum width (CKN loads only TG pfet + keeper
+*     nfet);
+*   - the DC pin loads only the footer (0.65) and the precharge pfet (0.42): the DC net of a
+*     group of eight is charged once per cycle per flop, so these two gates are the
+*     per-bit share of the detection clock;
+*   - pulse stacks 0.65 (was 1.0): lighter N, NB, X2, X3, so the TD response to the clock
+*     edge ends sooner and the DC low pulse (which must cover it) can be shorter.
+* Q is driven from X2 (behind the detector's delay chain), so Q never changes before the
+* detector has seen N move (soft errors just before a CLK rise, kitedge.checks.razor_seu).
+* Nets: CKN local inverted clock; N latch node (polarity of D), NB = !N; F1, F2 clocked
+* keeper inner nodes (keeper on while CLK = 0); X1, X2, X3 TD delay chain from NB (X1 = N,
+* X2 = NB, X3 = N, each delayed); P1, P2 pulse-stack nodes: N rising -> (N, X2) both high for
+* ~3 gate delays, N falling -> (NB, X3); FT footer node (nfet gated by DC); DYN dynamic node,
+* precharged while DC = 0; K = !DYN (keeper inverter; pfet keeper, weak, L 0.5, holds DYN
+* high, nfet keeper through the footer holds DYN low, so the flag is static); ERR = !DYN.
+* hvt: none used (full keeper on DYN: nothing relies on an off pull-up leaking little).
 .subckt kitedge_RZ2DFFS D CLK DC Q ERR VPWR VGND VPB VNB
-* clock inverters
+* local clock inverter (one: the TG nfet and the keeper pfet take CLK itself)
 XMN0 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMN1 CK CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1 CK CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * latch: input transmission gate, on while CLK = 1
-XMN2 D CK N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN2 D CLK N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * latch: storage inverter N -> NB
 XMN3 NB N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP3 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * latch: clocked feedback inverter NB -> N, on while CLK = 0
 XMP4 F1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP5 N CK F1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP5 N CLK F1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN4 N CKN F2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN5 F2 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverter X2 -> Q (Q = N): Q is taken off the TD delay chain, two inverters after
@@ -43,13 +66,13 @@ XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XMN13 X3 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 X3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD pulse stacks DYN -> FT: (N, X2) for N rising, (NB, X3) for N falling
-XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
-XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMP14 DYN DC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP14 DYN DC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * keeper inverter DYN -> K (K = error, internal only: regeneration does not wait for the
 * ERR output load) and full keeper: pfet (gate K) holds DYN high, nfet (gate K, through
 * the DC footer) holds DYN low

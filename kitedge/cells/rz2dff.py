@@ -62,7 +62,7 @@ def _pin_at(cell, text):
 
 def build(layout, name):
     ff = rz2dffs.build(layout, name + "__ff", cell_name="RZ2DFFS", dc_pin=False)
-    dg = dcgen.build(layout, PREFIX + "DCGEN")     # a fresh copy (unique name if one exists)
+    dg = dcgen.build(layout, PREFIX + "DCGEN_X1", sch_name="DCGEN_X1")   # the one-flop generator
     wf = round(ff.dbbox_per_layer(layout.layer(*R.layer("prboundary"))).width(), 6)
     wd = round(dg.dbbox_per_layer(layout.layer(*R.layer("prboundary"))).width(), 6)
     n = round((wf + wd) / SITE)

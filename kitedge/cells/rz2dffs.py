@@ -49,6 +49,8 @@ PAD_H = CS + 2 * R["licon.enc_poly_end"]          # poly landing height
 PAD_X = CS + 2 * R["licon.enc_poly"]              # poly landing width
 # met1 row pitch that keeps met1.space between two mcon landings (CS + 2 M1E tall)
 M1_ROW = r6(CS + 2 * M1E + M1S)
+# n strip width the TD's row plan is drawn above (see build: y_ft)
+TD_ROW_W = 1.0
 
 
 def sn(v):
@@ -138,7 +140,7 @@ def _td_plan(d, x):
 def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     d = sch(cell_name)
     S = lambda n, p=None, c=True, e=0.0: ("s", n, p or n, c, e)
-    items = [S("CKN"), ("g", "c0", "XMN0", "XMP0"), S("VGND", "VPWR"), ("g", "c1", "XMN1", "XMP1"), S("CK"),
+    items = [S("CKN"), ("g", "c0", "XMN0", "XMP0"), S("VGND", "VPWR"),
              ("b",),
              S("D"), ("g", "A", "XMN2", "XMP2"), S("N", e=EXTRA_PADS), ("g", "B", "XMN4", "XMP5"),
              S("F2", "F1", c=False, e=EXTRA_F), ("g", "C", "XMN5", "XMP4"), S("VGND", "VPWR", e=EXTRA_SHIFT),
@@ -166,14 +168,17 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
         g = Gen(layout, name, cell_name, items, wp_clk="XMP2")
     cell = g.cell
     w = r6(n_total * SITE)
-    g.clock_inverters("c0", "c1", 0, 2, "CLK")
+    g.clock_inverter("c0", 0, "CLK")
     g.clocked_pair("A", "B", 2)
     g.clock_lines()
-    g.inverter_core("A", "B", "C", "Dc", 3, 4, 7, "N")
+    g.inverter_core("A", "B", "C", "Dc", 2, 3, 6, "N")
     xe, _ = g.band_pad("E", "low", -SHIFT, "y")     # Q inverter gate: X2, on met1 below
 
     # ------------------------------------------------ TD rows (li1 / met1 centres)
-    y_ft = sn(YN0 + d["XMN14"][0] + 0.005 + LIS + LI_W / 2)   # FT row: li.space over the 1.0 strips' li1
+    # FT row: li.space over the stack strips' li1. The rows above it (X1/X2 chain, K, the
+    # met1 staircase X3 < X2 < NB < N, DYN) are planned for stack strips up to TD_ROW_W
+    # wide and stay there for narrower stacks (the pads' npc and li1 clearances hold).
+    y_ft = sn(YN0 + max(d["XMN14"][0], TD_ROW_W) + 0.005 + LIS + LI_W / 2)
     y_c = r6(y_ft + LI_W + LIS)                   # X1 / X2 li1 row of the chain, K row
     y_x3 = y_c                                    # met1 rows: X3, X2, NB, N (mcon landings at met1.space)
     y_x2 = r6(y_x3 + M1_ROW)
@@ -312,6 +317,7 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     # DYN top row: MP16 drain to MP14 drain; riser right of the X2 pad to the low line
     li_h(cell, x16r, xs[5], y_dyn)
     li_box(cell, x16r - CS / 2, y_dyn, x16r + CS / 2, YP1 - wp16 / 2)
+    li_box(cell, xs[5] - CS / 2, y_dyn, xs[5] + CS / 2, max(y_dyn, dyn_p[0] + CS))   # MP14 narrower than the row
     x_r = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
     mcon(cell, xs[5], y_dyn)
     m1_h(cell, xs[5], x_r + M1W / 2, y_dyn)
@@ -322,7 +328,7 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     m1(cell, xrail - CS / 2 - M1EE, y_lo - CS / 2 - M1E, x_r + M1W / 2, y_lo + CS / 2 + M1E)
 
     # ------------------------------------------------ N and NB from the latch
-    s4, s7 = g.s[4], g.s[7]
+    s7 = g.s[6]                                   # NB strip
     xn = r6(g.g["B"]["x"] + CS / 2 + M1EE + M1S + CS / 2 + M1EE + 0.05)   # right of the B jumper
     yn0 = r6(g.y_lo + CS / 2)
     mcon(cell, xn, yn0)
@@ -333,8 +339,8 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     m1_h(cell, s7["xc"], px[2], y_nb)
     label(cell, "li1_label", "NB", s7["xc"], y_nb)
     # pins of the latch
-    g.via_landing(*g.strip_pin("D", 3))
-    g.strip_pin("Q", 9, +1)
+    g.via_landing(*g.strip_pin("D", 2))
+    g.strip_pin("Q", 8, +1)
     g.finish()
     npc_pairs(cell)
     return cell

@@ -425,6 +425,28 @@ class Gen:
         self.mcon(st2["xc"], self.y_bot, "x")
         self.x2_pads.append(st2["xc"])
 
+    def clock_inverter(self, c0, s0, pin_net):
+        """One local clock inverter (the Razor latch: half the clock-buffer energy of
+        clock_inverters). The X2 line under the n-fets is the clock PIN net itself: c0's
+        input pad under the n-diff (shifted onto the s0 side, as in clock_inverters) carries an
+        mcon onto it. The pin is a second pad on c0's
+        gate in the low band row, shifted off the s0 strip's li1 (towards c0's rail strip,
+        whose li1 only runs to the rails), so no met1 covers it; X1 (c0's output) from the
+        p strip of s0 up to the X1 line as in clock_inverters."""
+        self.x1_pads, self.x2_pads = [], []
+        st0 = self.s[s0]
+        self.poly_v(self.g[c0]["x"], self.y_nt, self.y_pb)
+        self.vpass(s0)
+        xin = self.bot_pad(c0, -SHIFT, mcon=True)
+        self.x2_pads.append(xin)
+        xp, yp = self.band_pad(c0, "low", SHIFT, "y")
+        pad = (xp - CS / 2, yp - LIE, xp + CS / 2, yp + CS + LIE)
+        px, py = self.pin(pin_net, xp, yp + CS / 2, pad)
+        self.li_v(st0["xc"], st0["pli"][1] - CS, self.y_top + CS)
+        self.mcon(st0["xc"], self.y_top, "x")
+        self.x1_pads.append(st0["xc"])
+        return px, py
+
     def clock_lines(self):
         xs = self.x1_pads
         for x in xs:

@@ -53,6 +53,7 @@ class Gate:
     l: float
     wn: float
     wp: float
+    pre: float = 0.0        # extra width of the strip left of this gate (room for a pad)
 
 
 @dataclass
@@ -83,7 +84,7 @@ def _mid(a: Gate, b: Gate) -> float:
 
 
 def group_length(g: list[Gate]) -> float:
-    return r6(2 * END + sum(x.l for x in g) + sum(_mid(a, b) for a, b in zip(g, g[1:])))
+    return r6(2 * END + sum(x.l for x in g) + sum(_mid(a, b) + b.pre for a, b in zip(g, g[1:])))
 
 
 def stack_length(groups, breaks=None) -> float:
@@ -124,7 +125,7 @@ def draw(cell: db.Cell, x0: float, groups, n_nets, p_nets, breaks=None) -> Place
     for gi, g in enumerate(groups):
         xl = x
         for k, gate in enumerate(g):
-            w = END if k == 0 else _mid(g[k - 1], gate)
+            w = END if k == 0 else _mid(g[k - 1], gate) + gate.pre
             strips.append((x, x + w, g[k - 1] if k else None, gate))
             x = r6(x + w)
             pl.gates.append((x, r6(x + gate.l)))
