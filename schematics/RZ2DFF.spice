@@ -19,11 +19,11 @@ XMP22 DCKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * stage 1, CKN -> S1: slow rise (pull-up starved by XMP2)
 XMN23 S1 DCKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP23 S1 DCKN SP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.4
+XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
 * stage 2, S1 -> S2: slow fall (pull-down starved by XMN2)
 XMP25 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN24 S2 S1 SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.4
+XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
 * DC = NAND(CLK, S2), one finger
 XMN26 DC CLK DP1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN27 DP1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -54,8 +54,8 @@ XMP6 Q X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * TD delay chain NB -> X1 -> X2 -> X3
 XMN11 X1 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP11 X1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMN12 X2 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN12 X2 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN13 X3 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 X3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD pulse stacks DYN -> FT: (N, X2) for N rising, (NB, X3) for N falling

@@ -58,11 +58,11 @@ XMN5 F2 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * Cost: clock-to-Q two inverter delays longer (see the Liberty).
 XMN6 Q X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP6 Q X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-* TD delay chain NB -> X1 -> X2 -> X3
+* TD delay chain NB -> X1 -> X2 -> X3 (X2 drives the Q inverter, stack A and X3: wider)
 XMN11 X1 NB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP11 X1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMN12 X2 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN12 X2 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN13 X3 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 X3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD pulse stacks DYN -> FT: (N, X2) for N rising, (NB, X3) for N falling

@@ -53,7 +53,31 @@ def _m1(cell, x0, y0, x1, y1):
     box(cell, "met1", r6(min(x0, x1)), r6(min(y0, y1)), r6(max(x0, x1)), r6(max(y0, y1)))
 
 
+class _NoColumn(Exception):
+    pass
+
+
 def build(layout, name, sch_name=None):
+    """The NAND / inverter break grows by grid steps until the CLK pin finds a column."""
+    import klayout.db as db
+    for k in range(round(SITE / RULES.grid) + 1):
+        probe = db.Layout()
+        probe.dbu = layout.dbu
+        try:
+            _build(probe, name, sch_name, k * RULES.grid)
+        except _NoColumn:
+            continue
+        return _build(layout, name, sch_name, k * RULES.grid)
+    raise _NoColumn(f"{name}: no pin column for CLK")
+
+
+def _col(cands):
+    for k in cands:
+        return k
+    raise _NoColumn
+
+
+def _build(layout, name, sch_name, extra):
     d = sch(sch_name or name.split("_", 1)[1])
     g = lambda n, p: Gate(d[n][1], d[n][0], d[p][0])
     nf = 2 if "XMN6" in d else 1
@@ -77,7 +101,7 @@ def build(layout, name, sch_name=None):
     # CKN arm licon: poly.space + licon.enc_poly off inv0's gate, right of the c1 column
     arm = PS + RULES["licon.enc_poly"] + CS / 2 - (GSP + CS / 2)
     b2w = RULES.snap_up(max(RULES["diff.space"], arm + PAD_CLR - 2 * s_off))
-    breaks = [RULES["diff.space"], b2w]
+    breaks = [r6(RULES["diff.space"] + extra), b2w]
     length = stack_length(groups, breaks)
     n = sites_for(length)
     w = r6(n * SITE)
@@ -118,7 +142,7 @@ def build(layout, name, sch_name=None):
         poly_contact(cell, c0, y_mid, *G[ig], li="v")
         li_h(cell, b2, c0, y_mid)
         # pin on hi, right of DC's hi line
-        col = next(k for k in range(n) if b3 + PAD_CLR - 1e-9 <= pin_x(k) <= c0 - PAD_CLR + 1e-9)
+        col = _col(k for k in range(n) if b3 + PAD_CLR - 1e-9 <= pin_x(k) <= c0 - PAD_CLR + 1e-9)
         li_v(cell, pin_x(col), y_mid, y_hi)
         pin(cell, "CLK", col, hi)
     else:

@@ -193,10 +193,11 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     assert y_dyn + CS / 2 + M1E <= H - T("rail_width") / 2 - M1S + 1e-9
 
     L = 0.15
-    wn_c, wp_c = d["XMN11"][0], d["XMP11"][0]
+    chain_w = [(d[f"XMN{k}"][0], d[f"XMP{k}"][0]) for k in (11, 12, 13)]   # NB->X1, X1->X2, X2->X3
     # ------------------------------------------------ delay chain
     outs = []
     for i, a in enumerate(plan["chain"]):
+        wn_c, wp_c = chain_w[i]
         gxc = r6(a + END + L / 2)
         xr, xo = r6(a + END - GSP - CS / 2), r6(a + END + L + GSP + CS / 2)
         for row, wv in (("n", wn_c), ("p", wp_c)):
