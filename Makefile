@@ -1,22 +1,39 @@
 # Kitedge — SKY130 standard cells with Razor II flip-flops.
 #   make          install the project venv (.venv) and build the library into build/gds/
-#   make test     rebuild every cell from source and run every check (pytest, parallel)
+#   make test     rebuild every cell from source and run every check (pytest, parallel); prints
+#                 the shortfall list at the end
 # Capabilities, one target each:
 #   make rules       confirm each rule-table entry with Magic/KLayout -> reports/rules.md
 #   make primitives  primitive sweep (FETs, taps, guard rings, via stacks), both decks + extraction
-#   make signoff     per-cell DRC / LVS / extracted simulation, one job per cell (make -j)
+#   make signoff     per-cell DRC / LVS / extracted simulation, one job per cell (make -j); ends
+#                    with one line: cells passed / failed
 #   make views       regenerate lib/ (LEF, Liberty tt and ss)
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
+#   make mc          Razor II Monte Carlo, 200 samples per corner (the CI size)
+#   make mc-long     Razor II Monte Carlo, 1000 samples per corner -> reports/razor_mc.md
+#   make kitcompare  benchmark against sky130_fd_sc_hd -> reports/kit_compare.md
 #   make block       pipe8 with Razor II (RZ2DFF; RZ2DFFS+DCGEN) + libcover through ORFS, and pipe8 on
 #                    sky130hd; STA/DRC/LVS/sim -> reports/block.md
+# Records and release:
+#   make shortfall   print the shortfall list (shortfall.yaml): every figure not yet met
+#   make summary     the library's headline figures, from the generated reports -> reports/summary.md
+#   make times       table the run times the targets above recorded in build/times/ -> reports/times.md
+#   make release     tag v$(VERSION) with release notes; refuses while the shortfall list holds a row
+#                    (make release DRY_RUN=1: notes only, no tag)
 SHELL   := bash
 VENV    := .venv
 PY      := $(VENV)/bin/python
-JOBS    ?= $(shell nproc)
+# the core count: not `nproc`, which obeys the OMP_NUM_THREADS exported below (make passes
+# exported variables into $(shell)), so JOBS would always be 1
+JOBS    ?= $(shell getconf _NPROCESSORS_ONLN)
+export JOBS
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1   # one ngspice thread per job: make -j and pytest -n supply the parallelism
+# each capability records its wall and CPU time in build/times/<target>.json (`make times` tables them)
+TIMED    = $(PY) -m kitedge.timing run $@ --
 
-.PHONY: all venv library rules primitives signoff views tapspacing block test clean
+.PHONY: all venv library rules primitives signoff views tapspacing mc mc-long kitcompare block test \
+        shortfall summary times release clean
 all: library
 
 $(VENV)/.done: requirements.txt
@@ -26,43 +43,60 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 library: venv
-	$(PY) -m kitedge.build
+	$(TIMED) $(PY) -m kitedge.build
 
 rules: venv
-	$(PY) -m kitedge.checks.confirm_rules --jobs $(JOBS)
+	$(TIMED) $(PY) -m kitedge.checks.confirm_rules --jobs $(JOBS)
 
 primitives: venv
-	$(PY) -m pytest -n $(JOBS) tests/test_primitives.py
+	$(TIMED) $(PY) -m pytest -n $(JOBS) tests/test_primitives.py
 
 CELL_NAMES = $(shell $(PY) -c "from kitedge.cells import CELLS; print(' '.join(CELLS))" 2>/dev/null)
+SIGNOFF_STATUS = build/signoff/status
 signoff: venv
-	$(MAKE) -j$(JOBS) $(addprefix signoff-,$(CELL_NAMES))
+	@rm -rf $(SIGNOFF_STATUS) && mkdir -p $(SIGNOFF_STATUS)
+	@$(TIMED) $(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CELL_NAMES)); rc=$$?; \
+	  pass=$$(ls $(SIGNOFF_STATUS) | grep -c '\.pass$$'); fail=$$(ls $(SIGNOFF_STATUS) | grep '\.fail$$' | sed 's/\.fail$$//' | tr '\n' ' '); \
+	  echo "signoff: $$pass of $(words $(CELL_NAMES)) cells passed; failed: $${fail:-none}"; exit $$rc
 signoff-%: venv
-	@$(PY) -m kitedge.checks.signoff $*
+	@mkdir -p $(SIGNOFF_STATUS)
+	@if $(PY) -m kitedge.checks.signoff $*; then touch $(SIGNOFF_STATUS)/$*.pass; \
+	 else touch $(SIGNOFF_STATUS)/$*.fail; exit 1; fi
 
 views: venv
-	$(PY) -m kitedge.views.lef
-	$(PY) -m kitedge.views.liberty -j $(JOBS)
+	$(TIMED) bash -c '$(PY) -m kitedge.views.lef && $(PY) -m kitedge.views.liberty -j $(JOBS)'
 
 # Razor II Monte Carlo (tt_mm, ss_mm): CI size, and the long run committed as a report
 mc: venv
-	$(PY) -m kitedge.checks.razor_mc --samples 200
+	$(TIMED) $(PY) -m kitedge.checks.razor_mc --samples 200
 mc-long: venv
-	$(PY) -m kitedge.checks.razor_mc --samples 1000 --report reports/razor_mc.md
+	$(TIMED) $(PY) -m kitedge.checks.razor_mc --samples 1000 --report reports/razor_mc.md
 
 # Benchmark against sky130_fd_sc_hd (a report, not a pass mark)
 kitcompare: venv
-	$(PY) -m kitedge.checks.kit_compare -j $(JOBS)
+	$(TIMED) $(PY) -m kitedge.checks.kit_compare -j $(JOBS)
 
 tapspacing: venv
-	$(PY) -m kitedge.checks.latchup
+	$(TIMED) $(PY) -m kitedge.checks.latchup
 
 # KITEDGE_FLOPS=latchpair: registers as LATCHP pairs (bring-up while DFF D has no access point)
 block: library
-	NUM_CORES=2 $(PY) -m kitedge.flow.block --flops $${KITEDGE_FLOPS:-dff}
+	NUM_CORES=2 $(TIMED) $(PY) -m kitedge.flow.block --flops $${KITEDGE_FLOPS:-dff}
 
 test: venv
-	$(PY) -m pytest -n $(JOBS) tests
+	KITEDGE_PYTEST_TIMES=$(CURDIR)/build/times/pytest.json $(TIMED) $(PY) -m pytest -n $(JOBS) tests
+
+shortfall: venv
+	@$(PY) -m kitedge.shortfall
+
+summary: venv
+	$(PY) -m kitedge.summary
+
+times: venv
+	$(PY) -m kitedge.timing report
+
+release: venv
+	$(PY) -m kitedge.release $(if $(DRY_RUN),--dry-run)
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ import sys
 import klayout.db as db
 
 from .cells import CELLS, UnknownCell, build
-from .tools import BUILD
+from .tools import BUILD, cli
 
 GDS = BUILD / "gds"
 
@@ -56,4 +56,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main)

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -35,3 +36,44 @@ def tool(name: str) -> str:
     if not exe:
         raise ToolError(f"required tool '{name}' is not on PATH")
     return exe
+
+
+# The exceptions a user's input or set-up causes (as opposed to a bug), by class name: a
+# module run as `python -m` defines its classes a second time (as __main__), so they are
+# matched by name, not identity. ToolError (tool, $PDK_ROOT, kit file), UnknownCell,
+# RuleTableError, LibertyMissing (flow.prepare), ShortfallError.
+INPUT_ERRORS = {"ToolError", "UnknownCell", "RuleTableError", "LibertyMissing", "ShortfallError"}
+
+
+def check_cells(names) -> None:
+    """Raise the library's own UnknownCell message (which lists the valid cells) for the
+    first name that is not a cell; build() raises it before it builds anything."""
+    from .cells import CELLS, build
+    for n in names:
+        if n not in CELLS:
+            build(n)
+
+
+def cli(main, *, cells: bool = False):
+    """Run a module's main() as its command line and exit with its status. Bad input
+    (missing $PDK_ROOT or kit file, unknown cell, missing tool, malformed table or list)
+    gives one line on stderr naming it and exit status 2, not a traceback; a bug still
+    shows its traceback. cells=True: the positional arguments are cell names, checked
+    against the registry before anything runs."""
+    try:
+        if cells:
+            check_cells(a for a in sys.argv[1:] if not a.startswith("-"))
+        rc = main()
+    except FileNotFoundError as e:
+        name = e.filename if isinstance(e.filename, str) else ""
+        what = (f"required tool '{name}' is not on PATH" if name and os.sep not in name
+                else f"file not found: {name or e}")
+        print(f"error: {what}", file=sys.stderr)
+        sys.exit(2)
+    except Exception as e:  # noqa: BLE001 - narrowed just below, re-raised otherwise
+        if not any(c.__name__ in INPUT_ERRORS for c in type(e).__mro__):
+            raise
+        msg = e.args[0] if e.args else type(e).__name__
+        print(f"error: {' '.join(str(msg).split())}", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(rc or 0)

@@ -3,12 +3,29 @@
 ngspice's OpenMP model evaluation uses every core by default; with pytest-xdist
 running one session per core that oversubscribes the machine (one transient was
 measured going from 0.1 s to 26 s), so every simulation runs single-threaded.
+
+The shortfall list (shortfall.yaml, kitedge/shortfall.py) is the only way a test may be
+expected to fail: `@pytest.mark.shortfall("<row id>")`.
+- row in `rows`: the test must fail by an assertion (shown as xfailed, naming the row);
+  if it passes, it is reported FAILED until the row is moved to `met`; an error other
+  than an assertion stays an error (a broken test is not a shortfall);
+- row in `met`: the marker changes nothing, the test must pass;
+- an id in neither section, two shortfall markers, or a marker that disagrees with the
+  row's `test` field: the test fails at set-up naming the problem;
+- a malformed list stops the session before any test runs.
+The list is printed at the end of every session (also when it is empty).
 """
 import os
+import time
 
 os.environ["OMP_NUM_THREADS"] = "1"
 
-import pytest
+import json  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import pytest  # noqa: E402
+
+from kitedge import shortfall  # noqa: E402
 
 # Modules whose tests share an expensive module-scoped fixture (an MC run, the ORFS
 # block, a Liberty regeneration): all their tests go to one xdist worker
@@ -18,9 +35,129 @@ import pytest
 SHARED_FIXTURE_MODULES = {"test_flow", "test_kit_xor", "test_lef", "test_liberty",
                           "test_pin_access", "test_razor_ext"}
 
+ROW = pytest.StashKey[str]()
+PROBLEM = pytest.StashKey[str]()
 
-def pytest_collection_modifyitems(items):
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "shortfall(row_id): asserts a figure of the shortfall list "
+                            "(shortfall.yaml); expected to fail while the row is open")
+    try:
+        config._kitedge_shortfall = shortfall.load()
+    except shortfall.ShortfallError as e:
+        raise pytest.UsageError(f"shortfall list: {e}") from None
+    config._kitedge_t0 = time.time()
+    config._kitedge_tests = {}
+    config.pluginmanager.register(_Recorder(config), "kitedge-recorder")
+
+
+def _base(nodeid: str) -> str:
+    return nodeid.split("[", 1)[0]
+
+
+def _check(item, sf: shortfall.Shortfall) -> tuple[str | None, str | None]:
+    """(row id, problem) of one collected test."""
+    marks = list(item.iter_markers("shortfall"))
+    named_by = [e.id for e in (*sf.rows, *sf.met) if _base(item.nodeid) in e.tests or item.nodeid in e.tests]
+    if not marks:
+        if named_by:
+            return None, (f"shortfall row '{named_by[0]}' names this test, but it has no "
+                          f"@pytest.mark.shortfall('{named_by[0]}')")
+        return None, None
+    if len(marks) > 1:
+        return None, "more than one shortfall marker"
+    m = marks[0]
+    if len(m.args) != 1 or m.kwargs or not isinstance(m.args[0], str):
+        return None, "shortfall marker takes exactly one row id"
+    rid = m.args[0]
+    if rid not in sf.open_ids | sf.met_ids:
+        return None, (f"unknown shortfall row id '{rid}' (not in {sf.path.name}; open: "
+                      f"{', '.join(sorted(sf.open_ids)) or 'none'})")
+    if named_by != [rid]:
+        return None, (f"shortfall row '{rid}' does not name this test in its 'test' field "
+                      f"({', '.join(sf.tests_of(rid)) or 'empty'})")
+    return rid, None
+
+
+def pytest_collection_modifyitems(config, items):
+    sf = config._kitedge_shortfall
     for it in items:
         mod = it.module.__name__.rsplit(".", 1)[-1]
         if mod in SHARED_FIXTURE_MODULES:
             it.add_marker(pytest.mark.xdist_group(mod))
+        rid, problem = _check(it, sf)
+        if problem:
+            it.stash[PROBLEM] = problem
+        elif rid in sf.open_ids:
+            it.stash[ROW] = rid
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    if PROBLEM in item.stash:
+        pytest.fail(f"[shortfall] {item.stash[PROBLEM]}", pytrace=False)
+
+
+@pytest.hookimpl(wrapper=True)
+def pytest_runtest_makereport(item, call):
+    rep = yield
+    rid = item.stash.get(ROW, None)
+    if rid is None or rep.when != "call":
+        return rep
+    if rep.failed and call.excinfo is not None and call.excinfo.errisinstance(AssertionError):
+        rep.outcome = "skipped"
+        rep.wasxfail = f"shortfall row '{rid}': figure not yet met"
+    elif rep.passed:
+        rep.outcome = "failed"
+        rep.longrepr = (f"[shortfall] {item.nodeid} passed while row '{rid}' is open in "
+                        f"{item.config._kitedge_shortfall.path.name}: the figure is met; move the row "
+                        "to 'met' (the test must then keep passing)")
+    return rep
+
+
+def _record(config, report):
+    t = config._kitedge_tests.setdefault(report.nodeid, {"seconds": 0.0, "outcome": "passed"})
+    t["seconds"] = round(t["seconds"] + report.duration, 2)
+    if getattr(report, "wasxfail", None):
+        t["outcome"] = "xfailed"
+    elif report.failed:
+        t["outcome"] = "failed" if report.when == "call" else "error"
+
+
+class _Recorder:
+    """Per-test durations and outcomes as the reports arrive (on the xdist controller too)."""
+    def __init__(self, config):
+        self.config = config
+
+    def pytest_runtest_logreport(self, report):
+        _record(self.config, report)
+
+
+def pytest_terminal_summary(terminalreporter, config):
+    sf = config._kitedge_shortfall
+    tr = terminalreporter
+    tr.write_sep("=", "shortfall list")
+    for line in shortfall.render(sf):
+        tr.write_line(line)
+    seen = {n: t["outcome"] for n, t in config._kitedge_tests.items()}
+    for r in sf.rows:
+        runs = [f"{n}: {o}" for n, o in seen.items() if _base(n) in r.tests or n in r.tests]
+        if runs:
+            tr.write_line(f"  this run, {r.id}: " + "; ".join(runs))
+    _write_times(config)
+
+
+def _write_times(config):
+    """The per-test durations of this session for `make times` (only when the Makefile
+    asks: KITEDGE_PYTEST_TIMES names the record)."""
+    dest = os.environ.get("KITEDGE_PYTEST_TIMES")
+    if not dest or hasattr(config, "workerinput"):
+        return
+    from kitedge.timing import _commit
+    rec = {"command": "pytest " + " ".join(config.invocation_params.args),
+           "wall_s": round(time.time() - config._kitedge_t0, 1),
+           "workers": getattr(config.option, "numprocesses", None) or 1,
+           "started": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(config._kitedge_t0)),
+           "commit": _commit(), "tests": config._kitedge_tests}
+    Path(dest).parent.mkdir(parents=True, exist_ok=True)
+    Path(dest).write_text(json.dumps(rec, indent=1))

@@ -11,13 +11,13 @@ import math
 import os
 import sys
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from kitedge.charz.spec import CELLS, CORNERS, SLEWS
+from kitedge.tools import tool
 from kitedge.views import liberty as L
 
 REPO = Path(__file__).resolve().parent.parent
@@ -52,9 +52,7 @@ def within(committed: float, sim: float) -> bool:
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_opensta_reads(corner, tmp_path):
-    sta = shutil.which("sta")
-    if not sta:
-        pytest.skip("OpenSTA not on PATH")
+    sta = tool("sta")   # a missing tool is an error, never a skip (shortfall list: tests/conftest.py)
     cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
                         env={**os.environ, "LIB": str(L.lib_path(corner))},
                         capture_output=True, text=True, timeout=120)
@@ -226,9 +224,7 @@ def test_opensta_razor_paths(tmp_path):
     """OpenSTA times a DCGEN -> RZ2DFFS -> ERRSYNC netlist: CLK->DC arrives from the clock's
     rising edge, DC->ERR and the ERRSYNC setup are checked, and the RZ2DFF window hold
     shows up as a hold check on the rising edge."""
-    sta = shutil.which("sta")
-    if not sta:
-        pytest.skip("OpenSTA not on PATH")
+    sta = tool("sta")   # a missing tool is an error, never a skip (shortfall list: tests/conftest.py)
     cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "razor_sta.tcl")],
                         env={**os.environ, "LIB": str(L.lib_path("tt_025C_1v80")),
                              "NETLIST": str(CASES / "razor_sta.v")},

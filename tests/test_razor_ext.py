@@ -133,8 +133,7 @@ def test_seu_damaged_q_from_nb_caught():
 # (latch transparent) leave N part-way back with no flag; Q stays correct. Measured and
 # explained in reports/razor_seu.md; the issue stays open. strict: the day the design
 # closes the hole this xfail turns into a failure and must be removed.
-@pytest.mark.xfail(strict=True, reason="issue 5 open: strikes near DC re-enable leave N "
-                   "part-way back without a flag (reports/razor_seu.md)")
+@pytest.mark.shortfall("seu-every-strike-detected-or-benign")
 def test_seu_every_strike_detected_or_benign(seu):
     bad = razor_seu.undetected(seu)
     assert not bad, bad

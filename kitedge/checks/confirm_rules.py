@@ -26,7 +26,7 @@ from pathlib import Path
 
 
 from ..rules import RULES, RuleTable
-from ..tools import BUILD, REPO, ToolError
+from ..tools import BUILD, REPO, ToolError, cli
 from . import klayout_deck
 from .magic import run_tcl
 from .rule_patterns import PITCH, ROW, Gen, Pattern, build_gds, patterns
@@ -201,15 +201,15 @@ REMOVED = [
 ]
 
 
-def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
+def write_report(data: dict, path: Path = REPORT):
+    """reports/rules.md. No wall time: it changes every run (build/rules/results.json keeps
+    it; `make times` tables it in reports/times.md)."""
     e = data["entries"]
     by = {c: [n for n, r in e.items() if r["checker"] == c] for c in ("magic", "klayout", "lydrc", "none")}
     conf = {c: sum(e[n]["confirmed"] for n in by[c]) for c in by}
     failing = [n for n, r in e.items() if not r["ok"]]
     lines = [
         "# Rule table confirmation (`make rules`)",
-        "",
-        f"Measured: {wall or '(not measured)'}; confirm run itself {data['seconds']} s with --jobs {data['jobs']}.",
         "",
         f"{len(e)} entries. Confirmed both ways (clean at the value, flagged one grid step into violation: "
         "0.005 um; area: long side one step shorter):",
@@ -312,11 +312,10 @@ def write_report(data: dict, path: Path = REPORT, wall: str | None = None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--wall", help="measured wall time text to put at the top of the report")
     a = ap.parse_args(argv)
     t0 = time.time()
     data = confirm(a.jobs)
-    write_report(data, wall=a.wall or f"{time.time() - t0:.1f} s wall for the confirm run (--jobs {a.jobs})")
+    write_report(data)
     e = data["entries"]
     bad = [n for n, r in e.items() if not r["ok"]]
     counts = ", ".join(f"{c} {sum(r['confirmed'] for r in e.values() if r['checker'] == c)}/"
@@ -329,4 +328,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    cli(main)

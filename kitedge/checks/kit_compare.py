@@ -60,7 +60,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from ..tools import BUILD, REPO, pdk_file, tool
+from ..tools import BUILD, REPO, cli, pdk_file, tool
 
 KIT = "sky130_fd_sc_hd__"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
@@ -670,4 +670,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main)

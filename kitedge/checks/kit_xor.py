@@ -52,7 +52,7 @@ from functools import lru_cache
 
 import klayout.db as db
 
-from ..tools import pdk_file
+from ..tools import cli, pdk_file
 
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 LAYERS = {"diff": ((65, 20), (65, 44)), "poly": ((66, 20),), "met1": ((68, 20),)}
@@ -273,4 +273,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main)

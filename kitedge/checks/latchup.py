@@ -9,7 +9,6 @@ to p-tap), LU.3 (p-diff to n-tap) and nwell.4.
 """
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -17,7 +16,7 @@ import klayout.db as db
 from ..rules import RULES
 from ..cells import build
 from ..template import H, SITE, T, box, frame, width_of
-from ..tools import BUILD
+from ..tools import BUILD, cli
 from . import magic
 
 LU_RULES = ("(LU.2)", "(LU.3)", "(nwell.4)")
@@ -67,7 +66,11 @@ def longest_gap(lo: int = 1, hi: int = 200) -> int:
     return lo
 
 
-if __name__ == "__main__":
+def main() -> int:
     n = longest_gap()
     print(f"longest clean gap: {n} sites = {n * SITE:.2f} um; one site more is flagged")
-    sys.exit(0)
+    return 0
+
+
+if __name__ == "__main__":
+    cli(main)

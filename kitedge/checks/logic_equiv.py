@@ -20,7 +20,7 @@ from bisect import bisect_left
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..tools import BUILD, REPO, ToolError, pdk_file, tool
+from ..tools import BUILD, REPO, ToolError, check_cells, cli, pdk_file, tool
 from .extracted import subckt_ports  # noqa: F401 (re-exported for callers)
 from .stimuli import STIMULI, Stimulus, check_times
 
@@ -244,7 +244,7 @@ def compare(cell: str, netlist_path, subckt_name: str | None = None, corner: str
     return res
 
 
-if __name__ == "__main__":
+def main() -> int:
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
@@ -252,6 +252,11 @@ if __name__ == "__main__":
     ap.add_argument("--subckt")
     ap.add_argument("--corner", default="tt")
     a = ap.parse_args()
+    check_cells([a.cell])
     r = compare(a.cell, a.netlist or REPO / "schematics" / f"{a.cell}.spice", a.subckt, a.corner)
     print(r.summary())
-    raise SystemExit(0 if r.passed else 1)
+    return 0 if r.passed else 1
+
+
+if __name__ == "__main__":
+    cli(main)

@@ -38,7 +38,7 @@ import time
 from pathlib import Path
 
 from ..cells import CELLS, PREFIX
-from ..tools import REPO, pdk_file, tool
+from ..tools import REPO, cli, pdk_file, tool
 from ..views import lef as lefv
 
 PLATFORM = REPO / "kitedge" / "flow" / "platform"
@@ -219,4 +219,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main)

@@ -20,7 +20,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import CELLS, PREFIX, build
-from ..tools import BUILD, REPO, pdk_file, tool
+from ..tools import BUILD, REPO, cli, pdk_file, tool
 from . import klayout_deck, lvs as netgen, magic
 from .extracted import subckt_devices, subckt_ports
 from .rows import abutment_array, between_taps
@@ -170,4 +170,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main, cells=True)

@@ -13,10 +13,9 @@ from __future__ import annotations
 
 import os
 import re
-import sys
 from pathlib import Path
 
-from kitedge.tools import BUILD, REPO
+from kitedge.tools import BUILD, REPO, cli
 
 RUN = BUILD / "flow" / "platform"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -77,8 +76,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except LibertyMissing as e:
-        print(f"ERROR {e}", file=sys.stderr)
-        sys.exit(2)
+    cli(main)

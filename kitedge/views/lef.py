@@ -43,7 +43,7 @@ import klayout.db as db
 from ..cells import CELLS, PREFIX, build
 from ..rules import RULES
 from ..template import H, SITE, T
-from ..tools import REPO, pdk_file, tool
+from ..tools import REPO, cli, pdk_file, tool
 
 LIB = REPO / "lib"
 CELL_LEF = LIB / "kitedge.lef"
@@ -566,4 +566,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main)

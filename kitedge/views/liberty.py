@@ -24,7 +24,7 @@ from ..charz import comb, razor, seq
 from ..charz.netlist import has_layout, netlist
 from ..charz.ngspice import Session
 from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, DC_PULSE, RZ_HIGH, SLEWS, Cell
-from ..tools import BUILD, REPO
+from ..tools import BUILD, REPO, cli
 
 LIB_DIR = REPO / "lib"
 WORK = BUILD / "liberty"
@@ -467,7 +467,7 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    cli(main)
 
 
 # ------------------------------------------------------------- reading back (tests)

@@ -1,0 +1,2 @@
+# expect: cannot read the shortfall list
+rows: [ {id: a-figure, goal: g

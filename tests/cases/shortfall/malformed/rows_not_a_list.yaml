@@ -1,0 +1,3 @@
+# expect: 'rows' must be a list
+rows:
+  id: a-figure
