@@ -41,8 +41,10 @@ def tool(name: str) -> str:
 # The exceptions a user's input or set-up causes (as opposed to a bug), by class name: a
 # module run as `python -m` defines its classes a second time (as __main__), so they are
 # matched by name, not identity. ToolError (tool, $PDK_ROOT, kit file), UnknownCell,
-# RuleTableError, LibertyMissing (flow.prepare), ShortfallError.
-INPUT_ERRORS = {"ToolError", "UnknownCell", "RuleTableError", "LibertyMissing", "ShortfallError"}
+# RuleTableError, LibertyMissing (flow.prepare), ShortfallError, ReportFormatError (summary),
+# ReleaseError.
+INPUT_ERRORS = {"ToolError", "UnknownCell", "RuleTableError", "LibertyMissing", "ShortfallError",
+                "ReportFormatError", "ReleaseError"}
 
 
 def check_cells(names) -> None:
@@ -77,3 +79,4 @@ def cli(main, *, cells: bool = False):
         print(f"error: {' '.join(str(msg).split())}", file=sys.stderr)
         sys.exit(2)
     sys.exit(rc or 0)
+

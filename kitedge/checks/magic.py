@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -83,4 +84,33 @@ def extract(gds: Path, top: str, workdir: Path, parasitics: bool = False) -> Pat
     cp = run_tcl(EXTRACT_TCL.format(gds=gds, top=top, work=work, out=out, parasitic=par), work)
     if not out.exists():
         raise ToolError(f"Magic extraction of {gds}:{top} wrote no netlist:\n{cp.stdout[-2000:]}")
+    canonical_caps(out)
     return out
+
+
+def canonical_caps(sp: Path) -> None:
+    """Sort each run of parasitic capacitor lines by their nets and value, in place (the
+    names C0, C1, ... stay where they were).
+
+    Magic writes the same capacitors in an order that changes from run to run (three
+    extractions of LATCHP: three orders of the same 50 lines; every other line equal). The
+    order follows its memory layout: with address randomisation off the order repeats.
+    ngspice sums in netlist order, so the simulated figures then differ in the 6th-7th
+    digit (LATCHP tt: 147 of 1268 measurements), and a Liberty figure printed to 6 digits
+    that sits on a rounding boundary flips (D&G&Q leakage 0.402318 / 0.402319). Sorted,
+    one layout gives one netlist and one set of figures."""
+    lines = sp.read_text().splitlines()
+    cap = re.compile(r"^C\d+\s")
+    i = 0
+    while i < len(lines):
+        if not cap.match(lines[i]):
+            i += 1
+            continue
+        j = i
+        while j < len(lines) and cap.match(lines[j]):
+            j += 1
+        names = [l.split(None, 1)[0] for l in lines[i:j]]       # kept in place: C0, C1, ...
+        body = sorted(l.split(None, 1)[1] for l in lines[i:j])
+        lines[i:j] = [f"{n} {b}" for n, b in zip(names, body)]
+        i = j
+    sp.write_text("\n".join(lines) + "\n")
