@@ -201,3 +201,50 @@ def test_deselect_scan_catches_options(tmp_path):
     (tmp_path / "pytest.ini").write_text("[pytest]\naddopts = -ra --deselect tests/test_x.py::test_y\n")
     (tmp_path / "Makefile").write_text("test:\n\tpytest -n 2 -k 'not slow' tests\nother:\n\techo -k\n")
     assert scan_repo(tmp_path) == {"pytest.ini": [(2, "--deselect")], "Makefile": [(2, "-k")]}
+
+
+# ------------------------------------------------------------------ make release (item 8)
+def _tags() -> str:
+    return subprocess.run(["git", "tag", "-l"], cwd=REPO, capture_output=True, text=True).stdout
+
+
+def test_release_refuses_while_the_list_holds_rows(tmp_path):
+    listing = CASES / "session" / "list.yaml"
+    rows = shortfall.load(listing).rows
+    before = _tags()
+    cp = subprocess.run([sys.executable, "-m", "kitedge.release", "--dry-run", "--notes", str(tmp_path / "n.md")],
+                        capture_output=True, text=True, env=_env(KITEDGE_SHORTFALL=str(listing)))
+    lines = cp.stderr.strip().splitlines()
+    assert cp.returncode == 1 and len(lines) == len(rows), cp.stderr
+    assert [l.split(":")[1].strip() for l in lines] == [f"shortfall row {r.id}" for r in rows]
+    assert not (tmp_path / "n.md").exists() and _tags() == before
+
+
+def test_release_refuses_through_make(tmp_path):
+    """`make release` itself (not only the module) refuses with the committed list."""
+    env = {k: v for k, v in _env().items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    sf = shortfall.load(shortfall.DEFAULT)
+    cp = subprocess.run(["make", "-s", "release", "DRY_RUN=1"], cwd=REPO, capture_output=True, text=True, env=env)
+    if sf.rows:
+        assert cp.returncode != 0 and all(f"shortfall row {r.id}:" in cp.stderr for r in sf.rows), cp.stderr
+    else:
+        assert cp.returncode == 0, cp.stderr
+
+
+def test_release_dry_run_proceeds_on_an_empty_list(tmp_path):
+    before = _tags()
+    notes = tmp_path / "notes.md"
+    cp = subprocess.run([sys.executable, "-m", "kitedge.release", "--dry-run", "--notes", str(notes)],
+                        capture_output=True, text=True, env=_env(KITEDGE_SHORTFALL=str(CASES / "session" / "empty.yaml")))
+    assert cp.returncode == 0, cp.stderr
+    assert "dry run: would tag v" in cp.stdout and _tags() == before
+    text = notes.read_text()
+    version = (REPO / "VERSION").read_text().strip()
+    assert text.startswith(f"# Kitedge v{version}")
+    # the figures come from the generated reports, as reports/summary.md has them
+    from kitedge import summary
+    for section in ("## Against sky130_fd_sc_hd", "## Razor II", "## Rule table", "## Blocks"):
+        assert section in text
+    for line in summary.OUT.read_text().splitlines():
+        if line.startswith("| key-arc delay") or line.startswith("| area DFF"):
+            assert line in text

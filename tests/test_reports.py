@@ -1,0 +1,135 @@
+"""Figures live in generated reports, and the targets do what the README says.
+
+* README.md quotes no measured figure: every number with a unit is a template dimension
+  (kitedge/template/template.yaml), the rule grid or the kit's row height; a damaged
+  README with a hand-typed figure is caught;
+* reports/summary.md is what `python -m kitedge.summary` writes from the reports now;
+* committed reports carry no machine path and no per-run wall time of a normal run
+  (make test / block / rules / views);
+* the Makefile: JOBS is the core count although OMP_NUM_THREADS=1 is exported (GNU
+  nproc obeys it); every target the README names is in the header and in .PHONY.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from kitedge import summary
+from kitedge.tools import REPO
+
+UNIT = r"(ns|ps|fs|fJ|pJ|nJ|nW|uW|mW|um\^2|um²|um2|um|nm|mm|%|min|s|h|fC|fF|pF|V|mV|C|MHz|GHz|x)"
+FIGURE = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)(?:\s*(?:-|to)\s*\d+(?:\.\d+)?)?\s?" + UNIT + r"(?![\w^²])")
+
+
+def structural_numbers() -> dict[tuple[float, str], str]:
+    """(number, unit) pairs the README may quote: design parameters, not measurements. The
+    template's lengths (its float entries, um) may also appear in a product (0.46 x 4.08)."""
+    t = yaml.safe_load((REPO / "kitedge/template/template.yaml").read_text())
+    ok = {}
+    for k, v in t.items():
+        if isinstance(v, float):
+            ok[(v, "um")] = ok[(v, "x")] = f"template.yaml {k}"
+    rules = yaml.safe_load((REPO / "kitedge/rules/sky130.yaml").read_text())
+    ok[(float(rules["grid"]), "um")] = "rule table grid"
+    ok[(2.72, "um")] = "the kit's sky130_fd_sc_hd row height (its tech LEF), a kit parameter"
+    return ok
+
+
+def hand_figures(text: str) -> list[tuple[int, str]]:
+    ok = structural_numbers()
+    return [(i, m.group(0)) for i, line in enumerate(text.splitlines(), 1)
+            for m in FIGURE.finditer(line) if (float(m.group(1)), m.group(2)) not in ok]
+
+
+def test_readme_quotes_no_measured_figure():
+    assert hand_figures((REPO / "README.md").read_text()) == []
+
+
+def test_readme_scan_catches_a_hand_typed_figure():
+    damaged = (REPO / "README.md").read_text() + (
+        "\nOur INV_X1 leaks 0.51 nW; DFF 28.15 um^2 vs 20.02, 1.41x; CLK->Q 0.361 ns;"
+        " make test took 23 min 28 s; 18 of 160 (12 %).\n")
+    found = [f for _, f in hand_figures(damaged)]
+    assert found == ["0.51 nW", "28.15 um^2", "1.41x", "0.361 ns", "23 min", "28 s", "12 %"], found
+
+
+def test_summary_is_regenerated():
+    assert summary.OUT.read_text() == summary.render(), "reports/summary.md is stale: run `make summary`"
+
+
+def test_summary_refuses_a_report_without_its_table(tmp_path, monkeypatch):
+    for f in (REPO / "reports").glob("*.md"):
+        (tmp_path / f.name).write_text(f.read_text())
+    (tmp_path / "kit_compare.md").write_text("# Kitedge against sky130_fd_sc_hd\n\nno tables\n")
+    monkeypatch.setattr(summary, "REPORTS", tmp_path)
+    with pytest.raises(summary.ReportFormatError, match="kit_compare.md: no table under 'Area, width"):
+        summary.render()
+
+
+MACHINE_PATH = re.compile(r"(?<![\w.])/(?:work|tmp|home|root|opt|usr|mnt|var)/")
+RUN_TIME = re.compile(r"(?i)\b(run time|wall time|wall\b|total `make \w+` time|s wall)")
+# reports written by a normal run: make test / block / rules / views / kitcompare
+NORMAL_RUN_REPORTS = ("block.md", "rules.md", "kit_compare.md", "summary.md")
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in (REPO / "reports").glob("*.md")))
+def test_report_has_no_machine_path(name):
+    text = (REPO / "reports" / name).read_text()
+    assert not MACHINE_PATH.search(text), MACHINE_PATH.search(text).group(0)
+
+
+@pytest.mark.parametrize("name", NORMAL_RUN_REPORTS)
+def test_normal_run_report_has_no_run_time(name):
+    hits = [l for l in (REPO / "reports" / name).read_text().splitlines() if RUN_TIME.search(l)]
+    assert hits == [], hits
+
+
+def test_report_scans_catch_damage():
+    assert MACHINE_PATH.search("Liberty: /work/main/lib/kitedge_tt_025C_1v80.lib")
+    assert not MACHINE_PATH.search("Liberty: lib/kitedge_tt_025C_1v80.lib; patterns build/rules/patterns.gds")
+    assert RUN_TIME.search("Measured: 18.3 s wall for the confirm run (--jobs 2)")
+    assert RUN_TIME.search("Run time 37 s. Method: see the docstring")
+    assert RUN_TIME.search("| run time ORFS (s) | 348 |")
+
+
+# ------------------------------------------------------------------ Makefile
+def _make(*args: str, **env) -> subprocess.CompletedProcess:
+    clean = {k: v for k, v in os.environ.items() if k not in ("JOBS", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "-n", *args], cwd=REPO, capture_output=True, text=True, timeout=60,
+                          env={**clean, **env})
+
+
+def test_jobs_is_the_core_count():
+    cores = os.sysconf("SC_NPROCESSORS_ONLN")
+    cp = _make("test", OMP_NUM_THREADS="1")
+    assert f"pytest -n {cores} tests" in cp.stdout, cp.stdout + cp.stderr
+    assert "pytest -n 2 tests" in _make("test", "JOBS=2").stdout
+
+
+def readme_targets() -> set[str]:
+    text = (REPO / "README.md").read_text()
+    return set(re.findall(r"`make ([a-z][\w-]*)", text)) | set(re.findall(r"^\s+make ([a-z][\w-]*)", text, re.M))
+
+
+def test_makefile_lists_every_readme_target():
+    mk = (REPO / "Makefile").read_text()
+    header = "\n".join(l for l in mk.splitlines() if l.startswith("#"))
+    phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", mk, re.M | re.S).group(1).replace("\\\n", " ").split())
+    targets = readme_targets()
+    assert {"mc", "mc-long", "kitcompare", "release", "test", "block"} <= targets
+    for t in sorted(targets):
+        assert t in phony, f"make {t}: not in .PHONY"
+        assert re.search(rf"make {re.escape(t)}\b", header), f"make {t}: not in the Makefile header"
+        assert re.search(rf"^{re.escape(t)}:", mk, re.M), f"make {t}: no such target"
+
+
+def test_makefile_check_catches_a_missing_target(tmp_path):
+    mk = (REPO / "Makefile").read_text().replace(" kitcompare ", " ", 1)
+    phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", mk, re.M | re.S).group(1).replace("\\\n", " ").split())
+    assert "kitcompare" in readme_targets() and "kitcompare" not in phony
