@@ -133,3 +133,20 @@ def test_makefile_check_catches_a_missing_target(tmp_path):
     mk = (REPO / "Makefile").read_text().replace(" kitcompare ", " ", 1)
     phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", mk, re.M | re.S).group(1).replace("\\\n", " ").split())
     assert "kitcompare" in readme_targets() and "kitcompare" not in phony
+
+
+# ------------------------------------------------------------------ timing records
+def test_timing_records_and_reports(tmp_path):
+    """`kitedge.timing run` records wall/CPU/exit status and passes the status on; `report`
+    tables the records, a failed run marked, a target without a record said so."""
+    env = {**os.environ, "PYTHONPATH": str(REPO), "KITEDGE_BUILD": str(tmp_path), "JOBS": "2"}
+    ok = subprocess.run([sys.executable, "-m", "kitedge.timing", "run", "rules", "--", "sleep", "0.3"], env=env)
+    bad = subprocess.run([sys.executable, "-m", "kitedge.timing", "run", "views", "--", "false"], env=env)
+    assert ok.returncode == 0 and bad.returncode == 1
+    out = tmp_path / "times.md"
+    subprocess.run([sys.executable, "-m", "kitedge.timing", "report", "--out", str(out)], env=env, check=True)
+    rows = {l.split("|")[1].strip(): l for l in out.read_text().splitlines() if l.startswith("| `make")}
+    assert "`sleep 0.3`" in rows["`make rules`"] and "| 0 s |" in rows["`make rules`"] and "| 2 |" in rows["`make rules`"]
+    assert "FAILED, exit 1" in rows["`make views`"]
+    assert "not measured in this checkout" in rows["`make block`"]
+    assert not MACHINE_PATH.search(out.read_text())

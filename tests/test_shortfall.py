@@ -15,6 +15,7 @@
 from __future__ import annotations
 
 import ast
+import json
 import os
 import re
 import shutil
@@ -86,14 +87,14 @@ def test_cli_prints_list_and_refuses_a_malformed_one(tmp_path):
 
 
 # ------------------------------------------------------------------ pytest sessions
-def _session(tmp_path: Path, listing: Path, *args: str) -> tuple[int, dict[str, str], str]:
+def _session(tmp_path: Path, listing: Path, *args: str, **env: str) -> tuple[int, dict[str, str], str]:
     (tmp_path / "tests").mkdir()
     shutil.copy(REPO / "tests" / "conftest.py", tmp_path / "tests" / "conftest.py")
     shutil.copy(CASES / "session" / "case_tests.py", tmp_path / "tests" / "test_case.py")
     (tmp_path / "pytest.ini").write_text("[pytest]\n")
     cp = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-rA", "tests", *args],
                         cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                        env=_env(KITEDGE_SHORTFALL=str(listing)))
+                        env=_env(KITEDGE_SHORTFALL=str(listing), **env))
     out = cp.stdout + cp.stderr
     status = {}
     for m in re.finditer(r"^(PASSED|FAILED|ERROR|XFAIL|XPASS|SKIPPED) tests/test_case\.py::(\w+)", out, re.M):
@@ -102,7 +103,8 @@ def _session(tmp_path: Path, listing: Path, *args: str) -> tuple[int, dict[str, 
 
 
 def test_session_outcomes(tmp_path):
-    rc, st, out = _session(tmp_path, CASES / "session" / "list.yaml")
+    times = tmp_path / "times" / "pytest.json"
+    rc, st, out = _session(tmp_path, CASES / "session" / "list.yaml", KITEDGE_PYTEST_TIMES=str(times))
     assert st == {
         "test_plain": "PASSED",
         "test_figure_not_met": "XFAIL",                     # open row, fails: expected
@@ -126,6 +128,10 @@ def test_session_outcomes(tmp_path):
     for rid in ("figure-not-met", "figure-now-met", "figure-no-test"):
         assert f"- {rid}" in tail
     assert "this run, figure-not-met: tests/test_case.py::test_figure_not_met: xfailed" in tail
+    # every test's duration and outcome recorded for `make times`
+    rec = json.loads(times.read_text())["tests"]
+    assert {n.split("::")[1]: t["outcome"] for n, t in rec.items()} == {
+        k: {"PASSED": "passed", "FAILED": "failed", "ERROR": "error", "XFAIL": "xfailed"}[v] for k, v in st.items()}
 
 
 def test_session_prints_an_empty_list(tmp_path):
