@@ -102,9 +102,11 @@ def _session(tmp_path: Path, listing: Path, *args: str, **env: str) -> tuple[int
     return cp.returncode, status, out
 
 
-def test_session_outcomes(tmp_path):
+@pytest.mark.parametrize("workers", ["0", "2"])
+def test_session_outcomes(tmp_path, workers):
+    """In one process and under pytest-xdist (as `make test` runs)."""
     times = tmp_path / "times" / "pytest.json"
-    rc, st, out = _session(tmp_path, CASES / "session" / "list.yaml", KITEDGE_PYTEST_TIMES=str(times))
+    rc, st, out = _session(tmp_path, CASES / "session" / "list.yaml", "-n", workers, KITEDGE_PYTEST_TIMES=str(times))
     assert st == {
         "test_plain": "PASSED",
         "test_figure_not_met": "XFAIL",                     # open row, fails: expected
