@@ -14,7 +14,8 @@ extraction.
 Needs on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad, sta, yosys; `$PDK_ROOT`
 with `sky130A`; `$FLOW_HOME` (OpenROAD-flow-scripts' flow/) for `make block`. A missing tool,
 kit or cell name gives one line naming it and a non-zero exit, from every `python -m kitedge...`
-command. `.ci/run` runs `make test`. The Makefile's header lists every target.
+command (the Razor checks razor_mc/razor_seu/razor_bank, being redesigned, not yet).
+`.ci/run` runs `make test`. The Makefile's header lists every target.
 
 **Where the figures are.** The README quotes no measured figure: every one lives in a
 generated report under `reports/`, written by the command named in its header.
@@ -38,6 +39,7 @@ exists (`tests/test_shortfall.py` asserts it).
 | `kitedge/template/` | `template.yaml` (12 tracks x 0.34 = 4.08 um, site 0.46, met1 rails 0.48, nwell/implant edge 2.04, tap spacing) and `frame()` |
 | `kitedge/primitives/` | fingered FETs, substrate/well taps, guard rings, via stacks: functions writing static cells |
 | `kitedge/cells/` | one generator per cell family; `CELLS` is the registry |
+| `kitedge/*.py` | `build`, `shortfall` (the list's loader), `summary`, `timing` (run-time records), `release`; `tools` (where tools lie, the one-line error of every command) |
 | `kitedge/views/` | LEF and Liberty writers |
 | `kitedge/checks/` | Magic DRC/extraction, kit KLayout deck, netgen LVS, ngspice-vs-Icarus, sign-off, rule confirmation, latch-up tap spacing |
 | `schematics/`, `verilog/` | hand-written SPICE subckts and Verilog models, one file per cell |
