@@ -9,13 +9,11 @@ Designs: kitedge/flow/designs/src/pipe8.v (8-bit input register, add/sub/and/xor
 - **sky130hd**: pipe8 on the kit's library (no Razor cells: plain flops)
 - **kitedge_cover**: libcover.v
 
-Registers other than the Razor ones: **dff**. Liberty: /work/main/lib/kitedge_tt_025C_1v80.lib / /work/main/lib/kitedge_ss_100C_1v60.lib
+Registers other than the Razor ones: **dff**. Liberty: lib/kitedge_tt_025C_1v80.lib / lib/kitedge_ss_100C_1v60.lib
 
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| run time ORFS (s) | 348 | 237 | 188 | 88 |
-| run time ORFS + checks (s) | 496 | 397 | 190 | 122 |
 | die area (um²) | 8309.2 | 7955.8 | 3154.5 | 6518.1 |
 | core area (um²) | 7056.8 | 6906.6 | 2522.4 | 5607.9 |
 | cell area (um², incl. taps, excl. fill) | 4528.7 | 4511.8 | 1416.4 | 844.6 |
@@ -61,4 +59,4 @@ Flop rz_0: D forced to the inverse of the captured value 0.7 ns after CLK rises 
 - ORFS repairs timing at the tt Liberty only (LIB_FILES); the ss figures are an after-the-fact OpenSTA run on the routed netlist + SPEF with the ss Liberty, on both platforms.
 - Razor hold: the Liberty hold of RZ2DFF/RZ2DFFS D is the window hold (CLK high time 1.25 ns + latch hold, a same-edge check); the POST_CTS hook platform/hold_fix.tcl repairs it with kitedge_DLYBUF only.
 - Icarus: functional models without delays; every Razor D pin and the ERRSYNC input get their OpenSTA tt minimum arrival (routed, less the capturing clock latency) as a transport delay (see block.py).
-- total `make block` time 618 s (2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run).
+- 2 runs in parallel, NUM_CORES=2 shared, 1 per ORFS run; wall times: build/block/results.json and reports/times.md.
