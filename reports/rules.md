@@ -1,7 +1,5 @@
 # Rule table confirmation (`make rules`)
 
-Measured: 18.3 s wall for the confirm run (--jobs 2); confirm run itself 18.3 s with --jobs 2.
-
 87 entries. Confirmed both ways (clean at the value, flagged one grid step into violation: 0.005 um; area: long side one step shorter):
 
 - by Magic drc(full) (checker magic, the default): 76/76
