@@ -52,11 +52,11 @@ primitives: venv
 	$(TIMED) $(PY) -m pytest -n $(JOBS) tests/test_primitives.py
 
 CELL_NAMES = $(shell $(PY) -c "from kitedge.cells import CELLS; print(' '.join(CELLS))" 2>/dev/null)
-SIGNOFF_STATUS = build/signoff/status
+SIGNOFF_STATUS = $(or $(KITEDGE_BUILD),build)/signoff/status
 signoff: venv
 	@rm -rf $(SIGNOFF_STATUS) && mkdir -p $(SIGNOFF_STATUS)
 	@$(TIMED) $(MAKE) -k -j$(JOBS) $(addprefix signoff-,$(CELL_NAMES)); rc=$$?; \
-	  pass=$$(ls $(SIGNOFF_STATUS) | grep -c '\.pass$$'); fail=$$(ls $(SIGNOFF_STATUS) | grep '\.fail$$' | sed 's/\.fail$$//' | tr '\n' ' '); \
+	  pass=$$(ls $(SIGNOFF_STATUS) | grep -c '\.pass$$'); fail=$$(ls $(SIGNOFF_STATUS) | grep '\.fail$$' | sed 's/\.fail$$//' | paste -sd' '); \
 	  echo "signoff: $$pass of $(words $(CELL_NAMES)) cells passed; failed: $${fail:-none}"; exit $$rc
 signoff-%: venv
 	@mkdir -p $(SIGNOFF_STATUS)

@@ -64,10 +64,19 @@ def _shown(arg: str) -> str:
     return arg
 
 
+def _make_dry_run() -> bool:
+    """Inside `make -n`, which still runs recipe lines that call $(MAKE): GNU make puts its
+    one-letter flags in the first word of MAKEFLAGS."""
+    first = os.environ.get("MAKEFLAGS", "").split(" ")[0]
+    return "=" not in first and not first.startswith("--") and "n" in first.lstrip("-")
+
+
 def record(name: str, cmd: list[str], out_dir: Path = TIMES) -> int:
-    """Run cmd, write its record, return its exit status."""
+    """Run cmd, write its record (not in `make -n`), return its exit status."""
     if not cmd:
         raise SystemExit("timing run: no command after --")
+    if _make_dry_run():
+        return subprocess.run(cmd).returncode
     load0 = os.getloadavg()[0]
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
