@@ -45,7 +45,7 @@ TARGETS = {
 }
 
 
-def _commit() -> str:
+def git_commit() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True,
                              text=True, timeout=20).stdout.strip()
@@ -87,7 +87,7 @@ def record(name: str, cmd: list[str], out_dir: Path = TIMES) -> int:
     rec = {"name": name, "command": " ".join(shlex.quote(_shown(c)) for c in cmd), "rc": rc,
            "wall_s": round(wall, 1), "cpu_s": round((ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime), 1),
            "jobs": os.environ.get("JOBS", ""), "cores": os.cpu_count(), "load_start": round(load0, 1),
-           "load_end": round(os.getloadavg()[0], 1), "started": started, "commit": _commit()}
+           "load_end": round(os.getloadavg()[0], 1), "started": started, "commit": git_commit()}
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / f"{name}.json").write_text(json.dumps(rec, indent=1))
     return rc

@@ -153,11 +153,11 @@ def _write_times(config):
     dest = os.environ.get("KITEDGE_PYTEST_TIMES")
     if not dest or hasattr(config, "workerinput"):
         return
-    from kitedge.timing import _commit
+    from kitedge.timing import git_commit
     rec = {"command": "pytest " + " ".join(config.invocation_params.args),
            "wall_s": round(time.time() - config._kitedge_t0, 1),
            "workers": getattr(config.option, "numprocesses", None) or 1,
            "started": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(config._kitedge_t0)),
-           "commit": _commit(), "tests": config._kitedge_tests}
+           "commit": git_commit(), "tests": config._kitedge_tests}
     Path(dest).parent.mkdir(parents=True, exist_ok=True)
     Path(dest).write_text(json.dumps(rec, indent=1))
