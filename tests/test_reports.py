@@ -73,7 +73,7 @@ def test_summary_refuses_a_report_without_its_table(tmp_path, monkeypatch):
 
 
 MACHINE_PATH = re.compile(r"(?<![\w.])/(?:work|tmp|home|root|opt|usr|mnt|var)/")
-RUN_TIME = re.compile(r"(?i)\b(run time|wall time|wall\b|total `make \w+` time|s wall)")
+RUN_TIME = re.compile(r"(?i)(\brun time\b|\bwall\b|`make [\w-]+` time)[^\n]*\d")
 # reports written by a normal run: make test / block / rules / views / kitcompare
 NORMAL_RUN_REPORTS = ("block.md", "rules.md", "kit_compare.md", "summary.md")
 
@@ -96,6 +96,8 @@ def test_report_scans_catch_damage():
     assert RUN_TIME.search("Measured: 18.3 s wall for the confirm run (--jobs 2)")
     assert RUN_TIME.search("Run time 37 s. Method: see the docstring")
     assert RUN_TIME.search("| run time ORFS (s) | 348 |")
+    assert RUN_TIME.search("- total `make block` time 618 s (2 runs in parallel)")
+    assert not RUN_TIME.search("- 2 runs in parallel, NUM_CORES=2; wall times: build/block/results.json")
 
 
 # ------------------------------------------------------------------ Makefile
@@ -117,22 +119,31 @@ def readme_targets() -> set[str]:
     return set(re.findall(r"`make ([a-z][\w-]*)", text)) | set(re.findall(r"^\s+make ([a-z][\w-]*)", text, re.M))
 
 
-def test_makefile_lists_every_readme_target():
-    mk = (REPO / "Makefile").read_text()
+def makefile_problems(mk: str, targets: set[str]) -> list[str]:
     header = "\n".join(l for l in mk.splitlines() if l.startswith("#"))
     phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", mk, re.M | re.S).group(1).replace("\\\n", " ").split())
+    out = []
+    for t in sorted(targets):
+        if t not in phony:
+            out.append(f"make {t}: not in .PHONY")
+        if not re.search(rf"make {re.escape(t)}\b", header):
+            out.append(f"make {t}: not in the Makefile header")
+        if not re.search(rf"^{re.escape(t)}:", mk, re.M):
+            out.append(f"make {t}: no such target")
+    return out
+
+
+def test_makefile_lists_every_readme_target():
     targets = readme_targets()
     assert {"mc", "mc-long", "kitcompare", "release", "test", "block"} <= targets
-    for t in sorted(targets):
-        assert t in phony, f"make {t}: not in .PHONY"
-        assert re.search(rf"make {re.escape(t)}\b", header), f"make {t}: not in the Makefile header"
-        assert re.search(rf"^{re.escape(t)}:", mk, re.M), f"make {t}: no such target"
+    assert makefile_problems((REPO / "Makefile").read_text(), targets) == []
 
 
-def test_makefile_check_catches_a_missing_target(tmp_path):
-    mk = (REPO / "Makefile").read_text().replace(" kitcompare ", " ", 1)
-    phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", mk, re.M | re.S).group(1).replace("\\\n", " ").split())
-    assert "kitcompare" in readme_targets() and "kitcompare" not in phony
+def test_makefile_check_catches_a_missing_target():
+    mk = (REPO / "Makefile").read_text()
+    damaged = re.sub(r"^#   make kitcompare.*\n", "", re.sub(r"(\.PHONY:[^\n]*?) kitcompare", r"\1", mk), flags=re.M)
+    assert makefile_problems(damaged, {"kitcompare", "mc"}) == [
+        "make kitcompare: not in .PHONY", "make kitcompare: not in the Makefile header"]
 
 
 # ------------------------------------------------------------------ timing records
