@@ -21,7 +21,7 @@ def test_two_extractions_are_identical():
 def test_shuffled_capacitors_come_back_in_one_order(tmp_path):
     """Damaged copy: the capacitor lines shuffled (as Magic may write them) and renumbered;
     canonical_caps must give back the same file. Devices and ports are not touched."""
-    sp = signoff.extract("LATCHP", parasitics=True, tag="order_a")
+    sp = signoff.extract("LATCHP", parasitics=True, tag="order_shuffle")   # its own folder: tests run in parallel
     lines = sp.read_text().splitlines()
     caps = [i for i, l in enumerate(lines) if l.startswith("C")]
     body = [lines[i].split(None, 1)[1] for i in caps]
