@@ -8,6 +8,7 @@ drc_lydrc():  the kit's older sky130A.lydrc, which has a few FEOL rules sky130A_
 """
 from __future__ import annotations
 
+import re
 import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -20,6 +21,24 @@ def drc(gds: Path, top: str, report: Path) -> dict[str, int]:
 
     The deck exits 0 even with violations, so the report database is counted.
     """
+    run_mr(gds, top, report)
+    return _count(report)
+
+
+def drc_items(gds: Path, top: str, report: Path) -> list[tuple[str, str, tuple[float, float]]]:
+    """The kit deck on one cell, every marker: [(category, cell, first point in um)]."""
+    run_mr(gds, top, report)
+    out = []
+    for item in ET.parse(report).getroot().iter("item"):
+        val = item.findtext("values/value") or ""
+        xy = re.findall(r"-?\d+(?:\.\d+)?", val.split(":", 1)[-1])[:2]
+        out.append(((item.findtext("category") or "?").strip("'"), item.findtext("cell") or "",
+                    (float(xy[0]), float(xy[1])) if len(xy) == 2 else (0.0, 0.0)))
+    return out
+
+
+def run_mr(gds: Path, top: str, report: Path) -> None:
+    """sky130A_mr.drc (feol, beol, offgrid on) on one cell of gds, writing `report`."""
     deck = pdk_file("libs.tech/klayout/drc/sky130A_mr.drc")
     gds, report = Path(gds).resolve(), Path(report).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -29,7 +48,6 @@ def drc(gds: Path, top: str, report: Path) -> dict[str, int]:
                         capture_output=True, text=True, timeout=900)
     if not report.exists():
         raise ToolError(f"KLayout deck on {gds} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
-    return _count(report)
 
 
 def _count(report: Path) -> dict[str, int]:

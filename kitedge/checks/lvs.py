@@ -2,7 +2,10 @@
 
 netgen exits 0 and prints "Circuits match uniquely" even when W/L differ, so a
 pass needs the match line AND an empty property-error / bad-net / bad-device list
-in its JSON report.
+in its JSON report. Two pins exchanged give "Netlists match uniquely" (the devices and
+nets correspond) but "Final result: Top level cell failed pin matching": the match is
+read from the final result line, and a "(no matching pin)" in the JSON pin lists counts
+as a pin error too.
 """
 from __future__ import annotations
 
@@ -21,11 +24,12 @@ class LvsResult:
     bad_nets: int
     bad_devices: int
     report: Path
+    pin_errors: int = 0
     notes: list[str] = field(default_factory=list)
 
     @property
     def ok(self) -> bool:
-        return self.match and not (self.property_errors or self.bad_nets or self.bad_devices)
+        return self.match and not (self.property_errors or self.bad_nets or self.bad_devices or self.pin_errors)
 
 
 def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str, workdir: Path) -> LvsResult:
@@ -44,15 +48,18 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     if not out.exists():
         raise ToolError(f"netgen wrote no report for {layout_cell}:\n{cp.stdout[-2000:]}")
     text = out.read_text()
-    match = "Circuits match uniquely" in text and "Netlists do not match" not in text
-    perr = bad_n = bad_d = 0
+    final = [l for l in text.splitlines() if l.startswith("Final result:")]
+    match = (bool(final) and "Circuits match uniquely" in final[-1]
+             and "Netlists do not match" not in text)
+    perr = bad_n = bad_d = bad_p = 0
     if js.exists():
         for c in json.loads(js.read_text()):
             bad_n += len(c.get("badnets", []))
             bad_d += len(c.get("badelements", []))
             perr += len(c.get("properties", []))
+            bad_p += sum(p == "(no matching pin)" for side in c.get("pins", []) for p in side)
     else:
         raise ToolError(f"netgen wrote no JSON for {layout_cell}")
     if "Property errors were found" in text:
         perr = max(perr, 1)
-    return LvsResult(match, perr, bad_n, bad_d, out)
+    return LvsResult(match, perr, bad_n, bad_d, out, bad_p)

@@ -59,11 +59,18 @@ def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:
     return errs
 
 
+# `extract unique`: two pieces that are not connected but carry the same label (a pin
+# drawn on li1 and on met1 whose joining mcon is missing) are otherwise merged by name in
+# the netlist, and LVS passes a cell whose pin is in two parts; with it, the second piece
+# becomes a port <name>_uq0 and LVS fails (tests/test_damage.py, XOR2's Y).
+UNIQUE = "extract unique"
+
 EXTRACT_TCL = r"""
 gds read {gds}
 load {top}
 select top cell
 extract path {work}
+{unique}
 extract all
 ext2spice lvs
 {parasitic}
@@ -72,15 +79,47 @@ quit -noprompt
 """
 
 
-def extract(gds: Path, top: str, workdir: Path, parasitics: bool = False) -> Path:
-    """Magic extraction to SPICE (lvs style; with parasitic capacitances if asked)."""
+def extract(gds: Path, top: str, workdir: Path, parasitics: bool = False, unique: bool = False) -> Path:
+    """Magic extraction to SPICE (lvs style; with parasitic capacitances if asked; with
+    same-named disconnected pieces kept apart if `unique`, as sign-off LVS needs)."""
     gds = Path(gds).resolve()
     work = Path(workdir).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = work / f"{top}{'.pex' if parasitics else ''}.spice"
     out.unlink(missing_ok=True)
     par = "ext2spice cthresh 0" if parasitics else ""
-    cp = run_tcl(EXTRACT_TCL.format(gds=gds, top=top, work=work, out=out, parasitic=par), work)
+    cp = run_tcl(EXTRACT_TCL.format(gds=gds, top=top, work=work, out=out, parasitic=par,
+                                    unique=UNIQUE if unique else ""), work)
     if not out.exists():
         raise ToolError(f"Magic extraction of {gds}:{top} wrote no netlist:\n{cp.stdout[-2000:]}")
+    return out
+
+
+EXTRACT_MANY_TCL = r"""
+gds read {gds}
+foreach top {{{tops}}} {{
+  load $top
+  select top cell
+  extract path {work}
+  {unique}
+  extract all
+  ext2spice lvs
+  ext2spice -p {work} -o {work}/$top.spice
+}}
+quit -noprompt
+"""
+
+
+def extract_many(gds: Path, tops: list[str], workdir: Path) -> dict[str, Path]:
+    """Several top cells of one GDS extracted (lvs style, `extract unique`) in one Magic
+    session: {top: netlist}. Cheaper than a session each when many small variants are checked."""
+    gds, work = Path(gds).resolve(), Path(workdir).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    out = {t: work / f"{t}.spice" for t in tops}
+    for p in out.values():
+        p.unlink(missing_ok=True)
+    cp = run_tcl(EXTRACT_MANY_TCL.format(gds=gds, tops=" ".join(tops), work=work, unique=UNIQUE), work)
+    missing = [t for t, p in out.items() if not p.exists()]
+    if missing:
+        raise ToolError(f"Magic extraction of {gds} wrote no netlist for {missing}:\n{cp.stdout[-2000:]}")
     return out

@@ -67,9 +67,12 @@ def drc_array(cell: str) -> dict:
 
 
 def extract(cell: str, parasitics: bool = False, gds: Path | None = None, tag: str = "") -> Path:
-    """Extract the cell (or a given GDS of it) in its own folder; `tag` keeps callers apart."""
+    """Extract the cell (or a given GDS of it) in its own folder; `tag` keeps callers apart.
+    The LVS extraction keeps same-named disconnected pieces apart (magic.UNIQUE); the
+    parasitic one, which characterization reads, is left as it was (with `extract unique`
+    Magic lists the coupling capacitors in another order)."""
     wd = work(cell, ("pex" if parasitics else "ext") + (f"_{tag}" if tag else "") + ("_given" if gds else ""))
-    return magic.extract(gds or cell_gds(cell, wd), PREFIX + cell, wd, parasitics)
+    return magic.extract(gds or cell_gds(cell, wd), PREFIX + cell, wd, parasitics, unique=not parasitics)
 
 
 def lvs(cell: str, gds: Path | None = None, schematic: Path | None = None) -> netgen.LvsResult:
@@ -79,16 +82,19 @@ def lvs(cell: str, gds: Path | None = None, schematic: Path | None = None) -> ne
 
 
 def ports(spice: Path, subckt: str) -> list[str]:
-    """Ports of `subckt` in `spice`, [] if it has none."""
-    try:
-        return subckt_ports(spice, subckt)
-    except ValueError:
-        return []
+    """Ports of `subckt` in `spice`. A netlist without that subckt is an error (ValueError
+    naming both), never an empty port list that a caller could read as a result."""
+    return subckt_ports(spice, subckt)
 
 
 def tap_nets(gds: Path | None = None) -> list[str]:
     """Ports of the extracted TAP: two (VPWR~VPB, VGND~VNB) when the taps strap the wells."""
     return ports(extract("TAP", gds=gds), PREFIX + "TAP")
+
+
+def tap_straps(p: list[str]) -> bool:
+    """Two ports, one of the supply (VPWR or VPB) and one of the ground (VGND or VNB)."""
+    return len(p) == 2 and bool({"VPWR", "VPB"} & set(p)) and bool({"VGND", "VNB"} & set(p))
 
 
 def devices(cell: str) -> int:
@@ -140,8 +146,11 @@ def run(cell: str) -> list[tuple[str, bool, str]]:
         d = f(cell)
         res.append((name, not (d["magic"] or d["klayout"]), str(d)))
     if cell == "TAP":
-        p = tap_nets()
-        res.append(("tap straps wells", sorted(p) in (["VGND", "VPWR"], ["VNB", "VPB"], ["VGND", "VPB"], ["VNB", "VPWR"]), str(p)))
+        try:
+            p = tap_nets()
+            res.append(("tap straps wells", tap_straps(p), str(p)))
+        except ValueError as e:         # the extraction holds no kitedge_TAP subckt
+            res.append(("tap straps wells", False, str(e)))
     elif cell.startswith("FILL"):
         n = devices(cell)
         res.append(("fill has no device", n == 0, f"{n} devices"))
