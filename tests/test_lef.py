@@ -4,18 +4,11 @@
 When a cell is added or changed, regenerate the committed files
 (`python -m kitedge.views.lef`) — the equality test fails until then, by design.
 """
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from kitedge.cells import CELLS, PREFIX
+from kitedge.checks import damage
 from kitedge.views import lef
-
-_spec = importlib.util.spec_from_file_location(
-    "lef_damage", Path(__file__).parent / "cases" / "lef" / "damage.py")
-damage = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(damage)
 
 
 @pytest.fixture(scope="module")
@@ -52,11 +45,39 @@ def test_openroad_reads_it():
         assert masters[name] == (round(m.size[0] * 1000), round(m.size[1] * 1000))
 
 
-@pytest.mark.parametrize("case", damage.CASES, ids=[c[0] for c in damage.CASES])
+# Damaged copies of the committed LEF text (the committed file is never touched), made at
+# run time by kitedge.checks.damage: (id, edit, message fragment the check must report).
+CASES = [
+    ("rail_moved_up_0.5um", lambda t: damage.move_pin(t, "kitedge_INV_X1", "VGND", 0.0, 0.5),
+     "kitedge_INV_X1: PIN VGND met1"),
+    ("pin_dropped", lambda t: damage.drop_pin(t, "kitedge_INV_X1", "Y"),
+     "kitedge_INV_X1: layout pin Y missing"),
+    ("size_wrong", lambda t: damage.resize(t, "kitedge_INV_X1", 0.46),
+     "kitedge_INV_X1: SIZE"),
+]
+
+
+@pytest.mark.parametrize("case", CASES, ids=[c[0] for c in CASES])
 def test_damaged_copy_is_caught(committed, case, tmp_path):
     _, edit, expect = case
     bad_text = edit(committed)
     assert bad_text != committed
-    (tmp_path / "damaged.lef").write_text(bad_text)     # a copy; the committed file is untouched
-    problems = lef.check_geometry((tmp_path / "damaged.lef").read_text(), ["INV_X1"])
+    problems = lef.check_geometry(bad_text, ["INV_X1"])
     assert any(expect in p for p in problems), problems
+
+
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_every_signal_pin_moved_one_step_is_caught(committed, cell):
+    """Every signal pin of the cell moved one grid step (0.005 um) off its layout shape, in one
+    copy: the check names each pin. A cell without signal pins (TAP, fillers) has no signal
+    port in its Verilog model either."""
+    bad, pins = damage.lef_pins_moved(committed, cell)
+    signal = {p for p, d in lef.verilog_ports(cell).items() if d in ("input", "output")}
+    assert set(pins) == signal, (pins, signal)
+    if not pins:
+        return
+    assert bad != committed
+    problems = lef.check_geometry(bad, [cell])
+    missed = [p for p in pins if not any(x.startswith(f"{PREFIX}{cell}: PIN {p} ") and "not on the layout" in x
+                                         for x in problems)]
+    assert not missed, (missed, problems)

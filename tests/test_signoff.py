@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from kitedge.cells import CELLS, PREFIX, build
-from kitedge.checks import klayout_deck, magic, signoff
+from kitedge.checks import signoff
 from kitedge.rules import RULES
 
 LOGIC = [c for c in CELLS if c not in signoff.NO_LOGIC]
@@ -52,6 +52,9 @@ def test_fill_has_no_device(cell):
 
 
 # ---------------------------------------------------------------- damaged copies
+# Every damage kind on every cell (spacing cut, contact removed, inner node cut, inputs
+# swapped) is generated at run time in tests/test_damage.py. Here: the TAP's own check,
+# and sign-off's handling of an extraction that holds no subckt.
 def _damaged(cell, edit, tmp_path):
     """The cell generated, flattened, edited by `edit(layout, top)`, written to GDS."""
     ly = db.Layout()
@@ -69,65 +72,29 @@ def _layer(ly, name):
 
 
 def test_damaged_tap_without_well_contact_is_caught(tmp_path):
-    """TAP with the well-tap licons removed: VPB no longer joins VPWR."""
+    """TAP with the well-tap licons removed: VPB no longer joins VPWR. The extraction
+    still holds the TAP subckt (a missing one raises, see below), now with three ports."""
     def cut(ly, top):
         nw = db.Region(top.shapes(_layer(ly, "nwell")))
         lic = top.shapes(_layer(ly, "licon1"))
-        for s in [s for s in lic.each() if not (db.Region(s.bbox()) & nw).is_empty()]:
+        gone = [s for s in lic.each() if not (db.Region(s.bbox()) & nw).is_empty()]
+        assert gone
+        for s in gone:
             lic.erase(s)
     gds, name = _damaged("TAP", cut, tmp_path)
-    assert len(signoff.tap_nets(gds)) != 2
+    p = signoff.tap_nets(gds)
+    assert "VPB" in p and "VPWR" in p and not signoff.tap_straps(p), p
 
 
-def test_damaged_spacing_is_caught_by_both_decks(tmp_path):
-    """A li1 shape one grid step closer than li.space to the rail li1 of a cell."""
-    def cut(ly, top):
-        g, s, w = RULES.grid, RULES["li.space"], RULES["li.width"]
-        y = RULES["li.width"] / 2 + s - g          # rail li1 top edge + spacing - one step
-        top.shapes(_layer(ly, "li1")).insert(db.DBox(0.1, y, 0.1 + 1.0, y + w))
-    gds, name = _damaged("FILL4", cut, tmp_path)
-    m = magic.drc(gds, name, tmp_path)
-    k = klayout_deck.drc(gds, name, tmp_path / "k.lyrdb")
-    assert any("li.3" in r for r in m), m
-    assert any("li.3" in r for r in k), k
-
-
-def _lvs_of(cell, gds):
-    return signoff.lvs(cell, gds=gds)
-
-
-def test_damaged_gate_contact_removed_fails_lvs(tmp_path):
-    """INV_X1 with the licons of its poly (gate) contact removed: A reaches no gate."""
-    def cut(ly, top):
-        npc = db.Region(top.shapes(_layer(ly, "npc")))
-        lic = top.shapes(_layer(ly, "licon1"))
-        gone = [s for s in lic.each() if not (db.Region(s.bbox()) & npc).is_empty()]
-        assert gone
-        for s in gone:
-            lic.erase(s)
-    gds, _ = _damaged("INV_X1", cut, tmp_path)
-    assert not _lvs_of("INV_X1", gds).ok
-
-
-def test_damaged_inputs_swapped_fails_lvs(tmp_path):
-    """DFF with its D and CLK pin labels swapped."""
-    def swap(ly, top):
-        for li in (_layer(ly, "li1_label"), _layer(ly, "li1_pin")):
-            for s in top.shapes(li).each():
-                if s.is_text() and s.text_string in ("D", "CLK"):
-                    s.text_string = "CLK" if s.text_string == "D" else "D"
-    gds, _ = _damaged("DFF", swap, tmp_path)
-    assert not _lvs_of("DFF", gds).ok
-
-
-def test_damaged_inner_node_cut_fails_lvs(tmp_path):
-    """DFF with the mcons of its internal met1 jumpers removed (rails untouched)."""
-    from kitedge.template import H
-    def cut(ly, top):
-        m = top.shapes(_layer(ly, "mcon"))
-        gone = [s for s in m.each() if 0.5 < s.dbbox().center().y < H - 0.5]
-        assert gone
-        for s in gone:
-            m.erase(s)
-    gds, _ = _damaged("DFF", cut, tmp_path)
-    assert not _lvs_of("DFF", gds).ok
+def test_extraction_without_subckt_fails(tmp_path, monkeypatch):
+    """An extraction that holds no subckt of the cell is a failure, never an empty port list
+    read as a result (it used to make the TAP check pass on a netlist of nothing)."""
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* Magic wrote no subckt\n.end\n")
+    with pytest.raises(ValueError, match="no .subckt kitedge_TAP"):
+        signoff.ports(empty, PREFIX + "TAP")
+    monkeypatch.setattr(signoff, "extract", lambda *a, **k: empty)
+    monkeypatch.setattr(signoff, "drc_between_taps", lambda cell: {"magic": {}, "klayout": {}})
+    monkeypatch.setattr(signoff, "drc_array", lambda cell: {"magic": {}, "klayout": {}})
+    res = {step: ok for step, ok, _ in signoff.run("TAP")}
+    assert res == {"drc between taps": True, "drc abutment array": True, "tap straps wells": False}, res
