@@ -1,4 +1,8 @@
-"""House rule: no kit cell copied, renamed or traced (kitedge.checks.kit_xor)."""
+"""House rule: no kit cell copied, renamed or traced (kitedge.checks.kit_xor).
+
+Every real cell must pass; its damaged twins -- kit cells' shapes placed into our frame at
+run time (in memory, from $PDK_ROOT), at several heights, mirrored and flipped -- must be
+caught, and named."""
 from __future__ import annotations
 
 import klayout.db as db
@@ -16,53 +20,44 @@ def kit():
 _KEEP: list[db.Layout] = []     # a Cell dies with its Layout: keep the temporary layouts
 
 
-def _kit_copy(kit, src: str, new_name: str, trans: db.Trans | None = None) -> db.Cell:
-    """A kit cell read into a fresh in-memory layout under another name (never written)."""
+def _layout() -> db.Layout:
     ly = db.Layout()
+    ly.dbu = 0.001
     _KEEP.append(ly)
-    ly.dbu = kit.layout.dbu
-    c = ly.create_cell(new_name)
-    c.copy_tree(kit.layout.cell(src))
-    if trans is not None:
-        c.flatten(True)
-        c.transform(trans)
-    return c
+    return ly
 
 
 @pytest.mark.parametrize("name", list(CELLS))
-def test_no_cell_equals_a_kit_cell(kit, name):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    n, match, frac = kit_xor.check(build(name, ly), kit)
-    assert n >= 0
-    assert not kit_xor.is_equal(frac), (
-        f"{name} equals kit cell {match}: XOR/union {frac:.4f} < {kit_xor.THRESHOLD}")
+def test_no_cell_is_a_kit_copy(kit, name):
+    cell = build(name, _layout())
+    n, match, s, info = kit_xor.check_detail(cell, kit)
+    assert n == len(kit.similar(kit_xor.Kept(cell).sites))      # every kit cell of similar width
+    assert not kit_xor.is_copy(s), (
+        f"{name} reproduces kit cell {match}: {s:.3f} >= {kit_xor.THRESHOLD} on every kept layer ({info})")
 
 
-def test_renamed_kit_cell_is_flagged(kit):
-    c = _kit_copy(kit, "sky130_fd_sc_hd__inv_1", "kitedge_MYINV")
-    n, match, frac = kit_xor.check(c, kit)
-    assert n >= 2                                  # all 1.38 um wide kit cells compared
-    assert kit_xor.is_equal(frac) and frac == 0.0
-    assert match == "sky130_fd_sc_hd__inv_1"
+@pytest.mark.parametrize("src,dy,mirror,flip", kit_xor.TWINS,
+                         ids=[f"{s.rsplit('__', 1)[1]}-{dy}{'-mx' if m else ''}{'-my' if f else ''}"
+                              for s, dy, m, f in kit_xor.TWINS])
+def test_kit_cell_in_our_frame_is_caught(kit, src, dy, mirror, flip):
+    """The damaged twin: a kit cell's shapes in our frame, registered under our name."""
+    cell = kit_xor.paste_kit(kit, src, _layout(), "kitedge_MYCELL", dy, mirror, flip)
+    n, match, s, info = kit_xor.check_detail(cell, kit)
+    assert kit_xor.is_copy(s) and match == src, (match, s, info)
+    assert s == pytest.approx(1.0), info     # a copy keeps every shape of the kit cell
 
 
-def test_mirrored_kit_cell_is_flagged(kit):
-    # nand2_1 flipped left-right (x mirror) and shifted back onto its boundary
-    c = _kit_copy(kit, "sky130_fd_sc_hd__nand2_1", "kitedge_MYNAND", db.Trans(db.Trans.M90, 1380, 0))
-    n, match, frac = kit_xor.check(c, kit)
-    assert kit_xor.is_equal(frac), f"mirrored copy not flagged: {match} {frac:.4f}"
-
-
-def test_threshold_below_closest_distinct_kit_designs(kit):
-    # the two closest genuinely different kit designs must not count as equal
-    a, b = (kit.regions(f"sky130_fd_sc_hd__{x}") for x in ("sdfrtn_1", "sdfrtp_1"))
-    assert not kit_xor.is_equal(kit_xor._score(a, b))
+def test_rails_set_aside(kit):
+    """Our frame's rails and the kit's are not compared: the inner li1/met1 of an empty frame
+    is empty, and the kit inv_1's inner met1 is empty (its met1 is rails only)."""
+    from kitedge.template import frame
+    ours = kit_xor.Kept(frame(_layout(), "kitedge_EMPTY", 3))
+    assert ours.area["li1"] == 0 and ours.area["met1"] == 0
+    assert kit.kept("sky130_fd_sc_hd__inv_1").area["met1"] == 0
 
 
 def test_width_filter(kit):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    n, _, _ = kit_xor.check(build("INV_X1", ly), kit)
-    assert n == len(kit.same_width(round(1.38 / kit_xor.GRID)))
-    assert "sky130_fd_sc_hd__inv_1" in kit.same_width(round(1.38 / kit_xor.GRID))
+    cell = build("INV_X1", _layout())
+    names = kit.similar(kit_xor.Kept(cell).sites)
+    assert "sky130_fd_sc_hd__inv_1" in names            # 3 sites, as ours
+    assert "sky130_fd_sc_hd__dfxtp_1" not in names      # 16 sites

@@ -1,64 +1,72 @@
-"""No kit cell copied, renamed or traced: XOR of our cells against sky130_fd_sc_hd.
+"""No kit cell copied, renamed or traced: our cells against sky130_fd_sc_hd, on what a copy keeps.
 
-For each of our cells, every kit cell of the same cell width is compared on three
-layers as drawn (hierarchy flattened, shapes merged):
+A copy pasted into our 4.08 um frame keeps the kit cell's devices and local wiring and
+loses (or keeps, unchanged) its rails. So, per cell, the compared layers are
 
-    diffusion  diff 65/20 + tap 65/44 (one merged layer)
-    poly       66/20
-    met1       68/20
+    diff    diff 65/20 + tap 65/44 (one merged layer)
+    poly    66/20
+    licon   66/44
+    li1     67/20, inner only
+    met1    68/20, inner only
 
-Width = the cell's boundary width, snapped to the 5 nm manufacturing grid. The
-boundary is prBoundary 235/4; the kit GDS in $PDK_ROOT draws it on 236/0 and some
-kit cells (tap, fill) carry none, so 236/0 and then areaid.standardc 81/4 are the
-fall-backs. A kit cell with none of them (probec_p_8) can't be matched by width
-and is never compared.
+"inner": the rails are set aside, i.e. everything within RAIL_BAND (half the 0.48 um met1
+rail both libraries draw) of the cell's bottom and top edges is removed from li1 and met1,
+in each cell's own frame, so our 4.08 um rails and the kit's 2.72 um ones never count.
 
-Our cells are 4.08 um tall and hd cells 2.72 um, so each pair is tried in 8 poses:
-our cell as drawn, mirrored in y, in x, and in both (about its own centre), each
-with its bottom on the kit cell's bottom and with its top on the kit cell's top.
+Each of our cells is compared with every kit cell of the same or similar width (within
+WIDTH_SITES sites of 0.46 um; the width is the boundary: prBoundary 235/4, the kit's 236/0,
+else areaid.standardc 81/4), read from $PDK_ROOT at run time. Our cell is tried in four
+poses (as drawn, mirrored in x, mirrored in y, rotated 180), and at the translations that
+the licon centres vote for (every pair of our licon and kit licon proposes the shift that
+puts one on the other; the SHIFTS most voted shifts are tried). A copy placed anywhere in
+our frame, at any height, mirrored or not, has all its licons on the kit's at one shift.
 
-Score of a pose = the largest, over the three layers, of
-    area(ours XOR kit) / area(ours OR kit)
-(a layer empty in both counts as 0). A cell's result is its smallest score over
-all kit cells and poses, with the kit cell name.
+Score of a pose and shift = the smallest, over the layers the kit cell has, of
+    area(ours AND kit) / area(kit)
+i.e. how much of what the kit cell draws on that layer our cell reproduces at that place.
+A cell's result is its highest score over kit cells, poses and shifts, with the kit cell.
 
-Threshold: a cell is EQUAL to a kit cell when that score is below 0.01, i.e. every
-layer agrees to within 1 % of the union area. Why 1 %, measured on the kit itself
-(`python -m kitedge.checks.kit_xor --calibrate`): a copy scores exactly 0 (the 12
-pairs of kit cells that are the same layout under two names, e.g. nor2b_1 and
-lpflow_isobufsrc_1, score 0.0000); the closest pair of genuinely different kit
-designs, sdfrtn_1 vs sdfrtp_1 (one clock inverter apart), scores 0.0143, then
-dfrtn_1/dfrtp_1 0.0186. So 1 % sits below the smallest real design difference the
-kit shows: it never calls two different designs equal, and catches a copy, a
-rename, and a trace that reproduces the shapes within a few grid steps at a few
-edges.
+Threshold 0.90, from both ends measured by `python -m kitedge.checks.kit_xor --calibrate`:
+- what a copy keeps: every kit cell pasted into our frame scores exactly 1.0000 on every
+  layer, at whatever height and in whatever mirror it is pasted (inv_1 at 0 and 0.735 um,
+  nand2_1 mirrored at 0.4 um, dfxtp_1 at 0.735 um and mirrored at 1.0 um: all 1.0000,
+  all licons on the kit's: 11/11, 15/15, 50/50);
+- what independent designs share: our closest cell is INV_X1 against inv_1, 0.532 (diff
+  0.597, poly 0.780, licon 0.532 with 3 of the 11 licon centres coinciding, li1 0.548:
+  two single-finger inverters with the kit's own device widths); then NAND2 0.531,
+  BUF_X2 0.529, INV_X2 0.529, INV_X4 0.511, NOR2 0.427, every sequential cell below 0.32.
+  FILL1/2/4 have nothing a copy keeps (no licon) and RZ2DFF (39 sites) has no kit cell
+  within two sites of its width: they compare with nothing (score 0).
+0.90 keeps a trace that redraws edges a few grid steps off (it still reproduces 90 % of
+every layer) a copy, and sits 0.37 above the most any of our designs shares with the kit.
 
-Limits, stated: the check compares shapes in place (no translation search), so a
-trace moved as a whole by one 5 nm grid step scores about 0.06 and is NOT flagged;
-and met1 rails (ours at 0/4.08 um, the kit's at 0/2.72 um) keep met1 near 2/3 for
-any 4.08 um cell, so a kit cell copied and re-stretched to our height with its rails
-moved would show 0 on diff/poly but not be flagged -- the table prints the
-per-layer fractions of the best match so that case is visible.
+Limit, stated: a copy that redraws the devices at other positions (every licon moved) is
+a redesign, not a copy, and is not flagged.
 
     python -m kitedge.checks.kit_xor [CELL ...] [-j N]    table for our cells
+    python -m kitedge.checks.kit_xor --calibrate           both ends of the threshold
 """
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
-from functools import lru_cache
+from collections import Counter
 
 import klayout.db as db
 
 from ..tools import pdk_file
 
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-LAYERS = {"diff": ((65, 20), (65, 44)), "poly": ((66, 20),), "met1": ((68, 20),)}
-BOUNDARY = ((235, 4), (236, 0), (81, 4))   # first one present wins
-GRID = 0.005                               # manufacturing grid, um
-THRESHOLD = 0.01                           # max per-layer XOR/union for "equal"
+LAYERS = {"diff": ((65, 20), (65, 44)), "poly": ((66, 20),), "licon": ((66, 44),),
+          "li1": ((67, 20),), "met1": ((68, 20),)}
+RAILED = ("li1", "met1")                    # rails set aside on these
+RAIL_BAND = 240                             # nm each side of the bottom/top edge (0.48 um rail / 2)
+BOUNDARY = ((235, 4), (236, 0), (81, 4))    # first one present wins
+SITE = 460                                  # nm, both libraries
+WIDTH_SITES = 2                             # "similar width": within this many sites
+SHIFTS = 4                                  # most-voted translations tried per pose
+THRESHOLD = 0.90                            # a kit cell reproduced this much on every layer: a copy
 
 
 def _boundary(cell: db.Cell) -> db.Box | None:
@@ -73,39 +81,82 @@ def _boundary(cell: db.Cell) -> db.Box | None:
     return None
 
 
-def _width_key(cell: db.Cell, box: db.Box) -> int:
-    """Boundary width in grid steps."""
-    return round(box.width() * cell.layout().dbu / GRID)
+class Kept:
+    """What a copy of a cell keeps, in nm, origin at its boundary's bottom-left."""
+
+    def __init__(self, cell: db.Cell):
+        box = _boundary(cell)
+        if box is None:
+            raise ValueError(f"{cell.name}: no prBoundary (235/4), 236/0 or areaid.standardc (81/4)")
+        ly = cell.layout()
+        scale = ly.dbu / 0.001
+        self.name = cell.name
+        self.w, self.h = round(box.width() * scale), round(box.height() * scale)
+        band = db.Region()
+        for y in (0, self.h):
+            band.insert(db.Box(-10 * SITE, y - RAIL_BAND, self.w + 10 * SITE, y + RAIL_BAND))
+        self.layers: dict[str, db.Region] = {}
+        for name, lds in LAYERS.items():
+            r = db.Region()
+            for ld in lds:
+                li = ly.find_layer(*ld)
+                if li is not None:
+                    r += db.Region(cell.begin_shapes_rec(li))
+            if scale != 1:
+                r = r.transformed(db.ICplxTrans(scale))
+            r = r.moved(-box.left * scale, -box.bottom * scale).merged()
+            self.layers[name] = (r - band) if name in RAILED else r
+        self.area = {n: r.area() for n, r in self.layers.items()}
+
+    @property
+    def sites(self) -> int:
+        return round(self.w / SITE)
+
+    def licons(self, layers=None) -> list[tuple[int, int]]:
+        r = (layers or self.layers)["licon"]
+        return [(b.center().x, b.center().y) for b in (p.bbox() for p in r.each())]
+
+    def poses(self) -> list[tuple[str, dict[str, db.Region]]]:
+        w, h = self.w, self.h
+        ts = {"r0": db.Trans(0, False, 0, 0), "mx": db.Trans(db.Trans.M90, w, 0),
+              "my": db.Trans(db.Trans.M0, 0, h), "r180": db.Trans(db.Trans.R180, w, h)}
+        return [(k, {n: r.transformed(t) for n, r in self.layers.items()}) for k, t in ts.items()]
 
 
-def _regions(cell: db.Cell, origin: db.Vector) -> dict[str, db.Region]:
-    """Merged layer regions of `cell`, in nm, shifted so that `origin` is (0, 0)."""
-    ly = cell.layout()
-    scale = ly.dbu / 0.001
-    out = {}
-    for name, lds in LAYERS.items():
-        r = db.Region()
-        for ld in lds:
-            li = ly.find_layer(*ld)
-            if li is not None:
-                r += db.Region(cell.begin_shapes_rec(li))
-        if scale != 1:
-            r = r.transformed(db.ICplxTrans(scale))
-        out[name] = r.moved(-origin * scale).merged()
-    return out
+def score(ours: dict[str, db.Region], kit: Kept, dx: int = 0, dy: int = 0) -> tuple[float, dict[str, float]]:
+    """(smallest share, per-layer shares) of each kit layer reproduced by `ours` shifted by (dx, dy)."""
+    per = {}
+    for n, kr in kit.layers.items():
+        if not kit.area[n]:
+            continue
+        per[n] = (ours[n].moved(dx, dy) & kr).area() / kit.area[n]
+    return (min(per.values()) if per else 0.0), per
+
+
+def best_match(ours: Kept, kit: Kept) -> tuple[float, dict]:
+    """Highest score of `ours` against one kit cell over poses and licon-voted shifts."""
+    best, info = 0.0, {}
+    kl = kit.licons()
+    for pose, layers in ours.poses():
+        ol = ours.licons(layers)
+        votes = Counter((kx - ox, ky - oy) for kx, ky in kl for ox, oy in ol)
+        for (dx, dy), n in sorted(votes.items(), key=lambda kv: (-kv[1], kv[0]))[:SHIFTS]:
+            s, per = score(layers, kit, dx, dy)
+            if s > best:
+                best, info = s, dict(per, pose=pose, shift=(dx, dy), licons=f"{n}/{len(kl)}")
+    return best, info
 
 
 class Kit:
-    """The kit GDS, read once; per-width index; layer regions built lazily."""
+    """The kit GDS, read once; each top cell's kept layers built lazily."""
 
     def __init__(self, path=None):
         self.path = str(path or pdk_file(KIT_GDS))
         self.layout = db.Layout()
         self.layout.read(self.path)
-        self.by_width: dict[int, list[str]] = {}
+        self.by_sites: dict[int, list[str]] = {}
         self.no_boundary: list[str] = []
-        self._box: dict[str, db.Box] = {}
-        self._reg: dict[str, dict[str, db.Region]] = {}
+        self._kept: dict[str, Kept] = {}
         for c in self.layout.each_cell():
             if not c.is_top():
                 continue
@@ -113,20 +164,15 @@ class Kit:
             if b is None:
                 self.no_boundary.append(c.name)
                 continue
-            self._box[c.name] = b
-            self.by_width.setdefault(_width_key(c, b), []).append(c.name)
+            self.by_sites.setdefault(round(b.width() * self.layout.dbu / 0.001 / SITE), []).append(c.name)
 
-    def same_width(self, key: int) -> list[str]:
-        return self.by_width.get(key, [])
+    def similar(self, sites: int) -> list[str]:
+        return [n for s in range(sites - WIDTH_SITES, sites + WIDTH_SITES + 1) for n in self.by_sites.get(s, [])]
 
-    def height(self, name: str) -> int:
-        return round(self._box[name].height() * self.layout.dbu / 0.001)
-
-    def regions(self, name: str) -> dict[str, db.Region]:
-        if name not in self._reg:
-            c = self.layout.cell(name)
-            self._reg[name] = _regions(c, self._box[name].p1 - db.Point(0, 0))
-        return self._reg[name]
+    def kept(self, name: str) -> Kept:
+        if name not in self._kept:
+            self._kept[name] = Kept(self.layout.cell(name))
+        return self._kept[name]
 
 
 _KIT: Kit | None = None
@@ -140,100 +186,91 @@ def kit() -> Kit:
     return _KIT
 
 
-def _poses(ours: dict[str, db.Region], w: int, h: int) -> list[tuple[str, dict[str, db.Region]]]:
-    """Our regions (origin bottom-left, w x h nm) mirrored about the cell centre."""
-    mirrors = {
-        "r0": db.Trans(0, False, 0, 0),
-        "my": db.Trans(db.Trans.M0, 0, h),      # mirror in y (flip upside down)
-        "mx": db.Trans(db.Trans.M90, w, 0),     # mirror in x (flip left-right)
-        "r180": db.Trans(db.Trans.R180, w, h),
-    }
-    return [(k, {n: r.transformed(t) for n, r in ours.items()}) for k, t in mirrors.items()]
-
-
-def _layer_scores(a: dict[str, db.Region], b: dict[str, db.Region]) -> dict[str, float]:
-    out = {}
-    for n in LAYERS:
-        union = (a[n] + b[n]).merged().area()
-        out[n] = (a[n] ^ b[n]).area() / union if union else 0.0
-    return out
-
-
-def _score(a: dict[str, db.Region], b: dict[str, db.Region]) -> float:
-    return max(_layer_scores(a, b).values())
-
-
-def check(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | None, float]:
-    """(number of kit cells compared, best-matching kit cell, its XOR fraction).
-
-    The fraction is 1.0 and the name None when no kit cell has the same width.
-    """
-    n, name, frac, _ = check_detail(cell, the_kit)
-    return n, name, frac
-
-
-def check_detail(cell: db.Cell, the_kit: Kit | None = None):
-    """check() plus the best match's per-layer fractions and pose."""
+def check_detail(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | None, float, dict]:
+    """(kit cells compared, closest kit cell, its score, per-layer shares and pose)."""
     k = the_kit or kit()
-    box = _boundary(cell)
-    if box is None:
-        raise ValueError(f"{cell.name}: no prBoundary (235/4), 236/0 or areaid.standardc (81/4)")
-    names = k.same_width(_width_key(cell, box))
-    scale = cell.layout().dbu / 0.001
-    w, h = round(box.width() * scale), round(box.height() * scale)
-    poses = _poses(_regions(cell, box.p1 - db.Point(0, 0)), w, h)
-    best, best_name, info, key = 1.0, None, {}, None
+    ours = Kept(cell)
+    names = k.similar(ours.sites)
+    best, best_name, info = 0.0, None, {}
+    if not ours.licons():       # nothing a copy keeps (fillers): no shift to try
+        return len(names), None, 0.0, {}
     for name in names:
-        kr = k.regions(name)
-        dy = k.height(name) - h          # move our top onto the kit's top
-        for pose, ours in poses:
-            for shift in (0, dy) if dy else (0,):
-                o = ours if not shift else {n: r.moved(0, shift) for n, r in ours.items()}
-                layers = _layer_scores(o, kr)
-                s = max(layers.values())
-                kk = (s, sum(layers.values()))    # ties on the worst layer: closest overall
-                if key is None or kk < key:
-                    best, best_name, key = s, name, kk
-                    info = dict(layers, pose=pose + ("/top" if shift else "/bottom"))
+        s, i = best_match(ours, k.kept(name))
+        if s > best:
+            best, best_name, info = s, name, i
     return len(names), best_name, best, info
 
 
-def is_equal(fraction: float) -> bool:
-    return fraction < THRESHOLD
+def check(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | None, float]:
+    n, name, s, _ = check_detail(cell, the_kit)
+    return n, name, s
+
+
+def is_copy(s: float) -> bool:
+    return s >= THRESHOLD
+
+
+def paste_kit(the_kit: Kit, src: str, layout: db.Layout, name: str, dy: float = 0.0,
+              mirror: bool = False, flip: bool = False) -> db.Cell:
+    """The damaged twin: every shape of kit cell `src` (flattened) placed in a new cell of
+    ours (our frame, as wide as the kit cell in sites) with its bottom `dy` um above our
+    bottom edge, mirrored left-right and/or flipped upside down if asked. Built in memory at
+    run time; nothing of the kit is written."""
+    from ..template import frame
+    kc = the_kit.layout.cell(src)
+    b = _boundary(kc)
+    sites = round(b.width() * the_kit.layout.dbu / 0.46)
+    cell = frame(layout, name, sites)
+    tmp = layout.create_cell(f"{name}__kit")
+    tmp.copy_tree(kc)     # maps the kit's layers into `layout`
+    tmp.flatten(True)
+    if abs(the_kit.layout.dbu - layout.dbu) > 1e-12:
+        raise ValueError(f"kit dbu {the_kit.layout.dbu} differs from ours {layout.dbu}")
+    up = round(dy / layout.dbu)
+    t = db.Trans(0, False, -b.left, -b.bottom)                  # kit boundary to the origin
+    if mirror:
+        t = db.Trans(db.Trans.M90, b.width(), 0) * t
+    if flip:
+        t = db.Trans(db.Trans.M0, 0, b.height()) * t
+    t = db.Trans(0, False, 0, up) * t
+    for li in tmp.layout().layer_indexes():
+        cell.shapes(li).insert(tmp.shapes(li), t)
+    layout.delete_cell(tmp.cell_index())
+    return cell
 
 
 def _row(name: str) -> tuple:
     from ..cells import build
     ly = db.Layout()
     ly.dbu = 0.001
-    t0 = time.perf_counter()
     c = build(name, ly)
-    t1 = time.perf_counter()
-    n, match, frac, info = check_detail(c)
-    return name, n, match, frac, info, time.perf_counter() - t1
+    t0 = time.perf_counter()
+    n, match, s, info = check_detail(c)
+    return name, n, match, s, info, time.perf_counter() - t0
+
+
+# damaged twins (kit cell, height in our frame um, mirrored left-right, flipped upside down)
+TWINS = [("sky130_fd_sc_hd__inv_1", 0.0, False, False), ("sky130_fd_sc_hd__inv_1", 0.735, False, False),
+         ("sky130_fd_sc_hd__nand2_1", 0.4, True, False), ("sky130_fd_sc_hd__nand2_1", 1.36, False, True),
+         ("sky130_fd_sc_hd__dfxtp_1", 0.735, False, False), ("sky130_fd_sc_hd__dfxtp_1", 1.0, True, True)]
 
 
 def calibrate() -> None:
-    """Both ends of the threshold, measured on the kit itself."""
+    """Both ends of the threshold: kit cells pasted into our frame, and our cells."""
+    from ..cells import CELLS
     k = kit()
-    grid = round(GRID / 0.001)
-    shifts, distinct = [], []
-    for names in k.by_width.values():
-        for name in names:
-            r = k.regions(name)
-            # a "trace" with every shape one grid step off in x and y
-            traced = {n: x.moved(grid, grid) for n, x in r.items()}
-            shifts.append((_score(traced, r), name))
-        for i, a in enumerate(names):
-            for b in names[i + 1:]:
-                distinct.append((_score(k.regions(a), k.regions(b)), a, b))
-    shifts.sort(reverse=True)
-    distinct.sort()
-    print(f"traced copy, every edge 5 nm off: worst {shifts[0][0]:.4f} ({shifts[0][1]}), "
-          f"median {shifts[len(shifts) // 2][0]:.4f}")
-    print("closest distinct kit cells of equal width (score, a, b):")
-    for s, a, b in distinct[:12]:
-        print(f"  {s:.4f}  {a}  {b}")
+    ly = db.Layout()
+    ly.dbu = 0.001
+    print("kit cells pasted into our frame (damaged twins):")
+    for i, (src, dy, mirror, flip) in enumerate(TWINS):
+        c = paste_kit(k, src, ly, f"twin{i}", dy, mirror, flip)
+        n, m, s, info = check_detail(c, k)
+        print(f"  {src} dy={dy} mirrored={mirror} flipped={flip}: {s:.4f} against {m} ({n} compared) {info}")
+    rows = [_row(n) for n in CELLS]
+    rows.sort(key=lambda r: -r[3])
+    print("our cells, closest kit cell (score, per layer):")
+    for name, n, match, s, info, _ in rows:
+        print(f"  {name:<8} {s:.4f} {match} {info}")
 
 
 def main(argv=None) -> int:
@@ -241,7 +278,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m kitedge.checks.kit_xor", description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="*", help="cells to check (default: all of CELLS)")
     ap.add_argument("-j", "--jobs", type=int, default=1, help="worker processes (each reads the kit once)")
-    ap.add_argument("--calibrate", action="store_true", help="measure the threshold's two ends on the kit")
+    ap.add_argument("--calibrate", action="store_true", help="measure the threshold's two ends")
     a = ap.parse_args(argv)
     if a.calibrate:
         calibrate()
@@ -256,16 +293,16 @@ def main(argv=None) -> int:
         kit()
         rows = [_row(n) for n in names]
     wall = time.perf_counter() - t0
-    print(f"{'cell':<12} {'compared':>8}  {'closest kit cell':<40} {'xor/union':>9}  "
-          f"{'diff':>6} {'poly':>6} {'met1':>6}  {'pose':<10} {'check s':>7}  verdict")
+    print(f"{'cell':<10} {'compared':>8}  {'closest kit cell':<36} {'score':>6}  "
+          + " ".join(f"{x:>6}" for x in LAYERS) + f"  {'pose':<5} {'check s':>7}  verdict")
     bad = 0
-    for name, n, match, frac, info, dt in rows:
-        eq = is_equal(frac)
-        bad += eq
+    for name, n, match, s, info, dt in rows:
+        cp = is_copy(s)
+        bad += cp
         lay = " ".join(f"{info[x]:>6.3f}" if x in info else f"{'-':>6}" for x in LAYERS)
-        print(f"{name:<12} {n:>8}  {match or '-':<40} {frac:>9.4f}  {lay}  {info.get('pose', '-'):<10} "
-              f"{dt:>7.3f}  {'EQUAL TO KIT' if eq else 'ok'}")
-    print(f"threshold: equal if every layer's XOR < {THRESHOLD:.0%} of its union; "
+        print(f"{name:<10} {n:>8}  {match or '-':<36} {s:>6.3f}  {lay}  {info.get('pose', '-'):<5} "
+              f"{dt:>7.3f}  {'COPY OF KIT' if cp else 'ok'}")
+    print(f"threshold: a copy if every kept layer of a kit cell is reproduced to {THRESHOLD:.0%}; "
           f"{len(rows)} cells, {wall:.2f} s wall with {a.jobs} job(s) (kit read included)")
     if _KIT is not None and _KIT.no_boundary:
         print(f"kit cells without a boundary, never compared: {', '.join(_KIT.no_boundary)}")
