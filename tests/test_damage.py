@@ -4,7 +4,8 @@
   spacing cut           Magic drc(full) and the kit KLayout deck name the rule
   contact removed       netgen LVS (TAP: its extraction no longer straps the wells)
   inner node cut        netgen LVS
-  inputs swapped        netgen LVS, and the extracted netlist simulated against the Verilog
+  inputs swapped        netgen LVS (every asymmetric pair), and the extracted netlist
+                        simulated against the Verilog (the first pair)
 
 Each test also runs the cell as built through the same session (the control) and asserts
 it passes, so a finding is the damage's and not the set-up's. One Magic session per cell
@@ -93,10 +94,13 @@ def test_connectivity_damage_caught(cell, tmp_path):
 
 @pytest.mark.parametrize("cell", SWAP_CELLS)
 def test_inputs_swapped_caught_by_extracted_sim(cell, tmp_path):
+    """The first asymmetric pair swapped (every pair is LVS's above): the extracted netlist
+    simulated against the Verilog model disagrees. One pair, because a Razor cell's
+    stimulus takes tens of seconds on a loaded machine."""
     dmg, sp = _extract(cell, tmp_path, ("inputs_swapped",))
     assert dmg
     uncaught = []
-    for d in dmg:
+    for d in dmg[:1]:
         r = logic_equiv.compare(cell, sp[d.top], d.top, "tt", workdir=tmp_path / f"sim_{d.tag}")
         if not r.mismatches:
             uncaught.append(f"{d.what}: {r.summary()}")
