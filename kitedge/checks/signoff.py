@@ -170,12 +170,16 @@ def run(cell: str) -> list[tuple[str, bool, str]]:
 
 def main(argv=None) -> int:
     cells = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
-    bad = 0
+    failed = []
     for c in cells:
-        for step, ok, detail in run(c):
-            bad += not ok
+        steps = run(c)
+        for step, ok, detail in steps:
             print(f"{c:8s} {step:22s} {'PASS' if ok else 'FAIL'}  {detail if not ok else ''}")
-    return 1 if bad else 0
+        if not all(ok for _, ok, _ in steps):
+            failed.append(c)
+    print(f"signoff: {len(cells) - len(failed)} of {len(cells)} cells passed"
+          + (f", failed: {' '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
