@@ -48,9 +48,7 @@ def _layer(ly: db.Layout, name: str) -> int:
     return ly.layer(*RULES.layer(name))
 
 
-def region(cell: db.Cell, name: str) -> db.Region:
-    li = cell.layout().find_layer(*RULES.layer(name))
-    return db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+region = lefv.region         # merged shapes of a rule-table layer, hierarchy flattened
 
 
 _KEEP: list[db.Layout] = []      # a Cell dies with its Layout: keep the ones made here
@@ -339,8 +337,9 @@ def klayout_name(rule: str) -> str:
 
 def magic_name(r) -> str:
     """Magic's name for a rule entry (the table's `magic:` field where the names differ)."""
+    from .confirm_rules import magic_name as name
     from .rule_patterns import Gen
-    return Gen().opt(r.name, "magic") or r.rule
+    return name(RULES, Gen(), r.name)
 
 
 def spacing_cut(base: db.Cell, cell: str) -> list[Damage]:

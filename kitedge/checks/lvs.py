@@ -4,8 +4,8 @@ netgen exits 0 and prints "Circuits match uniquely" even when W/L differ, so a
 pass needs the match line AND an empty property-error / bad-net / bad-device list
 in its JSON report. Two pins exchanged give "Netlists match uniquely" (the devices and
 nets correspond) but "Final result: Top level cell failed pin matching": the match is
-read from the final result line, and a "(no matching pin)" in the JSON pin lists counts
-as a pin error too.
+read from the final result line, and a "(no matching pin)" in the JSON pin lists of the
+top circuit counts as a pin error too.
 """
 from __future__ import annotations
 
@@ -53,11 +53,15 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
              and "Netlists do not match" not in text)
     perr = bad_n = bad_d = bad_p = 0
     if js.exists():
-        for c in json.loads(js.read_text()):
+        circuits = json.loads(js.read_text())
+        for c in circuits:
             bad_n += len(c.get("badnets", []))
             bad_d += len(c.get("badelements", []))
             perr += len(c.get("properties", []))
-            bad_p += sum(p == "(no matching pin)" for side in c.get("pins", []) for p in side)
+        # pins of the top circuit (netgen lists it last); subcircuits of a hierarchical
+        # compare may have their pin lists "altered to match", which is not an error
+        if circuits:
+            bad_p = sum(p == "(no matching pin)" for side in circuits[-1].get("pins", []) for p in side)
     else:
         raise ToolError(f"netgen wrote no JSON for {layout_cell}")
     if "Property errors were found" in text:
