@@ -4,14 +4,16 @@ cell generator's output, the rule table and the cell's own pins.
 
 Kinds, and the check each one must fail:
 
-  spacing_cut     on every layer with a Magic-checked spacing rule and two shapes, the
-                  closest pair (a pair at exactly the minimum when the cell has one) is
-                  brought one grid step below the rule by moving one shape towards the
-                  other                                       -> Magic drc(full), kit deck
+  spacing_cut     on every layer with a Magic-checked spacing rule (rule table) and two
+                  shapes at exactly that spacing, one shape of the lowest, leftmost such
+                  pair moved one grid step towards the other; all layers in one copy, as
+                  each rule names only its own layer    -> Magic drc(full), kit KLayout deck
+                  (TAP and the fillers have no pair at a minimum spacing)
   contact_removed the contact(s) that are the only connection between two conductor
                   pieces that each carry a device terminal, tap or pin: one per contact
                   kind (licon on poly, licon on diffusion, licon on tap, mcon, via)
-                                                              -> LVS (TAP: its well straps)
+                                                              -> LVS (TAP: its well straps;
+                  the fillers have no device or tap, so nothing a contact could cut)
   inputs_swapped  two input pin labels exchanged, for every pair of inputs whose roles
                   differ (a Boolean function not symmetric in them, or a sequential
                   cell's data/clock pins)                      -> LVS
@@ -34,12 +36,12 @@ from itertools import combinations
 
 import klayout.db as db
 
-from ..cells import CELLS, PREFIX, build
+from ..cells import PREFIX, build
 from ..rules import RULES
 from ..views import lef as lefv
 
 GRID = round(RULES.grid / RULES.dbu_um)          # one manufacturing grid step, dbu
-# conductor -> the layers drawn for it; cut -> (lower conductors, upper conductor)
+# cut layer -> (the conductors it can join from below, the conductor above)
 CUTS = {"licon1": (("sd", "tap", "poly"), "li1"), "mcon": (("li1",), "met1"), "via": (("met1",), "met2")}
 PIN_CONDUCTORS = ("li1", "met1", "met2")
 
