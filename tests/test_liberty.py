@@ -1,9 +1,13 @@
-"""Liberty views lib/kitedge_<corner>.lib: they parse (OpenSTA), carry every cell with the
-required groups, delays grow with load, and one arc per cell re-simulated now (on the
-same extracted / schematic netlist) lands within 10 % of the committed table value.
-A copy with one delay halved must be caught by that same check. Razor II cells
-(RZ2DFF, RZ2DFFS, DCGEN, ERRSYNC): their groups and arcs, the window hold against the
-contract, and an OpenSTA run timing DCGEN -> RZ2DFFS -> ERRSYNC and the window hold.
+"""Liberty views lib/kitedge_<corner>.lib (every corner with a file in lib/): they parse
+(OpenSTA), carry every cell with the required groups, delays grow with load, and each
+cell's key arc (every point of its 5x5 clock->Q / first-input tables; the setup and hold
+tables of the sequential cells; DCGEN's DC pulse start, end and width) re-simulated now
+on the same extracted netlist lands within 10 % of the committed table at every corner
+(kitedge.checks.resim). Copies with points shifted by 15 %, and DCGEN with its DC
+pull-down cut, are caught by that same check. Razor II cells (RZ2DFF, RZ2DFFS, DCGEN,
+ERRSYNC): their groups and arcs, the window hold against the contract, and an OpenSTA
+run timing DCGEN -> RZ2DFFS -> ERRSYNC and the window hold. The committed files equal a
+full regeneration.
 """
 from __future__ import annotations
 
@@ -17,15 +21,15 @@ from pathlib import Path
 
 import pytest
 
-from kitedge.charz.spec import CELLS, CORNERS, SLEWS
+from kitedge.charz.spec import CELLS, CORNERS, SLEWS, lib_corners
+from kitedge.checks import resim
 from kitedge.views import liberty as L
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "liberty"
-TOL = 0.10
-# the re-simulated point: slew index, load index (INV_X1: 0.05 ns, 5 fF)
-PT = (1, 2)
-SIM_CELLS = [c for c, s in CELLS.items() if s.kind in ("comb", "latch", "ff", "razor", "pulse")]
+# every corner with a lib/ file (a new kitedge_<corner>.lib is picked up here)
+LIB_CORNERS = list(lib_corners())
+SIM_CELLS = resim.checked_cells()
 RAZOR = ["RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"]
 
 
@@ -33,24 +37,7 @@ def text(corner: str) -> str:
     return L.lib_path(corner).read_text()
 
 
-def committed_point(t: str, cell: str, key: str) -> tuple[float, float, float]:
-    c = CELLS[cell]
-    if c.kind == "comb":
-        pin, rel, tt = next(iter(c.outputs)), c.inputs[0], "combinational"
-    elif c.kind == "pulse":
-        pin, rel, tt = next(iter(c.outputs)), c.clock, "rising_edge"
-    else:
-        pin, rel = c.q, c.clock
-        tt = "rising_edge" if c.clock_active_high else "falling_edge"
-    i1, i2, rows = L.read_table(t, cell, pin, rel, key, tt)
-    return i1[PT[0]], i2[PT[1]], rows[PT[0]][PT[1]]
-
-
-def within(committed: float, sim: float) -> bool:
-    return abs(sim - committed) <= TOL * abs(committed)
-
-
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_opensta_reads(corner, tmp_path):
     sta = shutil.which("sta")
     if not sta:
@@ -63,7 +50,7 @@ def test_opensta_reads(corner, tmp_path):
     assert not re.search(r"\b(Error|Warning)\b", out), out[-2000:]
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_cells_and_groups(corner):
     t = text(corner)
     cells = dict(L._blocks(t, "cell"))
@@ -110,7 +97,7 @@ def test_cells_and_groups(corner):
     assert 'function : "0"' in cells["kitedge_TIELO"]
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_leakage_sane(corner):
     """Leakage is positive for every cell with an off device between the rails (the tie
     cells have none: 0, never negative), every state of a cell is within 10x of its
@@ -134,7 +121,7 @@ def test_leakage_sane(corner):
     assert len(seq) >= 3 and max(seq.values()) <= 10 * min(seq.values()), seq
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_delay_grows_with_load(corner):
     t = text(corner)
     for cell in SIM_CELLS:
@@ -157,49 +144,157 @@ def test_delay_grows_with_load(corner):
                     assert all(b > a for a, b in zip(r, r[1:])), (cell, rel, key, r)
 
 
+# ------------------------------------------- key arcs re-simulated at every corner
+# kitedge.checks.resim: every point of each cell's key tables (clock->Q or first input ->
+# output, 5x5, and the setup/hold tables 2x2 of the sequential cells; DCGEN: the DC pulse
+# start, end and width) re-simulated on the extracted netlist at every lib/ corner.
 @pytest.fixture(scope="module")
-def resim_tt():
-    """Re-simulated point per cell at tt (one ngspice session per cell)."""
-    from concurrent.futures import ProcessPoolExecutor
-    corner = "tt_025C_1v80"
-    t = text(corner)
-    pts = {c: committed_point(t, c, "cell_rise")[:2] for c in SIM_CELLS}
-    with ProcessPoolExecutor(2) as ex:
-        futs = {c: ex.submit(L.resim, c, corner, *pts[c]) for c in SIM_CELLS}
-        return {c: f.result() for c, f in futs.items()}
+def resims():
+    """{(cell, corner): Sim}: one ngspice session per cell and corner, 2 in parallel."""
+    return resim.run_all(jobs=2)
 
 
-@pytest.mark.parametrize("cell", SIM_CELLS)
-def test_resimulated_arc_within_10pct(cell, resim_tt):
-    t = text("tt_025C_1v80")
-    for key in ("cell_rise", "cell_fall"):
-        _, _, v = committed_point(t, cell, key)
-        assert within(v, resim_tt[cell][key]), (cell, key, v, resim_tt[cell][key])
+def test_lib_files_are_the_characterized_corners():
+    """Every lib/ corner is one `make views` characterizes, and its header, nominal and
+    operating conditions are the ones its name decodes to (the benches use those)."""
+    assert LIB_CORNERS and set(LIB_CORNERS) == set(CORNERS), (LIB_CORNERS, list(CORNERS))
+    for k, (model, temp, vdd) in lib_corners().items():
+        t = text(k)
+        assert f"models '{model}', {temp:g} C, {vdd:.2f} V" in t.splitlines()[0], k
+        assert re.search(rf"nom_temperature : {temp:g};\s*nom_voltage : {vdd:g};", t), k
+        assert re.search(rf'operating_conditions \("{k}"\) {{\s*process : 1;\s*'
+                         rf"temperature : {temp:g};\s*voltage : {vdd:g};", t), k
 
 
-def test_damaged_copy_is_caught(resim_tt, tmp_path):
-    """Halve INV_X1 A->Y cell_rise at the checked point in a copy: the 10 % check fails."""
-    t = text("tt_025C_1v80")
-    _, _, v = committed_point(t, "INV_X1", "cell_rise")
-    body = next(b for a, b in L._blocks(t, "cell") if a == "kitedge_INV_X1")
-    tab = next(b for _, b in L._blocks(body, "cell_rise"))
-    rows = re.search(r"values\((.*?)\);", tab, re.S).group(1)
-    quoted = re.findall(r'"[^"]*"', rows)          # one quoted string per slew row
-    nums = quoted[PT[0]].strip('"').split(", ")
-    nums[PT[1]] = f"{float(nums[PT[1]]) / 2:.6g}"
-    bad_rows = rows.replace(quoted[PT[0]], '"' + ", ".join(nums) + '"', 1)
-    bad_tab = tab.replace(rows, bad_rows)
-    bad = t.replace(body, body.replace(tab, bad_tab))
-    assert bad != t
-    p = tmp_path / "damaged.lib"
-    p.write_text(bad)
-    _, _, dv = committed_point(p.read_text(), "INV_X1", "cell_rise")
-    assert dv == pytest.approx(v / 2, rel=1e-5)
-    assert within(v, resim_tt["INV_X1"]["cell_rise"])
-    assert not within(dv, resim_tt["INV_X1"]["cell_rise"])
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+@pytest.mark.parametrize("cell", resim.checked_cells())
+def test_key_arcs_within_10pct(cell, corner, resims):
+    sim = resims[(cell, corner)]
+    n, miss = resim.compare(text(corner), sim)
+    size = sum(len(i1) * len(i2) for i1, i2, _ in resim.committed(text(corner), cell).values())
+    assert not sim.errors, sim.errors[:5]
+    assert n == size >= 100 and not miss, "\n".join(map(str, miss[:10]))
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+def test_every_checked_point_catches_15pct(resims):
+    """A 15 % shift (either way) of any checked point, at any corner, is out of 10 % of
+    what the re-simulation gives for it."""
+    n, slack = 0, []
+    for (cell, corner), sim in resims.items():
+        for name, key, i, j, v, got in resim.deviations(text(corner), sim):
+            n += 1
+            for f in (1.15, 0.85):
+                if resim.within(v * f, got):
+                    slack.append((cell, corner, name, key, i, j, v, got, f))
+    assert n > 1000 and not slack, slack[:10]
+
+
+def shifted(t: str, cell: str, table: "resim.Table", key: str, factor: float, points=None) -> str:
+    """The .lib text with `key` of the cell's `table` scaled by `factor` at `points`
+    ([(i, j)], None = every point), printed as the writer prints (%.6g)."""
+    body = next(b for a, b in L._blocks(t, "cell") if a == f"kitedge_{cell}")
+    pin = next(b for a, b in L._blocks(body, "pin") if a == table.pin)
+    grp = next(b for _, b in L._blocks(pin, "timing")
+               if f'related_pin : "{table.related}"' in b and f'timing_type : "{table.ttype}"' in b)
+    tab = next(b for _, b in L._blocks(grp, key))
+    vals = re.search(r"values\((.*?)\);", tab, re.S).group(1)
+    rows = re.findall(r'"[^"]*"', vals)
+    new_rows = []
+    for i, r in enumerate(rows):
+        nums = r.strip('"').split(", ")
+        new_rows.append('"' + ", ".join(L.f(float(x) * factor) if points is None or (i, j) in points
+                                        else x for j, x in enumerate(nums)) + '"')
+    new_vals = vals
+    for r, nr in zip(rows, new_rows):
+        new_vals = new_vals.replace(r, nr, 1)
+    out = t.replace(body, body.replace(pin, pin.replace(grp, grp.replace(tab, tab.replace(vals, new_vals)))))
+    assert out != t
+    return out
+
+
+def _table(cell, prefix):
+    return next(tb for tb in resim.tables(cell) if tb.name.startswith(prefix))
+
+
+# (cell, corner, table name prefix, key, points, factor): the issue's three shifts
+# (INV_X1 at ss, NAND2 tt at (4,4), DFF tt at (1,3)), a constraint and the DCGEN pulse end
+DAMAGE = [
+    ("INV_X1", "ss_100C_1v60", "A->", "cell_rise", None, 1.15),
+    ("NAND2", "tt_025C_1v80", "A->", "cell_rise", [(4, 4)], 1.15),
+    ("DFF", "tt_025C_1v80", "CLK->", "cell_fall", [(1, 3)], 1.15),
+    ("DFF", "tt_025C_1v80", "setup", "rise_constraint", [(0, 0)], 1.15),
+    ("DCGEN", "ss_100C_1v60", "CLK->", "cell_rise", [(2, 2)], 0.85),
+]
+
+
+@pytest.mark.parametrize("cell, corner, prefix, key, points, factor", DAMAGE,
+                         ids=[f"{d[0]}-{d[1]}-{d[3]}-{d[4] or 'all'}" for d in DAMAGE])
+def test_shifted_liberty_is_caught(cell, corner, prefix, key, points, factor, resims, tmp_path):
+    """A copy of the committed .lib with the point(s) shifted by 15 %, written to tmp_path
+    and read back, fails the re-simulation check exactly there."""
+    if corner not in LIB_CORNERS:
+        pytest.fail(f"corner {corner} has no lib file any more: pick another for this case")
+    tb = _table(cell, prefix)
+    p = tmp_path / f"kitedge_{corner}.lib"
+    p.write_text(shifted(text(corner), cell, tb, key, factor, points))
+    n, miss = resim.compare(p.read_text(), resims[(cell, corner)])
+    hit = {(m.table, m.key, m.i, m.j) for m in miss}
+    i1, i2, _ = L.read_table(text(corner), cell, tb.pin, tb.related, key, tb.ttype)
+    want = {(tb.name, key, i, j) for i in range(len(i1)) for j in range(len(i2))
+            if points is None or (i, j) in points}
+    extra = {(tb.name, "pulse_width", i, j) for _, _, i, j in want} if CELLS[cell].kind == "pulse" else set()
+    assert hit == want | extra, (hit, want | extra)
+    assert not resim.compare(text(corner), resims[(cell, corner)])[1]
+
+
+def test_pulse_cut_pulldown_is_caught(tmp_path):
+    """DCGEN with the DC NAND pull-down cut (the nfets on DC removed from the fresh
+    extraction): no DC low pulse, so every checked point of CLK->DC (start, end, width)
+    fails the re-simulation against the committed tables."""
+    from kitedge.checks.extracted import drop_devices
+    from kitedge.charz.netlist import netlist
+    for cell in [c for c, s in CELLS.items() if s.kind == "pulse"]:
+        corner = LIB_CORNERS[0]
+        out = next(iter(CELLS[cell].outputs))
+        sp, _, _ = netlist(cell, corner)
+        cut = tmp_path / f"{cell}_cut.spice"
+        assert drop_devices(sp, f"kitedge_{cell}", lambda d: "nfet" in d.model and out in (d.nodes[0], d.nodes[2]), cut)
+        sim = resim.simulate(cell, corner, sp=cut, tag="pulldown_cut")
+        n, miss = resim.compare(text(corner), sim)
+        assert n > 0 and len(miss) == n and sim.errors, (cell, n, len(miss))
+
+
+def test_bisect_again_is_the_bisection():
+    """bisect_again gives what the full bisection gives: from its two decisive trials when
+    the committed figure is right, through the full bisection when it is not."""
+    lo, hi = resim.SEQ_GRID
+    for thr in (-0.6, -0.1234, 0.0057, 0.4):
+        calls, fulls = [], []
+
+        def trial(t):
+            calls.append(t)
+            return t >= thr
+
+        def full():
+            fulls.append(1)
+            a, b = lo, hi
+            if trial(a):
+                return a
+            while b - a > resim.CONSTRAINT_RES:
+                m = (a + b) / 2
+                a, b = (a, m) if trial(m) else (m, b)
+            return b
+        exact = full()
+        calls.clear(), fulls.clear()
+        assert resim.bisect_again(trial, lo, hi, exact, full, True) == pytest.approx(exact, abs=1e-9)
+        assert len(calls) <= 2 and not fulls
+        for wrong in (exact * 1.15 + 0.01, exact - 0.05):
+            fulls.clear()
+            assert resim.bisect_again(trial, lo, hi, wrong, full, True) == pytest.approx(exact, abs=1e-9)
+            assert fulls, (thr, wrong)
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_razor_contract(corner):
     """Razor II figures against the timing contract (reports/razor_mc.md): the window hold
     of RZ2DFF/RZ2DFFS is past 70 % of the CLK high time used for it (the window closes at
@@ -292,7 +387,7 @@ def regenerated(tmp_path_factory):
     return out
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_committed_liberty_equals_regenerated(regenerated, corner):
     new = (regenerated / L.lib_path(corner).name).read_text()
     assert not lib_diff(text(corner), new), lib_diff(text(corner), new)[:5]

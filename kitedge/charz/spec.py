@@ -1,14 +1,51 @@
 """Per-cell description for characterization and Liberty writing."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from itertools import product
+from pathlib import Path
 
-CORNERS = {
-    # name: (model section, temperature C, supply V)
-    "tt_025C_1v80": ("tt", 25.0, 1.80),
-    "ss_100C_1v60": ("ss", 100.0, 1.60),
-}
+from ..tools import REPO
+
+# ------------------------------------------------------------------ corners
+# A corner is named as the kit names its Liberty corners: <model section>_<temperature>C_
+# <supply>, e.g. ss_100C_1v60 = the kit's `ss` model section at 100 C and 1.60 V
+# (n40C = -40 C). The name is the definition: conditions() decodes it, and every bench
+# (characterization, re-simulation, extracted netlist against Verilog) takes its model
+# section, temperature and supply from there.
+_CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)$")
+
+
+class CornerError(ValueError):
+    pass
+
+
+def conditions(corner: str) -> tuple[str, float, float]:
+    """(model section, temperature C, supply V) of a kit-style corner name."""
+    m = _CORNER.match(corner)
+    if not m:
+        raise CornerError(f"corner '{corner}' is not <tt|ss|ff|sf|fs>_<[n]temp>C_<v>v<mv> "
+                          "(e.g. ss_100C_1v60)")
+    model, neg, t, v, frac = m.groups()
+    return model, (-1 if neg else 1) * float(t), float(f"{v}.{frac}")
+
+
+# the corners `make views` characterizes (lib/kitedge_<corner>.lib)
+CORNERS = {c: conditions(c) for c in ("tt_025C_1v80", "ss_100C_1v60")}
+
+LIB_DIR = REPO / "lib"
+LIB_PREFIX = "kitedge_"
+
+
+def lib_corners(lib_dir: Path = LIB_DIR) -> dict[str, tuple[str, float, float]]:
+    """Every corner with a Liberty file in lib/ (kitedge_<corner>.lib) and its conditions:
+    a new corner file is picked up by every check that iterates over this."""
+    out = {}
+    for p in sorted(Path(lib_dir).glob(f"{LIB_PREFIX}*.lib")):
+        name = p.stem[len(LIB_PREFIX):]
+        out[name] = conditions(name)
+    return out
 
 # table axes (ns, pF). Loads are for drive 1 and scale with the cell's drive strength.
 SLEWS = [0.01, 0.05, 0.15, 0.5, 1.5]

@@ -89,3 +89,23 @@ def fet_summary(devs: list[Device]) -> dict[tuple[str, float, float], float]:
             key = (d.model, round(d.w, 6), round(d.l, 6))
             res[key] = res.get(key, 0) + d.m
     return res
+
+
+def drop_devices(spice: Path, subckt: str, drop, out: Path) -> list[Device]:
+    """Write `spice` to `out` without the devices of `subckt` for which drop(Device) holds
+    (a damaged copy: e.g. a cut pull-down); returns the dropped devices."""
+    lines = spice_lines(Path(spice).read_text())
+    gone = [d for d in subckt_devices(Path(spice)).get(subckt, []) if drop(d)]
+    names = {d.inst for d in gone}
+    keep, cur = [], ""
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            cur = tok[1]
+        elif tok and tok[0].lower() == ".ends":
+            cur = ""
+        elif tok and cur == subckt and tok[0] in names:
+            continue
+        keep.append(ln)
+    Path(out).write_text("\n".join(keep) + "\n")
+    return gone

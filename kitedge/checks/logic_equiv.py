@@ -10,6 +10,10 @@ check time. The subckt is instantiated by port NAME: its port order is read from
 An analog output counts as 1 above (1 - tol) * VDD and as 0 below tol * VDD (tol = 10 %);
 anything in between is a mismatch. Check times where the Verilog model gives x/z
 (e.g. a flip-flop before its first clock edge) are reported as unchecked.
+
+`corner` is either a Liberty corner (tt_025C_1v80, ss_100C_1v60, ...: model section,
+temperature and supply decoded by kitedge.charz.spec.conditions, the one definition) or a
+bare model section (tt, ss, tt_mm, mc, ...) run at 25 C and 1.8 V.
 """
 from __future__ import annotations
 
@@ -20,11 +24,24 @@ from bisect import bisect_left
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..charz.spec import CornerError, conditions, lib_corners
 from ..tools import BUILD, REPO, ToolError, pdk_file, tool
 from .extracted import subckt_ports  # noqa: F401 (re-exported for callers)
 from .stimuli import STIMULI, Stimulus, check_times
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+NOMINAL = (25.0, 1.8)     # temperature C, supply V of a bare model section
+
+
+def bench_conditions(corner: str) -> tuple[str, float, float]:
+    """(model section, temperature, supply) a corner name stands for."""
+    try:
+        return conditions(corner)
+    except CornerError:
+        pass
+    if corner not in CORNERS and not corner.endswith("_mm") and corner != "mc":
+        raise ValueError(f"unknown corner {corner}")
+    return (corner, *NOMINAL)
 SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
 VERILOG_DIR = REPO / "verilog"
 
@@ -141,8 +158,9 @@ def _interp(ts: list[float], vs: list[float], t: float) -> float:
 
 
 def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Path,
-              vdd: float = 1.8, temp: float = 25.0, load_ff: float = 5.0) -> dict[str, list[float]]:
-    """Output voltages at every check time: {pin: [volts per step]}."""
+              vdd: float = 1.8, temp: float = 25.0, load_ff: float = 5.0,
+              times: list[float] | None = None) -> dict[str, list[float]]:
+    """Output voltages at every check time (default: check_times): {pin: [volts]}."""
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     ports = subckt_ports(netlist, subckt)
@@ -171,36 +189,40 @@ def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Pat
             cols[i].append(vals[1 + i])
     if not ts:
         raise ToolError(f"ngspice wrote no data ({work / 'ngspice.log'})")
-    times = check_times(stim)
+    times = check_times(stim) if times is None else times
     return {p: [_interp(ts, cols[i], t) for t in times] for i, p in enumerate(stim.outputs)}
 
 
 # ---------------------------------------------------------------- Verilog side
 
-def run_verilog(cell: str, stim: Stimulus, work: Path,
-                model: Path | None = None) -> dict[str, list[str]]:
-    """Verilog model outputs at every check time: {pin: ['0'|'1'|'x'|'z' per step]}."""
+def run_verilog(cell: str, stim: Stimulus, work: Path, model: Path | None = None,
+                times: list[float] | None = None,
+                params: dict[str, float] | None = None) -> dict[str, list[str]]:
+    """Verilog model outputs at every check time (default: check_times), the model's
+    parameters overridden by `params`: {pin: ['0'|'1'|'x'|'z' per time]}."""
     work.mkdir(parents=True, exist_ok=True)
     model = Path(model or VERILOG_DIR / f"{cell}.v").resolve()
-    times = check_times(stim)
+    times = check_times(stim) if times is None else times
     tb = ["`timescale 1ns/1ps", "module tb;"]
     tb += [f"  reg {p} = 1'b0;" for p in stim.inputs]
     tb += [f"  wire {p};" for p in stim.outputs]
     conns = ", ".join(f".{p}({p})" for p in stim.inputs + stim.outputs)
-    tb.append(f"  kitedge_{cell} dut ({conns});")
+    over = ", ".join(f".{k}({v:.6g})" for k, v in (params or {}).items())
+    tb.append(f"  kitedge_{cell} {'#(' + over + ') ' if over else ''}dut ({conns});")
     tb.append("  initial begin")
+    # vector k is applied at k * step, before any check at the same instant
+    events = sorted([(k * stim.step_ns, 0, k) for k in range(len(stim.vectors))] +
+                    [(t, 1, n) for n, t in enumerate(times)])
+    fmt = " ".join("%b" for _ in stim.outputs)
     t_now = 0.0
-    for k, vec in enumerate(stim.vectors):
-        t_start = k * stim.step_ns
-        if t_start > t_now:
-            tb.append(f"    #{t_start - t_now:.4f};")
-            t_now = t_start
-        for p, v in zip(stim.inputs, vec):
-            tb.append(f"    {p} = 1'b{v};")
-        tb.append(f"    #{times[k] - t_now:.4f};")
-        t_now = times[k]
-        fmt = " ".join("%b" for _ in stim.outputs)
-        tb.append(f'    $display("CHK {k} {fmt}", {", ".join(stim.outputs)});')
+    for t, is_check, k in events:
+        if t > t_now:
+            tb.append(f"    #{t - t_now:.4f};")
+            t_now = t
+        if is_check:
+            tb.append(f'    $display("CHK {k} {fmt}", {", ".join(stim.outputs)});')
+        else:
+            tb += [f"    {p} = 1'b{v};" for p, v in zip(stim.inputs, stim.vectors[k])]
     tb += ["    $finish;", "  end", "endmodule"]
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     vvp_file = work / "tb.vvp"
@@ -219,26 +241,82 @@ def run_verilog(cell: str, stim: Stimulus, work: Path,
     return res
 
 
+# ---------------------------------------------------------------- delays
+
+def edge_delays(cell: str, netlist_path, corner: str, *, subckt_name: str | None = None,
+                workdir: Path | None = None, vdd: float | None = None,
+                temp: float | None = None, load_ff: float = 5.0,
+                resolution_ns: float = 0.001) -> list[tuple[int, str, str, float]]:
+    """The check's own bench (same deck, corner conditions as compare() takes them) read
+    as delays: for every step whose inputs change, each output's first 50 % crossing in
+    that step after the inputs' 50 % point -> [(step, output, 'rise'|'fall', ns)]."""
+    stim = STIMULI[cell]
+    section, t_c, v_c = bench_conditions(corner)
+    vdd = v_c if vdd is None else vdd
+    temp = t_c if temp is None else temp
+    subckt = subckt_name or f"kitedge_{cell}"
+    work = Path(workdir or BUILD / "logic_equiv" / f"{cell}_{subckt}_{corner}_delays").resolve()
+    n = round(stim.step_ns / resolution_ns)
+    times = [k * resolution_ns for k in range(n * len(stim.vectors))]
+    volts = run_spice(stim, Path(netlist_path), subckt, section, work, vdd, temp, load_ff, times)
+    out = []
+    for k in range(1, len(stim.vectors)):
+        if stim.vectors[k] == stim.vectors[k - 1]:
+            continue
+        t_in = k * stim.step_ns + stim.slew_ns / 2
+        for p in stim.outputs:
+            v = volts[p]
+            a = round(t_in / resolution_ns)
+            for m in range(a, (k + 1) * n - 1):
+                if (v[m] - vdd / 2) * (v[m + 1] - vdd / 2) < 0:
+                    tc = times[m] + resolution_ns * (vdd / 2 - v[m]) / (v[m + 1] - v[m])
+                    out.append((k, p, "rise" if v[m + 1] > v[m] else "fall", tc - t_in))
+                    break
+    return out
+
+
 # ---------------------------------------------------------------- comparison
 
+def pulse_samples(cell: str, stim: Stimulus, corner: str,
+                  load_ff: float) -> tuple[list[float], dict[str, float]]:
+    """(times inside every output pulse, Verilog parameter overrides) of a pulse cell at a
+    Liberty corner: the pulse centre after each rising clock edge of the stimulus, and
+    the model's pulse length = the Liberty pulse end, both from the cell's Liberty arcs
+    at the stimulus slew (20-80 % of its 0-100 % ramp) and load."""
+    from .resim import lib_text, pulse_window
+    pl = stim.pulse
+    start, end, _ = pulse_window(cell, lib_text(corner), 0.6 * stim.slew_ns, load_ff * 1e-3)
+    k_in = stim.inputs.index(pl.clock)
+    rises = [k for k in range(1, len(stim.vectors))
+             if stim.vectors[k - 1][k_in] == 0 and stim.vectors[k][k_in] == 1]
+    at = [k * stim.step_ns + stim.slew_ns / 2 + (start + end) / 2 for k in rises]
+    return at, {pl.model_param: end}
+
+
 def compare(cell: str, netlist_path, subckt_name: str | None = None, corner: str = "tt", *,
-            workdir: Path | None = None, vdd: float = 1.8, temp: float = 25.0,
+            workdir: Path | None = None, vdd: float | None = None, temp: float | None = None,
             load_ff: float = 5.0, tol: float = 0.10, model: Path | None = None) -> Result:
     """Simulate `netlist_path` (subckt `subckt_name`, default kitedge_<cell>) at `corner`
-    and compare with the Verilog model at every check time. Returns a Result;
-    Result.mismatches lists each failing (time, pin)."""
+    (its own temperature and supply unless `temp` / `vdd` override them) and compare with
+    the Verilog model at every check time. Returns a Result; Result.mismatches lists
+    each failing (time, pin)."""
     if cell not in STIMULI:
         raise KeyError(f"no stimulus for cell {cell}")
-    if corner not in CORNERS and not corner.endswith("_mm") and corner != "mc":
-        raise ValueError(f"unknown corner {corner}")
+    section, t_c, v_c = bench_conditions(corner)
+    vdd = v_c if vdd is None else vdd
+    temp = t_c if temp is None else temp
     stim = STIMULI[cell]
     subckt = subckt_name or f"kitedge_{cell}"
     work = Path(workdir or BUILD / "logic_equiv" / f"{cell}_{subckt}_{corner}").resolve()
-    volts = run_spice(stim, Path(netlist_path), subckt, corner, work, vdd, temp, load_ff)
-    expect = run_verilog(cell, stim, work, model)
+    times, params = check_times(stim), {}
+    if stim.pulse and corner in lib_corners():
+        inside, params = pulse_samples(cell, stim, corner, load_ff)
+        times = sorted(times + inside)
+    volts = run_spice(stim, Path(netlist_path), subckt, section, work, vdd, temp, load_ff, times)
+    expect = run_verilog(cell, stim, work, model, times, params)
     res = Result(cell, corner)
     for p in stim.outputs:
-        for t, v, e in zip(check_times(stim), volts[p], expect[p]):
+        for t, v, e in zip(times, volts[p], expect[p]):
             got = "1" if v > (1 - tol) * vdd else "0" if v < tol * vdd else "?"
             res.checks.append(Check(t, p, e, v, got))
     return res

@@ -20,7 +20,22 @@ class Stimulus:
     slew_ns: float = 0.05                  # input ramp (0-100 %)
     check_before_end_ns: float = 0.1       # check time = step end - this
     sequential: bool = False
+    pulse: "Pulse | None" = None
     note: str = field(default="", compare=False)
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """An output that answers each rising `clock` edge with a pulse and then returns
+    (DCGEN's DC low pulse). Sampled only at the end of a step, such an output is always
+    back at rest, so a cell that never pulses would pass: at a Liberty corner the check
+    also samples it inside every pulse, at the pulse's centre as the cell's Liberty arcs
+    (clock rise -> out fall / rise) place it at the stimulus slew and load; the Verilog
+    model then gets the pulse end from the same arcs through its parameter `model_param`
+    (the model pulses from the clock edge for that long)."""
+    clock: str
+    out: str
+    model_param: str = "T_DC"
 
 
 def _truth_table(n: int) -> tuple[tuple[int, ...], ...]:
@@ -160,7 +175,7 @@ STIMULI: dict[str, Stimulus] = {
     "RZ2DFF": Stimulus(("D", "CLK"), ("Q", "ERR"), _RZ2DFF, sequential=True),
     "RZ2DFFS": Stimulus(("D", "CLK", "DC"), ("Q", "ERR"), _RZ2DFFS, sequential=True),
     "DCGEN": Stimulus(("CLK",), ("DC",), ((0,), (1,), (0,), (1,), (0,), (1,)),
-                      sequential=True),
+                      sequential=True, pulse=Pulse("CLK", "DC")),
     "ERRSYNC": Stimulus(("ERR_IN", "CLK"), ("ERR_OUT",), _DFF, sequential=True),
 }
 
