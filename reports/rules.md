@@ -136,7 +136,7 @@ Columns: *checker* = who must confirm it; *Magic clean@v* = no why text naming t
 | psdm.enc_tap | 0.125 um | psd.5b | magic | Magic | yes | yes N-Diffusion to P-tap spacing < 0.125um across butted junction (psd.5b) | Diffusion spacing < 0.27um (diff/tap.3) | **no** | **no**  | expected at value: diff/tap.3, difftap.3; pattern butted_junction; KLayout does not flag the under pattern |
 | npc.width | 0.27 um | npc.1 | klayout | KLayout | yes | **no**  | - | yes | yes npc.1 |  |
 | npc.space | 0.27 um | npc.2 | klayout | KLayout | yes | **no**  | - | yes | yes npc.2 |  |
-| difftap.space | 0.27 um | difftap.3 (KLayout deck (diff/tap.3) | magic | Magic | yes | yes Diffusion spacing < 0.27um (diff/tap.3) | - | yes | yes difftap.3 |  |
+| difftap.space | 0.27 um | diff/tap.3 | magic | Magic | yes | yes Diffusion spacing < 0.27um (diff/tap.3) | - | yes | yes difftap.3 |  |
 
 ## Disagreements
 
