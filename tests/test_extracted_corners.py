@@ -27,13 +27,24 @@ TOL = 0.10
 @pytest.mark.parametrize("cell", LOGIC)
 def test_extracted_sim_at_corner(cell, corner):
     """signoff.sim at a Liberty corner: extracted netlist with parasitics, the corner's
-    model section, temperature and supply; every check time matches the Verilog model."""
+    model section, temperature and supply; every check time matches the Verilog model.
+    A pulse output (DCGEN's DC) is also checked inside each pulse: one sample per rising
+    clock edge at the pulse centre its Liberty arcs give, where DC must be 0."""
     model, temp, vdd = lib_corners()[corner]
     r = signoff.sim(cell, corner)
     assert r.n_checked > 0 and r.passed, r.summary()
     # logic levels judged against the corner's own supply: a '1' is above 90 % of it
     highs = [c.volts for c in r.checks if c.expected == "1"]
     assert all(v <= vdd * 1.02 for v in highs), (vdd, highs)
+    st = STIMULI[cell]
+    if st.pulse:
+        inside, params = logic_equiv.pulse_samples(cell, st, corner, 5.0)
+        k = st.inputs.index(st.pulse.clock)
+        rises = sum(1 for a, b in zip(st.vectors, st.vectors[1:]) if a[k] == 0 and b[k] == 1)
+        at = {round(t, 6) for t in inside}
+        sampled = [c for c in r.checks if round(c.time_ns, 6) in at and c.pin == st.pulse.out]
+        assert len(sampled) == rises > 0 and params[st.pulse.model_param] > 0, r.summary()
+        assert all(c.checked and c.ok and c.expected == "0" for c in sampled), r.summary()
 
 
 def _liberty_delays(cell, corner):
@@ -47,10 +58,10 @@ def _liberty_delays(cell, corner):
 
 def _bench_misses(cell, corner, **override):
     """Largest relative miss of the bench's delays against the corner's Liberty."""
-    sp = signoff.extract(cell, parasitics=True, tag=corner)
     tag = "_".join(f"{k}{v:g}" for k, v in override.items()) or "corner"
-    got = logic_equiv.edge_delays(cell, sp, corner, workdir=signoff.work(cell, f"delay_{corner}_{tag}"),
-                                  **override)
+    # an extraction folder of its own: the tests of this file run in parallel
+    sp = signoff.extract(cell, parasitics=True, tag=f"{corner}_delays_{tag}")
+    got = logic_equiv.edge_delays(cell, sp, corner, workdir=sp.parent / "bench", **override)
     lib = _liberty_delays(cell, corner)
     assert got, f"{cell}: no output edge in the bench"
     return max(abs(d - lib[direction]) / lib[direction] for _, _, direction, d in got), got, lib
@@ -82,27 +93,11 @@ def test_bench_at_wrong_conditions_is_caught(corner, wrong):
     assert miss > TOL, (miss, got, lib)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", PULSE)
-def test_pulse_sampled_inside(cell, corner):
-    """At a Liberty corner the pulse output is also checked inside each pulse (one sample
-    per rising clock edge, at the pulse centre from the Liberty), not only at step ends."""
-    st = STIMULI[cell]
-    inside, params = logic_equiv.pulse_samples(cell, st, corner, 5.0)
-    k = st.inputs.index(st.pulse.clock)
-    rises = sum(1 for a, b in zip(st.vectors, st.vectors[1:]) if a[k] == 0 and b[k] == 1)
-    assert len(inside) == rises > 0 and params[st.pulse.model_param] > 0
-    r = signoff.sim(cell, corner)
-    at = {round(t, 6) for t in inside}
-    sampled = [c for c in r.checks if round(c.time_ns, 6) in at and c.pin == st.pulse.out]
-    assert len(sampled) == rises and all(c.checked and c.ok for c in sampled), r.summary()
-
-
 def _cut_pulldown(cell, corner, tmp_path):
     """The fresh extraction with every nfet whose drain or source is the pulse output
     removed (DCGEN: the DC NAND pull-down cut)."""
     out = STIMULI[cell].pulse.out
-    sp = signoff.extract(cell, parasitics=True, tag=corner)
+    sp = signoff.extract(cell, parasitics=True, tag=f"{corner}_cut")
     cut = tmp_path / f"{cell}_{corner}_pulldown_cut.spice"
     gone = drop_devices(sp, PREFIX + cell, lambda d: "nfet" in d.model and out in (d.nodes[0], d.nodes[2]), cut)
     assert gone, f"{cell}: no nfet on {out} in the extraction"

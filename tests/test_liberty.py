@@ -228,7 +228,8 @@ DAMAGE = [
 
 
 @pytest.mark.parametrize("cell, corner, prefix, key, points, factor", DAMAGE,
-                         ids=[f"{d[0]}-{d[1]}-{d[3]}-{d[4] or 'all'}" for d in DAMAGE])
+                         ids=[f"{d[0]}-{d[1]}-{d[3]}-" + ("all" if d[4] is None else
+                              "_".join(f"{i}{j}" for i, j in d[4])) for d in DAMAGE])
 def test_shifted_liberty_is_caught(cell, corner, prefix, key, points, factor, resims, tmp_path):
     """A copy of the committed .lib with the point(s) shifted by 15 %, written to tmp_path
     and read back, fails the re-simulation check exactly there."""
@@ -262,6 +263,30 @@ def test_pulse_cut_pulldown_is_caught(tmp_path):
         sim = resim.simulate(cell, corner, sp=cut, tag="pulldown_cut")
         n, miss = resim.compare(text(corner), sim)
         assert n > 0 and len(miss) == n and sim.errors, (cell, n, len(miss))
+
+
+def dc_waveform_misses(dc_pulse: dict) -> list[str]:
+    """Corners where the DC waveform driven into RZ2DFFS (spec.DC_PULSE: fall after CLK,
+    low time) is not DCGEN's own at DC_SLEW and 10 fF (four RZ2DFFS DC pins) in its
+    committed Liberty, to the 1 ps DC_PULSE is written with."""
+    from kitedge.charz.spec import DC_SLEW
+    out = []
+    for k in LIB_CORNERS:
+        start, end, level = resim.pulse_window("DCGEN", text(k), DC_SLEW, 0.010)
+        want = (round(start, 3), round(end - start, 3))
+        if level != 0 or k not in dc_pulse or any(abs(a - b) > 0.0015 for a, b in zip(dc_pulse[k], want)):
+            out.append(f"{k}: DC_PULSE {dc_pulse.get(k)} vs DCGEN's Liberty {want}")
+    return out
+
+
+def test_rz2dffs_dc_waveform_is_dcgens():
+    """RZ2DFFS is characterized with DC driven as DCGEN drives it: the waveform typed in
+    spec.DC_PULSE must be DCGEN's pulse in the committed Liberty at every corner (a
+    redesigned DCGEN must bring new DC_PULSE figures and a new RZ2DFFS characterization)."""
+    from kitedge.charz.spec import DC_PULSE
+    assert not dc_waveform_misses(DC_PULSE), dc_waveform_misses(DC_PULSE)
+    stale = {k: (f, w * 0.85) for k, (f, w) in DC_PULSE.items()}
+    assert len(dc_waveform_misses(stale)) == len(LIB_CORNERS)
 
 
 def test_bisect_again_is_the_bisection():

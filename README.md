@@ -18,7 +18,7 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad; `$PDK_RO
 
 | folder | what it holds |
 |---|---|
-| `kitedge/rules/` | `sky130.yaml`, the one rule table (layers, grid, every width/space/enclosure with its kit rule name), and its validating loader |
+| `kitedge/rules/` | `sky130.yaml`, the one rule table (layers, grid, every width/space/enclosure with its kit rule name), `kit_values.yaml` (the kit's published rule values), and its validating loader (an entry below the kit rule it names, an unknown kit rule name or a duplicate key is a load error) |
 | `kitedge/template/` | `template.yaml` (12 tracks x 0.34 = 4.08 um, site 0.46, met1 rails 0.48, nwell/implant edge 2.04, tap spacing) and `frame()` |
 | `kitedge/primitives/` | fingered FETs, substrate/well taps, guard rings, via stacks: functions writing static cells |
 | `kitedge/cells/` | one generator per cell family; `CELLS` is the registry |
@@ -91,7 +91,13 @@ the latches and DFF are narrower than the kit's but not by enough (DFF 28.15 um^
   (`python -m kitedge.views.liberty --out DIR`, both corners, number by number at the
   printed 6 significant digits, allowing one unit in the last digit: LATCHP's D&G&Q
   leakage lands on 0.402318 or 0.402319 between runs; every other figure repeats
-  exactly), and re-simulate one arc per cell within 10 % of the committed table.
+  exactly), and re-simulate each cell's key arc within 10 % of the committed tables at
+  every corner with a file in `lib/` (`python -m kitedge.checks.resim`): every point of
+  the first-input or clock->Q 5x5 tables, the setup/hold tables of the sequential cells,
+  DCGEN's DC pulse start, end and width. Corners are named as the kit names them
+  (`ss_100C_1v60` = model section `ss`, 100 C, 1.60 V: `kitedge.charz.spec.conditions`),
+  and the extracted-netlist-against-Verilog check runs at each corner's own conditions
+  (`tests/test_extracted_corners.py`).
 
 ## Razor II
 **Soft errors (issue 5, partly open).** `reports/razor_seu.md` (`python -m
