@@ -331,9 +331,8 @@ def main(argv=None) -> int:
     bad_c = [c for c in a.cells or [] if c not in checked_cells()]
     bad_k = [k for k in a.corners or [] if k not in lib_corners()]
     if bad_c or bad_k:
-        ap.error(f"unknown {'cells ' + str(bad_c) if bad_c else ''}"
-                 f"{' corners ' + str(bad_k) if bad_k else ''}: cells {checked_cells()}, "
-                 f"corners {list(lib_corners())}")
+        what = "; ".join(f"unknown {n} {b}" for n, b in (("cells", bad_c), ("corners", bad_k)) if b)
+        ap.error(f"{what} (cells: {' '.join(checked_cells())}; corners: {' '.join(lib_corners())})")
     t0 = time.time()
     sims = run_all(a.cells, a.corners, a.jobs)
     fails = 0
