@@ -35,7 +35,7 @@ exists (`tests/test_shortfall.py` asserts it).
 
 | folder | what it holds |
 |---|---|
-| `kitedge/rules/` | `sky130.yaml`, the one rule table (layers, grid, every width/space/enclosure with its kit rule name), and its validating loader |
+| `kitedge/rules/` | `sky130.yaml`, the one rule table (layers, grid, every width/space/enclosure with its kit rule name), `kit_values.yaml` (the kit's published rule values), and its validating loader (an entry below the kit rule it names, an unknown kit rule name or a duplicate key is a load error) |
 | `kitedge/template/` | `template.yaml` (12 tracks x 0.34 = 4.08 um, site 0.46, met1 rails 0.48, nwell/implant edge 2.04, tap spacing) and `frame()` |
 | `kitedge/primitives/` | fingered FETs, substrate/well taps, guard rings, via stacks: functions writing static cells |
 | `kitedge/cells/` | one generator per cell family; `CELLS` is the registry |
@@ -107,8 +107,13 @@ full table [`reports/kit_compare.md`](reports/kit_compare.md) (`make kitcompare`
 - `make views` regenerates lib/; tests compare the committed LEF with a fresh one, compare
   the committed Liberty text with a full regeneration from the extracted netlists
   (`python -m kitedge.views.liberty --out DIR`, both corners, number by number at the
-  printed significant digits; tolerance in `tests/test_liberty.py`), and re-simulate one
-  arc per cell against the committed table.
+  printed significant digits; tolerance in `tests/test_liberty.py`), and re-simulate each
+  cell's key arc within 10 % of the committed tables at every corner with a file in `lib/`
+  (`python -m kitedge.checks.resim`): every point of the first-input or clock->Q 5x5
+  tables, the setup/hold tables of the sequential cells, DCGEN's DC pulse start, end and
+  width. Corners are named as the kit names them (`ss_100C_1v60` = model section `ss`,
+  100 C, 1.60 V: `kitedge.charz.spec.conditions`), and the extracted-netlist-against-Verilog
+  check runs at each corner's own conditions (`tests/test_extracted_corners.py`).
 - **Repeatable extraction.** Magic writes a cell's parasitic capacitors in an order that
   follows its memory layout, so it changed from run to run; ngspice sums in netlist order,
   and the simulated figures moved in their 6th-7th digit (a Liberty figure sitting on a
