@@ -30,10 +30,10 @@ XMP3 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN3 S2 S1 SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN2 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.45
 * DC = NAND(CLK, S2), two fingers
-XMN4 DC CLK P1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN5 P1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN6 DC CLK P2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN7 P2 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN4 DC CLK P1 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN5 P1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN6 DC CLK P2 VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN7 P2 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XMP4 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP5 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
 XMP6 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15

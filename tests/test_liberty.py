@@ -265,12 +265,12 @@ def test_pulse_cut_pulldown_is_caught(tmp_path):
 
 def dc_waveform_misses(dc_pulse: dict) -> list[str]:
     """Corners where the DC waveform driven into RZ2DFFS (spec.DC_PULSE: fall after CLK,
-    low time) is not DCGEN's own at DC_SLEW and 10 fF (four RZ2DFFS DC pins) in its
-    committed Liberty, to the 1 ps DC_PULSE is written with."""
-    from kitedge.charz.spec import DC_SLEW
+    low time) is not DCGEN's own at DC_SLEW and DC_LOAD (its fan-out of RZ2DFFS DC pins) in
+    its committed Liberty, to the 1 ps DC_PULSE is written with."""
+    from kitedge.charz.spec import DC_LOAD, DC_SLEW
     out = []
     for k in LIB_CORNERS:
-        start, end, level = resim.pulse_window("DCGEN", text(k), DC_SLEW, 0.010)
+        start, end, level = resim.pulse_window("DCGEN", text(k), DC_SLEW, DC_LOAD)
         want = (round(start, 3), round(end - start, 3))
         if level != 0 or k not in dc_pulse or any(abs(a - b) > 0.0015 for a, b in zip(dc_pulse[k], want)):
             out.append(f"{k}: DC_PULSE {dc_pulse.get(k)} vs DCGEN's Liberty {want}")

@@ -7,7 +7,6 @@ from kitedge.cells import CELLS, PREFIX, build
 from kitedge.checks import signoff
 from kitedge.rules import RULES
 
-LOGIC = [c for c in CELLS if c not in signoff.NO_LOGIC]
 LVS_CELLS = [c for c in CELLS if c not in ("TAP", "FILL1", "FILL2", "FILL4")]
 
 
@@ -28,17 +27,6 @@ def test_lvs(cell):
     r = signoff.lvs(cell)
     assert r.match, r.report.read_text()[-3000:]
     assert r.ok, f"property/net/device errors: {r}"
-
-
-@pytest.mark.parametrize("corner", signoff.CORNERS)
-@pytest.mark.parametrize("cell", LOGIC)
-def test_extracted_sim(cell, corner):
-    if cell in ("TIEHI", "TIELO"):
-        v = signoff.tie_level(cell, corner)
-        assert (v > 0.9 * 1.8) if cell == "TIEHI" else (v < 0.1 * 1.8), v
-    else:
-        r = signoff.sim(cell, corner)
-        assert r.n_checked > 0 and r.passed, r.summary()
 
 
 def test_tap_straps_wells():

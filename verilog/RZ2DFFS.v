@@ -2,7 +2,7 @@
 // Latch transparent while CLK = 1 (Q follows D; Q = D at the CLK rise for data meeting
 // setup). Transition detector on the latch node: a change of Q (latch node N) while
 // DC = 1 sets ERR; DC = 0 clears ERR and masks the detector (precharge). With the
-// DCGEN waveform (DC low for ~0.37 ns after each CLK rise) the error window runs from
+// DCGEN waveform (DC low for a short pulse after each CLK rise) the error window runs from
 // DC rising to CLK falling. ERR is x until DC first goes low.
 // Functional model, no specify; power pins only with USE_POWER_PINS.
 `timescale 1ns/1ps

@@ -61,10 +61,9 @@ PUSHOUT = 1.10
 RZ_HIGH = 1.25
 # DC waveform driven into RZ2DFFS (no internal generator): falls this long after CLK rises
 # (50 %-50 %) and stays low this long (50 %-50 %), ns: kitedge_DCGEN as characterized here
-# (Magic-extracted with parasitics) at 0.05 ns clock slew and 10 fF (four RZ2DFFS DC pins,
-# 2.4 fF each), interpolated from its CLK->DC tables. The hand-schematic Monte Carlo of
-# reports/razor_mc.md has a shorter pulse (tt 0.029 / 0.373, ss 0.032 / 0.433): the
-# extracted long-L delay chain is slower.
+# (Magic-extracted with parasitics) at DC_SLEW clock slew and DC_LOAD, interpolated from
+# its CLK->DC tables (tests/test_liberty.py holds these figures to DCGEN's Liberty).
+DC_LOAD = 0.016        # pF: eight RZ2DFFS DC pins (about 1.7 fF each) and their wiring
 DC_PULSE = {"tt_025C_1v80": (0.059, 0.594), "ss_100C_1v60": (0.088, 0.883)}
 DC_SLEW = 0.05
 
@@ -133,7 +132,9 @@ CELLS: dict[str, Cell] = {c.name: c for c in [
     # RZ2DFFS);
     # loads to 50 fF: 4 RZ2DFFS DC pins are ~10 fF; at 100 fF the ~0.4 ns pulse no longer
     # reaches 20 % VDD (measured, tt and ss)
-    Cell("DCGEN", "pulse", ["CLK"], {"DC": ""}, clock="CLK"),
+    # load axis to 25 fF: eight RZ2DFFS DC pins (about 1.7 fF each) and their wiring; at
+    # 50 fF and a 1.5 ns clock slew the DC pulse no longer reaches 20 % VDD
+    Cell("DCGEN", "pulse", ["CLK"], {"DC": ""}, clock="CLK", drive=0.5),
     # Razor II flip-flops: ERR has no Boolean function (a flag set by D moving in the window)
     Cell("RZ2DFFS", "razor", ["D", "CLK", "DC"], {"Q": "IQ", "ERR": ""}, clock="CLK",
          dc="DC", err="ERR"),

@@ -20,6 +20,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import CELLS, PREFIX, build
+from ..charz.spec import conditions, lib_corners
 from ..tools import BUILD, REPO, cli, pdk_file, tool
 from . import klayout_deck, lvs as netgen, magic
 from .extracted import subckt_devices, subckt_ports
@@ -27,7 +28,8 @@ from .rows import abutment_array, between_taps
 
 OUT = BUILD / "signoff"
 NO_LOGIC = {"TAP", "FILL1", "FILL2", "FILL4", "TIEHI", "TIELO"}
-CORNERS = ("tt", "ss")
+# every Liberty corner in lib/, each at its own model section, temperature and supply
+CORNERS = tuple(lib_corners())
 TIE_LOAD_OHM = 100e3
 # neighbours placed beside the cell in its abutment array (those that exist)
 NEIGHBOURS = ["INV_X1", "NAND2", "DFF", "FILL1", "TAP"]
@@ -102,7 +104,9 @@ def devices(cell: str) -> int:
 
 
 def tie_level(cell: str, corner: str) -> float:
-    """DC output of the extracted TIEHI/TIELO into 10 kOhm to the opposite rail, in volts."""
+    """DC output of the extracted TIEHI/TIELO into TIE_LOAD_OHM to the opposite rail, in
+    volts, at the corner's model section, temperature and supply."""
+    section, temp, vdd = conditions(corner)
     sp = extract(cell, parasitics=True, tag=corner)
     wd = work(cell, f"tie_{corner}")
     (wd / ".spiceinit").write_text(pdk_file("libs.tech/combined/spinit").read_text())
@@ -111,10 +115,11 @@ def tie_level(cell: str, corner: str) -> float:
     other = "0" if cell == "TIEHI" else "vdd"
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", out: "out"}
     deck = f"""* {cell} tie level, {corner}
-.lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {corner}
+.lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {section}
 .option scale=1.0u
+.temp {temp:g}
 .include {sp}
-Vdd vdd 0 1.8
+Vdd vdd 0 {vdd:g}
 X1 {' '.join(nodes[p] for p in pins)} {PREFIX}{cell}
 Rload out {other} {TIE_LOAD_OHM}
 .control
@@ -159,8 +164,8 @@ def run(cell: str) -> list[tuple[str, bool, str]]:
         res.append(("lvs", r.ok, f"match={r.match} property_errors={r.property_errors} ({r.report})"))
         for c in CORNERS:
             if cell in ("TIEHI", "TIELO"):
-                v = tie_level(cell, c)
-                ok = v > 0.9 * 1.8 if cell == "TIEHI" else v < 0.1 * 1.8
+                v, vdd = tie_level(cell, c), conditions(c)[2]
+                ok = v > 0.9 * vdd if cell == "TIEHI" else v < 0.1 * vdd
                 res.append((f"tie level {c}", ok, f"{v:.3f} V into {TIE_LOAD_OHM:.0f} Ohm"))
             else:
                 s = sim(cell, c)

@@ -4,7 +4,7 @@
 
 Runs (each an ORFS WORK_HOME under build/block/<run>/, fresh each time):
   kitedge          pipe8, output register -> kitedge_RZ2DFF + OR tree + ERRSYNC (port stage_err)
-  kitedge_rz2dffs  pipe8, output register -> kitedge_RZ2DFFS, one kitedge_DCGEN per <= 4 flops
+  kitedge_rz2dffs  pipe8, output register -> kitedge_RZ2DFFS, one kitedge_DCGEN per <= 8 flops
   kitedge_cover    libcover.v: the cells pipe8 does not need (latches, ties, X2/X4, DLYBUF, ...)
   sky130hd         pipe8 on the kit's library (plain flops), the side-by-side reference
 The Razor insertion is the Yosys step kitedge/flow/platform/razor.tcl (KITEDGE_RAZOR).
@@ -430,7 +430,7 @@ def write_report(res: dict, out: Path | None = None) -> Path:
          f"NUM_CORES={NUM_CORES} in all.", "",
          "- **kitedge**: pipe8, output register -> kitedge_RZ2DFF per flop, ERR OR tree -> kitedge_ERRSYNC -> `stage_err` "
          "(Yosys step kitedge/flow/platform/razor.tcl, KITEDGE_RAZOR=rz2dff)",
-         "- **kitedge_rz2dffs**: the same with kitedge_RZ2DFFS, one kitedge_DCGEN per group of <= 4 flops (KITEDGE_RAZOR=rz2dffs)",
+         "- **kitedge_rz2dffs**: the same with kitedge_RZ2DFFS, one kitedge_DCGEN per group of <= 8 flops (KITEDGE_RAZOR=rz2dffs)",
          "- **sky130hd**: pipe8 on the kit's library (no Razor cells: plain flops)",
          "- **kitedge_cover**: libcover.v", "",
          f"Registers other than the Razor ones: **{res.get('flops')}**. Liberty: {shown_liberty(res)}", "",

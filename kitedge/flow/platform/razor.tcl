@@ -2,7 +2,7 @@
 #
 #   KITEDGE_RAZOR = rz2dff   every marked flop bit -> kitedge_RZ2DFF (own detection clock)
 #                   rz2dffs  every marked flop bit -> kitedge_RZ2DFFS, one kitedge_DCGEN per
-#                            group of at most 4 of them (DCGEN is sized to drive 4)
+#                            group of at most 8 of them (DCGEN is sized to drive 8)
 #                   none     no change
 #
 # The stage error: the ERR outputs are ORed by a tree of library cells (OR4 for groups of
@@ -113,8 +113,8 @@ if { $mode eq "rz2dff" } {
     incr i
   }
 } else {
-  # balanced groups of <= 4 on one clock each
-  set ngroups [expr {($n + 3) / 4}]
+  # balanced groups of <= 8 on one clock each (DCGEN's stated fan-out)
+  set ngroups [expr {($n + 7) / 8}]
   set i 0
   for { set g 0 } { $g < $ngroups } { incr g } {
     set lo [expr {$g * $n / $ngroups}]
