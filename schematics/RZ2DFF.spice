@@ -59,12 +59,12 @@ XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN13 X3 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 X3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD pulse stacks DYN -> FT: (N, X2) for N rising, (NB, X3) for N falling
-XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
-XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMP14 DYN DC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * keeper inverter DYN -> K (K = error, internal only: regeneration does not wait for the
 * ERR output load) and full keeper: pfet (gate K) holds DYN high, nfet (gate K, through

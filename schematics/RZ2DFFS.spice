@@ -21,11 +21,13 @@
 *     (the earlier CLK -> CKN -> CK buffer toggled two nodes per edge);
 *   - the TG pfet and the CKN inverter are minimum width (CKN loads only TG pfet + keeper
 *     nfet);
-*   - the DC pin loads only the footer (0.65) and the precharge pfet (0.42): the DC net of a
-*     group of eight is charged once per cycle per flop, so these two gates are the
-*     per-bit share of the detection clock;
-*   - pulse stacks 0.65 (was 1.0): lighter N, NB, X2, X3, so the TD response to the clock
-*     edge ends sooner and the DC low pulse (which must cover it) can be shorter.
+*   - the DC pin loads only the footer and the precharge pfet (0.42, was 0.64): the DC net of
+*     a group of eight is charged once per cycle per flop, so these two gates are the
+*     per-bit share of the detection clock.
+* Pulse stacks and footer stay 1.0: with 0.65 a slow late D (1.5 ns slew: N rises slowly,
+* the stack A overlap of N and X2 conducts weakly) no longer discharged DYN against the
+* keeper and the error was missed (measured on the extracted cell); they are also what
+* makes the detector at least as sensitive as the latch to a particle strike on N.
 * Q is driven from X2 (behind the detector's delay chain), so Q never changes before the
 * detector has seen N move (soft errors just before a CLK rise, kitedge.checks.razor_seu).
 * Nets: CKN local inverted clock; N latch node (polarity of D), NB = !N; F1, F2 clocked
@@ -66,12 +68,12 @@ XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN13 X3 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 X3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD pulse stacks DYN -> FT: (N, X2) for N rising, (NB, X3) for N falling
-XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
-XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMP14 DYN DC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * keeper inverter DYN -> K (K = error, internal only: regeneration does not wait for the
 * ERR output load) and full keeper: pfet (gate K) holds DYN high, nfet (gate K, through

@@ -320,16 +320,22 @@ def test_bisect_again_is_the_bisection():
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_razor_contract(corner):
     """Razor II figures against the timing contract (reports/razor_mc.md): the window hold
-    of RZ2DFF/RZ2DFFS is past 70 % of the CLK high time used for it (the window closes at
-    CLK falling) and below it plus 0.3 ns; the DCGEN pulse (DC rise - DC fall at 5 fF)
-    is at least 0.2 ns and ends before CLK falls; ERRSYNC's hold is a flip-flop's (small)."""
+    of RZ2DFF/RZ2DFFS lies within the CLK fall that closes the window, widened by the two
+    ramps (the TG nfet and the keeper pfet take CLK itself, so with a slow clock edge the
+    keeper engages as CLK starts to fall; D's 50 % point is half its ramp from where N
+    starts to move), give or take 0.3 ns (the latch's own D -> N time before it shuts, its
+    hold after); the DCGEN pulse (DC rise - DC fall at
+    5 fF) is at least 0.2 ns and ends before CLK falls; ERRSYNC's hold is a flip-flop's."""
+    from kitedge.charz.comb import RAMP
     from kitedge.charz.spec import RZ_HIGH
     t = text(corner)
     for cell in ("RZ2DFF", "RZ2DFFS"):
         for d in ("rise", "fall"):
-            _, _, rows = L.read_table(t, cell, "D", "CLK", f"{d}_constraint", "hold_rising")
-            for v in sum(rows, []):
-                assert 0.7 * RZ_HIGH < v < RZ_HIGH + 0.3, (cell, d, v)
+            sc, sd, rows = L.read_table(t, cell, "D", "CLK", f"{d}_constraint", "hold_rising")
+            for i, row in enumerate(rows):
+                for j, v in enumerate(row):
+                    ramps = (sc[i] + sd[j]) * RAMP / 2
+                    assert RZ_HIGH - ramps - 0.3 < v < RZ_HIGH + ramps + 0.3, (cell, d, sc[i], sd[j], v)
     _, _, fall = L.read_table(t, "DCGEN", "DC", "CLK", "cell_fall", "rising_edge")
     _, _, rise = L.read_table(t, "DCGEN", "DC", "CLK", "cell_rise", "rising_edge")
     # a pulse, and it ends (the window opens) before CLK falls at the characterization clock

@@ -35,15 +35,19 @@ D_OPEN = 1.15     # ns after CLK rise (50 %): a D ramp starting here is inside t
 def _hold_trial(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: float, t: float):
     """(pass, ERR rise time after the CLK rise or None)."""
     D, Q, E = cell.data, cell.q, cell.err
-    tm = Timing(s, cell, slew_c, high=RZ_HIGH)
-    v, h = s.vdd, s.vdd / 2
+    # a low phase long enough that D may move after CLK is fully down and the latch shut
+    # (its TG nfet takes CLK itself) before the next rise: the high time sets the window
     trd = slew_d * RAMP
+    tm = Timing(s, cell, slew_c, high=RZ_HIGH, low=RZ_HIGH + slew_c * RAMP / 2 + trd + 1.0)
+    v, h = s.vdd, s.vdd / 2
     tc = tm.open50(2)
     new = 0 if rising else 1            # a late rising D: the captured value was 0
     stop = tm.open_start(3) - 0.01
-    # the value to capture goes in during pulse 1 (any flag it raises there is cleared by
-    # the DC pulse of the examined rise, ~0.1 ns after it); then it changes t after the rise
-    d_steps(s, 1 - new, tm.open50(1) + 0.3, tc + t, trd, stop, D)
+    # the value to capture goes in while CLK is low after pulse 1 (latch shut: no flag, and
+    # none left for the examined rise's DC pulse to clear, which a slow clock edge delays);
+    # then it changes t after the rise
+    t_in = tm.close50(1) + (tm.trc + trd) / 2 + 0.1
+    d_steps(s, 1 - new, t_in, tc + t, trd, stop, D)
     s.tran(stop)
     qend = s.meas(f"find v({Q}) at={stop - 0.01}n")
     ok = qend is not None and ((qend > 0.8 * v) if new else (qend < 0.2 * v))
@@ -56,9 +60,16 @@ def _hold_trial(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: flo
     return ok and not flagged, te
 
 
+def hold_grid(slew_c: float, slew_d: float) -> tuple[float, float]:
+    """The window-hold bisection's bracket: from the CLK rise to D's whole ramp 0.6 ns
+    after CLK has finished falling (the latch's TG nfet takes CLK itself, so a slow clock
+    edge keeps it open until CLK is near its threshold)."""
+    return 0.0, RZ_HIGH + (slew_c + slew_d) * RAMP / 2 + 0.6
+
+
 def window_hold(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: float) -> float:
     """Smallest t (ns after the CLK rise) at which D may change: window close + latch hold."""
-    lo, hi = 0.0, RZ_HIGH + 0.6
+    lo, hi = hold_grid(slew_c, slew_d)
     if not _hold_trial(s, cell, rising, slew_c, slew_d, hi)[0]:
         raise SimError(f"{cell.name} window hold: relaxed trial t={hi} fails")
     if _hold_trial(s, cell, rising, slew_c, slew_d, lo)[0]:

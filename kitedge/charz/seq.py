@@ -28,13 +28,14 @@ class Timing:
     a DC pin (RZ2DFFS) gets the DCGEN waveform on it, locked to the clock (spec.DC_PULSE)."""
 
     def __init__(self, s: Session, cell: Cell, slew_c: float, high: float | None = None,
-                 slew_dc: float = DC_SLEW):
+                 slew_dc: float = DC_SLEW, low: float | None = None):
+        """low: the clock's low time 50 %-50 % (default: equal to the high time)."""
         self.s, self.cell, self.v = s, cell, s.vdd
         self.trc = slew_c * RAMP
         self.pw = PW if high is None else high - self.trc
         if self.pw <= 0.05:
             raise SimError(f"clock high {high} ns too short for slew {slew_c}")
-        self.P = 2 * (self.trc + self.pw)
+        self.P = 2 * (self.trc + self.pw) if low is None else self.trc + self.pw + low
         self.ck = cell.clock
         hi = cell.clock_active_high
         self.open_w, self.close_w = ("rise", "fall") if hi else ("fall", "rise")

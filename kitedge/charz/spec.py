@@ -63,8 +63,8 @@ RZ_HIGH = 1.25
 # (50 %-50 %) and stays low this long (50 %-50 %), ns: kitedge_DCGEN as characterized here
 # (Magic-extracted with parasitics) at DC_SLEW clock slew and DC_LOAD, interpolated from
 # its CLK->DC tables (tests/test_liberty.py holds these figures to DCGEN's Liberty).
-DC_LOAD = 0.016        # pF: eight RZ2DFFS DC pins (about 1.7 fF each) and their wiring
-DC_PULSE = {"tt_025C_1v80": (0.059, 0.594), "ss_100C_1v60": (0.088, 0.883)}
+DC_LOAD = 0.020        # pF: eight RZ2DFFS DC pins (about 2.2 fF each) and their wiring
+DC_PULSE = {"tt_025C_1v80": (0.069, 0.468), "ss_100C_1v60": (0.105, 0.762)}
 DC_SLEW = 0.05
 
 
@@ -132,7 +132,7 @@ CELLS: dict[str, Cell] = {c.name: c for c in [
     # RZ2DFFS);
     # loads to 50 fF: 4 RZ2DFFS DC pins are ~10 fF; at 100 fF the ~0.4 ns pulse no longer
     # reaches 20 % VDD (measured, tt and ss)
-    # load axis to 25 fF: eight RZ2DFFS DC pins (about 1.7 fF each) and their wiring; at
+    # load axis to 25 fF: eight RZ2DFFS DC pins (about 2.2 fF each) and their wiring; at
     # 50 fF and a 1.5 ns clock slew the DC pulse no longer reaches 20 % VDD
     Cell("DCGEN", "pulse", ["CLK"], {"DC": ""}, clock="CLK", drive=0.5),
     # Razor II flip-flops: ERR has no Boolean function (a flag set by D moving in the window)

@@ -212,9 +212,9 @@ def simulate(cell: str, corner: str, text: str | None = None, sp: Path | None = 
 
 
 # The characterization's bisection grids: seq.constraint searches [-0.6, 0.8] ns,
-# razor.window_hold [0, RZ_HIGH + 0.6] ns, halving until the interval is <= CONSTRAINT_RES.
+# razor.window_hold razor.hold_grid(slew_c, slew_d), halving until the interval is <=
+# CONSTRAINT_RES.
 SEQ_GRID = (-0.6, 0.8)
-HOLD_GRID = (0.0, RZ_HIGH + 0.6)
 
 
 def grid_step(lo: float, hi: float) -> float:
@@ -248,7 +248,7 @@ def constraint_again(s: Session, c: Cell, kind: str, rising: bool, slew_c: float
     if c.kind == "razor" and kind == "hold":
         def trial(t):
             return razor._hold_trial(s, c, rising, slew_c, slew_d, t)[0]
-        lo, hi = HOLD_GRID
+        lo, hi = razor.hold_grid(slew_c, slew_d)
         if not trial(hi):
             raise SimError(f"{c.name} window hold: relaxed trial t={hi} fails")
         return bisect_again(trial, lo, hi, near,
