@@ -308,8 +308,12 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     # DC: pad right of its column (clear of X2's pad), li1 to the pin on the right
     xdp = r6(gx[5] + 0.06)
     poly_contact(cell, xdp, y_dc, gx[5] - L / 2, gx[5] + L / 2, li="v")
-    col = next(k for k in range(200) if pin_x(k) >= xdp - 1e-9)
-    assert pin_x(col) + LI_W / 2 <= w + 1e-9
+    # the pin column: right of the pad, and where a via on the pin (the router's access:
+    # met1 CS + 2 M1EE wide) keeps met1.space from the DYN riser x_r (placed below)
+    x_r = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
+    xmin = max(xdp, x_r + M1W / 2 + M1S + CS / 2 + M1EE)
+    col = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
+    assert pin_x(col) + LI_W / 2 <= w + 1e-9, "no DC pin column left of the cell edge"
     li_h(cell, xdp, pin_x(col), y_dc)
     if dc_pin:
         _pin(cell, "DC", pin_x(col), y_dc)
@@ -319,7 +323,6 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     li_h(cell, x16r, xs[5], y_dyn)
     li_box(cell, x16r - CS / 2, y_dyn, x16r + CS / 2, YP1 - wp16 / 2)
     li_box(cell, xs[5] - CS / 2, y_dyn, xs[5] + CS / 2, max(y_dyn, dyn_p[0] + CS))   # MP14 narrower than the row
-    x_r = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
     mcon(cell, xs[5], y_dyn)
     m1_h(cell, xs[5], x_r + M1W / 2, y_dyn)
     m1_v(cell, x_r, y_lo, y_dyn + M1W / 2)
