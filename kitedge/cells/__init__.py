@@ -29,6 +29,13 @@ CELLS: dict[str, tuple[str, dict]] = {
     "DFF": ("dff", {}),
     "XOR2": ("xor2", {}),
     "OR4": ("or4", {}),
+    # static CMOS family (kitedge/cells/cmos.py): the poly columns' gate nets, left to right
+    "NAND3": ("cmos", {"order": "C B A"}),
+    "NOR3": ("cmos", {"order": "C B A"}),
+    "AOI21": ("cmos", {"order": "B1 A1 A2"}),
+    "OAI21": ("cmos", {"order": "B1 A1 A2"}),
+    "AND2": ("cmos", {"order": "B A XN"}),
+    "OR2": ("cmos", {"order": "B A XN"}),
     "ERRSYNC": ("dff", {"sch": "ERRSYNC", "d": "ERR_IN", "q": "ERR_OUT"}),  # a DFF with other pin names
     "DCGEN": ("dcgen", {}),
     "RZ2DFFS": ("rz2dffs", {}),
