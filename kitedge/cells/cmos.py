@@ -28,6 +28,8 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from ..rules import RULES
 from ..template import H, SITE, T, box, frame, pin_x, pin_y
 from .or4 import jumper, jumper_pin, m1_lo, npc_close
@@ -147,7 +149,7 @@ def _apart(a: list[R], b: list[R], space: float) -> bool:
 class Wiring:
     net: str
     row: int
-    pads: list = field(default_factory=list)       # (gate column, cx)
+    pads: list = field(default_factory=list)       # (gate column, cx, cy)
     pin_col: int | None = None
     risers: list = field(default_factory=list)     # (row "n"/"p", strip, "li"/"m1")
     li: list = field(default_factory=list)
@@ -155,6 +157,7 @@ class Wiring:
     m1: list = field(default_factory=list)
     pinbox: R | None = None
     cost: float = 0.0
+    reach: R | None = None
 
 
 @dataclass
@@ -185,12 +188,12 @@ def _options(net: str, need: dict, fr: Frame, rows: list[int]):
     pad_x = {k: _pad_candidates(k, fr) for k in gates}
     for row in rows:
         y = pin_y(row)
-        pads_ok = {k: [cx for cx in pad_x[k] if _pad_ok(k, cx, y, fr)] for k in gates}
+        pads_ok = {k: _pad_spots(k, pad_x[k], y, fr) for k in gates}
         if any(not v for v in pads_ok.values()):
             continue
-        for pads in itertools.product(*[[(k, cx) for cx in pads_ok[k]] for k in gates]):
+        for pads in itertools.product(*[[(k, *c) for c in pads_ok[k]] for k in gates]):
             for kinds in itertools.product(("li", "m1"), repeat=len(strips)):
-                base_xs = [fr.sx[i] for _, i in strips] + [cx for _, cx in pads]
+                base_xs = [fr.sx[i] for _, i in strips] + [cx for _, cx, _ in pads]
                 cols = list(range(fr.n_sites)) if is_pin else [None]
                 for col in cols:
                     w = _build(net, row, list(pads), col, list(zip(strips, kinds)), fr, base_xs)
@@ -199,6 +202,22 @@ def _options(net: str, need: dict, fr: Frame, rows: list[int]):
                     out.append(w)
     out.sort(key=lambda w: w.cost)
     return out
+
+
+def _pad_spots(k, xs, y, fr, keep=3):
+    """Pad centres for gate k on a line at y: on the line where the rules allow, else
+    moved off it (up to a wire width; an li1 stub joins pad and line). Of the positions
+    along the gate, the `keep` nearest its centre and the two outermost."""
+    dys = (0.0,) + tuple(s * d for d in (0.01, 0.03, 0.05, 0.08, 0.12, 0.16) for s in (1, -1))
+    ok = []
+    for cx in xs:
+        cy = next((r6(y + dy) for dy in dys if _pad_ok(k, cx, r6(y + dy), fr)), None)
+        if cy is not None:
+            ok.append((cx, cy))
+    if len(ok) <= keep + 2:
+        return ok
+    by_x = sorted(ok)
+    return list(dict.fromkeys(ok[:keep] + [by_x[0], by_x[-1]]))
 
 
 def _pad_candidates(k: int, fr: Frame) -> list[float]:
@@ -243,9 +262,9 @@ def _build(net, row, pads, col, risers, fr: Frame, base_xs) -> Wiring | None:
         xs.append(pin_x(col))
     line = _line(w, xs, y)
     li = [line]
-    for k, cx in pads:
-        li.append(R(cx - PAD_LI, y - h, cx + PAD_LI, y + h))
-        w.poly.append(_pad_poly(k, cx, y, fr))
+    for k, cx, cy in pads:
+        li.append(R(cx - PAD_LI, min(y, cy) - h, cx + PAD_LI, max(y, cy) + h))
+        w.poly.append(_pad_poly(k, cx, cy, fr))
     n_m1 = 0
     for r, i, kind in w.risers:
         x = fr.sx[i]
@@ -290,6 +309,7 @@ def _build(net, row, pads, col, risers, fr: Frame, base_xs) -> Wiring | None:
         rail = T("rail_width") / 2
         if y - M1_EY < rail + M1_SP - EPS or y + M1_EY > H - rail - M1_SP + EPS:
             return None
+    w.reach = _reach(w)
     # cost: jumpers first, then wire length, then a pin far from the net's own wiring
     span = line.x1 - line.x0
     w.cost = 100 * n_m1 + span
@@ -299,6 +319,27 @@ def _build(net, row, pads, col, risers, fr: Frame, base_xs) -> Wiring | None:
 
 
 def _compatible(a: Wiring, b: Wiring) -> bool:
+    key = (id(a), id(b)) if id(a) < id(b) else (id(b), id(a))
+    hit = _SEEN.get(key)
+    if hit is None:
+        hit = _SEEN[key] = _compatible1(a, b)
+    return hit
+
+
+_SEEN: dict = {}
+
+
+def _reach(w: Wiring) -> R:
+    """Bounding box of everything of `w` that a rule spacing measures from."""
+    rs = w.li + w.poly + w.m1 + ([w.pinbox] if w.pinbox else [])
+    m = max(LI_SP, PO_SP, M1_SP + M1_EY)
+    return R(min(r.x0 for r in rs) - m, min(r.y0 for r in rs) - m,
+             max(r.x1 for r in rs) + m, max(r.y1 for r in rs) + m)
+
+
+def _compatible1(a: Wiring, b: Wiring) -> bool:
+    if a.reach.dist(b.reach) > 0:
+        return True
     if not _apart(a.li, b.li, LI_SP):
         return False
     if not _apart(a.poly, b.poly, PO_SP):
@@ -328,40 +369,51 @@ def _compatible(a: Wiring, b: Wiring) -> bool:
     return True
 
 
-def plan(needs: dict, fr: Frame, rows: list[int], limit: int = 200000) -> list[Wiring]:
-    """The cheapest compatible wiring of every net found by depth-first search (nets with
-    most strips first), or PlanError."""
-    order = sorted(needs, key=lambda n: (-len(needs[n]["strips"]), -len(needs[n]["gates"]), n))
+def plan(needs: dict, fr: Frame, rows: list[int], limit: int = 20000) -> list[Wiring]:
+    """The cheapest compatible wiring of every net: depth-first, the net with fewest
+    options left next, each choice filtering the other nets' options (a net left
+    without any ends the branch), bounded by the best cost found; or PlanError."""
     opts = {}
-    for n in order:
+    for n in sorted(needs):
         opts[n] = _options(n, needs[n], fr, rows)
         if not opts[n]:
             raise PlanError(f"net {n}: no wiring clear of the drawn strips")
     best: list = [None, math.inf]
     count = 0
 
-    def dfs(i, chosen, cost):
+    def dfs(chosen, cost, left):
         nonlocal count
-        if cost >= best[1]:
+        if not left:
+            if cost < best[1]:
+                best[0], best[1] = list(chosen), cost
             return
-        if i == len(order):
-            best[0], best[1] = list(chosen), cost
+        if cost + sum(o[0].cost for o in left.values()) >= best[1]:
             return
-        for w in opts[order[i]]:
+        net = min(left, key=lambda n: (len(left[n]), n))
+        rest = {n: o for n, o in left.items() if n != net}
+        for w in left[net]:
             count += 1
             if count > limit:
                 return
-            if cost + w.cost >= best[1]:
+            if cost + w.cost + sum(o[0].cost for o in rest.values()) >= best[1]:
                 break
-            if all(_compatible(w, c) for c in chosen):
+            nxt = {}
+            for n, o in rest.items():
+                nxt[n] = [x for x in o if _compatible(w, x)]
+                if not nxt[n]:
+                    break
+            else:
                 chosen.append(w)
-                dfs(i + 1, chosen, cost + w.cost)
+                dfs(chosen, cost + w.cost, nxt)
                 chosen.pop()
 
-    dfs(0, [], 0.0)
+    _SEEN.clear()
+    dfs([], 0.0, opts)
+    _SEEN.clear()
     if best[0] is None:
         raise PlanError("no arrangement of the band wiring keeps the rule spacings "
-                        f"(nets {' '.join(order)}, rows {rows})")
+                        f"(nets {' '.join(sorted(needs))}, rows {rows}"
+                        + (f"; search stopped after {limit} choices)" if count > limit else ")"))
     return best[0]
 
 
@@ -407,13 +459,12 @@ def build(layout, name, order: str):
             if x in RAILS and RAILS[x] != row:
                 raise PlanError(f"{cellname}: {x} on a {row}fet strip")
     pl = draw(cell, x0, gs, nn, pn)
-    # the diffusion rectangles (group extent, widest device of the group per row)
+    # the drawn diffusion as rectangles, each on its row (jogs included)
     diff = []
-    for g in groups:
-        xa = pl.gates[g[0]][0] - END
-        xb = pl.gates[g[-1]][1] + END
-        diff.append(("n", R(xa, YN0, xb, YN0 + max(stack[k].wn for k in g))))
-        diff.append(("p", R(xa, YP1 - max(stack[k].wp for k in g), xb, YP1)))
+    dreg = db.Region(cell.shapes(layout.layer(*RULES.layer("diff")))).merged()
+    for poly in dreg.decompose_trapezoids_to_region().each():
+        b = poly.bbox().to_dtype(layout.dbu)
+        diff.append(("n" if b.top < T("nwell_edge") else "p", R(b.left, b.bottom, b.right, b.top)))
     fixed = []
     for i, x in enumerate(pl.sx):
         if nn[i]:
@@ -450,8 +501,8 @@ def _draw(cell, w: Wiring, fr: Frame):
     y = pin_y(w.row)
     for rr in w.li:
         li_box(cell, rr.x0, rr.y0, rr.x1, rr.y1)
-    for k, cx in w.pads:
-        poly_contact(cell, cx, y, *fr.gates[k], li="h")
+    for k, cx, cy in w.pads:
+        poly_contact(cell, cx, cy, *fr.gates[k], li="h")
     for r, i, kind in w.risers:
         if kind != "m1":
             continue

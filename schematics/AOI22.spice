@@ -1,0 +1,14 @@
+* kitedge_AOI22: Y = !((A1 & A2) | (B1 & B2)).
+*   pull-down: A1 series A2 (A1 at Y, inner node N1), parallel with B1 series B2
+*              (B1 at Y, inner node N2)
+*   pull-up:   A1 parallel A2 (VPWR to P1), in series with B1 parallel B2 (P1 to Y)
+.subckt kitedge_AOI22 A1 A2 B1 B2 Y VPWR VGND VPB VNB
+XMN0 Y A1 N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 N1 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN2 Y B1 N2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN3 N2 B2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 P1 A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1 P1 A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP2 Y B1 P1 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP3 Y B2 P1 VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
