@@ -23,13 +23,18 @@ CASES = REPO / "tests" / "cases" / "schematics"
 WORK = BUILD / "schematics"
 
 CELLS = ["INV_X1", "INV_X2", "INV_X4", "BUF_X2", "DLYBUF", "TIEHI", "TIELO", "TAP",
-         "FILL1", "FILL2", "FILL4", "NAND2", "NOR2", "XOR2", "OR4", "LATCHP", "LATCHN", "DFF"]
+         "FILL1", "FILL2", "FILL4", "NAND2", "NOR2", "XOR2", "OR4", "LATCHP", "LATCHN", "DFF",
+         # static CMOS family (kitedge/cells/cmos.py)
+         "NAND3", "NOR3", "AOI21", "OAI21", "AND2", "OR2", "AOI22", "OAI22", "NAND4", "NOR4",
+         "AND3", "OR3", "AOI211", "OAI211"]
 LOGIC = [c for c in CELLS if c not in PHYSICAL_ONLY]
 
 # Expected device count per cell (a change to a schematic must update this on purpose).
 DEVICES = {"INV_X1": 2, "INV_X2": 4, "INV_X4": 8, "BUF_X2": 6, "DLYBUF": 8, "TIEHI": 2,
            "TIELO": 2, "TAP": 0, "FILL1": 0, "FILL2": 0, "FILL4": 0, "NAND2": 4, "NOR2": 4,
-           "XOR2": 12, "OR4": 10, "LATCHP": 14, "LATCHN": 14, "DFF": 22}
+           "XOR2": 12, "OR4": 10, "LATCHP": 14, "LATCHN": 14, "DFF": 22,
+           "NAND3": 6, "NOR3": 6, "AOI21": 6, "OAI21": 6, "AND2": 6, "OR2": 6, "AOI22": 8,
+           "OAI22": 8, "NAND4": 8, "NOR4": 8, "AND3": 8, "OR3": 8, "AOI211": 8, "OAI211": 8}
 
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}
