@@ -34,7 +34,7 @@ from ..rules import RULES
 from ..template import H, SITE, T, box, frame, pin_x, pin_y
 from .or4 import jumper, jumper_pin, m1_lo, npc_close
 from .route import LI_W, li_box, pin, poly_contact
-from .stack import CS, END, YN0, YP1, Gate, centre_x0, draw, r6, sites_for, stack_length
+from .stack import CS, PAD_EDGE, YN0, YP1, Gate, centre_x0, draw, r6, sites_for, stack_length
 
 RAILS = {"VGND": "n", "VPWR": "p"}
 BODY = ("VPB", "VNB")
@@ -47,7 +47,7 @@ PAD_HX, PAD_HY = CS / 2 + EP, CS / 2 + EPE                # poly pad half sizes
 PAD_LI = CS / 2 + RULES["li.enc_licon_end"]               # li1 pad half length (along x)
 M1_HX = CS / 2 + RULES["met1.enc_mcon"]                   # met1 jumper half width
 M1_EY = CS / 2 + RULES["met1.enc_mcon_end"]               # met1 beyond an mcon centre
-PAD_EDGE_X = round(RULES.snap_up(RULES["npc.space"] / 2) + RULES["npc.enc_polycont"] + CS / 2, 6)
+ENDCAP = RULES["poly.endcap"]
 EPS = 1e-6
 
 
@@ -169,14 +169,8 @@ class Frame:
     gates: list
     n_top: list
     p_bot: list
-    strip_nets: dict      # row -> strip nets
-    contacted: dict       # row -> [bool]
     diff: list            # (row, R) diffusion rectangles
     fixed_li: list        # (net, R): strip li1 already drawn
-
-
-def _line(w: Wiring, xs: list[float], y: float) -> R:
-    return R(min(xs) - h, y - h, max(xs) + h, y + h)
 
 
 def _options(net: str, need: dict, fr: Frame, rows: list[int]):
@@ -238,11 +232,11 @@ def _pad_poly(k, cx, y, fr):
 
 
 def _pad_ok(k, cx, y, fr) -> bool:
-    if cx < PAD_EDGE_X - EPS or cx > fr.width - PAD_EDGE_X + EPS:
+    if cx < PAD_EDGE - EPS or cx > fr.width - PAD_EDGE + EPS:
         return False
     p = _pad_poly(k, cx, y, fr)
     for j, (gx0, gx1) in enumerate(fr.gates):
-        if j != k and p.dist(R(gx0, YN0, gx1, YP1)) < PO_SP - EPS:
+        if j != k and p.dist(R(gx0, YN0 - ENDCAP, gx1, YP1 + ENDCAP)) < PO_SP - EPS:
             return False
     lic = R(cx - CS / 2, y - CS / 2, cx + CS / 2, y + CS / 2)
     for row, d in fr.diff:
@@ -260,7 +254,7 @@ def _build(net, row, pads, col, risers, fr: Frame, base_xs) -> Wiring | None:
     xs = list(base_xs)
     if col is not None:
         xs.append(pin_x(col))
-    line = _line(w, xs, y)
+    line = R(min(xs) - h, y - h, max(xs) + h, y + h)
     li = [line]
     for k, cx, cy in pads:
         li.append(R(cx - PAD_LI, min(y, cy) - h, cx + PAD_LI, max(y, cy) + h))
@@ -471,8 +465,7 @@ def build(layout, name, order: str):
             fixed.append((nets["n"][i], R(x - CS / 2, 0 if nn[i] == "rail" else YN0, x + CS / 2, pl.n_top[i])))
         if pn[i]:
             fixed.append((nets["p"][i], R(x - CS / 2, pl.p_bot[i], x + CS / 2, H if pn[i] == "rail" else YP1)))
-    fr = Frame(width, n, pl.sx, pl.gates, pl.n_top, pl.p_bot, nets,
-               {"n": [bool(k) for k in nn], "p": [bool(k) for k in pn]}, diff, fixed)
+    fr = Frame(width, n, pl.sx, pl.gates, pl.n_top, pl.p_bot, diff, fixed)
     needs = {}
     for net in sorted(set(nets["n"]) | set(nets["p"]) | gate_nets):
         if net in RAILS:
