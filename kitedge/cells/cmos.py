@@ -412,15 +412,14 @@ def plan(needs: dict, fr: Frame, rows: list[int], limit: int = 20000) -> list[Wi
 
 
 # ------------------------------------------------------------------ the cell
-def build(layout, name, order: str):
+def build(layout, name, order: str, rows: list[int] | None = None):
+    """`rows`: the pin-grid rows the band wiring may use (default: all but the rails')."""
     cellname = name.split("_", 1)[1]
-    ports, rows = _schematic(cellname)
+    ports, fets = _schematic(cellname)
     cols = order.split()
-    groups, nets, devs = columns(cols, rows)
+    groups, nets, devs = columns(cols, fets)
     gate_nets = set(cols)
     signal_ports = [p for p in ports if p not in RAILS and p not in BODY]
-    inputs = [p for p in signal_ports if p in gate_nets]
-    outputs = [p for p in signal_ports if p not in gate_nets]
     stack = []
     for k in range(len(cols)):
         dn, dp = devs["n"][k], devs["p"][k]
@@ -482,8 +481,9 @@ def build(layout, name, order: str):
     missing = [p for p in signal_ports if p not in needs]
     if missing:
         raise PlanError(f"{cellname}: port(s) {' '.join(missing)} on no device")
-    rows_ok = [k for k in range(1, round(H / T("track_pitch")) - 1)]
-    wiring = plan(needs, fr, rows_ok)
+    if rows is None:
+        rows = list(range(1, round(H / T("track_pitch")) - 1))
+    wiring = plan(needs, fr, rows)
     for w in wiring:
         _draw(cell, w, fr)
     npc_close(cell)

@@ -51,6 +51,16 @@ The functional Verilog models are in `../verilog/`.
 | NOR2 | 4 | parallel n 0.65 x2, series p 1.0 x2 (A at Y) |
 | XOR2 | 12 | 12T static: input inverters n 0.42/p 0.64 for A and B; pull-down (A.B)+(AN.BN) n 0.65; pull-up (A,BN)+(AN,B) series pairs p 1.0 |
 | OR4 | 10 | NOR4 (4 parallel n 0.42, 4 series p 1.0, A at output) + inverter n 0.65/p 1.0 |
+| NAND3 / NAND4 | 6 / 8 | series n 0.84 (A at Y), parallel p 1.0 |
+| NOR3 / NOR4 | 6 / 8 | parallel n 0.65, series p 1.26 (A at Y) |
+| AOI21 | 6 | n: A1-A2 series (A1 at Y) parallel B1, 0.65; p: A1 parallel A2 (VPWR to P1) then B1, 1.0 |
+| OAI21 | 6 | n: A1 parallel A2 (N1 to VGND) then B1 (Y to N1), 0.65; p: A1-A2 series (A1 at Y) parallel B1, 1.0 |
+| AOI22 | 8 | n: A1-A2 series parallel B1-B2 series, 0.65; p: A pair parallel (VPWR to P1) then B pair parallel (P1 to Y), 1.0 |
+| OAI22 | 8 | n: A pair parallel (Y to N1) then B pair parallel (N1 to VGND), 0.65; p: A1-A2 series parallel B1-B2 series, 1.0 |
+| AOI211 | 8 | n: A1-A2 series parallel B1 parallel C1, 0.65; p: A pair parallel (VPWR to P1), B1 (P1 to P2), C1 (P2 to Y), 1.0 |
+| OAI211 | 8 | n: C1 (Y to N2), B1 (N2 to N1), A pair parallel (N1 to VGND), 0.65; p: A1-A2 series parallel B1 parallel C1, 1.0 |
+| AND2 / AND3 | 6 / 8 | NAND2 (n 0.42, p 0.64) / NAND3 (n 0.55, p 0.64), A at XN, + inverter n 0.65/p 1.0 |
+| OR2 / OR3 | 6 / 8 | NOR2 (n 0.42, p 0.84) / NOR3 (n 0.42, p 1.0), A at XN, + inverter n 0.65/p 1.0 |
 | LATCHP | 14 | G -> CKN -> CK clock inverters (n 0.42/p 0.64); TG D->M1 (n 0.42/p 0.64) on while G=1; inv M1->M2 (n 0.42/p 0.64); clocked feedback inv M2->M1 on while G=0 (4 devices, 0.42); output inv M2->Q (n 0.65/p 1.0) |
 | LATCHN | 14 | as LATCHP with GN -> CK -> CKN, so the gate is on while GN=0 |
 | DFF | 22 | clock inverters CLK -> CKN -> CK; master = TG (on CLK=0) + inv + clocked feedback inv (on CLK=1); slave = TG (on CLK=1) + inv + clocked feedback inv (on CLK=0); output inv S1 -> Q (n 0.65/p 1.0). Inner devices n 0.42, p 0.64 (TG, inv) / 0.42 (keepers) |
