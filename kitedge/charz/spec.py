@@ -135,8 +135,9 @@ CELLS: dict[str, Cell] = {c.name: c for c in [
        lambda v: not ((v["A1"] or v["A2"]) and (v["B1"] or v["B2"]))),
     _c("NAND4", ["A", "B", "C", "D"], "Y", "(!(A&B&C&D))",
        lambda v: not (v["A"] and v["B"] and v["C"] and v["D"])),
+    # four series pfets: the rise into the top load (50 fF) takes over 2 ns at ss
     _c("NOR4", ["A", "B", "C", "D"], "Y", "(!(A|B|C|D))",
-       lambda v: not (v["A"] or v["B"] or v["C"] or v["D"])),
+       lambda v: not (v["A"] or v["B"] or v["C"] or v["D"]), settle=5.0),
     _c("AND3", ["A", "B", "C"], "X", "(A&B&C)",
        lambda v: bool(v["A"] and v["B"] and v["C"])),
     _c("OR3", ["A", "B", "C"], "X", "(A|B|C)",

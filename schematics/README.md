@@ -57,7 +57,7 @@ The functional Verilog models are in `../verilog/`.
 | OAI21 | 6 | n: A1 parallel A2 (N1 to VGND) then B1 (Y to N1), 0.65; p: A1-A2 series (A1 at Y) parallel B1, 1.0 |
 | AOI22 | 8 | n: A1-A2 series parallel B1-B2 series, 0.65; p: A pair parallel (VPWR to P1) then B pair parallel (P1 to Y), 1.0 |
 | OAI22 | 8 | n: A pair parallel (Y to N1) then B pair parallel (N1 to VGND), 0.65; p: A1-A2 series parallel B1-B2 series, 1.0 |
-| AOI211 | 8 | n: A1-A2 series parallel B1 parallel C1, 0.65; p: A pair parallel (VPWR to P1), B1 (P1 to P2), C1 (P2 to Y), 1.0 |
+| AOI211 | 8 | n: A1-A2 series parallel B1 parallel C1, 0.65; p: A pair parallel (VPWR to P1), B1 (P1 to P2), C1 (P2 to Y), 1.26 |
 | OAI211 | 8 | n: C1 (Y to N2), B1 (N2 to N1), A pair parallel (N1 to VGND), 0.65; p: A1-A2 series parallel B1 parallel C1, 1.0 |
 | AND2 / AND3 | 6 / 8 | NAND2 (n 0.42, p 0.64) / NAND3 (n 0.55, p 0.64), A at XN, + inverter n 0.65/p 1.0 |
 | OR2 / OR3 | 6 / 8 | NOR2 (n 0.42, p 0.84) / NOR3 (n 0.42, p 1.0), A at XN, + inverter n 0.65/p 1.0 |
