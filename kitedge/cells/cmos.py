@@ -16,11 +16,15 @@ an inner series node of two neighbouring devices stays uncontacted) and the pins
 The band between the n and the p row is wired by `plan()`: every net that needs wiring
 (a pin, a gate pad, or strips to join) gets one horizontal li1 line on a pin-grid row,
 li1 risers from its strips up / down to it (a met1 jumper instead where an li1 riser would
-cross another net's line), a poly pad on the line for each of its gates and, for a port,
-a pin on a pin-grid point of the line. `plan()` searches rows, pad positions, pin columns
-and riser kinds for an arrangement whose shapes keep the rule table's spacings (li1,
-poly, met1, pad licon to diffusion, cell edge); Magic and the KLayout deck then judge
-the result like any other cell's. All numbers come from the rule table and the template.
+cross another net's line), a poly pad for each of its gates (on the line, or moved off
+it by less than a wire width where the licon must keep off a diffusion or another pad:
+an li1 stub joins them) and, for a port, a pin on a pin-grid point of the line. `plan()`
+searches rows, pad positions, pin columns and riser kinds for the cheapest arrangement
+(fewest met1 jumpers, then shortest lines) whose shapes keep the rule table's spacings
+(li1, poly, met1, pad licon to diffusion, cell edge, the router's via landing on each pin
+clear of the rails and of other nets' jumpers); Magic and the KLayout deck then judge the
+result like any other cell's. All numbers come from the rule table and the template.
+A jumper's met1 that covers its net's own pin is also a met1 pin (as in OR4 and XOR2).
 """
 from __future__ import annotations
 
