@@ -1,11 +1,13 @@
 * kitedge_AND2: X = A & B. NAND2 (series nfets, A at the inner output XN; parallel
-* pfets), small, followed by an X1 output inverter XN -> X.
+* pfets) followed by an X1 output inverter XN -> X. All devices n 0.65 / p 1.0: with
+* one width the inverter shares its rail strip without a diffusion jog, and the cell
+* fits 4 sites (a smaller NAND2 needs the jog's 0.045 um more and 5 sites).
 .subckt kitedge_AND2 A B X VPWR VGND VPB VNB
 * NAND2
-XMN0 XN A N1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN1 N1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP0 XN A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
-XMP1 XN B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN0 XN A N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1 N1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP0 XN A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMP1 XN B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * output inverter
 XMN2 X XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP2 X XN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
