@@ -98,10 +98,16 @@ def test_cells_and_groups(corner):
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_leakage_sane(corner):
     """Leakage is positive for every cell with an off device between the rails (the tie
-    cells have none: 0, never negative), every state of a cell is within 10x of its
-    average (a bistable loop caught on its metastable point draws uA: LATCHN at ss once
-    read 5292 nW), and the flops/latches agree within 10x at each corner."""
+    cells have none: 0, never negative); no state of a cell leaks more than its device
+    count times INV_X1's leakiest state (each device at most as leaky as an off inverter
+    pull-up: a bistable loop caught on its metastable point draws uA, LATCHN at ss once
+    read 5292 nW; a bound relative to the cell's own average does not hold for a NANDn,
+    whose all-ones state leaks through n parallel off pfets while every other state goes
+    through an off series stack, about 2^n times less); and the flops/latches agree
+    within 10x at each corner."""
     cells = dict(L._blocks(text(corner), "cell"))
+    inv = [float(v) for v in re.findall(r"leakage_power \(\) \{\s*value : ([-+\d.eE]+);",
+                                         cells["kitedge_INV_X1"])]
     seq = {}
     for name, c in CELLS.items():
         if c.kind == "phys":
@@ -113,7 +119,8 @@ def test_leakage_sane(corner):
             assert avg >= 0 and all(v >= 0 for v in states), (name, avg, states)
             continue
         assert avg > 0 and states and all(v > 0 for v in states), (name, avg, states)
-        assert max(states) <= 10 * avg, (name, avg, states)
+        n_dev = len(re.findall(r"^X", (REPO / "schematics" / f"{name}.spice").read_text(), re.M))
+        assert max(states) <= n_dev * max(inv), (name, n_dev, max(inv), states)
         if c.kind in ("latch", "ff"):
             seq[name] = avg
     assert len(seq) >= 3 and max(seq.values()) <= 10 * min(seq.values()), seq
