@@ -1,35 +1,53 @@
 """Monte Carlo of the Razor II flip-flop (kitedge_RZ2DFF) followed by kitedge_ERRSYNC.
 
-ONE ngspice session per corner (tt_mm, ss_mm: process corner + local mismatch) loops
-over samples: `setseed N` + `reset` draws mismatch sample N reproducibly, one transient
-per sample holds every test cycle, and `meas` statements read the results (no waveform
-files). The two corners run as two parallel ngspice processes.
+CONDITIONS. A condition is (name, model section, temperature, VDD), defined once in
+CONDITIONS below; every level in a bench follows its VDD (supply, CLK and D sources, the
+0.1 / 0.9 VDD logic levels, the VDD/2 timing points, the 20 % / 90 % DC points). CI runs
+CI_CONDITIONS: tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V (the conditions of the Liberty's
+ss_100C_1v60), ff_mm -40 C 1.95 V, fs_mm -40 C 1.80 V. (The Liberty corners are defined in
+kitedge/charz/spec.py; this table is the Razor benches' own until the two are merged.)
 
-Netlists are passed in (the hand schematics now, Magic extractions later): both cells
-are instantiated by port NAME, read from their .subckt lines.
+ONE ngspice session per condition (process corner + local mismatch) loops over samples:
+`setseed N` + `reset` draws mismatch sample N reproducibly, one transient per sample holds
+every test cycle, and `meas` statements read the results (no waveform files). The
+conditions run as parallel ngspice processes.
 
-Each sample's transient (CLK period PERIOD, high time HIGH; event times are D's 50 %
-crossing relative to CLK's 50 % rising crossing):
-  * early data: D settles (rise and fall) EARLY_NS before CLK rises, down to the library
-    setup time SETUP_NS -> must give NO error (ERR_OUT of the next cycle = 0, raw ERR
-    before the next rise = 0) and Q = new D;
+Netlists are passed in (the hand schematics, or the Magic extractions): both cells are
+instantiated by port NAME, read from their .subckt lines. The flop's internal nodes are
+named in one place, PROBES (per-cell description), so a redesign renames them there.
+
+Each sample's transient (CLK period / high time from a Clock, 2.5 / 1.25 ns by default;
+event times are D's 50 % crossing relative to CLK's 50 % rising crossing):
+  * early data: D settles (rise and fall) 0.4 x period before CLK rises (just after the
+    previous CLK fall: the latch's hold side) and at the library setup time SETUP_NS ->
+    must give NO error (ERR_OUT of the next cycle = 0, raw ERR before the next rise = 0)
+    and Q = new D;
   * borrowing: D moves BORROW_NS after CLK rises (while DC is still low): reported,
     not asserted (late capture without error is the intended behaviour there, but its
     end depends on the TD response: see the measured margin);
-  * late data: D moves at LATE_NS after CLK rises (rise and fall) -> an event counts as
-    "must detect" if it lies inside [window open + guard, CLK fall - latch setup], where
-      open + guard = mean + 4 sigma (over the corner's samples) of DC reaching 90 % VDD
-                     (footer fully on) after CLK rises,
-      latch setup  = mean + 4 sigma of the transparent D -> NB delay (storage node flipped)
-    both MEASURED in this same run; must-detect events need ERR_OUT = 1 next cycle and
-    Q = the late value at the end of the cycle. Late-grid points outside that interval
-    are reported as edge events, not asserted.
+  * late data: D moves at the late-grid times after CLK rises (rise and fall) -> an event
+    counts as "must detect" if it lies inside the GUARDED WINDOW
+      [DC 90 % + K sigma, CLK fall - latch setup], where
+      DC 90 %      = DC reaching 90 % VDD (footer fully on) after CLK rises,
+      latch setup  = mean + K sigma of the transparent D -> NB delay (storage node flipped)
+    both MEASURED in this same run (mean + K_SIGMA sigma over the condition's samples);
+    must-detect events need ERR_OUT = 1 next cycle and Q = the late value at the end of
+    the cycle. Late-grid points outside that interval are reported as edge events.
+THE LATE GRID ADAPTS TO THE CELL AND THE CONDITION (plan_grid): a cheap pilot run per
+condition (PILOT_SAMPLES mismatch samples of a short transient: one early pair for the DC
+timing, one late pair for the latch delay) estimates the guarded window; the main run then
+places late events at its two edges and at two points inside it (1/3 and 2/3 of the window
+narrowed by guards INFLATE times the pilot's sigma, so that they stay inside the final
+window when the full run's sigma is larger than the pilot's). Nothing is tuned to one
+cell's timing. An EMPTY guarded window (opens after it closes) is reported as such; the
+tests assert it is non-empty at every CI condition in a test of its own.
 Measured per sample (first early pair, both N directions):
   * DC low-pulse width (50 % to 50 %), DC fall/rise after CLK rise;
   * false-error margin = DC rising through 20 % VDD (footer starts to conduct) minus the
-    END of the TD response to the normal clock-to-N transition (the late gate of the
-    conducting pulse stack, X2 for N rising / X3 for N falling, falling through 20 % VDD:
-    that stack is off); the worse of the two directions per sample.
+    END of the TD response to the normal clock-to-N transition (PROBES td_end_r / td_end_f:
+    the late gate of the conducting pulse stack falling through 20 % VDD: that stack is
+    off); the worse of the two directions per sample. Reported also in sigmas (mean /
+    sigma over the samples).
 Planted fault (`plant_dc_stuck`): a copy of the flop whose TD devices have their DC gate
 cut and tied to a rail. Stuck at 1 (VPWR): footer always on, precharge always off: the
 detector is enabled at the normal clock-to-N transition, so early data gives FALSE errors
@@ -41,40 +59,120 @@ CLI: python -m kitedge.checks.razor_mc [--samples 1000] [--report reports/razor_
 from __future__ import annotations
 
 import math
+import os
 import re
 import shutil
 import statistics
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..tools import BUILD, REPO, ToolError, pdk_file, tool
 from .logic_equiv import subckt_ports
 
+
+@dataclass(frozen=True)
+class Condition:
+    """An operating condition: model section (process corner [+ mismatch]), temperature
+    (C), supply (V)."""
+    name: str
+    section: str
+    temp: float
+    vdd: float
+
+    @property
+    def nominal(self) -> str:
+        """The same process corner without mismatch (tt_mm -> tt)."""
+        return self.section.removesuffix("_mm")
+
+    @property
+    def label(self) -> str:
+        return f"{self.section}, {self.temp:g} C, {self.vdd:.2f} V"
+
+    def at(self, vdd: float) -> "Condition":
+        """The same corner and temperature at another supply."""
+        t = f"n{-self.temp:g}" if self.temp < 0 else f"{self.temp:03g}"
+        return replace(self, name=f"{self.section}_{t}C_{vdd:.2f}".replace(".", "v"), vdd=vdd)
+
+
+def _cond(section: str, temp: float, vdd: float) -> Condition:
+    return Condition("", section, temp, vdd).at(vdd)
+
+
+# The one table of the Razor benches' conditions (name -> Condition).
+CONDITIONS = {c.name: c for c in (
+    _cond("tt_mm", 25, 1.80),
+    _cond("ss_mm", 100, 1.60),       # the Liberty's ss_100C_1v60
+    _cond("ff_mm", -40, 1.95),
+    _cond("fs_mm", -40, 1.80),
+)}
+CI_CONDITIONS = tuple(CONDITIONS)
+TT = CONDITIONS[CI_CONDITIONS[0]]
+
+
+def condition(c: "Condition | str") -> Condition:
+    """A Condition from itself or its name; a bare model section (tt, ss_mm, ...) means
+    that section at the reference 25 C and VDD (the nominal corners of razor_seu,
+    dcgen_fanout)."""
+    if isinstance(c, Condition):
+        return c
+    if c in CONDITIONS:
+        return CONDITIONS[c]
+    if re.fullmatch(r"[a-z]{2}(_mm)?|mc", c):
+        return Condition(c, c, 25, VDD)
+    raise ValueError(f"unknown condition {c!r}; known: {', '.join(CONDITIONS)} or a model "
+                     f"section such as tt / tt_mm")
+
+
+@dataclass(frozen=True)
+class Clock:
+    """CLK source: period and high time (50 %-50 %, ns), 0-100 % slew of CLK and D (ns),
+    first rise (50 %) at t0."""
+    period: float = 2.5
+    high: float = 1.25
+    slew: float = 0.05
+    t0: float = 1.0
+
+    def scaled(self, k: float) -> "Clock":
+        """Same duty cycle, period x k (slews and t0 kept)."""
+        return replace(self, period=self.period * k, high=self.high * k)
+
+
+CLOCK = Clock()
+# Reference values (the 1.8 V tt bench) kept as module names for the other Razor benches.
 VDD = 1.8
-PERIOD = 2.5          # ns
-HIGH = 1.25           # ns, CLK high time (50 % to 50 %)
-SLEW = 0.05           # ns, CLK and D 0-100 % ramps
-T0 = 1.0              # ns, first CLK rise (50 %)
+PERIOD = CLOCK.period
+HIGH = CLOCK.high
+SLEW = CLOCK.slew
+T0 = CLOCK.t0
 SETUP_NS = 0.05       # library setup time (early data must settle this long before CLK)
-# Event grid (chosen against the extracted netlists' measured window, see the report):
-#   early 1.0 ns = 0.25 ns after the previous CLK fall (the latch's hold side) and the
-#   library setup time (the edge that matters); 0.3 / 0.1 ns lie between and gave the
-#   same result on every sample of the 200-sample runs, so they were dropped for time.
-#   late 0.60 = just before DC rises (edge region, reported, not asserted); 0.90 and 1.00
-#   lie inside the guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] of both
-#   corners (ss_mm 200 samples: 0.82 .. 1.03 ns).
-EARLY_NS = (1.0, SETUP_NS)
+EARLY_FRAC = 0.4      # early data 0.4 x period before the rise (1.0 ns at 2.5 ns: 0.25 ns
+                      # after the previous CLK fall, the latch's hold side)
 BORROW_NS = (0.03,)
-LATE_NS = (0.60, 0.90, 1.00)
 TSTEP_PS = 20         # transient step (= max internal step): 20 ps
 K_SIGMA = 4.0         # guards = mean + K_SIGMA * sigma of the measured quantity
-CORNERS = ("tt_mm", "ss_mm")
+PILOT_SAMPLES = 16    # mismatch samples of the pilot run that places the late grid
+INFLATE = 1.5         # inner late points: guards with the pilot's sigma x INFLATE
 LOAD_Q_FF = 5.0
 LOAD_ERR_FF = 2.0     # wiring / OR-tree input on ERR besides ERRSYNC
-PROBES = {"dc": "dc", "n": "n", "nb": "nb", "x2": "x2", "x3": "x3"}
+# The flop's internal nodes the benches read (one place: a redesign renames them here).
+#   dc: detection clock; n, nb: latch node and storage-inverter output;
+#   td_end_r / td_end_f: the node that falls through 20 % VDD when the detector's response
+#   to N rising / falling ends (the late gate of the pulse stack that conducts).
+PROBES = {"dc": "dc", "n": "n", "nb": "nb", "td_end_r": "x2", "td_end_f": "x3"}
+# Blocks of the RZ2DFF hand schematic for the per-block energy split (razor_bank): every
+# device goes to the block of the first of its drain/source nets listed here.
+BLOCKS = {
+    "DC generator": ("DCKN", "S1", "S2", "DC", "DP1", "DP2"),
+    "local clock buffer": ("CKN", "CK"),
+    "latch": ("N", "NB", "F1", "F2"),
+    "detector": ("X1", "X2", "X3", "P1", "P2", "FT", "DYN", "K"),
+    "Q inverter": ("Q",),
+    "ERR inverter": ("ERR",),
+}
 
 SCH = REPO / "schematics"
 FF_NETLIST = SCH / "RZ2DFF.spice"
@@ -84,20 +182,16 @@ SYNC_NETLIST = SCH / "ERRSYNC.spice"
 # How the run time was cut (measured on the extracted netlists, 8 samples x 2 corners):
 SPEED_NOTES = [
     "## Run time: what was cut, what was measured", "",
-    "- Event grid 20 -> 14 simulated cycles (early 1.0 / 0.3 / 0.1 / 0.05 ns -> 1.0 / 0.05 ns; "
-    "late 0.5 / 0.7 / 0.9 / 1.1 -> 0.6 / 0.9 / 1.0 ns, chosen against the extracted window: "
-    "0.6 lies just before DC rises (edge region, reported), 0.9 and 1.0 inside the guarded "
-    "window of both corners; 0.5 and 1.1 fell outside it on the extracted netlists and 0.7 "
-    "outside it at ss_mm). Simulated time 51 -> 36 ns per sample.",
+    "- Early grid: 1.0 / 0.3 / 0.1 / 0.05 ns -> 0.4 x period (1.0 ns) and the setup time "
+    "(0.3 / 0.1 ns gave the same result on every sample of the 200-sample runs). Late grid: "
+    "four times placed from a pilot run per condition (two edges of the guarded window, two "
+    "points inside) instead of a fixed list tuned to one cell.",
     "- Max time step kept at 20 ps: 50 ps was measured against 20 ps on the same 8 seeds per "
     "corner and moved the measured edges by up to 25 ps (TD response end; DC 90 % rise 12 ps, "
     "DC 20 % rise 7 ps, DC 50 % 3 ps) and flipped 2 logic outcomes at ss_mm - more than one "
     "sigma of the quantities the guards are built from, so it was rejected.",
-    "- One ngspice session per corner (setseed N + reset), the two corners in parallel, the "
-    "two fault levels in parallel. Alone on a core a sample costs ~1.6-1.9 s CPU (8 samples "
-    "in 17-19 s with the 4 s model load); 200 samples per corner ~6-7 min on 2 cores. On this "
-    "shared machine the wall time varies several-fold with other users' jobs pinned to the "
-    "same cores (see the wall time above).", ""]
+    "- One ngspice session per condition (setseed N + reset), the conditions in parallel, "
+    "the two fault levels in parallel.", ""]
 
 
 # ------------------------------------------------------------------ events
@@ -110,11 +204,26 @@ class Event:
     cycle: int
 
 
-def events() -> list[Event]:
+@dataclass(frozen=True)
+class Grid:
+    """Event times (ns): early before the rise, borrow / late after it."""
+    early: tuple
+    borrow: tuple
+    late: tuple
+    note: str = ""
+
+
+def pilot_grid(clk: Clock = CLOCK) -> Grid:
+    """The pilot's events: one early pair (DC timing, TD response) and one late pair in the
+    middle of the CLK high time (latch D -> NB delay while transparent)."""
+    return Grid((round(EARLY_FRAC * clk.period, 4),), (), (round(clk.high / 2, 4),), "pilot")
+
+
+def events(grid: Grid) -> list[Event]:
     """Test cycles in order; D is 0 before and after every pair (rise, fall)."""
     ev: list[Event] = []
     cyc = 1            # cycle 0 initialises (D = 0 captured)
-    for kind, times in (("early", EARLY_NS), ("borrow", BORROW_NS), ("late", LATE_NS)):
+    for kind, times in (("early", grid.early), ("borrow", grid.borrow), ("late", grid.late)):
         for t in times:
             for rising in (True, False):
                 ev.append(Event(kind, t, rising, cyc))
@@ -122,21 +231,55 @@ def events() -> list[Event]:
     return ev
 
 
-def n_cycles() -> int:
-    return len(events()) + 2      # + init cycle + one rise to synchronise the last flag
+def n_cycles(grid: Grid) -> int:
+    return len(events(grid)) + 2      # + init cycle + one rise to synchronise the last flag
 
 
-def rise_at(cycle: int) -> float:
-    return T0 + cycle * PERIOD
+def rise_at(cycle: int, clk: Clock = CLOCK) -> float:
+    return clk.t0 + cycle * clk.period
 
 
-def d_pwl() -> str:
+def d_pwl(grid: Grid, vdd: float = VDD, clk: Clock = CLOCK) -> str:
     pts = [(0.0, 0)]
-    for e in events():
-        t50 = rise_at(e.cycle) + (-e.t if e.kind == "early" else e.t)
+    for e in events(grid):
+        t50 = rise_at(e.cycle, clk) + (-e.t if e.kind == "early" else e.t)
         v0, v1 = (0, 1) if e.rising else (1, 0)
-        pts += [(t50 - SLEW / 2, v0), (t50 + SLEW / 2, v1)]
-    return " ".join(f"{t:.4f}n {v * VDD:g}" for t, v in pts)
+        pts += [(t50 - clk.slew / 2, v0), (t50 + clk.slew / 2, v1)]
+    return " ".join(f"{t:.4f}n {v * vdd:g}" for t, v in pts)
+
+
+def guarded_window(stats: dict, clk: Clock, inflate: float = 1.0) -> tuple[float, float]:
+    """(opens, closes) of the guarded window, ns after the CLK rise, from measured stats
+    (dc90, dnb: mean/sigma); inf/-inf when a measurement is missing."""
+    dc90, dnb = stats.get("dc90", {}), stats.get("dnb", {})
+    if not dc90.get("n") or not dnb.get("n"):
+        return math.inf, -math.inf
+    lo = dc90["mean"] + K_SIGMA * inflate * dc90["sigma"]
+    hi = clk.high - (dnb["mean"] + K_SIGMA * inflate * dnb["sigma"])
+    return lo, hi
+
+
+def plan_grid(pilot_stats: dict, clk: Clock = CLOCK) -> Grid:
+    """The main run's events from the pilot's measured spread: early data at 0.4 x period
+    and the setup time, borrowing as fixed, late data at the two edges of the pilot's
+    guarded window and at 1/3 and 2/3 of the window narrowed by the inflated guards (or of
+    the window itself when that is too narrow; of the gap between the two edges when the
+    window is empty: those points are then outside it and reported as edge events)."""
+    lo, hi = guarded_window(pilot_stats, clk)
+    if not (math.isfinite(lo) and math.isfinite(hi)):
+        # the pilot could not measure DC or the latch: spread the late events over the
+        # CLK high time; the main run reports the same missing measurements as failures
+        late = tuple(round(clk.high * f, 4) for f in (0.2, 0.4, 0.6, 0.8))
+        return Grid((round(EARLY_FRAC * clk.period, 4), SETUP_NS), BORROW_NS, late,
+                    "pilot measurements missing: late grid spread over the CLK high time")
+    li, hi_i = guarded_window(pilot_stats, clk, INFLATE)
+    if hi_i <= li:
+        li, hi_i = (lo, hi) if hi > lo else (min(lo, hi), max(lo, hi))
+    inner = [li + (hi_i - li) * f for f in (1 / 3, 2 / 3)]
+    clamp = lambda t: round(min(max(t, 0.0), clk.high), 3)
+    late = tuple(clamp(t) for t in (lo, *inner, hi))
+    note = (f"pilot window {lo:.3f} .. {hi:.3f} ns" + ("" if hi > lo else " (EMPTY)"))
+    return Grid((round(EARLY_FRAC * clk.period, 4), SETUP_NS), BORROW_NS, late, note)
 
 
 # ------------------------------------------------------------------ netlist helpers
@@ -241,6 +384,12 @@ def composite_rz2dff(ffs: Path, dcgen: Path, out: Path) -> Path:
     return out
 
 
+def probes_for(prefix: str = "", suffix: str = "", keep_dc: bool = False) -> dict:
+    """PROBES below a wrapper instance (prefix 'xs.') or renamed per bank bit (suffix);
+    keep_dc: DC is the wrapper's own net (joined outside the flop)."""
+    return {k: v if (keep_dc and k == "dc") else f"{prefix}{v}{suffix}" for k, v in PROBES.items()}
+
+
 def extracted_netlists(tag: str = "mc", composite: bool | None = None) -> Netlists:
     """Magic-extracted netlists with parasitic capacitances (kitedge.checks.signoff.extract,
     parasitics=True) of RZ2DFF and ERRSYNC, freshly generated from the cell sources. RZ2DFF
@@ -258,7 +407,7 @@ def extracted_netlists(tag: str = "mc", composite: bool | None = None) -> Netlis
     if composite:
         ff = composite_rz2dff(ffs, dcg, BUILD / "razor_mc" / "netlists" / "RZ2DFF_composite.spice")
         counts["RZ2DFF"] = counts["RZ2DFFS"] + counts["DCGEN"]
-        probes = {"dc": "dc", "n": "xs.n", "nb": "xs.nb", "x2": "xs.x2", "x3": "xs.x3"}
+        probes = probes_for("xs.", keep_dc=True)
         src = ("Magic-extracted with parasitic C: RZ2DFFS + DCGEN (each extracted, joined "
                "in a SPICE wrapper) and ERRSYNC")
     else:
@@ -357,13 +506,15 @@ def _instance(name: str, netlist: Path, subckt: str, conn: dict[str, str]) -> st
     return f"{name} {' '.join(nodes)} {subckt}"
 
 
-def _meas(ff: str, probes: dict | None = None, sfx: str = "") -> tuple[list[str], list[str]]:
+def _meas(ff: str, probes: dict | None = None, sfx: str = "", grid: Grid | None = None,
+          vdd: float = VDD, clk: Clock = CLOCK) -> tuple[list[str], list[str]]:
     """meas statements and the names echoed per sample. ff = '': probes are full node
     paths; sfx: appended to the bench signals (q, err, errout) and to every name."""
     p = {k: (f"{ff}.{v}" if ff else v) for k, v in (probes or PROBES).items()}
     m: list[str] = []
     names: list[str] = []
-    ev = events()
+    ev = events(grid or pilot_grid(clk))
+    before = 0.12 * clk.period           # 0.3 ns at 2.5 ns: sampling point before a rise
 
     def add(name, stmt):
         name += sfx
@@ -373,30 +524,30 @@ def _meas(ff: str, probes: dict | None = None, sfx: str = "") -> tuple[list[str]
 
     # characterisation on the first early pair (N rises at the clock, then falls)
     for e in ev[:2]:
-        tr = rise_at(e.cycle)
-        td = f"td={tr - 0.3:.4f}n"
+        tr = rise_at(e.cycle, clk)
+        td = f"td={tr - before:.4f}n"
         s = "r" if e.rising else "f"
-        add(f"clk_{s}", f"when v(clk)={VDD / 2} rise=1 {td}")
-        add(f"dcf_{s}", f"when v({p['dc']})={VDD / 2} fall=1 {td}")
-        add(f"dcr_{s}", f"when v({p['dc']})={VDD / 2} rise=1 {td}")
-        add(f"dcr20_{s}", f"when v({p['dc']})={0.2 * VDD} rise=1 {td}")
-        add(f"dcr90_{s}", f"when v({p['dc']})={0.9 * VDD} rise=1 {td}")
-        add(f"n_{s}", f"when v({p['n']})={VDD / 2} cross=1 {td}")
-        late = p["x2"] if e.rising else p["x3"]
-        add(f"tde_{s}", f"when v({late})={0.2 * VDD} fall=1 {td}")
+        add(f"clk_{s}", f"when v(clk)={vdd / 2:.4f} rise=1 {td}")
+        add(f"dcf_{s}", f"when v({p['dc']})={vdd / 2:.4f} fall=1 {td}")
+        add(f"dcr_{s}", f"when v({p['dc']})={vdd / 2:.4f} rise=1 {td}")
+        add(f"dcr20_{s}", f"when v({p['dc']})={0.2 * vdd:.4f} rise=1 {td}")
+        add(f"dcr90_{s}", f"when v({p['dc']})={0.9 * vdd:.4f} rise=1 {td}")
+        add(f"n_{s}", f"when v({p['n']})={vdd / 2:.4f} cross=1 {td}")
+        late = p["td_end_r"] if e.rising else p["td_end_f"]
+        add(f"tde_{s}", f"when v({late})={0.2 * vdd:.4f} fall=1 {td}")
     # latch D -> NB delay on the first late pair
     for e in [x for x in ev if x.kind == "late"][:2]:
-        t50 = rise_at(e.cycle) + e.t
+        t50 = rise_at(e.cycle, clk) + e.t
         s = "r" if e.rising else "f"
-        add(f"dnb_{s}", f"when v({p['nb']})={VDD / 2} cross=1 td={t50 - 0.02:.4f}n")
+        add(f"dnb_{s}", f"when v({p['nb']})={vdd / 2:.4f} cross=1 td={t50 - 0.02:.4f}n")
         names.append(f"dnb0_{s}{sfx}")
         m.append(f"let dnb0_{s}{sfx} = {t50 * 1e-9:.6e}")
     # per event: ERR_OUT next cycle, raw ERR before next rise, Q at end of cycle
     for e in ev:
-        nxt = rise_at(e.cycle + 1)
-        add(f"eo{e.cycle}", f"find v(errout) at={nxt + HIGH:.4f}n")
-        add(f"er{e.cycle}", f"find v(err) at={nxt - 0.3:.4f}n")
-        add(f"q{e.cycle}", f"find v(q) at={nxt - 0.3:.4f}n")
+        nxt = rise_at(e.cycle + 1, clk)
+        add(f"eo{e.cycle}", f"find v(errout) at={nxt + clk.high:.4f}n")
+        add(f"er{e.cycle}", f"find v(err) at={nxt - before:.4f}n")
+        add(f"q{e.cycle}", f"find v(q) at={nxt - before:.4f}n")
     return m, names
 
 
@@ -404,42 +555,68 @@ def _meas(ff: str, probes: dict | None = None, sfx: str = "") -> tuple[list[str]
 SUP = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
 
 
-def bench_head(title: str, corner: str, includes, temp: float | None = 25) -> list[str]:
-    """First lines of every Razor bench: models at corner, scale, netlists, VPWR and CLK."""
+def bench_head(title: str, corner: "Condition | str", includes, temp: float | None = 25,
+               clk: Clock = CLOCK) -> list[str]:
+    """First lines of every Razor bench: models, temperature, scale, netlists, VPWR and CLK
+    at the condition's VDD. `corner`: a Condition (its temperature wins over `temp`) or a
+    model section at the reference VDD and `temp` (None: ngspice's default)."""
+    c = condition(corner)
+    if isinstance(corner, Condition) or corner in CONDITIONS:
+        temp = c.temp
     lib = pdk_file("libs.tech/combined/sky130.lib.spice")
     incl = list(dict.fromkeys(str(Path(p).resolve()) for p in includes))
-    return [f"* {title} @ {corner}", f".lib {lib} {corner}", ".option scale=1.0u",
+    return [f"* {title} @ {c.label if temp is not None else c.section}",
+            f".lib {lib} {c.section}", ".option scale=1.0u",
             *([f".temp {temp:g}"] if temp is not None else []),
             *(f".include {p}" for p in incl),
-            f"Vvpwr vpwr 0 {VDD}",
-            f"Vclk clk 0 PULSE(0 {VDD} {T0 - SLEW / 2:.4f}n {SLEW}n {SLEW}n "
-            f"{HIGH - SLEW:.4f}n {PERIOD}n)"]
+            f"Vvpwr vpwr 0 {c.vdd}",
+            f"Vclk clk 0 PULSE(0 {c.vdd} {clk.t0 - clk.slew / 2:.4f}n {clk.slew}n {clk.slew}n "
+            f"{clk.high - clk.slew:.4f}n {clk.period}n)"]
+
+
+CPU_SECONDS: dict[str, float] = {}   # work folder -> CPU seconds of its last ngspice run
 
 
 def run_ngspice(work: Path, name: str, text: str, timeout: float) -> tuple[int, str, float]:
     """Write deck `name` (with the kit's spinit beside it) into work, run ngspice -b there;
-    the whole output goes to work/ngspice.log. Returns (exit code, output, seconds)."""
+    the whole output goes to work/ngspice.log. Returns (exit code, output, wall seconds);
+    the process's own CPU seconds go to CPU_SECONDS[str(work)] (on a shared machine the
+    wall time says more about the other users than about the bench)."""
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     (work / name).write_text(text)
     t0 = time.time()
     with open(work / "ngspice.log", "w") as log:
-        cp = subprocess.run([tool("ngspice"), "-b", name], cwd=work, stdout=log,
-                            stderr=subprocess.STDOUT, text=True, timeout=timeout)
-    return cp.returncode, (work / "ngspice.log").read_text(), time.time() - t0
+        p = subprocess.Popen([tool("ngspice"), "-b", name], cwd=work, stdout=log,
+                             stderr=subprocess.STDOUT, text=True)
+        timer = threading.Timer(timeout, p.kill)
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        except BaseException:
+            p.kill()
+            raise
+        finally:
+            timer.cancel()
+        p.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[str(work)] = ru.ru_utime + ru.ru_stime
+    return p.returncode, (work / "ngspice.log").read_text(), time.time() - t0
 
 
-def deck(ff_netlist: Path, sync_netlist: Path, corner: str, samples: int,
+def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", samples: int,
          first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
          sync_subckt: str = "kitedge_ERRSYNC", probes: dict | None = None,
-         extra: list[str] = (), tstep_ps: float | None = None) -> tuple[str, list[str]]:
+         extra: list[str] = (), tstep_ps: float | None = None, grid: Grid | None = None,
+         clk: Clock = CLOCK) -> tuple[str, list[str]]:
+    cond = condition(corner)
+    grid = grid or pilot_grid(clk)
     ff_sub = _subckt_name(ff_netlist, ff_subckt)
     sy_sub = _subckt_name(sync_netlist, sync_subckt)
     sup = SUP
-    tstop = rise_at(n_cycles())
-    meas, names = _meas("xff", probes)
-    d = [*bench_head(f"razor_mc {ff_sub} -> {sy_sub}", corner, [ff_netlist, sync_netlist]),
-         f"Vd d 0 PWL({d_pwl()})",
+    tstop = rise_at(n_cycles(grid), clk)
+    meas, names = _meas("xff", probes, grid=grid, vdd=cond.vdd, clk=clk)
+    d = [*bench_head(f"razor_mc {ff_sub} -> {sy_sub}", cond, [ff_netlist, sync_netlist], clk=clk),
+         f"Vd d 0 PWL({d_pwl(grid, cond.vdd, clk)})",
          _instance("Xff", ff_netlist, ff_sub, {"D": "d", "CLK": "clk", "Q": "q", "ERR": "err",
                                                FAULT_NODE: FAULT_NODE.lower(), **sup}),
          _instance("Xsync", sync_netlist, sy_sub,
@@ -454,13 +631,10 @@ def deck(ff_netlist: Path, sync_netlist: Path, corner: str, samples: int,
          "  setseed $&run",
          "  reset",
          f"  tran {tstep_ps or TSTEP_PS}p {tstop:.4f}n",
-         *("  " + x for x in meas),
-         '  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names) + '"',
-         "  destroy all",
-         "  let run = run + 1",
-         "end",
-         ".endc",
-         ".end"]
+         *("  " + x for x in meas)]
+    for j in range(0, len(names), 60):        # ngspice's echo line length is limited
+        d.append('  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names[j:j + 60]) + '"')
+    d += ["  destroy all", "  let run = run + 1", "end", ".endc", ".end"]
     return "\n".join(d) + "\n", names
 
 
@@ -474,12 +648,17 @@ class Sample:
 
 @dataclass
 class CornerResult:
-    corner: str
+    corner: str                          # the condition's name (or a label given by a caller)
     samples: list[Sample]
     seconds: float
     stats: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
     failures: list[str] = field(default_factory=list)
+    cond: Condition = TT
+    grid: Grid | None = None
+    clk: Clock = CLOCK
+    pilot: dict = field(default_factory=dict)   # the pilot's stats, seconds, cpu, grid
+    cpu: float = 0.0                             # CPU seconds of the main session
 
     @property
     def false_errors(self) -> int:
@@ -489,39 +668,81 @@ class CornerResult:
     def missed_errors(self) -> int:
         return self.counts.get("missed", 0)
 
+    @property
+    def window_empty(self) -> bool:
+        return not self.stats.get("late_lo", math.inf) < self.stats.get("late_hi", -math.inf)
+
+    @property
+    def margin_sigmas(self) -> float:
+        """False-error margin mean / sigma (worse direction per sample)."""
+        m = self.stats.get("margin", {})
+        if not m.get("n") or m["sigma"] <= 0:
+            return math.nan
+        return m["mean"] / m["sigma"]
+
 
 def _parse(text: str, names: list[str]) -> list[Sample]:
-    out = []
+    """Samples from the '@R seed name=value ...' lines (several lines per seed merge)."""
+    out: dict[int, Sample] = {}
     for ln in text.splitlines():
         if not ln.startswith("@R "):
             continue
         f = ln.split()
         seed = int(float(f[1]))
-        v: dict[str, float | None] = {n: None for n in names}
+        s = out.setdefault(seed, Sample(seed, {n: None for n in names}))
         for tok in f[2:]:
             k, _, val = tok.partition("=")
             try:
-                v[k] = float(val)
+                s.v[k] = float(val)
             except ValueError:
-                v[k] = None
-        out.append(Sample(seed, v))
-    return out
+                s.v[k] = None
+    return list(out.values())
 
 
-def run_corner(corner: str, samples: int, ff_netlist: Path = FF_NETLIST,
-               sync_netlist: Path = SYNC_NETLIST, work: Path | None = None,
-               first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
-               probes: dict | None = None, extra: list[str] = (),
-               tstep_ps: float | None = None) -> CornerResult:
-    work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{corner}").resolve()
-    text, names = deck(Path(ff_netlist), Path(sync_netlist), corner, samples, first_seed,
-                       ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps)
+def _session(work: Path, text: str, names: list[str], samples: int,
+             what: str) -> tuple[list[Sample], float, float]:
+    """Run one MC deck; (samples, wall seconds, CPU seconds)."""
     rc, out, secs = run_ngspice(work, "mc.sp", text, 6 * 3600)
     res = _parse(out, names)
     if rc != 0 or len(res) != samples:
-        raise ToolError(f"ngspice MC {corner}: {len(res)}/{samples} samples "
+        raise ToolError(f"ngspice {what}: {len(res)}/{samples} samples "
                         f"(rc {rc}), see {work / 'ngspice.log'}")
-    return analyse(CornerResult(corner, res, secs))
+    return res, secs, CPU_SECONDS[str(work)]
+
+
+def pilot(corner: "Condition | str", ff_netlist: Path, sync_netlist: Path, work: Path,
+          ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None, extra: list[str] = (),
+          clk: Clock = CLOCK, samples: int = PILOT_SAMPLES) -> dict:
+    """Short run (pilot_grid) of `samples` mismatch samples: the measured spread that
+    places the main run's late grid. Returns {'stats', 'seconds', 'grid'}."""
+    cond = condition(corner)
+    g = pilot_grid(clk)
+    text, names = deck(Path(ff_netlist), Path(sync_netlist), cond, samples, 1, ff_subckt,
+                       probes=probes, extra=extra, grid=g, clk=clk)
+    res, secs, cpu = _session(Path(work).resolve(), text, names, samples, f"pilot {cond.name}")
+    r = analyse(CornerResult(cond.name, res, secs, cond=cond, grid=g, clk=clk))
+    return {"stats": r.stats, "seconds": secs, "cpu": cpu, "grid": plan_grid(r.stats, clk)}
+
+
+def run_corner(corner: "Condition | str", samples: int, ff_netlist: Path = FF_NETLIST,
+               sync_netlist: Path = SYNC_NETLIST, work: Path | None = None,
+               first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
+               probes: dict | None = None, extra: list[str] = (),
+               tstep_ps: float | None = None, grid: Grid | None = None,
+               clk: Clock = CLOCK) -> CornerResult:
+    """One condition: the pilot (unless a grid is given), then the main run."""
+    cond = condition(corner)
+    work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{cond.name}").resolve()
+    pil = {}
+    if grid is None:
+        pil = pilot(cond, ff_netlist, sync_netlist, work / "pilot", ff_subckt, probes, extra, clk)
+        grid = pil["grid"]
+    text, names = deck(Path(ff_netlist), Path(sync_netlist), cond, samples, first_seed,
+                       ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps,
+                       grid=grid, clk=clk)
+    res, secs, cpu = _session(work, text, names, samples, f"MC {cond.name}")
+    return analyse(CornerResult(cond.name, res, secs, cond=cond, grid=grid, clk=clk, pilot=pil,
+                                cpu=cpu))
 
 
 def _st(xs: list[float]) -> dict:
@@ -533,14 +754,15 @@ def _st(xs: list[float]) -> dict:
             "min": min(xs), "max": max(xs)}
 
 
-def _lvl(v: float | None) -> int | None:
+def _lvl(v: float | None, vdd: float = VDD) -> int | None:
     if v is None:
         return None
-    return 1 if v > 0.9 * VDD else 0 if v < 0.1 * VDD else None
+    return 1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else None
 
 
 def analyse(r: CornerResult) -> CornerResult:
     ns = 1e9
+    vdd, clk, grid = r.cond.vdd, r.clk, r.grid or pilot_grid(r.clk)
     per: dict[str, list] = {k: [] for k in ("width", "dcf", "dcr", "dc90", "margin",
                                             "margin_r", "margin_f", "tdend", "dnb")}
     for s in r.samples:
@@ -562,21 +784,19 @@ def analyse(r: CornerResult) -> CornerResult:
         except TypeError:
             r.failures.append(f"seed {s.seed}: characterisation measurement missing")
     r.stats = {k: _st(x) for k, x in per.items()}
-    dc90, dnb = r.stats["dc90"], r.stats["dnb"]
-    if dc90["n"] and dnb["n"]:
-        late_lo = dc90["mean"] + K_SIGMA * dc90["sigma"]
-        setup = dnb["mean"] + K_SIGMA * dnb["sigma"]
-    else:
-        late_lo, setup = math.inf, math.inf
-    late_hi = HIGH - setup
+    late_lo, late_hi = guarded_window(r.stats, clk)
+    dnb = r.stats["dnb"]
+    setup = dnb["mean"] + K_SIGMA * dnb["sigma"] if dnb["n"] else math.inf
     r.stats["late_lo"], r.stats["late_hi"], r.stats["latch_setup"] = late_lo, late_hi, setup
+    r.stats["late_inside"] = sorted({t for t in grid.late if late_lo <= t <= late_hi})
     c = {"early": 0, "false": 0, "q_early_bad": 0, "late_checked": 0, "missed": 0,
          "q_late_bad": 0, "late_edge": 0, "late_edge_flagged": 0, "borrow": 0,
-         "borrow_flagged": 0, "q_borrow_bad": 0, "raw_err_mismatch": 0}
+         "borrow_flagged": 0, "q_borrow_bad": 0, "raw_err_mismatch": 0,
+         "late_checked_rise": 0, "late_checked_fall": 0}
     for s in r.samples:
-        for e in events():
-            eo, er, q = (_lvl(s.v[f"eo{e.cycle}"]), _lvl(s.v[f"er{e.cycle}"]),
-                         _lvl(s.v[f"q{e.cycle}"]))
+        for e in events(grid):
+            eo, er, q = (_lvl(s.v[f"eo{e.cycle}"], vdd), _lvl(s.v[f"er{e.cycle}"], vdd),
+                         _lvl(s.v[f"q{e.cycle}"], vdd))
             qexp = 1 if e.rising else 0
             tag = f"seed {s.seed} {e.kind} {'rise' if e.rising else 'fall'} {e.t:g} ns"
             if e.kind == "early":
@@ -595,6 +815,7 @@ def analyse(r: CornerResult) -> CornerResult:
                 c["q_borrow_bad"] += q != qexp
             elif late_lo <= e.t <= late_hi:
                 c["late_checked"] += 1
+                c["late_checked_rise" if e.rising else "late_checked_fall"] += 1
                 if eo != 1:
                     c["missed"] += 1
                     r.failures.append(f"{tag}: missed error (ERR_OUT {s.v[f'eo{e.cycle}']})")
@@ -610,23 +831,64 @@ def analyse(r: CornerResult) -> CornerResult:
     return r
 
 
-def run(samples: int = 200, corners=CORNERS, ff_netlist: Path | None = None,
+def run(samples: int = 200, corners=CI_CONDITIONS, ff_netlist: Path | None = None,
         sync_netlist: Path | None = None, tag: str | None = None,
         ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None,
-        extra: list[str] = ()) -> dict[str, CornerResult]:
-    """One ngspice session per corner, corners in parallel. Without netlists: the
-    Magic-extracted ones (extracted_netlists())."""
+        extra: list[str] = (), clk: Clock = CLOCK, grid: Grid | None = None,
+        jobs: int | None = None) -> dict[str, CornerResult]:
+    """One ngspice session per condition (after its pilot), conditions in parallel
+    (`jobs` at a time, default all). Without netlists: the Magic-extracted ones
+    (extracted_netlists())."""
     if ff_netlist is None:
         nl = extracted_netlists()
         ff_netlist, probes = nl.ff, nl.probes
         sync_netlist = sync_netlist or nl.sync
     sync_netlist = sync_netlist or SYNC_NETLIST
     tag = tag or Path(ff_netlist).stem
-    with ThreadPoolExecutor(len(corners)) as ex:
-        futs = {c: ex.submit(run_corner, c, samples, ff_netlist, sync_netlist,
-                             BUILD / "razor_mc" / f"{tag}_{c}", 1, ff_subckt, probes, extra)
-                for c in corners}
+    conds = [condition(c) for c in corners]
+    with ThreadPoolExecutor(jobs or len(conds)) as ex:
+        futs = {c.name: ex.submit(run_corner, c, samples, ff_netlist, sync_netlist,
+                                  BUILD / "razor_mc" / f"{tag}_{c.name}", 1, ff_subckt, probes,
+                                  extra, None, grid, clk)
+                for c in conds}
         return {c: f.result() for c, f in futs.items()}
+
+
+# ------------------------------------------------------------------ FO4
+
+def fo4(inv: Path, corner: "Condition | str" = TT, work: Path | None = None) -> float:
+    """FO4 delay (ns) of an inverter netlist (our extracted INV_X1) at a condition's process
+    corner WITHOUT mismatch (tt_mm -> tt), temperature and VDD: a chain of four, each stage
+    loaded by three more copies (fan-out 4); mean of the rise and fall 50 %-50 % delays of
+    the third stage (input and output edges shaped by the chain itself)."""
+    cond = condition(corner)
+    work = Path(work or BUILD / "razor_mc" / f"fo4_{cond.name}").resolve()
+    sub = _subckt_name(inv, "kitedge_INV_X1")
+    ports = subckt_ports(inv, sub)
+
+    def inst(name, a, y):
+        m = {"A": a, "Y": y, "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+        return f"X{name} {' '.join(m[p.upper()] for p in ports)} {sub}"
+    v, h = cond.vdd, cond.vdd / 2
+    L = [f"* FO4 @ {cond.nominal}, {cond.temp:g} C, {v:.2f} V",
+         f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {cond.nominal}",
+         ".option scale=1.0u", f".temp {cond.temp:g}", f".include {Path(inv).resolve()}",
+         f"Vdd vdd 0 {v}", f"Vin in 0 PULSE(0 {v} 1n 0.05n 0.05n 8n 16n)"]
+    stages = ["in", "s1", "s2", "s3", "s4"]
+    for k in range(4):
+        L.append(inst(f"m{k}", stages[k], stages[k + 1]))
+        for j in range(3):                      # three more loads: fan-out 4
+            L.append(inst(f"l{k}_{j}", stages[k + 1], f"dummy{k}_{j}"))
+    L += [".control", "tran 2p 25n",
+          f"meas tran tf when v(s3)={h:.4f} fall=1", f"meas tran t2f when v(s2)={h:.4f} rise=1",
+          f"meas tran tr when v(s3)={h:.4f} rise=1", f"meas tran t2r when v(s2)={h:.4f} fall=1",
+          'echo "@R 0 tf=$&tf t2f=$&t2f tr=$&tr t2r=$&t2r"', ".endc", ".end"]
+    _, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n", 300)
+    s = _parse(out, ["tf", "t2f", "tr", "t2r"])
+    if not s or any(x is None for x in s[0].v.values()):
+        raise ToolError(f"FO4 bench at {cond.label}: no delay measured, see {work / 'ngspice.log'}")
+    d = s[0].v
+    return ((d["tf"] - d["t2f"]) + (d["tr"] - d["t2r"])) / 2 * 1e9
 
 
 # ------------------------------------------------------------------ report
@@ -638,20 +900,64 @@ def _fmt(st: dict, unit: str = "ns", k: int = 3) -> str:
             f"{st['max']:.{k}f}")
 
 
+def _t(x: float) -> str:
+    return f"{x:.3f}" if math.isfinite(x) else "n/a"
+
+
+def window_rows(results: dict[str, CornerResult], fo4s: dict | None = None) -> list[str]:
+    """The guarded-window and margin table (shared by the MC and the voltage-sweep reports)."""
+    rs = list(results.values())
+    L = ["| | " + " | ".join(r.cond.label for r in rs) + " |", "|---|" + "---|" * len(rs)]
+
+    def row(label, f):
+        L.append(f"| {label} | " + " | ".join(f(r) for r in rs) + " |")
+    row("CLK period / high, ns", lambda r: f"{r.clk.period:.3f} / {r.clk.high:.3f}")
+    row(f"guarded window opens (DC 90 % mean + {K_SIGMA:g} sigma), ns",
+        lambda r: _t(r.stats["late_lo"]))
+    row(f"latch setup at CLK fall (D->NB mean + {K_SIGMA:g} sigma), ns",
+        lambda r: _t(r.stats["latch_setup"]))
+    row("guarded window closes (CLK fall - latch setup), ns", lambda r: _t(r.stats["late_hi"]))
+    row("guarded window length, ns",
+        lambda r: "EMPTY" if r.window_empty else _t(r.stats["late_hi"] - r.stats["late_lo"]))
+    if fo4s:
+        row("FO4 of our INV_X1 (nominal corner), ps", lambda r: f"{fo4s[r.corner] * 1000:.1f}")
+        row("window CLK fall - DC 50 % rise, FO4",
+            lambda r: (f"{(r.clk.high - r.stats['dcr']['mean']) / fo4s[r.corner]:.1f}"
+                       if r.stats["dcr"].get("n") else "n/a"))
+        row("guarded window, FO4",
+            lambda r: "EMPTY" if r.window_empty else
+            f"{(r.stats['late_hi'] - r.stats['late_lo']) / fo4s[r.corner]:.1f}")
+    row("pilot's estimate of the window, ns", lambda r: r.grid.note.replace("pilot window ", "")
+        if r.grid and r.grid.note else "given grid")
+    row("late grid (D after CLK rise), ns", lambda r: ", ".join(f"{t:g}" for t in r.grid.late))
+    row("late times inside the guarded window", lambda r: ", ".join(
+        f"{t:g}" for t in r.stats["late_inside"]) or "none")
+    row("false-error margin mean / sigma / min, ns", lambda r: (
+        f"{r.stats['margin']['mean']:.3f} / {r.stats['margin']['sigma']:.3f} / "
+        f"{r.stats['margin']['min']:.3f}" if r.stats["margin"].get("n") else "n/a"))
+    row("false-error margin mean / sigma (aim >= 6)", lambda r: f"{r.margin_sigmas:.1f}")
+    return L
+
+
 def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None,
-           nl: Netlists | None = None, wall: float | None = None, notes: list[str] = ()) -> str:
+           nl: Netlists | None = None, wall: float | None = None, notes: list[str] = (),
+           fo4s: dict | None = None) -> str:
     nl = nl or schematic_netlists()
     sch = schematic_netlists().counts
     n_ff, n_ffs, n_dcg, n_sync = (nl.counts[c] for c in ("RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"))
     wall_s = f"Wall time {wall / 60:.1f} min. " if wall else ""
+    rs = list(results.values())
+    heads = " | ".join(r.cond.label for r in rs)
+    clk = rs[0].clk
     L = ["# Razor II flip-flop Monte Carlo (kitedge_RZ2DFF -> kitedge_ERRSYNC)", "",
          f"{wall_s}Command: `{cmd}`", "",
          "Generated by `kitedge/checks/razor_mc.py` (see its docstring for the method). "
          f"Netlists: {nl.source} ({nl.ff.name}, {nl.sync.name}). "
-         "25 C, VDD 1.8 V, CLK period "
-         f"{PERIOD} ns, high {HIGH} ns, slews {SLEW} ns; Q and ERR_OUT loaded "
-         f"{LOAD_Q_FF} fF, ERR {LOAD_ERR_FF} fF + ERRSYNC. Mismatch sample N = `setseed N` "
-         "+ `reset` in one ngspice session per corner.", "",
+         f"Conditions (model section, temperature, VDD): {'; '.join(r.cond.label for r in rs)}"
+         " (table `CONDITIONS` in razor_mc; every level follows the condition's VDD). "
+         f"CLK period {clk.period} ns, high {clk.high} ns, slews {clk.slew} ns; Q and ERR_OUT "
+         f"loaded {LOAD_Q_FF} fF, ERR {LOAD_ERR_FF} fF + ERRSYNC. Mismatch sample N = "
+         "`setseed N` + `reset` in one ngspice session per condition.", "",
          "## Design and timing contract", "",
          "- RZ2DFF = local clock inverters (4) + positive latch (TG, storage inverter, "
          "clocked keeper, output inverter: 10) + DC generator (CKN -> two long-L inverters "
@@ -685,19 +991,16 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
          "through the DC footer), so nothing relies on an off pull-up's leakage being low.",
          "",
          *(notes or SPEED_NOTES),
-         "## Transistor counts (counted in the netlists simulated here)", "",
+         "## Transistor counts (counted in the netlists simulated here; any condition)", "",
          "| cell | devices (these netlists) | hand schematic | paper (Razor II, ISSCC 2008) |",
          "|---|---|---|---|",
          f"| RZ2DFF (own DC generator) | {n_ff} | {sch['RZ2DFF']} | 47 |",
          f"| RZ2DFFS (shared DC) | {n_ffs} | {sch['RZ2DFFS']} | 39 |",
          f"| DCGEN (shared, drives >= 4 RZ2DFFS) | {n_dcg} | {sch['DCGEN']} | - |",
          f"| ERRSYNC | {n_sync} | {sch['ERRSYNC']} | - |", "",
-         "The paper's 47/39 include its own clock buffering and TD; ours: RZ2DFF = RZ2DFFS + "
-         "DCGEN (DCGEN is sized for four flops, so the self-contained flop pays 14 devices for "
-         "its DC), RZ2DFFS 32 (7 fewer than the paper's 39).", "",
          "## Timing spread (mean / sigma / min / max, ns, relative to CLK rising 50 %)", "",
-         "| quantity | " + " | ".join(results) + " |",
-         "|---|" + "---|" * len(results)]
+         "| quantity | " + heads + " |",
+         "|---|" + "---|" * len(rs)]
     rows = [("DC low-pulse width (50 %-50 %)", "width"),
             ("DC falls (50 %)", "dcf"), ("DC rises (50 %) = window opens", "dcr"),
             ("DC rises (90 %)", "dc90"),
@@ -707,18 +1010,11 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
             ("  margin, N falling at the clock", "margin_f"),
             ("latch D -> NB delay (transparent)", "dnb")]
     for label, k in rows:
-        L.append(f"| {label} | " + " | ".join(_fmt(r.stats[k]) for r in results.values()) + " |")
-    L += ["", "## Window and guards (derived from the spread above)", "",
-          "| | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
-    L.append("| late-data check from (DC 90 % mean + 4 sigma), ns | "
-             + " | ".join(f"{r.stats['late_lo']:.3f}" for r in results.values()) + " |")
-    L.append("| latch setup at CLK fall (D->NB mean + 4 sigma), ns | "
-             + " | ".join(f"{r.stats['latch_setup']:.3f}" for r in results.values()) + " |")
-    L.append("| late-data check to (CLK fall - latch setup), ns | "
-             + " | ".join(f"{r.stats['late_hi']:.3f}" for r in results.values()) + " |")
-    L += ["", "## Results", "",
-          "| | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
-    crow = [("samples", None), ("seconds (one session)", None),
+        L.append(f"| {label} | " + " | ".join(_fmt(r.stats[k]) for r in rs) + " |")
+    L += ["", "## Window, guards and false-error margin (derived from the spread above)", "",
+          *window_rows(results, fo4s)]
+    L += ["", "## Results", "", "| | " + heads + " |", "|---|" + "---|" * len(rs)]
+    crow = [("samples", None), ("CPU seconds, pilot + main session", None),
             ("early-data events", "early"), ("FALSE errors", "false"),
             ("early Q wrong", "q_early_bad"),
             ("late events checked (inside guarded window)", "late_checked"),
@@ -726,15 +1022,15 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
             ("raw ERR disagreeing with ERR_OUT expectation", "raw_err_mismatch"),
             ("late-grid events outside guarded window (not asserted)", "late_edge"),
             ("  of which flagged", "late_edge_flagged"),
-            (f"borrowing events (D {BORROW_NS} ns after CLK rise)", "borrow"),
+            (f"borrowing events (D {', '.join(map(str, BORROW_NS))} ns after CLK rise)", "borrow"),
             ("  of which flagged (expected 0)", "borrow_flagged"),
             ("  borrowing Q wrong", "q_borrow_bad")]
     for label, k in crow:
         if k is None:
-            vals = [str(len(r.samples)) if "samples" in label else f"{r.seconds:.0f}"
-                    for r in results.values()]
+            vals = [str(len(r.samples)) if "samples" in label else
+                    f"{r.pilot.get('cpu', 0):.0f} + {r.cpu:.0f}" for r in rs]
         else:
-            vals = [str(r.counts[k]) for r in results.values()]
+            vals = [str(r.counts[k]) for r in rs]
         L.append(f"| {label} | " + " | ".join(vals) + " |")
     if fault:
         info = fault.get("layout", {})
@@ -753,13 +1049,33 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
                 continue
             res, note = val
             r = next(iter(res.values()))
-            L.append(f"- {FAULT_NODE} stuck at {lvl} ({note}), {r.corner}, {len(r.samples)} samples: "
-                     f"false errors {r.counts['false']}/{r.counts['early']} early events, "
-                     f"missed {r.counts['missed']}/{r.counts['late_checked']} late events.")
-    fails = [f for r in results.values() for f in r.failures]
+            L.append(f"- {FAULT_NODE} stuck at {lvl} ({note}), {r.cond.label}, {len(r.samples)} "
+                     f"samples: false errors {r.counts['false']}/{r.counts['early']} early events, "
+                     f"missed {r.counts['missed']}/{r.counts['late_checked']} late events "
+                     f"(guarded window of this run).")
+    fails = [f for r in rs for f in r.failures]
     if fails:
         L += ["", "## Failures (first 30)", ""] + [f"- {f}" for f in fails[:30]]
     return "\n".join(L) + "\n"
+
+
+def verdict(r: CornerResult) -> list[str]:
+    """What is wrong with one condition's result ([] = correct): the acceptance the tests
+    assert, in words."""
+    bad = []
+    if r.window_empty:
+        bad.append(f"guarded window EMPTY at {r.cond.label} (opens {_t(r.stats['late_lo'])}, "
+                   f"closes {_t(r.stats['late_hi'])} ns)")
+    if len(r.stats.get("late_inside", [])) < 2:
+        bad.append(f"{len(r.stats.get('late_inside', []))} late times inside the guarded "
+                   f"window at {r.cond.label} (need >= 2 per direction)")
+    for k, what in (("false", "false errors"), ("missed", "missed errors"),
+                    ("q_early_bad", "early Q wrong"), ("q_late_bad", "late Q wrong")):
+        if r.counts.get(k):
+            bad.append(f"{r.counts[k]} {what} at {r.cond.label}")
+    if r.failures and not bad:
+        bad.append(f"{len(r.failures)} failures at {r.cond.label}: {r.failures[0]}")
+    return bad
 
 
 def main(argv=None) -> int:
@@ -773,7 +1089,8 @@ def main(argv=None) -> int:
     ap.add_argument("--composite", action="store_true",
                     help="RZ2DFF = extracted RZ2DFFS + extracted DCGEN joined in SPICE")
     ap.add_argument("--subckt", default="kitedge_RZ2DFF")
-    ap.add_argument("--corners", nargs="+", default=list(CORNERS))
+    ap.add_argument("--conditions", nargs="+", default=list(CI_CONDITIONS),
+                    help=f"names from CONDITIONS ({', '.join(CONDITIONS)})")
     ap.add_argument("--fault-samples", type=int, default=20)
     ap.add_argument("--report", type=Path, help="write a Markdown report here")
     a = ap.parse_args(argv)
@@ -784,98 +1101,125 @@ def main(argv=None) -> int:
         nl = extracted_netlists(composite=True if a.composite else None)
     if a.netlist:
         nl.ff, nl.probes = a.netlist, dict(PROBES)
-        nl.source = f"given ({a.netlist})"
+        nl.source = f"given ({a.netlist.name})"
     if a.sync_netlist:
         nl.sync = a.sync_netlist
-    res = run(a.samples, tuple(a.corners), nl.ff, nl.sync, ff_subckt=a.subckt, probes=nl.probes,
-              tag="mc_" + nl.ff.stem)
+    res = run(a.samples, tuple(a.conditions), nl.ff, nl.sync, ff_subckt=a.subckt,
+              probes=nl.probes, tag="mc_" + nl.ff.stem)
+    from .signoff import extract
+    inv = extract("INV_X1", parasitics=True, tag="mc")
+    fo4s = {c: fo4(inv, r.cond) for c, r in res.items()}
     fault = None
     if a.fault_samples:
         fault = run_layout_fault(a.fault_samples)
     cmd = "python -m kitedge.checks.razor_mc " + " ".join(sys.argv[1:] if argv is None else argv)
-    text = report(res, cmd, fault, nl, time.time() - t0)
+    text = report(res, cmd, fault, nl, time.time() - t0, fo4s=fo4s)
     print(text)
     if a.report:
         a.report.parent.mkdir(parents=True, exist_ok=True)
         a.report.write_text(text)
-    ok = all(r.false_errors == 0 and r.missed_errors == 0 and r.counts["late_checked"] > 0
-             and not r.failures for r in res.values())
-    if fault:
-        ok = ok and next(iter(fault[1][0].values())).false_errors > 0
-    return 0 if ok else 1
+    bad = [b for r in res.values() for b in verdict(r)]
+    if fault and not next(iter(fault[1][0].values())).false_errors:
+        bad.append("the planted layout fault (DC stuck at 1) gave no false error")
+    for b in bad:
+        print("FAIL:", b, file=sys.stderr)
+    return 1 if bad else 0
 
 
-def run_layout_fault(samples: int = 20, corner: str = "tt_mm", levels=(1, 0)) -> dict:
+def run_layout_fault(samples: int = 20, corner: "Condition | str" = TT, levels=(1, 0)) -> dict:
     """The planted layout fault (plant_dc_cut_layout) simulated with the cut node tied to
-    each level: {'layout': info, level: ({corner: CornerResult}, note)}."""
+    each level: {'layout': info, level: ({condition: CornerResult}, note)}. The late grid
+    comes from a pilot on the intact extracted RZ2DFF (the faulty cell has no window)."""
+    cond = condition(corner)
     info = plant_dc_cut_layout()
-    sync = _pex("ERRSYNC", "mc")
+    nl = extracted_netlists("mc")
+    grid = pilot(cond, nl.ff, nl.sync, BUILD / "razor_mc" / "fault_layout_pilot",
+                 probes=nl.probes)["grid"]
     out: dict = {"layout": info}
     notes = {1: "detector always enabled", 0: "detector always disabled"}
     with ThreadPoolExecutor(len(levels)) as ex:
-        futs = {lvl: ex.submit(run, samples, (corner,), info["netlist"], sync,
+        futs = {lvl: ex.submit(run, samples, (cond,), info["netlist"], nl.sync,
                                f"fault_layout{lvl}", "kitedge_RZ2DFF", dict(PROBES),
-                               [f"V{FAULT_NODE.lower()} {FAULT_NODE.lower()} 0 {VDD if lvl else 0}"])
+                               [f"V{FAULT_NODE.lower()} {FAULT_NODE.lower()} 0 "
+                                f"{cond.vdd if lvl else 0}"], CLOCK, grid)
                 for lvl in levels}
         for lvl in levels:
             out[lvl] = (futs[lvl].result(), notes[lvl])
     return out
 
 
-if __name__ == "__main__":
-    raise SystemExit(main())
-
-
 # ------------------------------------------------------------------ shared DC fan-out
 
-def dcgen_fanout(corner: str = "tt", fanout: int = 4, work: Path | None = None,
+def dcgen_fanout(corner: "Condition | str" = "tt", fanout: int = 4, work: Path | None = None,
                  dcgen_netlist: Path = SCH / "DCGEN.spice",
-                 ffs_netlist: Path = SCH / "RZ2DFFS.spice") -> dict:
-    """One kitedge_DCGEN driving `fanout` kitedge_RZ2DFFS on one CLK (nominal corner).
-    Even-numbered flops get early data (D toggles 0.3 ns before every rise), odd ones
-    late data (D toggles 0.7 ns after every rise, inside the window). Returns the DC
-    pulse width (ns) and, per flop and cycle, ERR before the next rise and Q; the
-    expectation: early flops never flag and capture, late flops always flag."""
-    work = Path(work or BUILD / "razor_mc" / f"dcgen_fanout_{corner}").resolve()
-    sup = SUP
+                 ffs_netlist: Path = SCH / "RZ2DFFS.spice", dcgen_subckt: str = "kitedge_DCGEN",
+                 clk: Clock = CLOCK) -> dict:
+    """One DC generator driving `fanout` kitedge_RZ2DFFS on one CLK (no mismatch).
+    Even-numbered flops get early data (D toggles 0.12 x period before every rise), odd ones
+    late data at the middle of the window measured on this same bench: a first run (every
+    flop early) measures DC reaching 90 % VDD after the rise (t90); late data then moves
+    at (t90 + CLK high) / 2. Returns the DC pulse width and t90 (ns) and, per flop and
+    cycle, ERR before the next rise and Q that disagree with the expectation: early flops
+    never flag and capture, late flops always flag and capture the late value."""
+    cond = condition(corner)
+    work = Path(work or BUILD / "razor_mc" / f"dcgen_fanout_{cond.name}").resolve()
     ncyc = 6
-    d = [*bench_head(f"DCGEN fan-out {fanout}", corner, [dcgen_netlist, ffs_netlist], temp=None),
-         _instance("Xdcg", dcgen_netlist, _subckt_name(dcgen_netlist, "kitedge_DCGEN"),
-                   {"CLK": "clk", "DC": "dc", **sup})]
-    for i in range(fanout):
-        pts, v = [(0.0, 0)], 0
-        for c in range(1, ncyc):
-            t50 = rise_at(c) + (-0.3 if i % 2 == 0 else 0.7)
-            pts += [(t50 - SLEW / 2, v), (t50 + SLEW / 2, 1 - v)]
-            v = 1 - v
-        d.append(f"Vd{i} d{i} 0 PWL(" + " ".join(f"{t:.4f}n {x * VDD:g}" for t, x in pts) + ")")
-        d.append(_instance(f"Xf{i}", ffs_netlist, _subckt_name(ffs_netlist, "kitedge_RZ2DFFS"),
-                           {"D": f"d{i}", "CLK": "clk", "DC": "dc", "Q": f"q{i}",
-                            "ERR": f"err{i}", **sup}))
-        d.append(f"Cq{i} q{i} 0 {LOAD_Q_FF}f")
-    d.append(f"Cdc dc 0 2f")  # local DC wiring
-    d += [".control", f"tran {TSTEP_PS}p {rise_at(ncyc):.4f}n",
-          f"meas tran dcf when v(dc)={VDD / 2} fall=1 td={rise_at(2) - 0.3:.4f}n",
-          f"meas tran dcr when v(dc)={VDD / 2} rise=1 td={rise_at(2) - 0.3:.4f}n"]
-    names = ["dcf", "dcr"]
-    for i in range(fanout):
-        for c in range(1, ncyc - 1):
-            for sig, nm in (("err", "e"), ("q", "q")):
-                d.append(f"meas tran {nm}{i}_{c} find v({sig}{i}) at={rise_at(c + 1) - 0.1:.4f}n")
-                names.append(f"{nm}{i}_{c}")
-    d += ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names) + '"', ".endc", ".end"]
-    _, out, _ = run_ngspice(work, "fanout.sp", "\n".join(d) + "\n", 600)
-    s = _parse(out, names)
-    if not s:
-        raise ToolError(f"ngspice failed, see {work / 'ngspice.log'}")
-    v = s[0].v
+    before = 0.12 * clk.period
+
+    def bench(late_ns: float | None) -> dict:
+        d = [*bench_head(f"DCGEN fan-out {fanout}", cond, [dcgen_netlist, ffs_netlist],
+                         temp=None, clk=clk),
+             _instance("Xdcg", dcgen_netlist, _subckt_name(dcgen_netlist, dcgen_subckt),
+                       {"CLK": "clk", "DC": "dc", **SUP})]
+        for i in range(fanout):
+            pts, v = [(0.0, 0)], 0
+            for c in range(1, ncyc):
+                t50 = rise_at(c, clk) + (-before if i % 2 == 0 or late_ns is None else late_ns)
+                pts += [(t50 - clk.slew / 2, v), (t50 + clk.slew / 2, 1 - v)]
+                v = 1 - v
+            d.append(f"Vd{i} d{i} 0 PWL(" + " ".join(f"{t:.4f}n {x * cond.vdd:g}" for t, x in pts)
+                     + ")")
+            d.append(_instance(f"Xf{i}", ffs_netlist, _subckt_name(ffs_netlist, "kitedge_RZ2DFFS"),
+                               {"D": f"d{i}", "CLK": "clk", "DC": "dc", "Q": f"q{i}",
+                                "ERR": f"err{i}", **SUP}))
+            d.append(f"Cq{i} q{i} 0 {LOAD_Q_FF}f")
+        d.append("Cdc dc 0 2f")  # local DC wiring
+        td = f"td={rise_at(2, clk) - before:.4f}n"
+        d += [".control", f"tran {TSTEP_PS}p {rise_at(ncyc, clk):.4f}n",
+              f"meas tran clk when v(clk)={cond.vdd / 2:.4f} rise=1 {td}",
+              f"meas tran dcf when v(dc)={cond.vdd / 2:.4f} fall=1 {td}",
+              f"meas tran dcr when v(dc)={cond.vdd / 2:.4f} rise=1 {td}",
+              f"meas tran dc90 when v(dc)={0.9 * cond.vdd:.4f} rise=1 {td}"]
+        names = ["clk", "dcf", "dcr", "dc90"]
+        for i in range(fanout):
+            for c in range(1, ncyc - 1):
+                for sig, nm in (("err", "e"), ("q", "q")):
+                    d.append(f"meas tran {nm}{i}_{c} find v({sig}{i}) "
+                             f"at={rise_at(c + 1, clk) - 0.04 * clk.period:.4f}n")
+                    names.append(f"{nm}{i}_{c}")
+        d += ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names) + '"', ".endc", ".end"]
+        _, out, _ = run_ngspice(work / ("late" if late_ns else "early"), "fanout.sp",
+                                "\n".join(d) + "\n", 600)
+        s = _parse(out, names)
+        if not s or any(s[0].v[k] is None for k in ("clk", "dcf", "dcr", "dc90")):
+            raise ToolError(f"DCGEN fan-out bench: DC not measured, see {work / 'ngspice.log'}")
+        return s[0].v
+
+    v0 = bench(None)
+    t90 = (v0["dc90"] - v0["clk"]) * 1e9
+    late = (t90 + clk.high) / 2
+    v = bench(late)
     bad = []
     for i in range(fanout):
         for c in range(1, ncyc - 1):
-            e, q = _lvl(v[f"e{i}_{c}"]), _lvl(v[f"q{i}_{c}"])
+            e, q = _lvl(v[f"e{i}_{c}"], cond.vdd), _lvl(v[f"q{i}_{c}"], cond.vdd)
             qexp = c % 2       # D toggles 0 -> 1 in cycle 1, 1 -> 0 in cycle 2, ...
             eexp = 0 if i % 2 == 0 else 1
             if e != eexp or q != qexp:
-                bad.append(f"flop {i} cycle {c}: ERR {v[f'e{i}_{c}']:.2f} (exp {eexp}), "
-                           f"Q {v[f'q{i}_{c}']:.2f} (exp {qexp})")
-    return {"width_ns": (v["dcr"] - v["dcf"]) * 1e9, "bad": bad}
+                bad.append(f"flop {i} cycle {c}: ERR {v[f'e{i}_{c}']} (exp {eexp}), "
+                           f"Q {v[f'q{i}_{c}']} (exp {qexp})")
+    return {"width_ns": (v["dcr"] - v["dcf"]) * 1e9, "t90_ns": t90, "late_ns": late,
+            "high_ns": clk.high, "bad": bad}
+
+if __name__ == "__main__":
+    raise SystemExit(main())
