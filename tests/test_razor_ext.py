@@ -1,53 +1,198 @@
 """Razor II on Magic-extracted netlists (parasitic C), regenerated from the cell sources.
 
-* Monte Carlo (kitedge.checks.razor_mc) 200 samples per corner (tt_mm, ss_mm) on the
-  extracted RZ2DFF -> extracted ERRSYNC: zero false errors on early data, zero missed
-  errors inside the guarded window (guards from the measured spread), positive
-  false-error margin on every sample;
+* Monte Carlo (kitedge.checks.razor_mc) 200 samples per CI condition (razor_mc.CONDITIONS:
+  tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V, ff_mm -40 C 1.95 V, fs_mm -40 C 1.80 V) on the
+  extracted RZ2DFF -> extracted ERRSYNC, late grid planned per condition by a pilot run:
+  - early data: zero false errors, Q right;
+  - late data: >= 2 late times per direction inside the guarded window, zero missed, Q right;
+  - the guarded window is non-empty (its own test: today's cell has none at ss_mm 100 C
+    1.6 V, issue 10);
+  - the false-error margin is >= 6 sigma (issue 10's figure);
+* the benches' machinery without simulation: every level follows the condition's VDD, the
+  late grid follows the measured window, the verdicts catch an empty window and a thin
+  margin (damaged inputs);
 * planted LAYOUT fault (RZ2DFF GDS with the detector's DC li1 line cut, re-extracted):
   the cut really isolates the TD's two DC gates, and with the cut node stuck at the
   enabling level the early-data MC reports false errors;
-* 4-bit bank (DCGEN + 4 x RZ2DFFS placed in one row, extracted as a whole): the same
-  early/late sweep on every bit, zero false / missed;
+* bank (DCGEN + its designed fan-out of RZ2DFFS placed in one row, extracted as a whole):
+  the same early/late sweep on every bit;
+* voltage sweep machinery (kitedge.checks.razor_vsweep): a 2-step mini sweep at tt, and
+  the planted DC-stuck netlist classified as a failure of the cell itself at its first step;
 * soft errors at latch node N (kitedge.checks.razor_seu): no strike delivers a wrong Q
   without ERR_OUT, and a damaged copy (Q wired from NB) is caught; the full criterion
   (every strike detected or benign) is an xfail, issue 5.
 """
 from __future__ import annotations
 
+import re
+
 import pytest
 
-from kitedge.checks import razor_bank, razor_mc, razor_seu
+from kitedge.checks import razor_bank, razor_mc, razor_seu, razor_vsweep
+from kitedge.tools import REPO
 
 MC_SAMPLES = 200
 BANK_SAMPLES = 20
 FAULT_SAMPLES = 20
+CONDS = razor_mc.CI_CONDITIONS
+CASES = REPO / "tests" / "cases" / "razor"
 
+
+# ------------------------------------------------------------------ no simulation
+
+def test_ci_conditions():
+    """The CI conditions of issue 10, in the one table."""
+    got = {(c.section, c.temp, c.vdd) for c in (razor_mc.CONDITIONS[n] for n in CONDS)}
+    assert got == {("tt_mm", 25, 1.80), ("ss_mm", 100, 1.60), ("ff_mm", -40, 1.95),
+                   ("fs_mm", -40, 1.80)}
+
+
+def _levels(deck: str) -> dict:
+    """The voltages a deck uses: supply, CLK high, D high, and the meas thresholds."""
+    lv = {"supply": float(re.search(r"^Vvpwr vpwr 0 (\S+)", deck, re.M).group(1)),
+          "clk": float(re.search(r"^Vclk clk 0 PULSE\(0 (\S+) ", deck, re.M).group(1)),
+          "d": max(float(v) for v in re.findall(r"n (\S+)(?=\s|\))",
+                                               re.search(r"^Vd d 0 PWL\((.*)\)", deck, re.M).group(1)))}
+    lv["thresholds"] = sorted({float(x) for x in re.findall(r"when v\([^)]*\)=(\S+)", deck)})
+    m = re.search(r"^\.temp (\S+)", deck, re.M)
+    lv["temp"] = float(m.group(1)) if m else None
+    lv["section"] = re.search(r"^\.lib \S+ (\S+)", deck, re.M).group(1)
+    return lv
+
+
+def _levels_follow(deck: str, c) -> list[str]:
+    lv, bad = _levels(deck), []
+    for k in ("supply", "clk", "d"):
+        if abs(lv[k] - c.vdd) > 1e-9:
+            bad.append(f"{k} at {lv[k]} V, condition {c.vdd} V")
+    want = sorted({round(f * c.vdd, 4) for f in (0.2, 0.5, 0.9)})
+    if [round(x, 4) for x in lv["thresholds"]] != want:
+        bad.append(f"thresholds {lv['thresholds']}, want {want}")
+    if lv["temp"] != c.temp or lv["section"] != c.section:
+        bad.append(f"temp/section {lv['temp']}/{lv['section']}")
+    return bad
+
+
+@pytest.mark.parametrize("cond", CONDS)
+def test_levels_follow_condition_vdd(cond):
+    c = razor_mc.CONDITIONS[cond]
+    grid = razor_mc.plan_grid({"dc90": {"n": 9, "mean": 0.6, "sigma": 0.01},
+                               "dnb": {"n": 9, "mean": 0.15, "sigma": 0.01}})
+    deck, _ = razor_mc.deck(razor_mc.FF_NETLIST, razor_mc.SYNC_NETLIST, c, 2, grid=grid)
+    assert _levels_follow(deck, c) == []
+    # damaged: the same deck with the clock left at another supply is caught
+    other = 1.8 if c.vdd != 1.8 else 1.6
+    bad = re.sub(r"^(Vclk clk 0 PULSE\(0 )\S+", rf"\g<1>{other}", deck, flags=re.M)
+    assert _levels_follow(bad, c)
+
+
+def test_late_grid_follows_measured_window():
+    """The late grid is placed from measured timing: two cells with different DC and latch
+    timing get different grids, each with its edges and two inner times inside its own
+    guarded window; an empty window leaves nothing inside (and says so)."""
+    def st(dc90, dnb, s=0.01):
+        return {"dc90": {"n": 16, "mean": dc90, "sigma": s}, "dnb": {"n": 16, "mean": dnb, "sigma": s}}
+    clk = razor_mc.CLOCK
+    for a in (st(0.30, 0.10), st(0.66, 0.13), st(0.40, 0.20, 0.03)):
+        g = razor_mc.plan_grid(a, clk)
+        lo, hi = razor_mc.guarded_window(a, clk)
+        assert len(g.late) == 4
+        assert sum(lo - 1e-3 <= t <= hi + 1e-3 for t in g.late) == 4, (g, lo, hi)
+        assert g.late[0] == pytest.approx(lo, abs=1e-3) and g.late[-1] == pytest.approx(hi, abs=1e-3)
+    assert razor_mc.plan_grid(st(0.30, 0.10)).late != razor_mc.plan_grid(st(0.66, 0.13)).late
+    empty = st(1.0, 0.3)
+    g = razor_mc.plan_grid(empty, clk)
+    lo, hi = razor_mc.guarded_window(empty, clk)
+    assert lo > hi and "EMPTY" in g.note
+    assert not [t for t in g.late if lo <= t <= hi]
+    # a slower clock moves the grid with it
+    assert razor_mc.plan_grid(st(0.66, 0.13), clk.scaled(2)).late[-1] > 2.0
+
+
+def _result(lo, hi, margin=(0.2, 0.01), inside=(0.8, 0.9)):
+    r = razor_mc.CornerResult("x", [], 0.0, cond=razor_mc.TT)
+    r.stats = {"late_lo": lo, "late_hi": hi, "late_inside": list(inside),
+               "margin": {"n": 9, "mean": margin[0], "sigma": margin[1]}}
+    r.counts = {"false": 0, "missed": 0, "q_early_bad": 0, "q_late_bad": 0}
+    return r
+
+
+def test_verdicts_catch_empty_window_and_thin_margin():
+    """Damaged results (no simulation): the window and margin checks the tests use fail
+    on an empty window and on a 4-sigma margin, and pass on a good result."""
+    good = _result(0.7, 1.1)
+    assert razor_mc.verdict(good) == [] and not good.window_empty and good.margin_sigmas >= 6
+    empty = _result(1.05, 0.99, inside=())
+    assert empty.window_empty
+    assert any("EMPTY" in b for b in razor_mc.verdict(empty))
+    assert _result(0.7, 1.1, margin=(0.08, 0.02)).margin_sigmas < 6
+
+
+# ------------------------------------------------------------------ Monte Carlo
 
 @pytest.fixture(scope="module")
 def mc():
-    return razor_mc.run(MC_SAMPLES, tag="test_ext")
+    return razor_mc.run(MC_SAMPLES, CONDS, tag="test_ext")
 
 
 def test_extracted_counts():
     nl = razor_mc.extracted_netlists(tag="test")
     assert "extracted" in nl.source.lower()
-    assert nl.counts["RZ2DFFS"] == 32 and nl.counts["DCGEN"] == 14
     assert nl.counts["RZ2DFF"] == nl.counts["RZ2DFFS"] + nl.counts["DCGEN"]
+    for c in ("RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"):
+        assert nl.counts[c] == razor_mc.schematic_netlists().counts[c], c
 
 
-@pytest.mark.parametrize("corner", razor_mc.CORNERS)
-def test_mc_extracted_no_false_no_missed(mc, corner):
-    r = mc[corner]
+@pytest.mark.parametrize("cond", CONDS)
+def test_mc_early_data(mc, cond):
+    """Data settled before the CLK rise (0.4 x period and the setup time): no false
+    error, Q right, on every sample; the DC and detector timing measured on every one."""
+    r = mc[cond]
     assert len(r.samples) == MC_SAMPLES
-    assert r.counts["early"] == MC_SAMPLES * 2 * len(razor_mc.EARLY_NS)
-    assert r.counts["late_checked"] >= MC_SAMPLES * 2 * 2     # >= 2 late times checked
+    assert r.counts["early"] == MC_SAMPLES * 2 * len(r.grid.early)
     assert r.false_errors == 0, r.failures[:10]
-    assert r.missed_errors == 0, r.failures[:10]
-    assert r.counts["q_early_bad"] == 0 and r.counts["q_late_bad"] == 0
+    assert r.counts["q_early_bad"] == 0, r.failures[:10]
     assert r.stats["margin"]["n"] == MC_SAMPLES and r.stats["margin"]["min"] > 0
+    assert not [f for f in r.failures if "missing" in f], r.failures[:10]
+
+
+@pytest.mark.parametrize("cond", CONDS)
+def test_mc_late_data(mc, cond):
+    """Late data inside the guarded window: at least 2 late times per direction checked
+    on every sample, every one flagged and captured."""
+    r = mc[cond]
+    inside = r.stats["late_inside"]
+    assert len(inside) >= 2, (f"{r.cond.label}: late times inside the guarded window "
+                              f"{inside} (grid {r.grid.late}, window {r.stats['late_lo']:.3f} "
+                              f".. {r.stats['late_hi']:.3f} ns)")
+    assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] == MC_SAMPLES * len(inside)
+    assert r.missed_errors == 0, r.failures[:10]
+    assert r.counts["q_late_bad"] == 0, r.failures[:10]
     assert not r.failures, r.failures[:10]
 
+
+@pytest.mark.parametrize("cond", CONDS)
+def test_mc_guarded_window_nonempty(mc, cond):
+    """The guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] is not empty (issue
+    10: today's cell has none at ss_mm 100 C 1.6 V)."""
+    r = mc[cond]
+    assert not r.window_empty, (f"guarded window EMPTY at {r.cond.label}: opens "
+                                f"{r.stats['late_lo']:.3f} ns, closes {r.stats['late_hi']:.3f} ns "
+                                f"after the CLK rise (CLK high {r.clk.high} ns)")
+
+
+@pytest.mark.parametrize("cond", CONDS)
+def test_mc_false_error_margin_6_sigma(mc, cond):
+    """Issue 10's figure: false-error margin (DC 20 % rise - end of the TD response, worse
+    direction per sample) mean >= 6 sigma."""
+    r = mc[cond]
+    m = r.stats["margin"]
+    assert r.margin_sigmas >= 6, (f"{r.cond.label}: margin {m['mean']:.3f} / sigma "
+                                  f"{m['sigma']:.3f} ns = {r.margin_sigmas:.1f} sigma (min "
+                                  f"{m['min']:.3f} ns)")
+
+
+# ------------------------------------------------------------------ planted layout fault
 
 def test_layout_fault_cuts_detector_dc():
     info = razor_mc.plant_dc_cut_layout()
@@ -59,10 +204,12 @@ def test_layout_fault_cuts_detector_dc():
 
 def test_layout_fault_gives_false_errors():
     f = razor_mc.run_layout_fault(FAULT_SAMPLES, levels=(1,))
-    r = f[1][0]["tt_mm"]
+    r = f[1][0][razor_mc.TT.name]
     assert len(r.samples) == FAULT_SAMPLES
     assert r.false_errors > 0
 
+
+# ------------------------------------------------------------------ bank
 
 @pytest.fixture(scope="module")
 def bank():
@@ -71,20 +218,57 @@ def bank():
 
 def test_bank_extracted_as_row(bank):
     info = bank["info"]
-    assert info["devices"] == 14 + 4 * 32
+    assert info["devices"] == info["expected_devices"]
+    assert info["nbits"] == razor_bank.DCGEN_FANOUT[info["dcgen"]]
     assert info["seq"][0] == "TAP" and info["seq"][-1] == "TAP"
-    assert [n for n in info["seq"] if n != "TAP"] == ["DCGEN"] + ["RZ2DFFS"] * 4
+    assert [n for n in info["seq"] if n != "TAP"] == [info["dcgen"]] + ["RZ2DFFS"] * info["nbits"]
 
 
-@pytest.mark.parametrize("corner", razor_mc.CORNERS)
-def test_bank_sweep(bank, corner):
-    rs = bank["mc"][corner]
-    assert len(rs) == 4
+@pytest.mark.parametrize("cond", razor_bank.BANK_CONDITIONS)
+def test_bank_sweep(bank, cond):
+    rs = bank["mc"][cond]
+    assert len(rs) == bank["info"]["nbits"]
     for r in rs:
         assert len(r.samples) == BANK_SAMPLES
-        assert r.counts["late_checked"] >= BANK_SAMPLES * 2 * 2
-        assert r.false_errors == 0 and r.missed_errors == 0, r.failures[:10]
+        assert r.false_errors == 0 and r.counts["q_early_bad"] == 0, r.failures[:10]
+        assert len(r.stats["late_inside"]) >= 2, (r.cond.label, r.stats["late_lo"], r.stats["late_hi"])
+        assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] >= BANK_SAMPLES * 2
+        assert r.missed_errors == 0 and r.counts["q_late_bad"] == 0, r.failures[:10]
         assert not r.failures, r.failures[:10]
+
+
+# ------------------------------------------------------------------ voltage sweep
+
+def test_vsweep_mini():
+    """Two steps at tt (1.95, 1.90 V), few samples: FO4 measured per step, the clock scaled
+    with it, every level at the step's VDD, each step classified, a report without machine
+    paths."""
+    res = razor_vsweep.run(("tt_mm_025C_1v80",), samples=2, max_steps=2, pilot_samples=4,
+                           tag="test_")
+    steps = res["sweeps"]["tt_mm_025C_1v80"]
+    assert [s["vdd"] for s in steps] == [1.95, 1.90]
+    assert steps[0]["fo4"] < steps[1]["fo4"] and 0.05 < res["fo4_ref"] < 0.2
+    for s in steps:
+        r = s["result"]
+        assert r.cond.vdd == s["vdd"] and r.cond.temp == 25
+        assert r.clk.period == pytest.approx(2.5 * s["fo4"] / res["fo4_ref"])
+        assert s["status"] == "CORRECT", (s["vdd"], razor_mc.verdict(r))
+    text = razor_vsweep.report(res, "python -m kitedge.checks.razor_vsweep")
+    assert "Command: `python -m kitedge.checks.razor_vsweep`" in text
+    assert not re.search(r"/work/|/tmp/|/home/", text)
+    assert razor_vsweep.correct_down_to(steps) == 1.90
+
+
+def test_vsweep_damaged_cell_fails_first_step():
+    """The planted DC-stuck-at-1 flop (detector always enabled) is a failure of the cell
+    itself at the first step (false errors on early data), and the sweep stops there."""
+    nl = razor_mc.Netlists(CASES / "RZ2DFF_dc_stuck1.spice", razor_mc.SYNC_NETLIST,
+                           "kitedge_RZ2DFF", dict(razor_mc.PROBES), "planted fault", {})
+    res = razor_vsweep.run(("tt_mm_025C_1v80",), samples=2, max_steps=2, pilot_samples=4,
+                           nl=nl, tag="test_damaged_")
+    steps = res["sweeps"]["tt_mm_025C_1v80"]
+    assert len(steps) == 1 and steps[0]["status"] == "CELL FAILS"
+    assert razor_vsweep.first_cell_failure(steps) == 1.95
 
 
 @pytest.fixture(scope="module")

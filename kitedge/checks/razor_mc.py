@@ -712,13 +712,13 @@ def _session(work: Path, text: str, names: list[str], samples: int,
 
 def pilot(corner: "Condition | str", ff_netlist: Path, sync_netlist: Path, work: Path,
           ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None, extra: list[str] = (),
-          clk: Clock = CLOCK, samples: int = PILOT_SAMPLES) -> dict:
+          clk: Clock = CLOCK, samples: int = PILOT_SAMPLES, tstep_ps: float | None = None) -> dict:
     """Short run (pilot_grid) of `samples` mismatch samples: the measured spread that
     places the main run's late grid. Returns {'stats', 'seconds', 'grid'}."""
     cond = condition(corner)
     g = pilot_grid(clk)
     text, names = deck(Path(ff_netlist), Path(sync_netlist), cond, samples, 1, ff_subckt,
-                       probes=probes, extra=extra, grid=g, clk=clk)
+                       probes=probes, extra=extra, grid=g, clk=clk, tstep_ps=tstep_ps)
     res, secs, cpu = _session(Path(work).resolve(), text, names, samples, f"pilot {cond.name}")
     r = analyse(CornerResult(cond.name, res, secs, cond=cond, grid=g, clk=clk))
     return {"stats": r.stats, "seconds": secs, "cpu": cpu, "grid": plan_grid(r.stats, clk)}
@@ -729,13 +729,14 @@ def run_corner(corner: "Condition | str", samples: int, ff_netlist: Path = FF_NE
                first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
                probes: dict | None = None, extra: list[str] = (),
                tstep_ps: float | None = None, grid: Grid | None = None,
-               clk: Clock = CLOCK) -> CornerResult:
+               clk: Clock = CLOCK, pilot_samples: int = PILOT_SAMPLES) -> CornerResult:
     """One condition: the pilot (unless a grid is given), then the main run."""
     cond = condition(corner)
     work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{cond.name}").resolve()
     pil = {}
     if grid is None:
-        pil = pilot(cond, ff_netlist, sync_netlist, work / "pilot", ff_subckt, probes, extra, clk)
+        pil = pilot(cond, ff_netlist, sync_netlist, work / "pilot", ff_subckt, probes, extra, clk,
+                    pilot_samples, tstep_ps)
         grid = pil["grid"]
     text, names = deck(Path(ff_netlist), Path(sync_netlist), cond, samples, first_seed,
                        ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps,
@@ -870,22 +871,26 @@ def fo4(inv: Path, corner: "Condition | str" = TT, work: Path | None = None) -> 
         m = {"A": a, "Y": y, "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
         return f"X{name} {' '.join(m[p.upper()] for p in ports)} {sub}"
     v, h = cond.vdd, cond.vdd / 2
-    L = [f"* FO4 @ {cond.nominal}, {cond.temp:g} C, {v:.2f} V",
-         f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {cond.nominal}",
-         ".option scale=1.0u", f".temp {cond.temp:g}", f".include {Path(inv).resolve()}",
-         f"Vdd vdd 0 {v}", f"Vin in 0 PULSE(0 {v} 1n 0.05n 0.05n 8n 16n)"]
-    stages = ["in", "s1", "s2", "s3", "s4"]
-    for k in range(4):
-        L.append(inst(f"m{k}", stages[k], stages[k + 1]))
-        for j in range(3):                      # three more loads: fan-out 4
-            L.append(inst(f"l{k}_{j}", stages[k + 1], f"dummy{k}_{j}"))
-    L += [".control", "tran 2p 25n",
-          f"meas tran tf when v(s3)={h:.4f} fall=1", f"meas tran t2f when v(s2)={h:.4f} rise=1",
-          f"meas tran tr when v(s3)={h:.4f} rise=1", f"meas tran t2r when v(s2)={h:.4f} fall=1",
-          'echo "@R 0 tf=$&tf t2f=$&t2f tr=$&tr t2r=$&t2r"', ".endc", ".end"]
-    _, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n", 300)
-    s = _parse(out, ["tf", "t2f", "tr", "t2r"])
-    if not s or any(x is None for x in s[0].v.values()):
+    for scale in (1, 6, 36):        # pulse and step grow until the chain's edges fit
+        w = 8 * scale
+        L = [f"* FO4 @ {cond.nominal}, {cond.temp:g} C, {v:.2f} V",
+             f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {cond.nominal}",
+             ".option scale=1.0u", f".temp {cond.temp:g}", f".include {Path(inv).resolve()}",
+             f"Vdd vdd 0 {v}", f"Vin in 0 PULSE(0 {v} 1n 0.05n 0.05n {w}n {2 * w}n)"]
+        stages = ["in", "s1", "s2", "s3", "s4"]
+        for k in range(4):
+            L.append(inst(f"m{k}", stages[k], stages[k + 1]))
+            for j in range(3):                      # three more loads: fan-out 4
+                L.append(inst(f"l{k}_{j}", stages[k + 1], f"dummy{k}_{j}"))
+        L += [".control", f"tran {2 * scale}p {2 * w + 1}n",
+              f"meas tran tf when v(s3)={h:.4f} fall=1", f"meas tran t2f when v(s2)={h:.4f} rise=1",
+              f"meas tran tr when v(s3)={h:.4f} rise=1", f"meas tran t2r when v(s2)={h:.4f} fall=1",
+              'echo "@R 0 tf=$&tf t2f=$&t2f tr=$&tr t2r=$&t2r"', ".endc", ".end"]
+        _, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n", 600)
+        s = _parse(out, ["tf", "t2f", "tr", "t2r"])
+        if s and all(x is not None for x in s[0].v.values()) and s[0].v["tr"] > (w + 1) * 1e-9:
+            break
+    else:
         raise ToolError(f"FO4 bench at {cond.label}: no delay measured, see {work / 'ngspice.log'}")
     d = s[0].v
     return ((d["tf"] - d["t2f"]) + (d["tr"] - d["t2r"])) / 2 * 1e9
