@@ -4,7 +4,7 @@
 * ngspice vs Icarus on each cell's Verilog model (kitedge.checks.logic_equiv, stimuli in
   kitedge.checks.stimuli: RZ2DFF early-data sequence checking Q and late-data cases
   checking ERR; RZ2DFFS with DC as a pin, borrowing and late cases);
-* one DCGEN driving four RZ2DFFS;
+* each DC generator driving its designed fan-out of RZ2DFFS (window measured on the bench);
 * the planted netlist fault (TD's DC gates tied to the enabling level) must give false
   errors on early data (20 samples, schematic level).
 The 200-sample Monte Carlo, the planted LAYOUT fault, the 4-bit bank and the soft-error
@@ -16,7 +16,7 @@ import re
 
 import pytest
 
-from kitedge.checks import logic_equiv, razor_mc
+from kitedge.checks import logic_equiv, razor_bank, razor_mc
 from kitedge.checks.stimuli import STIMULI
 from kitedge.tools import BUILD, REPO
 
@@ -67,10 +67,15 @@ def test_razor_vs_verilog(cell):
         assert errs == {"0", "1"}
 
 
-def test_dcgen_drives_four_rz2dffs():
-    r = razor_mc.dcgen_fanout("tt", 4)
+@pytest.mark.parametrize("dcgen", sorted(razor_bank.dcgens()))
+def test_dcgen_drives_its_fanout(dcgen):
+    """A DC generator with its designed fan-out of RZ2DFFS (razor_bank.DCGEN_FANOUT): DC
+    pulses low after the rise and is back (90 %) before CLK falls, early flops never flag,
+    late flops (middle of the measured window) always do."""
+    r = razor_mc.dcgen_fanout("tt", razor_bank.dcgens()[dcgen], dcgen_netlist=SCH / f"{dcgen}.spice",
+                              dcgen_subckt=f"kitedge_{dcgen}")
     assert not r["bad"], r["bad"]
-    assert 0.2 < r["width_ns"] < 0.6
+    assert 0 < r["width_ns"] and r["t90_ns"] < r["late_ns"] < r["high_ns"], r
 
 
 def test_planted_fault_case_is_current():
@@ -83,7 +88,7 @@ def test_planted_fault_case_is_current():
 
 
 def test_planted_fault_gives_false_errors():
-    res = razor_mc.run(20, ("tt_mm",), CASES / "RZ2DFF_dc_stuck1.spice", razor_mc.SYNC_NETLIST,
-                       tag="test_fault1")
-    r = res["tt_mm"]
+    res = razor_mc.run(20, (razor_mc.TT,), CASES / "RZ2DFF_dc_stuck1.spice",
+                       razor_mc.SYNC_NETLIST, tag="test_fault1")
+    r = res[razor_mc.TT.name]
     assert r.false_errors > 0

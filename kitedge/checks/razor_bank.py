@@ -186,10 +186,12 @@ def run_bank_corner(corner, samples: int, sp: Path, top: str, sync: Path,
                                      cpu=cpu)) for b in bits]
 
 
-def run_bank(samples: int = 20, corners=BANK_CONDITIONS, dcgen: str = "DCGEN") -> dict:
+def run_bank(samples: int = 20, corners=BANK_CONDITIONS, dcgen: str = "DCGEN",
+             jobs: int | None = None) -> dict:
+    """The bank sweep, one session per condition, `jobs` at a time (default all)."""
     sp, top, info = bank_netlist(dcgen=dcgen)
     sync = R._pex("ERRSYNC", "bank")
-    with ThreadPoolExecutor(len(corners)) as ex:
+    with ThreadPoolExecutor(jobs or len(corners)) as ex:
         futs = {c: ex.submit(run_bank_corner, c, samples, sp, top, sync, info["nbits"])
                 for c in corners}
         res = {c: f.result() for c, f in futs.items()}
@@ -509,10 +511,11 @@ def main(argv=None) -> int:
     ap.add_argument("--samples", type=int, default=20)
     ap.add_argument("--dcgen", default="DCGEN", help=f"one of {', '.join(DCGEN_FANOUT)}")
     ap.add_argument("--conditions", nargs="+", default=list(BANK_CONDITIONS))
+    ap.add_argument("--jobs", type=int, help="conditions simulated at a time (default all)")
     ap.add_argument("--no-energy", action="store_true")
     ap.add_argument("--report", type=Path)
     a = ap.parse_args(argv)
-    b = run_bank(a.samples, tuple(a.conditions), a.dcgen)
+    b = run_bank(a.samples, tuple(a.conditions), a.dcgen, a.jobs)
     en = None if a.no_energy else energies(b["netlist"], b["top"], b["info"]["nbits"])
     cmd = "python -m kitedge.checks.razor_bank " + " ".join(sys.argv[1:] if argv is None else argv)
     text = report(b, en, cmd)

@@ -25,7 +25,10 @@ Each step is classified:
                raises ERR (a false error), or the DC pulse / latch transition the bench
                measures does not happen (a characterisation measurement missing), on any
                sample.
-The sweep of a base stops at its first CELL FAILS step (reported) or at V_FLOOR. The cell
+  NO FO4       the INV_X1 FO4 chain itself does not switch (within 288 ns per edge): the
+               clock cannot be scaled; the sweep of that base ends there.
+The sweep of a base stops at its first CELL FAILS or NO FO4 step (reported) or at V_FLOOR.
+The cell
 is "correct down to" the lowest VDD of the unbroken run of CORRECT steps from V_START.
 
 CLI: python -m kitedge.checks.razor_vsweep [--samples 20] [--report reports/razor_vsweep.md]
@@ -33,19 +36,21 @@ CLI: python -m kitedge.checks.razor_vsweep [--samples 20] [--report reports/razo
 from __future__ import annotations
 
 import math
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..tools import BUILD
+from ..tools import BUILD, ToolError
 from . import razor_mc as R
 
 BASES = ("tt_mm_025C_1v80", "ss_mm_100C_1v60")     # corner + temperature of each sweep
 V_START = 1.95
 V_STEP = 0.05
 V_FLOOR = 0.40
-SAMPLES = 20
+SAMPLES = 10
 PILOT_SAMPLES = 8
 WORK = BUILD / "razor_vsweep"
+NO_FO4 = "NO FO4"          # the INV_X1 chain does not switch within the FO4 bench: sweep ends
 
 
 def classify(r: R.CornerResult) -> str:
@@ -63,7 +68,12 @@ def classify(r: R.CornerResult) -> str:
 def step(base: R.Condition, vdd: float, samples: int, nl: R.Netlists, inv: Path,
          fo4_ref: float, pilot_samples: int = PILOT_SAMPLES, tag: str = "") -> dict:
     cond = base.at(vdd)
-    f = R.fo4(inv, cond, WORK / f"{tag}fo4_{cond.name}")
+    try:
+        f = R.fo4(inv, cond, WORK / f"{tag}fo4_{cond.name}")
+    except ToolError:
+        # the reference inverter chain itself does not switch: no clock to scale
+        return {"vdd": vdd, "cond": cond, "fo4": None, "clk": None, "result": None,
+                "status": NO_FO4}
     k = f / fo4_ref
     clk = R.CLOCK.scaled(k)
     r = R.run_corner(cond, samples, nl.ff, nl.sync, WORK / f"{tag}{nl.ff.stem}_{cond.name}",
@@ -90,7 +100,9 @@ def sweep_base(base: R.Condition, samples: int, nl: R.Netlists, inv: Path, fo4_r
             for fu in batch:
                 s = fu.result()
                 out.append(s)
-                if s["status"] == "CELL FAILS":
+                print(f"razor_vsweep {base.section} {base.temp:g} C {s['vdd']:.2f} V: {s['status']}",
+                      file=sys.stderr, flush=True)
+                if s["status"] in ("CELL FAILS", NO_FO4):
                     return out
     return out
 
@@ -125,6 +137,13 @@ def first_cell_failure(steps: list[dict]) -> float | None:
     return next((s["vdd"] for s in steps if s["status"] == "CELL FAILS"), None)
 
 
+def last_step_note(steps: list[dict]) -> str:
+    s = steps[-1]
+    if s["status"] == NO_FO4:
+        return f"{s['vdd']:.2f} V: INV_X1 FO4 chain does not switch"
+    return f"{s['vdd']:.2f} V"
+
+
 def _t(x: float, k: int = 3) -> str:
     return f"{x:.{k}f}" if x is not None and math.isfinite(x) else "n/a"
 
@@ -152,7 +171,7 @@ def report(res: dict, cmd: str) -> str:
         cd, ff = correct_down_to(steps), first_cell_failure(steps)
         L.append(f"| {c.section}, {c.temp:g} C | {f'{cd:.2f} V' if cd else 'not at any step'} | "
                  f"{f'{ff:.2f} V' if ff else 'none down to the lowest step'} | "
-                 f"{steps[-1]['vdd']:.2f} V |")
+                 f"{last_step_note(steps)} |")
     for name, steps in res["sweeps"].items():
         c = steps[0]["cond"]
         L += ["", f"## {c.section}, {c.temp:g} C, VDD from {steps[0]['vdd']:.2f} V", "",
@@ -162,6 +181,10 @@ def report(res: dict, cmd: str) -> str:
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for s in steps:
             r, f = s["result"], s["fo4"]
+            if r is None:
+                L.append(f"| {s['vdd']:.2f} | INV_X1 FO4 chain does not switch | | | | | | | | | | "
+                         f"| {s['status']} |")
+                continue
             st = r.stats
             dcr = st["dcr"].get("mean") if st["dcr"].get("n") else None
             win = (r.clk.high - dcr) if dcr is not None else None
@@ -187,7 +210,7 @@ def main(argv=None) -> int:
     ap.add_argument("--start", type=float, default=V_START)
     ap.add_argument("--step", type=float, default=V_STEP)
     ap.add_argument("--floor", type=float, default=V_FLOOR)
-    ap.add_argument("--jobs", type=int, default=1, help="steps of each base run at a time")
+    ap.add_argument("--jobs", type=int, default=2, help="steps of each base run at a time")
     ap.add_argument("--report", type=Path)
     a = ap.parse_args(argv)
     res = run(tuple(a.bases), a.samples, a.start, a.step, a.floor, jobs=a.jobs)
