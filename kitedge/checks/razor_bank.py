@@ -36,7 +36,6 @@ CLI: python -m kitedge.checks.razor_bank [--samples 20] [--report reports/razor_
 from __future__ import annotations
 
 import re
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 

@@ -578,17 +578,21 @@ CPU_SECONDS: dict[str, float] = {}   # work folder -> CPU seconds of its last ng
 
 
 def run_ngspice(work: Path, name: str, text: str, timeout: float) -> tuple[int, str, float]:
-    """Write deck `name` (with the kit's spinit beside it) into work, run ngspice -b there;
-    the whole output goes to work/ngspice.log. Returns (exit code, output, wall seconds);
-    the process's own CPU seconds go to CPU_SECONDS[str(work)] (on a shared machine the
-    wall time says more about the other users than about the bench)."""
+    """Write deck `name` (with the kit's spinit beside it) into work, run ngspice -b there.
+    Standard output goes to work/ngspice.log, standard error to work/ngspice.err: in one
+    file ngspice's unbuffered notes ("Note: Starting dynamic gmin stepping", printed at
+    the operating point of a sample) landed in the middle of a buffered '@R' line and cut
+    it (measured: ff_mm -40 C bank runs lost values). Returns (exit code, standard output
+    followed by standard error, wall seconds); the process's own CPU seconds go to
+    CPU_SECONDS[str(work)] (on a shared machine the wall time says more about the other
+    users than about the bench)."""
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     (work / name).write_text(text)
     t0 = time.time()
-    with open(work / "ngspice.log", "w") as log:
-        p = subprocess.Popen([tool("ngspice"), "-b", name], cwd=work, stdout=log,
-                             stderr=subprocess.STDOUT, text=True)
+    with open(work / "ngspice.log", "w") as log, open(work / "ngspice.err", "w") as err:
+        p = subprocess.Popen([tool("ngspice"), "-b", name], cwd=work, stdout=log, stderr=err,
+                             text=True)
         timer = threading.Timer(timeout, p.kill)
         timer.start()
         try:
@@ -600,7 +604,8 @@ def run_ngspice(work: Path, name: str, text: str, timeout: float) -> tuple[int, 
             timer.cancel()
         p.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[str(work)] = ru.ru_utime + ru.ru_stime
-    return p.returncode, (work / "ngspice.log").read_text(), time.time() - t0
+    out = (work / "ngspice.log").read_text() + "\n" + (work / "ngspice.err").read_text()
+    return p.returncode, out, time.time() - t0
 
 
 def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", samples: int,
