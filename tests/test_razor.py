@@ -18,7 +18,7 @@ import pytest
 
 from kitedge.checks import logic_equiv, razor_bank, razor_mc
 from kitedge.checks.stimuli import STIMULI
-from kitedge.tools import BUILD, REPO
+from kitedge.tools import BUILD, REPO, ToolError
 
 SCH = REPO / "schematics"
 CASES = REPO / "tests" / "cases" / "razor"
@@ -92,3 +92,19 @@ def test_planted_fault_gives_false_errors():
                        razor_mc.SYNC_NETLIST, tag="test_fault1")
     r = res[razor_mc.TT.name]
     assert r.false_errors > 0
+
+
+def test_energy_split_assigns_every_supply_device():
+    """The per-block energy split (razor_bank.split_supplies) moves every VPWR/VPB terminal
+    of the RZ2DFF hand schematic to a block port (none left on VPWR/VPB), and a block table
+    that misses a driven net is refused naming the devices."""
+    out, ports = razor_bank.split_supplies(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF",
+                                           BUILD / "razor" / "RZ2DFF_split.spice")
+    body = [ln.split() for ln in out.read_text().splitlines() if ln.startswith("X")]
+    assert body and not [t[0] for t in body if {"VPWR", "VPB"} & set(t[1:5])]
+    used = {t for ln in body for t in ln[1:5] if t.startswith("VPWR_")}
+    assert used == set(ports.values())
+    damaged = {k: tuple(n for n in v if n != "ERR") for k, v in razor_mc.BLOCKS.items()}
+    with pytest.raises(ToolError, match="XMP17"):
+        razor_bank.split_supplies(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF",
+                                  BUILD / "razor" / "RZ2DFF_split_bad.spice", damaged)
