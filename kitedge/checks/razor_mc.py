@@ -535,8 +535,11 @@ def _meas(ff: str, probes: dict | None = None, sfx: str = "", grid: Grid | None 
         add(f"n_{s}", f"when v({p['n']})={vdd / 2:.4f} cross=1 {td}")
         late = p["td_end_r"] if e.rising else p["td_end_f"]
         add(f"tde_{s}", f"when v({late})={0.2 * vdd:.4f} fall=1 {td}")
-    # latch D -> NB delay on the first late pair
-    for e in [x for x in ev if x.kind == "late"][:2]:
+    # latch D -> NB delay (transparent) on the late pair nearest the middle of the CLK high
+    # time: surely while the latch is open, even when the grid's edges lie outside it
+    lates = [x for x in ev if x.kind == "late"]
+    mid = min((x.t for x in lates), key=lambda t: abs(t - clk.high / 2), default=None)
+    for e in [x for x in lates if x.t == mid]:
         t50 = rise_at(e.cycle, clk) + e.t
         s = "r" if e.rising else "f"
         add(f"dnb_{s}", f"when v({p['nb']})={vdd / 2:.4f} cross=1 td={t50 - 0.02:.4f}n")
