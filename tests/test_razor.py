@@ -82,9 +82,12 @@ def test_planted_fault_case_is_current():
     """The committed planted-fault netlist is what plant_dc_stuck makes of RZ2DFF."""
     out = razor_mc.plant_dc_stuck(SCH / "RZ2DFF.spice", BUILD / "razor" / "stuck1.spice", 1)
     assert out.read_text() == (CASES / "RZ2DFF_dc_stuck1.spice").read_text()
-    cut = [ln for ln in out.read_text().splitlines() if ln.startswith("X") and " VPWR " in ln
-           and ln.split()[2] == "VPWR"]
-    assert len(cut) == 2       # precharge pfet and footer nfet of the TD
+    def vpwr_gated(text):
+        return {ln.split()[0] for ln in text.splitlines() if ln.startswith("X") and ln.split()[2] == "VPWR"}
+    # the cut devices: gated by VPWR in the copy, not in the schematic (the DC generator's
+    # starving nfet is gated by VPWR in both)
+    cut = vpwr_gated(out.read_text()) - vpwr_gated((SCH / "RZ2DFF.spice").read_text())
+    assert len(cut) == 2, cut  # precharge pfet and footer nfet of the TD
 
 
 def test_planted_fault_gives_false_errors():

@@ -138,7 +138,9 @@ def mc():
 def test_extracted_counts():
     nl = razor_mc.extracted_netlists(tag="test")
     assert "extracted" in nl.source.lower()
-    assert nl.counts["RZ2DFF"] == nl.counts["RZ2DFFS"] + nl.counts["DCGEN"]
+    # RZ2DFF = RZ2DFFS + its one-flop generator block (schematics/DCGEN_X1.spice)
+    assert nl.counts["RZ2DFF"] == nl.counts["RZ2DFFS"] + razor_mc.transistor_count(
+        razor_mc.SCH / "DCGEN_X1.spice")
     for c in ("RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"):
         assert nl.counts[c] == razor_mc.schematic_netlists().counts[c], c
 

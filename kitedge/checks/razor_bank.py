@@ -45,7 +45,7 @@ from . import razor_mc as R
 WORK = BUILD / "razor_bank"
 # Designed fan-out of each DC generator cell (the cell's designer sets it here; a DCGEN*
 # cell of the library missing from this table is an error, not a silent default).
-DCGEN_FANOUT = {"DCGEN": 4}
+DCGEN_FANOUT = {"DCGEN": 8}
 KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_DFF = "sky130_fd_sc_hd__dfxtp_1"

@@ -73,9 +73,10 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | FILL1/2/4 | 1/2/4 | spacers, no devices |
 | NAND2, NOR2, XOR2, OR4 | 3, 3, 7, 6 | static CMOS (XOR2 12T; OR4 = NOR4 + inverter) |
 | LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
-| RZ2DFFS | 27 | Razor II latch + transition detector, DC as an input pin |
-| DCGEN | 12 | detection-clock generator (DC = NAND(CLK, delayed CLK)), drives 4 RZ2DFFS |
-| RZ2DFF | 39 | RZ2DFFS + DCGEN in one flat cell (46 transistors; the paper's has 47) |
+| NAND3/4, NOR3/4, AND2/3, OR2/3, AOI21/22/211, OAI21/22/211 | 4-5 | static CMOS family drawn by one generator (`kitedge/cells/cmos.py`) from the hand schematic and the left-to-right order of its gate columns |
+| RZ2DFFS | 27 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin |
+| DCGEN | 14 | detection-clock generator, DC = NAND(CLK, S2) with two delay stages starved by always-on long devices; drives 8 RZ2DFFS |
+| RZ2DFF | 40 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (42 transistors; the paper's has 47) |
 | ERRSYNC | 15 | double-latched error (master-slave) |
 
 All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
