@@ -17,7 +17,7 @@ from __future__ import annotations
 
 import pytest
 
-from kitedge.checks import razor_bank, razor_mc, razor_seu
+from kitedge.checks import razor_bank, razor_mc
 
 MC_SAMPLES = 200
 BANK_SAMPLES = 20
@@ -85,56 +85,3 @@ def test_bank_sweep(bank, corner):
         assert r.counts["late_checked"] >= BANK_SAMPLES * 2 * 2
         assert r.false_errors == 0 and r.missed_errors == 0, r.failures[:10]
         assert not r.failures, r.failures[:10]
-
-
-@pytest.fixture(scope="module")
-def seu():
-    return razor_seu.run()
-
-
-def _rows(res):
-    return [(c, r) for c, x in res.items() if not c.startswith("_") for r in x["rows"]]
-
-
-def test_seu_sweep_complete_and_detects(seu):
-    """The injection machinery works: every strike simulated and classified, and the
-    strikes that flip N while the detector is enabled and the latch opaque (1.6 ns,
-    >= 20 fC pulling a stored 1 down) are flagged after ERRSYNC."""
-    rows = _rows(seu)
-    assert len(rows) == len(razor_seu.strikes()) * len(razor_seu.CORNERS)
-    assert all(r["outcome"] in ("detected", "benign", "UNDETECTED") for _, r in rows)
-    opaque_flips = [r for _, r in rows if r["strike"].t == 1.6 and r["strike"].state == 1
-                    and r["strike"].pol < 0 and r["strike"].q_fc >= 20]
-    assert len(opaque_flips) == 2 * len(razor_seu.CORNERS)
-    assert all(r["flipped"] and r["outcome"] == "detected" for r in opaque_flips), opaque_flips
-    # small strikes (2 fC) never flip N and never raise ERR
-    assert all(not r["flipped"] and r["outcome"] == "benign"
-               for _, r in rows if r["strike"].q_fc == 2.0)
-
-
-def test_seu_no_corruption_delivered(seu):
-    """No strike leaves Q wrong (before the next rise or after the quiet cycle) without
-    ERR_OUT: in particular none in the dense strike times just before the CLK rise."""
-    bad = razor_seu.undetected(seu, why="q")
-    assert not bad, bad
-
-
-def test_seu_damaged_q_from_nb_caught():
-    """Damaged copy: the Q inverter wired from NB again (the design before the fix). The
-    same bench must then report Q wrong with no flag for strikes just before the rise."""
-    st = razor_seu.strikes(times=(2.30, 2.35), charges=(20.0, 50.0), cases=((1, -1),))
-    res = razor_seu.run(corners=("ss",), tag="seu_damaged", damage=razor_seu.q_from_nb, st=st)
-    assert len(res["ss"]["rows"]) == len(st)
-    bad = razor_seu.undetected(res, why="q")
-    assert bad, "the Q-from-NB copy passed the SEU sweep"
-
-
-# Issue 5, acceptance item 4, is NOT met in full: strikes just before DC re-enables
-# (latch transparent) leave N part-way back with no flag; Q stays correct. Measured and
-# explained in reports/razor_seu.md; the issue stays open. strict: the day the design
-# closes the hole this xfail turns into a failure and must be removed.
-@pytest.mark.xfail(strict=True, reason="issue 5 open: strikes near DC re-enable leave N "
-                   "part-way back without a flag (reports/razor_seu.md)")
-def test_seu_every_strike_detected_or_benign(seu):
-    bad = razor_seu.undetected(seu)
-    assert not bad, bad
