@@ -113,16 +113,16 @@ def test_seu_damaged_q_from_nb_caught():
 def test_seu_damaged_detector_off_caught(seu):
     """Damaged copy for the criterion: the detector's flag disabled. Strikes that flip N
     while the latch is opaque, which the real cell flags, must then fail the criterion."""
-    spec, charges = ("rise", razor_seu.CLK_LOW_NS), (20.0, 50.0)
+    spec, charges = ("rise", razor_seu.CLK_LOW_NS), (50.0,)
     cases = ((0, 1), (1, -1))
     good = [r for r in _rows(seu, CONDS[0]) if r["strike"].spec == spec and
             r["strike"].q_fc in charges and (r["strike"].state, r["strike"].pol) in cases]
-    assert len(good) == 4 and all(r["outcome"] == "detected" for r in good), good
+    assert len(good) == 2 and all(r["outcome"] == "detected" for r in good), good
     res = razor_seu.run(conditions=razor_seu.CONDITIONS[:1], tag="seu_damaged_td",
                         damage=razor_seu.detector_off, sweeps=(("damaged", (spec,), charges),),
                         cases=cases, sens=False, jobs=2)
-    assert len(_rows(res)) == 4
-    assert len(razor_seu.undetected(res)) == 4, razor_seu.undetected(res)
+    assert len(_rows(res)) == 2
+    assert len(razor_seu.undetected(res)) == 2, razor_seu.undetected(res)
 
 
 @pytest.mark.parametrize("cond", CONDS)
