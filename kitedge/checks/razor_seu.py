@@ -14,7 +14,7 @@ below is a number typed for today's cells:
     sweep, CLK low, 1 mV steps); its unity-gain points (dVout/dVin = -1) give V_IL and
     V_IH and Vout = Vin its switching threshold V_M. Least favourable reader: the lowest
     V_IL / V_M for a stored 0, the highest V_IH / V_M for a stored 1.
-Strike times are then placed from t_en (TIME_SPECS): fractions of the DC-low interval,
+Strike times are then placed from t_en (TIME_SPECS): fractions of the DC-low interval (DC fall to t_en),
 fractions of the CLK-high window after re-enable, offsets from re-enable (the fine sweep),
 and fixed times of the bench's clock in the CLK-low phase and just before the next rise.
 
@@ -80,7 +80,7 @@ CONDITIONS = (Condition("tt_025C_1v80", "tt", 25, 1.8),
               Condition("ss_100C_1v60", "ss", 100, 1.6))
 
 # Where a strike falls, (reference, value), resolved against the measured timing:
-#   ("dclow", f)   fraction f of [CLK rise, t_en]: detector disabled, latch transparent
+#   ("dclow", f)   fraction f of [DC fall, t_en]: detector disabled, latch transparent
 #   ("window", f)  fraction f of [t_en, CLK fall]: detector enabled, latch transparent
 #   ("en", dt)     dt ns after t_en (the fine sweep around re-enable)
 #   ("rise", t)    t ns after the bench's CLK rise (the bench's own clock, not the cell's)
@@ -338,7 +338,7 @@ class Pre:
 
     def resolve(self, spec) -> float:
         ref, x = spec
-        t = {"dclow": lambda: x * self.t_en, "window": lambda: self.t_en + x * (R.HIGH - self.t_en),
+        t = {"dclow": lambda: self.t_dcf + x * (self.t_en - self.t_dcf), "window": lambda: self.t_en + x * (R.HIGH - self.t_en),
              "en": lambda: self.t_en + x, "rise": lambda: x}[ref]()
         if not 0 < t < R.PERIOD or (ref == "window" and self.t_en >= R.HIGH):
             raise ToolError(f"{self.cond.label}: strike time {spec_label(spec)} = {t:.3f} ns "
