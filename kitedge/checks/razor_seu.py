@@ -14,9 +14,10 @@ below is a number typed for today's cells:
     sweep, CLK low, 1 mV steps); its unity-gain points (dVout/dVin = -1) give V_IL and
     V_IH and Vout = Vin its switching threshold V_M. Least favourable reader: the lowest
     V_IL / V_M for a stored 0, the highest V_IH / V_M for a stored 1.
-Strike times are then placed from t_en (TIME_SPECS): fractions of the DC-low interval (DC fall to t_en),
-fractions of the CLK-high window after re-enable, offsets from re-enable (the fine sweep),
-and fixed times of the bench's clock in the CLK-low phase and just before the next rise.
+Strike times are then placed from t_en (GRID_SPECS, FINE_SPECS): fractions of the DC-low
+interval (DC fall to t_en), fractions of the CLK-high window after re-enable, offsets from
+re-enable (the fine sweep), and fixed times of the bench's clock in the CLK-low phase and
+just before the next rise.
 
 Strike model: a double-exponential current I(t) = I0 (exp(-t/TAU_F) - exp(-t/TAU_R)),
 TAU_R = 5 ps, TAU_F = 50 ps (ngspice EXP source with td1 = td2), charge Q = I0 (TAU_F -

@@ -94,38 +94,39 @@ the latches and DFF are narrower than the kit's but not by enough (DFF 28.15 um^
   exactly), and re-simulate one arc per cell within 10 % of the committed table.
 
 ## Razor II
-**Soft errors (issue 5, partly open).** `reports/razor_seu.md` (`python -m
-kitedge.checks.razor_seu --report reports/razor_seu.md`) tables 200 strikes per corner
-(2-50 fC, both polarities, N holding 0 and 1, ten strike times including five in the last
-0.3 ns before the CLK rise).
-- **Fixed: Q wrong across the CLK rise with no flag.** Q used to be driven from NB. A
-  strike just before the rise turned Q wrong before the rise, while the detector's flag
-  (one stage more) reached ERRSYNC after it had sampled. Q is now driven from X2 on the
-  detector's delay chain, so Q never changes before the detector flags. No strike now
-  leaves Q wrong without ERR_OUT. A damaged copy with Q wired from NB again is caught by
-  the same bench (`tests/test_razor_ext.py`).
-  A dense sweep of the last 0.3 ns before the rise (`reports/razor_seu_edge.md`, 13 times,
-  5-100 fC, command in its header): 0 of 260 strikes fail at tt and at ss.
-  - Cost: CLK->Q about 0.11 ns longer at tt (0.361 vs 0.250 ns rise, 0.357 vs 0.239 ns
-    fall, smallest slew and load; lib/).
-- **Still open:** strikes up to about 0.25 ns before DC re-enables (latch transparent)
-  leave N part-way back when the detector turns on, with no flag: 4 strikes (tt) and 1
-  (ss) of the 200. A finer sweep maps the band (`reports/razor_seu_reenable.md`, command
-  in its header): 18 of 160 (tt) and 24 of 160 (ss), 5-30 fC.
-  Q stays correct because D drives N until CLK falls. But the criterion "recovered by
-  re-enable, or flagged" is not met.
-  `tests/test_razor_ext.py::test_seu_every_strike_detected_or_benign` states it
-  unchanged and is `xfail(strict=True)`.
-- **Why we think no detector meets that criterion** (section "Why no transition detector
-  closes the Xn band" of both reports, measured): in the fine sweep 15 of the 42 failing
-  strikes never moved NB, the first gate reading N, by more than 10 % of VDD (no logic
-  node changed state, yet N is more than 10 % off its rail at the DC 90 % instant), and 12
-  have a twin, the same strike made after DC re-enables while CLK is high, which
-  flips N the same way without a flag and is classed benign because N is back before the
-  next re-enable. Pass or fail then depends only on where the DC 90 % instant falls
-  inside the excursion. Widening the detector stacks, the footer or the storage inverter
-  (schematic, ad-hoc sweeps, not committed) moves which strikes fail, not whether some do.
-  Issue 5 is reported blocked on a decision about this criterion.
+**Soft errors (issue 10, item 4, open).** `reports/razor_seu.md` (`python -m
+kitedge.checks.razor_seu --report reports/razor_seu.md`; `tests/test_razor_seu.py` runs the
+same bench) strikes latch node N of the extracted RZ2DFF (+ ERRSYNC) at both CI conditions,
+tt 25 C 1.8 V and ss 100 C 1.6 V (those of `ss_100C_1v60`), nominal models, levels and
+sources at the condition's VDD. Measured first at each condition, not typed in: the instant
+DC re-enables the detector (DC 90 %: 0.658 ns tt, 0.969 ns ss) and the levels of the gate
+reading N (the storage inverter, found in the netlist; its transfer curve swept with N
+forced): V_IL / V_M / V_IH = 0.761 / 0.892 / 1.014 V (tt), 0.753 / 0.855 / 0.960 V (ss).
+Strike times near re-enable are offsets from the measured instant and node names come from
+`razor_mc.PROBES`, so the bench runs unchanged on redesigned cells.
+- **Criterion** (the paper's, made precise): every strike raises ERR_OUT, or leaves N
+  beyond V_IL / V_IH when DC reaches 90 % on re-enable and Q correct. 360 strikes per
+  condition (the grid: 2-50 fC, both polarities, N holding 0 and 1, ten times from DC low
+  to just before the next rise; the fine sweep: 5-50 fC at re-enable -0.25 .. +0.10 ns).
+  Not met: 8 strikes (tt) and 9 (ss), all 0.05-0.15 ns before re-enable, 20-30 fC, Q
+  correct (D drives N back while CLK is high). `test_seu_criterion` states it and carries
+  the shortfall row `seu-criterion`.
+- **Sensitivity** (same report, by bisection to 5 %): with the detector enabled, the
+  smallest flagged charge is 1.25-1.4x the smallest charge that flips N (crosses V_M) with
+  the latch opaque and 1.7-2.3x with it transparent, at both conditions. The aim (flag no
+  larger than flip) is not met: `test_seu_detector_as_sensitive_as_latch`, shortfall row
+  `seu-sensitivity`.
+- **Kept: no strike leaves Q wrong without ERR_OUT.** Q is driven from X2 on the
+  detector's delay chain (it used to be driven from NB: a strike just before the rise
+  turned Q wrong before the flag reached ERRSYNC). A dense sweep of the last 0.3 ns before
+  the rise (`reports/razor_seu_edge.md`, command in its header, 13 times, 5-100 fC): 0 of
+  260 strikes fail at either condition.
+  Cost: CLK->Q about 0.11 ns longer at tt (0.361 vs 0.250 ns rise, 0.357 vs 0.239 ns fall,
+  smallest slew and load; lib/).
+- Damaged cases in the tests: Q wired from NB again (Q wrong without a flag, caught), the
+  detector's flag disabled (the opaque-phase strikes the cell flags then fail the
+  criterion), and levels that are not the transfer curve's unity-gain points (rail
+  10 % / 90 %, the switching threshold, swapped: rejected).
 
 See `reports/razor_mc.md` for the design, the timing contract (window from DC rising
 to CLK falling; the borrowing region; the hold constraint that short paths exceed the
