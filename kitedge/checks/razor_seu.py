@@ -564,7 +564,7 @@ class CondResult:
 
 
 def run(conditions=CONDITIONS, tag: str = "seu", damage=None, sweeps=SWEEPS, cases=CASES,
-        sens: bool = True, jobs: int = 4) -> dict:
+        sens: bool = True, jobs: int = 2) -> dict:
     """Pre-run, strike sweeps and sensitivity at each condition; ngspice sessions in
     parallel (`jobs`): the sweeps of each condition split by stored value, the sensitivity
     bisection one chain per condition. damage: None, or a function (netlist, out, probes)
@@ -783,7 +783,7 @@ def main(argv=None) -> int:
                     "measured DC re-enable")
     ap.add_argument("--charges", nargs="+", type=float, help="charges (fC) for --times / --en-offsets")
     ap.add_argument("--no-sensitivity", action="store_true")
-    ap.add_argument("--jobs", type=int, default=4, help="parallel ngspice sessions")
+    ap.add_argument("--jobs", type=int, default=2, help="parallel ngspice sessions")
     a = ap.parse_args(argv)
     sweeps = SWEEPS
     if a.times or a.en_offsets:
