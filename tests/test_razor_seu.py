@@ -13,6 +13,8 @@ conditions (kitedge.checks.razor_seu; issue 10, item 4).
 """
 from __future__ import annotations
 
+import copy
+
 import pytest
 
 from kitedge.checks import razor_mc, razor_seu
@@ -128,25 +130,31 @@ def test_seu_damaged_detector_off_caught(seu):
 @pytest.mark.parametrize("cond", CONDS)
 def test_seu_sensitivity_table_complete(seu, cond):
     """Every row (phase x stored value x polarity) has both figures, bisected to the stated
-    resolution, and is physically consistent: the event is monotone in charge on the coarse
-    grid; a charge towards the other rail never flips N; a strike pulling N towards the
-    other rail flips it within the charge range, and when the latch is opaque (nothing
-    restores N before the next rise) it is flagged within the range too."""
-    sens = seu[cond].sens
-    phases = [p for p, _ in razor_seu.SENS_PHASES]
-    assert set(sens) == {(p, s, q) for p in phases for s, q in razor_seu.CASES}
-    for (ph, st, pol), x in sens.items():
-        for what in ("flip", "flag"):
-            b = x[what]
-            assert b.resolved and b.monotone, (ph, st, pol, what, b)
-            assert b.hi is None or b.lo < b.hi
-        towards = (st == 0 and pol > 0) or (st == 1 and pol < 0)
-        if towards:
-            assert x["flip"].hi is not None, (ph, st, pol)
-            if ph == "opaque":
-                assert x["flag"].hi is not None, (ph, st, pol)
-        else:
-            assert x["flip"].hi is None, (ph, st, pol)
+    resolution, and is physically consistent (razor_seu.sensitivity_problems)."""
+    assert razor_seu.sensitivity_problems(seu[cond].sens) == []
+
+
+def test_seu_sensitivity_damaged_tables_caught(seu):
+    """Damaged tables (the measured one with a row dropped, an opaque-phase flag never
+    reached, a bracket left wide, a non-monotone grid) are each reported."""
+    sens = seu[CONDS[0]].sens
+    row = ("opaque", 1, -1)
+    damaged = []
+    d = copy.deepcopy(sens)
+    del d[("transparent", 0, 1)]
+    damaged.append(d)
+    d = copy.deepcopy(sens)
+    d[row]["flag"].lo, d[row]["flag"].hi = razor_seu.SENS_GRID_FC[-1], None
+    damaged.append(d)
+    d = copy.deepcopy(sens)
+    d[row]["flip"].lo = d[row]["flip"].hi / 2
+    damaged.append(d)
+    d = copy.deepcopy(sens)
+    d[row]["flip"].grid = [(q, not e) if q == razor_seu.SENS_GRID_FC[-1] else (q, e)
+                           for q, e in d[row]["flip"].grid]
+    damaged.append(d)
+    for d in damaged:
+        assert razor_seu.sensitivity_problems(d), d
 
 
 @pytest.mark.shortfall("seu-sensitivity")

@@ -212,10 +212,12 @@ def _head(cond: Condition, title: str, includes) -> list[str]:
     for ln in R.bench_head(title, cond.corner, includes, temp=cond.temp):
         tok = ln.split()
         if tok and tok[0].lower() == "vvpwr":
-            ln, _ = f"{' '.join(tok[:3])} {cond.vdd}", seen.add("vpwr")
+            ln = f"{' '.join(tok[:3])} {cond.vdd}"
+            seen.add("vpwr")
         elif tok and tok[0].lower() == "vclk" and tok[3].upper().startswith("PULSE(0"):
-            tok[4] = f"{cond.vdd}"
-            ln, _ = " ".join(tok), seen.add("clk")
+            tok[4] = f"{cond.vdd}"            # PULSE(0 <high> ...
+            ln = " ".join(tok)
+            seen.add("clk")
         out.append(ln)
     if seen != {"vpwr", "clk"}:
         raise ToolError(f"razor_mc.bench_head: no VPWR/CLK source lines to set VDD in ({seen})")
@@ -619,6 +621,32 @@ def undetected(res: dict, why: str | None = None) -> list[str]:
             out.append(f"{res[c].pre.cond.label} N={s.state} pol={s.pol:+d} {spec_label(s.spec)} "
                        f"(t={s.t:.3f} ns) Q={s.q_fc:g} fC: {msg[r['why']]}")
     return out
+
+
+def sensitivity_problems(sens: dict) -> list[str]:
+    """What makes a sensitivity table incomplete or physically inconsistent: a row
+    missing; a bracket not bisected to SENS_REL or empty; an event not monotone in charge
+    on the coarse grid; a strike towards N's own rail flipping N; a strike towards the other
+    rail not flipping N within the charge range or, with the latch opaque (nothing restores
+    N before the next rise), not flagged within it."""
+    bad = []
+    want = {(p, s, q) for p, _ in SENS_PHASES for s, q in CASES}
+    if set(sens) != want:
+        bad.append(f"rows missing: {sorted(want - set(sens))}, extra: {sorted(set(sens) - want)}")
+    for (ph, st, pol), x in sens.items():
+        row = f"{ph} N={st} pol={pol:+d}"
+        for what in ("flip", "flag"):
+            b = x[what]
+            if not (b.resolved and b.monotone and (b.hi is None or b.lo < b.hi)):
+                bad.append(f"{row} {what}: bracket {b.lo}-{b.hi}, grid {b.grid}")
+        towards = (st == 0 and pol > 0) or (st == 1 and pol < 0)
+        if not towards and x["flip"].hi is not None:
+            bad.append(f"{row}: a strike towards N's own rail flipped it at {x['flip'].hi} fC")
+        if towards and x["flip"].hi is None:
+            bad.append(f"{row}: N never flipped up to {SENS_GRID_FC[-1]:g} fC")
+        if towards and ph == "opaque" and x["flag"].hi is None:
+            bad.append(f"{row}: never flagged up to {SENS_GRID_FC[-1]:g} fC")
+    return bad
 
 
 def sensitivity_shortfalls(res: dict) -> list[str]:

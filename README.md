@@ -161,7 +161,7 @@ Each with its command; "loaded" means other jobs shared the machine, so the figu
 | kit comparison | `make kitcompare` | 29-37 s |
 | block flow, four designs (two Razor variants, sky130hd, libcover) | `time make block` | 10 min 20 s (the flow itself reports 618 s); `pytest tests/test_flow.py` 34 passed in 6 min 29 s (earlier run) |
 | Razor MC, 200 samples x 2 corners | `make mc` | inside `make test`: 317 s (the MC fixture of tests/test_razor_ext.py, extracted netlists) |
-| Razor soft errors, 2 conditions x 360 strikes + sensitivity bisection + 2 damaged copies | `time pytest tests/test_razor_seu.py` (2 ngspice sessions, `razor_seu.run(jobs=2)`) | 3 min 38 s (load average 16 falling to 7); the same work with 4 sessions took 13 min 52 s at load 24, with 1 session 5 min 21 s: on this shared machine more than 2 sessions only slow each other |
+| Razor soft errors, 2 conditions x 360 strikes + sensitivity bisection + 2 damaged copies | `time pytest tests/test_razor_seu.py` (2 ngspice sessions, `razor_seu.run(jobs=2)`) | 3 min 38 s (load average 16 falling to 7); with 4 sessions the test file took 13 min 52 s (load 24). The report run without the damaged copies (`python -m kitedge.checks.razor_seu --jobs N`): 5 min 21 s with 1 session, 3 min 50 s with 2 (load 22 falling to 17), identical reports: on this shared machine more than 2 sessions slow each other down |
 | Razor MC, 1000 samples x 2 corners + layout fault | `make mc-long` | 26.1 min (reports/razor_mc.md) |
 | Liberty, full regeneration, both corners | `time python -m kitedge.views.liberty -j 3` | 7 min 14 s (shared); inside `make test` 273 s with -j 8 |
 | whole `make test` on a fresh clone | `git clone . /tmp/ci6 && cd /tmp/ci6 && time make test JOBS=2` | **23 min 28 s** (535 passed, 1 xfailed: SEU strikes near DC re-enable, issue 5); user time 104 min, because the Liberty regeneration and ORFS spawn their own processes beyond the two pytest workers. The last CI run took 45 min 20 s (2720 s) |
