@@ -123,37 +123,33 @@ full table [`reports/kit_compare.md`](reports/kit_compare.md) (`make kitcompare`
   the LATCHP characterization, every `meas` result identical).
 
 ## Razor II
-**Soft errors (issue 5, issue 10 item 4).** `python -m kitedge.checks.razor_seu --report
-reports/razor_seu.md` injects strikes at latch node N of the extracted RZ2DFF (charges,
-polarities, stored values and strike times in the report's header) and classes each as
-detected, benign or UNDETECTED. Counts per corner: [`reports/summary.md`](reports/summary.md)
-and the reports themselves.
-- **Fixed: Q wrong across the CLK rise with no flag.** Q used to be driven from NB. A
-  strike just before the rise turned Q wrong before the rise, while the detector's flag
-  (one stage more) reached ERRSYNC after it had sampled. Q is now driven from X2 on the
-  detector's delay chain, so Q never changes before the detector flags. No strike now
-  leaves Q wrong without ERR_OUT (`tests/test_razor_ext.py`); a damaged copy with Q wired
-  from NB again is caught by the same bench. A dense sweep of the strikes just before the
-  rise is `reports/razor_seu_edge.md` (command in its header).
-  - Cost: a longer CLK->Q than our DFF's (RZ2DFF against DFF from lib/:
-    [`reports/summary.md`](reports/summary.md)).
-- **Still open (shortfall row `seu-every-strike-detected-or-benign`):** strikes shortly
-  before DC re-enables the detector (latch transparent) leave N part-way back when the
-  detector turns on, with no flag. Q stays correct because D drives N until CLK falls, but
-  the criterion "recovered by re-enable, or flagged" is not met. A finer sweep maps the band
-  (`reports/razor_seu_reenable.md`, command in its header).
-  `tests/test_razor_ext.py::test_seu_every_strike_detected_or_benign` states the criterion
-  unchanged and carries the row's shortfall marker: it must fail until the design closes
-  the band, and then the row moves to `met`.
-- **Why we think no detector meets that criterion** (section "Why no transition detector
-  closes the Xn band" of both reports, measured there): some of the failing strikes never
-  moved NB, the first gate reading N, past its threshold (no logic node changed state, yet
-  N is off its rail at the DC re-enable instant), and others have a twin, the same strike
-  made after DC re-enables while CLK is high, which flips N the same way without a flag and
-  is classed benign because N is back before the next re-enable. Pass or fail then depends
-  only on where the DC re-enable instant falls inside the excursion. Widening the detector
-  stacks, the footer or the storage inverter (schematic, ad-hoc sweeps, not committed)
-  moves which strikes fail, not whether some do.
+**Soft errors (issue 10, item 4).** [`reports/razor_seu.md`](reports/razor_seu.md) (`python -m
+kitedge.checks.razor_seu --report reports/razor_seu.md`; `tests/test_razor_seu.py` runs the
+same bench) strikes latch node N of the extracted RZ2DFF (+ ERRSYNC) at both CI conditions,
+tt 25 C 1.8 V and ss 100 C 1.6 V (those of `ss_100C_1v60`), nominal models, levels and
+sources at the condition's VDD. Measured first at each condition, not typed in: the instant
+DC re-enables the detector (DC 90 %) and the unity-gain levels V_IL / V_IH of the gate
+reading N (the storage inverter, found in the netlist; its transfer curve swept with N
+forced). Strike times near re-enable are offsets from the measured instant and node names
+come from `razor_mc.PROBES`, so the bench runs unchanged on redesigned cells.
+- **Criterion** (the paper's, made precise): every strike raises ERR_OUT, or leaves N
+  beyond V_IL / V_IH when DC reaches 90 % on re-enable and Q correct, over the strike grid
+  (charges, polarities, stored values, times from DC low to just before the next rise)
+  and the fine sweep around re-enable. `test_seu_criterion` states it; while strikes just
+  before re-enable fail it, it carries the shortfall row `seu-criterion` (counts in the
+  report).
+- **Sensitivity** (same report, by bisection): with the detector enabled, the smallest
+  flagged charge against the smallest charge that flips N, both phases, both stored values
+  and polarities. The aim (flag no larger than flip) is
+  `test_seu_detector_as_sensitive_as_latch`, shortfall row `seu-sensitivity` while unmet.
+- **Kept: no strike leaves Q wrong without ERR_OUT.** Q is driven from X2 on the
+  detector's delay chain (it used to be driven from NB: a strike just before the rise
+  turned Q wrong before the flag reached ERRSYNC). A dense sweep of the last 0.3 ns before
+  the rise: [`reports/razor_seu_edge.md`](reports/razor_seu_edge.md) (command in its header).
+- Damaged cases in the tests: Q wired from NB again (Q wrong without a flag, caught), the
+  detector's flag disabled (the opaque-phase strikes the cell flags then fail the
+  criterion), and levels that are not the transfer curve's unity-gain points (rail
+  10 % / 90 %, the switching threshold, swapped: rejected).
 
 See `reports/razor_mc.md` for the design, the timing contract (window from DC rising
 to CLK falling; the borrowing region; the hold constraint that short paths exceed the
