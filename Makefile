@@ -9,8 +9,12 @@
 #                    with one line: cells passed / failed
 #   make views       regenerate lib/ (LEF, Liberty tt and ss)
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
-#   make mc          Razor II Monte Carlo, 200 samples per corner (the CI size)
-#   make mc-long     Razor II Monte Carlo, 1000 samples per corner -> reports/razor_mc.md
+#   make mc          Razor II Monte Carlo, 200 samples per CI condition (the CI size)
+#   make mc-long     Razor II Monte Carlo, 1000 samples per CI condition -> reports/razor_mc.md
+#   make bank        Razor II bank (DCGEN + its fan-out of RZ2DFFS, one extracted row), energy
+#                    per block and per bit against dfxtp_1 -> reports/razor_bank.md
+#   make seu         Razor II soft errors at latch node N, both CI conditions -> reports/razor_seu.md
+#   make vsweep      Razor II voltage sweep, VDD down to the first failure -> reports/razor_vsweep.md
 #   make kitcompare  benchmark against sky130_fd_sc_hd -> reports/kit_compare.md
 #   make block       pipe8 with Razor II (RZ2DFF; RZ2DFFS+DCGEN) + libcover through ORFS, and pipe8 on
 #                    sky130hd; STA/DRC/LVS/sim -> reports/block.md
@@ -32,7 +36,7 @@ export OMP_NUM_THREADS := 1   # one ngspice thread per job: make -j and pytest -
 # each capability records its wall and CPU time in build/times/<target>.json (`make times` tables them)
 TIMED    = $(PY) -m kitedge.timing run $@ --
 
-.PHONY: all venv library rules primitives signoff views tapspacing mc mc-long kitcompare block test \
+.PHONY: all venv library rules primitives signoff views tapspacing mc mc-long bank seu vsweep kitcompare block test \
         shortfall summary times release clean
 all: library
 
@@ -71,6 +75,12 @@ mc: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_mc --samples 200
 mc-long: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_mc --samples 1000 --report reports/razor_mc.md
+bank: venv
+	$(TIMED) $(PY) -m kitedge.checks.razor_bank --samples 10 --report reports/razor_bank.md
+seu: venv
+	$(TIMED) $(PY) -m kitedge.checks.razor_seu --report reports/razor_seu.md
+vsweep: venv
+	$(TIMED) $(PY) -m kitedge.checks.razor_vsweep --report reports/razor_vsweep.md
 
 # Benchmark against sky130_fd_sc_hd (a report, not a pass mark)
 kitcompare: venv
