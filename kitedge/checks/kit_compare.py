@@ -1,58 +1,58 @@
 """Our cells against their nearest sky130_fd_sc_hd cell -> reports/kit_compare.md.
 
-    python -m kitedge.checks.kit_compare [-o PATH] [-j N]
+    python -m kitedge.checks.kit_compare [-o PATH] [-j N] [--cells C ...] [--corners K ...]
 
-Figures, each for ours and the kit cell and as the ratio ours/kit:
+Two kinds of figures, kept apart in the report:
 
-  area, width   ours: Liberty `area` of lib/kitedge_tt_025C_1v80.lib and the prBoundary
-                width of the freshly built cell; kit: Liberty `area` and the LEF SIZE
-                width (sky130_fd_sc_hd.lef), both read in place from $PDK_ROOT.
-  transistors   ours: FETs (sum of m) in the Magic extraction with parasitics
-                (signoff.extract(cell, parasitics=True, tag="compare")); kit: FETs in its
-                subckt of the kit SPICE netlist sky130_fd_sc_hd.spice.
-  delay, transition
-                of one key arc per cell (table KEY_ARCS), cell_rise/cell_fall and
-                rise_transition/fall_transition at input slew 0.1 ns and load 5 fF, from the
-                NLDM tables of each Liberty (ours and kit, tt_025C_1v80 and ss_100C_1v60)
-                by the SAME bilinear interpolation (`interp`, linear extrapolation past a
-                table edge). Both libraries measure delay 50 %-50 % and slew 20 %-80 %,
-                so the 0.1 ns axis value means the same ramp in both. When a pin has more
-                than one timing group for the arc (e.g. per-`when` groups), the worst
-                (largest) value is taken, for ours and kit alike.
-  input cap     Liberty `capacitance` of the key arc's input pin (fF).
-  leakage       Liberty `cell_leakage_power` (nW), tt and ss.
-  clock energy  (LATCHP, LATCHN, DFF) simulated, not read: ngspice, ours = the same
-                extracted netlist with parasitics, kit = its SPICE subckt (no parasitics:
-                the kit ships none). One bench style for both: the cell on its own supply
-                source (VPWR and VPB), VGND/VNB at 0, the clock/enable an ideal PWL
-                source at 100 MHz (50 % duty, 0.1 ns 20-80 % edges), D held constant at
-                0 and (separately) at 1, Q loaded with 5 fF. After 2 warm-up cycles the
-                supply charge over 5 cycles is integrated; E/cycle = VDD x Q / 5.
-                Nothing is subtracted (leakage over the 50 ns is included; it is far
-                below 1 fJ). Energy drawn by the ideal clock source itself (charging the
-                clock pin) is not in the supply current and is therefore NOT counted,
-                for ours and kit alike. Ours and kit run in separate ngspice sessions.
-                Because the kit netlist has no parasitics, our extraction WITHOUT
-                parasitics is simulated too (the like-for-like ratio), and each
-                library's clock-pin internal energy (rise+fall at 0.1 ns) is read as a
-                third figure. Max time step 10 ps (2 ps moves results < 2 %, measured).
-                Note: the kit's W/L carry a 'u' suffix (w=650000u) and our extraction
-                plain um (w=0.65); the combined model library sets `.option scale=1.0u`
-                itself, so both mean 0.65 um (checked: a hand inverter with w=0.65 and
-                the kit inv_1 give identical waveforms, with or without our own
-                `.option scale=1.0u`). Our decks keep `.option scale=1.0u` as everywhere
-                in the project.
+SAME BENCH (the figures to judge by). The kit's Liberty is not a same-bench reference
+(issue 12: at ss_100C_1v60 its dfxtp_1 CLK->Q is about twice what its own netlist gives
+with the installed models), so both cells are simulated here, in one bench:
+  netlists      ours: the Magic extraction with parasitics of the freshly built cell
+                (signoff.extract, tag "compare"); kit: its cell cut at run time from the
+                kit GDS ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds,
+                read in place; the one-cell copy lives under build/) and extracted by the
+                same kitedge.checks.magic.extract with parasitics. Each is wrapped in a
+                subckt with our pin names (PAIRS gives the kit's where they differ), so
+                one bench drives both.
+  corners       every lib/kitedge_<corner>.lib (spec.lib_corners): the kit's model
+                section, temperature and supply of that name, for ours and kit alike.
+  benches       the characterization's own (kitedge.charz), one ngspice session per
+                (cell, netlist, corner):
+                key arc     comb: first input -> output, worst over the side-input states
+                            (comb.arc_tables on a 1x1 table); latch/ff: clock -> Q
+                            (seq.edge_q). Delay 50-50 %, transition 20-80 %, at
+                            SLEW_NS input slew and LOAD_PF load.
+                input cap   of the key arc's input pin, (rise + fall) / 2 as Liberty writes it.
+                energy      comb: supply energy of one output rise and fall at that point,
+                            the load's C V^2 included; latch/ff: clock energy per cycle with
+                            D constant and Q loaded (seq.clock_energy), as the clock pin's
+                            internal power is characterized.
+                leakage     per input state: comb.leakage (DC operating point per state),
+                            seq.state_leakage (stored state held 2 us, Q checked); the
+                            average over the states is the cell's figure.
+  hvt what-if   our extraction again with every sky130_fd_pr__pfet_01v8 renamed
+                sky130_fd_pr__pfet_01v8_hvt (same geometry and parasitics): the leakage
+                and the key-arc delay an all-hvt pull-up network would give, and the toggle
+                interval at which leakage energy equals the switching (or clock) energy.
+                This is the measurement behind where the library uses hvt (README).
+  aim           issue 12: key-arc delay at equal drive <= DELAY_AIM x the kit's on this
+                bench, rise and fall, at tt_025C_1v80 and ss_100C_1v60 (shortfall rows
+                key-arc-delay-same-bench-tt / -ss). DLYBUF is reported but not held to it:
+                a delay cell's delay is its function (NOT_SPEED_CELLS).
 
-Aim (stated by the project): area no larger than the kit's (ratio <= 1.00), and key-arc
-delay within 10 % of the kit's at equal drive, read as ours <= 1.10 x kit for both
-rise and fall at tt (faster than the kit meets it). ss is reported, the verdict is on tt.
+LIBERTY AGAINST LIBERTY (kept for reference, labelled so): area, FET count, key-arc delay
+and transition, input cap, leakage and clock-pin internal energy read from our
+lib/kitedge_<corner>.lib and the kit's sky130_fd_sc_hd__<corner>.lib (where the kit has
+that corner) by one reader and the same bilinear interpolation at SLEW_NS / LOAD_PF
+(linear extrapolation past a table edge; the worst timing group when a pin has several).
+Width: ours from the prBoundary of the built cell, kit from its LEF SIZE; FETs: ours in the
+extraction, kit in its SPICE subckt. Area aim (stated by the project): <= AREA_AIM x kit.
 """
 from __future__ import annotations
 
 import argparse
 import bisect
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -60,46 +60,82 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from ..tools import BUILD, REPO, cli, pdk_file, tool
+from ..charz import comb, seq
+from ..charz.ngspice import Session
+from ..charz.spec import CELLS as SPEC, LIB_DIR, conditions, lib_corners
+from ..tools import BUILD, REPO, ToolError, cli, pdk_file
+from .extracted import subckt_devices, subckt_ports
 
 KIT = "sky130_fd_sc_hd__"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 KIT_SPICE = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-OURS_LIB_DIR = REPO / "lib"          # kitedge_<corner>.lib
-CORNERS = {"tt_025C_1v80": ("tt", 25.0, 1.80), "ss_100C_1v60": ("ss", 100.0, 1.60)}
+KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+OURS_LIB_DIR = LIB_DIR               # kitedge_<corner>.lib
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+AIM_CORNERS = (TT, SS)              # the corners issue 12 names for the delay aim
 SLEW_NS = 0.1
 LOAD_PF = 0.005
 OUT = REPO / "reports" / "kit_compare.md"
 WORK = BUILD / "kit_compare"
 ROW_H = 4.08
 AREA_AIM = 1.00
-DELAY_AIM = 1.10
+DELAY_AIM = 1.00
+SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
+PFET, PFET_HVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
-# our cell -> (kit cell, (our input, our output), (kit input, kit output)); None = no arc
-PAIRS: dict[str, tuple[str, tuple | None, tuple | None]] = {
-    "INV_X1": ("inv_1", ("A", "Y"), ("A", "Y")),
-    "INV_X2": ("inv_2", ("A", "Y"), ("A", "Y")),
-    "INV_X4": ("inv_4", ("A", "Y"), ("A", "Y")),
-    "BUF_X2": ("buf_2", ("A", "X"), ("A", "X")),
-    "DLYBUF": ("dlygate4sd3_1", ("A", "X"), ("A", "X")),
-    "TIEHI": ("conb_1", None, None),
-    "TIELO": ("conb_1", None, None),
-    "TAP": ("tapvpwrvgnd_1", None, None),
-    "FILL1": ("fill_1", None, None),
-    "FILL2": ("fill_2", None, None),
-    "FILL4": ("fill_4", None, None),
-    "NAND2": ("nand2_1", ("A", "Y"), ("A", "Y")),
-    "NOR2": ("nor2_1", ("A", "Y"), ("A", "Y")),
-    "XOR2": ("xor2_1", ("A", "Y"), ("A", "X")),
-    "OR4": ("or4_1", ("A", "X"), ("A", "X")),
-    "LATCHP": ("dlxtp_1", ("G", "Q"), ("GATE", "Q")),
-    "LATCHN": ("dlxtn_1", ("GN", "Q"), ("GATE_N", "Q")),
-    "DFF": ("dfxtp_1", ("CLK", "Q"), ("CLK", "Q")),
+# Our cell -> (the kit cell at equal drive, {our pin: kit pin} where the names differ).
+# A new cell is compared once it has a row here.
+PAIRS: dict[str, tuple[str, dict[str, str]]] = {
+    "INV_X1": ("inv_1", {}),
+    "INV_X2": ("inv_2", {}),
+    "INV_X4": ("inv_4", {}),
+    "BUF_X2": ("buf_2", {}),
+    "DLYBUF": ("dlygate4sd3_1", {}),
+    "TIEHI": ("conb_1", {}),
+    "TIELO": ("conb_1", {}),
+    "TAP": ("tapvpwrvgnd_1", {}),
+    "FILL1": ("fill_1", {}),
+    "FILL2": ("fill_2", {}),
+    "FILL4": ("fill_4", {}),
+    "NAND2": ("nand2_1", {}),
+    "NOR2": ("nor2_1", {}),
+    "XOR2": ("xor2_1", {"Y": "X"}),
+    "OR4": ("or4_1", {}),
+    "LATCHP": ("dlxtp_1", {"G": "GATE"}),
+    "LATCHN": ("dlxtn_1", {"GN": "GATE_N"}),
+    "DFF": ("dfxtp_1", {}),
 }
-SEQ = ("LATCHP", "LATCHN", "DFF")
-SIDES = ("ours", "ours_nopex", "kit")       # energy benches: our pex, our extraction without parasitics, kit
+# reported on the same bench but not held to the delay aim
+NOT_SPEED_CELLS = {"DLYBUF": "a delay cell: its delay is its function, shorter is not better"}
+SIDES = ("ours", "kit", "hvt")       # our extraction, the kit's, ours with every pull-up hvt
 TIMING_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def key_arc(cell: str) -> tuple[str, str] | None:
+    """(input, output) of the key arc in our pin names, as resim checks it: comb first
+    input -> output, latch/ff clock -> Q; None for cells without one."""
+    c = SPEC[cell]
+    if c.kind == "comb":
+        return c.inputs[0], next(iter(c.outputs))
+    if c.kind in ("latch", "ff"):
+        return c.clock, c.q
+    return None
+
+
+def kit_pin(cell: str, pin: str) -> str:
+    return PAIRS[cell][1].get(pin, pin)
+
+
+def simulated(cell: str) -> bool:
+    """Cells with devices to put on the bench (not TAP/FILL)."""
+    return SPEC[cell].kind in ("comb", "tie", "latch", "ff")
+
+
+def corners(lib_dir: Path = OURS_LIB_DIR) -> list[str]:
+    """Every corner with our Liberty in lib_dir, tt_025C_1v80 first."""
+    ks = list(lib_corners(lib_dir))
+    return sorted(ks, key=lambda k: (k != TT, k != SS, ks.index(k)))
 
 
 # ------------------------------------------------------------------ Liberty reading
@@ -350,7 +386,6 @@ def our_width(cell: str) -> float:
 
 
 def fet_count(spice_text: str, subckt: str) -> int:
-    from .extracted import subckt_devices
     devs = subckt_devices(spice_text).get(subckt)
     if devs is None:
         raise KeyError(f"no subckt {subckt}")
@@ -365,150 +400,210 @@ def kit_subckt(name: str) -> tuple[str, list[str]]:
     return m.group(0), m.group(1).split()
 
 
-def our_netlist(cell: str, parasitics: bool = True) -> tuple[str, list[str], Path]:
-    """Our Magic extraction, with parasitics unless told: (text, ports, path)."""
-    from ..cells import PREFIX
+# ------------------------------------------------------------------ same-bench netlists
+def our_extraction(cell: str) -> Path:
+    """Our freshly built cell, Magic-extracted with parasitics."""
     from . import signoff
-    sp = signoff.extract(cell, parasitics=parasitics, tag="compare")
-    return sp.read_text(), signoff.ports(sp, PREFIX + cell), sp
+    return signoff.extract(cell, parasitics=True, tag="compare")
 
 
-# ------------------------------------------------------------------ clock energy bench
-PERIOD_NS = 10.0
-WARM = 2
-CYCLES = 5
-EDGE_NS = SLEW_NS / 0.6          # 0-100 % ramp of a 0.1 ns 20-80 % edge
-TSTEP_PS = 10                    # max step; 2 ps moves the results by < 2 % (measured), 4x slower
-
-
-def energy_deck(corner: str, include: str, items: list[tuple[str, list[str], str, str]]) -> str:
-    """items: (subckt, ports, clock pin, data pin); each instance at D=0 and D=1."""
-    model, temp, vdd = CORNERS[corner]
-    p, e = PERIOD_NS, EDGE_NS
-    t0, t1 = WARM * p, (WARM + CYCLES) * p
-    L = [f"* clock energy bench, {corner}", f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {model}",
-         ".option scale=1.0u", f".temp {temp:g}", f".include {include}",
-         f"Vck ck 0 pulse(0 {vdd} {p / 2}n {e}n {e}n {p / 2 - e}n {p}n)"]
-    meas = []
-    for k, (sub, ports, ck, d) in enumerate(items):
-        for dv in (0, 1):
-            tag = f"{k}_{dv}"
-            nodes = {"VPWR": f"vdd{tag}", "VPB": f"vdd{tag}", "VGND": "0", "VNB": "0",
-                     ck: "ck", d: (f"vdd{tag}" if dv else "0"), "Q": f"q{tag}"}
-            L.append(f"V{tag} vdd{tag} 0 {vdd}")
-            L.append(f"X{tag} {' '.join(nodes[x] for x in ports)} {sub}")
-            L.append(f"C{tag} q{tag} 0 5f")
-            meas.append(f"meas tran q{tag} integ i(V{tag}) from={t0}n to={t1}n")
-    L += [".control", f"tran {TSTEP_PS}p {t1}n"] + meas + [".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-def run_energy(args: tuple[str, str, dict]) -> dict[tuple[str, int], float]:
-    """One ngspice session: (side 'ours'|'kit', corner, {cell: (netlist text, ports)} of our
-    extractions, made beforehand) -> {(our cell, D): fJ per cycle}."""
-    side, corner, ours = args
-    vdd = CORNERS[corner][2]
-    wd = WORK / f"energy_{side}_{corner}"
+def kit_extraction(kit: str) -> Path:
+    """The kit cell cut from the kit GDS (read in place) into build/, Magic-extracted with
+    parasitics as ours is."""
+    import klayout.db as db
+    from . import magic
+    wd = WORK / "kit" / kit
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(pdk_file("libs.tech/combined/spinit").read_text())
-    items = []
-    if side in ("ours", "ours_nopex"):
-        from ..cells import PREFIX
-        inc = wd / "ours.spice"
-        parts = []
-        for c in SEQ:
-            text, ports = ours[(side, c)]
-            parts.append(text)
-            items.append((PREFIX + c, ports, PAIRS[c][1][0], "D"))
-        inc.write_text("\n".join(parts))
-    else:
-        inc = pdk_file(KIT_SPICE)                 # the kit netlist, read in place
-        for c in SEQ:
-            items.append((KIT + PAIRS[c][0], kit_subckt(KIT + PAIRS[c][0])[1], PAIRS[c][2][0], "D"))
-    (wd / "bench.sp").write_text(energy_deck(corner, str(inc), items))
-    cp = subprocess.run([tool("ngspice"), "-b", "bench.sp"], cwd=wd, capture_output=True, text=True, timeout=600)
-    (wd / "bench.log").write_text(cp.stdout + cp.stderr)
-    out = {}
-    for k, c in enumerate(SEQ):
-        for dv in (0, 1):
-            m = re.search(rf"^q{k}_{dv}\s*=\s*([-0-9.eE+]+)", cp.stdout, re.M)
-            if not m:
-                raise RuntimeError(f"energy bench {side} {corner}: no q{k}_{dv}; see {wd / 'bench.log'}")
-            # source current is negative when delivering: E = -V * Q
-            out[(c, dv)] = -vdd * float(m.group(1)) / CYCLES * 1e15
+    src = db.Layout()
+    src.read(str(pdk_file(KIT_GDS)))
+    top = src.cell(KIT + kit)
+    if top is None:
+        raise ToolError(f"the kit GDS has no cell {KIT + kit}")
+    one = db.Layout()
+    one.dbu = src.dbu
+    one.create_cell(KIT + kit).copy_tree(top)
+    gds = wd / f"{kit}.gds"
+    one.write(str(gds))
+    return magic.extract(gds, KIT + kit, wd, parasitics=True)
+
+
+def hvt_variant(sp: Path, out: Path) -> Path:
+    """`sp` with every pfet_01v8 renamed pfet_01v8_hvt (same W/L and parasitics)."""
+    out.write_text(re.sub(rf"\b{PFET}\b(?!_)", PFET_HVT, Path(sp).read_text()))
     return out
 
 
-# ------------------------------------------------------------------ report
-def _static(cell: str) -> dict:
-    kit = PAIRS[cell][0]
-    text, ports, _ = our_netlist(cell)
+def wrap(cell: str, sp: Path, subckt: str, pins: dict[str, str], out: Path) -> Path:
+    """A subckt cmp_<cell> with our pin names around `subckt` of `sp` (pins: our -> its
+    name where they differ). Its ports no cell pin maps to are left unconnected."""
+    c = SPEC[cell]
+    want = list(c.inputs) + list(c.outputs) + SUPPLIES
+    theirs = subckt_ports(sp, subckt)
+    ours_of = {pins.get(p, p): p for p in want}
+    missing = [p for p in want if pins.get(p, p) not in theirs]
+    if missing:
+        raise ValueError(f"{subckt} in {sp.name} has no pin for {cell}'s {missing} (PAIRS)")
+    nodes = [ours_of.get(t, f"nc_{t}") for t in theirs]
+    out.write_text(f"* {cell} on the comparison bench: {subckt}\n.include {Path(sp).resolve()}\n"
+                   f".subckt cmp_{cell} {' '.join(want)}\nX0 {' '.join(nodes)} {subckt}\n.ends\n")
+    return out
+
+
+def netlists(cell: str, ours: Path, kit: Path) -> dict[str, Path]:
+    """The wrapped netlists of every side of `cell`: {side: netlist}."""
     from ..cells import PREFIX
-    nopex = our_netlist(cell, parasitics=False)[:2] if cell in SEQ else None
-    return {"text": text, "ports": ports, "nopex": nopex, "w": our_width(cell), "n": fet_count(text, PREFIX + cell),
+    wd = WORK / "bench" / cell
+    wd.mkdir(parents=True, exist_ok=True)
+    hvt = hvt_variant(ours, wd / f"{cell}.hvt.spice")
+    return {"ours": wrap(cell, ours, PREFIX + cell, {}, wd / "ours.spice"),
+            "kit": wrap(cell, kit, KIT + PAIRS[cell][0], PAIRS[cell][1], wd / "kit.spice"),
+            "hvt": wrap(cell, hvt, PREFIX + cell, {}, wd / "hvt.spice")}
+
+
+def pfets(sp: Path, subckt: str) -> tuple[int, int]:
+    """(hvt pfets, all pfets) of a subckt, by multiplicity."""
+    devs = subckt_devices(Path(sp)).get(subckt, [])
+    p = [d for d in devs if d.model in (PFET, PFET_HVT)]
+    return int(sum(d.m for d in p if d.model == PFET_HVT)), int(sum(d.m for d in p))
+
+
+# ------------------------------------------------------------------ the bench
+def bench(cell: str, netlist: Path, corner: str, wd: Path) -> dict:
+    """One ngspice session on a wrapped netlist (subckt cmp_<cell>) at `corner`:
+    {"arc": {key: ps}, "cap": fF, "energy": fJ, "leak": [(state, nW)], "leak_avg": nW}
+    ("arc", "cap", "energy" only for cells with a key arc)."""
+    c = SPEC[cell]
+    model, temp, vdd = conditions(corner)
+    ports = subckt_ports(netlist, f"cmp_{cell}")
+    r: dict = {}
+    with Session(wd, netlist, f"cmp_{cell}", ports, c.inputs, list(c.outputs), model, temp, vdd) as s:
+        s.corner = corner
+        if c.kind == "comb":
+            pin, out = key_arc(cell)
+            a = comb.arc_tables(s, c, pin, out, slews=[SLEW_NS], loads=[LOAD_PF])
+            t = {k: v[0][0] for k, v in a["tables"].items()}
+            r["arc"] = {k: t[k] * 1e3 for k in TIMING_KEYS}
+            r["cap"] = (a["caps"]["rise_cap"] + a["caps"]["fall_cap"]) / 2 * 1e3
+            r["energy"] = (t["rise_power"] + t["fall_power"] + LOAD_PF * vdd * vdd) * 1e3
+        elif c.kind in ("latch", "ff"):
+            e = seq.edge_q(s, c, SLEW_NS, LOAD_PF, power=True)
+            r["arc"] = {k: e[k] * 1e3 for k in TIMING_KEYS}
+            r["cap"] = sum(e["caps"][c.clock]) / 2 * 1e3
+            r["energy"] = sum(seq.clock_energy(s, c, SLEW_NS)) * 1e3
+        for o in c.outputs:
+            s.load(o, 0.0)
+        if c.kind in ("latch", "ff"):
+            r["leak"], r["leak_avg"] = seq.state_leakage(s, c)
+        else:
+            r["leak"], r["leak_avg"] = comb.leakage(s, c)
+    return r
+
+
+def _bench_job(args: tuple[str, str, str, str]) -> tuple[tuple[str, str, str], dict]:
+    cell, side, corner, netlist = args
+    return (cell, side, corner), bench(cell, Path(netlist), corner, WORK / "bench" / cell / f"{side}_{corner}")
+
+
+def _extract_job(args: tuple[str, str]) -> tuple[tuple[str, str], Path]:
+    kind, name = args
+    return (kind, name), (our_extraction(name) if kind == "ours" else kit_extraction(name))
+
+
+def same_bench(cells: list[str], corner_list: list[str], jobs: int = 2) -> dict:
+    """{(cell, side, corner): bench result} and {cell: netlist facts}, every side of every
+    simulated cell at every corner, one ngspice session each, `jobs` in parallel."""
+    from ..cells import PREFIX
+    sim = [c for c in cells if simulated(c)]
+    todo = [("ours", c) for c in sim] + [("kit", k) for k in sorted({PAIRS[c][0] for c in sim})]
+    with ProcessPoolExecutor(max(1, jobs)) as ex:
+        ext = dict(ex.map(_extract_job, todo))
+        nets = {c: netlists(c, ext[("ours", c)], ext[("kit", PAIRS[c][0])]) for c in sim}
+        runs = [(c, side, k, str(nets[c][side])) for k in corner_list for c in sim for side in SIDES]
+        res = dict(ex.map(_bench_job, runs))
+    facts = {c: {"pfets": pfets(ext[("ours", c)], PREFIX + c),
+                 "kit_pfets": pfets(ext[("kit", PAIRS[c][0])], KIT + PAIRS[c][0])} for c in sim}
+    return res, facts
+
+
+# ------------------------------------------------------------------ collecting
+def _static(cell: str) -> dict:
+    from ..cells import PREFIX
+    kit = PAIRS[cell][0]
+    sp = our_extraction(cell)
+    return {"w": our_width(cell), "n": fet_count(sp.read_text(), PREFIX + cell),
             "kit_w": kit_lef_sizes()[KIT + kit][0], "kit_n": fet_count(kit_subckt(KIT + kit)[0], KIT + kit)}
 
 
-def collect(jobs: int = 2, lib_dir: Path = OURS_LIB_DIR) -> dict:
-    from ..cells import CELLS
-    cells = [c for c in PAIRS if c in CELLS]
+def liberty_rows(cells: list[str], corner_list: list[str], lib_dir: Path, jobs: int) -> dict:
+    """The Liberty-against-Liberty figures of every cell (kit figures None where the kit
+    has no Liberty of that corner)."""
     libs = {}
-    for corner in CORNERS:
+    for corner in corner_list:
         p = Path(lib_dir) / f"kitedge_{corner}.lib"
         if not p.exists():
             raise FileNotFoundError(f"our Liberty {p} is missing (make views)")
         libs[("ours", corner)] = read_lib(p, ["kitedge_" + c for c in cells])
-        libs[("kit", corner)] = read_lib(pdk_file(KIT_LIB.format(corner=corner)),
-                                         sorted({KIT + PAIRS[c][0] for c in cells}))
+        try:
+            libs[("kit", corner)] = read_lib(pdk_file(KIT_LIB.format(corner=corner)),
+                                             sorted({KIT + PAIRS[c][0] for c in cells}))
+        except ToolError:
+            libs[("kit", corner)] = None          # the kit has no Liberty at this corner
     with ProcessPoolExecutor(max(1, jobs)) as ex:
-        # extraction first (one folder per cell), then the energy sessions that read it
         static = dict(zip(cells, ex.map(_static, cells)))
-        ours = {}
-        for c in SEQ:
-            if c in static:
-                ours[("ours", c)] = (static[c]["text"], static[c]["ports"])
-                ours[("ours_nopex", c)] = static[c]["nopex"]
-        sessions = [(s, k) for k in CORNERS for s in SIDES]
-        energy = dict(zip(sessions, ex.map(run_energy, [(s, k, ours) for s, k in sessions])))
     rows = {}
+    tt = corner_list[0]
     for c in cells:
-        kit, a_ours, a_kit = PAIRS[c]
+        kit = PAIRS[c][0]
         kc, oc = KIT + kit, "kitedge_" + c
-        r = {"kit": kit, **{k: v for k, v in static[c].items() if k not in ("text", "ports", "nopex")}}
-        tt = ("tt_025C_1v80")
+        arc = key_arc(c)
+        r = {"kit": kit, **static[c]}
         r["area"] = area_um2(libs[("ours", tt)], oc)
-        if kc in libs[("kit", tt)].cells:
-            r["kit_area"], r["kit_area_src"] = area_um2(libs[("kit", tt)], kc), "Liberty"
+        lk_tt = libs[("kit", TT)] if ("kit", TT) in libs else None
+        if lk_tt is not None and kc in lk_tt.cells:
+            r["kit_area"], r["kit_area_src"] = area_um2(lk_tt, kc), "Liberty"
         else:                       # tap and fill cells have no Liberty entry in the kit
             w, h = kit_lef_sizes()[kc]
             r["kit_area"], r["kit_area_src"] = round(w * h, 4), "LEF SIZE"
-        for corner in CORNERS:
+        for corner in corner_list:
             lo, lk = libs[("ours", corner)], libs[("kit", corner)]
             r[("leak", corner)] = leakage_nw(lo, oc)
-            r[("kit_leak", corner)] = leakage_nw(lk, kc)
-            if a_ours:
-                r[("arc", corner)] = arc_figures(lo, oc, *a_ours)
-                r[("kit_arc", corner)] = arc_figures(lk, kc, *a_kit)
-                r[("cap", corner)] = pin_cap_ff(lo, oc, a_ours[0])
-                r[("kit_cap", corner)] = pin_cap_ff(lk, kc, a_kit[0])
-            if c in SEQ:
-                for dv in (0, 1):
-                    r[("e", corner, dv)] = energy[("ours", corner)][(c, dv)]
-                    r[("e_nopex", corner, dv)] = energy[("ours_nopex", corner)][(c, dv)]
-                    r[("kit_e", corner, dv)] = energy[("kit", corner)][(c, dv)]
-                r[("e_lib", corner)] = clock_energy_lib(lo, oc, a_ours[0])
-                r[("kit_e_lib", corner)] = clock_energy_lib(lk, kc, a_kit[0])
+            r[("kit_leak", corner)] = leakage_nw(lk, kc) if lk else None
+            if arc:
+                ka = (kit_pin(c, arc[0]), kit_pin(c, arc[1]))
+                r[("arc", corner)] = arc_figures(lo, oc, *arc)
+                r[("cap", corner)] = pin_cap_ff(lo, oc, arc[0])
+                r[("kit_arc", corner)] = arc_figures(lk, kc, *ka) if lk else None
+                r[("kit_cap", corner)] = pin_cap_ff(lk, kc, ka[0]) if lk else None
+                if SPEC[c].kind in ("latch", "ff"):
+                    r[("e_lib", corner)] = clock_energy_lib(lo, oc, arc[0])
+                    r[("kit_e_lib", corner)] = clock_energy_lib(lk, kc, ka[0]) if lk else None
         rows[c] = r
     return rows
 
 
+def collect(jobs: int = 2, lib_dir: Path = OURS_LIB_DIR, cells: list[str] | None = None,
+            corner_list: list[str] | None = None) -> dict:
+    from ..cells import CELLS
+    cells = [c for c in PAIRS if c in CELLS and (cells is None or c in cells)]
+    corner_list = corner_list or corners(lib_dir)
+    bench_res, facts = same_bench(cells, corner_list, jobs)
+    return {"cells": cells, "corners": corner_list, "lib": liberty_rows(cells, corner_list, lib_dir, jobs),
+            "bench": bench_res, "facts": facts}
+
+
+# ------------------------------------------------------------------ report
 def _rel(p: Path) -> str:
     p = Path(p).resolve()
-    return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else str(p)
+    return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else p.name
 
 
 def _f(x, nd=2) -> str:
     return "n/a" if x is None else f"{x:.{nd}f}"
+
+
+def _g(x) -> str:
+    """Leakage and other figures spanning decades: 3 significant digits."""
+    return "n/a" if x is None else f"{x:.3g}"
 
 
 def _ratio(a, b) -> str:
@@ -519,10 +614,32 @@ def _ratio(a, b) -> str:
     return f"{a / b:.2f}"
 
 
-def _leak_outliers(rows: dict) -> list[str]:
-    """Cells whose leakage ratio ours/kit at a corner exceeds 10x that corner's median ratio."""
+def delay_ratios(data: dict, cell: str, corner: str) -> dict[str, float] | None:
+    """Same-bench key-arc delay ours/kit, {cell_rise, cell_fall}; None without an arc."""
+    o, k = data["bench"].get((cell, "ours", corner)), data["bench"].get((cell, "kit", corner))
+    if not o or "arc" not in o:
+        return None
+    return {e: o["arc"][e] / k["arc"][e] for e in ("cell_rise", "cell_fall")}
+
+
+def worst_delay(data: dict, corner: str) -> tuple[float, str] | None:
+    """The largest same-bench key-arc delay ratio ours/kit at `corner` over the cells held
+    to the aim: (ratio, 'CELL edge')."""
+    best = None
+    for c in data["cells"]:
+        if c in NOT_SPEED_CELLS:
+            continue
+        r = delay_ratios(data, c, corner)
+        for e, x in (r or {}).items():
+            if best is None or x > best[0]:
+                best = (x, f"{c} {e.split('_')[1]}")
+    return best
+
+
+def _leak_outliers(rows: dict, corner_list: list[str]) -> list[str]:
+    """Cells whose Liberty leakage ratio ours/kit at a corner exceeds 10x that corner's median."""
     out = []
-    for corner in CORNERS:
+    for corner in corner_list:
         rat = {c: r[("leak", corner)] / r[("kit_leak", corner)] for c, r in rows.items()
                if r.get(("leak", corner)) and r.get(("kit_leak", corner))}
         if not rat:
@@ -530,109 +647,199 @@ def _leak_outliers(rows: dict) -> list[str]:
         med = sorted(rat.values())[len(rat) // 2]
         for c, x in rat.items():
             if med > 0 and x > 10 * med:
-                out.append(f"- LEAKAGE OUTLIER at {corner}: {c} ours/kit {x:.1f}, over 10x the median ratio "
-                           f"{med:.2f} of that corner: check our Liberty value ({rows[c][('leak', corner)]:.4g} nW).")
+                out.append(f"- LEAKAGE OUTLIER (Liberty) at {corner}: {c} ours/kit {x:.1f}, over 10x the "
+                           f"median ratio {med:.2f} of that corner: check our Liberty value "
+                           f"({rows[c][('leak', corner)]:.4g} nW).")
     return out
 
 
-def verdicts(r: dict, cell: str) -> tuple[bool, bool | None]:
-    area_ok = r["area"] <= AREA_AIM * r["kit_area"] + 1e-9
-    if ("arc", "tt_025C_1v80") not in r:
-        return area_ok, None
-    o, k = r[("arc", "tt_025C_1v80")], r[("kit_arc", "tt_025C_1v80")]
-    return area_ok, all(o[x] <= DELAY_AIM * k[x] for x in ("cell_rise", "cell_fall"))
+def _table(head: list[str]) -> list[str]:
+    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
 
 
-def render(rows: dict, seconds: float, lib_dir: Path = OURS_LIB_DIR) -> str:
+def render(data: dict, lib_dir: Path = OURS_LIB_DIR) -> str:
+    cells, cs, rows, B = data["cells"], data["corners"], data["lib"], data["bench"]
+    sim = [c for c in cells if simulated(c)]
+    arcs = [c for c in sim if key_arc(c)]
+    aim_cs = [k for k in AIM_CORNERS if k in cs]
     L = ["# Kitedge against sky130_fd_sc_hd", "",
-         "Generated by `python -m kitedge.checks.kit_compare` (`make kitcompare`); do not edit.",
-         "Method (run time: `make times`, reports/times.md): see the docstring of kitedge/checks/kit_compare.py; "
-         "in short:", "",
-         "- Liberty figures (area, delay, transition, input cap, leakage) are read from "
-         f"{_rel(lib_dir)}/kitedge_{{tt_025C_1v80,ss_100C_1v60}}.lib and the kit's "
-         "sky130_fd_sc_hd__{tt_025C_1v80,ss_100C_1v60}.lib by one reader; delay/transition are "
-         f"bilinear interpolations in the NLDM tables at {SLEW_NS} ns input slew (20-80 %) and "
-         f"{LOAD_PF * 1000:g} fF load; the worst timing group of the arc is taken. Delays 50-50 %.",
-         "- Width: ours from the prBoundary of the built cell (rows 4.08 um), kit from the kit LEF "
-         "SIZE (rows 2.72 um). Transistors: FETs (sum of m) in our Magic extraction with "
-         "parasitics, and in the kit's SPICE subckt.",
-         "- Clock energy: ngspice, our extracted netlist (with parasitics) and the kit subckt "
-         "(the kit ships no parasitics) in separate sessions with the same bench: clock 100 MHz, "
-         "0.1 ns edges, D held at 0 or at 1, Q into 5 fF; the VPWR+VPB supply charge over "
-         f"{CYCLES} cycles after {WARM} warm-up cycles x VDD / {CYCLES}; max time step {TSTEP_PS} ps. Nothing subtracted (leakage included); the "
-         "ideal clock source's own charge (clock-pin input energy) is not counted, for both.",
-         f"- Aim: area <= {AREA_AIM:.2f} x kit; key-arc delay (rise and fall) <= {DELAY_AIM:.2f} x "
-         "kit at tt (faster counts as met). Our heights differ (4.08 vs 2.72 um), so equal area "
-         "needs a narrower cell.", ""]
-    # summary
-    L += ["## Aim per cell (tt)", "",
-          "| cell | kit cell | area ours/kit | delay rise ours/kit | delay fall ours/kit | area aim | delay aim |",
-          "|---|---|---|---|---|---|---|"]
+         "Generated by `python -m kitedge.checks.kit_compare` (`make kitcompare`); do not edit. "
+         "Method in full: the docstring of kitedge/checks/kit_compare.py. In short:", "",
+         "- **Same bench** (the figures to judge by): our cell and the kit's, both cut from GDS "
+         "(the kit's from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, read in "
+         "place) and Magic-extracted with parasitics by the same command, wrapped to the same pin "
+         "names and simulated by the characterization's own benches (kitedge.charz) in one ngspice "
+         f"bench per cell, netlist and corner, at every corner of {_rel(lib_dir)}/ ({', '.join(cs)}): "
+         f"model section, temperature and supply as the corner names them. Key arc at {SLEW_NS} ns "
+         f"input slew (20-80 %) and {LOAD_PF * 1000:g} fF, delays 50-50 %; combinational arcs worst "
+         "over the side-input states. Leakage per input state (stored states for latches and "
+         "flip-flops), averaged over the states.",
+         "- **Liberty against the kit's Liberty** (kept for reference, not the same bench): our "
+         f"{_rel(lib_dir)}/kitedge_<corner>.lib and the kit's sky130_fd_sc_hd__<corner>.lib, read by one "
+         f"reader and interpolated at the same {SLEW_NS} ns / {LOAD_PF * 1000:g} fF.",
+         f"- Aims: key-arc delay (rise and fall) <= {DELAY_AIM:.2f} x the kit cell's at equal drive on the "
+         f"same bench at {' and '.join(AIM_CORNERS)} (issue 12; "
+         + "; ".join(f"{c} not held to it: {why}" for c, why in NOT_SPEED_CELLS.items())
+         + f"); area <= {AREA_AIM:.2f} x kit (our rows are 4.08 um high, the kit's 2.72 um).", ""]
+
+    # ---- verdict
+    L += ["## Aim per cell", ""]
+    L += _table(["cell", "kit cell", "area ours/kit (Liberty)", "area aim"]
+                + [f"same-bench delay rise / fall ours/kit {k}" for k in aim_cs] + ["delay aim"])
     n_area = n_delay = n_delay_tot = 0
-    for c, r in rows.items():
-        a_ok, d_ok = verdicts(r, c)
+    for c in cells:
+        r = rows[c]
+        a_ok = r["area"] <= AREA_AIM * r["kit_area"] + 1e-9
         n_area += a_ok
-        arc = r.get(("arc", "tt_025C_1v80"))
-        karc = r.get(("kit_arc", "tt_025C_1v80"))
-        dr = _ratio(arc["cell_rise"], karc["cell_rise"]) if arc else "—"
-        df = _ratio(arc["cell_fall"], karc["cell_fall"]) if arc else "—"
-        if d_ok is not None:
+        cols = []
+        ok = None
+        for k in aim_cs:
+            d = delay_ratios(data, c, k)
+            cols.append("—" if d is None else f"{d['cell_rise']:.2f} / {d['cell_fall']:.2f}")
+            if d is not None and c not in NOT_SPEED_CELLS:
+                ok = (ok is not False) and all(x <= DELAY_AIM for x in d.values())
+        if ok is not None:
             n_delay_tot += 1
-            n_delay += d_ok
-        L.append(f"| {c} | {r['kit']} | {_ratio(r['area'], r['kit_area'])} | {dr} | {df} | "
-                 f"{'met' if a_ok else 'NOT met'} | "
-                 f"{'—' if d_ok is None else ('met' if d_ok else 'NOT met')} |")
-    L += ["", f"Area aim met by {n_area} of {len(rows)} cells; delay aim met by {n_delay} of "
-          f"{n_delay_tot} cells with a timing arc.", ""]
-    L += ["## Area, width, transistors", "",
-          "| cell | kit cell | area ours um² | area kit um² | ratio | width ours um | width kit um | ratio | FETs ours | FETs kit | ratio |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c, r in rows.items():
+            n_delay += ok
+        verdict = "—" if ok is None else ("met" if ok else "NOT met")
+        if c in NOT_SPEED_CELLS and key_arc(c):
+            verdict = "— (delay cell)"
+        L.append(f"| {c} | {r['kit']} | {_ratio(r['area'], r['kit_area'])} | {'met' if a_ok else 'NOT met'} | "
+                 + " | ".join(cols) + f" | {verdict} |")
+    L += ["", f"Area aim met by {n_area} of {len(cells)} cells; same-bench delay aim met by {n_delay} of "
+          f"{n_delay_tot} cells held to it."]
+    for k in aim_cs:
+        w = worst_delay(data, k)
+        if w:
+            L.append(f"- Worst same-bench key-arc delay ours/kit at {k}: **{w[0]:.2f}** ({w[1]}).")
+    L.append("")
+
+    # ---- same bench per corner
+    for k in cs:
+        L += [f"## Same bench at {k}: key arc, input cap, energy", "",
+              "Delay and transition in ps, input cap (key-arc input pin) in fF, energy in fJ: for a "
+              "combinational cell the supply energy of one output rise and fall at the key-arc point "
+              "(load charge included), for a latch or flip-flop the clock energy per cycle with D "
+              "constant.", ""]
+        head = ["cell", "kit cell", "arc"]
+        for what in ("delay rise", "delay fall", "tr rise", "tr fall", "input cap", "energy"):
+            head += [f"{what} ours", "kit", "ratio"]
+        L += _table(head)
+        for c in arcs:
+            o, kt = B[(c, "ours", k)], B[(c, "kit", k)]
+            pin, out = key_arc(c)
+            arc = f"{pin}->{out}" + ("" if (kit_pin(c, pin), kit_pin(c, out)) == (pin, out)
+                                     else f" ({kit_pin(c, pin)}->{kit_pin(c, out)})")
+            cols = []
+            for key in TIMING_KEYS:
+                cols += [_f(o["arc"][key], 1), _f(kt["arc"][key], 1), _ratio(o["arc"][key], kt["arc"][key])]
+            cols += [_f(o["cap"], 3), _f(kt["cap"], 3), _ratio(o["cap"], kt["cap"])]
+            cols += [_f(o["energy"], 1), _f(kt["energy"], 1), _ratio(o["energy"], kt["energy"])]
+            L.append(f"| {c} | {rows[c]['kit']} | {arc} | " + " | ".join(cols) + " |")
+        L.append("")
+
+    # ---- leakage, same bench
+    L += ["## Same bench: leakage, average over input states (nW)", ""]
+    head = ["cell", "kit cell"]
+    for k in cs:
+        head += [f"ours {k}", "kit", "ratio"]
+    L += _table(head)
+    for c in sim:
+        cols = []
+        for k in cs:
+            o, kt = B[(c, "ours", k)]["leak_avg"], B[(c, "kit", k)]["leak_avg"]
+            cols += [_g(o), _g(kt), _ratio(o, kt)]
+        L.append(f"| {c} | {rows[c]['kit']} | " + " | ".join(cols) + " |")
+    L += ["", "## Same bench: leakage per input state (nW)", "",
+          "States in our pin names (the kit cell's pins wired to them); for latches and flip-flops "
+          "the stored Q is part of the state.", ""]
+    head = ["cell", "state"]
+    for k in cs:
+        head += [f"ours {k}", "kit"]
+    L += _table(head)
+    for c in sim:
+        states = [w for w, _ in B[(c, "ours", cs[0])]["leak"]] or ["(no input)"]
+        for i, w in enumerate(states):
+            cols = []
+            for k in cs:
+                for side in ("ours", "kit"):
+                    lk = B[(c, side, k)]["leak"]
+                    cols.append(_g(lk[i][1] if lk else B[(c, side, k)]["leak_avg"]))
+            L.append(f"| {c} | {w} | " + " | ".join(cols) + " |")
+
+    # ---- leakage where it matters
+    L += ["", "## Leakage where it matters: hvt pull-ups, measured", "",
+          "Ours as built, and the same extraction with every pull-up renamed "
+          f"{PFET_HVT} (the what-if: same geometry and parasitics). Break-even interval = the "
+          "energy of one use / leakage power: for a combinational cell one output rise and fall, "
+          "for a latch or flip-flop one clock cycle. Leakage takes over only for a cell that "
+          "switches (or is clocked) less often than once per break-even interval; a tie cell never "
+          "switches, so its leakage is all it spends.", ""]
+    L += _table(["cell", "hvt pfets / pfets (ours)", "kit", "corner", "leak ours nW", "leak all-hvt nW",
+                 "hvt / ours", "leak kit nW", "key-arc delay all-hvt / ours (worse edge)",
+                 "energy of one use fJ", "break-even interval ours µs", "all-hvt µs"])
+    for c in sim:
+        f = data["facts"][c]
+        for k in cs:
+            o, h, kt = B[(c, "ours", k)], B[(c, "hvt", k)], B[(c, "kit", k)]
+            if "arc" in o:
+                dr = max(h["arc"][e] / o["arc"][e] for e in ("cell_rise", "cell_fall"))
+                e_use = o["energy"]
+                be = [_g(e_use / x) if x > 0 else "inf" for x in (o["leak_avg"], h["leak_avg"])]
+                cols = [_f(dr), _f(e_use, 1)] + be
+            else:
+                cols = ["—", "0 (never switches)", "0", "0"]
+            L.append(f"| {c} | {f['pfets'][0]} / {f['pfets'][1]} | {f['kit_pfets'][0]} / {f['kit_pfets'][1]} | {k} | "
+                     f"{_g(o['leak_avg'])} | {_g(h['leak_avg'])} | {_ratio(h['leak_avg'], o['leak_avg'])} | "
+                     f"{_g(kt['leak_avg'])} | " + " | ".join(cols) + " |")
+    L.append("")
+
+    # ---- Liberty against Liberty
+    L += ["## Liberty against the kit's Liberty (not the same bench)", "",
+          "Read from the two libraries' tables, kept for reference: the kit's Liberty is not what "
+          "its own netlist gives on the bench above (issue 12). Corners where the kit ships no "
+          "Liberty show n/a for the kit.", ""]
+    L += ["### Area, width, transistors", ""]
+    L += _table(["cell", "kit cell", "area ours um²", "area kit um²", "ratio", "width ours um", "width kit um",
+                 "ratio", "FETs ours", "FETs kit", "ratio"])
+    for c in cells:
+        r = rows[c]
         L.append(f"| {c} | {r['kit']} | {_f(r['area'], 3)} | {_f(r['kit_area'], 3)}{'' if r['kit_area_src'] == 'Liberty' else ' (LEF)'} | "
                  f"{_ratio(r['area'], r['kit_area'])} | {_f(r['w'])} | {_f(r['kit_w'])} | "
                  f"{_ratio(r['w'], r['kit_w'])} | {r['n']} | {r['kit_n']} | {_ratio(r['n'], r['kit_n'])} |")
-    for corner in CORNERS:
-        L += ["", f"## Key arc at {corner} ({SLEW_NS} ns, {LOAD_PF * 1000:g} fF), ps", "",
-              "| cell | arc ours / kit | rise ours | rise kit | ratio | fall ours | fall kit | ratio | "
-              "tr rise ours | tr rise kit | ratio | tr fall ours | tr fall kit | ratio |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        for c, r in rows.items():
-            if ("arc", corner) not in r:
+    for k in cs:
+        L += ["", f"### Key arc at {k} ({SLEW_NS} ns, {LOAD_PF * 1000:g} fF), ps", ""]
+        L += _table(["cell", "arc ours / kit", "rise ours", "rise kit", "ratio", "fall ours", "fall kit", "ratio",
+                     "tr rise ours", "tr rise kit", "ratio", "tr fall ours", "tr fall kit", "ratio"])
+        for c in cells:
+            if ("arc", k) not in rows[c]:
                 continue
-            o, k = r[("arc", corner)], r[("kit_arc", corner)]
-            _, ao, ak = PAIRS[c]
+            o, kt = rows[c][("arc", k)], rows[c][("kit_arc", k)] or {}
+            pin, out = key_arc(c)
             cols = []
             for key in TIMING_KEYS:
-                cols += [_f(o[key], 1), _f(k[key], 1), _ratio(o[key], k[key])]
-            L.append(f"| {c} | {ao[0]}->{ao[1]} / {ak[0]}->{ak[1]} | " + " | ".join(cols) + " |")
-    L += ["", "## Input capacitance (key-arc input pin, fF) and leakage (nW)", "",
-          "| cell | cap ours tt | cap kit tt | ratio | leak ours tt | leak kit tt | ratio | leak ours ss | leak kit ss | ratio |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
-    for c, r in rows.items():
-        tt, ss = "tt_025C_1v80", "ss_100C_1v60"
-        co, ck = r.get(("cap", tt)), r.get(("kit_cap", tt))
-        L.append(f"| {c} | {_f(co, 3) if co is not None else '—'} | {_f(ck, 3) if ck is not None else '—'} | "
-                 f"{_ratio(co, ck) if co is not None else '—'} | "
-                 f"{_f(r[('leak', tt)], 4)} | {_f(r[('kit_leak', tt)], 4)} | {_ratio(r[('leak', tt)], r[('kit_leak', tt)])} | "
-                 f"{_f(r[('leak', ss)], 4)} | {_f(r[('kit_leak', ss)], 4)} | {_ratio(r[('leak', ss)], r[('kit_leak', ss)])} |")
-    L += ["", "## Clock energy per cycle (fJ)", "",
-          "Simulated (bench above): ours with parasitics is the figure the brief asks for; the kit "
-          "SPICE netlist carries no parasitics, so ours extracted WITHOUT parasitics is the "
-          "like-for-like ratio. Liberty: clock-pin internal rise+fall energy at 0.1 ns from each "
-          "library (both characterized on netlists with parasitics).", "",
-          "| cell | kit cell | corner | D | sim ours pex | sim ours no-pex | sim kit | ratio pex/kit | ratio no-pex/kit | Liberty ours | Liberty kit | ratio |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c in SEQ:
-        if c not in rows:
-            continue
+                cols += [_f(o[key], 1), _f(kt.get(key), 1), _ratio(o[key], kt.get(key))]
+            L.append(f"| {c} | {pin}->{out} / {kit_pin(c, pin)}->{kit_pin(c, out)} | " + " | ".join(cols) + " |")
+    L += ["", "### Input capacitance (key-arc input pin, fF) and leakage (nW)", ""]
+    head = ["cell", f"cap ours {cs[0]}", "cap kit", "ratio"]
+    for k in cs:
+        head += [f"leak ours {k}", "leak kit", "ratio"]
+    L += _table(head)
+    for c in cells:
         r = rows[c]
-        for corner in CORNERS:
-            for dv in (0, 1):
-                e, en, ek = r[("e", corner, dv)], r[("e_nopex", corner, dv)], r[("kit_e", corner, dv)]
-                lib = (f"{_f(r[('e_lib', corner)], 1)} | {_f(r[('kit_e_lib', corner)], 1)} | "
-                       f"{_ratio(r[('e_lib', corner)], r[('kit_e_lib', corner)])}") if dv == 0 else "″ | ″ | ″"
-                L.append(f"| {c} | {r['kit']} | {corner} | {dv} | {_f(e, 1)} | {_f(en, 1)} | {_f(ek, 1)} | "
-                         f"{_ratio(e, ek)} | {_ratio(en, ek)} | {lib} |")
+        co, ck = r.get(("cap", cs[0])), r.get(("kit_cap", cs[0]))
+        cols = ([_f(co, 3), _f(ck, 3), _ratio(co, ck)] if ("cap", cs[0]) in r else ["—", "—", "—"])
+        for k in cs:
+            cols += [_f(r[("leak", k)], 4), _f(r[("kit_leak", k)], 4), _ratio(r[("leak", k)], r[("kit_leak", k)])]
+        L.append(f"| {c} | " + " | ".join(cols) + " |")
+    L += ["", "### Clock energy per cycle (fJ)", "",
+          f"Clock-pin internal rise + fall energy at {SLEW_NS} ns from each library.", ""]
+    L += _table(["cell", "kit cell", "corner", "Liberty ours", "Liberty kit", "ratio"])
+    for c in cells:
+        for k in cs:
+            if ("e_lib", k) in rows[c]:
+                e, ek = rows[c][("e_lib", k)], rows[c][("kit_e_lib", k)]
+                L.append(f"| {c} | {rows[c]['kit']} | {k} | {_f(e, 1)} | {_f(ek, 1)} | {_ratio(e, ek)} |")
     odd = [c for c, r in rows.items() if abs(r["area"] - r["w"] * ROW_H) > 0.005 * r["w"] * ROW_H]
     L += ["", "## Notes", "",
           ("- Our Liberty area agrees with prBoundary width x 4.08 um for every cell (within 0.5 %)."
@@ -640,16 +847,14 @@ def render(rows: dict, seconds: float, lib_dir: Path = OURS_LIB_DIR) -> str:
            + ", ".join(f"{c} ({rows[c]['area']:.3f} vs {rows[c]['w'] * ROW_H:.3f})" for c in odd)
            + "; the tables use the Liberty area."),
           "- TIEHI and TIELO are each compared with conb_1, the kit's only tie cell, which gives HI "
-          "and LO together and ties through two poly resistors (sky130_fd_pr__res_generic_po): it "
-          "has no transistor, so the FET ratio is 'inf'.",
+          "and LO together through two poly resistors (sky130_fd_pr__res_generic_po, extracted as "
+          "such): it has no transistor, so the FET ratio is 'inf'; on the bench the other output is "
+          "left open.",
           "- The kit has no Liberty entry for tapvpwrvgnd_1 and fill_*: their area is LEF SIZE "
-          "width x height (marked LEF), and they have no leakage figure; nor do our TAP/FILL cells "
-          "unless our Liberty gives one.",
-          "- DLYBUF is a hold-fixing delay cell: its delay aim is read like the others (<= 1.10 x "
-          "dlygate4sd3_1), although a delay cell shorter than the kit's is not better per se.",
-          "- Input cap and leakage ratios are figures, not aims.",
-          ] + _leak_outliers(rows) + [
-          ]
+          "width x height (marked LEF); they and our TAP/FILL cells hold no devices and are not "
+          "simulated.",
+          "- Input cap, energy and leakage ratios are figures, not aims.",
+          ] + _leak_outliers(rows, cs)
     L.append("")
     return "\n".join(L)
 
@@ -660,11 +865,24 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=2)
     ap.add_argument("--lib-dir", type=Path, default=OURS_LIB_DIR,
                     help="folder holding our kitedge_<corner>.lib (default lib/)")
+    ap.add_argument("--cells", nargs="+", help="only these cells (default: every cell in PAIRS)")
+    ap.add_argument("--corners", nargs="+", help="only these corners (default: every corner in lib/)")
     a = ap.parse_args(argv)
+    if a.cells:
+        from ..tools import check_cells
+        check_cells(a.cells)
+        unpaired = [c for c in a.cells if c not in PAIRS]
+        if unpaired:
+            raise ToolError(f"no kit cell paired with {', '.join(unpaired)} (kit_compare.PAIRS)")
+    known = corners(a.lib_dir)
+    for k in a.corners or []:
+        conditions(k)
+        if k not in known:
+            raise ToolError(f"no Liberty for corner {k} in {a.lib_dir} (it has {', '.join(known)})")
     t = time.time()
-    rows = collect(a.jobs, a.lib_dir)
+    data = collect(a.jobs, a.lib_dir, a.cells, a.corners)
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(render(rows, time.time() - t, a.lib_dir))
+    a.out.write_text(render(data, a.lib_dir))
     print(f"wrote {a.out} in {time.time() - t:.0f} s")
     return 0
 
