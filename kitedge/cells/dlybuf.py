@@ -6,7 +6,10 @@
 N1 reaches g1 by a poly arm into the first break (widened so the arm's licon keeps
 poly.space off g0 and li1 clearance off the N2 drain); N2 reaches the long g2 by a
 licon centred on it; N3 reaches g3 by a poly arm over the left rail strip of stage 4.
+
+Pull-ups in the flavour the schematic names: pfet_01v8_hvt, so hvtp covers the pull-up half.
 """
+from ..primitives.vt import PFETS, hvt_pullups, pullup_device
 from ..rules import RULES
 from ..template import SITE, frame, pin_x, pin_y
 from .route import li_box, li_h, li_v, pin, poly_contact
@@ -58,4 +61,6 @@ def build(layout, name):
     assert pin_x(col) + SITE / 2 <= w + 1e-9
     li_h(cell, t[6], pin_x(col), pin_y(mid))
     pin(cell, "X", col, mid)
+    if pullup_device(name.split("_", 1)[1]) == PFETS[1]:
+        hvt_pullups(cell)
     return cell
