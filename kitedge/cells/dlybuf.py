@@ -7,7 +7,8 @@ N1 reaches g1 by a poly arm into the first break (widened so the arm's licon kee
 poly.space off g0 and li1 clearance off the N2 drain); N2 reaches the long g2 by a
 licon centred on it; N3 reaches g3 by a poly arm over the left rail strip of stage 4.
 
-Pull-ups in the flavour the schematic names: pfet_01v8_hvt, so hvtp covers the pull-up half.
+Pull-ups in the flavour the schematic names: if pfet_01v8_hvt, hvtp over the pull-up half
+(kitedge.primitives.vt; the hvt candidate and why it is not used yet: tests/test_hvt.py).
 """
 from ..primitives.vt import PFETS, hvt_pullups, pullup_device
 from ..rules import RULES

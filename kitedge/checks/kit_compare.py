@@ -30,11 +30,13 @@ with the installed models), so both cells are simulated here, in one bench:
                 leakage     per input state: comb.leakage (DC operating point per state),
                             seq.state_leakage (stored state held 2 us, Q checked); the
                             average over the states is the cell's figure.
-  hvt what-if   our extraction again with every sky130_fd_pr__pfet_01v8 renamed
-                sky130_fd_pr__pfet_01v8_hvt (same geometry and parasitics): the leakage
-                and the key-arc delay an all-hvt pull-up network would give, and the toggle
-                interval at which leakage energy equals the switching (or clock) energy.
-                This is the measurement behind where the library uses hvt (README).
+  flavour what-if
+                our extraction again with the other pull-up flavour (every
+                sky130_fd_pr__pfet_01v8 renamed sky130_fd_pr__pfet_01v8_hvt; in a cell
+                already all hvt, the reverse), same geometry and parasitics: the leakage
+                and key-arc delay of the cell with svt and with hvt pull-ups, and the
+                toggle interval at which leakage energy equals the switching (or clock)
+                energy. This is the measurement behind where the library uses hvt (README).
   aim           issue 12: key-arc delay at equal drive <= DELAY_AIM x the kit's on this
                 bench, rise and fall, at tt_025C_1v80 and ss_100C_1v60 (shortfall rows
                 key-arc-delay-same-bench-tt / -ss). DLYBUF is reported but not held to it:
@@ -63,6 +65,7 @@ from pathlib import Path
 from ..charz import comb, seq
 from ..charz.ngspice import Session
 from ..charz.spec import CELLS as SPEC, LIB_DIR, conditions, lib_corners
+from ..rules import RULES
 from ..tools import BUILD, REPO, ToolError, cli, pdk_file
 from .extracted import subckt_devices, subckt_ports
 
@@ -105,10 +108,11 @@ PAIRS: dict[str, tuple[str, dict[str, str]]] = {
     "LATCHP": ("dlxtp_1", {"G": "GATE"}),
     "LATCHN": ("dlxtn_1", {"GN": "GATE_N"}),
     "DFF": ("dfxtp_1", {}),
+    "ERRSYNC": ("dfxtp_1", {"ERR_IN": "D", "ERR_OUT": "Q"}),   # a DFF with the error's pin names
 }
 # reported on the same bench but not held to the delay aim
 NOT_SPEED_CELLS = {"DLYBUF": "a delay cell: its delay is its function, shorter is not better"}
-SIDES = ("ours", "kit", "hvt")       # our extraction, the kit's, ours with every pull-up hvt
+SIDES = ("ours", "kit", "flip")      # our extraction, the kit's, ours with the other pull-up flavour
 TIMING_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -427,9 +431,12 @@ def kit_extraction(kit: str) -> Path:
     return magic.extract(gds, KIT + kit, wd, parasitics=True)
 
 
-def hvt_variant(sp: Path, out: Path) -> Path:
-    """`sp` with every pfet_01v8 renamed pfet_01v8_hvt (same W/L and parasitics)."""
-    out.write_text(re.sub(rf"\b{PFET}\b(?!_)", PFET_HVT, Path(sp).read_text()))
+def flavour_variant(sp: Path, out: Path) -> Path:
+    """`sp` with the other pull-up flavour (same W/L and parasitics): every pfet_01v8
+    renamed pfet_01v8_hvt, or, when it holds no pfet_01v8, every pfet_01v8_hvt pfet_01v8."""
+    text = Path(sp).read_text()
+    svt = re.compile(rf"\b{PFET}\b(?!_)")
+    out.write_text(svt.sub(PFET_HVT, text) if svt.search(text) else text.replace(PFET_HVT, PFET))
     return out
 
 
@@ -454,10 +461,10 @@ def netlists(cell: str, ours: Path, kit: Path) -> dict[str, Path]:
     from ..cells import PREFIX
     wd = WORK / "bench" / cell
     wd.mkdir(parents=True, exist_ok=True)
-    hvt = hvt_variant(ours, wd / f"{cell}.hvt.spice")
+    flip = flavour_variant(ours, wd / f"{cell}.flip.spice")
     return {"ours": wrap(cell, ours, PREFIX + cell, {}, wd / "ours.spice"),
             "kit": wrap(cell, kit, KIT + PAIRS[cell][0], PAIRS[cell][1], wd / "kit.spice"),
-            "hvt": wrap(cell, hvt, PREFIX + cell, {}, wd / "hvt.spice")}
+            "flip": wrap(cell, flip, PREFIX + cell, {}, wd / "flip.spice")}
 
 
 def pfets(sp: Path, subckt: str) -> tuple[int, int]:
@@ -499,6 +506,61 @@ def bench(cell: str, netlist: Path, corner: str, wd: Path) -> dict:
     return r
 
 
+# ------------------------------------------------------------------ model bins
+FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8", PFET, PFET_HVT)
+ARTEFACT = 100.0     # off current over this many times the same device's at L = poly.width
+
+
+def off_currents(devs: set[tuple[str, float, float]], corner: str, wd: Path) -> dict:
+    """Off current (A) of each (model, w, l) at `corner`: gate, source and body at the
+    off rail, drain at the other, one ngspice operating point for all of them."""
+    import subprocess
+    from ..tools import tool
+    model, temp, vdd = conditions(corner)
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(pdk_file("libs.tech/combined/spinit").read_text())
+    keys = sorted(devs)
+    L = [f"* off currents, {corner}", f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {model}",
+         ".option scale=1.0u", f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}"]
+    for i, (m, w, l) in enumerate(keys):
+        off, on = ("0", "vdd") if "nfet" in m else ("vdd", "0")
+        L += [f"X{i} d{i} {off} {off} {off} {m} w={w:g} l={l:g}", f"Vd{i} d{i} 0 {on if on == '0' else vdd}"]
+    L += [".control", "op"] + [f"print i(vd{i})" for i in range(len(keys))] + [".endc", ".end"]
+    (wd / "off.sp").write_text("\n".join(L) + "\n")
+    cp = subprocess.run([tool("ngspice"), "-b", "off.sp"], cwd=wd, capture_output=True, text=True, timeout=300)
+    got = {int(i): abs(float(v)) for i, v in re.findall(r"^i\(vd(\d+)\)\s*=\s*(\S+)", cp.stdout, re.M)}
+    if len(got) != len(keys):
+        raise RuntimeError(f"off-current probe at {corner}: {len(got)} of {len(keys)} currents; see {wd}")
+    return {k: got[i] for i, k in enumerate(keys)}
+
+
+def _fets(sp: Path) -> set[tuple[str, float, float]]:
+    return {(d.model, round(d.w, 3), round(d.l, 3)) for ds in subckt_devices(Path(sp)).values()
+            for d in ds if d.model in FETS}
+
+
+def model_artefacts(nets: dict[str, Path], corner_list: list[str], ex) -> list[tuple[str, tuple, float, float, list]]:
+    """Devices of the simulated netlists whose off current at a corner exceeds ARTEFACT x
+    that of the same model and W at the minimum L (a longer channel leaks less, so such a
+    figure is a model-bin artefact, not a property of the cell): [(corner, (model, w, l),
+    off current, reference current, [netlists holding it])]."""
+    lmin = RULES["poly.width"]
+    where: dict[tuple, list[str]] = {}
+    for name, sp in nets.items():
+        for k in _fets(sp):
+            where.setdefault(k, []).append(name)
+    devs = set(where) | {(m, w, lmin) for m, w, _ in where}
+    probes = ex.map(off_currents, [devs] * len(corner_list), corner_list,
+                    [WORK / "off" / k for k in corner_list])
+    out = []
+    for k, cur in zip(corner_list, probes):
+        for d in sorted(where):
+            ref = cur[(d[0], d[1], lmin)]
+            if d[2] > lmin and cur[d] > ARTEFACT * ref:
+                out.append((k, d, cur[d], ref, sorted(where[d])))
+    return out
+
+
 def _bench_job(args: tuple[str, str, str, str]) -> tuple[tuple[str, str, str], dict]:
     cell, side, corner, netlist = args
     return (cell, side, corner), bench(cell, Path(netlist), corner, WORK / "bench" / cell / f"{side}_{corner}")
@@ -520,9 +582,12 @@ def same_bench(cells: list[str], corner_list: list[str], jobs: int = 2) -> dict:
         nets = {c: netlists(c, ext[("ours", c)], ext[("kit", PAIRS[c][0])]) for c in sim}
         runs = [(c, side, k, str(nets[c][side])) for k in corner_list for c in sim for side in SIDES]
         res = dict(ex.map(_bench_job, runs))
+        named = {**{c: ext[("ours", c)] for c in sim},
+                 **{f"kit {k}": p for (kind, k), p in ext.items() if kind == "kit"}}
+        artefacts = model_artefacts(named, corner_list, ex)
     facts = {c: {"pfets": pfets(ext[("ours", c)], PREFIX + c),
                  "kit_pfets": pfets(ext[("kit", PAIRS[c][0])], KIT + PAIRS[c][0])} for c in sim}
-    return res, facts
+    return res, facts, artefacts
 
 
 # ------------------------------------------------------------------ collecting
@@ -586,9 +651,9 @@ def collect(jobs: int = 2, lib_dir: Path = OURS_LIB_DIR, cells: list[str] | None
     from ..cells import CELLS
     cells = [c for c in PAIRS if c in CELLS and (cells is None or c in cells)]
     corner_list = corner_list or corners(lib_dir)
-    bench_res, facts = same_bench(cells, corner_list, jobs)
+    bench_res, facts, artefacts = same_bench(cells, corner_list, jobs)
     return {"cells": cells, "corners": corner_list, "lib": liberty_rows(cells, corner_list, lib_dir, jobs),
-            "bench": bench_res, "facts": facts}
+            "bench": bench_res, "facts": facts, "artefacts": artefacts}
 
 
 # ------------------------------------------------------------------ report
@@ -604,6 +669,13 @@ def _f(x, nd=2) -> str:
 def _g(x) -> str:
     """Leakage and other figures spanning decades: 3 significant digits."""
     return "n/a" if x is None else f"{x:.3g}"
+
+
+def _ratio_g(a, b) -> str:
+    """A ratio spanning decades (leakage): 3 significant digits."""
+    if a is None or b is None or b == 0:
+        return _ratio(a, b)
+    return _g(a / b)
 
 
 def _ratio(a, b) -> str:
@@ -748,7 +820,7 @@ def render(data: dict, lib_dir: Path = OURS_LIB_DIR) -> str:
         cols = []
         for k in cs:
             o, kt = B[(c, "ours", k)]["leak_avg"], B[(c, "kit", k)]["leak_avg"]
-            cols += [_g(o), _g(kt), _ratio(o, kt)]
+            cols += [_g(o), _g(kt), _ratio_g(o, kt)]
         L.append(f"| {c} | {rows[c]['kit']} | " + " | ".join(cols) + " |")
     L += ["", "## Same bench: leakage per input state (nW)", "",
           "States in our pin names (the kit cell's pins wired to them); for latches and flip-flops "
@@ -768,29 +840,32 @@ def render(data: dict, lib_dir: Path = OURS_LIB_DIR) -> str:
             L.append(f"| {c} | {w} | " + " | ".join(cols) + " |")
 
     # ---- leakage where it matters
-    L += ["", "## Leakage where it matters: hvt pull-ups, measured", "",
-          "Ours as built, and the same extraction with every pull-up renamed "
-          f"{PFET_HVT} (the what-if: same geometry and parasitics). Break-even interval = the "
-          "energy of one use / leakage power: for a combinational cell one output rise and fall, "
-          "for a latch or flip-flop one clock cycle. Leakage takes over only for a cell that "
-          "switches (or is clocked) less often than once per break-even interval; a tie cell never "
-          "switches, so its leakage is all it spends.", ""]
-    L += _table(["cell", "hvt pfets / pfets (ours)", "kit", "corner", "leak ours nW", "leak all-hvt nW",
-                 "hvt / ours", "leak kit nW", "key-arc delay all-hvt / ours (worse edge)",
-                 "energy of one use fJ", "break-even interval ours µs", "all-hvt µs"])
+    L += ["", "## Leakage where it matters: svt against hvt pull-ups, measured", "",
+          "Our cell as built, and the same extraction with the other pull-up flavour (every "
+          f"{PFET} renamed {PFET_HVT}, or back in a cell already hvt): same geometry and "
+          "parasitics. Break-even interval = the energy of one use / leakage power: for a "
+          "combinational cell one output rise and fall at the key-arc point, for a latch or "
+          "flip-flop one clock cycle. Leakage takes over only in a cell that switches (or is "
+          "clocked) less often than once per break-even interval; a tie cell never switches, so "
+          "its leakage is all it spends.", ""]
+    L += _table(["cell", "hvt pull-ups ours", "kit", "corner", "leak svt nW", "leak hvt nW", "hvt / svt",
+                 "leak kit nW", "key-arc delay hvt / svt (worse edge)", "energy of one use fJ",
+                 "break-even svt µs", "break-even hvt µs"])
     for c in sim:
         f = data["facts"][c]
+        is_hvt = f["pfets"][0] == f["pfets"][1] > 0
         for k in cs:
-            o, h, kt = B[(c, "ours", k)], B[(c, "hvt", k)], B[(c, "kit", k)]
+            o, fl, kt = B[(c, "ours", k)], B[(c, "flip", k)], B[(c, "kit", k)]
+            sv, hv = (fl, o) if is_hvt else (o, fl)
             if "arc" in o:
-                dr = max(h["arc"][e] / o["arc"][e] for e in ("cell_rise", "cell_fall"))
+                dr = max(hv["arc"][e] / sv["arc"][e] for e in ("cell_rise", "cell_fall"))
                 e_use = o["energy"]
-                be = [_g(e_use / x) if x > 0 else "inf" for x in (o["leak_avg"], h["leak_avg"])]
+                be = [_g(e_use / x["leak_avg"]) if x["leak_avg"] > 0 else "inf" for x in (sv, hv)]
                 cols = [_f(dr), _f(e_use, 1)] + be
             else:
                 cols = ["—", "0 (never switches)", "0", "0"]
-            L.append(f"| {c} | {f['pfets'][0]} / {f['pfets'][1]} | {f['kit_pfets'][0]} / {f['kit_pfets'][1]} | {k} | "
-                     f"{_g(o['leak_avg'])} | {_g(h['leak_avg'])} | {_ratio(h['leak_avg'], o['leak_avg'])} | "
+            L.append(f"| {c} | {f['pfets'][0]} of {f['pfets'][1]} | {f['kit_pfets'][0]} of {f['kit_pfets'][1]} | {k} | "
+                     f"{_g(sv['leak_avg'])} | {_g(hv['leak_avg'])} | {_ratio_g(hv['leak_avg'], sv['leak_avg'])} | "
                      f"{_g(kt['leak_avg'])} | " + " | ".join(cols) + " |")
     L.append("")
 
@@ -854,7 +929,11 @@ def render(data: dict, lib_dir: Path = OURS_LIB_DIR) -> str:
           "width x height (marked LEF); they and our TAP/FILL cells hold no devices and are not "
           "simulated.",
           "- Input cap, energy and leakage ratios are figures, not aims.",
-          ] + _leak_outliers(rows, cs)
+          ] + _leak_outliers(rows, cs) + [
+          f"- MODEL ARTEFACT at {k}: {m} w={w:g} l={l:g} conducts {i * 1e9:.3g} nA with its gate off, "
+          f"{i / ref:.0f}x the same device at l={RULES['poly.width']:g} ({ref * 1e12:.3g} pA): a longer channel "
+          f"leaks less, so this is the model bin, not the cell. Held by: {', '.join(who)}; their "
+          f"same-bench figures at {k} carry it." for k, (m, w, l), i, ref, who in data["artefacts"]]
     L.append("")
     return "\n".join(L)
 
@@ -876,7 +955,10 @@ def main(argv=None) -> int:
             raise ToolError(f"no kit cell paired with {', '.join(unpaired)} (kit_compare.PAIRS)")
     known = corners(a.lib_dir)
     for k in a.corners or []:
-        conditions(k)
+        try:
+            conditions(k)
+        except ValueError as e:                 # spec.CornerError: one line, not a traceback
+            raise ToolError(str(e)) from None
         if k not in known:
             raise ToolError(f"no Liberty for corner {k} in {a.lib_dir} (it has {', '.join(known)})")
     t = time.time()

@@ -47,11 +47,13 @@ def hvt_pullups(cell: db.Cell) -> db.Box:
     return hv
 
 
-def pullup_device(cell_name: str) -> str:
-    """The pfet model of every pull-up in schematics/<cell_name>.spice."""
+def pullup_device(cell_name: str, sch=None) -> str:
+    """The pfet model of every pull-up in schematics/<cell_name>.spice (or `sch`)."""
+    from pathlib import Path
+
     from ..checks.extracted import subckt_devices
     from ..tools import REPO
-    sch = REPO / "schematics" / f"{cell_name}.spice"
+    sch = Path(sch) if sch else REPO / "schematics" / f"{cell_name}.spice"
     models = {d.model for ds in subckt_devices(sch).values() for d in ds if d.model in PFETS}
     if len(models) != 1:
         raise ValueError(f"{sch.name}: pull-ups {sorted(models) or 'none'}: one pfet flavour per cell "

@@ -79,11 +79,36 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | ERRSYNC | 15 | double-latched error (master-slave) |
 
 All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
-No `pfet_01v8_hvt` is used: the only place leakage could matter is the transition
-detector's dynamic node, and it has a full keeper, so nothing relies on an off
-pull-up leaking little. The price is leakage: our cells leak far more than the kit's, whose
-pull-ups are hvt (figures: [`reports/summary.md`](reports/summary.md), per cell in
-[`reports/kit_compare.md`](reports/kit_compare.md); shortfall row `block-leakage`).
+
+**Leakage: where hvt would matter, and why no cell uses it yet (issue 12).** Decided by
+measurement: `make kitcompare` simulates every cell with svt and with hvt pull-ups on the
+same bench as the kit's cell, and tables leakage per input state, the key-arc delay each
+flavour gives, and the break-even interval (the energy of one use of the cell divided by
+its leakage power: leakage dominates only in a cell used less often than that) in section
+"Leakage where it matters" of [`reports/kit_compare.md`](reports/kit_compare.md).
+- **Logic and storage cells** (inverters, buffers, gates, latches, DFF, the Razor cells):
+  svt. hvt pull-ups would cut their leakage many times over but slow every key arc (both
+  per cell in the report), and their break-even intervals are far longer than the clock
+  period of any block we run, where a gate switches every few cycles and a flip-flop
+  spends its clock energy every cycle. Not measured yet: hvt on the storage keepers alone
+  (the what-if changes every pull-up of a cell).
+- **TIEHI, TIELO**: svt. A tie cell has no off device between the rails (its
+  diode-connected device only holds the gate of the device that ties the output), so it
+  leaks nothing the bench can resolve with either flavour.
+- **DLYBUF** (hold fixing) exists to be slow, so hvt pull-ups would cost it nothing it is
+  for and the measurement supports them. They are ready (`kitedge/primitives/vt.py` draws
+  `hvtp` over the whole pull-up half, full width, as the kit's cells do; the candidate
+  schematic is `tests/cases/schematics/DLYBUF_hvt.spice`; extraction, LVS and DRC abutted
+  and stacked pass in `tests/test_hvt.py`) but not used: where two hvt cells meet corner to
+  corner across a shared rail, the kit deck flags `hvtp.1`/`hvtp.2`, and on this template
+  no hvtp outline inside the cell avoids that (the kit avoids it by covering every cell,
+  fillers and taps too). Shortfall row `dlybuf-hvt-any-placement`.
+
+The price is leakage: our logic cells leak far more than the kit's, whose pull-ups are hvt
+(figures: [`reports/summary.md`](reports/summary.md), per cell and state in
+[`reports/kit_compare.md`](reports/kit_compare.md); shortfall row `block-leakage`). The
+Razor transition detector's dynamic node has a full keeper, so nothing relies on an off
+pull-up leaking little.
 
 **Area, honestly.** Every cell is larger than its `sky130_fd_sc_hd` counterpart: the
 single-finger cells need the same 3 sites as the kit (one finger with contacts on both
