@@ -8,12 +8,12 @@ Source: reports/kit_compare.md (`make kitcompare`). Area from our prBoundary (4.
 
 | figure | value |
 |---|---|
-| area ours / kit, 14 cells with devices | 1.38-1.88x |
+| area ours / kit, 15 cells with devices | 1.38-1.88x |
 | area INV_X1 / inv_1 | 5.630 / 3.754 um² = 1.50x |
 | area DFF / dfxtp_1 | 28.152 / 20.019 um² = 1.41x |
-| key-arc delay ours / kit at tt_025C_1v80, 12 cells, rise and fall | 0.39-1.05x |
-| key-arc delay ours / kit at ss_100C_1v60, 12 cells, rise and fall | 0.25-0.85x |
-| leakage ours / kit at tt, average over states, 12 cells that leak | 48-229x |
+| key-arc delay ours / kit at tt_025C_1v80, 13 cells, rise and fall | 0.39-1.05x |
+| key-arc delay ours / kit at ss_100C_1v60, 13 cells, rise and fall | 0.25-0.85x |
+| leakage ours / kit at tt, average over states, 13 cells that leak | 48-229x |
 | leakage INV_X1 / inv_1 at tt | 0.2555 / 0.0053 nW = 48x |
 
 ## Razor II
@@ -22,8 +22,8 @@ Source: lib/kitedge_*.lib (`make views`; CLK->Q at 0.1 ns clock slew and 5 fF, r
 
 | figure | value |
 |---|---|
-| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 425 / 420 against 270 / 259 |
-| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 650 / 633 against 408 / 386 |
+| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 396 / 317 against 270 / 259 |
+| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 608 / 471 against 408 / 386 |
 | soft errors, 10 strike times (razor_seu.md), tt | 200 strikes: detected 14, benign 182, UNDETECTED 4 |
 | soft errors, 10 strike times (razor_seu.md), ss | 200 strikes: detected 12, benign 187, UNDETECTED 1 |
 | soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), tt | 260 strikes: detected 29, benign 231, UNDETECTED 0 |
