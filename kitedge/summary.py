@@ -101,13 +101,12 @@ def razor_sections() -> list[str]:
         L.append(f"| CLK->Q rise / fall at {corner}, RZ2DFF against DFF (ps) | "
                  f"{d['RZ2DFF']['cell_rise']:.0f} / {d['RZ2DFF']['cell_fall']:.0f} against "
                  f"{d['DFF']['cell_rise']:.0f} / {d['DFF']['cell_fall']:.0f} |")
-    for name, what in (("razor_seu.md", "soft errors, 10 strike times"),
-                       ("razor_seu_edge.md", "soft errors, last 0.3 ns before the CLK rise"),
-                       ("razor_seu_reenable.md", "soft errors, around DC re-enable")):
-        for m in re.finditer(r"^- \*\*(\w+)\*\*: (\d+) strikes: detected (\d+), benign (\d+), UNDETECTED (\d+)",
-                             _read(name), re.M):
-            L.append(f"| {what} ({name}), {m.group(1)} | {m.group(2)} strikes: detected {m.group(3)}, "
-                     f"benign {m.group(4)}, UNDETECTED {m.group(5)} |")
+    for name, what in (("razor_seu.md", "soft errors"),
+                       ("razor_seu_edge.md", "soft errors, last 0.3 ns before the CLK rise")):
+        for m in re.finditer(r"^- \*\*([^*]+)\*\*, (\w+): (\d+) strikes: detected (\d+), benign (\d+), "
+                             r"UNDETECTED (\d+)", _read(name), re.M):
+            L.append(f"| {what} ({name}), {m.group(1)}, {m.group(2)} | {m.group(3)} strikes: detected "
+                     f"{m.group(4)}, benign {m.group(5)}, UNDETECTED {m.group(6)} |")
     if len(L) < 8:
         raise ReportFormatError("the soft-error reports have no per-corner summary line")
     return L + [""]

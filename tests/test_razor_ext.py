@@ -33,6 +33,9 @@ MC_SAMPLES = 200
 BANK_SAMPLES = 20
 FAULT_SAMPLES = 20
 CONDS = razor_mc.CI_CONDITIONS
+# ss_mm 100 C 1.6 V (the Liberty's slow corner) still has no guarded window at the 2.5 ns /
+# 50 % clock: shortfall row window-ss-guarded (shortfall.yaml)
+SLOW = "ss_mm_100C_1v60"
 CASES = REPO / "tests" / "cases" / "razor"
 
 
@@ -156,7 +159,8 @@ def test_mc_early_data(mc, cond):
     assert not [f for f in r.failures if "missing" in f], r.failures[:10]
 
 
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
+                                  if c == SLOW else c for c in CONDS])
 def test_mc_late_data(mc, cond):
     """Late data inside the guarded window: at least 2 late times per direction checked
     on every sample, every one flagged and captured."""
@@ -171,7 +175,8 @@ def test_mc_late_data(mc, cond):
     assert not r.failures, r.failures[:10]
 
 
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
+                                  if c == SLOW else c for c in CONDS])
 def test_mc_guarded_window_nonempty(mc, cond):
     """The guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] is not empty (issue
     10: today's cell has none at ss_mm 100 C 1.6 V)."""
@@ -224,7 +229,8 @@ def test_bank_extracted_as_row(bank):
     assert [n for n in info["seq"] if n != "TAP"] == [info["dcgen"]] + ["RZ2DFFS"] * info["nbits"]
 
 
-@pytest.mark.parametrize("cond", razor_bank.BANK_CONDITIONS)
+@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
+                                  if c == SLOW else c for c in razor_bank.BANK_CONDITIONS])
 def test_bank_sweep(bank, cond):
     rs = bank["mc"][cond]
     assert len(rs) == bank["info"]["nbits"]

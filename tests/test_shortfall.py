@@ -40,14 +40,17 @@ def _env(**kw) -> dict:
 
 # ------------------------------------------------------------------ the committed list
 def _marker_ids(path: Path) -> dict[str, str]:
-    """test function name -> row id of its @pytest.mark.shortfall("...") in one file."""
+    """test function name -> row id of its @pytest.mark.shortfall("...") in one file: on the
+    function itself, or on one of its parameters (pytest.param(..., marks=...) inside its
+    parametrize decorator)."""
     out = {}
     for node in ast.walk(ast.parse(path.read_text())):
         if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
-            for d in node.decorator_list:
-                if (isinstance(d, ast.Call) and isinstance(d.func, ast.Attribute) and d.func.attr == "shortfall"
-                        and d.args and isinstance(d.args[0], ast.Constant)):
-                    out[node.name] = d.args[0].value
+            for dec in node.decorator_list:
+                for d in ast.walk(dec):
+                    if (isinstance(d, ast.Call) and isinstance(d.func, ast.Attribute)
+                            and d.func.attr == "shortfall" and d.args and isinstance(d.args[0], ast.Constant)):
+                        out[node.name] = d.args[0].value
     return out
 
 
@@ -62,7 +65,8 @@ def test_committed_list_consistent_with_tests():
     for f in sorted((REPO / "tests").glob("test_*.py")):
         for func, rid in _marker_ids(f).items():
             assert rid in sf.open_ids | sf.met_ids, f"{f.name}::{func} names unknown row '{rid}'"
-            assert f"tests/{f.name}::{func}" in sf.tests_of(rid), f"row '{rid}' does not name {f.name}::{func}"
+            named = {t.split("[")[0] for t in sf.tests_of(rid)}      # a row may name one parameter
+            assert f"tests/{f.name}::{func}" in named, f"row '{rid}' does not name {f.name}::{func}"
     assert all(r.command and r.asked and r.measured for r in sf.rows)
 
 

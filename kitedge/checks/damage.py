@@ -86,10 +86,10 @@ class Conn:
     pins: dict[int, set[str]] = field(default_factory=dict)  # node -> pin names on it
     gates: list[tuple[int, int, int]] = field(default_factory=list)  # (poly node, sd a, sd b)
 
-    def neighbours(self, skip: tuple[int, int] | None = None) -> dict[int, set[int]]:
+    def neighbours(self, without: tuple[int, int] | None = None) -> dict[int, set[int]]:
         adj: dict[int, set[int]] = {i: set() for i in range(len(self.nodes))}
         for a, b in self.joins:
-            if (a, b) != skip:
+            if (a, b) != without:
                 adj[a].add(b)
                 adj[b].add(a)
         return adj
@@ -116,7 +116,7 @@ class Conn:
         terminal: [((lower, upper), side of lower, side of upper)]."""
         out = []
         for key in self.joins:
-            adj = self.neighbours(skip=key)
+            adj = self.neighbours(without=key)
             a = self.component(key[0], adj)
             if key[1] in a:
                 continue

@@ -134,11 +134,11 @@ full table [`reports/kit_compare.md`](reports/kit_compare.md) (`make kitcompare`
   the committed Liberty text with a full regeneration from the extracted netlists
   (`python -m kitedge.views.liberty --out DIR`, both corners, number by number at the
   printed significant digits; tolerance in `tests/test_liberty.py`), and re-simulate each
-  cell's key arc within 10 % of the committed tables at every corner with a file in `lib/`
+  cell's key arc within the tolerance of `tests/test_liberty.py` against the committed tables at every corner with a file in `lib/`
   (`python -m kitedge.checks.resim`): every point of the first-input or clock->Q 5x5
   tables, the setup/hold tables of the sequential cells, DCGEN's DC pulse start, end and
-  width. Corners are named as the kit names them (`ss_100C_1v60` = model section `ss`,
-  100 C, 1.60 V: `kitedge.charz.spec.conditions`), and the extracted-netlist-against-Verilog
+  width. Corners are named as the kit names them (`ss_100C_1v60` = model section `ss` at the temperature and supply its name
+  states: `kitedge.charz.spec.conditions`), and the extracted-netlist-against-Verilog
   check runs at each corner's own conditions (`tests/test_extracted_corners.py`).
 - **Repeatable extraction.** Magic writes a cell's parasitic capacitors in an order that
   follows its memory layout, so it changed from run to run; ngspice sums in netlist order,
@@ -148,17 +148,41 @@ full table [`reports/kit_compare.md`](reports/kit_compare.md) (`make kitcompare`
   the LATCHP characterization, every `meas` result identical).
 
 ## Razor II
-**Soft errors (issue 10, item 4).** [`reports/razor_seu.md`](reports/razor_seu.md) (`python -m
-kitedge.checks.razor_seu --report reports/razor_seu.md`; `tests/test_razor_seu.py` runs the
-same bench) strikes latch node N of the extracted RZ2DFF (+ ERRSYNC) at both CI conditions,
-tt 25 C 1.8 V and ss 100 C 1.6 V (those of `ss_100C_1v60`), nominal models, levels and
-sources at the condition's VDD. Measured first at each condition, not typed in: the instant
-DC re-enables the detector (DC 90 %) and the unity-gain levels V_IL / V_IH of the gate
-reading N (the storage inverter, found in the netlist; its transfer curve swept with N
-forced). Strike times near re-enable are offsets from the measured instant and node names
-come from `razor_mc.PROBES`, so the bench runs unchanged on redesigned cells.
+**The cells (issue 10 redesign).** Where the energy went before (measured by issue 10 on the
+earlier cells): the clock, not the detector. So:
+- **RZ2DFFS**: one local clock inverter instead of a two-inverter buffer (the transmission
+  gate's nfet and the keeper's pfet take CLK itself); the DC pin loads only the footer and
+  a narrower precharge pfet; Q stays driven from X2, behind the detector's delay chain. The
+  pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
+  stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
+- **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF:
+  DC = NAND(CLK, S2) with two delay stages slow only on the edge that times the pulse,
+  starved by always-on long devices whose gates never switch (one poly finger cut in the
+  band holds both), instead of long-L inverters that loaded the clock and burned crowbar
+  current. The starving devices are sized for their mismatch: they set the spread of the
+  DC pulse end, and so the false-error margin in sigmas.
+- A consequence of the single clock inverter, measured in the Liberty's window hold: with
+  a slow clock edge the keeper engages as CLK starts to fall, so the window closes earlier
+  than CLK's mid-swing point by up to half the clock ramp.
+- Figures, each with its command: Monte Carlo at the four CI conditions, window, guards and
+  margin in [`reports/razor_mc.md`](reports/razor_mc.md) (`make mc`, `make mc-long`); energy
+  per block, the bank's clock energy per bit against `dfxtp_1` (both extracted) and
+  transistor counts against the paper's in [`reports/razor_bank.md`](reports/razor_bank.md)
+  (`make bank`); the voltage sweep in [`reports/razor_vsweep.md`](reports/razor_vsweep.md)
+  (`make vsweep`); soft errors below. The figures not met (energy against our DFF, bank
+  energy per bit, the window in FO4, the guarded window at the Liberty's slow corner, CLK->Q,
+  the soft-error criterion and sensitivity) are rows of `shortfall.yaml`.
+
+**Soft errors (issue 10, item 4).** [`reports/razor_seu.md`](reports/razor_seu.md) (`make
+seu`; `tests/test_razor_seu.py` runs the same bench) strikes latch node N of the extracted
+RZ2DFF (+ ERRSYNC) at both CI conditions of the Liberty's corners (typical, and the slow
+corner's temperature and supply), nominal models, levels and sources at the condition's
+VDD. Measured first at each condition, not typed in: the instant DC re-enables the
+detector and the unity-gain levels V_IL / V_IH of the gate reading N (the storage inverter,
+found in the netlist; its transfer curve swept with N forced). Strike times near re-enable
+are offsets from the measured instant and node names come from `razor_mc.PROBES`.
 - **Criterion** (the paper's, made precise): every strike raises ERR_OUT, or leaves N
-  beyond V_IL / V_IH when DC reaches 90 % on re-enable and Q correct, over the strike grid
+  beyond V_IL / V_IH when DC is back up on re-enable and Q correct, over the strike grid
   (charges, polarities, stored values, times from DC low to just before the next rise)
   and the fine sweep around re-enable. `test_seu_criterion` states it; while strikes just
   before re-enable fail it, it carries the shortfall row `seu-criterion` (counts in the
@@ -169,16 +193,15 @@ come from `razor_mc.PROBES`, so the bench runs unchanged on redesigned cells.
   `test_seu_detector_as_sensitive_as_latch`, shortfall row `seu-sensitivity` while unmet.
 - **Kept: no strike leaves Q wrong without ERR_OUT.** Q is driven from X2 on the
   detector's delay chain (it used to be driven from NB: a strike just before the rise
-  turned Q wrong before the flag reached ERRSYNC). A dense sweep of the last 0.3 ns before
-  the rise: [`reports/razor_seu_edge.md`](reports/razor_seu_edge.md) (command in its header).
+  turned Q wrong before the flag reached ERRSYNC). A dense sweep just before the rise:
+  [`reports/razor_seu_edge.md`](reports/razor_seu_edge.md) (command in its header).
 - Damaged cases in the tests: Q wired from NB again (Q wrong without a flag, caught), the
   detector's flag disabled (the opaque-phase strikes the cell flags then fail the
-  criterion), and levels that are not the transfer curve's unity-gain points (rail
-  10 % / 90 %, the switching threshold, swapped: rejected).
+  criterion), and levels that are not the transfer curve's unity-gain points (fixed
+  fractions of the rail, the switching threshold, swapped: rejected).
 
-See `reports/razor_mc.md` for the design, the timing contract (window from DC rising
-to CLK falling; the borrowing region; the hold constraint that short paths exceed the
-CLK high time), and the Monte Carlo over `tt_mm`/`ss_mm` (`make mc`, `make mc-long`).
+The timing contract (window from DC rising to CLK falling; the borrowing region; the hold
+constraint that short paths exceed the CLK high time) is in `reports/razor_mc.md`.
 
 ## Checks and what each proves
 - `make rules`: each rule-table entry drawn at its value (clean) and one grid step under

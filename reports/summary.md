@@ -24,12 +24,12 @@ Source: lib/kitedge_*.lib (`make views`; CLK->Q at 0.1 ns clock slew and 5 fF, r
 |---|---|
 | CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 396 / 317 against 270 / 259 |
 | CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 608 / 471 against 408 / 386 |
-| soft errors, 10 strike times (razor_seu.md), tt | 200 strikes: detected 14, benign 182, UNDETECTED 4 |
-| soft errors, 10 strike times (razor_seu.md), ss | 200 strikes: detected 12, benign 187, UNDETECTED 1 |
-| soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), tt | 260 strikes: detected 29, benign 231, UNDETECTED 0 |
-| soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), ss | 260 strikes: detected 23, benign 237, UNDETECTED 0 |
-| soft errors, around DC re-enable (razor_seu_reenable.md), tt | 160 strikes: detected 16, benign 126, UNDETECTED 18 |
-| soft errors, around DC re-enable (razor_seu_reenable.md), ss | 160 strikes: detected 15, benign 121, UNDETECTED 24 |
+| soft errors (razor_seu.md), tt 25 C 1.8 V, grid | 200 strikes: detected 15, benign 184, UNDETECTED 1 |
+| soft errors (razor_seu.md), tt 25 C 1.8 V, fine | 160 strikes: detected 22, benign 132, UNDETECTED 6 |
+| soft errors (razor_seu.md), ss 100 C 1.6 V, grid | 200 strikes: detected 17, benign 180, UNDETECTED 3 |
+| soft errors (razor_seu.md), ss 100 C 1.6 V, fine | 160 strikes: detected 29, benign 121, UNDETECTED 10 |
+| soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), tt 25 C 1.8 V, sweep | 260 strikes: detected 29, benign 231, UNDETECTED 0 |
+| soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), ss 100 C 1.6 V, sweep | 260 strikes: detected 20, benign 240, UNDETECTED 0 |
 
 ## Rule table
 
