@@ -13,11 +13,11 @@ XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * stage 1, CKN -> S1: slow rise (pull-up starved by XMP2)
 XMN1 S1 CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP1 S1 CKN SP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP2 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=1.0
+XMP2 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=1.15
 * stage 2, S1 -> S2: slow fall (pull-down starved by XMN2)
 XMP3 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN3 S2 S1 SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN2 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=1.0
+XMN2 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=1.15
 * DC = NAND(CLK, S2), one finger
 XMN4 DC CLK P1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN5 P1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

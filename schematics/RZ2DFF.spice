@@ -19,11 +19,11 @@ XMP22 DCKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * stage 1, CKN -> S1: slow rise (pull-up starved by XMP2)
 XMN23 S1 DCKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP23 S1 DCKN SP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=1.0
+XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=1.15
 * stage 2, S1 -> S2: slow fall (pull-down starved by XMN2)
 XMP25 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN24 S2 S1 SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=1.0
+XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=1.15
 * DC = NAND(CLK, S2), one finger
 XMN26 DC CLK DP1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN27 DP1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
