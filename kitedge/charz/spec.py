@@ -64,7 +64,7 @@ RZ_HIGH = 1.25
 # (Magic-extracted with parasitics) at DC_SLEW clock slew and DC_LOAD, interpolated from
 # its CLK->DC tables (tests/test_liberty.py holds these figures to DCGEN's Liberty).
 DC_LOAD = 0.020        # pF: eight RZ2DFFS DC pins (about 2.2 fF each) and their wiring
-DC_PULSE = {"tt_025C_1v80": (0.069, 0.468), "ss_100C_1v60": (0.105, 0.762)}
+DC_PULSE = {"tt_025C_1v80": (0.069, 0.493), "ss_100C_1v60": (0.105, 0.794)}
 DC_SLEW = 0.05
 
 
