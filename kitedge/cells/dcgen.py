@@ -31,6 +31,7 @@ import math
 from ..rules import RULES
 from ..template import SITE, box, frame, label, pin_x, pin_y
 from .or4 import npc_close
+from .xor2 import cut_poly
 from .route import LI_W, li_box, li_h, li_v, pin, poly_contact
 from .stack import (CS, END, GSP, PAD_CLR, PAD_EDGE, YN0, YP1, Gate, centre_x0, draw, mid_rows,
                     r6, sch, sites_for, stack_length)
@@ -207,7 +208,7 @@ def _build(layout, name, sch_name, extra):
     cut0 = r6(y_nt + c + EPE)
     cut1 = r6(y_pt - c - EPE)
     assert cut1 - cut0 >= PS - 1e-9, "starving column: no room for the poly cut"
-    _erase_poly(cell, gx0, cut0, gx1, cut1)
+    cut_poly(cell, gx0, cut0, gx1, cut1)
     xn = r6(gx1 - c - RULES["licon.enc_poly"])          # lower pad near d2, upper near d1
     xp = r6(gx0 + c + RULES["licon.enc_poly"])
     poly_contact(cell, xn, y_nt, gx0, gx1, li="h")
@@ -219,12 +220,3 @@ def _build(layout, name, sch_name, extra):
     assert d3 + c <= w
     npc_close(cell)
     return cell
-
-
-def _erase_poly(cell, x0, y0, x1, y1):
-    import klayout.db as db
-    ly = cell.layout()
-    li = ly.layer(*RULES.layer("poly"))
-    reg = db.Region(cell.shapes(li)) - db.Region(db.DBox(x0, y0, x1, y1).to_itype(ly.dbu))
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(reg.merged())
