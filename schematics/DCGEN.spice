@@ -38,4 +38,12 @@ XMP4 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP5 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
 XMP6 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMP7 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+* Wiring load the delay is designed on (pre-layout estimate, not a device): the two
+* stages are starved, so their delay is their current into the load of S1 and S2, most of
+* which is the nodes' wiring and junctions. Without it this netlist's DC pulse would end
+* before the detector's response (measured); the extracted cell carries the real load.
+* LVS compares devices only: kitedge.checks.lvs drops C elements from the schematic (an
+* lvs-style extraction holds no capacitor).
+CS1 S1 VGND 2f
+CS2 S2 VGND 2f
 .ends

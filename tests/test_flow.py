@@ -134,13 +134,14 @@ def test_razor_insertion_rz2dff(res):
 
 def test_razor_insertion_rz2dffs_dcgen_fanout(res):
     c = run_of(res, "kitedge_rz2dffs")["cells"]
-    assert c.get("kitedge_RZ2DFFS") == 9 and c.get("kitedge_DCGEN") == 3 and c.get("kitedge_ERRSYNC") == 1
+    # nine flops, one DCGEN per group of up to eight (its designed fan-out): two groups
+    assert c.get("kitedge_RZ2DFFS") == 9 and c.get("kitedge_DCGEN") == 2 and c.get("kitedge_ERRSYNC") == 1
     v = _netlist("kitedge_rz2dffs")
     dc = re.findall(r"kitedge_DCGEN\s+\S+\s*\((.*?)\);", v, re.S)
     nets = [re.search(r"\.DC\(([^()]*)\)", x).group(1).strip() for x in dc]
     for n in nets:
         sinks = re.findall(r"kitedge_RZ2DFFS\s+\S+\s*\([^;]*?\.DC\(" + re.escape(n) + r"\)", v, re.S)
-        assert 1 <= len(sinks) <= 4, (n, len(sinks))
+        assert 1 <= len(sinks) <= 8, (n, len(sinks))
 
 
 def test_every_library_cell_used(res):

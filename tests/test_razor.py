@@ -23,7 +23,7 @@ from kitedge.tools import BUILD, REPO, ToolError
 SCH = REPO / "schematics"
 CASES = REPO / "tests" / "cases" / "razor"
 CELLS = ["RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"]
-DEVICES = {"RZ2DFF": 46, "RZ2DFFS": 32, "DCGEN": 14, "ERRSYNC": 22}
+DEVICES = {"RZ2DFF": 42, "RZ2DFFS": 30, "DCGEN": 16, "ERRSYNC": 22}
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}
 DEV_RE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([\d.]+)\s+l=([\d.]+)\s*$",
@@ -38,7 +38,11 @@ def test_razor_static(cell):
     st = STIMULI[cell]
     assert logic_equiv.subckt_ports(path, f"kitedge_{cell}") == \
         [*st.inputs, *st.outputs, "VPWR", "VGND", "VPB", "VNB"]
-    devs = [ln for ln in text.splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
+    lines = [ln for ln in text.splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
+    # wiring-load annotations: only on the DC generator's starved nodes, to VGND
+    loads = [ln.split() for ln in lines if ln[0] in "Cc"]
+    assert all(c[1] in ("S1", "S2") and c[2] == "VGND" for c in loads), loads
+    devs = [ln for ln in lines if ln[0] not in "Cc"]
     assert len(devs) == DEVICES[cell] == razor_mc.transistor_count(path)
     for ln in devs:
         m = DEV_RE.match(ln)
@@ -53,7 +57,8 @@ def test_razor_static(cell):
             assert b == "VPB" and w >= 0.42, ln
         if model.endswith("_hvt"):
             assert re.search(r"^\*.*hvt", text, re.M | re.I)
-        assert g not in ("VPWR", "VGND"), ln
+        # a gate on a rail only for the DC generator's starving devices (always on, long)
+        assert g not in ("VPWR", "VGND") or (l >= 0.3 and g == ("VPWR" if "nfet" in model else "VGND")), ln
 
 
 @pytest.mark.parametrize("cell", CELLS)

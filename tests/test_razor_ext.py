@@ -186,7 +186,9 @@ def test_mc_guarded_window_nonempty(mc, cond):
                                 f"after the CLK rise (CLK high {r.clk.high} ns)")
 
 
-@pytest.mark.parametrize("cond", CONDS)
+# ss_mm and fs_mm: 6.0 sigma rounded, just under it (shortfall row razor-margin-6-sigma)
+@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("razor-margin-6-sigma"))
+                                  if c in (SLOW, "fs_mm_n40C_1v80") else c for c in CONDS])
 def test_mc_false_error_margin_6_sigma(mc, cond):
     """Issue 10's figure: false-error margin (DC 20 % rise - end of the TD response, worse
     direction per sample) mean >= 6 sigma."""

@@ -10,6 +10,7 @@ top circuit counts as a pin error too.
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,9 +41,17 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     for p in (out, js):
         p.unlink(missing_ok=True)
     setup = pdk_file("libs.tech/netgen/sky130A_setup.tcl")
+    # a hand schematic may annotate a net with its designed wiring load (a C element, e.g.
+    # the DC generator's starved nodes); an lvs-style extraction holds no capacitor, so the
+    # compare is on devices: C elements are dropped from a copy of the schematic
+    sch = Path(schematic_spice).resolve()
+    text = sch.read_text()
+    if re.search(r"^C\S*\s", text, re.M):
+        sch = work / f"{sch.stem}.devices.spice"
+        sch.write_text(re.sub(r"^C\S*\s.*\n", "", text, flags=re.M))
     cp = subprocess.run([tool("netgen"), "-batch", "lvs",
                          f"{Path(layout_spice).resolve()} {layout_cell}",
-                         f"{Path(schematic_spice).resolve()} {schematic_cell}",
+                         f"{sch} {schematic_cell}",
                          str(setup), str(out), "-json"],
                         cwd=work, capture_output=True, text=True, timeout=600)
     if not out.exists():

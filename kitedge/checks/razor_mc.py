@@ -162,11 +162,11 @@ LOAD_ERR_FF = 2.0     # wiring / OR-tree input on ERR besides ERRSYNC
 #   dc: detection clock; n, nb: latch node and storage-inverter output;
 #   td_end_r / td_end_f: the node that falls through 20 % VDD when the detector's response
 #   to N rising / falling ends (the late gate of the pulse stack that conducts).
-PROBES = {"dc": "dc", "n": "n", "nb": "nb", "td_end_r": "x2", "td_end_f": "x3"}
+PROBES = {"dc": "dc", "n": "n", "nb": "nb", "td_end_r": "x2", "td_end_f": "x3", "q_src": "x2"}
 # Blocks of the RZ2DFF hand schematic for the per-block energy split (razor_bank): every
 # device goes to the block of the first of its drain/source nets listed here.
 BLOCKS = {
-    "DC generator": ("DCKN", "S1", "S2", "DC", "DP1", "DP2"),
+    "DC generator": ("DCKN", "S1", "S2", "SP", "SN", "DC", "DP1", "DP2"),
     "local clock buffer": ("CKN", "CK"),
     "latch": ("N", "NB", "F1", "F2"),
     "detector": ("X1", "X2", "X3", "P1", "P2", "FT", "DYN", "K"),

@@ -171,7 +171,7 @@ def q_from_nb(netlist: Path, out: Path, probes: dict | None = None) -> Path:
     """Damaged copy: the Q inverter's gates moved from X2 back to NB (the design before
     the SEU fix). The sweep must then report Q wrong with no flag before the CLK rise."""
     p = probes or R.PROBES
-    x2, nb = p["x2"].lower(), p["nb"]
+    x2, nb = p["q_src"].lower(), p["nb"]
     lines = Path(netlist).read_text().replace("\n+", " ").splitlines()
     n = 0
     for i, ln in enumerate(lines):

@@ -20,11 +20,11 @@ XMP22 DCKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * stage 1, CKN -> S1: slow rise (pull-up starved by XMP2)
 XMN23 S1 DCKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP23 S1 DCKN SP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.6
+XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=1.15
 * stage 2, S1 -> S2: slow fall (pull-down starved by XMN2)
 XMP25 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN24 S2 S1 SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6
+XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=1.15
 * DC = NAND(CLK, S2), one finger
 XMN26 DC CLK DP1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN27 DP1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -60,12 +60,12 @@ XMP12 X2 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN13 X3 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP13 X3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * TD pulse stacks DYN -> FT: (N, X2) for N rising, (NB, X3) for N falling
-XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
-XMN18 FT VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN18 FT VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMP14 DYN VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * keeper inverter DYN -> K (K = error, internal only: regeneration does not wait for the
 * ERR output load) and full keeper: pfet (gate K) holds DYN high, nfet (gate K, through
@@ -77,4 +77,12 @@ XMN20 DYN K FT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ERR output inverter DYN -> ERR
 XMN21 ERR DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP17 ERR DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* Wiring load the delay is designed on (pre-layout estimate, not a device): the two
+* stages are starved, so their delay is their current into the load of S1 and S2, most of
+* which is the nodes' wiring and junctions. Without it this netlist's DC pulse would end
+* before the detector's response (measured); the extracted cell carries the real load.
+* LVS compares devices only: kitedge.checks.lvs drops C elements from the schematic (an
+* lvs-style extraction holds no capacitor).
+CS1 S1 VGND 2f
+CS2 S2 VGND 2f
 .ends

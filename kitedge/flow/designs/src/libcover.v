@@ -2,7 +2,8 @@
 // library cell at least once (tests/test_flow.py checks the union of the routed netlists).
 //   LATCHP / LATCHN  from RTL latches (platform/cells_latch.v)
 //   TIEHI / TIELO    from constant outputs (Yosys hilomap)
-//   INV_X1/X2/X4, BUF_X2, DLYBUF, NAND2, NOR2, XOR2, OR4: explicit instances keep_*,
+//   INV_X1/X2/X4, BUF_X2, DLYBUF, NAND2, NOR2, XOR2, OR4, AND3 (the one complex gate the
+//   designs' synthesis did not pick): explicit instances keep_*,
 //   dont_touch from floorplan on (designs/src/cover_keep.tcl), so that buffer removal
 //   and resizing leave them as drawn here.
 module libcover (
@@ -22,7 +23,7 @@ module libcover (
     assign hi = 1'b1;
     assign lo = 1'b0;
 
-    wire n1, n2, n3, b1, b2, x1, a1, o1, o2;
+    wire n1, n2, n3, b1, b2, x1, a1, o1, o2, o3;
     kitedge_INV_X1 keep_inv1 (.A(r[0]), .Y(n1));
     kitedge_INV_X2 keep_inv2 (.A(n1), .Y(n2));
     kitedge_INV_X4 keep_inv4 (.A(n2), .Y(n3));
@@ -32,7 +33,8 @@ module libcover (
     kitedge_NAND2  keep_nand (.A(x1), .B(r[2]), .Y(a1));
     kitedge_NOR2   keep_nor  (.A(a1), .B(r[3]), .Y(o1));
     kitedge_OR4    keep_or4  (.A(o1), .B(lp[0]), .C(ln[1]), .D(en), .X(o2));
+    kitedge_AND3   keep_and3 (.A(o2), .B(lp[2]), .C(ln[3]), .X(o3));
     reg zr;
-    always @(posedge clk) zr <= o2;
+    always @(posedge clk) zr <= o3;
     assign z = zr;
 endmodule
