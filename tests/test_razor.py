@@ -109,7 +109,9 @@ def test_energy_split_assigns_every_supply_device():
     out, ports = razor_bank.split_supplies(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF",
                                            BUILD / "razor" / "RZ2DFF_split.spice")
     body = [ln.split() for ln in out.read_text().splitlines() if ln.startswith("X")]
-    assert body and not [t[0] for t in body if {"VPWR", "VPB"} & set(t[1:5])]
+    # drain, source and body terminals (a gate on VPWR, the DC generator's starving nfet,
+    # draws no supply current and stays)
+    assert body and not [t[0] for t in body if {"VPWR", "VPB"} & {t[1], t[3], t[4]}]
     used = {t for ln in body for t in ln[1:5] if t.startswith("VPWR_")}
     assert used == set(ports.values())
     damaged = {k: tuple(n for n in v if n != "ERR") for k, v in razor_mc.BLOCKS.items()}

@@ -44,9 +44,9 @@ Source: reports/block.md (`make block`), where every row and the designs are des
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| cell area (um², incl. taps, excl. fill) | 4528.7 | 4511.8 | 1416.4 | 844.6 |
-| wirelength (um) | 5380 | 5580 | 1456 | 612 |
-| WNS tt_025C_1v80 (ns) | 0.589 | 0.818 | 0.982 | 3.443 |
-| WNS ss_100C_1v60 (ns) | -1.534 | -1.252 | -3.689 | 2.790 |
+| cell area (um², incl. taps, excl. fill) | 4121.4 | 3881.2 | 1416.4 | 853.9 |
+| wirelength (um) | 4906 | 4939 | 1456 | 549 |
+| WNS tt_025C_1v80 (ns) | 0.361 | 0.569 | 0.982 | 3.447 |
+| WNS ss_100C_1v60 (ns) | -2.004 | -1.677 | -3.689 | 2.690 |
 | netgen LVS | match | match | — | match |
 
