@@ -6,7 +6,7 @@ measured going from 0.1 s to 26 s), so every simulation runs single-threaded.
 
 The shortfall list (shortfall.yaml, kitedge/shortfall.py) is the only way a test may be
 expected to fail: `@pytest.mark.shortfall("<row id>")`.
-- row in `rows`: the test must fail by an assertion (shown as xfailed, naming the row);
+- row in `rows`: the test must fail by an assertion (shown as xfailed, naming the shortfall row);
   if it passes, it is reported FAILED until the row is moved to `met`; an error other
   than an assertion stays an error (a broken test is not a shortfall);
 - row in `met`: the marker changes nothing, the test must pass;
@@ -118,8 +118,8 @@ def pytest_runtest_makereport(item, call):
 def _record(config, report):
     t = config._kitedge_tests.setdefault(report.nodeid, {"seconds": 0.0, "outcome": "passed"})
     t["seconds"] = round(t["seconds"] + report.duration, 2)
-    if getattr(report, "wasxfail", None):
-        t["outcome"] = "xfailed"
+    if getattr(report, "wasxfail", None):      # a shortfall row's expected failure
+        t["outcome"] = "xfailed"           # (shortfall marker)
     elif report.failed:
         t["outcome"] = "failed" if report.when == "call" else "error"
 
