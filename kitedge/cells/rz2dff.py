@@ -1,14 +1,13 @@
-"""RZ2DFF: Razor II flip-flop with its own DC generator = kitedge_RZ2DFFS + kitedge_DCGEN,
-abutted (RZ2DFFS left, DCGEN right) in one frame and flattened.
-
-One DC generator design serves both the shared-DC flop (RZ2DFFS, one DCGEN per group)
-and this self-contained flop. Internal wiring:
-  * DC: RZ2DFFS's DC column leaves on li1 at the right edge on DCGEN's DC pin row, so
-    one li1 line joins them (plain label DC, no pin);
-  * CLK: the RZ2DFFS CLK pin is at its left end, DCGEN's in its middle, with the latch,
-    the TD and DCGEN's NAND in between on li1 / met1: one met2 bridge (mcon + via at
-    both pins, met2 along the bottom then up at DCGEN's pin). DCGEN's CLK pin shape and
-    label are removed (one CLK pin).
+"""RZ2DFF: Razor II flip-flop with its own DC generator = kitedge_RZ2DFFS + the one-flop
+generator block DCGEN_X1 (kitedge/cells/dcgen.py drawn from schematics/DCGEN_X1.spice: the
+circuit of kitedge_DCGEN with one minimum NAND finger), abutted (RZ2DFFS left, DCGEN_X1
+right) in one frame and flattened. Internal wiring:
+  * DC: RZ2DFFS's DC column leaves on li1 at the right edge on the generator's DC pin row,
+    so one li1 line joins them (plain label DC, no pin);
+  * CLK: the RZ2DFFS CLK pin is near its left end (on its clock inverter's gate), the
+    generator's in its middle, with the latch, the TD and the NAND in between on li1 /
+    met1: one met2 bridge (mcon + via at both pins, met2 along the pin row then to the
+    generator's pin). The generator's CLK pin shape and label are removed (one CLK pin).
 Pins: D, CLK, Q, ERR (li1) and the rails / bodies of the frame.
 """
 from __future__ import annotations
