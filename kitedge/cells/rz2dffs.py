@@ -49,8 +49,6 @@ PAD_H = CS + 2 * R["licon.enc_poly_end"]          # poly landing height
 PAD_X = CS + 2 * R["licon.enc_poly"]              # poly landing width
 # met1 row pitch that keeps met1.space between two mcon landings (CS + 2 M1E tall)
 M1_ROW = r6(CS + 2 * M1E + M1S)
-# n strip width the TD's row plan is drawn above (see build: y_ft)
-TD_ROW_W = 1.0
 
 
 def sn(v):
@@ -175,10 +173,7 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xe, _ = g.band_pad("E", "low", -SHIFT, "y")     # Q inverter gate: X2, on met1 below
 
     # ------------------------------------------------ TD rows (li1 / met1 centres)
-    # FT row: li.space over the stack strips' li1. The rows above it (X1/X2 chain, K, the
-    # met1 staircase X3 < X2 < NB < N, DYN) are planned for stack strips up to TD_ROW_W
-    # wide and stay there for narrower stacks (the pads' npc and li1 clearances hold).
-    y_ft = sn(YN0 + max(d["XMN14"][0], TD_ROW_W) + 0.005 + LIS + LI_W / 2)
+    y_ft = sn(YN0 + d["XMN14"][0] + 0.005 + LIS + LI_W / 2)   # FT row: li.space over the stack strips' li1
     y_c = r6(y_ft + LI_W + LIS)                   # X1 / X2 li1 row of the chain, K row
     y_x3 = y_c                                    # met1 rows: X3, X2, NB, N (mcon landings at met1.space)
     y_x2 = r6(y_x3 + M1_ROW)

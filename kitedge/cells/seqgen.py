@@ -416,10 +416,7 @@ class Gen:
                  (xin - CS / 2, self.y_bot - LIE, xin + CS / 2, self.y_bot + CS + LIE))
         x1 = self.top_pad(c1, SHIFT)
         self.x1_pads.append(x1)
-        # X1 from the p strip of s0 up to the line
-        self.li_v(st0["xc"], st0["pli"][1] - CS, self.y_top + CS)
-        self.mcon(st0["xc"], self.y_top, "x")
-        self.x1_pads.append(st0["xc"])
+        self._x1_riser(st0)
         # X2 from the n strip of s2 down to the line
         self.li_v(st2["xc"], self.y_bot, st2["nli"][0] + CS)
         self.mcon(st2["xc"], self.y_bot, "x")
@@ -442,10 +439,14 @@ class Gen:
         xp, yp = self.band_pad(c0, "low", SHIFT, "y")
         pad = (xp - CS / 2, yp - LIE, xp + CS / 2, yp + CS + LIE)
         px, py = self.pin(pin_net, xp, yp + CS / 2, pad)
+        self._x1_riser(st0)
+        return px, py
+
+    def _x1_riser(self, st0):
+        """X1 (the first clock inverter's output) from the p strip of s0 up to its line."""
         self.li_v(st0["xc"], st0["pli"][1] - CS, self.y_top + CS)
         self.mcon(st0["xc"], self.y_top, "x")
         self.x1_pads.append(st0["xc"])
-        return px, py
 
     def clock_lines(self):
         xs = self.x1_pads
