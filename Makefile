@@ -31,6 +31,9 @@ PY      := $(VENV)/bin/python
 # exported variables into $(shell)), so JOBS would always be 1
 JOBS    ?= $(shell getconf _NPROCESSORS_ONLN)
 export JOBS
+# the kit variant under $PDK_ROOT (kitedge.tools.pdk); `make ... PDK=<name>` to choose another
+PDK     ?= sky130A
+export PDK
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1   # one ngspice thread per job: make -j and pytest -n supply the parallelism
 # each capability records its wall and CPU time in build/times/<target>.json (`make times` tables them)

@@ -14,18 +14,35 @@ class ToolError(RuntimeError):
     pass
 
 
+# The kit variant under $PDK_ROOT: the `PDK` variable of the environment (or of make), as
+# the kit's installers and OpenROAD-flow-scripts name it; sky130A when unset. The rule
+# table is SKY130's, so a variant is a SKY130 one; a name that is not a folder of
+# $PDK_ROOT stops every command with one line naming it.
+DEFAULT_PDK = "sky130A"
+
+
+def pdk() -> str:
+    return os.environ.get("PDK") or DEFAULT_PDK
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ToolError("PDK_ROOT is not set: point it at the folder holding sky130A")
-    p = Path(root) / "sky130A"
-    if not p.is_dir():
-        raise ToolError(f"PDK_ROOT={root} holds no sky130A folder")
+        raise ToolError(f"PDK_ROOT is not set: point it at the folder holding {pdk()}")
+    if not (Path(root) / pdk()).is_dir():
+        raise ToolError(f"PDK_ROOT={root} holds no {pdk()} folder (the kit variant, PDK={pdk()})")
     return Path(root)
 
 
+def pdk_dir() -> Path:
+    """$PDK_ROOT/<variant>."""
+    return pdk_root() / pdk()
+
+
 def pdk_file(rel: str) -> Path:
-    p = pdk_root() / "sky130A" / rel
+    """A file of the kit variant; "{pdk}" in `rel` stands for the variant's name, as in
+    the kit's own file names (libs.tech/magic/{pdk}.magicrc)."""
+    p = pdk_dir() / rel.replace("{pdk}", pdk())
     if not p.exists():
         raise ToolError(f"kit file missing: {p}")
     return p

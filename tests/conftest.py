@@ -17,11 +17,24 @@ The list is printed at the end of every session (also when it is empty).
 """
 import os
 import time
+from pathlib import Path
 
 os.environ["OMP_NUM_THREADS"] = "1"
 
+# One run folder per worker: every test writes under build/pytest/<worker>/ (xdist's worker
+# id, "main" without xdist), so no two tests running at the same time share a folder (two
+# modules once extracted the same cell into one build/signoff/<cell>/ext at once). Set
+# before kitedge is imported: kitedge.tools.BUILD and every tool the tests start (make,
+# ORFS, Magic) read it from the environment.
+# The xdist controller runs no test: pytest_configure gives it back the folder it was
+# started with, so its workers (started after that) each add their own id to that folder.
+# A pytest session that a test starts nests under that test's worker folder.
+WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
+BUILD_GIVEN = os.environ.get("KITEDGE_BUILD")
+os.environ["KITEDGE_BUILD"] = str(Path(BUILD_GIVEN or Path(__file__).resolve().parent.parent / "build")
+                                  / "pytest" / WORKER)
+
 import json  # noqa: E402
-from pathlib import Path  # noqa: E402
 
 import pytest  # noqa: E402
 
@@ -40,6 +53,11 @@ PROBLEM = pytest.StashKey[str]()
 
 
 def pytest_configure(config):
+    if not hasattr(config, "workerinput") and getattr(config.option, "numprocesses", None):
+        if BUILD_GIVEN is None:                 # the xdist controller (see WORKER above)
+            del os.environ["KITEDGE_BUILD"]
+        else:
+            os.environ["KITEDGE_BUILD"] = BUILD_GIVEN
     config.addinivalue_line("markers", "shortfall(row_id): asserts a figure of the shortfall list "
                             "(shortfall.yaml); expected to fail while the row is open")
     try:

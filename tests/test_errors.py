@@ -1,5 +1,6 @@
 """Bad input gets a clear error naming what is wrong, and leaves nothing half-written."""
 import os
+import re
 import subprocess
 import sys
 
@@ -80,6 +81,39 @@ def _one_line(cp, what):
 def test_entry_point_without_pdk_root(mod, args, tmp_path):
     cp = _run(mod, args, tmp_path, _drop=("PDK_ROOT",))
     _one_line(cp, "PDK_ROOT is not set")
+
+
+@pytest.mark.parametrize("mod,args", NEEDS_PDK, ids=[m.rsplit(".", 1)[1] for m, _ in NEEDS_PDK])
+def test_entry_point_with_a_wrong_kit(mod, args, tmp_path):
+    """The kit variant is a parameter (PDK, default sky130A): a name that is not a kit of
+    $PDK_ROOT stops every command with one line naming it."""
+    cp = _run(mod, args, tmp_path, PDK="nokit")
+    _one_line(cp, "holds no nokit folder")
+
+
+def test_kit_variant_default_and_parameter(monkeypatch):
+    from kitedge import tools
+    monkeypatch.delenv("PDK", raising=False)
+    assert tools.pdk() == "sky130A" and tools.pdk_file("libs.tech/magic/{pdk}.magicrc").name == "sky130A.magicrc"
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(ToolError, match="holds no nokit folder"):
+        tools.pdk_file("libs.tech/magic/{pdk}.magicrc")
+
+
+def test_no_file_names_a_kit_not_installed():
+    """Every SKY130 variant name (sky130 + one capital letter) in the repository is a kit
+    installed under $PDK_ROOT; a made-up one in a test is `nokit`."""
+    from kitedge.tools import pdk_root
+    tracked = subprocess.run(["git", "ls-files"], cwd=REPO, capture_output=True, text=True).stdout.split()
+    installed = {d.name for d in pdk_root().iterdir() if d.is_dir()}
+    bad = []
+    for f in tracked:
+        p = REPO / f
+        if p.is_file() and p.suffix not in (".lib", ".lef"):
+            for m in re.finditer(r"\bsky130[A-Z]\b", p.read_text(errors="replace")):
+                if m.group(0) not in installed:
+                    bad.append(f"{f}: {m.group(0)}")
+    assert not bad, bad
 
 
 @pytest.mark.parametrize("mod,args", [("kitedge.checks.signoff", ["INV_X1"]),

@@ -49,7 +49,7 @@ def test_entry_confirmed_by_klayout_deck(results, checker, entry):
 def test_lydrc_runtime_copy_only_switches_feol(tmp_path):
     from kitedge.checks.klayout_deck import lydrc_deck
     from kitedge.tools import pdk_file
-    kit = pdk_file("libs.tech/klayout/drc/sky130A.lydrc").read_text().splitlines()
+    kit = pdk_file("libs.tech/klayout/drc/{pdk}.lydrc").read_text().splitlines()
     ours = lydrc_deck().read_text().splitlines()
     diff = [(a, b) for a, b in zip(kit, ours) if a != b]
     assert len(kit) == len(ours) and diff == [("FEOL    = false # front-end-of-line checks",

@@ -39,7 +39,7 @@ def drc_items(gds: Path, top: str, report: Path) -> list[tuple[str, str, tuple[f
 
 def run_mr(gds: Path, top: str, report: Path) -> None:
     """sky130A_mr.drc (feol, beol, offgrid on) on one cell of gds, writing `report`."""
-    deck = pdk_file("libs.tech/klayout/drc/sky130A_mr.drc")
+    deck = pdk_file("libs.tech/klayout/drc/{pdk}_mr.drc")
     gds, report = Path(gds).resolve(), Path(report).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
@@ -63,12 +63,12 @@ LYDRC_OFF = "FEOL    = false"
 
 def lydrc_deck() -> Path:
     """Run-time copy of sky130A.lydrc with FEOL on (nothing else changed)."""
-    src = pdk_file("libs.tech/klayout/drc/sky130A.lydrc")
+    src = pdk_file("libs.tech/klayout/drc/{pdk}.lydrc")
     text = src.read_text()
     if text.count(LYDRC_OFF) != 1:
         raise ToolError(f"{src}: expected exactly one '{LYDRC_OFF}' line to switch FEOL on; "
                         "the kit deck changed, update kitedge.checks.klayout_deck")
-    out = BUILD / "klayout" / "sky130A_feol.lydrc"
+    out = BUILD / "klayout" / f"{src.stem}_feol.lydrc"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
     tmp.write_text(text.replace(LYDRC_OFF, "FEOL    = true"))

@@ -40,7 +40,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     js = out.with_suffix(".json")
     for p in (out, js):
         p.unlink(missing_ok=True)
-    setup = pdk_file("libs.tech/netgen/sky130A_setup.tcl")
+    setup = pdk_file("libs.tech/netgen/{pdk}_setup.tcl")
     # a hand schematic may annotate a net with its designed wiring load (a C element, e.g.
     # the DC generator's starved nodes); an lvs-style extraction holds no capacitor, so the
     # compare is on devices: C elements are dropped from a copy of the schematic

@@ -34,7 +34,7 @@ quit -noprompt
 
 
 def run_tcl(script: str, cwd: Path, timeout: int = 600) -> subprocess.CompletedProcess:
-    rc = pdk_file("libs.tech/magic/sky130A.magicrc")
+    rc = pdk_file("libs.tech/magic/{pdk}.magicrc")
     tcl = Path(cwd).resolve() / "run.tcl"
     tcl.write_text(script)
     cp = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],

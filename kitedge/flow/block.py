@@ -41,13 +41,12 @@ from pathlib import Path
 
 from kitedge.checks import klayout_deck, lvs as lvs_mod, magic
 from kitedge.flow import prepare
-from kitedge.tools import BUILD, REPO, ToolError, cli, pdk_root, tool
+from kitedge.tools import BUILD, REPO, ToolError, cli, pdk, pdk_dir, pdk_root, tool
 
 OUT = BUILD / "block"
 FLOW = REPO / "kitedge" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PDK = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"   # main() stops first if unset
-HD_LIB = PDK / "libs.ref/sky130_fd_sc_hd/lib"
+HD_LIB = "libs.ref/sky130_fd_sc_hd/lib"       # in the kit variant (tools.pdk_dir())
 NUM_CORES = int(os.environ.get("NUM_CORES", "2"))
 CLK_PERIOD, CLK_HIGH = 5.0, 1.25          # designs/src/constraint.sdc
 RAZOR_CELLS = ("kitedge_RZ2DFF", "kitedge_RZ2DFFS")
@@ -89,11 +88,12 @@ def run_orfs(run: Run, flops: str, cores: int) -> dict:
     p["work"].mkdir(parents=True)
     cmd = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={FLOW / 'designs' / run.platform / 'config.mk'}",
            f"WORK_HOME={p['work']}", f"NUM_CORES={cores}", f"KITEDGE_FLOPS={flops}",
-           f"KITEDGE_DESIGN={run.design}", f"KITEDGE_RAZOR={run.razor}"]
+           f"KITEDGE_DESIGN={run.design}", f"KITEDGE_RAZOR={run.razor}",
+           f"KITEDGE_BUILD={BUILD.resolve()}"]   # the platform's run-time files and GDS
     t0 = time.time()
     with open(p["work"] / "flow.log", "w") as log:
         rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT,
-                            env={**os.environ, "PDK_ROOT": str(PDK.parent), "TMPDIR": "/tmp"}).returncode
+                            env={**os.environ, "PDK_ROOT": str(pdk_root()), "PDK": pdk(), "TMPDIR": "/tmp"}).returncode
     dt = time.time() - t0
     r = {"rc": rc, "runtime_s": round(dt, 1), "ok": rc == 0 and (p["res"] / "6_final.gds").exists()}
     if not r["ok"]:
@@ -144,7 +144,7 @@ def razor_instances(run: Run) -> dict[str, list[tuple[str, str]]]:
 # -- STA -----------------------------------------------------------------------------
 def libs(platform: str) -> dict[str, Path]:
     if platform == "sky130hd":
-        return {c: HD_LIB / f"sky130_fd_sc_hd__{c}.lib" for c in prepare.CORNERS}
+        return {c: pdk_dir() / HD_LIB / f"sky130_fd_sc_hd__{c}.lib" for c in prepare.CORNERS}
     mk = (prepare.RUN / "liberty.mk").read_text()
     return {"tt_025C_1v80": Path(re.search(r"KITEDGE_LIB_TT = (\S+)", mk).group(1)),
             "ss_100C_1v60": Path(re.search(r"KITEDGE_LIB_SS = (\S+)", mk).group(1))}

@@ -2,19 +2,21 @@
 # Kit files are used where they lie ($PDK_ROOT, $FLOW_HOME); run-time files come from
 # build/flow/platform/ (made by `python -m kitedge.flow.prepare`).
 KITEDGE_ROOT  ?= $(abspath $(PLATFORM_DIR)/../../..)
-KITEDGE_RUN   ?= $(KITEDGE_ROOT)/build/flow/platform
+KITEDGE_BUILD ?= $(KITEDGE_ROOT)/build
+KITEDGE_RUN   ?= $(KITEDGE_BUILD)/flow/platform
 export PROCESS = 130
 
 #-- Tech / libraries ------------------------------------------------------------
 # layers, vias and rules from the kit's tech LEF; our SITE + cells in one LEF
 # (ORFS reads SC_LEF as one file: site LEF + lib/kitedge.lef concatenated at run time)
-export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+PDK ?= sky130A
+export TECH_LEF = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF   = $(KITEDGE_RUN)/kitedge_merged.lef
 # Liberty: the characterized lib/ files (prepare.py checks that every LEF macro has a cell
 # and writes liberty.mk)
 include $(KITEDGE_RUN)/liberty.mk
 export LIB_FILES = $(KITEDGE_LIB_TT) $(ADDITIONAL_LIBS)
-export GDS_FILES = $(KITEDGE_ROOT)/build/gds/kitedge.gds $(ADDITIONAL_GDS)
+export GDS_FILES = $(KITEDGE_BUILD)/gds/kitedge.gds $(ADDITIONAL_GDS)
 
 # DLYBUF is for hold fixing only: dont_use everywhere, released in hold_fix.tcl (POST_CTS)
 export DONT_USE_CELLS += kitedge_DLYBUF
