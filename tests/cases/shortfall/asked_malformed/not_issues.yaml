@@ -1,0 +1,2 @@
+# expect: must be a mapping with one key 'issues'
+cells: [DFFR]

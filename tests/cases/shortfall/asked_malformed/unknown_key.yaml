@@ -1,0 +1,3 @@
+# expect: issue 23: unknown key(s) figures
+issues:
+  23: {title: t, cells: [DFFR], figures: [gcd area]}
