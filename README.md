@@ -29,7 +29,13 @@ the end of every run, and `make release` (version in `VERSION`, tag, release not
 figures from the reports) refuses while it holds a row. It is the only place a check may be
 expected to fail: a test marked `@pytest.mark.shortfall("<row id>")` must fail while its row
 is open (if it passes, the run fails until the row moves to `met`); no other skip or xfail
-exists (`tests/test_shortfall.py` asserts it).
+exists (`tests/test_shortfall.py` asserts it). It also holds what is asked and not built:
+[`kitedge/asked.yaml`](kitedge/asked.yaml) keeps the cells, Liberty corners and error-detecting
+styles each open issue asks for, by the issue's names, and a row names the cells (`cells:`),
+corners (`corners:`) or rule-table entries no Magic run confirms (`rules:`) it stands for;
+`tests/test_asked.py` fails when an asked cell or corner is neither in `lib/` nor a row, when a
+row names one that now exists, and when an entry Magic does not confirm has no row saying why
+(`python -m kitedge.shortfall --check` prints what it finds).
 
 ## Layout of the repository
 
