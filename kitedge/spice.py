@@ -1,0 +1,244 @@
+"""Every ngspice run of the project starts here, on one thread.
+
+ngspice-45 evaluates its BSIM4 devices on 2 OpenMP threads and ignores OMP_NUM_THREADS;
+only `set num_threads=1` in the deck or in `.spiceinit` makes it run one. Under
+`pytest -n` or `make -j` the second thread only oversubscribes the cores. This module
+
+* writes the run folder's `.spiceinit`: the kit's `libs.tech/combined/spinit` plus
+  `set num_threads=1` (write_spiceinit);
+* launches ngspice there: batch (`ngspice -b deck`, batch()) or pipe (`ngspice -p deck`,
+  the characterization session, Pipe);
+* while the process runs, reads its thread count from /proc/<pid>/stat (a polling
+  thread, _Watch) and keeps the peak in the run's record (Run.peak_threads; the last run
+  of each folder in RUNS), so a test reads the fact (tests/test_ngspice_threads.py);
+* reports a dead ngspice as such: killed by a signal -> SpiceDied (always, in batch);
+  a non-zero exit -> SpiceDied where the caller needs the results (check=True).
+
+Nothing here limits a run by the clock: a run is bounded by the work its deck asks for.
+Elapsed and CPU seconds are recorded as figures, never compared. No other module of
+kitedge names the ngspice executable or the kit's spinit (tests/test_ngspice_threads.py).
+"""
+from __future__ import annotations
+
+import os
+import signal
+import subprocess
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tools import ToolError, pdk_file, tool
+
+THREADS = 1
+KIT_SPINIT = "libs.tech/combined/spinit"
+LOG, ERR = "ngspice.log", "ngspice.err"       # batch: standard output, standard error
+
+
+class SpiceDied(ToolError):
+    """ngspice killed by a signal, or ended with a non-zero exit where results were due."""
+
+
+def spiceinit_text(threads: int | None = THREADS) -> str:
+    """The kit's spinit, then `set num_threads=<threads>` (None: leave ngspice's default
+    of 2 threads: only the damaged case of tests/test_ngspice_threads.py asks for that)."""
+    text = pdk_file(KIT_SPINIT).read_text()
+    if threads is not None:
+        text = (text.rstrip("\n") + "\n* kitedge/spice.py: one thread per run (ngspice-45 runs 2 "
+                "OpenMP threads and ignores OMP_NUM_THREADS)\n" + f"set num_threads={threads}\n")
+    return text
+
+
+def write_spiceinit(work: Path, threads: int | None = THREADS) -> Path:
+    p = Path(work) / ".spiceinit"
+    p.write_text(spiceinit_text(threads))
+    return p
+
+
+def exit_text(rc: int) -> str:
+    """'exit status N' or 'killed by signal N (SIGxxx)' of a subprocess return code."""
+    if rc < 0:
+        try:
+            name = signal.Signals(-rc).name
+        except ValueError:
+            name = "unknown signal"
+        return f"killed by signal {-rc} ({name})"
+    return f"exit status {rc}"
+
+
+@dataclass
+class Run:
+    """One ngspice process: where, what, how it ended and the facts read while it ran."""
+    work: Path
+    deck: str
+    mode: str                          # "batch" or "pipe"
+    returncode: int | None = None      # None while a pipe session runs
+    peak_threads: int = 0              # highest thread count read from /proc/<pid>/stat
+    polls: int = 0                     # how many times it was read
+    cpu_s: float | None = None         # user + system seconds of the process
+    wall_s: float | None = None        # elapsed seconds (a figure, never a limit)
+    stdout: str = ""
+    stderr: str = ""
+
+    @property
+    def killed(self) -> bool:
+        return self.returncode is not None and self.returncode < 0
+
+    def describe(self) -> str:
+        how = "still running" if self.returncode is None else exit_text(self.returncode)
+        logs = f"; see {self.work / LOG} and {self.work / ERR}" if self.mode == "batch" else ""
+        return f"ngspice ({self.mode}) {how} on deck {self.deck} in {self.work}{logs}"
+
+
+RUNS: dict[str, Run] = {}             # resolved run folder -> its last ngspice run
+
+
+class _Watch:
+    """The peak thread count of a running process, read from /proc/<pid>/stat (field 20,
+    num_threads) by a polling thread: every 2 ms for the first FAST_POLLS reads (about 10
+    s: the model load and the first simulation of a run, where ngspice starts its OpenMP
+    threads, which then live until it ends), every 20 ms after. The /proc file is held
+    open, so a finished process ends the polling (its reads fail) and a reused pid is
+    never read."""
+    FAST, SLOW, FAST_POLLS = 0.002, 0.02, 5000
+
+    def __init__(self, pid: int):
+        self.peak = 0
+        self.polls = 0
+        self._stop = False
+        try:
+            self._fd: int | None = os.open(f"/proc/{pid}/stat", os.O_RDONLY)
+        except OSError:
+            self._fd = None
+        self._read()
+        self._thread = threading.Thread(target=self._loop, name=f"ngspice-threads-{pid}", daemon=True)
+        self._thread.start()
+
+    def _read(self) -> bool:
+        if self._fd is None:
+            return False
+        try:
+            s = os.pread(self._fd, 4096, 0)
+            n = int(s[s.rindex(b")") + 2:].split()[17])
+        except (OSError, ValueError, IndexError):
+            return False
+        self.peak = max(self.peak, n)
+        self.polls += 1
+        return True
+
+    def _loop(self) -> None:
+        while not self._stop and self._read():
+            time.sleep(self.FAST if self.polls < self.FAST_POLLS else self.SLOW)
+
+    def stop(self) -> None:
+        self._stop = True
+        self._thread.join()
+        if self._fd is not None:
+            os.close(self._fd)
+            self._fd = None
+
+
+def _env() -> dict[str, str]:
+    # ngspice ignores it (the .spiceinit line is what counts); set for any OpenMP library
+    return {**os.environ, "OMP_NUM_THREADS": str(THREADS)}
+
+
+def batch(work: Path, deck: str, text: str | None = None, *, check: bool = False,
+          threads: int | None = THREADS) -> Run:
+    """`ngspice -b deck` in `work` (deck written from `text` when given), beside the
+    .spiceinit of write_spiceinit. Standard output goes to work/ngspice.log, standard
+    error to work/ngspice.err (one file would let ngspice's unbuffered notes cut a
+    buffered line in two); both are in the returned Run. Raises SpiceDied when the
+    process is killed by a signal, and (check=True) on a non-zero exit."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(work, threads)
+    if text is not None:
+        (work / deck).write_text(text)
+    run = Run(work.resolve(), deck, "batch")
+    exe = tool("ngspice")
+    t0 = time.time()
+    with open(work / LOG, "w") as log, open(work / ERR, "w") as err:
+        p = subprocess.Popen([exe, "-b", deck], cwd=work, stdout=log, stderr=err, env=_env())
+        watch = _Watch(p.pid)
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        except BaseException:
+            p.kill()
+            p.wait()
+            raise
+        finally:
+            watch.stop()
+        p.returncode = os.waitstatus_to_exitcode(status)
+    run.returncode = p.returncode
+    run.cpu_s = ru.ru_utime + ru.ru_stime
+    run.wall_s = time.time() - t0
+    run.peak_threads, run.polls = watch.peak, watch.polls
+    run.stdout = (work / LOG).read_text()
+    run.stderr = (work / ERR).read_text()
+    RUNS[str(run.work)] = run
+    if run.killed or (check and run.returncode):
+        raise SpiceDied(run.describe())
+    return run
+
+
+class Pipe:
+    """`ngspice -p deck` in `work`: commands on stdin, replies on stdout (standard error
+    merged), line-buffered text. peak_threads is read live; close() ends the session
+    without a clock: `quit`, end of input, then wait for the process."""
+
+    def __init__(self, work: Path, deck: str, *, threads: int | None = THREADS):
+        work = Path(work)
+        work.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(work, threads)
+        self.run = Run(work.resolve(), deck, "pipe")
+        self._t0 = time.time()
+        self.p = subprocess.Popen([tool("ngspice"), "-p", deck], cwd=work, env=_env(),
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self._watch = _Watch(self.p.pid)
+        self.stdin, self.stdout = self.p.stdin, self.p.stdout
+        RUNS[str(self.run.work)] = self.run
+
+    @property
+    def peak_threads(self) -> int:
+        return max(self._watch.peak, self.run.peak_threads)
+
+    def _finish(self, rc: int) -> Run:
+        if self.run.returncode is None:
+            self._watch.stop()
+            self.run.returncode = rc
+            self.run.wall_s = time.time() - self._t0
+            self.run.peak_threads, self.run.polls = self._watch.peak, self._watch.polls
+        return self.run
+
+    def _reap(self) -> int:
+        """Wait for the process (no clock); its CPU seconds go to the record."""
+        if self.p.returncode is None:
+            try:
+                _, status, ru = os.wait4(self.p.pid, 0)
+            except ChildProcessError:           # already reaped by Popen
+                return self.p.wait()
+            self.p.returncode = os.waitstatus_to_exitcode(status)
+            self.run.cpu_s = ru.ru_utime + ru.ru_stime
+        return self.p.returncode
+
+    def ended(self) -> str:
+        """After the session's output ended unasked: wait for the process and say how it
+        ended (exit status or signal), naming the deck and the folder."""
+        return self._finish(self._reap()).describe()
+
+    def close(self) -> Run:
+        if self.p.returncode is None:
+            for step in (lambda: self.stdin.write("quit\n"), self.stdin.flush, self.stdin.close):
+                try:
+                    step()
+                except (OSError, ValueError):      # already gone: the wait below says how
+                    pass
+            try:
+                self.stdout.read()                 # what it prints while it quits
+            except (OSError, ValueError):
+                pass
+        run = self._finish(self._reap())
+        self.stdout.close()
+        return run
