@@ -1,13 +1,11 @@
 """A long-lived ngspice session (pipe mode): load the models once, then alter and rerun."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from ..tools import pdk_file, tool
+from .. import spice
+from ..tools import pdk_file
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MARK = "@@KITEDGE_DONE@@"
@@ -26,8 +24,6 @@ class Session:
         self.wd = Path(workdir)
         self.wd.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
-        # the kit's spinit beside the deck (copied at run time, never committed)
-        shutil.copy(pdk_file("libs.tech/combined/spinit"), self.wd / ".spiceinit")
         lib = pdk_file("libs.tech/combined/sky130.lib.spice")
         lines = [f"* kitedge characterization bench {subckt}",
                  f".lib {lib} {model}", ".option scale=1.0u", f".temp {temp}",
@@ -42,28 +38,27 @@ class Session:
         deck = self.wd / "bench.sp"
         deck.write_text("\n".join(lines) + "\n")
         self.log = open(self.wd / "ngspice.log", "w")
-        # one OpenMP thread: ngspice's device-evaluation threads otherwise oversubscribe
-        # the cores (on 2 pinned cores a transient went from 0.1 s to 26 s)
-        env = {**os.environ, "OMP_NUM_THREADS": "1"}
-        self.p = subprocess.Popen([tool("ngspice"), "-p", deck.name], cwd=self.wd, env=env,
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        # kitedge.spice: the kit's init file beside the deck, with one thread (ngspice runs
+        # BSIM4 on 2 OpenMP threads unless told: with two sessions on two cores the
+        # spinning threads made a transient 40x slower); ngspice -p; its thread count read
+        self.proc = spice.Pipe(self.wd, deck.name)
+        self.p = self.proc.p
         self.cmd("set nomoremode")
-        # ngspice runs BSIM4 on 2 OpenMP threads unless told: with two sessions on two
-        # cores the spinning threads made a transient 40x slower
-        self.cmd("set num_threads=1")
         self.n_tran = 0
 
     def cmd(self, c: str) -> str:
-        self.p.stdin.write(c + f"\necho {MARK}\n")
-        self.p.stdin.flush()
+        try:
+            self.p.stdin.write(c + f"\necho {MARK}\n")
+            self.p.stdin.flush()
+        except OSError:
+            raise SimError(f"{self.proc.ended()}, before: {c}") from None
         out = []
         for line in self.p.stdout:
             if line.strip() == MARK:
                 break
             out.append(line)
         else:
-            raise SimError(f"ngspice ended during: {c}\n{''.join(out)[-2000:]}")
+            raise SimError(f"{self.proc.ended()}, during: {c}\n{''.join(out)[-2000:]}")
         text = "".join(out)
         self.log.write(text)
         return text
@@ -103,13 +98,14 @@ class Session:
             raise SimError("op: no supply current\n" + out[-1000:])
         return -(float(a.group(1)) + float(b.group(1)))
 
+    @property
+    def peak_threads(self) -> int:
+        """Highest thread count of the ngspice process so far (read from /proc)."""
+        return self.proc.peak_threads
+
     def close(self):
-        try:
-            self.p.stdin.write("quit\n")
-            self.p.stdin.flush()
-            self.p.wait(timeout=20)
-        except Exception:
-            self.p.kill()
+        """quit, end of input, wait for ngspice to end (no clock: kitedge.spice.Pipe)."""
+        self.proc.close()
         self.log.close()
 
     def __enter__(self):

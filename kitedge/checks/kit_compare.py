@@ -62,6 +62,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from .. import spice
 from ..charz import comb, seq
 from ..charz.ngspice import Session
 from ..charz.spec import CELLS as SPEC, LIB_DIR, conditions, lib_corners
@@ -514,11 +515,7 @@ ARTEFACT = 100.0     # off current over this many times the same device's at L =
 def off_currents(devs: set[tuple[str, float, float]], corner: str, wd: Path) -> dict:
     """Off current (A) of each (model, w, l) at `corner`: gate, source and body at the
     off rail, drain at the other, one ngspice operating point for all of them."""
-    import subprocess
-    from ..tools import tool
     model, temp, vdd = conditions(corner)
-    wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(pdk_file("libs.tech/combined/spinit").read_text())
     keys = sorted(devs)
     L = [f"* off currents, {corner}", f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {model}",
          ".option scale=1.0u", f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}"]
@@ -526,11 +523,11 @@ def off_currents(devs: set[tuple[str, float, float]], corner: str, wd: Path) -> 
         off, on = ("0", "vdd") if "nfet" in m else ("vdd", "0")
         L += [f"X{i} d{i} {off} {off} {off} {m} w={w:g} l={l:g}", f"Vd{i} d{i} 0 {on if on == '0' else vdd}"]
     L += [".control", "op"] + [f"print i(vd{i})" for i in range(len(keys))] + [".endc", ".end"]
-    (wd / "off.sp").write_text("\n".join(L) + "\n")
-    cp = subprocess.run([tool("ngspice"), "-b", "off.sp"], cwd=wd, capture_output=True, text=True, timeout=300)
-    got = {int(i): abs(float(v)) for i, v in re.findall(r"^i\(vd(\d+)\)\s*=\s*(\S+)", cp.stdout, re.M)}
+    # one thread (kitedge.spice); a killed run raises
+    r = spice.batch(wd, "off.sp", "\n".join(L) + "\n")
+    got = {int(i): abs(float(v)) for i, v in re.findall(r"^i\(vd(\d+)\)\s*=\s*(\S+)", r.stdout, re.M)}
     if len(got) != len(keys):
-        raise RuntimeError(f"off-current probe at {corner}: {len(got)} of {len(keys)} currents; see {wd}")
+        raise RuntimeError(f"off-current probe at {corner}: {len(got)} of {len(keys)} currents; {r.describe()}")
     return {k: got[i] for i, k in enumerate(keys)}
 
 

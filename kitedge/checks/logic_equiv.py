@@ -18,12 +18,11 @@ bare model section (tt, ss, tt_mm, mc, ...) run at 25 C and 1.8 V.
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from bisect import bisect_left
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import proc, spice
 from ..charz.spec import CornerError, conditions, lib_corners
 from ..tools import BUILD, REPO, ToolError, check_cells, cli, pdk_file, tool
 from .extracted import subckt_ports  # noqa: F401 (re-exported for callers)
@@ -162,18 +161,15 @@ def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Pat
               times: list[float] | None = None) -> dict[str, list[float]]:
     """Output voltages at every check time (default: check_times): {pin: [volts]}."""
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
     ports = subckt_ports(netlist, subckt)
     data = work / "out.txt"
     data.unlink(missing_ok=True)
     deck = work / "deck.sp"
     deck.write_text(_deck(stim, netlist, subckt, ports, corner, vdd, temp, load_ff, data.name))
-    cp = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=work, capture_output=True,
-                        text=True, timeout=600)
-    (work / "ngspice.log").write_text(cp.stdout + cp.stderr)
-    if cp.returncode != 0 or not data.exists():
-        raise ToolError(f"ngspice failed on {deck} (see {work / 'ngspice.log'}):\n"
-                        + (cp.stdout + cp.stderr)[-2000:])
+    r = spice.batch(work, deck.name)       # one thread (kitedge.spice); a killed run raises
+    if r.returncode != 0 or not data.exists():
+        raise ToolError(f"{r.describe()}; {'no ' + data.name if not data.exists() else ''}:\n"
+                        + (r.stdout + r.stderr)[-2000:])
     ts: list[float] = []
     cols: list[list[float]] = [[] for _ in stim.outputs]
     for line in data.read_text().splitlines():
@@ -226,12 +222,11 @@ def run_verilog(cell: str, stim: Stimulus, work: Path, model: Path | None = None
     tb += ["    $finish;", "  end", "endmodule"]
     (work / "tb.v").write_text("\n".join(tb) + "\n")
     vvp_file = work / "tb.vvp"
-    cp = subprocess.run([tool("iverilog"), "-g2012", "-o", str(vvp_file), str(work / "tb.v"),
-                         str(model)], capture_output=True, text=True, timeout=120)
+    cp = proc.run([tool("iverilog"), "-g2012", "-o", str(vvp_file), str(work / "tb.v"),
+                   str(model)], where=work)
     if cp.returncode != 0:
-        raise ToolError(f"iverilog failed:\n{cp.stdout}{cp.stderr}")
-    cp = subprocess.run([tool("vvp"), "-n", str(vvp_file)], capture_output=True, text=True,
-                        timeout=120)
+        raise ToolError(f"iverilog failed ({proc.exit_text(cp.returncode)}) in {work}:\n{cp.stdout}{cp.stderr}")
+    cp = proc.run([tool("vvp"), "-n", str(vvp_file)], where=work)
     res: dict[str, list[str]] = {p: ["x"] * len(times) for p in stim.outputs}
     for line in cp.stdout.splitlines():
         m = re.match(r"CHK (\d+) (.*)$", line.strip())

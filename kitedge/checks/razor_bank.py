@@ -39,6 +39,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import spice
 from ..tools import BUILD, ToolError, pdk_file
 from . import razor_mc as R
 
@@ -280,12 +281,12 @@ def run_energy(name: str, items, include, cycles=8, warm=2, d_toggle=(),
     """{item: {'supply', 'clk_src', 'total', 'blocks': {tag: fJ}}} in fJ per cycle."""
     work = (WORK / f"energy_{name}").resolve()
     rc, out, _ = R.run_ngspice(work, "bench.sp",
-                               _energy_deck(items, include, cycles, warm, d_toggle, cond), 1200)
+                               _energy_deck(items, include, cycles, warm, d_toggle, cond))
 
     def val(k):
         m = re.search(rf"^{re.escape(k)}\s*=\s*([-0-9.eE+]+)", out, re.M | re.I)
         if not m:
-            raise ToolError(f"energy {name}: no {k} (rc {rc}), see {work / 'ngspice.log'}")
+            raise ToolError(f"energy {name}: no {k} ({spice.exit_text(rc)}), see {work / 'ngspice.log'}")
         return float(m.group(1))
     res = {}
     for nm, _, conn in items:

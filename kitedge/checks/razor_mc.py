@@ -59,18 +59,15 @@ CLI: python -m kitedge.checks.razor_mc [--samples 1000] [--report reports/razor_
 from __future__ import annotations
 
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from ..tools import BUILD, REPO, ToolError, pdk_file, tool
+from .. import spice
+from ..tools import BUILD, REPO, ToolError, pdk_file
 from .logic_equiv import subckt_ports
 
 
@@ -580,35 +577,20 @@ def bench_head(title: str, corner: "Condition | str", includes, temp: float | No
 CPU_SECONDS: dict[str, float] = {}   # work folder -> CPU seconds of its last ngspice run
 
 
-def run_ngspice(work: Path, name: str, text: str, timeout: float) -> tuple[int, str, float]:
-    """Write deck `name` (with the kit's spinit beside it) into work, run ngspice -b there.
-    Standard output goes to work/ngspice.log, standard error to work/ngspice.err: in one
-    file ngspice's unbuffered notes ("Note: Starting dynamic gmin stepping", printed at
-    the operating point of a sample) landed in the middle of a buffered '@R' line and cut
-    it (measured: ff_mm -40 C bank runs lost values). Returns (exit code, standard output
-    followed by standard error, wall seconds); the process's own CPU seconds go to
-    CPU_SECONDS[str(work)] (on a shared machine the wall time says more about the other
-    users than about the bench)."""
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk_file("libs.tech/combined/spinit"), work / ".spiceinit")
-    (work / name).write_text(text)
-    t0 = time.time()
-    with open(work / "ngspice.log", "w") as log, open(work / "ngspice.err", "w") as err:
-        p = subprocess.Popen([tool("ngspice"), "-b", name], cwd=work, stdout=log, stderr=err,
-                             text=True)
-        timer = threading.Timer(timeout, p.kill)
-        timer.start()
-        try:
-            _, status, ru = os.wait4(p.pid, 0)
-        except BaseException:
-            p.kill()
-            raise
-        finally:
-            timer.cancel()
-        p.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[str(work)] = ru.ru_utime + ru.ru_stime
-    out = (work / "ngspice.log").read_text() + "\n" + (work / "ngspice.err").read_text()
-    return p.returncode, out, time.time() - t0
+def run_ngspice(work: Path, name: str, text: str) -> tuple[int, str, float]:
+    """Write deck `name` into work and run `ngspice -b` there through kitedge.spice (one
+    thread per run, its init file beside the deck, the thread count read while it runs). Standard output goes to work/ngspice.log, standard error to work/ngspice.err:
+    in one file ngspice's unbuffered notes ("Note: Starting dynamic gmin stepping",
+    printed at the operating point of a sample) landed in the middle of a buffered '@R'
+    line and cut it (measured: ff_mm -40 C bank runs lost values). Returns (exit code,
+    standard output followed by standard error, wall seconds); the process's own CPU
+    seconds go to CPU_SECONDS[str(work)] (on a shared machine the wall time says more
+    about the other users than about the bench). The run is bounded by its deck's work
+    (samples, points), never by a clock; an ngspice killed by a signal raises
+    spice.SpiceDied naming the deck, the folder and the signal."""
+    r = spice.batch(work, name, text)
+    CPU_SECONDS[str(work)] = r.cpu_s
+    return r.returncode, r.stdout + "\n" + r.stderr, r.wall_s
 
 
 def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", samples: int,
@@ -710,11 +692,11 @@ def _parse(text: str, names: list[str]) -> list[Sample]:
 def _session(work: Path, text: str, names: list[str], samples: int,
              what: str) -> tuple[list[Sample], float, float]:
     """Run one MC deck; (samples, wall seconds, CPU seconds)."""
-    rc, out, secs = run_ngspice(work, "mc.sp", text, 6 * 3600)
+    rc, out, secs = run_ngspice(work, "mc.sp", text)
     res = _parse(out, names)
     if rc != 0 or len(res) != samples:
         raise ToolError(f"ngspice {what}: {len(res)}/{samples} samples "
-                        f"(rc {rc}), see {work / 'ngspice.log'}")
+                        f"({spice.exit_text(rc)}), see {work / 'ngspice.log'}")
     return res, secs, CPU_SECONDS[str(work)]
 
 
@@ -894,7 +876,7 @@ def fo4(inv: Path, corner: "Condition | str" = TT, work: Path | None = None) -> 
               f"meas tran tf when v(s3)={h:.4f} fall=1", f"meas tran t2f when v(s2)={h:.4f} rise=1",
               f"meas tran tr when v(s3)={h:.4f} rise=1", f"meas tran t2r when v(s2)={h:.4f} fall=1",
               'echo "@R 0 tf=$&tf t2f=$&t2f tr=$&tr t2r=$&t2r"', ".endc", ".end"]
-        _, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n", 600)
+        _, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n")
         s = _parse(out, ["tf", "t2f", "tr", "t2r"])
         if s and all(x is not None for x in s[0].v.values()) and s[0].v["tr"] > (w + 1) * 1e-9:
             break
@@ -1212,7 +1194,7 @@ def dcgen_fanout(corner: "Condition | str" = "tt", fanout: int = 4, work: Path |
                     names.append(f"{nm}{i}_{c}")
         d += ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names) + '"', ".endc", ".end"]
         _, out, _ = run_ngspice(work / ("late" if late_ns else "early"), "fanout.sp",
-                                "\n".join(d) + "\n", 600)
+                                "\n".join(d) + "\n")
         s = _parse(out, names)
         if not s or any(s[0].v[k] is None for k in ("clk", "dcf", "dcr", "dc90")):
             raise ToolError(f"DCGEN fan-out bench: DC not measured, see {work / 'ngspice.log'}")

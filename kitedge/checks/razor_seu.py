@@ -50,6 +50,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import spice
 from ..tools import BUILD, ToolError
 from . import razor_mc as R
 from .extracted import subckt_devices
@@ -251,14 +252,14 @@ class Bench:
 
 
 def _run(work: Path, name: str, text: str, names: list[str]) -> dict:
-    rc, out, _ = R.run_ngspice(work, name, text, 3600)
+    rc, out, _ = R.run_ngspice(work, name, text)
     v: dict = {}
     for smp in R._parse(out, names):
         v.update({k: x for k, x in smp.v.items() if x is not None})
     missing = [n for n in names if n not in v]
     if rc or missing:
-        raise ToolError(f"ngspice {name}: {len(missing)} measurements missing "
-                        f"(e.g. {missing[:5]}), see {work / 'ngspice.log'}")
+        raise ToolError(f"ngspice {name} in {work}: {spice.exit_text(rc)}, {len(missing)} "
+                        f"measurements missing (e.g. {missing[:5]}), see {work / 'ngspice.log'}")
     return v
 
 
@@ -360,11 +361,12 @@ def prerun(b: Bench, work: Path) -> Pre:
     d = b.lines("razor_seu VTC", "0", n_conn="n") + [
         "Vn n 0 0", ".control", f"dc vn 0 {vdd} 1m",
         "wrdata vtc.txt " + " ".join(f"v(xff.{r})" for r in rdr), ".endc", ".end"]
-    rc, _, _ = R.run_ngspice(work / "vtc", "vtc.sp", "\n".join(d) + "\n", 600)
+    rc, _, _ = R.run_ngspice(work / "vtc", "vtc.sp", "\n".join(d) + "\n")
     data = [[float(x) for x in ln.split()] for ln in (work / "vtc" / "vtc.txt").read_text().splitlines()
             if ln.strip()] if (work / "vtc" / "vtc.txt").exists() else []
     if rc or len(data) < 100:
-        raise ToolError(f"ngspice VTC {b.cond.label} failed, see {work / 'vtc' / 'ngspice.log'}")
+        raise ToolError(f"ngspice VTC {b.cond.label} failed ({spice.exit_text(rc)}, {len(data)} "
+                        f"points), see {work / 'vtc' / 'ngspice.log'}")
     curves, points = {}, {}
     for j, r in enumerate(rdr):
         vin, vout = [row[2 * j] for row in data], [row[2 * j + 1] for row in data]

@@ -13,15 +13,15 @@ Cells without logic get a stated test instead of LVS/simulation:
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import spice
 from ..cells import CELLS, PREFIX, build
 from ..charz.spec import conditions, lib_corners
-from ..tools import BUILD, REPO, cli, pdk_file, tool
+from ..tools import BUILD, REPO, cli, pdk_file
 from . import klayout_deck, lvs as netgen, magic
 from .extracted import subckt_devices, subckt_ports
 from .rows import abutment_array, between_taps
@@ -109,7 +109,6 @@ def tie_level(cell: str, corner: str) -> float:
     section, temp, vdd = conditions(corner)
     sp = extract(cell, parasitics=True, tag=corner)
     wd = work(cell, f"tie_{corner}")
-    (wd / ".spiceinit").write_text(pdk_file("libs.tech/combined/spinit").read_text())
     pins = ports(sp, PREFIX + cell)
     out = "HI" if cell == "TIEHI" else "LO"
     other = "0" if cell == "TIEHI" else "vdd"
@@ -128,11 +127,10 @@ print v(out)
 .endc
 .end
 """
-    (wd / "tie.sp").write_text(deck)
-    cp = subprocess.run([tool("ngspice"), "-b", "tie.sp"], cwd=wd, capture_output=True, text=True, timeout=300)
-    m = re.search(r"v\(out\)\s*=\s*([-0-9.eE+]+)", cp.stdout)
+    r = spice.batch(wd, "tie.sp", deck)     # one thread (kitedge.spice); a killed run raises
+    m = re.search(r"v\(out\)\s*=\s*([-0-9.eE+]+)", r.stdout)
     if not m:
-        raise RuntimeError(f"ngspice gave no v(out) for {cell}:\n{cp.stdout[-1500:]}{cp.stderr[-1500:]}")
+        raise RuntimeError(f"{r.describe()}: no v(out) for {cell}:\n{r.stdout[-1500:]}{r.stderr[-1500:]}")
     return float(m.group(1))
 
 
