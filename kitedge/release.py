@@ -29,7 +29,7 @@ class ReleaseError(ValueError):
 
 
 def _git(*args: str) -> subprocess.CompletedProcess:
-    return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True, timeout=60)
+    return subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True)
 
 
 def version() -> str:

@@ -9,10 +9,10 @@ drc_lydrc():  the kit's older sky130A.lydrc, which has a few FEOL rules sky130A_
 from __future__ import annotations
 
 import re
-import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from .. import proc
 from ..tools import BUILD, ToolError, pdk_file, tool
 
 
@@ -43,11 +43,12 @@ def run_mr(gds: Path, top: str, report: Path) -> None:
     gds, report = Path(gds).resolve(), Path(report).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
-    cp = subprocess.run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", "thr=1",
-                         "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
-                        capture_output=True, text=True, timeout=900)
+    cp = proc.run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", "thr=1",
+                   "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
+                  where=report.parent)
     if not report.exists():
-        raise ToolError(f"KLayout deck on {gds} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+        raise ToolError(f"KLayout deck on {gds} wrote no report ({proc.exit_text(cp.returncode)}):\n"
+                        f"{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
 
 
 def _count(report: Path) -> dict[str, int]:
@@ -82,8 +83,9 @@ def drc_lydrc(gds: Path, report: Path) -> dict[str, int]:
     gds, report = Path(gds).resolve(), Path(report).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
-    cp = subprocess.run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",
-                         "-rd", f"report={report}"], capture_output=True, text=True, timeout=900)
+    cp = proc.run([tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds}",
+                   "-rd", f"report={report}"], where=report.parent)
     if not report.exists():
-        raise ToolError(f"sky130A.lydrc on {gds} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+        raise ToolError(f"sky130A.lydrc on {gds} wrote no report ({proc.exit_text(cp.returncode)}):\n"
+                        f"{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
     return _count(report)

@@ -11,10 +11,10 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import proc
 from ..tools import ToolError, pdk_file, tool
 
 
@@ -49,13 +49,14 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     if re.search(r"^C\S*\s", text, re.M):
         sch = work / f"{sch.stem}.devices.spice"
         sch.write_text(re.sub(r"^C\S*\s.*\n", "", text, flags=re.M))
-    cp = subprocess.run([tool("netgen"), "-batch", "lvs",
-                         f"{Path(layout_spice).resolve()} {layout_cell}",
-                         f"{sch} {schematic_cell}",
-                         str(setup), str(out), "-json"],
-                        cwd=work, capture_output=True, text=True, timeout=600)
+    cp = proc.run([tool("netgen"), "-batch", "lvs",
+                   f"{Path(layout_spice).resolve()} {layout_cell}",
+                   f"{sch} {schematic_cell}",
+                   str(setup), str(out), "-json"],
+                  where=work, cwd=work)
     if not out.exists():
-        raise ToolError(f"netgen wrote no report for {layout_cell}:\n{cp.stdout[-2000:]}")
+        raise ToolError(f"netgen wrote no report for {layout_cell} in {work} "
+                        f"({proc.exit_text(cp.returncode)}):\n{cp.stdout[-2000:]}")
     text = out.read_text()
     final = [l for l in text.splitlines() if l.startswith("Final result:")]
     match = (bool(final) and "Circuits match uniquely" in final[-1]

@@ -7,6 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .. import proc
 from ..tools import ToolError, pdk_file, tool
 
 DRC_TCL = r"""
@@ -33,13 +34,14 @@ quit -noprompt
 """
 
 
-def run_tcl(script: str, cwd: Path, timeout: int = 600) -> subprocess.CompletedProcess:
+def run_tcl(script: str, cwd: Path) -> subprocess.CompletedProcess:
+    """Magic in batch on `script` (written to cwd/run.tcl). Bounded by the script's work,
+    not by a clock; a Magic killed by a signal raises proc.ToolDied naming the folder."""
     rc = pdk_file("libs.tech/magic/sky130A.magicrc")
     tcl = Path(cwd).resolve() / "run.tcl"
     tcl.write_text(script)
-    cp = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
-                        cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    return cp
+    return proc.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
+                    where=Path(cwd).resolve(), cwd=cwd)
 
 
 def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:

@@ -31,12 +31,12 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
+from .. import proc
 from ..cells import CELLS, PREFIX
 from ..tools import REPO, cli, pdk_file, tool
 from ..views import lef as lefv
@@ -167,13 +167,13 @@ def run(cells=None, cell_lef: Path = lefv.CELL_LEF, site_lef: Path = lefv.SITE_L
         tcl = wd / "pin_access.tcl"
         tcl.write_text(tcl_script(pins, Path(cell_lef), Path(site_lef), wd / "pa.v", offsets))
         t0 = time.time()
-        cp = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                            capture_output=True, text=True, timeout=1200, cwd=wd)
+        cp = proc.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
+                      where=wd, cwd=wd)
         dt = time.time() - t0
         out = cp.stdout + cp.stderr
         (wd / "pin_access.log").write_text(out)
     if cp.returncode or "PIN_ACCESS_DONE" not in out or "DRT-0165" not in out:
-        raise RuntimeError(f"openroad pin_access run failed (rc {cp.returncode}):\n"
+        raise RuntimeError(f"openroad pin_access run failed ({proc.exit_text(cp.returncode)}):\n"
                            + "\n".join(out.splitlines()[-30:]))
     bad: dict[str, set[str]] = {c: set() for c in pins}
     failed = [(i, p) for i, p in NO_ACCESS.findall(out)]

@@ -39,6 +39,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from kitedge import proc
 from kitedge.checks import klayout_deck, lvs as lvs_mod, magic
 from kitedge.flow import prepare
 from kitedge.tools import BUILD, REPO, ToolError, cli, pdk_root, tool
@@ -71,8 +72,10 @@ RUNS = (Run("kitedge", "kitedge", "pipe8", "rz2dff"),
         Run("kitedge_cover", "kitedge", "libcover"))
 
 
-def sh(cmd, **kw) -> subprocess.CompletedProcess:
-    return subprocess.run(cmd, capture_output=True, text=True, **kw)
+def sh(cmd, where, **kw) -> subprocess.CompletedProcess:
+    """A tool run bounded by its work, not a clock; killed by a signal -> proc.ToolDied
+    naming the tool and `where` (its run folder)."""
+    return proc.run(cmd, where, **kw)
 
 
 def paths(run: Run) -> dict[str, Path]:
@@ -98,7 +101,7 @@ def run_orfs(run: Run, flops: str, cores: int) -> dict:
     r = {"rc": rc, "runtime_s": round(dt, 1), "ok": rc == 0 and (p["res"] / "6_final.gds").exists()}
     if not r["ok"]:
         errs = [l for l in (p["work"] / "flow.log").read_text().splitlines() if "ERROR" in l or "Error" in l]
-        r["errors"] = errs[:10]
+        r["errors"] = ([f"make (ORFS) {proc.exit_text(rc)} in {p['work']}"] if rc < 0 else []) + errs[:10]
     return r
 
 
@@ -202,7 +205,7 @@ def sta(run: Run) -> dict:
     for corner, lib in libs(run.platform).items():
         tcl = w / f"{corner}.tcl"
         tcl.write_text(STA_TCL.format(lib=lib, res=res, top=run.design, pins=" ".join(pins)))
-        cp = sh(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], timeout=600)
+        cp = sh(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], w)
         (w / f"{corner}.log").write_text(cp.stdout + cp.stderr)
         vals = {k: float(v) for k, v in re.findall(r"^(WNS|TNS|HOLD|HOLDTNS) (\S+)", cp.stdout, re.M)}
         pp = _pin_paths(cp.stdout)
@@ -234,7 +237,7 @@ def powered_verilog(run: Run, out: Path) -> Path:
     res = paths(run)["res"]
     tcl = out.with_suffix(".tcl")
     tcl.write_text(f"read_db {res}/6_final.odb\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
-    cp = sh(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], timeout=300)
+    cp = sh(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], tcl.parent)
     if not out.exists():
         raise RuntimeError(f"write_verilog failed: {cp.stdout[-1500:]}{cp.stderr[-1500:]}")
     return out
@@ -344,10 +347,10 @@ def sim_netlist(run: Run, sta_tt: dict, out: Path) -> tuple[Path, dict]:
 def _vvp(w: Path, name: str, defines: list[str], sources: list[Path]) -> str:
     vvp = w / f"{name}.vvp"
     cp = sh(["iverilog", "-g2012", "-o", str(vvp), "-I", str(REPO / "verilog"), *defines,
-             *map(str, sources)], cwd=w, timeout=300)
+             *map(str, sources)], w, cwd=w)
     if cp.returncode:
         raise RuntimeError(cp.stderr[-2000:])
-    cp = sh(["vvp", "-n", str(vvp)], cwd=w, timeout=600)
+    cp = sh(["vvp", "-n", str(vvp)], w, cwd=w)
     (w / f"{name}.log").write_text(cp.stdout + cp.stderr)
     return cp.stdout
 

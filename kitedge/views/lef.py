@@ -32,7 +32,6 @@ import argparse
 import difflib
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -40,6 +39,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import proc
 from ..cells import CELLS, PREFIX, build
 from ..rules import RULES
 from ..template import H, SITE, T
@@ -516,8 +516,7 @@ def check_openroad(cell_lef_path: Path = CELL_LEF, site_lef_path: Path = SITE_LE
             "  foreach m [$lib getMasters] {\n"
             "    puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName] [llength [$m getMTerms]]\"\n"
             "  }\n}\n")
-        cp = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                            capture_output=True, text=True, timeout=300)
+        cp = proc.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], where=tcl.parent)
     out = cp.stdout + cp.stderr
     errs = [l for l in out.splitlines() if re.search(r"\[(ERROR|WARNING)|\berror\b", l, re.I)]
     if cp.returncode:
