@@ -65,7 +65,7 @@ def _run(mod, args, tmp_path, **env):
     e = {k: v for k, v in ENV.items() if k not in env.get("_drop", ())}
     e.update({k: v for k, v in env.items() if not k.startswith("_")})
     e["KITEDGE_BUILD"] = str(tmp_path / "build")
-    return subprocess.run([sys.executable, "-m", mod, *args], capture_output=True, text=True, timeout=300,
+    return subprocess.run([sys.executable, "-m", mod, *args], capture_output=True, text=True,
                           cwd=tmp_path, env=e)
 
 

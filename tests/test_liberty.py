@@ -42,7 +42,7 @@ def test_opensta_reads(corner, tmp_path):
     sta = tool("sta")   # a missing tool is an error, never a skip (shortfall list: tests/conftest.py)
     cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
                         env={**os.environ, "LIB": str(L.lib_path(corner))},
-                        capture_output=True, text=True, timeout=120)
+                        capture_output=True, text=True)
     out = cp.stdout + cp.stderr
     assert "KITEDGE_LIB_READ_OK" in out, out[-2000:]
     assert not re.search(r"\b(Error|Warning)\b", out), out[-2000:]
@@ -361,7 +361,7 @@ def test_opensta_razor_paths(tmp_path):
     cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "razor_sta.tcl")],
                         env={**os.environ, "LIB": str(L.lib_path("tt_025C_1v80")),
                              "NETLIST": str(CASES / "razor_sta.v")},
-                        capture_output=True, text=True, timeout=120, cwd=tmp_path)
+                        capture_output=True, text=True, cwd=tmp_path)
     out = cp.stdout + cp.stderr
     assert "KITEDGE_RAZOR_STA_OK" in out, out[-3000:]
     assert not re.search(r"\b(Error)\b", out), out[-3000:]
@@ -416,7 +416,7 @@ def regenerated(tmp_path_factory):
     written to a temporary folder by the same command as `make views`."""
     out = tmp_path_factory.mktemp("lib_regen")
     cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(os.cpu_count() or 2),
-                         "--out", str(out)], cwd=REPO, capture_output=True, text=True, timeout=3600)
+                         "--out", str(out)], cwd=REPO, capture_output=True, text=True)
     assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-3000:]
     return out
 

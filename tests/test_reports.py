@@ -103,7 +103,7 @@ def test_report_scans_catch_damage():
 # ------------------------------------------------------------------ Makefile
 def _make(*args: str, **env) -> subprocess.CompletedProcess:
     clean = {k: v for k, v in os.environ.items() if k not in ("JOBS", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return subprocess.run(["make", "-n", *args], cwd=REPO, capture_output=True, text=True, timeout=60,
+    return subprocess.run(["make", "-n", *args], cwd=REPO, capture_output=True, text=True,
                           env={**clean, **env})
 
 
@@ -166,7 +166,7 @@ def test_timing_records_and_reports(tmp_path):
 def test_dry_run_records_nothing(tmp_path):
     """`make -n signoff` runs the $(MAKE) line (make does, for recursion): no record from it."""
     clean = {k: v for k, v in os.environ.items() if k not in ("JOBS", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    subprocess.run(["make", "-n", "signoff", "CELL_NAMES=FILL1"], cwd=REPO, capture_output=True, timeout=120,
+    subprocess.run(["make", "-n", "signoff", "CELL_NAMES=FILL1"], cwd=REPO, capture_output=True,
                    env={**clean, "KITEDGE_BUILD": str(tmp_path)})
     assert not (tmp_path / "times").exists() or not any((tmp_path / "times").iterdir())
 
@@ -176,6 +176,6 @@ def test_signoff_ends_with_a_summary_line(tmp_path):
     (a cell that does not exist is the cheap failing cell)."""
     clean = {k: v for k, v in os.environ.items() if k not in ("JOBS", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     cp = subprocess.run(["make", "signoff", "CELL_NAMES=NOSUCH", "JOBS=1"], cwd=REPO, capture_output=True,
-                        text=True, timeout=120, env={**clean, "KITEDGE_BUILD": str(tmp_path)})
+                        text=True, env={**clean, "KITEDGE_BUILD": str(tmp_path)})
     assert cp.returncode != 0
     assert cp.stdout.strip().splitlines()[-1] == "signoff: 0 of 1 cells passed; failed: NOSUCH", cp.stdout

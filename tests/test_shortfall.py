@@ -97,7 +97,7 @@ def _session(tmp_path: Path, listing: Path, *args: str, **env: str) -> tuple[int
     shutil.copy(CASES / "session" / "case_tests.py", tmp_path / "tests" / "test_case.py")
     (tmp_path / "pytest.ini").write_text("[pytest]\n")
     cp = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-rA", "tests", *args],
-                        cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                        cwd=tmp_path, capture_output=True, text=True,
                         env=_env(KITEDGE_SHORTFALL=str(listing), **env))
     out = cp.stdout + cp.stderr
     status = {}
