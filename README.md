@@ -39,7 +39,7 @@ exists (`tests/test_shortfall.py` asserts it).
 | `kitedge/template/` | `template.yaml` (12 tracks x 0.34 = 4.08 um, site 0.46, met1 rails 0.48, nwell/implant edge 2.04, tap spacing) and `frame()` |
 | `kitedge/primitives/` | fingered FETs, substrate/well taps, guard rings, via stacks: functions writing static cells |
 | `kitedge/cells/` | one generator per cell family; `CELLS` is the registry |
-| `kitedge/*.py` | `build`, `shortfall` (the list's loader), `summary`, `timing` (run-time records), `release`; `tools` (where tools lie, the one-line error of every command) |
+| `kitedge/*.py` | `build`, `shortfall` (the list's loader), `summary`, `timing` (run-time records), `release`; `tools` (where tools lie, the one-line error of every command); `spice` (every ngspice run: the kit's init file with one thread, the thread count read from /proc, a dead run reported); `proc` (the other tools: bounded by their work, never a clock; a killed tool reported) |
 | `kitedge/views/` | LEF and Liberty writers |
 | `kitedge/checks/` | Magic DRC/extraction, kit KLayout deck, netgen LVS, ngspice-vs-Icarus, sign-off, rule confirmation, latch-up tap spacing |
 | `schematics/`, `verilog/` | hand-written SPICE subckts and Verilog models, one file per cell |
