@@ -11,11 +11,20 @@ extraction.
     make          # creates .venv (klayout, PyYAML, pytest), builds every cell into build/gds/
     make test     # rebuilds from source and runs every check (pytest -n <cores>; JOBS=2 for fewer)
 
-Needs on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad, sta, yosys; `$PDK_ROOT`
-with `sky130A`; `$FLOW_HOME` (OpenROAD-flow-scripts' flow/) for `make block`. A missing tool,
-kit or cell name gives one line naming it and a non-zero exit, from every `python -m kitedge...`
-command (the Razor checks razor_mc/razor_seu/razor_bank, being redesigned, not yet).
-`.ci/run` runs `make test`. The Makefile's header lists every target.
+Needs on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad, sta, yosys (the machine
+image's; `.ci/tools` lists every program the project runs); `$PDK_ROOT` with the kit variant
+`$PDK` (default `sky130A`: `make ... PDK=<name>` or the environment chooses another);
+`$FLOW_HOME` (OpenROAD-flow-scripts' flow/) for `make block`. A missing tool, kit or cell name
+gives one line naming it and a non-zero exit, from every `python -m kitedge...` command (the
+Razor checks razor_mc/razor_seu/razor_bank, being redesigned, not yet).
+
+**CI.** `.ci/run` sets `RUSTUP_HOME=/root/.rustup` and a scratch `HOME`, runs `.ci/provision`
+(installs the Debian package of a missing command of `.ci/tools`, and the venv module; checks
+every tool, `$PDK_ROOT/$PDK` and `$FLOW_HOME`, naming the first one missing in one line), then
+`make` and `make test`. No check decides by wall time; every ngspice run is single-threaded;
+each pytest worker writes only under its own `build/pytest/<worker>/` (`KITEDGE_BUILD`, read
+by the Makefile, ORFS's platform and every tool a test starts), so no two tests running at
+the same time share a folder (`tests/test_run_folders.py`).
 
 **Where the figures are.** The README quotes no measured figure: every one lives in a
 generated report under `reports/`, written by the command named in its header.
