@@ -35,7 +35,9 @@ export JOBS
 PDK     ?= sky130A
 export PDK
 export PYTHONPATH := $(CURDIR)
-export OMP_NUM_THREADS := 1   # one ngspice thread per job: make -j and pytest -n supply the parallelism
+# one thread per job for OpenMP tools: make -j and pytest -n supply the parallelism (ngspice-45
+# ignores it: kitedge/spice.py writes `set num_threads=1` into every run's .spiceinit)
+export OMP_NUM_THREADS := 1
 # each capability records its wall and CPU time in build/times/<target>.json (`make times` tables them)
 TIMED    = $(PY) -m kitedge.timing run $@ --
 

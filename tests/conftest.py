@@ -1,8 +1,10 @@
 """Shared test set-up.
 
-ngspice's OpenMP model evaluation uses every core by default; with pytest-xdist
-running one session per core that oversubscribes the machine (one transient was
-measured going from 0.1 s to 26 s), so every simulation runs single-threaded.
+ngspice's OpenMP model evaluation runs 2 threads by default; with pytest-xdist running one
+session per core that oversubscribes the machine (one transient was measured going from
+0.1 s to 26 s), so every simulation runs single-threaded: kitedge/spice.py writes
+`set num_threads=1` into every run's .spiceinit (ngspice-45 ignores OMP_NUM_THREADS, which
+is set here for other OpenMP code).
 
 The shortfall list (shortfall.yaml, kitedge/shortfall.py) is the only way a test may be
 expected to fail: `@pytest.mark.shortfall("<row id>")`.
