@@ -37,7 +37,7 @@ SELF = Path(__file__).resolve()
 CASES = REPO / "tests" / "cases" / "timelimits"
 TEXT_SUFFIXES = {".tcl", ".mk", ".sh", ".ini", ".cfg", ".toml", ".sdc"}
 TEXT_NAMES = {"Makefile", "run"}        # .ci/run
-TOP_FILES = [REPO / "Makefile", REPO / "pytest.ini", REPO / ".ci" / "run"]
+TOP_FILES = [REPO / "Makefile", REPO / "pytest.ini", REPO / ".ci" / "run", REPO / ".ci" / "provision"]
 
 CLOCKS = {"time", "perf_counter", "monotonic", "process_time", "thread_time", "time_ns",
           "perf_counter_ns", "monotonic_ns", "process_time_ns", "now", "utcnow", "today"}
