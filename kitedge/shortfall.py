@@ -192,14 +192,19 @@ def _names(where: str, key: str, v) -> tuple[str, ...]:
     return tuple(v)
 
 
-def load(p: Path | None = None) -> Shortfall:
-    p = Path(p) if p is not None else path()
+def _read_yaml(p: Path, what: str):
+    """One YAML file with unique keys; any read or parse error as one ShortfallError line."""
     try:
-        data = yaml.load(p.read_text(), Loader=_UniqueKeyLoader)
+        return yaml.load(p.read_text(), Loader=_UniqueKeyLoader)
     except ShortfallError as e:
         raise ShortfallError(f"{p.name}: {e}") from None
     except (OSError, yaml.YAMLError) as e:
-        raise ShortfallError(f"{p.name}: cannot read the shortfall list: {str(e).splitlines()[0]}") from None
+        raise ShortfallError(f"{p.name}: cannot read {what}: {str(e).splitlines()[0]}") from None
+
+
+def load(p: Path | None = None) -> Shortfall:
+    p = Path(p) if p is not None else path()
+    data = _read_yaml(p, "the shortfall list")
     if not isinstance(data, dict) or set(data) - {"rows", "met"} or "rows" not in data:
         raise ShortfallError(f"{p.name}: must be a mapping with 'rows' (and optionally 'met')")
     rows_in, met_in = data.get("rows") or [], data.get("met") or []
@@ -268,12 +273,7 @@ def load_asked(p: Path | None = None) -> Asked:
     """kitedge/asked.yaml: `issues:` issue number -> title, and the cells, corners, styles
     (style -> its cells, each among the issue's cells) and conditions it asks for."""
     p = Path(p) if p is not None else asked_path()
-    try:
-        data = yaml.load(p.read_text(), Loader=_UniqueKeyLoader)
-    except ShortfallError as e:
-        raise ShortfallError(f"{p.name}: {e}") from None
-    except (OSError, yaml.YAMLError) as e:
-        raise ShortfallError(f"{p.name}: cannot read the asked names: {str(e).splitlines()[0]}") from None
+    data = _read_yaml(p, "the asked names")
     if not isinstance(data, dict) or set(data) != {"issues"} or not isinstance(data["issues"], dict):
         raise ShortfallError(f"{p.name}: must be a mapping with one key 'issues' (issue number -> what it asks for)")
     issues = []
