@@ -36,7 +36,7 @@ PDK     ?= sky130A
 export PDK
 export PYTHONPATH := $(CURDIR)
 # one thread per job for OpenMP tools: make -j and pytest -n supply the parallelism (ngspice-45
-# ignores it: kitedge/spice.py writes `set num_threads=1` into every run's .spiceinit)
+# ignores it: kitedge/spice.py starts every ngspice run with one thread)
 export OMP_NUM_THREADS := 1
 # each capability records its wall and CPU time in build/times/<target>.json (`make times` tables them)
 TIMED    = $(PY) -m kitedge.timing run $@ --
