@@ -11,8 +11,7 @@ from __future__ import annotations
 import subprocess
 from pathlib import Path
 
-from .spice import exit_text
-from .tools import ToolError
+from .tools import ToolError, exit_text
 
 __all__ = ["ToolDied", "exit_text", "run"]
 

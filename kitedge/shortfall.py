@@ -40,12 +40,12 @@ from pathlib import Path
 
 import yaml
 
+from .charz.spec import LIB_DIR
 from .tools import REPO, cli
 
 DEFAULT = REPO / "shortfall.yaml"
 ASKED = REPO / "kitedge" / "asked.yaml"
 LEF = REPO / "lib" / "kitedge.lef"
-LIB_DIR = REPO / "lib"
 PREFIX = "kitedge_"                  # our MACRO and Liberty names: kitedge_<cell>, kitedge_<corner>.lib
 ID_RE = re.compile(r"^[a-z0-9]+(?:-[a-z0-9]+)*$")
 CELL_RE = re.compile(r"^[A-Z][A-Z0-9]*(?:_[A-Z0-9]+)*$")

@@ -21,14 +21,13 @@ kitedge names the ngspice executable or the kit's spinit (tests/test_ngspice_thr
 from __future__ import annotations
 
 import os
-import signal
 import subprocess
 import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import ToolError, pdk_file, tool
+from .tools import ToolError, exit_text, pdk_file, tool
 
 THREADS = 1
 KIT_SPINIT = "libs.tech/combined/spinit"
@@ -54,16 +53,6 @@ def write_spiceinit(work: Path, threads: int | None = THREADS) -> Path:
     p.write_text(spiceinit_text(threads))
     return p
 
-
-def exit_text(rc: int) -> str:
-    """'exit status N' or 'killed by signal N (SIGxxx)' of a subprocess return code."""
-    if rc < 0:
-        try:
-            name = signal.Signals(-rc).name
-        except ValueError:
-            name = "unknown signal"
-        return f"killed by signal {-rc} ({name})"
-    return f"exit status {rc}"
 
 
 @dataclass

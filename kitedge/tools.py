@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import signal
 import sys
 from pathlib import Path
 
@@ -12,6 +13,17 @@ BUILD = Path(os.environ.get("KITEDGE_BUILD", REPO / "build"))
 
 class ToolError(RuntimeError):
     pass
+
+
+def exit_text(rc: int) -> str:
+    """'exit status N' or 'killed by signal N (SIGxxx)' of a subprocess return code."""
+    if rc < 0:
+        try:
+            name = signal.Signals(-rc).name
+        except ValueError:
+            name = "unknown signal"
+        return f"killed by signal {-rc} ({name})"
+    return f"exit status {rc}"
 
 
 # The kit variant under $PDK_ROOT: the `PDK` variable of the environment (or of make), as

@@ -580,9 +580,10 @@ CPU_SECONDS: dict[str, float] = {}   # work folder -> CPU seconds of its last ng
 def run_ngspice(work: Path, name: str, text: str) -> tuple[int, str, float]:
     """Write deck `name` into work and run `ngspice -b` there through kitedge.spice (one
     thread per run, its init file beside the deck, the thread count read while it runs).
-    Standard output goes to work/ngspice.log, standard error to work/ngspice.err: in one file ngspice's unbuffered notes ("Note: Starting dynamic gmin stepping",
-    printed at the operating point of a sample) landed in the middle of a buffered '@R'
-    line and cut it (measured: ff_mm -40 C bank runs lost values). Returns (exit code,
+    Standard output goes to work/ngspice.log, standard error to work/ngspice.err: in one
+    file ngspice's unbuffered notes ("Note: Starting dynamic gmin stepping", printed at
+    the operating point of a sample) landed in the middle of a buffered '@R' line and cut
+    it (measured: ff_mm -40 C bank runs lost values). Returns (exit code,
     standard output followed by standard error, wall seconds); the process's own CPU
     seconds go to CPU_SECONDS[str(work)] (on a shared machine the wall time says more
     about the other users than about the bench). The run is bounded by its deck's work

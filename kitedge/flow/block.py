@@ -71,12 +71,6 @@ RUNS = (Run("kitedge", "kitedge", "pipe8", "rz2dff"),
         Run("kitedge_cover", "kitedge", "libcover"))
 
 
-def sh(cmd, where, **kw) -> subprocess.CompletedProcess:
-    """A tool run bounded by its work, not a clock; killed by a signal -> proc.ToolDied
-    naming the tool and `where` (its run folder)."""
-    return proc.run(cmd, where, **kw)
-
-
 def paths(run: Run) -> dict[str, Path]:
     w = OUT / run.name
     sub = Path(run.platform) / run.design / "base"
@@ -205,7 +199,7 @@ def sta(run: Run) -> dict:
     for corner, lib in libs(run.platform).items():
         tcl = w / f"{corner}.tcl"
         tcl.write_text(STA_TCL.format(lib=lib, res=res, top=run.design, pins=" ".join(pins)))
-        cp = sh(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], w)
+        cp = proc.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], w)
         (w / f"{corner}.log").write_text(cp.stdout + cp.stderr)
         vals = {k: float(v) for k, v in re.findall(r"^(WNS|TNS|HOLD|HOLDTNS) (\S+)", cp.stdout, re.M)}
         pp = _pin_paths(cp.stdout)
@@ -237,7 +231,7 @@ def powered_verilog(run: Run, out: Path) -> Path:
     res = paths(run)["res"]
     tcl = out.with_suffix(".tcl")
     tcl.write_text(f"read_db {res}/6_final.odb\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
-    cp = sh(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], tcl.parent)
+    cp = proc.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], tcl.parent)
     if not out.exists():
         raise RuntimeError(f"write_verilog failed: {cp.stdout[-1500:]}{cp.stderr[-1500:]}")
     return out
@@ -346,11 +340,11 @@ def sim_netlist(run: Run, sta_tt: dict, out: Path) -> tuple[Path, dict]:
 
 def _vvp(w: Path, name: str, defines: list[str], sources: list[Path]) -> str:
     vvp = w / f"{name}.vvp"
-    cp = sh(["iverilog", "-g2012", "-o", str(vvp), "-I", str(REPO / "verilog"), *defines,
-             *map(str, sources)], w, cwd=w)
+    cp = proc.run(["iverilog", "-g2012", "-o", str(vvp), "-I", str(REPO / "verilog"), *defines,
+                   *map(str, sources)], w, cwd=w)
     if cp.returncode:
         raise RuntimeError(cp.stderr[-2000:])
-    cp = sh(["vvp", "-n", str(vvp)], w, cwd=w)
+    cp = proc.run(["vvp", "-n", str(vvp)], w, cwd=w)
     (w / f"{name}.log").write_text(cp.stdout + cp.stderr)
     return cp.stdout
 
