@@ -37,6 +37,7 @@ os.environ["KITEDGE_BUILD"] = str(Path(BUILD_GIVEN or Path(__file__).resolve().p
                                   / "pytest" / WORKER)
 
 import json  # noqa: E402
+import resource  # noqa: E402
 
 import pytest  # noqa: E402
 
@@ -52,6 +53,14 @@ SHARED_FIXTURE_MODULES = {"test_flow", "test_kit_xor", "test_lef", "test_liberty
 
 ROW = pytest.StashKey[str]()
 PROBLEM = pytest.StashKey[str]()
+CPU0 = pytest.StashKey[float]()
+
+
+def _cpu() -> float:
+    """User + system seconds of this process and of every child it has waited for (each
+    tool a test starts: ngspice, Magic, netgen, OpenROAD ...)."""
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def pytest_configure(config):
@@ -112,8 +121,22 @@ def pytest_collection_modifyitems(config, items):
             it.stash[ROW] = rid
 
 
+# CPU seconds of each phase (setup, call, teardown) of each test, taken on the worker that
+# runs it and sent with its report (user_properties travel with xdist's reports): what
+# `make times` tables per capability and per cell-corner.
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_call(item):
+    item.stash[CPU0] = _cpu()
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_teardown(item):
+    item.stash[CPU0] = _cpu()
+
+
 @pytest.hookimpl(tryfirst=True)
 def pytest_runtest_setup(item):
+    item.stash[CPU0] = _cpu()
     if PROBLEM in item.stash:
         pytest.fail(f"[shortfall] {item.stash[PROBLEM]}", pytrace=False)
 
@@ -121,6 +144,8 @@ def pytest_runtest_setup(item):
 @pytest.hookimpl(wrapper=True)
 def pytest_runtest_makereport(item, call):
     rep = yield
+    if CPU0 in item.stash:
+        rep.user_properties.append(("cpu_s", round(_cpu() - item.stash[CPU0], 2)))
     rid = item.stash.get(ROW, None)
     if rid is None or rep.when != "call":
         return rep
@@ -136,8 +161,9 @@ def pytest_runtest_makereport(item, call):
 
 
 def _record(config, report):
-    t = config._kitedge_tests.setdefault(report.nodeid, {"seconds": 0.0, "outcome": "passed"})
+    t = config._kitedge_tests.setdefault(report.nodeid, {"seconds": 0.0, "cpu_s": 0.0, "outcome": "passed"})
     t["seconds"] = round(t["seconds"] + report.duration, 2)
+    t["cpu_s"] = round(t["cpu_s"] + dict(report.user_properties).get("cpu_s", 0.0), 2)
     if getattr(report, "wasxfail", None):      # a shortfall row's expected failure
         t["outcome"] = "xfailed"           # (shortfall marker)
     elif report.failed:
