@@ -12,7 +12,10 @@ only `set num_threads=1` in the deck or in `.spiceinit` makes it run one. Under
   thread, _Watch) and keeps the peak in the run's record (Run.peak_threads; the last run
   of each folder in RUNS), so a test reads the fact (tests/test_ngspice_threads.py);
 * reports a dead ngspice as such: killed by a signal -> SpiceDied (always, in batch);
-  a non-zero exit -> SpiceDied where the caller needs the results (check=True).
+  a non-zero exit -> SpiceDied where the caller needs the results (check=True);
+* gives every deck its model library: `lib_line(section)`, the kit's `.lib <section>` of
+  libs.tech/combined/sky130.lib.spice with its FET model file cut down to the FETs the
+  library uses (models(), below).
 
 Nothing here limits a run by the clock: a run is bounded by the work its deck asks for.
 Elapsed and CPU seconds are recorded as figures, never compared. No other module of
@@ -21,6 +24,7 @@ kitedge names the ngspice executable or the kit's spinit (tests/test_ngspice_thr
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import threading
 import time
@@ -31,6 +35,12 @@ from .tools import ToolError, exit_text, pdk_file, tool
 
 THREADS = 1
 KIT_SPINIT = "libs.tech/combined/spinit"
+KIT_LIB = "libs.tech/combined/sky130.lib.spice"
+KIT_FET_MODELS = "continuous/models_fet.spice"      # as the kit's .lib sections include it
+# The FETs any bench instantiates: the brief's three (our cells, their extractions) are
+# also all the kit's sky130_fd_sc_hd netlists use from the FET model file (their
+# special_nfet_01v8 comes from the section's corners/ files, which stay whole).
+FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 LOG, ERR = "ngspice.log", "ngspice.err"       # batch: standard output, standard error
 
 
@@ -53,6 +63,86 @@ def write_spiceinit(work: Path, threads: int | None = THREADS) -> Path:
     p.write_text(spiceinit_text(threads))
     return p
 
+
+
+# ------------------------------------------------------------------ model library
+# The kit's FET model file holds the models of every FET of the process (2 MB: the 20 V,
+# 10 V, 5 V, ESD, lvt, ... devices); ngspice parses all of it in every run, 3.5 of the 4 CPU
+# seconds it takes to start a bench (measured: a one-transistor deck at tt). models()
+# writes, once per build folder, the kit's own `.lib <section>` with that one include
+# replaced by a copy holding only the FETS subckts, verbatim; every other file of the
+# section (parameters, global switches, mismatch, diodes, resistors, corners/) is included
+# from the kit as it stands. The same parameters reach the same model cards, so a bench
+# gives the same figures to the last printed digit, mismatch draws included
+# (tests/test_models.py); a deck that instantiates any other FET stops with ngspice's
+# unknown-subcircuit error, never with other figures.
+
+class ModelError(ToolError):
+    """A section the kit's library does not have, or a library not laid out as expected."""
+
+
+def _fet_models(src: Path, keep: tuple[str, ...]) -> str:
+    out, inside = [], None
+    for ln in src.read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = tok[1] if len(tok) > 1 else ""
+        if inside is None or inside in keep:
+            out.append(ln)
+        if tok and tok[0].lower() == ".ends":
+            inside = None
+    missing = [f for f in keep if not any(re.match(rf"\.subckt\s+{f}\s", ln, re.I) for ln in out)]
+    if missing:
+        raise ModelError(f"{src} defines no subckt {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+_MODELS: dict[tuple[str, str], Path] = {}
+_FET_FILES: set[Path] = set()          # written by this process (a stale one is rewritten)
+
+
+def _write(p: Path, text: str) -> None:
+    """Whole or not at all: another process reading p never sees half a file."""
+    tmp = p.with_name(f".{p.name}.{os.getpid()}")
+    tmp.write_text(text)
+    os.replace(tmp, p)
+
+
+def models(section: str, fets: tuple[str, ...] = FETS) -> Path:
+    """The library file a deck names in `.lib <file> <section>` (lib_line)."""
+    from .tools import BUILD, pdk
+    key = (pdk(), section)
+    if key in _MODELS and _MODELS[key].exists():
+        return _MODELS[key]
+    kit = pdk_file(KIT_LIB)
+    m = re.search(rf"^\.lib\s+{re.escape(section)}\s*\n(.*?)^\.endl\s+{re.escape(section)}\s*$",
+                  kit.read_text(), re.M | re.S)
+    if not m:
+        raise ModelError(f"no section '{section}' in the kit's {KIT_LIB}")
+    body = m.group(1)
+    if not re.search(rf"^\.include\s+{re.escape(KIT_FET_MODELS)}\s*$", body, re.M):
+        raise ModelError(f"section '{section}' of {kit} does not include {KIT_FET_MODELS}")
+    out = BUILD / "models" / pdk()
+    out.mkdir(parents=True, exist_ok=True)
+    fet = out / "models_fet.spice"
+    if fet not in _FET_FILES:
+        _FET_FILES.add(fet)
+        _write(fet, f"* {KIT_FET_MODELS} of {pdk()}, only: {' '.join(fets)} (kitedge/spice.py)\n"
+               + _fet_models(kit.parent / KIT_FET_MODELS, fets))
+    base = kit.parent
+    body = re.sub(r"^(\.include\s+)(\S+)", lambda mm: mm.group(1) + (
+        str(fet) if mm.group(2) == KIT_FET_MODELS else str(base / mm.group(2).strip('"'))),
+        body, flags=re.M)
+    lib = out / f"{section}.lib"
+    _write(lib, f"* the kit's .lib {section} ({KIT_LIB}), FET models cut to {' '.join(fets)}\n"
+           f".lib {section}\n{body}.endl {section}\n")
+    _MODELS[key] = lib
+    return lib
+
+
+def lib_line(section: str) -> str:
+    """`.lib <model library> <section>`: the first line of every bench's models."""
+    return f".lib {models(section)} {section}"
 
 
 @dataclass

@@ -5,7 +5,6 @@ import re
 from pathlib import Path
 
 from .. import spice
-from ..tools import pdk_file
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MARK = "@@KITEDGE_DONE@@"
@@ -24,9 +23,8 @@ class Session:
         self.wd = Path(workdir)
         self.wd.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
-        lib = pdk_file("libs.tech/combined/sky130.lib.spice")
         lines = [f"* kitedge characterization bench {subckt}",
-                 f".lib {lib} {model}", ".option scale=1.0u", f".temp {temp}",
+                 spice.lib_line(model), ".option scale=1.0u", f".temp {temp}",
                  f".include {Path(netlist).resolve()}",
                  f"VXPWR VPWR 0 {vdd}", "VXGND VGND 0 0", f"VXPB VPB 0 {vdd}", "VXNB VNB 0 0"]
         for p in inputs:

@@ -517,7 +517,7 @@ def off_currents(devs: set[tuple[str, float, float]], corner: str, wd: Path) -> 
     off rail, drain at the other, one ngspice operating point for all of them."""
     model, temp, vdd = conditions(corner)
     keys = sorted(devs)
-    L = [f"* off currents, {corner}", f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {model}",
+    L = [f"* off currents, {corner}", spice.lib_line(model),
          ".option scale=1.0u", f".temp {temp:g}", f"Vdd vdd 0 {vdd:g}"]
     for i, (m, w, l) in enumerate(keys):
         off, on = ("0", "vdd") if "nfet" in m else ("vdd", "0")

@@ -24,7 +24,7 @@ from pathlib import Path
 
 from .. import proc, spice
 from ..charz.spec import CornerError, conditions, lib_corners
-from ..tools import BUILD, REPO, ToolError, check_cells, cli, pdk_file, tool
+from ..tools import BUILD, REPO, ToolError, check_cells, cli, tool
 from .extracted import subckt_ports  # noqa: F401 (re-exported for callers)
 from .stimuli import STIMULI, Stimulus, check_times
 
@@ -123,10 +123,9 @@ def _deck(stim: Stimulus, netlist: Path, subckt: str, ports: list[str], corner: 
     missing = [p for p in stim.inputs + stim.outputs if p.lower() not in {q.lower() for q in ports}]
     if missing:
         raise ValueError(f"{subckt}: ports {missing} missing from the .subckt line {ports}")
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
     tstop = len(stim.vectors) * stim.step_ns
     d = [f"* logic_equiv {subckt} {corner}",
-         f".lib {lib} {corner}",
+         spice.lib_line(corner),
          ".option scale=1.0u",
          f".temp {temp:g}",
          f".include {Path(netlist).resolve()}",

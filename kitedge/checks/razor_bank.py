@@ -245,7 +245,6 @@ def _energy_deck(items: list[tuple[str, str, dict]], include: list[Path], cycles
     """items: (instance name, subckt, conn). Each item on its own supply source(s) V<name>
     (VPWR+VPB; a split item has one per block port, named in conn['_supplies']) and its
     own clock source Vc<name> (same waveform)."""
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
     vdd = cond.vdd
     ck = (f"PULSE(0 {vdd} {clk.t0 - clk.slew / 2:.4f}n {clk.slew}n {clk.slew}n "
           f"{clk.high - clk.slew:.4f}n {clk.period}n)")
@@ -256,7 +255,7 @@ def _energy_deck(items: list[tuple[str, str, dict]], include: list[Path], cycles
         v = 1 - v
     dp = "PWL(" + " ".join(f"{t:.4f}n {x * vdd:g}" for t, x in pts) + ")"
     t0, t1 = R.rise_at(warm, clk) - 0.2 * clk.period, R.rise_at(warm + cycles, clk) - 0.2 * clk.period
-    L = [f"* razor_bank energy @ {cond.label}", f".lib {lib} {cond.section}", ".option scale=1.0u",
+    L = [f"* razor_bank energy @ {cond.label}", spice.lib_line(cond.section), ".option scale=1.0u",
          f".temp {cond.temp:g}", *(f".include {Path(x).resolve()}" for x in dict.fromkeys(include)),
          f"Vd d 0 {dp}"]
     meas = []

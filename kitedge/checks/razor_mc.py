@@ -67,7 +67,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import spice
-from ..tools import BUILD, REPO, ToolError, pdk_file
+from ..tools import BUILD, REPO, ToolError
 from .logic_equiv import subckt_ports
 
 
@@ -563,10 +563,9 @@ def bench_head(title: str, corner: "Condition | str", includes, temp: float | No
     c = condition(corner)
     if isinstance(corner, Condition) or corner in CONDITIONS:
         temp = c.temp
-    lib = pdk_file("libs.tech/combined/sky130.lib.spice")
     incl = list(dict.fromkeys(str(Path(p).resolve()) for p in includes))
     return [f"* {title} @ {c.label if temp is not None else c.section}",
-            f".lib {lib} {c.section}", ".option scale=1.0u",
+            spice.lib_line(c.section), ".option scale=1.0u",
             *([f".temp {temp:g}"] if temp is not None else []),
             *(f".include {p}" for p in incl),
             f"Vvpwr vpwr 0 {c.vdd}",
@@ -865,7 +864,7 @@ def fo4(inv: Path, corner: "Condition | str" = TT, work: Path | None = None) -> 
     for scale in (1, 6, 36):        # pulse and step grow until the chain's edges fit
         w = 8 * scale
         L = [f"* FO4 @ {cond.nominal}, {cond.temp:g} C, {v:.2f} V",
-             f".lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {cond.nominal}",
+             spice.lib_line(cond.nominal),
              ".option scale=1.0u", f".temp {cond.temp:g}", f".include {Path(inv).resolve()}",
              f"Vdd vdd 0 {v}", f"Vin in 0 PULSE(0 {v} 1n 0.05n 0.05n {w}n {2 * w}n)"]
         stages = ["in", "s1", "s2", "s3", "s4"]

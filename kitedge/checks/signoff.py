@@ -21,7 +21,7 @@ import klayout.db as db
 from .. import spice
 from ..cells import CELLS, PREFIX, build
 from ..charz.spec import conditions, lib_corners
-from ..tools import BUILD, REPO, cli, pdk_file
+from ..tools import BUILD, REPO, cli
 from . import klayout_deck, lvs as netgen, magic
 from .extracted import subckt_devices, subckt_ports
 from .rows import abutment_array, between_taps
@@ -114,7 +114,7 @@ def tie_level(cell: str, corner: str) -> float:
     other = "0" if cell == "TIEHI" else "vdd"
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", out: "out"}
     deck = f"""* {cell} tie level, {corner}
-.lib {pdk_file('libs.tech/combined/sky130.lib.spice')} {section}
+{spice.lib_line(section)}
 .option scale=1.0u
 .temp {temp:g}
 .include {sp}
