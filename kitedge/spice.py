@@ -31,7 +31,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import ToolError, exit_text, pdk_file, tool
+from .tools import BUILD, ToolError, exit_text, pdk, pdk_file, tool
 
 THREADS = 1
 KIT_SPINIT = "libs.tech/combined/spinit"
@@ -110,7 +110,6 @@ def _write(p: Path, text: str) -> None:
 
 def models(section: str, fets: tuple[str, ...] = FETS) -> Path:
     """The library file a deck names in `.lib <file> <section>` (lib_line)."""
-    from .tools import BUILD, pdk
     key = (pdk(), section)
     if key in _MODELS and _MODELS[key].exists():
         return _MODELS[key]

@@ -154,9 +154,12 @@ def test_delay_grows_with_load(corner):
 # output, 5x5, and the setup/hold tables 2x2 of the sequential cells; DCGEN: the DC pulse
 # start, end and width) re-simulated on the extracted netlist at every lib/ corner.
 @pytest.fixture(scope="module")
-def resims():
-    """{(cell, corner): Sim}: one ngspice session per cell and corner, 2 in parallel."""
-    return resim.run_all(jobs=2)
+def resims(regenerated):
+    """{(cell, corner): Sim}: the key tables as the full regeneration below simulated them
+    (the same benches on the same fresh extraction, every point of every table): one
+    simulation of each point serves both checks (resim.from_lib)."""
+    return {(c, k): resim.from_lib(c, k, (regenerated / L.lib_path(k).name).read_text())
+            for c in SIM_CELLS for k in LIB_CORNERS}
 
 
 def test_lib_files_are_the_characterized_corners():
@@ -251,6 +254,16 @@ def test_shifted_liberty_is_caught(cell, corner, prefix, key, points, factor, re
     extra = {(tb.name, "pulse_width", i, j) for _, _, i, j in want} if CELLS[cell].kind == "pulse" else set()
     assert hit == want | extra, (hit, want | extra)
     assert not resim.compare(text(corner), resims[(cell, corner)])[1]
+
+
+@pytest.mark.parametrize("cell", ["INV_X1", "DCGEN"])
+def test_resim_bench_reproduces_committed(cell):
+    """The control of the damaged case below: resim's own bench (one session, every key
+    point) on the intact extraction lands within 10 % of the committed tables."""
+    corner = LIB_CORNERS[0]
+    sim = resim.simulate(cell, corner, tag="control")
+    n, miss = resim.compare(text(corner), sim)
+    assert not sim.errors and n >= 75 and not miss, (sim.errors[:3], [str(m) for m in miss[:5]])
 
 
 def test_pulse_cut_pulldown_is_caught(tmp_path):
@@ -415,7 +428,7 @@ def regenerated(tmp_path_factory):
     """Every cell characterized again from its source (extracted netlist) at both corners,
     written to a temporary folder by the same command as `make views`."""
     out = tmp_path_factory.mktemp("lib_regen")
-    cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(os.cpu_count() or 2),
+    cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(len(os.sched_getaffinity(0))),
                          "--out", str(out)], cwd=REPO, capture_output=True, text=True)
     assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-3000:]
     return out

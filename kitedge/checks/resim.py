@@ -211,6 +211,25 @@ def simulate(cell: str, corner: str, text: str | None = None, sp: Path | None = 
     return sim
 
 
+def from_lib(cell: str, corner: str, text: str, committed_text: str | None = None) -> Sim:
+    """The checked tables as a regenerated .lib `text` gives them (`python -m
+    kitedge.views.liberty --out`: the characterization's benches, comb.point, seq.edge_q,
+    seq.constraint, razor.window_hold and razor.dcgen_point, on the fresh extraction, over
+    every point of every table, these included). make test regenerates the library anyway
+    (committed == regenerated), so its key arcs are read from there rather than simulated
+    a second time; simulate() stays the bench for a netlist of its own (a damaged copy)
+    and for `python -m kitedge.checks.resim` without a regeneration. Axes that differ from
+    the committed file's (`committed_text`, default lib/) are an error of the Sim."""
+    sim = Sim(cell, corner)
+    ref = committed(committed_text if committed_text is not None else lib_text(corner), cell)
+    for key, (i1, i2, rows) in committed(text, cell).items():
+        r1, r2, _ = ref[key]
+        if (i1, i2) != (r1, r2):
+            sim.errors.append(f"{key[0]} {key[1]}: regenerated axes {i1} x {i2}, committed {r1} x {r2}")
+        sim.values[key] = rows
+    return sim
+
+
 # The characterization's bisection grids: seq.constraint searches [-0.6, 0.8] ns,
 # razor.window_hold razor.hold_grid(slew_c, slew_d), halving until the interval is <=
 # CONSTRAINT_RES.
