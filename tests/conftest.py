@@ -164,6 +164,9 @@ def _record(config, report):
     t = config._kitedge_tests.setdefault(report.nodeid, {"seconds": 0.0, "cpu_s": 0.0, "outcome": "passed"})
     t["seconds"] = round(t["seconds"] + report.duration, 2)
     t["cpu_s"] = round(t["cpu_s"] + dict(report.user_properties).get("cpu_s", 0.0), 2)
+    # when it ran (epoch seconds): `make times` takes a capability's wall time from these
+    t["start"] = round(min(t.get("start", report.start), report.start), 2)
+    t["stop"] = round(max(t.get("stop", report.stop), report.stop), 2)
     if getattr(report, "wasxfail", None):      # a shortfall row's expected failure
         t["outcome"] = "xfailed"           # (shortfall marker)
     elif report.failed:

@@ -11,6 +11,7 @@ full regeneration.
 """
 from __future__ import annotations
 
+import json
 import math
 import os
 import sys
@@ -21,6 +22,7 @@ from pathlib import Path
 import pytest
 
 from kitedge.charz.spec import CELLS, CORNERS, SLEWS, lib_corners
+from kitedge import timing
 from kitedge.checks import resim
 from kitedge.tools import tool
 from kitedge.views import liberty as L
@@ -431,6 +433,11 @@ def regenerated(tmp_path_factory):
     cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(len(os.sched_getaffinity(0))),
                          "--out", str(out)], cwd=REPO, capture_output=True, text=True)
     assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-3000:]
+    # what each cell-corner cost (`make times`: the characterization's unit cost)
+    per = {k: {c: json.loads((out / "work" / k / f"{c}.json").read_text()).get("cpu_s", 0.0)
+               for c in CELLS} for k in LIB_CORNERS}
+    timing.note("charz", {"booked_in": "tests/test_liberty.py", "corners": per,
+                          "cpu_total": sum(v for row in per.values() for v in row.values())})
     return out
 
 

@@ -26,6 +26,7 @@ import re
 
 import pytest
 
+from kitedge import timing
 from kitedge.checks import razor_bank, razor_mc, razor_vsweep
 from kitedge.tools import REPO
 
@@ -131,9 +132,19 @@ def test_verdicts_catch_empty_window_and_thin_margin():
 
 # ------------------------------------------------------------------ Monte Carlo
 
+def _note(name, results):
+    """The CPU of each condition's sessions, for `make times` (per Monte Carlo sample)."""
+    conds = {c: {"samples": len(r.samples), "cpu": r.cpu, "pilot_cpu": r.pilot.get("cpu", 0.0)}
+             for c, r in results.items()}
+    timing.note(name, {"booked_in": "tests/test_razor_ext.py", "conditions": conds,
+                       "cpu_total": sum(c["cpu"] + c["pilot_cpu"] for c in conds.values())})
+
+
 @pytest.fixture(scope="module")
 def mc():
-    return razor_mc.run(MC_SAMPLES, CONDS, tag="test_ext")
+    res = razor_mc.run(MC_SAMPLES, CONDS, tag="test_ext")
+    _note("razor_mc", res)
+    return res
 
 
 def test_extracted_counts():
@@ -220,7 +231,9 @@ def test_layout_fault_gives_false_errors():
 
 @pytest.fixture(scope="module")
 def bank():
-    return razor_bank.run_bank(BANK_SAMPLES)
+    res = razor_bank.run_bank(BANK_SAMPLES)
+    _note("razor_bank", {c: rs[0] for c, rs in res["mc"].items()})    # one session per condition
+    return res
 
 
 def test_bank_extracted_as_row(bank):

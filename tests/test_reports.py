@@ -179,3 +179,68 @@ def test_signoff_ends_with_a_summary_line(tmp_path):
                         text=True, env={**clean, "KITEDGE_BUILD": str(tmp_path)})
     assert cp.returncode != 0
     assert cp.stdout.strip().splitlines()[-1] == "signoff: 0 of 1 cells passed; failed: NOSUCH", cp.stdout
+
+
+def test_every_test_file_has_one_capability():
+    """`make times` books every test of make test to one capability (kitedge.timing)."""
+    from kitedge.timing import CAPABILITIES
+    mods = [m for ms in CAPABILITIES.values() for m in ms]
+    assert len(mods) == len(set(mods)), "a test file under two capabilities"
+    files = {p.stem for p in (REPO / "tests").glob("test_*.py")}
+    assert files == set(mods), (sorted(files - set(mods)), sorted(set(mods) - files))
+
+
+def _session(cells, corners):
+    """A synthetic make test session: per cell, per cell-corner, per corner and Razor tests."""
+    t0, tests = 1000.0, {}
+
+    def add(nid, cpu):
+        tests[nid] = {"seconds": cpu, "cpu_s": cpu, "outcome": "passed", "start": t0, "stop": t0 + cpu}
+    for c in cells:
+        add(f"tests/test_signoff.py::test_lvs[{c}]", 3.0)
+        add(f"tests/test_damage.py::test_spacing_cut_caught_by_both_decks[{c}]", 1.0)
+        for k in corners:
+            add(f"tests/test_extracted_corners.py::test_extracted_sim_at_corner[{c}-{k}]", 2.0)
+    for k in corners:
+        add(f"tests/test_liberty.py::test_opensta_reads[{k}]", 5.0)
+    add("tests/test_liberty.py::test_committed_liberty_equals_regenerated[x]", 10.0 * len(cells) * len(corners))
+    add("tests/test_razor_ext.py::test_mc_early_data[tt_mm_025C_1v80]", 400.0)
+    add("tests/test_flow.py::test_registers_are_dff", 300.0)
+    return {"command": "pytest -n 2 tests", "wall_s": 100.0, "workers": 2, "started": "x", "commit": "y",
+            "tests": tests}
+
+
+def test_times_report_units_and_projection(monkeypatch):
+    """The unit costs come out of the records as they went in (10 CPU-s of characterization
+    and 2 of the extracted check per cell-corner, 4 per cell besides, 5 per corner, 1 per
+    Monte Carlo sample), the fitted model gives back the session's own total at today's size,
+    and a session without the characterization's record gets no projection (it says so)."""
+    from kitedge import timing
+    from kitedge.charz.spec import CELLS as CH, lib_corners
+    cells = [c for c in CH if CH[c].kind != "phys"]
+    phys = [c for c in CH if CH[c].kind == "phys"]
+    corners = list(lib_corners())
+    p = _session(cells + phys, corners)
+    units = {"charz": {"booked_in": "tests/test_liberty.py", "cpu_total": 10.0 * len(cells) * len(corners),
+                       "corners": {k: {c: 10.0 for c in cells} for k in corners}},
+             "razor_mc": {"booked_in": "tests/test_razor_ext.py", "cpu_total": 400.0, "conditions": {
+                 "a": {"samples": 100, "cpu": 100.0, "pilot_cpu": 50.0},
+                 "b": {"samples": 100, "cpu": 100.0, "pilot_cpu": 50.0}}},
+             "razor_bank": {"conditions": {"a": {"samples": 10, "cpu": 0.0, "pilot_cpu": 0.0},
+                                           "b": {"samples": 10, "cpu": 0.0, "pilot_cpu": 0.0}}}}
+    # the synthetic session's cells are the registry's
+    u = timing.unit_costs(p, units)
+    assert u["charz"] == pytest.approx(10.0) and u["xv"] == pytest.approx(2.0)
+    assert u["signoff"] == pytest.approx(3.0) and u["per_cell"] == pytest.approx(4.0)
+    assert u["per_corner"] == pytest.approx(5.0)
+    assert u["razor_mc"]["per_sample"] == pytest.approx(1.0) and u["razor_mc"]["per_condition"] == pytest.approx(150.0)
+    pr = timing.projection(p, u)
+    total = sum(t["cpu_s"] for t in p["tests"].values())
+    assert pr["cpu"](*pr["now"]) == pytest.approx(total)
+    one_cell = pr["cpu"](len(CH) + 1, len(corners), 1, 2) - pr["cpu"](*pr["now"])
+    assert one_cell == pytest.approx(4.0 + len(cells) / len(CH) * len(corners) * 12.0)
+    text = "\n".join(timing._pytest_section(p, units))
+    assert "characterization, per cell-corner" in text and "hours on two cores" in text
+    assert "cells** (the goal: 60)" in text
+    damaged = "\n".join(timing._pytest_section(p, {k: v for k, v in units.items() if k != "charz"}))
+    assert "No projection" in damaged and "hours on two cores" not in damaged

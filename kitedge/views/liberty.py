@@ -15,6 +15,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -59,12 +60,18 @@ def area(cell: str) -> tuple[float, str]:
 
 
 # ---------------------------------------------------------------- characterization
+def _cpu() -> float:
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def characterize(cell: str, corner: str, work: Path | None = None) -> dict:
     """One (cell, corner): simulate, cache the figures in <work>/<corner>/<cell>.json."""
     work = Path(work or WORK)
     c = CELLS[cell]
     model, temp, vdd = CORNERS[corner]
     t = time.time()
+    cpu0 = _cpu()
     a, a_src = area(cell)
     res = {"cell": cell, "corner": corner, "area": a, "area_src": a_src}
     if c.kind == "phys":
@@ -95,6 +102,7 @@ def characterize(cell: str, corner: str, work: Path | None = None) -> dict:
                 res.update(r)
             res["n_tran"] = s.n_tran
     res["seconds"] = round(time.time() - t, 1)
+    res["cpu_s"] = round(_cpu() - cpu0, 2)      # this process + its ngspice: `make times`
     out = work / corner / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res))
