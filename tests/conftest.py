@@ -69,6 +69,8 @@ def pytest_configure(config):
             del os.environ["KITEDGE_BUILD"]
         else:
             os.environ["KITEDGE_BUILD"] = BUILD_GIVEN
+    config.addinivalue_line("markers", "xdist_group(name): tests that share an expensive fixture, on "
+                            "one xdist worker (--dist loadgroup)")
     config.addinivalue_line("markers", "shortfall(row_id): asserts a figure of the shortfall list "
                             "(shortfall.yaml); expected to fail while the row is open")
     try:

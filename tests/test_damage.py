@@ -13,11 +13,12 @@ extracts every variant; netgen takes well under a second per variant.
 """
 from __future__ import annotations
 
+import klayout.db
 import pytest
 
 from kitedge.cells import CELLS, PREFIX
-from kitedge.checks import damage as D, klayout_deck, logic_equiv, lvs as netgen, magic, signoff
-from kitedge.checks.confirm_rules import magic_cells, names_in
+from kitedge.checks import damage as D, logic_equiv, lvs as netgen, magic, signoff
+from kitedge.checks.confirm_rules import names_in
 from kitedge.tools import REPO
 
 NAMES = list(CELLS)
@@ -30,23 +31,34 @@ def _write(base, tmp_path):
     return gds
 
 
+@pytest.fixture(scope="module")
+def spacing_cuts():
+    """Every cell as built and its spacing-cut copy, all in one layout, each checked on its
+    own by one Magic session and one KLayout deck run (signoff.drc_many):
+    {cell: (base, damage or None, {top: {"magic": .., "klayout": ..}})}."""
+    ly = klayout.db.Layout()
+    ly.dbu = D.RULES.dbu_um
+    D._KEEP.append(ly)          # the cells below live as long as their layout
+    cases, tops = {}, []
+    for cell in NAMES:
+        base = D.flat(cell, ly)
+        dmg = D.spacing_cut(base, cell)
+        cases[cell] = (base, dmg[0] if dmg else None)
+        tops += [base.name] + ([dmg[0].top] if dmg else [])
+    got = signoff.drc_many(ly, tops, signoff.work("_contexts", "spacing_cuts"))
+    return {c: (b, d, got) for c, (b, d) in cases.items()}
+
+
+@pytest.mark.xdist_group("damage_spacing_cut")
 @pytest.mark.parametrize("cell", NAMES)
-def test_spacing_cut_caught_by_both_decks(cell, tmp_path):
-    base = D.flat(cell)
-    dmg = D.spacing_cut(base, cell)
-    if not dmg:
+def test_spacing_cut_caught_by_both_decks(cell, spacing_cuts):
+    base, d, got = spacing_cuts[cell]
+    if d is None:
         # only a cell without devices (TAP, fillers) may lack two shapes at a minimum spacing
         assert not D.connectivity(base).gates, f"{cell}: devices but no pair of shapes at a minimum spacing"
         return
-    (d,) = dmg
-    pair = D.side_by_side(base, d.top)
-    gds = _write(base, tmp_path)
-    m = magic_cells(gds, [base.name, d.top], tmp_path / "magic")
-    k = klayout_deck.drc_items(gds, pair.name, tmp_path / "k.lyrdb")
-    k_base = {c for c, cellname, (x, _) in k if cellname == base.name or
-              (cellname != d.top and x < D.SIDE_BY_SIDE_UM / 2)}
-    k_dmg = {c for c, cellname, (x, _) in k if cellname == d.top or
-             (cellname != base.name and x >= D.SIDE_BY_SIDE_UM / 2)}
+    m = {t: got[t]["magic"] for t in (base.name, d.top)}
+    k_base, k_dmg = set(got[base.name]["klayout"]), set(got[d.top]["klayout"])
     missed = []
     for entry in d.expect:
         r = D.RULES.rules[entry]

@@ -10,16 +10,48 @@ from kitedge.rules import RULES
 LVS_CELLS = [c for c in CELLS if c not in ("TAP", "FILL1", "FILL2", "FILL4")]
 
 
-@pytest.mark.parametrize("cell", list(CELLS))
-def test_drc_between_taps(cell):
-    d = signoff.drc_between_taps(cell)
-    assert d == {"magic": {}, "klayout": {}}
+# Every cell between TAPs and in its abutment array, all in one layout: one Magic session
+# and one KLayout deck run for the library (signoff.drc_contexts), on one xdist worker.
+DRC = pytest.mark.xdist_group("signoff_drc")
 
 
+@pytest.fixture(scope="module")
+def contexts():
+    return signoff.drc_contexts(list(CELLS), signoff.work("_contexts", "test"))
+
+
+@DRC
 @pytest.mark.parametrize("cell", list(CELLS))
-def test_drc_abutment_array(cell):
-    d = signoff.drc_array(cell)
-    assert d == {"magic": {}, "klayout": {}}
+def test_drc_between_taps(cell, contexts):
+    assert contexts[cell]["taps"] == {"magic": {}, "klayout": {}}
+
+
+@DRC
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_drc_abutment_array(cell, contexts):
+    assert contexts[cell]["array"] == {"magic": {}, "klayout": {}}
+
+
+@DRC
+def test_damaged_copy_among_the_contexts_is_caught_in_its_own_slot(tmp_path):
+    """The batch attributes every marker to its own placement: a NAND2 with one spacing cut
+    (kitedge.checks.damage), placed between TAPs among intact cells in one layout, fails
+    in both tools there and only there (the intact placements, one of them the same NAND2
+    between TAPs, stay clean)."""
+    from kitedge.checks import damage as D
+    from kitedge.checks.rows import _place
+    ly = db.Layout()
+    ly.dbu = 0.001
+    base = D.flat("NAND2", ly)
+    (d,) = D.spacing_cut(base, "NAND2")
+    good = [signoff.between_taps(c, ly)[1].name for c in ("INV_X1", "NAND2", "DFF")]
+    bad = ly.create_cell("damaged_between_taps")
+    x = 0.0
+    for c in (ly.cell(PREFIX + "TAP"), ly.cell(d.top), ly.cell(PREFIX + "TAP")):
+        x += _place(bad, c, x, 0)
+    got = signoff.drc_many(ly, good + [bad.name], tmp_path)
+    assert all(got[t] == {"magic": {}, "klayout": {}} for t in good), got
+    assert got[bad.name]["magic"] and got[bad.name]["klayout"], got[bad.name]
 
 
 @pytest.mark.parametrize("cell", LVS_CELLS)
@@ -82,7 +114,8 @@ def test_extraction_without_subckt_fails(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="no .subckt kitedge_TAP"):
         signoff.ports(empty, PREFIX + "TAP")
     monkeypatch.setattr(signoff, "extract", lambda *a, **k: empty)
-    monkeypatch.setattr(signoff, "drc_between_taps", lambda cell: {"magic": {}, "klayout": {}})
-    monkeypatch.setattr(signoff, "drc_array", lambda cell: {"magic": {}, "klayout": {}})
+    clean = {"magic": {}, "klayout": {}}
+    monkeypatch.setattr(signoff, "drc_contexts", lambda cells, wd=None: {c: {"taps": clean, "array": clean}
+                                                                         for c in cells})
     res = {step: ok for step, ok, _ in signoff.run("TAP")}
     assert res == {"drc between taps": True, "drc abutment array": True, "tap straps wells": False}, res

@@ -37,6 +37,57 @@ def drc_items(gds: Path, top: str, report: Path) -> list[tuple[str, str, tuple[f
     return out
 
 
+SLOTS = "KITEDGE_SLOTS"
+SLOT_GAP_UM = 20.0      # between two placements: beyond every rule distance of the deck
+
+
+def drc_slots(ly, tops: list[str], report: Path) -> tuple[dict[str, dict[str, int]], Path]:
+    """The kit deck ONCE over many placements of one layout (its start-up, about 3 CPU-s,
+    paid once): the cells `tops` stacked SLOT_GAP_UM apart under a KITEDGE_SLOTS top,
+    written beside `report` (that GDS is returned: Magic checks the same file). Each
+    marker goes to the placement it belongs to: reported in a top, to that top; in a cell
+    placed inside tops (the deck is hierarchical), to every top holding that cell, as a
+    run on each top alone would report it; in KITEDGE_SLOTS, by its position. Returns
+    ({top: {rule category: count}}, gds)."""
+    import klayout.db as db
+    report = Path(report).resolve()
+    report.parent.mkdir(parents=True, exist_ok=True)
+    if ly.cell(SLOTS):
+        ly.delete_cell(ly.cell(SLOTS).cell_index())
+    slots = ly.create_cell(SLOTS)
+    spans, y = [], 0.0
+    for name in tops:
+        c = ly.cell(name)
+        if c is None:
+            raise ToolError(f"drc_slots: no cell {name} in the layout")
+        bb = c.dbbox()
+        slots.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(-bb.left, y - bb.bottom))))
+        spans.append((y, y + bb.height(), name))
+        y += bb.height() + SLOT_GAP_UM
+    gds = report.with_suffix(".gds")
+    ly.write(str(gds))
+    run_mr(gds, SLOTS, report)
+    holds = {n: {ly.cell(i).name for i in ly.cell(n).called_cells()} for n in tops}
+    res: dict[str, dict[str, int]] = {n: {} for n in tops}
+    num = re.compile(r"-?\d+(?:\.\d+)?")
+    for item in ET.parse(report).getroot().iter("item"):
+        cat = (item.findtext("category") or "?").strip("'")
+        cell = item.findtext("cell") or ""
+        if cell in res:
+            to = [cell]
+        elif cell == SLOTS:
+            val = item.findtext("values/value") or ""
+            xy = [float(v) for v in num.findall(val.split(":", 1)[-1])[:2]]
+            to = [n for a, b, n in spans if len(xy) == 2 and a - SLOT_GAP_UM / 2 <= xy[1] <= b + SLOT_GAP_UM / 2]
+        else:
+            to = [n for n in tops if cell in holds[n]]
+        if not to:
+            raise ToolError(f"{report}: a '{cat}' marker in {cell or 'no cell'} belongs to no placement")
+        for n in to:
+            res[n][cat] = res[n].get(cat, 0) + 1
+    return res, gds
+
+
 def run_mr(gds: Path, top: str, report: Path) -> None:
     """sky130A_mr.drc (feol, beol, offgrid on) on one cell of gds, writing `report`."""
     deck = pdk_file("libs.tech/klayout/drc/{pdk}_mr.drc")

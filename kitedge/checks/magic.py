@@ -12,24 +12,26 @@ from ..tools import ToolError, pdk_file, tool
 
 DRC_TCL = r"""
 gds read {gds}
-load {top}
 drc style drc(full)
-# Right after `load` a single check can miss errors at the cell's edge (seen with a
-# 0.835 um nwell): check a box grown beyond the cell, twice.
-select top cell
-box grow c 2um
-drc check
-drc catchup
-select top cell
-box grow c 2um
-drc check
-drc catchup
-select top cell
-set fh [open {out} w]
-set res {{}}
-foreach {{why boxes}} [drc listall why] {{ lappend res [list $why [llength $boxes]] }}
-puts $fh [join [lmap r $res {{format "%s\t%d" [lindex $r 0] [lindex $r 1]}}] "\n"]
-close $fh
+foreach top {{{tops}}} {{
+    load $top
+    # Right after `load` a single check can miss errors at the cell's edge (seen with a
+    # 0.835 um nwell): check a box grown beyond the cell, twice.
+    select top cell
+    box grow c 2um
+    drc check
+    drc catchup
+    select top cell
+    box grow c 2um
+    drc check
+    drc catchup
+    select top cell
+    set fh [open {out}/$top.drc.txt w]
+    set res {{}}
+    foreach {{why boxes}} [drc listall why] {{ lappend res [list $why [llength $boxes]] }}
+    puts $fh [join [lmap r $res {{format "%s\t%d" [lindex $r 0] [lindex $r 1]}}] "\n"]
+    close $fh
+}}
 quit -noprompt
 """
 
@@ -44,22 +46,32 @@ def run_tcl(script: str, cwd: Path) -> subprocess.CompletedProcess:
                     where=Path(cwd).resolve(), cwd=cwd)
 
 
-def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:
-    """Magic drc(full) on one cell of a GDS: {rule text: error count}. Empty = clean."""
+def drc_many(gds: Path, tops: list[str], workdir: Path | None = None) -> dict[str, dict[str, int]]:
+    """Magic drc(full) on each of `tops` of one GDS, every one loaded on its own, in one
+    session (the tech file is read once): {top: {rule text: error count}}. Empty = clean."""
     gds = Path(gds).resolve()
     work = Path(workdir or tempfile.mkdtemp(prefix="magicdrc_")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    out = work / f"{top}.drc.txt"
-    out.unlink(missing_ok=True)
-    cp = run_tcl(DRC_TCL.format(gds=gds, top=top, out=out), work)
-    if not out.exists():
-        raise ToolError(f"Magic DRC of {gds}:{top} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
-    errs: dict[str, int] = {}
-    for line in out.read_text().splitlines():
-        if line.strip():
-            why, n = line.rsplit("\t", 1)
-            errs[why] = errs.get(why, 0) + int(n)
-    return errs
+    for t in tops:
+        (work / f"{t}.drc.txt").unlink(missing_ok=True)
+    cp = run_tcl(DRC_TCL.format(gds=gds, tops=" ".join(tops), out=work), work)
+    res = {}
+    for t in tops:
+        out = work / f"{t}.drc.txt"
+        if not out.exists():
+            raise ToolError(f"Magic DRC of {gds}:{t} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+        errs: dict[str, int] = {}
+        for line in out.read_text().splitlines():
+            if line.strip():
+                why, n = line.rsplit("\t", 1)
+                errs[why] = errs.get(why, 0) + int(n)
+        res[t] = errs
+    return res
+
+
+def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:
+    """Magic drc(full) on one cell of a GDS: {rule text: error count}. Empty = clean."""
+    return drc_many(gds, [top], workdir)[top]
 
 
 # `extract unique`: two pieces that are not connected but carry the same label (a pin

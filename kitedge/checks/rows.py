@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from ..cells import build
+from ..cells import PREFIX, build
 from ..template import H, SITE, T, width_of
 
 
@@ -22,18 +22,26 @@ def _place(top: db.Cell, cell: db.Cell, x: float, y_row: int, mirror_x=False) ->
     return w
 
 
+def _layout(layout: db.Layout | None) -> db.Layout:
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    return layout
+
+
 def _cells(layout: db.Layout, names) -> dict[str, db.Cell]:
+    """The library cells, built into `layout` once: one already there is reused, so many
+    placements can share one layout (one DRC run checks them all: signoff.drc_contexts)."""
     out = {}
     for n in names:
         if n not in out:
-            out[n] = build(n, layout)
+            out[n] = layout.cell(PREFIX + n) or build(n, layout)
     return out
 
 
-def row(names: list[str], top_name: str = "ROW") -> tuple[db.Layout, db.Cell]:
+def row(names: list[str], top_name: str = "ROW", layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
     """One row of cells abutted left to right (names from the library, "~X" = X mirrored in x)."""
-    ly = db.Layout()
-    ly.dbu = 0.001
+    ly = _layout(layout)
     cells = _cells(ly, [n.lstrip("~") for n in names])
     top = ly.create_cell(top_name)
     x = 0.0
@@ -42,8 +50,8 @@ def row(names: list[str], top_name: str = "ROW") -> tuple[db.Layout, db.Cell]:
     return ly, top
 
 
-def between_taps(name: str) -> tuple[db.Layout, db.Cell]:
-    return row(["TAP", name, "TAP"], f"{name}_between_taps")
+def between_taps(name: str, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
+    return row(["TAP", name, "TAP"], f"{name}_between_taps", layout)
 
 
 def with_taps(names: list[str], layout: db.Layout) -> list[str]:
@@ -52,7 +60,7 @@ def with_taps(names: list[str], layout: db.Layout) -> list[str]:
     limit = T("tap_gap_sites") * SITE + 1e-6
     out, gap = ["TAP"], 0.0
     for n in names:
-        w = width_of(build(n.lstrip("~"), layout)) if n.lstrip("~") != "TAP" else 0.0
+        w = width_of(_cells(layout, [n.lstrip("~")])[n.lstrip("~")]) if n.lstrip("~") != "TAP" else 0.0
         if n == "TAP":
             gap = 0.0
         elif gap + w > limit:
@@ -63,16 +71,14 @@ def with_taps(names: list[str], layout: db.Layout) -> list[str]:
     return out + ["TAP"]
 
 
-def abutment_array(name: str, neighbours: list[str] = ()) -> tuple[db.Layout, db.Cell]:
+def abutment_array(name: str, neighbours: list[str] = (), layout: db.Layout | None = None,
+                   top_name: str | None = None) -> tuple[db.Layout, db.Cell]:
     """Two rows sharing VPWR: TAP | C | C | ~C | ~C | neighbours | TAP, row 2 flipped in y,
     with TAPs added where the row would pass the tap spacing."""
-    scratch = db.Layout()
-    scratch.dbu = 0.001
-    seq = with_taps([name, name, "~" + name, "~" + name, *neighbours], scratch)
-    ly = db.Layout()
-    ly.dbu = 0.001
+    ly = _layout(layout)
+    seq = with_taps([name, name, "~" + name, "~" + name, *neighbours], ly)
     cells = _cells(ly, [n.lstrip("~") for n in seq])
-    top = ly.create_cell(f"{name}_array")
+    top = ly.create_cell(top_name or f"{name}_array")
     for r in (0, 1):
         x = 0.0
         for n in seq:

@@ -54,18 +54,46 @@ def cell_gds(cell: str, wd: Path | None = None) -> Path:
 
 
 def drc(ly: db.Layout, top: db.Cell, wd: Path) -> dict[str, dict[str, int]]:
-    gds = wd / f"{top.name}.gds"
-    ly.write(str(gds))
-    return {"magic": magic.drc(gds, top.name, wd / "magic"),
-            "klayout": klayout_deck.drc(gds, top.name, wd / f"{top.name}.lyrdb")}
+    return drc_many(ly, [top.name], wd)[top.name]
+
+
+def drc_many(ly: db.Layout, tops: list[str], wd: Path) -> dict[str, dict[str, dict[str, int]]]:
+    """Magic drc(full) and the kit KLayout deck on many placements of one layout, one run
+    of each tool (klayout_deck.drc_slots, magic.drc_many: each top checked on its own):
+    {top: {"magic": {...}, "klayout": {...}}}."""
+    wd.mkdir(parents=True, exist_ok=True)
+    k, gds = klayout_deck.drc_slots(ly, tops, wd / "slots.lyrdb")
+    m = magic.drc_many(gds, tops, wd / "magic")
+    return {t: {"magic": m[t], "klayout": k[t]} for t in tops}
+
+
+def neighbours(cell: str) -> list[str]:
+    return [n for n in NEIGHBOURS if n in CELLS and n != cell]
+
+
+def drc_contexts(cells: list[str], wd: Path | None = None) -> dict[str, dict[str, dict]]:
+    """Every cell between TAPs and in its abutment array, all placed in one layout and
+    checked by one Magic and one KLayout run: {cell: {"taps": {...}, "array": {...}}}
+    (each as drc() gives it)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    tops = {}
+    for c in cells:
+        tops[between_taps(c, ly)[1].name] = (c, "taps")
+        tops[abutment_array(c, neighbours(c), ly)[1].name] = (c, "array")
+    got = drc_many(ly, list(tops), wd or work("_contexts", "_".join(cells) if len(cells) < 4 else "all"))
+    out: dict[str, dict[str, dict]] = {c: {} for c in cells}
+    for t, (c, kind) in tops.items():
+        out[c][kind] = got[t]
+    return out
 
 
 def drc_between_taps(cell: str) -> dict:
-    return drc(*between_taps(cell), work(cell, "drc_taps"))
+    return drc_contexts([cell], work(cell, "drc"))[cell]["taps"]
 
 
 def drc_array(cell: str) -> dict:
-    return drc(*abutment_array(cell, [n for n in NEIGHBOURS if n in CELLS and n != cell]), work(cell, "drc_array"))
+    return drc_contexts([cell], work(cell, "drc"))[cell]["array"]
 
 
 def extract(cell: str, parasitics: bool = False, gds: Path | None = None, tag: str = "") -> Path:
@@ -145,8 +173,9 @@ def run(cell: str) -> list[tuple[str, bool, str]]:
     if cell not in CELLS:
         raise KeyError(f"unknown cell '{cell}'")
     res = []
-    for name, f in (("drc between taps", drc_between_taps), ("drc abutment array", drc_array)):
-        d = f(cell)
+    ctx = drc_contexts([cell], work(cell, "drc"))[cell]
+    for name, kind in (("drc between taps", "taps"), ("drc abutment array", "array")):
+        d = ctx[kind]
         res.append((name, not (d["magic"] or d["klayout"]), str(d)))
     if cell == "TAP":
         try:
