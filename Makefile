@@ -21,7 +21,8 @@
 # Records and release:
 #   make shortfall   print the shortfall list (shortfall.yaml): every figure not yet met
 #   make summary     the library's headline figures, from the generated reports -> reports/summary.md
-#   make times       table the run times the targets above recorded in build/times/ -> reports/times.md
+#   make times       table the run times the targets above recorded in build/times/, make test per
+#                    capability, the unit costs and the growth model they give -> reports/times.md
 #   make release     tag v$(VERSION) with release notes; refuses while the shortfall list holds a row
 #                    (make release DRY_RUN=1: notes only, no tag)
 SHELL   := bash

@@ -233,14 +233,20 @@ constraint that short paths exceed the CLK high time) is in `reports/razor_mc.md
   Verilog model at tt and ss; it ends with one line: cells passed / failed.
 - Every check has a damaged case in `tests/` that it must catch.
 
-## Measured times
+## Measured times, and what the library costs to check
 Every target runs through `python -m kitedge.timing run <target> -- <command>`, which records
-its wall and CPU time, JOBS, the load when it started, the date and the commit in
-`build/times/<target>.json`; `make test` also records each test's duration. `make times`
-tables the records into [`reports/times.md`](reports/times.md), with the command of each
-row. Committed reports carry no run times (they would change every run), so a normal run
-leaves `git status` clean; re-measure with the targets below, then `make times`, and commit
-the report.
+its wall and CPU time, JOBS, the cores it could use, the load when it started, the date and
+the commit in `build/times/<target>.json`. `make test` also records, for every test, its
+duration, its CPU seconds (its pytest worker and every tool the worker waited for: ngspice,
+Magic, netgen, KLayout, OpenROAD) and when it ran; and the benches record what one unit of
+their work cost (`build/times/units/`: the characterization of each cell at each corner, each
+Monte Carlo session per sample). `make times` tables the records into
+[`reports/times.md`](reports/times.md): the targets, `make test` per capability (wall and
+CPU), the cost of one unit (characterization and the extracted-vs-Verilog check per
+cell-corner, sign-off per cell, a Monte Carlo sample) and the growth model fitted to them.
+Committed reports carry no run times (they would change every run), so a normal run leaves
+`git status` clean; re-measure with the targets below, then `make times`, and commit the
+report.
 
 | what | command |
 |---|---|
@@ -252,7 +258,29 @@ the report.
 | kit comparison | `make kitcompare` |
 | Razor MC, CI size / long run | `make mc` / `make mc-long` |
 | block flow, four designs | `make block` |
-| whole `make test` (on a fresh clone: `git clone . /tmp/ci && cd /tmp/ci && make test JOBS=2`) | `make test` |
+| whole `make test`, as CI's two cores run it | `d=$(mktemp -d) && git clone . $d && cd $d && HOME=$(mktemp -d) taskset -c 0,1 make test JOBS=2`, then `make times` |
 
-On this shared machine pinning jobs to cores (`taskset`) made ngspice sessions several
-times slower per sample: leave placement to the scheduler and set JOBS instead.
+**CI's budget** is one hour for a clean clone's `make test` on two cores (issue 18). What
+keeps the suite inside it, every check kept (`tests/test_suite_kept.py` holds the test ids
+of the suite before this work, none removed without a named replacement):
+- every bench names the kit's `.lib` section with the FET model file cut to the three FETs
+  the library uses (`kitedge/spice.py`, `tests/test_models.py`: the same figures to the last
+  digit): ngspice parsed 2 MB of models it never used in every run;
+- the DRC of every sign-off placement (each cell between TAPs and abutted) and of every
+  spacing-cut copy runs as one Magic session and one KLayout deck run over one layout, each
+  marker attributed to its placement (`klayout_deck.drc_slots`, with a damaged copy among
+  intact ones caught in its own slot only);
+- the Liberty's key arcs are read from the full regeneration `make test` runs anyway (the
+  same benches on the same extraction) instead of simulated a second time;
+- one ngspice session per cell and corner for characterization (alter loops), per cell and
+  corner for the extracted-vs-Verilog check (one transient holding every vector), per
+  condition for the Monte Carlo (every sample one transient, `setseed` + `reset`).
+
+**What one more cell or corner costs.** One more cell adds its sign-off (its placements in
+the batched DRC runs, LVS), its damaged copies and its schematic check, and at every corner
+its characterization and its extracted-vs-Verilog check. One more corner adds every logic
+cell's characterization and extracted check at that corner, and the corner's own tests
+(OpenSTA, hold). One more error-detecting style adds its Monte Carlo and bank at every
+condition and its other Razor checks. The figures, and the largest library the two-core
+hour holds at six corners and four styles at six conditions, are in section "What growth
+costs" of [`reports/times.md`](reports/times.md), fitted to the last `make test`.
