@@ -99,6 +99,7 @@ def _fet_models(src: Path, keep: tuple[str, ...]) -> str:
 
 _MODELS: dict[tuple[str, str], Path] = {}
 _FET_FILES: set[Path] = set()          # written by this process (a stale one is rewritten)
+_LOCK = threading.Lock()               # benches of one process start ngspice from threads
 
 
 def _write(p: Path, text: str) -> None:
@@ -109,7 +110,13 @@ def _write(p: Path, text: str) -> None:
 
 
 def models(section: str, fets: tuple[str, ...] = FETS) -> Path:
-    """The library file a deck names in `.lib <file> <section>` (lib_line)."""
+    """The library file a deck names in `.lib <file> <section>` (lib_line): written whole
+    before any thread of this process gets its name."""
+    with _LOCK:
+        return _models(section, fets)
+
+
+def _models(section: str, fets: tuple[str, ...]) -> Path:
     key = (pdk(), section)
     if key in _MODELS and _MODELS[key].exists():
         return _MODELS[key]

@@ -100,3 +100,22 @@ def test_damaged_dropped_fet_stops_the_bench(tmp_path):
 def test_unknown_section_is_refused():
     with pytest.raises(spice.ModelError, match="no section 'nokit_tt'"):
         spice.models("nokit_tt")
+
+
+def test_threads_never_see_a_half_written_library(tmp_path, monkeypatch):
+    """Benches start ngspice from threads (razor_seu, razor_mc): the first call writes the
+    files; every thread gets its name only once both files are whole on disk."""
+    from concurrent.futures import ThreadPoolExecutor
+    monkeypatch.setattr(spice, "BUILD", tmp_path)
+    monkeypatch.setattr(spice, "_MODELS", {})
+    monkeypatch.setattr(spice, "_FET_FILES", set())
+
+    whole = spice._fet_models(pdk_file(spice.KIT_LIB).parent / spice.KIT_FET_MODELS, spice.FETS)
+
+    def one(sec):
+        lib = spice.models(sec)
+        text = lib.read_text()
+        fet = re.search(r"^\.include (\S*models_fet\.spice)$", text, re.M).group(1)
+        return text.rstrip().endswith(f".endl {sec}") and open(fet).read().endswith(whole)
+    with ThreadPoolExecutor(8) as ex:
+        assert all(ex.map(one, ["tt", "ss", "ff", "tt_mm"] * 4))
