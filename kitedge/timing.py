@@ -386,10 +386,18 @@ def _units_section(p: dict, units: dict) -> list[str]:
         v = f(*a)
         L.append(f"| {label} | {v:.0f} | {v / (TWO_CORES * HOUR_S):.2f} |")
     budget = TWO_CORES * HOUR_S
-    per_cell = (f(1, g["corners"], g["styles"], g["conditions"]) - f(0, g["corners"], g["styles"], g["conditions"]))
-    n_fit = (budget - f(0, g["corners"], g["styles"], g["conditions"])) / per_cell
+
+    def fit(k, st, co):
+        """The most cells the two-core hour holds at k corners and st styles x co conditions."""
+        per = f(1, k, st, co) - f(0, k, st, co)
+        return max(0, int((budget - f(0, k, st, co)) / per))
+    L += ["", "The most cells the hour on two cores holds (both cores busy all the time):", "",
+          "| corners | error-detecting styles x conditions | cells |", "|---|---|---|"]
+    for k in sorted({corners, g["corners"]}):
+        for st, co in sorted({(styles, conds), (g["styles"], g["conditions"])}):
+            L.append(f"| {k} | {st} x {co} | {fit(k, st, co)} |")
     L += ["", f"At {g['corners']} corners and {g['styles']} styles x {g['conditions']} conditions the hour on two "
-          f"cores holds **{max(0, int(n_fit))} cells** (the goal: {g['cells']})."]
+          f"cores holds **{fit(g['corners'], g['styles'], g['conditions'])} cells** (the goal: {g['cells']})."]
     return L
 
 
