@@ -26,9 +26,8 @@ from pathlib import Path
 
 
 from ..rules import RULES, RuleTable
-from ..tools import BUILD, REPO, ToolError, cli
-from . import klayout_deck
-from .magic import run_tcl
+from ..tools import BUILD, REPO, cli
+from . import klayout_deck, magic
 from .rule_patterns import PITCH, ROW, Gen, Pattern, build_gds, patterns
 
 OUT = BUILD / "rules"
@@ -37,45 +36,11 @@ REPORT = REPO / "reports" / "rules.md"
 # Magic's tap and latch-up checks (only in drc(full)).
 CONTEXT = re.compile(r"\((nwell\.4|LU\.2|LU\.3)\)")
 
-MAGIC_TCL = r"""
-gds read {gds}
-drc style drc(full)
-foreach c {{{cells}}} {{
-    load $c
-    # select/check twice: right after `load` the first selection can miss part of the
-    # cell and `drc listall why` then misses errors (seen: nwell.1 on a 0.835 um well).
-    select top cell
-    drc check
-    drc catchup
-    select top cell
-    drc check
-    drc catchup
-    set fh [open {out}/$c.drc.txt w]
-    foreach {{why boxes}} [drc listall why] {{ puts $fh "$why\t[llength $boxes]" }}
-    close $fh
-}}
-quit -noprompt
-"""
-
 
 def magic_cells(gds: Path, cells: list[str], work: Path) -> dict[str, dict[str, int]]:
-    """Magic drc(full) of many cells of one GDS in a single session: {cell: {why: count}}."""
-    work.mkdir(parents=True, exist_ok=True)
-    for c in cells:
-        (work / f"{c}.drc.txt").unlink(missing_ok=True)
-    cp = run_tcl(MAGIC_TCL.format(gds=Path(gds).resolve(), cells=" ".join(cells), out=work.resolve()), work)
-    res = {}
-    for c in cells:
-        f = work / f"{c}.drc.txt"
-        if not f.exists():
-            raise ToolError(f"Magic wrote no DRC result for {c}:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
-        errs: dict[str, int] = {}
-        for line in f.read_text().splitlines():
-            if line.strip():
-                why, n = line.rsplit("\t", 1)
-                errs[why] = errs.get(why, 0) + int(n)
-        res[c] = errs
-    return res
+    """Magic drc(full) of many cells of one GDS in a single session: {cell: {why: count}}
+    (each cell's own box: a pattern is drawn to its cell's edge)."""
+    return magic.drc_many(gds, cells, work, grow=False)
 
 
 def klayout_cells(gds: Path, pats: list[Pattern], report: Path,

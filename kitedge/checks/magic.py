@@ -18,11 +18,11 @@ foreach top {{{tops}}} {{
     # Right after `load` a single check can miss errors at the cell's edge (seen with a
     # 0.835 um nwell): check a box grown beyond the cell, twice.
     select top cell
-    box grow c 2um
+    {grow}
     drc check
     drc catchup
     select top cell
-    box grow c 2um
+    {grow}
     drc check
     drc catchup
     select top cell
@@ -46,15 +46,21 @@ def run_tcl(script: str, cwd: Path) -> subprocess.CompletedProcess:
                     where=Path(cwd).resolve(), cwd=cwd)
 
 
-def drc_many(gds: Path, tops: list[str], workdir: Path | None = None) -> dict[str, dict[str, int]]:
+GROW = "box grow c 2um"
+
+
+def drc_many(gds: Path, tops: list[str], workdir: Path | None = None,
+             grow: bool = True) -> dict[str, dict[str, int]]:
     """Magic drc(full) on each of `tops` of one GDS, every one loaded on its own, in one
-    session (the tech file is read once): {top: {rule text: error count}}. Empty = clean."""
+    session (the tech file is read once): {top: {rule text: error count}}. Empty = clean.
+    grow=False checks the cell's own box only (the rule patterns of confirm_rules, drawn
+    to the cell's edge on purpose)."""
     gds = Path(gds).resolve()
     work = Path(workdir or tempfile.mkdtemp(prefix="magicdrc_")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     for t in tops:
         (work / f"{t}.drc.txt").unlink(missing_ok=True)
-    cp = run_tcl(DRC_TCL.format(gds=gds, tops=" ".join(tops), out=work), work)
+    cp = run_tcl(DRC_TCL.format(gds=gds, tops=" ".join(tops), out=work, grow=GROW if grow else ""), work)
     res = {}
     for t in tops:
         out = work / f"{t}.drc.txt"
