@@ -330,13 +330,55 @@ def test_bisect_again_is_the_bisection():
                 a, b = (a, m) if trial(m) else (m, b)
             return b
         exact = full()
-        calls.clear(), fulls.clear()
-        assert resim.bisect_again(trial, lo, hi, exact, full, True) == pytest.approx(exact, abs=1e-9)
-        assert len(calls) <= 2 and not fulls
+        seen = set(calls)
+        # the committed figure as the Liberty prints it (%.6g): the same float, bit for bit,
+        # from two trials at points the bisection itself tried
+        for near in (exact, float(L.f(exact))):
+            calls.clear(), fulls.clear()
+            assert resim.bisect_again(trial, lo, hi, near, full, True) == exact
+            assert len(calls) <= 2 and not fulls and set(calls) <= seen
         for wrong in (exact * 1.15 + 0.01, exact - 0.05):
             fulls.clear()
-            assert resim.bisect_again(trial, lo, hi, wrong, full, True) == pytest.approx(exact, abs=1e-9)
+            assert resim.bisect_again(trial, lo, hi, wrong, full, True) == exact
             assert fulls, (thr, wrong)
+
+
+def _set_constraint(t: str, cell: str, ttype: str, key: str, i: int, j: int, v: float) -> str:
+    """The .lib text with point (i, j) of the cell's `ttype` `key` table set to v."""
+    body = next(b for a, b in L._blocks(t, "cell") if a == f"kitedge_{cell}")
+    grp = next(b for _, b in L._blocks(body, "timing") if f'timing_type : "{ttype}"' in b)
+    tab = next(b for _, b in L._blocks(grp, key))
+    vals = re.search(r"values\((.*?)\);", tab, re.S).group(1)
+    rows = re.findall(r'"([^"]*)"', vals)
+    nums = rows[i].split(", ")
+    nums[j] = L.f(v)
+    new_vals = vals.replace(f'"{rows[i]}"', '"' + ", ".join(nums) + '"', 1)
+    out = t.replace(body, body.replace(grp, grp.replace(tab, tab.replace(vals, new_vals))))
+    assert out != t
+    return out
+
+
+def test_constraint_search_starts_but_never_decides(tmp_path):
+    """The regeneration starts each setup/hold search at the committed figure
+    (views.liberty.constraint_hints) and keeps it only when the bisection's two decisive
+    trials confirm it. Damaged start values (DFF: a setup one grid step late, a hold 50 ps
+    early) are bisected in full: the regenerated figures are the committed ones, so the
+    damaged file differs from the regeneration exactly at the damaged points."""
+    from kitedge.charz.seq import SEQ_GRID, grid_step
+    corner = LIB_CORNERS[0]
+    q = grid_step(*SEQ_GRID)
+    good = L.constraint_hints("DFF", corner)
+    v, h = good[("setup", True)][0][0], good[("hold", False)][1][1]
+    bad = _set_constraint(text(corner), "DFF", "setup_rising", "rise_constraint", 0, 0, v + q)
+    bad = _set_constraint(bad, "DFF", "hold_rising", "fall_constraint", 1, 1, h - 0.05)
+    lib = tmp_path / f"kitedge_{corner}.lib"
+    lib.write_text(bad)
+    hints = L.constraint_hints("DFF", corner, lib)
+    assert hints[("setup", True)][0][0] != v and hints[("hold", False)][1][1] != h
+    r = L.characterize("DFF", corner, tmp_path / "work", hints_lib=lib)
+    got = {(k.split("_")[0], k.endswith("rise")): rows for k, rows in r["constraints"].items()}
+    for key, rows in good.items():
+        assert [[L.f(x) for x in row] for row in got[key]] == [[L.f(x) for x in row] for row in rows], key
 
 
 @pytest.mark.parametrize("corner", LIB_CORNERS)

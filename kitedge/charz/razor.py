@@ -67,25 +67,59 @@ def hold_grid(slew_c: float, slew_d: float) -> tuple[float, float]:
     return 0.0, RZ_HIGH + (slew_c + slew_d) * RAMP / 2 + 0.6
 
 
-def window_hold(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: float) -> float:
-    """Smallest t (ns after the CLK rise) at which D may change: window close + latch hold."""
+def window_hold(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: float,
+                near: float | None = None) -> float:
+    """Smallest t (ns after the CLK rise) at which D may change: window close + latch hold.
+    `near`: where it is expected (seq.bisect_again: the same answer from the two decisive
+    trials when it is right). Every failing trial that raised ERR is recorded (s.rz_err:
+    the latest one is the window edge the Liberty comments on): the bisection's last
+    failing trial is g - step, so a warm start that does not see ERR rise there runs the
+    full bisection, which records what it always did."""
+    from .seq import bisect_again
     lo, hi = hold_grid(slew_c, slew_d)
     if not _hold_trial(s, cell, rising, slew_c, slew_d, hi)[0]:
         raise SimError(f"{cell.name} window hold: relaxed trial t={hi} fails")
-    if _hold_trial(s, cell, rising, slew_c, slew_d, lo)[0]:
-        raise SimError(f"{cell.name} window hold: D changing at the CLK rise passes")
     rec = s.__dict__.setdefault("rz_err", [])
-    while hi - lo > CONSTRAINT_RES:
-        mid = (hi + lo) / 2
-        ok, te = _hold_trial(s, cell, rising, slew_c, slew_d, mid)
-        if ok:
-            hi = mid
-        else:
-            lo = mid
-            if te is not None:
-                rec.append({"slew_c": slew_c, "slew_d": slew_d, "rising": rising,
-                            "t_d": mid, "t_err": te})
-    return hi
+
+    def trial(t):
+        ok, te = _hold_trial(s, cell, rising, slew_c, slew_d, t)
+        if not ok and te is not None:
+            rec.append({"slew_c": slew_c, "slew_d": slew_d, "rising": rising, "t_d": t, "t_err": te})
+        return ok
+
+    def full():
+        a, b = lo, hi
+        if _hold_trial(s, cell, rising, slew_c, slew_d, a)[0]:
+            raise SimError(f"{cell.name} window hold: D changing at the CLK rise passes")
+        while b - a > CONSTRAINT_RES:
+            mid = (b + a) / 2
+            if trial(mid):
+                b = mid
+            else:
+                a = mid
+        return b
+    if near is None:
+        return full()
+    n = len(rec)
+
+    def decisive(t):
+        m = len(rec)
+        ok = trial(t)
+        if not ok and len(rec) == m:        # failed without ERR: let the full bisection run
+            raise _Cold
+        return ok
+
+    def cold():                             # the full bisection, with only its own records
+        del rec[n:]
+        return full()
+    try:
+        return bisect_again(decisive, lo, hi, near, cold, False)
+    except _Cold:
+        return cold()
+
+
+class _Cold(Exception):
+    """A warm-started window hold whose decisive failing trial raised no ERR."""
 
 
 def d_err_point(s: Session, cell: Cell, slew_d: float, load: float) -> dict:
@@ -142,10 +176,10 @@ def clear_point(s: Session, cell: Cell, slew: float, load: float) -> dict:
     return {"cell_fall": d * 1e9, "fall_transition": t * 1e9}
 
 
-def characterize(s: Session, cell: Cell) -> dict:
+def characterize(s: Session, cell: Cell, near: dict | None = None) -> dict:
     from . import seq
     s.load(cell.err, 0.002)
-    res = seq.characterize(s, cell)
+    res = seq.characterize(s, cell, near)
     loads = cell.loads
     de = {k: [[0.0] * len(loads) for _ in SLEWS] for k in ("cell_rise", "rise_transition")}
     cl = {k: [[0.0] * len(loads) for _ in SLEWS] for k in ("cell_fall", "fall_transition")}

@@ -188,29 +188,80 @@ def _check(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_
     return True, d
 
 
-def constraint(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_d: float) -> float:
+# The setup/hold bisection's bracket (ns): it halves [-0.6, 0.8] until the interval is at
+# most CONSTRAINT_RES, so its answer is a point of a fixed grid.
+SEQ_GRID = (-0.6, 0.8)
+
+
+def grid_step(lo: float, hi: float) -> float:
+    w = hi - lo
+    while w > CONSTRAINT_RES:
+        w /= 2
+    return w
+
+
+def bisect_again(trial, lo: float, hi: float, near: float, full, lo_may_pass: bool) -> float:
+    """What a bisection of `trial` over [lo, hi] returns, found from its two decisive
+    trials: the grid point g nearest `near` passes and g - step fails (a bisection with
+    monotone trials ends on exactly that g). Otherwise (the figure moved, or the grid
+    did) the full bisection `full()` runs: the answer is the bisection's either way, in 2
+    transients instead of 11 when `near` is right. `near` only says where to look first
+    (the committed Liberty's figure: views.liberty); the simulation decides."""
+    q = grid_step(lo, hi)
+    k = round((near - lo) / q)
+    if k == 0:
+        if lo_may_pass and trial(lo):
+            return lo
+    elif 0 < k <= round((hi - lo) / q):
+        # the grid point nearest `near` and the one below it, as the bisection's own
+        # arithmetic reaches them (the same floats: the same decks, the same figure)
+        a, b = lo, hi
+        while b - a > CONSTRAINT_RES:
+            mid = (b + a) / 2
+            if mid >= near - q / 2:
+                b = mid
+            else:
+                a = mid
+        if trial(b) and not trial(a):
+            return b
+    return full()
+
+
+def constraint(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, slew_d: float,
+               near: float | None = None) -> float:
     """Smallest t that passes (ns). Constrained-pin direction: rising = D's examined change
-    (setup: the new value rises; hold: the late change of D is a rise)."""
+    (setup: the new value rises; hold: the late change of D is a rise). `near`: where the
+    bisection's answer is expected (bisect_again: the same answer, found in 2 trials when
+    it is right)."""
     # in hold, a late *rising* D means the captured value was 0: the trial's `new` is 0
     r = rising if kind == "setup" else not rising
-    hi, lo = 0.8, -0.6
+    lo, hi = SEQ_GRID
     ok, ref = _check(s, cell, kind, r, slew_c, slew_d, hi)
     if not ok:
         raise SimError(f"{cell.name} {kind} {'rise' if rising else 'fall'}: relaxed trial fails")
     if ref is not None and ref <= 0:
         ref = None
-    if _check(s, cell, kind, r, slew_c, slew_d, lo, ref)[0]:
-        return lo
-    while hi - lo > CONSTRAINT_RES:
-        mid = (hi + lo) / 2
-        if _check(s, cell, kind, r, slew_c, slew_d, mid, ref)[0]:
-            hi = mid
-        else:
-            lo = mid
-    return hi
+
+    def trial(t):
+        return _check(s, cell, kind, r, slew_c, slew_d, t, ref)[0]
+
+    def full():
+        a, b = lo, hi
+        if trial(a):
+            return a
+        while b - a > CONSTRAINT_RES:
+            mid = (b + a) / 2
+            if trial(mid):
+                b = mid
+            else:
+                a = mid
+        return b
+    return full() if near is None else bisect_again(trial, lo, hi, near, full, True)
 
 
-def characterize(s: Session, cell: Cell) -> dict:
+def characterize(s: Session, cell: Cell, near: dict | None = None) -> dict:
+    """`near`: {(kind, rising): 2x2 rows} where each setup/hold figure is expected (the
+    committed Liberty's; views.liberty.constraint_hints): a warm start, never the answer."""
     D, Q = cell.data, cell.q
     loads = cell.loads
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
@@ -245,13 +296,17 @@ def characterize(s: Session, cell: Cell) -> dict:
     cons = {}
     for kind in ("setup", "hold"):
         for rising in (True, False):
+            hint = (near or {}).get((kind, rising))
+            at = (lambda i, j: hint[i][j]) if hint else (lambda i, j: None)
             if cell.kind == "razor" and kind == "hold":
                 from .razor import window_hold
-                cons[(kind, rising)] = [[window_hold(s, cell, rising, sc, sd)
-                                         for sd in CONSTRAINT_SLEWS] for sc in CONSTRAINT_SLEWS]
+                cons[(kind, rising)] = [[window_hold(s, cell, rising, sc, sd, at(i, j))
+                                         for j, sd in enumerate(CONSTRAINT_SLEWS)]
+                                        for i, sc in enumerate(CONSTRAINT_SLEWS)]
                 continue
-            cons[(kind, rising)] = [[constraint(s, cell, kind, rising, sc, sd)
-                                     for sd in CONSTRAINT_SLEWS] for sc in CONSTRAINT_SLEWS]
+            cons[(kind, rising)] = [[constraint(s, cell, kind, rising, sc, sd, at(i, j))
+                                     for j, sd in enumerate(CONSTRAINT_SLEWS)]
+                                    for i, sc in enumerate(CONSTRAINT_SLEWS)]
     res["constraints"] = cons
     s.load(Q, 0.0)
     res["leakage"], res["leakage_avg"] = state_leakage(s, cell)

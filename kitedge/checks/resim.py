@@ -37,7 +37,7 @@ from pathlib import Path
 from ..charz import comb, razor, seq
 from ..charz.netlist import netlist
 from ..charz.ngspice import Session, SimError
-from ..charz.spec import (CELLS, CONSTRAINT_RES, LIB_DIR, LIB_PREFIX, RZ_HIGH, Cell,
+from ..charz.spec import (CELLS, CONSTRAINT_RES, LIB_DIR, LIB_PREFIX, RZ_HIGH, Cell,  # noqa: F401
                           conditions, lib_corners)
 from ..tools import BUILD
 from ..views.liberty import read_table
@@ -230,59 +230,19 @@ def from_lib(cell: str, corner: str, text: str, committed_text: str | None = Non
     return sim
 
 
-# The characterization's bisection grids: seq.constraint searches [-0.6, 0.8] ns,
-# razor.window_hold razor.hold_grid(slew_c, slew_d), halving until the interval is <=
-# CONSTRAINT_RES.
-SEQ_GRID = (-0.6, 0.8)
-
-
-def grid_step(lo: float, hi: float) -> float:
-    w = hi - lo
-    while w > CONSTRAINT_RES:
-        w /= 2
-    return w
-
-
-def bisect_again(trial, lo: float, hi: float, near: float, full, lo_may_pass: bool) -> float:
-    """What a bisection of `trial` over [lo, hi] returns, found from its two decisive
-    trials: the grid point g nearest `near` passes and g - step fails (a bisection with
-    monotone trials ends on exactly that g). Otherwise (the figure moved, or the grid
-    did) the full bisection `full()` runs: the answer is the bisection's either way, at a
-    quarter of the transients when the committed figure is right."""
-    q = grid_step(lo, hi)
-    k = round((near - lo) / q)
-    if 0 <= k <= round((hi - lo) / q):
-        g = lo + k * q
-        if k == 0:
-            if lo_may_pass and trial(g):
-                return g
-        elif trial(g) and not trial(g - q):
-            return g
-    return full()
+# The characterization's own searches, warm-started at the committed figure (the answer
+# is the bisection's either way: charz.seq.bisect_again).
+SEQ_GRID = seq.SEQ_GRID
+grid_step = seq.grid_step
+bisect_again = seq.bisect_again
 
 
 def constraint_again(s: Session, c: Cell, kind: str, rising: bool, slew_c: float,
                      slew_d: float, near: float) -> float:
-    """seq.constraint / razor.window_hold's figure, by bisect_again around `near`."""
+    """seq.constraint / razor.window_hold's figure, searched from `near`."""
     if c.kind == "razor" and kind == "hold":
-        def trial(t):
-            return razor._hold_trial(s, c, rising, slew_c, slew_d, t)[0]
-        lo, hi = razor.hold_grid(slew_c, slew_d)
-        if not trial(hi):
-            raise SimError(f"{c.name} window hold: relaxed trial t={hi} fails")
-        return bisect_again(trial, lo, hi, near,
-                            lambda: razor.window_hold(s, c, rising, slew_c, slew_d), False)
-    # as seq.constraint: the relaxed trial gives the push-out reference
-    r = rising if kind == "setup" else not rising
-    lo, hi = SEQ_GRID
-    ok, ref = seq._check(s, c, kind, r, slew_c, slew_d, hi)
-    if not ok:
-        raise SimError(f"{c.name} {kind} {'rise' if rising else 'fall'}: relaxed trial fails")
-    if ref is not None and ref <= 0:
-        ref = None
-    return bisect_again(lambda t: seq._check(s, c, kind, r, slew_c, slew_d, t, ref)[0],
-                        lo, hi, near,
-                        lambda: seq.constraint(s, c, kind, rising, slew_c, slew_d), True)
+        return razor.window_hold(s, c, rising, slew_c, slew_d, near)
+    return seq.constraint(s, c, kind, rising, slew_c, slew_d, near)
 
 
 # ------------------------------------------------------------------- comparison

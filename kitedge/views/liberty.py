@@ -65,8 +65,36 @@ def _cpu() -> float:
                                                   resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
-def characterize(cell: str, corner: str, work: Path | None = None) -> dict:
-    """One (cell, corner): simulate, cache the figures in <work>/<corner>/<cell>.json."""
+def constraint_hints(cell: str, corner: str, lib: Path | None = None) -> dict | None:
+    """{(kind, rising): 2x2 rows} of the cell's setup and hold tables in the committed
+    Liberty (lib/ unless `lib`), where characterization starts each constraint search:
+    the bisection's answer is then confirmed by its two decisive trials instead of found
+    in eleven (charz.seq.bisect_again), and any figure that moved is bisected in full. No
+    file, cell or table of that shape: None (every search in full)."""
+    c = CELLS[cell]
+    p = Path(lib) if lib else lib_path(corner)
+    if c.kind not in ("latch", "ff", "razor") or not p.exists():
+        return None
+    edge = "falling" if (c.kind == "latch" and c.clock_active_high) else "rising"
+    text, out = p.read_text(), {}
+    for kind in ("setup", "hold"):
+        for rising in (True, False):
+            try:
+                i1, i2, rows = read_table(text, cell, c.data, c.clock,
+                                          f"{'rise' if rising else 'fall'}_constraint", f"{kind}_{edge}")
+            except (KeyError, ValueError, StopIteration, AttributeError):
+                return None
+            if list(i1) != CONSTRAINT_SLEWS or list(i2) != CONSTRAINT_SLEWS:
+                return None
+            out[(kind, rising)] = rows
+    return out
+
+
+def characterize(cell: str, corner: str, work: Path | None = None, cold: bool = False,
+                 hints_lib: Path | None = None) -> dict:
+    """One (cell, corner): simulate, cache the figures in <work>/<corner>/<cell>.json.
+    cold: every setup/hold search a full bisection (no start from the committed file);
+    hints_lib: start them from this .lib instead of lib/'s."""
     work = Path(work or WORK)
     c = CELLS[cell]
     model, temp, vdd = CORNERS[corner]
@@ -96,7 +124,8 @@ def characterize(cell: str, corner: str, work: Path | None = None) -> dict:
                     s.load(o, 0.0)
                 res["leakage"], res["leakage_avg"] = comb.leakage(s, c)
             else:
-                r = razor.characterize(s, c) if c.kind == "razor" else seq.characterize(s, c)
+                near = None if cold else constraint_hints(cell, corner, hints_lib)
+                r = (razor.characterize if c.kind == "razor" else seq.characterize)(s, c, near)
                 r["constraints"] = {f"{k}_{'rise' if rr else 'fall'}": v
                                     for (k, rr), v in r["constraints"].items()}
                 res.update(r)
@@ -437,6 +466,9 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="*", default=list(CORNERS))
     ap.add_argument("--out", type=Path, help="write the .lib files (and the simulation work) under this "
                     "folder instead of lib/ (a regeneration to compare with the committed files)")
+    ap.add_argument("--cold", action="store_true",
+                    help="bisect every setup/hold in full (by default each search starts at the "
+                         "committed figure and confirms it with the bisection's two decisive trials)")
     ap.add_argument("--leakage-only", action="store_true",
                     help="with --cells: re-measure only their leakage, keep the other cached figures")
     a = ap.parse_args(argv)
@@ -454,7 +486,7 @@ def main(argv=None) -> int:
         if a.leakage_only:
             futs = {ex.submit(characterize_leakage, c, k): (c, k) for c, k in jobs}
         else:
-            futs = {ex.submit(characterize, c, k, work): (c, k) for c, k in jobs}
+            futs = {ex.submit(characterize, c, k, work, a.cold): (c, k) for c, k in jobs}
         for fu in as_completed(futs):
             c, k = futs[fu]
             r = fu.result()
