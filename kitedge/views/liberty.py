@@ -506,9 +506,6 @@ def main(argv=None) -> int:
     return 0
 
 
-if __name__ == "__main__":
-    cli(main)
-
 
 # ------------------------------------------------------------- reading back (tests)
 def _blocks(text: str, head: str):
@@ -567,3 +564,7 @@ def resim(cell: str, corner: str, slew: float, load: float) -> dict:
         if c.kind == "pulse":
             return razor.dcgen_point(s, c, slew, load)
         return seq.edge_q(s, c, slew, load)
+
+
+if __name__ == "__main__":
+    cli(main)
