@@ -109,14 +109,14 @@ def _write(p: Path, text: str) -> None:
     os.replace(tmp, p)
 
 
-def models(section: str, fets: tuple[str, ...] = FETS) -> Path:
+def models(section: str) -> Path:
     """The library file a deck names in `.lib <file> <section>` (lib_line): written whole
     before any thread of this process gets its name."""
     with _LOCK:
-        return _models(section, fets)
+        return _models(section)
 
 
-def _models(section: str, fets: tuple[str, ...]) -> Path:
+def _models(section: str) -> Path:
     key = (pdk(), section)
     if key in _MODELS and _MODELS[key].exists():
         return _MODELS[key]
@@ -132,15 +132,15 @@ def _models(section: str, fets: tuple[str, ...]) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     fet = out / "models_fet.spice"
     if fet not in _FET_FILES:
+        _write(fet, f"* {KIT_FET_MODELS} of {pdk()}, only: {' '.join(FETS)} (kitedge/spice.py)\n"
+               + _fet_models(kit.parent / KIT_FET_MODELS, FETS))
         _FET_FILES.add(fet)
-        _write(fet, f"* {KIT_FET_MODELS} of {pdk()}, only: {' '.join(fets)} (kitedge/spice.py)\n"
-               + _fet_models(kit.parent / KIT_FET_MODELS, fets))
     base = kit.parent
     body = re.sub(r"^(\.include\s+)(\S+)", lambda mm: mm.group(1) + (
         str(fet) if mm.group(2) == KIT_FET_MODELS else str(base / mm.group(2).strip('"'))),
         body, flags=re.M)
     lib = out / f"{section}.lib"
-    _write(lib, f"* the kit's .lib {section} ({KIT_LIB}), FET models cut to {' '.join(fets)}\n"
+    _write(lib, f"* the kit's .lib {section} ({KIT_LIB}), FET models cut to {' '.join(FETS)}\n"
            f".lib {section}\n{body}.endl {section}\n")
     _MODELS[key] = lib
     return lib
