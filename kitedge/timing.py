@@ -237,11 +237,13 @@ def unit_costs(p: dict, units: dict) -> dict:
                 so[ps[0]] = so.get(ps[0], 0.0) + t["cpu_s"]
     if so:
         u["signoff"], u["signoff_n"] = sum(so.values()) / len(so), len(so)
-    # every test parametrized by one cell and nothing else: what one more cell adds
-    pc = [t["cpu_s"] for n, t in tests.items() if (lambda ps: len(ps) == 1 and ps[0] in cells)(_params(n))]
+    # every test parametrized by one cell and nothing else: what one more cell adds (the
+    # Razor checks, whose condition names can look like corners, are the styles' term)
+    lib = {n: t for n, t in tests.items() if not (capability(n) or "").startswith("Razor II")}
+    pc = [t["cpu_s"] for n, t in lib.items() if (lambda ps: len(ps) == 1 and ps[0] in cells)(_params(n))]
     u["per_cell"] = sum(pc) / len(cells)
     # every test parametrized by one Liberty corner and no cell: what one more corner adds
-    pk = [t["cpu_s"] for n, t in tests.items()
+    pk = [t["cpu_s"] for n, t in lib.items()
           if (lambda ps: any(x in corners for x in ps) and not any(x in cells for x in ps))(_params(n))]
     u["per_corner"] = sum(pk) / max(1, len(corners))
     # Monte Carlo: main sessions and their pilots, per sample, per condition
