@@ -24,8 +24,8 @@ from __future__ import annotations
 
 from .comb import RAMP, T0, window_energy
 from .ngspice import Session, SimError
-from .seq import Timing, d_steps
-from .spec import CONSTRAINT_RES, RZ_HIGH, SLEWS, Cell
+from .seq import Timing, bisect, bisect_again, d_steps
+from .spec import RZ_HIGH, SLEWS, Cell
 
 D_MID = 1.5       # ns after CLK rise (50 %): D change inside the window (PW clock, high 2.08+)
 D_OPEN = 1.15     # ns after CLK rise (50 %): a D ramp starting here is inside the window
@@ -75,7 +75,6 @@ def window_hold(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: flo
     the latest one is the window edge the Liberty comments on): the bisection's last
     failing trial is g - step, so a warm start that does not see ERR rise there runs the
     full bisection, which records what it always did."""
-    from .seq import bisect_again
     lo, hi = hold_grid(slew_c, slew_d)
     if not _hold_trial(s, cell, rising, slew_c, slew_d, hi)[0]:
         raise SimError(f"{cell.name} window hold: relaxed trial t={hi} fails")
@@ -88,16 +87,9 @@ def window_hold(s: Session, cell: Cell, rising: bool, slew_c: float, slew_d: flo
         return ok
 
     def full():
-        a, b = lo, hi
-        if _hold_trial(s, cell, rising, slew_c, slew_d, a)[0]:
+        if _hold_trial(s, cell, rising, slew_c, slew_d, lo)[0]:
             raise SimError(f"{cell.name} window hold: D changing at the CLK rise passes")
-        while b - a > CONSTRAINT_RES:
-            mid = (b + a) / 2
-            if trial(mid):
-                b = mid
-            else:
-                a = mid
-        return b
+        return bisect(trial, lo, hi)[1]
     if near is None:
         return full()
     n = len(rec)

@@ -200,6 +200,18 @@ def grid_step(lo: float, hi: float) -> float:
     return w
 
 
+def bisect(trial, a: float, b: float) -> tuple[float, float]:
+    """Halve [a, b] (b passes, a fails) until it is at most CONSTRAINT_RES wide: the last
+    (failing, passing) pair, in the floats every search here computes."""
+    while b - a > CONSTRAINT_RES:
+        mid = (b + a) / 2
+        if trial(mid):
+            b = mid
+        else:
+            a = mid
+    return a, b
+
+
 def bisect_again(trial, lo: float, hi: float, near: float, full, lo_may_pass: bool) -> float:
     """What a bisection of `trial` over [lo, hi] returns, found from its two decisive
     trials: the grid point g nearest `near` passes and g - step fails (a bisection with
@@ -215,13 +227,7 @@ def bisect_again(trial, lo: float, hi: float, near: float, full, lo_may_pass: bo
     elif 0 < k <= round((hi - lo) / q):
         # the grid point nearest `near` and the one below it, as the bisection's own
         # arithmetic reaches them (the same floats: the same decks, the same figure)
-        a, b = lo, hi
-        while b - a > CONSTRAINT_RES:
-            mid = (b + a) / 2
-            if mid >= near - q / 2:
-                b = mid
-            else:
-                a = mid
+        a, b = bisect(lambda t: t >= near - q / 2, lo, hi)
         if trial(b) and not trial(a):
             return b
     return full()
@@ -246,16 +252,7 @@ def constraint(s: Session, cell: Cell, kind: str, rising: bool, slew_c: float, s
         return _check(s, cell, kind, r, slew_c, slew_d, t, ref)[0]
 
     def full():
-        a, b = lo, hi
-        if trial(a):
-            return a
-        while b - a > CONSTRAINT_RES:
-            mid = (b + a) / 2
-            if trial(mid):
-                b = mid
-            else:
-                a = mid
-        return b
+        return lo if trial(lo) else bisect(trial, lo, hi)[1]
     return full() if near is None else bisect_again(trial, lo, hi, near, full, True)
 
 
