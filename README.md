@@ -272,6 +272,11 @@ of the suite before this work, none removed without a named replacement):
   intact ones caught in its own slot only);
 - the Liberty's key arcs are read from the full regeneration `make test` runs anyway (the
   same benches on the same extraction) instead of simulated a second time;
+- the characterization starts each setup/hold search at the committed figure and keeps it
+  only when the bisection's two decisive trials (at the very points the bisection would
+  end on) confirm it: the same figure to the last bit in 3 transients instead of 12; a
+  figure that moved is bisected in full (`charz.seq.bisect_again`; `python -m
+  kitedge.views.liberty --cold` bisects everything in full);
 - one ngspice session per cell and corner for characterization (alter loops), per cell and
   corner for the extracted-vs-Verilog check (one transient holding every vector), per
   condition for the Monte Carlo (every sample one transient, `setseed` + `reset`).
