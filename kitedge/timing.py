@@ -50,6 +50,13 @@ TARGETS = {
 }
 
 
+def cpu_seconds() -> float:
+    """User + system seconds of this process and of every child it has waited for (each
+    tool it started: ngspice, Magic, netgen, OpenROAD ...)."""
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def times_dir() -> Path:
     """Where this run's records go: beside `make test`'s pytest record
     (KITEDGE_PYTEST_TIMES, which the pytest workers inherit), else build/times."""

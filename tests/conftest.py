@@ -37,11 +37,11 @@ os.environ["KITEDGE_BUILD"] = str(Path(BUILD_GIVEN or Path(__file__).resolve().p
                                   / "pytest" / WORKER)
 
 import json  # noqa: E402
-import resource  # noqa: E402
 
 import pytest  # noqa: E402
 
 from kitedge import shortfall  # noqa: E402
+from kitedge.timing import cpu_seconds as _cpu  # noqa: E402
 
 # Modules whose tests share an expensive module-scoped fixture (an MC run, the ORFS
 # block, a Liberty regeneration): all their tests go to one xdist worker
@@ -54,13 +54,6 @@ SHARED_FIXTURE_MODULES = {"test_flow", "test_kit_xor", "test_lef", "test_liberty
 ROW = pytest.StashKey[str]()
 PROBLEM = pytest.StashKey[str]()
 CPU0 = pytest.StashKey[float]()
-
-
-def _cpu() -> float:
-    """User + system seconds of this process and of every child it has waited for (each
-    tool a test starts: ngspice, Magic, netgen, OpenROAD ...)."""
-    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def pytest_configure(config):

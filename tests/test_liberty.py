@@ -312,7 +312,8 @@ def test_rz2dffs_dc_waveform_is_dcgens():
 def test_bisect_again_is_the_bisection():
     """bisect_again gives what the full bisection gives: from its two decisive trials when
     the committed figure is right, through the full bisection when it is not."""
-    lo, hi = resim.SEQ_GRID
+    from kitedge.charz import seq
+    lo, hi = seq.SEQ_GRID
     for thr in (-0.6, -0.1234, 0.0057, 0.4):
         calls, fulls = [], []
 
@@ -325,7 +326,7 @@ def test_bisect_again_is_the_bisection():
             a, b = lo, hi
             if trial(a):
                 return a
-            while b - a > resim.CONSTRAINT_RES:
+            while b - a > seq.CONSTRAINT_RES:
                 m = (a + b) / 2
                 a, b = (a, m) if trial(m) else (m, b)
             return b
@@ -335,11 +336,11 @@ def test_bisect_again_is_the_bisection():
         # from two trials at points the bisection itself tried
         for near in (exact, float(L.f(exact))):
             calls.clear(), fulls.clear()
-            assert resim.bisect_again(trial, lo, hi, near, full, True) == exact
+            assert seq.bisect_again(trial, lo, hi, near, full, True) == exact
             assert len(calls) <= 2 and not fulls and set(calls) <= seen
         for wrong in (exact * 1.15 + 0.01, exact - 0.05):
             fulls.clear()
-            assert resim.bisect_again(trial, lo, hi, wrong, full, True) == exact
+            assert seq.bisect_again(trial, lo, hi, wrong, full, True) == exact
             assert fulls, (thr, wrong)
 
 

@@ -115,7 +115,7 @@ def test_extraction_without_subckt_fails(tmp_path, monkeypatch):
         signoff.ports(empty, PREFIX + "TAP")
     monkeypatch.setattr(signoff, "extract", lambda *a, **k: empty)
     clean = {"magic": {}, "klayout": {}}
-    monkeypatch.setattr(signoff, "drc_contexts", lambda cells, wd=None: {c: {"taps": clean, "array": clean}
+    monkeypatch.setattr(signoff, "drc_contexts", lambda cells, wd: {c: {"taps": clean, "array": clean}
                                                                          for c in cells})
     res = {step: ok for step, ok, _ in signoff.run("TAP")}
     assert res == {"drc between taps": True, "drc abutment array": True, "tap straps wells": False}, res

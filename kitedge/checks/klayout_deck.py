@@ -28,12 +28,17 @@ def drc(gds: Path, top: str, report: Path) -> dict[str, int]:
 def drc_items(gds: Path, top: str, report: Path) -> list[tuple[str, str, tuple[float, float]]]:
     """The kit deck on one cell, every marker: [(category, cell, first point in um)]."""
     run_mr(gds, top, report)
+    return [(cat, cell, xy or (0.0, 0.0)) for cat, cell, xy in _items(report)]
+
+
+def _items(report: Path) -> list[tuple[str, str, tuple[float, float] | None]]:
+    """Every marker of a report database: (category, cell, first point in um or None)."""
     out = []
     for item in ET.parse(report).getroot().iter("item"):
         val = item.findtext("values/value") or ""
         xy = re.findall(r"-?\d+(?:\.\d+)?", val.split(":", 1)[-1])[:2]
         out.append(((item.findtext("category") or "?").strip("'"), item.findtext("cell") or "",
-                    (float(xy[0]), float(xy[1])) if len(xy) == 2 else (0.0, 0.0)))
+                    (float(xy[0]), float(xy[1])) if len(xy) == 2 else None))
     return out
 
 
@@ -69,16 +74,11 @@ def drc_slots(ly, tops: list[str], report: Path) -> tuple[dict[str, dict[str, in
     run_mr(gds, SLOTS, report)
     holds = {n: {ly.cell(i).name for i in ly.cell(n).called_cells()} for n in tops}
     res: dict[str, dict[str, int]] = {n: {} for n in tops}
-    num = re.compile(r"-?\d+(?:\.\d+)?")
-    for item in ET.parse(report).getroot().iter("item"):
-        cat = (item.findtext("category") or "?").strip("'")
-        cell = item.findtext("cell") or ""
+    for cat, cell, xy in _items(report):
         if cell in res:
             to = [cell]
         elif cell == SLOTS:
-            val = item.findtext("values/value") or ""
-            xy = [float(v) for v in num.findall(val.split(":", 1)[-1])[:2]]
-            to = [n for a, b, n in spans if len(xy) == 2 and a - SLOT_GAP_UM / 2 <= xy[1] <= b + SLOT_GAP_UM / 2]
+            to = [n for a, b, n in spans if xy and a - SLOT_GAP_UM / 2 <= xy[1] <= b + SLOT_GAP_UM / 2]
         else:
             to = [n for n in tops if cell in holds[n]]
         if not to:

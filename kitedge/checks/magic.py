@@ -16,7 +16,7 @@ drc style drc(full)
 foreach top {{{tops}}} {{
     load $top
     # Right after `load` a single check can miss errors at the cell's edge (seen with a
-    # 0.835 um nwell): check a box grown beyond the cell, twice.
+    # 0.835 um nwell): check twice, on a box grown beyond the cell (drc_many's grow).
     select top cell
     {grow}
     drc check

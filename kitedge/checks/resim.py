@@ -37,8 +37,7 @@ from pathlib import Path
 from ..charz import comb, razor, seq
 from ..charz.netlist import netlist
 from ..charz.ngspice import Session, SimError
-from ..charz.spec import (CELLS, CONSTRAINT_RES, LIB_DIR, LIB_PREFIX, RZ_HIGH, Cell,  # noqa: F401
-                          conditions, lib_corners)
+from ..charz.spec import CELLS, LIB_DIR, LIB_PREFIX, Cell, conditions, lib_corners
 from ..tools import BUILD
 from ..views.liberty import read_table
 from .extracted import subckt_ports
@@ -228,13 +227,6 @@ def from_lib(cell: str, corner: str, text: str, committed_text: str | None = Non
             sim.errors.append(f"{key[0]} {key[1]}: regenerated axes {i1} x {i2}, committed {r1} x {r2}")
         sim.values[key] = rows
     return sim
-
-
-# The characterization's own searches, warm-started at the committed figure (the answer
-# is the bisection's either way: charz.seq.bisect_again).
-SEQ_GRID = seq.SEQ_GRID
-grid_step = seq.grid_step
-bisect_again = seq.bisect_again
 
 
 def constraint_again(s: Session, c: Cell, kind: str, rising: bool, slew_c: float,

@@ -53,10 +53,6 @@ def cell_gds(cell: str, wd: Path | None = None) -> Path:
     return p
 
 
-def drc(ly: db.Layout, top: db.Cell, wd: Path) -> dict[str, dict[str, int]]:
-    return drc_many(ly, [top.name], wd)[top.name]
-
-
 def drc_many(ly: db.Layout, tops: list[str], wd: Path) -> dict[str, dict[str, dict[str, int]]]:
     """Magic drc(full) and the kit KLayout deck on many placements of one layout, one run
     of each tool (klayout_deck.drc_slots, magic.drc_many: each top checked on its own):
@@ -71,7 +67,7 @@ def neighbours(cell: str) -> list[str]:
     return [n for n in NEIGHBOURS if n in CELLS and n != cell]
 
 
-def drc_contexts(cells: list[str], wd: Path | None = None) -> dict[str, dict[str, dict]]:
+def drc_contexts(cells: list[str], wd: Path) -> dict[str, dict[str, dict]]:
     """Every cell between TAPs and in its abutment array, all placed in one layout and
     checked by one Magic and one KLayout run: {cell: {"taps": {...}, "array": {...}}}
     (each as drc() gives it)."""
@@ -81,19 +77,12 @@ def drc_contexts(cells: list[str], wd: Path | None = None) -> dict[str, dict[str
     for c in cells:
         tops[between_taps(c, ly)[1].name] = (c, "taps")
         tops[abutment_array(c, neighbours(c), ly)[1].name] = (c, "array")
-    got = drc_many(ly, list(tops), wd or work("_contexts", "_".join(cells) if len(cells) < 4 else "all"))
+    got = drc_many(ly, list(tops), wd)
     out: dict[str, dict[str, dict]] = {c: {} for c in cells}
     for t, (c, kind) in tops.items():
         out[c][kind] = got[t]
     return out
 
-
-def drc_between_taps(cell: str) -> dict:
-    return drc_contexts([cell], work(cell, "drc"))[cell]["taps"]
-
-
-def drc_array(cell: str) -> dict:
-    return drc_contexts([cell], work(cell, "drc"))[cell]["array"]
 
 
 def extract(cell: str, parasitics: bool = False, gds: Path | None = None, tag: str = "") -> Path:

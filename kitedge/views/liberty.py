@@ -15,7 +15,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -25,6 +24,7 @@ from ..charz import comb, razor, seq
 from ..charz.netlist import has_layout, netlist
 from ..charz.ngspice import Session
 from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, DC_PULSE, RZ_HIGH, SLEWS, Cell
+from ..timing import cpu_seconds
 from ..tools import BUILD, REPO, cli
 
 LIB_DIR = REPO / "lib"
@@ -60,11 +60,6 @@ def area(cell: str) -> tuple[float, str]:
 
 
 # ---------------------------------------------------------------- characterization
-def _cpu() -> float:
-    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                  resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
 def constraint_hints(cell: str, corner: str, lib: Path | None = None) -> dict | None:
     """{(kind, rising): 2x2 rows} of the cell's setup and hold tables in the committed
     Liberty (lib/ unless `lib`), where characterization starts each constraint search:
@@ -99,7 +94,7 @@ def characterize(cell: str, corner: str, work: Path | None = None, cold: bool = 
     c = CELLS[cell]
     model, temp, vdd = CORNERS[corner]
     t = time.time()
-    cpu0 = _cpu()
+    cpu0 = cpu_seconds()
     a, a_src = area(cell)
     res = {"cell": cell, "corner": corner, "area": a, "area_src": a_src}
     if c.kind == "phys":
@@ -131,7 +126,7 @@ def characterize(cell: str, corner: str, work: Path | None = None, cold: bool = 
                 res.update(r)
             res["n_tran"] = s.n_tran
     res["seconds"] = round(time.time() - t, 1)
-    res["cpu_s"] = round(_cpu() - cpu0, 2)      # this process + its ngspice: `make times`
+    res["cpu_s"] = round(cpu_seconds() - cpu0, 2)      # this process + its ngspice: `make times`
     out = work / corner / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res))
