@@ -61,6 +61,7 @@ from __future__ import annotations
 import math
 import re
 import statistics
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -99,12 +100,15 @@ def _cond(section: str, temp: float, vdd: float) -> Condition:
     return Condition("", section, temp, vdd).at(vdd)
 
 
-# The one table of the Razor benches' conditions (name -> Condition).
+# The one table of the Razor benches' conditions (name -> Condition): the six sign-off
+# conditions of issue 19, each simulated at its FO4-scaled clock (clock_for).
 CONDITIONS = {c.name: c for c in (
     _cond("tt_mm", 25, 1.80),
     _cond("ss_mm", 100, 1.60),       # the Liberty's ss_100C_1v60
+    _cond("ss_mm", -40, 1.60),
     _cond("ff_mm", -40, 1.95),
     _cond("fs_mm", -40, 1.80),
+    _cond("sf_mm", 25, 1.80),
 )}
 CI_CONDITIONS = tuple(CONDITIONS)
 TT = CONDITIONS[CI_CONDITIONS[0]]
@@ -127,15 +131,23 @@ def condition(c: "Condition | str") -> Condition:
 @dataclass(frozen=True)
 class Clock:
     """CLK source: period and high time (50 %-50 %, ns), 0-100 % slew of CLK and D (ns),
-    first rise (50 %) at t0."""
+    first rise (50 %) at t0. `k`: the factor this clock was scaled by from the 2.5 ns
+    reference (the FO4 ratio, clock_for): the bench's event offsets (setup, borrowing) and
+    its transient step scale with it, so every condition is simulated in the same number of
+    steps per gate delay."""
     period: float = 2.5
     high: float = 1.25
     slew: float = 0.05
     t0: float = 1.0
+    k: float = 1.0
 
     def scaled(self, k: float) -> "Clock":
         """Same duty cycle, period x k (slews and t0 kept)."""
-        return replace(self, period=self.period * k, high=self.high * k)
+        return replace(self, period=self.period * k, high=self.high * k, k=self.k * k)
+
+    @property
+    def tstep_ps(self) -> float:
+        return TSTEP_PS * self.k
 
 
 CLOCK = Clock()
@@ -267,7 +279,7 @@ def plan_grid(pilot_stats: dict, clk: Clock = CLOCK) -> Grid:
         # the pilot could not measure DC or the latch: spread the late events over the
         # CLK high time; the main run reports the same missing measurements as failures
         late = tuple(round(clk.high * f, 4) for f in (0.2, 0.4, 0.6, 0.8))
-        return Grid((round(EARLY_FRAC * clk.period, 4), SETUP_NS), BORROW_NS, late,
+        return Grid(_early(clk), _borrow(clk), late,
                     "pilot measurements missing: late grid spread over the CLK high time")
     li, hi_i = guarded_window(pilot_stats, clk, INFLATE)
     if hi_i <= li:
@@ -276,7 +288,15 @@ def plan_grid(pilot_stats: dict, clk: Clock = CLOCK) -> Grid:
     clamp = lambda t: round(min(max(t, 0.0), clk.high), 3)
     late = tuple(clamp(t) for t in (lo, *inner, hi))
     note = (f"pilot window {lo:.3f} .. {hi:.3f} ns" + ("" if hi > lo else " (EMPTY)"))
-    return Grid((round(EARLY_FRAC * clk.period, 4), SETUP_NS), BORROW_NS, late, note)
+    return Grid(_early(clk), _borrow(clk), late, note)
+
+
+def _early(clk: Clock) -> tuple:
+    return (round(EARLY_FRAC * clk.period, 4), round(SETUP_NS * clk.k, 4))
+
+
+def _borrow(clk: Clock) -> tuple:
+    return tuple(round(b * clk.k, 4) for b in BORROW_NS)
 
 
 # ------------------------------------------------------------------ netlist helpers
@@ -622,7 +642,7 @@ def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", sample
          f"while run < {first_seed + samples}",
          "  setseed $&run",
          "  reset",
-         f"  tran {tstep_ps or TSTEP_PS}p {tstop:.4f}n",
+         f"  tran {tstep_ps or clk.tstep_ps:.4g}p {tstop:.4f}n",
          *("  " + x for x in meas)]
     for j in range(0, len(names), 60):        # ngspice's echo line length is limited
         d.append('  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names[j:j + 60]) + '"')
@@ -827,11 +847,11 @@ def analyse(r: CornerResult) -> CornerResult:
 def run(samples: int = 200, corners=CI_CONDITIONS, ff_netlist: Path | None = None,
         sync_netlist: Path | None = None, tag: str | None = None,
         ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None,
-        extra: list[str] = (), clk: Clock = CLOCK, grid: Grid | None = None,
+        extra: list[str] = (), clk: Clock | None = None, grid: Grid | None = None,
         jobs: int | None = None) -> dict[str, CornerResult]:
     """One ngspice session per condition (after its pilot), conditions in parallel
-    (`jobs` at a time, default all). Without netlists: the Magic-extracted ones
-    (extracted_netlists())."""
+    (`jobs` at a time, default all), each at its FO4-scaled clock (clock_for) unless a
+    clock is given. Without netlists: the Magic-extracted ones (extracted_netlists())."""
     if ff_netlist is None:
         nl = extracted_netlists()
         ff_netlist, probes = nl.ff, nl.probes
@@ -842,7 +862,7 @@ def run(samples: int = 200, corners=CI_CONDITIONS, ff_netlist: Path | None = Non
     with ThreadPoolExecutor(jobs or len(conds)) as ex:
         futs = {c.name: ex.submit(run_corner, c, samples, ff_netlist, sync_netlist,
                                   BUILD / "razor_mc" / f"{tag}_{c.name}", 1, ff_subckt, probes,
-                                  extra, None, grid, clk)
+                                  extra, None, grid, clk or clock_for(c))
                 for c in conds}
         return {c: f.result() for c, f in futs.items()}
 
@@ -886,6 +906,37 @@ def fo4(inv: Path, corner: "Condition | str" = TT, work: Path | None = None) -> 
         raise ToolError(f"FO4 bench at {cond.label}: no delay measured, see {work / 'ngspice.log'}")
     d = s[0].v
     return ((d["tf"] - d["t2f"]) + (d["tr"] - d["t2r"])) / 2 * 1e9
+
+
+_FO4: dict[tuple, float] = {}
+_FO4_LOCK = threading.Lock()
+
+
+def fo4_of(corner: "Condition | str") -> float:
+    """THE FO4 figure (ns) of every Razor bench: fo4() of our Magic-extracted INV_X1 (with
+    parasitic C, extracted once per process) at the condition's process corner without
+    mismatch, temperature and VDD. Every bench that scales a clock or reports a window in
+    FO4 takes it from here, so they all measure it the same way."""
+    cond = condition(corner)
+    key = (cond.nominal, cond.temp, cond.vdd)
+    with _FO4_LOCK:
+        if key not in _FO4:
+            if "inv" not in _FO4_INV:
+                from .signoff import extract
+                _FO4_INV["inv"] = extract("INV_X1", parasitics=True, tag="fo4")
+            name = f"{cond.nominal}_{cond.name.split('_', 2)[-1]}"
+            _FO4[key] = fo4(_FO4_INV["inv"], cond, BUILD / "razor_mc" / "fo4" / name)
+        return _FO4[key]
+
+
+_FO4_INV: dict[str, Path] = {}
+
+
+def clock_for(corner: "Condition | str", ref: Clock = CLOCK) -> Clock:
+    """The condition's clock: the reference clock (2.5 ns, 50 %, at tt 25 C 1.8 V) scaled by
+    FO4(condition) / FO4(tt, 25 C, 1.8 V), same duty cycle (issue 19: a Razor flop runs at
+    the clock its logic allows at that condition, not at a margined fixed clock)."""
+    return ref.scaled(fo4_of(corner) / fo4_of(TT))
 
 
 # ------------------------------------------------------------------ report

@@ -3,7 +3,7 @@ not a CI check.
 
 For each base condition (BASES: tt_mm 25 C and ss_mm 100 C) VDD steps down from V_START by
 V_STEP. At every step:
-  * FO4 of our extracted INV_X1 (razor_mc.fo4: fan-out-4 chain, process corner without
+  * FO4 of our extracted INV_X1 (razor_mc.fo4_of, the one FO4 of every Razor bench: fan-out-4 chain, process corner without
     mismatch, the step's temperature and VDD);
   * the clock scaled with it: period T(VDD) = 2.5 ns x FO4(VDD) / FO4(tt, 25 C, 1.8 V),
     50 % duty (the 2.5 ns / 1.25 ns clock of the CI Monte Carlo at tt 1.8 V is the
@@ -65,25 +65,22 @@ def classify(r: R.CornerResult) -> str:
     return "CORRECT"
 
 
-def step(base: R.Condition, vdd: float, samples: int, nl: R.Netlists, inv: Path,
-         fo4_ref: float, pilot_samples: int = PILOT_SAMPLES, tag: str = "") -> dict:
+def step(base: R.Condition, vdd: float, samples: int, nl: R.Netlists,
+         pilot_samples: int = PILOT_SAMPLES, tag: str = "") -> dict:
     cond = base.at(vdd)
     try:
-        f = R.fo4(inv, cond, WORK / f"{tag}fo4_{cond.name}")
+        f = R.fo4_of(cond)
     except ToolError:
         # the reference inverter chain itself does not switch: no clock to scale
         return {"vdd": vdd, "cond": cond, "fo4": None, "clk": None, "result": None,
                 "status": NO_FO4}
-    k = f / fo4_ref
-    clk = R.CLOCK.scaled(k)
+    clk = R.clock_for(cond)
     r = R.run_corner(cond, samples, nl.ff, nl.sync, WORK / f"{tag}{nl.ff.stem}_{cond.name}",
-                     probes=nl.probes, clk=clk, tstep_ps=R.TSTEP_PS * k,
-                     pilot_samples=pilot_samples)
+                     probes=nl.probes, clk=clk, pilot_samples=pilot_samples)
     return {"vdd": vdd, "cond": cond, "fo4": f, "clk": clk, "result": r, "status": classify(r)}
 
 
-def sweep_base(base: R.Condition, samples: int, nl: R.Netlists, inv: Path, fo4_ref: float,
-               v_start: float = V_START, v_step: float = V_STEP, v_floor: float = V_FLOOR,
+def sweep_base(base: R.Condition, samples: int, nl: R.Netlists, v_start: float = V_START, v_step: float = V_STEP, v_floor: float = V_FLOOR,
                max_steps: int | None = None, jobs: int = 1, pilot_samples: int = PILOT_SAMPLES,
                tag: str = "") -> list[dict]:
     """Steps from v_start down, `jobs` steps at a time, until the first CELL FAILS step
@@ -95,7 +92,7 @@ def sweep_base(base: R.Condition, samples: int, nl: R.Netlists, inv: Path, fo4_r
     out: list[dict] = []
     with ThreadPoolExecutor(jobs) as ex:
         for i in range(0, len(vs), jobs):
-            batch = [ex.submit(step, base, x, samples, nl, inv, fo4_ref, pilot_samples, tag)
+            batch = [ex.submit(step, base, x, samples, nl, pilot_samples, tag)
                      for x in vs[i:i + jobs]]
             for fu in batch:
                 s = fu.result()
@@ -112,13 +109,11 @@ def run(bases=BASES, samples: int = SAMPLES, v_start: float = V_START, v_step: f
         pilot_samples: int = PILOT_SAMPLES, nl: R.Netlists | None = None, tag: str = "") -> dict:
     """{'fo4_ref': ns, 'sweeps': {base name: [step, ...]}}; bases in parallel, `jobs` steps
     of each at a time."""
-    from .signoff import extract
     nl = nl or R.extracted_netlists("vsweep")
-    inv = extract("INV_X1", parasitics=True, tag="vsweep")
-    fo4_ref = R.fo4(inv, R.TT, WORK / f"{tag}fo4_ref")
+    fo4_ref = R.fo4_of(R.TT)
     conds = [R.condition(b) for b in bases]
     with ThreadPoolExecutor(len(conds)) as ex:
-        futs = {c.name: ex.submit(sweep_base, c, samples, nl, inv, fo4_ref, v_start, v_step,
+        futs = {c.name: ex.submit(sweep_base, c, samples, nl, v_start, v_step,
                                   v_floor, max_steps, jobs, pilot_samples, tag) for c in conds}
         return {"fo4_ref": fo4_ref, "netlists": nl, "samples": samples,
                 "sweeps": {c: f.result() for c, f in futs.items()}}
