@@ -1,21 +1,22 @@
 """RZ2DFF: Razor II flip-flop with its own DC generator = kitedge_RZ2DFFS + the one-flop
-generator block DCGEN_X1 (kitedge/cells/dcgen.py drawn from schematics/DCGEN_X1.spice: the
-circuit of kitedge_DCGEN with one minimum NAND finger), abutted (RZ2DFFS left, DCGEN_X1
-right) in one frame and flattened. Internal wiring:
-  * DC: RZ2DFFS's DC column leaves on li1 at the right edge on the generator's DC pin row,
-    so one li1 line joins them (plain label DC, no pin);
-  * CLK: the RZ2DFFS CLK pin is near its left end (on its clock inverter's gate), the
-    generator's in its middle, with the latch, the TD and the NAND in between on li1 /
-    met1: one met2 bridge (mcon + via at both pins, met2 along the pin row then to the
-    generator's pin). The generator's CLK pin shape and label are removed (one CLK pin).
+generator block DCGEN_X1 (a static CMOS cell of the family generator kitedge/cells/cmos.py,
+drawn from schematics/DCGEN_X1.spice and the column order DCGEN_X1_ORDER), abutted
+(RZ2DFFS left, DCGEN_X1 right) in one frame and flattened. Internal wiring, two met2
+bridges (mcon + via stacks on the li1 points, nothing else in the cells is met2):
+  * DC: from the RZ2DFFS DC column (its li1 line ends at the right edge) down at that x to
+    the generator's DC pin row, along it to the DC pin (plain label DC on the met2);
+  * CLK: the RZ2DFFS CLK pin is near its left end, the generator's near its left edge,
+    with the latch, the TD and the DC bridge in between: up from the RZ2DFFS pin to the
+    top pin row, along it over both blocks, down to the generator's CLK pin. The
+    generator's CLK pin shape and label are removed (one CLK pin: the bridge's top met2,
+    which the router reaches on met2).
 Pins: D, CLK, Q, ERR (li1) and the rails / bodies of the frame.
 """
 from __future__ import annotations
 
 from ..rules import RULES
-from ..template import SITE, box, frame, label
-from . import PREFIX, dcgen, rz2dffs
-from .route import LI_W, li_h
+from ..template import H, SITE, T, box, frame, label, pin_y
+from . import PREFIX, cmos, rz2dffs
 from .stack import CS, r6
 
 R = RULES
@@ -25,6 +26,9 @@ M2E, M2EE = R["met2.enc_via"], R["met2.enc_via_end"]
 M1E, M1EE = R["met1.enc_mcon"], R["met1.enc_mcon_end"]
 FRAME_LAYERS = ("prboundary", "stdcell", "nwell_pin", "pwell_pin", "met1_pin")
 FRAME_TEXTS = ("met1_label", "nwell_label", "pwell_label")
+# the generator block's poly columns by gate net, left to right (kitedge/cells/cmos.py):
+# the NAND at the left edge (its DC and CLK pins near the flop part), then the chain
+DCGEN_X1_ORDER = "S CLK CLK CLK D1 D1 D2 D2 D3 D4 D4"
 
 
 def _bridge_stack(cell, x, y):
@@ -59,9 +63,15 @@ def _pin_at(cell, text):
     raise KeyError(text)
 
 
+def _m2(cell, x0, y0, x1, y1):
+    w = R["met2.width"] / 2
+    box(cell, "met2", r6(min(x0, x1) - w), r6(min(y0, y1) - w), r6(max(x0, x1) + w),
+        r6(max(y0, y1) + w))
+
+
 def build(layout, name):
     ff = rz2dffs.build(layout, name + "__ff", cell_name="RZ2DFFS", dc_pin=False)
-    dg = dcgen.build(layout, PREFIX + "DCGEN_X1", sch_name="DCGEN_X1")   # the one-flop generator
+    dg = cmos.build(layout, PREFIX + "DCGEN_X1", order=DCGEN_X1_ORDER)   # the one-flop generator
     wf = round(ff.dbbox_per_layer(layout.layer(*R.layer("prboundary"))).width(), 6)
     wd = round(dg.dbbox_per_layer(layout.layer(*R.layer("prboundary"))).width(), 6)
     n = round((wf + wd) / SITE)
@@ -82,20 +92,28 @@ def build(layout, name):
     top.insert(db.DCellInstArray(ff.cell_index(), db.DTrans(0, 0)))
     top.insert(db.DCellInstArray(dg.cell_index(), db.DTrans(wf, 0)))
     top.flatten(-1, True)
-    # DC: one li1 line on the shared row
-    assert abs(dc_ff[1] - dc_dc[1]) < 1e-9, "DC rows of RZ2DFFS and DCGEN differ"
-    li_h(top, dc_ff[0], wf + dc_dc[0], dc_ff[1])
-    # CLK: met2 bridge
+    # DC: down from the flop part's DC point, along the generator's DC pin row
+    xd0, yd0 = dc_ff
+    xd1, yd1 = wf + dc_dc[0], dc_dc[1]
+    _bridge_stack(top, xd0, yd0)
+    _bridge_stack(top, xd1, yd1)
+    _m2(top, xd0, yd0, xd0, yd1)
+    _m2(top, xd0, yd1, xd1, yd1)
+    label(top, "met2_label", "DC", r6((xd0 + xd1) / 2), r6(yd1))
+    # CLK: up from the flop part's pin to the top pin row, along it, down to the generator's
     xa, ya = clk_ff
     xb, yb = wf + clk_dc[0], clk_dc[1]
-    hx, hy = _bridge_stack(top, xa, ya)
+    assert yb > yd1 and ya != yd1, "CLK and DC bridges would meet"
+    y_top = pin_y(round((H - T("track_pitch")) / T("track_pitch")) - 1)
+    _bridge_stack(top, xa, ya)
     _bridge_stack(top, xb, yb)
-    w2 = R["met2.width"]
-    box(top, "met2", r6(xa), r6(ya - w2 / 2), r6(xb + w2 / 2), r6(ya + w2 / 2))
-    box(top, "met2", r6(xb - w2 / 2), r6(ya - w2 / 2), r6(xb + w2 / 2), r6(yb))
+    _m2(top, xa, ya, xa, y_top)
+    _m2(top, xa, y_top, xb, y_top)
+    _m2(top, xb, y_top, xb, yb)
     # The stack on the li1 CLK pin covers it with met1/met2, so the router could not land
-    # on the li1: the bridge's met2 is the CLK pin (the router reaches CLK on met2).
-    box(top, "met2_pin", r6(xa), r6(ya - w2 / 2), r6(xb + w2 / 2), r6(ya + w2 / 2))
-    label(top, "met2_label", "CLK", r6((xa + xb) / 2), r6(ya))
+    # on the li1: the bridge's top met2 is the CLK pin (the router reaches CLK on met2).
+    w2 = R["met2.width"] / 2
+    box(top, "met2_pin", r6(xa - w2), r6(y_top - w2), r6(xb + w2), r6(y_top + w2))
+    label(top, "met2_label", "CLK", r6((xa + xb) / 2), r6(y_top))
     rz2dffs.npc_pairs(top)
     return top
