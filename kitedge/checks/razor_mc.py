@@ -59,6 +59,7 @@ CLI: python -m kitedge.checks.razor_mc [--samples 1000] [--report reports/razor_
 from __future__ import annotations
 
 import math
+import os
 import re
 import statistics
 import threading
@@ -919,13 +920,17 @@ def fo4_of(corner: "Condition | str") -> float:
     FO4 takes it from here, so they all measure it the same way."""
     cond = condition(corner)
     key = (cond.nominal, cond.temp, cond.vdd)
+    # the extraction and the bench folder carry the process id: the Liberty's
+    # characterization asks for it from several worker processes at once (one layout
+    # gives one netlist, so every process measures the same figure)
+    pid = os.getpid()
     with _FO4_LOCK:
         if key not in _FO4:
             if "inv" not in _FO4_INV:
                 from .signoff import extract
-                _FO4_INV["inv"] = extract("INV_X1", parasitics=True, tag="fo4")
+                _FO4_INV["inv"] = extract("INV_X1", parasitics=True, tag=f"fo4_{pid}")
             name = f"{cond.nominal}_{cond.name.split('_', 2)[-1]}"
-            _FO4[key] = fo4(_FO4_INV["inv"], cond, BUILD / "razor_mc" / "fo4" / name)
+            _FO4[key] = fo4(_FO4_INV["inv"], cond, BUILD / "razor_mc" / "fo4" / str(pid) / name)
         return _FO4[key]
 
 
