@@ -501,3 +501,38 @@ def test_lib_diff_catches_halved_delay():
     assert bad != t
     d = lib_diff(t, bad)
     assert len(d) == 1 and d[0].startswith("kitedge_NAND2:"), d
+
+
+# ------------------------------------------------------- the window as a constraint
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_min_pulse_width_high_on_razor_clk(corner):
+    """min_pulse_width_high (the shortest CLK high time leaving the guarded window,
+    kitedge.charz.window) sits on CLK of RZ2DFF and RZ2DFFS, and only there; no cell has a
+    low-pulse figure. The figure is longer than the window hold's measured window opening
+    is late: more than the DCGEN pulse end (DC back up) plus 3 FO4 at the tt FO4 floor.
+    (The figure itself is compared with independent benches in tests/test_razor_ext.py.)"""
+    t = text(corner)
+    for name, c in CELLS.items():
+        if c.kind == "phys":
+            continue
+        for pin in (c.inputs or []):
+            assert L.read_min_pulse(t, name, pin, "low") is None, (name, pin)
+            v = L.read_min_pulse(t, name, pin, "high")
+            if name in ("RZ2DFF", "RZ2DFFS") and pin == "CLK":
+                _, _, rise = L.read_table(t, "DCGEN", "DC", "CLK", "cell_rise", "rising_edge")
+                assert v is not None and v > min(sum(rise, [])), (name, v)
+            else:
+                assert v is None, (name, pin, v)
+
+
+@pytest.mark.shortfall("rz2dff-min-clk-high-11-fo4")
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_min_clk_high_within_11_fo4(corner):
+    """Issue 19's figure: the minimum CLK high time of RZ2DFF (its guarded window of 3 FO4
+    included) <= 11 FO4 of the corner (razor_mc.fo4_of at the corner's conditions)."""
+    from kitedge.charz import window
+    from kitedge.checks import razor_mc
+    fo4 = razor_mc.fo4_of(window.condition(corner))
+    v = L.read_min_pulse(text(corner), "RZ2DFF", "CLK")
+    assert v is not None and v <= 11 * fo4, (f"{corner}: min CLK high {v} ns = {v / fo4:.2f} FO4 "
+                                             f"(FO4 {fo4 * 1000:.1f} ps), goal <= 11 FO4")

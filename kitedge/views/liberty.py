@@ -20,7 +20,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from ..charz import comb, razor, seq
+from ..charz import comb, razor, seq, window
 from ..charz.netlist import has_layout, netlist
 from ..charz.ngspice import Session
 from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, DC_PULSE, RZ_HIGH, SLEWS, Cell
@@ -124,6 +124,10 @@ def characterize(cell: str, corner: str, work: Path | None = None, cold: bool = 
                 r["constraints"] = {f"{k}_{'rise' if rr else 'fall'}": v
                                     for (k, rr), v in r["constraints"].items()}
                 res.update(r)
+            if c.kind == "razor":
+                # the minimum CLK high time that leaves the guarded window (a mismatch run
+                # of its own, on the same extraction: kitedge.charz.window)
+                res["min_pulse_high"] = window.min_high(cell, corner, sp, wd / "min_pulse")
             res["n_tran"] = s.n_tran
     res["seconds"] = round(time.time() - t, 1)
     res["cpu_s"] = round(cpu_seconds() - cpu0, 2)      # this process + its ngspice: `make times`
@@ -329,7 +333,7 @@ def seq_text(c: Cell, r: dict) -> list[str]:
     ckpow += table("rise_power", "pwr_in_5", 16, cp["slews"], None, cp["rise"])
     ckpow += table("fall_power", "pwr_in_5", 16, cp["slews"], None, cp["fall"])
     ckpow.append("            }")
-    out += in_pin(ck, r["caps"][ck], clock=True, extra=ckpow)
+    out += in_pin(ck, r["caps"][ck], clock=True, extra=ckpow + min_pulse_text(r))
     if c.dc:
         out += in_pin(c.dc, r["caps"][c.dc], extra=[
             "            /* detection clock from kitedge_DCGEN DC (not a clock pin: data-like, its",
@@ -361,6 +365,26 @@ def seq_text(c: Cell, r: dict) -> list[str]:
                            "by kitedge_ERRSYNC at the next rise */")
         out += out_pin(c.err, "", c.loads, body)
     return out
+
+
+def min_pulse_text(r: dict) -> list[str]:
+    """min_pulse_width_high on a Razor flop's CLK: the shortest CLK high time (50 %-50 %)
+    that leaves the guarded window of window.WINDOW_FO4 FO4 (kitedge.charz.window)."""
+    m = r.get("min_pulse_high")
+    if not m:
+        return []
+    fo4 = m["fo4"]
+    k = f"{m['k_sigma']:g}"
+    return [
+        "            /* Razor window as a sign-off constraint: the shortest CLK high time that leaves",
+        f"               the guarded window of {m['window_fo4']:g} FO4 = window opening (DC 90 % after the CLK",
+        f"               rise, mean + {k} sigma) {m['opens']:.3f} ns + {m['window_fo4']:g} FO4 "
+        f"({m['window_fo4']:g} x {fo4 * 1000:.1f} ps) + latch",
+        f"               setup at the CLK fall (D -> NB, mean + {k} sigma) {m['setup']:.3f} ns = "
+        f"{m['min_high_fo4']:.2f} FO4.",
+        f"               Sigmas: local mismatch, {m['samples']} samples (seeds 1..{m['samples']}) at "
+        f"{m['condition_label']}; {m['bench']}. */",
+        f"            min_pulse_width_high : {f(m['min_high'])};"]
 
 
 def pulse_text(c: Cell, r: dict) -> list[str]:
@@ -396,7 +420,8 @@ def header(corner: str, results: dict[str, dict]) -> list[str]:
          " * the rising CLK edge (next_state D); its hold_rising is the error-window hold measured",
          f" * at a CLK high time of {RZ_HIGH:g} ns (see the comments in the cells). RZ2DFFS is",
          f" * characterized with DC driven as DCGEN drives it: falls {DC_PULSE[corner][0]:g} ns after",
-         f" * CLK rises, low {DC_PULSE[corner][1]:g} ns.",
+         f" * CLK rises, low {DC_PULSE[corner][1]:g} ns. min_pulse_width_high on their CLK: the shortest",
+         f" * CLK high time that leaves the guarded window of {window.WINDOW_FO4:g} FO4 (kitedge/charz/window.py).",
          " * Per cell: netlist simulated; area source.",]
     for name in CELLS:
         r = results[name]
@@ -451,7 +476,7 @@ def write(corner: str, results: dict[str, dict], path: Path | None = None) -> Pa
 
 
 # ----------------------------------------------------------------------------- main
-COST = {"RZ2DFF": 14, "RZ2DFFS": 14, "ERRSYNC": 9, "DCGEN": 2, "DFF": 9, "LATCHP": 9, "LATCHN": 9, "OR4": 4, "XOR2": 4, "NAND2": 2, "NOR2": 2}
+COST = {"RZ2DFF": 16, "RZ2DFFS": 20, "ERRSYNC": 9, "DCGEN": 2, "DFF": 9, "LATCHP": 9, "LATCHN": 9, "OR4": 4, "XOR2": 4, "NAND2": 2, "NOR2": 2}
 
 
 def main(argv=None) -> int:
@@ -538,6 +563,17 @@ def read_table(text: str, cell: str, pin: str, related: str, key: str, ttype: st
             n = len(i2) if i2 else len(vals)
             return i1, i2, [vals[k:k + n] for k in range(0, len(vals), n)]
     raise KeyError(f"{cell}/{pin} {key} related {related} not found")
+
+
+def read_min_pulse(text: str, cell: str, pin: str, sense: str = "high") -> float | None:
+    """min_pulse_width_<sense> of a pin in a .lib text (None: the pin has none)."""
+    import re
+    body = next(b for a, b in _blocks(text, "cell") if a == f"kitedge_{cell}")
+    pbody = next(b for a, b in _blocks(body, "pin") if a == pin)
+    m = re.findall(rf"^\s*min_pulse_width_{sense}\s*:\s*([-+\d.eE]+)\s*;", pbody, re.M)
+    if len(m) > 1:
+        raise ValueError(f"{cell}/{pin}: {len(m)} min_pulse_width_{sense} attributes")
+    return float(m[0]) if m else None
 
 
 def resim(cell: str, corner: str, slew: float, load: float) -> dict:

@@ -218,6 +218,22 @@ are offsets from the measured instant and node names come from `razor_mc.PROBES`
 The timing contract (window from DC rising to CLK falling; the borrowing region; the hold
 constraint that short paths exceed the CLK high time) is in `reports/razor_mc.md`.
 
+**The window as a constraint a designer signs off (issue 19, item 2).** The Liberty carries
+`min_pulse_width_high` on CLK of RZ2DFF and RZ2DFFS: the shortest CLK high time that leaves
+the guarded window of 3 FO4 = the window opening (DC at 90 % after the CLK rise, mean + 4
+sigma) + 3 FO4 of the corner + the latch's setup at the CLK fall (D -> NB, mean + 4 sigma).
+The sigmas are local mismatch, from a fixed-seed Monte Carlo (razor_mc's pilot) at the
+corner's `_mm` condition on the extractions the characterization uses; RZ2DFFS with its DC
+from an extracted DCGEN loaded with its designed fan-out of RZ2DFFS
+(`kitedge/charz/window.py`; the sample count is justified in
+[`reports/razor_mpw.md`](reports/razor_mpw.md), `python -m kitedge.charz.window`). OpenSTA
+checks it (`report_check_types -min_pulse_width`); `make block` reports, at each corner, the
+clock's high time at every Razor CLK pin against it and fails on a violation. The tests
+compare the figure with the CI Monte Carlo (RZ2DFF) and the extracted bank row (RZ2DFFS),
+and the block check with a damaged SDC just under and just over it. Not met: the goal of
+11 FO4 (row `rz2dff-min-clk-high-11-fo4`) and the block's clock at the slow corner (row
+`block-clock-high-ss`).
+
 ## Checks and what each proves
 - `make rules`: each rule-table entry drawn at its value (clean) and one grid step under
   (flagged), in Magic and the kit KLayout deck -> `reports/rules.md` (counts per deck there
