@@ -170,3 +170,61 @@ def test_tap_pitch_matches_template():
 
 def test_report_written(res):
     assert (REPO / "reports/block.md").stat().st_mtime >= RESULTS.stat().st_mtime - 5
+
+
+# ------------------------------------------------- the Razor window as a clock constraint
+def test_min_pulse_failures_without_sta():
+    """What fails `make block` (block.mpw_failures), on made-up OpenSTA checks: a pulse
+    0.1 ps short of its min pulse width, and a Razor CLK pin without a high check (a
+    Liberty that lost min_pulse_width_high); a pulse exactly as long passes."""
+    from kitedge.flow import block
+    ok = [{"pin": "rz_0/CLK", "sense": "high", "required": 1.2, "actual": 1.2, "slack": 0.0}]
+    assert block.mpw_failures("x", "tt", block.mpw_summary(ok, ["rz_0/CLK"])) == []
+    short = [{**ok[0], "actual": 1.1999, "slack": -0.0001}]
+    assert block.mpw_failures("x", "tt", block.mpw_summary(short, ["rz_0/CLK"]))
+    low_only = [{**ok[0], "sense": "low"}]
+    assert block.mpw_failures("x", "tt", block.mpw_summary(low_only, ["rz_0/CLK"]))
+    assert block.mpw_failures("x", "tt", block.mpw_summary([], ["rz_0/CLK"]))
+
+
+@pytest.mark.parametrize("name", PIPE8_RUNS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clock_high_meets_min_pulse_width(res, name, corner):
+    """OpenSTA at each corner: the clock's high time at every Razor CLK pin (routed, SPEF,
+    propagated clock) is at least the Liberty's min_pulse_width_high (the shortest CLK high
+    time that leaves the guarded window of 3 FO4); `make block` fails otherwise."""
+    from kitedge.flow import block
+    m = run_of(res, name)["sta"][corner]["min_pulse"]
+    assert m["razor_required"] is not None and not m["razor_unchecked"], m
+    assert len([c for c in m["checks"] if c["sense"] == "high" and c["pin"].endswith("/CLK")
+                and c["required"] == m["razor_required"]]) >= 1
+    assert block.mpw_failures(name, corner, m) == [], m["violations"][:5]
+    assert not res.get("min_pulse_failures"), res.get("min_pulse_failures")
+
+
+def _sdc_high(sdc_text: str) -> float:
+    m = re.search(r"create_clock\b.*-waveform\s*\{\s*([-\d.]+)\s+([-\d.]+)\s*\}", sdc_text)
+    assert m, sdc_text[:500]
+    return float(m.group(2)) - float(m.group(1))
+
+
+@pytest.mark.parametrize("name", PIPE8_RUNS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_min_pulse_check_catches_short_clock(res, name, corner, tmp_path):
+    """The block's check on the damaged SDC tests/cases/block/clk_high.sdc: the routed run's
+    clock with its high time moved so that the worst Razor CLK pin sees a pulse 2 ps under
+    the Liberty figure (fails: make block would stop) and 2 ps over it (passes)."""
+    from kitedge.flow import block
+    run = next(r for r in block.RUNS if r.name == name)
+    m = run_of(res, name)["sta"][corner]["min_pulse"]
+    rz = set(block.razor_clock_pins(run))
+    margin = min(c["actual"] - c["required"] for c in m["checks"] if c["pin"] in rz and c["sense"] == "high")
+    sdc = block.paths(run)["res"] / "6_final.sdc"
+    high = _sdc_high(sdc.read_text())
+    for delta, bad in ((-0.002, True), (0.002, False)):
+        h = high - margin + delta
+        s = block.min_pulse_check(run, corner, REPO / "tests" / "cases" / "block" / "clk_high.sdc",
+                                  tmp_path / f"{delta:+}", {"KITEDGE_SDC": str(sdc), "KITEDGE_CLK_HIGH": f"{h:.4f}"})
+        fails = block.mpw_failures(name, corner, s)
+        assert bool(fails) == bad, (delta, h, fails, s["razor_worst_slack"])
+        assert s["razor_worst_slack"] == pytest.approx(delta, abs=2e-4), (delta, h, s["razor_worst_slack"])

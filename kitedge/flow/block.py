@@ -15,7 +15,9 @@ Checks on every Kitedge run: routing DRC (ORFS 5_route_drc.rpt), Magic drc(full)
 KLayout deck on 6_final.gds (our cell GDS merged under the routed DEF), netgen LVS of
 the Magic extraction against the routed netlist (OpenROAD write_verilog -include_pwr_gnd,
 turned into SPICE) with schematics/*.spice as cell definitions, OpenSTA at tt and ss on the
-routed netlist with the ORFS SPEF (setup, hold, and the hold of every Razor D pin), and for
+routed netlist with the ORFS SPEF (setup, hold, the hold of every Razor D pin, and the clock's
+high time at every Razor CLK pin against its Liberty min_pulse_width_high: a violation, or a
+Razor CLK pin without that check, makes the command fail after writing its results), and for
 pipe8 Icarus: the routed netlist (verilog/ models) against the RTL on random vectors, every
 cycle, stage_err 0 throughout; then a late-data case (a Razor flop's D forced to a new
 value inside the error window) that must raise the stage error in the next cycle.
@@ -49,7 +51,19 @@ FLOW = REPO / "kitedge" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 HD_LIB = "libs.ref/sky130_fd_sc_hd/lib"       # in the kit variant (tools.pdk_dir())
 NUM_CORES = int(os.environ.get("NUM_CORES", "2"))
-CLK_PERIOD, CLK_HIGH = 5.0, 1.25          # designs/src/constraint.sdc
+SDC = FLOW / "designs" / "src" / "constraint.sdc"
+
+
+def sdc_clock(sdc: Path = SDC) -> tuple[float, float]:
+    """(period, high time) in ns of the block's clock, as its SDC sets them."""
+    txt = Path(sdc).read_text()
+    val = {k: float(v) for k, v in re.findall(r"^set\s+(clk_period|clk_high)\s+(\S+)", txt, re.M)}
+    if set(val) != {"clk_period", "clk_high"}:
+        raise ToolError(f"{sdc.name}: no `set clk_period` / `set clk_high`")
+    return val["clk_period"], val["clk_high"]
+
+
+CLK_PERIOD, CLK_HIGH = sdc_clock()
 RAZOR_CELLS = ("kitedge_RZ2DFF", "kitedge_RZ2DFFS")
 
 
@@ -166,10 +180,81 @@ foreach pin {{{pins}}} {{
   report_checks -path_delay max -to [get_pins $pin] -format full -digits 4
   puts "PINEND"
 }}
+puts "MPW_BEGIN"
+report_check_types -min_pulse_width -digits 4 -max_count 1000000
+puts "MPW_END"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 exit
 """
+
+# The clock's high (and low) time at every clock pin with a Liberty min_pulse_width
+# (RZ2DFF / RZ2DFFS: the shortest CLK high time that leaves the guarded window) against it;
+# the same report as in STA_TCL, alone, for a given SDC (tests: a damaged clock).
+MPW_TCL = """
+read_liberty {lib}
+read_verilog {res}/6_final.v
+link_design {top}
+read_sdc {sdc}
+read_spef {res}/6_final.spef
+set_propagated_clock [all_clocks]
+puts "MPW_BEGIN"
+report_check_types -min_pulse_width -digits 4 -max_count 1000000
+puts "MPW_END"
+exit
+"""
+
+
+def _mpw(log: str) -> list[dict]:
+    """The min pulse width checks of an OpenSTA log (MPW_BEGIN .. MPW_END): one per clock
+    pin and sense, {pin, sense (high|low), required, actual, slack} in ns."""
+    m = re.search(r"^MPW_BEGIN\n(.*?)^MPW_END", log, re.M | re.S)
+    if not m:
+        raise ToolError("OpenSTA printed no min pulse width report")
+    return [{"pin": p, "sense": s, "required": float(r), "actual": float(a), "slack": float(sl)}
+            for p, s, r, a, sl in re.findall(
+                r"^(\S+) \((high|low)\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)", m.group(1), re.M)]
+
+
+def mpw_summary(checks: list[dict], razor_pins: list[str]) -> dict:
+    """The checks, the worst slack, the violations, and the Razor CLK pins without a high
+    check (a Liberty that lost min_pulse_width_high would otherwise pass unseen)."""
+    high = {c["pin"] for c in checks if c["sense"] == "high"}
+    rz = [c for c in checks if c["pin"] in razor_pins and c["sense"] == "high"]
+    return {"checks": checks, "worst_slack": min((c["slack"] for c in checks), default=None),
+            "violations": [c for c in checks if c["slack"] < 0],
+            "razor_unchecked": sorted(set(razor_pins) - high),
+            "razor_required": max((c["required"] for c in rz), default=None),
+            "razor_actual": min((c["actual"] for c in rz), default=None),
+            "razor_worst_slack": min((c["slack"] for c in rz), default=None)}
+
+
+def mpw_failures(name: str, corner: str, s: dict) -> list[str]:
+    """What makes `make block` fail: a clock pulse shorter than a pin's min pulse width, or
+    a Razor CLK pin with no high pulse-width check."""
+    out = [f"{name} {corner}: {c['pin']} {c['sense']} pulse {c['actual']:.4f} ns < min pulse width "
+           f"{c['required']:.4f} ns (slack {c['slack']:.4f})" for c in s["violations"]]
+    if s["razor_unchecked"]:
+        out.append(f"{name} {corner}: no min_pulse_width_high check on {', '.join(s['razor_unchecked'])}")
+    return out
+
+
+def razor_clock_pins(run: Run) -> list[str]:
+    return [f"{i}/CLK" for c in RAZOR_CELLS for i, _ in razor_instances(run).get(c, [])] \
+        if run.kitedge else []
+
+
+def min_pulse_check(run: Run, corner: str, sdc: Path, work: Path, env: dict | None = None) -> dict:
+    """OpenSTA's min pulse width checks of a routed run at one corner under a given SDC
+    (the routed netlist and SPEF, propagated clock): mpw_summary()."""
+    res = paths(run)["res"]
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / f"mpw_{corner}.tcl"
+    tcl.write_text(MPW_TCL.format(lib=libs(run.platform)[corner], res=res, top=run.design, sdc=sdc))
+    cp = proc.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work,
+                  env={**os.environ, **(env or {})})
+    (work / f"mpw_{corner}.log").write_text(cp.stdout + cp.stderr)
+    return mpw_summary(_mpw(cp.stdout), razor_clock_pins(run))
 
 
 def _pin_paths(log: str) -> dict[str, dict]:
@@ -204,7 +289,8 @@ def sta(run: Run) -> dict:
         vals = {k: float(v) for k, v in re.findall(r"^(WNS|TNS|HOLD|HOLDTNS) (\S+)", cp.stdout, re.M)}
         pp = _pin_paths(cp.stdout)
         rzp = {k: v for k, v in pp.items() if k.rsplit("/", 1)[1] == "D"}
-        out[corner] = {"wns_ns": vals.get("WNS"), "tns_ns": vals.get("TNS"),
+        mpw = mpw_summary(_mpw(cp.stdout), razor_clock_pins(run))
+        out[corner] = {"min_pulse": mpw, "wns_ns": vals.get("WNS"), "tns_ns": vals.get("TNS"),
                        "hold_ns": vals.get("HOLD"), "hold_tns_ns": vals.get("HOLDTNS"), "lib": str(lib),
                        "pins": pp,
                        "razor_hold_ns": min((v["hold_slack"] for v in rzp.values() if v.get("hold_slack") is not None), default=None),
@@ -449,6 +535,18 @@ def write_report(res: dict, out: Path | None = None) -> Path:
         row(f"TNS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("tns_ns")))
         row(f"hold WS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("hold_ns")))
         row(f"Razor D hold WS {c} (ns)", lambda r, c=c: f(r.get("sta", {}).get(c, {}).get("razor_hold_ns")))
+    for c in prepare.CORNERS:
+        def mpw(r, c=c):
+            m = r.get("sta", {}).get(c, {}).get("min_pulse")
+            if not m:
+                return "—"
+            if m["razor_required"] is None:
+                return f"worst slack {f(m['worst_slack'])}" if m["checks"] else "—"
+            return (f"{m['razor_actual']:.3f} vs {m['razor_required']:.3f} "
+                    f"({'VIOLATED' if m['razor_worst_slack'] < 0 else 'met'})")
+        row(f"Razor CLK high time at the pins vs min_pulse_width_high {c} (ns)", mpw)
+        row(f"min pulse width violations {c}", lambda r, c=c: f(len(r["sta"][c]["min_pulse"]["violations"]), "{}")
+            if r.get("sta", {}).get(c, {}).get("min_pulse") else "—")
     row("Razor D min arrival tt, from CLK at the pin (ns)", lambda r: f(r.get("sta", {}).get("tt_025C_1v80", {}).get("razor_min_arrival_ns")))
     row("Magic drc(full) on 6_final.gds", lambda r: f(r.get("drc", {}).get("magic_count"), "{}"))
     row("KLayout kit deck on 6_final.gds", lambda r: f(r.get("drc", {}).get("klayout_count"), "{}"))
@@ -546,6 +644,14 @@ def main(argv=None) -> int:
                         "(see block.py).")
     res["notes"].append(f"{jobs} runs in parallel, NUM_CORES={NUM_CORES} shared, {cores} per ORFS run; wall "
                         "times: build/block/results.json and reports/times.md.")
+    res["notes"].append("Min pulse width: OpenSTA's report_check_types -min_pulse_width at each corner (routed "
+                        "netlist, SPEF, propagated clock): the clock's high time at every RZ2DFF / RZ2DFFS CLK pin "
+                        "against the Liberty's min_pulse_width_high (the shortest CLK high time that leaves the "
+                        "guarded window of 3 FO4, kitedge/charz/window.py); a violation, or a Razor CLK pin "
+                        "without that check, fails `make block`.")
+    mpw_bad = [b for r in runs if res[r.name].get("flow", {}).get("ok")
+               for c, s in res[r.name].get("sta", {}).items() for b in mpw_failures(r.name, c, s["min_pulse"])]
+    res["min_pulse_failures"] = mpw_bad
     (OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
     failed = [r.name for r in runs if not res[r.name].get("flow", {}).get("ok")]
     if failed or a.only or a.skip_hd:
@@ -555,9 +661,13 @@ def main(argv=None) -> int:
             print(f"error: ORFS failed for {', '.join(failed)} (logs under {OUT}); reports/block.md left as it was",
                   file=sys.stderr)
             return 1
-        return 0
+        for b in mpw_bad:
+            print(f"error: min pulse width: {b}", file=sys.stderr)
+        return 1 if mpw_bad else 0
     print(write_report(res))
-    return 0
+    for b in mpw_bad:
+        print(f"error: min pulse width: {b}", file=sys.stderr)
+    return 1 if mpw_bad else 0
 
 
 def preflight() -> None:

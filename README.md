@@ -220,8 +220,8 @@ constraint that short paths exceed the CLK high time) is in `reports/razor_mc.md
 
 **The window as a constraint a designer signs off (issue 19, item 2).** The Liberty carries
 `min_pulse_width_high` on CLK of RZ2DFF and RZ2DFFS: the shortest CLK high time that leaves
-the guarded window of 3 FO4 = the window opening (DC at 90 % after the CLK rise, mean + 4
-sigma) + 3 FO4 of the corner + the latch's setup at the CLK fall (D -> NB, mean + 4 sigma).
+the guarded window of 3 FO4 = the window opening (DC back at nine tenths of VDD after the
+CLK rise, mean + 4 sigma) + 3 FO4 of the corner + the latch's setup at the CLK fall (D -> NB, mean + 4 sigma).
 The sigmas are local mismatch, from a fixed-seed Monte Carlo (razor_mc's pilot) at the
 corner's `_mm` condition on the extractions the characterization uses; RZ2DFFS with its DC
 from an extracted DCGEN loaded with its designed fan-out of RZ2DFFS
