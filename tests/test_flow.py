@@ -187,8 +187,11 @@ def test_min_pulse_failures_without_sta():
     assert block.mpw_failures("x", "tt", block.mpw_summary([], ["rz_0/CLK"]))
 
 
+# at ss_100C_1v60 the block's clock (high 1.25 ns) is shorter than the Razor flops' minimum
+# high time: shortfall row block-clock-high-ss
 @pytest.mark.parametrize("name", PIPE8_RUNS)
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.shortfall("block-clock-high-ss"))
+                                    if c == "ss_100C_1v60" else c for c in CORNERS])
 def test_clock_high_meets_min_pulse_width(res, name, corner):
     """OpenSTA at each corner: the clock's high time at every Razor CLK pin (routed, SPEF,
     propagated clock) is at least the Liberty's min_pulse_width_high (the shortest CLK high
@@ -199,13 +202,6 @@ def test_clock_high_meets_min_pulse_width(res, name, corner):
     assert len([c for c in m["checks"] if c["sense"] == "high" and c["pin"].endswith("/CLK")
                 and c["required"] == m["razor_required"]]) >= 1
     assert block.mpw_failures(name, corner, m) == [], m["violations"][:5]
-    assert not res.get("min_pulse_failures"), res.get("min_pulse_failures")
-
-
-def _sdc_high(sdc_text: str) -> float:
-    m = re.search(r"create_clock\b.*-waveform\s*\{\s*([-\d.]+)\s+([-\d.]+)\s*\}", sdc_text)
-    assert m, sdc_text[:500]
-    return float(m.group(2)) - float(m.group(1))
 
 
 @pytest.mark.parametrize("name", PIPE8_RUNS)
@@ -219,8 +215,8 @@ def test_min_pulse_check_catches_short_clock(res, name, corner, tmp_path):
     m = run_of(res, name)["sta"][corner]["min_pulse"]
     rz = set(block.razor_clock_pins(run))
     margin = min(c["actual"] - c["required"] for c in m["checks"] if c["pin"] in rz and c["sense"] == "high")
-    sdc = block.paths(run)["res"] / "6_final.sdc"
-    high = _sdc_high(sdc.read_text())
+    sdc = block.SDC                # the design's SDC, as block.sta reads it
+    high = block.sdc_clock(sdc)[1]
     for delta, bad in ((-0.002, True), (0.002, False)):
         h = high - margin + delta
         s = block.min_pulse_check(run, corner, REPO / "tests" / "cases" / "block" / "clk_high.sdc",

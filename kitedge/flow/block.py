@@ -165,7 +165,7 @@ STA_TCL = """
 read_liberty {lib}
 read_verilog {res}/6_final.v
 link_design {top}
-read_sdc {res}/6_final.sdc
+read_sdc {sdc}
 read_spef {res}/6_final.spef
 set_propagated_clock [all_clocks]
 puts "WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
@@ -275,6 +275,11 @@ def _pin_paths(log: str) -> dict[str, dict]:
 
 
 def sta(run: Run) -> dict:
+    """OpenSTA at every corner on the routed netlist and SPEF under the DESIGN's SDC
+    (constraint.sdc), not ORFS's 6_final.sdc: ORFS's write_ref_sdc.tcl re-creates the clock
+    after global routing with its period only, so from 5_1_grt.sdc on the clock has lost its
+    waveform (a 50 % duty cycle instead of the design's high time) - measured on this flow;
+    the min pulse width check would then compare the wrong high time."""
     res = paths(run)["res"]
     w = paths(run)["checks"] / "sta"
     w.mkdir(parents=True, exist_ok=True)
@@ -283,7 +288,7 @@ def sta(run: Run) -> dict:
     out = {}
     for corner, lib in libs(run.platform).items():
         tcl = w / f"{corner}.tcl"
-        tcl.write_text(STA_TCL.format(lib=lib, res=res, top=run.design, pins=" ".join(pins)))
+        tcl.write_text(STA_TCL.format(lib=lib, res=res, top=run.design, pins=" ".join(pins), sdc=SDC))
         cp = proc.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], w)
         (w / f"{corner}.log").write_text(cp.stdout + cp.stderr)
         vals = {k: float(v) for k, v in re.findall(r"^(WNS|TNS|HOLD|HOLDTNS) (\S+)", cp.stdout, re.M)}

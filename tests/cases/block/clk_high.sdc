@@ -1,5 +1,5 @@
 # DAMAGED copy of a routed block's SDC (tests/test_flow.py): the run's own SDC
-# (KITEDGE_SDC: ORFS's 6_final.sdc), then its clock `clk` again, same period, with the high
+# (KITEDGE_SDC: the design's constraint.sdc, as the block's STA reads it), then its clock `clk` again, same period, with the high
 # time the test sets (KITEDGE_CLK_HIGH, ns): just under / just over the time at which the
 # worst Razor CLK pin sees exactly the Liberty's min_pulse_width_high. OpenSTA keeps the
 # I/O delays that name the redefined clock.
