@@ -290,3 +290,84 @@ def test_vsweep_damaged_cell_fails_first_step():
     steps = res["sweeps"]["tt_mm_025C_1v80"]
     assert len(steps) == 1 and steps[0]["status"] == "CELL FAILS"
     assert razor_vsweep.first_cell_failure(steps) == 1.95
+
+
+# ------------------------------------------------------------------ the window as a constraint
+# The Liberty's min_pulse_width_high on CLK of RZ2DFF / RZ2DFFS (kitedge.charz.window: DC
+# 90 % + K sigma + 3 FO4 + latch setup, from its own 32-sample mismatch run on a composite
+# for RZ2DFFS) against independent benches at the corner's matching condition: RZ2DFF
+# against the CI Monte Carlo above (200 samples, its own transient with every event), RZ2DFFS
+# against the bank (DCGEN and its fan-out of RZ2DFFS placed and extracted as ONE row, every
+# bit's latch pooled). MPW_TOL: the two benches' statistics (a sigma from 20-32 samples is
+# known to about 15 % of itself, on a 4-sigma guard) and the bank row's own parasitics;
+# the damaged figures below are each well outside it.
+MPW_TOL = 0.05
+
+
+def _lib_corners():
+    from kitedge.charz.spec import lib_corners
+    return list(lib_corners())
+
+
+def _mpw_lib(corner: str, cell: str, text: str | None = None, sense: str = "high"):
+    from kitedge.views import liberty as L
+    return L.read_min_pulse(text if text is not None else L.lib_path(corner).read_text(),
+                            cell, "CLK", sense)
+
+
+def _mpw_agrees(lib, ref) -> bool:
+    return lib is not None and abs(lib - ref) <= MPW_TOL * ref
+
+
+def _mpw_damaged(stats: dict, fo4: float, high: float) -> dict:
+    """The figures a wrong generator would write, from the same measured stats."""
+    from kitedge.charz import window
+
+    def neg(st):      # mean - K sigma where mean + K sigma belongs (min for max)
+        return {k: ({**v, "sigma": -v["sigma"]} if k in ("dc90", "dnb") else v) for k, v in st.items()}
+
+    def nos(st):      # no mismatch guard at all
+        return {k: ({**v, "sigma": 0.0} if k in ("dc90", "dnb") else v) for k, v in st.items()}
+    ref = window.from_stats(stats, fo4, high)
+    return {"factor 2": 2 * ref, "factor 1/2": ref / 2,
+            "min for max": window.from_stats(neg(stats), fo4, high),
+            "no sigma guard": window.from_stats(nos(stats), fo4, high),
+            "no 3 FO4": ref - window.WINDOW_FO4 * fo4,
+            "just over the tolerance": ref * (1 + MPW_TOL + 0.002),
+            "just under the tolerance": ref * (1 - MPW_TOL - 0.002)}
+
+
+def _mpw_check(corner: str, cell: str, stats: dict, fo4: float, high: float):
+    from kitedge.charz import window
+    ref = window.from_stats(stats, fo4, high)
+    lib = _mpw_lib(corner, cell)
+    assert _mpw_agrees(lib, ref), (f"{cell} {corner}: Liberty min_pulse_width_high {lib} ns, "
+                                   f"independent bench {ref:.4f} ns (tolerance {MPW_TOL:.0%})")
+    # damaged figures are refused, each kind and each side of the tolerance
+    for what, bad in _mpw_damaged(stats, fo4, high).items():
+        assert not _mpw_agrees(bad, ref), (what, bad, ref)
+    assert _mpw_agrees(ref * (1 + MPW_TOL - 0.002), ref) and _mpw_agrees(ref * (1 - MPW_TOL + 0.002), ref)
+    # swapped sense: the figure written as a LOW pulse width leaves CLK's high time unchecked
+    from kitedge.views import liberty as L
+    text = L.lib_path(corner).read_text()
+    assert _mpw_lib(corner, cell, text, "low") is None
+    swapped = text.replace("min_pulse_width_high", "min_pulse_width_low")
+    assert not _mpw_agrees(_mpw_lib(corner, cell, swapped), ref)
+
+
+@pytest.mark.parametrize("corner", _lib_corners())
+def test_lib_min_pulse_rz2dff_against_mc(mc, corner):
+    from kitedge.charz import window
+    cond = window.condition(corner)
+    r = mc[cond.name]
+    _mpw_check(corner, "RZ2DFF", r.stats, razor_mc.fo4_of(cond), r.clk.high)
+
+
+@pytest.mark.parametrize("corner", _lib_corners())
+def test_lib_min_pulse_rz2dffs_against_bank(bank, corner):
+    from kitedge.charz import window
+    cond = window.condition(corner)
+    rs = bank["mc"][cond.name]
+    pooled = razor_mc.analyse(razor_mc.CornerResult(cond.name, [s for r in rs for s in r.samples],
+                                                    0.0, cond=cond, grid=rs[0].grid, clk=rs[0].clk))
+    _mpw_check(corner, "RZ2DFFS", pooled.stats, razor_mc.fo4_of(cond), rs[0].clk.high)
