@@ -262,7 +262,8 @@ def unit_costs(p: dict, units: dict) -> dict:
             cpu = sum(c["cpu"] for c in conds.values())
             pil = sum(c["pilot_cpu"] for c in conds.values())
             u[name] = {"per_sample": cpu / smp, "samples": smp // len(conds), "conditions": len(conds),
-                       "per_condition": (cpu + pil) / len(conds), "pilot_per_condition": pil / len(conds)}
+                       "per_condition": (cpu + pil) / len(conds), "pilot_per_condition": pil / len(conds),
+                       **({"what": m["what"]} if "what" in m else {})}
     return u
 
 
@@ -362,9 +363,10 @@ def _units_section(p: dict, units: dict) -> list[str]:
              f"{u['n_cells']} cells |")
     L.append(f"| every corner test that names no cell (OpenSTA, hold, ...) per corner | {u['per_corner']:.1f} | "
              f"{u['n_corners']} corners |")
-    for name, what in (("razor_mc", "Monte Carlo, RZ2DFF + ERRSYNC"), ("razor_bank", "bank, DCGEN + 8 RZ2DFFS")):
+    for name, what in (("razor_mc", "Monte Carlo, RZ2DFF + ERRSYNC"), ("razor_bank", "bank")):
         if name in u:
             m = u[name]
+            what = m.get("what", what)
             L.append(f"| {what}: per sample | {m['per_sample']:.2f} | {m['samples']} samples x "
                      f"{m['conditions']} conditions |")
             L.append(f"| {what}: per condition ({m['samples']} samples and the pilot) | "

@@ -118,3 +118,20 @@ def test_energy_split_assigns_every_supply_device():
     with pytest.raises(ToolError, match="XMP17"):
         razor_bank.split_supplies(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF",
                                   BUILD / "razor" / "RZ2DFF_split_bad.spice", damaged)
+
+
+def test_energy_split_refuses_a_net_in_no_block():
+    """Every net of the RZ2DFF hand schematic is in a block of razor_mc.BLOCKS (none but the
+    rails and the inputs D, CLK left out), and each one dropped from the table in turn is
+    refused by name, whether or not a device draws supply current onto it (its energy would
+    otherwise vanish from the split)."""
+    lost, _stale = razor_bank.block_nets(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF")
+    assert lost == []
+    nets = sorted({n.upper() for v in razor_mc.BLOCKS.values() for n in v}
+                  - set(razor_bank.block_nets(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF")[1]))
+    assert len(nets) > 10
+    for net in nets:
+        damaged = {k: tuple(n for n in v if n.upper() != net) for k, v in razor_mc.BLOCKS.items()}
+        with pytest.raises(ToolError, match=rf"nets in no block \['{net}'\]"):
+            razor_bank.split_supplies(SCH / "RZ2DFF.spice", "kitedge_RZ2DFF",
+                                      BUILD / "razor" / "RZ2DFF_split_bad.spice", damaged)

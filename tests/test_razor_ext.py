@@ -14,8 +14,14 @@
 * planted LAYOUT fault (RZ2DFF GDS with the detector's DC li1 line cut, re-extracted):
   the cut really isolates the TD's two DC gates, and with the cut node stuck at the
   enabling level the early-data MC reports false errors;
-* bank (DCGEN + its designed fan-out of RZ2DFFS placed in one row, extracted as a whole):
-  the same early/late sweep on every bit;
+* bank (use case 2: DCGEN + 4 RZ2DFFS placed in one row, DC and CLK wired on met2,
+  extracted as a whole): one DC and one CLK net in the extraction (a cut route is caught),
+  the route's capacitance on them, DRC clean, and the same early/late sweep on every bit at
+  every sign-off condition, each at its FO4-scaled clock;
+* energy at the pins (kitedge.checks.razor_bank): every clock and data pin driven through
+  the kit's inv_2, its supply counted; the figures against a second bench (ideal sources
+  plus the driver's share), the per-block split against the unsplit schematic, and the
+  issue-19 goals (RZ2DFF against our DFF, the bank per bit against dfxtp_1);
 * voltage sweep machinery (kitedge.checks.razor_vsweep): a 2-step mini sweep at tt, and
   the planted DC-stuck netlist classified as a failure of the cell itself at its first step;
 Soft errors at latch node N: tests/test_razor_seu.py.
@@ -132,12 +138,13 @@ def test_verdicts_catch_empty_window_and_thin_margin():
 
 # ------------------------------------------------------------------ Monte Carlo
 
-def _note(name, results):
+def _note(name, results, what=None):
     """The CPU of each condition's sessions, for `make times` (per Monte Carlo sample)."""
     conds = {c: {"samples": len(r.samples), "cpu": r.cpu, "pilot_cpu": r.pilot.get("cpu", 0.0)}
              for c, r in results.items()}
     timing.note(name, {"booked_in": "tests/test_razor_ext.py", "conditions": conds,
-                       "cpu_total": sum(c["cpu"] + c["pilot_cpu"] for c in conds.values())})
+                       "cpu_total": sum(c["cpu"] + c["pilot_cpu"] for c in conds.values()),
+                       **({"what": what} if what else {})})
 
 
 @pytest.fixture(scope="module")
@@ -232,30 +239,176 @@ def test_layout_fault_gives_false_errors():
 @pytest.fixture(scope="module")
 def bank():
     res = razor_bank.run_bank(BANK_SAMPLES)
-    _note("razor_bank", {c: rs[0] for c, rs in res["mc"].items()})    # one session per condition
+    _note("razor_bank", {c: rs[0] for c, rs in res["mc"].items()},    # one session per condition
+          f"bank, {res['info']['dcgen']} + {res['info']['nbits']} RZ2DFFS")
     return res
 
 
-def test_bank_extracted_as_row(bank):
-    info = bank["info"]
+@pytest.fixture(scope="module")
+def bank_nl():
+    """The CI bank (razor_bank.CI_BITS), extracted (the same row run_bank sweeps)."""
+    return razor_bank.bank_netlist(nbits=razor_bank.CI_BITS)
+
+
+def test_bank_extracted_as_row(bank_nl):
+    sp, top, info = bank_nl
     assert info["devices"] == info["expected_devices"]
-    assert info["nbits"] == razor_bank.DCGEN_FANOUT[info["dcgen"]]
+    assert info["nbits"] == razor_bank.CI_BITS == 4
     assert info["seq"][0] == "TAP" and info["seq"][-1] == "TAP"
     assert [n for n in info["seq"] if n != "TAP"] == [info["dcgen"]] + ["RZ2DFFS"] * info["nbits"]
+
+
+def test_bank_one_dc_and_one_clk_net(bank_nl):
+    """DC (the generator's output to every RZ2DFFS) and CLK are wired in the layout: the
+    extraction has one net of each, carrying every device terminal the hand schematics put
+    on it, and CLK is the bank's one clock port."""
+    sp, top, info = bank_nl
+    assert info["wiring"] == []
+    got = razor_bank.wired_terminals(sp, top)
+    assert got == razor_bank.expected_terminals(info["dcgen"], info["nbits"])
+    assert got["DC"]["g"] > 0 and got["DC"]["ds"] > 0 and got["CLK"]["g"] > 0
+    assert [p for p in razor_mc.subckt_ports(sp, top) if p.upper().startswith(("CLK", "DC"))] == ["CLK"]
+
+
+def test_bank_dc_net_carries_route_capacitance(bank_nl):
+    """The extracted DC and CLK nets carry their routes: more wire capacitance than the cells'
+    own nets extracted alone (a DC joined only in the bench would carry just those)."""
+    sp, top, info = bank_nl
+    own = {n: sum(k * razor_bank.net_cap_ff(razor_mc._pex(c, "bank"), f"kitedge_{c}", n)
+                  for c, k in ((info["dcgen"], 1), ("RZ2DFFS", info["nbits"])))
+           for n in ("DC", "CLK")}
+    assert info["dc_cap_ff"] > own["DC"] + 1.0, (info["dc_cap_ff"], own)
+    assert info["clk_cap_ff"] > own["CLK"] + 1.0, (info["clk_cap_ff"], own)
+
+
+def test_bank_row_drc_clean(bank_nl):
+    """The wired row is clean in Magic drc(full) and the kit KLayout deck."""
+    sp, top, info = bank_nl
+    d = razor_bank.row_drc(info["gds"], top, razor_bank.WORK / "test_drc")
+    assert d == {"magic": {}, "klayout": {}}, d
+
+
+@pytest.mark.parametrize("net", razor_bank.WIRED)
+def test_bank_route_cut_is_caught(bank_nl, net):
+    """Damaged: the row with one wired net's met2 trunk cut between bits 1 and 2: the
+    extraction splits that net and the wiring check names it."""
+    from kitedge.checks import magic
+    sp, top, info = bank_nl
+    ok = razor_bank.bank_row(razor_bank.WORK / "cut", nbits=info["nbits"], tag="intact")
+    xs = sorted(x for x, _ in ok.pins[net])
+    x = (xs[2] + xs[3]) / 2                 # between the second and third flop's pins
+    r = razor_bank.bank_row(razor_bank.WORK / "cut", nbits=info["nbits"], cut={net: x},
+                            tag=f"cut_{net}")
+    cut_sp = magic.extract(r.gds, r.top, razor_bank.WORK / "cut" / f"pex_{net}", parasitics=True)
+    bad = razor_bank.connectivity(cut_sp, r.top, info["dcgen"], info["nbits"])
+    assert bad and all(b.startswith(f"net {net}:") for b in bad), bad
 
 
 @pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
                                   if c == SLOW else c for c in razor_bank.BANK_CONDITIONS])
 def test_bank_sweep(bank, cond):
+    """The 4-bit bank at every sign-off condition, at the condition's FO4-scaled clock:
+    every bit flags late data inside its guarded window and never flags early data."""
     rs = bank["mc"][cond]
-    assert len(rs) == bank["info"]["nbits"]
+    assert len(rs) == bank["info"]["nbits"] == razor_bank.CI_BITS
     for r in rs:
+        assert r.clk == razor_mc.clock_for(cond)
         assert len(r.samples) == BANK_SAMPLES
         assert r.false_errors == 0 and r.counts["q_early_bad"] == 0, r.failures[:10]
         assert len(r.stats["late_inside"]) >= 2, (r.cond.label, r.stats["late_lo"], r.stats["late_hi"])
         assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] >= BANK_SAMPLES * 2
         assert r.missed_errors == 0 and r.counts["q_late_bad"] == 0, r.failures[:10]
         assert not r.failures, r.failures[:10]
+
+
+# ------------------------------------------------------------------ energy at the pins
+
+@pytest.fixture(scope="module")
+def energy(bank_nl):
+    sp, top, info = bank_nl
+    return razor_bank.energies({info["nbits"]: (sp, top, info)})
+
+
+def test_energy_pins_are_driven(energy):
+    """Every clock item of the energy bench draws its clock driver's supply (inv_2), and the
+    ideal sources at the drivers' inputs put in next to nothing over a cycle."""
+    for n, e in energy["clock"].items():
+        assert e["clk_drv"] > 1.0, (n, e)
+        assert e["total"] == pytest.approx(e["cell"] + e["clk_drv"] + e["d_drv"])
+    act = energy["act10"]
+    assert all(act[n]["d_drv"] > 0.1 for n in ("rz", "dff", "kit", "kitx")), act
+
+
+def test_energy_second_bench_agrees(energy):
+    """Every inv_2-driven clock figure against the second bench (ideal sources on the pins +
+    VDD x the charge into the clock pins per rise + the unloaded inv_2's own energy), within
+    razor_bank.CROSS_TOL."""
+    cross = energy["cross"]
+    assert set(cross) == set(energy["clock"])
+    bad = {n: (round(x["pins"], 2), round(x["predicted"], 2)) for n, x in cross.items() if not x["ok"]}
+    assert not bad, bad
+
+
+def test_energy_second_bench_catches_damage(energy):
+    """Damaged figures: the driven total without its drivers' supplies (the ideal-source
+    bench's omission), with the clock driver counted twice, and a figure just past the
+    tolerance on either side, each disagree with the second bench; one just inside agrees."""
+    tol = razor_bank.CROSS_TOL
+    for n, x in energy["cross"].items():
+        e = energy["clock"][n]
+        pred = x["predicted"]
+        assert not razor_bank.agree(e["cell"], pred, tol), n
+        assert not razor_bank.agree(e["total"] + e["clk_drv"], pred, tol), n
+        assert not razor_bank.agree(2 * x["pins"], pred, tol) and not razor_bank.agree(x["pins"] / 2, pred, tol)
+        assert not razor_bank.agree(pred * (1 + tol * 1.02), pred, tol), n
+
+
+@pytest.mark.parametrize("tol", [razor_bank.CROSS_TOL, razor_bank.SPLIT_TOL])
+def test_energy_tolerances_have_edges(tol):
+    """Each energy tolerance: a figure just past it on either side disagrees, one just inside
+    agrees (no simulation)."""
+    for ref in (1.0, 64.7, 259.5):
+        assert not razor_bank.agree(ref * (1 + tol * 1.02), ref, tol)
+        assert not razor_bank.agree(ref * (1 - tol * 1.02), ref, tol)
+        assert razor_bank.agree(ref * (1 + tol * 0.98), ref, tol)
+        assert razor_bank.agree(ref * (1 - tol * 0.98), ref, tol)
+
+
+def test_energy_split_sums_to_schematic(energy):
+    """The per-block split of RZ2DFF's hand schematic: nothing left on VPWR/VPB, the blocks
+    and the drivers sum to the unsplit schematic in the same bench within SPLIT_TOL (a block
+    dropped is caught: damaged below)."""
+    a = energy["act10"]
+    sp, whole = a["rzsplit"], a["rzsch"]
+    assert abs(sp["blocks"]["_rest"]) < 0.01 * whole["total"]
+    assert razor_bank.agree(sp["total"], whole["total"], razor_bank.SPLIT_TOL)
+    blk = {k: v for k, v in sp["blocks"].items() if k != "_rest"}
+    biggest = max(blk, key=lambda k: abs(blk[k]))
+    assert not razor_bank.agree(sp["total"] - blk[biggest], whole["total"], razor_bank.SPLIT_TOL)
+    smallest = min((k for k in blk if abs(blk[k]) > 0.02 * whole["total"]), key=lambda k: abs(blk[k]))
+    assert not razor_bank.agree(sp["total"] - blk[smallest], whole["total"], razor_bank.SPLIT_TOL)
+    assert not razor_bank.agree(whole["total"] * (1 + razor_bank.SPLIT_TOL * 1.02), whole["total"],
+                                razor_bank.SPLIT_TOL)
+
+
+@pytest.mark.shortfall("rz2dff-energy-pins")
+def test_rz2dff_energy_pins(energy):
+    """Issue 19: RZ2DFF energy per cycle at 10 % data activity <= 1.3x our DFF's, both
+    extracted, pins driven through inv_2 (their supplies counted)."""
+    a = energy["act10"]
+    ratio = a["rz"]["total"] / a["dff"]["total"]
+    assert ratio <= 1.3, f"RZ2DFF {a['rz']['total']:.1f} fJ against DFF {a['dff']['total']:.1f} fJ: {ratio:.2f}x"
+
+
+@pytest.mark.shortfall("bank-energy-per-bit-pins")
+def test_bank_energy_per_bit_pins(energy):
+    """Issue 19: the bank's clock energy per bit (DCGEN + its RZ2DFFS, the routed DC and CLK
+    nets, the clock driver) <= dfxtp_1's, both extracted, pins driven through inv_2."""
+    c = energy["clock"]
+    nb = razor_bank.CI_BITS
+    per_bit = c[f"bank{nb}"]["total"] / nb
+    assert per_bit <= c["kitx"]["total"], (f"{per_bit:.1f} fJ per bit against "
+                                           f"{c['kitx']['total']:.1f} fJ for dfxtp_1")
 
 
 # ------------------------------------------------------------------ voltage sweep

@@ -37,6 +37,7 @@ from __future__ import annotations
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
@@ -54,6 +55,8 @@ KIT_DFF_AREA = 20.02          # um^2 (kit LEF 7.36 x 2.72; TOOLCHAIN.md)
 RAILS = {"VPWR", "VGND", "VPB", "VNB"}
 ENERGY_COND = R.Condition("tt_025C_1v80", "tt", 25, 1.8)
 BANK_CONDITIONS = R.CI_CONDITIONS
+CI_BITS = 4                   # use case 2 (issue 19): the bank CI sweeps; the report adds the
+                              # DC generator's designed fan-out
 
 
 def dcgens() -> dict[str, int]:
@@ -68,19 +71,133 @@ def dcgens() -> dict[str, int]:
 
 # ------------------------------------------------------------------ layout + extraction
 
-def bank_gds(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None
-             ) -> tuple[Path, str, dict]:
-    import klayout.db as db
+# The pins the bank joins across its cells (the DC generator's DC output to every flop's DC
+# input, one clock to every cell): wired in the layout on met2 (WIRED), one net each.
+WIRED = ("CLK", "DC")
+
+
+@dataclass
+class Row:
+    """A bank row: its GDS, top cell, cell sequence and the pins wired across the cells."""
+    gds: Path
+    top: str
+    info: dict
+    pins: dict[str, list[tuple[float, float]]] = field(default_factory=dict)   # net -> access points
+    trunks: dict[str, float] = field(default_factory=dict)                      # net -> met2 trunk y
+
+
+def _layers(ly):
     from ..rules import RULES
-    from ..template import width_of
+    return {k: ly.layer(*RULES.layer(k)) for k in
+            ("li1", "li1_pin", "li1_label", "mcon", "met1", "via", "met2", "met2_pin",
+             "met2_label", "met1_label")}
+
+
+def _stack_boxes(x: float, y: float) -> dict[str, "object"]:
+    """mcon + met1 pad + via + met2 pad centred on (x, y) (um): each cut with the end
+    enclosure of its metals in x and the side enclosure in y, the least the rules allow
+    (the pads reach the metals' minimum areas: met1 0.32 x 0.26 = met1.area)."""
+    import klayout.db as db
+    from ..rules import RULES as RU
+    c, v = RU["mcon.size"] / 2, RU["via.size"] / 2
+    hx1 = max(c + RU["met1.enc_mcon_end"], v + RU["via.enc_met1_end"])
+    hy1 = max(c + RU["met1.enc_mcon"], v + RU["via.enc_met1"])
+    hx2, hy2 = v + RU["met2.enc_via_end"], v + RU["met2.enc_via"]
+    r = lambda a: round(a, 3)
+    return {"mcon": db.DBox(r(x - c), r(y - c), r(x + c), r(y + c)),
+            "met1": db.DBox(r(x - hx1), r(y - hy1), r(x + hx1), r(y + hy1)),
+            "via": db.DBox(r(x - v), r(y - v), r(x + v), r(y + v)),
+            "met2": db.DBox(r(x - hx2), r(y - hy2), r(x + hx2), r(y + hy2))}
+
+
+def access_point(top, lay: dict, x: float, y: float, avoid1) -> tuple[float, float]:
+    """Where a via stack lands on the li1 pin labelled at (x, y): the nearest point (0.005 um
+    grid, within 1 um) where the mcon lies inside that pin's li1 shape and the met1 pad keeps
+    met1.space from every other met1 (`avoid1`: a Region). Read from the drawn cell, so any
+    DCGEN / RZ2DFFS layout gets its own; none found is an error naming the pin."""
+    import klayout.db as db
+    from ..rules import RULES as RU
+    ly = top.layout()
+    dbu = ly.dbu
+    li = db.Region(top.begin_shapes_rec(lay["li1"])).merged()
+    here = li.interacting(db.Region(db.DBox(x - 0.001, y - 0.001, x + 0.001, y + 0.001).to_itype(dbu)))
+    if here.is_empty():
+        raise ToolError(f"bank: no li1 under the pin label at ({x}, {y})")
+    space = RU["met1.space"]
+    cands = sorted(((dx * 0.005, dy * 0.005) for dx in range(-200, 201) for dy in range(-200, 201)),
+                   key=lambda d: (d[0] ** 2 + d[1] ** 2, d))
+    for dx, dy in cands:
+        px, py = round(x + dx, 3), round(y + dy, 3)
+        b = _stack_boxes(px, py)
+        if not (db.Region(b["mcon"].to_itype(dbu)) - here).is_empty():
+            continue
+        grown = b["met1"].enlarged(space - 0.0005, space - 0.0005)
+        if not (avoid1 & db.Region(grown.to_itype(dbu))).is_empty():
+            continue
+        return px, py
+    raise ToolError(f"bank: no via-stack landing on the li1 pin at ({x}, {y}) keeps met1.space "
+                    f"from the cell's met1 within 1 um")
+
+
+def _route(top, lay: dict, pads: dict[str, list[tuple[float, float]]],
+           cut: dict | None = None) -> dict[str, float]:
+    """One met2 trunk per wired net along the row and a met2 jog from every via stack to
+    it. One net's trunk runs below its pads, the other's above (met2 cannot cross): the
+    first order and trunk heights (0.005 um steps away from the pads, up to 1.5 um) whose
+    two nets keep met2.space apart are taken. `cut`: {net: x} leaves a 0.3 um gap in that
+    net's trunk at x (the damaged case)."""
+    import klayout.db as db
+    from ..rules import RULES as RU
+    dbu = top.layout().dbu
+    w2, sp2 = RU["met2.width"], RU["met2.space"]
+    nets = list(pads)
+    if len(nets) != 2:
+        raise ToolError(f"bank: expected two wired nets, got {nets}")
+
+    def shapes(net, y_tr):
+        pts = pads[net]
+        xs = [p[0] for p in pts]
+        out = [_stack_boxes(*p)["met2"] for p in pts]
+        out.append(db.DBox(min(xs) - w2 / 2, y_tr - w2 / 2, max(xs) + w2 / 2, y_tr + w2 / 2))
+        out += [db.DBox(x - w2 / 2, min(y, y_tr), x + w2 / 2, max(y, y_tr)) for x, y in pts]
+        return db.Region([b.to_itype(dbu) for b in out]).merged()
+
+    for low, high in (nets, nets[::-1]):
+        for k in range(0, 301):
+            y_lo = round(min(p[1] for p in pads[low]) - k * 0.005, 3)
+            y_hi = round(max(p[1] for p in pads[high]) + k * 0.005, 3)
+            a, b = shapes(low, y_lo), shapes(high, y_hi)
+            if a.separation_check(b, int(round(sp2 / dbu))).is_empty() and (a & b).is_empty():
+                trunks = {low: y_lo, high: y_hi}
+                for net, reg in ((low, a), (high, b)):
+                    if cut and net in cut:
+                        x = cut[net]
+                        reg = reg - db.Region(db.DBox(x - 0.15, trunks[net] - 1, x + 0.15,
+                                                      trunks[net] + 1).to_itype(dbu))
+                    top.shapes(lay["met2"]).insert(reg)
+                return trunks
+    raise ToolError(f"bank: no pair of met2 trunks for {nets} keeps met2.space")
+
+
+def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
+             cut: dict | None = None, tag: str = "") -> Row:
+    """The bank as one row TAP | DCGEN | RZ2DFFS x nbits | TAP (TAPs where the template
+    requires them), flattened into one cell, with WIRED pins joined on met2: a via stack
+    (mcon, via) on every CLK and DC li1 pin, a met2 trunk per net along the row. Every other
+    pin label is renamed per instance (D0.., Q0.., ERR0..; internal labels N0, NB0, X20,
+    ...), the rails keep their names; CLK becomes one met2 pin on its trunk, DC one plain
+    label (the net inside the bank, probed as such). `cut` = {net: x}: the damaged copy with
+    that trunk cut at x."""
+    import klayout.db as db
+    from ..template import H, width_of
     from .rows import row, with_taps
     nbits = nbits or DCGEN_FANOUT[dcgen]
     scratch = db.Layout()
     scratch.dbu = 0.001
-    top_name = f"kitedge_RZ2BANK{nbits}_{dcgen}"
+    top_name = f"kitedge_RZ2BANK{nbits}_{dcgen}" + (f"_{tag}" if tag else "")
     seq = with_taps([dcgen] + ["RZ2DFFS"] * nbits, scratch)
     ly, top = row(seq, top_name)
-    # instance x ranges -> suffix
+    lay = _layers(ly)
     spans, x, i = [], 0.0, 0
     for n in seq:
         w = width_of(next(c for c in ly.each_cell() if c.name.endswith("_" + n)))
@@ -90,46 +207,179 @@ def bank_gds(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None
         spans.append((x, x + w, sfx, n))
         x += w
     top.flatten(-1, True)
-    for lay in ("li1_label", "met1_label"):
-        li = ly.layer(*RULES.layer(lay))
-        for s in list(top.shapes(li).each()):
-            if not s.is_text() or s.text.string in RAILS:
-                continue
-            tx = s.dtext.x
-            sfx = next((sp[2] for sp in spans if sp[0] <= tx < sp[1]), None)
-            if sfx is None:
-                raise ToolError(f"label {s.text.string} at {tx} outside every cell")
-            t = s.text
-            top.shapes(li).erase(s)
-            top.shapes(li).insert(db.Text(t.string + sfx, t.trans))
+    if any(not top.shapes(lay[k]).is_empty() for k in ("via", "met2")):
+        raise ToolError("bank: a cell of the row already uses via/met2, the bank's wiring layers")
+    pins: dict[str, list] = {n: [] for n in WIRED}
+    pin_shapes = top.shapes(lay["li1_pin"])
+    for s in list(top.shapes(lay["li1_label"]).each()):
+        if not s.is_text() or s.text.string in RAILS:
+            continue
+        tx, ty = s.dtext.x, s.dtext.y
+        sp = next((sp for sp in spans if sp[0] <= tx < sp[1]), None)
+        if sp is None or sp[2] is None:
+            raise ToolError(f"label {s.text.string} at {tx} outside every cell")
+        t = s.text
+        top.shapes(lay["li1_label"]).erase(s)
+        if t.string in WIRED:
+            pins[t.string].append((tx, ty))
+            # the cell's pin becomes a wired point inside the bank: no pin shape left
+            for ps in list(pin_shapes.each()):
+                if ps.dbox.contains(db.DPoint(tx, ty)):
+                    pin_shapes.erase(ps)
+        else:
+            top.shapes(lay["li1_label"]).insert(db.Text(t.string + sp[2], t.trans))
+    want = {"CLK": 1 + nbits, "DC": 1 + nbits}
+    got = {n: len(p) for n, p in pins.items()}
+    if got != want:
+        raise ToolError(f"bank: wired pins found {got}, want {want} (DCGEN's CLK, DC and each "
+                        f"RZ2DFFS's CLK, DC)")
+    avoid1 = db.Region(top.shapes(lay["met1"]))
+    pads = {n: [] for n in WIRED}
+    for n in WIRED:
+        for (px, py) in sorted(pins[n]):
+            ax, ay = access_point(top, lay, px, py, avoid1)
+            pads[n].append((ax, ay))
+    # every pad also clear of the other pads' met1 (two pins of one cell close together)
+    for n in WIRED:
+        for (ax, ay) in pads[n]:
+            b = _stack_boxes(ax, ay)
+            for k in ("mcon", "met1", "via"):
+                top.shapes(lay[k]).insert(b[k])
+    trunks = _route(top, lay, pads, cut)
+    m1 = db.Region(top.shapes(lay["met1"]))
+    from ..rules import RULES as RU
+    if not m1.space_check(int(round(RU["met1.space"] / ly.dbu))).is_empty():
+        raise ToolError("bank: a via stack's met1 pad breaks met1.space")
+    # CLK: one met2 pin on its trunk at the first clock pad (a short piece: a pin shape is
+    # metal to Magic, so one along the whole trunk would join a cut trunk again)
+    w2 = RU["met2.width"]
+    xc, yc = min(p[0] for p in pads["CLK"]), trunks["CLK"]
+    top.shapes(lay["met2_pin"]).insert(db.DBox(xc - w2 / 2, yc - w2 / 2, xc + w2 / 2, yc + w2 / 2))
+    top.shapes(lay["met2_label"]).insert(db.DText("CLK", db.DTrans(db.DVector(xc, yc))))
+    # DC: a plain label (no pin) on the generator's output pad: the net keeps its name
+    gx = min(p[0] for p in pads["DC"] if spans[[sp[3] for sp in spans].index(dcgen)][0]
+             <= p[0] < spans[[sp[3] for sp in spans].index(dcgen)][1])
+    gy = next(p[1] for p in pads["DC"] if p[0] == gx)
+    top.shapes(lay["met2_label"]).insert(db.DText(R.PROBES["dc"].upper(),
+                                                  db.DTrans(db.DVector(gx, gy))))
     work.mkdir(parents=True, exist_ok=True)
     gds = work / f"{top_name}.gds"
     ly.write(str(gds))
-    return gds, top.name, {"seq": seq, "width": x, "area_row": x * 4.08, "dcgen": dcgen,
-                           "nbits": nbits,
-                           "area_cells": sum(b - a for a, b, _, n in spans if n != "TAP") * 4.08}
+    return Row(gds, top.name, {"seq": seq, "width": x, "area_row": x * H, "dcgen": dcgen,
+                               "nbits": nbits, "height": H,
+                               "area_cells": sum(b - a for a, b, _, n in spans if n != "TAP") * H},
+               pads, trunks)
 
 
-def bank_netlist(work: Path = WORK, dcgen: str = "DCGEN") -> tuple[Path, str, dict]:
+def bank_gds(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None
+             ) -> tuple[Path, str, dict]:
+    r = bank_row(work, dcgen, nbits)
+    return r.gds, r.top, r.info
+
+
+def _terminals(devs, nets) -> dict[str, dict[str, int]]:
+    """{net: {'g': gate count, 'ds': drain/source count}} over `devs` (extracted.Device)."""
+    out = {n: {"g": 0, "ds": 0} for n in nets}
+    up = {n.upper(): n for n in nets}
+    for d in devs:
+        dr, g, s = (t.upper() for t in d.nodes[:3])
+        if g in up:
+            out[up[g]]["g"] += 1
+        for t in (dr, s):
+            if t in up:
+                out[up[t]]["ds"] += 1
+    return out
+
+
+def wired_terminals(sp: Path, top: str) -> dict[str, dict[str, int]]:
+    """Device terminals on each WIRED net of an extracted bank."""
+    from .extracted import subckt_devices
+    devs = next(v for k, v in subckt_devices(sp).items() if k.lower() == top.lower())
+    return _terminals(devs, WIRED)
+
+
+def expected_terminals(dcgen: str, nbits: int) -> dict[str, dict[str, int]]:
+    """What one CLK net and one DC net must carry: the hand schematics' terminals on the CLK
+    and DC pins of the DC generator plus nbits RZ2DFFS."""
+    from .extracted import subckt_devices
+    out = {n: {"g": 0, "ds": 0} for n in WIRED}
+    for cell, k in ((dcgen, 1), ("RZ2DFFS", nbits)):
+        devs = subckt_devices(R.SCH / f"{cell}.spice")[f"kitedge_{cell}"]
+        for n, c in _terminals(devs, WIRED).items():
+            out[n]["g"] += k * c["g"]
+            out[n]["ds"] += k * c["ds"]
+    return out
+
+
+def connectivity(sp: Path, top: str, dcgen: str, nbits: int) -> list[str]:
+    """What is wrong with the extracted bank's wiring ([] = one CLK net and one DC net, each
+    carrying every device terminal the schematics put on it, and CLK a port, DC not)."""
+    bad = []
+    got, want = wired_terminals(sp, top), expected_terminals(dcgen, nbits)
+    for n in WIRED:
+        if got[n] != want[n]:
+            bad.append(f"net {n}: {got[n]['g']} gates, {got[n]['ds']} drains/sources; the "
+                       f"schematics put {want[n]['g']} and {want[n]['ds']} on it")
+    ports = {p.upper() for p in R.subckt_ports(sp, top)}
+    if "CLK" not in ports:
+        bad.append(f"CLK is not a port ({sorted(ports)})")
+    extra = sorted(p for p in ports if re.fullmatch(r"(CLK|DC)\w+", p))
+    if extra:
+        bad.append(f"more than one CLK/DC port: {extra}")
+    return bad
+
+
+def bank_netlist(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None
+                 ) -> tuple[Path, str, dict]:
     from . import magic
-    gds, top, info = bank_gds(work / dcgen, dcgen)
-    sp = magic.extract(gds, top, work / dcgen / "pex", parasitics=True)
-    info["devices"] = R.transistor_count(sp, top)
+    nbits = nbits or DCGEN_FANOUT[dcgen]
+    wd = work / f"{dcgen}_{nbits}"
+    r = bank_row(wd, dcgen, nbits)
+    sp = magic.extract(r.gds, r.top, wd / "pex", parasitics=True)
+    info = dict(r.info)
+    info["gds"] = r.gds
+    info["devices"] = R.transistor_count(sp, r.top)
     info["expected_devices"] = (R.transistor_count(R.SCH / f"{dcgen}.spice")
-                                + info["nbits"] * R.transistor_count(R.SCH / "RZ2DFFS.spice"))
-    return sp, top, info
+                                + nbits * R.transistor_count(R.SCH / "RZ2DFFS.spice"))
+    info["wiring"] = connectivity(sp, r.top, dcgen, nbits)
+    info["dc_cap_ff"] = net_cap_ff(sp, r.top, R.PROBES["dc"])
+    info["clk_cap_ff"] = net_cap_ff(sp, r.top, "CLK")
+    return sp, r.top, info
+
+
+def net_cap_ff(sp: Path, top: str, net: str) -> float:
+    """Sum of the extracted parasitic capacitors (fF) with one terminal on `net`: the wire
+    capacitance Magic gives the net (to substrate and coupling), devices not included."""
+    tot, inside = 0.0, False
+    for ln in Path(sp).read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == top.lower()
+        elif tok and tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok and tok[0][0] in "Cc" and len(tok) >= 4 and \
+                net.lower() in (tok[1].lower(), tok[2].lower()):
+            v = tok[3].lower()
+            m = re.fullmatch(r"([-0-9.e+]+)([a-z]*)", v)
+            scale = {"f": 1.0, "ff": 1.0, "p": 1e3, "a": 1e-3, "": 1e15}.get(m.group(2), None)
+            if scale is None:
+                raise ToolError(f"{sp}: capacitor value {v} not understood")
+            tot += float(m.group(1)) * scale
+    return tot
 
 
 # ------------------------------------------------------------------ MC sweep
 
 def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
-              grid: R.Grid) -> tuple[str, list[str]]:
+              grid: R.Grid, clk: R.Clock = R.CLOCK) -> tuple[str, list[str]]:
+    """The razor_mc deck for a bank: every bit's D on one source, its ERR into its own
+    ERRSYNC, the bench's CLK into the bank's one CLK pin; DC is the bank's own net (wired
+    in the layout), probed inside it."""
     cond = R.condition(corner)
     ports = R.subckt_ports(sp, top)
-    conn = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0", "CLKG": "clk", "DCG": "dc"}
+    conn = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0", "CLK": "clk"}
     for i in range(nbits):
-        conn.update({f"D{i}": "d", f"CLK{i}": "clk", f"DC{i}": "dc", f"Q{i}": f"q_{i}",
-                     f"ERR{i}": f"err_{i}"})
+        conn.update({f"D{i}": "d", f"Q{i}": f"q_{i}", f"ERR{i}": f"err_{i}"})
     missing = [p for p in ports if p.upper() not in conn]
     if missing:
         raise ToolError(f"bank extraction: unexpected ports {missing}")
@@ -137,8 +387,8 @@ def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
     if absent:
         raise ToolError(f"bank extraction: ports {absent} missing (have {ports})")
     sy_sub = R._subckt_name(sync, "kitedge_ERRSYNC")
-    d = [*R.bench_head(f"razor_bank {top}", cond, [sp, sync]),
-         f"Vd d 0 PWL({R.d_pwl(grid, cond.vdd)})",
+    d = [*R.bench_head(f"razor_bank {top}", cond, [sp, sync], clk=clk),
+         f"Vd d 0 PWL({R.d_pwl(grid, cond.vdd, clk)})",
          f"Xbank {' '.join(conn[p.upper()] for p in ports)} {top}"]
     meas, names = [], []
     for i in range(nbits):
@@ -146,12 +396,14 @@ def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
                                                          "ERR_OUT": f"errout_{i}", **R.SUP}))
         d += [f"Cq{i} q_{i} 0 {R.LOAD_Q_FF}f", f"Cerr{i} err_{i} 0 {R.LOAD_ERR_FF}f",
               f"Ceo{i} errout_{i} 0 {R.LOAD_Q_FF}f"]
-        m, n = R._meas("", R.probes_for("xbank.", str(i), keep_dc=True), f"_{i}", grid, cond.vdd)
+        probes = R.probes_for("xbank.", str(i))
+        probes["dc"] = f"xbank.{R.PROBES['dc']}"          # one DC net for every bit
+        m, n = R._meas("", probes, f"_{i}", grid, cond.vdd, clk)
         meas += m
         names += n
-    tstop = R.rise_at(R.n_cycles(grid))
+    tstop = R.rise_at(R.n_cycles(grid), clk)
     d += [".control", "let run = 1", f"while run < {1 + samples}", "  setseed $&run", "  reset",
-          f"  tran {R.TSTEP_PS}p {tstop:.4f}n", *("  " + x for x in meas)]
+          f"  tran {clk.tstep_ps:.4g}p {tstop:.4f}n", *("  " + x for x in meas)]
     for j in range(0, len(names), 60):
         d.append('  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names[j:j + 60]) + '"')
     d += ["  destroy all", "  let run = run + 1", "end", ".endc", ".end"]
@@ -159,9 +411,10 @@ def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
 
 
 def _bank_session(work: Path, cond: R.Condition, samples: int, sp: Path, top: str, sync: Path,
-                  nbits: int, grid: R.Grid) -> tuple[list[list[R.Sample]], float, float]:
+                  nbits: int, grid: R.Grid, clk: R.Clock
+                  ) -> tuple[list[list[R.Sample]], float, float]:
     """Per bit, the samples of one bank session; (per-bit samples, wall s, CPU s)."""
-    text, names = bank_deck(sp, top, sync, cond, samples, nbits, grid)
+    text, names = bank_deck(sp, top, sync, cond, samples, nbits, grid, clk)
     smp, secs, cpu = R._session(work.resolve(), text, names, samples, f"bank {cond.name}")
     base = [n[:-2] for n in names if n.endswith("_0")]
     return ([[R.Sample(s.seed, {b: s.v.get(f"{b}_{i}") for b in base}) for s in smp]
@@ -169,45 +422,90 @@ def _bank_session(work: Path, cond: R.Condition, samples: int, sp: Path, top: st
 
 
 def run_bank_corner(corner, samples: int, sp: Path, top: str, sync: Path,
-                    nbits: int) -> list[R.CornerResult]:
+                    nbits: int, clk: R.Clock | None = None) -> list[R.CornerResult]:
     """Pilot (all bits pooled: DC is shared, the latch spread includes every bit) then the
-    main sweep; one CornerResult per bit."""
+    main sweep, at the condition's FO4-scaled clock (razor_mc.clock_for) unless one is
+    given; one CornerResult per bit."""
     cond = R.condition(corner)
+    clk = clk or R.clock_for(cond)
     work = WORK / top / f"mc_{cond.name}"
-    pg = R.pilot_grid()
+    pg = R.pilot_grid(clk)
     bits, psecs, pcpu = _bank_session(work / "pilot", cond, R.PILOT_SAMPLES, sp, top, sync,
-                                      nbits, pg)
+                                      nbits, pg, clk)
     pooled = R.analyse(R.CornerResult(cond.name, [s for b in bits for s in b], psecs,
-                                      cond=cond, grid=pg))
-    grid = R.plan_grid(pooled.stats)
+                                      cond=cond, grid=pg, clk=clk))
+    grid = R.plan_grid(pooled.stats, clk)
     pil = {"stats": pooled.stats, "seconds": psecs, "cpu": pcpu, "grid": grid}
-    bits, secs, cpu = _bank_session(work, cond, samples, sp, top, sync, nbits, grid)
-    return [R.analyse(R.CornerResult(cond.name, b, secs, cond=cond, grid=grid, pilot=pil,
-                                     cpu=cpu)) for b in bits]
+    bits, secs, cpu = _bank_session(work, cond, samples, sp, top, sync, nbits, grid, clk)
+    return [R.analyse(R.CornerResult(cond.name, b, secs, cond=cond, grid=grid, clk=clk,
+                                     pilot=pil, cpu=cpu)) for b in bits]
 
 
 def run_bank(samples: int = 20, corners=BANK_CONDITIONS, dcgen: str = "DCGEN",
-             jobs: int | None = None) -> dict:
-    """The bank sweep, one session per condition, `jobs` at a time (default all)."""
-    sp, top, info = bank_netlist(dcgen=dcgen)
+             jobs: int | None = None, nbits: int = CI_BITS) -> dict:
+    """The bank sweep, one session per condition, `jobs` at a time (default 2: the
+    project's share of the machine), each at its FO4-scaled clock."""
+    sp, top, info = bank_netlist(dcgen=dcgen, nbits=nbits)
+    if info["wiring"]:
+        raise ToolError(f"bank {top}: wiring wrong in the extraction: {info['wiring']}")
     sync = R._pex("ERRSYNC", "bank")
-    with ThreadPoolExecutor(jobs or len(corners)) as ex:
-        futs = {c: ex.submit(run_bank_corner, c, samples, sp, top, sync, info["nbits"])
+    clocks = {c: R.clock_for(c) for c in corners}        # FO4s measured once, before the pool
+    with ThreadPoolExecutor(jobs or 2) as ex:
+        futs = {c: ex.submit(run_bank_corner, c, samples, sp, top, sync, info["nbits"], clocks[c])
                 for c in corners}
         res = {c: f.result() for c, f in futs.items()}
-    return {"info": info, "netlist": sp, "top": top, "mc": res}
+    return {"info": info, "netlist": sp, "top": top, "mc": res,
+            "fo4": {c: R.fo4_of(c) for c in corners}}
 
 
 # ------------------------------------------------------------------ energy
 
-def split_supplies(netlist: Path, subckt: str, out: Path, blocks: dict = R.BLOCKS
-                   ) -> tuple[Path, dict[str, str]]:
+KIT_DRIVER = "sky130_fd_sc_hd__inv_2"     # every clock and data pin of an energy bench is
+                                          # driven through one of these (its supply counted)
+# The second-bench check (energy_crosscheck): the inv_2-driven total of an item against its
+# ideal-source supply energy plus what the drivers take to drive its pins (VDD x the charge
+# the ideal clock source puts into the pins on each rising edge, plus an unloaded inv_2's
+# own energy). Missing the driver's share (what the ideal-source benches did) is 30-45 % of
+# the total: this tolerance catches that and anything up to a factor of 2.
+CROSS_TOL = 0.05
+SPLIT_TOL = 0.01        # per-block split: the blocks' sum against the unsplit schematic
+
+
+def agree(a: float, b: float, tol: float) -> bool:
+    """|a - b| <= tol x |b|: the one comparison of two energy figures."""
+    return abs(a - b) <= tol * abs(b)
+
+
+def block_nets(netlist: Path, subckt: str, blocks: dict = R.BLOCKS,
+               inputs: tuple[str, ...] | None = None) -> tuple[list[str], list[str]]:
+    """(nets of `subckt` in no block, block nets not in `subckt`). Every net but the rails
+    and the input pins (`inputs`, default the cell's stimulus inputs) must be in a block;
+    a block net the schematic lacks drops nothing (a name left from an earlier design)."""
+    from .extracted import subckt_devices
+    from .stimuli import STIMULI
+    if inputs is None:
+        cell = subckt.removeprefix("kitedge_")
+        inputs = tuple(STIMULI[cell].inputs) if cell in STIMULI else ()
+    devs = next((v for k, v in subckt_devices(netlist).items() if k.lower() == subckt.lower()), None)
+    if devs is None:
+        raise ToolError(f"no .subckt {subckt} in {netlist}")
+    nets = {t.upper() for d in devs for t in d.nodes[:4]}
+    named = {n.upper() for ns in blocks.values() for n in ns}
+    free = RAILS | {i.upper() for i in inputs}
+    return sorted(nets - free - named), sorted(named - nets)
+
+
+def split_supplies(netlist: Path, subckt: str, out: Path, blocks: dict = R.BLOCKS,
+                   inputs: tuple[str, ...] | None = None) -> tuple[Path, dict[str, str]]:
     """Copy of `subckt` in which each device's VPWR / VPB terminals go to its block's own
     supply port (block = that of the first drain/source net named in `blocks`). Returns the
-    copy and {block: port}. A device drawing from the supply whose drain/source nets are
-    in no block is an error naming it (a redesign adds its nets to razor_mc.BLOCKS)."""
+    copy and {block: port}. A net of the subckt in no block (block_nets), or a device
+    drawing from the supply whose drain/source nets are in no block, is an error naming
+    them (a redesign adds its nets to razor_mc.BLOCKS; left out, their energy would be
+    dropped silently)."""
     net_block = {n.upper(): b for b, nets in blocks.items() for n in nets}
     port = {b: "VPWR_" + re.sub(r"\W+", "_", b).upper() for b in blocks}
+    lost, _ = block_nets(netlist, subckt, blocks, inputs)
     lines, inside, used, unassigned = [], False, set(), []
     for ln in Path(netlist).read_text().splitlines():
         tok = ln.split()
@@ -229,9 +527,10 @@ def split_supplies(netlist: Path, subckt: str, out: Path, blocks: dict = R.BLOCK
                                      for t in tok[1:5]), *tok[5:]]
                     ln = " ".join(tok)
         lines.append(ln)
-    if unassigned:
-        raise ToolError(f"{subckt}: devices {unassigned} draw from the supply but none of their "
-                        f"drain/source nets is in razor_mc.BLOCKS")
+    if lost or unassigned:
+        raise ToolError(f"{subckt} ({Path(netlist).name}) against razor_mc.BLOCKS: nets in no "
+                        f"block {lost}; devices drawing from the supply with no block "
+                        f"{unassigned}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"* {subckt} with one supply port per block (razor_bank.split_supplies)\n"
@@ -239,96 +538,181 @@ def split_supplies(netlist: Path, subckt: str, out: Path, blocks: dict = R.BLOCK
     return out, port
 
 
-def _energy_deck(items: list[tuple[str, str, dict]], include: list[Path], cycles: int,
-                 warm: int, d_toggle: tuple[int, ...] = (), cond: R.Condition = ENERGY_COND,
-                 clk: R.Clock = R.CLOCK) -> str:
-    """items: (instance name, subckt, conn). Each item on its own supply source(s) V<name>
-    (VPWR+VPB; a split item has one per block port, named in conn['_supplies']) and its
-    own clock source Vc<name> (same waveform)."""
+@dataclass
+class Item:
+    """One entry of an energy bench: `count` instances of `subckt` (from `netlist`) on one
+    supply, their clock pins on one node. `split`: {block: supply port} of a split copy."""
+    name: str
+    subckt: str
+    netlist: Path
+    count: int = 1
+    split: dict | None = None
+
+    @property
+    def ports(self) -> list[str]:
+        return R.subckt_ports(self.netlist, self.subckt)
+
+
+def _pin_kind(p: str) -> str:
+    u = p.upper()
+    if u in ("VPWR", "VPB"):
+        return "vdd"
+    if u in ("VGND", "VNB"):
+        return "gnd"
+    if u.startswith("CLK"):
+        return "clk"
+    if u == "D" or re.fullmatch(r"D\d+", u):
+        return "d"
+    if u.startswith("VPWR_"):
+        return "block"
+    if u.startswith("Q"):
+        return "q"
+    if u.startswith("ERR"):
+        return "out"
+    raise ToolError(f"energy bench: pin {p} of no known kind (clock, data, output, supply)")
+
+
+def _energy_deck(items: list[Item], include: list[Path], cycles: int, warm: int,
+                 d_toggle: tuple[int, ...] = (), cond: R.Condition = ENERGY_COND,
+                 clk: R.Clock = R.CLOCK, drive: str = "pins", driver: Path | None = None
+                 ) -> str:
+    """One bench. Per item: its cells on supply V<name> (a split item: one source per block
+    port, the rest on V<name>_rest), their clock pins on node ck_<name>, every data pin on
+    its own node, every Q loaded LOAD_Q_FF.
+    drive = "pins": the clock node driven by one kit inv_2 (supply Vk<name>), every data pin
+      by its own inv_2 (supplies Vdd<name>), the inverters' inputs from ideal sources Vc<name>
+      / Vd<name> (inverted waveforms): what a cell costs as it sits behind its driver;
+    drive = "ideal": ideal sources straight on the pins (the second bench of
+      energy_crosscheck), with the charge the clock source puts in on each rising edge;
+      an item with no instances (count 0) is then an unloaded inv_2 on its own supply.
+    Measures charges (integ of source currents) and the ideal sources' energy (integ v*i)."""
     vdd = cond.vdd
-    ck = (f"PULSE(0 {vdd} {clk.t0 - clk.slew / 2:.4f}n {clk.slew}n {clk.slew}n "
-          f"{clk.high - clk.slew:.4f}n {clk.period}n)")
-    pts, v = [(0.0, 0)], 0
-    for c in d_toggle:
-        t50 = R.rise_at(c, clk) - 0.2 * clk.period
-        pts += [(t50 - clk.slew / 2, v), (t50 + clk.slew / 2, 1 - v)]
-        v = 1 - v
-    dp = "PWL(" + " ".join(f"{t:.4f}n {x * vdd:g}" for t, x in pts) + ")"
-    t0, t1 = R.rise_at(warm, clk) - 0.2 * clk.period, R.rise_at(warm + cycles, clk) - 0.2 * clk.period
-    L = [f"* razor_bank energy @ {cond.label}", spice.lib_line(cond.section), ".option scale=1.0u",
-         f".temp {cond.temp:g}", *(f".include {Path(x).resolve()}" for x in dict.fromkeys(include)),
-         f"Vd d 0 {dp}"]
+    inv = drive == "pins"
+
+    def ck_wave(inverted):
+        lo, hi = (vdd, 0) if inverted else (0, vdd)
+        return (f"PULSE({lo} {hi} {clk.t0 - clk.slew / 2:.4f}n {clk.slew}n {clk.slew}n "
+                f"{clk.high - clk.slew:.4f}n {clk.period}n)")
+
+    def d_wave(inverted):
+        pts, v = [(0.0, 0)], 0
+        for c in d_toggle:
+            t50 = R.rise_at(c, clk) - 0.2 * clk.period
+            pts += [(t50 - clk.slew / 2, v), (t50 + clk.slew / 2, 1 - v)]
+            v = 1 - v
+        return "PWL(" + " ".join(f"{t:.4f}n {(1 - x if inverted else x) * vdd:g}"
+                                 for t, x in pts) + ")"
+    t0 = R.rise_at(warm, clk) - 0.2 * clk.period
+    t1 = R.rise_at(warm + cycles, clk) - 0.2 * clk.period
+    drv_sub = KIT_DRIVER + "__drv"
+    drv_ports = R.subckt_ports(driver, drv_sub) if driver else []
+
+    def drv(name, a, y, sup):
+        m = {"A": a, "Y": y, "VPWR": sup, "VPB": sup, "VGND": "0", "VNB": "0"}
+        return f"X{name} " + " ".join(m[p.upper()] for p in drv_ports) + f" {drv_sub}"
+    L = [f"* razor_bank energy @ {cond.label}, pins driven: {drive}", spice.lib_line(cond.section),
+         ".option scale=1.0u", f".temp {cond.temp:g}",
+         *(f".include {Path(x).resolve()}" for x in dict.fromkeys([*include, *([driver] if driver else [])]))]
     meas = []
-    for name, sub, conn in items:
-        sups = conn.get("_supplies", {"": f"vdd_{name}"})
+
+    def integ(name, expr):
+        meas.append(f"meas tran {name} integ {expr} from={t0:.4f}n to={t1:.4f}n")
+    for it in items:
+        n = it.name
+        sups = {"": f"vdd_{n}"}
+        if it.split:
+            sups = {"_rest": f"vdd_{n}"} | {f"_{p.lower()}": f"vdd_{n}_{p.lower()}"
+                                            for p in it.split.values()}
         for tag, node in sups.items():
-            L.append(f"V{name}{tag} {node} 0 {vdd}")
-            meas.append(f"meas tran qs_{name}{tag} integ i(V{name}{tag}) from={t0:.4f}n to={t1:.4f}n")
-        L.append(f"Vc{name} ck_{name} 0 {ck}")
-        L.append(f"X{name} " + " ".join(conn[k] for k in conn["_ports"]) + f" {sub}")
-        L += [f"Cl{name}_{k} {v} 0 {R.LOAD_Q_FF}f" for k, v in conn.items()
-              if not k.startswith("_") and k.upper().startswith("Q")]
-        # clock-source power as a node voltage (B source), so meas can integrate it
-        L.append(f"Bp{name} pw_{name} 0 V=v(ck_{name})*i(Vc{name})")
-        meas.append(f"meas tran qc_{name} integ v(pw_{name}) from={t0:.4f}n to={t1:.4f}n")
-    L += [".control", f"tran 10p {t1 + 0.1:.4f}n", *meas, ".endc", ".end"]
+            L.append(f"V{n}{tag} {node} 0 {vdd}")
+            integ(f"qs_{n}{tag}", f"i(V{n}{tag})")
+        ck = f"ck_{n}"
+        if inv:
+            L += [f"Vk{n} vk_{n} 0 {vdd}", f"Vdd{n} vdn_{n} 0 {vdd}",
+                  f"Vc{n} cki_{n} 0 {ck_wave(True)}", f"Vd{n} dni_{n} 0 {d_wave(True)}",
+                  drv(f"k{n}", f"cki_{n}", ck, f"vk_{n}")]
+            integ(f"qk_{n}", f"i(Vk{n})")
+            integ(f"qd_{n}", f"i(Vdd{n})")
+            src_ck = f"cki_{n}"
+        else:
+            L += [f"Vc{n} {ck} 0 {ck_wave(False)}", f"Vd{n} d_{n} 0 {d_wave(False)}"]
+            src_ck = ck
+            # charge the ideal clock source puts in on each rising edge (to the fall)
+            for c in range(warm, warm + cycles):
+                a = R.rise_at(c, clk) - clk.slew
+                meas.append(f"meas tran qr_{n}_{c} integ i(Vc{n}) from={a:.4f}n "
+                            f"to={a + clk.high:.4f}n")
+            if it.count == 0:               # an unloaded inv_2 on its own supply
+                L.append(drv(f"u{n}", ck, f"y_{n}", f"vdd_{n}"))
+        # ideal sources' energy (into the pins, or into the drivers' inputs): B sources
+        L += [f"Bpc{n} pc_{n} 0 V=v({src_ck})*i(Vc{n})",
+              f"Bpd{n} pd_{n} 0 V=v({'dni_' + n if inv else 'd_' + n})*i(Vd{n})"]
+        integ(f"ec_{n}", f"v(pc_{n})")
+        integ(f"ed_{n}", f"v(pd_{n})")
+        ports = it.ports if it.count else []
+        for j in range(it.count):
+            nodes = []
+            for p in ports:
+                k = _pin_kind(p)
+                if k == "vdd":
+                    nodes.append(sups.get("_rest", sups.get("")))
+                elif k == "gnd":
+                    nodes.append("0")
+                elif k == "clk":
+                    nodes.append(ck)
+                elif k == "block":
+                    nodes.append(f"vdd_{n}_{p.lower()}")
+                elif k == "d":
+                    pin = f"d_{n}_{j}_{p.lower()}"
+                    if inv:
+                        L.append(drv(f"d{n}_{j}_{p.lower()}", f"dni_{n}", pin, f"vdn_{n}"))
+                        nodes.append(pin)
+                    else:
+                        nodes.append(f"d_{n}")
+                else:
+                    node = f"{p.lower()}_{n}_{j}"
+                    nodes.append(node)
+                    if k == "q":
+                        L.append(f"Cl{n}_{j}_{p.lower()} {node} 0 {R.LOAD_Q_FF}f")
+            L.append(f"X{n}_{j} " + " ".join(nodes) + f" {it.subckt}")
+    L += [".control", f"tran {clk.tstep_ps / 2:.4g}p {t1 + 0.1:.4f}n", *meas, ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def run_energy(name: str, items, include, cycles=8, warm=2, d_toggle=(),
-               cond: R.Condition = ENERGY_COND) -> dict[str, dict]:
-    """{item: {'supply', 'clk_src', 'total', 'blocks': {tag: fJ}}} in fJ per cycle."""
+def run_energy(name: str, items: list[Item], include, cycles=8, warm=2, d_toggle=(),
+               cond: R.Condition = ENERGY_COND, drive: str = "pins",
+               driver: Path | None = None) -> dict[str, dict]:
+    """{item: {...}} in fJ per cycle: 'cell' (its own supply), 'blocks' {tag: fJ} (a split
+    item), 'clk_drv' / 'd_drv' (the inv_2 drivers' supplies), 'total' = cell + drivers,
+    'clk_src' / 'd_src' (what the ideal sources put in: into the drivers' inputs, or into
+    the pins), and with ideal drive 'q_rise_fc' (fC into the clock pins per rising edge)."""
     work = (WORK / f"energy_{name}").resolve()
-    rc, out, _ = R.run_ngspice(work, "bench.sp",
-                               _energy_deck(items, include, cycles, warm, d_toggle, cond))
+    rc, out, _ = R.run_ngspice(work, "bench.sp", _energy_deck(items, include, cycles, warm,
+                                                               d_toggle, cond, drive=drive,
+                                                               driver=driver))
 
     def val(k):
         m = re.search(rf"^{re.escape(k)}\s*=\s*([-0-9.eE+]+)", out, re.M | re.I)
         if not m:
             raise ToolError(f"energy {name}: no {k} ({spice.exit_text(rc)}), see {work / 'ngspice.log'}")
         return float(m.group(1))
+    e = lambda q: -cond.vdd * q / cycles * 1e15          # delivered charge -> fJ per cycle
     res = {}
-    for nm, _, conn in items:
-        # delivering sources carry negative current: E = -VDD * Q (supply), -integral of
-        # v*i (clock source); fJ per cycle
-        blocks = {tag: -cond.vdd * val(f"qs_{nm}{tag}") / cycles * 1e15
-                  for tag in conn.get("_supplies", {"": None})}
-        sup = sum(blocks.values())
-        qc = -val(f"qc_{nm}") / cycles * 1e15
-        res[nm] = {"supply": sup, "clk_src": qc, "total": sup + qc, "blocks": blocks}
+    for it in items:
+        n = it.name
+        tags = ["_rest", *(f"_{p.lower()}" for p in it.split.values())] if it.split else [""]
+        blocks = {t: e(val(f"qs_{n}{t}")) for t in tags}
+        r = {"cell": sum(blocks.values()), "blocks": blocks,
+             "clk_src": -val(f"ec_{n}") / cycles * 1e15, "d_src": -val(f"ed_{n}") / cycles * 1e15,
+             "clk_drv": 0.0, "d_drv": 0.0}
+        if drive == "pins":
+            r["clk_drv"], r["d_drv"] = e(val(f"qk_{n}")), e(val(f"qd_{n}"))
+        else:
+            r["q_rise_fc"] = -sum(val(f"qr_{n}_{c}") for c in range(warm, warm + cycles)) \
+                / cycles * 1e15
+        r["total"] = r["cell"] + r["clk_drv"] + r["d_drv"]
+        res[n] = r
     return res
-
-
-def _conn(name: str, ports: list[str]) -> dict:
-    """Full port map for one energy-bench item named `name`."""
-    c: dict = {"_ports": ports}
-    for p in ports:
-        u = p.upper()
-        if u in ("VPWR", "VPB"):
-            c[p] = f"vdd_{name}"
-        elif u in ("VGND", "VNB"):
-            c[p] = "0"
-        elif u.startswith("CLK"):
-            c[p] = f"ck_{name}"
-        elif u.startswith("DC"):
-            c[p] = f"dc_{name}"
-        elif u == "D" or re.fullmatch(r"D\d+", u):
-            c[p] = "d"
-        else:                                   # Q*, ERR*: own nodes, Q loaded in the deck
-            c[p] = f"{u.lower()}_{name}"
-    return c
-
-
-def _item(name: str, sub: str, netlist: Path, split: dict | None = None):
-    c = _conn(name, R.subckt_ports(netlist, sub))
-    if split:
-        for blk, p in split.items():
-            c[p] = f"vdd_{name}_{p.lower()}"
-        # VPWR/VPB of the copy keep a source of their own: what is left on them (nothing,
-        # when every supply-drawing device has its block) is reported beside the blocks
-        c["_supplies"] = {"_rest": f"vdd_{name}",
-                          **{f"_{p.lower()}": f"vdd_{name}_{p.lower()}" for p in split.values()}}
-    return (name, sub, c)
 
 
 def renamed(netlist: Path, subckt: str, new: str, out: Path) -> Path:
@@ -377,7 +761,23 @@ def kit_dff_extracted(work: Path = WORK / "kit_dfxtp_1") -> Path:
     return sp
 
 
-def energies(bank_sp: Path, bank_top: str, nbits: int) -> dict:
+def kit_driver() -> Path:
+    """The kit's inv_2 from its SPICE netlist, alone under the name <inv_2>__drv (simulated
+    at run time from the kit; nothing of it goes into the repository)."""
+    return renamed(pdk_file(KIT_SPICE), KIT_DRIVER, KIT_DRIVER + "__drv",
+                   WORK / "netlists" / "driver.spice")
+
+
+def energies(banks: dict[int, tuple[Path, str, dict]], group: int = CI_BITS,
+             crosscheck: bool = True) -> dict:
+    """Every energy figure of the report, each bench once (two benches at a time):
+      clock   (D = 0), pins driven through inv_2: each bank (per bit = its total / nbits),
+              RZ2DFF, our DFF, dfxtp_1 (kit SPICE, and extracted from the kit GDS), and
+              `group` x RZ2DFF and `group` x dfxtp_1 (extracted) each on one clock driver;
+      ideal   the same items of the clock bench with ideal sources on the pins plus an
+              unloaded inv_2: the second bench of energy_crosscheck;
+      act10   10 % data activity (D toggles in 2 of 20 cycles), pins driven through inv_2:
+              the flops, the hand schematic of RZ2DFF and its per-block split copy."""
     from .signoff import extract
     rz = R._pex("RZ2DFF", "bank")
     dff = extract("DFF", parasitics=True, tag="bank")
@@ -385,122 +785,233 @@ def energies(bank_sp: Path, bank_top: str, nbits: int) -> dict:
     kitx = kit_dff_extracted()
     nd = WORK / "netlists"
     split, ports = split_supplies(R.FF_NETLIST, "kitedge_RZ2DFF", nd / "RZ2DFF_split.spice")
-    # every item under its own subckt name (one bench holds them all)
+    # every flop under its own subckt name (one bench holds them all)
     net = {"rz": (rz, "kitedge_RZ2DFF"), "dff": (dff, "kitedge_DFF"), "kit": (kit, KIT_DFF),
            "kitx": (kitx, KIT_DFF), "rzsch": (R.FF_NETLIST, "kitedge_RZ2DFF"),
            "rzsplit": (split, "kitedge_RZ2DFF")}
     net = {k: (renamed(f, sub, f"{sub}__{k}", nd / f"{k}.spice"), f"{sub}__{k}")
            for k, (f, sub) in net.items()}
-    flops = [_item(k, net[k][1], net[k][0]) for k in ("rz", "dff", "kit", "kitx")]
-    clock = [("bank", bank_top, _conn("bank", R.subckt_ports(bank_sp, bank_top))), *flops]
-    act = [*flops, _item("rzsch", net["rzsch"][1], net["rzsch"][0]),
-           _item("rzsplit", net["rzsplit"][1], net["rzsplit"][0], ports)]
-    inc = [f for f, _ in net.values()]
-    jobs = {"clock": (clock, [bank_sp, *inc], {}),
-            # 10 % data activity: D toggles in 2 of 20 cycles
-            "act10": (act, inc,
-                      dict(cycles=20, warm=2, d_toggle=(5, 15)))}
+    it = {k: Item(k, net[k][1], net[k][0]) for k in net}
+    it["rzsplit"].split = ports
+    flops = [it[k] for k in ("rz", "dff", "kit", "kitx")]
+    groups = [Item(f"rz_x{group}", net["rz"][1], net["rz"][0], group),
+              Item(f"kitx_x{group}", net["kitx"][1], net["kitx"][0], group)]
+    bank_items = [Item(f"bank{nb}", top, sp) for nb, (sp, top, _) in sorted(banks.items())]
+    inc = [f for f, _ in net.values()] + [sp for sp, _, _ in banks.values()]
+    drv = kit_driver()
+    clock = [*bank_items, *flops, *groups]
+    jobs = {"clock": (clock, {}),
+            "act10": ([*flops, it["rzsch"], it["rzsplit"]], dict(cycles=20, warm=2, d_toggle=(5, 15)))}
+    if crosscheck:
+        jobs["ideal"] = ([*clock, Item("inv2", "", drv, 0)], dict(drive="ideal"))
     with ThreadPoolExecutor(2) as ex:
-        futs = {k: ex.submit(run_energy, k, items, inc, **kw) for k, (items, inc, kw) in jobs.items()}
+        futs = {k: ex.submit(run_energy, k, items, inc, driver=drv, **kw)
+                for k, (items, kw) in jobs.items()}
         out = {k: f.result() for k, f in futs.items()}
     out["ports"] = ports
-    out["nbits"] = nbits
+    out["banks"] = {nb: info for nb, (_, _, info) in banks.items()}
+    out["group"] = group
+    if crosscheck:
+        out["cross"] = energy_crosscheck(out["clock"], out["ideal"])
+    return out
+
+
+def energy_crosscheck(pins: dict, ideal: dict, cond: R.Condition = ENERGY_COND) -> dict:
+    """For each item of the inv_2-driven clock bench, the same figure from the second bench:
+    the item's own supply with ideal sources on its pins, plus the clock driver's share:
+    VDD x the charge the ideal clock source put into the pins on each rising edge (the
+    charge a driver's pull-up takes from its supply to raise them) and the unloaded inv_2's
+    own energy per cycle (D = 0: the data drivers sit still). {item: {'pins', 'predicted',
+    'ratio', 'ok'}}, ok = agree within CROSS_TOL."""
+    own = ideal["inv2"]["cell"]
+    out = {}
+    for n, r in pins.items():
+        q = ideal[n]
+        pred = q["cell"] + cond.vdd * q["q_rise_fc"] + own
+        out[n] = {"pins": r["total"], "predicted": pred, "ideal_cell": q["cell"],
+                  "drv_share": cond.vdd * q["q_rise_fc"] + own, "pin_fc": q["q_rise_fc"],
+                  "ratio": r["total"] / pred, "ok": agree(r["total"], pred, CROSS_TOL)}
     return out
 
 
 # ------------------------------------------------------------------ report
 
-def report(b: dict, en: dict | None, cmd: str) -> str:
-    from .kit_compare import our_width
-    info = b["info"]
+def row_drc(gds: Path, top: str, work: Path) -> dict[str, dict[str, int]]:
+    """Magic drc(full) and the kit KLayout deck on a bank row (the sign-off helpers)."""
+    import klayout.db as db
+    from .signoff import drc_many
+    ly = db.Layout()
+    ly.read(str(gds))
+    return drc_many(ly, [top], work)[top]
+
+
+def _row_lines(info: dict, drc: dict | None) -> list[str]:
     n = info["nbits"]
-    L = [f"# Razor II bank: {info['dcgen']} + {n} x RZ2DFFS as one extracted row", "",
-         f"Command: `{cmd}`", "",
-         "Generated by `kitedge/checks/razor_bank.py` (method in its docstring).", "",
-         f"- Row: {' | '.join(info['seq'])}, width {info['width']:.2f} um, height 4.08 um; "
-         f"extracted as a whole (Magic, parasitic C): {info['devices']} devices "
-         f"({info['dcgen']} + {n} x RZ2DFFS = {info['expected_devices']} in the hand schematics).",
-         f"- Fan-out {n}: the designed fan-out of {info['dcgen']} (razor_bank.DCGEN_FANOUT).",
-         f"- DC and CLK: joined in the SPICE bench (pins DCG, DC0..{n - 1} on one node; CLKG, "
-         f"CLK0..{n - 1} on the clock source), not wired in the layout: the bank's DC net has no "
-         "route capacitance (not modelled).", ""]
-    L += ["## Early/late sweep on every bit (same events and guards as razor_mc)", "",
-          "| condition | bit | samples | DC width mean/sigma (ns) | DC 50 % rise mean (ns) | "
-          "margin mean / sigma / min (ns) | margin / sigma | guarded window (ns) | late times "
-          "inside | early | FALSE | late checked | MISSED | Q wrong |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    L = [f"- Row: {' | '.join(info['seq'])}, width {info['width']:.2f} um, height "
+         f"{info['height']:.2f} um (cells without TAPs {info['area_cells']:.1f} um^2, row "
+         f"{info['area_row']:.1f} um^2); extracted as a whole (Magic, parasitic C): "
+         f"{info['devices']} devices ({info['dcgen']} + {n} x RZ2DFFS = "
+         f"{info['expected_devices']} in the hand schematics).",
+         f"- Wiring: DCGEN's DC pin to every RZ2DFFS DC pin and one CLK to every cell, on met2 "
+         f"(a via stack on each li1 pin, one trunk per net along the row). Extraction: "
+         + ("one CLK net and one DC net, each carrying every device terminal the hand "
+            "schematics put on it." if not info["wiring"] else
+            "WRONG: " + "; ".join(info["wiring"])),
+         f"- Routed parasitic capacitance Magic extracts on the nets (wires only, devices "
+         f"not included): DC {info['dc_cap_ff']:.2f} fF, CLK {info['clk_cap_ff']:.2f} fF."]
+    if drc is not None:
+        def cnt(d):
+            return "clean" if not d else ", ".join(f"{k}: {v}" for k, v in sorted(d.items()))
+        L.append(f"- DRC of the row: Magic drc(full) {cnt(drc['magic'])}; kit KLayout deck "
+                 f"(sky130A_mr.drc, FEOL/BEOL/off-grid on) {cnt(drc['klayout'])}.")
+    return L
+
+
+def _sweep_table(b: dict) -> list[str]:
+    L = ["| condition | CLK period (FO4-scaled), ns | bit | samples | DC width mean/sigma (ns) | "
+         "DC 50 % rise mean (ns) | margin mean / sigma / min (ns) | margin / sigma | guarded "
+         "window (ns) | guarded window, FO4 | late times inside | early | FALSE | late checked "
+         "| MISSED | Q wrong |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, rs in b["mc"].items():
+        f4 = b["fo4"][c]
         for i, r in enumerate(rs):
             st = r.stats
-            win = (f"EMPTY ({R._t(st['late_lo'])} .. {R._t(st['late_hi'])})" if r.window_empty
-                   else f"{st['late_lo']:.3f} .. {st['late_hi']:.3f}")
-            L.append(f"| {r.cond.label} | {i} | {len(r.samples)} | {st['width']['mean']:.3f} / "
-                     f"{st['width']['sigma']:.3f} | {st['dcr']['mean']:.3f} | "
-                     f"{st['margin']['mean']:.3f} / {st['margin']['sigma']:.3f} / "
-                     f"{st['margin']['min']:.3f} | {r.margin_sigmas:.1f} | {win} | "
+            if r.window_empty:
+                win, wf = f"EMPTY ({R._t(st['late_lo'])} .. {R._t(st['late_hi'])})", "EMPTY"
+            else:
+                win = f"{st['late_lo']:.3f} .. {st['late_hi']:.3f}"
+                wf = f"{(st['late_hi'] - st['late_lo']) / f4:.1f}"
+            L.append(f"| {r.cond.label} | {r.clk.period:.3f} | {i} | {len(r.samples)} | "
+                     f"{st['width']['mean']:.3f} / {st['width']['sigma']:.3f} | "
+                     f"{st['dcr']['mean']:.3f} | {st['margin']['mean']:.3f} / "
+                     f"{st['margin']['sigma']:.3f} / {st['margin']['min']:.3f} | "
+                     f"{r.margin_sigmas:.1f} | {win} | {wf} | "
                      f"{', '.join(f'{t:g}' for t in st['late_inside']) or 'none'} | "
                      f"{r.counts['early']} | {r.false_errors} | {r.counts['late_checked']} | "
                      f"{r.missed_errors} | {r.counts['q_early_bad'] + r.counts['q_late_bad']} |")
-    if en:
-        c = en["clock"]
-        a = en["act10"]
-        lab = ENERGY_COND.label
-        rzw = our_width("RZ2DFF")
-        kit = c["kit"]["total"]
-        L += ["", f"## Clock energy per bit ({lab}, no mismatch; D = 0, CLK {R.PERIOD} ns, "
-              f"Q {R.LOAD_Q_FF} fF)", "",
-              "One bench, every item on its own supply and its own clock source. Supply = "
-              "VDD x charge from VPWR+VPB; CLK source = energy the ideal clock source delivers "
-              "into the clock pins.", "",
-              "| | area per bit (um^2) | supply fJ/cycle | CLK source fJ/cycle | total fJ/cycle | "
-              "vs dfxtp_1 (kit SPICE) | vs dfxtp_1 (extracted) |", "|---|---|---|---|---|---|---|"]
+    return L
 
-        def crow(label, area, e, k=1):
-            L.append(f"| {label} | {area} | {e['supply'] / k:.1f} | {e['clk_src'] / k:.1f} | "
-                     f"{e['total'] / k:.1f} | {e['total'] / k / kit:.2f}x | "
-                     f"{e['total'] / k / c['kitx']['total']:.2f}x |")
-        crow(f"bank {info['dcgen']} + {n} x RZ2DFFS, per bit (extracted row / {n})",
-             f"{info['area_cells'] / n:.1f}", c["bank"], n)
-        crow("RZ2DFF (extracted)", f"{rzw * 4.08:.1f}", c["rz"])
-        crow("kitedge DFF (extracted)", f"{our_width('DFF') * 4.08:.1f}", c["dff"])
-        crow("sky130_fd_sc_hd__dfxtp_1 (kit SPICE netlist, no parasitics)", f"{KIT_DFF_AREA:.1f}",
-             c["kit"])
-        crow("sky130_fd_sc_hd__dfxtp_1 (Magic-extracted from the kit GDS, parasitic C)",
-             f"{KIT_DFF_AREA:.1f}", c["kitx"])
-        L += ["", f"## Energy per cycle at 10 % data activity ({lab}, no mismatch)", "",
-              f"D toggles in 2 of 20 cycles (early data, {0.2 * R.PERIOD:g} ns before the rise); "
-              "CLK as above; one bench.", "",
-              "| flop | supply fJ/cycle | + CLK source = total fJ/cycle | RZ2DFF (extracted) / this |",
-              "|---|---|---|---|"]
-        for nm, lb in (("rz", "RZ2DFF (extracted)"), ("dff", "kitedge DFF (extracted)"),
-                       ("kit", "sky130_fd_sc_hd__dfxtp_1 (kit SPICE)"),
-                       ("kitx", "sky130_fd_sc_hd__dfxtp_1 (extracted from the kit GDS)"),
-                       ("rzsch", "RZ2DFF (hand schematic, no parasitics)")):
-            L.append(f"| {lb} | {a[nm]['supply']:.1f} | {a[nm]['total']:.1f} | "
-                     f"{a['rz']['total'] / a[nm]['total']:.2f}x |")
-        sp = a["rzsplit"]
-        tot = sp["supply"]
-        L += ["", f"### RZ2DFF per block, 10 % activity ({lab}; HAND SCHEMATIC with one supply "
-              "per block)", "",
-              "The extraction is flat with most internal nets unnamed, so the split is made on a "
-              "copy of the hand schematic (`split_supplies`, blocks from razor_mc.BLOCKS: each "
-              "device's VPWR/VPB goes to the block of the net it drives). The energy charging a "
-              "net counts in the block that drives it. The unsplit schematic in the same bench "
-              "checks the sum; the extracted RZ2DFF's excess over the schematic is what the "
-              "layout parasitics add (not split).", "",
-              "| block | fJ/cycle | share |", "|---|---|---|"]
-        inv = {f"_{p.lower()}": blk for blk, p in en["ports"].items()}
-        inv["_rest"] = "left on VPWR/VPB (no block; expected 0)"
-        for tag, e in sp["blocks"].items():
-            L.append(f"| {inv[tag]} | {e:.1f} | {e / tot * 100:.0f} % |")
-        L.append(f"| CLK source (into the clock pins) | {sp['clk_src']:.1f} | |")
-        L.append(f"| **sum of blocks + CLK source** | {sp['total']:.1f} | |")
-        L.append(f"| unsplit hand schematic, same bench | {a['rzsch']['total']:.1f} | |")
-        L.append(f"| extracted RZ2DFF, same bench (parasitics added) | {a['rz']['total']:.1f} | "
-                 f"+{a['rz']['total'] - a['rzsch']['total']:.1f} fJ over the schematic |")
-        L += ["", "Paper: 28.5 % power overhead of a Razor II FF over a conventional FF at 10 % "
-              "activity (0.13 um; its DC generator is shared, ours here is RZ2DFF with its own)."]
+
+def report(sweeps: dict[int, dict], en: dict | None, cmd: str, drcs: dict | None = None) -> str:
+    from .kit_compare import our_width
+    from ..template import H
+    first = sweeps[min(sweeps)]["info"]
+    L = [f"# Razor II bank: {first['dcgen']} + "
+         + " / ".join(f"{nb}" for nb in sorted(sweeps)) + " x RZ2DFFS, each one extracted row", "",
+         f"Command: `{cmd}`", "",
+         "Generated by `kitedge/checks/razor_bank.py` (method in its docstring).", ""]
+    for nb in sorted(sweeps):
+        b = sweeps[nb]
+        info = b["info"]
+        tag = ("use case 2, the bank CI sweeps" if nb == CI_BITS else
+               f"the designed fan-out of {info['dcgen']} (razor_bank.DCGEN_FANOUT)"
+               if nb == DCGEN_FANOUT.get(info["dcgen"]) else "")
+        L += [f"## {nb}-bit bank{': ' + tag if tag else ''}", "",
+              *_row_lines(info, (drcs or {}).get(nb)), "",
+              f"### Early/late sweep on every bit (razor_mc's events and guards; each condition "
+              f"at its FO4-scaled clock, razor_mc.clock_for)", "", *_sweep_table(b), ""]
+    if en:
+        L += _energy_lines(en, our_width, H)
     return "\n".join(L) + "\n"
+
+
+def _energy_lines(en: dict, our_width, H: float) -> list[str]:
+    c, a = en["clock"], en["act10"]
+    lab = ENERGY_COND.label
+    kx = c["kitx"]["total"]
+    g = en["group"]
+    L = [f"## Clock energy, pins driven through the kit's inv_2 ({lab}, no mismatch; D = 0, "
+         f"CLK {R.PERIOD} ns, Q {R.LOAD_Q_FF} fF)", "",
+         f"One bench. Every clock pin of an item is driven by one `{KIT_DRIVER}` (from the kit's "
+         "SPICE netlist, simulated at run time), every data pin by its own; the drivers' inputs "
+         "come from ideal sources. An item's energy = its own supply + its drivers' supplies "
+         "(an ideal source on a pin gets back what it puts in, so it hides the driver's share). "
+         "Banks: the extracted row with its routed CLK and DC nets, per bit = total / bits.", "",
+         "| item | area per bit (um^2) | cell supply | CLK driver | D drivers | total fJ/cycle | "
+         "per bit | per bit vs dfxtp_1 (extracted) |", "|---|---|---|---|---|---|---|---|"]
+
+    def crow(label, area, e, k):
+        L.append(f"| {label} | {area:.1f} | {e['cell']:.1f} | {e['clk_drv']:.1f} | "
+                 f"{e['d_drv']:.1f} | {e['total']:.1f} | {e['total'] / k:.1f} | "
+                 f"{e['total'] / k / kx:.2f}x |")
+    rzw, dfw = our_width("RZ2DFF") * H, our_width("DFF") * H
+    for nb, info in sorted(en["banks"].items()):
+        crow(f"bank {info['dcgen']} + {nb} x RZ2DFFS (extracted row)", info["area_cells"] / nb,
+             c[f"bank{nb}"], nb)
+    crow(f"{g} x RZ2DFF (extracted), one clock driver", rzw, c[f"rz_x{g}"], g)
+    crow(f"{g} x {KIT_DFF} (extracted from the kit GDS), one clock driver", KIT_DFF_AREA,
+         c[f"kitx_x{g}"], g)
+    crow("RZ2DFF (extracted)", rzw, c["rz"], 1)
+    crow("kitedge DFF (extracted)", dfw, c["dff"], 1)
+    crow(f"{KIT_DFF} (kit SPICE netlist, no parasitics)", KIT_DFF_AREA, c["kit"], 1)
+    crow(f"{KIT_DFF} (Magic-extracted from the kit GDS, parasitic C)", KIT_DFF_AREA, c["kitx"], 1)
+    if g in en["banks"]:
+        bi = en["banks"][g]
+        L += ["", f"### The {g}-bit bank against {g} x RZ2DFF and {g} x {KIT_DFF} (same bench)", "",
+              "| | area, cells (um^2) | clock energy fJ/cycle | per bit | vs bank |",
+              "|---|---|---|---|---|"]
+        eb = c[f"bank{g}"]["total"]
+        for label, area, e in ((f"bank {bi['dcgen']} + {g} x RZ2DFFS (row with its {bi['seq'].count('TAP')} "
+                                f"TAPs: {bi['area_row']:.1f} um^2)", bi["area_cells"], eb),
+                               (f"{g} x RZ2DFF", g * rzw, c[f"rz_x{g}"]["total"]),
+                               (f"{g} x {KIT_DFF} (extracted)", g * KIT_DFF_AREA,
+                                c[f"kitx_x{g}"]["total"])):
+            L.append(f"| {label} | {area:.1f} | {e:.1f} | {e / g:.1f} | {e / eb:.2f}x |")
+    if "cross" in en:
+        L += ["", "### Second bench: the same figures from ideal sources plus the driver's share", "",
+              "The same items with ideal sources straight on their pins (the bench used before "
+              "issue 19), plus an unloaded inv_2 on its own supply. Predicted = the item's own "
+              f"supply there + VDD x the charge the clock source puts into the clock pins on each "
+              f"rising edge (what a driver's pull-up draws from its supply to raise them) + the "
+              f"unloaded inv_2's own energy ({en['ideal']['inv2']['cell']:.2f} fJ/cycle). Agreement "
+              f"asked: within {CROSS_TOL * 100:g} % (`energy_crosscheck`; leaving the driver out, as "
+              f"the ideal-source bench did, misses by 30-45 %).", "",
+              "| item | pins driven (fJ) | ideal sources: cell (fJ) | clock pin charge per rise (fC) | "
+              "driver share (fJ) | predicted (fJ) | driven / predicted |",
+              "|---|---|---|---|---|---|---|"]
+        for n, x in en["cross"].items():
+            L.append(f"| {n} | {x['pins']:.1f} | {x['ideal_cell']:.1f} | {x['pin_fc']:.2f} | "
+                     f"{x['drv_share']:.1f} | {x['predicted']:.1f} | {x['ratio']:.3f}"
+                     f"{'' if x['ok'] else ' OUTSIDE'} |")
+    L += ["", f"## Energy per cycle at 10 % data activity ({lab}, no mismatch, pins driven through "
+          f"inv_2)", "",
+          f"D toggles in 2 of 20 cycles (early data, {0.2 * R.PERIOD:g} ns before the rise); "
+          "CLK as above; one bench.", "",
+          "| flop | cell supply | CLK driver | D driver | total fJ/cycle | RZ2DFF (extracted) / this |",
+          "|---|---|---|---|---|---|"]
+    for nm, lb in (("rz", "RZ2DFF (extracted)"), ("dff", "kitedge DFF (extracted)"),
+                   ("kit", f"{KIT_DFF} (kit SPICE)"),
+                   ("kitx", f"{KIT_DFF} (extracted from the kit GDS)"),
+                   ("rzsch", "RZ2DFF (hand schematic, no parasitics)")):
+        e = a[nm]
+        L.append(f"| {lb} | {e['cell']:.1f} | {e['clk_drv']:.1f} | {e['d_drv']:.1f} | "
+                 f"{e['total']:.1f} | {a['rz']['total'] / e['total']:.2f}x |")
+    sp = a["rzsplit"]
+    tot = sp["total"]
+    L += ["", f"### RZ2DFF per block, 10 % activity ({lab}; HAND SCHEMATIC with one supply per "
+          "block)", "",
+          "The extraction is flat with most internal nets unnamed, so the split is made on a "
+          "copy of the hand schematic (`split_supplies`, blocks from razor_mc.BLOCKS: each "
+          "device's VPWR/VPB goes to the block of the net it drives; a net of the schematic in "
+          "no block is an error). The energy charging a net counts in the block that drives "
+          "it; the pins' drivers are rows of their own. The unsplit schematic in the same bench "
+          f"checks the sum (within {SPLIT_TOL * 100:g} %); the extracted RZ2DFF's excess over "
+          "the schematic is what the layout parasitics add (not split).", "",
+          "| block | fJ/cycle | share |", "|---|---|---|"]
+    inv = {f"_{p.lower()}": blk for blk, p in en["ports"].items()}
+    inv["_rest"] = "left on VPWR/VPB (no block; expected 0)"
+    for tag, e in sp["blocks"].items():
+        L.append(f"| {inv[tag]} | {e:.1f} | {e / tot * 100:.0f} % |")
+    L.append(f"| CLK driver (inv_2) | {sp['clk_drv']:.1f} | {sp['clk_drv'] / tot * 100:.0f} % |")
+    L.append(f"| D driver (inv_2) | {sp['d_drv']:.1f} | {sp['d_drv'] / tot * 100:.0f} % |")
+    L.append(f"| **sum** | {tot:.1f} | |")
+    L.append(f"| unsplit hand schematic, same bench | {a['rzsch']['total']:.1f} | |")
+    L.append(f"| extracted RZ2DFF, same bench (parasitics added) | {a['rz']['total']:.1f} | "
+             f"+{a['rz']['total'] - a['rzsch']['total']:.1f} fJ over the schematic |")
+    L += ["", "Paper: 28.5 % power overhead of a Razor II FF over a conventional FF at 10 % "
+          "activity (0.13 um; its DC generator is shared, ours here is RZ2DFF with its own)."]
+    return L
 
 
 def main(argv=None) -> int:
@@ -509,19 +1020,31 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--samples", type=int, default=20)
     ap.add_argument("--dcgen", default="DCGEN", help=f"one of {', '.join(DCGEN_FANOUT)}")
+    ap.add_argument("--bits", type=int, nargs="+",
+                    help=f"bank sizes (default {CI_BITS} and the DC generator's designed fan-out)")
     ap.add_argument("--conditions", nargs="+", default=list(BANK_CONDITIONS))
-    ap.add_argument("--jobs", type=int, help="conditions simulated at a time (default all)")
+    ap.add_argument("--jobs", type=int, default=2, help="conditions simulated at a time")
     ap.add_argument("--no-energy", action="store_true")
     ap.add_argument("--report", type=Path)
     a = ap.parse_args(argv)
-    b = run_bank(a.samples, tuple(a.conditions), a.dcgen, a.jobs)
-    en = None if a.no_energy else energies(b["netlist"], b["top"], b["info"]["nbits"])
+    bits = a.bits or sorted({CI_BITS, DCGEN_FANOUT[a.dcgen]})
+    sweeps = {nb: run_bank(a.samples, tuple(a.conditions), a.dcgen, a.jobs, nb) for nb in bits}
+    drcs = {nb: row_drc(b["info"]["gds"], b["top"], WORK / f"drc_{nb}") for nb, b in sweeps.items()}
+    en = None
+    if not a.no_energy:
+        en = energies({nb: (b["netlist"], b["top"], b["info"]) for nb, b in sweeps.items()},
+                      CI_BITS if CI_BITS in sweeps else min(sweeps))
     cmd = "python -m kitedge.checks.razor_bank " + " ".join(sys.argv[1:] if argv is None else argv)
-    text = report(b, en, cmd)
+    text = report(sweeps, en, cmd, drcs)
     print(text)
     if a.report:
         a.report.write_text(text)
-    bad = [x for rs in b["mc"].values() for r in rs for x in R.verdict(r)]
+    bad = [x for b in sweeps.values() for rs in b["mc"].values() for r in rs for x in R.verdict(r)]
+    bad += [f"{nb}-bit bank wiring: {w}" for nb, b in sweeps.items() for w in b["info"]["wiring"]]
+    bad += [f"{nb}-bit bank DRC: {d}" for nb, d in drcs.items() if d["magic"] or d["klayout"]]
+    if en and "cross" in en:
+        bad += [f"energy second bench: {n} {x['pins']:.1f} against {x['predicted']:.1f} fJ"
+                for n, x in en["cross"].items() if not x["ok"]]
     for x in bad:
         print("FAIL:", x, file=sys.stderr)
     return 1 if bad else 0
