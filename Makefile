@@ -11,7 +11,8 @@
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
 #   make mc          Razor II Monte Carlo, 200 samples per CI condition (the CI size)
 #   make mc-long     Razor II Monte Carlo, 1000 samples per CI condition -> reports/razor_mc.md
-#   make bank        Razor II bank (DCGEN + its fan-out of RZ2DFFS, one extracted row), energy
+#   make bank        Razor II banks (DCGEN + 4 and + 8 RZ2DFFS, each one wired, extracted row)
+#                    at the six conditions; energy with the pins driven through the kit's inv_2,
 #                    per block and per bit against dfxtp_1 -> reports/razor_bank.md
 #   make seu         Razor II soft errors at latch node N, both CI conditions -> reports/razor_seu.md
 #   make vsweep      Razor II voltage sweep, VDD down to the first failure -> reports/razor_vsweep.md

@@ -304,8 +304,7 @@ def test_bank_route_cut_is_caught(bank_nl, net):
     assert bad and all(b.startswith(f"net {net}:") for b in bad), bad
 
 
-@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
-                                  if c == SLOW else c for c in razor_bank.BANK_CONDITIONS])
+@pytest.mark.parametrize("cond", razor_bank.BANK_CONDITIONS)
 def test_bank_sweep(bank, cond):
     """The 4-bit bank at every sign-off condition, at the condition's FO4-scaled clock:
     every bit flags late data inside its guarded window and never flags early data."""

@@ -1,37 +1,53 @@
-"""Razor II bank: one DC generator (DCGEN) driving its designed fan-out of kitedge_RZ2DFFS,
-as a placed row, and the energy benches of the Razor cells.
+"""Razor II bank: one DC generator (DCGEN) driving kitedge_RZ2DFFS as one placed, wired and
+extracted row, and the energy benches of the Razor cells.
 
-Layout: a row of library cells TAP | DCGEN | RZ2DFFS x N | TAP (kitedge.checks.rows,
-with_taps adds TAPs where the template's tap spacing requires), flattened into one
-generated GDS. N = the DC generator's designed fan-out (DCGEN_FANOUT, set by the cell's
-designer). Every pin label is renamed per instance (D0.., Q0.., ERR0.., CLK0.., DC0..;
-DCGEN: CLKG, DCG; internal labels N0, NB0, X20, X30, ...), the rails keep their names.
-The row is extracted AS A WHOLE (Magic, parasitic C). DC and CLK are NOT wired in the
-layout: they are joined in the SPICE bench (DCG, DC0.. -> one node; CLKG, CLK0.. -> the
-clock source), ideal connections without route parasitics.
+Layout (bank_row): TAP | DCGEN | RZ2DFFS x N | TAP (kitedge.checks.rows; with_taps adds TAPs
+where the template's tap spacing requires), flattened into one generated GDS. N = CI_BITS
+(4, use case 2 of issue 19: the bank CI sweeps) or the generator's designed fan-out
+(DCGEN_FANOUT, set by the cell's designer; the report has both). DC (the generator's output
+to every RZ2DFFS DC pin) and CLK (every cell's clock pin) are WIRED in the layout on met2, a
+layer the cells leave free: a via stack (mcon, met1 pad, via, met2 pad) lands on each li1
+pin where the pad keeps met1.space from the cell's own met1 (access_point searches the pin
+for that place), and one met2 trunk per net runs along the row, one below its pads and one
+above the other's (met2 cannot cross; _route takes the first heights that keep met2.space).
+Nothing of the cells' insides is assumed: pins, metals and sizes are read from the drawn
+cells and the rule table. CLK becomes the bank's one clock pin (met2), DC one plain label
+(the net inside the bank, probed there); every other label is renamed per instance (D0..,
+Q0.., ERR0..; internal N0, NB0, X20, ...), the rails keep their names. Extracted AS A WHOLE
+(Magic, parasitic C), so the DC and CLK nets carry their routed capacitance. Checked:
+one DC and one CLK net carrying every device terminal the hand schematics put on them
+(connectivity; a copy with a trunk cut is caught), Magic drc(full) and the kit deck
+(row_drc).
 
 Bench: the razor_mc early/late sweep (same events, same measurements, guards from the
-measured spread, late grid planned by a pilot run of this same bank per condition) on
-every flop of the bank at once, each flop's ERR into its own extracted ERRSYNC, one ngspice
-session per condition (razor_mc.CONDITIONS) with setseed/reset samples.
+measured spread, late grid planned by a pilot run of this same bank per condition) on every
+flop of the bank at once, each flop's ERR into its own extracted ERRSYNC, one ngspice session
+per condition (razor_mc.CONDITIONS) with setseed/reset samples, each condition at its
+FO4-scaled clock (razor_mc.clock_for), `jobs` conditions at a time.
 
-Energy (ENERGY_COND: tt, no mismatch, 25 C, 1.8 V; CLK 2.5 ns period; Q loaded 5 fF;
-2 warm-up cycles then the integrated cycles), every item in ONE bench with its own supply
-source and its own clock source (same waveform), E = VDD x supply charge plus the energy
-the ideal CLK source delivers into the clock pin:
-  * clock energy (D held at 0): the extracted bank per bit (its total / N), one extracted
-    RZ2DFF, our extracted DFF, and sky130_fd_sc_hd__dfxtp_1 twice: the kit's SPICE netlist
-    (no parasitics) and Magic-extracted with parasitic C from the kit's GDS at run time
-    (the cell copied out of the kit GDS into build/, never into the repository);
+Energy (ENERGY_COND: tt, no mismatch, 25 C, 1.8 V; CLK 2.5 ns; Q loaded 5 fF; 2 warm-up
+cycles then the integrated cycles). An ideal source on a pin gets back what it puts in, so
+every clock and data pin is driven through the kit's sky130_fd_sc_hd__inv_2 (its SPICE
+netlist, simulated at run time), and an item's energy is its own supply plus its drivers'
+supplies. Every item in one bench on its own supplies:
+  * clock energy (D held at 0): each extracted bank (per bit = its total / N), one extracted
+    RZ2DFF, our extracted DFF, sky130_fd_sc_hd__dfxtp_1 from the kit's SPICE netlist and
+    Magic-extracted with parasitic C from the kit's GDS at run time (copied out of the kit
+    GDS into build/, never into the repository), and CI_BITS x RZ2DFF and CI_BITS x dfxtp_1
+    (extracted) each on one clock driver, as the bank's clock pin is;
+  * a second bench (energy_crosscheck): the same items with ideal sources on their pins,
+    plus an unloaded inv_2. The driven figure must equal the item's own supply there plus
+    VDD x the charge the clock source puts into the pins on each rise plus the inv_2's own
+    energy, within CROSS_TOL: leaving the driver out, or counting it twice, is caught;
   * energy per cycle at 10 % data activity (D toggles in 2 of 20 cycles, early data): the
-    same flops, plus RZ2DFF split PER BLOCK: a copy of the HAND SCHEMATIC (the extraction
-    is flat, its internal nets mostly unnamed) in which every device's VPWR / VPB terminal
-    goes to its block's own supply port (razor_mc.BLOCKS: DC generator, local clock
-    buffer, latch, detector, Q inverter, ERR inverter); the unsplit hand schematic sits in
-    the same bench as a check (sum of the blocks = its total) and the extracted RZ2DFF
-    shows what the layout parasitics add.
+    flops, plus RZ2DFF split PER BLOCK: a copy of the HAND SCHEMATIC (the extraction is
+    flat, its internal nets mostly unnamed) in which every device's VPWR / VPB terminal goes
+    to its block's own supply port (razor_mc.BLOCKS; a net of the schematic in no block is
+    an error, never dropped); the unsplit hand schematic in the same bench checks the sum
+    (SPLIT_TOL) and the extracted RZ2DFF shows what the layout parasitics add.
 
-CLI: python -m kitedge.checks.razor_bank [--samples 20] [--report reports/razor_bank.md]
+CLI: python -m kitedge.checks.razor_bank [--samples 20] [--bits 4 8] [--conditions ...]
+     [--jobs 2] [--no-energy] [--report reports/razor_bank.md]
 """
 from __future__ import annotations
 
@@ -257,9 +273,8 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
     top.shapes(lay["met2_pin"]).insert(db.DBox(xc - w2 / 2, yc - w2 / 2, xc + w2 / 2, yc + w2 / 2))
     top.shapes(lay["met2_label"]).insert(db.DText("CLK", db.DTrans(db.DVector(xc, yc))))
     # DC: a plain label (no pin) on the generator's output pad: the net keeps its name
-    gx = min(p[0] for p in pads["DC"] if spans[[sp[3] for sp in spans].index(dcgen)][0]
-             <= p[0] < spans[[sp[3] for sp in spans].index(dcgen)][1])
-    gy = next(p[1] for p in pads["DC"] if p[0] == gx)
+    g0, g1 = next((a, b) for a, b, _, n in spans if n == dcgen)
+    gx, gy = next(p for p in pads["DC"] if g0 <= p[0] < g1)
     top.shapes(lay["met2_label"]).insert(db.DText(R.PROBES["dc"].upper(),
                                                   db.DTrans(db.DVector(gx, gy))))
     work.mkdir(parents=True, exist_ok=True)
@@ -465,8 +480,9 @@ KIT_DRIVER = "sky130_fd_sc_hd__inv_2"     # every clock and data pin of an energ
 # The second-bench check (energy_crosscheck): the inv_2-driven total of an item against its
 # ideal-source supply energy plus what the drivers take to drive its pins (VDD x the charge
 # the ideal clock source puts into the pins on each rising edge, plus an unloaded inv_2's
-# own energy). Missing the driver's share (what the ideal-source benches did) is 30-45 % of
-# the total: this tolerance catches that and anything up to a factor of 2.
+# own energy). Missing the driver's share (what the ideal-source benches did) is 15-40 % of
+# the total (measured: the driven figures agree with the prediction within 2 %): this
+# tolerance catches that, and anything up to a factor of 2.
 CROSS_TOL = 0.05
 SPLIT_TOL = 0.01        # per-block split: the blocks' sum against the unsplit schematic
 
@@ -966,7 +982,7 @@ def _energy_lines(en: dict, our_width, H: float) -> list[str]:
               f"rising edge (what a driver's pull-up draws from its supply to raise them) + the "
               f"unloaded inv_2's own energy ({en['ideal']['inv2']['cell']:.2f} fJ/cycle). Agreement "
               f"asked: within {CROSS_TOL * 100:g} % (`energy_crosscheck`; leaving the driver out, as "
-              f"the ideal-source bench did, misses by 30-45 %).", "",
+              f"the ideal-source bench did, misses by 15-40 %).", "",
               "| item | pins driven (fJ) | ideal sources: cell (fJ) | clock pin charge per rise (fC) | "
               "driver share (fJ) | predicted (fJ) | driven / predicted |",
               "|---|---|---|---|---|---|---|"]

@@ -180,10 +180,12 @@ earlier cells): the clock, not the detector. So:
   a slow clock edge the keeper engages as CLK starts to fall, so the window closes earlier
   than CLK's mid-swing point by up to half the clock ramp.
 - Figures, each with its command: Monte Carlo at the four CI conditions, window, guards and
-  margin in [`reports/razor_mc.md`](reports/razor_mc.md) (`make mc`, `make mc-long`); energy
-  per block, the bank's clock energy per bit against `dfxtp_1` (both extracted) and
-  transistor counts against the paper's in [`reports/razor_bank.md`](reports/razor_bank.md)
-  (`make bank`); the voltage sweep in [`reports/razor_vsweep.md`](reports/razor_vsweep.md)
+  margin in [`reports/razor_mc.md`](reports/razor_mc.md) (`make mc`, `make mc-long`); the
+  4-bit bank of use case 2 and the 8-bit bank (each one row with DC and CLK wired on met2,
+  extracted whole, swept at the six conditions), energy with every clock and data pin driven
+  through the kit's `inv_2` (per block, the bank's clock energy per bit against `dfxtp_1`,
+  both extracted, and the 4-bit bank against four RZ2DFF and four `dfxtp_1`) in
+  [`reports/razor_bank.md`](reports/razor_bank.md) (`make bank`); the voltage sweep in [`reports/razor_vsweep.md`](reports/razor_vsweep.md)
   (`make vsweep`); soft errors below. The figures not met (energy against our DFF, bank
   energy per bit, the window in FO4, the guarded window at the Liberty's slow corner, CLK->Q,
   the soft-error criterion and sensitivity) are rows of `shortfall.yaml`.
