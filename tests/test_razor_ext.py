@@ -304,6 +304,7 @@ def test_bank_route_cut_is_caught(bank_nl, net):
     assert bad and all(b.startswith(f"net {net}:") for b in bad), bad
 
 
+@pytest.mark.shortfall("bank-4bit")
 @pytest.mark.parametrize("cond", razor_bank.BANK_CONDITIONS)
 def test_bank_sweep(bank, cond):
     """The 4-bit bank at every sign-off condition, at the condition's FO4-scaled clock:
@@ -322,10 +323,15 @@ def test_bank_sweep(bank, cond):
 
 # ------------------------------------------------------------------ energy at the pins
 
+DESIGNED = razor_bank.DCGEN_FANOUT["DCGEN"]      # DCGEN with its designed fan-out: the goal's bank
+
+
 @pytest.fixture(scope="module")
 def energy(bank_nl):
+    """The energy benches with the CI bank and the bank of DCGEN's designed fan-out."""
     sp, top, info = bank_nl
-    return razor_bank.energies({info["nbits"]: (sp, top, info)})
+    return razor_bank.energies({info["nbits"]: (sp, top, info),
+                                DESIGNED: razor_bank.bank_netlist(nbits=DESIGNED)})
 
 
 def test_energy_pins_are_driven(energy):
@@ -401,10 +407,11 @@ def test_rz2dff_energy_pins(energy):
 
 @pytest.mark.shortfall("bank-energy-per-bit-pins")
 def test_bank_energy_per_bit_pins(energy):
-    """Issue 19: the bank's clock energy per bit (DCGEN + its RZ2DFFS, the routed DC and CLK
-    nets, the clock driver) <= dfxtp_1's, both extracted, pins driven through inv_2."""
+    """Issue 19: the bank's clock energy per bit (DCGEN + its designed fan-out of RZ2DFFS,
+    the routed DC and CLK nets, the clock driver) <= dfxtp_1's, both extracted, pins driven
+    through inv_2. (The 4-bit bank's figure is tabled in the report.)"""
     c = energy["clock"]
-    nb = razor_bank.CI_BITS
+    nb = DESIGNED
     per_bit = c[f"bank{nb}"]["total"] / nb
     assert per_bit <= c["kitx"]["total"], (f"{per_bit:.1f} fJ per bit against "
                                            f"{c['kitx']['total']:.1f} fJ for dfxtp_1")

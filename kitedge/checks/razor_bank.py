@@ -932,12 +932,26 @@ def report(sweeps: dict[int, dict], en: dict | None, cmd: str, drcs: dict | None
     return "\n".join(L) + "\n"
 
 
+def _f(x: float) -> str:
+    """fJ to one decimal, a rounded-away -0.0 shown as 0.0."""
+    t = f"{x:.1f}"
+    return "0.0" if t == "-0.0" else t
+
+
 def _energy_lines(en: dict, our_width, H: float) -> list[str]:
     c, a = en["clock"], en["act10"]
     lab = ENERGY_COND.label
     kx = c["kitx"]["total"]
     g = en["group"]
-    L = [f"## Clock energy, pins driven through the kit's inv_2 ({lab}, no mismatch; D = 0, "
+    banks = " and ".join(f"{nb}-bit {c[f'bank{nb}']['total'] / nb / kx:.2f}x"
+                         for nb in sorted(en["banks"]))
+    L = ["## Energy at a glance (the goals of issue 19; shortfall.yaml)", "",
+         f"- RZ2DFF at 10 % data activity against our DFF, pins driven through inv_2: "
+         f"{a['rz']['total'] / a['dff']['total']:.2f}x (goal <= 1.3x).",
+         f"- Bank clock energy per bit against {KIT_DFF} (Magic-extracted from the kit GDS), "
+         f"pins driven through inv_2, routed DC and CLK nets: {banks} (goal <= 1x for "
+         f"DCGEN with its designed fan-out of {DCGEN_FANOUT['DCGEN']}).", ""]
+    L += [f"## Clock energy, pins driven through the kit's inv_2 ({lab}, no mismatch; D = 0, "
          f"CLK {R.PERIOD} ns, Q {R.LOAD_Q_FF} fF)", "",
          f"One bench. Every clock pin of an item is driven by one `{KIT_DRIVER}` (from the kit's "
          "SPICE netlist, simulated at run time), every data pin by its own; the drivers' inputs "
@@ -948,8 +962,8 @@ def _energy_lines(en: dict, our_width, H: float) -> list[str]:
          "per bit | per bit vs dfxtp_1 (extracted) |", "|---|---|---|---|---|---|---|---|"]
 
     def crow(label, area, e, k):
-        L.append(f"| {label} | {area:.1f} | {e['cell']:.1f} | {e['clk_drv']:.1f} | "
-                 f"{e['d_drv']:.1f} | {e['total']:.1f} | {e['total'] / k:.1f} | "
+        L.append(f"| {label} | {area:.1f} | {_f(e['cell'])} | {_f(e['clk_drv'])} | "
+                 f"{_f(e['d_drv'])} | {_f(e['total'])} | {_f(e['total'] / k)} | "
                  f"{e['total'] / k / kx:.2f}x |")
     rzw, dfw = our_width("RZ2DFF") * H, our_width("DFF") * H
     for nb, info in sorted(en["banks"].items()):
@@ -1001,8 +1015,8 @@ def _energy_lines(en: dict, our_width, H: float) -> list[str]:
                    ("kitx", f"{KIT_DFF} (extracted from the kit GDS)"),
                    ("rzsch", "RZ2DFF (hand schematic, no parasitics)")):
         e = a[nm]
-        L.append(f"| {lb} | {e['cell']:.1f} | {e['clk_drv']:.1f} | {e['d_drv']:.1f} | "
-                 f"{e['total']:.1f} | {a['rz']['total'] / e['total']:.2f}x |")
+        L.append(f"| {lb} | {_f(e['cell'])} | {_f(e['clk_drv'])} | {_f(e['d_drv'])} | "
+                 f"{_f(e['total'])} | {a['rz']['total'] / e['total']:.2f}x |")
     sp = a["rzsplit"]
     tot = sp["total"]
     L += ["", f"### RZ2DFF per block, 10 % activity ({lab}; HAND SCHEMATIC with one supply per "
@@ -1018,7 +1032,7 @@ def _energy_lines(en: dict, our_width, H: float) -> list[str]:
     inv = {f"_{p.lower()}": blk for blk, p in en["ports"].items()}
     inv["_rest"] = "left on VPWR/VPB (no block; expected 0)"
     for tag, e in sp["blocks"].items():
-        L.append(f"| {inv[tag]} | {e:.1f} | {e / tot * 100:.0f} % |")
+        L.append(f"| {inv[tag]} | {_f(e)} | {abs(e) / tot * 100:.0f} % |")
     L.append(f"| CLK driver (inv_2) | {sp['clk_drv']:.1f} | {sp['clk_drv'] / tot * 100:.0f} % |")
     L.append(f"| D driver (inv_2) | {sp['d_drv']:.1f} | {sp['d_drv'] / tot * 100:.0f} % |")
     L.append(f"| **sum** | {tot:.1f} | |")
