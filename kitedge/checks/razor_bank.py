@@ -255,7 +255,7 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
         for (px, py) in sorted(pins[n]):
             ax, ay = access_point(top, lay, px, py, avoid1)
             pads[n].append((ax, ay))
-    # every pad also clear of the other pads' met1 (two pins of one cell close together)
+    # the stacks (two pads of one cell close together are caught by the met1 check below)
     for n in WIRED:
         for (ax, ay) in pads[n]:
             b = _stack_boxes(ax, ay)
