@@ -23,7 +23,7 @@ from kitedge.tools import BUILD, REPO, ToolError
 SCH = REPO / "schematics"
 CASES = REPO / "tests" / "cases" / "razor"
 CELLS = ["RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"]
-DEVICES = {"RZ2DFF": 42, "RZ2DFFS": 30, "DCGEN": 16, "ERRSYNC": 22}
+DEVICES = {"RZ2DFF": 52, "RZ2DFFS": 30, "DCGEN": 28, "ERRSYNC": 22}
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}
 DEV_RE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([\d.]+)\s+l=([\d.]+)\s*$",
@@ -39,10 +39,9 @@ def test_razor_static(cell):
     assert logic_equiv.subckt_ports(path, f"kitedge_{cell}") == \
         [*st.inputs, *st.outputs, "VPWR", "VGND", "VPB", "VNB"]
     lines = [ln for ln in text.splitlines() if ln.strip() and ln.strip()[0] not in "*.+"]
-    # wiring-load annotations: only on the DC generator's starved nodes, to VGND
-    loads = [ln.split() for ln in lines if ln[0] in "Cc"]
-    assert all(c[1] in ("S1", "S2") and c[2] == "VGND" for c in loads), loads
-    devs = [ln for ln in lines if ln[0] not in "Cc"]
+    # devices only: no wiring-load annotation (the DC generator is timed by logic, issue 19)
+    assert not [ln for ln in lines if ln[0] in "Cc"]
+    devs = lines
     assert len(devs) == DEVICES[cell] == razor_mc.transistor_count(path)
     for ln in devs:
         m = DEV_RE.match(ln)
@@ -57,8 +56,8 @@ def test_razor_static(cell):
             assert b == "VPB" and w >= 0.42, ln
         if model.endswith("_hvt"):
             assert re.search(r"^\*.*hvt", text, re.M | re.I)
-        # a gate on a rail only for the DC generator's starving devices (always on, long)
-        assert g not in ("VPWR", "VGND") or (l >= 0.3 and g == ("VPWR" if "nfet" in model else "VGND")), ln
+        # no gate on a rail: nothing is starved by an always-on device (issue 19)
+        assert g not in ("VPWR", "VGND"), ln
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -89,8 +88,7 @@ def test_planted_fault_case_is_current():
     assert out.read_text() == (CASES / "RZ2DFF_dc_stuck1.spice").read_text()
     def vpwr_gated(text):
         return {ln.split()[0] for ln in text.splitlines() if ln.startswith("X") and ln.split()[2] == "VPWR"}
-    # the cut devices: gated by VPWR in the copy, not in the schematic (the DC generator's
-    # starving nfet is gated by VPWR in both)
+    # the cut devices: gated by VPWR in the copy, not in the schematic
     cut = vpwr_gated(out.read_text()) - vpwr_gated((SCH / "RZ2DFF.spice").read_text())
     assert len(cut) == 2, cut  # precharge pfet and footer nfet of the TD
 

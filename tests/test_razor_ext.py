@@ -49,10 +49,16 @@ CASES = REPO / "tests" / "cases" / "razor"
 # ------------------------------------------------------------------ no simulation
 
 def test_ci_conditions():
-    """The CI conditions of issue 10, in the one table."""
+    """The six sign-off conditions of issue 19, in the one table, each at its FO4-scaled
+    clock: the 2.5 ns reference at tt 25 C 1.8 V, the same duty, period x FO4 ratio."""
     got = {(c.section, c.temp, c.vdd) for c in (razor_mc.CONDITIONS[n] for n in CONDS)}
-    assert got == {("tt_mm", 25, 1.80), ("ss_mm", 100, 1.60), ("ff_mm", -40, 1.95),
-                   ("fs_mm", -40, 1.80)}
+    assert got == {("tt_mm", 25, 1.80), ("ss_mm", 100, 1.60), ("ss_mm", -40, 1.60),
+                   ("ff_mm", -40, 1.95), ("fs_mm", -40, 1.80), ("sf_mm", 25, 1.80)}
+    assert razor_mc.clock_for(razor_mc.TT) == razor_mc.CLOCK
+    for n in CONDS:
+        clk, k = razor_mc.clock_for(n), razor_mc.fo4_of(n) / razor_mc.fo4_of(razor_mc.TT)
+        assert clk.period == pytest.approx(2.5 * k) and clk.high == pytest.approx(clk.period / 2)
+        assert clk.tstep_ps == pytest.approx(razor_mc.TSTEP_PS * k)
 
 
 def _levels(deck: str) -> dict:

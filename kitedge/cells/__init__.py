@@ -45,7 +45,7 @@ CELLS: dict[str, tuple[str, dict]] = {
     "AOI211": ("cmos", {"order": "C1 B1 A1 A2"}),
     "OAI211": ("cmos", {"order": "C1 B1 A1 A2"}),
     "ERRSYNC": ("dff", {"sch": "ERRSYNC", "d": "ERR_IN", "q": "ERR_OUT"}),  # a DFF with other pin names
-    "DCGEN": ("cmos", {"order": "CLK S S CLK CLK S CLK CLK D1 D1 D2 D2 D3 D4"}),
+    "DCGEN": ("cmos", {"order": "D4 D3 D2 D2 D1 D1 CLK CLK S CLK CLK S S CLK"}),
     "RZ2DFFS": ("rz2dffs", {}),
     "RZ2DFF": ("rz2dff", {}),
 }

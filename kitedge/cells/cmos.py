@@ -263,12 +263,14 @@ def _build(net, row, pads, col, risers, fr: Frame, base_xs) -> Wiring | None:
     for k, cx, cy in pads:
         li.append(R(cx - PAD_LI, min(y, cy) - h, cx + PAD_LI, max(y, cy) + h))
         w.poly.append(_pad_poly(k, cx, cy, fr))
-    # two pads of this net (neighbouring gates of one net, as in a stacked stage): one
-    # merged bar (same height, touching) or poly.space apart, never closer
-    for i, (_, _, cy) in enumerate(pads):
+    # two pads of this net (neighbouring gates of one net, as in a stacked stage): poly.space
+    # apart, or one merged bar (same height, touching) whose two licons keep licon.space
+    for i, (_, cx, cy) in enumerate(pads):
         for j in range(i):
             d = w.poly[i].dist(w.poly[j])
-            if d < PO_SP - EPS and not (d < EPS and abs(cy - pads[j][2]) < EPS):
+            merged = (d < EPS and abs(cy - pads[j][2]) < EPS
+                      and abs(cx - pads[j][1]) >= CS + RULES["licon.space"] - EPS)
+            if d < PO_SP - EPS and not merged:
                 return None
     n_m1 = 0
     for r, i, kind in w.risers:

@@ -63,8 +63,8 @@ RZ_HIGH = 1.25
 # (50 %-50 %) and stays low this long (50 %-50 %), ns: kitedge_DCGEN as characterized here
 # (Magic-extracted with parasitics) at DC_SLEW clock slew and DC_LOAD, interpolated from
 # its CLK->DC tables (tests/test_liberty.py holds these figures to DCGEN's Liberty).
-DC_LOAD = 0.020        # pF: eight RZ2DFFS DC pins (about 2.2 fF each) and their wiring
-DC_PULSE = {"tt_025C_1v80": (0.069, 0.493), "ss_100C_1v60": (0.105, 0.794)}
+DC_LOAD = 0.020        # pF: the 4-bit bank's DC net (four RZ2DFFS DC pins, about 2.2 fF each, and 10.8 fF of routed wire, reports/razor_bank.md)
+DC_PULSE = {"tt_025C_1v80": (0.057, 0.479), "ss_100C_1v60": (0.085, 0.721)}
 DC_SLEW = 0.05
 
 

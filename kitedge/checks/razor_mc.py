@@ -176,8 +176,9 @@ PROBES = {"dc": "dc", "n": "n", "nb": "nb", "td_end_r": "x2", "td_end_f": "x3", 
 # Blocks of the RZ2DFF hand schematic for the per-block energy split (razor_bank): every
 # device goes to the block of the first of its drain/source nets listed here.
 BLOCKS = {
-    "DC generator": ("DCKN", "S1", "S2", "SP", "SN", "DC", "DP1", "DP2"),
-    "local clock buffer": ("CKN", "CK"),
+    "DC generator": ("D1", "D1N", "D1P", "D2", "D2N", "D2P", "D3", "D3N", "D3P", "D4", "S", "SN",
+                     "SP", "DC", "DP1"),
+    "local clock buffer": ("CKN",),
     "latch": ("N", "NB", "F1", "F2"),
     "detector": ("X1", "X2", "X3", "P1", "P2", "FT", "DYN", "K"),
     "Q inverter": ("Q",),
@@ -465,13 +466,15 @@ FAULT_NODE = "DCTD"     # the detector's side of the cut DC line (label added in
 
 
 def plant_dc_cut_layout(work: Path | None = None) -> dict:
-    """Planted LAYOUT fault: the RZ2DFF GDS with the li1 line that joins the DC generator's
-    output to the transition detector's DC column (TD footer nfet and precharge pfet gates)
-    cut: a 0.30 um gap in the li1 line between the RZ2DFFS part's DC label and DCGEN's DC
-    column (nothing else on li1 in that box; no met1/contact joins them elsewhere). The TD
-    side keeps a plain label DCTD so the extraction names it. Re-extracted with parasitic C;
-    DCTD appended to the subckt ports so the bench can tie it (the cut leaves it undriven).
-    Returns {'gds', 'netlist', 'gates': devices gated by DCTD, 'dc_gates': by DC}."""
+    """Planted LAYOUT fault: the RZ2DFF GDS with the met2 bridge that joins the DC
+    generator's output to the transition detector's DC column (TD footer nfet and
+    precharge pfet gates) cut: a 0.30 um gap across the bridge's vertical met2 run, which
+    leaves the flop part's DC point (the via stack on its li1 DC line) and goes down to the
+    generator's DC pin row (kitedge/cells/rz2dff.py; nothing else joins them). The TD side
+    keeps its plain li1 label, renamed DCTD, so the extraction names it. Re-extracted with
+    parasitic C; DCTD appended to the subckt ports so the bench can tie it (the cut leaves
+    it undriven). Returns {'gds', 'netlist', 'gates': devices gated by DCTD, 'dc_gates': by
+    DC}."""
     import klayout.db as db
     from ..cells import build
     from ..rules import RULES
@@ -481,25 +484,31 @@ def plant_dc_cut_layout(work: Path | None = None) -> dict:
     ly = db.Layout()
     ly.dbu = 0.001
     top = build("RZ2DFF", ly)
-    li = ly.layer(*RULES.layer("li1"))
+    top.flatten(-1, True)
+    m2 = ly.layer(*RULES.layer("met2"))
     lab = ly.layer(*RULES.layer("li1_label"))
     dcs = sorted((s for s in top.shapes(lab).each() if s.is_text() and s.text.string == "DC"),
                  key=lambda s: s.dtext.x)
     if len(dcs) != 2:
         raise ToolError(f"RZ2DFF layout: expected two DC labels (TD side, DCGEN), got {len(dcs)}")
     x, y = dcs[0].dtext.x, dcs[0].dtext.y
-    cut = db.DBox(x + 0.11, y - 0.11, x + 0.41, y + 0.11)
+    # the bridge's vertical run below the TD side's via stack: cut it between the stack
+    # and the generator's pin row
+    allm2 = db.Region(top.shapes(m2)).merged()
+    probe = db.DBox(x - 0.01, y - 0.6, x + 0.01, y - 0.3).to_itype(ly.dbu)
+    run = allm2 & db.Region(probe)
+    if run.count() != 1 or run.bbox().height() != probe.height():
+        raise ToolError(f"no vertical DC met2 run below the TD side's DC point at ({x}, {y})")
+    col = [p for p in allm2.each() if p.bbox().contains(db.DPoint(x, y - 0.45).to_itype(ly.dbu))]
+    w = RULES["met2.width"]
+    cut = db.DBox(x - w, y - 0.6, x + w, y - 0.3)
     ci = cut.to_itype(ly.dbu)
-    allli = db.Region(top.begin_shapes_rec(li)).merged()
-    inbox = allli & db.Region(ci)
-    # the box must hold one horizontal strip of li1 (the DC line) running right through it
-    if inbox.count() != 1 or inbox.bbox().left != ci.left or inbox.bbox().right != ci.right:
-        raise ToolError(f"fault cut box {cut} does not hold exactly the DC li1 line: {inbox}")
-    top.flatten(-1, True)
-    li_shapes = db.Region(top.shapes(li))
-    top.shapes(li).clear()
-    top.shapes(li).insert(li_shapes - db.Region(ci))
-    t = dcs[0].text.dup() if hasattr(dcs[0].text, "dup") else dcs[0].text
+    inbox = allm2 & db.Region(ci)
+    if inbox.count() != 1 or inbox.bbox().bottom != ci.bottom or inbox.bbox().top != ci.top or not col:
+        raise ToolError(f"fault cut box {cut} does not hold exactly the DC met2 run: {inbox}")
+    top.shapes(m2).clear()
+    top.shapes(m2).insert(allm2 - db.Region(ci))
+    t = dcs[0].text
     top.shapes(lab).erase(dcs[0])
     top.shapes(lab).insert(db.Text(FAULT_NODE, t.trans))
     gds = work / "kitedge_RZ2DFF_dc_cut.gds"
@@ -1012,12 +1021,13 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
          f"loaded {LOAD_Q_FF} fF, ERR {LOAD_ERR_FF} fF + ERRSYNC. Mismatch sample N = "
          "`setseed N` + `reset` in one ngspice session per condition.", "",
          "## Design and timing contract", "",
-         "- RZ2DFF = local clock inverters (4) + positive latch (TG, storage inverter, "
-         "clocked keeper, output inverter: 10) + DC generator (CKN -> two long-L inverters "
-         "-> NAND with CLK: 8) + transition detector (3-inverter chain from NB, two 2-high "
+         "- RZ2DFF = local clock inverter (2) + positive latch (TG, storage inverter, "
+         "clocked keeper, output inverter: 10) + DC generator (CLK -> three stacked "
+         "inverters -> inverter -> stacked inverter -> NAND with CLK: 22) + transition detector (3-inverter chain from NB, two 2-high "
          "pulse stacks (N, X2) / (NB, X3), DC footer, DC precharge, keeper inverter + full "
          "keeper, ERR output inverter: 18). RZ2DFFS = the same without the DC generator, "
-         "DC a pin; DCGEN = the DC generator with a two-finger NAND for >= 4 RZ2DFFS.",
+         "DC a pin; DCGEN = the same DC generator with a stronger tail and a three-finger "
+         "NAND for up to 8 RZ2DFFS.",
          "- DC is high except a low pulse right after every CLK rise; that pulse precharges "
          "the TD's dynamic node (clears ERR) and masks the normal clock-to-N transition. "
          "The false-error margin is DC rising (through 20 % VDD, footer starting to conduct) "
@@ -1049,7 +1059,7 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
          "|---|---|---|---|",
          f"| RZ2DFF (own DC generator) | {n_ff} | {sch['RZ2DFF']} | 47 |",
          f"| RZ2DFFS (shared DC) | {n_ffs} | {sch['RZ2DFFS']} | 39 |",
-         f"| DCGEN (shared, drives >= 4 RZ2DFFS) | {n_dcg} | {sch['DCGEN']} | - |",
+         f"| DCGEN (shared, drives up to 8 RZ2DFFS) | {n_dcg} | {sch['DCGEN']} | - |",
          f"| ERRSYNC | {n_sync} | {sch['ERRSYNC']} | - |", "",
          "## Timing spread (mean / sigma / min / max, ns, relative to CLK rising 50 %)", "",
          "| quantity | " + heads + " |",
@@ -1088,9 +1098,9 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
     if fault:
         info = fault.get("layout", {})
         L += ["", "## Planted fault: TD's DC input cut in the LAYOUT", "",
-              f"A copy of the RZ2DFF GDS (`plant_dc_cut_layout`) with the li1 line from DCGEN's "
-              f"DC output to the detector's DC column cut (box {info.get('cut')} um, li1 "
-              f"removed; the only connection), re-extracted with parasitic C. The extraction "
+              f"A copy of the RZ2DFF GDS (`plant_dc_cut_layout`) with the met2 bridge from the "
+              f"generator's DC output to the detector's DC column cut (box {info.get('cut')} um, "
+              f"met2 removed; the only connection), re-extracted with parasitic C. The extraction "
               f"shows the detector's DC gates on their own net {FAULT_NODE} "
               f"({', '.join(info.get('gates', []))}: footer nfet, precharge pfet) and no "
               f"device gate left on DC. The cut leaves {FAULT_NODE} undriven (only coupling "

@@ -5,31 +5,42 @@
 * and sizes as those two schematics; the layout abuts the two blocks and flattens them.
 * See schematics/RZ2DFFS.spice for the contract (positive-edge flop for D settled before
 * the rise; borrowing while DC is low; a change of N while DC = 1 raises the latched ERR;
-* the hold constraint the window imposes) and schematics/DCGEN.spice for the generator
-* (DC = NAND(CLK, S2), two delay stages starved on the edge that times the pulse).
-* The DC generator keeps its own clock inverter (DCKN): sharing the latch's CKN would save
-* about one inverter's switching but needs a second clock route across the detector.
-* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 42 here (DCGEN_X1 12 +
+* the hold constraint the window imposes) and schematics/DCGEN_X1.spice for the generator
+* (DC = NAND(CLK, S), S = CLK through five logic stages: the pulse is timed by logic that
+* follows the detector's own response over process, temperature and supply, issue 19).
+* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 52 here (DCGEN_X1 22 +
 * RZ2DFFS 30) vs 47; RZ2DFFS 30 vs 39 (the paper's flop with a shared DC generator).
 * hvt: none used (full keeper on DYN; see kitedge_RZ2DFFS).
 .subckt kitedge_RZ2DFF D CLK Q ERR VPWR VGND VPB VNB
-* DC generator (kitedge_DCGEN_X1; its CKN is DCKN here, its P1 DP1)
-* local clock inverter
-XMN22 DCKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP22 DCKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* stage 1, CKN -> S1: slow rise (pull-up starved by XMP2)
-XMN23 S1 DCKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP23 S1 DCKN SP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP24 SP VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=1.15
-* stage 2, S1 -> S2: slow fall (pull-down starved by XMN2)
-XMP25 S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMN24 S2 S1 SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN25 SN VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=1.15
-* DC = NAND(CLK, S2), one finger
-XMN26 DC CLK DP1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN27 DP1 S2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP26 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP27 DC S2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* DC generator (kitedge_DCGEN_X1; its devices XMG*)
+* D1 = !CLK (stacked)
+XMGN0 D1 CLK D1N VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGN1 D1N CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGP0 D1 CLK D1P VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMGP1 D1P CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+* D2 = !D1 (stacked)
+XMGN2 D2 D1 D2N VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGN3 D2N D1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGP2 D2 D1 D2P VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMGP3 D2P D1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+* D3 = !D2 (stacked)
+XMGN4 D3 D2 D3N VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGN5 D3N D2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGP4 D3 D2 D3P VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMGP5 D3P D2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+* D4 = !D3
+XMGN6 D4 D3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMGP6 D4 D3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+* S = !D4 (stacked; its fall after a CLK rise ends the pulse)
+XMGN7 S D4 SN VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMGN8 SN D4 VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMGP7 S D4 SP VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMGP8 SP D4 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+* DC = NAND(CLK, S)
+XMGN9 DC CLK DP1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMGN10 DP1 S VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMGP9 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMGP10 DC S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 * local clock inverter (one: the TG nfet and the keeper pfet take CLK itself)
 XMN0 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -77,12 +88,4 @@ XMN20 DYN K FT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ERR output inverter DYN -> ERR
 XMN21 ERR DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP17 ERR DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-* Wiring load the delay is designed on (pre-layout estimate, not a device): the two
-* stages are starved, so their delay is their current into the load of S1 and S2, most of
-* which is the nodes' wiring and junctions. Without it this netlist's DC pulse would end
-* before the detector's response (measured); the extracted cell carries the real load.
-* LVS compares devices only: kitedge.checks.lvs drops C elements from the schematic (an
-* lvs-style extraction holds no capacitor).
-CS1 S1 VGND 2f
-CS2 S2 VGND 2f
 .ends

@@ -90,8 +90,8 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
 | NAND3/4, NOR3/4, AND2/3, OR2/3, AOI21/22/211, OAI21/22/211 | 4-5 | static CMOS family drawn by one generator (`kitedge/cells/cmos.py`) from the hand schematic and the left-to-right order of its gate columns |
 | RZ2DFFS | 27 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin |
-| DCGEN | 14 | detection-clock generator, DC = NAND(CLK, S2) with two delay stages starved by always-on long devices; drives 8 RZ2DFFS |
-| RZ2DFF | 40 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (42 transistors; the paper's has 47) |
+| DCGEN | 17 | detection-clock generator, DC = NAND(CLK, S), S = CLK through five logic stages (stacked inverters); drives 8 RZ2DFFS |
+| RZ2DFF | 42 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (52 transistors; the paper's has 47) |
 | ERRSYNC | 15 | double-latched error (master-slave) |
 
 All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
@@ -170,12 +170,18 @@ earlier cells): the clock, not the detector. So:
   a narrower precharge pfet; Q stays driven from X2, behind the detector's delay chain. The
   pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
   stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
-- **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF:
-  DC = NAND(CLK, S2) with two delay stages slow only on the edge that times the pulse,
-  starved by always-on long devices whose gates never switch (one poly finger cut in the
-  band holds both), instead of long-L inverters that loaded the clock and burned crowbar
-  current. The starving devices are sized for their mismatch: they set the spread of the
-  DC pulse end, and so the false-error margin in sigmas.
+- **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF
+  (issue 19): DC = NAND(CLK, S), S = CLK through five logic stages (three two-high stacked
+  inverters, one inverter, a stacked tail), a replica in kind of the path the pulse must
+  outlast (CLK -> N through the latch's transmission gate -> NB -> X1 -> X2 -> X3): short-
+  channel gates loaded by gates and wiring, so the pulse follows the detector over process,
+  temperature and supply, in units of the logic's own delay. The earlier generator starved
+  two stages with always-on long-channel devices; their current falls faster than a logic
+  gate's at low supply and at slow, cold silicon, so the pulse ate the window (empty at the
+  slow corner, closed below 1.45 V). A stacked stage gives about four times an inverter's
+  delay for twice its input capacitance: fewer switched nodes for the delay. Both are
+  static CMOS cells of the family generator (`kitedge/cells/cmos.py`), so every shape keeps
+  clear of the cell edge; RZ2DFF joins its block's DC and CLK on met2.
 - A consequence of the single clock inverter, measured in the Liberty's window hold: with
   a slow clock edge the keeper engages as CLK starts to fall, so the window closes earlier
   than CLK's mid-swing point by up to half the clock ramp.
