@@ -187,11 +187,9 @@ def test_min_pulse_failures_without_sta():
     assert block.mpw_failures("x", "tt", block.mpw_summary([], ["rz_0/CLK"]))
 
 
-# at ss_100C_1v60 the block's clock (high 1.25 ns) is shorter than the Razor flops' minimum
-# high time: shortfall row block-clock-high-ss
+@pytest.mark.shortfall("block-clock-high-ss")
 @pytest.mark.parametrize("name", PIPE8_RUNS)
-@pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.shortfall("block-clock-high-ss"))
-                                    if c == "ss_100C_1v60" else c for c in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_clock_high_meets_min_pulse_width(res, name, corner):
     """OpenSTA at each corner: the clock's high time at every Razor CLK pin (routed, SPEF,
     propagated clock) is at least the Liberty's min_pulse_width_high (the shortest CLK high

@@ -1,17 +1,18 @@
 """Razor II on Magic-extracted netlists (parasitic C), regenerated from the cell sources.
 
-* Monte Carlo (kitedge.checks.razor_mc) 200 samples per CI condition (razor_mc.CONDITIONS:
-  tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V, ff_mm -40 C 1.95 V, fs_mm -40 C 1.80 V) on the
-  extracted RZ2DFF -> extracted ERRSYNC, late grid planned per condition by a pilot run:
+* Monte Carlo (kitedge.checks.razor_mc) 200 samples at each of the six sign-off conditions
+  of issue 19 (razor_mc.CONDITIONS: tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V, ss_mm -40 C
+  1.60 V, ff_mm -40 C 1.95 V, fs_mm -40 C 1.80 V, sf_mm 25 C 1.80 V), each at its FO4-scaled
+  clock (razor_mc.clock_for), on the extracted RZ2DFF -> extracted ERRSYNC, late grid
+  planned per condition by a pilot run:
   - early data: zero false errors, Q right;
   - late data: >= 2 late times per direction inside the guarded window, zero missed, Q right;
-  - the guarded window is non-empty (its own test: today's cell has none at ss_mm 100 C
-    1.6 V, issue 10);
-  - the false-error margin is >= 6 sigma (issue 10's figure);
+  - the guarded window is non-empty and holds >= 3 FO4 of the condition (issue 19);
+  - the false-error margin is >= 6 sigma;
 * the benches' machinery without simulation: every level follows the condition's VDD, the
   late grid follows the measured window, the verdicts catch an empty window and a thin
   margin (damaged inputs);
-* planted LAYOUT fault (RZ2DFF GDS with the detector's DC li1 line cut, re-extracted):
+* planted LAYOUT fault (RZ2DFF GDS with the DC met2 bridge to the detector cut, re-extracted):
   the cut really isolates the TD's two DC gates, and with the cut node stuck at the
   enabling level the early-data MC reports false errors;
 * bank (use case 2: DCGEN + 4 RZ2DFFS placed in one row, DC and CLK wired on met2,
@@ -183,8 +184,7 @@ def test_mc_early_data(mc, cond):
     assert not [f for f in r.failures if "missing" in f], r.failures[:10]
 
 
-@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
-                                  if c == SLOW else c for c in CONDS])
+@pytest.mark.parametrize("cond", CONDS)
 def test_mc_late_data(mc, cond):
     """Late data inside the guarded window: at least 2 late times per direction checked
     on every sample, every one flagged and captured."""
@@ -199,8 +199,7 @@ def test_mc_late_data(mc, cond):
     assert not r.failures, r.failures[:10]
 
 
-@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("window-ss-guarded"))
-                                  if c == SLOW else c for c in CONDS])
+@pytest.mark.parametrize("cond", CONDS)
 def test_mc_guarded_window_nonempty(mc, cond):
     """The guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] is not empty (issue
     10: today's cell has none at ss_mm 100 C 1.6 V)."""
@@ -210,9 +209,8 @@ def test_mc_guarded_window_nonempty(mc, cond):
                                 f"after the CLK rise (CLK high {r.clk.high} ns)")
 
 
-# ss_mm and fs_mm: 6.0 sigma rounded, just under it (shortfall row razor-margin-6-sigma)
-@pytest.mark.parametrize("cond", [pytest.param(c, marks=pytest.mark.shortfall("razor-margin-6-sigma"))
-                                  if c in (SLOW, "fs_mm_n40C_1v80") else c for c in CONDS])
+@pytest.mark.shortfall("razor-margin-6-sigma-six-conditions")
+@pytest.mark.parametrize("cond", CONDS)
 def test_mc_false_error_margin_6_sigma(mc, cond):
     """Issue 10's figure: false-error margin (DC 20 % rise - end of the TD response, worse
     direction per sample) mean >= 6 sigma."""
@@ -221,6 +219,29 @@ def test_mc_false_error_margin_6_sigma(mc, cond):
     assert r.margin_sigmas >= 6, (f"{r.cond.label}: margin {m['mean']:.3f} / sigma "
                                   f"{m['sigma']:.3f} ns = {r.margin_sigmas:.1f} sigma (min "
                                   f"{m['min']:.3f} ns)")
+
+
+@pytest.mark.shortfall("razor-guarded-window-3-fo4")
+@pytest.mark.parametrize("cond", CONDS)
+def test_mc_guarded_window_3_fo4(mc, cond):
+    """Issue 19: at every sign-off condition, at its FO4-scaled clock (50 % duty), the
+    guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] holds >= 3 FO4 of the
+    condition (razor_mc.fo4_of: the one FO4 of every bench)."""
+    r = mc[cond]
+    assert r.clk == razor_mc.clock_for(cond)
+    win = r.window_fo4
+    assert win >= 3, (f"{r.cond.label}: guarded window {r.stats['late_lo']:.3f} .. "
+                      f"{r.stats['late_hi']:.3f} ns = {win:.2f} FO4 (FO4 "
+                      f"{razor_mc.fo4_of(cond) * 1000:.1f} ps)")
+
+
+def test_window_fo4_catches_a_thin_window():
+    """Damaged results (no simulation): a guarded window of 3.01 FO4 passes the 3 FO4
+    figure, 2.99 FO4 fails it, an empty one is -inf."""
+    f = razor_mc.fo4_of(razor_mc.TT)
+    assert _result(0.7, 0.7 + 3.01 * f).window_fo4 >= 3
+    assert _result(0.7, 0.7 + 2.99 * f).window_fo4 < 3
+    assert _result(1.05, 0.99, inside=()).window_fo4 == -float("inf")
 
 
 # ------------------------------------------------------------------ planted layout fault

@@ -695,6 +695,13 @@ class CornerResult:
         return not self.stats.get("late_lo", math.inf) < self.stats.get("late_hi", -math.inf)
 
     @property
+    def window_fo4(self) -> float:
+        """Guarded window length in FO4 of the condition (fo4_of); -inf when empty."""
+        if self.window_empty:
+            return -math.inf
+        return (self.stats["late_hi"] - self.stats["late_lo"]) / fo4_of(self.cond)
+
+    @property
     def margin_sigmas(self) -> float:
         """False-error margin mean / sigma (worse direction per sample)."""
         m = self.stats.get("margin", {})
@@ -1017,7 +1024,12 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
          f"Netlists: {nl.source} ({nl.ff.name}, {nl.sync.name}). "
          f"Conditions (model section, temperature, VDD): {'; '.join(r.cond.label for r in rs)}"
          " (table `CONDITIONS` in razor_mc; every level follows the condition's VDD). "
-         f"CLK period {clk.period} ns, high {clk.high} ns, slews {clk.slew} ns; Q and ERR_OUT "
+         + ("CLK at each condition's FO4-scaled clock (clock_for: 2.5 ns x FO4 / FO4 at tt "
+            "25 C 1.8 V, 50 % duty; setup, borrowing offsets and the 20 ps transient step "
+            "scale with it: the periods in the window table); "
+            if len({r.clk for r in rs}) > 1 else
+            f"CLK period {clk.period} ns, high {clk.high} ns at every condition; ")
+         + f"slews {clk.slew} ns; Q and ERR_OUT "
          f"loaded {LOAD_Q_FF} fF, ERR {LOAD_ERR_FF} fF + ERRSYNC. Mismatch sample N = "
          "`setseed N` + `reset` in one ngspice session per condition.", "",
          "## Design and timing contract", "",
@@ -1085,7 +1097,8 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
             ("raw ERR disagreeing with ERR_OUT expectation", "raw_err_mismatch"),
             ("late-grid events outside guarded window (not asserted)", "late_edge"),
             ("  of which flagged", "late_edge_flagged"),
-            (f"borrowing events (D {', '.join(map(str, BORROW_NS))} ns after CLK rise)", "borrow"),
+            (f"borrowing events (D {', '.join(map(str, BORROW_NS))} ns x the clock's FO4 scale "
+             "after CLK rise)", "borrow"),
             ("  of which flagged (expected 0)", "borrow_flagged"),
             ("  borrowing Q wrong", "q_borrow_bad")]
     for label, k in crow:
@@ -1154,6 +1167,9 @@ def main(argv=None) -> int:
     ap.add_argument("--subckt", default="kitedge_RZ2DFF")
     ap.add_argument("--conditions", nargs="+", default=list(CI_CONDITIONS),
                     help=f"names from CONDITIONS ({', '.join(CONDITIONS)})")
+    ap.add_argument("--fixed-clock", action="store_true",
+                    help="every condition at the 2.5 ns / 50 %% reference clock (issue 10's "
+                         "figures) instead of its FO4-scaled clock")
     ap.add_argument("--fault-samples", type=int, default=20)
     ap.add_argument("--report", type=Path, help="write a Markdown report here")
     a = ap.parse_args(argv)
@@ -1168,10 +1184,9 @@ def main(argv=None) -> int:
     if a.sync_netlist:
         nl.sync = a.sync_netlist
     res = run(a.samples, tuple(a.conditions), nl.ff, nl.sync, ff_subckt=a.subckt,
-              probes=nl.probes, tag="mc_" + nl.ff.stem)
-    from .signoff import extract
-    inv = extract("INV_X1", parasitics=True, tag="mc")
-    fo4s = {c: fo4(inv, r.cond) for c, r in res.items()}
+              probes=nl.probes, tag="mc_" + nl.ff.stem + ("_fixed" if a.fixed_clock else ""),
+              clk=CLOCK if a.fixed_clock else None)
+    fo4s = {c: fo4_of(r.cond) for c, r in res.items()}
     fault = None
     if a.fault_samples:
         fault = run_layout_fault(a.fault_samples)

@@ -128,6 +128,26 @@ def correct_down_to(steps: list[dict]) -> float | None:
     return low
 
 
+def meets_issue19(s: dict) -> bool:
+    """Issue 19's figures at one step: CORRECT, guarded window >= 3 FO4 of the step and
+    false-error margin >= 6 sigma."""
+    r = s["result"]
+    if s["status"] != "CORRECT" or r is None:
+        return False
+    win = (r.stats["late_hi"] - r.stats["late_lo"]) / s["fo4"]
+    return win >= 3 and r.margin_sigmas >= 6
+
+
+def figures_down_to(steps: list[dict]) -> float | None:
+    """The lowest VDD of the unbroken run of steps from the start meeting meets_issue19."""
+    low = None
+    for s in steps:
+        if not meets_issue19(s):
+            break
+        low = s["vdd"]
+    return low
+
+
 def first_cell_failure(steps: list[dict]) -> float | None:
     return next((s["vdd"] for s in steps if s["status"] == "CELL FAILS"), None)
 
@@ -159,12 +179,14 @@ def report(res: dict, cmd: str) -> str:
          "captured wrong); CELL FAILS (first failure of the cell itself: with data settled "
          "before the CLK rise and the clock scaled with FO4, Q wrong or ERR raised, or the "
          "DC pulse / latch transition not happening). The sweep stops at CELL FAILS.", ""]
-    L += ["## Summary", "", "| base condition | correct down to | first failure of the cell "
-          "itself | lowest VDD simulated |", "|---|---|---|---|"]
+    L += ["## Summary", "", "| base condition | correct (guarded window open) down to | "
+          "guarded window >= 3 FO4 and margin >= 6 sigma down to | first failure of the cell "
+          "itself | lowest VDD simulated |", "|---|---|---|---|---|"]
     for name, steps in res["sweeps"].items():
         c = steps[0]["cond"]
-        cd, ff = correct_down_to(steps), first_cell_failure(steps)
+        cd, ff, fd = correct_down_to(steps), first_cell_failure(steps), figures_down_to(steps)
         L.append(f"| {c.section}, {c.temp:g} C | {f'{cd:.2f} V' if cd else 'not at any step'} | "
+                 f"{f'{fd:.2f} V' if fd else 'not at any step'} | "
                  f"{f'{ff:.2f} V' if ff else 'none down to the lowest step'} | "
                  f"{last_step_note(steps)} |")
     for name, steps in res["sweeps"].items():

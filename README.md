@@ -177,8 +177,8 @@ earlier cells): the clock, not the detector. So:
   channel gates loaded by gates and wiring, so the pulse follows the detector over process,
   temperature and supply, in units of the logic's own delay. The earlier generator starved
   two stages with always-on long-channel devices; their current falls faster than a logic
-  gate's at low supply and at slow, cold silicon, so the pulse ate the window (empty at the
-  slow corner, closed below 1.45 V). A stacked stage gives about four times an inverter's
+  gate's at low supply and at slow, cold silicon, so the pulse ate the window at the slow
+  corner and at reduced supply. A stacked stage gives about four times an inverter's
   delay for twice its input capacitance: fewer switched nodes for the delay. Both are
   static CMOS cells of the family generator (`kitedge/cells/cmos.py`), so every shape keeps
   clear of the cell edge; RZ2DFF joins its block's DC and CLK on met2.
