@@ -9,13 +9,15 @@
 #                    with one line: cells passed / failed
 #   make views       regenerate lib/ (LEF, Liberty tt and ss)
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
-#   make mc          Razor II Monte Carlo, 200 samples per CI condition (the CI size)
+#   make mc          Razor II Monte Carlo, 200 samples at each of the six sign-off conditions, each at
+#                    its FO4-scaled clock (the CI size)
 #   make mc-long     Razor II Monte Carlo, 1000 samples per CI condition -> reports/razor_mc.md
 #   make bank        Razor II banks (DCGEN + 4 and + 8 RZ2DFFS, each one wired, extracted row)
 #                    at the six conditions; energy with the pins driven through the kit's inv_2,
 #                    per block and per bit against dfxtp_1 -> reports/razor_bank.md
 #   make seu         Razor II soft errors at latch node N, both CI conditions -> reports/razor_seu.md
-#   make vsweep      Razor II voltage sweep, VDD down to the first failure -> reports/razor_vsweep.md
+#   make vsweep      Razor II voltage sweep from 2.0 V in 0.1 V steps, the Monte Carlo (40 samples) at
+#                    each step, down to the first failure -> reports/razor_vsweep.md
 #   make kitcompare  benchmark against sky130_fd_sc_hd -> reports/kit_compare.md
 #   make block       pipe8 with Razor II (RZ2DFF; RZ2DFFS+DCGEN) + libcover through ORFS, and pipe8 on
 #                    sky130hd; STA/DRC/LVS/sim -> reports/block.md
@@ -87,7 +89,7 @@ bank: venv
 seu: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_seu --report reports/razor_seu.md
 vsweep: venv
-	$(TIMED) $(PY) -m kitedge.checks.razor_vsweep --report reports/razor_vsweep.md
+	$(TIMED) $(PY) -m kitedge.checks.razor_vsweep --samples 40 --start 2.0 --step 0.1 --jobs 2 --report reports/razor_vsweep.md
 
 # Benchmark against sky130_fd_sc_hd (a report, not a pass mark)
 kitcompare: venv

@@ -187,9 +187,11 @@ def test_min_pulse_failures_without_sta():
     assert block.mpw_failures("x", "tt", block.mpw_summary([], ["rz_0/CLK"]))
 
 
-@pytest.mark.shortfall("block-clock-high-ss")
+# at ss_100C_1v60 the block's clock (high 1.25 ns) is shorter than the Razor flops' minimum
+# high time: shortfall row block-clock-high-ss
 @pytest.mark.parametrize("name", PIPE8_RUNS)
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.shortfall("block-clock-high-ss"))
+                                    if c == "ss_100C_1v60" else c for c in CORNERS])
 def test_clock_high_meets_min_pulse_width(res, name, corner):
     """OpenSTA at each corner: the clock's high time at every Razor CLK pin (routed, SPEF,
     propagated clock) is at least the Liberty's min_pulse_width_high (the shortest CLK high
@@ -222,3 +224,28 @@ def test_min_pulse_check_catches_short_clock(res, name, corner, tmp_path):
         fails = block.mpw_failures(name, corner, s)
         assert bool(fails) == bad, (delta, h, fails, s["razor_worst_slack"])
         assert s["razor_worst_slack"] == pytest.approx(delta, abs=2e-4), (delta, h, s["razor_worst_slack"])
+
+
+def test_io_pins_become_metal_for_signoff(tmp_path):
+    """The flow's IO pins (pin purpose only in ORFS's GDS) are metal in the copy sign-off
+    checks: a top-cell met3 pin shape lands on met3 drawing; a subcell's pin shape and the
+    other layers stay as they were."""
+    import klayout.db as db
+    from kitedge.flow import block
+    from kitedge.rules import RULES
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top, sub = ly.create_cell("top"), ly.create_cell("sub")
+    pin3, m3 = ly.layer(*RULES.layer("met3_pin")), ly.layer(*RULES.layer("met3"))
+    top.shapes(pin3).insert(db.DBox(0, 0, 0.3, 0.3))
+    top.shapes(m3).insert(db.DBox(0.3, 0, 0.6, 0.3))
+    sub.shapes(pin3).insert(db.DBox(5, 5, 5.3, 5.3))
+    top.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
+    ly.write(str(tmp_path / "in.gds"))
+    out = block.io_pins_as_metal(tmp_path / "in.gds", "top", tmp_path / "out.gds")
+    got = db.Layout()
+    got.read(str(out))
+    t = got.cell("top")
+    drawn = db.Region(t.shapes(got.layer(*RULES.layer("met3")))).merged()
+    assert drawn.area() == db.Region(db.Box(0, 0, 600, 300)).area()
+    assert db.Region(got.cell("sub").shapes(got.layer(*RULES.layer("met3")))).is_empty()

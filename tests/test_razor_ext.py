@@ -244,6 +244,22 @@ def test_window_fo4_catches_a_thin_window():
     assert _result(1.05, 0.99, inside=()).window_fo4 == -float("inf")
 
 
+def test_vsweep_figures_down_to_stops_at_the_first_miss():
+    """The voltage sweep's 'figures down to' (razor_vsweep.figures_down_to): the lowest VDD
+    of the unbroken run of CORRECT steps with >= 3 FO4 and >= 6 sigma; a step just under
+    either figure, or not CORRECT, ends the run (damaged steps, no simulation)."""
+    f = razor_mc.fo4_of(razor_mc.TT)
+
+    def step(vdd, win, sig, status="CORRECT"):
+        return {"vdd": vdd, "fo4": f, "status": status,
+                "result": _result(0.7, 0.7 + win * f, margin=(0.2, 0.2 / sig))}
+    good = [step(1.8, 3.2, 7), step(1.7, 3.01, 6.01)]
+    assert razor_vsweep.figures_down_to(good) == 1.7
+    for bad in (step(1.6, 2.99, 7), step(1.6, 3.2, 5.99), step(1.6, 3.2, 7, "NO WINDOW")):
+        assert razor_vsweep.figures_down_to(good + [bad, step(1.5, 4, 9)]) == 1.7
+    assert razor_vsweep.figures_down_to([step(1.8, 2.99, 7)]) is None
+
+
 # ------------------------------------------------------------------ planted layout fault
 
 def test_layout_fault_cuts_detector_dc():

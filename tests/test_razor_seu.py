@@ -54,6 +54,43 @@ def test_seu_wrong_levels_caught(seu, cond):
         assert razor_seu.check_levels(lv, vdd, vil, vih), (vil, vih)
 
 
+# the Monte Carlo condition of each SEU condition (same corner, temperature, VDD; with mismatch)
+MC_OF = {"tt_025C_1v80": "tt_mm_025C_1v80", "ss_100C_1v60": "ss_mm_100C_1v60"}
+REENABLE_TOL_NS = 0.015
+
+
+def reenable_misses(t_en: float, dc90: dict) -> list[str]:
+    """The SEU bench's re-enable instant (nominal corner, DC 90 %) against the Monte Carlo's
+    DC 90 % (mean over its samples, another bench): within REENABLE_TOL_NS, which is under a
+    third of the window guard's 4 sigma at every CI condition (issue 19 found 30-54 ps
+    between the two with the starved generator)."""
+    d = t_en - dc90["mean"]
+    return [] if abs(d) <= REENABLE_TOL_NS else [f"re-enable {t_en:.3f} ns vs MC DC 90 % "
+                                                 f"{dc90['mean']:.3f} ns ({d * 1000:+.0f} ps)"]
+
+
+@pytest.mark.parametrize("cond", CONDS)
+def test_seu_reenable_is_the_monte_carlos_dc90(seu, cond):
+    """Issue 19: the instant the SEU report calls re-enable is the DC 90 % instant of the
+    Monte Carlo (its pilot, 16 fixed seeds, at the matching _mm condition and the same
+    2.5 ns clock the SEU bench uses); damaged figures just past the tolerance either side,
+    doubled, and the DC 50 % instant (a swapped threshold) are refused."""
+    nl = seu["_netlists"]
+    mc = _mc_pilot(MC_OF[cond], nl)
+    dc90, dcr = mc["stats"]["dc90"], mc["stats"]["dcr"]
+    t_en = seu[cond].pre.t_en
+    assert reenable_misses(t_en, dc90) == []
+    for bad in (dc90["mean"] + REENABLE_TOL_NS * 1.05, dc90["mean"] - REENABLE_TOL_NS * 1.05,
+                2 * t_en, dcr["mean"]):
+        assert reenable_misses(bad, dc90), bad
+
+
+def _mc_pilot(cond: str, nl) -> dict:
+    c = razor_mc.condition(cond)
+    return razor_mc.pilot(c, nl.ff, nl.sync, razor_mc.BUILD / "razor_seu" / f"mc_pilot_{cond}",
+                          probes=nl.probes, clk=razor_mc.CLOCK)
+
+
 @pytest.mark.parametrize("cond", CONDS)
 def test_seu_times_from_measured_reenable(seu, cond):
     """Strike times near re-enable sit at the offsets from the re-enable instant measured

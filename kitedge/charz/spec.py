@@ -57,10 +57,8 @@ CONSTRAINT_RES = 0.002
 PUSHOUT = 1.10
 
 # Razor II characterization clock (reports/razor_mc.md): CLK high time 50 %-50 % (ns) used by
-# the razor setup/hold benches; the error window and so the hold figure depend on it. The
-# block's clock high time (kitedge/flow/designs/src/constraint.sdc): 1.75 ns leaves the Razor
-# flops' min_pulse_width_high at both Liberty corners (issue 19; 1.25 ns was short at ss).
-RZ_HIGH = 1.75
+# the razor setup/hold benches; the error window and so the hold figure depend on it.
+RZ_HIGH = 1.25
 # DC waveform driven into RZ2DFFS (no internal generator): falls this long after CLK rises
 # (50 %-50 %) and stays low this long (50 %-50 %), ns: kitedge_DCGEN as characterized here
 # (Magic-extracted with parasitics) at DC_SLEW clock slew and DC_LOAD, interpolated from

@@ -106,7 +106,7 @@ def _layers(ly):
     from ..rules import RULES
     return {k: ly.layer(*RULES.layer(k)) for k in
             ("li1", "li1_pin", "li1_label", "mcon", "met1", "via", "met2", "met2_pin",
-             "met2_label", "met1_label")}
+             "met2_label", "met1_label", "met1_pin")}
 
 
 def _stack_boxes(x: float, y: float) -> dict[str, "object"]:
@@ -244,6 +244,24 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
                     pin_shapes.erase(ps)
         else:
             top.shapes(lay["li1_label"]).insert(db.Text(t.string + sp[2], t.trans))
+    # a met1 pin of a cell (a jumper covering its own li1 pin, kitedge/cells/cmos.py): the
+    # wired nets' become plain metal (no pin shape, no label), the others keep a renamed label
+    m1_pins = top.shapes(lay["met1_pin"])
+    for s in list(top.shapes(lay["met1_label"]).each()):
+        if not s.is_text() or s.text.string in RAILS:
+            continue
+        tx, ty = s.dtext.x, s.dtext.y
+        sp = next((sp for sp in spans if sp[0] <= tx < sp[1]), None)
+        if sp is None or sp[2] is None:
+            raise ToolError(f"met1 label {s.text.string} at {tx} outside every cell")
+        t = s.text
+        top.shapes(lay["met1_label"]).erase(s)
+        if t.string in WIRED:
+            for ps in list(m1_pins.each()):
+                if ps.dbox.contains(db.DPoint(tx, ty)):
+                    m1_pins.erase(ps)
+        else:
+            top.shapes(lay["met1_label"]).insert(db.Text(t.string + sp[2], t.trans))
     want = {"CLK": 1 + nbits, "DC": 1 + nbits}
     got = {n: len(p) for n, p in pins.items()}
     if got != want:

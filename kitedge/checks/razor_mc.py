@@ -123,10 +123,14 @@ def condition(c: "Condition | str") -> Condition:
         return c
     if c in CONDITIONS:
         return CONDITIONS[c]
+    m = re.fullmatch(r"([a-z]{2}(?:_mm)?)_(n?)(\d+)C_(\d)v(\d\d)", c)
+    if m:          # a condition's name at another supply or temperature (Condition.at)
+        t = float(m.group(3)) * (-1 if m.group(2) else 1)
+        return _cond(m.group(1), t, float(f"{m.group(4)}.{m.group(5)}"))
     if re.fullmatch(r"[a-z]{2}(_mm)?|mc", c):
         return Condition(c, c, 25, VDD)
-    raise ValueError(f"unknown condition {c!r}; known: {', '.join(CONDITIONS)} or a model "
-                     f"section such as tt / tt_mm")
+    raise ValueError(f"unknown condition {c!r}; known: {', '.join(CONDITIONS)}, one of them at "
+                     f"another supply (tt_mm_025C_1v20) or a model section such as tt / tt_mm")
 
 
 @dataclass(frozen=True)
@@ -499,12 +503,11 @@ def plant_dc_cut_layout(work: Path | None = None) -> dict:
     run = allm2 & db.Region(probe)
     if run.count() != 1 or run.bbox().height() != probe.height():
         raise ToolError(f"no vertical DC met2 run below the TD side's DC point at ({x}, {y})")
-    col = [p for p in allm2.each() if p.bbox().contains(db.DPoint(x, y - 0.45).to_itype(ly.dbu))]
     w = RULES["met2.width"]
     cut = db.DBox(x - w, y - 0.6, x + w, y - 0.3)
     ci = cut.to_itype(ly.dbu)
     inbox = allm2 & db.Region(ci)
-    if inbox.count() != 1 or inbox.bbox().bottom != ci.bottom or inbox.bbox().top != ci.top or not col:
+    if inbox.count() != 1 or inbox.bbox().bottom != ci.bottom or inbox.bbox().top != ci.top:
         raise ToolError(f"fault cut box {cut} does not hold exactly the DC met2 run: {inbox}")
     top.shapes(m2).clear()
     top.shapes(m2).insert(allm2 - db.Region(ci))

@@ -1,10 +1,8 @@
-# 5.0 ns clock with a 1.75 ns high phase: the Razor II flops (kitedge_RZ2DFF/RZ2DFFS) are
-# characterized at CLK high 1.75 ns (their window hold = the high time + the latch hold,
-# reports/razor_mc.md), which is above their min_pulse_width_high at both Liberty corners
-# (the guarded window of 3 FO4 at ss_100C_1v60 needs about 1.66 ns); the same SDC on every
-# design and platform of `make block`.
+# 5.0 ns clock with a 1.25 ns high phase: the Razor II flops (kitedge_RZ2DFF/RZ2DFFS) are
+# characterized at CLK high 1.25 ns (their window hold = the high time + the latch hold,
+# reports/razor_mc.md); the same SDC on every design and platform of `make block`.
 set clk_period 5.0
-set clk_high 1.75
+set clk_high 1.25
 set clk_io_pct 0.2
 create_clock -name clk -period $clk_period -waveform [list 0 $clk_high] [get_ports clk]
 set_input_delay  [expr $clk_period * $clk_io_pct] -clock clk [all_inputs -no_clocks]

@@ -12,15 +12,15 @@ t_en: DC through 90 % VDD after the CLK rise (the detector re-enabled); strike t
 
 | condition | DC falls (ns) | t_en (ns) | gate(s) reading N | V_IL (V) | V_M (V) | V_IH (V) |
 |---|---|---|---|---|---|---|
-| tt 25 C 1.8 V | 0.048 | 0.589 | N -> NB | 0.761 | 0.892 | 1.014 |
-| ss 100 C 1.6 V | 0.079 | 0.943 | N -> NB | 0.753 | 0.855 | 0.960 |
+| tt 25 C 1.8 V | 0.041 | 0.564 | N -> NB | 0.761 | 0.892 | 1.014 |
+| ss 100 C 1.6 V | 0.065 | 0.854 | N -> NB | 0.753 | 0.855 | 0.960 |
 
 Outcome: **detected** = ERR_OUT 1 after ERRSYNC; **benign** = no error, N at a valid level (below V_IL for a stored 0, above V_IH for a stored 1) when DC next reaches 90 % on re-enable, and Q correct before the next rise and after the quiet cycle; **UNDETECTED** = neither (fails the criterion).
 
 - **tt 25 C 1.8 V**, grid: 200 strikes: detected 15, benign 184, UNDETECTED 1 (Q wrong 0); N flipped past V_M in 38.
-- **tt 25 C 1.8 V**, fine: 160 strikes: detected 22, benign 132, UNDETECTED 6 (Q wrong 0); N flipped past V_M in 40.
-- **ss 100 C 1.6 V**, grid: 200 strikes: detected 17, benign 180, UNDETECTED 3 (Q wrong 0); N flipped past V_M in 50.
-- **ss 100 C 1.6 V**, fine: 160 strikes: detected 29, benign 121, UNDETECTED 10 (Q wrong 0); N flipped past V_M in 56.
+- **tt 25 C 1.8 V**, fine: 160 strikes: detected 23, benign 131, UNDETECTED 6 (Q wrong 0); N flipped past V_M in 40.
+- **ss 100 C 1.6 V**, grid: 200 strikes: detected 16, benign 181, UNDETECTED 3 (Q wrong 0); N flipped past V_M in 50.
+- **ss 100 C 1.6 V**, fine: 160 strikes: detected 28, benign 121, UNDETECTED 11 (Q wrong 0); N flipped past V_M in 56.
 
 ## tt 25 C 1.8 V: grid, every strike
 
@@ -28,40 +28,40 @@ Cell = outcome: D detected, b benign, **Xq** UNDETECTED with Q wrong, **Xn** UND
 
 | N | pol | where | t (ns) | 2 fC | 5 fC | 10 fC | 20 fC | 50 fC |
 |---|---|---|---|---|---|---|---|---|
-| 0 | + | DC low 15% | 0.129 | b | b | b | b | b* |
-| 0 | + | DC low 50% | 0.318 | b | b | b | b | D* |
-| 0 | + | DC low 85% | 0.508 | b | b | b | b | D* |
-| 0 | + | window 50% | 0.919 | b | b | b | b | D* |
+| 0 | + | DC low 15% | 0.119 | b | b | b | b | b* |
+| 0 | + | DC low 50% | 0.302 | b | b | b | b | D* |
+| 0 | + | DC low 85% | 0.485 | b | b | b | b | D* |
+| 0 | + | window 50% | 0.907 | b | b | b | b | D* |
 | 0 | + | rise +1.6 ns | 1.600 | b | b | b | b* | D* |
 | 0 | + | rise +2.2 ns | 2.200 | b | b | b | b* | D* |
 | 0 | + | rise +2.3 ns | 2.300 | b | b | b | b* | D* |
 | 0 | + | rise +2.35 ns | 2.350 | b | b | b | b* | D* |
 | 0 | + | rise +2.4 ns | 2.400 | b | b | b | b* | b* |
 | 0 | + | rise +2.45 ns | 2.450 | b | b | b | b* | b* |
-| 0 | - | DC low 15% | 0.129 | b | b | b | b | b |
-| 0 | - | DC low 50% | 0.318 | b | b | b | b | b |
-| 0 | - | DC low 85% | 0.508 | b | b | b | b | b |
-| 0 | - | window 50% | 0.919 | b | b | b | b | b |
+| 0 | - | DC low 15% | 0.119 | b | b | b | b | b |
+| 0 | - | DC low 50% | 0.302 | b | b | b | b | b |
+| 0 | - | DC low 85% | 0.485 | b | b | b | b | b |
+| 0 | - | window 50% | 0.907 | b | b | b | b | b |
 | 0 | - | rise +1.6 ns | 1.600 | b | b | b | b | b |
 | 0 | - | rise +2.2 ns | 2.200 | b | b | b | b | b |
 | 0 | - | rise +2.3 ns | 2.300 | b | b | b | b | b |
 | 0 | - | rise +2.35 ns | 2.350 | b | b | b | b | b |
 | 0 | - | rise +2.4 ns | 2.400 | b | b | b | b | b |
 | 0 | - | rise +2.45 ns | 2.450 | b | b | b | b | b |
-| 1 | + | DC low 15% | 0.129 | b | b | b | b | b |
-| 1 | + | DC low 50% | 0.318 | b | b | b | b | b |
-| 1 | + | DC low 85% | 0.508 | b | b | b | b | b |
-| 1 | + | window 50% | 0.919 | b | b | b | b | b |
+| 1 | + | DC low 15% | 0.119 | b | b | b | b | b |
+| 1 | + | DC low 50% | 0.302 | b | b | b | b | b |
+| 1 | + | DC low 85% | 0.485 | b | b | b | b | b |
+| 1 | + | window 50% | 0.907 | b | b | b | b | b |
 | 1 | + | rise +1.6 ns | 1.600 | b | b | b | b | b |
 | 1 | + | rise +2.2 ns | 2.200 | b | b | b | b | b |
 | 1 | + | rise +2.3 ns | 2.300 | b | b | b | b | b |
 | 1 | + | rise +2.35 ns | 2.350 | b | b | b | b | b |
 | 1 | + | rise +2.4 ns | 2.400 | b | b | b | b | b |
 | 1 | + | rise +2.45 ns | 2.450 | b | b | b | b | b |
-| 1 | - | DC low 15% | 0.129 | b | b | b | b* | b* |
-| 1 | - | DC low 50% | 0.318 | b | b | b | b* | D* |
-| 1 | - | DC low 85% | 0.508 | b | b | b | **Xn*** | D* |
-| 1 | - | window 50% | 0.919 | b | b | b | b* | D* |
+| 1 | - | DC low 15% | 0.119 | b | b | b | b* | b* |
+| 1 | - | DC low 50% | 0.302 | b | b | b | b* | D* |
+| 1 | - | DC low 85% | 0.485 | b | b | b | **Xn*** | D* |
+| 1 | - | window 50% | 0.907 | b | b | b | b* | D* |
 | 1 | - | rise +1.6 ns | 1.600 | b | b | b | D* | D* |
 | 1 | - | rise +2.2 ns | 2.200 | b | b | b | D* | D* |
 | 1 | - | rise +2.3 ns | 2.300 | b | b | b | b* | D* |
@@ -75,38 +75,38 @@ Cell = outcome: D detected, b benign, **Xq** UNDETECTED with Q wrong, **Xn** UND
 
 | N | pol | where | t (ns) | 5 fC | 10 fC | 20 fC | 30 fC | 50 fC |
 |---|---|---|---|---|---|---|---|---|
-| 0 | + | re-enable -0.25 ns | 0.339 | b | b | b | b* | D* |
-| 0 | + | re-enable -0.20 ns | 0.389 | b | b | b | b* | D* |
-| 0 | + | re-enable -0.15 ns | 0.439 | b | b | b | b* | D* |
-| 0 | + | re-enable -0.10 ns | 0.489 | b | b | b | **Xn*** | D* |
-| 0 | + | re-enable -0.05 ns | 0.539 | b | b | **Xn** | **Xn*** | D* |
-| 0 | + | re-enable +0.00 ns | 0.589 | b | b | b | b* | D* |
-| 0 | + | re-enable +0.05 ns | 0.639 | b | b | b | b* | D* |
-| 0 | + | re-enable +0.10 ns | 0.689 | b | b | b | b* | D* |
-| 0 | - | re-enable -0.25 ns | 0.339 | b | b | b | b | b |
-| 0 | - | re-enable -0.20 ns | 0.389 | b | b | b | b | b |
-| 0 | - | re-enable -0.15 ns | 0.439 | b | b | b | b | b |
-| 0 | - | re-enable -0.10 ns | 0.489 | b | b | b | b | b |
-| 0 | - | re-enable -0.05 ns | 0.539 | b | b | b | b | b |
-| 0 | - | re-enable +0.00 ns | 0.589 | b | b | b | b | b |
-| 0 | - | re-enable +0.05 ns | 0.639 | b | b | b | b | b |
-| 0 | - | re-enable +0.10 ns | 0.689 | b | b | b | b | b |
-| 1 | + | re-enable -0.25 ns | 0.339 | b | b | b | b | b |
-| 1 | + | re-enable -0.20 ns | 0.389 | b | b | b | b | b |
-| 1 | + | re-enable -0.15 ns | 0.439 | b | b | b | b | b |
-| 1 | + | re-enable -0.10 ns | 0.489 | b | b | b | b | b |
-| 1 | + | re-enable -0.05 ns | 0.539 | b | b | b | b | b |
-| 1 | + | re-enable +0.00 ns | 0.589 | b | b | b | b | b |
-| 1 | + | re-enable +0.05 ns | 0.639 | b | b | b | b | b |
-| 1 | + | re-enable +0.10 ns | 0.689 | b | b | b | b | b |
-| 1 | - | re-enable -0.25 ns | 0.339 | b | b | b* | b* | D* |
-| 1 | - | re-enable -0.20 ns | 0.389 | b | b | b* | b* | D* |
-| 1 | - | re-enable -0.15 ns | 0.439 | b | b | **Xn*** | D* | D* |
-| 1 | - | re-enable -0.10 ns | 0.489 | b | b | **Xn*** | D* | D* |
-| 1 | - | re-enable -0.05 ns | 0.539 | b | b | **Xn*** | D* | D* |
-| 1 | - | re-enable +0.00 ns | 0.589 | b | b | b* | D* | D* |
-| 1 | - | re-enable +0.05 ns | 0.639 | b | b | b* | D* | D* |
-| 1 | - | re-enable +0.10 ns | 0.689 | b | b | b* | D* | D* |
+| 0 | + | re-enable -0.25 ns | 0.314 | b | b | b | b* | D* |
+| 0 | + | re-enable -0.20 ns | 0.364 | b | b | b | b* | D* |
+| 0 | + | re-enable -0.15 ns | 0.414 | b | b | b | b* | D* |
+| 0 | + | re-enable -0.10 ns | 0.464 | b | b | b | **Xn*** | D* |
+| 0 | + | re-enable -0.05 ns | 0.514 | b | b | **Xn** | **Xn*** | D* |
+| 0 | + | re-enable +0.00 ns | 0.564 | b | b | b | b* | D* |
+| 0 | + | re-enable +0.05 ns | 0.614 | b | b | b | b* | D* |
+| 0 | + | re-enable +0.10 ns | 0.664 | b | b | b | b* | D* |
+| 0 | - | re-enable -0.25 ns | 0.314 | b | b | b | b | b |
+| 0 | - | re-enable -0.20 ns | 0.364 | b | b | b | b | b |
+| 0 | - | re-enable -0.15 ns | 0.414 | b | b | b | b | b |
+| 0 | - | re-enable -0.10 ns | 0.464 | b | b | b | b | b |
+| 0 | - | re-enable -0.05 ns | 0.514 | b | b | b | b | b |
+| 0 | - | re-enable +0.00 ns | 0.564 | b | b | b | b | b |
+| 0 | - | re-enable +0.05 ns | 0.614 | b | b | b | b | b |
+| 0 | - | re-enable +0.10 ns | 0.664 | b | b | b | b | b |
+| 1 | + | re-enable -0.25 ns | 0.314 | b | b | b | b | b |
+| 1 | + | re-enable -0.20 ns | 0.364 | b | b | b | b | b |
+| 1 | + | re-enable -0.15 ns | 0.414 | b | b | b | b | b |
+| 1 | + | re-enable -0.10 ns | 0.464 | b | b | b | b | b |
+| 1 | + | re-enable -0.05 ns | 0.514 | b | b | b | b | b |
+| 1 | + | re-enable +0.00 ns | 0.564 | b | b | b | b | b |
+| 1 | + | re-enable +0.05 ns | 0.614 | b | b | b | b | b |
+| 1 | + | re-enable +0.10 ns | 0.664 | b | b | b | b | b |
+| 1 | - | re-enable -0.25 ns | 0.314 | b | b | b* | b* | D* |
+| 1 | - | re-enable -0.20 ns | 0.364 | b | b | b* | D* | D* |
+| 1 | - | re-enable -0.15 ns | 0.414 | b | b | **Xn*** | D* | D* |
+| 1 | - | re-enable -0.10 ns | 0.464 | b | b | **Xn*** | D* | D* |
+| 1 | - | re-enable -0.05 ns | 0.514 | b | b | **Xn*** | D* | D* |
+| 1 | - | re-enable +0.00 ns | 0.564 | b | b | b* | D* | D* |
+| 1 | - | re-enable +0.05 ns | 0.614 | b | b | b* | D* | D* |
+| 1 | - | re-enable +0.10 ns | 0.664 | b | b | b* | D* | D* |
 
 ## ss 100 C 1.6 V: grid, every strike
 
@@ -114,40 +114,40 @@ Cell = outcome: D detected, b benign, **Xq** UNDETECTED with Q wrong, **Xn** UND
 
 | N | pol | where | t (ns) | 2 fC | 5 fC | 10 fC | 20 fC | 50 fC |
 |---|---|---|---|---|---|---|---|---|
-| 0 | + | DC low 15% | 0.209 | b | b | b | b* | b* |
-| 0 | + | DC low 50% | 0.511 | b | b | b | b* | D* |
-| 0 | + | DC low 85% | 0.813 | b | b | b | **Xn*** | D* |
-| 0 | + | window 50% | 1.097 | b | b | b | b* | D* |
+| 0 | + | DC low 15% | 0.183 | b | b | b | b* | b* |
+| 0 | + | DC low 50% | 0.459 | b | b | b | b* | D* |
+| 0 | + | DC low 85% | 0.736 | b | b | b | **Xn*** | D* |
+| 0 | + | window 50% | 1.052 | b | b | b | b* | D* |
 | 0 | + | rise +1.6 ns | 1.600 | b | b | b | D* | D* |
 | 0 | + | rise +2.2 ns | 2.200 | b | b | b | D* | D* |
 | 0 | + | rise +2.3 ns | 2.300 | b | b | b | b* | D* |
 | 0 | + | rise +2.35 ns | 2.350 | b | b | b | b* | D* |
 | 0 | + | rise +2.4 ns | 2.400 | b | b | b | b* | b* |
 | 0 | + | rise +2.45 ns | 2.450 | b | b | b | b* | b* |
-| 0 | - | DC low 15% | 0.209 | b | b | b | b | b |
-| 0 | - | DC low 50% | 0.511 | b | b | b | b | b |
-| 0 | - | DC low 85% | 0.813 | b | b | b | b | b |
-| 0 | - | window 50% | 1.097 | b | b | b | b | b |
+| 0 | - | DC low 15% | 0.183 | b | b | b | b | b |
+| 0 | - | DC low 50% | 0.459 | b | b | b | b | b |
+| 0 | - | DC low 85% | 0.736 | b | b | b | b | b |
+| 0 | - | window 50% | 1.052 | b | b | b | b | b |
 | 0 | - | rise +1.6 ns | 1.600 | b | b | b | b | b |
 | 0 | - | rise +2.2 ns | 2.200 | b | b | b | b | b |
 | 0 | - | rise +2.3 ns | 2.300 | b | b | b | b | b |
 | 0 | - | rise +2.35 ns | 2.350 | b | b | b | b | b |
 | 0 | - | rise +2.4 ns | 2.400 | b | b | b | b | b |
 | 0 | - | rise +2.45 ns | 2.450 | b | b | b | b | b |
-| 1 | + | DC low 15% | 0.209 | b | b | b | b | b |
-| 1 | + | DC low 50% | 0.511 | b | b | b | b | b |
-| 1 | + | DC low 85% | 0.813 | b | b | b | b | b |
-| 1 | + | window 50% | 1.097 | b | b | b | b | b |
+| 1 | + | DC low 15% | 0.183 | b | b | b | b | b |
+| 1 | + | DC low 50% | 0.459 | b | b | b | b | b |
+| 1 | + | DC low 85% | 0.736 | b | b | b | b | b |
+| 1 | + | window 50% | 1.052 | b | b | b | b | b |
 | 1 | + | rise +1.6 ns | 1.600 | b | b | b | b | b |
 | 1 | + | rise +2.2 ns | 2.200 | b | b | b | b | b |
 | 1 | + | rise +2.3 ns | 2.300 | b | b | b | b | b |
 | 1 | + | rise +2.35 ns | 2.350 | b | b | b | b | b |
 | 1 | + | rise +2.4 ns | 2.400 | b | b | b | b | b |
 | 1 | + | rise +2.45 ns | 2.450 | b | b | b | b | b |
-| 1 | - | DC low 15% | 0.209 | b | b | b* | b* | b* |
-| 1 | - | DC low 50% | 0.511 | b | b | b* | b* | D* |
-| 1 | - | DC low 85% | 0.813 | b | b | **Xn*** | **Xn*** | D* |
-| 1 | - | window 50% | 1.097 | b | b | b* | D* | D* |
+| 1 | - | DC low 15% | 0.183 | b | b | b* | b* | b* |
+| 1 | - | DC low 50% | 0.459 | b | b | b* | b* | D* |
+| 1 | - | DC low 85% | 0.736 | b | b | **Xn*** | **Xn*** | D* |
+| 1 | - | window 50% | 1.052 | b | b | b* | b* | D* |
 | 1 | - | rise +1.6 ns | 1.600 | b | b | b* | D* | D* |
 | 1 | - | rise +2.2 ns | 2.200 | b | b | b* | D* | D* |
 | 1 | - | rise +2.3 ns | 2.300 | b | b | b* | b* | b* |
@@ -161,38 +161,38 @@ Cell = outcome: D detected, b benign, **Xq** UNDETECTED with Q wrong, **Xn** UND
 
 | N | pol | where | t (ns) | 5 fC | 10 fC | 20 fC | 30 fC | 50 fC |
 |---|---|---|---|---|---|---|---|---|
-| 0 | + | re-enable -0.25 ns | 0.693 | b | b | b* | b* | D* |
-| 0 | + | re-enable -0.20 ns | 0.743 | b | b | b* | b* | D* |
-| 0 | + | re-enable -0.15 ns | 0.793 | b | b | b* | **Xn*** | D* |
-| 0 | + | re-enable -0.10 ns | 0.843 | b | b | **Xn*** | D* | D* |
-| 0 | + | re-enable -0.05 ns | 0.893 | b | b | **Xn*** | D* | D* |
-| 0 | + | re-enable +0.00 ns | 0.943 | b | b | b* | D* | D* |
-| 0 | + | re-enable +0.05 ns | 0.993 | b | b | b* | D* | D* |
-| 0 | + | re-enable +0.10 ns | 1.043 | b | b | b* | D* | D* |
-| 0 | - | re-enable -0.25 ns | 0.693 | b | b | b | b | b |
-| 0 | - | re-enable -0.20 ns | 0.743 | b | b | b | b | b |
-| 0 | - | re-enable -0.15 ns | 0.793 | b | b | b | b | b |
-| 0 | - | re-enable -0.10 ns | 0.843 | b | b | b | b | b |
-| 0 | - | re-enable -0.05 ns | 0.893 | b | b | b | b | b |
-| 0 | - | re-enable +0.00 ns | 0.943 | b | b | b | b | b |
-| 0 | - | re-enable +0.05 ns | 0.993 | b | b | b | b | b |
-| 0 | - | re-enable +0.10 ns | 1.043 | b | b | b | b | b |
-| 1 | + | re-enable -0.25 ns | 0.693 | b | b | b | b | b |
-| 1 | + | re-enable -0.20 ns | 0.743 | b | b | b | b | b |
-| 1 | + | re-enable -0.15 ns | 0.793 | b | b | b | b | b |
-| 1 | + | re-enable -0.10 ns | 0.843 | b | b | b | b | b |
-| 1 | + | re-enable -0.05 ns | 0.893 | b | b | b | b | b |
-| 1 | + | re-enable +0.00 ns | 0.943 | b | b | b | b | b |
-| 1 | + | re-enable +0.05 ns | 0.993 | b | b | b | b | b |
-| 1 | + | re-enable +0.10 ns | 1.043 | b | b | b | b | b |
-| 1 | - | re-enable -0.25 ns | 0.693 | b | b* | b* | D* | D* |
-| 1 | - | re-enable -0.20 ns | 0.743 | b | b* | **Xn*** | D* | D* |
-| 1 | - | re-enable -0.15 ns | 0.793 | b | **Xn*** | **Xn*** | D* | D* |
-| 1 | - | re-enable -0.10 ns | 0.843 | b | **Xn*** | **Xn*** | D* | D* |
-| 1 | - | re-enable -0.05 ns | 0.893 | b | **Xn*** | **Xn*** | D* | D* |
-| 1 | - | re-enable +0.00 ns | 0.943 | b | b* | b* | D* | D* |
-| 1 | - | re-enable +0.05 ns | 0.993 | b | b* | b* | D* | D* |
-| 1 | - | re-enable +0.10 ns | 1.043 | b | b* | b* | D* | D* |
+| 0 | + | re-enable -0.25 ns | 0.604 | b | b | b* | b* | D* |
+| 0 | + | re-enable -0.20 ns | 0.654 | b | b | b* | b* | D* |
+| 0 | + | re-enable -0.15 ns | 0.704 | b | b | b* | **Xn*** | D* |
+| 0 | + | re-enable -0.10 ns | 0.754 | b | b | **Xn*** | **Xn*** | D* |
+| 0 | + | re-enable -0.05 ns | 0.804 | b | b | **Xn*** | D* | D* |
+| 0 | + | re-enable +0.00 ns | 0.854 | b | b | b* | D* | D* |
+| 0 | + | re-enable +0.05 ns | 0.904 | b | b | b* | D* | D* |
+| 0 | + | re-enable +0.10 ns | 0.954 | b | b | b* | D* | D* |
+| 0 | - | re-enable -0.25 ns | 0.604 | b | b | b | b | b |
+| 0 | - | re-enable -0.20 ns | 0.654 | b | b | b | b | b |
+| 0 | - | re-enable -0.15 ns | 0.704 | b | b | b | b | b |
+| 0 | - | re-enable -0.10 ns | 0.754 | b | b | b | b | b |
+| 0 | - | re-enable -0.05 ns | 0.804 | b | b | b | b | b |
+| 0 | - | re-enable +0.00 ns | 0.854 | b | b | b | b | b |
+| 0 | - | re-enable +0.05 ns | 0.904 | b | b | b | b | b |
+| 0 | - | re-enable +0.10 ns | 0.954 | b | b | b | b | b |
+| 1 | + | re-enable -0.25 ns | 0.604 | b | b | b | b | b |
+| 1 | + | re-enable -0.20 ns | 0.654 | b | b | b | b | b |
+| 1 | + | re-enable -0.15 ns | 0.704 | b | b | b | b | b |
+| 1 | + | re-enable -0.10 ns | 0.754 | b | b | b | b | b |
+| 1 | + | re-enable -0.05 ns | 0.804 | b | b | b | b | b |
+| 1 | + | re-enable +0.00 ns | 0.854 | b | b | b | b | b |
+| 1 | + | re-enable +0.05 ns | 0.904 | b | b | b | b | b |
+| 1 | + | re-enable +0.10 ns | 0.954 | b | b | b | b | b |
+| 1 | - | re-enable -0.25 ns | 0.604 | b | b* | b* | D* | D* |
+| 1 | - | re-enable -0.20 ns | 0.654 | b | b* | **Xn*** | D* | D* |
+| 1 | - | re-enable -0.15 ns | 0.704 | b | **Xn*** | **Xn*** | D* | D* |
+| 1 | - | re-enable -0.10 ns | 0.754 | b | **Xn*** | **Xn*** | D* | D* |
+| 1 | - | re-enable -0.05 ns | 0.804 | b | **Xn*** | **Xn*** | D* | D* |
+| 1 | - | re-enable +0.00 ns | 0.854 | b | b* | b* | D* | D* |
+| 1 | - | re-enable +0.05 ns | 0.904 | b | b* | b* | D* | D* |
+| 1 | - | re-enable +0.10 ns | 0.954 | b | b* | b* | D* | D* |
 
 ## Sensitivity: smallest charge that flips N, and that the detector flags
 
@@ -203,19 +203,19 @@ Detector enabled; opaque = rise +1.6 ns (CLK low), transparent = window 50% (CLK
 | tt 25 C 1.8 V | opaque | 0 | + | 17.6 (16.8-17.6) | 22.4 (21.8-22.4) | **no** |
 | tt 25 C 1.8 V | opaque | 0 | - | > 200 | > 200 | n/a |
 | tt 25 C 1.8 V | opaque | 1 | + | > 200 | > 200 | n/a |
-| tt 25 C 1.8 V | opaque | 1 | - | 10.4 (10-10.4) | 13 (12.4-13) | **no** |
-| tt 25 C 1.8 V | transparent | 0 | + | 21.8 (21.2-21.8) | 34.5 (33.5-34.5) | **no** |
+| tt 25 C 1.8 V | opaque | 1 | - | 10.4 (10-10.4) | 13.5 (13-13.5) | **no** |
+| tt 25 C 1.8 V | transparent | 0 | + | 21.2 (20.6-21.2) | 33.5 (32.5-33.5) | **no** |
 | tt 25 C 1.8 V | transparent | 0 | - | > 200 | > 200 | n/a |
 | tt 25 C 1.8 V | transparent | 1 | + | > 200 | > 200 | n/a |
-| tt 25 C 1.8 V | transparent | 1 | - | 13 (12.4-13) | 30.7 (29.9-30.7) | **no** |
+| tt 25 C 1.8 V | transparent | 1 | - | 12.4 (11.9-12.4) | 29.9 (29-29.9) | **no** |
 | ss 100 C 1.6 V | opaque | 0 | + | 12.4 (11.9-12.4) | 17.6 (16.8-17.6) | **no** |
 | ss 100 C 1.6 V | opaque | 0 | - | > 200 | > 200 | n/a |
 | ss 100 C 1.6 V | opaque | 1 | + | > 200 | > 200 | n/a |
-| ss 100 C 1.6 V | opaque | 1 | - | 7.71 (7.38-7.71) | 10.9 (10.4-10.9) | **no** |
-| ss 100 C 1.6 V | transparent | 0 | + | 14.8 (14.1-14.8) | 23.1 (22.4-23.1) | **no** |
+| ss 100 C 1.6 V | opaque | 1 | - | 7.71 (7.38-7.71) | 11.4 (10.9-11.4) | **no** |
+| ss 100 C 1.6 V | transparent | 0 | + | 15.4 (14.8-15.4) | 26.6 (25.9-26.6) | **no** |
 | ss 100 C 1.6 V | transparent | 0 | - | > 200 | > 200 | n/a |
 | ss 100 C 1.6 V | transparent | 1 | + | > 200 | > 200 | n/a |
-| ss 100 C 1.6 V | transparent | 1 | - | 9.17 (8.78-9.17) | 17.6 (16.8-17.6) | **no** |
+| ss 100 C 1.6 V | transparent | 1 | - | 9.17 (8.78-9.17) | 21.2 (20.6-21.2) | **no** |
 
 ## Near the CLK rise: why Q is driven from the detector's chain
 
@@ -227,57 +227,59 @@ NB moved: largest excursion of the storage inverter's output from its rail after
 
 | condition | N | pol | where | t (ns) | charge (fC) | N at re-enable (V) | level (V) | NB moved (V) | flipped | later twin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 25 C 1.8 V | 0 | + | re-enable -0.10 ns | 0.489 | 30 | 0.93 | 0.76 | 0.75 | yes | 0.639 ns |
-| tt 25 C 1.8 V | 0 | + | re-enable -0.05 ns | 0.539 | 20 | 0.80 | 0.76 | 0.05 | no | - |
-| tt 25 C 1.8 V | 0 | + | re-enable -0.05 ns | 0.539 | 30 | 1.40 | 0.76 | 0.74 | yes | 0.589 ns |
-| tt 25 C 1.8 V | 1 | - | DC low 85% | 0.508 | 20 | 0.60 | 1.01 | 0.63 | yes | 0.639 ns |
-| tt 25 C 1.8 V | 1 | - | re-enable -0.15 ns | 0.439 | 20 | 1.00 | 1.01 | 0.61 | yes | 0.639 ns |
-| tt 25 C 1.8 V | 1 | - | re-enable -0.10 ns | 0.489 | 20 | 0.71 | 1.01 | 0.61 | yes | 0.639 ns |
-| tt 25 C 1.8 V | 1 | - | re-enable -0.05 ns | 0.539 | 20 | 0.51 | 1.01 | 0.61 | yes | 0.639 ns |
-| ss 100 C 1.6 V | 0 | + | DC low 85% | 0.813 | 20 | 0.80 | 0.75 | 0.36 | yes | 0.993 ns |
-| ss 100 C 1.6 V | 0 | + | re-enable -0.15 ns | 0.793 | 30 | 0.93 | 0.75 | 1.38 | yes | - |
-| ss 100 C 1.6 V | 0 | + | re-enable -0.10 ns | 0.843 | 20 | 1.08 | 0.75 | 0.35 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 0 | + | re-enable -0.05 ns | 0.893 | 20 | 1.17 | 0.75 | 0.35 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | DC low 85% | 0.813 | 10 | 0.87 | 0.96 | 0.11 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | DC low 85% | 0.813 | 20 | 0.50 | 0.96 | 1.00 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.20 ns | 0.743 | 20 | 0.84 | 0.96 | 1.00 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.15 ns | 0.793 | 10 | 0.95 | 0.96 | 0.10 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.15 ns | 0.793 | 20 | 0.60 | 0.96 | 1.00 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.10 ns | 0.843 | 10 | 0.78 | 0.96 | 0.10 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.10 ns | 0.843 | 20 | 0.33 | 0.96 | 1.00 | yes | 0.943 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.05 ns | 0.893 | 10 | 0.84 | 0.96 | 0.10 | yes | 0.993 ns |
-| ss 100 C 1.6 V | 1 | - | re-enable -0.05 ns | 0.893 | 20 | 0.17 | 0.96 | 1.00 | yes | 0.993 ns |
+| tt 25 C 1.8 V | 0 | + | re-enable -0.10 ns | 0.464 | 30 | 0.97 | 0.76 | 0.82 | yes | 0.614 ns |
+| tt 25 C 1.8 V | 0 | + | re-enable -0.05 ns | 0.514 | 20 | 0.82 | 0.76 | 0.06 | no | - |
+| tt 25 C 1.8 V | 0 | + | re-enable -0.05 ns | 0.514 | 30 | 1.44 | 0.76 | 0.80 | yes | 0.564 ns |
+| tt 25 C 1.8 V | 1 | - | DC low 85% | 0.485 | 20 | 0.58 | 1.01 | 0.64 | yes | 0.614 ns |
+| tt 25 C 1.8 V | 1 | - | re-enable -0.15 ns | 0.414 | 20 | 0.99 | 1.01 | 0.64 | yes | 0.614 ns |
+| tt 25 C 1.8 V | 1 | - | re-enable -0.10 ns | 0.464 | 20 | 0.71 | 1.01 | 0.63 | yes | 0.564 ns |
+| tt 25 C 1.8 V | 1 | - | re-enable -0.05 ns | 0.514 | 20 | 0.51 | 1.01 | 0.63 | yes | 0.564 ns |
+| ss 100 C 1.6 V | 0 | + | DC low 85% | 0.736 | 20 | 0.93 | 0.75 | 0.38 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 0 | + | re-enable -0.15 ns | 0.704 | 30 | 0.97 | 0.75 | 1.41 | yes | - |
+| ss 100 C 1.6 V | 0 | + | re-enable -0.10 ns | 0.754 | 20 | 1.07 | 0.75 | 0.37 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 0 | + | re-enable -0.10 ns | 0.754 | 30 | 1.54 | 0.75 | 1.39 | yes | - |
+| ss 100 C 1.6 V | 0 | + | re-enable -0.05 ns | 0.804 | 20 | 1.21 | 0.75 | 0.36 | yes | 0.854 ns |
+| ss 100 C 1.6 V | 1 | - | DC low 85% | 0.736 | 10 | 0.83 | 0.96 | 0.11 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | DC low 85% | 0.736 | 20 | 0.44 | 0.96 | 1.01 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.20 ns | 0.654 | 20 | 0.85 | 0.96 | 1.01 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.15 ns | 0.704 | 10 | 0.95 | 0.96 | 0.11 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.15 ns | 0.704 | 20 | 0.60 | 0.96 | 1.00 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.10 ns | 0.754 | 10 | 0.78 | 0.96 | 0.10 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.10 ns | 0.754 | 20 | 0.33 | 0.96 | 1.00 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.05 ns | 0.804 | 10 | 0.85 | 0.96 | 0.10 | yes | 0.904 ns |
+| ss 100 C 1.6 V | 1 | - | re-enable -0.05 ns | 0.804 | 20 | 0.18 | 0.96 | 1.00 | yes | 0.904 ns |
 
 ## Verdict
 
-20 strikes fail the criterion (no ERR_OUT, and not benign):
-- tt 25 C 1.8 V N=0 pol=+1 re-enable -0.10 ns (t=0.489 ns) Q=30 fC: N 0.93 V at re-enable (V_IL 0.76 V), NB moved 0.75 V, Q correct
-- tt 25 C 1.8 V N=0 pol=+1 re-enable -0.05 ns (t=0.539 ns) Q=20 fC: N 0.80 V at re-enable (V_IL 0.76 V), NB moved 0.05 V, Q correct
-- tt 25 C 1.8 V N=0 pol=+1 re-enable -0.05 ns (t=0.539 ns) Q=30 fC: N 1.40 V at re-enable (V_IL 0.76 V), NB moved 0.74 V, Q correct
-- tt 25 C 1.8 V N=1 pol=-1 DC low 85% (t=0.508 ns) Q=20 fC: N 0.60 V at re-enable (V_IH 1.01 V), NB moved 0.63 V, Q correct
-- tt 25 C 1.8 V N=1 pol=-1 re-enable -0.15 ns (t=0.439 ns) Q=20 fC: N 1.00 V at re-enable (V_IH 1.01 V), NB moved 0.61 V, Q correct
-- tt 25 C 1.8 V N=1 pol=-1 re-enable -0.10 ns (t=0.489 ns) Q=20 fC: N 0.71 V at re-enable (V_IH 1.01 V), NB moved 0.61 V, Q correct
-- tt 25 C 1.8 V N=1 pol=-1 re-enable -0.05 ns (t=0.539 ns) Q=20 fC: N 0.51 V at re-enable (V_IH 1.01 V), NB moved 0.61 V, Q correct
-- ss 100 C 1.6 V N=0 pol=+1 DC low 85% (t=0.813 ns) Q=20 fC: N 0.80 V at re-enable (V_IL 0.75 V), NB moved 0.36 V, Q correct
-- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.15 ns (t=0.793 ns) Q=30 fC: N 0.93 V at re-enable (V_IL 0.75 V), NB moved 1.38 V, Q correct
-- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.10 ns (t=0.843 ns) Q=20 fC: N 1.08 V at re-enable (V_IL 0.75 V), NB moved 0.35 V, Q correct
-- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.05 ns (t=0.893 ns) Q=20 fC: N 1.17 V at re-enable (V_IL 0.75 V), NB moved 0.35 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 DC low 85% (t=0.813 ns) Q=10 fC: N 0.87 V at re-enable (V_IH 0.96 V), NB moved 0.11 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 DC low 85% (t=0.813 ns) Q=20 fC: N 0.50 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.20 ns (t=0.743 ns) Q=20 fC: N 0.84 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.15 ns (t=0.793 ns) Q=10 fC: N 0.95 V at re-enable (V_IH 0.96 V), NB moved 0.10 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.15 ns (t=0.793 ns) Q=20 fC: N 0.60 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.10 ns (t=0.843 ns) Q=10 fC: N 0.78 V at re-enable (V_IH 0.96 V), NB moved 0.10 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.10 ns (t=0.843 ns) Q=20 fC: N 0.33 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.05 ns (t=0.893 ns) Q=10 fC: N 0.84 V at re-enable (V_IH 0.96 V), NB moved 0.10 V, Q correct
-- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.05 ns (t=0.893 ns) Q=20 fC: N 0.17 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
+21 strikes fail the criterion (no ERR_OUT, and not benign):
+- tt 25 C 1.8 V N=0 pol=+1 re-enable -0.10 ns (t=0.464 ns) Q=30 fC: N 0.97 V at re-enable (V_IL 0.76 V), NB moved 0.82 V, Q correct
+- tt 25 C 1.8 V N=0 pol=+1 re-enable -0.05 ns (t=0.514 ns) Q=20 fC: N 0.82 V at re-enable (V_IL 0.76 V), NB moved 0.06 V, Q correct
+- tt 25 C 1.8 V N=0 pol=+1 re-enable -0.05 ns (t=0.514 ns) Q=30 fC: N 1.44 V at re-enable (V_IL 0.76 V), NB moved 0.80 V, Q correct
+- tt 25 C 1.8 V N=1 pol=-1 DC low 85% (t=0.485 ns) Q=20 fC: N 0.58 V at re-enable (V_IH 1.01 V), NB moved 0.64 V, Q correct
+- tt 25 C 1.8 V N=1 pol=-1 re-enable -0.15 ns (t=0.414 ns) Q=20 fC: N 0.99 V at re-enable (V_IH 1.01 V), NB moved 0.64 V, Q correct
+- tt 25 C 1.8 V N=1 pol=-1 re-enable -0.10 ns (t=0.464 ns) Q=20 fC: N 0.71 V at re-enable (V_IH 1.01 V), NB moved 0.63 V, Q correct
+- tt 25 C 1.8 V N=1 pol=-1 re-enable -0.05 ns (t=0.514 ns) Q=20 fC: N 0.51 V at re-enable (V_IH 1.01 V), NB moved 0.63 V, Q correct
+- ss 100 C 1.6 V N=0 pol=+1 DC low 85% (t=0.736 ns) Q=20 fC: N 0.93 V at re-enable (V_IL 0.75 V), NB moved 0.38 V, Q correct
+- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.15 ns (t=0.704 ns) Q=30 fC: N 0.97 V at re-enable (V_IL 0.75 V), NB moved 1.41 V, Q correct
+- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.10 ns (t=0.754 ns) Q=20 fC: N 1.07 V at re-enable (V_IL 0.75 V), NB moved 0.37 V, Q correct
+- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.10 ns (t=0.754 ns) Q=30 fC: N 1.54 V at re-enable (V_IL 0.75 V), NB moved 1.39 V, Q correct
+- ss 100 C 1.6 V N=0 pol=+1 re-enable -0.05 ns (t=0.804 ns) Q=20 fC: N 1.21 V at re-enable (V_IL 0.75 V), NB moved 0.36 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 DC low 85% (t=0.736 ns) Q=10 fC: N 0.83 V at re-enable (V_IH 0.96 V), NB moved 0.11 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 DC low 85% (t=0.736 ns) Q=20 fC: N 0.44 V at re-enable (V_IH 0.96 V), NB moved 1.01 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.20 ns (t=0.654 ns) Q=20 fC: N 0.85 V at re-enable (V_IH 0.96 V), NB moved 1.01 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.15 ns (t=0.704 ns) Q=10 fC: N 0.95 V at re-enable (V_IH 0.96 V), NB moved 0.11 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.15 ns (t=0.704 ns) Q=20 fC: N 0.60 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.10 ns (t=0.754 ns) Q=10 fC: N 0.78 V at re-enable (V_IH 0.96 V), NB moved 0.10 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.10 ns (t=0.754 ns) Q=20 fC: N 0.33 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.05 ns (t=0.804 ns) Q=10 fC: N 0.85 V at re-enable (V_IH 0.96 V), NB moved 0.10 V, Q correct
+- ss 100 C 1.6 V N=1 pol=-1 re-enable -0.05 ns (t=0.804 ns) Q=20 fC: N 0.18 V at re-enable (V_IH 0.96 V), NB moved 1.00 V, Q correct
 
 Sensitivity aim (flag no larger than flip): not met in 8 rows:
 - tt 25 C 1.8 V opaque N=0 pol=+1: flips N at 17.6 (16.8-17.6) fC, flagged at 22.4 (21.8-22.4) fC
-- tt 25 C 1.8 V opaque N=1 pol=-1: flips N at 10.4 (10-10.4) fC, flagged at 13 (12.4-13) fC
-- tt 25 C 1.8 V transparent N=0 pol=+1: flips N at 21.8 (21.2-21.8) fC, flagged at 34.5 (33.5-34.5) fC
-- tt 25 C 1.8 V transparent N=1 pol=-1: flips N at 13 (12.4-13) fC, flagged at 30.7 (29.9-30.7) fC
+- tt 25 C 1.8 V opaque N=1 pol=-1: flips N at 10.4 (10-10.4) fC, flagged at 13.5 (13-13.5) fC
+- tt 25 C 1.8 V transparent N=0 pol=+1: flips N at 21.2 (20.6-21.2) fC, flagged at 33.5 (32.5-33.5) fC
+- tt 25 C 1.8 V transparent N=1 pol=-1: flips N at 12.4 (11.9-12.4) fC, flagged at 29.9 (29-29.9) fC
 - ss 100 C 1.6 V opaque N=0 pol=+1: flips N at 12.4 (11.9-12.4) fC, flagged at 17.6 (16.8-17.6) fC
-- ss 100 C 1.6 V opaque N=1 pol=-1: flips N at 7.71 (7.38-7.71) fC, flagged at 10.9 (10.4-10.9) fC
-- ss 100 C 1.6 V transparent N=0 pol=+1: flips N at 14.8 (14.1-14.8) fC, flagged at 23.1 (22.4-23.1) fC
-- ss 100 C 1.6 V transparent N=1 pol=-1: flips N at 9.17 (8.78-9.17) fC, flagged at 17.6 (16.8-17.6) fC
+- ss 100 C 1.6 V opaque N=1 pol=-1: flips N at 7.71 (7.38-7.71) fC, flagged at 11.4 (10.9-11.4) fC
+- ss 100 C 1.6 V transparent N=0 pol=+1: flips N at 15.4 (14.8-15.4) fC, flagged at 26.6 (25.9-26.6) fC
+- ss 100 C 1.6 V transparent N=1 pol=-1: flips N at 9.17 (8.78-9.17) fC, flagged at 21.2 (20.6-21.2) fC

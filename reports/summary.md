@@ -22,12 +22,12 @@ Source: lib/kitedge_*.lib (`make views`; CLK->Q at 0.1 ns clock slew and 5 fF, r
 
 | figure | value |
 |---|---|
-| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 396 / 317 against 270 / 259 |
-| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 608 / 471 against 408 / 386 |
+| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 396 / 318 against 270 / 259 |
+| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 609 / 472 against 408 / 386 |
 | soft errors (razor_seu.md), tt 25 C 1.8 V, grid | 200 strikes: detected 15, benign 184, UNDETECTED 1 |
-| soft errors (razor_seu.md), tt 25 C 1.8 V, fine | 160 strikes: detected 22, benign 132, UNDETECTED 6 |
-| soft errors (razor_seu.md), ss 100 C 1.6 V, grid | 200 strikes: detected 17, benign 180, UNDETECTED 3 |
-| soft errors (razor_seu.md), ss 100 C 1.6 V, fine | 160 strikes: detected 29, benign 121, UNDETECTED 10 |
+| soft errors (razor_seu.md), tt 25 C 1.8 V, fine | 160 strikes: detected 23, benign 131, UNDETECTED 6 |
+| soft errors (razor_seu.md), ss 100 C 1.6 V, grid | 200 strikes: detected 16, benign 181, UNDETECTED 3 |
+| soft errors (razor_seu.md), ss 100 C 1.6 V, fine | 160 strikes: detected 28, benign 121, UNDETECTED 11 |
 | soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), tt 25 C 1.8 V, sweep | 260 strikes: detected 29, benign 231, UNDETECTED 0 |
 | soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), ss 100 C 1.6 V, sweep | 260 strikes: detected 20, benign 240, UNDETECTED 0 |
 
@@ -44,9 +44,9 @@ Source: reports/block.md (`make block`), where every row and the designs are des
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| cell area (um², incl. taps, excl. fill) | 4121.4 | 3881.2 | 1416.4 | 853.9 |
-| wirelength (um) | 4906 | 4939 | 1456 | 549 |
-| WNS tt_025C_1v80 (ns) | 0.361 | 0.569 | 0.982 | 3.447 |
-| WNS ss_100C_1v60 (ns) | -2.004 | -1.677 | -3.689 | 2.690 |
+| cell area (um², incl. taps, excl. fill) | 4095.2 | 3950.7 | 1416.4 | 853.9 |
+| wirelength (um) | 4871 | 4919 | 1456 | 549 |
+| WNS tt_025C_1v80 (ns) | 0.559 | 0.335 | 0.982 | 3.447 |
+| WNS ss_100C_1v60 (ns) | -1.704 | -2.043 | -3.689 | 2.690 |
 | netgen LVS | match | match | — | match |
 
