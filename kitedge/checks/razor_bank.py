@@ -226,42 +226,29 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
     if any(not top.shapes(lay[k]).is_empty() for k in ("via", "met2")):
         raise ToolError("bank: a cell of the row already uses via/met2, the bank's wiring layers")
     pins: dict[str, list] = {n: [] for n in WIRED}
-    pin_shapes = top.shapes(lay["li1_pin"])
-    for s in list(top.shapes(lay["li1_label"]).each()):
-        if not s.is_text() or s.text.string in RAILS:
-            continue
-        tx, ty = s.dtext.x, s.dtext.y
-        sp = next((sp for sp in spans if sp[0] <= tx < sp[1]), None)
-        if sp is None or sp[2] is None:
-            raise ToolError(f"label {s.text.string} at {tx} outside every cell")
-        t = s.text
-        top.shapes(lay["li1_label"]).erase(s)
-        if t.string in WIRED:
-            pins[t.string].append((tx, ty))
-            # the cell's pin becomes a wired point inside the bank: no pin shape left
-            for ps in list(pin_shapes.each()):
-                if ps.dbox.contains(db.DPoint(tx, ty)):
-                    pin_shapes.erase(ps)
-        else:
-            top.shapes(lay["li1_label"]).insert(db.Text(t.string + sp[2], t.trans))
-    # a met1 pin of a cell (a jumper covering its own li1 pin, kitedge/cells/cmos.py): the
-    # wired nets' become plain metal (no pin shape, no label), the others keep a renamed label
-    m1_pins = top.shapes(lay["met1_pin"])
-    for s in list(top.shapes(lay["met1_label"]).each()):
-        if not s.is_text() or s.text.string in RAILS:
-            continue
-        tx, ty = s.dtext.x, s.dtext.y
-        sp = next((sp for sp in spans if sp[0] <= tx < sp[1]), None)
-        if sp is None or sp[2] is None:
-            raise ToolError(f"met1 label {s.text.string} at {tx} outside every cell")
-        t = s.text
-        top.shapes(lay["met1_label"]).erase(s)
-        if t.string in WIRED:
-            for ps in list(m1_pins.each()):
-                if ps.dbox.contains(db.DPoint(tx, ty)):
-                    m1_pins.erase(ps)
-        else:
-            top.shapes(lay["met1_label"]).insert(db.Text(t.string + sp[2], t.trans))
+    # every cell pin label, on li1 and on met1 (a jumper covering its own li1 pin,
+    # kitedge/cells/cmos.py): a wired net's pin becomes a wired point inside the bank (no pin
+    # shape, no label; its li1 point is recorded for the via stack), the others keep a label
+    # renamed per instance
+    for lab, pin in (("li1_label", "li1_pin"), ("met1_label", "met1_pin")):
+        pin_shapes = top.shapes(lay[pin])
+        for s in list(top.shapes(lay[lab]).each()):
+            if not s.is_text() or s.text.string in RAILS:
+                continue
+            tx, ty = s.dtext.x, s.dtext.y
+            sp = next((sp for sp in spans if sp[0] <= tx < sp[1]), None)
+            if sp is None or sp[2] is None:
+                raise ToolError(f"label {s.text.string} at {tx} outside every cell")
+            t = s.text
+            top.shapes(lay[lab]).erase(s)
+            if t.string in WIRED:
+                if lab == "li1_label":
+                    pins[t.string].append((tx, ty))
+                for ps in list(pin_shapes.each()):
+                    if ps.dbox.contains(db.DPoint(tx, ty)):
+                        pin_shapes.erase(ps)
+            else:
+                top.shapes(lay[lab]).insert(db.Text(t.string + sp[2], t.trans))
     want = {"CLK": 1 + nbits, "DC": 1 + nbits}
     got = {n: len(p) for n, p in pins.items()}
     if got != want:

@@ -161,14 +161,16 @@ def libs(platform: str) -> dict[str, Path]:
             "ss_100C_1v60": Path(re.search(r"KITEDGE_LIB_SS = (\S+)", mk).group(1))}
 
 
-STA_TCL = """
+STA_HEAD = """
 read_liberty {lib}
 read_verilog {res}/6_final.v
 link_design {top}
 read_sdc {sdc}
 read_spef {res}/6_final.spef
 set_propagated_clock [all_clocks]
-puts "WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
+"""
+
+STA_TCL = STA_HEAD + """puts "WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 puts "HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "HOLDTNS [sta::format_time [sta::total_negative_slack_cmd min] 4]"
@@ -191,14 +193,7 @@ exit
 # The clock's high (and low) time at every clock pin with a Liberty min_pulse_width
 # (RZ2DFF / RZ2DFFS: the shortest CLK high time that leaves the guarded window) against it;
 # the same report as in STA_TCL, alone, for a given SDC (tests: a damaged clock).
-MPW_TCL = """
-read_liberty {lib}
-read_verilog {res}/6_final.v
-link_design {top}
-read_sdc {sdc}
-read_spef {res}/6_final.spef
-set_propagated_clock [all_clocks]
-puts "MPW_BEGIN"
+MPW_TCL = STA_HEAD + """puts "MPW_BEGIN"
 report_check_types -min_pulse_width -digits 4 -max_count 1000000
 puts "MPW_END"
 exit
