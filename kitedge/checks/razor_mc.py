@@ -3,8 +3,11 @@
 CONDITIONS. A condition is (name, model section, temperature, VDD), defined once in
 CONDITIONS below; every level in a bench follows its VDD (supply, CLK and D sources, the
 0.1 / 0.9 VDD logic levels, the VDD/2 timing points, the 20 % / 90 % DC points). CI runs
-CI_CONDITIONS: tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V (the conditions of the Liberty's
-ss_100C_1v60), ff_mm -40 C 1.95 V, fs_mm -40 C 1.80 V. (The Liberty corners are defined in
+CI_CONDITIONS, the six sign-off conditions of issue 19: tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V
+(the conditions of the Liberty's ss_100C_1v60), ss_mm -40 C 1.60 V, ff_mm -40 C 1.95 V,
+fs_mm -40 C 1.80 V, sf_mm 25 C 1.80 V, each at its FO4-SCALED CLOCK (clock_for: the 2.5 ns /
+50 % reference at tt 25 C 1.8 V times FO4(condition) / FO4(tt), FO4 from fo4_of, the one FO4
+figure of every Razor bench; --fixed-clock keeps 2.5 ns). (The Liberty corners are defined in
 kitedge/charz/spec.py; this table is the Razor benches' own until the two are merged.)
 
 ONE ngspice session per condition (process corner + local mismatch) loops over samples:
@@ -19,7 +22,8 @@ named in one place, PROBES (per-cell description), so a redesign renames them th
 Each sample's transient (CLK period / high time from a Clock, 2.5 / 1.25 ns by default;
 event times are D's 50 % crossing relative to CLK's 50 % rising crossing):
   * early data: D settles (rise and fall) 0.4 x period before CLK rises (just after the
-    previous CLK fall: the latch's hold side) and at the library setup time SETUP_NS ->
+    previous CLK fall: the latch's hold side) and at the library setup time SETUP_NS (times
+    the clock's FO4 scale Clock.k, as BORROW_NS and the transient step) ->
     must give NO error (ERR_OUT of the next cycle = 0, raw ERR before the next rise = 0)
     and Q = new D;
   * borrowing: D moves BORROW_NS after CLK rises (while DC is still low): reported,

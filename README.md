@@ -185,7 +185,8 @@ earlier cells): the clock, not the detector. So:
 - A consequence of the single clock inverter, measured in the Liberty's window hold: with
   a slow clock edge the keeper engages as CLK starts to fall, so the window closes earlier
   than CLK's mid-swing point by up to half the clock ramp.
-- Figures, each with its command: Monte Carlo at the four CI conditions, window, guards and
+- Figures, each with its command: Monte Carlo at the six sign-off conditions, each at its
+  FO4-scaled clock (`razor_mc.clock_for`: one FO4 figure for every bench), window, guards and
   margin in [`reports/razor_mc.md`](reports/razor_mc.md) (`make mc`, `make mc-long`); the
   4-bit bank of use case 2 and the 8-bit bank (each one row with DC and CLK wired on met2,
   extracted whole, swept at the six conditions), energy with every clock and data pin driven
