@@ -569,8 +569,8 @@ def write_report(res: dict, out: Path | None = None) -> Path:
         row(f"min pulse width violations {c}", lambda r, c=c: f(len(r["sta"][c]["min_pulse"]["violations"]), "{}")
             if r.get("sta", {}).get(c, {}).get("min_pulse") else "—")
     row("Razor D min arrival tt, from CLK at the pin (ns)", lambda r: f(r.get("sta", {}).get("tt_025C_1v80", {}).get("razor_min_arrival_ns")))
-    row("Magic drc(full) on 6_final.gds", lambda r: f(r.get("drc", {}).get("magic_count"), "{}"))
-    row("KLayout kit deck on 6_final.gds", lambda r: f(r.get("drc", {}).get("klayout_count"), "{}"))
+    row("Magic drc(full) on 6_final.gds, IO pins as metal", lambda r: f(r.get("drc", {}).get("magic_count"), "{}"))
+    row("KLayout kit deck on 6_final.gds, IO pins as metal", lambda r: f(r.get("drc", {}).get("klayout_count"), "{}"))
     row("netgen LVS", lambda r: "—" if "lvs" not in r else ("match" if r["lvs"]["ok"] else f"FAIL {r['lvs']}"))
     row("Icarus routed vs RTL", lambda r: "—" if "sim" not in r else
         (f"equal ({r['sim']['compared']} cycles, stage_err 0)" if r["sim"].get("ok") else f"FAIL {r['sim']}"))

@@ -34,8 +34,8 @@ Registers other than the Razor ones: **dff**. Liberty: lib/kitedge_tt_025C_1v80.
 | Razor CLK high time at the pins vs min_pulse_width_high ss_100C_1v60 (ns) | 1.237 vs 1.675 (VIOLATED) | 1.272 vs 1.657 (VIOLATED) | worst slack 0.560 | — |
 | min pulse width violations ss_100C_1v60 | 9 | 9 | 0 | 0 |
 | Razor D min arrival tt, from CLK at the pin (ns) | 1.411 | 1.370 | — | — |
-| Magic drc(full) on 6_final.gds | 0 | 0 | — | 0 |
-| KLayout kit deck on 6_final.gds | 0 | 1 | — | 0 |
+| Magic drc(full) on 6_final.gds, IO pins as metal | 0 | 0 | — | 0 |
+| KLayout kit deck on 6_final.gds, IO pins as metal | 0 | 0 | — | 0 |
 | netgen LVS | match | match | — | match |
 | Icarus routed vs RTL | equal (1997 cycles, stage_err 0) | equal (1997 cycles, stage_err 0) | — | — |
 | late data in the window | stage_err raised | stage_err raised | — | — |
