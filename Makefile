@@ -85,7 +85,7 @@ mc: venv
 mc-long: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_mc --samples 1000 --report reports/razor_mc.md
 bank: venv
-	$(TIMED) $(PY) -m kitedge.checks.razor_bank --samples 10 --report reports/razor_bank.md
+	$(TIMED) $(PY) -m kitedge.checks.razor_bank --samples 20 --report reports/razor_bank.md
 seu: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_seu --report reports/razor_seu.md
 vsweep: venv
@@ -100,7 +100,7 @@ tapspacing: venv
 
 # KITEDGE_FLOPS=latchpair: registers as LATCHP pairs (bring-up while DFF D has no access point)
 block: library
-	NUM_CORES=2 $(TIMED) $(PY) -m kitedge.flow.block --flops $${KITEDGE_FLOPS:-dff}
+	$(TIMED) $(PY) -m kitedge.flow.block --flops $${KITEDGE_FLOPS:-dff}
 
 test: venv
 	KITEDGE_PYTEST_TIMES=$(CURDIR)/build/times/pytest.json $(TIMED) $(PY) -m pytest -n $(JOBS) tests

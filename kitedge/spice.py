@@ -23,6 +23,7 @@ kitedge names the ngspice executable or the kit's spinit (tests/test_ngspice_thr
 """
 from __future__ import annotations
 
+import contextlib
 import os
 import re
 import subprocess
@@ -31,6 +32,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import share
 from .tools import BUILD, ToolError, exit_text, pdk, pdk_file, tool
 
 THREADS = 1
@@ -162,8 +164,10 @@ class Run:
     polls: int = 0                     # how many times it was read
     cpu_s: float | None = None         # user + system seconds of the process
     wall_s: float | None = None        # elapsed seconds (a figure, never a limit)
+    started: float | None = None       # when the process started (epoch seconds; a record)
     stdout: str = ""
     stderr: str = ""
+    reused: bool = False               # batch_once: the output of an earlier run of this deck
 
     @property
     def killed(self) -> bool:
@@ -242,8 +246,8 @@ def batch(work: Path, deck: str, text: str | None = None, *, check: bool = False
         (work / deck).write_text(text)
     run = Run(work.resolve(), deck, "batch")
     exe = tool("ngspice")
-    t0 = time.time()
-    with open(work / LOG, "w") as log, open(work / ERR, "w") as err:
+    with share.slot(), open(work / LOG, "w") as log, open(work / ERR, "w") as err:
+        t0 = run.started = time.time()
         p = subprocess.Popen([exe, "-b", deck], cwd=work, stdout=log, stderr=err, env=_env())
         watch = _Watch(p.pid)
         try:
@@ -255,9 +259,9 @@ def batch(work: Path, deck: str, text: str | None = None, *, check: bool = False
         finally:
             watch.stop()
         p.returncode = os.waitstatus_to_exitcode(status)
+        run.wall_s = time.time() - t0           # the process's span, inside its slot
     run.returncode = p.returncode
     run.cpu_s = ru.ru_utime + ru.ru_stime
-    run.wall_s = time.time() - t0
     run.peak_threads, run.polls = watch.peak, watch.polls
     run.stdout = (work / LOG).read_text()
     run.stderr = (work / ERR).read_text()
@@ -277,10 +281,16 @@ class Pipe:
         work.mkdir(parents=True, exist_ok=True)
         write_spiceinit(work, threads)
         self.run = Run(work.resolve(), deck, "pipe")
+        self._slot = contextlib.ExitStack()
+        self._slot.enter_context(share.slot())        # held until the session ends (_finish)
         self._t0 = time.time()
-        self.p = subprocess.Popen([tool("ngspice"), "-p", deck], cwd=work, env=_env(),
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.p = subprocess.Popen([tool("ngspice"), "-p", deck], cwd=work, env=_env(),
+                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except BaseException:
+            self._slot.close()
+            raise
         self._watch = _Watch(self.p.pid)
         self.stdin, self.stdout = self.p.stdin, self.p.stdout
         RUNS[str(self.run.work)] = self.run
@@ -295,6 +305,7 @@ class Pipe:
             self.run.returncode = rc
             self.run.wall_s = time.time() - self._t0
             self.run.peak_threads, self.run.polls = self._watch.peak, self._watch.polls
+            self._slot.close()
         return self.run
 
     def _reap(self) -> int:
@@ -327,3 +338,100 @@ class Pipe:
         run = self._finish(self._reap())
         self.stdout.close()
         return run
+
+
+# ------------------------------------------------------------------ one run per deck
+# A batch deck whose text and included files are the same gives the same output: such a run
+# is made once per test session and read by every later caller (kitedge.share.once), so a
+# Monte Carlo session that a test, the Liberty regeneration and a report all ask for is
+# simulated once.
+
+_DIGESTS: dict[tuple[str, int, int], str] = {}
+_INCL = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"?)([^\s\"]+)\2", re.I | re.M)
+
+
+def _file_digest(p: Path, seen: tuple = ()) -> str:
+    """Digest of a netlist file with every file it includes replaced by that file's digest
+    (so the same contents give the same digest wherever they lie). Files of the kit are
+    named by path (they do not change during a run)."""
+    p = Path(p).resolve()
+    st = p.stat()
+    k = (str(p), st.st_mtime_ns, st.st_size)
+    if k in _DIGESTS:
+        return _DIGESTS[k]
+    try:
+        under_kit = p.is_relative_to(pdk_dir_cached())
+    except ToolError:
+        under_kit = False
+    if under_kit:
+        d = share.digest("kit", str(p), str(st.st_size), str(st.st_mtime_ns))
+    elif str(p) in seen:
+        d = share.digest("cycle", p.name)
+    else:
+        d = share.digest("file", _normalized(p.read_text(errors="replace"), p.parent, (*seen, str(p))))
+    _DIGESTS[k] = d
+    return d
+
+
+_PDK_DIR: list[Path] = []
+
+
+def pdk_dir_cached() -> Path:
+    if not _PDK_DIR:
+        from .tools import pdk_dir
+        _PDK_DIR.append(pdk_dir().resolve())
+    return _PDK_DIR[0]
+
+
+def _normalized(text: str, where: Path, seen: tuple = ()) -> str:
+    def sub(m):
+        f = Path(m.group(3))
+        f = f if f.is_absolute() else where / f
+        return m.group(1) + (_file_digest(f, seen) if f.is_file() else m.group(3))
+    return _INCL.sub(sub, text)
+
+
+def deck_key(text: str, where: Path, threads: int | None = THREADS) -> str:
+    """The digest of everything a batch run's output depends on: the deck with its included
+    files' contents, the init file, and the ngspice executable."""
+    exe = Path(tool("ngspice")).resolve()
+    st = exe.stat()
+    return share.digest("ngspice-batch", str(exe), str(st.st_size), str(st.st_mtime_ns),
+                        spiceinit_text(threads), _normalized(text, Path(where)))
+
+
+def batch_once(work: Path, deck: str, text: str) -> Run:
+    """batch() of a deck that may already have run in this test session: the same deck key
+    (deck_key) reads the first run's output (Run.reused, its cpu_s the first run's), else
+    the deck runs here and its output is filed for the next caller. A run that failed
+    (non-zero exit, killed) is never filed: it raises or returns as batch() does."""
+    if re.search(r"^\s*(wrdata|write|wrs2p)\b", text, re.M | re.I):
+        raise ValueError(f"{deck}: a deck that writes files is not filed by batch_once (only its "
+                         "standard output would be)")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    fields = ("returncode", "peak_threads", "polls", "cpu_s", "wall_s", "started", "stdout", "stderr")
+    failed: list[Run] = []
+
+    def compute():
+        r = batch(work, deck, text)
+        if r.returncode != 0:
+            failed.append(r)
+            raise _NotFiled
+        return {k: getattr(r, k) for k in fields}
+    try:
+        rec, reused = share.once(deck_key(text, work), compute)
+    except _NotFiled:
+        return failed[0]
+    if not reused:
+        return RUNS[str(work.resolve())]
+    (work / deck).write_text(text)
+    (work / LOG).write_text(rec["stdout"])
+    (work / ERR).write_text(rec["stderr"])
+    run = Run(work.resolve(), deck, "batch", reused=True, **{k: rec[k] for k in fields})
+    RUNS[str(run.work)] = run
+    return run
+
+
+class _NotFiled(Exception):
+    pass

@@ -64,6 +64,13 @@ def times_dir() -> Path:
     return Path(p).parent if p else TIMES
 
 
+def current_test() -> str | None:
+    """The node id of the test pytest is running in this process (PYTEST_CURRENT_TEST, without
+    xdist's @group suffix), or None: the test a shared result's cost is booked on."""
+    cur = os.environ.get("PYTEST_CURRENT_TEST")
+    return cur.rsplit(" ", 1)[0].split("@", 1)[0] if cur else None
+
+
 def note(name: str, rec: dict) -> Path:
     """A unit-cost record (units/<name>.json) a test or bench writes for `make times`."""
     d = times_dir() / "units"
@@ -151,7 +158,7 @@ def report(times: Path = TIMES) -> list[str]:
                  f"| {r['load_start']} / {r['cores']} | {r['started']} | {r['commit']} |")
     py = times / "pytest.json"
     if py.exists():
-        units = {q.stem: json.loads(q.read_text()) for q in sorted((times / "units").glob("*.json"))}
+        units = merge_units({q.stem: json.loads(q.read_text()) for q in sorted((times / "units").glob("*.json"))})
         L += _pytest_section(json.loads(py.read_text()), units, recs.get("test"))
     return L
 
@@ -173,7 +180,8 @@ CAPABILITIES = {
     "comparison with the kit, no kit cell copied": ("test_kit_compare", "test_kit_xor"),
     "CI, shortfall list, records, house rules": (
         "test_ci", "test_shortfall", "test_asked", "test_errors", "test_time_limits",
-        "test_ngspice_threads", "test_run_folders", "test_reports", "test_suite_kept", "test_models"),
+        "test_ngspice_threads", "test_run_folders", "test_reports", "test_suite_kept", "test_models",
+        "test_share"),
 }
 HOUR_S = 3600
 TWO_CORES = 2
@@ -199,6 +207,27 @@ def _union(spans: list[tuple[float, float]]) -> float:
     return tot
 
 
+def merge_units(units: dict) -> dict:
+    """Unit records written in parts (<name>__<part>.json: a Monte Carlo condition, a Liberty
+    corner, each run on the worker that asked first) merged into one record per name: their
+    conditions / corners joined, their CPU summed, each part's cost kept with the test it was
+    booked on (parts)."""
+    out: dict = {}
+    for stem, rec in units.items():
+        name = stem.split("__", 1)[0]
+        m = out.setdefault(name, {"parts": []})
+        for k in ("conditions", "corners"):
+            if k in rec:
+                m.setdefault(k, {}).update(rec[k])
+        for k in ("booked_in", "what"):
+            if k in rec:
+                m[k] = rec[k]
+        m["cpu_total"] = m.get("cpu_total", 0.0) + rec.get("cpu_total", 0.0)
+        m["parts"].append({"booked_in": rec.get("booked_in"), "booked_on": rec.get("booked_on"),
+                           "cpu_total": rec.get("cpu_total", 0.0)})
+    return out
+
+
 def _params(nodeid: str) -> list[str]:
     return nodeid.split("[", 1)[1].rstrip("]").split("-") if "[" in nodeid else []
 
@@ -210,13 +239,17 @@ def unit_costs(p: dict, units: dict) -> dict:
     from .charz.spec import lib_corners
     tests = dict(p["tests"])
     # a fixture's cost is booked on the first test that used it: take the costs a units
-    # record accounts for ("booked_in": its test module) off the costliest test there
+    # record accounts for off that test ("booked_on"), or else off the costliest test of its
+    # module ("booked_in")
     for rec in units.values():
-        mod, cpu = rec.get("booked_in"), rec.get("cpu_total")
-        host = max((n for n in tests if n.startswith(f"{mod}::")), key=lambda n: tests[n]["cpu_s"],
-                   default=None) if mod and cpu else None
-        if host:
-            tests[host] = {**tests[host], "cpu_s": max(0.0, tests[host]["cpu_s"] - cpu)}
+        for part in rec.get("parts") or [rec]:
+            mod, cpu, on = part.get("booked_in"), part.get("cpu_total"), part.get("booked_on")
+            on = next((n for n in tests if n.split("@", 1)[0] == on), None) if on else None
+            host = on if on else max(
+                (n for n in tests if n.startswith(f"{mod}::")), key=lambda n: tests[n]["cpu_s"],
+                default=None) if mod and cpu else None
+            if host and cpu:
+                tests[host] = {**tests[host], "cpu_s": max(0.0, tests[host]["cpu_s"] - cpu)}
     corners = set(lib_corners())
     cells = set(CELLS)
     u: dict = {"n_cells": len(cells), "n_corners": len(corners)}

@@ -35,6 +35,13 @@ WORKER = os.environ.get("PYTEST_XDIST_WORKER", "main")
 BUILD_GIVEN = os.environ.get("KITEDGE_BUILD")
 os.environ["KITEDGE_BUILD"] = str(Path(BUILD_GIVEN or Path(__file__).resolve().parent.parent / "build")
                                   / "pytest" / WORKER)
+# The session's shared store (kitedge.share.once): a result that several tests and the
+# Liberty regeneration read (a Monte Carlo session of the same deck) is computed once per
+# session, in the run folder of the worker that asks first, and filed here for the others.
+# Emptied when the session starts (pytest_configure of the controller, or of the one process
+# without xdist): every `make test` computes each result afresh.
+SHARED = Path(BUILD_GIVEN or Path(__file__).resolve().parent.parent / "build") / "pytest" / "shared"
+os.environ["KITEDGE_SHARED"] = str(SHARED)
 
 import json  # noqa: E402
 
@@ -57,6 +64,9 @@ CPU0 = pytest.StashKey[float]()
 
 
 def pytest_configure(config):
+    if not hasattr(config, "workerinput"):      # the session's first process: a fresh store
+        import shutil
+        shutil.rmtree(SHARED, ignore_errors=True)
     if not hasattr(config, "workerinput") and getattr(config.option, "numprocesses", None):
         if BUILD_GIVEN is None:                 # the xdist controller (see WORKER above)
             del os.environ["KITEDGE_BUILD"]
@@ -103,17 +113,39 @@ def _check(item, sf: shortfall.Shortfall) -> tuple[str | None, str | None]:
     return rid, None
 
 
+# The costliest groups first (their CPU-seconds in reports/times.md): xdist hands a worker a
+# whole group at a time, in collection order (pytest.ini: --no-loadscope-reorder), and the
+# next one when it is nearly done, so the long ones start at once and the many short tests
+# fill the workers around them (longest first: the two-core hour). LAST: the groups that
+# read what the FIRST ones compute (test_liberty's checks over both regenerated corners), so
+# that they find it done instead of waiting for it.
+FIRST = ("test_flow", "liberty_regen_ss_100C_1v60", "liberty_regen_tt_025C_1v80",
+         "test_razor_seu", "razor_tt_mm_025C_1v80", "razor_ss_mm_100C_1v60", "razor_energy",
+         "razor_ss_mm_n40C_1v60", "razor_ff_mm_n40C_1v95", "razor_fs_mm_n40C_1v80",
+         "razor_sf_mm_025C_1v80", "test_razor_ext")
+LAST = ("test_liberty",)
+
+
+def _group(item) -> str | None:
+    m = item.get_closest_marker("xdist_group")
+    return (m.args[0] if m.args else m.kwargs.get("name")) if m else None
+
+
 def pytest_collection_modifyitems(config, items):
     sf = config._kitedge_shortfall
     for it in items:
         mod = it.module.__name__.rsplit(".", 1)[-1]
-        if mod in SHARED_FIXTURE_MODULES:
+        # a test's own group (a Monte Carlo condition, a Liberty corner) wins over its module's
+        if mod in SHARED_FIXTURE_MODULES and _group(it) is None:
             it.add_marker(pytest.mark.xdist_group(mod))
         rid, problem = _check(it, sf)
         if problem:
             it.stash[PROBLEM] = problem
         elif rid in sf.open_ids:
             it.stash[ROW] = rid
+    rank = {g: i for i, g in enumerate(FIRST)}
+    rank.update({g: len(FIRST) + 1 + i for i, g in enumerate(LAST)})
+    items.sort(key=lambda it: rank.get(_group(it), len(FIRST)))      # stable: else as collected
 
 
 # CPU seconds of each phase (setup, call, teardown) of each test, taken on the worker that

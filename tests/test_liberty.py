@@ -155,13 +155,31 @@ def test_delay_grows_with_load(corner):
 # kitedge.checks.resim: every point of each cell's key tables (clock->Q or first input ->
 # output, 5x5, and the setup/hold tables 2x2 of the sequential cells; DCGEN: the DC pulse
 # start, end and width) re-simulated on the extracted netlist at every lib/ corner.
-@pytest.fixture(scope="module")
-def resims(regenerated):
+class _Resims(dict):
     """{(cell, corner): Sim}: the key tables as the full regeneration below simulated them
     (the same benches on the same fresh extraction, every point of every table): one
-    simulation of each point serves both checks (resim.from_lib)."""
-    return {(c, k): resim.from_lib(c, k, (regenerated / L.lib_path(k).name).read_text())
-            for c in SIM_CELLS for k in LIB_CORNERS}
+    simulation of each point serves both checks (resim.from_lib). Read on first use, so a
+    test of one corner waits for that corner's regeneration only."""
+    def __missing__(self, key):
+        c, k = key
+        self[key] = resim.from_lib(c, k, regen_of(k).read_text())
+        return self[key]
+
+    def items(self):
+        return [((c, k), self[(c, k)]) for c in SIM_CELLS for k in LIB_CORNERS]
+
+
+_RESIMS = _Resims()
+
+
+@pytest.fixture
+def resims():
+    return _RESIMS
+
+
+def _by_corner(corners):
+    """Each corner's tests on the xdist worker that regenerates it (group liberty_regen_<corner>)."""
+    return [pytest.param(k, marks=pytest.mark.xdist_group(f"liberty_regen_{k}"), id=k) for k in corners]
 
 
 def test_lib_files_are_the_characterized_corners():
@@ -176,7 +194,7 @@ def test_lib_files_are_the_characterized_corners():
                          rf"temperature : {temp:g};\s*voltage : {vdd:g};", t), k
 
 
-@pytest.mark.parametrize("corner", LIB_CORNERS)
+@pytest.mark.parametrize("corner", _by_corner(LIB_CORNERS))
 @pytest.mark.parametrize("cell", resim.checked_cells())
 def test_key_arcs_within_10pct(cell, corner, resims):
     sim = resims[(cell, corner)]
@@ -468,25 +486,38 @@ def test_same_number_resolution():
     assert not same_number("2", "1")
 
 
-@pytest.fixture(scope="session")
-def regenerated(tmp_path_factory):
-    """Every cell characterized again from its source (extracted netlist) at both corners,
-    written to a temporary folder by the same command as `make views`."""
-    out = tmp_path_factory.mktemp("lib_regen")
-    cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(len(os.sched_getaffinity(0))),
-                         "--out", str(out)], cwd=REPO, capture_output=True, text=True)
-    assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-3000:]
-    # what each cell-corner cost (`make times`: the characterization's unit cost)
-    per = {k: {c: json.loads((out / "work" / k / f"{c}.json").read_text()).get("cpu_s", 0.0)
-               for c in CELLS} for k in LIB_CORNERS}
-    timing.note("charz", {"booked_in": "tests/test_liberty.py", "corners": per,
-                          "cpu_total": sum(v for row in per.values() for v in row.values())})
-    return out
+_REGEN: dict[str, Path] = {}
 
 
-@pytest.mark.parametrize("corner", LIB_CORNERS)
-def test_committed_liberty_equals_regenerated(regenerated, corner):
-    new = (regenerated / L.lib_path(corner).name).read_text()
+def regen_of(corner: str) -> Path:
+    """The .lib of one corner with every cell characterized again from its source (extracted
+    netlist), written by the same command as `make views` (--corners <corner> --out), once
+    per test session: the first worker to ask runs it into the session's shared store
+    (kitedge.share.once), every other test reads that file."""
+    if corner not in _REGEN:
+        from kitedge import share
+        out = share.shared_dir() / "lib_regen" / corner
+
+        def run():
+            cp = subprocess.run([sys.executable, "-m", "kitedge.views.liberty", "-j", str(share.slots()),
+                                 "--corners", corner, "--out", str(out)], cwd=REPO, capture_output=True,
+                                text=True)
+            assert cp.returncode == 0, cp.stdout[-3000:] + cp.stderr[-3000:]
+            # what each cell-corner cost (`make times`: the characterization's unit cost)
+            per = {c: json.loads((out / "work" / corner / f"{c}.json").read_text()).get("cpu_s", 0.0)
+                   for c in CELLS}
+            timing.note(f"charz__{corner}", {"booked_in": "tests/test_liberty.py", "corners": {corner: per},
+                                             "booked_on": timing.current_test(),
+                                             "cpu_total": sum(per.values())})
+            return {"lib": str(out / L.lib_path(corner).name)}
+        rec, _ = share.once(f"liberty_regen_{corner}", run)
+        _REGEN[corner] = Path(rec["lib"])
+    return _REGEN[corner]
+
+
+@pytest.mark.parametrize("corner", _by_corner(LIB_CORNERS))
+def test_committed_liberty_equals_regenerated(corner):
+    new = regen_of(corner).read_text()
     assert not lib_diff(text(corner), new), lib_diff(text(corner), new)[:5]
 
 

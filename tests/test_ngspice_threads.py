@@ -175,11 +175,22 @@ def test_static_scan_flags_an_own_launch():
     assert marked and flagged >= marked
 
 
+def _kitedge_imports(path) -> set[str]:
+    """The kitedge modules a file imports (relative imports by their last name)."""
+    tree = ast.parse(path.read_text())
+    ours = set()
+    for n in ast.walk(tree):
+        if isinstance(n, ast.ImportFrom) and n.level:
+            ours |= {n.module} if n.module else {a.name for a in n.names}
+        elif isinstance(n, ast.ImportFrom) and (n.module or "").startswith("kitedge"):
+            ours.add(n.module)
+        elif isinstance(n, ast.Import):
+            ours |= {a.name for a in n.names if a.name.startswith("kitedge")}
+    return ours
+
+
 def test_spice_module_imports_only_tools():
-    tree = ast.parse((REPO / "kitedge" / "spice.py").read_text())
-    ours = [(n.level, n.module) for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.level]
-    ours += [(0, a.name) for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names
-             if a.name.startswith("kitedge")]
-    ours += [(0, n.module) for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and not n.level
-             and (n.module or "").startswith("kitedge")]
-    assert ours == [(1, "tools")]
+    """kitedge/spice.py stands below every bench: it imports only the tool finder and the slots
+    and shared store (kitedge/share.py, issue 34), which import only the tool finder."""
+    assert _kitedge_imports(REPO / "kitedge" / "spice.py") == {"tools", "share"}
+    assert _kitedge_imports(REPO / "kitedge" / "share.py") == {"tools"}

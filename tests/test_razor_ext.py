@@ -37,10 +37,16 @@ from kitedge import timing
 from kitedge.checks import razor_bank, razor_mc, razor_vsweep
 from kitedge.tools import REPO
 
-MC_SAMPLES = 200
-BANK_SAMPLES = 20
+MC_SAMPLES = razor_mc.CI_SAMPLES          # per condition: 200 at the use case's two, 50 elsewhere
+BANK_SAMPLES = 20                         # per bit and condition, the bank's pilot included
 FAULT_SAMPLES = 20
 CONDS = razor_mc.CI_CONDITIONS
+
+
+def _by_cond(conds):
+    """Each condition's tests on one xdist worker (group razor_<condition>): its Monte Carlo and
+    bank sessions run once there (any other worker that asks reads them: share.once)."""
+    return [pytest.param(c, marks=pytest.mark.xdist_group(f"razor_{c}"), id=c) for c in conds]
 # ss_mm 100 C 1.6 V (the Liberty's slow corner) still has no guarded window at the 2.5 ns /
 # 50 % clock: shortfall row window-ss-guarded (shortfall.yaml)
 SLOW = "ss_mm_100C_1v60"
@@ -143,22 +149,65 @@ def test_verdicts_catch_empty_window_and_thin_margin():
     assert _result(0.7, 1.1, margin=(0.08, 0.02)).margin_sigmas < 6
 
 
+def test_ci_sample_counts_as_designed():
+    """Issue 34, item 3: 200 samples at the two conditions the use case names, OTHER_SAMPLES at
+    the other four; the statistics the README and the report state for a count."""
+    assert MC_SAMPLES == {c: (200 if c in ("tt_mm_025C_1v80", "ss_mm_100C_1v60") else razor_mc.OTHER_SAMPLES)
+                          for c in CONDS}
+    assert razor_mc.failure_rate_bound(200) == pytest.approx(0.01487, rel=1e-3)
+    assert razor_mc.failure_rate_bound(50) == pytest.approx(3 / 50, rel=0.05)
+    assert razor_mc.sigma_rel_se(50) == pytest.approx(0.101, rel=1e-2)
+    # the gate is called decided only outside two standard errors of 6, on either side
+    good, near, low = _result(0.7, 1.1, margin=(0.093, 0.01)), _result(0.7, 1.1, margin=(0.069, 0.01)), \
+        _result(0.7, 1.1, margin=(0.045, 0.01))
+    res = {"tt_mm_025C_1v80": good, "ss_mm_n40C_1v60": near, "ff_mm_n40C_1v95": low}
+    rows = {ln.split(" | ")[0].lstrip("| "): ln for ln in razor_mc.ci_counts_section(res) if ln.startswith("| ")}
+    assert rows["tt_mm, 25 C, 1.80 V"].endswith("| yes |")
+    assert "NO: within two standard errors of 6" in rows["ss_mm, -40 C, 1.60 V"]
+    assert rows["ff_mm, -40 C, 1.95 V"].endswith("| yes |")
+
+
 # ------------------------------------------------------------------ Monte Carlo
 
-def _note(name, results, what=None):
-    """The CPU of each condition's sessions, for `make times` (per Monte Carlo sample)."""
-    conds = {c: {"samples": len(r.samples), "cpu": r.cpu, "pilot_cpu": r.pilot.get("cpu", 0.0)}
+def _note(name, results, what=None, booked_on=None, pilot_samples=None):
+    """The CPU of each condition's sessions, for `make times` (per Monte Carlo sample); a
+    session read from another caller (share.once) cost this test nothing (cpu_spent)."""
+    conds = {c: {"samples": len(r.samples) - (pilot_samples or 0), "cpu": r.cpu,
+                 "pilot_cpu": r.pilot.get("cpu", 0.0),
+                 "cpu_spent": (0.0 if r.reused else r.cpu) + (0.0 if r.pilot.get("reused") else r.pilot.get("cpu", 0.0))}
              for c, r in results.items()}
-    timing.note(name, {"booked_in": "tests/test_razor_ext.py", "conditions": conds,
-                       "cpu_total": sum(c["cpu"] + c["pilot_cpu"] for c in conds.values()),
-                       **({"what": what} if what else {})})
+    part = "__".join(results)
+    timing.note(f"{name}__{part}", {"booked_in": "tests/test_razor_ext.py", "booked_on": booked_on,
+                                    "conditions": conds,
+                                    "cpu_total": sum(c["cpu_spent"] for c in conds.values()),
+                                    **({"what": what} if what else {})})
 
 
-@pytest.fixture(scope="module")
+class _ByCondition(dict):
+    """{condition: result}, each run on first use (so a test of one condition waits for that
+    condition only) and kept for the worker's other tests."""
+    def __init__(self, run):
+        super().__init__()
+        self.run = run
+
+    def __missing__(self, cond):
+        self[cond] = self.run(cond)
+        return self[cond]
+
+
+def _mc_run(cond):
+    nl = razor_mc.extracted_netlists()
+    res = razor_mc.run(MC_SAMPLES, (cond,), nl.ff, nl.sync, tag="test_ext", probes=nl.probes)
+    _note("razor_mc", res, booked_on=timing.current_test())
+    return res[cond]
+
+
+_MC = _ByCondition(_mc_run)
+
+
+@pytest.fixture
 def mc():
-    res = razor_mc.run(MC_SAMPLES, CONDS, tag="test_ext")
-    _note("razor_mc", res)
-    return res
+    return _MC
 
 
 def test_extracted_counts():
@@ -171,20 +220,21 @@ def test_extracted_counts():
         assert nl.counts[c] == razor_mc.schematic_netlists().counts[c], c
 
 
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", _by_cond(CONDS))
 def test_mc_early_data(mc, cond):
     """Data settled before the CLK rise (0.4 x period and the setup time): no false
     error, Q right, on every sample; the DC and detector timing measured on every one."""
     r = mc[cond]
-    assert len(r.samples) == MC_SAMPLES
-    assert r.counts["early"] == MC_SAMPLES * 2 * len(r.grid.early)
+    n = MC_SAMPLES[cond]
+    assert len(r.samples) == n
+    assert r.counts["early"] == n * 2 * len(r.grid.early)
     assert r.false_errors == 0, r.failures[:10]
     assert r.counts["q_early_bad"] == 0, r.failures[:10]
-    assert r.stats["margin"]["n"] == MC_SAMPLES and r.stats["margin"]["min"] > 0
+    assert r.stats["margin"]["n"] == n and r.stats["margin"]["min"] > 0
     assert not [f for f in r.failures if "missing" in f], r.failures[:10]
 
 
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", _by_cond(CONDS))
 def test_mc_late_data(mc, cond):
     """Late data inside the guarded window: at least 2 late times per direction checked
     on every sample, every one flagged and captured."""
@@ -193,13 +243,13 @@ def test_mc_late_data(mc, cond):
     assert len(inside) >= 2, (f"{r.cond.label}: late times inside the guarded window "
                               f"{inside} (grid {r.grid.late}, window {r.stats['late_lo']:.3f} "
                               f".. {r.stats['late_hi']:.3f} ns)")
-    assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] == MC_SAMPLES * len(inside)
+    assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] == MC_SAMPLES[cond] * len(inside)
     assert r.missed_errors == 0, r.failures[:10]
     assert r.counts["q_late_bad"] == 0, r.failures[:10]
     assert not r.failures, r.failures[:10]
 
 
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", _by_cond(CONDS))
 def test_mc_guarded_window_nonempty(mc, cond):
     """The guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] is not empty (issue
     10: today's cell has none at ss_mm 100 C 1.6 V)."""
@@ -210,7 +260,7 @@ def test_mc_guarded_window_nonempty(mc, cond):
 
 
 @pytest.mark.shortfall("razor-margin-6-sigma-six-conditions")
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", _by_cond(CONDS))
 def test_mc_false_error_margin_6_sigma(mc, cond):
     """Issue 10's figure: false-error margin (DC 20 % rise - end of the TD response, worse
     direction per sample) mean >= 6 sigma."""
@@ -222,7 +272,7 @@ def test_mc_false_error_margin_6_sigma(mc, cond):
 
 
 @pytest.mark.shortfall("razor-guarded-window-3-fo4")
-@pytest.mark.parametrize("cond", CONDS)
+@pytest.mark.parametrize("cond", _by_cond(CONDS))
 def test_mc_guarded_window_3_fo4(mc, cond):
     """Issue 19: at every sign-off condition, at its FO4-scaled clock (50 % duty), the
     guarded window [DC 90 % + 4 sigma, CLK fall - latch setup] holds >= 3 FO4 of the
@@ -279,20 +329,41 @@ def test_layout_fault_gives_false_errors():
 
 # ------------------------------------------------------------------ bank
 
-@pytest.fixture(scope="module")
+_BANK_NL: list = []
+
+
+def _bank_nl():
+    """The CI bank (razor_bank.CI_BITS), extracted once per worker (the row run_bank sweeps)."""
+    if not _BANK_NL:
+        _BANK_NL.append(razor_bank.bank_netlist(nbits=razor_bank.CI_BITS))
+    return _BANK_NL[0]
+
+
+def _bank_run(cond):
+    """razor_bank.run_bank at one condition: the bank's pilot pooled with its main run."""
+    sp, top, info = _bank_nl()
+    assert not info["wiring"], info["wiring"]
+    rs = razor_bank.run_bank_corner(cond, BANK_SAMPLES, sp, top, razor_mc._pex("ERRSYNC", "bank"),
+                                    info["nbits"], razor_mc.clock_for(cond))
+    _note("razor_bank", {cond: rs[0]}, f"bank, {info['dcgen']} + {info['nbits']} RZ2DFFS",    # one session
+          booked_on=timing.current_test(), pilot_samples=razor_bank.PILOT_SAMPLES)
+    return rs
+
+
+_BANK = _ByCondition(_bank_run)
+
+
+@pytest.fixture
 def bank():
-    res = razor_bank.run_bank(BANK_SAMPLES)
-    _note("razor_bank", {c: rs[0] for c, rs in res["mc"].items()},    # one session per condition
-          f"bank, {res['info']['dcgen']} + {res['info']['nbits']} RZ2DFFS")
-    return res
+    return {"info": _bank_nl()[2], "mc": _BANK}
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture
 def bank_nl():
-    """The CI bank (razor_bank.CI_BITS), extracted (the same row run_bank sweeps)."""
-    return razor_bank.bank_netlist(nbits=razor_bank.CI_BITS)
+    return _bank_nl()
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_bank_extracted_as_row(bank_nl):
     sp, top, info = bank_nl
     assert info["devices"] == info["expected_devices"]
@@ -301,6 +372,7 @@ def test_bank_extracted_as_row(bank_nl):
     assert [n for n in info["seq"] if n != "TAP"] == [info["dcgen"]] + ["RZ2DFFS"] * info["nbits"]
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_bank_one_dc_and_one_clk_net(bank_nl):
     """DC (the generator's output to every RZ2DFFS) and CLK are wired in the layout: the
     extraction has one net of each, carrying every device terminal the hand schematics put
@@ -313,6 +385,7 @@ def test_bank_one_dc_and_one_clk_net(bank_nl):
     assert [p for p in razor_mc.subckt_ports(sp, top) if p.upper().startswith(("CLK", "DC"))] == ["CLK"]
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_bank_dc_net_carries_route_capacitance(bank_nl):
     """The extracted DC and CLK nets carry their routes: more wire capacitance than the cells'
     own nets extracted alone (a DC joined only in the bench would carry just those)."""
@@ -324,6 +397,7 @@ def test_bank_dc_net_carries_route_capacitance(bank_nl):
     assert info["clk_cap_ff"] > own["CLK"] + 1.0, (info["clk_cap_ff"], own)
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_bank_row_drc_clean(bank_nl):
     """The wired row is clean in Magic drc(full) and the kit KLayout deck."""
     sp, top, info = bank_nl
@@ -331,6 +405,7 @@ def test_bank_row_drc_clean(bank_nl):
     assert d == {"magic": {}, "klayout": {}}, d
 
 
+@pytest.mark.xdist_group("razor_energy")
 @pytest.mark.parametrize("net", razor_bank.WIRED)
 def test_bank_route_cut_is_caught(bank_nl, net):
     """Damaged: the row with one wired net's met2 trunk cut between bits 1 and 2: the
@@ -348,7 +423,7 @@ def test_bank_route_cut_is_caught(bank_nl, net):
 
 
 @pytest.mark.shortfall("bank-4bit")
-@pytest.mark.parametrize("cond", razor_bank.BANK_CONDITIONS)
+@pytest.mark.parametrize("cond", _by_cond(razor_bank.BANK_CONDITIONS))
 def test_bank_sweep(bank, cond):
     """The 4-bit bank at every sign-off condition, at the condition's FO4-scaled clock:
     every bit flags late data inside its guarded window and never flags early data."""
@@ -359,7 +434,11 @@ def test_bank_sweep(bank, cond):
         assert len(r.samples) == BANK_SAMPLES
         assert r.false_errors == 0 and r.counts["q_early_bad"] == 0, r.failures[:10]
         assert len(r.stats["late_inside"]) >= 2, (r.cond.label, r.stats["late_lo"], r.stats["late_hi"])
-        assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] >= BANK_SAMPLES * 2
+        # the pilot's samples (seeds 1..PILOT_SAMPLES) check the late pair at mid-window, the
+        # main run's at least two late times inside the window
+        pilot = razor_bank.PILOT_SAMPLES
+        assert sum(s.grid == r.grid for s in r.samples) == BANK_SAMPLES - pilot
+        assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] >= pilot + (BANK_SAMPLES - pilot) * 2
         assert r.missed_errors == 0 and r.counts["q_late_bad"] == 0, r.failures[:10]
         assert not r.failures, r.failures[:10]
 
@@ -371,12 +450,26 @@ DESIGNED = razor_bank.DCGEN_FANOUT["DCGEN"]      # DCGEN with its designed fan-o
 
 @pytest.fixture(scope="module")
 def energy(bank_nl):
+    return _energy(bank_nl)
+
+
+_ENERGY: list = []
+
+
+def _energy(bank_nl):
+    if not _ENERGY:
+        _ENERGY.append(_energies(bank_nl))
+    return _ENERGY[0]
+
+
+def _energies(bank_nl):
     """The energy benches with the CI bank and the bank of DCGEN's designed fan-out."""
     sp, top, info = bank_nl
     return razor_bank.energies({info["nbits"]: (sp, top, info),
                                 DESIGNED: razor_bank.bank_netlist(nbits=DESIGNED)})
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_energy_pins_are_driven(energy):
     """Every clock item of the energy bench draws its clock driver's supply (inv_2), and the
     ideal sources at the drivers' inputs put in next to nothing over a cycle."""
@@ -387,6 +480,7 @@ def test_energy_pins_are_driven(energy):
     assert all(act[n]["d_drv"] > 0.1 for n in ("rz", "dff", "kit", "kitx")), act
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_energy_second_bench_agrees(energy):
     """Every inv_2-driven clock figure against the second bench (ideal sources on the pins +
     VDD x the charge into the clock pins per rise + the unloaded inv_2's own energy), within
@@ -397,6 +491,7 @@ def test_energy_second_bench_agrees(energy):
     assert not bad, bad
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_energy_second_bench_catches_damage(energy):
     """Damaged figures: the driven total without its drivers' supplies (the ideal-source
     bench's omission), with the clock driver counted twice, and a figure just past the
@@ -422,6 +517,7 @@ def test_energy_tolerances_have_edges(tol):
         assert razor_bank.agree(ref * (1 - tol * 0.98), ref, tol)
 
 
+@pytest.mark.xdist_group("razor_energy")
 def test_energy_split_sums_to_schematic(energy):
     """The per-block split of RZ2DFF's hand schematic: nothing left on VPWR/VPB, the blocks
     and the drivers sum to the unsplit schematic in the same bench within SPLIT_TOL (a block
@@ -439,6 +535,7 @@ def test_energy_split_sums_to_schematic(energy):
                                 razor_bank.SPLIT_TOL)
 
 
+@pytest.mark.xdist_group("razor_energy")
 @pytest.mark.shortfall("rz2dff-energy-pins")
 def test_rz2dff_energy_pins(energy):
     """Issue 19: RZ2DFF energy per cycle at 10 % data activity <= 1.3x our DFF's, both
@@ -448,6 +545,7 @@ def test_rz2dff_energy_pins(energy):
     assert ratio <= 1.3, f"RZ2DFF {a['rz']['total']:.1f} fJ against DFF {a['dff']['total']:.1f} fJ: {ratio:.2f}x"
 
 
+@pytest.mark.xdist_group("razor_energy")
 @pytest.mark.shortfall("bank-energy-per-bit-pins")
 def test_bank_energy_per_bit_pins(energy):
     """Issue 19: the bank's clock energy per bit (DCGEN + its designed fan-out of RZ2DFFS,
@@ -557,7 +655,14 @@ def _mpw_check(corner: str, cell: str, stats: dict, fo4: float, high: float):
     assert not _mpw_agrees(_mpw_lib(corner, cell, swapped), ref)
 
 
-@pytest.mark.parametrize("corner", _lib_corners())
+def _by_corner_cond(corners):
+    """A Liberty corner's comparison on the worker of its Monte Carlo condition."""
+    from kitedge.charz import window
+    return [pytest.param(k, marks=pytest.mark.xdist_group(f"razor_{window.condition(k).name}"), id=k)
+            for k in corners]
+
+
+@pytest.mark.parametrize("corner", _by_corner_cond(_lib_corners()))
 def test_lib_min_pulse_rz2dff_against_mc(mc, corner):
     from kitedge.charz import window
     cond = window.condition(corner)
@@ -565,7 +670,7 @@ def test_lib_min_pulse_rz2dff_against_mc(mc, corner):
     _mpw_check(corner, "RZ2DFF", r.stats, razor_mc.fo4_of(cond), r.clk.high)
 
 
-@pytest.mark.parametrize("corner", _lib_corners())
+@pytest.mark.parametrize("corner", _by_corner_cond(_lib_corners()))
 def test_lib_min_pulse_rz2dffs_against_bank(bank, corner):
     from kitedge.charz import window
     cond = window.condition(corner)

@@ -1,7 +1,8 @@
-"""Issue 18: the suite got cheaper without losing a check. Every test id collected at
-a973fbe (tests/cases/test_ids/a973fbe.txt, the suite before the benches were reworked)
-is still collected, or tests/cases/test_ids/replaced.yaml names the collected test(s)
-that replace it and why. The collection is pytest's own (--collect-only, one process, a
+"""Issues 18 and 34: the suite got cheaper without losing a check. Every test id collected
+at a973fbe (tests/cases/test_ids/a973fbe.txt, the suite before issue 18 reworked the
+benches) and at 2e92f2b (2e92f2b.txt, the suite before issue 34 cut its cost) is still
+collected, or tests/cases/test_ids/replaced.yaml names the collected test(s) that replace
+it and why. The collection is pytest's own (--collect-only, one process, a
 second or so)."""
 from __future__ import annotations
 
@@ -16,8 +17,11 @@ from kitedge.tools import REPO
 IDS = REPO / "tests" / "cases" / "test_ids"
 
 
-def baseline() -> list[str]:
-    return [ln.strip() for ln in (IDS / "a973fbe.txt").read_text().splitlines()
+BASELINES = {"a973fbe": 1177, "2e92f2b": 1250}     # commit -> test ids collected there
+
+
+def baseline(commit: str = "a973fbe") -> list[str]:
+    return [ln.strip() for ln in (IDS / f"{commit}.txt").read_text().splitlines()
             if ln.strip() and not ln.startswith("#")]
 
 
@@ -50,13 +54,26 @@ def missing(base: list[str], now: set[str], repl: dict) -> list[str]:
 
 def test_baseline_is_the_suite_of_a973fbe():
     base = baseline()
-    assert len(base) == len(set(base)) == 1177
+    assert len(base) == len(set(base)) == BASELINES["a973fbe"]
+
+
+def test_baseline_is_the_suite_of_2e92f2b():
+    base = baseline("2e92f2b")
+    assert len(base) == len(set(base)) == BASELINES["2e92f2b"]
+
+
+def _gone(collected, commit):
+    gone = missing(baseline(commit), collected, replaced())
+    assert not gone, f"{len(gone)} test(s) of the {commit} suite gone without a replacement: {gone[:10]}"
+    assert not set(replaced()) & collected, "replaced.yaml names a test that is still collected"
 
 
 def test_no_test_removed_without_replacement(collected):
-    gone = missing(baseline(), collected, replaced())
-    assert not gone, f"{len(gone)} test(s) of the a973fbe suite gone without a replacement: {gone[:10]}"
-    assert not set(replaced()) & collected, "replaced.yaml names a test that is still collected"
+    _gone(collected, "a973fbe")
+
+
+def test_no_test_of_2e92f2b_removed_without_replacement(collected):
+    _gone(collected, "2e92f2b")
 
 
 def test_damaged_removed_test_is_caught(collected):

@@ -34,6 +34,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .. import share
 from ..rules import RULES
 from ..template import H, SITE, T, box, frame, pin_x, pin_y
 from .or4 import jumper, jumper_pin, m1_lo, npc_close
@@ -376,7 +377,22 @@ def _compatible1(a: Wiring, b: Wiring) -> bool:
     return True
 
 
+_PLANS: dict[str, list] = {}
+
+
 def plan(needs: dict, fr: Frame, rows: list[int], limit: int = 20000) -> list[Wiring]:
+    """search() of these inputs, made once per run (kitedge.share.once, keyed by the inputs
+    and every generator source): the search is deterministic and takes tens of CPU-seconds
+    for the largest cells (DCGEN), which every build, extraction and damaged copy of them
+    would otherwise repeat."""
+    key = share.digest("cmos.plan", share.generator_digest(), repr(needs), repr(fr), repr(rows),
+                       str(limit))
+    if key not in _PLANS:
+        _PLANS[key], _ = share.once(key, lambda: search(needs, fr, rows, limit), pickled=True)
+    return _PLANS[key]
+
+
+def search(needs: dict, fr: Frame, rows: list[int], limit: int = 20000) -> list[Wiring]:
     """The cheapest compatible wiring of every net: depth-first, the net with fewest
     options left next, each choice filtering the other nets' options (a net left
     without any ends the branch), bounded by the best cost found; or PlanError."""

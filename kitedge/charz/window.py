@@ -45,7 +45,9 @@ from ..tools import BUILD, ToolError
 from .spec import conditions
 
 WINDOW_FO4 = 3.0      # the guarded window the CLK high time must leave, FO4 of the corner
-SAMPLES = 32          # mismatch samples of the pilot (seeds 1..SAMPLES); see the docstring
+SAMPLES = R.PILOT_SAMPLES   # 32 mismatch samples (seeds 1..SAMPLES; see the docstring): the
+                            # Monte Carlo's own pilot, so at a corner's condition RZ2DFF's run
+                            # is the CI Monte Carlo's pilot deck, simulated once (share.once)
 CELLS = ("RZ2DFF", "RZ2DFFS")
 
 

@@ -391,7 +391,7 @@ def net_cap_ff(sp: Path, top: str, net: str) -> float:
 # ------------------------------------------------------------------ MC sweep
 
 def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
-              grid: R.Grid, clk: R.Clock = R.CLOCK) -> tuple[str, list[str]]:
+              grid: R.Grid, clk: R.Clock = R.CLOCK, first_seed: int = 1) -> tuple[str, list[str]]:
     """The razor_mc deck for a bank: every bit's D on one source, its ERR into its own
     ERRSYNC, the bench's CLK into the bank's one CLK pin; DC is the bank's own net (wired
     in the layout), probed inside it."""
@@ -422,7 +422,7 @@ def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
         meas += m
         names += n
     tstop = R.rise_at(R.n_cycles(grid), clk)
-    d += [".control", "let run = 1", f"while run < {1 + samples}", "  setseed $&run", "  reset",
+    d += [".control", f"let run = {first_seed}", f"while run < {first_seed + samples}", "  setseed $&run", "  reset",
           f"  tran {clk.tstep_ps:.4g}p {tstop:.4f}n", *("  " + x for x in meas)]
     for j in range(0, len(names), 60):
         d.append('  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names[j:j + 60]) + '"')
@@ -431,34 +431,50 @@ def bank_deck(sp: Path, top: str, sync: Path, corner, samples: int, nbits: int,
 
 
 def _bank_session(work: Path, cond: R.Condition, samples: int, sp: Path, top: str, sync: Path,
-                  nbits: int, grid: R.Grid, clk: R.Clock
+                  nbits: int, grid: R.Grid, clk: R.Clock, first_seed: int = 1
                   ) -> tuple[list[list[R.Sample]], float, float]:
-    """Per bit, the samples of one bank session; (per-bit samples, wall s, CPU s)."""
-    text, names = bank_deck(sp, top, sync, cond, samples, nbits, grid, clk)
+    """Per bit, the samples of one bank session (seeds first_seed..), each carrying the
+    session's grid; (per-bit samples, wall s, CPU s)."""
+    text, names = bank_deck(sp, top, sync, cond, samples, nbits, grid, clk, first_seed)
     smp, secs, cpu = R._session(work.resolve(), text, names, samples, f"bank {cond.name}")
     base = [n[:-2] for n in names if n.endswith("_0")]
-    return ([[R.Sample(s.seed, {b: s.v.get(f"{b}_{i}") for b in base}) for s in smp]
+    return ([[R.Sample(s.seed, {b: s.v.get(f"{b}_{i}") for b in base}, grid) for s in smp]
              for i in range(nbits)], secs, cpu)
+
+
+# The bank's pilot (issue 34): PILOT_SAMPLES mismatch samples of the short pilot grid (one
+# early pair, one late pair in the middle of the CLK high time), every bit pooled to place the
+# late grid (8 x 4 bits = 32 latch draws, as razor_mc's pilot has, and 8 DC draws). Its
+# samples are not thrown away: every verdict reads them beside the main run's (early data,
+# Q, the late pair at mid-window, the DC and latch statistics of the window), so a sweep of
+# `samples` costs PILOT_SAMPLES short transients and samples - PILOT_SAMPLES full ones.
+PILOT_SAMPLES = 8
 
 
 def run_bank_corner(corner, samples: int, sp: Path, top: str, sync: Path,
                     nbits: int, clk: R.Clock | None = None) -> list[R.CornerResult]:
-    """Pilot (all bits pooled: DC is shared, the latch spread includes every bit) then the
-    main sweep, at the condition's FO4-scaled clock (razor_mc.clock_for) unless one is
-    given; one CornerResult per bit."""
+    """The pilot (seeds 1..PILOT_SAMPLES, all bits pooled: DC is shared, the latch spread
+    includes every bit) places the late grid of the main sweep (the next seeds, up to
+    `samples` in all), at the condition's FO4-scaled clock (razor_mc.clock_for) unless one
+    is given; one CornerResult per bit holding the pilot's samples and the main run's."""
     cond = R.condition(corner)
     clk = clk or R.clock_for(cond)
+    if samples <= PILOT_SAMPLES:
+        raise ValueError(f"bank sweep of {samples} samples: more than the pilot's {PILOT_SAMPLES} needed")
     work = WORK / top / f"mc_{cond.name}"
     pg = R.pilot_grid(clk)
-    bits, psecs, pcpu = _bank_session(work / "pilot", cond, R.PILOT_SAMPLES, sp, top, sync,
-                                      nbits, pg, clk)
-    pooled = R.analyse(R.CornerResult(cond.name, [s for b in bits for s in b], psecs,
+    pbits, psecs, pcpu = _bank_session(work / "pilot", cond, PILOT_SAMPLES, sp, top, sync,
+                                       nbits, pg, clk)
+    pooled = R.analyse(R.CornerResult(cond.name, [s for b in pbits for s in b], psecs,
                                       cond=cond, grid=pg, clk=clk))
     grid = R.plan_grid(pooled.stats, clk)
-    pil = {"stats": pooled.stats, "seconds": psecs, "cpu": pcpu, "grid": grid}
-    bits, secs, cpu = _bank_session(work, cond, samples, sp, top, sync, nbits, grid, clk)
-    return [R.analyse(R.CornerResult(cond.name, b, secs, cond=cond, grid=grid, clk=clk,
-                                     pilot=pil, cpu=cpu)) for b in bits]
+    pil = {"stats": pooled.stats, "seconds": psecs, "cpu": pcpu, "grid": grid,
+           "samples": PILOT_SAMPLES, "reused": R.REUSED.get(str((work / "pilot").resolve()), False)}
+    bits, secs, cpu = _bank_session(work, cond, samples - PILOT_SAMPLES, sp, top, sync, nbits,
+                                    grid, clk, PILOT_SAMPLES + 1)
+    reused = R.REUSED.get(str(work.resolve()), False)
+    return [R.analyse(R.CornerResult(cond.name, pb + b, secs, cond=cond, grid=grid, clk=clk,
+                                     pilot=pil, cpu=cpu, reused=reused)) for pb, b in zip(pbits, bits)]
 
 
 def run_bank(samples: int = 20, corners=BANK_CONDITIONS, dcgen: str = "DCGEN",

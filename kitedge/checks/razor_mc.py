@@ -172,7 +172,20 @@ EARLY_FRAC = 0.4      # early data 0.4 x period before the rise (1.0 ns at 2.5 n
 BORROW_NS = (0.03,)
 TSTEP_PS = 20         # transient step (= max internal step): 20 ps
 K_SIGMA = 4.0         # guards = mean + K_SIGMA * sigma of the measured quantity
-PILOT_SAMPLES = 16    # mismatch samples of the pilot run that places the late grid
+PILOT_SAMPLES = 32    # mismatch samples of the pilot run that places the late grid: the
+                      # Liberty's min_pulse_width run (kitedge.charz.window) is this same deck
+                      # (seeds 1..32), so one simulation serves both (kitedge.share.once)
+# Monte Carlo samples per sign-off condition in CI (issue 34, item 3). The two conditions the
+# use case names keep 200; the other four run OTHER_SAMPLES. What a gate can show at a count
+# n (README, reports/razor_mc.md): 0 failures in n samples bounds the per-sample failure rate
+# below 3 / n at 95 % confidence (200: 1.5 %, 50: 6 %); a margin in sigma is the mean over a
+# sigma estimated from n samples, whose standard error is about 1 / sqrt(2 (n - 1)) of itself
+# (200: 5 %, 50: 10 %: a 9-sigma margin is known to +-0.9 sigma at 50 samples); the 4-sigma
+# guards of the window move by 4 x that fraction of a sigma. `make mc-long` runs 1000 at all.
+USE_CASE_SAMPLES = 200
+OTHER_SAMPLES = 50
+CI_SAMPLES = {name: (USE_CASE_SAMPLES if name in ("tt_mm_025C_1v80", "ss_mm_100C_1v60") else OTHER_SAMPLES)
+              for name in CONDITIONS}
 INFLATE = 1.5         # inner late points: guards with the pilot's sigma x INFLATE
 LOAD_Q_FF = 5.0
 LOAD_ERR_FF = 2.0     # wiring / OR-tree input on ERR besides ERRSYNC
@@ -278,9 +291,10 @@ def guarded_window(stats: dict, clk: Clock, inflate: float = 1.0) -> tuple[float
     return lo, hi
 
 
-def plan_grid(pilot_stats: dict, clk: Clock = CLOCK) -> Grid:
+def plan_grid(pilot_stats: dict, clk: Clock = CLOCK, borrow: bool = False) -> Grid:
     """The main run's events from the pilot's measured spread: early data at 0.4 x period
-    and the setup time, borrowing as fixed, late data at the two edges of the pilot's
+    and the setup time, borrowing as fixed (borrow=True: the report's runs; no verdict reads
+    those events, so the CI decks leave them out), late data at the two edges of the pilot's
     guarded window and at 1/3 and 2/3 of the window narrowed by the inflated guards (or of
     the window itself when that is too narrow; of the gap between the two edges when the
     window is empty: those points are then outside it and reported as edge events)."""
@@ -289,7 +303,7 @@ def plan_grid(pilot_stats: dict, clk: Clock = CLOCK) -> Grid:
         # the pilot could not measure DC or the latch: spread the late events over the
         # CLK high time; the main run reports the same missing measurements as failures
         late = tuple(round(clk.high * f, 4) for f in (0.2, 0.4, 0.6, 0.8))
-        return Grid(_early(clk), _borrow(clk), late,
+        return Grid(_early(clk), _borrow(clk) if borrow else (), late,
                     "pilot measurements missing: late grid spread over the CLK high time")
     li, hi_i = guarded_window(pilot_stats, clk, INFLATE)
     if hi_i <= li:
@@ -298,7 +312,7 @@ def plan_grid(pilot_stats: dict, clk: Clock = CLOCK) -> Grid:
     clamp = lambda t: round(min(max(t, 0.0), clk.high), 3)
     late = tuple(clamp(t) for t in (lo, *inner, hi))
     note = (f"pilot window {lo:.3f} .. {hi:.3f} ns" + ("" if hi > lo else " (EMPTY)"))
-    return Grid(_early(clk), _borrow(clk), late, note)
+    return Grid(_early(clk), _borrow(clk) if borrow else (), late, note)
 
 
 def _early(clk: Clock) -> tuple:
@@ -417,7 +431,19 @@ def probes_for(prefix: str = "", suffix: str = "", keep_dc: bool = False) -> dic
     return {k: v if (keep_dc and k == "dc") else f"{prefix}{v}{suffix}" for k, v in PROBES.items()}
 
 
+_EXTRACTED: dict[tuple, Netlists] = {}
+
+
 def extracted_netlists(tag: str = "mc", composite: bool | None = None) -> Netlists:
+    """_extracted_netlists, once per process and tag (the layouts do not change during a
+    run; every later caller reads the same files)."""
+    k = (tag, composite)
+    if k not in _EXTRACTED or not _EXTRACTED[k].ff.exists():
+        _EXTRACTED[k] = _extracted_netlists(tag, composite)
+    return _EXTRACTED[k]
+
+
+def _extracted_netlists(tag: str = "mc", composite: bool | None = None) -> Netlists:
     """Magic-extracted netlists with parasitic capacitances (kitedge.checks.signoff.extract,
     parasitics=True) of RZ2DFF and ERRSYNC, freshly generated from the cell sources. RZ2DFF
     = its own layout (flat DCGEN + RZ2DFFS) when the library has it; otherwise (or with
@@ -613,9 +639,11 @@ def bench_head(title: str, corner: "Condition | str", includes, temp: float | No
 
 
 CPU_SECONDS: dict[str, float] = {}   # work folder -> CPU seconds of its last ngspice run
+REUSED: dict[str, bool] = {}         # work folder -> its last run's output was another caller's
+                                     # (kitedge.spice.batch_once): its CPU was spent there
 
 
-def run_ngspice(work: Path, name: str, text: str) -> tuple[int, str, float]:
+def run_ngspice(work: Path, name: str, text: str, once: bool = False) -> tuple[int, str, float]:
     """Write deck `name` into work and run `ngspice -b` there through kitedge.spice (one
     thread per run, its init file beside the deck, the thread count read while it runs).
     Standard output goes to work/ngspice.log, standard error to work/ngspice.err: in one
@@ -627,8 +655,9 @@ def run_ngspice(work: Path, name: str, text: str) -> tuple[int, str, float]:
     about the other users than about the bench). The run is bounded by its deck's work
     (samples, points), never by a clock; an ngspice killed by a signal raises
     spice.SpiceDied naming the deck, the folder and the signal."""
-    r = spice.batch(work, name, text)
+    r = (spice.batch_once if once else spice.batch)(work, name, text)
     CPU_SECONDS[str(work)] = r.cpu_s
+    REUSED[str(work)] = r.reused
     return r.returncode, r.stdout + "\n" + r.stderr, r.wall_s
 
 
@@ -673,6 +702,8 @@ def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", sample
 class Sample:
     seed: int
     v: dict[str, float | None]
+    grid: "Grid | None" = None      # the events of its deck when they are not the result's
+                                    # (a pilot's samples pooled with a main run's)
 
 
 @dataclass
@@ -688,6 +719,7 @@ class CornerResult:
     clk: Clock = CLOCK
     pilot: dict = field(default_factory=dict)   # the pilot's stats, seconds, cpu, grid
     cpu: float = 0.0                             # CPU seconds of the main session
+    reused: bool = False                         # ... spent by another caller (share.once)
 
     @property
     def false_errors(self) -> int:
@@ -738,7 +770,7 @@ def _parse(text: str, names: list[str]) -> list[Sample]:
 def _session(work: Path, text: str, names: list[str], samples: int,
              what: str) -> tuple[list[Sample], float, float]:
     """Run one MC deck; (samples, wall seconds, CPU seconds)."""
-    rc, out, secs = run_ngspice(work, "mc.sp", text)
+    rc, out, secs = run_ngspice(work, "mc.sp", text, once=True)
     res = _parse(out, names)
     if rc != 0 or len(res) != samples:
         raise ToolError(f"ngspice {what}: {len(res)}/{samples} samples "
@@ -748,7 +780,8 @@ def _session(work: Path, text: str, names: list[str], samples: int,
 
 def pilot(corner: "Condition | str", ff_netlist: Path, sync_netlist: Path, work: Path,
           ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None, extra: list[str] = (),
-          clk: Clock = CLOCK, samples: int = PILOT_SAMPLES, tstep_ps: float | None = None) -> dict:
+          clk: Clock = CLOCK, samples: int = PILOT_SAMPLES, tstep_ps: float | None = None,
+          borrow: bool = False) -> dict:
     """Short run (pilot_grid) of `samples` mismatch samples: the measured spread that
     places the main run's late grid. Returns {'stats', 'seconds', 'grid'}."""
     cond = condition(corner)
@@ -757,7 +790,8 @@ def pilot(corner: "Condition | str", ff_netlist: Path, sync_netlist: Path, work:
                        probes=probes, extra=extra, grid=g, clk=clk, tstep_ps=tstep_ps)
     res, secs, cpu = _session(Path(work).resolve(), text, names, samples, f"pilot {cond.name}")
     r = analyse(CornerResult(cond.name, res, secs, cond=cond, grid=g, clk=clk))
-    return {"stats": r.stats, "seconds": secs, "cpu": cpu, "grid": plan_grid(r.stats, clk)}
+    return {"stats": r.stats, "seconds": secs, "cpu": cpu, "grid": plan_grid(r.stats, clk, borrow),
+            "reused": REUSED.get(str(Path(work).resolve()), False)}
 
 
 def run_corner(corner: "Condition | str", samples: int, ff_netlist: Path = FF_NETLIST,
@@ -765,21 +799,22 @@ def run_corner(corner: "Condition | str", samples: int, ff_netlist: Path = FF_NE
                first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
                probes: dict | None = None, extra: list[str] = (),
                tstep_ps: float | None = None, grid: Grid | None = None,
-               clk: Clock = CLOCK, pilot_samples: int = PILOT_SAMPLES) -> CornerResult:
+               clk: Clock = CLOCK, pilot_samples: int = PILOT_SAMPLES,
+               borrow: bool = False) -> CornerResult:
     """One condition: the pilot (unless a grid is given), then the main run."""
     cond = condition(corner)
     work = Path(work or BUILD / "razor_mc" / f"{Path(ff_netlist).stem}_{cond.name}").resolve()
     pil = {}
     if grid is None:
         pil = pilot(cond, ff_netlist, sync_netlist, work / "pilot", ff_subckt, probes, extra, clk,
-                    pilot_samples, tstep_ps)
+                    pilot_samples, tstep_ps, borrow)
         grid = pil["grid"]
     text, names = deck(Path(ff_netlist), Path(sync_netlist), cond, samples, first_seed,
                        ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps,
                        grid=grid, clk=clk)
     res, secs, cpu = _session(work, text, names, samples, f"MC {cond.name}")
     return analyse(CornerResult(cond.name, res, secs, cond=cond, grid=grid, clk=clk, pilot=pil,
-                                cpu=cpu))
+                                cpu=cpu, reused=REUSED.get(str(work), False)))
 
 
 def _st(xs: list[float]) -> dict:
@@ -825,13 +860,14 @@ def analyse(r: CornerResult) -> CornerResult:
     dnb = r.stats["dnb"]
     setup = dnb["mean"] + K_SIGMA * dnb["sigma"] if dnb["n"] else math.inf
     r.stats["late_lo"], r.stats["late_hi"], r.stats["latch_setup"] = late_lo, late_hi, setup
-    r.stats["late_inside"] = sorted({t for t in grid.late if late_lo <= t <= late_hi})
+    grids = [grid] + [s.grid for s in r.samples if s.grid is not None and s.grid != grid]
+    r.stats["late_inside"] = sorted({t for g in grids for t in g.late if late_lo <= t <= late_hi})
     c = {"early": 0, "false": 0, "q_early_bad": 0, "late_checked": 0, "missed": 0,
          "q_late_bad": 0, "late_edge": 0, "late_edge_flagged": 0, "borrow": 0,
          "borrow_flagged": 0, "q_borrow_bad": 0, "raw_err_mismatch": 0,
          "late_checked_rise": 0, "late_checked_fall": 0}
     for s in r.samples:
-        for e in events(grid):
+        for e in events(s.grid or grid):
             eo, er, q = (_lvl(s.v[f"eo{e.cycle}"], vdd), _lvl(s.v[f"er{e.cycle}"], vdd),
                          _lvl(s.v[f"q{e.cycle}"], vdd))
             qexp = 1 if e.rising else 0
@@ -868,14 +904,15 @@ def analyse(r: CornerResult) -> CornerResult:
     return r
 
 
-def run(samples: int = 200, corners=CI_CONDITIONS, ff_netlist: Path | None = None,
+def run(samples: "int | dict[str, int]" = 200, corners=CI_CONDITIONS, ff_netlist: Path | None = None,
         sync_netlist: Path | None = None, tag: str | None = None,
         ff_subckt: str = "kitedge_RZ2DFF", probes: dict | None = None,
         extra: list[str] = (), clk: Clock | None = None, grid: Grid | None = None,
-        jobs: int | None = None) -> dict[str, CornerResult]:
+        jobs: int | None = None, borrow: bool = False) -> dict[str, CornerResult]:
     """One ngspice session per condition (after its pilot), conditions in parallel
     (`jobs` at a time, default all), each at its FO4-scaled clock (clock_for) unless a
-    clock is given. Without netlists: the Magic-extracted ones (extracted_netlists())."""
+    clock is given. Without netlists: the Magic-extracted ones (extracted_netlists()).
+    `samples`: one count for every condition, or {condition name: count} (CI_SAMPLES)."""
     if ff_netlist is None:
         nl = extracted_netlists()
         ff_netlist, probes = nl.ff, nl.probes
@@ -884,9 +921,10 @@ def run(samples: int = 200, corners=CI_CONDITIONS, ff_netlist: Path | None = Non
     tag = tag or Path(ff_netlist).stem
     conds = [condition(c) for c in corners]
     with ThreadPoolExecutor(jobs or len(conds)) as ex:
-        futs = {c.name: ex.submit(run_corner, c, samples, ff_netlist, sync_netlist,
+        futs = {c.name: ex.submit(run_corner, c, samples[c.name] if isinstance(samples, dict) else samples,
+                                  ff_netlist, sync_netlist,
                                   BUILD / "razor_mc" / f"{tag}_{c.name}", 1, ff_subckt, probes,
-                                  extra, None, grid, clk or clock_for(c))
+                                  extra, None, grid, clk or clock_for(c), PILOT_SAMPLES, borrow)
                 for c in conds}
         return {c: f.result() for c, f in futs.items()}
 
@@ -1136,10 +1174,54 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
                      f"samples: false errors {r.counts['false']}/{r.counts['early']} early events, "
                      f"missed {r.counts['missed']}/{r.counts['late_checked']} late events "
                      f"(guarded window of this run).")
+    L += ["", *ci_counts_section(results)]
     fails = [f for r in rs for f in r.failures]
     if fails:
         L += ["", "## Failures (first 30)", ""] + [f"- {f}" for f in fails[:30]]
     return "\n".join(L) + "\n"
+
+
+def failure_rate_bound(n: int) -> float:
+    """The per-sample failure rate that 0 failures in n samples excludes at 95 % confidence:
+    1 - 0.05^(1/n) (about 3 / n, the rule of three)."""
+    return 1 - 0.05 ** (1 / n)
+
+
+def sigma_rel_se(n: int) -> float:
+    """Relative standard error of a sigma estimated from n samples (about 1/sqrt(2 (n - 1)))."""
+    return 1 / math.sqrt(2 * (n - 1))
+
+
+def ci_counts_section(results: dict[str, CornerResult] | None = None) -> list[str]:
+    """What the CI sample counts (CI_SAMPLES, issue 34) can show at each condition: the failure
+    rate 0 failures excludes, the margin's uncertainty in sigma at this report's margin, and
+    whether the 6-sigma gate is decided at that count (the margin more than two standard
+    errors from 6)."""
+    L = ["## What the CI counts can show", "",
+         "`make test` runs the Monte Carlo at the counts below (`razor_mc.CI_SAMPLES`: 200 at the two "
+         "conditions the use case names, 50 at the other four; fixed in the code). Zero failures in n "
+         "samples excludes a per-sample failure rate above 1 - 0.05^(1/n) at 95 % confidence (about "
+         "3 / n). A sigma estimated from n samples has a relative standard error of about 1 / sqrt(2 "
+         "(n - 1)), so a margin of m sigma is known to about +- m / sqrt(2 (n - 1)); the guarded "
+         "window's 4-sigma guards move by 4 x that fraction of a sigma. The margin column is this "
+         "report's (its own sample count); the gate (>= 6 sigma) is decided at the CI count where "
+         "the margin lies more than two of those standard errors from 6.", "",
+         "| condition | CI samples | failure rate 0 failures excludes (95 %) | sigma known to (1 s.e.) "
+         "| this report's margin, sigma | +- 2 s.e. at the CI count | 6-sigma gate decided at the CI count |",
+         "|---|---|---|---|---|---|---|"]
+    for name, n in CI_SAMPLES.items():
+        r = (results or {}).get(name)
+        m = r.margin_sigmas if r is not None else math.nan
+        se = sigma_rel_se(n)
+        if math.isfinite(m):
+            band = 2 * m * se
+            dec = "yes" if abs(m - 6) > band else "NO: within two standard errors of 6"
+            ms, bs = f"{m:.1f}", f"{m - band:.1f} .. {m + band:.1f}"
+        else:
+            ms, bs, dec = "not in this run", "—", "—"
+        L.append(f"| {CONDITIONS[name].label} | {n} | {failure_rate_bound(n) * 100:.1f} % | "
+                 f"{se * 100:.0f} % | {ms} | {bs} | {dec} |")
+    return L
 
 
 def verdict(r: CornerResult) -> list[str]:
@@ -1192,7 +1274,7 @@ def main(argv=None) -> int:
         nl.sync = a.sync_netlist
     res = run(a.samples, tuple(a.conditions), nl.ff, nl.sync, ff_subckt=a.subckt,
               probes=nl.probes, tag="mc_" + nl.ff.stem + ("_fixed" if a.fixed_clock else ""),
-              clk=CLOCK if a.fixed_clock else None)
+              clk=CLOCK if a.fixed_clock else None, borrow=True)
     fo4s = {c: fo4_of(r.cond) for c, r in res.items()}
     fault = None
     if a.fault_samples:

@@ -41,7 +41,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kitedge import proc
+from kitedge import proc, share
 from kitedge.checks import klayout_deck, lvs as lvs_mod, magic
 from kitedge.flow import prepare
 from kitedge.tools import BUILD, REPO, ToolError, cli, pdk, pdk_dir, pdk_root, tool
@@ -50,7 +50,10 @@ OUT = BUILD / "block"
 FLOW = REPO / "kitedge" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 HD_LIB = "libs.ref/sky130_fd_sc_hd/lib"       # in the kit variant (tools.pdk_dir())
-NUM_CORES = int(os.environ.get("NUM_CORES", "2"))
+# Cores of each ORFS run: one (the detailed router's result can depend on its thread count,
+# so the figures do not change with the machine). Runs go in parallel as far as the worker's
+# share of the cores allows (kitedge.share.slots; --jobs / BLOCK_JOBS at most).
+ORFS_CORES = 1
 SDC = FLOW / "designs" / "src" / "constraint.sdc"
 
 
@@ -102,7 +105,7 @@ def run_orfs(run: Run, flops: str, cores: int) -> dict:
            f"KITEDGE_DESIGN={run.design}", f"KITEDGE_RAZOR={run.razor}",
            f"KITEDGE_BUILD={BUILD.resolve()}"]   # the platform's run-time files and GDS
     t0 = time.time()
-    with open(p["work"] / "flow.log", "w") as log:
+    with share.slot(), open(p["work"] / "flow.log", "w") as log:
         rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT,
                             env={**os.environ, "PDK_ROOT": str(pdk_root()), "PDK": pdk(), "TMPDIR": "/tmp"}).returncode
     dt = time.time() - t0
@@ -531,7 +534,7 @@ def write_report(res: dict, out: Path | None = None) -> Path:
          "output register marked `(* razor *)`) and libcover.v (the cells pipe8 does not need). "
          f"Clock {CLK_PERIOD} ns, high {CLK_HIGH} ns (the Razor flops' characterization high time); "
          f"CORE_UTILIZATION 40, PLACE_DENSITY 0.60; {res.get('jobs')} runs in parallel, "
-         f"NUM_CORES={NUM_CORES} in all.", "",
+         f"each ORFS run on {ORFS_CORES} core (NUM_CORES={ORFS_CORES}).", "",
          "- **kitedge**: pipe8, output register -> kitedge_RZ2DFF per flop, ERR OR tree -> kitedge_ERRSYNC -> `stage_err` "
          "(Yosys step kitedge/flow/platform/razor.tcl, KITEDGE_RAZOR=rz2dff)",
          "- **kitedge_rz2dffs**: the same with kitedge_RZ2DFFS, one kitedge_DCGEN per group of <= 8 flops (KITEDGE_RAZOR=rz2dffs)",
@@ -628,7 +631,7 @@ def main(argv=None) -> int:
     ap.add_argument("--only", nargs="*", help="run names (default: all)")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("BLOCK_JOBS", "2")),
-                    help="runs in parallel; NUM_CORES is shared among them")
+                    help="ORFS runs in parallel, at most (never more than the share of the cores, kitedge.share)")
     a = ap.parse_args(argv)
     preflight()
     OUT.mkdir(parents=True, exist_ok=True)
@@ -638,8 +641,8 @@ def main(argv=None) -> int:
         print(f"ERROR {e}", file=sys.stderr)
         return 2
     runs = [r for r in RUNS if (not a.only or r.name in a.only) and not (a.skip_hd and r.platform == "sky130hd")]
-    jobs = max(1, min(a.jobs, len(runs)))
-    cores = max(1, NUM_CORES // jobs)
+    jobs = max(1, min(a.jobs, len(runs), share.slots()))
+    cores = ORFS_CORES
     res = {"flops": a.flops, "liberty": " / ".join(str(p) for p in libs("kitedge").values()),
            "jobs": jobs, "notes": []}
     t_all = time.time()
@@ -663,8 +666,8 @@ def main(argv=None) -> int:
     res["notes"].append("Icarus: functional models without delays; every Razor D pin and the ERRSYNC input get their "
                         "OpenSTA tt minimum arrival (routed, less the capturing clock latency) as a transport delay "
                         "(see block.py).")
-    res["notes"].append(f"{jobs} runs in parallel, NUM_CORES={NUM_CORES} shared, {cores} per ORFS run; wall "
-                        "times: build/block/results.json and reports/times.md.")
+    res["notes"].append(f"NUM_CORES={cores} per ORFS run, runs in parallel as far as the share of the cores "
+                        "allows; wall times: build/block/results.json and reports/times.md.")
     res["notes"].append("Min pulse width: OpenSTA's report_check_types -min_pulse_width at each corner (routed "
                         "netlist, SPEF, propagated clock): the clock's high time at every RZ2DFF / RZ2DFFS CLK pin "
                         "against the Liberty's min_pulse_width_high (the shortest CLK high time that leaves the "

@@ -304,7 +304,45 @@ of the suite before this work, none removed without a named replacement):
   kitedge.views.liberty --cold` bisects everything in full);
 - one ngspice session per cell and corner for characterization (alter loops), per cell and
   corner for the extracted-vs-Verilog check (one transient holding every vector), per
-  condition for the Monte Carlo (every sample one transient, `setseed` + `reset`).
+  condition for the Monte Carlo (every sample one transient, `setseed` + `reset`);
+- (issue 34) **each result computed once per run** (`kitedge/share.py`): a Monte Carlo
+  session whose deck and included netlists are the same is simulated once per `make test`
+  and read by every later caller, in any worker (`spice.batch_once`, keyed by the deck with
+  each included file's contents); the Monte Carlo's pilot (32 fixed seeds) is the deck the
+  Liberty's `min_pulse_width` of RZ2DFF runs and the one the soft-error test compares with,
+  so at a shared condition it runs once. The static CMOS generator's wiring search (15 CPU-s
+  for DCGEN, repeated by every build, extraction and damaged copy of DCGEN and RZ2DFF) is
+  made once per run the same way (`cmos.plan`, keyed by its inputs and every generator
+  source). The store is emptied when a pytest session starts;
+- (issue 34) a sample's transient carries only the events its verdicts read: the borrowing
+  events, which no check asserts, are simulated only for the report (`make mc`); the bank's
+  pilot (8 seeds, every bit pooled) is part of its sweep: its samples join every verdict;
+- (issue 34) **no test starts more tool processes than its worker's share of the cores**
+  (`kitedge/share.py`: JOBS / pytest workers, at least 1): every ngspice run and every other
+  tool run holds one of the worker's slots, so a Monte Carlo's six conditions, the Liberty
+  regeneration's jobs and the block's ORFS runs queue inside their worker instead of taking
+  the other worker's core;
+- (issue 34) the expensive results are split where they were one fixture (each Monte Carlo
+  condition with its bank sweep, each Liberty corner's regeneration), and xdist hands the
+  costliest groups out first (`tests/conftest.py`, FIRST; `--no-loadscope-reorder`), so the
+  two workers finish together.
+
+**The Monte Carlo's sample counts, as a design (issue 34).** In `make test` the Monte Carlo
+runs `razor_mc.USE_CASE_SAMPLES` (200) samples at the two conditions the use case names
+(`tt_mm_025C_1v80`, `ss_mm_100C_1v60`) and `razor_mc.OTHER_SAMPLES` (50) at the other four
+sign-off conditions (`razor_mc.CI_SAMPLES`); the 4-bit bank runs 20 samples per bit at each
+condition, its 8-seed pilot included. Counts are fixed in the code, never chosen by time.
+What a gate can and cannot show at a count n (the figures for each count are tabled in
+[`reports/razor_mc.md`](reports/razor_mc.md), section "What the CI counts can show"):
+- **zero failures in n samples** bounds the per-sample failure rate below about 3 / n at
+  95-percent confidence (the rule of three): a rate of a few in a thousand, the tail a 4-sigma guard
+  leaves, is not excluded at any CI count; that is what the guards and the margin in sigma
+  are for, and what `make mc-long` (1000 samples at every condition) looks at;
+- **a margin in sigma** (mean over sigma) is known to about 1 / sqrt(2 (n - 1)) of itself,
+  from the spread of a sigma estimated from n samples: the 6-sigma gate at the four
+  50-sample conditions is decided only where the margin is not within about two such
+  standard errors of 6 (the 200-sample report measures each of the six);
+- **the guarded window** uses mean + 4 sigma: its edges move by four times that fraction of a sigma.
 
 **What one more cell or corner costs.** One more cell adds its sign-off (its placements in
 the batched DRC runs, LVS), its damaged copies and its schematic check, and at every corner
