@@ -228,8 +228,11 @@ class _Watch:
 
 
 def _env() -> dict[str, str]:
-    # ngspice ignores it (the .spiceinit line is what counts); set for any OpenMP library
-    return {**os.environ, "OMP_NUM_THREADS": str(THREADS)}
+    # ngspice ignores OMP_NUM_THREADS (the .spiceinit line is what counts); set for any OpenMP
+    # library. OMP_WAIT_POLICY=PASSIVE: a run with two OpenMP threads (only the damaged case of
+    # tests/test_ngspice_threads.py) sleeps at its barriers instead of spinning: two such runs
+    # on two busy cores took 352 s instead of 7 s (issue 34, measured)
+    return {**os.environ, "OMP_NUM_THREADS": str(THREADS), "OMP_WAIT_POLICY": "PASSIVE"}
 
 
 def batch(work: Path, deck: str, text: str | None = None, *, check: bool = False,

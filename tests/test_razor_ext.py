@@ -448,7 +448,7 @@ def test_bank_sweep(bank, cond):
 DESIGNED = razor_bank.DCGEN_FANOUT["DCGEN"]      # DCGEN with its designed fan-out: the goal's bank
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture
 def energy(bank_nl):
     return _energy(bank_nl)
 

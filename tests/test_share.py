@@ -157,3 +157,28 @@ def test_plan_once_is_the_search(monkeypatch, tmp_path):
     (needs, fr, rows, *_), got = seen[0]
     assert cmos.plan(needs, fr, rows) == got == orig(needs, fr, rows)
     assert len(seen) == 1                      # the second plan() read the first's result
+
+
+def _tool_spans(tmp_path, k: int) -> list[tuple[float, float]]:
+    """k tool runs started at once through kitedge.proc, each writing its own start and end."""
+    from kitedge import proc
+    ts = []
+    for i in range(k):
+        f = tmp_path / f"span{i}"
+        ts.append(threading.Thread(target=proc.run, args=(
+            ["bash", "-c", f"date +%s.%N > {f}; sleep 0.3; date +%s.%N >> {f}"], tmp_path)))
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    return [tuple(float(x) for x in (tmp_path / f"span{i}").read_text().split()) for i in range(k)]
+
+
+def test_tool_runs_queue_within_the_slots(monkeypatch, tmp_path):
+    """Magic, netgen, KLayout, OpenROAD ... (kitedge.proc) hold a slot as ngspice does: three
+    runs at once with two slots never run three at a time; the damaged launcher does."""
+    monkeypatch.setenv("KITEDGE_SLOTS", "2")
+    monkeypatch.setenv("KITEDGE_BUILD", str(tmp_path / "build"))
+    assert overlaps(_tool_spans(tmp_path, 3)) == 2
+    monkeypatch.setattr(share, "slot", contextlib.nullcontext)
+    assert overlaps(_tool_spans(tmp_path, 3)) == 3
