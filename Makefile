@@ -10,7 +10,8 @@
 #   make views       regenerate lib/ (LEF, Liberty tt and ss)
 #   make tapspacing  re-measure the longest TAP gap Magic's latch-up rules allow
 #   make mc          Razor II Monte Carlo, 200 samples at each of the six sign-off conditions, each at
-#                    its FO4-scaled clock (the CI size)
+#                    its FO4-scaled clock (make test runs razor_mc.CI_SAMPLES: 200 at tt_mm 25 C and
+#                    ss_mm 100 C, 50 at the other four)
 #   make mc-long     Razor II Monte Carlo, 1000 samples per CI condition -> reports/razor_mc.md
 #   make bank        Razor II banks (DCGEN + 4 and + 8 RZ2DFFS, each one wired, extracted row)
 #                    at the six conditions; energy with the pins driven through the kit's inv_2,
@@ -79,7 +80,7 @@ signoff-%: venv
 views: venv
 	$(TIMED) bash -c '$(PY) -m kitedge.views.lef && $(PY) -m kitedge.views.liberty -j $(JOBS)'
 
-# Razor II Monte Carlo (tt_mm, ss_mm): CI size, and the long run committed as a report
+# Razor II Monte Carlo at the six sign-off conditions, and the long run committed as a report
 mc: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_mc --samples 200
 mc-long: venv

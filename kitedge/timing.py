@@ -43,8 +43,8 @@ TARGETS = {
     "signoff": "per-cell sign-off: DRC, LVS, extracted simulation, every cell",
     "views": "LEF and Liberty regeneration, both corners",
     "kitcompare": "comparison with sky130_fd_sc_hd",
-    "mc": "Razor II Monte Carlo, 200 samples x 2 corners",
-    "mc-long": "Razor II Monte Carlo, 1000 samples x 2 corners + layout fault",
+    "mc": "Razor II Monte Carlo, 200 samples x 6 conditions + layout fault",
+    "mc-long": "Razor II Monte Carlo, 1000 samples x 6 conditions + layout fault",
     "block": "block flow, four designs through ORFS with their checks",
     "test": "whole `make test`",
 }

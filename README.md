@@ -24,7 +24,11 @@ every tool, `$PDK_ROOT/$PDK` and `$FLOW_HOME`, naming the first one missing in o
 `make` and `make test`. No check decides by wall time; every ngspice run is single-threaded;
 each pytest worker writes only under its own `build/pytest/<worker>/` (`KITEDGE_BUILD`, read
 by the Makefile, ORFS's platform and every tool a test starts), so no two tests running at
-the same time share a folder (`tests/test_run_folders.py`).
+the same time share a folder (`tests/test_run_folders.py`); a result several tests read (a
+Monte Carlo session, a Liberty corner's regeneration) is computed in the run folder of the
+worker that asks first and filed, whole, in the session's store `build/pytest/shared/`,
+emptied when the session starts (`kitedge/share.py`, `tests/test_share.py`). Each worker runs
+at most its share of the cores in tool processes at a time (JOBS / workers).
 
 **Where the figures are.** The README quotes no measured figure: every one lives in a
 generated report under `reports/`, written by the command named in its header.
@@ -281,7 +285,7 @@ report.
 | cell sign-off, every cell | `make signoff` |
 | LEF and Liberty, both corners | `make views` |
 | kit comparison | `make kitcompare` |
-| Razor MC, CI size / long run | `make mc` / `make mc-long` |
+| Razor MC at the six conditions, 200 / 1000 samples (make test: `razor_mc.CI_SAMPLES`) | `make mc` / `make mc-long` |
 | block flow, four designs | `make block` |
 | whole `make test`, as CI's two cores run it | `d=$(mktemp -d) && git clone . $d && cd $d && HOME=$(mktemp -d) taskset -c 0,1 make test JOBS=2`, then `make times` |
 
