@@ -1,10 +1,12 @@
 """Razor II on Magic-extracted netlists (parasitic C), regenerated from the cell sources.
 
-* Monte Carlo (kitedge.checks.razor_mc) 200 samples at each of the six sign-off conditions
-  of issue 19 (razor_mc.CONDITIONS: tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V, ss_mm -40 C
-  1.60 V, ff_mm -40 C 1.95 V, fs_mm -40 C 1.80 V, sf_mm 25 C 1.80 V), each at its FO4-scaled
-  clock (razor_mc.clock_for), on the extracted RZ2DFF -> extracted ERRSYNC, late grid
-  planned per condition by a pilot run:
+* Monte Carlo (kitedge.checks.razor_mc) at each of the six sign-off conditions of issue 19
+  (razor_mc.CONDITIONS: tt_mm 25 C 1.80 V, ss_mm 100 C 1.60 V, ss_mm -40 C 1.60 V, ff_mm
+  -40 C 1.95 V, fs_mm -40 C 1.80 V, sf_mm 25 C 1.80 V), razor_mc.CI_SAMPLES samples (issue
+  34: 200 at the first two, 50 at the other four; each condition with its bank sweep on one
+  xdist worker, group razor_<condition>), each at its FO4-scaled clock (razor_mc.clock_for),
+  on the extracted RZ2DFF -> extracted ERRSYNC, late grid planned per condition by a pilot
+  run:
   - early data: zero false errors, Q right;
   - late data: >= 2 late times per direction inside the guarded window, zero missed, Q right;
   - the guarded window is non-empty and holds >= 3 FO4 of the condition (issue 19);

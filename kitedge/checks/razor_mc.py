@@ -13,7 +13,9 @@ kitedge/charz/spec.py; this table is the Razor benches' own until the two are me
 ONE ngspice session per condition (process corner + local mismatch) loops over samples:
 `setseed N` + `reset` draws mismatch sample N reproducibly, one transient per sample holds
 every test cycle, and `meas` statements read the results (no waveform files). The
-conditions run as parallel ngspice processes.
+conditions run as parallel ngspice processes, as many at a time as the worker's share of
+the cores (kitedge.share.slots); a session whose deck and netlists are the same is simulated
+once per run and read by every later caller (kitedge.spice.batch_once).
 
 Netlists are passed in (the hand schematics, or the Magic extractions): both cells are
 instantiated by port NAME, read from their .subckt lines. The flop's internal nodes are
@@ -26,7 +28,8 @@ event times are D's 50 % crossing relative to CLK's 50 % rising crossing):
     the clock's FO4 scale Clock.k, as BORROW_NS and the transient step) ->
     must give NO error (ERR_OUT of the next cycle = 0, raw ERR before the next rise = 0)
     and Q = new D;
-  * borrowing: D moves BORROW_NS after CLK rises (while DC is still low): reported,
+  * borrowing (the report's runs only, borrow=True: no verdict reads them, so the CI decks
+    leave them out): D moves BORROW_NS after CLK rises (while DC is still low): reported,
     not asserted (late capture without error is the intended behaviour there, but its
     end depends on the TD response: see the measured margin);
   * late data: D moves at the late-grid times after CLK rises (rise and fall) -> an event

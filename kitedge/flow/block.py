@@ -533,7 +533,7 @@ def write_report(res: dict, out: Path | None = None) -> Path:
          "Designs: kitedge/flow/designs/src/pipe8.v (8-bit input register, add/sub/and/xor slice, "
          "output register marked `(* razor *)`) and libcover.v (the cells pipe8 does not need). "
          f"Clock {CLK_PERIOD} ns, high {CLK_HIGH} ns (the Razor flops' characterization high time); "
-         f"CORE_UTILIZATION 40, PLACE_DENSITY 0.60; {res.get('jobs')} runs in parallel, "
+         f"CORE_UTILIZATION 40, PLACE_DENSITY 0.60; "
          f"each ORFS run on {ORFS_CORES} core (NUM_CORES={ORFS_CORES}).", "",
          "- **kitedge**: pipe8, output register -> kitedge_RZ2DFF per flop, ERR OR tree -> kitedge_ERRSYNC -> `stage_err` "
          "(Yosys step kitedge/flow/platform/razor.tcl, KITEDGE_RAZOR=rz2dff)",
