@@ -294,7 +294,7 @@ def unit_costs(p: dict, units: dict) -> dict:
             smp = sum(c["samples"] for c in conds.values())
             cpu = sum(c["cpu"] for c in conds.values())
             pil = sum(c["pilot_cpu"] for c in conds.values())
-            u[name] = {"per_sample": cpu / smp, "samples": smp // len(conds), "conditions": len(conds),
+            u[name] = {"per_sample": cpu / smp, "samples": smp, "conditions": len(conds),
                        "per_condition": (cpu + pil) / len(conds), "pilot_per_condition": pil / len(conds),
                        **({"what": m["what"]} if "what" in m else {})}
     return u
@@ -400,9 +400,9 @@ def _units_section(p: dict, units: dict) -> list[str]:
         if name in u:
             m = u[name]
             what = m.get("what", what)
-            L.append(f"| {what}: per sample | {m['per_sample']:.2f} | {m['samples']} samples x "
+            L.append(f"| {what}: per sample of a main run | {m['per_sample']:.2f} | {m['samples']} samples over "
                      f"{m['conditions']} conditions |")
-            L.append(f"| {what}: per condition ({m['samples']} samples and the pilot) | "
+            L.append(f"| {what}: per condition (mean: its samples and its pilot) | "
                      f"{m['per_condition']:.0f} | {m['conditions']} conditions |")
     pr = projection(p, u)
     if pr is None:
