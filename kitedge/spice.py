@@ -24,6 +24,7 @@ kitedge names the ngspice executable or the kit's spinit (tests/test_ngspice_thr
 from __future__ import annotations
 
 import contextlib
+import functools
 import os
 import re
 import subprocess
@@ -33,7 +34,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import share
-from .tools import BUILD, ToolError, exit_text, pdk, pdk_file, tool
+from .tools import BUILD, ToolError, exit_text, pdk, pdk_dir, pdk_file, tool
 
 THREADS = 1
 KIT_SPINIT = "libs.tech/combined/spinit"
@@ -363,7 +364,7 @@ def _file_digest(p: Path, seen: tuple = ()) -> str:
     if k in _DIGESTS:
         return _DIGESTS[k]
     try:
-        under_kit = p.is_relative_to(pdk_dir_cached())
+        under_kit = p.is_relative_to(_kit_dir())
     except ToolError:
         under_kit = False
     if under_kit:
@@ -376,14 +377,9 @@ def _file_digest(p: Path, seen: tuple = ()) -> str:
     return d
 
 
-_PDK_DIR: list[Path] = []
-
-
-def pdk_dir_cached() -> Path:
-    if not _PDK_DIR:
-        from .tools import pdk_dir
-        _PDK_DIR.append(pdk_dir().resolve())
-    return _PDK_DIR[0]
+@functools.cache
+def _kit_dir() -> Path:
+    return pdk_dir().resolve()
 
 
 def _normalized(text: str, where: Path, seen: tuple = ()) -> str:

@@ -31,6 +31,7 @@ Soft errors at latch node N: tests/test_razor_seu.py.
 """
 from __future__ import annotations
 
+import functools
 import re
 
 import pytest
@@ -331,14 +332,10 @@ def test_layout_fault_gives_false_errors():
 
 # ------------------------------------------------------------------ bank
 
-_BANK_NL: list = []
-
-
+@functools.cache
 def _bank_nl():
     """The CI bank (razor_bank.CI_BITS), extracted once per worker (the row run_bank sweeps)."""
-    if not _BANK_NL:
-        _BANK_NL.append(razor_bank.bank_netlist(nbits=razor_bank.CI_BITS))
-    return _BANK_NL[0]
+    return razor_bank.bank_netlist(nbits=razor_bank.CI_BITS)
 
 
 def _bank_run(cond):
@@ -451,22 +448,15 @@ DESIGNED = razor_bank.DCGEN_FANOUT["DCGEN"]      # DCGEN with its designed fan-o
 
 
 @pytest.fixture
-def energy(bank_nl):
-    return _energy(bank_nl)
+def energy():
+    return _energies()
 
 
-_ENERGY: list = []
-
-
-def _energy(bank_nl):
-    if not _ENERGY:
-        _ENERGY.append(_energies(bank_nl))
-    return _ENERGY[0]
-
-
-def _energies(bank_nl):
-    """The energy benches with the CI bank and the bank of DCGEN's designed fan-out."""
-    sp, top, info = bank_nl
+@functools.cache
+def _energies():
+    """The energy benches with the CI bank and the bank of DCGEN's designed fan-out (once per
+    worker)."""
+    sp, top, info = _bank_nl()
     return razor_bank.energies({info["nbits"]: (sp, top, info),
                                 DESIGNED: razor_bank.bank_netlist(nbits=DESIGNED)})
 

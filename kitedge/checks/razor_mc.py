@@ -381,7 +381,8 @@ def plant_dc_stuck(netlist: Path, out: Path, level: int = 1, subckt: str = "kite
         lines.append(ln)
     if not n:
         raise ValueError(f"no device gate on {dc_net} in {subckt} of {netlist}")
-    hdr = (f"* PLANTED FAULT (kitedge.checks.razor_mc.plant_dc_stuck): copy of {Path(netlist).name}"
+    hdr = ("* DELIBERATE TEST BUG: a planted fault for the tests, never a cell of the library.\n"
+           f"* PLANTED FAULT (kitedge.checks.razor_mc.plant_dc_stuck): copy of {Path(netlist).name}"
            f" with the DC gate of the {n} transition-detector devices cut and tied to {rail}"
            f" (DC stuck at {level}).\n")
     out = Path(out)

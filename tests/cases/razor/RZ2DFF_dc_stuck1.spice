@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: a planted fault for the tests, never a cell of the library.
 * PLANTED FAULT (kitedge.checks.razor_mc.plant_dc_stuck): copy of RZ2DFF.spice with the DC gate of the 2 transition-detector devices cut and tied to VPWR (DC stuck at 1).
 * kitedge_RZ2DFF: Razor II flip-flop (Blaauw et al., ISSCC 2008, Fig. 22.1.1) with its own
 * detection-clock (DC) generator: kitedge_RZ2DFFS (latch, one local clock inverter,

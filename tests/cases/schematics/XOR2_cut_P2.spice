@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG (tests/test_schematics.py): a damaged copy, never a cell of the library.
 * DAMAGED on purpose (test case): kitedge_XOR2 with inner node P2 cut: XMP5's drain sits
 * on a dangling node P2_CUT, so the pull-up for A=1, B=0 is open and Y floats there.
 .subckt kitedge_XOR2 A B Y VPWR VGND VPB VNB
