@@ -139,12 +139,12 @@ _SOURCES: list[str] = []
 def generator_digest() -> str:
     """Digest of every file a cell's layout is generated from (the rule table, the template,
     the primitives and the cell generators, the hand schematics the static CMOS generator
-    reads): a result keyed with it is stale as soon as any of them changes."""
+    reads, the Verilog models whose port order the pin texts carry): a result keyed with it is stale as soon as any of them changes."""
     if not _SOURCES:
         from .tools import REPO
         files = sorted(p for d in ("kitedge/rules", "kitedge/template", "kitedge/primitives",
-                                   "kitedge/cells", "schematics")
-                       for p in (REPO / d).rglob("*") if p.is_file() and p.suffix in (".py", ".yaml", ".spice"))
+                                   "kitedge/cells", "schematics", "verilog")
+                       for p in (REPO / d).rglob("*") if p.is_file() and p.suffix in (".py", ".yaml", ".spice", ".v"))
         other = os.environ.get("KITEDGE_RULES")      # a rule table given in place of ours
         _SOURCES.append(digest(*(f"{p.relative_to(REPO)}\n{p.read_text()}" for p in files),
                                Path(other).read_text() if other and Path(other).is_file() else str(other)))

@@ -64,4 +64,7 @@ def build(name: str, layout: db.Layout | None = None) -> db.Cell:
         layout.dbu = 0.001
     mod, kw = CELLS[name]
     gen = importlib.import_module(f"{__name__}.{mod}")
-    return gen.build(layout, PREFIX + name, **kw)
+    top = gen.build(layout, PREFIX + name, **kw)
+    from .ports import carry     # here, not at import: it reads the rule table, whose errors
+    carry(top, name)             # the command line reports; the pin texts carry the port order
+    return top

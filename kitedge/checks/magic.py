@@ -8,7 +8,9 @@ import tempfile
 from pathlib import Path
 
 from .. import proc
-from ..tools import ToolError, pdk_file, tool
+from ..cells import ports
+from ..tools import ToolError, exit_text, pdk_file, tool
+from .extracted import subckt_ports
 
 DRC_TCL = r"""
 gds read {gds}
@@ -86,33 +88,104 @@ def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:
 # becomes a port <name>_uq0 and LVS fails (tests/test_damage.py, XOR2's Y).
 UNIQUE = "extract unique"
 
+# Every extraction first confirms that the top cell is in the GDS (Magic's `load` of a
+# name it does not know makes a new, empty cell, whose extraction is a netlist of nothing)
+# and that it holds shapes; any Tcl error ends the session with a line the caller reads.
+# The LVS extraction then makes the port order the layout carries (kitedge.cells.ports:
+# a property on each pin text) Magic's port indices: every port first moved past the
+# carried ones, then the carried ports numbered 0, 1, ... in order, so the .subckt line
+# lists them in the layout's order (without it, Magic numbers ports in the order it reads
+# the texts, which follows KLayout's layer order, not the cell's).
+EXTRACT_ONE = r"""
+  if {{[lsearch -exact [cellname list allcells] $top] < 0}} {{ error "no cell $top in the GDS" }}
+  load $top
+  select top cell
+  # an empty cell's box is Magic's 1 x 1 placeholder
+  foreach {{x1 y1 x2 y2}} [box values] break
+  if {{($x2 - $x1) * ($y2 - $y1) <= 1}} {{ error "cell $top holds no shapes" }}
+  if {{[llength $order]}} {{
+    set names {{}}
+    for {{set i [port first]}} {{$i >= 0}} {{set i [port $i next]}} {{ lappend names [port $i name] }}
+    set k 1000
+    foreach n [lsort -unique $names] {{ port $n index [incr k] }}
+    set k -1
+    foreach n $order {{
+      if {{[lsearch -exact $names $n] < 0}} {{ error "carried port $n is not a port of $top in Magic" }}
+      port $n index [incr k]
+    }}
+  }}
+  extract path {work}
+  {unique}
+  extract all
+  ext2spice lvs
+  {parasitic}
+  ext2spice -p {work} -o $out
+"""
+
 EXTRACT_TCL = r"""
 gds read {gds}
-load {top}
-select top cell
-extract path {work}
-{unique}
-extract all
-ext2spice lvs
-{parasitic}
-ext2spice -p {work} -o {out}
+if {{[catch {{
+  foreach {{top out order}} {{{jobs}}} {{""" + EXTRACT_ONE + r"""  }}
+}} err]}} {{ puts "KITEDGE_ERROR: $err" }}
 quit -noprompt
 """
 
 
+class ExtractionError(ToolError):
+    """An extraction that could not be made as asked (no such top cell, a cell of nothing,
+    a port order Magic did not take)."""
+
+
+def _extract(gds: Path, jobs: list[tuple[str, Path, list[str]]], work: Path, parasitics: bool,
+             unique: bool) -> None:
+    """One Magic session extracting each (top, netlist, carried port order) of one GDS."""
+    if not gds.is_file():
+        raise ExtractionError(f"Magic extraction: no GDS file {gds}")
+    for _, out, _ in jobs:
+        out.unlink(missing_ok=True)
+    spec = " ".join("{%s} {%s} {%s}" % (t, o, " ".join(order)) for t, o, order in jobs)
+    cp = run_tcl(EXTRACT_TCL.format(gds=gds, jobs=spec, work=work, unique=UNIQUE if unique else "",
+                                    parasitic="ext2spice cthresh 0" if parasitics else ""), work)
+    err = re.search(r"^KITEDGE_ERROR: (.*)$", cp.stdout, re.M)
+    if err:
+        raise ExtractionError(f"Magic extraction of {gds}: {err.group(1)} (in {work})")
+    if cp.returncode != 0:
+        raise ExtractionError(f"Magic extraction of {gds} {exit_text(cp.returncode)} in {work}:\n"
+                              f"{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
+    for top, out, order in jobs:
+        if not out.exists():
+            raise ExtractionError(f"Magic extraction of {gds}:{top} wrote no netlist:\n{cp.stdout[-2000:]}")
+        try:
+            got = subckt_ports(out, top)
+        except ValueError as e:             # a netlist of no device: Magic wrote no .subckt
+            raise ExtractionError(f"Magic extraction of {gds}:{top}: {e}") from None
+        # the carried ports first, in order; a carried port may be absent when the layout
+        # joins it to another (the TAP's VPWR is one net with VPB): LVS judges the names
+        present = [p for p in order if p in got]
+        if got[:len(present)] != present:
+            raise ExtractionError(f"Magic extraction of {gds}:{top}: ports {got}, the layout carries "
+                                  f"the order {order}")
+
+
+def lvs_order(gds: Path, top: str) -> list[str]:
+    """The port order the layout carries (kitedge.cells.ports); [] if none."""
+    try:
+        return ports.carried_in(gds, top)
+    except ports.PortError as e:
+        raise ExtractionError(f"{gds}: {e}") from None
+
+
 def extract(gds: Path, top: str, workdir: Path, parasitics: bool = False, unique: bool = False) -> Path:
     """Magic extraction to SPICE (lvs style; with parasitic capacitances if asked; with
-    same-named disconnected pieces kept apart if `unique`, as sign-off LVS needs)."""
+    same-named disconnected pieces kept apart if `unique`, as sign-off LVS needs, and then
+    with the port order the layout carries). The parasitic netlists that characterization
+    reads keep Magic's own order: their benches connect ports by name."""
     gds = Path(gds).resolve()
     work = Path(workdir).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = work / f"{top}{'.pex' if parasitics else ''}.spice"
-    out.unlink(missing_ok=True)
-    par = "ext2spice cthresh 0" if parasitics else ""
-    cp = run_tcl(EXTRACT_TCL.format(gds=gds, top=top, work=work, out=out, parasitic=par,
-                                    unique=UNIQUE if unique else ""), work)
-    if not out.exists():
-        raise ToolError(f"Magic extraction of {gds}:{top} wrote no netlist:\n{cp.stdout[-2000:]}")
+    order = lvs_order(gds, top) if unique and gds.is_file() else []
+    _extract(gds, [(top, out, order)], work, parasitics, unique)
     canonical_caps(out)
     return out
 
@@ -145,31 +218,21 @@ def canonical_caps(sp: Path) -> None:
     sp.write_text("\n".join(lines) + "\n")
 
 
-EXTRACT_MANY_TCL = r"""
-gds read {gds}
-foreach top {{{tops}}} {{
-  load $top
-  select top cell
-  extract path {work}
-  {unique}
-  extract all
-  ext2spice lvs
-  ext2spice -p {work} -o {work}/$top.spice
-}}
-quit -noprompt
-"""
-
-
 def extract_many(gds: Path, tops: list[str], workdir: Path) -> dict[str, Path]:
-    """Several top cells of one GDS extracted (lvs style, `extract unique`) in one Magic
-    session: {top: netlist}. Cheaper than a session each when many small variants are checked."""
+    """Several top cells of one GDS extracted (lvs style, `extract unique`, each in the port
+    order it carries) in one Magic session: {top: netlist}. Cheaper than a session each
+    when many small variants are checked."""
     gds, work = Path(gds).resolve(), Path(workdir).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = {t: work / f"{t}.spice" for t in tops}
-    for p in out.values():
-        p.unlink(missing_ok=True)
-    cp = run_tcl(EXTRACT_MANY_TCL.format(gds=gds, tops=" ".join(tops), work=work, unique=UNIQUE), work)
-    missing = [t for t, p in out.items() if not p.exists()]
-    if missing:
-        raise ToolError(f"Magic extraction of {gds} wrote no netlist for {missing}:\n{cp.stdout[-2000:]}")
+    if not gds.is_file():
+        raise ExtractionError(f"Magic extraction: no GDS file {gds}")
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    try:
+        orders = {t: ports.carried(ly, t) if ly.cell(t) else [] for t in tops}
+    except ports.PortError as e:
+        raise ExtractionError(f"{gds}: {e}") from None
+    _extract(gds, [(t, out[t], orders[t]) for t in tops], work, False, True)
     return out

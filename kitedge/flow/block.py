@@ -406,7 +406,8 @@ def lvs(run: Run) -> dict:
     pv = powered_verilog(run, w / f"{top}_pwr.v")
     schem = verilog_to_spice(pv, top, w / f"{top}_schematic.spice")
     lay = magic.extract(paths(run)["res"] / "6_final.gds", top, w / "ext")
-    r = lvs_mod.lvs(lay, top, schem, top, w)
+    # the block's port order is the router's, not one its layout carries: pins by name
+    r = lvs_mod.lvs(lay, top, schem, top, w, port_order=False)
     return {"match": r.match, "ok": r.ok, "property_errors": r.property_errors, "bad_nets": r.bad_nets,
             "bad_devices": r.bad_devices, "report": str(r.report), "seconds": round(time.time() - t0, 1)}
 

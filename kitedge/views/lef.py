@@ -40,7 +40,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import proc
-from ..cells import CELLS, PREFIX, build
+from ..cells import CELLS, PREFIX, build, ports
 from ..rules import RULES
 from ..template import H, SITE, T
 from ..tools import REPO, cli, pdk_file, tool
@@ -141,24 +141,12 @@ def under(reg: db.Region, p: db.Point) -> list[db.Polygon]:
 
 # ------------------------------------------------------------------ Verilog directions
 def verilog_ports(name: str) -> dict[str, str]:
-    """Port -> input/output/inout from the module header of verilog/<name>.v."""
-    src = (REPO / "verilog" / f"{name}.v").read_text()
-    m = re.search(r"\bmodule\s+" + re.escape(PREFIX + name) + r"\s*(?:#\s*\([^;]*?\)\s*)?\((.*?)\)\s*;", src, re.S)
-    if not m:
-        raise LefError(f"verilog/{name}.v: no module {PREFIX + name}")
-    body = "\n".join(l for l in m.group(1).splitlines() if not l.strip().startswith("`"))
-    body = re.sub(r"//[^\n]*", "", body)
-    ports, d = {}, None
-    for item in body.split(","):
-        toks = re.sub(r"\[[^\]]*\]", " ", item).split()
-        if not toks:
-            continue
-        if toks[0] in ("input", "output", "inout"):
-            d = toks[0]
-        if d is None:
-            raise LefError(f"verilog/{name}.v: port '{item.strip()}' without direction")
-        ports[toks[-1]] = d
-    return ports
+    """Port -> input/output/inout from the module header of verilog/<name>.v
+    (kitedge.cells.ports, where the layout's port order comes from)."""
+    try:
+        return ports.verilog_ports(name)
+    except ports.PortError as e:
+        raise LefError(str(e)) from None
 
 
 # ------------------------------------------------------------------ generation

@@ -258,8 +258,30 @@ and the block check with a damaged SDC just under and just over it. Not met: the
 - `make primitives`: FET sweep (3 devices x 5 W x 3 L x 4 nf), taps, guard rings, via
   stacks, alone and in 3x3 arrays at minimum pitch, both decks; extracted W/L/nf equal the request.
 - `make signoff`: per cell, DRC (both decks) between TAPs and in a two-row abutment array,
-  netgen LVS (match and no property errors), extracted netlist with parasitics against the
-  Verilog model at tt and ss; it ends with one line: cells passed / failed.
+  netgen LVS (match, no property errors, and the same port order), extracted netlist with
+  parasitics against the Verilog model at every Liberty corner; it ends with one line: cells
+  passed / failed.
+- **Port order in LVS.** netgen matches a cell's top-level pins by name, so a schematic with
+  two ports swapped on its `.subckt` line passes it, while every positional instance of that
+  schematic is miswired. The layout carries the order of the Verilog model (signals, then
+  VPWR VGND VPB VNB) as a GDS property on each pin text (`kitedge/cells/ports.py`); the LVS
+  extraction makes it Magic's port order, and LVS fails when the extracted and the schematic
+  `.subckt` lines list the ports in another order. The routed block's LVS matches pins by
+  name only (its port order is the router's). The LEF keeps the kit's order (by name).
+- **What LVS lets through.** The kit's netgen setup compares a FET's W and L within a relative
+  tolerance (`tolerance {w 0.01} {l 0.01}`, of the smaller value), after adding up the W of
+  parallel devices. So a schematic device one grid step wider than the layout passes LVS
+  when that step is within the tolerance: any wide device, and one finger of a parallel
+  group; likewise one step of L on the long-channel devices. `python -m
+  kitedge.checks.lvs_tolerance` measures it with netgen on every device of every cell and
+  lists them in [`reports/lvs_tolerance.md`](reports/lvs_tolerance.md) (regenerated and
+  compared by `make test`). One step past the tolerance, and two ports swapped, are caught by
+  LVS alone on every cell with devices (`tests/test_lvs_damage.py`, with a control just inside
+  the tolerance that passes).
+- A check that cannot run fails: a missing input, a top cell that is not in the GDS, a tool's
+  non-zero exit, a report without the section its verdict reads or a line that does not parse
+  raises an error naming it, never a pass (tests/test_cannot_run_*.py: a removed and a
+  garbled input for every gate).
 - Every check has a damaged case in `tests/` that it must catch.
 
 ## Measured times, and what the library costs to check
