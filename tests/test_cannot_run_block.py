@@ -51,6 +51,17 @@ CLK = ["rz_reg[0]/CLK"]
 TT_LIB = REPO / "lib" / "kitedge_tt_025C_1v80.lib"
 
 
+def routed(tmp_path, spef: bool = True):
+    """tiny/ as a routed run's results folder: 6_final.v and (spef) 6_final.spef, the names
+    block.STA_HEAD reads (the SPEF is committed as .txt: *.spef is not kept in git)."""
+    res = tmp_path / "res"
+    res.mkdir()
+    shutil.copy(CASES / "tiny" / "6_final.v", res)
+    if spef:
+        shutil.copy(CASES / "tiny" / "6_final_spef.txt", res / "6_final.spef")
+    return res
+
+
 def case(name: str) -> str:
     """A fixture's text without its first line (the line saying it is a test input)."""
     first, rest = (CASES / name).read_text().split("\n", 1)
@@ -78,7 +89,7 @@ def in_section(log: str, kind: str, pin: str, old: str, new: str) -> str:
 # ------------------------------------------------------------------ OpenSTA figures
 def test_sta_log_reads():
     """The undamaged log reads in full: the figures the damaged copies below lose."""
-    s = block.read_sta(case("sta_tt.log"), PINS, CLK)
+    s = block.read_sta(case("sta_tt_log.txt"), PINS, CLK)
     assert (s["wns_ns"], s["tns_ns"], s["hold_ns"], s["hold_tns_ns"]) == (3.5379, 0.0, -0.9109, -0.9109)
     d = s["pins"]["rz_reg[0]/D"]
     assert d == {"hold_slack": -0.9109, "min_arrival": 0.3843, "clock_latency": 0.109, "setup_slack": 4.78}
@@ -88,7 +99,7 @@ def test_sta_log_reads():
 
 @pytest.mark.parametrize("key", list(block.STA_FIGURES))
 def test_sta_figure_removed(key):
-    log = re.sub(rf"^{key} .*\n", "", case("sta_tt.log"), count=1, flags=re.M)
+    log = re.sub(rf"^{key} .*\n", "", case("sta_tt_log.txt"), count=1, flags=re.M)
     with pytest.raises(ToolError, match=rf"0 {key} lines, expected one"):
         block.read_sta(log, PINS, CLK)
 
@@ -96,13 +107,13 @@ def test_sta_figure_removed(key):
 @pytest.mark.parametrize("bad,msg", [("3.53x79", "is not a number"), ("INF", "no constrained path was timed"),
                                      ("", "is not a number")])
 def test_sta_figure_garbled(bad, msg):
-    log = once(case("sta_tt.log"), "WNS 3.5379\n", f"WNS {bad}\n")
+    log = once(case("sta_tt_log.txt"), "WNS 3.5379\n", f"WNS {bad}\n")
     with pytest.raises(ToolError, match=f"WNS.*{msg}"):
         block.read_sta(log, PINS, CLK)
 
 
 def test_sta_figure_twice():
-    log = once(case("sta_tt.log"), "HOLD -0.9109\n", "HOLD -0.9109\nHOLD 0.5000\n")
+    log = once(case("sta_tt_log.txt"), "HOLD -0.9109\n", "HOLD -0.9109\nHOLD 0.5000\n")
     with pytest.raises(ToolError, match="2 HOLD lines"):
         block.read_sta(log, PINS, CLK)
 
@@ -110,7 +121,7 @@ def test_sta_figure_twice():
 # ------------------------------------------------------------------ per-pin paths
 @pytest.mark.parametrize("kind", ["PINPATH", "PINMAX"])
 def test_pin_section_removed(kind):
-    log = case("sta_tt.log")
+    log = case("sta_tt_log.txt")
     log = log.replace(section(log, kind, "rz_reg[0]/D"), "")
     with pytest.raises(ToolError, match=rf"no {kind} section for rz_reg\[0\]/D"):
         block.read_pin_paths(log, PINS)
@@ -124,14 +135,14 @@ def test_pin_section_removed(kind):
      "   0.0000    0.1090   clock reconvergence", r"\(capturing clock\): 0 clock network delay lines"),
 ])
 def test_pin_path_line_removed(old, new, msg):
-    log = in_section(case("sta_tt.log"), "PINPATH", "rz_reg[0]/D", old, new)
+    log = in_section(case("sta_tt_log.txt"), "PINPATH", "rz_reg[0]/D", old, new)
     with pytest.raises(ToolError, match=rf"hold path to rz_reg\[0\]/D.*{msg}"):
         block.read_pin_paths(log, PINS)
 
 
 def test_pin_without_path():
     """OpenSTA found no path to the pin (an unconstrained Razor D): no figures, an error."""
-    log = case("sta_tt.log")
+    log = case("sta_tt_log.txt")
     s = section(log, "PINPATH", "errsync/ERR_IN")
     log = log.replace(s, "PINPATH errsync/ERR_IN\nNo paths found.\nPINEND\n")
     with pytest.raises(ToolError, match=r"hold path to errsync/ERR_IN: OpenSTA reported no path"):
@@ -147,13 +158,13 @@ def test_pin_without_path():
     ("PINMAX", "4.7800   slack (MET)", "4.7800   slack (MEET)", "line does not parse"),
 ])
 def test_pin_path_garbled(kind, old, new, msg):
-    log = in_section(case("sta_tt.log"), kind, "rz_reg[0]/D", old, new)
+    log = in_section(case("sta_tt_log.txt"), kind, "rz_reg[0]/D", old, new)
     with pytest.raises(ToolError, match=rf"path to rz_reg\[0\]/D.*{msg}"):
         block.read_pin_paths(log, PINS)
 
 
 def test_pin_section_cut_short():
-    log = case("sta_tt.log")
+    log = case("sta_tt_log.txt")
     s = section(log, "PINPATH", "rz_reg[0]/D")
     log = log.replace(s, s[:len(s) // 2] + "\n")
     with pytest.raises(ToolError, match=r"PINPATH rz_reg\[0\]/D cut short"):
@@ -165,7 +176,7 @@ MPW_ROW = "rz_reg[0]/CLK (high)                    1.0888    1.2620    0.1732 (M
 
 
 def test_mpw_section_removed():
-    log = re.sub(r"^MPW_BEGIN\n.*?^MPW_END\n", "", case("sta_tt.log"), flags=re.M | re.S)
+    log = re.sub(r"^MPW_BEGIN\n.*?^MPW_END\n", "", case("sta_tt_log.txt"), flags=re.M | re.S)
     with pytest.raises(ToolError, match="no MPW_BEGIN line"):
         block.read_sta(log, PINS, CLK)
 
@@ -173,7 +184,7 @@ def test_mpw_section_removed():
 def test_razor_clk_without_check_fails():
     """The Razor CLK pin's row gone (a Liberty that lost min_pulse_width_high): the reader
     reads an empty section, and the gate fails on the unchecked pin."""
-    s = block.read_sta(once(case("sta_tt.log"), MPW_ROW, ""), PINS, CLK)
+    s = block.read_sta(once(case("sta_tt_log.txt"), MPW_ROW, ""), PINS, CLK)
     assert s["min_pulse"]["razor_unchecked"] == CLK
     assert block.mpw_failures("tiny", "tt", s["min_pulse"]) == ["tiny tt: no min_pulse_width_high check on rz_reg[0]/CLK"]
 
@@ -185,11 +196,11 @@ def test_razor_clk_without_check_fails():
 ])
 def test_mpw_garbled(new, msg):
     with pytest.raises(ToolError, match=f"min pulse width report: {msg}"):
-        block.read_mpw(once(case("sta_tt.log"), MPW_ROW, new))
+        block.read_mpw(once(case("sta_tt_log.txt"), MPW_ROW, new))
 
 
 def test_mpw_cut_short():
-    log = once(case("sta_tt.log"), "MPW_END\n", "")
+    log = once(case("sta_tt_log.txt"), "MPW_END\n", "")
     with pytest.raises(ToolError, match="cut short, no MPW_END"):
         block.read_mpw(log)
 
@@ -261,33 +272,33 @@ def test_metrics_garbled(old, new, msg):
 
 # ------------------------------------------------------------------ routed DEF cell counts
 def test_def_cells_read():
-    assert block.read_def_cells(case("6_final.def")) == {
+    assert block.read_def_cells(case("6_final_def.txt")) == {
         "kitedge_BUF_X2": 1, "kitedge_DFF": 1, "kitedge_ERRSYNC": 1, "kitedge_INV_X1": 1,
         "kitedge_RZ2DFF": 1, "kitedge_TAP": 1}
 
 
 def test_def_components_removed():
-    d = re.sub(r"^COMPONENTS.*?^END COMPONENTS\n", "", case("6_final.def"), flags=re.M | re.S)
+    d = re.sub(r"^COMPONENTS.*?^END COMPONENTS\n", "", case("6_final_def.txt"), flags=re.M | re.S)
     with pytest.raises(ToolError, match="no COMPONENTS ... END COMPONENTS section"):
         block.read_def_cells(d)
 
 
 def test_def_components_cut():
-    d = once(case("6_final.def"), "    - inv kitedge_INV_X1 + PLACED ( 14000 6800 ) FS ;\n", "")
+    d = once(case("6_final_def.txt"), "    - inv kitedge_INV_X1 + PLACED ( 14000 6800 ) FS ;\n", "")
     with pytest.raises(ToolError, match="COMPONENTS declares 6 instances, 5 read"):
         block.read_def_cells(d)
 
 
 # ------------------------------------------------------------------ Icarus
 def test_icarus_logs_read():
-    assert block.read_equal(case("sim_equal.log"), 2000) == {
+    assert block.read_equal(case("sim_equal_log.txt"), 2000) == {
         "cycles": 2000, "compared": 1999, "mismatches": 0, "stage_err_cycles": 0}
-    lt = block.read_late(case("sim_late.log"))
+    lt = block.read_late(case("sim_late_log.txt"))
     assert (lt["cycle"], lt["err"], lt["stage_err_after"], lt["stage_err_other_cycles"]) == (40, "1", "1", 0)
 
 
-@pytest.mark.parametrize("name,reader,head", [("sim_equal.log", lambda s: block.read_equal(s, 2000), "RESULT"),
-                                              ("sim_late.log", block.read_late, "LATE")])
+@pytest.mark.parametrize("name,reader,head", [("sim_equal_log.txt", lambda s: block.read_equal(s, 2000), "RESULT"),
+                                              ("sim_late_log.txt", block.read_late, "LATE")])
 def test_icarus_result_line_removed(name, reader, head):
     log = re.sub(rf"^{head} .*\n", "", case(name), flags=re.M)
     with pytest.raises(ToolError, match=f"0 {head} lines, expected one"):
@@ -295,11 +306,11 @@ def test_icarus_result_line_removed(name, reader, head):
 
 
 @pytest.mark.parametrize("name,old,new,n,msg", [
-    ("sim_equal.log", "compared=1999", "compared=19x9", 2000, "RESULT line does not parse"),
-    ("sim_equal.log", "stage_err=0\n", "stage_err=0\nRESULT cycles=2000 compared=0 mismatches=0 stage_err=0\n",
+    ("sim_equal_log.txt", "compared=1999", "compared=19x9", 2000, "RESULT line does not parse"),
+    ("sim_equal_log.txt", "stage_err=0\n", "stage_err=0\nRESULT cycles=2000 compared=0 mismatches=0 stage_err=0\n",
      2000, "2 RESULT lines"),
-    ("sim_equal.log", "cycles=2000", "cycles=1000", 2000, "RESULT counts 1000 cycles, 2000 vectors were given"),
-    ("sim_late.log", "stage_err_other=0", "stage_err_other=", None, "LATE line does not parse"),
+    ("sim_equal_log.txt", "cycles=2000", "cycles=1000", 2000, "RESULT counts 1000 cycles, 2000 vectors were given"),
+    ("sim_late_log.txt", "stage_err_other=0", "stage_err_other=", None, "LATE line does not parse"),
 ])
 def test_icarus_result_garbled(name, old, new, n, msg):
     log = once(case(name), old, new)
@@ -325,14 +336,14 @@ def test_iverilog_error_fails(tmp_path):
 def test_real_sta_reads_every_section(tmp_path):
     """The real `sta` on the hand-written routed design: every section the reader needs is
     there, as in the committed log (the control for the damaged runs below)."""
-    s = block.sta_at(TT_LIB, CASES / "tiny", "tiny", PINS, CLK, tmp_path / "tt.tcl")
+    s = block.sta_at(TT_LIB, routed(tmp_path), "tiny", PINS, CLK, tmp_path / "tt.tcl")
     assert set(s["pins"]) == set(PINS) and s["min_pulse"]["razor_unchecked"] == []
     assert s["lib"] == str(TT_LIB)
     # the committed log is this OpenSTA's text, line for line but for the figures and the
     # columns' padding (which move when lib/ is characterized again)
     def shape(text):
         return re.sub(r"[ \t]+", " ", re.sub(r"-?\d+\.\d+", "#", text))
-    assert shape((tmp_path / "tt.log").read_text()) == shape(case("sta_tt.log"))
+    assert shape((tmp_path / "tt.log").read_text()) == shape(case("sta_tt_log.txt"))
 
 
 def test_real_sta_garbled_liberty(tmp_path):
@@ -342,20 +353,17 @@ def test_real_sta_garbled_liberty(tmp_path):
     txt = TT_LIB.read_text()
     lib.write_text(txt[:len(txt) // 2])
     with pytest.raises(ToolError, match=r"OpenSTA exit status 1 .*Error: .*kitedge_tt_025C_1v80.lib line \d+, syntax error"):
-        block.sta_at(lib, CASES / "tiny", "tiny", PINS, CLK, tmp_path / "tt.tcl")
+        block.sta_at(lib, routed(tmp_path), "tiny", PINS, CLK, tmp_path / "tt.tcl")
 
 
 def test_real_sta_missing_spef(tmp_path):
-    res = tmp_path / "res"
-    res.mkdir()
-    shutil.copy(CASES / "tiny" / "6_final.v", res)
     with pytest.raises(ToolError, match=r"Error: cannot read file .*6_final.spef"):
-        block.sta_at(TT_LIB, res, "tiny", PINS, CLK, tmp_path / "tt.tcl")
+        block.sta_at(TT_LIB, routed(tmp_path, spef=False), "tiny", PINS, CLK, tmp_path / "tt.tcl")
 
 
 def test_real_sta_unknown_pin(tmp_path):
     with pytest.raises(ToolError, match=r"report_checks command failed"):
-        block.sta_at(TT_LIB, CASES / "tiny", "tiny", ["nosuch/D"], CLK, tmp_path / "tt.tcl")
+        block.sta_at(TT_LIB, routed(tmp_path), "tiny", ["nosuch/D"], CLK, tmp_path / "tt.tcl")
 
 
 # ------------------------------------------------------------------ the runner
