@@ -22,6 +22,9 @@ None, a zero or a "—" read as a pass). The inputs are the fixtures of tests/ca
   test_metrics_garbled.
 - Routed DEF cell counts, block.read_def_cells (the Razor insertion checks): removed
   test_def_components_removed; garbled test_def_components_cut.
+- The simulation's transport delays, block.sim_netlist (each Razor D / ERRSYNC ERR_IN pin
+  gets its OpenSTA arrival): removed test_sim_netlist_without_arrival; garbled
+  test_sim_netlist_instance_missed.
 - Icarus, block.read_equal / read_late and block._vvp (vvp's exit status): removed
   test_icarus_result_line_removed; garbled test_icarus_result_garbled; a testbench that
   prints a good RESULT line and then ends with $fatal test_vvp_exit_status_fails; a
@@ -316,6 +319,38 @@ def test_icarus_result_garbled(name, old, new, n, msg):
     log = once(case(name), old, new)
     with pytest.raises(ToolError, match=msg):
         block.read_equal(log, n) if n else block.read_late(log)
+
+
+def sim_run(tmp_path, monkeypatch, netlist: str | None = None):
+    """A Razor run whose routed results are tiny/ (netlist: another text for 6_final.v)."""
+    res = routed(tmp_path)
+    if netlist is not None:
+        (res / "6_final.v").write_text(netlist)
+    monkeypatch.setattr(block, "paths", lambda run: {"res": res})
+    return block.Run("tiny", "kitedge", "tiny", "rz2dff")
+
+
+def test_sim_netlist_delays_every_razor_pin(tmp_path, monkeypatch):
+    sta_tt = block.read_sta(case("sta_tt_log.txt"), PINS, CLK)
+    _, delays = block.sim_netlist(sim_run(tmp_path, monkeypatch), sta_tt, tmp_path / "gl.v")
+    assert delays == {"rz_reg[0]/D": round(0.3843 - 0.109, 4), "errsync/ERR_IN": round(0.4634 - 0.109, 4)}
+
+
+def test_sim_netlist_without_arrival(tmp_path, monkeypatch):
+    """Removed input of the simulation's delays: OpenSTA's figures for a Razor D pin."""
+    sta_tt = block.read_sta(case("sta_tt_log.txt"), PINS, CLK)
+    del sta_tt["pins"]["rz_reg[0]/D"]
+    with pytest.raises(ToolError, match=r"no OpenSTA min arrival for rz_reg\[0\]/D"):
+        block.sim_netlist(sim_run(tmp_path, monkeypatch), sta_tt, tmp_path / "gl.v")
+
+
+def test_sim_netlist_instance_missed(tmp_path, monkeypatch):
+    """Garbled netlist: the Razor flop's escaped name ends at a line break, which the delay
+    insertion does not take: it must say so, not simulate that pin without its delay."""
+    v = once((CASES / "tiny" / "6_final.v").read_text(), "\\rz_reg[0]  (", "\\rz_reg[0]\n  (")
+    sta_tt = block.read_sta(case("sta_tt_log.txt"), PINS, CLK)
+    with pytest.raises(ToolError, match=r"delayed 1 Razor / ERRSYNC data pins of 2: missing rz_reg\[0\]/D"):
+        block.sim_netlist(sim_run(tmp_path, monkeypatch, v), sta_tt, tmp_path / "gl.v")
 
 
 def test_vvp_exit_status_fails(tmp_path):

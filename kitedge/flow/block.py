@@ -690,9 +690,11 @@ def sim_netlist(run: Run, sta_tt: dict, out: Path) -> tuple[Path, dict]:
     if "error" in sta_tt:
         raise ToolError(f"no OpenSTA arrival times for the Razor pins (OpenSTA at tt: {sta_tt['error']})")
     f = paths(run)["res"] / "6_final.v"
-    gl, n = re.subn(r"\bmodule\s+" + top + r"\b", f"module {top}_gl", _read_text(f, "routed netlist"), count=1)
+    src = _read_text(f, "routed netlist")
+    gl, n = re.subn(r"\bmodule\s+" + top + r"\b", f"module {top}_gl", src, count=1)
     if not n:
         raise ToolError(f"{f}: no module {top}")
+    want = sorted(f"{i}/{p}" for c in (*RAZOR_CELLS, "kitedge_ERRSYNC") for i, p in read_razor_instances(src).get(c, []))
     delays, decl = {}, []
     pins = sta_tt["pins"]
 
@@ -715,6 +717,10 @@ def sim_netlist(run: Run, sta_tt: dict, out: Path) -> tuple[Path, dict]:
             raise ToolError(f"{f}: {name} has no {pin} connection")
         return f"{cell} {inst} ({conns2});"
     gl = re.sub(r"\b(kitedge_RZ2DFFS?|kitedge_ERRSYNC)\s+(\\\S+ |\w+)\s*\((.*?)\);", patch, gl, flags=re.S)
+    if sorted(delays) != want:
+        # an instance the pattern missed would be simulated without its arrival time
+        raise ToolError(f"{f}: delayed {len(delays)} Razor / ERRSYNC data pins of {len(want)}: "
+                        f"missing {', '.join(sorted(set(want) - set(delays))) or 'none'}")
     hdr = re.search(r"\bmodule\s+" + top + r"_gl\s*\(.*?\);", gl, re.S)    # declare before use
     gl = gl[:hdr.end()] + "\n" + "\n".join(d for d, _ in decl) + gl[hdr.end():]
     gl = gl.replace("endmodule", "\n".join(a for _, a in decl) + "\nendmodule", 1)
