@@ -177,7 +177,7 @@ CAPABILITIES = {
     "damaged layout copies": ("test_damage",),
     "Razor II: Monte Carlo, bank, planted faults, voltage sweep": ("test_razor_ext", "test_razor"),
     "Razor II: soft errors": ("test_razor_seu",),
-    "block flow (ORFS, DRC, LVS, STA, simulation)": ("test_flow",),
+    "block flow (ORFS, DRC, LVS, STA, simulation)": ("test_flow", "test_cannot_run_block"),
     "comparison with the kit, no kit cell copied": ("test_kit_compare", "test_kit_xor"),
     "CI, shortfall list, records, house rules": (
         "test_ci", "test_shortfall", "test_asked", "test_errors", "test_time_limits",
