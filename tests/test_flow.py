@@ -49,6 +49,13 @@ def run_of(res, name):
     return r
 
 
+def test_every_check_ran(res):
+    """Every check of every run could run: a reader that could not read its tool's output
+    (kitedge.flow.block: a missing report section, a line that does not parse, a tool that
+    exited with an error) is recorded in check_errors, never a pass."""
+    assert res["check_errors"] == [], res["check_errors"]
+
+
 def test_registers_are_dff(res):
     assert res["flops"] == "dff", "run with the bring-up latch-pair registers, not the specified DFF"
 
