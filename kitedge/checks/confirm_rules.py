@@ -39,8 +39,18 @@ CONTEXT = re.compile(r"\((nwell\.4|LU\.2|LU\.3)\)")
 
 def magic_cells(gds: Path, cells: list[str], work: Path) -> dict[str, dict[str, int]]:
     """Magic drc(full) of many cells of one GDS in a single session: {cell: {why: count}}
-    (each cell's own box: a pattern is drawn to its cell's edge)."""
-    return magic.drc_many(gds, cells, work, grow=False)
+    (each cell's own box: a pattern is drawn to its cell's edge).
+
+    A pattern of a layer Magic's GDS reader does not paint on its own (an implant alone:
+    nsdm, psdm, hvtp, npc) holds nothing in Magic, which drc_many refuses to call clean;
+    here Magic has no check for it: {} (no entry whose checker is Magic is confirmed by
+    that, nothing being flagged one step under). Any other cell not checked is an error."""
+    try:
+        return magic.drc_many(gds, cells, work, grow=False)
+    except magic.DrcReportError as e:
+        if not e.unchecked or any(why != magic.HOLDS_NOTHING for why in e.unchecked.values()):
+            raise
+        return {**e.checked, **{c: {} for c in e.unchecked}}
 
 
 def klayout_cells(gds: Path, pats: list[Pattern], report: Path,

@@ -10,11 +10,38 @@ from pathlib import Path
 from .. import proc
 from ..tools import ToolError, pdk_file, tool
 
+# The per-top report (read by read_drc_report): a header line naming the top and its
+# bounding box, one "<rule text>\t<error count>" line per rule Magic flags, and a last line
+# "end\t<number of rule lines>". A top that is not a cell of the GDS, or holds nothing, gets
+# a header saying so and is not checked: Magic's `load` of an absent name makes a new empty
+# cell, which checks clean. A Tcl error anywhere ends Magic with status 1 (in batch a failed
+# script otherwise falls through to the prompt, reads end of input and exits 0).
 DRC_TCL = r"""
+if {{[catch {{
 gds read {gds}
+set cells [cellname list allcells]
 drc style drc(full)
+if {{[drc list style] ne "drc(full)"}} {{ error "drc style is [drc list style], not drc(full)" }}
 foreach top {{{tops}}} {{
+    set fh [open {out}/$top.drc.txt w]
+    if {{[lsearch -exact $cells $top] < 0}} {{
+        puts $fh "cell\t$top\t{not_in_gds}"
+        close $fh
+        continue
+    }}
     load $top
+    # what lies under the cell's box: paint types, labels, subcells; with neither paint
+    # nor a subcell there is nothing to check (labels alone included)
+    select top cell
+    set bbox [box values]
+    select area
+    set held [what -list]
+    select clear
+    if {{[llength [lindex $held 0]] == 0 && [llength [lindex $held 2]] == 0}} {{
+        puts $fh "cell\t$top\t{holds_nothing}"
+        close $fh
+        continue
+    }}
     # Right after `load` a single check can miss errors at the cell's edge (seen with a
     # 0.835 um nwell): check twice, on a box grown beyond the cell (drc_many's grow).
     select top cell
@@ -26,11 +53,16 @@ foreach top {{{tops}}} {{
     drc check
     drc catchup
     select top cell
-    set fh [open {out}/$top.drc.txt w]
     set res {{}}
-    foreach {{why boxes}} [drc listall why] {{ lappend res [list $why [llength $boxes]] }}
-    puts $fh [join [lmap r $res {{format "%s\t%d" [lindex $r 0] [lindex $r 1]}}] "\n"]
+    foreach {{why boxes}} [drc listall why] {{ lappend res [format "%s\t%d" $why [llength $boxes]] }}
+    puts $fh "cell\t$top\tbbox\t$bbox"
+    foreach r $res {{ puts $fh $r }}
+    puts $fh "end\t[llength $res]"
     close $fh
+}}
+}} err]}} {{
+    puts stderr "Magic DRC script failed: $err"
+    exit 1
 }}
 quit -noprompt
 """
@@ -48,30 +80,147 @@ def run_tcl(script: str, cwd: Path) -> subprocess.CompletedProcess:
 
 GROW = "box grow c 2um"
 
+# The first record of a GDSII stream: HEADER (record length 6, type 0x00, data type 0x02).
+GDS_HEADER = b"\x00\x06\x00\x02"
+# Magic's GDS reader reports a damaged stream on stderr (e.g. 'Error while reading cell
+# "X" (byte position 2000): Unexpected EOF.') and carries on with what it read: `gds read`
+# itself returns no error, so the message is what tells a truncated file. The same prefix
+# carries the reader's warnings ('... : Warning:  Cell kitedge_TAP boundary was
+# redefined.', a flattened TAP whose prBoundary and areaid.standardc both set the cell's
+# boundary): those are not damage.
+GDS_READ_ERROR = "Error while reading"
+GDS_READ_WARNING = ": Warning:"
+
+
+def gds_read_errors(stderr: str) -> list[str]:
+    """The lines of Magic's stderr that say its GDS reader met a damaged stream."""
+    return [ln for ln in stderr.splitlines() if GDS_READ_ERROR in ln and GDS_READ_WARNING not in ln]
+
+
+# what a report's header says of a top that was not checked
+NOT_IN_GDS = "not in the GDS"
+HOLDS_NOTHING = "holds no shapes"
+
+
+class DrcReportError(ToolError):
+    """A Magic DRC report that is missing, truncated, or has a line that does not parse, or
+    a top that was not checked. From drc_many: `unchecked` {top: why} (NOT_IN_GDS,
+    HOLDS_NOTHING, or the report's fault) and `checked` {top: {rule text: count}} of the
+    others, so that a caller that knows why a cell holds nothing in Magic can say so."""
+
+    def __init__(self, msg: str, unchecked: dict[str, str] | None = None,
+                 checked: dict[str, dict[str, int]] | None = None):
+        super().__init__(msg)
+        self.unchecked = unchecked or {}
+        self.checked = checked or {}
+
+
+class TopNotChecked(DrcReportError):
+    """The report's header says its top was not checked (`why`: NOT_IN_GDS or HOLDS_NOTHING)."""
+
+    def __init__(self, msg: str, top: str, why: str):
+        super().__init__(msg)
+        self.top, self.why = top, why
+
+
+def gds_input(gds: Path) -> Path:
+    """`gds`, resolved, if it is a file that starts as a GDSII stream; else ToolError.
+    Magic's `gds read` of a missing or non-GDS file prints a message and reads nothing,
+    and a DRC of nothing is clean."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise ToolError(f"Magic DRC: no GDS file {gds}")
+    with gds.open("rb") as f:
+        head = f.read(len(GDS_HEADER))
+    if head != GDS_HEADER:
+        raise ToolError(f"Magic DRC: {gds} is not a GDSII stream (it starts {head!r}, "
+                        f"not the HEADER record {GDS_HEADER!r})")
+    return gds
+
+
+def read_drc_report(path: Path, top: str) -> dict[str, int]:
+    """One top's report as DRC_TCL writes it: {rule text: error count}, {} when clean.
+    The header must name `top` with its box and the last line must count the rule lines
+    above it: a report cut short, a line that does not parse, or a top that was not checked
+    (absent from the GDS, or empty) raises DrcReportError naming the file and the line."""
+    path = Path(path)
+    if not path.is_file():
+        raise DrcReportError(f"Magic DRC of {top} wrote no report {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise DrcReportError(f"{path}: empty Magic DRC report for {top} (Magic stopped before writing it)")
+    head = lines[0].split("\t")
+    if len(head) < 3 or head[0] != "cell" or head[1] != top:
+        raise DrcReportError(f"{path}:1: not a Magic DRC report header for {top}: {lines[0]!r}")
+    if head[2] in (NOT_IN_GDS, HOLDS_NOTHING) and len(head) == 3:
+        raise TopNotChecked(f"{path}: {top} was not checked: {head[2]}", top, head[2])
+    if head[2] != "bbox":
+        raise DrcReportError(f"{path}:1: not a Magic DRC report header for {top}: {lines[0]!r}")
+    box = head[3].split() if len(head) == 4 else []
+    if len(box) != 4 or not all(re.fullmatch(r"-?\d+", v) for v in box):
+        raise DrcReportError(f"{path}:1: {top}: bounding box does not parse: {lines[0]!r}")
+    x0, y0, x1, y1 = map(int, box)
+    if x1 <= x0 or y1 <= y0:
+        raise DrcReportError(f"{path}:1: {top}: empty bounding box {box}")
+    last = lines[-1].split("\t")
+    if len(last) != 2 or last[0] != "end" or not last[1].isdigit():
+        raise DrcReportError(f"{path}:{len(lines)}: Magic DRC report for {top} cut short "
+                             f"(no 'end' line; last line {lines[-1]!r})")
+    body = lines[1:-1]
+    if int(last[1]) != len(body):
+        raise DrcReportError(f"{path}: Magic DRC report for {top} holds {len(body)} rule lines, "
+                             f"its 'end' line says {last[1]}")
+    errs: dict[str, int] = {}
+    for i, line in enumerate(body, 2):
+        why, sep, n = line.rpartition("\t")
+        if not sep or not why.strip() or not n.isdigit() or int(n) < 1:
+            raise DrcReportError(f"{path}:{i}: Magic DRC report line for {top} does not parse "
+                                 f"(expected '<rule>\\t<count>'): {line!r}")
+        errs[why] = errs.get(why, 0) + int(n)
+    return errs
+
 
 def drc_many(gds: Path, tops: list[str], workdir: Path | None = None,
              grow: bool = True) -> dict[str, dict[str, int]]:
     """Magic drc(full) on each of `tops` of one GDS, every one loaded on its own, in one
     session (the tech file is read once): {top: {rule text: error count}}. Empty = clean.
     grow=False checks the cell's own box only (the rule patterns of confirm_rules, drawn
-    to the cell's edge on purpose)."""
-    gds = Path(gds).resolve()
+    to the cell's edge on purpose).
+
+    A check that cannot run raises ToolError: the GDS missing or not a GDSII stream, Magic's
+    reader reporting a damaged stream, a top that is not a cell of the GDS or holds no
+    shapes, Magic's non-zero exit, a report missing or not parsing (read_drc_report)."""
+    if not tops:
+        raise ToolError(f"Magic DRC of {gds}: no top cell asked")
+    tool("magic")                                   # a missing tool or kit is named first
+    pdk_file("libs.tech/magic/{pdk}.magicrc")
+    gds = gds_input(gds)
     work = Path(workdir or tempfile.mkdtemp(prefix="magicdrc_")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     for t in tops:
         (work / f"{t}.drc.txt").unlink(missing_ok=True)
-    cp = run_tcl(DRC_TCL.format(gds=gds, tops=" ".join(tops), out=work, grow=GROW if grow else ""), work)
-    res = {}
+    cp = run_tcl(DRC_TCL.format(gds=gds, tops=" ".join(tops), out=work, grow=GROW if grow else "",
+                                not_in_gds=NOT_IN_GDS, holds_nothing=HOLDS_NOTHING), work)
+    tail = f"{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}"
+    if cp.returncode != 0:
+        raise ToolError(f"Magic DRC of {gds} ended with {proc.exit_text(cp.returncode)} (run folder {work}):\n{tail}")
+    bad = gds_read_errors(cp.stderr)
+    if bad:
+        raise ToolError(f"Magic could not read {gds} whole: " + "; ".join(bad[:5]))
+    res, unchecked, msgs = {}, {}, []
     for t in tops:
-        out = work / f"{t}.drc.txt"
-        if not out.exists():
-            raise ToolError(f"Magic DRC of {gds}:{t} wrote no report:\n{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}")
-        errs: dict[str, int] = {}
-        for line in out.read_text().splitlines():
-            if line.strip():
-                why, n = line.rsplit("\t", 1)
-                errs[why] = errs.get(why, 0) + int(n)
-        res[t] = errs
+        try:
+            res[t] = read_drc_report(work / f"{t}.drc.txt", t)
+        except TopNotChecked as e:
+            unchecked[t] = e.why
+            msgs.append(str(e))
+        except DrcReportError as e:
+            unchecked[t] = str(e)
+            msgs.append(str(e))
+    if unchecked:
+        raise DrcReportError(f"Magic DRC of {gds}: {len(unchecked)} of {len(tops)} tops not checked:\n"
+                             + "\n".join(msgs[:10]) + (f"\n... and {len(msgs) - 10} more" if len(msgs) > 10 else "")
+                             + f"\n{tail}", unchecked, res)
     return res
 
 
