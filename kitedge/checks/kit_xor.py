@@ -35,15 +35,24 @@ Threshold 0.90, from both ends measured by `python -m kitedge.checks.kit_xor --c
   0.597, poly 0.780, licon 0.532 with 3 of the 11 licon centres coinciding, li1 0.548:
   two single-finger inverters with the kit's own device widths); then NAND2 0.531,
   BUF_X2 0.529, INV_X2 0.529, INV_X4 0.511, NOR2 0.427, every sequential cell below 0.32.
-  FILL1/2/4 have nothing a copy keeps (no licon) and RZ2DFF (39 sites) has no kit cell
-  within two sites of its width: they compare with nothing (score 0).
+  FILL1/2/4 have nothing a copy keeps (none of the compared layers: the frame only) and
+  RZ2DFF (42 sites) has no kit cell within two sites of its width (the kit's widest is 36):
+  they compare with nothing (score 0).
 0.90 keeps a trace that redraws edges a few grid steps off (it still reproduces 90 % of
 every layer) a copy, and sits 0.37 above the most any of our designs shares with the kit.
 
 Limit, stated: a copy that redraws the devices at other positions (every licon moved) is
 a redesign, not a copy, and is not flagged.
 
+A comparison that cannot be made raises KitXorError (a ToolError), never a score of 0:
+our GDS or the kit's missing or not readable, the cell not in it or without a boundary, a
+cell other than a filler with none of the compared layers (an empty or unread cell would
+otherwise be "not a copy"), a cell with layers but no licon (no shift to try), a kit GDS
+without the compared layers or without a cell that has a boundary.
+
     python -m kitedge.checks.kit_xor [CELL ...] [-j N]    table for our cells
+    python -m kitedge.checks.kit_xor --gds FILE [CELL ...] the same for the cells as written
+                                                            in FILE (kitedge_<CELL> each)
     python -m kitedge.checks.kit_xor --calibrate           both ends of the threshold
 """
 from __future__ import annotations
@@ -55,7 +64,8 @@ from collections import Counter
 
 import klayout.db as db
 
-from ..tools import cli, pdk_file
+from ..tools import ToolError, cli, pdk_file
+from .klayout_deck import cell_with_shapes, read_gds
 
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 LAYERS = {"diff": ((65, 20), (65, 44)), "poly": ((66, 20),), "licon": ((66, 44),),
@@ -67,6 +77,17 @@ SITE = 460                                  # nm, both libraries
 WIDTH_SITES = 2                             # "similar width": within this many sites
 SHIFTS = 4                                  # most-voted translations tried per pose
 THRESHOLD = 0.90                            # a kit cell reproduced this much on every layer: a copy
+
+
+class KitXorError(ToolError):
+    """The comparison with the kit cannot be made (an input missing, unreadable or empty)."""
+
+
+def frame_only() -> set[str]:
+    """Our cells drawn as the frame alone (the fillers): the only ones that may hold none of
+    the compared layers."""
+    from ..cells import CELLS, PREFIX
+    return {PREFIX + n for n, (mod, _) in CELLS.items() if mod == "fill"}
 
 
 def _boundary(cell: db.Cell) -> db.Box | None:
@@ -87,7 +108,7 @@ class Kept:
     def __init__(self, cell: db.Cell):
         box = _boundary(cell)
         if box is None:
-            raise ValueError(f"{cell.name}: no prBoundary (235/4), 236/0 or areaid.standardc (81/4)")
+            raise KitXorError(f"{cell.name}: no prBoundary (235/4), 236/0 or areaid.standardc (81/4)")
         ly = cell.layout()
         scale = ly.dbu / 0.001
         self.name = cell.name
@@ -130,7 +151,9 @@ def score(ours: dict[str, db.Region], kit: Kept, dx: int = 0, dy: int = 0) -> tu
         if not kit.area[n]:
             continue
         per[n] = (ours[n].moved(dx, dy) & kr).area() / kit.area[n]
-    return (min(per.values()) if per else 0.0), per
+    if not per:
+        raise KitXorError(f"kit cell {kit.name} holds none of the compared layers ({', '.join(LAYERS)})")
+    return min(per.values()), per
 
 
 def best_match(ours: Kept, kit: Kept) -> tuple[float, dict]:
@@ -152,8 +175,11 @@ class Kit:
 
     def __init__(self, path=None):
         self.path = str(path or pdk_file(KIT_GDS))
-        self.layout = db.Layout()
-        self.layout.read(self.path)
+        self.layout = read_gds(self.path, "kit GDS")
+        absent = [f"{n} ({' + '.join(f'{a}/{b}' for a, b in lds)})" for n, lds in LAYERS.items()
+                  if all(self.layout.find_layer(a, b) is None for a, b in lds)]
+        if absent:
+            raise KitXorError(f"kit GDS {self.path} lacks compared layer(s): {', '.join(absent)}")
         self.by_sites: dict[int, list[str]] = {}
         self.no_boundary: list[str] = []
         self._kept: dict[str, Kept] = {}
@@ -165,6 +191,9 @@ class Kit:
                 self.no_boundary.append(c.name)
                 continue
             self.by_sites.setdefault(round(b.width() * self.layout.dbu / 0.001 / SITE), []).append(c.name)
+        if not self.by_sites:
+            raise KitXorError(f"kit GDS {self.path}: no top cell with a boundary "
+                              f"({', '.join(f'{a}/{b}' for a, b in BOUNDARY)}), nothing to compare with")
 
     def similar(self, sites: int) -> list[str]:
         return [n for s in range(sites - WIDTH_SITES, sites + WIDTH_SITES + 1) for n in self.by_sites.get(s, [])]
@@ -192,8 +221,15 @@ def check_detail(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | 
     ours = Kept(cell)
     names = k.similar(ours.sites)
     best, best_name, info = 0.0, None, {}
-    if not ours.licons():       # nothing a copy keeps (fillers): no shift to try
-        return len(names), None, 0.0, {}
+    if not any(ours.area.values()):
+        if cell.name in frame_only():       # a filler: nothing a copy keeps, by design
+            return len(names), None, 0.0, {}
+        raise KitXorError(f"{cell.name} holds none of the compared layers (diff, poly, licon, li1 and "
+                          "met1 inside the rails): nothing to compare with the kit; only the fillers "
+                          "are drawn so")
+    if not ours.licons():
+        raise KitXorError(f"{cell.name} holds no licon (66/44): no shift to try against the kit "
+                          f"(compared layers it holds: {', '.join(n for n, a in ours.area.items() if a)})")
     for name in names:
         s, i = best_match(ours, k.kept(name))
         if s > best:
@@ -204,6 +240,13 @@ def check_detail(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | 
 def check(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | None, float]:
     n, name, s, _ = check_detail(cell, the_kit)
     return n, name, s
+
+
+def check_gds(gds, top: str, the_kit: Kit | None = None) -> tuple[int, str | None, float, dict]:
+    """check_detail of cell `top` as written in GDS file `gds`; a missing or unreadable
+    file, or a top not in it or holding no shapes, raises ToolError."""
+    ly = read_gds(gds, "GDS")
+    return check_detail(cell_with_shapes(ly, top, gds), the_kit)
 
 
 def is_copy(s: float) -> bool:
@@ -239,13 +282,17 @@ def paste_kit(the_kit: Kit, src: str, layout: db.Layout, name: str, dy: float = 
     return cell
 
 
-def _row(name: str) -> tuple:
-    from ..cells import build
-    ly = db.Layout()
-    ly.dbu = 0.001
-    c = build(name, ly)
-    t0 = time.perf_counter()
-    n, match, s, info = check_detail(c)
+def _row(name: str, gds: str | None = None) -> tuple:
+    from ..cells import PREFIX, build
+    if gds:
+        t0 = time.perf_counter()
+        n, match, s, info = check_gds(gds, PREFIX + name)
+    else:
+        ly = db.Layout()
+        ly.dbu = 0.001
+        c = build(name, ly)
+        t0 = time.perf_counter()
+        n, match, s, info = check_detail(c)
     return name, n, match, s, info, time.perf_counter() - t0
 
 
@@ -279,6 +326,7 @@ def main(argv=None) -> int:
     ap.add_argument("cells", nargs="*", help="cells to check (default: all of CELLS)")
     ap.add_argument("-j", "--jobs", type=int, default=1, help="worker processes (each reads the kit once)")
     ap.add_argument("--calibrate", action="store_true", help="measure the threshold's two ends")
+    ap.add_argument("--gds", help="check the cells as written in this GDS file (kitedge_<CELL> each)")
     a = ap.parse_args(argv)
     if a.calibrate:
         calibrate()
@@ -288,10 +336,10 @@ def main(argv=None) -> int:
     if a.jobs > 1:
         from concurrent.futures import ProcessPoolExecutor
         with ProcessPoolExecutor(a.jobs) as ex:
-            rows = list(ex.map(_row, names))
+            rows = list(ex.map(_row, names, [a.gds] * len(names)))
     else:
         kit()
-        rows = [_row(n) for n in names]
+        rows = [_row(n, a.gds) for n in names]
     wall = time.perf_counter() - t0
     print(f"{'cell':<10} {'compared':>8}  {'closest kit cell':<36} {'score':>6}  "
           + " ".join(f"{x:>6}" for x in LAYERS) + f"  {'pose':<5} {'check s':>7}  verdict")
