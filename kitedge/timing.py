@@ -168,7 +168,8 @@ def report(times: Path = TIMES) -> list[str]:
 CAPABILITIES = {
     "rules": ("test_rules", "test_rule_table"),
     "template, primitives, cell generators": ("test_template", "test_primitives", "test_cmos", "test_hvt"),
-    "sign-off: DRC between taps and abutted, LVS": ("test_signoff", "test_cells_seq", "test_extract_order"),
+    "sign-off: DRC between taps and abutted, LVS": ("test_signoff", "test_cells_seq", "test_extract_order",
+                                                     "test_cannot_run_signoff"),
     "netlists against the Verilog models (extracted at every corner; schematics)":
         ("test_extracted_corners", "test_schematics"),
     "characterization and Liberty (regeneration, OpenSTA, damaged tables)": ("test_liberty", "test_damage_liberty"),
