@@ -26,6 +26,9 @@ def run(cmd: list[str], where: Path | str, **kw) -> subprocess.CompletedProcess:
     """subprocess.run(cmd, capture_output=True, text=True, **kw); `where` is the run
     folder (or the input) named when the tool dies. Raises ToolDied on a signal."""
     kw.setdefault("capture_output", True)
+    # no terminal to fall back on: a batch script that stops early (Magic after a Tcl
+    # error) meets end of input at its prompt and exits, rather than waiting on ours
+    kw.setdefault("stdin", subprocess.DEVNULL)
     kw.setdefault("text", True)
     with share.slot():
         cp = subprocess.run(cmd, **kw)

@@ -216,3 +216,13 @@ def test_netgen_without_its_setup_fails(good, tmp_path, monkeypatch, setup):
     monkeypatch.setattr(netgen, "pdk_file", lambda *_: bad)
     with pytest.raises(LvsError, match="was not read cleanly|report missing"):
         netgen.lvs(sp, TOP, SCH, TOP, tmp_path / "lvs")
+
+
+def test_extraction_of_a_truncated_gds_fails(gds, tmp_path):
+    """A GDS cut short (its first half): Magic's reader says so on stderr and reads on; the
+    extraction makes it an error."""
+    cut = tmp_path / "cut.gds"
+    data = gds.read_bytes()
+    cut.write_bytes(data[: len(data) // 2])
+    with pytest.raises(ExtractionError):
+        magic.extract(cut, TOP, tmp_path / "ext", unique=True)

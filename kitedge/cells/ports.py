@@ -126,5 +126,8 @@ def carried(ly: db.Layout, top: str) -> list[str]:
 def carried_in(gds, top: str) -> list[str]:
     """carried() of a GDS file."""
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:             # KLayout's reader: a file that is not a layout
+        raise PortError(f"{gds} does not read as a layout: {e}") from None
     return carried(ly, top)
