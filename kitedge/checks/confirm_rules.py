@@ -26,7 +26,7 @@ from pathlib import Path
 
 
 from ..rules import RULES, RuleTable
-from ..tools import BUILD, REPO, cli
+from ..tools import BUILD, REPO, ToolError, cli
 from . import klayout_deck, magic
 from .rule_patterns import PITCH, ROW, Gen, Pattern, build_gds, patterns
 
@@ -64,17 +64,20 @@ def klayout_cells(gds: Path, pats: list[Pattern], report: Path,
     res: dict[str, dict[str, int]] = {p.cell: {} for p in pats}
     num = re.compile(r"-?\d+(?:\.\d+)?")
     for item in ET.parse(report).getroot().iter("item"):
-        cat = (item.findtext("category") or "?").strip("'")
+        cat = (item.findtext("category") or "").strip("'")
+        if not cat:
+            raise ToolError(f"{report}: a marker without a category")
         cell = item.findtext("cell") or ""
         if cell not in res:
-            # reported in the top cell (hierarchical deck): map back by location
+            # reported in the top cell (hierarchical deck): map back by location; a marker
+            # that belongs to no pattern is an error, never dropped
             val = item.findtext("values/value") or ""
             xy = [float(x) for x in num.findall(val.split(":", 1)[-1])[:2]]
             if len(xy) < 2:
-                continue
+                raise ToolError(f"{report}: a '{cat}' marker in {cell or 'no cell'} without a position")
             i = int((xy[1] + PITCH / 2) // PITCH) * ROW + int((xy[0] + PITCH / 2) // PITCH)
             if not 0 <= i < len(pats):
-                continue
+                raise ToolError(f"{report}: a '{cat}' marker at {xy} lies outside the grid of patterns")
             cell = pats[i].cell
         res[cell][cat] = res[cell].get(cat, 0) + 1
     return res
