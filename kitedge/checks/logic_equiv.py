@@ -17,6 +17,7 @@ bare model section (tt, ss, tt_mm, mc, ...) run at 25 C and 1.8 V.
 """
 from __future__ import annotations
 
+import math
 import re
 from bisect import bisect_left
 from dataclasses import dataclass, field
@@ -146,13 +147,53 @@ def _deck(stim: Stimulus, netlist: Path, subckt: str, ports: list[str], corner: 
 
 
 def _interp(ts: list[float], vs: list[float], t: float) -> float:
+    """Voltage at `t` between the two transient points around it (callers keep t inside
+    [ts[0], ts[-1]]: read_wrdata's `times` check)."""
     k = bisect_left(ts, t)
     if k <= 0:
         return vs[0]
-    if k >= len(ts):
-        return vs[-1]
     t0, t1 = ts[k - 1], ts[k]
     return vs[k - 1] + (vs[k] - vs[k - 1]) * (t - t0) / (t1 - t0) if t1 > t0 else vs[k]
+
+
+def read_wrdata(path: Path, pins: list[str], times: list[float]) -> dict[str, list[float]]:
+    """{pin: [volts at each of `times` (ns)]} from ngspice's `wrdata` file of the bench
+    (wr_singlescale, no header: one line per transient point, the time in seconds then one
+    column per pin). Every line must be that many finite numbers, the times must not go
+    back, and the data must span every asked time: a transient that stopped early (a
+    convergence failure, a killed run whose file is cut) has no voltage past its last point,
+    and holding the last one would compare a voltage nobody simulated. Raises ToolError
+    naming the file and the line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ToolError(f"ngspice wrote no data file {path}")
+    ts: list[float] = []
+    cols: list[list[float]] = [[] for _ in pins]
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        f = line.split()
+        if not f:
+            continue
+        try:
+            vals = [float(x) for x in f]
+        except ValueError:
+            raise ToolError(f"{path}:{n}: not a line of numbers: {line.strip()[:120]!r}") from None
+        if len(vals) != 1 + len(pins) or not all(map(math.isfinite, vals)):
+            raise ToolError(f"{path}:{n}: expected the time and {len(pins)} finite voltages "
+                            f"({', '.join(pins)}), got {line.strip()[:120]!r}")
+        t = vals[0] * 1e9
+        if ts and t < ts[-1]:
+            raise ToolError(f"{path}:{n}: time {t:g} ns goes back (previous {ts[-1]:g} ns)")
+        ts.append(t)
+        for i in range(len(pins)):
+            cols[i].append(vals[1 + i])
+    if not ts:
+        raise ToolError(f"ngspice wrote no data into {path}")
+    outside = [t for t in times if not ts[0] <= t <= ts[-1]]
+    if outside:
+        raise ToolError(f"{path}: the transient spans {ts[0]:g} to {ts[-1]:g} ns, not the "
+                        f"check time(s) {', '.join(f'{t:g}' for t in outside[:5])} ns "
+                        f"({len(outside)} of {len(times)} outside)")
+    return {p: [_interp(ts, cols[i], t) for t in times] for i, p in enumerate(pins)}
 
 
 def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Path,
@@ -160,6 +201,8 @@ def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Pat
               times: list[float] | None = None) -> dict[str, list[float]]:
     """Output voltages at every check time (default: check_times): {pin: [volts]}."""
     work.mkdir(parents=True, exist_ok=True)
+    if not Path(netlist).is_file():
+        raise ToolError(f"netlist {netlist} missing (subckt {subckt})")
     ports = subckt_ports(netlist, subckt)
     data = work / "out.txt"
     data.unlink(missing_ok=True)
@@ -169,23 +212,8 @@ def run_spice(stim: Stimulus, netlist: Path, subckt: str, corner: str, work: Pat
     if r.returncode != 0 or not data.exists():
         raise ToolError(f"{r.describe()}; {'no ' + data.name if not data.exists() else ''}:\n"
                         + (r.stdout + r.stderr)[-2000:])
-    ts: list[float] = []
-    cols: list[list[float]] = [[] for _ in stim.outputs]
-    for line in data.read_text().splitlines():
-        f = line.split()
-        try:
-            vals = [float(x) for x in f]
-        except ValueError:
-            continue  # header
-        if len(vals) != 1 + len(stim.outputs):
-            continue
-        ts.append(vals[0] * 1e9)
-        for i in range(len(stim.outputs)):
-            cols[i].append(vals[1 + i])
-    if not ts:
-        raise ToolError(f"ngspice wrote no data ({work / 'ngspice.log'})")
     times = check_times(stim) if times is None else times
-    return {p: [_interp(ts, cols[i], t) for t in times] for i, p in enumerate(stim.outputs)}
+    return read_wrdata(data, list(stim.outputs), times)
 
 
 # ---------------------------------------------------------------- Verilog side
@@ -197,6 +225,8 @@ def run_verilog(cell: str, stim: Stimulus, work: Path, model: Path | None = None
     parameters overridden by `params`: {pin: ['0'|'1'|'x'|'z' per time]}."""
     work.mkdir(parents=True, exist_ok=True)
     model = Path(model or VERILOG_DIR / f"{cell}.v").resolve()
+    if not model.is_file():
+        raise ToolError(f"Verilog model {model} of {cell} missing")
     times = check_times(stim) if times is None else times
     tb = ["`timescale 1ns/1ps", "module tb;"]
     tb += [f"  reg {p} = 1'b0;" for p in stim.inputs]
@@ -226,13 +256,46 @@ def run_verilog(cell: str, stim: Stimulus, work: Path, model: Path | None = None
     if cp.returncode != 0:
         raise ToolError(f"iverilog failed ({proc.exit_text(cp.returncode)}) in {work}:\n{cp.stdout}{cp.stderr}")
     cp = proc.run([tool("vvp"), "-n", str(vvp_file)], where=work)
-    res: dict[str, list[str]] = {p: ["x"] * len(times) for p in stim.outputs}
-    for line in cp.stdout.splitlines():
-        m = re.match(r"CHK (\d+) (.*)$", line.strip())
-        if m:
-            for p, v in zip(stim.outputs, m.group(2).split()):
-                res[p][int(m.group(1))] = v.lower()
-    return res
+    if cp.returncode != 0:
+        raise ToolError(f"vvp {proc.exit_text(cp.returncode)} in {work} (model {model}):\n"
+                        f"{(cp.stdout + cp.stderr)[-2000:]}")
+    return read_chk(cp.stdout, list(stim.outputs), len(times), f"vvp in {work}")
+
+
+CHK = re.compile(r"CHK\b")
+
+
+def read_chk(text: str, pins: list[str], n_times: int, where: str) -> dict[str, list[str]]:
+    """{pin: [value per check time]} from the test bench's `CHK <index> <value per pin>`
+    lines. Every index 0..n_times-1 exactly once, each with one value per pin among 0, 1,
+    x, z: a model that ends the run early ($finish in the model, a crash) leaves times it
+    never printed, and those are an error, not 'x'. An x the model printed stays an x (the
+    comparison does not check that time: a flip-flop before its first clock edge)."""
+    res: dict[str, list[str | None]] = {p: [None] * n_times for p in pins}
+    for n, line in enumerate(text.splitlines(), 1):
+        ln = line.strip()
+        if not CHK.match(ln):
+            continue
+        f = ln.split()
+        if len(f) != 2 + len(pins) or not f[1].isdigit():
+            raise ToolError(f"{where}: output line {n} {ln!r} is not 'CHK <index> "
+                            f"<{' '.join(pins)}>'")
+        k = int(f[1])
+        if k >= n_times:
+            raise ToolError(f"{where}: output line {n} {ln!r}: check index {k}, only "
+                            f"{n_times} check times asked for")
+        if res[pins[0]][k] is not None:
+            raise ToolError(f"{where}: output line {n} {ln!r}: check {k} printed twice")
+        for p, v in zip(pins, f[2:]):
+            if v.lower() not in ("0", "1", "x", "z"):
+                raise ToolError(f"{where}: output line {n} {ln!r}: {p} = {v!r} is not 0, 1, x or z")
+            res[p][k] = v.lower()
+    missing = [k for k in range(n_times) if res[pins[0]][k] is None]
+    if missing:
+        raise ToolError(f"{where}: the model printed {n_times - len(missing)} of {n_times} "
+                        f"check times; none for index {', '.join(map(str, missing[:10]))}"
+                        f"{' ...' if len(missing) > 10 else ''}")
+    return res  # type: ignore[return-value]
 
 
 # ---------------------------------------------------------------- delays
