@@ -436,7 +436,8 @@ def _bank_session(work: Path, cond: R.Condition, samples: int, sp: Path, top: st
     """Per bit, the samples of one bank session (seeds first_seed..), each carrying the
     session's grid; (per-bit samples, wall s, CPU s)."""
     text, names = bank_deck(sp, top, sync, cond, samples, nbits, grid, clk, first_seed)
-    smp, secs, cpu = R._session(work.resolve(), text, names, samples, f"bank {cond.name}")
+    smp, secs, cpu = R._session(work.resolve(), text, names, samples, f"bank {cond.name}",
+                                first_seed)
     base = [n[:-2] for n in names if n.endswith("_0")]
     return ([[R.Sample(s.seed, {b: s.v.get(f"{b}_{i}") for b in base}, grid) for s in smp]
              for i in range(nbits)], secs, cpu)

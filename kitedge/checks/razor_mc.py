@@ -753,32 +753,114 @@ class CornerResult:
         return m["mean"] / m["sigma"]
 
 
-def _parse(text: str, names: list[str]) -> list[Sample]:
-    """Samples from the '@R seed name=value ...' lines (several lines per seed merge)."""
+class MeasureError(ToolError):
+    """ngspice's '@R' measurement lines do not give every sample asked for, each once."""
+
+
+# ngspice's own words for a `meas` it could not take, on standard output before the
+# sample's '@R' lines (its variable is then undefined and `$&name` echoes nothing):
+#   " meas tran dcr_r when v(xff.dc)=0.9000 rise=1 td=4.2000n failed!"
+_MEAS_FAILED = re.compile(r"^\s*meas\s+\S+\s+(\S+)\s+(.*?)\s*failed!\s*$", re.I)
+# a number as ngspice's `$&name` prints it (%g-like: 1.6, -0.000172329, 4.5922E-09)
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def _event_measure(stmt: str) -> bool:
+    """True for a measurement of an event (`when`, `trig`/`targ`): failing means the
+    event never happened in this sample (no ERR rise, DC never back high), an outcome.
+    A `find ... at=` fails only when its time lies outside the transient: a bench error."""
+    s = f" {stmt.lower()} "
+    return (" when " in s or " trig " in s) and " at=" not in s
+
+
+def _parse(text: str, names: list[str], seeds: range) -> list[Sample]:
+    """Samples from ngspice's output: the '@R seed name=value ...' lines (several lines
+    per seed merge), exactly the seeds `seeds` (in any order), each giving every name of
+    `names` once. A value is a number, or empty where that sample's `meas` of an event
+    failed (ngspice printed 'meas ... NAME ... failed!' for it after the previous sample's
+    lines): that sample's value is None, the event never happened. Anything else is a
+    MeasureError naming the line: a value that is not a number, an empty value without
+    its failed event measurement (a `let` that did not run, a `find ... at=` outside the
+    transient), a name not asked for, a name given twice with two values, a seed outside
+    `seeds`, a seed or a name missing, a probe naming a vector ngspice does not have."""
+    want = set(names)
     out: dict[int, Sample] = {}
-    for ln in text.splitlines():
+    given: dict[int, set] = {}
+    pending: dict[str, str] = {}          # failed measurements since the last '@R' line
+    failed: dict[str, str] = {}           # ... of the sample being read
+    last = None
+    for n, ln in enumerate(text.splitlines(), 1):
+        if "no such vector" in ln.lower():
+            raise MeasureError(f"ngspice output line {n}: {ln.strip()!r} (a probe that names "
+                               f"no node of the bench)")
+        m = _MEAS_FAILED.match(ln)
+        if m:
+            pending[m.group(1).lower()] = m.group(2)
+            continue
         if not ln.startswith("@R "):
             continue
         f = ln.split()
+        if len(f) < 2 or not _NUMBER.fullmatch(f[1]) or not float(f[1]).is_integer():
+            raise MeasureError(f"ngspice output line {n}: {ln[:160]!r}: no seed after '@R'")
         seed = int(float(f[1]))
-        s = out.setdefault(seed, Sample(seed, {n: None for n in names}))
+        if seed not in seeds:
+            raise MeasureError(f"ngspice output line {n}: seed {seed} outside the seeds asked "
+                               f"for ({seeds.start}..{seeds.stop - 1})")
+        if seed != last:
+            if seed in out:
+                raise MeasureError(f"ngspice output line {n}: seed {seed} again after other "
+                                   f"seeds")
+            failed = {}
+        failed.update(pending)
+        pending = {}
+        last = seed
+        s = out.setdefault(seed, Sample(seed, {k: None for k in names}))
+        got = given.setdefault(seed, set())
         for tok in f[2:]:
-            k, _, val = tok.partition("=")
-            try:
-                s.v[k] = float(val)
-            except ValueError:
-                s.v[k] = None
-    return list(out.values())
+            k, eq, val = tok.partition("=")
+            if not eq or k not in want:
+                raise MeasureError(f"ngspice output line {n}: {tok!r} is not one of the "
+                                   f"measurements asked for (seed {seed})")
+            if val:
+                if not _NUMBER.fullmatch(val):
+                    raise MeasureError(f"ngspice output line {n}: seed {seed} {k}={val!r} is "
+                                       f"not a number")
+                v = float(val)
+            elif k.lower() in failed and _event_measure(failed[k.lower()]):
+                v = None
+            else:
+                raise MeasureError(f"ngspice output line {n}: seed {seed} {k} has no value "
+                                   f"and ngspice reported no failed event measurement of it")
+            if k in got and s.v[k] != v:
+                raise MeasureError(f"ngspice output line {n}: seed {seed} {k}={val!r}, "
+                                   f"given before as {s.v[k]!r}")
+            got.add(k)
+            s.v[k] = v
+    lost = sorted(set(seeds) - set(out))
+    if lost:
+        raise MeasureError(f"{len(out)} of {len(seeds)} samples in ngspice's output; no '@R' "
+                           f"line for seed(s) {', '.join(map(str, lost[:10]))}"
+                           f"{' ...' if len(lost) > 10 else ''}")
+    for seed, got in given.items():
+        miss = [k for k in names if k not in got]
+        if miss:
+            raise MeasureError(f"seed {seed}: {len(miss)} measurement(s) never echoed, e.g. "
+                               f"{', '.join(miss[:5])}")
+    return [out[k] for k in sorted(out)]
 
 
 def _session(work: Path, text: str, names: list[str], samples: int,
-             what: str) -> tuple[list[Sample], float, float]:
-    """Run one MC deck; (samples, wall seconds, CPU seconds)."""
+             what: str, first_seed: int = 1) -> tuple[list[Sample], float, float]:
+    """Run one MC deck (seeds first_seed .. first_seed + samples - 1); (samples, wall
+    seconds, CPU seconds). A non-zero exit or output that does not give every sample is a
+    ToolError naming the log."""
     rc, out, secs = run_ngspice(work, "mc.sp", text, once=True)
-    res = _parse(out, names)
-    if rc != 0 or len(res) != samples:
-        raise ToolError(f"ngspice {what}: {len(res)}/{samples} samples "
-                        f"({spice.exit_text(rc)}), see {work / 'ngspice.log'}")
+    if rc != 0:
+        raise ToolError(f"ngspice {what}: {spice.exit_text(rc)}, see {work / 'ngspice.log'}")
+    try:
+        res = _parse(out, names, range(first_seed, first_seed + samples))
+    except MeasureError as e:
+        raise MeasureError(f"ngspice {what} ({work / 'ngspice.log'}): {e}") from None
     return res, secs, CPU_SECONDS[str(work)]
 
 
@@ -816,7 +898,7 @@ def run_corner(corner: "Condition | str", samples: int, ff_netlist: Path = FF_NE
     text, names = deck(Path(ff_netlist), Path(sync_netlist), cond, samples, first_seed,
                        ff_subckt=ff_subckt, probes=probes, extra=extra, tstep_ps=tstep_ps,
                        grid=grid, clk=clk)
-    res, secs, cpu = _session(work, text, names, samples, f"MC {cond.name}")
+    res, secs, cpu = _session(work, text, names, samples, f"MC {cond.name}", first_seed)
     return analyse(CornerResult(cond.name, res, secs, cond=cond, grid=grid, clk=clk, pilot=pil,
                                 cpu=cpu, reused=REUSED.get(str(work), False)))
 
@@ -964,8 +1046,11 @@ def fo4(inv: Path, corner: "Condition | str" = TT, work: Path | None = None) -> 
               f"meas tran tf when v(s3)={h:.4f} fall=1", f"meas tran t2f when v(s2)={h:.4f} rise=1",
               f"meas tran tr when v(s3)={h:.4f} rise=1", f"meas tran t2r when v(s2)={h:.4f} fall=1",
               'echo "@R 0 tf=$&tf t2f=$&t2f tr=$&tr t2r=$&t2r"', ".endc", ".end"]
-        _, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n")
-        s = _parse(out, ["tf", "t2f", "tr", "t2r"])
+        rc, out, _ = run_ngspice(work, "fo4.sp", "\n".join(L) + "\n")
+        if rc != 0:
+            raise ToolError(f"FO4 bench at {cond.label}: ngspice {spice.exit_text(rc)}, "
+                            f"see {work / 'ngspice.log'}")
+        s = _parse(out, ["tf", "t2f", "tr", "t2r"], range(1))
         if s and all(x is not None for x in s[0].v.values()) and s[0].v["tr"] > (w + 1) * 1e-9:
             break
     else:
@@ -1369,9 +1454,12 @@ def dcgen_fanout(corner: "Condition | str" = "tt", fanout: int = 4, work: Path |
                              f"at={rise_at(c + 1, clk) - 0.04 * clk.period:.4f}n")
                     names.append(f"{nm}{i}_{c}")
         d += ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names) + '"', ".endc", ".end"]
-        _, out, _ = run_ngspice(work / ("late" if late_ns else "early"), "fanout.sp",
-                                "\n".join(d) + "\n")
-        s = _parse(out, names)
+        rc, out, _ = run_ngspice(work / ("late" if late_ns else "early"), "fanout.sp",
+                                 "\n".join(d) + "\n")
+        if rc != 0:
+            raise ToolError(f"DCGEN fan-out bench: ngspice {spice.exit_text(rc)}, see "
+                            f"{work / ('late' if late_ns else 'early') / 'ngspice.log'}")
+        s = _parse(out, names, range(1))
         if not s or any(s[0].v[k] is None for k in ("clk", "dcf", "dcr", "dc90")):
             raise ToolError(f"DCGEN fan-out bench: DC not measured, see {work / 'ngspice.log'}")
         return s[0].v

@@ -252,14 +252,19 @@ class Bench:
 
 
 def _run(work: Path, name: str, text: str, names: list[str]) -> dict:
+    """Every measurement of `names` (the deck's one '@R 0' sample): a non-zero exit, output
+    that does not parse (razor_mc._parse) or a failed measurement is a ToolError."""
     rc, out, _ = R.run_ngspice(work, name, text)
-    v: dict = {}
-    for smp in R._parse(out, names):
-        v.update({k: x for k, x in smp.v.items() if x is not None})
-    missing = [n for n in names if n not in v]
-    if rc or missing:
-        raise ToolError(f"ngspice {name} in {work}: {spice.exit_text(rc)}, {len(missing)} "
-                        f"measurements missing (e.g. {missing[:5]}), see {work / 'ngspice.log'}")
+    if rc:
+        raise ToolError(f"ngspice {name} in {work}: {spice.exit_text(rc)}, see {work / 'ngspice.log'}")
+    try:
+        v = R._parse(out, names, range(1))[0].v
+    except R.MeasureError as e:
+        raise R.MeasureError(f"ngspice {name} in {work}: {e}, see {work / 'ngspice.log'}") from None
+    missing = [n for n in names if v[n] is None]
+    if missing:
+        raise ToolError(f"ngspice {name} in {work}: {len(missing)} measurements failed "
+                        f"(e.g. {missing[:5]}), see {work / 'ngspice.log'}")
     return v
 
 
