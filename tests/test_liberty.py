@@ -41,13 +41,11 @@ def text(corner: str) -> str:
 
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_opensta_reads(corner, tmp_path):
-    sta = tool("sta")   # a missing tool is an error, never a skip (shortfall list: tests/conftest.py)
-    cp = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
-                        env={**os.environ, "LIB": str(L.lib_path(corner))},
-                        capture_output=True, text=True)
-    out = cp.stdout + cp.stderr
+    """OpenSTA reads the file: exit status 0, its marker printed, no Error or Warning line
+    (L.opensta_read; a missing tool is an error, never a skip). A removed and a garbled
+    Liberty fail this same judge: tests/test_cannot_run_sim.py."""
+    out = L.opensta_read(L.lib_path(corner), CASES / "read_liberty.tcl")
     assert "KITEDGE_LIB_READ_OK" in out, out[-2000:]
-    assert not re.search(r"\b(Error|Warning)\b", out), out[-2000:]
 
 
 @pytest.mark.parametrize("corner", LIB_CORNERS)

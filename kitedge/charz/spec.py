@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from ..tools import REPO
+from ..tools import REPO, ToolError
 
 # ------------------------------------------------------------------ corners
 # A corner is named as the kit names its Liberty corners: <model section>_<temperature>C_
@@ -36,6 +36,33 @@ CORNERS = {c: conditions(c) for c in ("tt_025C_1v80", "ss_100C_1v60")}
 
 LIB_DIR = REPO / "lib"
 LIB_PREFIX = "kitedge_"
+
+
+class LibertyError(ToolError):
+    """A Liberty file that cannot be read as asked: missing, a group or attribute that does
+    not parse, a cell, pin, attribute or table asked for and absent, a table whose values do
+    not fill its index axes. The message names the file (or text) and what is wrong."""
+
+
+def _line(text: str, i: int) -> int:
+    return text.count("\n", 0, i) + 1
+
+
+def liberty_braces(text: str, src: str) -> None:
+    """The whole file's braces pair up, the last one closing the library group: a cut or
+    a removed brace anywhere (also in a cell nobody asked for) is a LibertyError."""
+    depth = 0
+    for m in re.finditer(r"[{}]", text):
+        depth += 1 if m.group() == "{" else -1
+        if depth < 0:
+            raise LibertyError(f"{src}:{_line(text, m.start())}: '}}' closes no group "
+                               f"(unbalanced braces)")
+        if depth == 0 and text[m.end():].strip():
+            raise LibertyError(f"{src}:{_line(text, m.end())}: text after the library group "
+                               f"closed (unbalanced braces)")
+    if depth:
+        raise LibertyError(f"{src}: {depth} group(s) left open at the end (a cut file or a "
+                           f"removed '}}')")
 
 
 def lib_corners(lib_dir: Path = LIB_DIR) -> dict[str, tuple[str, float, float]]:

@@ -54,6 +54,7 @@ from __future__ import annotations
 
 import argparse
 import bisect
+import math
 import re
 import sys
 import time
@@ -65,9 +66,9 @@ from pathlib import Path
 from .. import spice
 from ..charz import comb, seq
 from ..charz.ngspice import Session
-from ..charz.spec import CELLS as SPEC, LIB_DIR, conditions, lib_corners
+from ..charz.spec import CELLS as SPEC, LIB_DIR, LibertyError, conditions, lib_corners, liberty_braces
 from ..rules import RULES
-from ..tools import BUILD, REPO, ToolError, cli, pdk_file
+from ..tools import BUILD, REPO, ToolError, cli, pdk_dir, pdk_file
 from .extracted import subckt_devices, subckt_ports
 
 KIT = "sky130_fd_sc_hd__"
@@ -159,23 +160,50 @@ class Group:
         return [g for g in self.groups if g.name == name and (arg is None or (g.args and g.args[0] == arg))]
 
 
-_TOK = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
+_TOK = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\r?\n|"(?:[^"\\]|\\.)*"|[(){};:,]|[^\s(){};:,"]+', re.S)
+_PUNCT = set("(){};:,")
 
 
-def _tokens(text: str) -> list[str]:
-    out = []
+def _tokens(text: str, src: str) -> tuple[list[str], list[bool], list[int]]:
+    """(tokens, punctuation?, line of each) of Liberty text: strings lose their quotes (a
+    quoted "(" is a value, not punctuation); comments and line continuations go. A
+    character no token takes (an unterminated string) is a LibertyError naming its line."""
+    toks: list[str] = []
+    punct: list[bool] = []
+    lines: list[int] = []
+    pos, line = 0, 1
     for m in _TOK.finditer(text):
+        if m.start() != pos:
+            break
         t = m.group(0)
-        if t[0].isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
-            continue
-        out.append(t[1:-1] if t[0] == '"' else t)
-    return out
+        if not (t[0].isspace() or t.startswith("/*") or t.startswith("//") or t[0] == "\\"):
+            toks.append(t[1:-1] if t[0] == '"' else t)
+            punct.append(t in _PUNCT)
+            lines.append(line)
+        line += t.count("\n")
+        pos = m.end()
+    if pos != len(text):
+        raise LibertyError(f"{src}:{line}: cannot read {text[pos:pos + 40]!r} (an unterminated "
+                           f"string?)")
+    return toks, punct, lines
 
 
-def parse(text: str) -> list[Group]:
-    """Parse Liberty text into its top-level groups (a small, complete-enough reader)."""
-    toks = _tokens(text)
+def parse(text: str, src: str = "Liberty text") -> list[Group]:
+    """Parse Liberty text into its top-level groups (a small, complete-enough reader).
+    Anything that is not a simple attribute `name : value`, a complex attribute
+    `name (args)` or a group `name (args) { ... }` - a missing value, a stray brace, a
+    group left open at the end (a cut file) - is a LibertyError naming `src` and the line."""
+    toks, punct, lines = _tokens(text, src)
     pos = 0
+
+    def at(k: int) -> str:
+        return f"{src}:{lines[min(k, len(lines) - 1)]}" if lines else src
+
+    def tok(k: int) -> str:
+        if k >= len(toks):
+            raise LibertyError(f"{at(k)}: the text ends inside an attribute or group (a cut "
+                               f"file?)")
+        return toks[k]
 
     def block(end: bool) -> tuple[dict, list]:
         nonlocal pos
@@ -183,55 +211,78 @@ def parse(text: str) -> list[Group]:
         groups: list[Group] = []
         while pos < len(toks):
             t = toks[pos]
-            if t == "}":
+            if punct[pos] and t == "}":
+                if not end:
+                    raise LibertyError(f"{at(pos)}: '}}' closes no group (unbalanced braces)")
                 pos += 1
                 return attrs, groups
-            if t == ";":
+            if punct[pos] and t == ";":
                 pos += 1
                 continue
+            if punct[pos]:
+                raise LibertyError(f"{at(pos)}: {t!r} where an attribute or group name belongs")
             name = t
             pos += 1
-            if toks[pos] == ":":                        # simple attribute
-                val = toks[pos + 1]
+            sep = tok(pos)
+            if punct[pos] and sep == ":":               # simple attribute
+                val = tok(pos + 1)
+                if punct[pos + 1]:
+                    raise LibertyError(f"{at(pos)}: attribute {name} has no value ({val!r})")
                 pos += 2
                 attrs.setdefault(name, []).append(val)
-            elif toks[pos] == "(":                      # complex attribute or group
+            elif punct[pos] and sep == "(":             # complex attribute or group
                 pos += 1
                 args = []
-                while toks[pos] != ")":
-                    if toks[pos] != ",":
+                while not (tok(pos) == ")" and punct[pos]):
+                    if punct[pos] and toks[pos] != ",":
+                        raise LibertyError(f"{at(pos)}: {toks[pos]!r} inside the arguments of "
+                                           f"{name} (an unclosed '('?)")
+                    if not punct[pos]:
                         args.append(toks[pos])
                     pos += 1
                 pos += 1
-                if pos < len(toks) and toks[pos] == "{":
+                if pos < len(toks) and punct[pos] and toks[pos] == "{":
                     pos += 1
                     a, g = block(True)
                     groups.append(Group(name, args, a, g))
                 else:
                     attrs.setdefault(name, []).append(args)
             else:
-                raise ValueError(f"Liberty parse error near token {pos}: {toks[pos - 3:pos + 3]}")
+                raise LibertyError(f"{at(pos)}: {name} followed by {sep!r}, not ':' or '('")
         if end:
-            raise ValueError("Liberty parse error: unbalanced braces")
+            raise LibertyError(f"{src}: the text ends inside a group (unbalanced braces or a "
+                               f"cut file)")
         return attrs, groups
 
     return block(False)[1]
 
 
-def _header_and_cells(text: str, cells: list[str]) -> tuple[str, dict[str, str]]:
+def _line(text: str, i: int) -> int:
+    return text.count("\n", 0, i) + 1
+
+
+def _header_and_cells(text: str, cells: list[str], src: str = "Liberty text"
+                      ) -> tuple[str, dict[str, str]]:
     """Library header (up to the first cell) and the text of each requested cell.
 
     Cells are located by regex and cut by brace matching, so a 12 MB kit Liberty is not
-    parsed as a whole."""
+    parsed as a whole. A cell asked for and absent, or defined twice, is a LibertyError."""
     first = re.search(r'^\s*cell\s*\(', text, re.M)
     head = text[:first.start()] + "}" if first else text
-    found = {}
+    found, missing = {}, []
     for c in cells:
-        m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(c) + r'"?\s*\)\s*\{', text, re.M)
-        if not m:
+        ms = list(re.finditer(r'^\s*cell\s*\(\s*"?' + re.escape(c) + r'"?\s*\)\s*\{', text, re.M))
+        if not ms:
+            missing.append(c)
             continue
+        if len(ms) > 1:
+            raise LibertyError(f"{src}: cell {c} defined {len(ms)} times (lines "
+                               f"{', '.join(str(_line(text, m.start())) for m in ms)})")
+        m = ms[0]
         depth, i = 0, m.end() - 1
         while True:
+            if i >= len(text):
+                raise LibertyError(f"{src}:{_line(text, m.start())}: cell {c} is never closed")
             ch = text[i]
             if ch == "{":
                 depth += 1
@@ -241,12 +292,26 @@ def _header_and_cells(text: str, cells: list[str]) -> tuple[str, dict[str, str]]
                     break
             i += 1
         found[c] = text[m.start():i + 1]
+    if missing:
+        raise LibertyError(f"{src}: no cell {', '.join(missing)}")
     return head, found
 
 
-def _unit(value: str, units: dict[str, float]) -> float:
-    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]+)\s*", value)
-    return float(m.group(1) or 1) * units[m.group(2).lower()]
+def _unit(value: str | None, units: dict[str, float], what: str) -> float:
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]+)\s*", value or "")
+    if not m or m.group(2).lower() not in units:
+        raise LibertyError(f"{what}: {value!r} is not a number and one of {', '.join(units)}")
+    return _float(m.group(1) or "1", what)
+
+
+def _float(v, what: str) -> float:
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{what}: {v!r} is not a number") from None
+    if not math.isfinite(x):
+        raise LibertyError(f"{what}: {v!r} is not a finite number")
+    return x
 
 
 @dataclass
@@ -258,29 +323,55 @@ class Lib:
     templates: dict[str, list[str]]
     cells: dict[str, Group]
 
+    def cell(self, name: str) -> Group:
+        if name not in self.cells:
+            raise LibertyError(f"{self.path}: cell {name} was not read (read_lib was not asked "
+                               f"for it)")
+        return self.cells[name]
+
 
 def read_lib(path: Path, cells: list[str]) -> Lib:
-    text = Path(path).read_text()
-    head, found = _header_and_cells(text, cells)
-    lib = parse(head)[0]
-    t = _unit(lib.attr("time_unit", "1ns"), {"ns": 1.0, "ps": 1e-3, "s": 1e9})
-    cl = lib.attrs.get("capacitive_load_unit", [["1", "pf"]])[0]
-    c = float(cl[0]) * {"pf": 1.0, "ff": 1e-3}[cl[1].lower()]
-    lk = _unit(lib.attr("leakage_power_unit", "1nW"), {"nw": 1.0, "pw": 1e-3, "uw": 1e3, "mw": 1e6})
+    """The library header (units, table templates) and the cells `cells` of a Liberty file.
+    A missing file, a text that does not parse, unbalanced braces anywhere in the file, a
+    unit attribute absent or not understood, a cell absent: a LibertyError naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} missing")
+    text = path.read_text()
+    liberty_braces(text, str(path))
+    head, found = _header_and_cells(text, cells, str(path))
+    top = parse(head, str(path))
+    if len(top) != 1 or top[0].name != "library":
+        raise LibertyError(f"{path}: expected one library group, found "
+                           f"{[g.name for g in top] or 'none'}")
+    lib = top[0]
+    t = _unit(lib.attr("time_unit"), {"ns": 1.0, "ps": 1e-3, "s": 1e9}, f"{path}: time_unit")
+    cl = lib.attrs.get("capacitive_load_unit")
+    if not cl or len(cl[0]) != 2 or cl[0][1].lower() not in ("pf", "ff"):
+        raise LibertyError(f"{path}: capacitive_load_unit {cl!r} is not (number, pf|ff)")
+    c = _float(cl[0][0], f"{path}: capacitive_load_unit") * {"pf": 1.0, "ff": 1e-3}[cl[0][1].lower()]
+    lk = _unit(lib.attr("leakage_power_unit"), {"nw": 1.0, "pw": 1e-3, "uw": 1e3, "mw": 1e6},
+               f"{path}: leakage_power_unit")
     tmpl = {}
     for g in lib.groups:
         if g.name in ("lu_table_template", "power_lut_template"):
+            if not g.args:
+                raise LibertyError(f"{path}: {g.name} without a name")
             tmpl[g.args[0]] = [g.attr("variable_1"), g.attr("variable_2")]
     out = {}
     for name, body in found.items():
-        out[name] = parse(body)[0]
-    return Lib(Path(path), t, c, lk, tmpl, out)
+        out[name] = parse(body, f"{path} cell {name}")[0]
+    return Lib(path, t, c, lk, tmpl, out)
 
 
-def _floats(s) -> list[float]:
+def _floats(s, what: str) -> list[float]:
+    """The numbers of an index or values string ("0.1, 0.2, ..."); anything else in it is a
+    LibertyError naming `what`."""
+    if s is None:
+        raise LibertyError(f"{what}: absent")
     if isinstance(s, list):
         s = ",".join(s)
-    return [float(x) for x in re.split(r"[,\s]+", s.strip()) if x]
+    return [_float(x, what) for x in re.split(r"[,\s]+", s.strip()) if x]
 
 
 def interp(i1: list[float], i2: list[float], values: list[list[float]], x1: float, x2: float) -> float:
@@ -302,14 +393,26 @@ def interp(i1: list[float], i2: list[float], values: list[list[float]], x1: floa
             + u * (1 - v) * values[a1][b0] + u * v * values[a1][b1])
 
 
-def table_at(lib: Lib, tbl: Group, slew_ns: float, load_pf: float) -> float:
-    """Value of one NLDM table at (input slew, output load), in library time units."""
-    var = lib.templates.get(tbl.args[0] if tbl.args else "", [None, None])
-    i1 = _floats(tbl.attr("index_1"))
-    i2 = _floats(tbl.attr("index_2")) if tbl.attr("index_2") else [0.0]
-    rows = [_floats(r) for r in tbl.attr("values")]
+def table_at(lib: Lib, tbl: Group, slew_ns: float, load_pf: float, where: str = "") -> float:
+    """Value of one NLDM table at (input slew, output load), in library time units. Its
+    template must be one the library defines, and its values must fill its index axes
+    (rows x columns): otherwise a LibertyError naming the table."""
+    what = f"{lib.path}: {where}{tbl.name}({', '.join(tbl.args)})"
+    if not tbl.args or tbl.args[0] not in lib.templates:
+        raise LibertyError(f"{what}: template {tbl.args[:1] or 'none'} is not defined in the "
+                           f"library")
+    var = lib.templates[tbl.args[0]]
+    i1 = _floats(tbl.attr("index_1"), f"{what} index_1")
+    i2 = _floats(tbl.attr("index_2"), f"{what} index_2") if tbl.attr("index_2") else [0.0]
+    vals = tbl.attr("values")
+    if not vals or not isinstance(vals, list):
+        raise LibertyError(f"{what}: no values")
+    rows = [_floats(r, f"{what} values") for r in vals]
     if len(i2) == 1 and len(rows) == 1 and len(rows[0]) != 1:      # 1-D table written as one row
         rows = [[x] for x in rows[0]]
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise LibertyError(f"{what}: values {len(rows)} x {sorted({len(r) for r in rows})} do not "
+                           f"fill index_1 ({len(i1)}) x index_2 ({len(i2)})")
     slew = slew_ns / lib.time_ns
     load = load_pf / lib.cap_pf
     if var[0] == "total_output_net_capacitance":
@@ -317,14 +420,24 @@ def table_at(lib: Lib, tbl: Group, slew_ns: float, load_pf: float) -> float:
     return interp(i1, i2, rows, slew, load)
 
 
+def _pin(lib: Lib, cell: str, pin: str) -> Group:
+    p = lib.cell(cell).sub("pin", pin)
+    if not p:
+        raise LibertyError(f"{lib.path}: {cell} has no pin {pin}")
+    return p[0]
+
+
+def _attr(lib: Lib, g: Group, key: str, where: str) -> float:
+    v = g.attr(key)
+    if v is None:
+        raise LibertyError(f"{lib.path}: {where} has no {key}")
+    return _float(v, f"{lib.path}: {where} {key}")
+
+
 def arc_figures(lib: Lib, cell: str, pin_in: str, pin_out: str) -> dict[str, float]:
     """Delay / transition (ps) of the arc at SLEW_NS, LOAD_PF; worst over timing groups."""
-    c = lib.cells[cell]
-    pins = c.sub("pin", pin_out)
-    if not pins:
-        raise KeyError(f"{lib.path.name}: {cell} has no pin {pin_out}")
     res: dict[str, float] = {}
-    for t in pins[0].sub("timing"):
+    for t in _pin(lib, cell, pin_out).sub("timing"):
         if t.attr("related_pin") != pin_in:
             continue
         if t.attr("timing_type", "combinational") in ("setup_rising", "setup_falling", "hold_rising",
@@ -332,44 +445,40 @@ def arc_figures(lib: Lib, cell: str, pin_in: str, pin_out: str) -> dict[str, flo
             continue
         for k in TIMING_KEYS:
             for tbl in t.sub(k):
-                v = table_at(lib, tbl, SLEW_NS, LOAD_PF) * lib.time_ns * 1000.0
+                v = table_at(lib, tbl, SLEW_NS, LOAD_PF, f"{cell} {pin_in}->{pin_out} ") \
+                    * lib.time_ns * 1000.0
                 res[k] = max(res.get(k, float("-inf")), v)
     missing = [k for k in TIMING_KEYS if k not in res]
     if missing:
-        raise KeyError(f"{lib.path.name}: {cell} {pin_in}->{pin_out} lacks {missing}")
+        raise LibertyError(f"{lib.path}: {cell} {pin_in}->{pin_out} lacks {missing}")
     return res
 
 
 def pin_cap_ff(lib: Lib, cell: str, pin: str) -> float:
-    p = lib.cells[cell].sub("pin", pin)
-    if not p:
-        raise KeyError(f"{lib.path.name}: {cell} has no pin {pin}")
-    return float(p[0].attr("capacitance")) * lib.cap_pf * 1000.0
+    return _attr(lib, _pin(lib, cell, pin), "capacitance", f"{cell}/{pin}") * lib.cap_pf * 1000.0
 
 
-def leakage_nw(lib: Lib, cell: str) -> float | None:
-    if cell not in lib.cells:
-        return None
-    v = lib.cells[cell].attr("cell_leakage_power")
-    return None if v is None else float(v) * lib.leak_nw
+def leakage_nw(lib: Lib, cell: str) -> float:
+    return _attr(lib, lib.cell(cell), "cell_leakage_power", cell) * lib.leak_nw
 
 
 def clock_energy_lib(lib: Lib, cell: str, pin: str) -> float:
     """Clock-pin internal energy per cycle (fJ) from Liberty: rise_power + fall_power of the
     pin's internal_power at SLEW_NS (worst group when several), energy unit = 1 V x cap unit."""
-    p = lib.cells[cell].sub("pin", pin)[0]
+    p = _pin(lib, cell, pin)
     best = {}
     for ip in p.sub("internal_power"):
         for k in ("rise_power", "fall_power"):
             for tbl in ip.sub(k):
-                best[k] = max(best.get(k, float("-inf")), table_at(lib, tbl, SLEW_NS, 0.0))
+                best[k] = max(best.get(k, float("-inf")),
+                              table_at(lib, tbl, SLEW_NS, 0.0, f"{cell}/{pin} internal_power "))
     if set(best) != {"rise_power", "fall_power"}:
-        raise KeyError(f"{lib.path.name}: {cell}/{pin} lacks clock internal_power tables")
+        raise LibertyError(f"{lib.path}: {cell}/{pin} lacks clock internal_power tables")
     return (best["rise_power"] + best["fall_power"]) * lib.cap_pf * 1000.0
 
 
 def area_um2(lib: Lib, cell: str) -> float:
-    return float(lib.cells[cell].attr("area"))
+    return _attr(lib, lib.cell(cell), "area", cell)
 
 
 # ------------------------------------------------------------------ geometry / netlists
@@ -600,16 +709,16 @@ def liberty_rows(cells: list[str], corner_list: list[str], lib_dir: Path, jobs: 
     """The Liberty-against-Liberty figures of every cell (kit figures None where the kit
     has no Liberty of that corner)."""
     libs = {}
+    # the kit's tap and fill cells have no Liberty entry (their area comes from the LEF)
+    kit_cells = sorted({KIT + PAIRS[c][0] for c in cells if SPEC[c].kind != "phys"})
     for corner in corner_list:
         p = Path(lib_dir) / f"kitedge_{corner}.lib"
         if not p.exists():
-            raise FileNotFoundError(f"our Liberty {p} is missing (make views)")
+            raise LibertyError(f"our Liberty {p} is missing (make views)")
         libs[("ours", corner)] = read_lib(p, ["kitedge_" + c for c in cells])
-        try:
-            libs[("kit", corner)] = read_lib(pdk_file(KIT_LIB.format(corner=corner)),
-                                             sorted({KIT + PAIRS[c][0] for c in cells}))
-        except ToolError:
-            libs[("kit", corner)] = None          # the kit has no Liberty at this corner
+        kit_lib = pdk_dir() / KIT_LIB.format(corner=corner)
+        # the kit has no Liberty at every corner; one it has must read
+        libs[("kit", corner)] = read_lib(kit_lib, kit_cells) if kit_lib.exists() else None
     with ProcessPoolExecutor(max(1, jobs)) as ex:
         static = dict(zip(cells, ex.map(_static, cells)))
     rows = {}
@@ -621,15 +730,16 @@ def liberty_rows(cells: list[str], corner_list: list[str], lib_dir: Path, jobs: 
         r = {"kit": kit, **static[c]}
         r["area"] = area_um2(libs[("ours", tt)], oc)
         lk_tt = libs[("kit", TT)] if ("kit", TT) in libs else None
-        if lk_tt is not None and kc in lk_tt.cells:
+        phys = SPEC[c].kind == "phys"   # tap and fill: no Liberty entry in the kit, no leakage
+        if lk_tt is not None and not phys:
             r["kit_area"], r["kit_area_src"] = area_um2(lk_tt, kc), "Liberty"
-        else:                       # tap and fill cells have no Liberty entry in the kit
+        else:
             w, h = kit_lef_sizes()[kc]
             r["kit_area"], r["kit_area_src"] = round(w * h, 4), "LEF SIZE"
         for corner in corner_list:
             lo, lk = libs[("ours", corner)], libs[("kit", corner)]
-            r[("leak", corner)] = leakage_nw(lo, oc)
-            r[("kit_leak", corner)] = leakage_nw(lk, kc) if lk else None
+            r[("leak", corner)] = None if phys else leakage_nw(lo, oc)
+            r[("kit_leak", corner)] = leakage_nw(lk, kc) if lk and not phys else None
             if arc:
                 ka = (kit_pin(c, arc[0]), kit_pin(c, arc[1]))
                 r[("arc", corner)] = arc_figures(lo, oc, *arc)

@@ -37,7 +37,8 @@ from pathlib import Path
 from ..charz import comb, razor, seq
 from ..charz.netlist import netlist
 from ..charz.ngspice import Session, SimError
-from ..charz.spec import CELLS, LIB_DIR, LIB_PREFIX, Cell, conditions, lib_corners
+from ..charz.spec import (CELLS, LIB_DIR, LIB_PREFIX, Cell, LibertyError, conditions,
+                          lib_corners, liberty_braces)
 from ..tools import BUILD
 from ..views.liberty import read_table
 from .extracted import subckt_ports
@@ -54,7 +55,14 @@ def checked_cells() -> list[str]:
 
 
 def lib_text(corner: str, lib_dir: Path = LIB_DIR) -> str:
-    return (Path(lib_dir) / f"{LIB_PREFIX}{corner}.lib").read_text()
+    """The text of lib_dir/kitedge_<corner>.lib; a missing file, or one whose braces do not
+    pair up (a cut file, a removed brace), is a LibertyError naming it."""
+    p = Path(lib_dir) / f"{LIB_PREFIX}{corner}.lib"
+    if not p.is_file():
+        raise LibertyError(f"Liberty file {p} missing")
+    text = p.read_text()
+    liberty_braces(text, str(p))
+    return text
 
 
 @dataclass(frozen=True)

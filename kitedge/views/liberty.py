@@ -23,7 +23,8 @@ from pathlib import Path
 from ..charz import comb, razor, seq, window
 from ..charz.netlist import has_layout, netlist
 from ..charz.ngspice import Session
-from ..charz.spec import CELLS, CONSTRAINT_SLEWS, CORNERS, DC_PULSE, RZ_HIGH, SLEWS, Cell
+from ..charz.spec import (CELLS, CONSTRAINT_SLEWS, CORNERS, DC_PULSE, RZ_HIGH, SLEWS, Cell,
+                          LibertyError)
 from ..timing import cpu_seconds
 from ..tools import BUILD, REPO, cli
 
@@ -77,7 +78,7 @@ def constraint_hints(cell: str, corner: str, lib: Path | None = None) -> dict | 
             try:
                 i1, i2, rows = read_table(text, cell, c.data, c.clock,
                                           f"{'rise' if rising else 'fall'}_constraint", f"{kind}_{edge}")
-            except (KeyError, ValueError, StopIteration, AttributeError):
+            except LibertyError:        # no table of that shape: every search in full
                 return None
             if list(i1) != CONSTRAINT_SLEWS or list(i2) != CONSTRAINT_SLEWS:
                 return None
@@ -528,52 +529,126 @@ def main(argv=None) -> int:
 
 
 # ------------------------------------------------------------- reading back (tests)
+def _close(text: str, start: int, head: str, args: str) -> int:
+    """Index just past the '}' that closes the group whose '{' ends at `start`; never
+    closed (a cut file, a removed '}') is a LibertyError."""
+    import re
+    depth = 1
+    for m in re.compile(r"[{}]").finditer(text, start):
+        depth += 1 if m.group() == "{" else -1
+        if not depth:
+            return m.end()
+    raise LibertyError(f"line {text.count(chr(10), 0, start) + 1}: {head} ({args}) is never closed")
+
+
 def _blocks(text: str, head: str):
-    """Yield (args, body) for every `head (args) {body}` group at any depth."""
+    """Yield (args, body) for every `head (args) {body}` group at any depth; a group whose
+    braces never close (a cut file, a removed '}') is a LibertyError."""
     import re
     for m in re.finditer(rf"\b{head}\s*\(([^)]*)\)\s*{{", text):
-        depth, i = 1, m.end()
-        while depth:
-            c = text[i]
-            depth += (c == "{") - (c == "}")
-            i += 1
-        yield m.group(1).strip().strip('"'), text[m.end():i - 1]
+        end = _close(text, m.end(), head, m.group(1).strip())
+        yield m.group(1).strip().strip('"'), text[m.end():end - 1]
 
 
-def _nums(s: str) -> list[float]:
+def _nums(s: str, what: str = "numbers") -> list[float]:
+    """The numbers of a Liberty index or values list ("0.1, 0.2", "0.3, 0.4" over lines
+    ending in a backslash): quotes, commas, blanks and backslashes separate them; anything
+    else is a LibertyError."""
     import re
-    return [float(x) for x in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)]
+    out = []
+    for x in re.split(r'[\s,"\\]+', s):
+        if not x:
+            continue
+        try:
+            v = float(x)
+        except ValueError:
+            raise LibertyError(f"{what}: {x!r} is not a number") from None
+        if not math.isfinite(v):
+            raise LibertyError(f"{what}: {x!r} is not a finite number")
+        out.append(v)
+    return out
+
+
+def _one(text: str, head: str, name: str, what: str) -> str:
+    """The body of the one `head ("name") { }` group of `text`: absent or twice is a
+    LibertyError naming `what`."""
+    import re
+    got = list(re.finditer(rf'\b{head}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text))
+    if len(got) != 1:
+        raise LibertyError(f"{what}: {'no' if not got else len(got)} {head} {name}")
+    m = got[0]
+    return text[m.end():_close(text, m.end(), head, name) - 1]
 
 
 def read_table(text: str, cell: str, pin: str, related: str, key: str, ttype: str | None = None):
-    """(index_1, index_2, rows) of a timing table in a .lib text."""
+    """(index_1, index_2, rows) of a timing table in a .lib text. The cell, its pin and the
+    table absent, a table attribute missing or not numbers, or values that do not fill
+    index_1 x index_2 (index_1 alone for a 1-D table): a LibertyError."""
     import re
-    body = next(b for a, b in _blocks(text, "cell") if a == f"kitedge_{cell}")
-    pbody = next(b for a, b in _blocks(body, "pin") if a == pin)
+    what = f"kitedge_{cell}/{pin} {key} related {related}" + (f" {ttype}" if ttype else "")
+    body = _one(text, "cell", f"kitedge_{cell}", what)
+    pbody = _one(body, "pin", pin, what)
     for _, t in _blocks(pbody, "timing"):
         if f'related_pin : "{related}"' not in t:
             continue
         if ttype and f'timing_type : "{ttype}"' not in t:
             continue
         for _, tb in _blocks(t, key):
-            i1 = _nums(re.search(r"index_1\((.*?)\);", tb).group(1))
+            m1 = re.search(r"index_1\((.*?)\);", tb)
             m2 = re.search(r"index_2\((.*?)\);", tb)
-            i2 = _nums(m2.group(1)) if m2 else None
-            vals = _nums(re.search(r"values\((.*?)\);", tb, re.S).group(1))
+            mv = re.search(r"values\((.*?)\);", tb, re.S)
+            if not m1 or not mv:
+                raise LibertyError(f"{what}: no {'index_1' if not m1 else 'values'}")
+            i1 = _nums(m1.group(1), f"{what} index_1")
+            i2 = _nums(m2.group(1), f"{what} index_2") if m2 else None
+            vals = _nums(mv.group(1), f"{what} values")
             n = len(i2) if i2 else len(vals)
+            if not i1 or (i2 is not None and not i2) or len(vals) != len(i1) * (len(i2) if i2 else 1):
+                raise LibertyError(f"{what}: {len(vals)} values do not fill index_1 ({len(i1)})"
+                                   + (f" x index_2 ({len(i2)})" if i2 is not None else ""))
             return i1, i2, [vals[k:k + n] for k in range(0, len(vals), n)]
-    raise KeyError(f"{cell}/{pin} {key} related {related} not found")
+    raise LibertyError(f"{what}: not found")
 
 
 def read_min_pulse(text: str, cell: str, pin: str, sense: str = "high") -> float | None:
     """min_pulse_width_<sense> of a pin in a .lib text (None: the pin has none)."""
     import re
-    body = next(b for a, b in _blocks(text, "cell") if a == f"kitedge_{cell}")
-    pbody = next(b for a, b in _blocks(body, "pin") if a == pin)
-    m = re.findall(rf"^\s*min_pulse_width_{sense}\s*:\s*([-+\d.eE]+)\s*;", pbody, re.M)
+    what = f"kitedge_{cell}/{pin} min_pulse_width_{sense}"
+    pbody = _one(_one(text, "cell", f"kitedge_{cell}", what), "pin", pin, what)
+    m = re.findall(rf"^\s*min_pulse_width_{sense}\s*:\s*([^;\n]*);", pbody, re.M)
     if len(m) > 1:
-        raise ValueError(f"{cell}/{pin}: {len(m)} min_pulse_width_{sense} attributes")
-    return float(m[0]) if m else None
+        raise LibertyError(f"{cell}/{pin}: {len(m)} min_pulse_width_{sense} attributes")
+    if not m:
+        return None
+    v = _nums(m[0], what)
+    if len(v) != 1:
+        raise LibertyError(f"{what}: {m[0]!r} is not one number")
+    return v[0]
+
+
+def opensta_read(lib: Path, script: Path) -> str:
+    """OpenSTA's read of a Liberty file: `sta -exit script` with LIB=<lib> in the
+    environment (the script reads $LIB and prints KITEDGE_LIB_READ_OK). The read passes
+    only when the file exists, sta exits 0, the marker is printed and no line says Error or
+    Warning (OpenSTA reports a table row shorter than its axis, or a value that is not a
+    float, as a Warning and goes on to exit 0). Returns sta's output; raises LibertyError
+    naming the file and quoting sta otherwise."""
+    import os
+    import re
+    from .. import proc
+    from ..tools import tool
+    lib = Path(lib)
+    if not lib.is_file():
+        raise LibertyError(f"Liberty file {lib} missing")
+    cp = proc.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                  where=lib, env={**os.environ, "LIB": str(lib)})
+    out = cp.stdout + cp.stderr
+    bad = [ln for ln in out.splitlines() if re.search(r"\b(Error|Warning)\b", ln)]
+    if cp.returncode != 0 or bad or "KITEDGE_LIB_READ_OK" not in out:
+        why = (f"sta {proc.exit_text(cp.returncode)}" if cp.returncode else
+               f"{len(bad)} Error/Warning line(s)" if bad else "no KITEDGE_LIB_READ_OK")
+        raise LibertyError(f"OpenSTA read of {lib}: {why}:\n" + "\n".join((bad or out.splitlines())[-20:]))
+    return out
 
 
 def resim(cell: str, corner: str, slew: float, load: float) -> dict:
