@@ -31,7 +31,9 @@ def _layout() -> db.Layout:
 def test_no_cell_is_a_kit_copy(kit, name):
     cell = build(name, _layout())
     n, match, s, info = kit_xor.check_detail(cell, kit)
-    assert n == len(kit.similar(kit_xor.Kept(cell).sites))      # every kit cell of similar width
+    sites = kit_xor.Kept(cell).sites
+    # every kit cell of similar width; a filler compares with nothing (none of the layers)
+    assert n == len(kit.similar(sites) if cell.name in kit_xor.frame_only() else kit.compared(sites))
     assert not kit_xor.is_copy(s), (
         f"{name} reproduces kit cell {match}: {s:.3f} >= {kit_xor.THRESHOLD} on every kept layer ({info})")
 
@@ -61,3 +63,18 @@ def test_width_filter(kit):
     names = kit.similar(kit_xor.Kept(cell).sites)
     assert "sky130_fd_sc_hd__inv_1" in names            # 3 sites, as ours
     assert "sky130_fd_sc_hd__dfxtp_1" not in names      # 16 sites
+
+
+def test_kit_cell_inside_a_cell_wider_than_the_kit_is_caught(kit):
+    """A cell wider than every kit cell (as RZ2DFF) is compared with every kit cell no wider
+    than it: the damaged twin is a kit cell (dfxtp_1) placed 10 sites into a 44-site frame
+    of ours (a width no kit cell has), which must be found."""
+    from kitedge.template import frame
+    ly = _layout()
+    twin = kit_xor.paste_kit(kit, "sky130_fd_sc_hd__dfxtp_1", ly, "kitedge_TWIN", 0.735)
+    wide = frame(ly, "kitedge_WIDE", 44)
+    wide.insert(db.DCellInstArray(twin.cell_index(), db.DTrans(db.DVector(10 * 0.46, 0))))
+    wide.flatten(True)
+    assert not kit.similar(kit_xor.Kept(wide).sites)        # no kit cell of similar width
+    n, match, s, info = kit_xor.check_detail(wide, kit)
+    assert kit_xor.is_copy(s) and match == "sky130_fd_sc_hd__dfxtp_1", (match, s, info)

@@ -35,9 +35,11 @@ Threshold 0.90, from both ends measured by `python -m kitedge.checks.kit_xor --c
   0.597, poly 0.780, licon 0.532 with 3 of the 11 licon centres coinciding, li1 0.548:
   two single-finger inverters with the kit's own device widths); then NAND2 0.531,
   BUF_X2 0.529, INV_X2 0.529, INV_X4 0.511, NOR2 0.427, every sequential cell below 0.32.
-  FILL1/2/4 have nothing a copy keeps (none of the compared layers: the frame only) and
-  RZ2DFF (42 sites) has no kit cell within two sites of its width (the kit's widest is 36):
-  they compare with nothing (score 0).
+  FILL1/2/4 have nothing a copy keeps (none of the compared layers: the frame only): they
+  compare with nothing (score 0). A cell with no kit cell within two sites of its width
+  (RZ2DFF, 42 sites; the kit's widest is 36) is compared with every kit cell no wider than
+  it that holds the compared layers (a copy would sit inside it; licon votes find it at
+  any place): RZ2DFF's closest is tapvpwrvgnd_1 at 0.54.
 0.90 keeps a trace that redraws edges a few grid steps off (it still reproduces 90 % of
 every layer) a copy, and sits 0.37 above the most any of our designs shares with the kit.
 
@@ -198,6 +200,18 @@ class Kit:
     def similar(self, sites: int) -> list[str]:
         return [n for s in range(sites - WIDTH_SITES, sites + WIDTH_SITES + 1) for n in self.by_sites.get(s, [])]
 
+    def compared(self, sites: int) -> list[str]:
+        """The kit cells a cell of `sites` is compared with: those of similar width, or, for
+        a cell wider than every kit cell, every kit cell no wider than it that holds the
+        compared layers and a licon (a copy would be placed inside it). Never none."""
+        names = self.similar(sites)
+        if not names:
+            names = [n for s in sorted(self.by_sites) if s <= sites + WIDTH_SITES for n in self.by_sites[s]
+                     if any(self.kept(n).area.values()) and self.kept(n).licons()]
+        if not names:
+            raise KitXorError(f"no kit cell to compare a cell of {sites} sites with")
+        return names
+
     def kept(self, name: str) -> Kept:
         if name not in self._kept:
             self._kept[name] = Kept(self.layout.cell(name))
@@ -219,17 +233,17 @@ def check_detail(cell: db.Cell, the_kit: Kit | None = None) -> tuple[int, str | 
     """(kit cells compared, closest kit cell, its score, per-layer shares and pose)."""
     k = the_kit or kit()
     ours = Kept(cell)
-    names = k.similar(ours.sites)
     best, best_name, info = 0.0, None, {}
     if not any(ours.area.values()):
         if cell.name in frame_only():       # a filler: nothing a copy keeps, by design
-            return len(names), None, 0.0, {}
+            return len(k.similar(ours.sites)), None, 0.0, {}
         raise KitXorError(f"{cell.name} holds none of the compared layers (diff, poly, licon, li1 and "
                           "met1 inside the rails): nothing to compare with the kit; only the fillers "
                           "are drawn so")
     if not ours.licons():
         raise KitXorError(f"{cell.name} holds no licon (66/44): no shift to try against the kit "
                           f"(compared layers it holds: {', '.join(n for n, a in ours.area.items() if a)})")
+    names = k.compared(ours.sites)
     for name in names:
         s, i = best_match(ours, k.kept(name))
         if s > best:
