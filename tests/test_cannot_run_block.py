@@ -396,6 +396,16 @@ def test_real_sta_missing_spef(tmp_path):
         block.sta_at(TT_LIB, routed(tmp_path, spef=False), "tiny", PINS, CLK, tmp_path / "tt.tcl")
 
 
+def test_real_sta_spef_pin_not_in_the_netlist(tmp_path):
+    """A SPEF that names a pin the netlist does not have: OpenSTA warns, drops that
+    parasitic and times on; the runner makes the warning an error."""
+    res = routed(tmp_path)
+    spef = res / "6_final.spef"
+    spef.write_text(spef.read_text().replace("*I errsync:CLK I", "*I errsync:NOPIN I", 1))
+    with pytest.raises(ToolError, match=r"Warning"):
+        block.sta_at(TT_LIB, res, "tiny", PINS, CLK, tmp_path / "tt.tcl")
+
+
 def test_real_sta_unknown_pin(tmp_path):
     with pytest.raises(ToolError, match=r"report_checks command failed"):
         block.sta_at(TT_LIB, routed(tmp_path), "tiny", ["nosuch/D"], CLK, tmp_path / "tt.tcl")

@@ -525,15 +525,17 @@ def read_sta(log: str, pins: list[str], razor_clk_pins: list[str]) -> dict:
 def run_sta(tcl: Path, script: str, env: dict | None = None) -> str:
     """Run OpenSTA on `script` (written to `tcl`; its log beside it, .log): its stdout.
     OpenSTA prints `Error...` and stops the script on what it cannot read (a Liberty that
-    does not parse, a missing netlist or SPEF, a pin that is not there) - an exit status
-    other than 0 or any such line raises ToolError quoting it."""
+    does not parse, a missing netlist or SPEF, a pin that is not there), and `Warning...`
+    where it reads on without part of its input (a SPEF net whose pin the netlist lacks:
+    that parasitic is dropped) - an exit status other than 0 or any such line raises
+    ToolError quoting it. The routed runs of make block print neither."""
     tcl.parent.mkdir(parents=True, exist_ok=True)
     tcl.write_text(script)
     cp = proc.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], tcl.parent,
                   env={**os.environ, **(env or {})})
     log = cp.stdout + cp.stderr
     tcl.with_suffix(".log").write_text(log)
-    errs = [ln.strip() for ln in log.splitlines() if re.match(r"\s*Error\b", ln)]
+    errs = [ln.strip() for ln in log.splitlines() if re.match(r"\s*(Error|Warning)\b", ln)]
     if cp.returncode or errs:
         raise ToolError(f"OpenSTA {proc.exit_text(cp.returncode)} on {tcl}: "
                         + ("; ".join(errs[:3]) if errs else log.strip()[-500:]))
