@@ -277,3 +277,18 @@ def test_opensta_liberty_garbled(tmp_path, how, msg):
     p = _garbled(tmp_path, how)
     with pytest.raises(LibertyError, match=msg):
         L.opensta_read(p, READ_TCL)
+
+
+def test_liberty_table_there_twice_fails():
+    """A timing table present twice under the same pin, related pin and timing type (a
+    copy of DCGEN's CLK -> DC timing group pasted beside it): which one would be read? An
+    error."""
+    text = LIB.read_text()
+    cell = L._one(text, "cell", "kitedge_DCGEN", "DCGEN")
+    (_, arc), = L._blocks(L._one(cell, "pin", "DC", "DCGEN/DC"), "timing")
+    start = text.index(arc)
+    head, end = text.rfind("timing", 0, start), start + len(arc) + 1     # through its '}'
+    twice = text[:end] + "\n" + text[head:end] + text[end:]
+    assert L.read_table(text, "DCGEN", "DC", "CLK", "cell_fall", "rising_edge")
+    with pytest.raises(LibertyError, match="2 such tables"):
+        L.read_table(twice, "DCGEN", "DC", "CLK", "cell_fall", "rising_edge")

@@ -582,32 +582,34 @@ def _one(text: str, head: str, name: str, what: str) -> str:
 
 def read_table(text: str, cell: str, pin: str, related: str, key: str, ttype: str | None = None):
     """(index_1, index_2, rows) of a timing table in a .lib text. The cell, its pin and the
-    table absent, a table attribute missing or not numbers, or values that do not fill
-    index_1 x index_2 (index_1 alone for a 1-D table): a LibertyError."""
+    table absent or there more than once (which one would be read?), a table attribute
+    missing or not numbers, or values that do not fill index_1 x index_2 (index_1 alone for
+    a 1-D table): a LibertyError."""
     import re
     what = f"kitedge_{cell}/{pin} {key} related {related}" + (f" {ttype}" if ttype else "")
     body = _one(text, "cell", f"kitedge_{cell}", what)
     pbody = _one(body, "pin", pin, what)
-    for _, t in _blocks(pbody, "timing"):
-        if f'related_pin : "{related}"' not in t:
-            continue
-        if ttype and f'timing_type : "{ttype}"' not in t:
-            continue
-        for _, tb in _blocks(t, key):
-            m1 = re.search(r"index_1\((.*?)\);", tb)
-            m2 = re.search(r"index_2\((.*?)\);", tb)
-            mv = re.search(r"values\((.*?)\);", tb, re.S)
-            if not m1 or not mv:
-                raise LibertyError(f"{what}: no {'index_1' if not m1 else 'values'}")
-            i1 = _nums(m1.group(1), f"{what} index_1")
-            i2 = _nums(m2.group(1), f"{what} index_2") if m2 else None
-            vals = _nums(mv.group(1), f"{what} values")
-            n = len(i2) if i2 else len(vals)
-            if not i1 or (i2 is not None and not i2) or len(vals) != len(i1) * (len(i2) if i2 else 1):
-                raise LibertyError(f"{what}: {len(vals)} values do not fill index_1 ({len(i1)})"
-                                   + (f" x index_2 ({len(i2)})" if i2 is not None else ""))
-            return i1, i2, [vals[k:k + n] for k in range(0, len(vals), n)]
-    raise LibertyError(f"{what}: not found")
+    found = [tb for _, t in _blocks(pbody, "timing")
+             if f'related_pin : "{related}"' in t and (not ttype or f'timing_type : "{ttype}"' in t)
+             for _, tb in _blocks(t, key)]
+    if len(found) > 1:
+        raise LibertyError(f"{what}: {len(found)} such tables")
+    if not found:
+        raise LibertyError(f"{what}: not found")
+    (tb,) = found
+    m1 = re.search(r"index_1\((.*?)\);", tb)
+    m2 = re.search(r"index_2\((.*?)\);", tb)
+    mv = re.search(r"values\((.*?)\);", tb, re.S)
+    if not m1 or not mv:
+        raise LibertyError(f"{what}: no {'index_1' if not m1 else 'values'}")
+    i1 = _nums(m1.group(1), f"{what} index_1")
+    i2 = _nums(m2.group(1), f"{what} index_2") if m2 else None
+    vals = _nums(mv.group(1), f"{what} values")
+    n = len(i2) if i2 else len(vals)
+    if not i1 or (i2 is not None and not i2) or len(vals) != len(i1) * (len(i2) if i2 else 1):
+        raise LibertyError(f"{what}: {len(vals)} values do not fill index_1 ({len(i1)})"
+                           + (f" x index_2 ({len(i2)})" if i2 is not None else ""))
+    return i1, i2, [vals[k:k + n] for k in range(0, len(vals), n)]
 
 
 def read_min_pulse(text: str, cell: str, pin: str, sense: str = "high") -> float | None:
