@@ -177,7 +177,8 @@ def run(cell: str) -> list[tuple[str, bool, str]]:
         res.append(("fill has no device", n == 0, f"{n} devices"))
     else:
         r = lvs(cell)
-        res.append(("lvs", r.ok, f"match={r.match} property_errors={r.property_errors} ({r.report})"))
+        order = "" if r.port_order_ok else f" port order: extracted {r.port_orders[0]}, schematic {r.port_orders[1]}"
+        res.append(("lvs", r.ok, f"match={r.match} property_errors={r.property_errors}{order} ({r.report})"))
         for c in CORNERS:
             if cell in ("TIEHI", "TIELO"):
                 v, vdd = tie_level(cell, c), conditions(c)[2]
