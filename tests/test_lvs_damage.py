@@ -113,3 +113,22 @@ def test_tolerance_report_is_current():
     off = [r for r in rows if T.expected(r, tol) != (r.w_step_passes, r.l_step_passes)]
     assert not off, off
     assert T.report(rows, tol) == (REPO / "reports" / "lvs_tolerance.md").read_text()
+
+
+def test_tolerance_reader_needs_one_setting_for_our_fets(tmp_path):
+    """The kit setup read for the tolerance: our FETs' block removed, or given a second,
+    different setting, is an error (never a default)."""
+    from kitedge.tools import ToolError, pdk_file
+    setup = pdk_file("libs.tech/netgen/{pdk}_setup.tcl").read_text()
+    assert T.tolerances() == {"w": T.Fraction(1, 100), "l": T.Fraction(1, 100)}
+    gone = tmp_path / "no_fets.tcl"
+    gone.write_text("# DELIBERATE TEST INPUT: the kit setup without its MOSFET devices\n"
+                    + setup.replace("lappend devices sky130_fd_pr__nfet_01v8\n", ""))
+    with pytest.raises(ToolError, match="sky130_fd_pr__nfet_01v8"):
+        T.tolerances(gone)
+    two = tmp_path / "two.tcl"
+    two.write_text("# DELIBERATE TEST INPUT: a second tolerance for our FETs\n" + setup
+                   + "\nset devices {}\nlappend devices sky130_fd_pr__pfet_01v8\n"
+                     "property \"-circuit1 $dev\" tolerance {w 0.05} {l 0.05}\n")
+    with pytest.raises(ToolError, match="expected one"):
+        T.tolerances(two)
