@@ -257,3 +257,63 @@ def test_kit_copy_input_garbled(files, small_kit):
         kit_xor.Kit(files["bare"])
     with pytest.raises(kit_xor.KitXorError, match=f"kit GDS {files['frame']} lacks compared layer"):
         kit_xor.Kit(files["frame"])
+
+
+# ------------------------------------------------------------------ batch readers
+# The primitive sweep (kitedge.checks.sweep) and the rule confirmation
+# (kitedge.checks.confirm_rules) run Magic and the deck over many small cells at once.
+def test_sweep_batch_input_removed(files, tmp_path):
+    from kitedge.checks.sweep import magic_batch
+    with pytest.raises(ToolError, match="no GDS file"):
+        magic_batch(tmp_path / "absent.gds", [INV], tmp_path / "a")
+    with pytest.raises(ToolError, match=f"no cell {ABSENT} in the GDS"):
+        magic_batch(files["inv"], [INV, ABSENT], tmp_path / "b")
+
+
+def test_sweep_batch_input_garbled(files, tmp_path):
+    """A GDS cut short (Magic's reader says so and reads on), and a deck marker that
+    belongs to none of the test cells (it used to be charged to '?')."""
+    from kitedge.checks.sweep import klayout_batch, magic_batch
+    with pytest.raises(ToolError):
+        magic_batch(files["cut"], [INV], tmp_path / "c")
+    ly = _layout()
+    bad = ly.create_cell("narrow")          # one li1 sliver: li.1 width
+    bad.shapes(ly.layer(67, 20)).insert(db.Box(0, 0, 50, 1000))
+    ok = ly.create_cell("ok")
+    ok.shapes(ly.layer(67, 20)).insert(db.Box(0, 0, 1000, 1000))
+    top = ly.create_cell("top")
+    for c, x in ((bad, 0), (ok, 5000)):
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Vector(x, 0))))
+    g = tmp_path / "batch.gds"
+    ly.write(str(g))
+    places = {"ok": db.DBox(5, 0, 6, 1)}   # the sliver's cell is no test cell
+    with pytest.raises(ToolError, match="belongs to no test cell"):
+        klayout_batch(g, "top", places, tmp_path / "batch.lyrdb")
+
+
+LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>DELIBERATE TEST INPUT: a garbled marker</description>
+ <top-cell>TOP</top-cell>
+ <categories><category><name>x.1</name></category></categories>
+ <cells><cell><name>TOP</name></cell></cells>
+ <items><item>{category}<cell>TOP</cell><values><value>{value}</value></values></item></items>
+</report-database>
+"""
+
+
+@pytest.mark.parametrize("category,value,msg", [
+    ("<category>'x.1'</category>", "polygon: (900000,900000;900010,900000;900010,900010)",
+     "outside the grid of patterns"),
+    ("<category>'x.1'</category>", "", "without a position"),
+    ("", "polygon: (0,0;1,0;1,1)", "without a category"),
+], ids=["outside", "no_position", "no_category"])
+def test_rule_batch_marker_garbled(monkeypatch, tmp_path, category, value, msg):
+    """A rule-confirmation marker that cannot be charged to a pattern is an error (it used
+    to be dropped)."""
+    from kitedge.checks import confirm_rules
+    report = tmp_path / "rules.lyrdb"
+    monkeypatch.setattr(confirm_rules.klayout_deck, "drc",
+                        lambda gds, top, rep: Path(rep).write_text(LYRDB.format(category=category, value=value)))
+    with pytest.raises(ToolError, match=msg):
+        confirm_rules.klayout_cells(tmp_path / "x.gds", [], report)
