@@ -63,16 +63,16 @@ def test_extraction_without_gds_fails(tmp_path):
 
 def test_extraction_of_a_top_cell_not_in_the_gds_fails(gds, tmp_path):
     for unique in (False, True):        # Magic's own check, and the port-order read before it
-        with pytest.raises(ExtractionError, match="no cell kitedge_NAND9"):
+        with pytest.raises(ExtractionError, match="no cell kitedge_NAND9|cell kitedge_NAND9 not in the GDS"):
             magic.extract(gds, PREFIX + "NAND9", tmp_path / f"ext{unique}", unique=unique)
-    with pytest.raises(ExtractionError, match="no cell kitedge_NAND9"):
+    with pytest.raises(ExtractionError, match="cell kitedge_NAND9 not in the GDS"):
         magic.extract_many(gds, [TOP, PREFIX + "NAND9"], tmp_path / "many")
 
 
 def test_extraction_of_a_garbled_gds_fails(tmp_path):
     bad = tmp_path / "garbled.gds"
     bad.write_bytes(b"DELIBERATE TEST INPUT: not a GDS stream\n" * 20)
-    with pytest.raises(ExtractionError, match=f"no cell {TOP} in the GDS"):
+    with pytest.raises(ExtractionError, match="is not a GDSII stream"):
         magic.extract(bad, TOP, tmp_path / "ext")
 
 

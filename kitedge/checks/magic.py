@@ -12,13 +12,39 @@ from ..cells import ports
 from ..tools import ToolError, exit_text, pdk_file, tool
 from .extracted import subckt_ports
 
+# Why a top cannot be checked or extracted, shared by DRC and extraction: not a cell of
+# the GDS (Magic's `load` of an absent name makes a new empty cell, which checks clean and
+# extracts to nothing), or, once loaded, holding neither paint nor a subcell (labels alone
+# included). Returns "" for a top that can be checked; leaves it loaded.
+UNCHECKABLE = r"""
+proc kitedge_uncheckable {{top cells}} {{
+    if {{[lsearch -exact $cells $top] < 0}} {{ return "{not_in_gds}" }}
+    load $top
+    select top cell
+    select area
+    set held [what -list]
+    select clear
+    if {{[llength [lindex $held 0]] == 0 && [llength [lindex $held 2]] == 0}} {{ return "{holds_nothing}" }}
+    return ""
+}}
+"""
+
+# A Tcl error anywhere ends Magic with status 1 and this line on stderr (in batch a failed
+# script otherwise falls through to the prompt, reads end of input and exits 0).
+SCRIPT_FAILED = "Magic script failed: "
+ON_ERROR = r"""
+}} err]}} {{
+    puts stderr "%s$err"
+    exit 1
+}}
+quit -noprompt
+""" % SCRIPT_FAILED
+
 # The per-top report (read by read_drc_report): a header line naming the top and its
 # bounding box, one "<rule text>\t<error count>" line per rule Magic flags, and a last line
-# "end\t<number of rule lines>". A top that is not a cell of the GDS, or holds nothing, gets
-# a header saying so and is not checked: Magic's `load` of an absent name makes a new empty
-# cell, which checks clean. A Tcl error anywhere ends Magic with status 1 (in batch a failed
-# script otherwise falls through to the prompt, reads end of input and exits 0).
-DRC_TCL = r"""
+# "end\t<number of rule lines>". A top that cannot be checked (UNCHECKABLE) gets a header
+# saying why and is not checked.
+DRC_TCL = UNCHECKABLE + r"""
 if {{[catch {{
 gds read {gds}
 set cells [cellname list allcells]
@@ -26,24 +52,14 @@ drc style drc(full)
 if {{[drc list style] ne "drc(full)"}} {{ error "drc style is [drc list style], not drc(full)" }}
 foreach top {{{tops}}} {{
     set fh [open {out}/$top.drc.txt w]
-    if {{[lsearch -exact $cells $top] < 0}} {{
-        puts $fh "cell\t$top\t{not_in_gds}"
+    set why [kitedge_uncheckable $top $cells]
+    if {{$why ne ""}} {{
+        puts $fh "cell\t$top\t$why"
         close $fh
         continue
     }}
-    load $top
-    # what lies under the cell's box: paint types, labels, subcells; with neither paint
-    # nor a subcell there is nothing to check (labels alone included)
     select top cell
     set bbox [box values]
-    select area
-    set held [what -list]
-    select clear
-    if {{[llength [lindex $held 0]] == 0 && [llength [lindex $held 2]] == 0}} {{
-        puts $fh "cell\t$top\t{holds_nothing}"
-        close $fh
-        continue
-    }}
     # Right after `load` a single check can miss errors at the cell's edge (seen with a
     # 0.835 um nwell): check twice, on a box grown beyond the cell (drc_many's grow).
     select top cell
@@ -61,13 +77,13 @@ foreach top {{{tops}}} {{
     foreach r $res {{ puts $fh $r }}
     puts $fh "end\t[llength $res]"
     close $fh
-}}
-}} err]}} {{
-    puts stderr "Magic DRC script failed: $err"
-    exit 1
-}}
-quit -noprompt
-"""
+}}""" + ON_ERROR
+
+
+def script_failure(cp: subprocess.CompletedProcess) -> str | None:
+    """The reason a script of ours gave for stopping Magic (ON_ERROR), or None."""
+    m = re.search("^" + re.escape(SCRIPT_FAILED) + "(.*)$", cp.stderr, re.M)
+    return m.group(1) if m else None
 
 
 def run_tcl(script: str, cwd: Path) -> subprocess.CompletedProcess:
@@ -125,18 +141,18 @@ class TopNotChecked(DrcReportError):
         self.top, self.why = top, why
 
 
-def gds_input(gds: Path) -> Path:
-    """`gds`, resolved, if it is a file that starts as a GDSII stream; else ToolError.
-    Magic's `gds read` of a missing or non-GDS file prints a message and reads nothing,
-    and a DRC of nothing is clean."""
+def gds_input(gds: Path, what: str = "Magic DRC", error=ToolError) -> Path:
+    """`gds`, resolved, if it is a file that starts as a GDSII stream; else `error` naming
+    `what` ran on it. Magic's `gds read` of a missing or non-GDS file prints a message and
+    reads nothing, and a DRC or an extraction of nothing is clean."""
     gds = Path(gds).resolve()
     if not gds.is_file():
-        raise ToolError(f"Magic DRC: no GDS file {gds}")
+        raise error(f"{what}: no GDS file {gds}")
     with gds.open("rb") as f:
         head = f.read(len(GDS_HEADER))
     if head != GDS_HEADER:
-        raise ToolError(f"Magic DRC: {gds} is not a GDSII stream (it starts {head!r}, "
-                        f"not the HEADER record {GDS_HEADER!r})")
+        raise error(f"{what}: {gds} is not a GDSII stream (it starts {head!r}, "
+                    f"not the HEADER record {GDS_HEADER!r})")
     return gds
 
 
@@ -203,6 +219,8 @@ def drc_many(gds: Path, tops: list[str], workdir: Path | None = None,
         (work / f"{t}.drc.txt").unlink(missing_ok=True)
     cp = run_tcl(DRC_TCL.format(gds=gds, tops=" ".join(tops), out=work, grow=GROW if grow else "",
                                 not_in_gds=NOT_IN_GDS, holds_nothing=HOLDS_NOTHING), work)
+    if script_failure(cp):
+        raise ToolError(f"Magic DRC of {gds}: {script_failure(cp)} (run folder {work})")
     tail = f"{cp.stdout[-2000:]}\n{cp.stderr[-2000:]}"
     if cp.returncode != 0:
         raise ToolError(f"Magic DRC of {gds} ended with {proc.exit_text(cp.returncode)} (run folder {work}):\n{tail}")
@@ -237,21 +255,15 @@ def drc(gds: Path, top: str, workdir: Path | None = None) -> dict[str, int]:
 # becomes a port <name>_uq0 and LVS fails (tests/test_damage.py, XOR2's Y).
 UNIQUE = "extract unique"
 
-# Every extraction first confirms that the top cell is in the GDS (Magic's `load` of a
-# name it does not know makes a new, empty cell, whose extraction is a netlist of nothing)
-# and that it holds shapes; any Tcl error ends the session with a line the caller reads.
-# The LVS extraction then makes the port order the layout carries (kitedge.cells.ports:
-# a property on each pin text) Magic's port indices: every port first moved past the
-# carried ones, then the carried ports numbered 0, 1, ... in order, so the .subckt line
-# lists them in the layout's order (without it, Magic numbers ports in the order it reads
-# the texts, which follows KLayout's layer order, not the cell's).
+# Every extraction first confirms that the top can be extracted (UNCHECKABLE); a Tcl error
+# ends the session (ON_ERROR). The LVS extraction then makes the port order the layout
+# carries (kitedge.cells.ports: a property on each pin text) Magic's port indices: every
+# port first moved past the carried ones, then the carried ports numbered 0, 1, ... in
+# order, so the .subckt line lists them in the layout's order (without it, Magic numbers
+# ports in the order it reads the texts, which follows KLayout's layer order, not the cell's).
 EXTRACT_ONE = r"""
-  if {{[lsearch -exact [cellname list allcells] $top] < 0}} {{ error "no cell $top in the GDS" }}
-  load $top
-  select top cell
-  # an empty cell's box is Magic's 1 x 1 placeholder
-  foreach {{x1 y1 x2 y2}} [box values] break
-  if {{($x2 - $x1) * ($y2 - $y1) <= 1}} {{ error "cell $top holds no shapes" }}
+  set why [kitedge_uncheckable $top $cells]
+  if {{$why ne ""}} {{ error "cell $top $why" }}
   if {{[llength $order]}} {{
     set names {{}}
     for {{set i [port first]}} {{$i >= 0}} {{set i [port $i next]}} {{ lappend names [port $i name] }}
@@ -271,13 +283,11 @@ EXTRACT_ONE = r"""
   ext2spice -p {work} -o $out
 """
 
-EXTRACT_TCL = r"""
-gds read {gds}
+EXTRACT_TCL = UNCHECKABLE + r"""
 if {{[catch {{
-  foreach {{top out order}} {{{jobs}}} {{""" + EXTRACT_ONE + r"""  }}
-}} err]}} {{ puts "KITEDGE_ERROR: $err" }}
-quit -noprompt
-"""
+gds read {gds}
+set cells [cellname list allcells]
+foreach {{top out order}} {{{jobs}}} {{""" + EXTRACT_ONE + "}}" + ON_ERROR
 
 
 class ExtractionError(ToolError):
@@ -288,16 +298,15 @@ class ExtractionError(ToolError):
 def _extract(gds: Path, jobs: list[tuple[str, Path, list[str]]], work: Path, parasitics: bool,
              unique: bool) -> None:
     """One Magic session extracting each (top, netlist, carried port order) of one GDS."""
-    if not gds.is_file():
-        raise ExtractionError(f"Magic extraction: no GDS file {gds}")
+    gds_input(gds, "Magic extraction", ExtractionError)
     for _, out, _ in jobs:
         out.unlink(missing_ok=True)
     spec = " ".join("{%s} {%s} {%s}" % (t, o, " ".join(order)) for t, o, order in jobs)
     cp = run_tcl(EXTRACT_TCL.format(gds=gds, jobs=spec, work=work, unique=UNIQUE if unique else "",
-                                    parasitic="ext2spice cthresh 0" if parasitics else ""), work)
-    err = re.search(r"^KITEDGE_ERROR: (.*)$", cp.stdout, re.M)
-    if err:
-        raise ExtractionError(f"Magic extraction of {gds}: {err.group(1)} (in {work})")
+                                    parasitic="ext2spice cthresh 0" if parasitics else "",
+                                    not_in_gds=NOT_IN_GDS, holds_nothing=HOLDS_NOTHING), work)
+    if script_failure(cp):
+        raise ExtractionError(f"Magic extraction of {gds}: {script_failure(cp)} (in {work})")
     damaged = gds_read_errors(cp.stderr)
     if damaged:
         raise ExtractionError(f"Magic extraction of {gds}: the GDS reader met a damaged stream: "
@@ -337,7 +346,8 @@ def extract(gds: Path, top: str, workdir: Path, parasitics: bool = False, unique
     work = Path(workdir).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = work / f"{top}{'.pex' if parasitics else ''}.spice"
-    order = lvs_order(gds, top) if unique and gds.is_file() else []
+    gds_input(gds, "Magic extraction", ExtractionError)
+    order = lvs_order(gds, top) if unique else []
     _extract(gds, [(top, out, order)], work, parasitics, unique)
     canonical_caps(out)
     return out
@@ -378,8 +388,7 @@ def extract_many(gds: Path, tops: list[str], workdir: Path) -> dict[str, Path]:
     gds, work = Path(gds).resolve(), Path(workdir).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = {t: work / f"{t}.spice" for t in tops}
-    if not gds.is_file():
-        raise ExtractionError(f"Magic extraction: no GDS file {gds}")
+    gds_input(gds, "Magic extraction", ExtractionError)
     import klayout.db as db
     ly = db.Layout()
     try:
