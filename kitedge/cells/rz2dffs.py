@@ -47,6 +47,7 @@ LIS = R["li.space"]
 LI_W = R["li.width"]
 PAD_H = CS + 2 * R["licon.enc_poly_end"]          # poly landing height
 PAD_X = CS + 2 * R["licon.enc_poly"]              # poly landing width
+DC_PAD_DX = 0.06                                  # DC pad centre right of the DC column
 # met1 row pitch that keeps met1.space between two mcon landings (CS + 2 M1E tall)
 M1_ROW = r6(CS + 2 * M1E + M1S)
 
@@ -131,7 +132,12 @@ def _td_plan(d, x):
     gx.append(r6(x + L / 2)); x = r6(x + L + MID)           # X2 | FT
     gx.append(r6(x + L / 2)); x = r6(x + L + END)           # DC | VGND
     p["gx"] = gx
-    p["end"] = x
+    p["n_end"] = x                                 # the n row ends at the VGND strip
+    # p row: the DC pull-up MP18 (L lu) shares MP14's VPWR strip: VPWR [VGND] DC
+    # (its poly keeps poly.space from the DC pad, which sits right of the DC column)
+    lu = d["XMP18"][1]
+    p["gu"] = r6(max(gx[5] + L / 2 + MID, gx[5] + DC_PAD_DX + PAD_X / 2 + PS) + lu / 2)
+    p["end"] = r6(p["gu"] + lu / 2 + END)
     return p
 
 
@@ -260,8 +266,10 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xs = [r6(sl + END - GSP - CS / 2)] + [r6(x + L / 2 + GSP + CS / 2) for x in gx]   # strip licon x
     # n diffusion: K narrower (jog strip after it), then the 1.0 um stacks and footer
     diff(cell, "n", sl, gx[0] + L / 2 + MID_JOG, wK)
-    diff(cell, "n", gx[1] - L / 2 - MID_JOG + SDS, plan["end"], wN)
-    # p of MP14 (DC column): DYN | DC | VPWR
+    diff(cell, "n", gx[1] - L / 2 - MID_JOG + SDS, plan["n_end"], wN)
+    # p of MP14 (DC column) and the DC pull-up MP18: DYN | DC | VPWR | VGND | DC
+    wP18, lu = d["XMP18"]
+    assert wP18 == wP14, "MP14 and MP18 share one p diffusion of one width"
     diff(cell, "p", gx[5] - L / 2 - END, plan["end"], wP14)
     poly_col(cell, gx[5], L, YN0 - ENDCAP, YP1 + ENDCAP)
     dyn_e = strip(cell, "n", xs[0], wK)
@@ -300,8 +308,18 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xkp = r6(kxg - 0.03)
     poly_contact(cell, xkp, y_c, kxg - L / 2, kxg + L / 2, li="h")
     li_h(cell, xk, xkp, y_c)
+    # DC pull-up MP18: gate on VGND (pad in the band, li1 to the n VGND strip), drain on DC
+    gu = plan["gu"]
+    y_pu = pin_y(4)
+    assert y_pu - PAD_H / 2 - SDS >= YN0 + wN - 1e-9, "MP18 pad too close to the n row"
+    poly_col(cell, gu, lu, y_pu - PAD_H / 2, YP1 + ENDCAP)
+    poly_contact(cell, gu, y_pu, gu - lu / 2, gu + lu / 2, li="h")
+    li_box(cell, xs[6] - CS / 2, 0.0, xs[6] + CS / 2, y_pu + LI_W / 2)
+    li_h(cell, xs[6], gu, y_pu)
+    x_pu = r6(gu + lu / 2 + GSP + CS / 2)          # MP18's drain strip: DC
+    pu = strip(cell, "p", x_pu, wP18)
     # DC: pad right of its column (clear of X2's pad), li1 to the pin on the right
-    xdp = r6(gx[5] + 0.06)
+    xdp = r6(gx[5] + DC_PAD_DX)
     poly_contact(cell, xdp, y_dc, gx[5] - L / 2, gx[5] + L / 2, li="v")
     # the pin column: right of the pad, and where a via on the pin (the router's access:
     # met1 CS + 2 M1EE wide) keeps met1.space from the DYN riser x_r (placed below)
@@ -309,7 +327,8 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xmin = max(xdp, x_r + M1W / 2 + M1S + CS / 2 + M1EE)
     col = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
     assert pin_x(col) + LI_W / 2 <= w + 1e-9, "no DC pin column left of the cell edge"
-    li_h(cell, xdp, pin_x(col), y_dc)
+    li_h(cell, xdp, max(pin_x(col), x_pu), y_dc)
+    li_v(cell, x_pu, y_dc - LI_W / 2, pu[0] + LI_W / 2)     # MP18's drain down to the DC row
     if dc_pin:
         _pin(cell, "DC", pin_x(col), y_dc)
     else:
