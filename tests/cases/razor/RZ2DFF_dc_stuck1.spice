@@ -9,8 +9,8 @@
 * the hold constraint the window imposes) and schematics/DCGEN_X1.spice for the generator
 * (DC = NAND(CLK, S), S = CLK through five logic stages: the pulse is timed by logic that
 * follows the detector's own response over process, temperature and supply, issue 19).
-* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 52 here (DCGEN_X1 22 +
-* RZ2DFFS 30) vs 47; RZ2DFFS 30 vs 39 (the paper's flop with a shared DC generator).
+* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 53 here (DCGEN_X1 22 +
+* RZ2DFFS 31) vs 47; RZ2DFFS 31 vs 39 (the paper's flop with a shared DC generator).
 * hvt: none used (full keeper on DYN; see kitedge_RZ2DFFS).
 .subckt kitedge_RZ2DFF D CLK Q ERR VPWR VGND VPB VNB
 * DC generator (kitedge_DCGEN_X1; its devices XMG*)
@@ -89,4 +89,10 @@ XMN20 DYN K FT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ERR output inverter DYN -> ERR
 XMN21 ERR DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP17 ERR DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* DC pull-up: a weak pfet (gate on VGND, W 0.42 L 1.0) that holds the detector's DC
+* input at its enabling level (1) whenever nothing drives it, so a DC line cut between
+* the generator and the detector, floating from any voltage, turns every captured change
+* into a (false) error instead of switching the detector silently off. Against the
+* generator's pull-down it conducts only during the DC low pulse.
+XMP18 DC VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
 .ends
