@@ -93,9 +93,9 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | NAND2, NOR2, XOR2, OR4 | 3, 3, 7, 6 | static CMOS (XOR2 12T; OR4 = NOR4 + inverter) |
 | LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
 | NAND3/4, NOR3/4, AND2/3, OR2/3, AOI21/22/211, OAI21/22/211 | 4-5 | static CMOS family drawn by one generator (`kitedge/cells/cmos.py`) from the hand schematic and the left-to-right order of its gate columns |
-| RZ2DFFS | 27 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin |
+| RZ2DFFS | 29 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin with a weak pull-up to the detector's enabling level |
 | DCGEN | 17 | detection-clock generator, DC = NAND(CLK, S), S = CLK through five logic stages (stacked inverters); drives 8 RZ2DFFS |
-| RZ2DFF | 42 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (52 transistors; the paper's has 47) |
+| RZ2DFF | 44 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (53 transistors; the paper's has 47) |
 | ERRSYNC | 15 | double-latched error (master-slave) |
 
 All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
@@ -171,7 +171,11 @@ full table [`reports/kit_compare.md`](reports/kit_compare.md) (`make kitcompare`
 earlier cells): the clock, not the detector. So:
 - **RZ2DFFS**: one local clock inverter instead of a two-inverter buffer (the transmission
   gate's nfet and the keeper's pfet take CLK itself); the DC pin loads only the footer and
-  a narrower precharge pfet; Q stays driven from X2, behind the detector's delay chain. The
+  a narrower precharge pfet; Q stays driven from X2, behind the detector's delay chain. A
+  weak pfet (MP18, gate on VGND, W 0.42 L 1.0) holds the detector's DC input at its
+  enabling level when nothing drives it (issue 36): a DC line cut between the generator and
+  the detector gives false errors from whatever voltage the open node starts at, never a
+  detector silently off; it conducts against the generator only during the DC low pulse. The
   pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
   stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
 - **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF
