@@ -15,8 +15,14 @@
   late grid follows the measured window, the verdicts catch an empty window and a thin
   margin (damaged inputs);
 * planted LAYOUT fault (RZ2DFF GDS with the DC met2 bridge to the detector cut, re-extracted):
-  the cut really isolates the TD's two DC gates, and with the cut node stuck at the
-  enabling level the early-data MC reports false errors;
+  the cut really isolates the TD's two DC gates; the cut simulated as an OPEN (the cut node a
+  bench node with no source, its only coupling the extracted netlist's) from each of
+  razor_mc.OPEN_STARTS x VDD at tt_mm: every start applied and read (never undecided), and
+  the early-data MC gives false errors from every start (shortfall row dc-cut-fails-loud);
+  without simulation: each deck is an open (a source, resistor, capacitor, missing or wrong
+  .ic is caught), the verdict over the starts on fabricated results (one start silent and
+  the rest loud, or the reverse; a start missing, not applied or not measured is
+  UNDECIDED), the reader refuses a start's missing reading, the report's table and section;
 * bank (use case 2: DCGEN + 4 RZ2DFFS placed in one row, DC and CLK wired on met2,
   extracted as a whole): one DC and one CLK net in the extraction (a cut route is caught),
   the route's capacitance on them, DRC clean, and the same early/late sweep on every bit at
@@ -42,7 +48,9 @@ from kitedge.tools import REPO
 
 MC_SAMPLES = razor_mc.CI_SAMPLES          # per condition: 200 at the use case's two, 50 elsewhere
 BANK_SAMPLES = 20                         # per bit and condition, the bank's pilot included
-FAULT_SAMPLES = 20
+# The planted layout fault's open cut: samples per start (razor_mc.OPEN_STARTS, five sessions);
+# one false error from a start is enough for the verdict
+OPEN_SAMPLES = 10
 CONDS = razor_mc.CI_CONDITIONS
 
 
@@ -316,6 +324,8 @@ def test_vsweep_figures_down_to_stops_at_the_first_miss():
 # ------------------------------------------------------------------ planted layout fault
 
 def test_layout_fault_cuts_detector_dc():
+    """The cut isolates the detector's two DC GATES (footer nfet, precharge pfet) on DCTD;
+    a device that only drives DCTD (by drain or source) is not one of them."""
     info = razor_mc.plant_dc_cut_layout()
     assert len(info["gates"]) == 2          # footer nfet + precharge pfet, now on DCTD
     assert info["dc_gates"] == []           # nothing gated by DC any more
@@ -323,11 +333,228 @@ def test_layout_fault_cuts_detector_dc():
         razor_mc.extracted_netlists(tag="test").counts["RZ2DFF"]
 
 
+@functools.cache
+def _open_fault():
+    """The cut as an open from every start at tt_mm (once per worker)."""
+    return razor_mc.run_layout_fault(OPEN_SAMPLES, razor_mc.TT)
+
+
+def test_layout_fault_open_read_from_every_start():
+    """The open cut, simulated from each of the five starts, is decided: every start ran its
+    samples, ngspice started the node at its .ic value in every sample (v(DCTD) at t = 0),
+    every reading is there."""
+    f = _open_fault()
+    vdd = f["cond"].vdd
+    assert [s.frac for s in f["starts"]] == list(razor_mc.OPEN_STARTS)
+    for s in f["starts"]:
+        assert s.volts == pytest.approx(s.frac * vdd)
+        assert len(s.result.samples) == OPEN_SAMPLES
+        assert razor_mc.open_start_problems(s, vdd) == []
+    v, why = razor_mc.open_cut_verdict(f["starts"], vdd)
+    assert v in ("fails loud", "SILENT"), why
+
+
+@pytest.mark.shortfall("dc-cut-fails-loud")
 def test_layout_fault_gives_false_errors():
-    f = razor_mc.run_layout_fault(FAULT_SAMPLES, levels=(1,))
-    r = f[1][0][razor_mc.TT.name]
-    assert len(r.samples) == FAULT_SAMPLES
-    assert r.false_errors > 0
+    """Whatever the open node's starting voltage, the cut between the DC source and the
+    detector turns the early-data Monte Carlo into false errors."""
+    f = _open_fault()
+    v, why = razor_mc.open_cut_verdict(f["starts"], f["cond"].vdd)
+    assert v == "fails loud", why
+
+
+def _fab_grid():
+    return razor_mc.plan_grid({"dc90": {"n": 9, "mean": 0.6, "sigma": 0.01},
+                               "dnb": {"n": 9, "mean": 0.15, "sigma": 0.01}})
+
+
+def _fab_start(frac, loud, n=2, vdd=razor_mc.TT.vdd, **readings):
+    """A fabricated start (no simulation): n samples, v(DCTD) started at its .ic value, every
+    early event a false error (loud) or none."""
+    v = round(frac * vdd, 6)
+    smp = [razor_mc.Sample(k, {"dctd_t0": 0.0, "dctd0": v, "dctdmin": v - 0.1, "dctdmax": v + 0.05,
+                               "dctdend": v + 0.02, **readings}) for k in range(1, n + 1)]
+    g = _fab_grid()
+    r = razor_mc.CornerResult(razor_mc.TT.name, smp, 0.0, cond=razor_mc.TT, grid=g)
+    early = n * 2 * len(g.early)
+    r.counts = {"early": early, "false": early if loud else 0, "late_checked": 8 * n,
+                "missed": 0 if loud else 8 * n}
+    return razor_mc.OpenStart(frac, v, r)
+
+
+def _fab(loud=(True,) * len(razor_mc.OPEN_STARTS)):
+    return [_fab_start(f, x) for f, x in zip(razor_mc.OPEN_STARTS, loud)]
+
+
+def _open_verdict(starts):
+    return razor_mc.open_cut_verdict(starts, razor_mc.TT.vdd)
+
+
+def test_open_cut_verdict_needs_every_start():
+    """Fabricated results (no simulation): loud from every start fails loud; one start
+    silent and the rest loud, or one start loud and the rest silent, is SILENT naming the
+    silent starts, whichever start it is; one false error from a start is enough."""
+    assert _open_verdict(_fab()) == ("fails loud", [])
+    fr = razor_mc.OPEN_STARTS
+    for i, f in enumerate(fr):
+        v, why = _open_verdict(_fab([j != i for j in range(len(fr))]))
+        assert v == "SILENT" and len(why) == 1 and why[0].startswith(f"start {f:g} x VDD "), why
+        v, why = _open_verdict(_fab([j == i for j in range(len(fr))]))
+        assert v == "SILENT" and len(why) == len(fr) - 1, why
+        assert not any(w.startswith(f"start {f:g} x VDD ") for w in why), why
+    one = _fab()
+    one[2].result.counts["false"] = 1
+    assert _open_verdict(one)[0] == "fails loud"
+    # main() fails on anything but a loud cut
+    fault = {"cond": razor_mc.TT, "starts": _fab()}
+    assert razor_mc.fault_failures(fault) == []
+    assert razor_mc.fault_failures({**fault, "starts": _fab([True, True, False, True, True])})
+    assert razor_mc.fault_failures({**fault, "starts": _fab()[1:]})
+
+
+def _garbled():
+    """{what: starts}: results the verdict cannot read, each otherwise loud from every start."""
+    tol = razor_mc.OPEN_IC_TOL_V
+    out = {}
+    for i, f in enumerate(razor_mc.OPEN_STARTS):
+        out[f"start {f:g} missing"] = [s for j, s in enumerate(_fab()) if j != i]
+    out["a start given twice"] = _fab() + [_fab_start(0.5, True)]
+    out["a start outside the rails"] = _fab() + [_fab_start(1.1, True)]
+
+    def with_sample(i, **v):
+        st = _fab()
+        st[i] = _fab_start(razor_mc.OPEN_STARTS[i], True)
+        st[i].result.samples[1].v.update(v)
+        return st
+    out["start reading missing (None)"] = with_sample(2, dctd0=None)
+    out["start reading not a number"] = with_sample(0, dctd0=float("nan"))
+    st = _fab()
+    del st[4].result.samples[0].v["dctd0"]
+    out["start reading removed"] = st
+    out["end reading missing"] = with_sample(3, dctdend=None)
+    out["lowest reading missing"] = with_sample(1, dctdmin=None)
+    out["first point not at t = 0"] = with_sample(2, dctd_t0=1e-12)
+    v2 = round(0.5 * razor_mc.TT.vdd, 6)
+    out["start not applied (just past the tolerance)"] = with_sample(2, dctd0=v2 + tol * 1.5,
+                                                                     dctdmax=v2 + 0.05)
+    out["start not applied (where ngspice leaves an open node)"] = with_sample(
+        0, dctd0=0.72, dctdmax=0.8)
+    out["readings contradict (end above the highest)"] = with_sample(1, dctdend=1.7)
+    st = _fab()
+    st[3].volts = 0.0
+    out[".ic value not the start's fraction of VDD"] = st
+    st = _fab()
+    st[1].result.counts["early"] = 0
+    out["no early events"] = st
+    st = _fab()
+    del st[1].result.counts["false"]
+    out["false errors not counted"] = st
+    st = _fab()
+    st[2].result = None
+    out["no result"] = st
+    st = _fab()
+    st[2].result.samples = []
+    out["no samples"] = st
+    return out
+
+
+@pytest.mark.parametrize("what", list(_garbled()),
+                         ids=[re.sub(r"\W+", "_", w).strip("_") for w in _garbled()])
+def test_open_cut_verdict_undecided_on_garbled_input(what):
+    """Removed or garbled results of one start (no simulation): the verdict is UNDECIDED,
+    never a pass, although every start gives false errors."""
+    v, why = _open_verdict(_garbled()[what])
+    assert v == "UNDECIDED" and why, (what, v)
+    assert razor_mc.fault_failures({"cond": razor_mc.TT, "starts": _garbled()[what]})
+
+
+def test_open_cut_start_tolerance_edges():
+    """A start read just inside OPEN_IC_TOL_V of its .ic value is applied; just past it (either
+    side) is not."""
+    tol = razor_mc.OPEN_IC_TOL_V
+    for k, ok in ((0.98, True), (-0.98, True), (1.02, False), (-1.02, False)):
+        st = _fab()
+        v = st[2].volts
+        st[2].result.samples[0].v.update(dctd0=v + k * tol)
+        assert (_open_verdict(st)[0] == "fails loud") is ok, k
+
+
+def test_open_cut_reader_refuses_a_missing_reading():
+    """ngspice's output for a start whose v(DCTD) reading echoed empty (or not at all): the
+    reader stops (MeasureError), no sample is read with it missing."""
+    names = list(razor_mc.OPEN_LETS)
+    vals = {"dctd_t0": "0", "dctd0": "0.45", "dctdmin": "0.426", "dctdmax": "0.591", "dctdend": "0.574"}
+
+    def line(seed, **over):
+        d = {**vals, **over}
+        return f"@R {seed} " + " ".join(f"{k}={d[k]}" for k in names if d.get(k) is not False) + "\n"
+    assert len(razor_mc._parse(line(1) + line(2), names, range(1, 3))) == 2
+    for bad in (line(1) + line(2, dctd0=""), line(1) + line(2, dctdend=False), line(1)):
+        with pytest.raises(razor_mc.MeasureError):
+            razor_mc._parse(bad, names, range(1, 3))
+
+
+def test_open_deck_is_an_open():
+    """Each start's deck (no simulation): the flop's DCTD port on a bench node that nothing
+    else touches, one .ic at the start, the readings echoed; damaged decks (the rail tie of
+    the earlier model, a 1 TOhm resistor or a capacitor to ground, the .ic removed, at
+    another value or given twice, a .nodeset, the node left off the flop) are caught."""
+    info = razor_mc.plant_dc_cut_layout()
+    g, vdd = _fab_grid(), razor_mc.TT.vdd
+    for f in razor_mc.OPEN_STARTS:
+        v = round(f * vdd, 6)
+        text, names = razor_mc.open_deck(info["netlist"], razor_mc.SYNC_NETLIST, razor_mc.TT, 2, v,
+                                         g, razor_mc.CLOCK)
+        assert razor_mc.open_deck_problems(text, v) == [], f
+        assert set(razor_mc.OPEN_LETS) <= set(names)
+        assert sum(ln.lower().startswith(".ic") for ln in text.splitlines()) == 1
+    ic = f".ic v(dctd)={v:g}"
+    assert ic in text
+    damaged = {
+        "tied to VDD": text.replace(ic, f"Vdctd dctd 0 {vdd}\n{ic}"),
+        "1 TOhm to ground": text.replace(ic, f"Rleak dctd 0 1e12\n{ic}"),
+        "bench capacitor": text.replace(ic, f"Cx 0 DCTD 1f\n{ic}"),
+        ".ic removed": text.replace(ic + "\n", ""),
+        ".ic at another value": text.replace(ic, ".ic v(dctd)=0.9"),
+        "two .ic": text.replace(ic, f"{ic}\n.ic v(dctd)=0"),
+        ".nodeset": text.replace(ic, f"{ic}\n.nodeset v(dctd)={v:g}"),
+        "node off the flop": re.sub(r"^(Xff .*) dctd ", r"\1 dctdx ", text, flags=re.M),
+    }
+    for what, d in damaged.items():
+        assert d != text, what
+        assert razor_mc.open_deck_problems(d, v), what
+
+
+def test_fault_section_tables_every_start():
+    """The report's planted-fault section (fabricated results): one row per start with its
+    counts and v(DCTD) readings, the verdict naming the silent start; a missing reading shows
+    as such and makes the verdict UNDECIDED; the section replaces exactly its own part of the
+    committed report, and a report without one (or with two) is refused."""
+    from kitedge.tools import ToolError
+    fault = {"layout": {"cut": "(12.05,1.61;12.33,1.91)", "gates": ["X22", "X31"]},
+             "cond": razor_mc.TT, "grid": _fab_grid(), "samples": 2, "cap_ff": 0.69,
+             "starts": _fab([True, True, False, True, True])}
+    sec = razor_mc.fault_section(fault, "python -m kitedge.checks.razor_mc --fault-only", "abc1234")
+    text = "\n".join(sec)
+    rows = [ln for ln in sec if re.match(r"\| [0-9.]+ \|", ln)]
+    assert [ln.split(" | ")[0].lstrip("| ") for ln in rows] == [f"{f:g}" for f in razor_mc.OPEN_STARTS]
+    assert "| 0.5 | 0.9 | 2 | 0/8 | 16/16 | 0.900 | 0.800 | 0.950 | 0.920 |" in rows
+    assert "**SILENT**" in text and "- start 0.5 x VDD (0.9 V): 0 false errors" in text
+    assert "Command: `python -m kitedge.checks.razor_mc --fault-only` at commit `abc1234`" in text
+    garbled = {**fault, "starts": _garbled()["start reading missing (None)"]}
+    gtext = "\n".join(razor_mc.fault_section(garbled))
+    assert "NOT MEASURED" in gtext and "**UNDECIDED**" in gtext
+    rep = (REPO / "reports" / "razor_mc.md").read_text()
+    out = razor_mc.splice_fault_section(rep, sec)
+    head = razor_mc.FAULT_HEADING
+    assert out.split(head)[0] == rep.split(head)[0]
+    tail = lambda t: t.split(head, 1)[1].split("\n## ", 1)[1]
+    assert tail(out) == tail(rep)
+    assert text in out
+    with pytest.raises(ToolError):
+        razor_mc.splice_fault_section(rep.replace(head, "## Another: "), sec)
+    with pytest.raises(ToolError):
+        razor_mc.splice_fault_section(out + "\n" + text, sec)
 
 
 # ------------------------------------------------------------------ bank

@@ -60,8 +60,20 @@ cut and tied to a rail. Stuck at 1 (VPWR): footer always on, precharge always of
 detector is enabled at the normal clock-to-N transition, so early data gives FALSE errors
 (ERR can then never clear: only the DC low pulse precharges DYN). Stuck at 0 (VGND):
 precharge always on, footer off: ERR never rises, every late event is MISSED.
+Planted LAYOUT fault (`plant_dc_cut_layout`, `run_layout_fault`): the RZ2DFF GDS with the
+met2 bridge from the DC generator to the detector's DC input cut, re-extracted; the
+detector side of the cut (FAULT_NODE, DCTD) is simulated as an OPEN: a bench node with no
+source and no element of the bench's own (its only coupling the extracted netlist's),
+started by `.ic` at each of OPEN_STARTS x VDD (one session per start, the same seeds), and
+v(DCTD) measured in every sample at the first time point (the start ngspice applied), as
+min / max over the run and at the end. Verdict (open_cut_verdict, shortfall row
+dc-cut-fails-loud): the cut FAILS LOUD when the early-data Monte Carlo gives false errors
+from every start; a start that is missing, not applied or not measured leaves the verdict
+UNDECIDED, never a pass.
 
 CLI: python -m kitedge.checks.razor_mc [--samples 1000] [--report reports/razor_mc.md]
+     python -m kitedge.checks.razor_mc --fault-only [--fault-samples 50] [--report FILE]
+       (the planted layout fault alone; with --report, its section of FILE is replaced)
 """
 from __future__ import annotations
 
@@ -225,8 +237,8 @@ SPEED_NOTES = [
     "corner and moved the measured edges by up to 25 ps (TD response end; DC 90 % rise 12 ps, "
     "DC 20 % rise 7 ps, DC 50 % 3 ps) and flipped 2 logic outcomes at ss_mm - more than one "
     "sigma of the quantities the guards are built from, so it was rejected.",
-    "- One ngspice session per condition (setseed N + reset), the conditions in parallel, "
-    "the two fault levels in parallel.", ""]
+    "- One ngspice session per condition (setseed N + reset), the conditions in parallel; "
+    "the planted layout fault's starts in parallel.", ""]
 
 
 # ------------------------------------------------------------------ events
@@ -669,7 +681,10 @@ def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", sample
          first_seed: int = 1, ff_subckt: str = "kitedge_RZ2DFF",
          sync_subckt: str = "kitedge_ERRSYNC", probes: dict | None = None,
          extra: list[str] = (), tstep_ps: float | None = None, grid: Grid | None = None,
-         clk: Clock = CLOCK) -> tuple[str, list[str]]:
+         clk: Clock = CLOCK, lets: dict[str, str] | None = None) -> tuple[str, list[str]]:
+    """The Monte Carlo deck and the names its '@R' lines echo per sample. `extra`: netlist
+    lines of the bench (a source, an `.ic`); `lets`: {name: vector expression} computed
+    after each sample's transient and echoed with its measurements (OPEN_LETS)."""
     cond = condition(corner)
     grid = grid or pilot_grid(clk)
     ff_sub = _subckt_name(ff_netlist, ff_subckt)
@@ -694,6 +709,9 @@ def deck(ff_netlist: Path, sync_netlist: Path, corner: "Condition | str", sample
          "  reset",
          f"  tran {tstep_ps or clk.tstep_ps:.4g}p {tstop:.4f}n",
          *("  " + x for x in meas)]
+    for k, expr in (lets or {}).items():
+        d.append(f"  let {k} = {expr}")
+        names.append(k)
     for j in range(0, len(names), 60):        # ngspice's echo line length is limited
         d.append('  echo "@R $&run ' + " ".join(f"{n}=$&{n}" for n in names[j:j + 60]) + '"')
     d += ["  destroy all", "  let run = run + 1", "end", ".endc", ".end"]
@@ -1243,26 +1261,7 @@ def report(results: dict[str, CornerResult], cmd: str, fault: dict | None = None
             vals = [str(r.counts[k]) for r in rs]
         L.append(f"| {label} | " + " | ".join(vals) + " |")
     if fault:
-        info = fault.get("layout", {})
-        L += ["", "## Planted fault: TD's DC input cut in the LAYOUT", "",
-              f"A copy of the RZ2DFF GDS (`plant_dc_cut_layout`) with the met2 bridge from the "
-              f"generator's DC output to the detector's DC column cut (box {info.get('cut')} um, "
-              f"met2 removed; the only connection), re-extracted with parasitic C. The extraction "
-              f"shows the detector's DC gates on their own net {FAULT_NODE} "
-              f"({', '.join(info.get('gates', []))}: footer nfet, precharge pfet) and no "
-              f"device gate left on DC. The cut leaves {FAULT_NODE} undriven (only coupling "
-              f"capacitance, no DC path): modelled as stuck at a rail through a voltage "
-              f"source in the bench. Stuck at 1 keeps the detector enabled (footer on, "
-              f"precharge off) - the fault model asserted; stuck at 0 shown for completeness.", ""]
-        for lvl, val in fault.items():
-            if lvl == "layout":
-                continue
-            res, note = val
-            r = next(iter(res.values()))
-            L.append(f"- {FAULT_NODE} stuck at {lvl} ({note}), {r.cond.label}, {len(r.samples)} "
-                     f"samples: false errors {r.counts['false']}/{r.counts['early']} early events, "
-                     f"missed {r.counts['missed']}/{r.counts['late_checked']} late events "
-                     f"(guarded window of this run).")
+        L += ["", *fault_section(fault)]
     L += ["", *ci_counts_section(results)]
     fails = [f for r in rs for f in r.failures]
     if fails:
@@ -1348,10 +1347,17 @@ def main(argv=None) -> int:
     ap.add_argument("--fixed-clock", action="store_true",
                     help="every condition at the 2.5 ns / 50 %% reference clock (issue 10's "
                          "figures) instead of its FO4-scaled clock")
-    ap.add_argument("--fault-samples", type=int, default=20)
+    ap.add_argument("--fault-samples", type=int, default=FAULT_SAMPLES,
+                    help="samples per start of the planted layout fault (0: leave it out)")
+    ap.add_argument("--fault-only", action="store_true",
+                    help="only the planted layout fault; with --report, replace that section "
+                         "of the existing report")
     ap.add_argument("--report", type=Path, help="write a Markdown report here")
     a = ap.parse_args(argv)
     t0 = time.time()
+    cmd = "python -m kitedge.checks.razor_mc " + " ".join(sys.argv[1:] if argv is None else argv)
+    if a.fault_only:
+        return fault_main(a.fault_samples, a.report, cmd.strip())
     if a.schematics:
         nl = schematic_netlists()
     else:
@@ -1368,40 +1374,326 @@ def main(argv=None) -> int:
     fault = None
     if a.fault_samples:
         fault = run_layout_fault(a.fault_samples)
-    cmd = "python -m kitedge.checks.razor_mc " + " ".join(sys.argv[1:] if argv is None else argv)
     text = report(res, cmd, fault, nl, time.time() - t0, fo4s=fo4s)
     print(text)
     if a.report:
         a.report.parent.mkdir(parents=True, exist_ok=True)
         a.report.write_text(text)
     bad = [b for r in res.values() for b in verdict(r)]
-    if fault and not next(iter(fault[1][0].values())).false_errors:
-        bad.append("the planted layout fault (DC stuck at 1) gave no false error")
+    if fault:
+        bad += fault_failures(fault)
     for b in bad:
         print("FAIL:", b, file=sys.stderr)
     return 1 if bad else 0
 
 
-def run_layout_fault(samples: int = 20, corner: "Condition | str" = TT, levels=(1, 0)) -> dict:
-    """The planted layout fault (plant_dc_cut_layout) simulated with the cut node tied to
-    each level: {'layout': info, level: ({condition: CornerResult}, note)}. The late grid
-    comes from a pilot on the intact extracted RZ2DFF (the faulty cell has no window)."""
+def fault_failures(fault: dict) -> list[str]:
+    """The planted layout fault's verdict as failures ([] = the open cut fails loud)."""
+    v, why = open_cut_verdict(fault["starts"], fault["cond"].vdd)
+    if v == "fails loud":
+        return []
+    return [f"planted layout fault, the cut as an open: {v}"] + [f"  {x}" for x in why]
+
+
+def fault_main(samples: int, out: Path | None, cmd: str) -> int:
+    """--fault-only: the planted layout fault alone; its section printed, and spliced into
+    the report `out` (which must exist and hold one such section) with the command and
+    commit that made it."""
+    import sys
+    from ..timing import git_commit
+    if samples < 1:
+        print("FAIL: --fault-only with no samples", file=sys.stderr)
+        return 1
+    if out is not None and not out.exists():
+        print(f"FAIL: {out}: no report to splice the planted-fault section into", file=sys.stderr)
+        return 1
+    fault = run_layout_fault(samples)
+    sec = fault_section(fault, cmd, git_commit())
+    print("\n".join(sec))
+    if out is not None:
+        out.write_text(splice_fault_section(out.read_text(), sec))
+    bad = fault_failures(fault)
+    for b in bad:
+        print("FAIL:", b, file=sys.stderr)
+    return 1 if bad else 0
+
+
+# ------------------------------------------------------------------ the layout fault as an open
+
+# The planted layout fault (plant_dc_cut_layout) is simulated as an OPEN: the detector's side
+# of the cut (FAULT_NODE) is a bench node with no source and no element of the bench's own,
+# its only coupling the extracted netlist's, started by `.ic` at each of these fractions of
+# the condition's VDD (specification: at least five starting voltages between the rails;
+# shortfall row dc-cut-fails-loud).
+OPEN_STARTS = (0.0, 0.25, 0.5, 0.75, 1.0)
+# A start is applied when v(FAULT_NODE) at the first time point (t = 0, the operating point
+# the transient starts from) lies within this of its `.ic` value. ngspice holds an `.ic` node
+# at its value while it solves that point (measured: every sample of every start at exactly
+# its value, printed to 6 digits); without the `.ic` the open node settles where ngspice's
+# fall-back "transient op" leaves it (measured: 0.72 V at tt_mm 1.8 V, 0.27 V from the
+# nearest start), so a start it did not apply is seen.
+OPEN_IC_TOL_V = 1e-3
+# make mc: mismatch samples per start (seeds 1..n at every start); CI runs its own count
+# (tests/test_razor_ext.py). Sessions at a time: the machine's share for this bench.
+FAULT_SAMPLES = 50
+FAULT_JOBS = 3
+# v(FAULT_NODE) read per sample (deck `lets`): time of the first point, the value there,
+# min / max over the transient, the value at its last point.
+_VOPEN = f"v({FAULT_NODE.lower()})"
+OPEN_LETS = {"dctd_t0": "time[0]", "dctd0": f"{_VOPEN}[0]", "dctdmin": f"vecmin({_VOPEN})",
+             "dctdmax": f"vecmax({_VOPEN})", "dctdend": f"{_VOPEN}[length({_VOPEN})-1]"}
+
+
+@dataclass
+class OpenStart:
+    """One starting voltage of the open cut node: the fraction of VDD asked for, the `.ic`
+    value written into its deck (V), and its Monte Carlo result (each sample carries the
+    OPEN_LETS values)."""
+    frac: float
+    volts: float
+    result: "CornerResult | None"
+
+    @property
+    def label(self) -> str:
+        return f"start {self.frac:g} x VDD ({self.volts:.4g} V)"
+
+
+def open_deck(ff_netlist: Path, sync_netlist: Path, cond: Condition, samples: int, volts: float,
+              grid: Grid, clk: Clock) -> tuple[str, list[str]]:
+    """The Monte Carlo deck of one start: the flop's FAULT_NODE port on bench node dctd, an
+    `.ic` on it and nothing else; OPEN_LETS read per sample."""
+    node = FAULT_NODE.lower()
+    return deck(ff_netlist, sync_netlist, cond, samples, 1, probes=dict(PROBES),
+                extra=[f".ic v({node})={volts:.6g}"], grid=grid, clk=clk, lets=OPEN_LETS)
+
+
+def open_deck_problems(text: str, volts: float, node: str = FAULT_NODE.lower()) -> list[str]:
+    """What keeps a deck from modelling the cut as an open started at `volts` ([] = it
+    does): the flop instance must carry the node; no other element may touch it (a source,
+    a resistor, a capacitor of the bench's own); exactly one `.ic` of it, at `volts`; no
+    `.nodeset` of it."""
+    net = text.split("\n.control", 1)[0].replace("\n+", " ")
+    bad, on_ff, ics = [], False, []
+    for ln in net.splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = ln.lower()
+        if tok[0].lower() in (".ic", ".nodeset"):
+            for m in re.finditer(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", low):
+                if m.group(1) == node:
+                    if tok[0].lower() == ".nodeset":
+                        bad.append(f"a .nodeset of {node}: {ln.strip()}")
+                    else:
+                        ics.append(m.group(2))
+            continue
+        if tok[0].startswith("."):
+            continue
+        if node in (t.lower() for t in tok[1:]):
+            if tok[0].lower() == "xff":
+                on_ff = True
+            else:
+                bad.append(f"element {tok[0]} of the bench on the open node {node}: {ln.strip()}")
+    if not on_ff:
+        bad.append(f"the flop instance Xff does not carry {node}")
+    if len(ics) != 1:
+        bad.append(f"{len(ics)} .ic of {node} (one wanted, at {volts:.6g} V)")
+    else:
+        try:
+            v = float(ics[0])
+        except ValueError:
+            v = math.nan
+        if not abs(v - volts) <= 1e-9:
+            bad.append(f".ic of {node} at {ics[0]}, not at {volts:.6g} V")
+    return bad
+
+
+def open_start_problems(s: OpenStart, vdd: float) -> list[str]:
+    """Why one start's result cannot be read ([] = it can): its `.ic` value is not its
+    fraction of VDD or lies outside the rails; no samples; early events not as many as its
+    grid gives; a sample without a v(DCTD) reading, whose first point is not t = 0, whose
+    value there is more than OPEN_IC_TOL_V from the start (ngspice did not apply it), or whose
+    readings contradict each other (the start or the end outside min .. max)."""
+    bad = []
+    if not (0 <= s.frac <= 1) or not abs(s.volts - s.frac * vdd) <= 1e-6:
+        bad.append(f"{s.label}: not a start between the rails at {s.frac:g} x {vdd} V")
+    r = s.result
+    if r is None or not r.samples:
+        return bad + [f"{s.label}: no samples"]
+    want = len(r.samples) * 2 * len(r.grid.early) if r.grid else None
+    early = r.counts.get("early")
+    if not early or early != want or not isinstance(r.counts.get("false"), int):
+        bad.append(f"{s.label}: {early} early events counted ({want} in its grid), false errors "
+                   f"{r.counts.get('false')!r}")
+    for smp in r.samples:
+        v = {k: smp.v.get(k) for k in OPEN_LETS}
+        miss = [k for k, x in v.items() if not isinstance(x, (int, float)) or not math.isfinite(x)]
+        if miss:
+            bad.append(f"{s.label} seed {smp.seed}: {', '.join(miss)} not measured")
+            continue
+        if v["dctd_t0"] != 0:
+            bad.append(f"{s.label} seed {smp.seed}: first time point at {v['dctd_t0']} s, not 0")
+        if not abs(v["dctd0"] - s.volts) <= OPEN_IC_TOL_V:
+            bad.append(f"{s.label} seed {smp.seed}: {FAULT_NODE} at {v['dctd0']:.6g} V at the first "
+                       f"time point, not at its .ic value {s.volts:.6g} V: ngspice did not apply "
+                       f"the start")
+        if not (v["dctdmin"] <= min(v["dctd0"], v["dctdend"]) <= max(v["dctd0"], v["dctdend"])
+                <= v["dctdmax"]):
+            bad.append(f"{s.label} seed {smp.seed}: readings contradict each other (start "
+                       f"{v['dctd0']}, end {v['dctdend']}, min {v['dctdmin']}, max {v['dctdmax']})")
+    return bad
+
+
+def open_cut_verdict(starts: list[OpenStart], vdd: float,
+                     fracs: tuple = OPEN_STARTS) -> tuple[str, list[str]]:
+    """('fails loud', []) when the early-data Monte Carlo gives false errors from EVERY start
+    (shortfall row dc-cut-fails-loud); ('SILENT', the starts without one) when some start
+    gives none; ('UNDECIDED', why) when a start of `fracs` is missing or given twice, or a
+    start's result cannot be read (open_start_problems): never a pass."""
+    bad = []
+    for f in fracs:
+        n = sum(abs(s.frac - f) < 1e-9 for s in starts)
+        if n != 1:
+            bad.append(f"start {f:g} x VDD: {'missing' if not n else f'given {n} times'}")
+    for s in starts:
+        bad += open_start_problems(s, vdd)
+    if len(starts) < len(fracs):
+        bad.append(f"{len(starts)} starts, at least {len(fracs)} wanted")
+    if bad:
+        return "UNDECIDED", bad
+    silent = [s for s in starts if s.result.counts["false"] == 0]
+    if silent:
+        return "SILENT", [f"{s.label}: 0 false errors in {s.result.counts['early']} early events "
+                          f"(missed {s.result.counts['missed']} of {s.result.counts['late_checked']} "
+                          f"late events)" for s in silent]
+    return "fails loud", []
+
+
+def open_start_row(s: OpenStart) -> dict:
+    """One start's figures for the report: counts, and v(DCTD) at the start, over the run
+    and at the end (min .. max over the samples; None where a reading is missing)."""
+    r = s.result
+    smp = r.samples if r else []
+
+    def rng(k):
+        xs = [x.v.get(k) for x in smp]
+        if not xs or any(not isinstance(x, (int, float)) for x in xs):
+            return None
+        return (min(xs), max(xs))
+    c = r.counts if r else {}
+    return {"frac": s.frac, "volts": s.volts, "samples": len(smp), "early": c.get("early"),
+            "false": c.get("false"), "late": c.get("late_checked"), "missed": c.get("missed"),
+            "start": rng("dctd0"), "min": rng("dctdmin"), "max": rng("dctdmax"),
+            "end": rng("dctdend"), "cpu": r.cpu if r else None, "reused": r.reused if r else None}
+
+
+def run_layout_fault(samples: int = FAULT_SAMPLES, corner: "Condition | str" = TT,
+                     starts: tuple = OPEN_STARTS, jobs: int = FAULT_JOBS) -> dict:
+    """The planted layout fault (plant_dc_cut_layout) simulated as an OPEN from each start
+    (fraction of VDD): one Monte Carlo session per start (seeds 1..samples), `jobs` at a
+    time, the late grid from a pilot on the intact extracted RZ2DFF (the faulty cell may have
+    no window), at the condition's clock. Each deck is checked (open_deck_problems) before
+    it runs. Returns {'layout': info, 'cond', 'clk', 'grid', 'pilot', 'samples',
+    'starts': [OpenStart], 'cap_ff': extracted capacitance on the node}."""
+    from .razor_bank import net_cap_ff
     cond = condition(corner)
+    clk = clock_for(cond)
     info = plant_dc_cut_layout()
     nl = extracted_netlists("mc")
-    grid = pilot(cond, nl.ff, nl.sync, BUILD / "razor_mc" / "fault_layout_pilot",
-                 probes=nl.probes)["grid"]
-    out: dict = {"layout": info}
-    notes = {1: "detector always enabled", 0: "detector always disabled"}
-    with ThreadPoolExecutor(len(levels)) as ex:
-        futs = {lvl: ex.submit(run, samples, (cond,), info["netlist"], nl.sync,
-                               f"fault_layout{lvl}", "kitedge_RZ2DFF", dict(PROBES),
-                               [f"V{FAULT_NODE.lower()} {FAULT_NODE.lower()} 0 "
-                                f"{cond.vdd if lvl else 0}"], CLOCK, grid)
-                for lvl in levels}
-        for lvl in levels:
-            out[lvl] = (futs[lvl].result(), notes[lvl])
-    return out
+    pil = pilot(cond, nl.ff, nl.sync, BUILD / "razor_mc" / f"fault_layout_pilot_{cond.name}",
+                probes=nl.probes, clk=clk)
+    grid = pil["grid"]
+
+    def one(frac: float) -> OpenStart:
+        volts = round(frac * cond.vdd, 6)
+        text, names = open_deck(info["netlist"], nl.sync, cond, samples, volts, grid, clk)
+        bad = open_deck_problems(text, volts)
+        if bad:
+            raise ToolError(f"open-cut deck at {frac:g} x VDD: " + "; ".join(bad))
+        work = (BUILD / "razor_mc" / f"fault_open_{cond.name}_{frac:g}").resolve()
+        res, secs, cpu = _session(work, text, names, samples, f"open cut {frac:g} x VDD {cond.name}")
+        r = analyse(CornerResult(cond.name, res, secs, cond=cond, grid=grid, clk=clk, cpu=cpu,
+                                 reused=REUSED.get(str(work), False)))
+        return OpenStart(frac, volts, r)
+    with ThreadPoolExecutor(max(1, min(jobs, len(starts)))) as ex:
+        out = list(ex.map(one, starts))
+    return {"layout": info, "cond": cond, "clk": clk, "grid": grid, "pilot": pil,
+            "samples": samples, "starts": out,
+            "cap_ff": net_cap_ff(info["netlist"], "kitedge_RZ2DFF", FAULT_NODE)}
+
+
+def _rng(x, k: int = 3) -> str:
+    if x is None:
+        return "NOT MEASURED"
+    a, b = (f"{v:.{k}f}" for v in x)
+    return a if a == b else f"{a} .. {b}"
+
+
+def fault_section(fault: dict, cmd: str | None = None, commit: str | None = None) -> list[str]:
+    """The report's planted-fault section: the cut, the open's model, one row per start,
+    the verdict; `cmd` (and `commit`) when the section was made apart from its report."""
+    info, cond = fault["layout"], fault["cond"]
+    verdict, why = open_cut_verdict(fault["starts"], cond.vdd)
+    L = ["## Planted fault: TD's DC input cut in the LAYOUT, simulated as an open", ""]
+    if cmd:
+        L += [f"Command: `{cmd}`" + (f" at commit `{commit}`" if commit else ""), ""]
+    L += [f"A copy of the RZ2DFF GDS (`plant_dc_cut_layout`) with the met2 bridge from the "
+          f"generator's DC output to the detector's DC column cut (box {info.get('cut')} um, "
+          f"met2 removed; the only connection), re-extracted with parasitic C. The extraction "
+          f"shows the detector's DC gates on their own net {FAULT_NODE} "
+          f"({', '.join(info.get('gates', []))}: footer nfet, precharge pfet) and no device "
+          f"gate left on DC; {fault['cap_ff']:.3f} fF of extracted capacitance has a terminal "
+          f"on {FAULT_NODE} (devices not included).", "",
+          f"The cut is simulated as an OPEN (`run_layout_fault`): {FAULT_NODE} is a bench node "
+          f"with no source and no element of the bench's own (`open_deck_problems` checks each "
+          f"deck), its only coupling the extracted netlist's, started by `.ic` at each of "
+          f"{', '.join(f'{f:g}' for f in OPEN_STARTS)} x VDD; ngspice solves it without any "
+          f"added element. One Monte Carlo session per start, {fault['samples']} samples "
+          f"(seeds 1..{fault['samples']}, the same at every start), {cond.label}, the early "
+          f"and late events of the CI Monte Carlo, the late grid from a pilot on the intact "
+          f"extracted RZ2DFF ({fault['grid'].note}). In every sample v({FAULT_NODE}) is read at "
+          f"the first time point (t = 0: the start ngspice applied; more than "
+          f"{OPEN_IC_TOL_V * 1000:g} mV from the `.ic` value makes the verdict UNDECIDED), as "
+          f"min / max over the transient and at its end; each range below is min .. max over "
+          f"the samples.", "",
+          f"| start, x VDD | .ic, V | samples | false errors / early events | missed / late "
+          f"events (guarded window of this run) | {FAULT_NODE} at t = 0, V | {FAULT_NODE} lowest "
+          f"in the run, V | {FAULT_NODE} highest in the run, V | {FAULT_NODE} at the end, V |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for s in fault["starts"]:
+        w = open_start_row(s)
+        def frac(a, b):
+            return "NOT COUNTED" if a is None or b is None else f"{a}/{b}"
+        L.append(f"| {w['frac']:g} | {w['volts']:.4g} | {w['samples']} | {frac(w['false'], w['early'])} "
+                 f"| {frac(w['missed'], w['late'])} | {_rng(w['start'])} | {_rng(w['min'])} | "
+                 f"{_rng(w['max'])} | {_rng(w['end'])} |")
+    what = {"fails loud": "false errors from every start",
+            "SILENT": f"no false error from {len(why)} of {len(fault['starts'])} starts",
+            "UNDECIDED": "the starts' results cannot be read, so no verdict (a failure)"}[verdict]
+    L += ["", f"Verdict (fails loud = false errors from every start; shortfall row "
+          f"dc-cut-fails-loud): **{verdict}**, {what}" + ("." if not why else ":"), ""]
+    L += [f"- {x}" for x in why[:20]] + ([f"- ... {len(why) - 20} more"] if len(why) > 20 else [])
+    return L + ([""] if why else [])
+
+
+FAULT_HEADING = "## Planted fault: "
+
+
+def splice_fault_section(text: str, section: list[str]) -> str:
+    """`text` (a razor_mc report) with its planted-fault section (from FAULT_HEADING to the
+    next '## ' heading) replaced by `section`; a report without exactly one such section is
+    a ToolError."""
+    lines = text.split("\n")
+    at = [i for i, ln in enumerate(lines) if ln.startswith(FAULT_HEADING)]
+    if len(at) != 1:
+        raise ToolError(f"{len(at)} planted-fault sections ('{FAULT_HEADING}...') in the report, "
+                        f"one wanted")
+    i = at[0]
+    j = next((k for k in range(i + 1, len(lines)) if lines[k].startswith("## ")), len(lines))
+    sec = list(section)
+    while sec and sec[-1] == "":
+        sec.pop()
+    return "\n".join(lines[:i] + sec + [""] + lines[j:])
 
 
 # ------------------------------------------------------------------ shared DC fan-out
