@@ -1673,7 +1673,9 @@ def fault_section(fault: dict, cmd: str | None = None, commit: str | None = None
     L += ["", f"Verdict (fails loud = false errors from every start; shortfall row "
           f"dc-cut-fails-loud): **{verdict}**, {what}" + ("." if not why else ":"), ""]
     L += [f"- {x}" for x in why[:20]] + ([f"- ... {len(why) - 20} more"] if len(why) > 20 else [])
-    return L + ([""] if why else [])
+    while L[-1] == "":
+        L.pop()
+    return L
 
 
 FAULT_HEADING = "## Planted fault: "
