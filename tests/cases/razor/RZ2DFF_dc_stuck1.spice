@@ -48,9 +48,12 @@ XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * latch: input transmission gate, on while CLK = 1
 XMN2 D CLK N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* latch: storage inverter N -> NB
-XMN3 NB N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP3 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* latch: storage inverter N -> NB. Wider than the latch's other devices (issue 36): NB, which
+* the detector reads (stack B, the delay chain), follows a struck N sooner, so the smallest
+* flagged charge comes closer to the smallest that flips N (kitedge.checks.razor_seu,
+* sensitivity); V_M 0.87 V at tt 25 C 1.8 V (0.89 V at 0.42 / 1.0), the cell no wider.
+XMN3 NB N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP3 NB N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 * latch: clocked feedback inverter NB -> N, on while CLK = 0
 XMP4 F1 NB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP5 N CLK F1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
