@@ -16,7 +16,9 @@
 #   make bank        Razor II banks (DCGEN + 4 and + 8 RZ2DFFS, each one wired, extracted row)
 #                    at the six conditions; energy with the pins driven through the kit's inv_2,
 #                    per block and per bit against dfxtp_1 -> reports/razor_bank.md
-#   make seu         Razor II soft errors at latch node N, both CI conditions -> reports/razor_seu.md
+#   make seu         Razor II soft errors at latch node N at the six Monte Carlo conditions, 10 mismatch
+#                    samples each -> reports/razor_seu.md and its listed cases tests/cases/seu/escapes.yaml
+#                    (make test runs razor_seu.CI_SAMPLES per condition and re-runs the listed cases)
 #   make vsweep      Razor II voltage sweep from 2.0 V in 0.1 V steps, the Monte Carlo (40 samples) at
 #                    each step, down to the first failure -> reports/razor_vsweep.md
 #   make kitcompare  benchmark against sky130_fd_sc_hd -> reports/kit_compare.md
@@ -88,7 +90,7 @@ mc-long: venv
 bank: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_bank --samples 20 --report reports/razor_bank.md
 seu: venv
-	$(TIMED) $(PY) -m kitedge.checks.razor_seu --report reports/razor_seu.md
+	$(TIMED) $(PY) -m kitedge.checks.razor_seu --samples 10 --report reports/razor_seu.md --escapes tests/cases/seu/escapes.yaml
 vsweep: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_vsweep --samples 40 --start 2.0 --step 0.1 --jobs 2 --report reports/razor_vsweep.md
 

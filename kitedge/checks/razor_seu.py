@@ -1,99 +1,133 @@
-"""Soft-error (SEU) injection at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC).
+"""Soft-error (SEU) injection at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC), at
+every Monte Carlo condition, with mismatch samples.
 
-Conditions (CONDITIONS): the two CI conditions, tt 25 C 1.8 V and ss 100 C 1.6 V (those of
-the library's ss_100C_1v60), nominal models (no mismatch). VPWR, CLK, D and every level
-follow the condition's VDD; the clock is the Razor benches' (razor_mc.PERIOD / HIGH).
+Conditions: razor_mc's Monte Carlo conditions (razor_mc.CI_CONDITIONS, defined once in
+razor_mc.CONDITIONS: model section with mismatch, temperature, VDD), each at its FO4-scaled
+clock (razor_mc.clock_for); VPWR, CLK, D and every level follow the condition's VDD.
+Mismatch sample N = `setseed N` + `reset` (razor_mc's convention), seeds 1..S fixed
+(`--samples S`; `make test` runs CI_SAMPLES, `make seu` SAMPLES). Every ngspice session
+loops the samples it is given: one per condition for the pre-run, one per condition and
+stored value for the strike sweep, one per condition and step for the sensitivity. Its
+'@R' lines are read by razor_mc._parse: a missing sample, an unparsed line or a failed
+measurement is an error, never a pass.
 
-Measured first, per condition, on the same extracted cell ("pre-run"), so that nothing
-below is a number typed for today's cells:
-  * the instant DC re-enables the detector (DC rising through 90 % VDD after the CLK rise,
-    t_en) and DC's fall, from a strike-free transient;
+Measured first, PER SAMPLE, on the same extracted cell ("pre-run", one session per
+condition; per sample a DC sweep, then a transient), so that nothing below is a number
+typed for today's cells:
   * the levels N is judged by: every static gate that reads N (found in the netlist: a
     channel-connected group holding both an nfet and a pfet gated by N; today only the
-    storage inverter N -> NB) has its transfer curve swept with N forced by a source (DC
-    sweep, CLK low, 1 mV steps); its unity-gain points (dVout/dVin = -1) give V_IL and
-    V_IH and Vout = Vin its switching threshold V_M. Least favourable reader: the lowest
-    V_IL / V_M for a stored 0, the highest V_IH / V_M for a stored 1.
-Strike times are then placed from t_en (GRID_SPECS, FINE_SPECS): fractions of the DC-low
-interval (DC fall to t_en), fractions of the CLK-high window after re-enable, offsets from
-re-enable (the fine sweep), and fixed times of the bench's clock in the CLK-low phase and
-just before the next rise.
+    storage inverter N -> NB) has its transfer curve swept with N forced by a source
+    (through RFORCE_OHM, opened to ROPEN_OHM for the transient; CLK low; 1 mV steps over
+    the middle half of VDD, where the levels must lie, 10 mV outside it); its
+    unity-gain points (dVout/dVin = -1) give V_IL and V_IH and Vout = Vin its switching
+    threshold V_M. Least favourable reader: the lowest V_IL / V_M for a stored 0, the
+    highest V_IH / V_M for a stored 1;
+  * the instant DC re-enables the detector (DC rising through 90 % VDD after the CLK rise,
+    t_en) and DC's fall, from a strike-free transient (cycle 2), and t_en of cycle 1, which
+    every strike session measures again before its first strike: a strike session whose
+    sample differs from the pre-run's by more than SAME_SAMPLE_NS there is an error (the
+    sessions must draw the same mismatch sample for one seed).
+Strike times are placed from each sample's own measured timing (GRID_SPECS, FINE_SPECS):
+fractions of the DC-low interval (DC fall to t_en), fractions of the CLK-high window after
+re-enable, offsets from re-enable (the fine sweep), a fraction of the cycle in the CLK-low
+phase and offsets just before the next rise. Offsets in ns are those of the 2.5 ns
+reference clock times the condition's FO4 scale (razor_mc.Clock.k), so every time follows
+the condition's clock. The strike sources' delays are deck parameters (seu_tdcf, seu_ten)
+set per sample with `alterparam` before its `reset`.
 
 Strike model: a double-exponential current I(t) = I0 (exp(-t/TAU_F) - exp(-t/TAU_R)),
 TAU_R = 5 ps, TAU_F = 50 ps (ngspice EXP source with td1 = td2), charge Q = I0 (TAU_F -
 TAU_R), injected INTO N (positive polarity: charges N up) or OUT OF N (negative), with N
 holding 0 or 1 (D held at that value). Every strike has its own cycle A followed by a quiet
-cycle B. Outcome (the criterion of issue 10, item 4):
+cycle B. Outcome (the criterion of shortfall row seu-criterion):
   * DETECTED: ERR_OUT = 1 after ERRSYNC (read at the next rise + CLK high time);
-  * BENIGN: no ERR_OUT, N at a valid level (below V_IL for a stored 0, above V_IH for a
-    stored 1) when DC next reaches 90 % on re-enable, and Q correct before the next rise
-    (what the next stage samples) and at the end of cycle B;
-  * UNDETECTED (fails): neither. why = "q": Q wrong (a corruption delivered); "n": Q
+  * BENIGN: ERR_OUT = 0, N at a valid level (below V_IL for a stored 0, above V_IH for a
+    stored 1, the sample's own levels) when DC next reaches 90 % on re-enable, and Q
+    correct before the next rise (what the next stage samples) and at the end of cycle B;
+  * UNDETECTED (an escape): neither. why = "q": Q wrong (a corruption delivered); "n": Q
     correct but N not valid at re-enable; "e": ERR_OUT at neither logic level.
 Also recorded: whether N crossed the reading gate's V_M after the strike (flipped).
+Escapes are a SCORE (score()): per condition, strikes run, detected, benign, UNDETECTED
+split by why, and the escapes with N past V_M. Every escape of the report run is a listed
+case in ESCAPES (write_escapes(), `--escapes`; load_escapes() refuses a file that is
+garbled, incomplete or edited by hand: its digest covers the entries), re-run by
+rerun_listed().
 
 Sensitivity (sensitivity()): in two phases with the detector enabled - latch opaque (CLK
 low) and latch transparent (CLK high after re-enable) - for both stored values and
-polarities, the smallest charge that flips N (crosses V_M) and the smallest that raises
-ERR_OUT, by a coarse charge grid then bisection to SENS_REL, one cycle per strike.
+polarities, per sample, the smallest charge that flips N (crosses V_M) and the smallest that
+raises ERR_OUT, by a coarse charge grid then bisection to SENS_REL (each step one session
+over the samples; the per-sample charges are deck parameters too). Over the samples
+(sens_summary()): the smallest flipping charge, the largest flagged charge and the largest
+ratio flagged / flipping, each with its sample; the aim (flag no larger than flip) is met
+in a row when it is met in every sample.
 
 Node names come from razor_mc's probes (PROBES: n, nb, dc, x2), nothing else here names a
 node of the cell.
 
-CLI: python -m kitedge.checks.razor_seu [--report reports/razor_seu.md]
-     [--times NS..] [--en-offsets NS..] [--charges FC..] [--no-sensitivity] [--jobs N]
+CLI: python -m kitedge.checks.razor_seu [--samples S] [--report reports/razor_seu.md]
+     [--escapes tests/cases/seu/escapes.yaml] [--conditions NAME..] [--times NS..]
+     [--en-offsets NS..] [--charges FC..] [--no-sensitivity] [--jobs N]
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import spice
-from ..tools import BUILD, ToolError
+import yaml
+
+from .. import share, spice
+from ..tools import BUILD, REPO, ToolError
 from . import razor_mc as R
 from .extracted import subckt_devices
 from .logic_equiv import subckt_ports
 
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
-TSTEP_PS = 10
+TSTEP_PS = 10               # transient step, not scaled: the strike's 5 ps rise does not follow the clock
 CHARGES_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
 FINE_CHARGES_FC = (5.0, 10.0, 20.0, 30.0, 50.0)
-CLK_LOW_NS = 1.60                               # in the CLK-low (opaque) phase
-BEFORE_RISE_NS = (0.30, 0.20, 0.15, 0.10, 0.05)  # dense, just before the next CLK rise
-FINE_EN_OFFSETS_NS = (-0.25, -0.20, -0.15, -0.10, -0.05, 0.0, 0.05, 0.10)
+CLK_LOW_FRAC = 0.64                              # in the CLK-low (opaque) phase: 0.64 of the cycle
+BEFORE_RISE_NS = (0.30, 0.20, 0.15, 0.10, 0.05)  # dense, just before the next CLK rise (x Clock.k)
+FINE_EN_OFFSETS_NS = (-0.25, -0.20, -0.15, -0.10, -0.05, 0.0, 0.05, 0.10)   # from re-enable (x Clock.k)
+RFORCE_OHM = 1.0            # the transfer-curve source's series resistor (DC sweep) ...
+ROPEN_OHM = 1e12            # ... and opened for the pre-run's transient
+VTC_FINE = (0.25, 0.75)     # the transfer curve swept in VTC_FINE_MV steps over this part of VDD
+VTC_FINE_MV = 1.0           # (where V_IL, V_M and V_IH must lie) ...
+VTC_COARSE_MV = 10.0        # ... and in VTC_COARSE_MV steps outside it
+SAME_SAMPLE_NS = 0.001      # cycle-1 re-enable of a strike session against the pre-run's, same seed
 
+# The Monte Carlo conditions: razor_mc's table, not a second one
+CONDITIONS = R.CI_CONDITIONS
+SAMPLES = 10                # mismatch samples per condition of the report run (make seu)
+# ... of make test (tests/test_razor_seu.py): one per condition, with the listed cases (ESCAPES:
+# every failing strike of the report run, re-run in its own sample). A sample costs 160-240
+# CPU-s per condition (sweep 720 strike cycles, sensitivity, pre-run; reports/razor_seu.md),
+# so one at each of the six conditions is what the file's CPU budget holds
+CI_SAMPLES = 1
+ESCAPES = REPO / "tests" / "cases" / "seu" / "escapes.yaml"
 
-@dataclass(frozen=True)
-class Condition:
-    name: str           # the Liberty condition name
-    corner: str
-    temp: float
-    vdd: float
-
-    @property
-    def label(self) -> str:
-        return f"{self.corner} {self.temp:g} C {self.vdd:g} V"
-
-
-CONDITIONS = (Condition("tt_025C_1v80", "tt", 25, 1.8),
-              Condition("ss_100C_1v60", "ss", 100, 1.6))
-
-# Where a strike falls, (reference, value), resolved against the measured timing:
+# Where a strike falls, (reference, value), resolved against each sample's measured timing
+# and the condition's clock (Pre.coeffs):
 #   ("dclow", f)   fraction f of [DC fall, t_en]: detector disabled, latch transparent
 #   ("window", f)  fraction f of [t_en, CLK fall]: detector enabled, latch transparent
-#   ("en", dt)     dt ns after t_en (the fine sweep around re-enable)
-#   ("rise", t)    t ns after the bench's CLK rise (the bench's own clock, not the cell's)
+#   ("en", dt)     dt x Clock.k ns after t_en (the fine sweep around re-enable)
+#   ("cycle", f)   fraction f of the clock period after the CLK rise
+#   ("before", d)  d x Clock.k ns before the next CLK rise
+#   ("rise", t)    t ns after the CLK rise, not scaled (the CLI's --times only)
+REFS = ("dclow", "window", "en", "cycle", "before", "rise")
 GRID_SPECS = (("dclow", 0.15), ("dclow", 0.5), ("dclow", 0.85), ("window", 0.5),
-              ("rise", CLK_LOW_NS), *(("rise", round(R.PERIOD - d, 4)) for d in BEFORE_RISE_NS))
+              ("cycle", CLK_LOW_FRAC), *(("before", d) for d in BEFORE_RISE_NS))
 FINE_SPECS = tuple(("en", x) for x in FINE_EN_OFFSETS_NS)
 SWEEPS = (("grid", GRID_SPECS, CHARGES_FC), ("fine", FINE_SPECS, FINE_CHARGES_FC))
 CASES = ((0, 1), (0, -1), (1, 1), (1, -1))      # (stored N, polarity)
 
 # Sensitivity: phases with the detector enabled, coarse charges, bisection resolution
-SENS_PHASES = (("opaque", ("rise", CLK_LOW_NS)), ("transparent", ("window", 0.5)))
+SENS_PHASES = (("opaque", ("cycle", CLK_LOW_FRAC)), ("transparent", ("window", 0.5)))
 SENS_GRID_FC = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0)
 SENS_REL = 1.05             # bisect until hi / lo <= 1.05
 SENS_MAX_STEPS = 12
@@ -102,7 +136,8 @@ SENS_MAX_STEPS = 12
 def spec_label(spec) -> str:
     ref, x = spec
     return {"dclow": f"DC low {x:.0%}", "window": f"window {x:.0%}",
-            "en": f"re-enable {x:+.2f} ns", "rise": f"rise +{x:g} ns"}[ref]
+            "en": f"re-enable {x:+.2f} ns x k", "cycle": f"cycle {x:.0%}",
+            "before": f"next rise -{x:.2f} ns x k", "rise": f"rise +{x:g} ns"}[ref]
 
 
 # ------------------------------------------------------------------ netlist
@@ -184,9 +219,12 @@ def q_from_nb(netlist: Path, out: Path, probes: dict | None = None) -> Path:
             n += 1
     if n != 2:
         raise ValueError(f"{netlist}: expected 2 Q-inverter devices gated by {x2}, found {n}")
+    hdr = ["* DELIBERATE TEST BUG: a damaged copy for the tests, never a cell of the library.",
+           f"* DAMAGED COPY (kitedge.checks.razor_seu.q_from_nb) of {Path(netlist).name}: the Q "
+           f"inverter's {n} devices gated by {nb.upper()} instead of {x2.upper()}."]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    out.write_text("\n".join(hdr + lines) + "\n")
     return out
 
 
@@ -206,28 +244,10 @@ def _lvl(v: float | None, vdd: float) -> int | None:
     return 1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else None
 
 
-def _head(cond: Condition, title: str, includes) -> list[str]:
-    """razor_mc.bench_head at the condition's corner and temperature, with VPWR and the
-    clock at the condition's VDD."""
-    out, seen = [], set()
-    for ln in R.bench_head(title, cond.corner, includes, temp=cond.temp):
-        tok = ln.split()
-        if tok and tok[0].lower() == "vvpwr":
-            ln = f"{' '.join(tok[:3])} {cond.vdd}"
-            seen.add("vpwr")
-        elif tok and tok[0].lower() == "vclk" and tok[3].upper().startswith("PULSE(0"):
-            tok[4] = f"{cond.vdd}"            # PULSE(0 <high> ...
-            ln = " ".join(tok)
-            seen.add("clk")
-        out.append(ln)
-    if seen != {"vpwr", "clk"}:
-        raise ToolError(f"razor_mc.bench_head: no VPWR/CLK source lines to set VDD in ({seen})")
-    return out
-
-
 @dataclass
 class Bench:
-    cond: Condition
+    cond: R.Condition
+    clk: R.Clock
     ff: Path            # flop netlist with N exposed
     n_port: str
     sync: Path
@@ -237,13 +257,18 @@ class Bench:
     def path(self, key: str) -> str:
         return f"xff.{self.probes[key]}"
 
-    def lines(self, title: str, d_src: str, n_conn: str = "n") -> list[str]:
+    def rise(self, cycle: int) -> float:
+        return R.rise_at(cycle, self.clk)
+
+    def lines(self, title: str, d_src: str) -> list[str]:
+        """razor_mc.bench_head at the condition (its corner with mismatch, temperature, VDD)
+        and clock, the flop with N on node n, ERRSYNC, the loads of razor_mc's benches."""
         ff_sub, sy_sub = _sub(self.ff, self.ff_subckt), _sub(self.sync, "kitedge_ERRSYNC")
         sup = R.SUP
-        return [*_head(self.cond, title, [self.ff, self.sync]),
+        return [*R.bench_head(title, self.cond, [self.ff, self.sync], clk=self.clk),
                 f"Vd d 0 {d_src}",
                 R._instance("Xff", self.ff, ff_sub, {"D": "d", "CLK": "clk", "Q": "q",
-                                                     "ERR": "err", self.n_port.upper(): n_conn,
+                                                     "ERR": "err", self.n_port.upper(): "n",
                                                      **sup}),
                 R._instance("Xsync", self.sync, sy_sub, {"ERR_IN": "err", "CLK": "clk",
                                                          "ERR_OUT": "errout", **sup}),
@@ -251,26 +276,32 @@ class Bench:
                 f"Ceo errout 0 {R.LOAD_Q_FF}f"]
 
 
-def _run(work: Path, name: str, text: str, names: list[str]) -> dict:
-    """Every measurement of `names` (the deck's one '@R 0' sample): a non-zero exit, output
-    that does not parse (razor_mc._parse) or a failed measurement is a ToolError."""
+def _echo(i: int, names: list[str]) -> list[str]:
+    return [f'echo "@R {i} ' + " ".join(f"{n}=$&{n}" for n in names[j:j + 40]) + '"'
+            for j in range(0, len(names), 40)]
+
+
+def _session(work: Path, name: str, text: str, names: list[str], seeds: list[int]) -> list[dict]:
+    """Run a deck whose control block holds one run per entry of `seeds` (echoed as
+    '@R <run index>'), every measurement of `names` per run: a non-zero exit, output that
+    does not give every run once with every name (razor_mc._parse) or a measurement that
+    failed is a ToolError naming the log."""
     rc, out, _ = R.run_ngspice(work, name, text)
+    where = f"ngspice {name} in {work} (runs 0..{len(seeds) - 1} = seeds {seeds})"
     if rc:
-        raise ToolError(f"ngspice {name} in {work}: {spice.exit_text(rc)}, see {work / 'ngspice.log'}")
+        raise ToolError(f"{where}: {spice.exit_text(rc)}, see {work / 'ngspice.log'}")
     try:
-        v = R._parse(out, names, range(1))[0].v
+        samples = R._parse(out, names, range(len(seeds)))
     except R.MeasureError as e:
-        raise R.MeasureError(f"ngspice {name} in {work}: {e}, see {work / 'ngspice.log'}") from None
-    missing = [n for n in names if v[n] is None]
-    if missing:
-        raise ToolError(f"ngspice {name} in {work}: {len(missing)} measurements failed "
-                        f"(e.g. {missing[:5]}), see {work / 'ngspice.log'}")
-    return v
-
-
-def _echo(names: list[str]) -> list[str]:
-    return ['echo "@R 0 ' + " ".join(f"{n}=$&{n}" for n in names[i:i + 40]) + '"'
-            for i in range(0, len(names), 40)]
+        raise R.MeasureError(f"{where}: {e}, see {work / 'ngspice.log'}") from None
+    res = []
+    for smp in samples:
+        missing = [n for n in names if smp.v[n] is None]
+        if missing:
+            raise ToolError(f"{where}: run {smp.seed} (seed {seeds[smp.seed]}): {len(missing)} "
+                            f"measurements failed (e.g. {missing[:5]}), see {work / 'ngspice.log'}")
+        res.append(smp.v)
+    return res
 
 
 # ------------------------------------------------------------------ pre-run: timing, levels
@@ -339,60 +370,123 @@ def check_levels(lv: Levels, vdd: float, vil: float | None = None, vih: float | 
 
 @dataclass
 class Pre:
-    cond: Condition
-    t_dcf: float        # ns after the CLK rise: DC falls through 50 %
-    t_en: float         # ns after the CLK rise: DC rises through 90 % (detector re-enabled)
+    """One mismatch sample's pre-run at one condition (times in ns after the CLK rise)."""
+    cond: R.Condition
+    clk: R.Clock
+    seed: int
+    t_dcf: float        # DC falls through 50 % (cycle 2)
+    t_en: float         # DC rises through 90 % VDD (cycle 2): the detector re-enabled
+    t_en1: float        # the same in cycle 1 (every strike session measures it again)
     levels: Levels
     readers: list
 
-    def resolve(self, spec) -> float:
+    def coeffs(self, spec) -> tuple[float, float, float]:
+        """(c0, a, b): the strike time is c0 + a t_dcf + b t_en (ns after the CLK rise)."""
         ref, x = spec
-        t = {"dclow": lambda: self.t_dcf + x * (self.t_en - self.t_dcf), "window": lambda: self.t_en + x * (R.HIGH - self.t_en),
-             "en": lambda: self.t_en + x, "rise": lambda: x}[ref]()
-        if not 0 < t < R.PERIOD or (ref == "window" and self.t_en >= R.HIGH):
-            raise ToolError(f"{self.cond.label}: strike time {spec_label(spec)} = {t:.3f} ns "
-                            f"does not fall in the cycle (t_en {self.t_en:.3f} ns)")
-        return round(t, 4)
+        c = self.clk
+        if ref == "dclow":
+            return 0.0, 1 - x, x
+        if ref == "window":
+            return x * c.high, 0.0, 1 - x
+        if ref == "en":
+            return x * c.k, 0.0, 1.0
+        if ref == "cycle":
+            return x * c.period, 0.0, 0.0
+        if ref == "before":
+            return c.period - x * c.k, 0.0, 0.0
+        if ref == "rise":
+            return float(x), 0.0, 0.0
+        raise ValueError(f"unknown strike time reference {ref!r} (known: {', '.join(REFS)})")
+
+    def resolve(self, spec) -> float:
+        c0, a, b = self.coeffs(spec)
+        t = c0 + a * self.t_dcf + b * self.t_en
+        if not 0 < t < self.clk.period or (spec[0] == "window" and self.t_en >= self.clk.high):
+            raise ToolError(f"{self.cond.label} seed {self.seed}: strike time {spec_label(spec)} = "
+                            f"{t:.3f} ns does not fall in the cycle (t_en {self.t_en:.3f} ns, "
+                            f"period {self.clk.period:.3f} ns)")
+        return t
 
 
-def prerun(b: Bench, work: Path) -> Pre:
-    """Nominal, strike-free: DC timing from a transient, reader transfer curves from a DC
-    sweep of N forced by a source (two ngspice runs)."""
-    vdd = b.cond.vdd
+def _vtc(path: Path, lo: float, hi: float, n_readers: int, where: str) -> list[list[float]]:
+    """One segment of a transfer-curve sweep (wrdata columns: N, reader output, per reader)."""
+    if not path.exists():
+        raise ToolError(f"{where}: transfer-curve data {path.name} missing")
+    try:
+        data = [[float(x) for x in ln.split()] for ln in path.read_text().splitlines() if ln.strip()]
+    except ValueError as e:
+        raise ToolError(f"{where}: {path.name} does not parse ({e})") from None
+    if len(data) < 10 or any(len(r) != 2 * n_readers for r in data) \
+            or abs(data[0][0] - lo) > 1e-6 or abs(data[-1][0] - hi) > 1e-6:
+        raise ToolError(f"{where}: {path.name}: {len(data)} points, not a sweep of N from {lo:g} "
+                        f"to {hi:g} V with {2 * n_readers} columns")
+    return data
+
+
+def vtc_segments(vdd: float) -> list[tuple[float, float, float]]:
+    """(start, stop, step) V of the transfer-curve sweep: VTC_FINE_MV steps over VTC_FINE
+    (fractions of VDD, on the coarse grid) and VTC_COARSE_MV steps outside it."""
+    c = VTC_COARSE_MV / 1000
+    a, b = (round(f * vdd / c) * c for f in VTC_FINE)
+    return [(0.0, round(a, 4), c), (round(a, 4), round(b, 4), VTC_FINE_MV / 1000), (round(b, 4), vdd, c)]
+
+
+def prerun(b: Bench, seeds: list[int], work: Path) -> dict[int, Pre]:
+    """Per sample, strike-free (one ngspice session over `seeds`): the readers' transfer
+    curves from a DC sweep of N forced by a source, then DC's timing from a transient with
+    that source opened. {seed: Pre}."""
+    vdd, clk = b.cond.vdd, b.clk
     rdr = readers(b.ff, b.ff_subckt, b.n_port)
     if not rdr:
         raise ToolError(f"{b.ff}: no static gate reads {b.n_port}")
-    # transfer curves: CLK low (the PULSE source's t=0 value), D = 0
-    d = b.lines("razor_seu VTC", "0", n_conn="n") + [
-        "Vn n 0 0", ".control", f"dc vn 0 {vdd} 1m",
-        "wrdata vtc.txt " + " ".join(f"v(xff.{r})" for r in rdr), ".endc", ".end"]
-    rc, _, _ = R.run_ngspice(work / "vtc", "vtc.sp", "\n".join(d) + "\n")
-    data = [[float(x) for x in ln.split()] for ln in (work / "vtc" / "vtc.txt").read_text().splitlines()
-            if ln.strip()] if (work / "vtc" / "vtc.txt").exists() else []
-    if rc or len(data) < 100:
-        raise ToolError(f"ngspice VTC {b.cond.label} failed ({spice.exit_text(rc)}, {len(data)} "
-                        f"points), see {work / 'vtc' / 'ngspice.log'}")
-    curves, points = {}, {}
-    for j, r in enumerate(rdr):
-        vin, vout = [row[2 * j] for row in data], [row[2 * j + 1] for row in data]
-        if vout[0] > 0.9 * vdd and vout[-1] < 0.1 * vdd:       # switches with N in this state
-            curves[r] = (vin, vout)
-            points[r] = unity_gain_points(vin, vout)
-    if not points:
-        raise ToolError(f"{b.cond.label}: none of the readers {rdr} of N switches with N")
-    lv = Levels(curves, points, vil=min(p["vil"] for p in points.values()),
-                vih=max(p["vih"] for p in points.values()),
-                vm0=min(p["vm"] for p in points.values()), vm1=max(p["vm"] for p in points.values()))
-    # DC timing: D = 0 throughout; cycle 2
-    tr = R.rise_at(2)
-    names = ["dcf", "den"]
-    d = b.lines("razor_seu timing", "0", n_conn="n") + [
-        ".control", f"tran {TSTEP_PS}p {R.rise_at(3):.4f}n",
-        f"meas tran dcf when v({b.path('dc')})={vdd / 2} fall=1 td={tr - 0.1:.4f}n",
-        f"meas tran den when v({b.path('dc')})={0.9 * vdd} rise=1 td={tr - 0.1:.4f}n",
-        *_echo(names), ".endc", ".end"]
-    v = _run(work / "timing", "timing.sp", "\n".join(d) + "\n", names)
-    return Pre(b.cond, v["dcf"] * 1e9 - tr, v["den"] * 1e9 - tr, lv, rdr)
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    for f in work.glob("vtc_*.txt"):
+        f.unlink()
+    tr1, tr2 = b.rise(1), b.rise(2)
+    segs = vtc_segments(vdd)
+    names = ["dcf", "den", "den1"]
+    dc = b.path("dc")
+    d = b.lines(f"razor_seu pre-run {b.cond.name}", "0") + [
+        "Vvtc nvtc 0 0", f"Rvtc nvtc n {RFORCE_OHM:g}", ".control"]
+    for i, s in enumerate(seeds):
+        d += [f"* run {i}: mismatch sample {s}", f"setseed {s}", "reset",
+              # CLK low (the PULSE source's t=0 value), D = 0
+              *(f"dc vvtc {lo:g} {hi:g} {st:g}\nwrdata vtc_{s}_{j}.txt " + " ".join(f"v(xff.{r})" for r in rdr)
+                for j, (lo, hi, st) in enumerate(segs)),
+              f"alter rvtc {ROPEN_OHM:g}",
+              f"tran {TSTEP_PS}p {b.rise(3):.4f}n",
+              f"meas tran dcf when v({dc})={vdd / 2} fall=1 td={tr2 - 0.1:.4f}n",
+              f"meas tran den when v({dc})={0.9 * vdd} rise=1 td={tr2 - 0.1:.4f}n",
+              f"meas tran den1 when v({dc})={0.9 * vdd} rise=1 td={tr1 - 0.1:.4f}n",
+              *_echo(i, names), "destroy all"]
+    d += [".endc", ".end"]
+    vals = _session(work, "pre.sp", "\n".join(d) + "\n", names, list(seeds))
+    out = {}
+    for s, v in zip(seeds, vals):
+        where = f"pre-run {b.cond.label} seed {s} ({work})"
+        data = []
+        for j, (lo, hi, _) in enumerate(segs):
+            seg = _vtc(work / f"vtc_{s}_{j}.txt", lo, hi, len(rdr), where)
+            data += seg[1:] if data else seg        # a segment starts where the last one ended
+        curves, points = {}, {}
+        for j, r in enumerate(rdr):
+            vin, vout = [row[2 * j] for row in data], [row[2 * j + 1] for row in data]
+            if vout[0] > 0.9 * vdd and vout[-1] < 0.1 * vdd:       # switches with N in this state
+                curves[r] = (vin, vout)
+                points[r] = unity_gain_points(vin, vout)
+        if not points:
+            raise ToolError(f"{where}: none of the readers {rdr} of N switches with N")
+        fine = segs[1][:2]
+        off = {r: p for r, p in points.items() if not all(fine[0] < x < fine[1] for x in p.values())}
+        if off:
+            raise ToolError(f"{where}: levels outside the finely swept {fine[0]:g}-{fine[1]:g} V: {off}")
+        lv = Levels(curves, points, vil=min(p["vil"] for p in points.values()),
+                    vih=max(p["vih"] for p in points.values()),
+                    vm0=min(p["vm"] for p in points.values()), vm1=max(p["vm"] for p in points.values()))
+        out[s] = Pre(b.cond, clk, s, round(v["dcf"] * 1e9 - tr2, 6), round(v["den"] * 1e9 - tr2, 6),
+                     round(v["den1"] * 1e9 - tr1, 6), lv, rdr)
+    return out
 
 
 # ------------------------------------------------------------------ strikes
@@ -402,72 +496,107 @@ class Strike:
     k: int
     state: int          # stored value of N (= D)
     pol: int            # +1 charges N up, -1 pulls it down
-    spec: tuple         # where it falls (TIME_SPECS reference, value)
-    t: float            # ns after the CLK rise of cycle A (resolved from spec)
-    q_fc: float
+    spec: tuple         # where it falls (reference, value): resolved per sample (Pre.resolve)
+    q_fc: float         # charge (fC)
     cycle: int          # cycle A
     sweep: str = ""
 
 
-def schedule(pre: Pre, items, per: int = 2) -> list[Strike]:
+def schedule(items, per: int = 2) -> list[Strike]:
     """items: (state, pol, spec, charge, sweep); stored 0 first (cycles 0, 1 settle with
     D = 0), then D = 1 loaded; `per` cycles per strike (2: strike cycle + a quiet one)."""
     items = sorted(items, key=lambda x: x[0])
     out, cyc = [], 2
     for k, (state, pol, spec, q, sweep) in enumerate(items):
         if state == 1 and (not out or out[-1].state == 0):
-            cyc += 3 - per          # load D = 1 (D moves 1 ns before the rise before cyc)
-        out.append(Strike(k, state, pol, spec, pre.resolve(spec), q, cyc, sweep))
+            cyc += 3 - per          # load D = 1 (D moves EARLY_FRAC x period before the rise before cyc)
+        out.append(Strike(k, state, pol, spec, q, cyc, sweep))
         cyc += per
     return out
 
 
-def _d_pwl(st: list[Strike], vdd: float) -> str:
+def _d_pwl(st: list[Strike], vdd: float, clk: R.Clock) -> str:
     first1 = min((s.cycle for s in st if s.state == 1), default=None)
     if first1 is None:
         return "0"
-    t50 = R.rise_at(first1 - 1) - 1.0
-    return f"PWL(0 0 {t50 - R.SLEW / 2:.4f}n 0 {t50 + R.SLEW / 2:.4f}n {vdd})"
+    t50 = R.rise_at(first1 - 1, clk) - R.EARLY_FRAC * clk.period
+    return f"PWL(0 0 {t50 - clk.slew / 2:.4f}n 0 {t50 + clk.slew / 2:.4f}n {vdd})"
 
 
 FULL = ("eo", "qa", "qb", "nmax", "nmin", "bmax", "bmin", "ten", "nen")
 
 
-def deck(b: Bench, st: list[Strike], meas=FULL) -> tuple[str, list[str]]:
-    vdd = b.cond.vdd
-    last = max(s.cycle for s in st) + 2
-    d = b.lines(f"razor_seu {b.cond.label}", _d_pwl(st, vdd))
+def deck(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], meas=FULL) -> tuple[str, list[str]]:
+    """One session over mismatch samples: `slots` are the strike sources (index k, stored
+    value, cycle: common to every run); run i is sample runs[i][0] with the strikes
+    runs[i][1] ({k: Strike}, each with its own polarity, place and charge), placed from that
+    sample's own timing. Each source's delay and signed amplitude are deck parameters
+    (seu_t<k>, seu_i<k>) set per run by `alterparam` before its `reset`; a slot a run does
+    not use carries no charge there. Also measured per run: the cycle-1 re-enable ('tenref',
+    before any strike) against the pre-run's (same_sample)."""
+    vdd, clk = b.cond.vdd, b.clk
+    last = max(s.cycle for s in slots) + 2
     tr, tf = TAU_R_PS * 1e-12, TAU_F_PS * 1e-12
-    for s in st:
-        i0 = s.q_fc * 1e-15 / (tf - tr)
-        td = R.rise_at(s.cycle) + s.t
-        a, c = ("0", "n") if s.pol > 0 else ("n", "0")
-        d.append(f"Iseu{s.k} {a} {c} EXP(0 {i0:.6e} {td:.4f}n {tr:.3e} {td:.4f}n {tf:.3e})")
-    d += [".control", f"tran {TSTEP_PS}p {R.rise_at(last):.4f}n"]
-    names = []
+
+    def placed(p: Pre, strikes: dict) -> dict:
+        """k -> (strike time in s, signed amplitude in A, window start in ns) of one run."""
+        out = {}
+        for s in slots:
+            x = strikes.get(s.k)
+            if x is None:
+                t0 = b.rise(s.cycle) + clk.period / 2
+                out[s.k] = (t0 * 1e-9, 0.0, t0)
+                continue
+            if (x.state, x.cycle) != (s.state, s.cycle):
+                raise ValueError(f"strike {x} does not fit slot {s}")
+            t0 = b.rise(s.cycle) + p.resolve(x.spec)
+            out[s.k] = (t0 * 1e-9, x.pol * x.q_fc * 1e-15 / (tf - tr), t0)
+        return out
+    where = [placed(p, strikes) for p, strikes in runs]
+    d = b.lines(f"razor_seu {b.cond.name}", _d_pwl(slots, vdd, clk))
+    d.append(".param " + " ".join(f"seu_t{k}={t:.6e} seu_i{k}={i:.6e}" for k, (t, i, _) in where[0].items()))
+    for s in slots:
+        d.append(f"Iseu{s.k} 0 n EXP(0 {{seu_i{s.k}}} {{seu_t{s.k}}} {tr:.3e} {{seu_t{s.k}}} {tf:.3e})")
+    d.append(".control")
+    names = [f"{x}{s.k}" for s in slots for x in meas] + ["tenref"]
     nb, dc = b.path("nb"), b.path("dc")
-    for s in st:
-        t0 = R.rise_at(s.cycle) + s.t
-        nxt, nxt2 = R.rise_at(s.cycle + 1), R.rise_at(s.cycle + 2)
-        k = s.k
-        m = {"eo": f"find v(errout) at={nxt + R.HIGH:.4f}n",
-             "qa": f"find v(q) at={nxt - 0.02:.4f}n",
-             "qb": f"find v(q) at={nxt2 - 0.02:.4f}n",
-             "nmax": f"max v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
-             "nmin": f"min v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
-             "bmax": f"max v({nb}) from={t0:.4f}n to={t0 + 0.4:.4f}n",
-             "bmin": f"min v({nb}) from={t0:.4f}n to={t0 + 0.4:.4f}n",
-             "ten": f"when v({dc})={0.9 * vdd} rise=1 td={t0:.4f}n",
-             "nen": f"find v(n) at=$&ten{k}"}
-        for x in meas:
-            d.append(f"meas tran {x}{k} {m[x]}")
-            names.append(f"{x}{k}")
-    d += [*_echo(names), ".endc", ".end"]
+    for i, ((p, _), pl) in enumerate(zip(runs, where)):
+        d += [f"* run {i}: mismatch sample {p.seed}",
+              *(f"alterparam seu_t{k} = {t:.6e}\nalterparam seu_i{k} = {a:.6e}" for k, (t, a, _) in pl.items()),
+              f"setseed {p.seed}", "reset", f"tran {TSTEP_PS}p {b.rise(last):.4f}n"]
+        for s in slots:
+            t0 = pl[s.k][2]
+            nxt, nxt2 = b.rise(s.cycle + 1), b.rise(s.cycle + 2)
+            k = s.k
+            m = {"eo": f"find v(errout) at={nxt + clk.high:.4f}n",
+                 "qa": f"find v(q) at={nxt - 0.02:.4f}n",
+                 "qb": f"find v(q) at={nxt2 - 0.02:.4f}n",
+                 "nmax": f"max v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+                 "nmin": f"min v(n) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+                 "bmax": f"max v({nb}) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+                 "bmin": f"min v({nb}) from={t0:.4f}n to={t0 + 0.4:.4f}n",
+                 "ten": f"when v({dc})={0.9 * vdd} rise=1 td={t0:.4f}n",
+                 "nen": f"find v(n) at=$&ten{k}"}
+            d += [f"meas tran {x}{k} {m[x]}" for x in meas]
+        d += [f"meas tran tenref when v({dc})={0.9 * vdd} rise=1 td={b.rise(1) - 0.1:.4f}n",
+              *_echo(i, names), "destroy all"]
+    d += [".endc", ".end"]
     return "\n".join(d) + "\n", names
 
 
+def same_sample(pres: list[Pre], tenref: list[float], clk: R.Clock) -> list[str]:
+    """Runs whose cycle-1 re-enable (s after t=0) is not the pre-run's of the same seed
+    within SAME_SAMPLE_NS: that session simulated another mismatch sample."""
+    bad = []
+    for p, t in zip(pres, tenref, strict=True):
+        got = t * 1e9 - R.rise_at(1, clk)
+        if not abs(got - p.t_en1) <= SAME_SAMPLE_NS:
+            bad.append(f"seed {p.seed}: cycle-1 re-enable {got:.4f} ns, pre-run {p.t_en1:.4f} ns")
+    return bad
+
+
 def classify(s: Strike, v: dict, pre: Pre) -> dict:
-    """One strike's outcome under the criterion (module docstring)."""
+    """One strike's outcome under the criterion (module docstring), in one sample."""
     vdd, lv, k = pre.cond.vdd, pre.levels, s.k
     eo, qa, qb = (_lvl(v[f"{x}{k}"], vdd) for x in ("eo", "qa", "qb"))
     n_ok = lv.valid(s.state, v[f"nen{k}"])
@@ -480,16 +609,27 @@ def classify(s: Strike, v: dict, pre: Pre) -> dict:
         out, why = "UNDETECTED", "q" if not q_ok else "n" if not n_ok else "e"
     # largest move of NB (output of the storage inverter) away from its rail
     nb_move = (vdd - v[f"bmin{k}"]) if s.state == 0 else v[f"bmax{k}"]
-    return {"strike": s, "outcome": out, "why": why, "nb_move": nb_move,
-            "flipped": lv.flipped(s.state, v[f"nmax{k}"], v[f"nmin{k}"]),
-            "t_en": v[f"ten{k}"] * 1e9 - R.rise_at(s.cycle),
+    return {"strike": s, "seed": pre.seed, "t": pre.resolve(s.spec), "outcome": out, "why": why,
+            "nb_move": nb_move, "flipped": lv.flipped(s.state, v[f"nmax{k}"], v[f"nmin{k}"]),
+            "t_en": v[f"ten{k}"] * 1e9 - R.rise_at(s.cycle, pre.clk),
             **{x: v[f"{x}{k}"] for x in ("eo", "qa", "qb", "nen", "nmax", "nmin")}}
 
 
-def run_strikes(b: Bench, pre: Pre, st: list[Strike], work: Path) -> list[dict]:
-    text, names = deck(b, st)
-    v = _run(work, "seu.sp", text, names)
-    return [classify(s, v, pre) for s in st]
+def _strike_session(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], work: Path,
+                    meas=FULL) -> list[dict]:
+    text, names = deck(b, slots, runs, meas)
+    pres = [p for p, _ in runs]
+    vals = _session(Path(work), "seu.sp", text, names, [p.seed for p in pres])
+    bad = same_sample(pres, [v["tenref"] for v in vals], b.clk)
+    if bad:
+        raise ToolError(f"strike session {work}: not the pre-run's mismatch samples: {'; '.join(bad)}")
+    return vals
+
+
+def run_strikes(b: Bench, pres: list[Pre], st: list[Strike], work: Path) -> list[dict]:
+    """The same strikes `st` in every sample of `pres`: classified rows, sample by sample."""
+    vals = _strike_session(b, st, [(p, {s.k: s for s in st}) for p in pres], work)
+    return [classify(s, v, p) for p, v in zip(pres, vals) for s in st]
 
 
 # ------------------------------------------------------------------ sensitivity
@@ -516,94 +656,161 @@ class Bracket:
         return f"<= {self.hi:g}" if self.lo == 0 else f"{self.hi:.3g} ({self.lo:.3g}-{self.hi:.3g})"
 
 
-def sensitivity(b: Bench, pre: Pre, work: Path) -> dict:
-    """{(phase, state, pol): {"flip": Bracket, "flag": Bracket}}: coarse grid of charges,
-    then bisection (geometric midpoints) of each bracket to SENS_REL, one ngspice run per
-    step, one cycle per strike (N is rewritten by D in the next transparent phase and ERR
-    cleared by the next DC low pulse before the next strike)."""
+def sensitivity(b: Bench, pres: list[Pre], work: Path) -> dict[int, dict]:
+    """{seed: {(phase, state, pol): {"flip": Bracket, "flag": Bracket}}}, per sample: a
+    coarse grid of charges, then bisection (geometric midpoints) of each sample's brackets
+    to SENS_REL, one ngspice session per step over the samples (each sample's charges are
+    deck parameters; a strike whose bracket is resolved in that sample gets no charge), one
+    cycle per strike (N is rewritten by D in the next transparent phase and ERR cleared by
+    the next DC low pulse before the next strike)."""
     cases = [(ph, st, pol) for ph, _ in SENS_PHASES for st, pol in CASES]
     spec = dict(SENS_PHASES)
+    work = Path(work)
 
-    def simulate(pts, step):
-        items = [(st, pol, spec[ph], q, ph) for (ph, st, pol), q in pts]
-        sched = schedule(pre, items, per=1)
-        text, names = deck(b, sched, meas=("eo", "nmax", "nmin"))
-        v = _run(work / f"step{step}", "sens.sp", text, names)
-        out = {}
-        for s in sched:
-            k = s.k
-            out[((s.sweep, s.state, s.pol), s.q_fc)] = {
-                "flip": pre.levels.flipped(s.state, v[f"nmax{k}"], v[f"nmin{k}"]),
-                "flag": _lvl(v[f"eo{k}"], b.cond.vdd) == 1}
-        return out
-    res = simulate([(c, q) for c in cases for q in SENS_GRID_FC], 0)
-    br = {}
-    for c in cases:
-        br[c] = {}
-        for what in ("flip", "flag"):
-            grid = [(q, res[(c, q)][what]) for q in SENS_GRID_FC]
-            hit = [q for q, e in grid if e]
-            if not hit:
-                br[c][what] = Bracket(SENS_GRID_FC[-1], None, grid)
-            else:
-                lower = [q for q, e in grid if q < hit[0]]
-                br[c][what] = Bracket(lower[-1] if lower else 0.0, hit[0], grid)
+    def event(s: Strike, v: dict, p: Pre) -> dict:
+        return {"flip": p.levels.flipped(s.state, v[f"nmax{s.k}"], v[f"nmin{s.k}"]),
+                "flag": _lvl(v[f"eo{s.k}"], b.cond.vdd) == 1}
+    meas = ("eo", "nmax", "nmin")
+    sched = schedule([(st, pol, spec[ph], q, ph) for ph, st, pol in cases for q in SENS_GRID_FC], per=1)
+    vals = _strike_session(b, sched, [(p, {s.k: s for s in sched}) for p in pres], work / "step0", meas)
+    br: dict[int, dict] = {}
+    for p, v in zip(pres, vals):
+        ev = {((s.sweep, s.state, s.pol), s.q_fc): event(s, v, p) for s in sched}
+        br[p.seed] = {}
+        for c in cases:
+            br[p.seed][c] = {}
+            for what in ("flip", "flag"):
+                grid = [(q, ev[(c, q)][what]) for q in SENS_GRID_FC]
+                hit = [q for q, e in grid if e]
+                if not hit:
+                    br[p.seed][c][what] = Bracket(SENS_GRID_FC[-1], None, grid)
+                else:
+                    lower = [q for q, e in grid if q < hit[0]]
+                    br[p.seed][c][what] = Bracket(lower[-1] if lower else 0.0, hit[0], grid)
     for step in range(1, SENS_MAX_STEPS + 1):
-        todo = {(c, w): round(math.sqrt(x.lo * x.hi), 3) for c in cases for w, x in br[c].items()
-                if not x.resolved}
-        if not todo:
+        todo = {p.seed: {(c, w): round(math.sqrt(x.lo * x.hi), 3) for c in cases
+                         for w, x in br[p.seed][c].items() if not x.resolved} for p in pres}
+        cw = sorted({x for t in todo.values() for x in t})
+        if not cw:
             break
-        res = simulate(sorted(set((c, q) for (c, _), q in todo.items())), step)
-        for (c, w), q in todo.items():
-            x = br[c][w]
-            if res[(c, q)][w]:
-                x.hi = q
-            else:
-                x.lo = q
+        # one slot per (row, event) unresolved in some sample; each sample charges it with
+        # its own midpoint, or leaves it empty where that bracket is resolved
+        slots = schedule([(c[1], c[2], spec[c[0]], 0.0, f"{c[0]}:{w}") for c, w in cw], per=1)
+        of = {s.k: ((s.sweep.split(":")[0], s.state, s.pol), s.sweep.split(":")[1]) for s in slots}
+        runs = [(p, {s.k: Strike(s.k, s.state, s.pol, s.spec, todo[p.seed][of[s.k]], s.cycle, s.sweep)
+                     for s in slots if of[s.k] in todo[p.seed]}) for p in pres]
+        vals = _strike_session(b, slots, runs, work / f"step{step}", meas)
+        for (p, strikes), v in zip(runs, vals):
+            for k, s in strikes.items():
+                c, w = of[k]
+                x = br[p.seed][c][w]
+                if event(s, v, p)[w]:
+                    x.hi = s.q_fc
+                else:
+                    x.lo = s.q_fc
     return br
+
+
+def _worst_key(b: Bracket) -> float:
+    return math.inf if b.hi is None else b.hi
+
+
+def sample_aim(x: dict) -> bool | None:
+    """One sample's row: None when N never flips (nothing to flag), else flagged no later
+    than flipped (upper ends of the brackets)."""
+    fl, fg = x["flip"], x["flag"]
+    if fl.hi is None:
+        return None
+    return fg.hi is not None and fg.hi <= fl.hi
+
+
+def sens_summary(sens: dict[int, dict]) -> dict:
+    """Over the samples ({seed: table}), per row (phase, state, pol): "flip" = (the smallest
+    flipping charge's Bracket, its seed), "flag" = (the largest flagged charge's, its seed;
+    never flagged counts as the largest), "ratio" = (the largest flagged / flipping ratio of
+    one sample, its seed; None when no sample flips), "met" = samples meeting the aim,
+    "judged" = samples where N flips."""
+    rows = {}
+    seeds = sorted(sens)
+    for c in (sens[seeds[0]] if seeds else {}):
+        flip = min(((sens[s][c]["flip"], s) for s in seeds), key=lambda bs: (_worst_key(bs[0]), bs[1]))
+        flag = max(((sens[s][c]["flag"], s) for s in seeds), key=lambda bs: (_worst_key(bs[0]), -bs[1]))
+        ratios = []
+        for s in seeds:
+            fl, fg = sens[s][c]["flip"], sens[s][c]["flag"]
+            if fl.hi is not None:
+                ratios.append((math.inf if fg.hi is None else fg.hi / fl.hi, s))
+        ratio = max(ratios, key=lambda rs: (rs[0], -rs[1])) if ratios else None
+        aims = [sample_aim(sens[s][c]) for s in seeds]
+        rows[c] = {"flip": flip, "flag": flag, "ratio": ratio,
+                   "met": sum(a is True for a in aims), "judged": sum(a is not None for a in aims)}
+    return rows
 
 
 # ------------------------------------------------------------------ run
 
 @dataclass
 class CondResult:
-    pre: Pre
-    rows: list
-    sens: dict | None
+    cond: R.Condition
+    clk: R.Clock
+    pre: dict                   # seed -> Pre
+    rows: list                  # classify() rows, every sample
+    sens: dict | None           # seed -> sensitivity table
+
+    @property
+    def label(self) -> str:
+        return self.cond.label
 
 
-def run(conditions=CONDITIONS, tag: str = "seu", damage=None, sweeps=SWEEPS, cases=CASES,
-        sens: bool = True, jobs: int = 2) -> dict:
-    """Pre-run, strike sweeps and sensitivity at each condition; ngspice sessions in
-    parallel (`jobs`): the sweeps of each condition split by stored value, the sensitivity
-    bisection one chain per condition. damage: None, or a function (netlist, out, probes)
-    -> damaged netlist (q_from_nb, detector_off). Returns {condition name: CondResult,
-    "_netlists": Netlists}."""
+def benches(conditions, tag: str = "seu", damage=None) -> tuple[dict, R.Netlists]:
+    """{condition name: Bench} on the extracted netlists (N exposed; `damage`: a function
+    (netlist, out, probes) -> damaged copy, q_from_nb or detector_off)."""
     nl = R.extracted_netlists(tag="seu")
     ff, n_port = expose_n(nl, tag)
     if damage:
         ff = damage(ff, BUILD / "razor_seu" / f"{tag}_RZ2DFF_N_damaged.pex.spice", nl.probes)
-    benches = {c.name: Bench(c, ff, n_port, nl.sync, nl.probes) for c in conditions}
+    out = {}
+    for c in conditions:
+        cond = R.condition(c)
+        out[cond.name] = Bench(cond, R.clock_for(cond), ff, n_port, nl.sync, nl.probes)
+    return out, nl
+
+
+def run(conditions=CONDITIONS, samples: "int | dict[str, int]" = CI_SAMPLES, tag: str = "seu",
+        damage=None, sweeps=SWEEPS, cases=CASES, sens: bool = True, jobs: int | None = None) -> dict:
+    """Pre-run, strike sweeps and sensitivity at each condition (names or razor_mc
+    Conditions) over mismatch samples 1..`samples` (one count, or {condition name: count});
+    ngspice sessions in parallel (`jobs`,
+    default the worker's share of the cores; each also holds a kitedge.share slot): per
+    condition the pre-run, then the sweeps split by stored value and the sensitivity's
+    chain of steps. Returns {condition name: CondResult, "_netlists": Netlists}."""
+    bs, nl = benches(conditions, tag, damage)
+    seeds = {}
+    for c in bs:
+        n = samples[c] if isinstance(samples, dict) else samples
+        if not isinstance(n, int) or n < 1:
+            raise ValueError(f"{c}: samples must be a positive integer, got {n!r}")
+        seeds[c] = list(range(1, n + 1))
     root = (BUILD / "razor_seu").resolve()
-    with ThreadPoolExecutor(jobs) as ex:
-        pre = {c: ex.submit(prerun, b, root / f"{tag}_{c}" / "pre") for c, b in benches.items()}
+    with ThreadPoolExecutor(jobs or share.slots()) as ex:
+        pre = {c: ex.submit(prerun, b, seeds[c], root / f"{tag}_{c}" / "pre") for c, b in bs.items()}
         pre = {c: f.result() for c, f in pre.items()}
         futs = {}
-        for c, b in benches.items():        # the long strike sweeps first, then the bisections
+        for c, b in bs.items():         # the sensitivity chains first (several sessions each)
+            if sens:
+                futs[(c, "sens")] = ex.submit(sensitivity, b, [pre[c][s] for s in seeds[c]],
+                                              root / f"{tag}_{c}" / "sens")
+        for c, b in bs.items():
             for state in (0, 1):
                 items = [(s, p, spec, q, name) for name, specs, charges in sweeps
                          for s, p in cases if s == state for spec in specs for q in charges]
                 if items:
-                    st = schedule(pre[c], items)
-                    futs[(c, state)] = ex.submit(run_strikes, b, pre[c], st,
-                                                 root / f"{tag}_{c}" / f"n{state}")
-        for c, b in benches.items():
-            if sens:
-                futs[(c, "sens")] = ex.submit(sensitivity, b, pre[c], root / f"{tag}_{c}" / "sens")
+                    futs[(c, state)] = ex.submit(run_strikes, b, [pre[c][s] for s in seeds[c]],
+                                                 schedule(items), root / f"{tag}_{c}" / f"n{state}")
         out: dict = {}
-        for c in benches:
+        for c, b in bs.items():
             rows = [r for state in (0, 1) if (c, state) in futs for r in futs[(c, state)].result()]
-            out[c] = CondResult(pre[c], rows, futs[(c, "sens")].result() if sens else None)
+            out[c] = CondResult(b.cond, b.clk, pre[c], rows, futs[(c, "sens")].result() if sens else None)
     out["_netlists"] = nl
     return out
 
@@ -612,30 +819,40 @@ def conds(res: dict) -> list[str]:
     return [c for c in res if not c.startswith("_")]
 
 
+def _escape_text(cr: CondResult, r: dict) -> str:
+    s, lv = r["strike"], cr.pre[r["seed"]].levels
+    lvl = f"V_IL {lv.vil:.2f} V" if s.state == 0 else f"V_IH {lv.vih:.2f} V"
+    msg = {"q": "Q wrong", "e": f"ERR_OUT at {r['eo']:.2f} V",
+           "n": f"N {r['nen']:.2f} V at re-enable ({lvl}), NB moved {r['nb_move']:.2f} V, Q correct"}
+    return (f"{cr.cond.name} seed {r['seed']} N={s.state} pol={s.pol:+d} {spec_label(s.spec)} "
+            f"(t={r['t']:.3f} ns) Q={s.q_fc:g} fC: {msg[r['why']]}")
+
+
 def undetected(res: dict, why: str | None = None) -> list[str]:
-    """Strikes that fail the criterion; why="q" keeps only those that left Q wrong (a
-    corruption delivered), why="n" those with Q correct but N not valid at re-enable."""
-    out = []
-    for c in conds(res):
-        lv = res[c].pre.levels
-        for r in res[c].rows:
-            s = r["strike"]
-            if r["outcome"] != "UNDETECTED" or why not in (None, r["why"]):
-                continue
-            lvl = f"V_IL {lv.vil:.2f} V" if s.state == 0 else f"V_IH {lv.vih:.2f} V"
-            msg = {"q": "Q wrong", "e": f"ERR_OUT at {r['eo']:.2f} V",
-                   "n": f"N {r['nen']:.2f} V at re-enable ({lvl}), NB moved {r['nb_move']:.2f} V, Q correct"}
-            out.append(f"{res[c].pre.cond.label} N={s.state} pol={s.pol:+d} {spec_label(s.spec)} "
-                       f"(t={s.t:.3f} ns) Q={s.q_fc:g} fC: {msg[r['why']]}")
-    return out
+    """Strikes that fail the criterion (escapes), every sample; why="q" keeps only those
+    that left Q wrong (a corruption delivered), why="n" those with Q correct but N not
+    valid at re-enable, why="e" those with ERR_OUT at neither level."""
+    return [_escape_text(res[c], r) for c in conds(res) for r in res[c].rows
+            if r["outcome"] == "UNDETECTED" and why in (None, r["why"])]
+
+
+def score(rows: list[dict]) -> dict:
+    """The escapes as a score: strikes run, detected, benign, UNDETECTED (split: Q wrong,
+    N not valid at re-enable, ERR_OUT undecided), escapes with N past V_M, N past V_M."""
+    und = [r for r in rows if r["outcome"] == "UNDETECTED"]
+    return {"run": len(rows), "detected": sum(r["outcome"] == "detected" for r in rows),
+            "benign": sum(r["outcome"] == "benign" for r in rows), "undetected": len(und),
+            "q": sum(r["why"] == "q" for r in und), "n": sum(r["why"] == "n" for r in und),
+            "e": sum(r["why"] == "e" for r in und), "und_flipped": sum(r["flipped"] for r in und),
+            "flipped": sum(r["flipped"] for r in rows)}
 
 
 def sensitivity_problems(sens: dict) -> list[str]:
-    """What makes a sensitivity table incomplete or physically inconsistent: a row
-    missing; a bracket not bisected to SENS_REL or empty; an event not monotone in charge
-    on the coarse grid; a strike towards N's own rail flipping N; a strike towards the other
-    rail not flipping N within the charge range or, with the latch opaque (nothing restores
-    N before the next rise), not flagged within it."""
+    """What makes one sample's sensitivity table incomplete or physically inconsistent: a
+    row missing; a bracket not bisected to SENS_REL or empty; an event not monotone in
+    charge on the coarse grid; a strike towards N's own rail flipping N; a strike towards
+    the other rail not flipping N within the charge range or, with the latch opaque (nothing
+    restores N before the next rise), not flagged within it."""
     bad = []
     want = {(p, s, q) for p, _ in SENS_PHASES for s, q in CASES}
     if set(sens) != want:
@@ -657,63 +874,260 @@ def sensitivity_problems(sens: dict) -> list[str]:
 
 
 def sensitivity_shortfalls(res: dict) -> list[str]:
-    """Where the detector needs more charge to flag than it takes to flip N (the aim: the
-    smallest flagged charge no larger than the smallest flipping charge)."""
+    """Rows (condition, phase, stored value, polarity) where, in some sample, the detector
+    needs more charge to flag than it takes to flip N (the aim: the smallest flagged charge
+    no larger than the smallest flipping charge), with the worst sample's ratio."""
     out = []
     for c in conds(res):
-        for (ph, st, pol), x in (res[c].sens or {}).items():
-            fl, fg = x["flip"], x["flag"]
-            if fl.hi is not None and (fg.hi is None or fg.hi > fl.hi):
-                out.append(f"{res[c].pre.cond.label} {ph} N={st} pol={pol:+d}: flips N at "
-                           f"{fl.text()} fC, flagged at {fg.text()} fC")
+        for (ph, st, pol), x in sens_summary(res[c].sens or {}).items():
+            if x["met"] < x["judged"]:
+                ratio, seed = x["ratio"]
+                fl, fg = (res[c].sens[seed][(ph, st, pol)][w] for w in ("flip", "flag"))
+                out.append(f"{c} {ph} N={st} pol={pol:+d}: aim met in {x['met']} of {x['judged']} "
+                           f"samples; worst seed {seed}: flips N at {fl.text()} fC, flagged at "
+                           f"{fg.text()} fC (ratio {ratio:.2f})")
     return out
+
+
+# ------------------------------------------------------------------ listed cases (escapes)
+
+ESCAPE_KEYS = {"condition": str, "seed": int, "state": int, "pol": int, "where": list,
+               "charge_fc": float, "sweep": str, "t_ns": float, "n_at_reenable_v": float,
+               "why": str, "flipped": bool}
+ESCAPE_FILE_KEYS = ("command", "commit", "samples", "digest", "escapes")
+
+
+class EscapesError(ToolError):
+    """The listed-cases file is missing, garbled, incomplete or not the report command's."""
+
+
+def escape_entries(res: dict) -> list[dict]:
+    """One entry per failing strike of a run: what re-runs it (condition, seed, stored
+    value, polarity, where, charge) and what it gave (sweep, time, N at re-enable, why)."""
+    out = []
+    for c in conds(res):
+        for r in res[c].rows:
+            if r["outcome"] != "UNDETECTED":
+                continue
+            s = r["strike"]
+            out.append({"condition": c, "seed": r["seed"], "state": s.state, "pol": s.pol,
+                        "where": [s.spec[0], float(s.spec[1])], "charge_fc": float(s.q_fc),
+                        "sweep": s.sweep, "t_ns": round(r["t"], 4),
+                        "n_at_reenable_v": round(r["nen"], 4), "why": r["why"],
+                        "flipped": bool(r["flipped"])})
+    return out
+
+
+def escapes_digest(entries: list[dict]) -> str:
+    return hashlib.sha256(json.dumps(entries, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def write_escapes(res: dict, path: Path, cmd: str, commit: str, samples: int) -> str:
+    """Write the listed cases of a run (the report command's; never edited by hand: the
+    digest covers the entries). Returns the digest."""
+    entries = escape_entries(res)
+    dg = escapes_digest(entries)
+    head = ("# Listed cases of the soft-error sweep: every strike that failed the criterion in the\n"
+            "# report run below (kitedge/checks/razor_seu.py, write_escapes). Written by that command;\n"
+            "# never edit by hand: `digest` covers the entries (load_escapes refuses a mismatch).\n"
+            "# tests/test_razor_seu.py re-runs every entry on the current cell.\n")
+    body = yaml.safe_dump({"command": cmd, "commit": commit, "samples": samples, "digest": dg,
+                           "escapes": entries}, sort_keys=False, width=100,
+                          default_flow_style=None)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(head + body)
+    return dg
+
+
+def load_escapes(path: Path = ESCAPES) -> dict:
+    """The listed-cases file, checked: every key present with its type, conditions among
+    razor_mc's, seeds within the run's samples, known strike references, positive charges,
+    no entry twice, the digest that of the entries. Anything else is an EscapesError."""
+    path = Path(path)
+    if not path.exists():
+        raise EscapesError(f"listed cases {path} missing (written by `make seu`)")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise EscapesError(f"{path}: not YAML ({str(e).splitlines()[0]})") from None
+    if not isinstance(data, dict) or set(data) != set(ESCAPE_FILE_KEYS):
+        got = sorted(data) if isinstance(data, dict) else type(data).__name__
+        raise EscapesError(f"{path}: must be a mapping with keys {', '.join(ESCAPE_FILE_KEYS)}; got {got}")
+    if not isinstance(data["samples"], int) or isinstance(data["samples"], bool) or data["samples"] < 1:
+        raise EscapesError(f"{path}: samples {data['samples']!r} is not a positive integer")
+    if not isinstance(data["escapes"], list):
+        raise EscapesError(f"{path}: escapes must be a list")
+    for k in ("command", "commit", "digest"):
+        if not isinstance(data[k], str) or not data[k].strip():
+            raise EscapesError(f"{path}: {k} must be a non-empty string")
+    seen = set()
+    for i, e in enumerate(data["escapes"]):
+        where = f"{path}: escapes[{i}]"
+        if not isinstance(e, dict) or set(e) != set(ESCAPE_KEYS):
+            got = sorted(e) if isinstance(e, dict) else type(e).__name__
+            raise EscapesError(f"{where}: keys must be {', '.join(ESCAPE_KEYS)}; got {got}")
+        for k, t in ESCAPE_KEYS.items():
+            v = e[k]
+            ok = isinstance(v, (int, float)) and not isinstance(v, bool) if t is float else \
+                isinstance(v, t) and (t is bool or not isinstance(v, bool))
+            if not ok:
+                raise EscapesError(f"{where}: {k} {v!r} is not {t.__name__}")
+        if e["condition"] not in R.CONDITIONS:
+            raise EscapesError(f"{where}: condition {e['condition']!r} is not one of razor_mc's "
+                               f"({', '.join(R.CONDITIONS)})")
+        if not 1 <= e["seed"] <= data["samples"]:
+            raise EscapesError(f"{where}: seed {e['seed']} outside 1..{data['samples']}")
+        if e["state"] not in (0, 1) or e["pol"] not in (1, -1) or e["why"] not in ("q", "n", "e"):
+            raise EscapesError(f"{where}: state {e['state']!r} / pol {e['pol']!r} / why {e['why']!r} "
+                               f"not in (0, 1) / (1, -1) / (q, n, e)")
+        w = e["where"]
+        if len(w) != 2 or w[0] not in REFS or isinstance(w[1], bool) or not isinstance(w[1], (int, float)):
+            raise EscapesError(f"{where}: where {w!r} is not [reference, value] with a reference "
+                               f"among {', '.join(REFS)}")
+        if not e["charge_fc"] > 0:
+            raise EscapesError(f"{where}: charge {e['charge_fc']!r} fC is not positive")
+        key = (e["condition"], e["seed"], e["state"], e["pol"], tuple(w), e["charge_fc"])
+        if key in seen:
+            raise EscapesError(f"{where}: the same strike listed twice {key}")
+        seen.add(key)
+    if escapes_digest(data["escapes"]) != data["digest"]:
+        raise EscapesError(f"{path}: digest {data['digest']} is not that of the entries "
+                           f"({escapes_digest(data['escapes'])}): edited by hand? Regenerate with "
+                           f"`make seu`")
+    return data
+
+
+def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None = None) -> list[tuple[dict, dict]]:
+    """Re-run every listed case on the current cell: per condition, a pre-run of the seeds
+    the cases name, then per stored value one session whose run for a seed holds that
+    seed's cases, each in its own strike and quiet cycle. [(entry, row)] in the entries'
+    order."""
+    if not entries:
+        return []
+    bs, _ = benches(sorted({e["condition"] for e in entries}), tag)
+    root = (BUILD / "razor_seu").resolve()
+    out: dict[int, dict] = {}
+    with ThreadPoolExecutor(jobs or share.slots()) as ex:
+        pre = {}
+        for c, b in bs.items():
+            seeds = sorted({e["seed"] for e in entries if e["condition"] == c})
+            pre[c] = ex.submit(prerun, b, seeds, root / f"{tag}_{c}" / "pre")
+        pre = {c: f.result() for c, f in pre.items()}
+        futs = []
+        for c, b in bs.items():
+            for state in (0, 1):
+                mine = [(i, e) for i, e in enumerate(entries) if e["condition"] == c and e["state"] == state]
+                if not mine:
+                    continue
+                seeds = sorted({e["seed"] for _, e in mine})
+                per_seed = {sd: [(i, e) for i, e in mine if e["seed"] == sd] for sd in seeds}
+                slots = schedule([(state, 1, ("cycle", CLK_LOW_FRAC), 0.0, "")]
+                                 * max(len(x) for x in per_seed.values()))
+                runs, idx = [], []
+                for sd in seeds:
+                    strikes = {}
+                    for s, (i, e) in zip(slots, per_seed[sd]):
+                        strikes[s.k] = Strike(s.k, state, e["pol"], (e["where"][0], e["where"][1]),
+                                              e["charge_fc"], s.cycle, e["sweep"])
+                        idx.append((sd, s.k, i))
+                    runs.append((pre[c][sd], strikes))
+                futs.append((runs, idx, ex.submit(_strike_session, b, slots, runs,
+                                                  root / f"{tag}_{c}" / f"n{state}")))
+        for runs, idx, f in futs:
+            vals = dict(zip((p.seed for p, _ in runs), f.result()))
+            strikes = {p.seed: (p, st) for p, st in runs}
+            for sd, k, i in idx:
+                p, st = strikes[sd]
+                out[i] = classify(st[k], vals[sd], p)
+    missing = [i for i in range(len(entries)) if i not in out]
+    if missing:
+        raise ToolError(f"listed cases {missing[:10]} were not simulated")
+    return [(entries[i], out[i]) for i in range(len(entries))]
 
 
 # ------------------------------------------------------------------ report
 
-def _sym(r: dict) -> str:
-    return {"detected": "D", "benign": "b", "UNDETECTED": f"**X{r['why']}**"}[r["outcome"]] + \
-        ("*" if r["flipped"] else "")
+_SYM = {"detected": "D", "benign": "b", "UNDETECTED": "X"}
 
 
-def report(res: dict, cmd: str) -> str:
+def _cell(rows: list[dict]) -> str:
+    """One table cell: the outcomes of the same strike over the samples (a symbol, or each
+    symbol with its count when the samples differ); `*` when N crossed V_M in any."""
+    syms = [_SYM[r["outcome"]] + r["why"] for r in rows]
+    uniq = sorted(set(syms), key=syms.index)
+    txt = uniq[0] if len(uniq) == 1 else " ".join(f"{syms.count(u)}{u}" for u in uniq)
+    txt = txt.replace("Xq", "**Xq**").replace("Xn", "**Xn**").replace("Xe", "**Xe**")
+    return txt + ("*" if any(r["flipped"] for r in rows) else "")
+
+
+def _rng(xs, fmt: str = ".3f") -> str:
+    lo, hi = min(xs), max(xs)
+    return f"{lo:{fmt}}" if f"{lo:{fmt}}" == f"{hi:{fmt}}" else f"{lo:{fmt}}-{hi:{fmt}}"
+
+
+def _score_row(name: str, sc: dict) -> str:
+    rate = f"{100 * sc['undetected'] / sc['run']:.1f} %" if sc["run"] else "-"
+    return (f"| {name} | {sc['run']} | {sc['detected']} | {sc['benign']} | **{sc['undetected']}** | "
+            f"{sc['q']} | {sc['n']} | {sc['e']} | {sc['und_flipped']} | {rate} |")
+
+
+def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) -> str:
     nl = res["_netlists"]
     cs = conds(res)
     L = ["# Razor II soft errors at latch node N (kitedge_RZ2DFF -> ERRSYNC)", "",
-         f"Command: `{cmd}`", "",
+         f"Command: `{cmd}`" + (f" (commit {commit})" if commit else ""), "",
          f"Generated by `kitedge/checks/razor_seu.py` (method in its docstring). Netlists: "
          f"{nl.source}; N appended to the RZ2DFF subckt ports for the strike source. "
-         f"Nominal models (no mismatch); CLK {R.PERIOD} ns period / {R.HIGH} ns high; Q and "
-         f"ERR_OUT {R.LOAD_Q_FF} fF, ERR {R.LOAD_ERR_FF} fF + ERRSYNC.", "",
+         f"Conditions: razor_mc's Monte Carlo conditions ({', '.join(cs)}), each at its "
+         f"FO4-scaled clock (razor_mc.clock_for, 50 % duty); mismatch samples "
+         f"1..S at each (S in the first table; sample N = `setseed N` + `reset`, the same in "
+         f"every session of a condition); every figure below is per sample or over the samples, as stated. Q "
+         f"and ERR_OUT {R.LOAD_Q_FF} fF, ERR {R.LOAD_ERR_FF} fF + ERRSYNC; transient step "
+         f"{TSTEP_PS} ps.", "",
          f"Strike: double exponential, tau_rise {TAU_R_PS:g} ps, tau_fall {TAU_F_PS:g} ps, both "
-         f"polarities (+ = into N, charging it up; - = out of N), N holding 0 and 1.", "",
-         "## Conditions and what was measured before the strikes", "",
+         f"polarities (+ = into N, charging it up; - = out of N), N holding 0 and 1. Times "
+         f"written `x k` are ns of the 2.5 ns reference clock times the condition's FO4 scale k "
+         f"(the period column); the `t` columns give the time after the CLK rise.", "",
+         "## Conditions and what was measured before the strikes (per sample)", "",
          "t_en: DC through 90 % VDD after the CLK rise (the detector re-enabled); strike times "
-         "are placed from it. V_IL / V_M / V_IH: unity-gain points and switching threshold of "
-         "the transfer curve of each gate reading N (DC sweep of N forced by a source, CLK "
-         "low, same corner and temperature); the criterion uses the least favourable.", "",
-         "| condition | DC falls (ns) | t_en (ns) | gate(s) reading N | V_IL (V) | V_M (V) | V_IH (V) |",
-         "|---|---|---|---|---|---|---|"]
+         "are placed from each sample's own. V_IL / V_M / V_IH: unity-gain points and switching "
+         "threshold of the transfer curve of each gate reading N (DC sweep of N forced by a "
+         "source, CLK low), per sample; the criterion uses the sample's least favourable. "
+         "Ranges are min-max over the samples.", "",
+         "| condition | samples | period (ns) | k | DC falls (ns) | t_en (ns) | gate(s) reading N | V_IL (V) | V_M (V) | V_IH (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cs:
-        p = res[c].pre
-        lv = p.levels
-        L.append(f"| {p.cond.label} | {p.t_dcf:.3f} | {p.t_en:.3f} | "
-                 + ", ".join(f"N -> {r}" for r in lv.points) + " | "
-                 + " | ".join(" / ".join(f"{lv.points[r][k]:.3f}" for r in lv.points)
-                              for k in ("vil", "vm", "vih")) + " |")
-    L += ["", "Outcome: **detected** = ERR_OUT 1 after ERRSYNC; **benign** = no error, N at a "
+        cr = res[c]
+        ps = list(cr.pre.values())
+        rdr = list(ps[0].levels.points)
+        L.append(f"| {c} | {len(ps)} | {cr.clk.period:.3f} | {cr.clk.k:.3f} | {_rng([p.t_dcf for p in ps])} | "
+                 f"{_rng([p.t_en for p in ps])} | " + ", ".join(f"N -> {r}" for r in rdr) + " | "
+                 + " | ".join(_rng([p.levels.points[r][key] for p in ps for r in rdr])
+                              for key in ("vil", "vm", "vih")) + " |")
+    L += ["", "Outcome: **detected** = ERR_OUT 1 after ERRSYNC; **benign** = ERR_OUT 0, N at a "
           "valid level (below V_IL for a stored 0, above V_IH for a stored 1) when DC next "
           "reaches 90 % on re-enable, and Q correct before the next rise and after the quiet "
-          "cycle; **UNDETECTED** = neither (fails the criterion).", ""]
+          "cycle; **UNDETECTED** = neither (an escape: fails the criterion).", "",
+          "## Escapes: the score", "",
+          "Per condition and sweep, every strike in every sample. Q wrong / N not valid / "
+          "ERR_OUT undecided split the escapes; 'past V_M' = escapes in which N crossed the "
+          "reading gate's switching threshold.", "",
+          "| condition, sweep | strikes run | detected | benign | UNDETECTED | Q wrong | N not valid at re-enable | ERR_OUT undecided | escapes past V_M | escape rate |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cs:
         rows = res[c].rows
         for sw in dict.fromkeys(r["strike"].sweep for r in rows):
-            rr = [r for r in rows if r["strike"].sweep == sw]
-            n = {o: sum(r["outcome"] == o for r in rr) for o in ("detected", "benign", "UNDETECTED")}
-            L.append(f"- **{res[c].pre.cond.label}**, {sw}: {len(rr)} strikes: detected "
-                     f"{n['detected']}, benign {n['benign']}, UNDETECTED {n['UNDETECTED']} "
-                     f"(Q wrong {sum(r['why'] == 'q' for r in rr)}); N flipped past V_M in "
-                     f"{sum(r['flipped'] for r in rr)}.")
+            L.append(_score_row(f"{c}, {sw}", score([r for r in rows if r["strike"].sweep == sw])))
+        L.append(_score_row(f"**{c}**", score(rows)))
+    L += [_score_row("**all conditions**", score([r for c in cs for r in res[c].rows])), ""]
+    for c in cs:            # one line per condition and sweep (read by kitedge.summary)
+        rows = res[c].rows
+        for sw in dict.fromkeys(r["strike"].sweep for r in rows):
+            sc = score([r for r in rows if r["strike"].sweep == sw])
+            L.append(f"- **{c}**, {sw}: {sc['run']} strikes: detected {sc['detected']}, benign "
+                     f"{sc['benign']}, UNDETECTED {sc['undetected']} (Q wrong {sc['q']}); N flipped "
+                     f"past V_M in {sc['flipped']}.")
     L.append("")
     for c in cs:
         rows = res[c].rows
@@ -721,42 +1135,56 @@ def report(res: dict, cmd: str) -> str:
             rr = [r for r in rows if r["strike"].sweep == sw]
             charges = sorted({r["strike"].q_fc for r in rr})
             specs = list(dict.fromkeys(r["strike"].spec for r in rr))
-            L += [f"## {res[c].pre.cond.label}: {sw}, every strike", "",
-                  "Cell = outcome: D detected, b benign, **Xq** UNDETECTED with Q wrong, **Xn** "
-                  "UNDETECTED with Q correct but N not at a valid level at re-enable, **Xe** "
-                  "ERR_OUT at neither level; `*` = N crossed V_M.", "",
+            L += [f"## {c}: {sw}, every strike over the samples", "",
+                  f"Cell = outcome in the {len(res[c].pre)} samples: D detected, b benign, **Xq** "
+                  "UNDETECTED with Q wrong, **Xn** UNDETECTED with Q correct but N not at a valid "
+                  "level at re-enable, **Xe** ERR_OUT at neither level (with counts when the "
+                  "samples differ); `*` = N crossed V_M in some sample. t: range over the samples.", "",
                   "| N | pol | where | t (ns) | " + " | ".join(f"{q:g} fC" for q in charges) + " |",
                   "|---|---|---|---|" + "---|" * len(charges)]
             for state, pol in CASES:
                 for spec in specs:
-                    cell = {r["strike"].q_fc: r for r in rr if (r["strike"].state, r["strike"].pol,
-                                                                r["strike"].spec) == (state, pol, spec)}
+                    cell: dict = {}
+                    for r in rr:
+                        s = r["strike"]
+                        if (s.state, s.pol, s.spec) == (state, pol, spec):
+                            cell.setdefault(s.q_fc, []).append(r)
                     if not cell:
                         continue
-                    t = next(iter(cell.values()))["strike"].t
-                    L.append(f"| {state} | {'+' if pol > 0 else '-'} | {spec_label(spec)} | {t:.3f} | "
-                             + " | ".join(_sym(cell[q]) if q in cell else "" for q in charges) + " |")
+                    ts = [r["t"] for x in cell.values() for r in x]
+                    L.append(f"| {state} | {'+' if pol > 0 else '-'} | {spec_label(spec)} | {_rng(ts)} | "
+                             + " | ".join(_cell(cell[q]) if q in cell else "" for q in charges) + " |")
             L.append("")
     if any(res[c].sens for c in cs):
         L += ["## Sensitivity: smallest charge that flips N, and that the detector flags", "",
               f"Detector enabled; opaque = {spec_label(dict(SENS_PHASES)['opaque'])} (CLK low), "
               f"transparent = {spec_label(dict(SENS_PHASES)['transparent'])} (CLK high after "
               f"re-enable). Flip: N crosses the reading gate's V_M; flag: ERR_OUT = 1 after "
-              f"ERRSYNC. Charges {', '.join(f'{q:g}' for q in SENS_GRID_FC)} fC, then bisection "
-              f"to within {SENS_REL - 1:.0%}: the figure is the smallest charge seen to give "
-              f"the event (bracket in brackets); '> {SENS_GRID_FC[-1]:g}' = not reached. Aim: "
-              f"flag no larger than flip.", "",
-              "| condition | phase | N | pol | flips N (fC) | flagged (fC) | aim met |",
-              "|---|---|---|---|---|---|---|"]
+              f"ERRSYNC. Per sample: charges {', '.join(f'{q:g}' for q in SENS_GRID_FC)} fC, then "
+              f"bisection to within {SENS_REL - 1:.0%}: a figure is the smallest charge seen to "
+              f"give the event (bracket in brackets); '> {SENS_GRID_FC[-1]:g}' = not reached. Over "
+              f"the samples (sens_summary): flips N = the smallest in any sample, flagged = the "
+              f"largest in any sample, worst ratio = the largest flagged / flipping ratio of one "
+              f"sample; the seed in brackets. Aim: flag no larger than flip, judged per sample "
+              f"and met in a row when met in every sample where N flips.", "",
+              "| condition | phase | N | pol | flips N (fC) | flagged (fC) | worst ratio flag / flip | aim met (samples) |",
+              "|---|---|---|---|---|---|---|---|"]
         for c in cs:
-            for (ph, st, pol), x in (res[c].sens or {}).items():
-                fl, fg = x["flip"], x["flag"]
-                met = "n/a" if fl.hi is None else "yes" if fg.hi is not None and fg.hi <= fl.hi else "**no**"
-                L.append(f"| {res[c].pre.cond.label} | {ph} | {st} | {'+' if pol > 0 else '-'} | "
-                         f"{fl.text()} | {fg.text()} | {met} |")
+            for (ph, st, pol), x in sens_summary(res[c].sens or {}).items():
+                (fl, sfl), (fg, sfg) = x["flip"], x["flag"]
+                ratio = "n/a" if x["ratio"] is None else (
+                    f"{x['ratio'][0]:.2f} (seed {x['ratio'][1]})" if math.isfinite(x["ratio"][0])
+                    else f"not flagged (seed {x['ratio'][1]})")
+                met = "n/a" if not x["judged"] else (
+                    f"yes ({x['met']} of {x['judged']})" if x["met"] == x["judged"]
+                    else f"**no** ({x['met']} of {x['judged']})")
+                def fig(b, seed):
+                    return b.text() + (f" (seed {seed})" if b.hi is not None and len(res[c].sens) > 1 else "")
+                L.append(f"| {c} | {ph} | {st} | {'+' if pol > 0 else '-'} | {fig(fl, sfl)} | "
+                         f"{fig(fg, sfg)} | {ratio} | {met} |")
         L.append("")
     L += ["## Near the CLK rise: why Q is driven from the detector's chain", "",
-          "Strikes in the last 0.3 ns before the rise flip N while the latch is opaque and "
+          "Strikes in the last moments before the rise flip N while the latch is opaque and "
           "the detector enabled. With Q driven from NB, Q (N -> NB -> Q) turned wrong before "
           "the rise while the flag (one stage more, then ERRSYNC's master) arrived after the "
           "master had closed, and the DC low pulse then cleared it. Q is now driven from X2 on "
@@ -767,38 +1195,46 @@ def report(res: dict, cmd: str) -> str:
           "the criterion itself.", ""]
     L += _failing(res, cs)
     bad = undetected(res)
-    L += ["## Verdict", "", "Every strike detected or benign." if not bad else
-          f"{len(bad)} strikes fail the criterion (no ERR_OUT, and not benign):\n"
-          + "\n".join(f"- {x}" for x in bad), ""]
+    sc = score([r for c in cs for r in res[c].rows])
+    L += ["## Verdict", "", "Every strike detected or benign in every sample." if not bad else
+          f"{len(bad)} of {sc['run']} strikes (every condition, every sample) fail the criterion "
+          f"(no ERR_OUT, and not benign): Q wrong {sc['q']}, N not valid at re-enable {sc['n']}, "
+          f"ERR_OUT undecided {sc['e']}; listed above, one row each.", ""]
+    if escapes:
+        L += [f"Listed cases: {escapes}.", ""]
     sf = sensitivity_shortfalls(res)
     if any(res[c].sens for c in cs):
-        L += ["Sensitivity aim (flag no larger than flip): " + ("met everywhere." if not sf else
+        L += ["Sensitivity aim (flag no larger than flip): " + ("met in every row and sample." if not sf else
               f"not met in {len(sf)} rows:\n" + "\n".join(f"- {x}" for x in sf)), ""]
     return "\n".join(L)
 
 
 def _failing(res: dict, cs: list[str]) -> list[str]:
-    """Measured facts about the strikes that fail with Q correct (why = n): how far NB, the
-    storage inverter's output, moved, and whether the same strike later in the CLK-high
-    window (after re-enable) also flips N without a flag and is benign."""
-    xn = [(c, r) for c in cs for r in res[c].rows if r["why"] == "n"]
-    if not xn:
+    """Every failing strike, one row each, with measured facts: N at re-enable against the
+    sample's level, how far NB (the storage inverter's output) moved, and whether the same
+    strike later in the CLK-high window (after re-enable) of the same sample also flips N
+    without a flag and is benign."""
+    xs = [(c, r) for c in cs for r in res[c].rows if r["outcome"] == "UNDETECTED"]
+    if not xs:
         return []
-    L = ["## Strikes that fail with Q correct (Xn), measured", "",
-         "NB moved: largest excursion of the storage inverter's output from its rail after the "
-         "strike. Later twin: the same stored value, polarity and charge struck after "
-         "re-enable while CLK is high, which also flips N with no flag and is benign because N "
-         "is back before the next re-enable.", "",
-         "| condition | N | pol | where | t (ns) | charge (fC) | N at re-enable (V) | level (V) | NB moved (V) | flipped | later twin |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c, r in xn:
-        s, lv = r["strike"], res[c].pre.levels
-        twin = [x for x in res[c].rows if x["outcome"] == "benign" and x["flipped"] and r["flipped"]
+    L = ["## Every failing strike", "",
+         "why: q = Q wrong, n = Q correct but N not at a valid level at re-enable, e = ERR_OUT "
+         "at neither level. NB moved: largest excursion of the storage inverter's output from "
+         "its rail after the strike. Later twin: the same sample, stored value, polarity and "
+         "charge struck after re-enable while CLK is high, which also flips N with no flag and "
+         "is benign because N is back before the next re-enable.", "",
+         "| condition | seed | N | pol | where | t (ns) | charge (fC) | why | N at re-enable (V) | level (V) | NB moved (V) | past V_M | later twin |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c, r in xs:
+        s, cr = r["strike"], res[c]
+        lv, clk = cr.pre[r["seed"]].levels, cr.clk
+        twin = [x for x in cr.rows if x["seed"] == r["seed"] and x["outcome"] == "benign"
+                and x["flipped"] and r["flipped"]
                 and (x["strike"].state, x["strike"].pol, x["strike"].q_fc) == (s.state, s.pol, s.q_fc)
-                and r["t_en"] <= x["strike"].t < R.HIGH]
-        tw = f"{min(x['strike'].t for x in twin):.3f} ns" if twin else "-"
-        L.append(f"| {res[c].pre.cond.label} | {s.state} | {'+' if s.pol > 0 else '-'} | "
-                 f"{spec_label(s.spec)} | {s.t:.3f} | {s.q_fc:g} | {r['nen']:.2f} | "
+                and r["t_en"] <= x["t"] < clk.high]
+        tw = f"{min(x['t'] for x in twin):.3f} ns" if twin else "-"
+        L.append(f"| {c} | {r['seed']} | {s.state} | {'+' if s.pol > 0 else '-'} | "
+                 f"{spec_label(s.spec)} | {r['t']:.3f} | {s.q_fc:g} | {r['why']} | {r['nen']:.2f} | "
                  f"{lv.vil if s.state == 0 else lv.vih:.2f} | {r['nb_move']:.2f} | "
                  f"{'yes' if r['flipped'] else 'no'} | {tw} |")
     L.append("")
@@ -808,26 +1244,37 @@ def _failing(res: dict, cs: list[str]) -> list[str]:
 def main(argv=None) -> int:
     import argparse
     import sys
+    from ..timing import git_commit
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--conditions", nargs="+", default=[c.name for c in CONDITIONS],
-                    choices=[c.name for c in CONDITIONS])
+    ap.add_argument("--conditions", nargs="+", default=list(CONDITIONS), choices=list(R.CONDITIONS))
+    ap.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples per condition "
+                    "(seeds 1..N)")
     ap.add_argument("--report", type=Path)
+    ap.add_argument("--escapes", type=Path, help="write the listed cases (every failing strike) "
+                    "here, e.g. tests/cases/seu/escapes.yaml")
     ap.add_argument("--times", nargs="+", type=float, help="strike times, ns after the CLK "
-                    "rise (instead of the grid and fine sweep)")
-    ap.add_argument("--en-offsets", nargs="+", type=float, help="strike times, ns after the "
-                    "measured DC re-enable")
+                    "rise, not scaled (instead of the grid and fine sweep)")
+    ap.add_argument("--en-offsets", nargs="+", type=float, help="strike times after the "
+                    "sample's measured DC re-enable, ns x the condition's FO4 scale k")
     ap.add_argument("--charges", nargs="+", type=float, help="charges (fC) for --times / --en-offsets")
     ap.add_argument("--no-sensitivity", action="store_true")
-    ap.add_argument("--jobs", type=int, default=2, help="parallel ngspice sessions")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice sessions (default: "
+                    "the machine's share, kitedge.share.slots)")
     a = ap.parse_args(argv)
     sweeps = SWEEPS
     if a.times or a.en_offsets:
         specs = tuple(("rise", t) for t in a.times or ()) + tuple(("en", t) for t in a.en_offsets or ())
         sweeps = (("sweep", specs, tuple(a.charges or CHARGES_FC)),)
-    res = run(tuple(c for c in CONDITIONS if c.name in a.conditions), sweeps=sweeps,
-              sens=not a.no_sensitivity, jobs=a.jobs)
-    cmd = "python -m kitedge.checks.razor_seu " + " ".join(sys.argv[1:] if argv is None else argv)
-    text = report(res, cmd.strip())
+    res = run(tuple(a.conditions), samples=a.samples, sweeps=sweeps, sens=not a.no_sensitivity,
+              jobs=a.jobs)
+    cmd = ("python -m kitedge.checks.razor_seu " + " ".join(sys.argv[1:] if argv is None else argv)).strip()
+    commit = git_commit()
+    listed = None
+    if a.escapes:
+        dg = write_escapes(res, a.escapes, cmd, commit, a.samples)
+        listed = (f"`{a.escapes.as_posix()}` ({len(escape_entries(res))} entries, digest {dg}), "
+                  f"re-run by tests/test_razor_seu.py")
+    text = report(res, cmd, commit, listed)
     print(text)
     if a.report:
         a.report.write_text(text)

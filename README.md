@@ -203,25 +203,35 @@ earlier cells): the clock, not the detector. So:
 
 **Soft errors (issue 10, item 4).** [`reports/razor_seu.md`](reports/razor_seu.md) (`make
 seu`; `tests/test_razor_seu.py` runs the same bench) strikes latch node N of the extracted
-RZ2DFF (+ ERRSYNC) at both CI conditions of the Liberty's corners (typical, and the slow
-corner's temperature and supply), nominal models, levels and sources at the condition's
-VDD. Measured first at each condition, not typed in: the instant DC re-enables the
-detector and the unity-gain levels V_IL / V_IH of the gate reading N (the storage inverter,
-found in the netlist; its transfer curve swept with N forced). Strike times near re-enable
-are offsets from the measured instant and node names come from `razor_mc.PROBES`.
+RZ2DFF (+ ERRSYNC) at every Monte Carlo condition of `razor_mc` (the six sign-off
+conditions, each at its FO4-scaled clock: strike times in the CLK-low phase and before the
+next rise follow it), with mismatch samples (fixed seeds; one ngspice session per condition
+and stored value loops the samples, as the Monte Carlo does): `make seu` runs 10 per
+condition, `make test` `razor_seu.CI_SAMPLES` per condition plus every listed case. Measured
+first in each sample, not typed in: the instant DC re-enables the detector and the
+unity-gain levels V_IL / V_IH of the gate reading N (the storage inverter, found in the
+netlist; its transfer curve swept with N forced). Strike times near re-enable are offsets
+from the sample's measured instant, every strike session checks that it simulates the
+pre-run's samples, and node names come from `razor_mc.PROBES`.
 - **Criterion** (the paper's, made precise): every strike raises ERR_OUT, or leaves N
   beyond V_IL / V_IH when DC is back up on re-enable and Q correct, over the strike grid
   (charges, polarities, stored values, times from DC low to just before the next rise)
   and the fine sweep around re-enable. `test_seu_criterion` states it; while strikes just
-  before re-enable fail it, it carries the shortfall row `seu-criterion` (counts in the
-  report).
-- **Sensitivity** (same report, by bisection): with the detector enabled, the smallest
-  flagged charge against the smallest charge that flips N, both phases, both stored values
-  and polarities. The aim (flag no larger than flip) is
-  `test_seu_detector_as_sensitive_as_latch`, shortfall row `seu-sensitivity` while unmet.
+  before re-enable fail it, it carries the shortfall row `seu-criterion`. The escapes are a
+  score per condition (strikes run, detected, benign, UNDETECTED split by cause, escapes
+  past V_M), every failing strike is a row of the report, and `make seu` writes each one
+  to `tests/cases/seu/escapes.yaml` (never edited by hand: a digest covers the entries),
+  which `test_seu_listed_cases_rerun` re-runs on the current cell (same row).
+- **Sensitivity** (same report, by bisection, per sample): with the detector enabled, the
+  smallest flagged charge against the smallest charge that flips N, both phases, both
+  stored values and polarities; over the samples the smallest flip, the largest flag and
+  the worst ratio, each with its sample. The aim (flag no larger than flip, in every
+  sample) is `test_seu_detector_as_sensitive_as_latch`, shortfall row `seu-sensitivity`
+  while unmet.
 - **Kept: no strike leaves Q wrong without ERR_OUT.** Q is driven from X2 on the
   detector's delay chain (it used to be driven from NB: a strike just before the rise
-  turned Q wrong before the flag reached ERRSYNC). A dense sweep just before the rise:
+  turned Q wrong before the flag reached ERRSYNC). A dense sweep just before the rise, made
+  by the earlier two-condition nominal bench and not regenerated since:
   [`reports/razor_seu_edge.md`](reports/razor_seu_edge.md) (command in its header).
 - Damaged cases in the tests: Q wired from NB again (Q wrong without a flag, caught), the
   detector's flag disabled (the opaque-phase strikes the cell flags then fail the
