@@ -370,6 +370,9 @@ def test_seu_sensitivity_worst_over_samples():
         assert (x["met"], x["judged"]) == (1, 2)
     x = razor_seu.sens_summary({1: _table(10.0, 9.0), 2: _table(8.0, 7.5)})[("opaque", 1, -1)]
     assert (x["met"], x["judged"]) == (2, 2) and x["ratio"][1] == 2
+    for t1, t2 in ((_table(10.0, 9.0), _table(None, None)), (_table(None, None), _table(10.0, 9.0))):
+        x = razor_seu.sens_summary({1: t1, 2: t2})[("opaque", 1, -1)]   # N never flips in one
+        assert (x["met"], x["judged"]) == (1, 1) and x["flip"][0].hi == 10.0
 
 
 @pytest.mark.shortfall("seu-sensitivity")

@@ -1219,12 +1219,12 @@ def _failing(res: dict, cs: list[str]) -> list[str]:
         return []
     L = ["## Every failing strike", "",
          "why: q = Q wrong, n = Q correct but N not at a valid level at re-enable, e = ERR_OUT "
-         "at neither level. NB moved: largest excursion of the storage inverter's output from "
+         "at neither level (ERR_OUT read at the next rise + CLK high time). NB moved: largest excursion of the storage inverter's output from "
          "its rail after the strike. Later twin: the same sample, stored value, polarity and "
          "charge struck after re-enable while CLK is high, which also flips N with no flag and "
          "is benign because N is back before the next re-enable.", "",
-         "| condition | seed | N | pol | where | t (ns) | charge (fC) | why | N at re-enable (V) | level (V) | NB moved (V) | past V_M | later twin |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| condition | seed | N | pol | where | t (ns) | charge (fC) | why | N at re-enable (V) | level (V) | ERR_OUT (V) | NB moved (V) | past V_M | later twin |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, r in xs:
         s, cr = r["strike"], res[c]
         lv, clk = cr.pre[r["seed"]].levels, cr.clk
@@ -1235,7 +1235,7 @@ def _failing(res: dict, cs: list[str]) -> list[str]:
         tw = f"{min(x['t'] for x in twin):.3f} ns" if twin else "-"
         L.append(f"| {c} | {r['seed']} | {s.state} | {'+' if s.pol > 0 else '-'} | "
                  f"{spec_label(s.spec)} | {r['t']:.3f} | {s.q_fc:g} | {r['why']} | {r['nen']:.2f} | "
-                 f"{lv.vil if s.state == 0 else lv.vih:.2f} | {r['nb_move']:.2f} | "
+                 f"{lv.vil if s.state == 0 else lv.vih:.2f} | {r['eo']:.2f} | {r['nb_move']:.2f} | "
                  f"{'yes' if r['flipped'] else 'no'} | {tw} |")
     L.append("")
     return L
