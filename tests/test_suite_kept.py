@@ -79,9 +79,9 @@ def test_no_test_of_2e92f2b_removed_without_replacement(collected):
 def test_damaged_removed_test_is_caught(collected):
     """A test dropped from the collection, and one 'replaced' by a test that does not exist
     or without a reason, are each reported."""
-    base = baseline()
-    victim = base[len(base) // 2]
-    assert missing(base, collected - {victim}, {}) == [victim]
-    assert missing(base, collected - {victim}, {victim: {"by": ["tests/nokit.py::test_x"], "why": "w"}}) == [victim]
-    assert missing(base, collected - {victim}, {victim: {"by": [base[0]]}}) == [victim]
-    assert missing(base, collected - {victim}, {victim: {"by": [base[0]], "why": "same check"}}) == []
+    base, repl = baseline(), replaced()         # the committed replacements stand
+    victim = next(t for t in base[len(base) // 2:] if t in collected)
+    assert missing(base, collected - {victim}, repl) == [victim]
+    assert missing(base, collected - {victim}, {**repl, victim: {"by": ["tests/nokit.py::test_x"], "why": "w"}}) == [victim]
+    assert missing(base, collected - {victim}, {**repl, victim: {"by": [base[0]]}}) == [victim]
+    assert missing(base, collected - {victim}, {**repl, victim: {"by": [base[0]], "why": "same check"}}) == []
