@@ -29,7 +29,7 @@ import pytest
 import yaml
 
 from kitedge.checks import razor_mc, razor_seu
-from kitedge.tools import REPO
+from kitedge.tools import REPO, ToolError
 
 # one xdist worker runs the module (its fixture is one expensive run, into one build folder)
 pytestmark = pytest.mark.xdist_group("test_razor_seu")
@@ -382,3 +382,22 @@ def test_seu_detector_as_sensitive_as_latch(seu):
     condition, in every sample."""
     bad = razor_seu.sensitivity_shortfalls(seu)
     assert not bad, bad
+
+
+def test_seu_transfer_curve_reader_refuses_removed_and_garbled(tmp_path):
+    """The pre-run's transfer-curve reader (razor_seu._vtc): a segment file removed, with a
+    line that is not numbers, cut short (ends before the segment's stop), or with a column
+    missing is an error naming the file, never a curve."""
+    lo, hi, n = 0.0, 0.45, 1
+    good = "".join(f" {lo + i * 0.01:.6e}  {1.8:.6e}\n" for i in range(46))
+    (tmp_path / "good.txt").write_text(good)
+    assert len(razor_seu._vtc(tmp_path / "good.txt", lo, hi, n, "w")) == 46
+    damaged = {"garbled": good.replace(" 1.800000e+00", " 1.8O0000e+00", 3),
+               "cut_short": "".join(good.splitlines(keepends=True)[:30]),
+               "column_missing": "".join(ln.split()[0] + "\n" for ln in good.splitlines())}
+    with pytest.raises(ToolError, match="gone.txt missing"):
+        razor_seu._vtc(tmp_path / "gone.txt", lo, hi, n, "w")
+    for name, text in damaged.items():
+        (tmp_path / f"{name}.txt").write_text(text)
+        with pytest.raises(ToolError, match=f"{name}.txt"):
+            razor_seu._vtc(tmp_path / f"{name}.txt", lo, hi, n, "w")
