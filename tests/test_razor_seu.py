@@ -248,7 +248,7 @@ def _entry(d):
     if not d["escapes"]:                      # a file without entries: give it one to damage
         d["escapes"] = [{"condition": CONDS[0], "seed": 1, "state": 1, "pol": -1,
                          "where": ["en", -0.05], "charge_fc": 20.0, "sweep": "fine", "t_ns": 0.5,
-                         "n_at_reenable_v": 0.5, "why": "n", "flipped": True}]
+                         "n_at_reenable_v": 0.5, "why": "n", "flipped": True, "found": "0000000"}]
         d["digest"] = razor_seu.escapes_digest(d["escapes"])
     return d["escapes"][0]
 
@@ -287,6 +287,45 @@ def test_seu_listed_cases_damaged_caught(tmp_path):
         with pytest.raises(razor_seu.EscapesError):
             razor_seu.load_escapes(path)
             pytest.fail(f"damaged listed-cases file '{name}' accepted")
+
+
+def _fake_run(rows):
+    """A run result holding only what escape_entries reads (no simulation)."""
+    from types import SimpleNamespace as NS
+    out = {}
+    for c, seed, state, pol, where, q in rows:
+        s = razor_seu.Strike(0, state, pol, tuple(where), q, 3, "fine")
+        out.setdefault(c, NS(rows=[])).rows.append(
+            {"outcome": "UNDETECTED", "strike": s, "seed": seed, "t": 0.5, "nen": 0.9,
+             "why": "n", "flipped": True})
+    return out
+
+
+def test_seu_listed_cases_never_dropped(tmp_path):
+    """A report run adds its escapes to the listed cases and keeps every case listed before
+    (with the commit that found it), even one it no longer finds; a file that does not load
+    is refused, never overwritten."""
+    path = tmp_path / "escapes.yaml"
+    first = _fake_run([(CONDS[0], 1, 1, -1, ["en", -0.05], 20.0), (CONDS[0], 2, 0, 1, ["en", -0.1], 30.0)])
+    razor_seu.write_escapes(first, path, "cmd one", "aaaaaaa", 2)
+    second = _fake_run([(CONDS[0], 2, 0, 1, ["en", -0.1], 30.0), (CONDS[1], 7, 1, -1, ["dclow", 0.85], 10.0)])
+    razor_seu.write_escapes(second, path, "cmd two", "bbbbbbb", 10)
+    data = razor_seu.load_escapes(path)
+    got = [(e["condition"], e["seed"], e["found"]) for e in data["escapes"]]
+    assert got == [(CONDS[0], 1, "aaaaaaa"), (CONDS[0], 2, "aaaaaaa"), (CONDS[1], 7, "bbbbbbb")], got
+    assert (data["samples"], data["commit"]) == (10, "bbbbbbb")
+    # a file written before entries carried `found`: read with its own commit
+    legacy = yaml.safe_load(path.read_text())
+    for e in legacy["escapes"]:
+        del e["found"]
+    legacy["commit"] = "ccccccc"
+    legacy["digest"] = razor_seu.escapes_digest(legacy["escapes"])
+    path.write_text("# DELIBERATE TEST INPUT: a listed-cases file without found\n" + yaml.safe_dump(legacy))
+    assert {e["found"] for e in razor_seu.listed_before(path)[0]} == {"ccccccc"}
+    path.write_text("# DELIBERATE TEST BUG: a garbled listed-cases file\nescapes: [condition: tt\n  - {{{\n")
+    with pytest.raises(Exception):
+        razor_seu.write_escapes(second, path, "cmd three", "ddddddd", 10)
+    assert "garbled" in path.read_text()
 
 
 @pytest.mark.shortfall("seu-criterion")

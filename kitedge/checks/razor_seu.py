@@ -48,10 +48,12 @@ cycle B. Outcome (the criterion of shortfall row seu-criterion):
     correct but N not valid at re-enable; "e": ERR_OUT at neither logic level.
 Also recorded: whether N crossed the reading gate's V_M after the strike (flipped).
 Escapes are a SCORE (score()): per condition, strikes run, detected, benign, UNDETECTED
-split by why, and the escapes with N past V_M. Every escape of the report run is a listed
+split by why, and the escapes with N past V_M. Every escape of a report run is a listed
 case in ESCAPES (write_escapes(), `--escapes`; load_escapes() refuses a file that is
 garbled, incomplete or edited by hand: its digest covers the entries), re-run by
-rerun_listed().
+rerun_listed(). A later report run ADDS its escapes and never drops a listed case: a strike
+that once escaped stays listed (with `found`, the commit of the run that found it) after
+a redesign, so the re-run shows what the redesign fixed and what still escapes.
 
 Sensitivity (sensitivity()): in two phases with the detector enabled - latch opaque (CLK
 low) and latch transparent (CLK high after re-enable) - for both stored values and
@@ -893,7 +895,7 @@ def sensitivity_shortfalls(res: dict) -> list[str]:
 
 ESCAPE_KEYS = {"condition": str, "seed": int, "state": int, "pol": int, "where": list,
                "charge_fc": float, "sweep": str, "t_ns": float, "n_at_reenable_v": float,
-               "why": str, "flipped": bool}
+               "why": str, "flipped": bool, "found": str}
 ESCAPE_FILE_KEYS = ("command", "commit", "samples", "digest", "escapes")
 
 
@@ -901,9 +903,16 @@ class EscapesError(ToolError):
     """The listed-cases file is missing, garbled, incomplete or not the report command's."""
 
 
-def escape_entries(res: dict) -> list[dict]:
+def escape_key(e: dict) -> tuple:
+    """What makes a listed case one strike: condition, sample, stored value, polarity,
+    where, charge."""
+    return (e["condition"], e["seed"], e["state"], e["pol"], tuple(e["where"]), e["charge_fc"])
+
+
+def escape_entries(res: dict, found: str = "") -> list[dict]:
     """One entry per failing strike of a run: what re-runs it (condition, seed, stored
-    value, polarity, where, charge) and what it gave (sweep, time, N at re-enable, why)."""
+    value, polarity, where, charge), what it gave (sweep, time, N at re-enable, why) and
+    `found`, the commit of the run."""
     out = []
     for c in conds(res):
         for r in res[c].rows:
@@ -914,7 +923,7 @@ def escape_entries(res: dict) -> list[dict]:
                         "where": [s.spec[0], float(s.spec[1])], "charge_fc": float(s.q_fc),
                         "sweep": s.sweep, "t_ns": round(r["t"], 4),
                         "n_at_reenable_v": round(r["nen"], 4), "why": r["why"],
-                        "flipped": bool(r["flipped"])})
+                        "flipped": bool(r["flipped"]), "found": found})
     return out
 
 
@@ -922,17 +931,48 @@ def escapes_digest(entries: list[dict]) -> str:
     return hashlib.sha256(json.dumps(entries, sort_keys=True).encode()).hexdigest()[:16]
 
 
+def listed_before(path: Path) -> tuple[list[dict], int]:
+    """The listed cases already in `path` and their sample bound, ([], 0) when there is no
+    file. A file that does not load is an error (never overwritten). A file written before
+    entries carried `found` (no such key in any entry) is read with its own `commit` as
+    every entry's `found`."""
+    path = Path(path)
+    if not path.exists():
+        return [], 0
+    try:
+        data = load_escapes(path)
+    except EscapesError:
+        raw = yaml.safe_load(path.read_text())
+        if not (isinstance(raw, dict) and isinstance(raw.get("escapes"), list) and raw["escapes"]
+                and all(isinstance(e, dict) and "found" not in e for e in raw["escapes"])):
+            raise
+        for e in raw["escapes"]:
+            e["found"] = str(raw.get("commit", ""))
+        raw["digest"] = escapes_digest(raw["escapes"])
+        tmp = path.with_name(path.name + ".found")
+        tmp.write_text(yaml.safe_dump(raw, sort_keys=False))
+        try:
+            data = load_escapes(tmp)
+        finally:
+            tmp.unlink()
+    return data["escapes"], data["samples"]
+
+
 def write_escapes(res: dict, path: Path, cmd: str, commit: str, samples: int) -> str:
-    """Write the listed cases of a run (the report command's; never edited by hand: the
-    digest covers the entries). Returns the digest."""
-    entries = escape_entries(res)
+    """Write the listed cases: every case already listed in `path`, unchanged, then each
+    escape of this run not listed yet (the report command's; never edited by hand: the digest
+    covers the entries). Returns the digest."""
+    entries, before = listed_before(path)
+    have = {escape_key(e) for e in entries}
+    entries = entries + [e for e in escape_entries(res, commit) if escape_key(e) not in have]
     dg = escapes_digest(entries)
-    head = ("# Listed cases of the soft-error sweep: every strike that failed the criterion in the\n"
-            "# report run below (kitedge/checks/razor_seu.py, write_escapes). Written by that command;\n"
-            "# never edit by hand: `digest` covers the entries (load_escapes refuses a mismatch).\n"
-            "# tests/test_razor_seu.py re-runs every entry on the current cell.\n")
-    body = yaml.safe_dump({"command": cmd, "commit": commit, "samples": samples, "digest": dg,
-                           "escapes": entries}, sort_keys=False, width=100,
+    head = ("# Listed cases of the soft-error sweep: every strike that failed the criterion in a\n"
+            "# report run (kitedge/checks/razor_seu.py, write_escapes; `found`: the commit of the run\n"
+            "# that found it). A later run adds its escapes and never drops a case. Written by that\n"
+            "# command; never edit by hand: `digest` covers the entries (load_escapes refuses a\n"
+            "# mismatch). tests/test_razor_seu.py re-runs every entry on the current cell.\n")
+    body = yaml.safe_dump({"command": cmd, "commit": commit, "samples": max(samples, before),
+                           "digest": dg, "escapes": entries}, sort_keys=False, width=100,
                           default_flow_style=None)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -987,7 +1027,7 @@ def load_escapes(path: Path = ESCAPES) -> dict:
                                f"among {', '.join(REFS)}")
         if not e["charge_fc"] > 0:
             raise EscapesError(f"{where}: charge {e['charge_fc']!r} fC is not positive")
-        key = (e["condition"], e["seed"], e["state"], e["pol"], tuple(w), e["charge_fc"])
+        key = escape_key(e)
         if key in seen:
             raise EscapesError(f"{where}: the same strike listed twice {key}")
         seen.add(key)
@@ -1272,8 +1312,9 @@ def main(argv=None) -> int:
     listed = None
     if a.escapes:
         dg = write_escapes(res, a.escapes, cmd, commit, a.samples)
-        listed = (f"`{a.escapes.as_posix()}` ({len(escape_entries(res))} entries, digest {dg}), "
-                  f"re-run by tests/test_razor_seu.py")
+        n = len(load_escapes(a.escapes)["escapes"])
+        listed = (f"`{a.escapes.as_posix()}` ({n} entries, digest {dg}) - the escapes of this run "
+                  f"and every case an earlier run listed - re-run by tests/test_razor_seu.py")
     text = report(res, cmd, commit, listed)
     print(text)
     if a.report:
