@@ -136,7 +136,7 @@ TT = CONDITIONS[CI_CONDITIONS[0]]
 
 def condition(c: "Condition | str") -> Condition:
     """A Condition from itself or its name; a bare model section (tt, ss_mm, ...) means
-    that section at the reference 25 C and VDD (the nominal corners of razor_seu,
+    that section at the reference 25 C and VDD (e.g. the nominal corner of
     dcgen_fanout)."""
     if isinstance(c, Condition):
         return c
