@@ -13,8 +13,7 @@
 * For eight flops the tail is stronger than DCGEN_X1's: D4 drives the wider S stage, and
 * the NAND is two fingers (series nfets 1.0 per finger, CLK pfets 1.0, S pfets 2.0) for
 * the DC pins of eight kitedge_RZ2DFFS (two gates each: footer nfet 1.0, precharge pfet
-* 0.42, and the weak DC pull-up, W 0.42 L 1.0, that conducts against the NAND during the
-* pulse) plus the group's routed DC wiring.
+* 0.42; their DC pull-up MP18 is off during the pulse) plus the group's routed DC wiring.
 * hvt: none used.
 .subckt kitedge_DCGEN CLK DC VPWR VGND VPB VNB
 * D1 = !CLK (stacked)

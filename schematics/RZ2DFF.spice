@@ -90,10 +90,10 @@ XMN20 DYN K FT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ERR output inverter DYN -> ERR
 XMN21 ERR DYN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP17 ERR DYN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-* DC pull-up: a weak pfet (gate on VGND, W 0.42 L 1.0) that holds the detector's DC
-* input at its enabling level (1) whenever nothing drives it, so a DC line cut between
-* the generator and the detector, floating from any voltage, turns every captured change
-* into a (false) error instead of switching the detector silently off. Against the
-* generator's pull-down it conducts only during the DC low pulse.
-XMP18 DC VGND VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=1.0
+* DC pull-up MP18 (gate CLK): while CLK = 0 it holds the detector's DC input at its
+* enabling level (1), where the generator holds DC anyway, so a DC line cut between the
+* generator and the detector, floating from any voltage, turns every captured change into
+* a (false) error instead of switching the detector silently off. Off while CLK = 1, so it
+* never conducts against the generator's DC low pulse (no current, no gate on a rail).
+XMP18 DC CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends

@@ -81,6 +81,10 @@ def build(layout, name):
     dc_dc = _pin_at(dg, "DC")
     dc_ff = next((s.dtext.x, s.dtext.y) for s in ff.shapes(layout.layer(*R.layer("li1_label"))).each()
                  if s.is_text() and s.text.string == "DC")
+    # the flop part's own CLK met2 (its CLK pin to MP18's gate) joins the CLK bridge below,
+    # which carries the one CLK pin shape and label
+    _remove(ff, "met2_pin")
+    _remove(ff, "met2_label")
     # DCGEN: its pins become internal (no pin shapes, CLK label dropped, DC a plain label)
     _remove(dg, "li1_pin")
     _remove(dg, "li1_label", keep=lambda s: s.text.string == "DC")

@@ -133,10 +133,18 @@ def _td_plan(d, x):
     gx.append(r6(x + L / 2)); x = r6(x + L + END)           # DC | VGND
     p["gx"] = gx
     p["n_end"] = x                                 # the n row ends at the VGND strip
-    # p row: the DC pull-up MP18 (L lu) shares MP14's VPWR strip: VPWR [VGND] DC
-    # (its poly keeps poly.space from the DC pad, which sits right of the DC column)
+    # the DC pin column: right of the DC pad, and where a via on the pin (the router's
+    # access: met1 CS + 2 M1EE wide) keeps met1.space from the DYN riser x_r
+    p["x_r"] = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
+    xmin = max(gx[5] + DC_PAD_DX, p["x_r"] + M1W / 2 + M1S + CS / 2 + M1EE)
+    p["dc_col"] = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
+    # p row: the DC pull-up MP18 (gate CLK) shares MP14's VPWR strip: VPWR [CLK] DC. Its
+    # gate column sits one pin column right of the DC pin, so the CLK via stack on its pad
+    # keeps met2.space from the via stack on the DC pin (RZ2DFF's DC bridge); its poly keeps
+    # poly.space from the DC pad
     lu = d["XMP18"][1]
-    p["gu"] = r6(max(gx[5] + L / 2 + MID, gx[5] + DC_PAD_DX + PAD_X / 2 + PS) + lu / 2)
+    p["gu"] = r6(max(gx[5] + L / 2 + MID + lu / 2, gx[5] + DC_PAD_DX + PAD_X / 2 + PS + lu / 2,
+                     pin_x(p["dc_col"] + 1)))
     p["end"] = r6(p["gu"] + lu / 2 + END)
     return p
 
@@ -308,24 +316,20 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xkp = r6(kxg - 0.03)
     poly_contact(cell, xkp, y_c, kxg - L / 2, kxg + L / 2, li="h")
     li_h(cell, xk, xkp, y_c)
-    # DC pull-up MP18: gate on VGND (pad in the band, li1 to the n VGND strip), drain on DC
+    # DC pull-up MP18: gate CLK (pad in the band under a via stack, met2 from the CLK pin,
+    # drawn below), drain on DC
     gu = plan["gu"]
     y_pu = pin_y(4)
     assert y_pu - PAD_H / 2 - SDS >= YN0 + wN - 1e-9, "MP18 pad too close to the n row"
     poly_col(cell, gu, lu, y_pu - PAD_H / 2, YP1 + ENDCAP)
-    poly_contact(cell, gu, y_pu, gu - lu / 2, gu + lu / 2, li="h")
-    li_box(cell, xs[6] - CS / 2, 0.0, xs[6] + CS / 2, y_pu + LI_W / 2)
-    li_h(cell, xs[6], gu, y_pu)
+    poly_contact(cell, gu, y_pu, gu - lu / 2, gu + lu / 2, li="v")
     x_pu = r6(gu + lu / 2 + GSP + CS / 2)          # MP18's drain strip: DC
     pu = strip(cell, "p", x_pu, wP18)
     # DC: pad right of its column (clear of X2's pad), li1 to the pin on the right
     xdp = r6(gx[5] + DC_PAD_DX)
     poly_contact(cell, xdp, y_dc, gx[5] - L / 2, gx[5] + L / 2, li="v")
-    # the pin column: right of the pad, and where a via on the pin (the router's access:
-    # met1 CS + 2 M1EE wide) keeps met1.space from the DYN riser x_r (placed below)
-    x_r = r6(gx[4] + CS / 2 + M1EE + M1S + M1W / 2)
-    xmin = max(xdp, x_r + M1W / 2 + M1S + CS / 2 + M1EE)
-    col = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
+    # the pin column (_td_plan): right of the pad, a via on the pin clear of the DYN riser
+    x_r, col = plan["x_r"], plan["dc_col"]
     assert pin_x(col) + LI_W / 2 <= w + 1e-9, "no DC pin column left of the cell edge"
     li_h(cell, xdp, max(pin_x(col), x_pu), y_dc)
     li_v(cell, x_pu, y_dc - LI_W / 2, pu[0] + LI_W / 2)     # MP18's drain down to the DC row
@@ -360,8 +364,27 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     g.via_landing(*g.strip_pin("D", 2))
     g.strip_pin("Q", 8, +1)
     g.finish()
+    clk_to_pullup(cell, gu, y_pu)
     npc_pairs(cell)
     return cell
+
+
+def clk_to_pullup(cell, gu, y_pu):
+    """CLK on met2 from the CLK pin (left, the latch's) to MP18's gate pad (right of the DC
+    column): via stacks on both, up to the top pin row, along it. The met2 covers the li1
+    CLK pin with its stack, so the top met2 is a CLK pin too (the router reaches CLK there,
+    as on RZ2DFF, whose CLK bridge to its generator runs on the same row)."""
+    from .rz2dff import _bridge_stack, _m2, _pin_at
+    xa, ya = _pin_at(cell, "CLK")
+    y_top = pin_y(round((H - T("track_pitch")) / T("track_pitch")) - 1)
+    _bridge_stack(cell, xa, ya)
+    _bridge_stack(cell, gu, y_pu)
+    _m2(cell, xa, ya, xa, y_top)
+    _m2(cell, xa, y_top, gu, y_top)
+    _m2(cell, gu, y_top, gu, y_pu)
+    w2 = R["met2.width"] / 2
+    box(cell, "met2_pin", r6(xa - w2), r6(y_top - w2), r6(gu + w2), r6(y_top + w2))
+    label(cell, "met2_label", "CLK", r6((xa + gu) / 2), r6(y_top))
 
 
 def npc_pairs(cell):

@@ -93,7 +93,7 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | NAND2, NOR2, XOR2, OR4 | 3, 3, 7, 6 | static CMOS (XOR2 12T; OR4 = NOR4 + inverter) |
 | LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
 | NAND3/4, NOR3/4, AND2/3, OR2/3, AOI21/22/211, OAI21/22/211 | 4-5 | static CMOS family drawn by one generator (`kitedge/cells/cmos.py`) from the hand schematic and the left-to-right order of its gate columns |
-| RZ2DFFS | 29 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin with a weak pull-up to the detector's enabling level |
+| RZ2DFFS | 29 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin (pulled to the detector's enabling level while CLK is low) |
 | DCGEN | 17 | detection-clock generator, DC = NAND(CLK, S), S = CLK through five logic stages (stacked inverters); drives 8 RZ2DFFS |
 | RZ2DFF | 44 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (53 transistors; the paper's has 47) |
 | ERRSYNC | 15 | double-latched error (master-slave) |
@@ -172,10 +172,13 @@ earlier cells): the clock, not the detector. So:
 - **RZ2DFFS**: one local clock inverter instead of a two-inverter buffer (the transmission
   gate's nfet and the keeper's pfet take CLK itself); the DC pin loads only the footer and
   a narrower precharge pfet; Q stays driven from X2, behind the detector's delay chain. A
-  weak pfet (MP18, gate on VGND, W 0.42 L 1.0) holds the detector's DC input at its
-  enabling level when nothing drives it (issue 36): a DC line cut between the generator and
-  the detector gives false errors from whatever voltage the open node starts at, never a
-  detector silently off; it conducts against the generator only during the DC low pulse. The
+  pfet on CLK (MP18) pulls the detector's DC input to its enabling level while CLK is low,
+  when the generator holds DC high anyway (issue 36): a DC line cut between the generator
+  and the detector gives false errors from whatever voltage the open node starts at, never
+  a detector silently off; off while CLK is high, it never conducts against the DC low
+  pulse. Its gate takes CLK on met2 from the CLK pin, so CLK is also a met2 pin of RZ2DFFS
+  (as of RZ2DFF). The storage inverter is wider than the latch's other devices, so NB (which
+  the detector reads) follows a struck N sooner. The
   pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
   stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
 - **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF
