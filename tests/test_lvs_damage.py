@@ -6,7 +6,8 @@ project's LVS (kitedge.checks.lvs against the Magic extraction, as sign-off runs
 
 (a) one device's W, and separately its L, raised just past the tolerance the kit's netgen
     setup gives (kitedge.checks.lvs_tolerance.tolerances: the smallest whole grid step
-    beyond it, measured on what netgen compares, i.e. the device's parallel group for W)
+    beyond it, measured on what netgen compares, i.e. for W the device's parallel group
+    when its devices are of equal W, lvs_tolerance.compared_w)
     must fail; a control raised just inside it (0.9 x the tolerance, off the grid) must
     pass, so the failing copies fail for their one change and nothing else;
 (b) two ports swapped on the .subckt line (the first two) must fail, and it is the
@@ -47,10 +48,11 @@ def damaged(cell: str, key: str, raise_nm: float, why: str) -> str:
 
 
 def compared_nm(cell: str, key: str) -> int:
-    """What netgen compares for the target's `key`: the parallel group's added W; L as is."""
+    """What netgen compares for the target's `key`: W as lvs_tolerance.compared_w (an
+    equal-W parallel group added up); L as is."""
     d = target(cell)
     if key == "w":
-        return sum(T.nm(x.w) for x in T.parallel_group(d, T.devices(cell)))
+        return T.nm(T.compared_w(d, T.devices(cell)))
     return T.nm(d.l)
 
 
