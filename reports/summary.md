@@ -22,20 +22,20 @@ Source: lib/kitedge_*.lib (`make views`; CLK->Q at 0.1 ns clock slew and 5 fF, r
 
 | figure | value |
 |---|---|
-| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 396 / 318 against 270 / 259 |
-| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 609 / 472 against 408 / 386 |
-| soft errors (razor_seu.md), tt_mm_025C_1v80, grid | 400 strikes: detected 32, benign 366, UNDETECTED 2 |
-| soft errors (razor_seu.md), tt_mm_025C_1v80, fine | 320 strikes: detected 32, benign 274, UNDETECTED 14 |
-| soft errors (razor_seu.md), ss_mm_100C_1v60, grid | 400 strikes: detected 41, benign 353, UNDETECTED 6 |
-| soft errors (razor_seu.md), ss_mm_100C_1v60, fine | 320 strikes: detected 53, benign 255, UNDETECTED 12 |
-| soft errors (razor_seu.md), ss_mm_n40C_1v60, grid | 400 strikes: detected 41, benign 354, UNDETECTED 5 |
-| soft errors (razor_seu.md), ss_mm_n40C_1v60, fine | 320 strikes: detected 37, benign 267, UNDETECTED 16 |
-| soft errors (razor_seu.md), ff_mm_n40C_1v95, grid | 400 strikes: detected 30, benign 368, UNDETECTED 2 |
-| soft errors (razor_seu.md), ff_mm_n40C_1v95, fine | 320 strikes: detected 32, benign 278, UNDETECTED 10 |
-| soft errors (razor_seu.md), fs_mm_n40C_1v80, grid | 400 strikes: detected 35, benign 363, UNDETECTED 2 |
-| soft errors (razor_seu.md), fs_mm_n40C_1v80, fine | 320 strikes: detected 32, benign 274, UNDETECTED 14 |
-| soft errors (razor_seu.md), sf_mm_025C_1v80, grid | 400 strikes: detected 32, benign 366, UNDETECTED 2 |
-| soft errors (razor_seu.md), sf_mm_025C_1v80, fine | 320 strikes: detected 32, benign 278, UNDETECTED 10 |
+| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 368 / 307 against 270 / 259 |
+| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 553 / 457 against 408 / 386 |
+| soft errors (razor_seu.md), tt_mm_025C_1v80, grid | 2000 strikes: detected 151, benign 1839, UNDETECTED 10 |
+| soft errors (razor_seu.md), tt_mm_025C_1v80, fine | 1600 strikes: detected 229, benign 1323, UNDETECTED 48 |
+| soft errors (razor_seu.md), ss_mm_100C_1v60, grid | 2000 strikes: detected 197, benign 1778, UNDETECTED 25 |
+| soft errors (razor_seu.md), ss_mm_100C_1v60, fine | 1600 strikes: detected 316, benign 1236, UNDETECTED 48 |
+| soft errors (razor_seu.md), ss_mm_n40C_1v60, grid | 2000 strikes: detected 206, benign 1775, UNDETECTED 19 |
+| soft errors (razor_seu.md), ss_mm_n40C_1v60, fine | 1600 strikes: detected 299, benign 1252, UNDETECTED 49 |
+| soft errors (razor_seu.md), ff_mm_n40C_1v95, grid | 2000 strikes: detected 150, benign 1840, UNDETECTED 10 |
+| soft errors (razor_seu.md), ff_mm_n40C_1v95, fine | 1600 strikes: detected 159, benign 1379, UNDETECTED 62 |
+| soft errors (razor_seu.md), fs_mm_n40C_1v80, grid | 2000 strikes: detected 163, benign 1827, UNDETECTED 10 |
+| soft errors (razor_seu.md), fs_mm_n40C_1v80, fine | 1600 strikes: detected 230, benign 1318, UNDETECTED 52 |
+| soft errors (razor_seu.md), sf_mm_025C_1v80, grid | 2000 strikes: detected 148, benign 1842, UNDETECTED 10 |
+| soft errors (razor_seu.md), sf_mm_025C_1v80, fine | 1600 strikes: detected 184, benign 1363, UNDETECTED 53 |
 | soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), tt 25 C 1.8 V, sweep | 260 strikes: detected 29, benign 231, UNDETECTED 0 |
 | soft errors, last 0.3 ns before the CLK rise (razor_seu_edge.md), ss 100 C 1.6 V, sweep | 260 strikes: detected 20, benign 240, UNDETECTED 0 |
 
