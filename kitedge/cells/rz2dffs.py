@@ -33,7 +33,7 @@ from ..rules import RULES
 from ..template import SITE, H, T, box, frame, label, pin_x, pin_y
 from . import seqgen
 from .or4 import npc_close
-from .route import li_box, li_h, li_v, poly_contact
+from .route import li_box, li_h, li_label_at, li_v, poly_contact, top_row_bridge
 from .seqgen import EXTRA_F, EXTRA_PADS, EXTRA_SHIFT, SHIFT, Gen
 from .stack import CS, END, GSP, MID, MID_JOG, PAD_CLR, YN0, YP1, _licons, r6, sch
 
@@ -371,20 +371,9 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
 
 def clk_to_pullup(cell, gu, y_pu):
     """CLK on met2 from the CLK pin (left, the latch's) to MP18's gate pad (right of the DC
-    column): via stacks on both, up to the top pin row, along it. The met2 covers the li1
-    CLK pin with its stack, so the top met2 is a CLK pin too (the router reaches CLK there,
-    as on RZ2DFF, whose CLK bridge to its generator runs on the same row)."""
-    from .rz2dff import _bridge_stack, _m2, _pin_at
-    xa, ya = _pin_at(cell, "CLK")
-    y_top = pin_y(round((H - T("track_pitch")) / T("track_pitch")) - 1)
-    _bridge_stack(cell, xa, ya)
-    _bridge_stack(cell, gu, y_pu)
-    _m2(cell, xa, ya, xa, y_top)
-    _m2(cell, xa, y_top, gu, y_top)
-    _m2(cell, gu, y_top, gu, y_pu)
-    w2 = R["met2.width"] / 2
-    box(cell, "met2_pin", r6(xa - w2), r6(y_top - w2), r6(gu + w2), r6(y_top + w2))
-    label(cell, "met2_label", "CLK", r6((xa + gu) / 2), r6(y_top))
+    column), over the top pin row (route.top_row_bridge): the top met2 is a CLK pin too, as
+    on RZ2DFF, whose CLK bridge to its generator runs on the same row."""
+    top_row_bridge(cell, "CLK", li_label_at(cell, "CLK"), (gu, y_pu))
 
 
 def npc_pairs(cell):
