@@ -93,11 +93,11 @@ def in_section(log: str, kind: str, pin: str, old: str, new: str) -> str:
 def test_sta_log_reads():
     """The undamaged log reads in full: the figures the damaged copies below lose."""
     s = block.read_sta(case("sta_tt_log.txt"), PINS, CLK)
-    assert (s["wns_ns"], s["tns_ns"], s["hold_ns"], s["hold_tns_ns"]) == (3.5379, 0.0, -0.9109, -0.9109)
+    assert (s["wns_ns"], s["tns_ns"], s["hold_ns"], s["hold_tns_ns"]) == (3.5599, 0.0, -0.9137, -0.9137)
     d = s["pins"]["rz_reg[0]/D"]
-    assert d == {"hold_slack": -0.9109, "min_arrival": 0.3843, "clock_latency": 0.109, "setup_slack": 4.78}
-    assert s["razor_hold_ns"] == -0.9109 and s["razor_min_arrival_ns"] == pytest.approx(0.3843 - 0.109)
-    assert s["min_pulse"]["razor_required"] == 1.0888 and s["min_pulse"]["razor_unchecked"] == []
+    assert d == {"hold_slack": -0.9137, "min_arrival": 0.3903, "clock_latency": 0.113, "setup_slack": 4.7783}
+    assert s["razor_hold_ns"] == -0.9137 and s["razor_min_arrival_ns"] == pytest.approx(0.3903 - 0.113)
+    assert s["min_pulse"]["razor_required"] == 1.0559 and s["min_pulse"]["razor_unchecked"] == []
 
 
 @pytest.mark.parametrize("key", list(block.STA_FIGURES))
@@ -110,13 +110,13 @@ def test_sta_figure_removed(key):
 @pytest.mark.parametrize("bad,msg", [("3.53x79", "is not a number"), ("INF", "no constrained path was timed"),
                                      ("", "is not a number")])
 def test_sta_figure_garbled(bad, msg):
-    log = once(case("sta_tt_log.txt"), "WNS 3.5379\n", f"WNS {bad}\n")
+    log = once(case("sta_tt_log.txt"), "WNS 3.5599\n", f"WNS {bad}\n")
     with pytest.raises(ToolError, match=f"WNS.*{msg}"):
         block.read_sta(log, PINS, CLK)
 
 
 def test_sta_figure_twice():
-    log = once(case("sta_tt_log.txt"), "HOLD -0.9109\n", "HOLD -0.9109\nHOLD 0.5000\n")
+    log = once(case("sta_tt_log.txt"), "HOLD -0.9137\n", "HOLD -0.9137\nHOLD 0.5000\n")
     with pytest.raises(ToolError, match="2 HOLD lines"):
         block.read_sta(log, PINS, CLK)
 
@@ -132,10 +132,10 @@ def test_pin_section_removed(kind):
 
 # one line of the hold path to rz_reg[0]/D removed: the figure it carries is then missing
 @pytest.mark.parametrize("old,new,msg", [
-    ("            -0.9109   slack (VIOLATED)\n", "", "0 slack lines"),
-    ("             0.3843   data arrival time\n", "", r"data arrival time lines \[-0.3843\], expected t and -t"),
-    ("   0.1090    0.1090   clock network delay (propagated)\n   0.0000    0.1090   clock reconvergence",
-     "   0.0000    0.1090   clock reconvergence", r"\(capturing clock\): 0 clock network delay lines"),
+    ("            -0.9137   slack (VIOLATED)\n", "", "0 slack lines"),
+    ("             0.3903   data arrival time\n", "", r"data arrival time lines \[-0.3903\], expected t and -t"),
+    ("   0.1130    0.1130   clock network delay (propagated)\n   0.0000    0.1130   clock reconvergence",
+     "   0.0000    0.1130   clock reconvergence", r"\(capturing clock\): 0 clock network delay lines"),
 ])
 def test_pin_path_line_removed(old, new, msg):
     log = in_section(case("sta_tt_log.txt"), "PINPATH", "rz_reg[0]/D", old, new)
@@ -153,12 +153,12 @@ def test_pin_without_path():
 
 
 @pytest.mark.parametrize("kind,old,new,msg", [
-    ("PINPATH", "-0.9109   slack", "-0.91O9   slack", "line does not parse: -0.91O9"),
-    ("PINPATH", "0.1090   clock network delay (propagated)\n   0.0000    0.1090   clock reconvergence",
-     "0.1O90   clock network delay (propagated)\n   0.0000    0.1090   clock reconvergence", "line does not parse"),
-    ("PINPATH", "             0.3843   data arrival time\n", "             0.3483   data arrival time\n",
-     r"data arrival time lines \[0.3483, -0.3843\], expected t and -t"),
-    ("PINMAX", "4.7800   slack (MET)", "4.7800   slack (MEET)", "line does not parse"),
+    ("PINPATH", "-0.9137   slack", "-0.91O7   slack", "line does not parse: -0.91O7"),
+    ("PINPATH", "0.1130   clock network delay (propagated)\n   0.0000    0.1130   clock reconvergence",
+     "0.1O30   clock network delay (propagated)\n   0.0000    0.1130   clock reconvergence", "line does not parse"),
+    ("PINPATH", "             0.3903   data arrival time\n", "             0.3093   data arrival time\n",
+     r"data arrival time lines \[0.3093, -0.3903\], expected t and -t"),
+    ("PINMAX", "4.7783   slack (MET)", "4.7783   slack (MEET)", "line does not parse"),
 ])
 def test_pin_path_garbled(kind, old, new, msg):
     log = in_section(case("sta_tt_log.txt"), kind, "rz_reg[0]/D", old, new)
@@ -175,7 +175,7 @@ def test_pin_section_cut_short():
 
 
 # ------------------------------------------------------------------ min pulse width
-MPW_ROW = "rz_reg[0]/CLK (high)                    1.0888    1.2620    0.1732 (MET)\n"
+MPW_ROW = "rz_reg[0]/CLK (high)                    1.0559    1.2603    0.2044 (MET)\n"
 
 
 def test_mpw_section_removed():
@@ -193,8 +193,8 @@ def test_razor_clk_without_check_fails():
 
 
 @pytest.mark.parametrize("new,msg", [
-    (MPW_ROW.replace("1.2620", "1.26x0"), r"line does not parse: rz_reg\[0\]/CLK \(high\)"),
-    (MPW_ROW.replace("1.2620", "1.2820"), r"rz_reg\[0\]/CLK \(high\) slack 0.1732 is not actual 1.2820 - required 1.0888"),
+    (MPW_ROW.replace("1.2603", "1.26x3"), r"line does not parse: rz_reg\[0\]/CLK \(high\)"),
+    (MPW_ROW.replace("1.2603", "1.2803"), r"rz_reg\[0\]/CLK \(high\) slack 0.2044 is not actual 1.2803 - required 1.0559"),
     (MPW_ROW.replace(" (high)", " high"), "line does not parse"),
 ])
 def test_mpw_garbled(new, msg):
@@ -333,7 +333,7 @@ def sim_run(tmp_path, monkeypatch, netlist: str | None = None):
 def test_sim_netlist_delays_every_razor_pin(tmp_path, monkeypatch):
     sta_tt = block.read_sta(case("sta_tt_log.txt"), PINS, CLK)
     _, delays = block.sim_netlist(sim_run(tmp_path, monkeypatch), sta_tt, tmp_path / "gl.v")
-    assert delays == {"rz_reg[0]/D": round(0.3843 - 0.109, 4), "errsync/ERR_IN": round(0.4634 - 0.109, 4)}
+    assert delays == {"rz_reg[0]/D": round(0.3903 - 0.113, 4), "errsync/ERR_IN": round(0.4777 - 0.113, 4)}
 
 
 def test_sim_netlist_without_arrival(tmp_path, monkeypatch):
