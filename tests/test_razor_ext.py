@@ -631,6 +631,33 @@ def test_bank_row_drc_clean(bank_nl):
     assert d == {"magic": {}, "klayout": {}}, d
 
 
+def _trunk_only_x(row, net, x0, x1):
+    """The x between two pins of `net` nearest their middle where no met2 but the trunk
+    passes over a cut of the trunk (the 0.3 um gap of bank_row's `cut`), over the whole
+    height of the row: there the trunk alone carries the net (an RZ2DFFS's own CLK met2,
+    from its pin to its DC pull-up's gate, joins the CLK trunk twice inside the cell)."""
+    import klayout.db as db
+    from kitedge.rules import RULES
+    ly = db.Layout()
+    ly.read(str(row.gds))
+    top = ly.cell(row.top)
+    m2 = db.Region(top.begin_shapes_rec(ly.find_layer(*RULES.layer("met2")))).merged()
+    y = row.trunks[net]
+    w, sp = RULES["met2.width"] / 2, RULES["met2.space"]
+    trunk = db.Region([db.DBox(x0, yt - w, x1, yt + w).to_itype(ly.dbu) for yt in row.trunks.values()])
+    mid = (x0 + x1) / 2
+    n = int((x1 - x0) / 2 / 0.005) + 1
+    for k in sorted(range(-n, n + 1), key=abs):
+        x = round(mid + k * 0.005, 3)
+        if not x0 + 0.5 < x < x1 - 0.5:
+            continue
+        # the whole height of the row at x: no other met2 passes over the cut
+        box = db.Region(db.DBox(x - 0.15 - sp, y - 5, x + 0.15 + sp, y + 5).to_itype(ly.dbu))
+        if ((m2 & box) - trunk).is_empty():
+            return x
+    raise AssertionError(f"no x between {x0} and {x1} where the {net} trunk alone carries the net")
+
+
 @pytest.mark.xdist_group("razor_energy")
 @pytest.mark.parametrize("net", razor_bank.WIRED)
 def test_bank_route_cut_is_caught(bank_nl, net):
@@ -640,7 +667,7 @@ def test_bank_route_cut_is_caught(bank_nl, net):
     sp, top, info = bank_nl
     ok = razor_bank.bank_row(razor_bank.WORK / "cut", nbits=info["nbits"], tag="intact")
     xs = sorted(x for x, _ in ok.pins[net])
-    x = (xs[2] + xs[3]) / 2                 # between the second and third flop's pins
+    x = _trunk_only_x(ok, net, xs[2], xs[3])    # between the second and third flop's pins
     r = razor_bank.bank_row(razor_bank.WORK / "cut", nbits=info["nbits"], cut={net: x},
                             tag=f"cut_{net}")
     cut_sp = magic.extract(r.gds, r.top, razor_bank.WORK / "cut" / f"pex_{net}", parasitics=True)

@@ -156,12 +156,13 @@ def access_point(top, lay: dict, x: float, y: float, avoid1) -> tuple[float, flo
 
 
 def _route(top, lay: dict, pads: dict[str, list[tuple[float, float]]],
-           cut: dict | None = None) -> dict[str, float]:
+           cut: dict | None = None, fixed: dict | None = None) -> dict[str, float]:
     """One met2 trunk per wired net along the row and a met2 jog from every via stack to
     it. One net's trunk runs below its pads, the other's above (met2 cannot cross): the
     first order and trunk heights (0.005 um steps away from the pads, up to 1.5 um) whose
-    two nets keep met2.space apart are taken. `cut`: {net: x} leaves a 0.3 um gap in that
-    net's trunk at x (the damaged case)."""
+    two nets keep met2.space apart are taken; `fixed` = {net: Region}: met2 of a net already
+    drawn by the cells, which the other net keeps clear of too. `cut`: {net: x} leaves a
+    0.3 um gap in that net's trunk at x (the damaged case)."""
     import klayout.db as db
     from ..rules import RULES as RU
     dbu = top.layout().dbu
@@ -178,12 +179,16 @@ def _route(top, lay: dict, pads: dict[str, list[tuple[float, float]]],
         out += [db.DBox(x - w2 / 2, min(y, y_tr), x + w2 / 2, max(y, y_tr)) for x, y in pts]
         return db.Region([b.to_itype(dbu) for b in out]).merged()
 
+    def fixed_of(net):
+        return (fixed or {}).get(net, db.Region())
+
     for low, high in (nets, nets[::-1]):
         for k in range(0, 301):
             y_lo = round(min(p[1] for p in pads[low]) - k * 0.005, 3)
             y_hi = round(max(p[1] for p in pads[high]) + k * 0.005, 3)
             a, b = shapes(low, y_lo), shapes(high, y_hi)
-            if a.separation_check(b, int(round(sp2 / dbu))).is_empty() and (a & b).is_empty():
+            fa, fb = (a + fixed_of(low)).merged(), (b + fixed_of(high)).merged()
+            if fa.separation_check(fb, int(round(sp2 / dbu))).is_empty() and (fa & fb).is_empty():
                 trunks = {low: y_lo, high: y_hi}
                 for net, reg in ((low, a), (high, b)):
                     if cut and net in cut:
@@ -223,8 +228,21 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
         spans.append((x, x + w, sfx, n))
         x += w
     top.flatten(-1, True)
-    if any(not top.shapes(lay[k]).is_empty() for k in ("via", "met2")):
-        raise ToolError("bank: a cell of the row already uses via/met2, the bank's wiring layers")
+    # the cells' own met2 (RZ2DFFS: CLK from its pin to its DC pull-up's gate, a met2 CLK pin)
+    # is part of the CLK net: every met2 label on it must say CLK; its labels and pin shapes
+    # go (the bank's CLK pin is on its trunk), the metal stays and the trunks keep clear of it
+    own2 = db.Region(top.shapes(lay["met2"])).merged()
+    for s in list(top.shapes(lay["met2_label"]).each()):
+        if not s.is_text() or s.text.string != "CLK":
+            raise ToolError(f"bank: a cell's met2 carries {s.text.string if s.is_text() else s}, "
+                            f"not CLK: the bank wires on met2")
+        top.shapes(lay["met2_label"]).erase(s)
+    labelled = db.Region()
+    for s in list(top.shapes(lay["met2_pin"]).each()):
+        labelled.insert(s.polygon)
+        top.shapes(lay["met2_pin"]).erase(s)
+    if not (own2 - own2.interacting(labelled)).is_empty() and not own2.is_empty():
+        raise ToolError("bank: a cell's met2 is not its met2 CLK pin's: the bank wires on met2")
     pins: dict[str, list] = {n: [] for n in WIRED}
     # every cell pin label, on li1 and on met1 (a jumper covering its own li1 pin,
     # kitedge/cells/cmos.py): a wired net's pin becomes a wired point inside the bank (no pin
@@ -255,9 +273,14 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
         raise ToolError(f"bank: wired pins found {got}, want {want} (DCGEN's CLK, DC and each "
                         f"RZ2DFFS's CLK, DC)")
     avoid1 = db.Region(top.shapes(lay["met1"]))
+    own_via = db.Region(top.shapes(lay["via"]))
     pads = {n: [] for n in WIRED}
     for n in WIRED:
         for (px, py) in sorted(pins[n]):
+            probe = db.Region(db.DBox(px - 0.001, py - 0.001, px + 0.001, py + 0.001).to_itype(ly.dbu))
+            if n == "CLK" and not (own_via & probe).is_empty():
+                pads[n].append((px, py))          # the cell's own via stack is on this pin
+                continue
             ax, ay = access_point(top, lay, px, py, avoid1)
             pads[n].append((ax, ay))
     # the stacks (two pads of one cell close together are caught by the met1 check below)
@@ -266,7 +289,7 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
             b = _stack_boxes(ax, ay)
             for k in ("mcon", "met1", "via"):
                 top.shapes(lay[k]).insert(b[k])
-    trunks = _route(top, lay, pads, cut)
+    trunks = _route(top, lay, pads, cut, fixed={"CLK": own2})
     m1 = db.Region(top.shapes(lay["met1"]))
     from ..rules import RULES as RU
     if not m1.space_check(int(round(RU["met1.space"] / ly.dbu))).is_empty():
