@@ -687,11 +687,19 @@ def test_bank_sweep(bank, cond):
         assert len(r.samples) == BANK_SAMPLES
         assert r.false_errors == 0 and r.counts["q_early_bad"] == 0, r.failures[:10]
         assert len(r.stats["late_inside"]) >= 2, (r.cond.label, r.stats["late_lo"], r.stats["late_hi"])
-        # the pilot's samples (seeds 1..PILOT_SAMPLES) check the late pair at mid-window, the
-        # main run's at least two late times inside the window
+        # the main run (seeds after the pilot's) checks at least two late times inside the
+        # window; the pilot's samples check their late pair (placed at the middle of the CLK
+        # high time, before any window is known) where it falls inside: every late event
+        # inside the window is checked, once
         pilot = razor_bank.PILOT_SAMPLES
         assert sum(s.grid == r.grid for s in r.samples) == BANK_SAMPLES - pilot
-        assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] >= pilot + (BANK_SAMPLES - pilot) * 2
+        inside = lambda g: [t for t in g.late if r.stats["late_lo"] <= t <= r.stats["late_hi"]]
+        pilot_grids = {s.grid for s in r.samples if s.grid != r.grid}
+        assert len(pilot_grids) == 1, pilot_grids
+        main_in, pilot_in = inside(r.grid), inside(next(iter(pilot_grids)))
+        assert len(main_in) >= 2, (r.cond.label, r.grid.late, r.stats["late_lo"], r.stats["late_hi"])
+        assert r.counts["late_checked_rise"] == r.counts["late_checked_fall"] == \
+            pilot * len(pilot_in) + (BANK_SAMPLES - pilot) * len(main_in)
         assert r.missed_errors == 0 and r.counts["q_late_bad"] == 0, r.failures[:10]
         assert not r.failures, r.failures[:10]
 
