@@ -52,9 +52,9 @@ Source: reports/block.md (`make block`), where every row and the designs are des
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| cell area (um², incl. taps, excl. fill) | 4095.2 | 3950.7 | 1416.4 | 853.9 |
-| wirelength (um) | 4871 | 4919 | 1456 | 549 |
-| WNS tt_025C_1v80 (ns) | 0.559 | 0.335 | 0.982 | 3.447 |
-| WNS ss_100C_1v60 (ns) | -1.704 | -2.043 | -3.689 | 2.690 |
+| cell area (um², incl. taps, excl. fill) | 4145.9 | 3920.6 | 1416.4 | 853.9 |
+| wirelength (um) | 4960 | 5186 | 1456 | 549 |
+| WNS tt_025C_1v80 (ns) | 0.360 | 0.584 | 0.982 | 3.447 |
+| WNS ss_100C_1v60 (ns) | -2.018 | -1.716 | -3.689 | 2.690 |
 | netgen LVS | match | match | — | match |
 
