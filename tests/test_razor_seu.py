@@ -261,7 +261,7 @@ DAMAGED_ESCAPES = {
     "seed_out_of_range": lambda d: _entry(d).update(seed=d["samples"] + 1),
     "bad_reference": lambda d: _entry(d).update(where=["rise_ns", 1.0]),
     "bad_type": lambda d: _entry(d).update(charge_fc="20 fC"),
-    "hand_edited": lambda d: _entry(d).update(charge_fc=_entry(d)["charge_fc"] * 2),
+    "changed_after_run": lambda d: _entry(d).update(charge_fc=_entry(d)["charge_fc"] * 2),
     "twice": lambda d: d["escapes"].append(dict(_entry(d))),
     "no_digest": lambda d: d.pop("digest"),
 }
@@ -270,7 +270,7 @@ DAMAGED_ESCAPES = {
 def test_seu_listed_cases_damaged_caught(tmp_path):
     """The listed-cases file removed, garbled, or with an entry incomplete, of an unknown
     condition, outside the run's samples, with an unknown strike reference, a charge that is
-    not a number, edited by hand (digest), listed twice, or without its digest: each refused."""
+    not a number, changed after the command wrote it (digest), listed twice, or without its digest: each refused."""
     with pytest.raises(razor_seu.EscapesError, match="missing"):
         razor_seu.load_escapes(tmp_path / "gone.yaml")
     for name, edit in DAMAGED_ESCAPES.items():
@@ -281,7 +281,7 @@ def test_seu_listed_cases_damaged_caught(tmp_path):
         else:
             data = yaml.safe_load(razor_seu.ESCAPES.read_text())
             edit(data)
-            if name not in ("hand_edited", "no_digest") and "digest" in data:
+            if name not in ("changed_after_run", "no_digest") and "digest" in data:
                 data["digest"] = razor_seu.escapes_digest(data["escapes"])   # only the fault itself
             path.write_text(head + yaml.safe_dump(data, sort_keys=False))
         with pytest.raises(razor_seu.EscapesError):

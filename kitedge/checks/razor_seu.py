@@ -50,7 +50,7 @@ Also recorded: whether N crossed the reading gate's V_M after the strike (flippe
 Escapes are a SCORE (score()): per condition, strikes run, detected, benign, UNDETECTED
 split by why, and the escapes with N past V_M. Every escape of a report run is a listed
 case in ESCAPES (write_escapes(), `--escapes`; load_escapes() refuses a file that is
-garbled, incomplete or edited by hand: its digest covers the entries), re-run by
+garbled, incomplete or changed after the command wrote it: its digest covers the entries), re-run by
 rerun_listed(). A later report run ADDS its escapes and never drops a listed case: a strike
 that once escaped stays listed (with `found`, the commit of the run that found it) after
 a redesign, so the re-run shows what the redesign fixed and what still escapes.
@@ -960,8 +960,8 @@ def listed_before(path: Path) -> tuple[list[dict], int]:
 
 def write_escapes(res: dict, path: Path, cmd: str, commit: str, samples: int) -> str:
     """Write the listed cases: every case already listed in `path`, unchanged, then each
-    escape of this run not listed yet (the report command's; never edited by hand: the digest
-    covers the entries). Returns the digest."""
+    escape of this run not listed yet (only this command writes the file: the digest covers
+    the entries). Returns the digest."""
     entries, before = listed_before(path)
     have = {escape_key(e) for e in entries}
     entries = entries + [e for e in escape_entries(res, commit) if escape_key(e) not in have]
@@ -969,8 +969,8 @@ def write_escapes(res: dict, path: Path, cmd: str, commit: str, samples: int) ->
     head = ("# Listed cases of the soft-error sweep: every strike that failed the criterion in a\n"
             "# report run (kitedge/checks/razor_seu.py, write_escapes; `found`: the commit of the run\n"
             "# that found it). A later run adds its escapes and never drops a case. Written by that\n"
-            "# command; never edit by hand: `digest` covers the entries (load_escapes refuses a\n"
-            "# mismatch). tests/test_razor_seu.py re-runs every entry on the current cell.\n")
+            "# command only: `digest` covers the entries (load_escapes refuses entries that do\n"
+            "# not match it). tests/test_razor_seu.py re-runs every entry on the current cell.\n")
     body = yaml.safe_dump({"command": cmd, "commit": commit, "samples": max(samples, before),
                            "digest": dg, "escapes": entries}, sort_keys=False, width=100,
                           default_flow_style=None)
@@ -1033,7 +1033,7 @@ def load_escapes(path: Path = ESCAPES) -> dict:
         seen.add(key)
     if escapes_digest(data["escapes"]) != data["digest"]:
         raise EscapesError(f"{path}: digest {data['digest']} is not that of the entries "
-                           f"({escapes_digest(data['escapes'])}): edited by hand? Regenerate with "
+                           f"({escapes_digest(data['escapes'])}): changed after the command wrote it? Regenerate with "
                            f"`make seu`")
     return data
 

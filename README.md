@@ -227,7 +227,7 @@ pre-run's samples, and node names come from `razor_mc.PROBES`.
   before re-enable fail it, it carries the shortfall row `seu-criterion`. The escapes are a
   score per condition (strikes run, detected, benign, UNDETECTED split by cause, escapes
   past V_M), every failing strike is a row of the report, and `make seu` writes each one
-  to `tests/cases/seu/escapes.yaml` (never edited by hand: a digest covers the entries),
+  to `tests/cases/seu/escapes.yaml` (written only by that command: a digest covers the entries),
   which `test_seu_listed_cases_rerun` re-runs on the current cell (same row).
 - **Sensitivity** (same report, by bisection, per sample): with the detector enabled, the
   smallest flagged charge against the smallest charge that flips N, both phases, both
