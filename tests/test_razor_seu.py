@@ -440,3 +440,65 @@ def test_seu_transfer_curve_reader_refuses_removed_and_garbled(tmp_path):
         (tmp_path / f"{name}.txt").write_text(text)
         with pytest.raises(ToolError, match=f"{name}.txt"):
             razor_seu._vtc(tmp_path / f"{name}.txt", lo, hi, n, "w")
+
+
+# ------------------------------------------------------------------ the data path (spec: seu.validity)
+
+def _data_path_netlists():
+    nl = razor_mc.extracted_netlists(tag="seu")
+    return [(REPO / "schematics" / "RZ2DFF.spice", "kitedge_RZ2DFF"),
+            (REPO / "schematics" / "RZ2DFFS.spice", "kitedge_RZ2DFFS"), (nl.ff, nl.ff_subckt)]
+
+
+def test_seu_data_path_readers_are_the_specs():
+    """The criterion's levels come from the readers of N whose output reaches Q or the
+    latch loop; in the hand schematics and the extracted RZ2DFF those are exactly the
+    spec's data_path_readers (seu.validity), and every other reader of N (a sensing stage of
+    the detector) reaches neither Q nor N."""
+    from kitedge.spec import SPEC
+    want = [x.lower() for x in SPEC["seu"]["validity"]["data_path_readers"]]
+    for path, sub in _data_path_netlists():
+        assert razor_seu.data_path_problems(path, sub) == [], path
+        assert [r.lower() for r in razor_seu.data_path_readers(path, sub, "N")] == want, path
+
+
+def _add_sensing_stage(src, out, drive):
+    """DELIBERATE TEST BUG maker: a copy of `src` with one more reader of N (an inverter
+    N -> SNSX) whose output drives `drive`: 'none' (a dummy nfet gate to VGND only), 'q'
+    (the gates of the Q inverter, in place of their own input) or 'loop' (the gate of the
+    latch's feedback pfet, in place of NB)."""
+    lines = src.read_text().replace("\n+", " ").splitlines()
+    q_in = loop = 0
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if drive == "q" and len(f) > 4 and f[0][0] in "Xx" and "q" in (f[1].lower(), f[3].lower()):
+            f[2] = "SNSX"
+            q_in += 1
+        if drive == "loop" and len(f) > 4 and f[0][0] in "Xx" and "pfet" in ln and f[2].lower() == "nb" \
+                and "vpwr" in (f[1].lower(), f[3].lower()) and "f1" in (f[1].lower(), f[3].lower()):
+            f[2] = "SNSX"
+            loop += 1
+        lines[i] = " ".join(f)
+    assert (drive != "q" or q_in == 2) and (drive != "loop" or loop == 1), (drive, q_in, loop)
+    end = max(i for i, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    sens = ["XSNSN SNSX N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+            "XSNSP SNSX N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+            "XSNSD VGND SNSX VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"]
+    lines[end:end] = sens
+    out.write_text(f"* DELIBERATE TEST BUG: a damaged copy of {src.name}: a reader of N added whose "
+                   f"output drives {drive}.\n" + "\n".join(lines) + "\n")
+    return out
+
+
+@pytest.mark.parametrize("drive", ["q", "loop"])
+def test_seu_sensing_stage_on_the_data_path_caught(tmp_path, drive):
+    """Damaged copies of the hand schematic: a sensing stage of N whose output drives only
+    a dummy gate stays outside the data path (passes), and the same stage wired into Q or
+    into the latch loop fails the structural check (it would then carry data, and its levels
+    would belong in the criterion)."""
+    for path, sub in _data_path_netlists()[:2]:
+        ok = _add_sensing_stage(path, tmp_path / f"{sub}_none.spice", "none")
+        assert "SNSX" in razor_seu.readers(ok, sub, "N") and razor_seu.data_path_problems(ok, sub) == []
+        bad = _add_sensing_stage(path, tmp_path / f"{sub}_{drive}.spice", drive)
+        probs = razor_seu.data_path_problems(bad, sub)
+        assert any("snsx" in p.lower() for p in probs), (path, probs)

@@ -20,8 +20,12 @@ typed for today's cells:
     (through RFORCE_OHM, opened to ROPEN_OHM for the transient; CLK low; 1 mV steps over
     the middle half of VDD, where the levels must lie, 10 mV outside it); its
     unity-gain points (dVout/dVin = -1) give V_IL and V_IH and Vout = Vin its switching
-    threshold V_M. Least favourable reader: the lowest V_IL / V_M for a stored 0, the
-    highest V_IH / V_M for a stored 1;
+    threshold V_M. The criterion takes the least favourable reader ON THE DATA PATH (spec:
+    seu.validity in kitedge/spec.yaml): a reader whose output reaches Q or the latch loop
+    through the gates it drives (data_path_readers(); today the storage inverter N -> NB),
+    the lowest V_IL / V_M for a stored 0, the highest V_IH / V_M for a stored 1. A sensing
+    stage of the detector (its output reaches only the detector) is outside that set; the
+    report also counts the escapes had every reader been held to it (the all-readers count);
   * the instant DC re-enables the detector (DC rising through 90 % VDD after the CLK rise,
     t_en) and DC's fall, from a strike-free transient (cycle 2), and t_en of cycle 1, which
     every strike session measures again before its first strike: a strike session whose
@@ -101,7 +105,8 @@ ROPEN_OHM = 1e12            # ... and opened for the pre-run's transient
 VTC_FINE = (0.25, 0.75)     # the transfer curve swept in VTC_FINE_MV steps over this part of VDD
 VTC_FINE_MV = 1.0           # (where V_IL, V_M and V_IH must lie) ...
 VTC_COARSE_MV = 10.0        # ... and in VTC_COARSE_MV steps outside it
-SAME_SAMPLE_NS = 0.001      # cycle-1 re-enable of a strike session against the pre-run's, same seed
+SAME_SAMPLE_NS = 0.001
+RAILS = {"vpwr", "vgnd", "vpb", "vnb", "0"}      # cycle-1 re-enable of a strike session against the pre-run's, same seed
 
 # The Monte Carlo conditions: razor_mc's table, not a second one
 CONDITIONS = R.CI_CONDITIONS
@@ -164,7 +169,7 @@ def readers(netlist: Path, subckt: str, node: str) -> list[str]:
     is `node`; their outputs are the group's nets that are gates of other devices or ports."""
     sub = _sub(netlist, subckt)
     devs = subckt_devices(netlist)[sub]
-    rails = {"vpwr", "vgnd", "vpb", "vnb", "0"}
+    rails = RAILS
     parent: dict[str, str] = {}
 
     def find(a):
@@ -194,6 +199,78 @@ def readers(netlist: Path, subckt: str, node: str) -> list[str]:
         out += sorted(n for n in nets if n.lower() != node.lower()
                       and (n.lower() in gates or n.lower() in ports))
     return out
+
+
+def _groups(devs) -> tuple[dict, dict]:
+    """Channel-connected groups of a subckt's devices (joined through source / drain, rails
+    excluded): (net -> group root, group root -> its nets)."""
+    parent: dict[str, str] = {}
+
+    def find(a):
+        while parent.setdefault(a, a) != a:
+            a = parent[a]
+        return a
+    for d in devs:
+        s, dr = d.nodes[0].lower(), d.nodes[2].lower()
+        find(s), find(dr)
+        if s not in RAILS and dr not in RAILS:
+            parent[find(s)] = find(dr)
+    nets: dict[str, set] = {}
+    for n in list(parent):
+        if n not in RAILS:
+            nets.setdefault(find(n), set()).add(n)
+    return {n: find(n) for n in parent if n not in RAILS}, nets
+
+
+def reaches(netlist: Path, subckt: str, start: str) -> set[str]:
+    """Every net (lower case) that `start` reaches through the gates it drives: a net
+    reaches the nets of the channel-connected group of every device whose gate it is, and
+    onwards."""
+    devs = subckt_devices(netlist)[_sub(netlist, subckt)]
+    root, nets = _groups(devs)
+    by_gate: dict[str, set] = {}
+    for d in devs:
+        g = d.nodes[1].lower()
+        for t in (d.nodes[0].lower(), d.nodes[2].lower()):
+            if t in root:
+                by_gate.setdefault(g, set()).add(root[t])
+    seen, todo = set(), [start.lower()]
+    while todo:
+        n = todo.pop()
+        for r in by_gate.get(n, ()):
+            for m in nets[r]:
+                if m not in seen:
+                    seen.add(m)
+                    todo.append(m)
+    return seen
+
+
+def data_path_readers(netlist: Path, subckt: str, node: str, q: str = "Q") -> list[str]:
+    """The readers of `node` (readers()) on the data path (spec: seu.validity): those whose
+    output reaches Q or the latch loop (`node` itself) through the gates it drives. A
+    sensing stage of the detector reaches neither (it drives only the detector)."""
+    return [r for r in readers(netlist, subckt, node)
+            if {q.lower(), node.lower()} & reaches(netlist, subckt, r)]
+
+
+def data_path_problems(netlist: Path, subckt: str, node: str = "N", q: str = "Q") -> list[str]:
+    """The structure the criterion relies on (spec: seu.validity): the readers of `node`
+    whose output reaches Q or the latch loop are exactly the spec's data_path_readers, and
+    every other reader (a sensing stage of the detector) reaches neither."""
+    from ..spec import SPEC
+    want = sorted(x.lower() for x in SPEC["seu"]["validity"]["data_path_readers"])
+    allr = readers(netlist, subckt, node)
+    got = sorted(r.lower() for r in data_path_readers(netlist, subckt, node, q))
+    bad = []
+    if got != want:
+        bad.append(f"{Path(netlist).name}: readers of {node} reaching {q} or the loop are {got}, "
+                   f"the spec's data path (seu.validity.data_path_readers) {want}")
+    for r in allr:
+        if r.lower() not in want:
+            hit = {q.lower(), node.lower()} & reaches(netlist, subckt, r)
+            if hit:
+                bad.append(f"{Path(netlist).name}: sensing reader {r} of {node} reaches {sorted(hit)}")
+    return bad
 
 
 def expose_n(nl: R.Netlists, tag: str) -> tuple[Path, str]:
@@ -379,8 +456,9 @@ class Pre:
     t_dcf: float        # DC falls through 50 % (cycle 2)
     t_en: float         # DC rises through 90 % VDD (cycle 2): the detector re-enabled
     t_en1: float        # the same in cycle 1 (every strike session measures it again)
-    levels: Levels
-    readers: list
+    levels: Levels      # over the data path's readers (spec: seu.validity): the criterion
+    readers: list       # every static reader of N
+    levels_all: Levels | None = None    # over every reader of N (reported beside it)
 
     def coeffs(self, spec) -> tuple[float, float, float]:
         """(c0, a, b): the strike time is c0 + a t_dcf + b t_en (ns after the CLK rise)."""
@@ -441,6 +519,9 @@ def prerun(b: Bench, seeds: list[int], work: Path) -> dict[int, Pre]:
     rdr = readers(b.ff, b.ff_subckt, b.n_port)
     if not rdr:
         raise ToolError(f"{b.ff}: no static gate reads {b.n_port}")
+    dpath = data_path_readers(b.ff, b.ff_subckt, b.n_port, "Q")
+    if not dpath:
+        raise ToolError(f"{b.ff}: no reader of {b.n_port} reaches Q or the latch loop")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("vtc_*.txt"):
@@ -483,12 +564,24 @@ def prerun(b: Bench, seeds: list[int], work: Path) -> dict[int, Pre]:
         off = {r: p for r, p in points.items() if not all(fine[0] < x < fine[1] for x in p.values())}
         if off:
             raise ToolError(f"{where}: levels outside the finely swept {fine[0]:g}-{fine[1]:g} V: {off}")
-        lv = Levels(curves, points, vil=min(p["vil"] for p in points.values()),
-                    vih=max(p["vih"] for p in points.values()),
-                    vm0=min(p["vm"] for p in points.values()), vm1=max(p["vm"] for p in points.values()))
+        missing = [r for r in dpath if r not in points]
+        if missing:
+            raise ToolError(f"{where}: data-path reader(s) {missing} of N do not switch with N")
         out[s] = Pre(b.cond, clk, s, round(v["dcf"] * 1e9 - tr2, 6), round(v["den"] * 1e9 - tr2, 6),
-                     round(v["den1"] * 1e9 - tr1, 6), lv, rdr)
+                     round(v["den1"] * 1e9 - tr1, 6), levels_of(curves, points, dpath), rdr,
+                     levels_of(curves, points, list(points)))
     return out
+
+
+def levels_of(curves: dict, points: dict, keep: list[str]) -> Levels:
+    """The levels over the readers `keep` (the data path's, or all of them): the least
+    favourable V_IL / V_M / V_IH among them."""
+    if not keep:
+        raise ToolError("no reader of N to take levels from")
+    pts = [points[r] for r in keep]
+    return Levels({r: curves[r] for r in keep}, {r: points[r] for r in keep},
+                  vil=min(p["vil"] for p in pts), vih=max(p["vih"] for p in pts),
+                  vm0=min(p["vm"] for p in pts), vm1=max(p["vm"] for p in pts))
 
 
 # ------------------------------------------------------------------ strikes
@@ -603,6 +696,9 @@ def classify(s: Strike, v: dict, pre: Pre) -> dict:
     eo, qa, qb = (_lvl(v[f"{x}{k}"], vdd) for x in ("eo", "qa", "qb"))
     n_ok = lv.valid(s.state, v[f"nen{k}"])
     q_ok = qa == s.state and qb == s.state
+    lv_all = pre.levels_all or lv
+    # the all-readers count: the outcome had every reader of N been held to the criterion
+    esc_all = eo != 1 and not (eo == 0 and q_ok and lv_all.valid(s.state, v[f"nen{k}"]))
     if eo == 1:
         out, why = "detected", ""
     elif eo == 0 and q_ok and n_ok:
@@ -612,6 +708,7 @@ def classify(s: Strike, v: dict, pre: Pre) -> dict:
     # largest move of NB (output of the storage inverter) away from its rail
     nb_move = (vdd - v[f"bmin{k}"]) if s.state == 0 else v[f"bmax{k}"]
     return {"strike": s, "seed": pre.seed, "t": pre.resolve(s.spec), "outcome": out, "why": why,
+            "escape_all_readers": esc_all,
             "nb_move": nb_move, "flipped": lv.flipped(s.state, v[f"nmax{k}"], v[f"nmin{k}"]),
             "t_en": v[f"ten{k}"] * 1e9 - R.rise_at(s.cycle, pre.clk),
             **{x: v[f"{x}{k}"] for x in ("eo", "qa", "qb", "nen", "nmax", "nmin")}}
@@ -846,7 +943,8 @@ def score(rows: list[dict]) -> dict:
             "benign": sum(r["outcome"] == "benign" for r in rows), "undetected": len(und),
             "q": sum(r["why"] == "q" for r in und), "n": sum(r["why"] == "n" for r in und),
             "e": sum(r["why"] == "e" for r in und), "und_flipped": sum(r["flipped"] for r in und),
-            "flipped": sum(r["flipped"] for r in rows)}
+            "flipped": sum(r["flipped"] for r in rows),
+            "und_all": sum(bool(r.get("escape_all_readers")) for r in rows)}
 
 
 def sensitivity_problems(sens: dict) -> list[str]:
@@ -1135,7 +1233,7 @@ def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) ->
          "threshold of the transfer curve of each gate reading N (DC sweep of N forced by a "
          "source, CLK low), per sample; the criterion uses the sample's least favourable. "
          "Ranges are min-max over the samples.", "",
-         "| condition | samples | period (ns) | k | DC falls (ns) | t_en (ns) | gate(s) reading N | V_IL (V) | V_M (V) | V_IH (V) |",
+         "| condition | samples | period (ns) | k | DC falls (ns) | t_en (ns) | data-path reader(s) of N | V_IL (V) | V_M (V) | V_IH (V) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cs:
         cr = res[c]
@@ -1240,6 +1338,11 @@ def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) ->
           f"{len(bad)} of {sc['run']} strikes (every condition, every sample) fail the criterion "
           f"(no ERR_OUT, and not benign): Q wrong {sc['q']}, N not valid at re-enable {sc['n']}, "
           f"ERR_OUT undecided {sc['e']}; listed above, one row each.", ""]
+    L += [f"Criterion levels (spec: seu.validity): over the data path's readers of N (those whose "
+          f"output reaches Q or the latch loop: {', '.join(sorted({r for c in cs for p in res[c].pre.values() for r in p.levels.points}))}). "
+          f"Under the all-readers count (every static reader of N: "
+          f"{', '.join(sorted({r for c in cs for p in res[c].pre.values() for r in p.readers}))}) "
+          f"{sc['und_all']} of {sc['run']} strikes would fail it.", ""]
     if escapes:
         L += [f"Listed cases: {escapes}.", ""]
     sf = sensitivity_shortfalls(res)
