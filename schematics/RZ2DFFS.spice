@@ -77,19 +77,24 @@ XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * metastability detector (the Razor paper's, MICRO 2003, section 2.1: two readers of N of
 * skewed switching points whose disagreement flags an indeterminate level; issue 52): NH, a
-* high-threshold reader of N (strong pfet, long weak nfet: switches near 1.0 V at tt 25 C
-* 1.8 V, above the data path's V_IH), and NL, a low-threshold reader (strong nfet, long weak
-* pfet: near 0.69 V, below the data path's V_IL), NLB = !NL. While N lies between the two,
+* high-threshold reader of N (strong pfet, long weak nfet: V_M 0.93 V at tt 25 C 1.8 V, the
+* storage inverter's 0.87), and NL, a low-threshold reader (strong nfet, long weak pfet:
+* 0.71 V), NLB = !NL. While N lies between the two,
 * NH = 1 and NLB = 1, and the stack (NH, NLB) discharges DYN through the DC footer: N
 * hovering near the latch's threshold after CLK falls (a strike that tips the closing latch),
 * or still between levels when DC re-enables the detector, raises ERR even when the slow
 * regenerative flip never makes the transition detector's pulse stacks overlap. svt only:
 * the skew is by width and length. NH and NL drive only the detector (they are outside the
-* data path of the soft-error criterion, spec seu.validity).
-XMN22 NH N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
-XMP19 NH N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMN23 NL N VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMP20 NL N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+* data path of the soft-error criterion, spec seu.validity). Sizes: their gates load N
+* (the latch's D -> NB delay grows), and the weak devices end the stack's response to a normal
+* transition of N (NH falling for N rising, NLB falling for N falling), which must end before
+* DC re-enables the detector (the Monte Carlo's false-error margin): long-L weak devices of
+* L 0.5 / 0.35 and a 1.0 um pull-up are the compromise measured on the hand schematic (a
+* 1.5 um / L 1.0 NH and a 1.0 um / L 0.5 NL gave margins of 2.8 / 1.3 sigma at tt / ss 100 C).
+XMN22 NH N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMP19 NH N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN23 NL N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP20 NL N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
 XMN24 NLB NL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP21 NLB NL VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 XMN25 DYN NH PM VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
