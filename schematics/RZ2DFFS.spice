@@ -36,6 +36,8 @@
 * ~3 gate delays, N falling -> (NB, X3); FT footer node (nfet gated by DC); DYN dynamic node,
 * precharged while DC = 0; K = !DYN (keeper inverter; pfet keeper, weak, L 0.5, holds DYN
 * high, nfet keeper through the footer holds DYN low, so the flag is static); ERR = !DYN.
+* NH, NL: the metastability detector's high- and low-threshold readers of N, NLB = !NL, PM
+* the node of its stack (NH, NLB) between DYN and FT.
 * hvt: none used (full keeper on DYN: nothing relies on an off pull-up leaking little).
 .subckt kitedge_RZ2DFFS D CLK DC Q ERR VPWR VGND VPB VNB
 * local clock inverter (one: the TG nfet and the keeper pfet take CLK itself)
