@@ -110,10 +110,12 @@ def _td_plan(d, x):
     L = 0.15
     p = {}
     p["chain"] = []
-    for _ in range(3):
+    for i in range(3):
         p["chain"].append(x)                       # left diff edge of one inverter
-        x = r6(x + 2 * END + L + DS)
-    # metastability detector: NL/NLB inverter pair, the NH/NLB stack, NH/NL inverters
+        if i < 2:
+            x = r6(x + 2 * END + L + DS)
+    # chain 3 (mirrored) shares its rail strip with the metastability detector's NLB
+    # inverter; then the NH/NLB stack and the NH/NL inverters
     p["md"] = _md_plan(d, x)
     x = r6(p["md"]["end"] + DS)
     # ERR | DYN (MN21/MP17) | rail (jog) | DYN (MN19/MP15) | K
@@ -162,9 +164,10 @@ DEXT = R["poly.diff_ext"]
 
 
 def _md_plan(d, x):
-    """x plan of the metastability detector from diffusion edge x, three diffusion groups:
+    """x plan of the metastability detector from chain 3's diffusion edge x, three
+    diffusion groups:
 
-        Q  VGND|NLB . VPWR|NLB   [NL]                      NLB inverter (MN24 / MP21)
+        Q  X3 [X2] VGND|VPWR [NL] NLB                       chain 3 (mirrored), NLB inverter (MN24 / MP21)
         S  FT' [NLB] PM [NH] DYN'                           stack MN26, MN25 (n only)
         P  NH [N] VGND [N] NL  .  (VPWR [N]) NH [N] VPWR [N] NL    NH (MN22 / MP19), NL (MN23 / MP20)
 
@@ -176,12 +179,18 @@ def _md_plan(d, x):
     (VPWR [N] NH), fed from the same bar."""
     L = 0.15
     m = {}
-    # Q: the NLB inverter, rail strip left (its pad, shifted off the output strip, sits there)
-    m["q"] = x
-    m["q_g"] = r6(x + END + L / 2)
-    m["q_rail"] = r6(m["q_g"] - L / 2 - GSP - CS / 2)
+    # Q: chain 3 mirrored (X3 left) and the NLB inverter on one rail strip; both gate pads
+    # (X2 at the X2 met1 row, NL at y_m) shift onto that strip, off the output strips' li1,
+    # and keep poly.space from the other column
+    m["c3"] = x
+    m["c3_g"] = r6(x + END + L / 2)
+    m["c3_out"] = r6(m["c3_g"] - L / 2 - GSP - CS / 2)
+    same = (d["XMN13"][0], d["XMP13"][0]) == (d["XMN24"][0], d["XMP21"][0])
+    dq = max(L + (MID if same else MID_JOG), seqgen.SHIFT + PAD_X / 2 + PS + L / 2)
+    m["q_g"] = r6(m["c3_g"] + dq)
+    m["q_rail"] = sn((m["c3_g"] + m["q_g"]) / 2)
     m["q_out"] = r6(m["q_g"] + L / 2 + GSP + CS / 2)
-    x = r6(x + 2 * END + L + DS)
+    x = r6(m["q_g"] + L / 2 + END + DS)
     # S: FT' [NLB] PM [NH] DYN'; PM uncontacted; the two gate pads side by side, each shifted
     # outward so pads keep poly.space and their li1 (h) li.space
     (w26, l26), (w25, l25) = d["XMN26"], d["XMN25"]
@@ -265,12 +274,14 @@ def draw_md(cell, d, m, rows):
     # ---------------- Q: NLB inverter (MN24 / MP21), gate NL on a pad in the band at y_m
     (wn_q, ln_q), (wp_q, lp_q) = d["XMN24"], d["XMP21"]
     assert ln_q == lp_q == L, "NLB inverter drawn with L 0.15 (one poly column width)"
-    q, qg = m["q"], m["q_g"]
-    for row, wv in (("n", wn_q), ("p", wp_q)):
-        diff(cell, row, q, q + 2 * END + L, wv)
+    qg, c3g = m["q_g"], m["c3_g"]
+    wn_c, wp_c = d["XMN13"][0], d["XMP13"][0]
+    for row, wc, wq in (("n", wn_c, wn_q), ("p", wp_c, wp_q)):
+        _jog(cell, row, c3g + L / 2, qg - L / 2, wc, wq)        # the shared rail strip
+        diff(cell, row, qg - L / 2, qg + L / 2 + END, wq)
     poly_col(cell, qg, L, YN0 - ENDCAP, YP1 + ENDCAP)
-    strip(cell, "n", m["q_rail"], wn_q, rail=True)
-    strip(cell, "p", m["q_rail"], wp_q, rail=True)
+    strip(cell, "n", m["q_rail"], min(wn_c, wn_q), rail=True)
+    strip(cell, "p", m["q_rail"], min(wp_c, wp_q), rail=True)
     qn = strip(cell, "n", m["q_out"], wn_q)
     qp = strip(cell, "p", m["q_out"], wp_q)
     li_v(cell, m["q_out"], qn[1] - LI_W / 2, qp[0] + LI_W / 2)          # NLB through the band
@@ -427,11 +438,17 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
         wn_c, wp_c = chain_w[i]
         gxc = r6(a + END + L / 2)
         xr, xo = r6(a + END - GSP - CS / 2), r6(a + END + L + GSP + CS / 2)
-        for row, wv in (("n", wn_c), ("p", wp_c)):
-            diff(cell, row, a, a + 2 * END + L, wv)
+        if i == 2:
+            # mirrored: X3 | [X2] | rail strip shared with the NLB inverter (draw_md)
+            xo = xr
+            for row, wv in (("n", wn_c), ("p", wp_c)):
+                diff(cell, row, a, gxc + L / 2, wv)
+        else:
+            for row, wv in (("n", wn_c), ("p", wp_c)):
+                diff(cell, row, a, a + 2 * END + L, wv)
+            strip(cell, "n", xr, wn_c, rail=True)
+            strip(cell, "p", xr, wp_c, rail=True)
         poly_col(cell, gxc, L, YN0 - ENDCAP, YP1 + ENDCAP)
-        strip(cell, "n", xr, wn_c, rail=True)
-        strip(cell, "p", xr, wp_c, rail=True)
         nlo, nhi = strip(cell, "n", xo, wn_c)
         plo, phi = strip(cell, "p", xo, wp_c)
         outs.append(dict(x=xo, nhi=nhi, plo=plo, gx=gxc))
@@ -442,11 +459,16 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xp = r6(c0["gx"] - SHIFT)
     poly_contact(cell, xp, y_nb, c0["gx"] - L / 2, c0["gx"] + L / 2, li="v")
     mcon(cell, xp, y_nb)
-    # X1 -> chain 2's gate, X2 -> chain 3's gate (li1)
-    for src, dst in ((c0, c1), (c1, c2)):
-        xq = r6(dst["gx"] - SHIFT)
-        poly_contact(cell, xq, y_cp, dst["gx"] - L / 2, dst["gx"] + L / 2, li="v")
-        li_h(cell, src["x"], xq, y_cp)
+    # X1 -> chain 2's gate (li1)
+    xq = r6(c1["gx"] - SHIFT)
+    poly_contact(cell, xq, y_cp, c1["gx"] - L / 2, c1["gx"] + L / 2, li="v")
+    li_h(cell, c0["x"], xq, y_cp)
+    # X2 -> chain 3's gate: chain 3 is mirrored (its X3 strip left of the gate), so X2
+    # comes on its met1 row to a pad shifted onto the shared rail strip
+    assert y_x2 + CS / 2 + R["licon.poly_space_pdiff"] <= YP1 - chain_w[2][1] + 1e-9
+    xq = r6(c2["gx"] + SHIFT)
+    poly_contact(cell, xq, y_x2, c2["gx"] - L / 2, c2["gx"] + L / 2, li="v")
+    mcon(cell, xq, y_x2)
     # X2, X3 on met1 to the stack
     mcon(cell, c1["x"], y_x2)
     m1_h(cell, xe - M1W / 2, gx[4], y_x2)
