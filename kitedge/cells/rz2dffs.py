@@ -266,11 +266,14 @@ def _mixed_col(cell, x, ln, wn, lp, wp, p_from=None):
 
 def draw_md(cell, d, m, rows):
     """Draw the metastability detector planned by _md_plan. rows: the TD's y_n (N met1 row),
-    y_m (NL met1 row), y_lo (DYN low met1 line), y_x3 (lowest band met1 row).
+    y_lo (DYN low met1 line), y_x3 (lowest band met1 row), y_ft (FT li1 row).
     Returns {"dyn": x of DYN' (mcon at y_lo), "ft": (x, y) of FT' via stack,
-    "nl_x": x of NL's output li1 (the ERR pin clears it)}."""
+    "nl_x": x of NL's output li1 (the ERR pin clears it)}.
+    FT' reaches FT on met2 at the FT row's height, so nothing of the cell's met2 lies below
+    it: a row wiring DC on met2 (kitedge.checks.razor_bank) runs its trunk under it."""
     L = 0.15
-    y_n, y_m, y_lo, y_x3 = rows["y_n"], rows["y_m"], rows["y_lo"], rows["y_x3"]
+    y_n, y_lo, y_x3, y_ft = rows["y_n"], rows["y_lo"], rows["y_x3"], rows["y_ft"]
+    hy = max(CS / 2 + M1E, R["via.size"] / 2 + R["via.enc_met1"])      # via stack met1 half height
     # ---------------- Q: NLB inverter (MN24 / MP21), gate NL on a pad in the band at y_m
     (wn_q, ln_q), (wp_q, lp_q) = d["XMN24"], d["XMP21"]
     assert ln_q == lp_q == L, "NLB inverter drawn with L 0.15 (one poly column width)"
@@ -280,8 +283,14 @@ def draw_md(cell, d, m, rows):
         _jog(cell, row, c3g + L / 2, qg - L / 2, wc, wq)        # the shared rail strip
         diff(cell, row, qg - L / 2, qg + L / 2 + END, wq)
     poly_col(cell, qg, L, YN0 - ENDCAP, YP1 + ENDCAP)
-    strip(cell, "n", m["q_rail"], min(wn_c, wn_q), rail=True)
+    q_rn = strip(cell, "n", m["q_rail"], min(wn_c, wn_q), rail=True)
     strip(cell, "p", m["q_rail"], min(wp_c, wp_q), rail=True)
+    # NL met1 row: over the DYN low line (met1.space between landings), Q's NL pad (licon
+    # clear of its n diffusion, li1 of the rail strip's), under the FT' via stack's met1
+    y_m = R.snap_up(max(y_lo + 2 * (CS / 2 + M1E) + M1S,
+                        YN0 + wn_q + R["licon.poly_space_diff"] + CS / 2,
+                        q_rn[1] + LIS + CS / 2 + R["li.enc_licon_end"]))
+    assert y_m + M1W / 2 + M1S <= y_ft - hy + 1e-9, "NL row meets FT's via stack"
     qn = strip(cell, "n", m["q_out"], wn_q)
     qp = strip(cell, "p", m["q_out"], wp_q)
     li_v(cell, m["q_out"], qn[1] - LI_W / 2, qp[0] + LI_W / 2)          # NLB through the band
@@ -300,9 +309,12 @@ def draw_md(cell, d, m, rows):
     diff(cell, "n", g2 - l25 / 2, g2 + l25 / 2 + END, w25)
     ft = strip(cell, "n", m["s_ft"], w26)
     dyn = strip(cell, "n", m["s_dyn"], w25)
+    # FT' li1 up to its via stack at the FT row
+    li_box(cell, m["s_ft"] - CS / 2, ft[0], m["s_ft"] + CS / 2, max(ft[1], r6(y_ft + CS / 2)))
+    ft_top = max(ft[1], r6(y_ft + CS / 2))
     # gate pads above the stack diffusion (licon.poly_space_diff) and its strips' li1
     y_pad = R.snap_up(max(YN0 + max(w25, w26) + R["licon.poly_space_diff"] + CS / 2,
-                          max(ft[1], dyn[1]) + LIS + LI_W / 2))
+                          max(ft_top, dyn[1]) + LIS + LI_W / 2))
     for g, l, cx in ((g1, l26, r6(g1 - sh)), (g2, l25, r6(g2 + sh))):
         poly_col(cell, g, l, YN0 - ENDCAP, y_pad)
         poly_contact(cell, cx, y_pad, g - l / 2, g + l / 2, li="h")
@@ -365,17 +377,13 @@ def draw_md(cell, d, m, rows):
     m1_h(cell, xq, xnl, y_m)
     # DYN': mcon for the low DYN met1 line (drawn by the caller)
     mcon(cell, m["s_dyn"], y_lo)
-    # FT': a via stack low on its strip (clear of the rail met1), met2 to FT (by the caller)
-    hy = max(CS / 2 + M1E, R["via.size"] / 2 + R["via.enc_met1"])
-    y_v = R.snap_up(T("rail_width") / 2 + M1S + hy)
-    assert ft[0] <= y_v - CS / 2 + 1e-9 and y_v + CS / 2 <= ft[1] + 1e-9
-    assert y_v + hy + M1S <= y_m - CS / 2 - M1E + 1e-9, "FT' via stack met1 meets the NL row"
-    assert y_m + CS / 2 + M1E + M1S <= y_x3 - M1W / 2 + 1e-9, "NL row meets the X3 row"
-    via_stack(cell, m["s_ft"], y_v)
+    # FT': a via stack at the FT row's height, met2 to FT (by the caller)
+    assert y_ft + hy + M1S <= y_x3 - M1W / 2 + 1e-9, "FT' via stack meets the X3 row"
+    via_stack(cell, m["s_ft"], y_ft)
     label(cell, "li1_label", "NLB", m["q_out"], y_pad)
     label(cell, "li1_label", "NH", xnh, y_pad)
     label(cell, "li1_label", "NL", xnl, y_m)
-    return {"dyn": m["s_dyn"], "ft": (m["s_ft"], y_v), "nl_x": xnl}
+    return {"dyn": m["s_dyn"], "ft": (m["s_ft"], y_ft), "nl_x": xnl}
 
 
 def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
@@ -502,7 +510,7 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     mcon(cell, xrail, y_dp)
     m1_v(cell, xrail, y_lo, y_dp)
     # ERR pin on the grid column nearest its strip, li1 clear of X3's strip on the left
-    md = draw_md(cell, d, plan["md"], dict(y_n=y_n, y_m=y_dp, y_lo=y_lo, y_x3=y_x3))
+    md = draw_md(cell, d, plan["md"], dict(y_n=y_n, y_lo=y_lo, y_x3=y_x3, y_ft=y_ft))
     # ERR pin on the grid column nearest its strip, li1 clear of NL's li1 on the left and
     # of K's on the right
     xmin = md["nl_x"] + CS / 2 + LIS + LI_W / 2
@@ -595,16 +603,15 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     m1(cell, md["dyn"] - CS / 2 - M1EE, y_lo - CS / 2 - M1E, x_r + M1W / 2, y_lo + CS / 2 + M1E)
     label(cell, "li1_label", "DYN", md["dyn"], y_lo)
     label(cell, "li1_label", "K", xk, y_c)
-    # FT' to FT on met2: along the via stack's row, up to a via stack on the FT row right
-    # of the X3 pad's met1 (met1.space) and left of the DYN riser
+    # FT' to FT on met2 along the FT row, to a via stack on it right of the X3 pad's met1
+    # (met1.space) and left of the DYN riser
     hx = max(CS / 2 + M1EE, R["via.size"] / 2 + R["via.enc_met1_end"])
     x_f = R.snap_up(px[1] + CS / 2 + M1EE + M1S + hx)
     assert x_f + hx + M1S <= x_r - M1W / 2 + 1e-9, "no room for FT's via stack"
     assert xs[1] <= x_f <= xs[5]
     xf0, yf0 = md["ft"]
     via_stack(cell, x_f, y_ft)
-    m2(cell, xf0, yf0, x_f, yf0)
-    m2(cell, x_f, yf0, x_f, y_ft)
+    m2(cell, xf0, yf0, x_f, y_ft)
 
     # ------------------------------------------------ N and NB from the latch
     s7 = g.s[6]                                   # NB strip
