@@ -233,7 +233,9 @@ def _md_plan(d, x):
     m["p_gl"] = r6(m["p_gh"] + max(ln_h / 2 + gap_n + ln_l / 2, lp_h / 2 + gap_p + lp_l / 2, pad_clr))
     m["p_rn"] = r6(m["p_gh"] + ln_h / 2 + GSP + CS / 2)         # rail strip licons, n
     m["p_rp"] = r6(m["p_gh"] + lp_h / 2 + GSP + CS / 2)         # and p
-    m["p_nl"] = r6(m["p_gl"] + max(ln_l, lp_l) / 2 + GSP + CS / 2)
+    # NL's strip: GSP from the wider gate, and its li1 li.space from the N pad's li1 on the
+    # NL column (a short MP20 would bring the strip closer than that)
+    m["p_nl"] = r6(m["p_gl"] + max(max(ln_l, lp_l) / 2 + GSP + CS / 2, CS + LIS))
     m["end"] = r6(m["p_nl"] + CS / 2 + ENC_D)
     return m
 
