@@ -43,9 +43,13 @@ XMGP10 DC S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 * local clock inverter (one: the TG nfet and the keeper pfet take CLK itself)
 XMN0 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* latch: input transmission gate, on while CLK = 1
+* latch: input transmission gate, on while CLK = 1. pfet 0.65 um (was 0.42): the metastability
+* detector's readers load N, and with the 0.42 pfet the latch's D -> NB delay grew by half, the
+* guarded window fell below 3 FO4 and the false-error margin below 6 sigma at the slow
+* conditions (razor_mc on the extracted cell, ss_mm -40 C: 2.4 FO4, 5.3 sigma). The nfet
+* stays 0.42: the latch generator places n-gate contacts under the narrowest n diffusion.
 XMN2 D CLK N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * latch: storage inverter N -> NB. Wider than the latch's other devices (issue 36): NB, which
 * the detector reads (stack B, the delay chain), follows a struck N sooner, so the smallest
 * flagged charge comes closer to the smallest that flips N (kitedge.checks.razor_seu,
