@@ -90,7 +90,11 @@ from .logic_equiv import subckt_ports
 
 TAU_R_PS = 5.0
 TAU_F_PS = 50.0
-TSTEP_PS = 10               # transient step, not scaled: the strike's 5 ps rise does not follow the clock
+# transient step (= ngspice's largest internal step), not scaled: no coarser than the strike's
+# rise TAU_R_PS (issue 52: at 10 ps three of the four silent corruptions its author found came
+# out benign; 5 ps and 1 ps agreed). A bench takes its step as an argument (Bench.tstep_ps):
+# step_check() re-runs listed cases at half of it.
+TSTEP_PS = 5.0
 CHARGES_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
 FINE_CHARGES_FC = (5.0, 10.0, 20.0, 30.0, 50.0)
 CLK_LOW_FRAC = 0.64                              # in the CLK-low (opaque) phase: 0.64 of the cycle
@@ -102,6 +106,11 @@ VTC_FINE = (0.25, 0.75)     # the transfer curve swept in VTC_FINE_MV steps over
 VTC_FINE_MV = 1.0           # (where V_IL, V_M and V_IH must lie) ...
 VTC_COARSE_MV = 10.0        # ... and in VTC_COARSE_MV steps outside it
 SAME_SAMPLE_NS = 0.001      # cycle-1 re-enable of a strike session against the pre-run's, same seed
+
+# The nodes a strike may hit (Strike.node; lower case), N first (the default). Each is appended
+# to the extracted RZ2DFF's ports (razor_mc.expose_nodes) and must be a node of that netlist,
+# else the bench is an error (a node the layout does not label is not in it).
+STRIKE_NODES = ("n", "nb", "x2", "x3")
 
 # The Monte Carlo conditions: razor_mc's table, not a second one
 CONDITIONS = R.CI_CONDITIONS
@@ -120,8 +129,12 @@ ESCAPES = REPO / "tests" / "cases" / "seu" / "escapes.yaml"
 #   ("en", dt)     dt x Clock.k ns after t_en (the fine sweep around re-enable)
 #   ("cycle", f)   fraction f of the clock period after the CLK rise
 #   ("before", d)  d x Clock.k ns before the next CLK rise
-#   ("rise", t)    t ns after the CLK rise, not scaled (the CLI's --times only)
-REFS = ("dclow", "window", "en", "cycle", "before", "rise")
+#   ("rise", t)    t ns after the CLK rise, not scaled (the CLI's --times; the dense window
+#                  after the rise)
+#   ("next", dt)   dt ns after the next CLK rise (dt < 0), not scaled (dense window before it)
+#   ("reen", dt)   dt ns after t_en, not scaled (dense window around re-enable)
+#   ("fall", dt)   dt ns after the CLK fall, not scaled (dense window around it)
+REFS = ("dclow", "window", "en", "cycle", "before", "rise", "next", "reen", "fall")
 GRID_SPECS = (("dclow", 0.15), ("dclow", 0.5), ("dclow", 0.85), ("window", 0.5),
               ("cycle", CLK_LOW_FRAC), *(("before", d) for d in BEFORE_RISE_NS))
 FINE_SPECS = tuple(("en", x) for x in FINE_EN_OFFSETS_NS)
@@ -139,7 +152,9 @@ def spec_label(spec) -> str:
     ref, x = spec
     return {"dclow": f"DC low {x:.0%}", "window": f"window {x:.0%}",
             "en": f"re-enable {x:+.2f} ns x k", "cycle": f"cycle {x:.0%}",
-            "before": f"next rise -{x:.2f} ns x k", "rise": f"rise +{x:g} ns"}[ref]
+            "before": f"next rise -{x:.2f} ns x k", "rise": f"rise +{x:g} ns",
+            "next": f"next rise {x:+.3f} ns", "reen": f"re-enable {x:+.3f} ns",
+            "fall": f"CLK fall {x:+.3f} ns"}[ref]
 
 
 # ------------------------------------------------------------------ netlist
@@ -196,13 +211,24 @@ def readers(netlist: Path, subckt: str, node: str) -> list[str]:
     return out
 
 
-def expose_n(nl: R.Netlists, tag: str) -> tuple[Path, str]:
-    """Copy of the flop netlist with N appended to its ports (for the strike source)."""
+def expose_n(nl: R.Netlists, tag: str, nodes=STRIKE_NODES) -> tuple[Path, str, dict]:
+    """Copy of the flop netlist with the struck nodes (N first) appended to its ports (for
+    the strike sources): (netlist, N's spelling, {node: its spelling}). A node the extracted
+    netlist does not hold is an error naming it."""
     if "." in nl.probes["n"]:
         raise ToolError(f"SEU bench: N is inside a sub-instance ({nl.probes['n']}); it needs "
                         f"the flop as one extracted subckt")
-    n = _bench_node(nl.ff, nl.ff_subckt, nl.probes["n"])
-    return R.expose_nodes(nl.ff, nl.ff_subckt, [n], BUILD / "razor_seu" / f"{tag}_RZ2DFF_N.pex.spice"), n
+    names = [nl.probes["n"].lower(), *(x.lower() for x in nodes if x.lower() != nl.probes["n"].lower())]
+    ports = {}
+    for x in names:
+        try:
+            ports[x] = _bench_node(nl.ff, nl.ff_subckt, x)
+        except ValueError as e:
+            raise ToolError(f"SEU bench: struck node {x.upper()} is not a node of the extracted "
+                            f"flop ({e}); razor_seu.STRIKE_NODES names only nodes the layout "
+                            f"labels") from None
+    out = BUILD / "razor_seu" / f"{tag}_RZ2DFF_struck.pex.spice"
+    return R.expose_nodes(nl.ff, nl.ff_subckt, list(ports.values()), out), ports[names[0]], ports
 
 
 def q_from_nb(netlist: Path, out: Path, probes: dict | None = None) -> Path:
@@ -250,28 +276,49 @@ def _lvl(v: float | None, vdd: float) -> int | None:
 class Bench:
     cond: R.Condition
     clk: R.Clock
-    ff: Path            # flop netlist with N exposed
+    ff: Path            # flop netlist with the struck nodes exposed (N first)
     n_port: str
     sync: Path
     probes: dict
     ff_subckt: str = "kitedge_RZ2DFF"
+    ports: dict = field(default_factory=dict)   # struck node (lower case) -> its port in ff
+    tstep_ps: float = TSTEP_PS                  # transient step of every run of this bench
 
     def path(self, key: str) -> str:
-        return f"xff.{self.probes[key]}"
+        """The bench's name of razor_mc's probe `key`."""
+        return self.node(self.probes[key])
+
+    def node(self, name: str) -> str:
+        """The bench's name of the flop's internal node `name`: its bench net when it is
+        exposed for strikes (net()), else xff.<name>."""
+        x = name.lower()
+        return self.net(x) if x == self.n_port.lower() or x in self.ports else f"xff.{name}"
 
     def rise(self, cycle: int) -> float:
         return R.rise_at(cycle, self.clk)
 
+    def net(self, node: str) -> str:
+        """The bench net a strike at `node` drives: n for N, s_<node> for the others."""
+        node = node.lower()
+        if node == self.n_port.lower():
+            return "n"
+        if node not in self.ports:
+            raise ToolError(f"SEU bench: node {node} is not exposed for strikes (exposed: "
+                            f"{', '.join([self.n_port.lower(), *self.ports])})")
+        return f"s_{node}"
+
     def lines(self, title: str, d_src: str) -> list[str]:
         """razor_mc.bench_head at the condition (its corner with mismatch, temperature, VDD)
-        and clock, the flop with N on node n, ERRSYNC, the loads of razor_mc's benches."""
+        and clock, the flop with N on node n (every other struck node on s_<node>), ERRSYNC,
+        the loads of razor_mc's benches."""
         ff_sub, sy_sub = _sub(self.ff, self.ff_subckt), _sub(self.sync, "kitedge_ERRSYNC")
         sup = R.SUP
+        struck = {p.upper(): self.net(x) for x, p in self.ports.items() if x != self.n_port.lower()}
         return [*R.bench_head(title, self.cond, [self.ff, self.sync], clk=self.clk),
                 f"Vd d 0 {d_src}",
                 R._instance("Xff", self.ff, ff_sub, {"D": "d", "CLK": "clk", "Q": "q",
                                                      "ERR": "err", self.n_port.upper(): "n",
-                                                     **sup}),
+                                                     **struck, **sup}),
                 R._instance("Xsync", self.sync, sy_sub, {"ERR_IN": "err", "CLK": "clk",
                                                          "ERR_OUT": "errout", **sup}),
                 f"Cq q 0 {R.LOAD_Q_FF}f", f"Cerr err 0 {R.LOAD_ERR_FF}f",
@@ -398,6 +445,12 @@ class Pre:
             return c.period - x * c.k, 0.0, 0.0
         if ref == "rise":
             return float(x), 0.0, 0.0
+        if ref == "next":
+            return c.period + x, 0.0, 0.0
+        if ref == "reen":
+            return float(x), 0.0, 1.0
+        if ref == "fall":
+            return c.high + x, 0.0, 0.0
         raise ValueError(f"unknown strike time reference {ref!r} (known: {', '.join(REFS)})")
 
     def resolve(self, spec) -> float:
@@ -454,10 +507,10 @@ def prerun(b: Bench, seeds: list[int], work: Path) -> dict[int, Pre]:
     for i, s in enumerate(seeds):
         d += [f"* run {i}: mismatch sample {s}", f"setseed {s}", "reset",
               # CLK low (the PULSE source's t=0 value), D = 0
-              *(f"dc vvtc {lo:g} {hi:g} {st:g}\nwrdata vtc_{s}_{j}.txt " + " ".join(f"v(xff.{r})" for r in rdr)
+              *(f"dc vvtc {lo:g} {hi:g} {st:g}\nwrdata vtc_{s}_{j}.txt " + " ".join(f"v({b.node(r)})" for r in rdr)
                 for j, (lo, hi, st) in enumerate(segs)),
               f"alter rvtc {ROPEN_OHM:g}",
-              f"tran {TSTEP_PS}p {b.rise(3):.4f}n",
+              f"tran {b.tstep_ps:g}p {b.rise(3):.4f}n",
               f"meas tran dcf when v({dc})={vdd / 2} fall=1 td={tr2 - 0.1:.4f}n",
               f"meas tran den when v({dc})={0.9 * vdd} rise=1 td={tr2 - 0.1:.4f}n",
               f"meas tran den1 when v({dc})={0.9 * vdd} rise=1 td={tr1 - 0.1:.4f}n",
@@ -502,17 +555,18 @@ class Strike:
     q_fc: float         # charge (fC)
     cycle: int          # cycle A
     sweep: str = ""
+    node: str = "n"     # the struck node (STRIKE_NODES; N by default)
 
 
 def schedule(items, per: int = 2) -> list[Strike]:
-    """items: (state, pol, spec, charge, sweep); stored 0 first (cycles 0, 1 settle with
-    D = 0), then D = 1 loaded; `per` cycles per strike (2: strike cycle + a quiet one)."""
+    """items: (state, pol, spec, charge, sweep[, node]); stored 0 first (cycles 0, 1 settle
+    with D = 0), then D = 1 loaded; `per` cycles per strike (2: strike cycle + a quiet one)."""
     items = sorted(items, key=lambda x: x[0])
     out, cyc = [], 2
-    for k, (state, pol, spec, q, sweep) in enumerate(items):
+    for k, (state, pol, spec, q, sweep, *node) in enumerate(items):
         if state == 1 and (not out or out[-1].state == 0):
             cyc += 3 - per          # load D = 1 (D moves EARLY_FRAC x period before the rise before cyc)
-        out.append(Strike(k, state, pol, spec, q, cyc, sweep))
+        out.append(Strike(k, state, pol, spec, q, cyc, sweep, *(x.lower() for x in node)))
         cyc += per
     return out
 
@@ -525,7 +579,7 @@ def _d_pwl(st: list[Strike], vdd: float, clk: R.Clock) -> str:
     return f"PWL(0 0 {t50 - clk.slew / 2:.4f}n 0 {t50 + clk.slew / 2:.4f}n {vdd})"
 
 
-FULL = ("eo", "qa", "qb", "nmax", "nmin", "bmax", "bmin", "ten", "nen")
+FULL = ("eo", "qa", "qb", "nmax", "nmin", "bmax", "bmin", "ten", "nen", "eomax")
 
 
 def deck(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], meas=FULL) -> tuple[str, list[str]]:
@@ -537,7 +591,7 @@ def deck(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], meas=FULL)
     not use carries no charge there. Also measured per run: the cycle-1 re-enable ('tenref',
     before any strike) against the pre-run's (same_sample)."""
     vdd, clk = b.cond.vdd, b.clk
-    last = max(s.cycle for s in slots) + 2
+    last = max(s.cycle for s in slots) + 2 + ("eomax" in meas)   # eomax reads into cycle A+2
     tr, tf = TAU_R_PS * 1e-12, TAU_F_PS * 1e-12
 
     def placed(p: Pre, strikes: dict) -> dict:
@@ -549,7 +603,7 @@ def deck(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], meas=FULL)
                 t0 = b.rise(s.cycle) + clk.period / 2
                 out[s.k] = (t0 * 1e-9, 0.0, t0)
                 continue
-            if (x.state, x.cycle) != (s.state, s.cycle):
+            if (x.state, x.cycle, x.node) != (s.state, s.cycle, s.node):
                 raise ValueError(f"strike {x} does not fit slot {s}")
             t0 = b.rise(s.cycle) + p.resolve(x.spec)
             out[s.k] = (t0 * 1e-9, x.pol * x.q_fc * 1e-15 / (tf - tr), t0)
@@ -558,14 +612,14 @@ def deck(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], meas=FULL)
     d = b.lines(f"razor_seu {b.cond.name}", _d_pwl(slots, vdd, clk))
     d.append(".param " + " ".join(f"seu_t{k}={t:.6e} seu_i{k}={i:.6e}" for k, (t, i, _) in where[0].items()))
     for s in slots:
-        d.append(f"Iseu{s.k} 0 n EXP(0 {{seu_i{s.k}}} {{seu_t{s.k}}} {tr:.3e} {{seu_t{s.k}}} {tf:.3e})")
+        d.append(f"Iseu{s.k} 0 {b.net(s.node)} EXP(0 {{seu_i{s.k}}} {{seu_t{s.k}}} {tr:.3e} {{seu_t{s.k}}} {tf:.3e})")
     d.append(".control")
     names = [f"{x}{s.k}" for s in slots for x in meas] + ["tenref"]
     nb, dc = b.path("nb"), b.path("dc")
     for i, ((p, _), pl) in enumerate(zip(runs, where)):
         d += [f"* run {i}: mismatch sample {p.seed}",
               *(f"alterparam seu_t{k} = {t:.6e}\nalterparam seu_i{k} = {a:.6e}" for k, (t, a, _) in pl.items()),
-              f"setseed {p.seed}", "reset", f"tran {TSTEP_PS}p {b.rise(last):.4f}n"]
+              f"setseed {p.seed}", "reset", f"tran {b.tstep_ps:g}p {b.rise(last):.4f}n"]
         for s in slots:
             t0 = pl[s.k][2]
             nxt, nxt2 = b.rise(s.cycle + 1), b.rise(s.cycle + 2)
@@ -578,7 +632,10 @@ def deck(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], meas=FULL)
                  "bmax": f"max v({nb}) from={t0:.4f}n to={t0 + 0.4:.4f}n",
                  "bmin": f"min v({nb}) from={t0:.4f}n to={t0 + 0.4:.4f}n",
                  "ten": f"when v({dc})={0.9 * vdd} rise=1 td={t0:.4f}n",
-                 "nen": f"find v(n) at=$&ten{k}"}
+                 "nen": f"find v(n) at=$&ten{k}",
+                 # ERR_OUT from the next rise (it shows cycle A's ERR) to the read after
+                 # the quiet cycle (cycle A+1's): a flag of this strike, on time or late
+                 "eomax": f"max v(errout) from={nxt:.4f}n to={nxt2 + clk.high:.4f}n"}
             d += [f"meas tran {x}{k} {m[x]}" for x in meas]
         d += [f"meas tran tenref when v({dc})={0.9 * vdd} rise=1 td={b.rise(1) - 0.1:.4f}n",
               *_echo(i, names), "destroy all"]
@@ -595,6 +652,14 @@ def same_sample(pres: list[Pre], tenref: list[float], clk: R.Clock) -> list[str]
         if not abs(got - p.t_en1) <= SAME_SAMPLE_NS:
             bad.append(f"seed {p.seed}: cycle-1 re-enable {got:.4f} ns, pre-run {p.t_en1:.4f} ns")
     return bad
+
+
+def silent_of(state: int, qa: float, qb: float, eomax: float, vdd: float) -> bool:
+    """Silent corruption (issue 52): Q wrong (not at the stored value's level) just before a
+    CLK rise the bench reads after the strike (qa: the next rise, qb: the one after the
+    quiet cycle) while ERR_OUT stays low: below VDD / 2 from the next rise to the read after
+    the quiet cycle (no flag, on time or late)."""
+    return (_lvl(qa, vdd) != state or _lvl(qb, vdd) != state) and eomax < vdd / 2
 
 
 def classify(s: Strike, v: dict, pre: Pre) -> dict:
@@ -614,7 +679,8 @@ def classify(s: Strike, v: dict, pre: Pre) -> dict:
     return {"strike": s, "seed": pre.seed, "t": pre.resolve(s.spec), "outcome": out, "why": why,
             "nb_move": nb_move, "flipped": lv.flipped(s.state, v[f"nmax{k}"], v[f"nmin{k}"]),
             "t_en": v[f"ten{k}"] * 1e9 - R.rise_at(s.cycle, pre.clk),
-            **{x: v[f"{x}{k}"] for x in ("eo", "qa", "qb", "nen", "nmax", "nmin")}}
+            "silent": silent_of(s.state, v[f"qa{k}"], v[f"qb{k}"], v[f"eomax{k}"], vdd),
+            **{x: v[f"{x}{k}"] for x in ("eo", "qa", "qb", "nen", "nmax", "nmin", "eomax")}}
 
 
 def _strike_session(b: Bench, slots: list[Strike], runs: list[tuple[Pre, dict]], work: Path,
@@ -632,6 +698,179 @@ def run_strikes(b: Bench, pres: list[Pre], st: list[Strike], work: Path) -> list
     """The same strikes `st` in every sample of `pres`: classified rows, sample by sample."""
     vals = _strike_session(b, st, [(p, {s.k: s for s in st}) for p in pres], work)
     return [classify(s, v, p) for p, v in zip(pres, vals) for s in st]
+
+
+def run_packed(b: Bench, pres: list[Pre], per_seed: dict, work: Path, ex=None) -> dict:
+    """Strikes that differ from sample to sample, packed into shared slots: per_seed {seed:
+    [(state, pol, spec, charge, sweep, node), ...]}; per stored value and struck node, slot
+    i carries each sample's i-th such strike (its own time, polarity and charge are deck
+    parameters), in sessions of at most MAX_SESSION_STRIKES slots (`ex`: an executor to run
+    them in parallel). Returns {seed: [classified row per item, in per_seed's order]}."""
+    pre = {p.seed: p for p in pres}
+    work = Path(work)
+    jobs = []
+    for state in (0, 1):
+        for node in sorted({x[5] for xs in per_seed.values() for x in xs}):
+            mine = {sd: [(i, x) for i, x in enumerate(xs) if x[0] == state and x[5] == node]
+                    for sd, xs in per_seed.items()}
+            n = max((len(v) for v in mine.values()), default=0)
+            for j0 in range(0, n, MAX_SESSION_STRIKES):
+                m = min(MAX_SESSION_STRIKES, n - j0)
+                slots = schedule([(state, 1, ("cycle", CLK_LOW_FRAC), 0.0, "", node)] * m)
+                runs, idx = [], []
+                for sd in sorted(mine):
+                    part = mine[sd][j0:j0 + m]
+                    if not part:
+                        continue
+                    strikes = {}
+                    for sl, (i, x) in zip(slots, part):
+                        strikes[sl.k] = Strike(sl.k, state, x[1], tuple(x[2]), float(x[3]), sl.cycle,
+                                               x[4], node)
+                        idx.append((sd, sl.k, i))
+                    runs.append((pre[sd], strikes))
+                if runs:
+                    args = (b, slots, runs, work / f"n{state}_{node}_{j0}")
+                    jobs.append((runs, idx, ex.submit(_strike_session, *args) if ex else _strike_session(*args)))
+    out = {sd: [None] * len(xs) for sd, xs in per_seed.items()}
+    for runs, idx, f in jobs:
+        vals = f.result() if ex else f
+        by_seed = {p.seed: (p, st, v) for (p, st), v in zip(runs, vals)}
+        for sd, k, i in idx:
+            p, st, v = by_seed[sd]
+            out[sd][i] = classify(st[k], v, p)
+    missing = [(sd, i) for sd, rows in out.items() for i, r in enumerate(rows) if r is None]
+    if missing:
+        raise ToolError(f"{b.cond.name}: strikes {missing[:10]} were not simulated")
+    return out
+
+
+# ------------------------------------------------------------------ the report run's grid
+
+# Issue 52, item 1. Per condition, sample, struck node, stored value and polarity:
+#   times  GRID_CYCLE_FRACS of the cycle (both phases), and every DENSE_PS ps (not scaled) over
+#          the DENSE_WINDOWS (reference, from, to; ns x k): before and after the CLK rise, around
+#          each sample's measured re-enable, around the CLK fall;
+#   charge LADDER_FC at every time, extended by at most EXTEND_RUNGS rungs (x EXTEND_RATIO each)
+#          until it reaches twice the smallest ladder charge that flipped N there; then every
+#          FILL_FC between two neighbouring charges whose outcome class (detected, benign,
+#          silent, escape) differs. Every limit is a count.
+GRID_CYCLE_FRACS = tuple(round(0.05 * i, 2) for i in range(1, 20))
+DENSE_PS = 5.0
+DENSE_WINDOWS = (("next", -0.15, -0.005), ("rise", 0.005, 0.10), ("reen", -0.25, 0.10),
+                 ("fall", -0.30, 0.10))
+LADDER_FC = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 15.0, 18.0, 22.0, 27.0, 33.0, 40.0,
+             50.0, 60.0)
+EXTEND_RUNGS = 4
+EXTEND_RATIO = 1.25
+FILL_FC = 1.0
+
+
+def grid_specs(clk: R.Clock) -> tuple:
+    """The report grid's strike times at a condition's clock: the cycle fractions, then each
+    dense window's offsets (multiples of DENSE_PS inside from..to x k)."""
+    out = [("cycle", f) for f in GRID_CYCLE_FRACS]
+    st = DENSE_PS / 1000
+    for ref, a, b in DENSE_WINDOWS:
+        i0, i1 = math.ceil(a * clk.k / st - 1e-9), math.floor(b * clk.k / st + 1e-9)
+        out += [(ref, round(i * st, 4)) for i in range(i0, i1 + 1)]
+    return tuple(out)
+
+
+def outcome_class(r: dict) -> str:
+    """detected / benign / silent / escape (UNDETECTED and not silent)."""
+    return "silent" if r.get("silent") else "escape" if r["outcome"] == "UNDETECTED" else r["outcome"]
+
+
+def ladder_extension(rows: list[dict]) -> list[float]:
+    """Charges to add above the ladder at one (sample, time, stored value, polarity, node):
+    rungs x EXTEND_RATIO until the largest is at least twice the smallest charge that
+    flipped N (none when N never flipped or the ladder already reaches it); at most
+    EXTEND_RUNGS."""
+    flips = [r["strike"].q_fc for r in rows if r["flipped"]]
+    top = max(r["strike"].q_fc for r in rows)
+    out = []
+    while flips and top < 2 * min(flips) and len(out) < EXTEND_RUNGS:
+        top = round(top * EXTEND_RATIO, 1)
+        out.append(top)
+    return out
+
+
+def fill_charges(rows: list[dict]) -> list[float]:
+    """Charges every FILL_FC strictly between two neighbouring charges of `rows` (one
+    sample, time, stored value, polarity, node) whose outcome class differs."""
+    rs = sorted(rows, key=lambda r: r["strike"].q_fc)
+    have = {r["strike"].q_fc for r in rs}
+    out = []
+    for a, b in zip(rs, rs[1:]):
+        if outcome_class(a) != outcome_class(b):
+            qa, qb = a["strike"].q_fc, b["strike"].q_fc
+            j = 1
+            while qa + j * FILL_FC < qb - 1e-9:
+                q = round(qa + j * FILL_FC, 3)
+                if q not in have:
+                    out.append(q)
+                j += 1
+    return out
+
+
+def grid_coverage(rows: list[dict]) -> list[str]:
+    """What the adaptive grid did not reach at one (sample, time, stored value, polarity,
+    node): N flipped at the smallest charge (the grid starts above the flipping charge), the
+    largest charge below twice the smallest flipping charge, or a class change between two
+    neighbouring charges more than FILL_FC apart."""
+    rs = sorted(rows, key=lambda r: r["strike"].q_fc)
+    bad = []
+    if rs[0]["flipped"]:
+        bad.append(f"N flipped at the smallest charge {rs[0]['strike'].q_fc:g} fC")
+    flips = [r["strike"].q_fc for r in rs if r["flipped"]]
+    if flips and rs[-1]["strike"].q_fc < 2 * min(flips) - 1e-9:
+        bad.append(f"largest charge {rs[-1]['strike'].q_fc:g} fC < 2 x flipping charge {min(flips):g} fC")
+    for a, b in zip(rs, rs[1:]):
+        if outcome_class(a) != outcome_class(b) and b["strike"].q_fc - a["strike"].q_fc > FILL_FC + 1e-9:
+            bad.append(f"{outcome_class(a)} at {a['strike'].q_fc:g} fC, {outcome_class(b)} at "
+                       f"{b['strike'].q_fc:g} fC: not filled")
+    return bad
+
+
+def _gkey(r: dict) -> tuple:
+    s = r["strike"]
+    return (r["seed"], s.node, s.state, s.pol, s.spec)
+
+
+def grid_plan(conditions=CONDITIONS, samples: int = 1, nodes=STRIKE_NODES, cases=CASES) -> dict:
+    """{condition: (times, ladder strikes per sample)} of the report grid (before extension
+    and filling): for sizing a run."""
+    out = {}
+    for c in conditions:
+        clk = R.clock_for(R.condition(c))
+        n = len(grid_specs(clk))
+        out[R.condition(c).name] = (n, n * len(LADDER_FC) * len(cases) * len(nodes) * samples)
+    return out
+
+
+def run_grid(b: Bench, pres: list[Pre], work: Path, nodes=STRIKE_NODES, cases=CASES,
+             specs=None, ladder=LADDER_FC, ex=None) -> list[dict]:
+    """The report grid at one condition over the samples of `pres`: the ladder at every time
+    (grid_specs), then per sample the extension, then the filling (each pass one packed set
+    of sessions, run_packed). Every row is classified; sweep 'ladder', 'extend' or 'fill'."""
+    specs = grid_specs(b.clk) if specs is None else specs
+    work = Path(work)
+    rows: list[dict] = []
+    base = [(st, pol, spec, q, "ladder", node) for node in nodes for st, pol in cases
+            for spec in specs for q in ladder]
+    got = run_packed(b, pres, {p.seed: base for p in pres}, work / "ladder", ex)
+    rows += [r for rs in got.values() for r in rs]
+    for name, more in (("extend", ladder_extension), ("fill", fill_charges)):
+        groups: dict = {}
+        for r in rows:
+            groups.setdefault(_gkey(r), []).append(r)
+        per_seed: dict = {p.seed: [] for p in pres}
+        for (seed, node, st, pol, spec), rs in groups.items():
+            per_seed[seed] += [(st, pol, spec, q, name, node) for q in more(rs)]
+        if any(per_seed.values()):
+            got = run_packed(b, pres, {sd: x for sd, x in per_seed.items() if x}, work / name, ex)
+            rows += [r for rs in got.values() for r in rs]
+    return rows
 
 
 # ------------------------------------------------------------------ sensitivity
@@ -758,35 +997,77 @@ class CondResult:
     pre: dict                   # seed -> Pre
     rows: list                  # classify() rows, every sample
     sens: dict | None           # seed -> sensitivity table
+    tstep_ps: float = TSTEP_PS  # the transient step of every run
 
     @property
     def label(self) -> str:
         return self.cond.label
 
 
-def benches(conditions, tag: str = "seu", damage=None) -> tuple[dict, R.Netlists]:
-    """{condition name: Bench} on the extracted netlists (N exposed; `damage`: a function
-    (netlist, out, probes) -> damaged copy, q_from_nb or detector_off)."""
+def benches(conditions, tag: str = "seu", damage=None, nodes=STRIKE_NODES,
+            tstep_ps: float = TSTEP_PS) -> tuple[dict, R.Netlists]:
+    """{condition name: Bench} on the extracted netlists (the struck `nodes` exposed, N
+    first; `damage`: a function (netlist, out, probes) -> damaged copy, q_from_nb or
+    detector_off), every run at transient step `tstep_ps`."""
     nl = R.extracted_netlists(tag="seu")
-    ff, n_port = expose_n(nl, tag)
+    ff, n_port, ports = expose_n(nl, tag, nodes)
     if damage:
         ff = damage(ff, BUILD / "razor_seu" / f"{tag}_RZ2DFF_N_damaged.pex.spice", nl.probes)
     out = {}
     for c in conditions:
         cond = R.condition(c)
-        out[cond.name] = Bench(cond, R.clock_for(cond), ff, n_port, nl.sync, nl.probes)
+        out[cond.name] = Bench(cond, R.clock_for(cond), ff, n_port, nl.sync, nl.probes,
+                               ports=ports, tstep_ps=tstep_ps)
     return out, nl
 
 
+@dataclass(frozen=True)
+class Sweep:
+    """Strikes of a sweep: every spec x charge x (stored value, polarity) of `cases` x
+    struck node of `nodes`, at the conditions named (None: every condition of the run)."""
+    name: str
+    specs: tuple
+    charges: tuple
+    nodes: tuple = ("n",)
+    cases: tuple | None = None            # None: the run's cases
+    conditions: tuple | None = None
+
+    def items(self, cond: str, state: int, cases) -> list[tuple]:
+        if self.conditions is not None and cond not in self.conditions:
+            return []
+        return [(s, p, spec, q, self.name, node) for node in self.nodes
+                for s, p in (self.cases or cases) if s == state for spec in self.specs
+                for q in self.charges]
+
+
+def _sweep(x) -> Sweep:
+    return x if isinstance(x, Sweep) else Sweep(*x)
+
+
+MAX_SESSION_STRIKES = 250   # strikes per ngspice session (its length, and memory, bounded by count)
+
+
+def chunks(items: list, n: int = MAX_SESSION_STRIKES) -> list[list]:
+    return [items[i:i + n] for i in range(0, len(items), n)]
+
+
 def run(conditions=CONDITIONS, samples: "int | dict[str, int]" = CI_SAMPLES, tag: str = "seu",
-        damage=None, sweeps=SWEEPS, cases=CASES, sens: bool = True, jobs: int | None = None) -> dict:
+        damage=None, sweeps=SWEEPS, cases=CASES, sens: bool = True, jobs: int | None = None,
+        nodes=STRIKE_NODES, tstep_ps: float = TSTEP_PS, grid: bool = False,
+        grid_nodes=STRIKE_NODES) -> dict:
     """Pre-run, strike sweeps and sensitivity at each condition (names or razor_mc
     Conditions) over mismatch samples 1..`samples` (one count, or {condition name: count});
     ngspice sessions in parallel (`jobs`,
     default the worker's share of the cores; each also holds a kitedge.share slot): per
-    condition the pre-run, then the sweeps split by stored value and the sensitivity's
-    chain of steps. Returns {condition name: CondResult, "_netlists": Netlists}."""
-    bs, nl = benches(conditions, tag, damage)
+    condition the pre-run, then the sweeps split by stored value (sessions of at most
+    MAX_SESSION_STRIKES strikes) and the sensitivity's chain of steps; with `grid`, the
+    report grid (run_grid) at every node of `grid_nodes` too. `sweeps`: Sweep or (name,
+    specs, charges) tuples (those strike N). Returns {condition name: CondResult,
+    "_netlists": Netlists}."""
+    sweeps = [_sweep(x) for x in sweeps]
+    nodes = tuple(dict.fromkeys([*nodes, *(n for sw in sweeps for n in sw.nodes),
+                                 *(grid_nodes if grid else ())]))
+    bs, nl = benches(conditions, tag, damage, nodes, tstep_ps)
     seeds = {}
     for c in bs:
         n = samples[c] if isinstance(samples, dict) else samples
@@ -804,15 +1085,21 @@ def run(conditions=CONDITIONS, samples: "int | dict[str, int]" = CI_SAMPLES, tag
                                               root / f"{tag}_{c}" / "sens")
         for c, b in bs.items():
             for state in (0, 1):
-                items = [(s, p, spec, q, name) for name, specs, charges in sweeps
-                         for s, p in cases if s == state for spec in specs for q in charges]
-                if items:
-                    futs[(c, state)] = ex.submit(run_strikes, b, [pre[c][s] for s in seeds[c]],
-                                                 schedule(items), root / f"{tag}_{c}" / f"n{state}")
+                items = [x for sw in sweeps for x in sw.items(c, state, cases)]
+                for j, part in enumerate(chunks(items)):
+                    futs[(c, state, j)] = ex.submit(run_strikes, b, [pre[c][s] for s in seeds[c]],
+                                                    schedule(part), root / f"{tag}_{c}" / f"n{state}_{j}")
+        with ThreadPoolExecutor(len(bs)) as outer:     # run_grid waits on its own sessions
+            gfuts = {c: outer.submit(run_grid, b, [pre[c][s] for s in seeds[c]],
+                                     root / f"{tag}_{c}" / "grid", tuple(grid_nodes), cases, ex=ex)
+                     for c, b in bs.items()} if grid else {}
+            gres = {c: f.result() for c, f in gfuts.items()}
         out: dict = {}
         for c, b in bs.items():
-            rows = [r for state in (0, 1) if (c, state) in futs for r in futs[(c, state)].result()]
-            out[c] = CondResult(b.cond, b.clk, pre[c], rows, futs[(c, "sens")].result() if sens else None)
+            rows = [r for k in sorted(x for x in futs if x[0] == c and x[1] != "sens")
+                    for r in futs[k].result()] + gres.get(c, [])
+            out[c] = CondResult(b.cond, b.clk, pre[c], rows, futs[(c, "sens")].result() if sens else None,
+                                b.tstep_ps)
     out["_netlists"] = nl
     return out
 
@@ -826,27 +1113,40 @@ def _escape_text(cr: CondResult, r: dict) -> str:
     lvl = f"V_IL {lv.vil:.2f} V" if s.state == 0 else f"V_IH {lv.vih:.2f} V"
     msg = {"q": "Q wrong", "e": f"ERR_OUT at {r['eo']:.2f} V",
            "n": f"N {r['nen']:.2f} V at re-enable ({lvl}), NB moved {r['nb_move']:.2f} V, Q correct"}
-    return (f"{cr.cond.name} seed {r['seed']} N={s.state} pol={s.pol:+d} {spec_label(s.spec)} "
-            f"(t={r['t']:.3f} ns) Q={s.q_fc:g} fC: {msg[r['why']]}")
+    what = (f"SILENT: Q wrong (before the next rise {r['qa']:.2f} V, after the quiet cycle "
+            f"{r['qb']:.2f} V), ERR_OUT at most {r['eomax']:.2f} V" if r.get("silent") else msg[r["why"]])
+    at = "" if s.node == "n" else f" at {s.node.upper()}"
+    return (f"{cr.cond.name} seed {r['seed']}{at} N={s.state} pol={s.pol:+d} {spec_label(s.spec)} "
+            f"(t={r['t']:.3f} ns) Q={s.q_fc:g} fC: {what}")
 
 
-def undetected(res: dict, why: str | None = None) -> list[str]:
+def undetected(res: dict, why: str | None = None, silent: bool | None = None) -> list[str]:
     """Strikes that fail the criterion (escapes), every sample; why="q" keeps only those
     that left Q wrong (a corruption delivered), why="n" those with Q correct but N not
-    valid at re-enable, why="e" those with ERR_OUT at neither level."""
+    valid at re-enable, why="e" those with ERR_OUT at neither level; silent=True keeps only
+    the silent corruptions (silent_of), silent=False all the others (the escape row)."""
     return [_escape_text(res[c], r) for c in conds(res) for r in res[c].rows
-            if r["outcome"] == "UNDETECTED" and why in (None, r["why"])]
+            if r["outcome"] == "UNDETECTED" and why in (None, r["why"])
+            and silent in (None, bool(r.get("silent")))]
+
+
+def silent(res: dict) -> list[str]:
+    """Every silent corruption of a run (issue 52): Q wrong at a CLK rise the bench reads
+    after the strike while ERR_OUT stays low, one line each."""
+    return undetected(res, silent=True)
 
 
 def score(rows: list[dict]) -> dict:
     """The escapes as a score: strikes run, detected, benign, UNDETECTED (split: Q wrong,
-    N not valid at re-enable, ERR_OUT undecided), escapes with N past V_M, N past V_M."""
+    N not valid at re-enable, ERR_OUT undecided; and the silent corruptions among them),
+    escapes with N past V_M, N past V_M."""
     und = [r for r in rows if r["outcome"] == "UNDETECTED"]
     return {"run": len(rows), "detected": sum(r["outcome"] == "detected" for r in rows),
             "benign": sum(r["outcome"] == "benign" for r in rows), "undetected": len(und),
             "q": sum(r["why"] == "q" for r in und), "n": sum(r["why"] == "n" for r in und),
             "e": sum(r["why"] == "e" for r in und), "und_flipped": sum(r["flipped"] for r in und),
-            "flipped": sum(r["flipped"] for r in rows)}
+            "flipped": sum(r["flipped"] for r in rows),
+            "silent": sum(bool(r.get("silent")) for r in und)}
 
 
 def sensitivity_problems(sens: dict) -> list[str]:
@@ -897,6 +1197,7 @@ ESCAPE_KEYS = {"condition": str, "seed": int, "state": int, "pol": int, "where":
                "charge_fc": float, "sweep": str, "t_ns": float, "n_at_reenable_v": float,
                "why": str, "flipped": bool, "found": str}
 ESCAPE_FILE_KEYS = ("command", "commit", "samples", "digest", "escapes")
+OPTIONAL_KEYS = {"node": str}      # absent: the strike hit N (entries written before issue 52)
 
 
 class EscapesError(ToolError):
@@ -906,7 +1207,8 @@ class EscapesError(ToolError):
 def escape_key(e: dict) -> tuple:
     """What makes a listed case one strike: condition, sample, stored value, polarity,
     where, charge."""
-    return (e["condition"], e["seed"], e["state"], e["pol"], tuple(e["where"]), e["charge_fc"])
+    return (e["condition"], e["seed"], e["state"], e["pol"], tuple(e["where"]), e["charge_fc"],
+            str(e.get("node", "n")).lower())
 
 
 def escape_entries(res: dict, found: str = "") -> list[dict]:
@@ -923,7 +1225,8 @@ def escape_entries(res: dict, found: str = "") -> list[dict]:
                         "where": [s.spec[0], float(s.spec[1])], "charge_fc": float(s.q_fc),
                         "sweep": s.sweep, "t_ns": round(r["t"], 4),
                         "n_at_reenable_v": round(r["nen"], 4), "why": r["why"],
-                        "flipped": bool(r["flipped"]), "found": found})
+                        "flipped": bool(r["flipped"]), "found": found,
+                        **({"node": s.node} if s.node != "n" else {})})
     return out
 
 
@@ -1004,9 +1307,13 @@ def load_escapes(path: Path = ESCAPES) -> dict:
     seen = set()
     for i, e in enumerate(data["escapes"]):
         where = f"{path}: escapes[{i}]"
-        if not isinstance(e, dict) or set(e) != set(ESCAPE_KEYS):
+        if not isinstance(e, dict) or not set(ESCAPE_KEYS) <= set(e) <= set(ESCAPE_KEYS) | set(OPTIONAL_KEYS):
             got = sorted(e) if isinstance(e, dict) else type(e).__name__
-            raise EscapesError(f"{where}: keys must be {', '.join(ESCAPE_KEYS)}; got {got}")
+            raise EscapesError(f"{where}: keys must be {', '.join(ESCAPE_KEYS)} (and optionally "
+                               f"{', '.join(OPTIONAL_KEYS)}); got {got}")
+        if "node" in e and (not isinstance(e["node"], str) or e["node"].lower() not in STRIKE_NODES):
+            raise EscapesError(f"{where}: node {e['node']!r} is not one of STRIKE_NODES "
+                               f"({', '.join(STRIKE_NODES)})")
         for k, t in ESCAPE_KEYS.items():
             v = e[k]
             ok = isinstance(v, (int, float)) and not isinstance(v, bool) if t is float else \
@@ -1038,14 +1345,70 @@ def load_escapes(path: Path = ESCAPES) -> dict:
     return data
 
 
-def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None = None) -> list[tuple[dict, dict]]:
-    """Re-run every listed case on the current cell: per condition, a pre-run of the seeds
-    the cases name, then per stored value one session whose run for a seed holds that
-    seed's cases, each in its own strike and quiet cycle. [(entry, row)] in the entries'
-    order."""
+CASE_KEYS = {"condition": str, "seed": int, "state": int, "pol": int, "where": list,
+             "charge_fc": float, "node": str, "found": str}
+ISSUE52 = REPO / "tests" / "fixtures" / "seu" / "issue52_silent.yaml"
+
+
+def load_cases(path: Path) -> list[dict]:
+    """A fixture file of listed cases found outside the report run (e.g. ISSUE52, the
+    strikes an issue's author found): a first-line comment saying where they come from,
+    then `cases:`, each with every key of CASE_KEYS and its type (found: who found it and
+    how), a condition of razor_mc's, a positive seed, stored value 0/1, polarity +-1, a
+    known strike reference, a positive charge and a node of STRIKE_NODES, no case twice.
+    Anything else is an EscapesError. The entries re-run like the listed cases
+    (rerun_listed)."""
+    path = Path(path)
+    if not path.exists():
+        raise EscapesError(f"listed cases {path} missing")
+    text = path.read_text()
+    if not text.startswith("#"):
+        raise EscapesError(f"{path}: the first line must be a comment saying where the cases come from")
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        raise EscapesError(f"{path}: not YAML ({str(e).splitlines()[0]})") from None
+    if not isinstance(data, dict) or set(data) != {"cases"} or not isinstance(data["cases"], list) \
+            or not data["cases"]:
+        raise EscapesError(f"{path}: must be a mapping with one key, cases: a non-empty list")
+    seen = set()
+    for i, e in enumerate(data["cases"]):
+        where = f"{path}: cases[{i}]"
+        if not isinstance(e, dict) or set(e) != set(CASE_KEYS):
+            got = sorted(e) if isinstance(e, dict) else type(e).__name__
+            raise EscapesError(f"{where}: keys must be {', '.join(CASE_KEYS)}; got {got}")
+        for k, t in CASE_KEYS.items():
+            v = e[k]
+            ok = isinstance(v, (int, float)) and not isinstance(v, bool) if t is float else \
+                isinstance(v, t) and not isinstance(v, bool)
+            if not ok:
+                raise EscapesError(f"{where}: {k} {v!r} is not {t.__name__}")
+        w = e["where"]
+        if e["condition"] not in R.CONDITIONS or e["seed"] < 1 or e["state"] not in (0, 1) \
+                or e["pol"] not in (1, -1) or not e["charge_fc"] > 0 \
+                or e["node"].lower() not in STRIKE_NODES or len(w) != 2 or w[0] not in REFS \
+                or isinstance(w[1], bool) or not isinstance(w[1], (int, float)):
+            raise EscapesError(f"{where}: not a strike (condition of razor_mc's, seed >= 1, state "
+                               f"0/1, pol +-1, [reference, value] with a reference among "
+                               f"{', '.join(REFS)}, charge > 0, node among {', '.join(STRIKE_NODES)}): {e}")
+        key = escape_key(e)
+        if key in seen:
+            raise EscapesError(f"{where}: the same strike listed twice {key}")
+        seen.add(key)
+    return data["cases"]
+
+
+def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None = None,
+                 tstep_ps: float = TSTEP_PS) -> list[tuple[dict, dict]]:
+    """Re-run every listed case on the current cell at transient step `tstep_ps`: per
+    condition, a pre-run of the seeds the cases name, then the cases packed into sessions
+    (run_packed: per stored value and struck node, slot i holds each seed's i-th case, each
+    in its own strike and quiet cycle). An entry strikes N unless it names another `node`.
+    [(entry, row)] in the entries' order."""
     if not entries:
         return []
-    bs, _ = benches(sorted({e["condition"] for e in entries}), tag)
+    nodes = tuple(dict.fromkeys(["n", *(str(e.get("node", "n")).lower() for e in entries)]))
+    bs, _ = benches(sorted({e["condition"] for e in entries}), tag, nodes=nodes, tstep_ps=tstep_ps)
     root = (BUILD / "razor_seu").resolve()
     out: dict[int, dict] = {}
     with ThreadPoolExecutor(jobs or share.slots()) as ex:
@@ -1055,31 +1418,23 @@ def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None 
             pre[c] = ex.submit(prerun, b, seeds, root / f"{tag}_{c}" / "pre")
         pre = {c: f.result() for c, f in pre.items()}
         futs = []
-        for c, b in bs.items():
-            for state in (0, 1):
-                mine = [(i, e) for i, e in enumerate(entries) if e["condition"] == c and e["state"] == state]
-                if not mine:
-                    continue
-                seeds = sorted({e["seed"] for _, e in mine})
-                per_seed = {sd: [(i, e) for i, e in mine if e["seed"] == sd] for sd in seeds}
-                slots = schedule([(state, 1, ("cycle", CLK_LOW_FRAC), 0.0, "")]
-                                 * max(len(x) for x in per_seed.values()))
-                runs, idx = [], []
-                for sd in seeds:
-                    strikes = {}
-                    for s, (i, e) in zip(slots, per_seed[sd]):
-                        strikes[s.k] = Strike(s.k, state, e["pol"], (e["where"][0], e["where"][1]),
-                                              e["charge_fc"], s.cycle, e["sweep"])
-                        idx.append((sd, s.k, i))
-                    runs.append((pre[c][sd], strikes))
-                futs.append((runs, idx, ex.submit(_strike_session, b, slots, runs,
-                                                  root / f"{tag}_{c}" / f"n{state}")))
-        for runs, idx, f in futs:
-            vals = dict(zip((p.seed for p, _ in runs), f.result()))
-            strikes = {p.seed: (p, st) for p, st in runs}
-            for sd, k, i in idx:
-                p, st = strikes[sd]
-                out[i] = classify(st[k], vals[sd], p)
+        with ThreadPoolExecutor(len(bs)) as outer:     # conditions side by side; ngspice runs
+            for c, b in bs.items():                     # hold the worker's slots (kitedge.share)
+                per_seed: dict[int, list] = {}
+                where: dict[int, list] = {}
+                for i, e in enumerate(entries):
+                    if e["condition"] != c:
+                        continue
+                    per_seed.setdefault(e["seed"], []).append(
+                        (e["state"], e["pol"], (e["where"][0], e["where"][1]), e["charge_fc"],
+                         e.get("sweep", "listed"), str(e.get("node", "n")).lower()))
+                    where.setdefault(e["seed"], []).append(i)
+                futs.append((where, outer.submit(run_packed, b, list(pre[c].values()), per_seed,
+                                                 root / f"{tag}_{c}", ex)))
+            for where, f in futs:
+                for sd, rows in f.result().items():
+                    for i, r in zip(where[sd], rows):
+                        out[i] = r
     missing = [i for i in range(len(entries)) if i not in out]
     if missing:
         raise ToolError(f"listed cases {missing[:10]} were not simulated")
@@ -1094,10 +1449,11 @@ _SYM = {"detected": "D", "benign": "b", "UNDETECTED": "X"}
 def _cell(rows: list[dict]) -> str:
     """One table cell: the outcomes of the same strike over the samples (a symbol, or each
     symbol with its count when the samples differ); `*` when N crossed V_M in any."""
-    syms = [_SYM[r["outcome"]] + r["why"] for r in rows]
+    syms = ["Xs" if r.get("silent") else _SYM[r["outcome"]] + r["why"] for r in rows]
     uniq = sorted(set(syms), key=syms.index)
     txt = uniq[0] if len(uniq) == 1 else " ".join(f"{syms.count(u)}{u}" for u in uniq)
-    txt = txt.replace("Xq", "**Xq**").replace("Xn", "**Xn**").replace("Xe", "**Xe**")
+    for x in ("Xq", "Xn", "Xe", "Xs"):
+        txt = txt.replace(x, f"**{x}**")
     return txt + ("*" if any(r["flipped"] for r in rows) else "")
 
 
@@ -1109,7 +1465,17 @@ def _rng(xs, fmt: str = ".3f") -> str:
 def _score_row(name: str, sc: dict) -> str:
     rate = f"{100 * sc['undetected'] / sc['run']:.1f} %" if sc["run"] else "-"
     return (f"| {name} | {sc['run']} | {sc['detected']} | {sc['benign']} | **{sc['undetected']}** | "
-            f"{sc['q']} | {sc['n']} | {sc['e']} | {sc['und_flipped']} | {rate} |")
+            f"{sc['q']} | {sc['n']} | {sc['e']} | {sc['und_flipped']} | {rate} | **{sc['silent']}** |")
+
+
+def _group(r: dict) -> str:
+    """A row's sweep as the report groups it: the sweep's name, with the struck node
+    appended (name_node) for nodes other than N."""
+    s = r["strike"]
+    return s.sweep if s.node == "n" else f"{s.sweep}_{s.node}"
+
+
+GRID_SWEEPS = ("ladder", "extend", "fill")      # run_grid's rows: tabled by count, not strike by strike
 
 
 def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) -> str:
@@ -1124,7 +1490,9 @@ def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) ->
          f"1..S at each (S in the first table; sample N = `setseed N` + `reset`, the same in "
          f"every session of a condition); every figure below is per sample or over the samples, as stated. Q "
          f"and ERR_OUT {R.LOAD_Q_FF} fF, ERR {R.LOAD_ERR_FF} fF + ERRSYNC; transient step "
-         f"{TSTEP_PS} ps.", "",
+         f"{_steps(res)} ps (the largest internal step; no coarser than the strike's rise). Struck "
+         f"nodes: {', '.join(n.upper() for n in _nodes(res))} (each appended to the RZ2DFF subckt's "
+         f"ports for its strike source; a sweep named name_node struck that node, the others N).", "",
          f"Strike: double exponential, tau_rise {TAU_R_PS:g} ps, tau_fall {TAU_F_PS:g} ps, both "
          f"polarities (+ = into N, charging it up; - = out of N), N holding 0 and 1. Times "
          f"written `x k` are ns of the 2.5 ns reference clock times the condition's FO4 scale k "
@@ -1153,31 +1521,34 @@ def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) ->
           "Per condition and sweep, every strike in every sample. Q wrong / N not valid / "
           "ERR_OUT undecided split the escapes; 'past V_M' = escapes in which N crossed the "
           "reading gate's switching threshold.", "",
-          "| condition, sweep | strikes run | detected | benign | UNDETECTED | Q wrong | N not valid at re-enable | ERR_OUT undecided | escapes past V_M | escape rate |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
+          "| condition, sweep | strikes run | detected | benign | UNDETECTED | Q wrong | N not valid at re-enable | ERR_OUT undecided | escapes past V_M | escape rate | of them silent |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cs:
         rows = res[c].rows
-        for sw in dict.fromkeys(r["strike"].sweep for r in rows):
-            L.append(_score_row(f"{c}, {sw}", score([r for r in rows if r["strike"].sweep == sw])))
+        for sw in dict.fromkeys(_group(r) for r in rows):
+            L.append(_score_row(f"{c}, {sw}", score([r for r in rows if _group(r) == sw])))
         L.append(_score_row(f"**{c}**", score(rows)))
     L += [_score_row("**all conditions**", score([r for c in cs for r in res[c].rows])), ""]
     for c in cs:            # one line per condition and sweep (read by kitedge.summary)
         rows = res[c].rows
-        for sw in dict.fromkeys(r["strike"].sweep for r in rows):
-            sc = score([r for r in rows if r["strike"].sweep == sw])
+        for sw in dict.fromkeys(_group(r) for r in rows):
+            sc = score([r for r in rows if _group(r) == sw])
             L.append(f"- **{c}**, {sw}: {sc['run']} strikes: detected {sc['detected']}, benign "
-                     f"{sc['benign']}, UNDETECTED {sc['undetected']} (Q wrong {sc['q']}); N flipped "
-                     f"past V_M in {sc['flipped']}.")
+                     f"{sc['benign']}, UNDETECTED {sc['undetected']} (Q wrong {sc['q']}; silent "
+                     f"{sc['silent']}); N flipped past V_M in {sc['flipped']}.")
     L.append("")
+    L += _grid_section(res, cs)
+    L += _silent_section(res, cs)
     for c in cs:
         rows = res[c].rows
-        for sw in dict.fromkeys(r["strike"].sweep for r in rows):
-            rr = [r for r in rows if r["strike"].sweep == sw]
+        for sw in dict.fromkeys(_group(r) for r in rows if r["strike"].sweep not in GRID_SWEEPS):
+            rr = [r for r in rows if _group(r) == sw]
             charges = sorted({r["strike"].q_fc for r in rr})
             specs = list(dict.fromkeys(r["strike"].spec for r in rr))
             L += [f"## {c}: {sw}, every strike over the samples", "",
                   f"Cell = outcome in the {len(res[c].pre)} samples: D detected, b benign, **Xq** "
-                  "UNDETECTED with Q wrong, **Xn** UNDETECTED with Q correct but N not at a valid "
+                  "UNDETECTED with Q wrong and a late or undecided flag, **Xs** silent corruption "
+                  "(Q wrong, ERR_OUT low), **Xn** UNDETECTED with Q correct but N not at a valid "
                   "level at re-enable, **Xe** ERR_OUT at neither level (with counts when the "
                   "samples differ); `*` = N crossed V_M in some sample. t: range over the samples.", "",
                   "| N | pol | where | t (ns) | " + " | ".join(f"{q:g} fC" for q in charges) + " |",
@@ -1234,12 +1605,23 @@ def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) ->
           "`detector_off()` (detector footer and precharge tied low) is the damaged copy for "
           "the criterion itself.", ""]
     L += _failing(res, cs)
-    bad = undetected(res)
+    bad = undetected(res, silent=False)
+    sil = silent(res)
     sc = score([r for c in cs for r in res[c].rows])
-    L += ["## Verdict", "", "Every strike detected or benign in every sample." if not bad else
-          f"{len(bad)} of {sc['run']} strikes (every condition, every sample) fail the criterion "
-          f"(no ERR_OUT, and not benign): Q wrong {sc['q']}, N not valid at re-enable {sc['n']}, "
-          f"ERR_OUT undecided {sc['e']}; listed above, one row each.", ""]
+    L += ["## Verdict", "", "Silent corruption (shortfall row seu-silent-corruption): " +
+          (f"none in {sc['run']} strikes." if not sil else
+           f"**{len(sil)}** of {sc['run']} strikes (every condition, node and sample) leave Q wrong "
+           f"at a CLK rise while ERR_OUT stays low; listed in 'Silent corruption', one row each."), "",
+          "Escapes (shortfall row seu-criterion, the silent corruptions apart): " +
+          ("every other strike detected or benign in every sample." if not bad else
+           f"{len(bad)} of {sc['run']} strikes fail the criterion (no ERR_OUT, and not benign): Q "
+           f"wrong (ERR_OUT late or undecided) {sc['q'] - sc['silent']}, N not valid at re-enable "
+           f"{sc['n']}, ERR_OUT undecided {sc['e']}; listed above, one row each."), ""]
+    cov = coverage_problems(res)
+    if any(r["strike"].sweep in GRID_SWEEPS for c in cs for r in res[c].rows):
+        L += ["Grid coverage: " + ("every time reached from below the flipping charge to twice it, "
+              "every class change filled to FILL_FC." if not cov else
+              f"**not reached** at {len(cov)} times:\n" + "\n".join(f"- {x}" for x in cov[:200])), ""]
     if escapes:
         L += [f"Listed cases: {escapes}.", ""]
     sf = sensitivity_shortfalls(res)
@@ -1247,6 +1629,83 @@ def report(res: dict, cmd: str, commit: str = "", escapes: str | None = None) ->
         L += ["Sensitivity aim (flag no larger than flip): " + ("met in every row and sample." if not sf else
               f"not met in {len(sf)} rows:\n" + "\n".join(f"- {x}" for x in sf)), ""]
     return "\n".join(L)
+
+
+def _steps(res: dict) -> str:
+    return "/".join(f"{x:g}" for x in dict.fromkeys(res[c].tstep_ps for c in conds(res)))
+
+
+def _nodes(res: dict) -> list[str]:
+    return list(dict.fromkeys(r["strike"].node for c in conds(res) for r in res[c].rows)) or ["n"]
+
+
+def coverage_problems(res: dict) -> list[str]:
+    """Every (condition, sample, node, stored value, polarity, time) of the report grid
+    that grid_coverage finds short."""
+    out = []
+    for c in conds(res):
+        groups: dict = {}
+        for r in res[c].rows:
+            if r["strike"].sweep in GRID_SWEEPS:
+                groups.setdefault(_gkey(r), []).append(r)
+        for (seed, node, st, pol, spec), rs in groups.items():
+            for x in grid_coverage(rs):
+                out.append(f"{c} seed {seed} {node.upper()} N={st} pol={pol:+d} {spec_label(spec)}: {x}")
+    return out
+
+
+def _grid_section(res: dict, cs: list[str]) -> list[str]:
+    rows = [(c, r) for c in cs for r in res[c].rows if r["strike"].sweep in GRID_SWEEPS]
+    if not rows:
+        return []
+    L = ["## The grid", "",
+         f"Per condition, sample, struck node, stored value and polarity (run_grid): strike times "
+         f"at {len(GRID_CYCLE_FRACS)} fractions of the cycle ({GRID_CYCLE_FRACS[0]:g}-"
+         f"{GRID_CYCLE_FRACS[-1]:g}: both phases) and every {DENSE_PS:g} ps (not scaled) in the "
+         f"windows " + ", ".join(f"{ref} {a:+g} to {b:+g} ns x k" for ref, a, b in DENSE_WINDOWS) +
+         " (next = before the next CLK rise, rise = after the CLK rise, reen = around the sample's "
+         f"measured re-enable, fall = around the CLK fall); charges: the ladder "
+         f"{', '.join(f'{q:g}' for q in LADDER_FC)} fC at every time, extended by at most "
+         f"{EXTEND_RUNGS} rungs (x {EXTEND_RATIO:g}) to twice the smallest charge that flipped N "
+         f"there, then every {FILL_FC:g} fC between neighbouring charges whose outcome class "
+         "(detected, benign, silent, escape) differs.", "",
+         "| condition | node | times | strikes (ladder + extension + filling) | charges (fC) | silent | escapes |",
+         "|---|---|---|---|---|---|---|"]
+    for c in cs:
+        for node in dict.fromkeys(r["strike"].node for cc, r in rows if cc == c):
+            rr = [r for cc, r in rows if cc == c and r["strike"].node == node]
+            n = {sw: sum(r["strike"].sweep == sw for r in rr) for sw in GRID_SWEEPS}
+            qs = [r["strike"].q_fc for r in rr]
+            L.append(f"| {c} | {node.upper()} | {len({r['strike'].spec for r in rr})} | "
+                     f"{len(rr)} ({n['ladder']} + {n['extend']} + {n['fill']}) | {min(qs):g}-{max(qs):g} | "
+                     f"{sum(bool(r.get('silent')) for r in rr)} | "
+                     f"{sum(outcome_class(r) == 'escape' for r in rr)} |")
+    return L + [""]
+
+
+def _silent_section(res: dict, cs: list[str]) -> list[str]:
+    xs = [(c, r) for c in cs for r in res[c].rows if r.get("silent")]
+    L = ["## Silent corruption", "",
+         "A strike that leaves Q wrong just before a CLK rise the bench reads after it (the next "
+         "rise, and the one after the quiet cycle) while ERR_OUT stays below VDD / 2 from the "
+         "next rise to the read after the quiet cycle (razor_seu.silent_of). Counted apart from "
+         "the escapes (shortfall row seu-silent-corruption; goal: none).", "",
+         "| condition | strikes run | silent | samples with a silent strike |", "|---|---|---|---|"]
+    for c in cs:
+        rr = res[c].rows
+        L.append(f"| {c} | {len(rr)} | **{sum(bool(r.get('silent')) for r in rr)}** | "
+                 f"{len({r['seed'] for r in rr if r.get('silent')})} of {len(res[c].pre)} |")
+    L.append("")
+    if xs:
+        L += ["| condition | seed | node | N | pol | where | t (ns) | charge (fC) | Q before next rise (V) | Q after quiet cycle (V) | ERR_OUT max (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c, r in xs:
+            s = r["strike"]
+            L.append(f"| {c} | {r['seed']} | {s.node.upper()} | {s.state} | {'+' if s.pol > 0 else '-'} | "
+                     f"{spec_label(s.spec)} | {r['t']:.3f} | {s.q_fc:g} | {r['qa']:.2f} | {r['qb']:.2f} | "
+                     f"{r['eomax']:.2f} |")
+        L.append("")
+    return L
 
 
 def _failing(res: dict, cs: list[str]) -> list[str]:
@@ -1298,15 +1757,33 @@ def main(argv=None) -> int:
                     "sample's measured DC re-enable, ns x the condition's FO4 scale k")
     ap.add_argument("--charges", nargs="+", type=float, help="charges (fC) for --times / --en-offsets")
     ap.add_argument("--no-sensitivity", action="store_true")
+    ap.add_argument("--nodes", nargs="+", default=list(STRIKE_NODES), type=str.lower,
+                    help=f"struck nodes of the grid (default: {' '.join(STRIKE_NODES)})")
+    ap.add_argument("--sweeps", action="store_true", help="the CI's fixed sweeps (SWEEPS, at N) "
+                    "instead of the report grid")
+    ap.add_argument("--plan", action="store_true", help="print the grid's ladder strikes per "
+                    "condition for --samples and --nodes, and exit (nothing simulated)")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice sessions (default: "
                     "the machine's share, kitedge.share.slots)")
     a = ap.parse_args(argv)
-    sweeps = SWEEPS
+    bad = [n for n in a.nodes if n not in STRIKE_NODES]
+    if bad:
+        ap.error(f"--nodes {' '.join(bad)}: not in razor_seu.STRIKE_NODES ({' '.join(STRIKE_NODES)})")
+    if a.plan:
+        plan = grid_plan(a.conditions, a.samples, a.nodes)
+        for c, (n, k) in plan.items():
+            print(f"{c}: {n} strike times, {k} ladder strikes over {a.samples} samples x "
+                  f"{len(a.nodes)} nodes x {len(CASES)} cases (extension and filling come on top)")
+        print(f"total: {sum(k for _, k in plan.values())} ladder strikes")
+        return 0
+    sweeps, grid = (), True
+    if a.sweeps:
+        sweeps, grid = SWEEPS, False
     if a.times or a.en_offsets:
         specs = tuple(("rise", t) for t in a.times or ()) + tuple(("en", t) for t in a.en_offsets or ())
-        sweeps = (("sweep", specs, tuple(a.charges or CHARGES_FC)),)
+        sweeps, grid = (("sweep", specs, tuple(a.charges or CHARGES_FC)),), False
     res = run(tuple(a.conditions), samples=a.samples, sweeps=sweeps, sens=not a.no_sensitivity,
-              jobs=a.jobs)
+              jobs=a.jobs, grid=grid, grid_nodes=tuple(a.nodes))
     cmd = ("python -m kitedge.checks.razor_seu " + " ".join(sys.argv[1:] if argv is None else argv)).strip()
     commit = git_commit()
     listed = None
@@ -1319,7 +1796,7 @@ def main(argv=None) -> int:
     print(text)
     if a.report:
         a.report.write_text(text)
-    return 0 if not undetected(res) else 1
+    return 0 if not undetected(res) and not coverage_problems(res) else 1
 
 
 if __name__ == "__main__":
