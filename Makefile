@@ -16,9 +16,12 @@
 #   make bank        Razor II banks (DCGEN + 4 and + 8 RZ2DFFS, each one wired, extracted row)
 #                    at the six conditions; energy with the pins driven through the kit's inv_2,
 #                    per block and per bit against dfxtp_1 -> reports/razor_bank.md
-#   make seu         Razor II soft errors at latch node N at the six Monte Carlo conditions, 10 mismatch
-#                    samples each -> reports/razor_seu.md and its listed cases tests/cases/seu/escapes.yaml
-#                    (make test runs razor_seu.CI_SAMPLES per condition and re-runs the listed cases)
+#   make seu         Razor II soft errors at latch node N, NB, X2, X3 at the six Monte Carlo conditions,
+#                    SEU_SAMPLES (10) mismatch samples each, the report grid at a 5 ps step (charges to 2x the
+#                    flipping charge, 1 fC at class boundaries; 5 ps windows at CLK rise, re-enable, CLK fall)
+#                    -> reports/razor_seu.md and its listed cases tests/cases/seu/escapes.yaml (make test runs
+#                    razor_seu.CI_SWEEPS at CI_SAMPLES per condition and re-runs the listed cases; the grid's
+#                    size: python -m kitedge.checks.razor_seu --plan --samples N)
 #   make vsweep      Razor II voltage sweep from 2.0 V in 0.1 V steps, the Monte Carlo (40 samples) at
 #                    each step, down to the first failure -> reports/razor_vsweep.md
 #   make kitcompare  benchmark against sky130_fd_sc_hd -> reports/kit_compare.md
@@ -47,6 +50,8 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 # each capability records its wall and CPU time in build/times/<target>.json (`make times` tables them)
 TIMED    = $(PY) -m kitedge.timing run $@ --
+# mismatch samples per condition of the soft-error report run (make seu)
+SEU_SAMPLES ?= 10
 
 .PHONY: all venv library rules primitives signoff views tapspacing mc mc-long bank seu vsweep kitcompare block test \
         shortfall summary times release clean
@@ -90,7 +95,7 @@ mc-long: venv
 bank: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_bank --samples 20 --report reports/razor_bank.md
 seu: venv
-	$(TIMED) $(PY) -m kitedge.checks.razor_seu --samples 10 --report reports/razor_seu.md --escapes tests/cases/seu/escapes.yaml
+	$(TIMED) $(PY) -m kitedge.checks.razor_seu --samples $(SEU_SAMPLES) --report reports/razor_seu.md --escapes tests/cases/seu/escapes.yaml
 vsweep: venv
 	$(TIMED) $(PY) -m kitedge.checks.razor_vsweep --samples 40 --start 2.0 --step 0.1 --jobs 2 --report reports/razor_vsweep.md
 

@@ -39,7 +39,7 @@ CONDS = list(razor_seu.CONDITIONS)
 
 @pytest.fixture(scope="module")
 def seu():
-    return razor_seu.run(samples=razor_seu.CI_SAMPLES)
+    return razor_seu.run(samples=razor_seu.CI_SAMPLES, sweeps=razor_seu.CI_SWEEPS)
 
 
 def _rows(res, cond=None):
@@ -159,8 +159,8 @@ def test_seu_sweep_complete_and_detects(seu):
     """Every strike simulated and classified in every sample; strikes that flip N while the
     detector is enabled and the latch opaque (CLK low, >= 20 fC pulling a stored 1 down) are
     flagged; 2 fC never flips N and is benign."""
-    n = sum(len(specs) * len(q) for _, specs, q in razor_seu.SWEEPS) * len(razor_seu.CASES)
     for c in CONDS:
+        n = sum(len(sw.items(c, st, razor_seu.CASES)) for sw in razor_seu.CI_SWEEPS for st in (0, 1))
         for seed in seu[c].pre:
             rows = [r for r in _rows(seu, c) if r["seed"] == seed]
             assert len(rows) == n
@@ -180,13 +180,48 @@ def test_seu_no_corruption_delivered(seu):
     assert not bad, bad
 
 
+def test_seu_no_silent_corruption(seu):
+    """Issue 52: no strike of make test's grid (every Monte Carlo condition, with its
+    sample(s); at N, and at tt_mm 25 C at the other struck nodes and in the region of the
+    issue's silent corruptions, 1.05-1.20 ns after the rise, 18-30 fC) leaves Q wrong at a
+    CLK rise while ERR_OUT stays low."""
+    assert {r["strike"].sweep for r in _rows(seu, CONDS[0])} >= {"grid", "fine", "issue52", "nodes"}
+    bad = razor_seu.silent(seu)
+    assert not bad, bad
+
+
 @pytest.mark.shortfall("seu-criterion")
 def test_seu_criterion(seu):
     """Every strike (grid and fine sweep around re-enable, every Monte Carlo condition,
     every sample) raises ERR_OUT, or leaves N at a valid level (V_IL / V_IH of the reading
-    gate) when DC reaches 90 % on re-enable and Q correct."""
-    bad = razor_seu.undetected(seu)
+    gate) when DC reaches 90 % on re-enable and Q correct; the silent corruptions are
+    counted apart (test_seu_no_silent_corruption)."""
+    bad = razor_seu.undetected(seu, silent=False)
     assert not bad, bad
+
+
+SILENT_CASES = {
+    # (stored value, Q before the next rise, Q after the quiet cycle, ERR_OUT max as a
+    # fraction of VDD) -> silent
+    "q_wrong_next_rise_no_flag": ((1, 0.0, 1.0, 0.0), True),
+    "q_wrong_after_quiet_no_flag": ((0, 0.0, 1.0, 0.0), True),
+    "q_undecided_no_flag": ((1, 0.5, 1.0, 0.0), True),
+    "q_wrong_flag_just_below_half": ((1, 0.0, 1.0, 0.499), True),
+    "q_wrong_flag_just_past_half": ((1, 0.0, 1.0, 0.501), False),
+    "q_wrong_flagged": ((0, 1.0, 0.0, 1.0), False),
+    "q_right_no_flag": ((1, 1.0, 1.0, 0.0), False),
+    "q_right_just_inside_level": ((1, 0.901, 0.901, 0.0), False),
+    "q_just_outside_level": ((1, 0.899, 1.0, 0.0), True),
+}
+
+
+@pytest.mark.parametrize("case", SILENT_CASES)
+def test_seu_silent_classification(case):
+    """silent_of: Q not at the stored value's level (10 % / 90 % VDD) before a read rise and
+    ERR_OUT below VDD / 2 throughout; each threshold with a case just past it."""
+    (state, qa, qb, eo), want = SILENT_CASES[case]
+    vdd = 1.8
+    assert razor_seu.silent_of(state, qa * vdd, qb * vdd, eo * vdd, vdd) is want
 
 
 def test_seu_escapes_scored_and_listed(seu):
@@ -328,21 +363,106 @@ def test_seu_listed_cases_never_dropped(tmp_path):
     assert "garbled" in path.read_text()
 
 
-@pytest.mark.shortfall("seu-criterion")
-def test_seu_listed_cases_rerun():
-    """Every listed case (each strike that failed the criterion in the report run, in its
-    own condition and sample) re-run on the current cell is detected or benign."""
-    entries = razor_seu.load_escapes()["escapes"]
-    got = razor_seu.rerun_listed(entries)
-    assert len(got) == len(entries)
+@pytest.fixture(scope="module")
+def listed():
+    """Every listed case re-run once on the current cell at razor_seu.TSTEP_PS: the report
+    run's (tests/cases/seu/escapes.yaml) and the issue 52 cases (ISSUE52); (escapes,
+    issue52) as [(entry, row)]."""
+    esc = razor_seu.load_escapes()["escapes"]
+    i52 = razor_seu.load_cases(razor_seu.ISSUE52)
+    got = razor_seu.rerun_listed(esc + i52)
+    assert len(got) == len(esc) + len(i52)
     for e, r in got:
         s = r["strike"]
-        assert (r["seed"], s.state, s.pol, list(s.spec), s.q_fc) == \
-            (e["seed"], e["state"], e["pol"], e["where"], e["charge_fc"])
-    bad = [f"{e['condition']} seed {e['seed']} N={e['state']} pol={e['pol']:+d} "
-           f"{razor_seu.spec_label(tuple(e['where']))} {e['charge_fc']:g} fC: {r['outcome']} ({r['why']})"
-           for e, r in got if r["outcome"] == "UNDETECTED"]
-    assert not bad, f"{len(bad)} of {len(entries)} listed cases still escape: {bad}"
+        assert (r["seed"], s.state, s.pol, list(s.spec), s.q_fc, s.node) == \
+            (e["seed"], e["state"], e["pol"], e["where"], e["charge_fc"], e.get("node", "n"))
+    return got[:len(esc)], got[len(esc):]
+
+
+def _listed_text(e, r):
+    return (f"{e['condition']} seed {e['seed']} {e.get('node', 'n').upper()} N={e['state']} "
+            f"pol={e['pol']:+d} {razor_seu.spec_label(tuple(e['where']))} {e['charge_fc']:g} fC: "
+            f"{razor_seu.outcome_class(r)} ({r['why']})")
+
+
+@pytest.mark.shortfall("seu-criterion")
+def test_seu_listed_cases_rerun(listed):
+    """Every listed case of the report run (each strike that failed the criterion, in its
+    own condition and sample) re-run on the current cell is detected or benign, or silent
+    (counted apart: test_seu_listed_silent_rerun)."""
+    esc, _ = listed
+    bad = [_listed_text(e, r) for e, r in esc if razor_seu.outcome_class(r) == "escape"]
+    assert not bad, f"{len(bad)} of {len(esc)} listed cases still escape: {bad}"
+
+
+@pytest.mark.shortfall("seu-silent-corruption")
+def test_seu_listed_silent_rerun(listed):
+    """Issue 52: no listed case - the report run's and the four strikes of the issue
+    (tests/fixtures/seu/issue52_silent.yaml) - re-run on the current cell leaves Q wrong at
+    a CLK rise while ERR_OUT stays low."""
+    esc, i52 = listed
+    assert len(i52) == 4
+    bad = [_listed_text(e, r) for e, r in esc + i52 if r["silent"]]
+    assert not bad, f"{len(bad)} of {len(esc) + len(i52)} listed cases are silent corruptions: {bad}"
+
+
+def test_seu_outcome_unchanged_at_half_step(listed):
+    """The issue 52 cases re-run at half the transient step (the bench's step argument)
+    give the outcome they give at razor_seu.TSTEP_PS: class (detected / benign / silent /
+    escape) and why. step_changes() itself reports a damaged copy of the results with one
+    outcome changed."""
+    _, i52 = listed
+    entries = [e for e, _ in i52]
+    half = razor_seu.rerun_listed(entries, tag="seu_half_step", tstep_ps=razor_seu.TSTEP_PS / 2)
+    assert razor_seu.step_changes(i52, half) == []
+    damaged = copy.deepcopy(half)
+    damaged[0][1]["silent"] = not damaged[0][1]["silent"]
+    damaged[0][1]["outcome"] = "benign" if damaged[0][1]["outcome"] != "benign" else "detected"
+    assert razor_seu.step_changes(i52, damaged)
+
+
+def test_seu_step_no_coarser_than_the_strike_rise():
+    """The transient step is no coarser than the strike's rise (issue 52: 10 ps missed
+    silent corruptions that 5 ps and 1 ps agree on); a step just past the rise is refused."""
+    assert razor_seu.step_problems(razor_seu.TSTEP_PS) == []
+    assert razor_seu.step_problems(razor_seu.TAU_R_PS) == []
+    assert razor_seu.step_problems(razor_seu.TAU_R_PS * 1.05)
+    assert razor_seu.step_problems(10.0)
+
+
+DAMAGED_CASES = {
+    "no_comment": lambda t: t.split("\n", 1)[1],
+    "garbled": lambda t: t + "  - {{{\n",
+    "key_missing": lambda t: t.replace(", node: n,", ",", 1),
+    "unknown_node": lambda t: t.replace("node: n,", "node: nosuchnode,", 1),
+    "unknown_condition": lambda t: t.replace("tt_mm_025C_1v80", "tt_025C_1v80", 1),
+    "bad_reference": lambda t: t.replace("[rise, 1.15]", "[rise_ns, 1.15]", 1),
+    "bad_state": lambda t: t.replace("state: 0", "state: 2", 1),
+    "charge_not_positive": lambda t: t.replace("charge_fc: 25.0", "charge_fc: 0.0", 1),
+    "twice": lambda t: t + t.splitlines()[2] + "\n",
+    "empty": lambda t: t.split("\n", 1)[0] + "\ncases: []\n",
+}
+
+
+def test_seu_issue52_cases_well_formed(tmp_path):
+    """tests/fixtures/seu/issue52_silent.yaml holds the issue's four strikes (sample,
+    stored value, polarity, time after the rise, charge at tt_mm 25 C); damaged copies
+    (first-line comment missing, garbled, a key missing, an unknown node or condition or
+    strike reference, a stored value 2, a zero charge, a case twice, no case) are refused."""
+    got = {(e["seed"], e["state"], e["pol"], e["where"][1], e["charge_fc"])
+           for e in razor_seu.load_cases(razor_seu.ISSUE52)}
+    assert got == {(604, 0, 1, 1.15, 25.0), (601, 1, -1, 1.10, 24.0), (606, 1, -1, 1.10, 24.0),
+                   (608, 1, -1, 1.10, 28.0)}
+    text = razor_seu.ISSUE52.read_text()
+    for name, edit in DAMAGED_CASES.items():
+        path = tmp_path / f"{name}.yaml"
+        bad = edit(text)
+        assert bad != text, name
+        head = "DELIBERATE TEST BUG: a damaged copy of tests/fixtures/seu/issue52_silent.yaml.\n"
+        path.write_text(head + bad if name == "no_comment" else "# " + head + bad)
+        with pytest.raises(razor_seu.EscapesError):
+            razor_seu.load_cases(path)
+            pytest.fail(f"damaged case file '{name}' accepted")
 
 
 # ------------------------------------------------------------------ sensitivity
@@ -440,3 +560,85 @@ def test_seu_transfer_curve_reader_refuses_removed_and_garbled(tmp_path):
         (tmp_path / f"{name}.txt").write_text(text)
         with pytest.raises(ToolError, match=f"{name}.txt"):
             razor_seu._vtc(tmp_path / f"{name}.txt", lo, hi, n, "w")
+
+
+# ------------------------------------------------------------------ the report grid (issue 52)
+
+def _grow(q, cls, flipped=False, seed=1, spec=("fall", -0.1)):
+    s = razor_seu.Strike(0, 1, -1, spec, q, 3, "ladder")
+    out = {"benign": "benign", "detected": "detected", "silent": "UNDETECTED", "escape": "UNDETECTED"}[cls]
+    return {"strike": s, "seed": seed, "outcome": out, "why": "q" if cls in ("silent", "escape") else "",
+            "silent": cls == "silent", "flipped": flipped}
+
+
+def test_seu_grid_times_dense_around_the_events():
+    """At every condition's clock the grid's strike times cover both phases (cycle
+    fractions on either side of the CLK fall) and, in each dense window (before and after
+    the CLK rise, around re-enable, around the CLK fall), lie DENSE_PS apart, no coarser
+    than 5 ps, from one end of the window (x k) to the other."""
+    assert razor_seu.DENSE_PS <= 5.0
+    for c in CONDS:
+        clk = razor_mc.clock_for(c)
+        specs = razor_seu.grid_specs(clk)
+        fr = [x for ref, x in specs if ref == "cycle"]
+        assert min(fr) * clk.period < clk.high < max(fr) * clk.period
+        for ref, a, b in razor_seu.DENSE_WINDOWS:
+            xs = sorted(x for r, x in specs if r == ref)
+            gaps = {round(v - u, 6) for u, v in zip(xs, xs[1:])}
+            assert gaps == {razor_seu.DENSE_PS / 1000}, (c, ref, gaps)
+            assert xs[0] - a * clk.k < razor_seu.DENSE_PS / 1000 and b * clk.k - xs[-1] < razor_seu.DENSE_PS / 1000
+    # the issue's silent strikes (1.10-1.15 ns after the rise at tt) lie on the grid
+    tt = razor_seu.grid_specs(razor_mc.clock_for(CONDS[0]))
+    assert {round(razor_mc.clock_for(CONDS[0]).high + x, 4) for r, x in tt if r == "fall"} >= {1.10, 1.15}
+
+
+def test_seu_grid_fill_and_extension():
+    """fill_charges adds every FILL_FC strictly between neighbouring charges whose class
+    differs (none between equal classes), ladder_extension climbs until twice the smallest
+    flipping charge (at most EXTEND_RUNGS), and grid_coverage reports a gap just past
+    FILL_FC, a largest charge just under twice the flipping one, and a flip at the
+    smallest charge; a complete set passes."""
+    rows = [_grow(10, "benign"), _grow(15, "benign", True), _grow(18, "silent", True), _grow(22, "detected", True)]
+    assert razor_seu.fill_charges(rows) == [16.0, 17.0, 19.0, 20.0, 21.0]
+    assert razor_seu.ladder_extension(rows) == [27.5, 34.4]            # 2 x 15 = 30 fC reached
+    assert razor_seu.ladder_extension([_grow(10, "benign"), _grow(60, "benign")]) == []
+    full = rows + [_grow(q, "silent" if q < 19 else "detected", True) for q in (16, 17, 19, 20, 21)] \
+        + [_grow(q, "detected", True) for q in (23, 24, 25, 26, 27, 27.5, 30.0)]
+    assert razor_seu.grid_coverage(full) == []
+    edge = [_grow(10, "benign"), _grow(11, "silent", True), _grow(22, "silent", True)]
+    assert razor_seu.grid_coverage(edge) == []                        # 22 = 2 x 11 exactly
+    assert razor_seu.grid_coverage([_grow(10, "benign"), _grow(11, "silent", True), _grow(21.9, "silent", True)])
+    gap = [_grow(10, "benign"), _grow(10 + razor_seu.FILL_FC * 1.05, "detected"), _grow(40, "detected")]
+    assert razor_seu.grid_coverage(gap)
+    assert razor_seu.grid_coverage([_grow(1, "benign", True), _grow(40, "benign", True)])
+
+
+def test_seu_grid_runs_adaptively():
+    """run_grid on a few strikes at tt_mm 25 C, sample 1: the ladder at each time, then
+    every FILL_FC between neighbouring charges whose class differs (at least one such
+    boundary: a flagged strike above an unflagged one), and grid_coverage is then empty."""
+    bs, _ = razor_seu.benches(CONDS[:1], "seu_grid_small", nodes=("n",))
+    b = bs[CONDS[0]]
+    work = (razor_mc.BUILD / "razor_seu" / "seu_grid_small").resolve()
+    pres = list(razor_seu.prerun(b, [1], work / "pre").values())
+    specs = (("cycle", razor_seu.CLK_LOW_FRAC),)
+    rows = razor_seu.run_grid(b, pres, work / "grid", nodes=("n",), cases=((1, -1),), specs=specs,
+                              ladder=(5.0, 10.0, 20.0, 40.0))
+    assert sorted(r["strike"].q_fc for r in rows if r["strike"].sweep == "ladder") == [5.0, 10.0, 20.0, 40.0]
+    assert any(r["strike"].sweep == "fill" for r in rows)
+    assert {razor_seu.outcome_class(r) for r in rows} >= {"benign", "detected"}
+    assert razor_seu.grid_coverage(rows) == []
+
+
+def test_seu_struck_nodes_exposed(seu):
+    """Every node of STRIKE_NODES is a port of the bench's flop copy (the strike sources
+    drive it) and was struck at tt_mm 25 C in every case; a node the extracted netlist does
+    not hold is an error naming it."""
+    nl = seu["_netlists"]
+    ff, n, ports = razor_seu.expose_n(nl, "seu_nodes_check")
+    assert n.lower() == razor_mc.PROBES["n"] and list(ports)[0] == "n"
+    assert set(ports) == set(razor_seu.STRIKE_NODES)
+    got = {(r["strike"].node, r["strike"].state, r["strike"].pol) for r in _rows(seu, CONDS[0])}
+    assert {(x, s, p) for x in razor_seu.STRIKE_NODES for s, p in razor_seu.CASES} <= got
+    with pytest.raises(ToolError, match="NOSUCHNODE"):
+        razor_seu.expose_n(nl, "seu_nodes_bad", ("n", "nosuchnode"))

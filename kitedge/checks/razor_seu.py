@@ -1,15 +1,19 @@
-"""Soft-error (SEU) injection at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC), at
-every Monte Carlo condition, with mismatch samples.
+"""Soft-error (SEU) injection at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC), and
+at its other STRIKE_NODES (NB and the detector's delay-chain nodes X2, X3), at every Monte
+Carlo condition, with mismatch samples.
 
 Conditions: razor_mc's Monte Carlo conditions (razor_mc.CI_CONDITIONS, defined once in
 razor_mc.CONDITIONS: model section with mismatch, temperature, VDD), each at its FO4-scaled
 clock (razor_mc.clock_for); VPWR, CLK, D and every level follow the condition's VDD.
 Mismatch sample N = `setseed N` + `reset` (razor_mc's convention), seeds 1..S fixed
 (`--samples S`; `make test` runs CI_SAMPLES, `make seu` SAMPLES). Every ngspice session
-loops the samples it is given: one per condition for the pre-run, one per condition and
-stored value for the strike sweep, one per condition and step for the sensitivity. Its
-'@R' lines are read by razor_mc._parse: a missing sample, an unparsed line or a failed
-measurement is an error, never a pass.
+loops the samples it is given: one per condition for the pre-run, per condition, stored
+value (and struck node) sessions of at most MAX_SESSION_STRIKES strikes, one per condition
+and step for the sensitivity. Its '@R' lines are read by razor_mc._parse: a missing sample,
+an unparsed line or a failed measurement is an error, never a pass. Every transient runs
+at the bench's step (Bench.tstep_ps, TSTEP_PS = 5 ps unless a caller gives another: no
+coarser than the strike's 5 ps rise; issue 52 found silent corruptions that a 10 ps step
+missed and 5 ps and 1 ps agree on), the largest step ngspice takes.
 
 Measured first, PER SAMPLE, on the same extracted cell ("pre-run", one session per
 condition; per sample a DC sweep, then a transient), so that nothing below is a number
@@ -27,19 +31,22 @@ typed for today's cells:
     every strike session measures again before its first strike: a strike session whose
     sample differs from the pre-run's by more than SAME_SAMPLE_NS there is an error (the
     sessions must draw the same mismatch sample for one seed).
-Strike times are placed from each sample's own measured timing (GRID_SPECS, FINE_SPECS):
-fractions of the DC-low interval (DC fall to t_en), fractions of the CLK-high window after
-re-enable, offsets from re-enable (the fine sweep), a fraction of the cycle in the CLK-low
-phase and offsets just before the next rise. Offsets in ns are those of the 2.5 ns
-reference clock times the condition's FO4 scale (razor_mc.Clock.k), so every time follows
-the condition's clock. The strike sources' delays are deck parameters (seu_tdcf, seu_ten)
-set per sample with `alterparam` before its `reset`.
+Strike times are placed from each sample's own measured timing (REFS): fractions of the
+DC-low interval (DC fall to t_en), fractions of the CLK-high window after re-enable,
+offsets from re-enable, fractions of the cycle, offsets before the next rise (scaled: ns of
+the 2.5 ns reference clock times the condition's FO4 scale razor_mc.Clock.k), and, not
+scaled, ns after the CLK rise, before the next rise, from re-enable and from the CLK fall
+(the report grid's 5 ps windows). The strike sources' delays and amplitudes are deck
+parameters (seu_t<k>, seu_i<k>) set per sample with `alterparam` before its `reset`, so
+one session can give each sample its own strikes (run_packed).
 
 Strike model: a double-exponential current I(t) = I0 (exp(-t/TAU_F) - exp(-t/TAU_R)),
 TAU_R = 5 ps, TAU_F = 50 ps (ngspice EXP source with td1 = td2), charge Q = I0 (TAU_F -
-TAU_R), injected INTO N (positive polarity: charges N up) or OUT OF N (negative), with N
-holding 0 or 1 (D held at that value). Every strike has its own cycle A followed by a quiet
-cycle B. Outcome (the criterion of shortfall row seu-criterion):
+TAU_R), injected INTO the struck node (positive polarity: charges it up) or OUT OF it
+(negative), with N holding 0 or 1 (D held at that value). A struck node is appended to the
+extracted RZ2DFF's ports (expose_n, razor_mc.expose_nodes) and must be a node of that
+netlist (a node the layout does not label is an error). Every strike has its own cycle A
+followed by a quiet cycle B. Outcome (the criterion of shortfall row seu-criterion):
   * DETECTED: ERR_OUT = 1 after ERRSYNC (read at the next rise + CLK high time);
   * BENIGN: ERR_OUT = 0, N at a valid level (below V_IL for a stored 0, above V_IH for a
     stored 1, the sample's own levels) when DC next reaches 90 % on re-enable, and Q
@@ -47,13 +54,33 @@ cycle B. Outcome (the criterion of shortfall row seu-criterion):
   * UNDETECTED (an escape): neither. why = "q": Q wrong (a corruption delivered); "n": Q
     correct but N not valid at re-enable; "e": ERR_OUT at neither logic level.
 Also recorded: whether N crossed the reading gate's V_M after the strike (flipped).
+SILENT corruption (issue 52; shortfall row seu-silent-corruption, counted apart from the
+escapes, goal none): Q wrong just before a CLK rise the bench reads after the strike (the
+next rise, the one after cycle B) while ERR_OUT stays below VDD / 2 from the next rise to
+the read after cycle B (silent_of(); silent() lists them). A silent strike is UNDETECTED
+with why "q"; the escape row keeps the other escapes.
 Escapes are a SCORE (score()): per condition, strikes run, detected, benign, UNDETECTED
-split by why, and the escapes with N past V_M. Every escape of a report run is a listed
+split by why, the silent ones among them, and the escapes with N past V_M. Every escape
+(silent ones included) of a report run is a listed
 case in ESCAPES (write_escapes(), `--escapes`; load_escapes() refuses a file that is
 garbled, incomplete or changed after the command wrote it: its digest covers the entries), re-run by
 rerun_listed(). A later report run ADDS its escapes and never drops a listed case: a strike
 that once escaped stays listed (with `found`, the commit of the run that found it) after
-a redesign, so the re-run shows what the redesign fixed and what still escapes.
+a redesign, so the re-run shows what the redesign fixed and what still escapes. Cases
+found elsewhere live in fixture files of their own (load_cases(): ISSUE52, the four silent
+corruptions issue 52's author found), re-run the same way. rerun_listed(entries,
+tstep_ps=...) re-runs cases at another step (make test: the issue 52 cases at half the
+step must keep their outcome, step_changes()).
+
+The report grid (make seu; run_grid(), grid_specs()): per condition, sample, struck node,
+stored value and polarity, strike times at GRID_CYCLE_FRACS of the cycle (both phases) and
+every DENSE_PS = 5 ps (not scaled) in DENSE_WINDOWS around the CLK rise, the sample's
+re-enable and the CLK fall; at each time the charges of LADDER_FC, extended (at most
+EXTEND_RUNGS rungs) to twice the smallest charge that flipped N there, then every FILL_FC
+= 1 fC between neighbouring charges whose class (detected, benign, silent, escape)
+differs; grid_coverage() reports a time where that was not reached (the run then fails).
+`--plan` prints the ladder's strike count for sizing a run. make test runs a fixed part
+of it instead (CI_SWEEPS) and every listed case.
 
 Sensitivity (sensitivity()): in two phases with the detector enabled - latch opaque (CLK
 low) and latch transparent (CLK high after re-enable) - for both stored values and
@@ -64,12 +91,15 @@ over the samples; the per-sample charges are deck parameters too). Over the samp
 ratio flagged / flipping, each with its sample; the aim (flag no larger than flip) is met
 in a row when it is met in every sample.
 
-Node names come from razor_mc's probes (PROBES: n, nb, dc, x2), nothing else here names a
-node of the cell.
+Node names come from razor_mc's probes (PROBES: n, nb, dc, x2) and STRIKE_NODES (the
+struck nodes, N first), nothing else here names a node of the cell.
 
 CLI: python -m kitedge.checks.razor_seu [--samples S] [--report reports/razor_seu.md]
-     [--escapes tests/cases/seu/escapes.yaml] [--conditions NAME..] [--times NS..]
-     [--en-offsets NS..] [--charges FC..] [--no-sensitivity] [--jobs N]
+     [--escapes tests/cases/seu/escapes.yaml] [--conditions NAME..] [--nodes NODE..]
+     [--plan] [--sweeps] [--times NS..] [--en-offsets NS..] [--charges FC..]
+     [--no-sensitivity] [--jobs N]
+The default is the report grid at every node of STRIKE_NODES; --sweeps runs make test's
+CI_SWEEPS instead, --times / --en-offsets the given times at N.
 """
 from __future__ import annotations
 
@@ -140,6 +170,47 @@ GRID_SPECS = (("dclow", 0.15), ("dclow", 0.5), ("dclow", 0.85), ("window", 0.5),
 FINE_SPECS = tuple(("en", x) for x in FINE_EN_OFFSETS_NS)
 SWEEPS = (("grid", GRID_SPECS, CHARGES_FC), ("fine", FINE_SPECS, FINE_CHARGES_FC))
 CASES = ((0, 1), (0, -1), (1, 1), (1, -1))      # (stored N, polarity)
+UPSET = ((0, 1), (1, -1))       # the polarity that drives N towards the other rail
+OWN_RAIL = ((0, -1), (1, 1))    # ... and towards its own rail (never flipped N in any run)
+
+@dataclass(frozen=True)
+class Sweep:
+    """Strikes of a sweep: every spec x charge x (stored value, polarity) of `cases` x
+    struck node of `nodes`, at the conditions named (None: every condition of the run)."""
+    name: str
+    specs: tuple
+    charges: tuple
+    nodes: tuple = ("n",)
+    cases: tuple | None = None            # None: the run's cases
+    conditions: tuple | None = None
+
+    def items(self, cond: str, state: int, cases) -> list[tuple]:
+        if self.conditions is not None and cond not in self.conditions:
+            return []
+        return [(s, p, spec, q, self.name, node) for node in self.nodes
+                for s, p in (self.cases or cases) if s == state for spec in self.specs
+                for q in self.charges]
+
+
+# make test's fixed part of the strike space (tests/test_razor_seu.py; every listed case is
+# re-run besides). SWEEPS at N, the polarity towards N's own rail at the largest charge only
+# (at the 5 ps step the full SWEEPS cost 1.75x the 10 ps run's CPU; the smaller charges
+# towards the own rail are the saving); at tt_mm 25 C, the region of issue 52's silent
+# corruptions (strikes 1.05-1.20 ns after the rise, 18-30 fC, coarsely) and strikes at the
+# other nodes of STRIKE_NODES.
+ISSUE52_SPECS = tuple(("rise", t) for t in (1.05, 1.10, 1.15, 1.20))
+ISSUE52_CHARGES_FC = (18.0, 21.0, 24.0, 27.0, 30.0)
+NODE_SPECS = (("dclow", 0.85), ("window", 0.5), ("cycle", CLK_LOW_FRAC))
+NODE_CHARGES_FC = (20.0, 50.0)
+CI_SWEEPS = (
+    Sweep("grid", GRID_SPECS, CHARGES_FC, cases=UPSET),
+    Sweep("grid", GRID_SPECS, CHARGES_FC[-1:], cases=OWN_RAIL),
+    Sweep("fine", FINE_SPECS, FINE_CHARGES_FC, cases=UPSET),
+    Sweep("fine", FINE_SPECS, FINE_CHARGES_FC[-1:], cases=OWN_RAIL),
+    Sweep("issue52", ISSUE52_SPECS, ISSUE52_CHARGES_FC, cases=UPSET, conditions=(R.CI_CONDITIONS[0],)),
+    Sweep("nodes", NODE_SPECS, NODE_CHARGES_FC, nodes=tuple(n for n in STRIKE_NODES if n != "n"),
+          cases=CASES, conditions=(R.CI_CONDITIONS[0],)),
+)
 
 # Sensitivity: phases with the detector enabled, coarse charges, bisection resolution
 SENS_PHASES = (("opaque", ("cycle", CLK_LOW_FRAC)), ("transparent", ("window", 0.5)))
@@ -1021,25 +1092,6 @@ def benches(conditions, tag: str = "seu", damage=None, nodes=STRIKE_NODES,
     return out, nl
 
 
-@dataclass(frozen=True)
-class Sweep:
-    """Strikes of a sweep: every spec x charge x (stored value, polarity) of `cases` x
-    struck node of `nodes`, at the conditions named (None: every condition of the run)."""
-    name: str
-    specs: tuple
-    charges: tuple
-    nodes: tuple = ("n",)
-    cases: tuple | None = None            # None: the run's cases
-    conditions: tuple | None = None
-
-    def items(self, cond: str, state: int, cases) -> list[tuple]:
-        if self.conditions is not None and cond not in self.conditions:
-            return []
-        return [(s, p, spec, q, self.name, node) for node in self.nodes
-                for s, p in (self.cases or cases) if s == state for spec in self.specs
-                for q in self.charges]
-
-
 def _sweep(x) -> Sweep:
     return x if isinstance(x, Sweep) else Sweep(*x)
 
@@ -1439,6 +1491,28 @@ def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None 
     if missing:
         raise ToolError(f"listed cases {missing[:10]} were not simulated")
     return [(entries[i], out[i]) for i in range(len(entries))]
+
+
+def step_problems(tstep_ps: float) -> list[str]:
+    """A transient step coarser than the strike's rise (TAU_R_PS) is a problem (issue 52)."""
+    return [] if tstep_ps <= TAU_R_PS else [f"transient step {tstep_ps:g} ps is coarser than the "
+                                             f"strike's rise {TAU_R_PS:g} ps"]
+
+
+def step_changes(a: list[tuple[dict, dict]], b: list[tuple[dict, dict]]) -> list[str]:
+    """The listed cases whose outcome differs between two re-runs ([(entry, row)], the same
+    entries in the same order, e.g. at TSTEP_PS and at half of it): class (outcome_class:
+    detected, benign, silent, escape) or, for an escape, why."""
+    if [e for e, _ in a] != [e for e, _ in b]:
+        raise ValueError("step_changes: the two re-runs hold different cases")
+    out = []
+    for (e, ra), (_, rb) in zip(a, b):
+        x = (outcome_class(ra), ra["why"])
+        y = (outcome_class(rb), rb["why"])
+        if x != y:
+            out.append(f"{e['condition']} seed {e['seed']} N={e['state']} pol={e['pol']:+d} "
+                       f"{spec_label(tuple(e['where']))} {e['charge_fc']:g} fC: {x} -> {y}")
+    return out
 
 
 # ------------------------------------------------------------------ report
