@@ -615,6 +615,23 @@ def prerun(b: Bench, seeds: list[int], work: Path) -> dict[int, Pre]:
     return out
 
 
+_PRE: dict = {}          # prerun_shared's store: (netlists' digest, condition, clock, step, seed) -> Pre
+
+
+def prerun_shared(b: Bench, seeds: list[int], work: Path) -> dict[int, Pre]:
+    """prerun() of the seeds this process has not pre-run yet on the same netlists (by
+    content), condition, clock and step; the others from its store (make test's sweep and
+    listed re-run share sample 1 at every condition). {seed: Pre}. Every strike session
+    measures the sample's re-enable again against the Pre it is given (same_sample)."""
+    dg = hashlib.sha256(Path(b.ff).read_bytes() + Path(b.sync).read_bytes()).hexdigest()
+    key = {s: (dg, b.cond, b.clk, b.tstep_ps, s) for s in seeds}
+    todo = [s for s in seeds if key[s] not in _PRE]
+    if todo:
+        for s, p in prerun(b, todo, work).items():
+            _PRE[key[s]] = p
+    return {s: _PRE[key[s]] for s in seeds}
+
+
 # ------------------------------------------------------------------ strikes
 
 @dataclass(frozen=True)
@@ -773,35 +790,35 @@ def run_strikes(b: Bench, pres: list[Pre], st: list[Strike], work: Path) -> list
 
 def run_packed(b: Bench, pres: list[Pre], per_seed: dict, work: Path, ex=None) -> dict:
     """Strikes that differ from sample to sample, packed into shared slots: per_seed {seed:
-    [(state, pol, spec, charge, sweep, node), ...]}; per stored value and struck node, slot
-    i carries each sample's i-th such strike (its own time, polarity and charge are deck
-    parameters), in sessions of at most MAX_SESSION_STRIKES slots (`ex`: an executor to run
-    them in parallel). Returns {seed: [classified row per item, in per_seed's order]}."""
+    [(state, pol, spec, charge, sweep, node), ...]}. Per struck node, the samples with the
+    same number of stored-0 and of stored-1 strikes share sessions (no sample simulates a
+    slot it does not use): slot i carries each such sample's i-th strike (its own time,
+    polarity and charge are deck parameters), stored 0 first, then D = 1 loaded, at most
+    MAX_SESSION_STRIKES slots a session (`ex`: an executor to run them in parallel).
+    Returns {seed: [classified row per item, in per_seed's order]}."""
     pre = {p.seed: p for p in pres}
     work = Path(work)
     jobs = []
-    for state in (0, 1):
-        for node in sorted({x[5] for xs in per_seed.values() for x in xs}):
-            mine = {sd: [(i, x) for i, x in enumerate(xs) if x[0] == state and x[5] == node]
-                    for sd, xs in per_seed.items()}
-            n = max((len(v) for v in mine.values()), default=0)
-            for j0 in range(0, n, MAX_SESSION_STRIKES):
-                m = min(MAX_SESSION_STRIKES, n - j0)
-                slots = schedule([(state, 1, ("cycle", CLK_LOW_FRAC), 0.0, "", node)] * m)
-                runs, idx = [], []
-                for sd in sorted(mine):
-                    part = mine[sd][j0:j0 + m]
-                    if not part:
-                        continue
-                    strikes = {}
-                    for sl, (i, x) in zip(slots, part):
-                        strikes[sl.k] = Strike(sl.k, state, x[1], tuple(x[2]), float(x[3]), sl.cycle,
-                                               x[4], node)
-                        idx.append((sd, sl.k, i))
-                    runs.append((pre[sd], strikes))
-                if runs:
-                    args = (b, slots, runs, work / f"n{state}_{node}_{j0}")
-                    jobs.append((runs, idx, ex.submit(_strike_session, *args) if ex else _strike_session(*args)))
+    for node in sorted({x[5] for xs in per_seed.values() for x in xs}):
+        pieces: dict = {}           # (piece index, stored-0 count, stored-1 count) -> {seed: [(i, x)]}
+        for sd, xs in per_seed.items():
+            mine = sorted(((i, x) for i, x in enumerate(xs) if x[5] == node), key=lambda ix: ix[1][0])
+            for j in range(0, len(mine), MAX_SESSION_STRIKES):
+                part = mine[j:j + MAX_SESSION_STRIKES]
+                n1 = sum(x[0] for _, x in part)
+                pieces.setdefault((j, len(part) - n1, n1), {})[sd] = part
+        for (j, n0, n1), by_seed in sorted(pieces.items()):
+            slots = schedule([(0, 1, ("cycle", CLK_LOW_FRAC), 0.0, "", node)] * n0 +
+                             [(1, 1, ("cycle", CLK_LOW_FRAC), 0.0, "", node)] * n1)
+            runs, idx = [], []
+            for sd in sorted(by_seed):
+                strikes = {}
+                for sl, (i, x) in zip(slots, by_seed[sd]):
+                    strikes[sl.k] = Strike(sl.k, x[0], x[1], tuple(x[2]), float(x[3]), sl.cycle, x[4], node)
+                    idx.append((sd, sl.k, i))
+                runs.append((pre[sd], strikes))
+            args = (b, slots, runs, work / f"{node}_{j}_{n0}_{n1}")
+            jobs.append((runs, idx, ex.submit(_strike_session, *args) if ex else _strike_session(*args)))
     out = {sd: [None] * len(xs) for sd, xs in per_seed.items()}
     for runs, idx, f in jobs:
         vals = f.result() if ex else f
@@ -1128,7 +1145,7 @@ def run(conditions=CONDITIONS, samples: "int | dict[str, int]" = CI_SAMPLES, tag
         seeds[c] = list(range(1, n + 1))
     root = (BUILD / "razor_seu").resolve()
     with ThreadPoolExecutor(jobs or share.slots()) as ex:
-        pre = {c: ex.submit(prerun, b, seeds[c], root / f"{tag}_{c}" / "pre") for c, b in bs.items()}
+        pre = {c: ex.submit(prerun_shared, b, seeds[c], root / f"{tag}_{c}" / "pre") for c, b in bs.items()}
         pre = {c: f.result() for c, f in pre.items()}
         futs = {}
         for c, b in bs.items():         # the sensitivity chains first (several sessions each)
@@ -1459,7 +1476,7 @@ def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None 
     [(entry, row)] in the entries' order."""
     if not entries:
         return []
-    nodes = tuple(dict.fromkeys(["n", *(str(e.get("node", "n")).lower() for e in entries)]))
+    nodes = tuple(dict.fromkeys([*STRIKE_NODES, *(str(e.get("node", "n")).lower() for e in entries)]))
     bs, _ = benches(sorted({e["condition"] for e in entries}), tag, nodes=nodes, tstep_ps=tstep_ps)
     root = (BUILD / "razor_seu").resolve()
     out: dict[int, dict] = {}
@@ -1467,7 +1484,7 @@ def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None 
         pre = {}
         for c, b in bs.items():
             seeds = sorted({e["seed"] for e in entries if e["condition"] == c})
-            pre[c] = ex.submit(prerun, b, seeds, root / f"{tag}_{c}" / "pre")
+            pre[c] = ex.submit(prerun_shared, b, seeds, root / f"{tag}_{c}" / "pre")
         pre = {c: f.result() for c, f in pre.items()}
         futs = []
         with ThreadPoolExecutor(len(bs)) as outer:     # conditions side by side; ngspice runs
