@@ -1,8 +1,19 @@
-"""Soft errors at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC), at every Monte
-Carlo condition (razor_mc.CI_CONDITIONS, each at its FO4-scaled clock) with mismatch samples
-(kitedge.checks.razor_seu; shortfall rows seu-criterion and seu-sensitivity). make test runs
-razor_seu.CI_SAMPLES sample(s) per condition and re-runs every listed case of the report run
-(tests/cases/seu/escapes.yaml: each failing strike, in its own condition and sample).
+"""Soft errors at latch node N of the Magic-extracted RZ2DFF (+ ERRSYNC), and at NB and the
+detector's nodes, at every Monte Carlo condition (razor_mc.CI_CONDITIONS, each at its
+FO4-scaled clock) with mismatch samples (kitedge.checks.razor_seu; shortfall rows
+seu-criterion, seu-silent-corruption and seu-sensitivity), every run at razor_seu.TSTEP_PS.
+make test runs razor_seu.CI_SWEEPS at razor_seu.CI_SAMPLES sample(s) per condition and
+re-runs every listed case: the report run's (tests/cases/seu/escapes.yaml: each failing
+strike, in its own condition and sample) and issue 52's (tests/fixtures/seu/issue52_silent.yaml).
+
+* silent corruption (Q wrong at a read CLK rise, ERR_OUT low) is counted apart from the
+  escapes, on the grid and on the listed cases; its classification has a case just past
+  each threshold; the issue 52 cases keep their outcome at half the step, and the step is
+  no coarser than the strike's rise;
+* the report grid: strike times dense (5 ps) around the CLK rise, re-enable and CLK fall,
+  charges filled to 1 fC where the outcome changes and extended to twice the flipping
+  charge (damaged sets caught), and a small grid run adaptively; every struck node exposed
+  (an unknown node refused);
 
 * the levels the criterion uses are the unity-gain points of the transfer curve of the gate
   reading N, measured per sample at each condition (a wrong level is rejected: damaged case);
