@@ -127,7 +127,7 @@ TAU_F_PS = 50.0
 # transient step (= ngspice's largest internal step), not scaled: no coarser than the strike's
 # rise TAU_R_PS (issue 52: at 10 ps three of the four silent corruptions its author found came
 # out benign; 5 ps and 1 ps agreed). A bench takes its step as an argument (Bench.tstep_ps):
-# step_check() re-runs listed cases at half of it.
+# rerun_listed(..., tstep_ps=TSTEP_PS / 2) re-runs listed cases at half of it (step_changes).
 TSTEP_PS = 5.0
 CHARGES_FC = (2.0, 5.0, 10.0, 20.0, 50.0)
 FINE_CHARGES_FC = (5.0, 10.0, 20.0, 30.0, 50.0)
