@@ -151,9 +151,10 @@ STRIKE_NODES = ("n", "nb", "x2", "x3")
 CONDITIONS = R.CI_CONDITIONS
 SAMPLES = 10                # mismatch samples per condition of the report run (make seu)
 # ... of make test (tests/test_razor_seu.py): one per condition, with the listed cases (ESCAPES:
-# every failing strike of the report run, re-run in its own sample). A sample costs 160-240
-# CPU-s per condition (sweep 720 strike cycles, sensitivity, pre-run; reports/razor_seu.md),
-# so one at each of the six conditions is what the file's CPU budget holds
+# every failing strike of the report run, re-run in its own sample). At the 5 ps step a strike
+# (two cycles) costs about 1 CPU-s at tt_mm 25 C (times the clock's k elsewhere; issue 52's
+# measurements), a sample of CI_SWEEPS with its sensitivity and pre-run a few hundred per
+# condition, so one at each of the six conditions is what the file's CPU budget holds
 CI_SAMPLES = 1
 ESCAPES = REPO / "tests" / "cases" / "seu" / "escapes.yaml"
 
@@ -198,20 +199,24 @@ class Sweep:
 
 
 # make test's fixed part of the strike space (tests/test_razor_seu.py; every listed case is
-# re-run besides). SWEEPS at N, the polarity towards N's own rail at the largest charge only
-# (at the 5 ps step the full SWEEPS cost 1.75x the 10 ps run's CPU; the smaller charges
-# towards the own rail are the saving); at tt_mm 25 C, the region of issue 52's silent
-# corruptions (strikes 1.05-1.20 ns after the rise, 18-30 fC, coarsely) and strikes at the
-# other nodes of STRIKE_NODES.
+# re-run besides). At the 5 ps step the old sweeps (SWEEPS, both polarities at every charge)
+# made tests/test_razor_seu.py cost 1.34x its 10 ps time (3,642 against 2,748 CPU-s on one
+# machine at one time, issue 52), so CI_SWEEPS leaves out what never flipped N in any run:
+# 5 fC (the smallest flipping charge of any condition and sample is 8.4 fC; 2 fC stays, the
+# test asserts it benign) and the polarity towards N's own rail except at the largest charge
+# in the grid sweep. Added at tt_mm 25 C: the region of issue 52's silent corruptions
+# (strikes 1.05-1.20 ns after the rise, 18-30 fC, coarsely) and strikes at the other nodes of
+# STRIKE_NODES.
+CI_CHARGES_FC = tuple(q for q in CHARGES_FC if q != 5.0)
+CI_FINE_CHARGES_FC = tuple(q for q in FINE_CHARGES_FC if q != 5.0)
 ISSUE52_SPECS = tuple(("rise", t) for t in (1.05, 1.10, 1.15, 1.20))
 ISSUE52_CHARGES_FC = (18.0, 21.0, 24.0, 27.0, 30.0)
 NODE_SPECS = (("dclow", 0.85), ("window", 0.5), ("cycle", CLK_LOW_FRAC))
 NODE_CHARGES_FC = (20.0, 50.0)
 CI_SWEEPS = (
-    Sweep("grid", GRID_SPECS, CHARGES_FC, cases=UPSET),
+    Sweep("grid", GRID_SPECS, CI_CHARGES_FC, cases=UPSET),
     Sweep("grid", GRID_SPECS, CHARGES_FC[-1:], cases=OWN_RAIL),
-    Sweep("fine", FINE_SPECS, FINE_CHARGES_FC, cases=UPSET),
-    Sweep("fine", FINE_SPECS, FINE_CHARGES_FC[-1:], cases=OWN_RAIL),
+    Sweep("fine", FINE_SPECS, CI_FINE_CHARGES_FC, cases=UPSET),
     Sweep("issue52", ISSUE52_SPECS, ISSUE52_CHARGES_FC, cases=UPSET, conditions=(R.CI_CONDITIONS[0],)),
     Sweep("nodes", NODE_SPECS, NODE_CHARGES_FC, nodes=tuple(n for n in STRIKE_NODES if n != "n"),
           cases=CASES, conditions=(R.CI_CONDITIONS[0],)),
