@@ -201,10 +201,11 @@ class Sweep:
 # make test's fixed part of the strike space (tests/test_razor_seu.py; every listed case is
 # re-run besides). At the 5 ps step the old sweeps (SWEEPS, both polarities at every charge)
 # made tests/test_razor_seu.py cost 1.34x its 10 ps time (3,642 against 2,748 CPU-s on one
-# machine at one time, issue 52), so CI_SWEEPS leaves out what never flipped N in any run:
-# 5 fC (the smallest flipping charge of any condition and sample is 8.4 fC; 2 fC stays, the
-# test asserts it benign) and the polarity towards N's own rail except at the largest charge
-# in the grid sweep. Added at tt_mm 25 C: the region of issue 52's silent corruptions
+# machine at one time, issue 52), so CI_SWEEPS leaves out what never flipped N in the report
+# run (reports/razor_seu.md at 8604822, 10 samples at each condition: no strike of 5 fC and
+# none towards N's own rail flipped N, and every one of the latter was benign): 5 fC (2 fC
+# stays, the test asserts it benign) and the polarity towards N's own rail except at the
+# largest charge in the grid sweep. Added at tt_mm 25 C: the region of issue 52's silent corruptions
 # (strikes 1.05-1.20 ns after the rise, 18-30 fC, coarsely) and strikes at the other nodes of
 # STRIKE_NODES.
 CI_CHARGES_FC = tuple(q for q in CHARGES_FC if q != 5.0)
