@@ -93,9 +93,9 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | NAND2, NOR2, XOR2, OR4 | 3, 3, 7, 6 | static CMOS (XOR2 12T; OR4 = NOR4 + inverter) |
 | LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
 | NAND3/4, NOR3/4, AND2/3, OR2/3, AOI21/22/211, OAI21/22/211 | 4-5 | static CMOS family drawn by one generator (`kitedge/cells/cmos.py`) from the hand schematic and the left-to-right order of its gate columns |
-| RZ2DFFS | 29 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin (pulled to the detector's enabling level while CLK is low) |
+| RZ2DFFS | 37 | Razor II latch (one local clock inverter) + transition detector + metastability detector, DC as an input pin (pulled to the detector's enabling level while CLK is low) |
 | DCGEN | 17 | detection-clock generator, DC = NAND(CLK, S), S = CLK through five logic stages (stacked inverters); drives 8 RZ2DFFS |
-| RZ2DFF | 44 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (53 transistors; the paper's has 47) |
+| RZ2DFF | 52 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (61 transistors; the paper's has 47) |
 | ERRSYNC | 15 | double-latched error (master-slave) |
 
 All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
@@ -178,7 +178,10 @@ earlier cells): the clock, not the detector. So:
   a detector silently off; off while CLK is high, it never conducts against the DC low
   pulse. Its gate takes CLK on met2 from the CLK pin, so CLK is also a met2 pin of RZ2DFFS
   (as of RZ2DFF). The storage inverter is wider than the latch's other devices, so NB (which
-  the detector reads) follows a struck N sooner. The
+  the detector reads) follows a struck N sooner. The metastability detector (issue 52: NH,
+  NL, NLB and a two-high stack on DYN, 8 devices) reads N itself; its readers load N, so the
+  transmission gate's pfet is 0.65 um, which keeps the guarded window and the false-error
+  margin of the Monte Carlo at the slow conditions. The
   pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
   stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
 - **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF
@@ -208,42 +211,50 @@ earlier cells): the clock, not the detector. So:
   energy per bit, the window in FO4, the guarded window at the Liberty's slow corner, CLK->Q,
   the soft-error criterion and sensitivity) are rows of `shortfall.yaml`.
 
-**Soft errors (issue 10, item 4).** [`reports/razor_seu.md`](reports/razor_seu.md) (`make
-seu`; `tests/test_razor_seu.py` runs the same bench) strikes latch node N of the extracted
-RZ2DFF (+ ERRSYNC) at every Monte Carlo condition of `razor_mc` (the six sign-off
-conditions, each at its FO4-scaled clock: strike times in the CLK-low phase and before the
-next rise follow it), with mismatch samples (fixed seeds; one ngspice session per condition
-and stored value loops the samples, as the Monte Carlo does): `make seu` runs 10 per
-condition, `make test` `razor_seu.CI_SAMPLES` per condition plus every listed case. Measured
-first in each sample, not typed in: the instant DC re-enables the detector and the
-unity-gain levels V_IL / V_IH of the gate reading N (the storage inverter, found in the
-netlist; its transfer curve swept with N forced). Strike times near re-enable are offsets
-from the sample's measured instant, every strike session checks that it simulates the
-pre-run's samples, and node names come from `razor_mc.PROBES`.
-- **Criterion** (the paper's, made precise): every strike raises ERR_OUT, or leaves N
-  beyond V_IL / V_IH when DC is back up on re-enable and Q correct, over the strike grid
-  (charges, polarities, stored values, times from DC low to just before the next rise)
-  and the fine sweep around re-enable. `test_seu_criterion` states it; while strikes just
-  before re-enable fail it, it carries the shortfall row `seu-criterion`. The escapes are a
-  score per condition (strikes run, detected, benign, UNDETECTED split by cause, escapes
-  past V_M), every failing strike is a row of the report, and `make seu` writes each one
-  to `tests/cases/seu/escapes.yaml` (written only by that command: a digest covers the entries),
-  which `test_seu_listed_cases_rerun` re-runs on the current cell (same row).
-- **Sensitivity** (same report, by bisection, per sample): with the detector enabled, the
-  smallest flagged charge against the smallest charge that flips N, both phases, both
-  stored values and polarities; over the samples the smallest flip, the largest flag and
-  the worst ratio, each with its sample. The aim (flag no larger than flip, in every
-  sample) is `test_seu_detector_as_sensitive_as_latch`, shortfall row `seu-sensitivity`
-  while unmet.
-- **Kept: no strike leaves Q wrong without ERR_OUT.** Q is driven from X2 on the
-  detector's delay chain (it used to be driven from NB: a strike just before the rise
-  turned Q wrong before the flag reached ERRSYNC). A dense sweep just before the rise, made
-  by the earlier two-condition nominal bench and not regenerated since:
-  [`reports/razor_seu_edge.md`](reports/razor_seu_edge.md) (command in its header).
-- Damaged cases in the tests: Q wired from NB again (Q wrong without a flag, caught), the
-  detector's flag disabled (the opaque-phase strikes the cell flags then fail the
-  criterion), and levels that are not the transfer curve's unity-gain points (fixed
-  fractions of the rail, the switching threshold, swapped: rejected).
+**Soft errors.** `kitedge/checks/razor_seu.py` strikes latch node N, and NB and the
+detector's chain nodes X2, X3 (`razor_seu.STRIKE_NODES`), of the extracted RZ2DFF (+ ERRSYNC)
+at every Monte Carlo condition of `razor_mc` (the six sign-off conditions, each at its
+FO4-scaled clock), with mismatch samples (fixed seeds), at a 5 ps time step (no coarser
+than the strike's 5 ps rise; a listed case gives the same outcome at 2.5 ps,
+`test_seu_outcome_unchanged_at_half_step`). Measured first in each sample, not typed in:
+the instant DC re-enables the detector and the unity-gain levels V_IL / V_IH of every
+static reader of N (transfer curves swept with N forced).
+- **Criterion** (specification entry `seu.validity` in [`kitedge/spec.yaml`](kitedge/spec.yaml),
+  after the SER section of the Razor II paper, ISSCC 2008: benign if the value is valid
+  again before the detector is re-enabled): every strike raises ERR_OUT, or leaves N valid
+  when DC is back at 90 % on re-enable and Q right before every CLK rise. Valid is judged
+  over the readers of N on the data path, those whose output reaches Q or the latch loop
+  (today the storage inverter); a sensing stage of the detector reaches neither and is
+  outside that set (`data_path_problems`, a structural test with damaged copies wiring a
+  sensing stage into Q or the loop). The report also counts the escapes under every reader.
+- **Silent corruption** (Q wrong at a CLK rise while ERR_OUT stays low) is counted apart
+  from the escapes (`razor_seu.silent`, shortfall row `seu-silent-corruption`); the four
+  strikes issue 52 found with a bench of its own are listed cases
+  (`tests/fixtures/seu/issue52_silent.yaml`), re-run by `make test` with the report's listed
+  cases (`tests/cases/seu/escapes.yaml`, written only by the report command: a digest covers
+  the entries).
+- **The report grid** (`make seu`, `run_grid`): both phases, 5 ps windows around the CLK
+  rise, re-enable and CLK fall, a charge ladder to twice the flipping charge with 1 fC
+  filling where the outcome class changes. `make test` runs a fixed part of it
+  (`razor_seu.CI_SWEEPS`: one sample per condition, the issue-52 region at tt, strikes at NB,
+  X2, X3) and every listed case. The full grid has not been run on today's cell (its size:
+  `python -m kitedge.checks.razor_seu --plan`); [`reports/razor_seu.md`](reports/razor_seu.md)
+  is the report of the cell before the metastability detector (its header names its command
+  and commit).
+- **Sensitivity** (per sample, by bisection): the smallest flagged charge against the
+  smallest charge that flips N, both phases, both stored values and polarities; aim: flag
+  no larger than flip in every sample (`test_seu_detector_as_sensitive_as_latch`, row
+  `seu-sensitivity` while unmet).
+- **The metastability detector** (issue 52; the Razor paper, MICRO 2003, section 2.1): NH
+  and NL read N with skewed switching points (by width and length, svt), NLB = !NL, and the
+  stack (NH, NLB) discharges DYN through the DC footer while N lies between them: a strike
+  that tips the closing latch into a slow regenerative flip, or N still between levels at
+  re-enable, raises ERR. Its costs (sites, devices, CLK load, the latch's D -> NB delay) are
+  in the session note of issue 52 and in `lib/`.
+- Damaged cases in the tests: Q wired from NB (Q wrong without a flag, caught), the
+  detector's flag disabled (caught), levels that are not the transfer curve's unity-gain
+  points (rejected), listed-case files garbled or changed (refused), a sensing stage wired
+  into Q or the loop (caught).
 
 The timing contract (window from DC rising to CLK falling; the borrowing region; the hold
 constraint that short paths exceed the CLK high time) is in `reports/razor_mc.md`.
