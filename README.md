@@ -211,15 +211,15 @@ earlier cells): the clock, not the detector. So:
 **Soft errors.** `kitedge/checks/razor_seu.py` strikes latch node N, and NB and the
 detector's chain nodes X2, X3 (`razor_seu.STRIKE_NODES`), of the extracted RZ2DFF (+ ERRSYNC)
 at every Monte Carlo condition of `razor_mc` (the six sign-off conditions, each at its
-FO4-scaled clock), with mismatch samples (fixed seeds), at a 5 ps time step (no coarser
-than the strike's 5 ps rise; a listed case gives the same outcome at 2.5 ps,
+FO4-scaled clock), with mismatch samples (fixed seeds), at a time step no coarser than the
+strike's rise (`razor_seu.TSTEP_PS`; a listed case gives the same outcome at half of it,
 `test_seu_outcome_unchanged_at_half_step`). Measured first in each sample, not typed in:
 the instant DC re-enables the detector and the unity-gain levels V_IL / V_IH of every
 static reader of N (transfer curves swept with N forced).
 - **Criterion** (specification entry `seu.validity` in [`kitedge/spec.yaml`](kitedge/spec.yaml),
   after the SER section of the Razor II paper, ISSCC 2008: benign if the value is valid
   again before the detector is re-enabled): every strike raises ERR_OUT, or leaves N valid
-  when DC is back at 90 % on re-enable and Q right before every CLK rise. Valid is judged
+  when DC is back up on re-enable and Q right before every CLK rise. Valid is judged
   over the readers of N on the data path, those whose output reaches Q or the latch loop
   (today the storage inverter); a sensing stage of the detector reaches neither and is
   outside that set (`data_path_problems`, a structural test with damaged copies wiring a
@@ -230,13 +230,14 @@ static reader of N (transfer curves swept with N forced).
   (`tests/fixtures/seu/issue52_silent.yaml`), re-run by `make test` with the report's listed
   cases (`tests/cases/seu/escapes.yaml`, written only by the report command: a digest covers
   the entries).
-- **The report grid** (`make seu`, `run_grid`): both phases, 5 ps windows around the CLK
-  rise, re-enable and CLK fall, a charge ladder to twice the flipping charge with 1 fC
+- **The report grid** (`make seu`, `run_grid`): both phases, dense windows (one time step
+  apart) around the CLK rise, re-enable and CLK fall, a charge ladder to twice the flipping
+  charge with the finest charge step of `razor_seu`
   filling where the outcome class changes. `make test` runs a fixed part of it
   (`razor_seu.CI_SWEEPS`: one sample per condition, the issue-52 region at tt, strikes at NB,
   X2, X3) and every listed case. The full grid has not been run (its size:
   `python -m kitedge.checks.razor_seu --plan`); [`reports/razor_seu.md`](reports/razor_seu.md)
-  is the report of the earlier 10 ps sweep (its header names its command and commit).
+  is the report of the earlier, coarser-step sweep (its header names its command and commit).
 - **Sensitivity** (per sample, by bisection): the smallest flagged charge against the
   smallest charge that flips N, both phases, both stored values and polarities; aim: flag
   no larger than flip in every sample (`test_seu_detector_as_sensitive_as_latch`, row
