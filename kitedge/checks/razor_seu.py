@@ -58,7 +58,7 @@ followed by a quiet cycle B. Outcome (the criterion of shortfall row seu-criteri
   * UNDETECTED (an escape): neither. why = "q": Q wrong (a corruption delivered); "n": Q
     correct but N not valid at re-enable; "e": ERR_OUT at neither logic level.
 Also recorded: whether N crossed the reading gate's V_M after the strike (flipped).
-SILENT corruption (issue 52; shortfall row seu-silent-corruption, counted apart from the
+SILENT corruption (shortfall row seu-silent-corruption, counted apart from the
 escapes, goal none): Q wrong just before a CLK rise the bench reads after the strike (the
 next rise, the one after cycle B) while ERR_OUT stays below VDD / 2 from the next rise to
 the read after cycle B (silent_of(); silent() lists them). A silent strike is UNDETECTED
@@ -842,7 +842,7 @@ def same_sample(pres: list[Pre], tenref: list[float], clk: R.Clock) -> list[str]
 
 
 def silent_of(state: int, qa: float, qb: float, eomax: float, vdd: float) -> bool:
-    """Silent corruption (issue 52): Q wrong (not at the stored value's level) just before a
+    """Silent corruption: Q wrong (not at the stored value's level) just before a
     CLK rise the bench reads after the strike (qa: the next rise, qb: the one after the
     quiet cycle) while ERR_OUT stays low: below VDD / 2 from the next rise to the read after
     the quiet cycle (no flag, on time or late)."""
@@ -1304,7 +1304,7 @@ def undetected(res: dict, why: str | None = None, silent: bool | None = None) ->
 
 
 def silent(res: dict) -> list[str]:
-    """Every silent corruption of a run (issue 52): Q wrong at a CLK rise the bench reads
+    """Every silent corruption of a run: Q wrong at a CLK rise the bench reads
     after the strike while ERR_OUT stays low, one line each."""
     return undetected(res, silent=True)
 
@@ -1371,7 +1371,7 @@ ESCAPE_KEYS = {"condition": str, "seed": int, "state": int, "pol": int, "where":
                "charge_fc": float, "sweep": str, "t_ns": float, "n_at_reenable_v": float,
                "why": str, "flipped": bool, "found": str}
 ESCAPE_FILE_KEYS = ("command", "commit", "samples", "digest", "escapes")
-OPTIONAL_KEYS = {"node": str}      # absent: the strike hit N (entries written before issue 52)
+OPTIONAL_KEYS = {"node": str}      # absent: the strike hit N (entries written before strikes named their node)
 
 
 class EscapesError(ToolError):
@@ -1616,7 +1616,7 @@ def rerun_listed(entries: list[dict], tag: str = "seu_listed", jobs: int | None 
 
 
 def step_problems(tstep_ps: float) -> list[str]:
-    """A transient step coarser than the strike's rise (TAU_R_PS) is a problem (issue 52)."""
+    """A transient step coarser than the strike's rise (TAU_R_PS) is a problem: the strike would be stepped over."""
     return [] if tstep_ps <= TAU_R_PS else [f"transient step {tstep_ps:g} ps is coarser than the "
                                              f"strike's rise {TAU_R_PS:g} ps"]
 

@@ -226,7 +226,7 @@ static reader of N (transfer curves swept with N forced).
   sensing stage into Q or the loop). The report also counts the escapes under every reader.
 - **Silent corruption** (Q wrong at a CLK rise while ERR_OUT stays low) is counted apart
   from the escapes (`razor_seu.silent`, shortfall row `seu-silent-corruption`); the four
-  strikes issue 52 found with a bench of its own are listed cases
+  strikes another bench found (the issue that asked for this row) are listed cases
   (`tests/fixtures/seu/issue52_silent.yaml`), re-run by `make test` with the report's listed
   cases (`tests/cases/seu/escapes.yaml`, written only by the report command: a digest covers
   the entries).
@@ -242,7 +242,7 @@ static reader of N (transfer curves swept with N forced).
   smallest charge that flips N, both phases, both stored values and polarities; aim: flag
   no larger than flip in every sample (`test_seu_detector_as_sensitive_as_latch`, row
   `seu-sensitivity` while unmet).
-- **A metastability detector** (issue 52; the Razor paper, MICRO 2003, section 2.1) is not in
+- **A metastability detector** (the Razor paper, MICRO 2003, section 2.1), to flag N between levels, is not in
   the library: one was drawn and signed off (NH and NL reading N with skewed switching points,
   NLB = !NL, a stack (NH, NLB) on DYN through the DC footer; commits 357a82b..0dc7fbb) and
   removed again in the same issue because its cells broke the block flow's routing (shortfall
