@@ -7,8 +7,8 @@
 * the hold constraint the window imposes) and schematics/DCGEN_X1.spice for the generator
 * (DC = NAND(CLK, S), S = CLK through five logic stages: the pulse is timed by logic that
 * follows the detector's own response over process, temperature and supply, issue 19).
-* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 53 here (DCGEN_X1 22 +
-* RZ2DFFS 31) vs 47; RZ2DFFS 31 vs 39 (the paper's flop with a shared DC generator).
+* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 61 here (DCGEN_X1 22 +
+* RZ2DFFS 39, of which 8 the metastability detector) vs 47; RZ2DFFS 39 vs 39 (the paper's flop with a shared DC generator).
 * hvt: none used (full keeper on DYN; see kitedge_RZ2DFFS).
 .subckt kitedge_RZ2DFF D CLK Q ERR VPWR VGND VPB VNB
 * DC generator (kitedge_DCGEN_X1; its devices XMG*)
@@ -43,9 +43,13 @@ XMGP10 DC S VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 * local clock inverter (one: the TG nfet and the keeper pfet take CLK itself)
 XMN0 CKN CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 CKN CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* latch: input transmission gate, on while CLK = 1
+* latch: input transmission gate, on while CLK = 1. pfet 0.65 um (was 0.42): the metastability
+* detector's readers load N, and with the 0.42 pfet the latch's D -> NB delay grew by half, the
+* guarded window fell below 3 FO4 and the false-error margin below 6 sigma at the slow
+* conditions (razor_mc on the extracted cell, ss_mm -40 C: 2.4 FO4, 5.3 sigma). The nfet
+* stays 0.42: the latch generator places n-gate contacts under the narrowest n diffusion.
 XMN2 D CLK N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP2 D CKN N VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * latch: storage inverter N -> NB. Wider than the latch's other devices (issue 36): NB, which
 * the detector reads (stack B, the delay chain), follows a struck N sooner, so the smallest
 * flagged charge comes closer to the smallest that flips N (kitedge.checks.razor_seu,
@@ -77,6 +81,33 @@ XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+* metastability detector (the Razor paper's, MICRO 2003, section 2.1: two readers of N of
+* skewed switching points whose disagreement flags an indeterminate level; issue 52): NH, a
+* high-threshold reader of N (strong pfet, long weak nfet: V_M 0.93 V at tt 25 C 1.8 V, the
+* storage inverter's 0.87), and NL, a low-threshold reader (strong nfet, long weak pfet:
+* 0.71 V), NLB = !NL. While N lies between the two,
+* NH = 1 and NLB = 1, and the stack (NH, NLB) discharges DYN through the DC footer: N
+* hovering near the latch's threshold after CLK falls (a strike that tips the closing latch),
+* or still between levels when DC re-enables the detector, raises ERR even when the slow
+* regenerative flip never makes the transition detector's pulse stacks overlap. svt only:
+* the skew is by width and length. NH and NL drive only the detector (they are outside the
+* data path of the soft-error criterion, spec seu.validity). Sizes: their gates load N
+* (the latch's D -> NB delay grows), and the weak devices end the stack's response to a normal
+* transition of N (NH falling for N rising, NLB falling for N falling), which must end before
+* DC re-enables the detector (the Monte Carlo's false-error margin): long-L weak devices of
+* L 0.5 / 0.35 and a 1.0 um pull-up are the compromise measured on the hand schematic (a
+* 1.5 um / L 1.0 NH and a 1.0 um / L 0.5 NL gave margins of 2.8 / 1.3 sigma at tt / ss 100 C).
+XMN22 NH N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMP19 NH N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN23 NL N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP20 NL N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
+* NLB inverter 0.42 / 0.42 (a lower switching point than 0.42 / 0.64): NLB falls sooner after
+* NL rises, so the stack lets go sooner after N falls at the clock (the falling direction set
+* the false-error margin at ss_mm -40 C: 5.9 sigma with 0.64, 7.2 with 0.42, razor_mc 50 samples)
+XMN24 NLB NL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP21 NLB NL VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN25 DYN NH PM VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN26 PM NLB FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
 XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMP14 DYN DC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

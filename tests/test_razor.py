@@ -23,7 +23,7 @@ from kitedge.tools import BUILD, REPO, ToolError
 SCH = REPO / "schematics"
 CASES = REPO / "tests" / "cases" / "razor"
 CELLS = ["RZ2DFF", "RZ2DFFS", "DCGEN", "ERRSYNC"]
-DEVICES = {"RZ2DFF": 53, "RZ2DFFS": 31, "DCGEN": 28, "ERRSYNC": 22}
+DEVICES = {"RZ2DFF": 61, "RZ2DFFS": 39, "DCGEN": 28, "ERRSYNC": 22}
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
           "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__special_nfet_01v8"}
 DEV_RE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([\d.]+)\s+l=([\d.]+)\s*$",

@@ -194,7 +194,6 @@ def test_seu_no_corruption_delivered(seu):
     assert not bad, bad
 
 
-@pytest.mark.shortfall("seu-silent-corruption")
 def test_seu_no_silent_corruption(seu):
     """Issue 52: no strike of make test's grid (every Monte Carlo condition, with its
     sample(s); at N, and at tt_mm 25 C at the other struck nodes and in the region of the
@@ -411,7 +410,6 @@ def test_seu_listed_cases_rerun(listed):
     assert not bad, f"{len(bad)} of {len(esc)} listed cases still escape: {bad}"
 
 
-@pytest.mark.shortfall("seu-silent-corruption")
 def test_seu_listed_silent_rerun(listed):
     """Issue 52: no listed case - the report run's and the four strikes of the issue
     (tests/fixtures/seu/issue52_silent.yaml) - re-run on the current cell leaves Q wrong at

@@ -33,7 +33,7 @@ from ..rules import RULES
 from ..template import SITE, H, T, box, frame, label, pin_x, pin_y
 from . import seqgen
 from .or4 import npc_close
-from .route import li_box, li_h, li_label_at, li_v, poly_contact, top_row_bridge
+from .route import li_box, li_h, li_label_at, li_v, m2, poly_contact, top_row_bridge, via_stack
 from .seqgen import EXTRA_F, EXTRA_PADS, EXTRA_SHIFT, SHIFT, Gen
 from .stack import CS, END, GSP, MID, MID_JOG, PAD_CLR, YN0, YP1, _licons, r6, sch
 
@@ -110,9 +110,14 @@ def _td_plan(d, x):
     L = 0.15
     p = {}
     p["chain"] = []
-    for _ in range(3):
+    for i in range(3):
         p["chain"].append(x)                       # left diff edge of one inverter
-        x = r6(x + 2 * END + L + DS)
+        if i < 2:
+            x = r6(x + 2 * END + L + DS)
+    # chain 3 (mirrored) shares its rail strip with the metastability detector's NLB
+    # inverter; then the NH/NLB stack and the NH/NL inverters
+    p["md"] = _md_plan(d, x)
+    x = r6(p["md"]["end"] + DS)
     # ERR | DYN (MN21/MP17) | rail (jog) | DYN (MN19/MP15) | K
     p["inv"] = x
     x = r6(x + 2 * END + 2 * L + MID_JOG)
@@ -147,6 +152,240 @@ def _td_plan(d, x):
                      pin_x(p["dc_col"] + 1)))
     p["end"] = r6(p["gu"] + lu / 2 + END)
     return p
+
+
+# ------------------------------------------------------------------ metastability detector
+# The frame's nwell edge bounds one finger: an n diffusion (bottom-aligned at YN0) keeps
+# nwell.space_ndiff below it, a p diffusion (top-aligned at YP1) nwell.enc_pdiff inside it.
+WN_MAX = r6(T("nwell_edge") - R["nwell.space_ndiff"] - YN0)
+WP_MAX = r6(YP1 - T("nwell_edge") - R["nwell.enc_pdiff"])
+ENC_D = R["licon.enc_diff"]
+DEXT = R["poly.diff_ext"]
+
+
+def _md_plan(d, x):
+    """x plan of the metastability detector from chain 3's diffusion edge x, three
+    diffusion groups:
+
+        Q  X3 [X2] VGND|VPWR [NL] NLB                       chain 3 (mirrored), NLB inverter (MN24 / MP21)
+        S  FT' [NLB] PM [NH] DYN'                           stack MN26, MN25 (n only)
+        P  NH [N] VGND [N] NL  .  (VPWR [N]) NH [N] VPWR [N] NL    NH (MN22 / MP19), NL (MN23 / MP20)
+
+    Q's output NLB and P's NH face the stack's gates (li1 rows over its end strips); NL
+    returns from P's right end to Q's gate on met1 under the X3 row. N enters P on the NL
+    column's pad (MP20 is narrow, its p diffusion leaves the N met1 row free below it) and
+    reaches the NH column by a poly bar through the band: MP19 is too wide for a pad there.
+    An MP19 wider than one p finger (WP_MAX) gets a second, p-only finger left of NH
+    (VPWR [N] NH), fed from the same bar."""
+    L = 0.15
+    m = {}
+    # Q: chain 3 mirrored (X3 left) and the NLB inverter on one rail strip; both gate pads
+    # (X2 at the X2 met1 row, NL at y_m) shift onto that strip, off the output strips' li1,
+    # and keep poly.space from the other column
+    m["c3"] = x
+    m["c3_g"] = r6(x + END + L / 2)
+    m["c3_out"] = r6(m["c3_g"] - L / 2 - GSP - CS / 2)
+    same = (d["XMN13"][0], d["XMP13"][0]) == (d["XMN24"][0], d["XMP21"][0])
+    dq = max(L + (MID if same else MID_JOG), seqgen.SHIFT + PAD_X / 2 + PS + L / 2)
+    m["q_g"] = r6(m["c3_g"] + dq)
+    m["q_rail"] = sn((m["c3_g"] + m["q_g"]) / 2)
+    m["q_out"] = r6(m["q_g"] + L / 2 + GSP + CS / 2)
+    x = r6(m["q_g"] + L / 2 + END + DS)
+    # S: FT' [NLB] PM [NH] DYN'; PM uncontacted; the two gate pads side by side, each shifted
+    # outward so pads keep poly.space and their li1 (h) li.space
+    (w26, l26), (w25, l25) = d["XMN26"], d["XMN25"]
+    assert max(w25, w26) <= WN_MAX + 1e-9, \
+        f"stack W {max(w25, w26)} above one n finger under the nwell edge ({WN_MAX})"
+    req = PS if w25 == w26 else MID_JOG          # a W step in PM keeps poly.7 / poly.4
+    dgg = r6(l26 / 2 + req + l25 / 2)
+    sh = R.snap_up(max(0.0, (max(CS + 2 * R["li.enc_licon_end"] + LIS, PAD_X + PS) - dgg) / 2))
+    m["s"] = x
+    m["s_g1"] = r6(x + END + l26 / 2)
+    m["s_g2"] = r6(m["s_g1"] + dgg)
+    m["s_sh"] = sh
+    m["s_ft"] = r6(m["s_g1"] - l26 / 2 - GSP - CS / 2)
+    m["s_dyn"] = r6(m["s_g2"] + l25 / 2 + GSP + CS / 2)
+    x = r6(m["s_g2"] + l25 / 2 + END + DS)
+    # P: NH inverter and NL inverter sharing their rail strip
+    (wn_h, ln_h), (wp_h, lp_h) = d["XMN22"], d["XMP19"]
+    (wn_l, ln_l), (wp_l, lp_l) = d["XMN23"], d["XMP20"]
+    assert max(wn_h, wn_l) <= WN_MAX + 1e-9, "an NH / NL nfet above one n finger"
+    kp = math.ceil(round(wp_h / WP_MAX, 6))
+    assert kp <= 2, f"MP19 W {wp_h}: more than two p fingers"
+    wp_f = r6(wp_h / kp)
+    assert abs(wp_f / R.grid - round(wp_f / R.grid)) < 1e-6, f"MP19 finger W {wp_f} off grid"
+    m["kp"], m["wp_f"] = kp, wp_f
+    ha = max(ln_h, lp_h) / 2
+    m["p"] = x
+    if kp == 2:
+        m["p_vp"] = r6(x + ENC_D + CS / 2)                     # VPWR strip (p only)
+        m["p_gp"] = r6(x + END + lp_h / 2)                     # p-only MP19 finger
+        m["p_nh"] = r6(m["p_gp"] + lp_h / 2 + GSP + CS / 2)    # NH: p mid strip, n left end
+        m["p_gh"] = r6(m["p_nh"] + CS / 2 + GSP + ha)
+    else:
+        m["p_nh"] = r6(x + ENC_D + CS / 2)
+        m["p_gh"] = r6(x + END + ha)
+    gap_n = MID if wn_h == wn_l else MID_JOG
+    gap_p = MID if wp_f == wp_l else MID_JOG
+    # the N pad on the NL column keeps licon.poly_space_pdiff from the rail strip's wider
+    # (MP19) p part, which ends poly.diff_ext past the NH column
+    pad_clr = lp_h / 2 + DEXT + R["licon.poly_space_pdiff"] + CS / 2 if wp_f > wp_l else 0.0
+    m["p_gl"] = r6(m["p_gh"] + max(ln_h / 2 + gap_n + ln_l / 2, lp_h / 2 + gap_p + lp_l / 2, pad_clr))
+    m["p_rn"] = r6(m["p_gh"] + ln_h / 2 + GSP + CS / 2)         # rail strip licons, n
+    m["p_rp"] = r6(m["p_gh"] + lp_h / 2 + GSP + CS / 2)         # and p
+    # NL's strip: GSP from the wider gate, and its li1 li.space from the N pad's li1 on the
+    # NL column (a short MP20 would bring the strip closer than that)
+    m["p_nl"] = r6(m["p_gl"] + max(max(ln_l, lp_l) / 2 + GSP + CS / 2, CS + LIS))
+    m["end"] = r6(m["p_nl"] + CS / 2 + ENC_D)
+    return m
+
+
+def _jog(cell, row, xa, xb, wa, wb):
+    """Diffusion of a strip between gate edges xa (left gate W wa) and xb (right gate W wb):
+    the narrower W across, the wider poly.diff_ext past its own gate."""
+    diff(cell, row, xa, xb, min(wa, wb))
+    if wa > wb:
+        diff(cell, row, xa, xa + DEXT, wa)
+    elif wb > wa:
+        diff(cell, row, xb - DEXT, xb, wb)
+
+
+def _mixed_col(cell, x, ln, wn, lp, wp, p_from=None):
+    """Poly of a column with gate length ln over the n row and lp over the p row (either
+    None: no device there); the narrower runs through the band, the wider covers its
+    diffusion with the endcap. p_from: a p-only column starts there (its bar)."""
+    y_n1, y_p0 = r6(YN0 + (wn or 0) + ENDCAP), r6(YP1 - (wp or 0) - ENDCAP)
+    if ln is None:
+        poly_col(cell, x, lp, p_from, YP1 + ENDCAP)
+        return
+    lmin = min(ln, lp)
+    poly_col(cell, x, lmin, YN0 - ENDCAP, YP1 + ENDCAP)
+    if ln > lmin:
+        poly_col(cell, x, ln, YN0 - ENDCAP, y_n1)
+    if lp > lmin:
+        poly_col(cell, x, lp, y_p0, YP1 + ENDCAP)
+
+
+def draw_md(cell, d, m, rows):
+    """Draw the metastability detector planned by _md_plan. rows: the TD's y_n (N met1 row),
+    y_lo (DYN low met1 line), y_x3 (lowest band met1 row), y_ft (FT li1 row).
+    Returns {"dyn": x of DYN' (mcon at y_lo), "ft": (x, y) of FT' via stack,
+    "nl_x": x of NL's output li1 (the ERR pin clears it)}.
+    FT' reaches FT on met2 at the FT row's height, so nothing of the cell's met2 lies below
+    it: a row wiring DC on met2 (kitedge.checks.razor_bank) runs its trunk under it."""
+    L = 0.15
+    y_n, y_lo, y_x3, y_ft = rows["y_n"], rows["y_lo"], rows["y_x3"], rows["y_ft"]
+    hy = max(CS / 2 + M1E, R["via.size"] / 2 + R["via.enc_met1"])      # via stack met1 half height
+    # ---------------- Q: NLB inverter (MN24 / MP21), gate NL on a pad in the band at y_m
+    (wn_q, ln_q), (wp_q, lp_q) = d["XMN24"], d["XMP21"]
+    assert ln_q == lp_q == L, "NLB inverter drawn with L 0.15 (one poly column width)"
+    qg, c3g = m["q_g"], m["c3_g"]
+    wn_c, wp_c = d["XMN13"][0], d["XMP13"][0]
+    for row, wc, wq in (("n", wn_c, wn_q), ("p", wp_c, wp_q)):
+        _jog(cell, row, c3g + L / 2, qg - L / 2, wc, wq)        # the shared rail strip
+        diff(cell, row, qg - L / 2, qg + L / 2 + END, wq)
+    poly_col(cell, qg, L, YN0 - ENDCAP, YP1 + ENDCAP)
+    q_rn = strip(cell, "n", m["q_rail"], min(wn_c, wn_q), rail=True)
+    strip(cell, "p", m["q_rail"], min(wp_c, wp_q), rail=True)
+    # NL met1 row: over the DYN low line (met1.space between landings), Q's NL pad (licon
+    # clear of its n diffusion, li1 of the rail strip's), under the FT' via stack's met1
+    y_m = R.snap_up(max(y_lo + 2 * (CS / 2 + M1E) + M1S,
+                        YN0 + wn_q + R["licon.poly_space_diff"] + CS / 2,
+                        q_rn[1] + LIS + CS / 2 + R["li.enc_licon_end"]))
+    assert y_m + M1W / 2 + M1S <= y_ft - hy + 1e-9, "NL row meets FT's via stack"
+    qn = strip(cell, "n", m["q_out"], wn_q)
+    qp = strip(cell, "p", m["q_out"], wp_q)
+    li_v(cell, m["q_out"], qn[1] - LI_W / 2, qp[0] + LI_W / 2)          # NLB through the band
+    # NL pad shifted onto the rail strip side (li.space from the NLB li1)
+    assert y_m - CS / 2 >= YN0 + wn_q + R["licon.poly_space_diff"] - 1e-9
+    assert y_m + CS / 2 <= YP1 - wp_q - R["licon.poly_space_pdiff"] + 1e-9
+    xq = r6(qg - seqgen.SHIFT)
+    poly_contact(cell, xq, y_m, qg - L / 2, qg + L / 2, li="v")
+    mcon(cell, xq, y_m)
+    # ---------------- S: FT' [NLB] PM [NH] DYN' (MN26, MN25), n only
+    (w26, l26), (w25, l25) = d["XMN26"], d["XMN25"]
+    s, g1, g2, sh = m["s"], m["s_g1"], m["s_g2"], m["s_sh"]
+    diff(cell, "n", s, g1 - l26 / 2, w26)
+    diff(cell, "n", g1 - l26 / 2, g1 + l26 / 2, w26)
+    _jog(cell, "n", g1 + l26 / 2, g2 - l25 / 2, w26, w25)
+    diff(cell, "n", g2 - l25 / 2, g2 + l25 / 2 + END, w25)
+    ft = strip(cell, "n", m["s_ft"], w26)
+    dyn = strip(cell, "n", m["s_dyn"], w25)
+    # FT' li1 up to its via stack at the FT row
+    li_box(cell, m["s_ft"] - CS / 2, ft[0], m["s_ft"] + CS / 2, max(ft[1], r6(y_ft + CS / 2)))
+    ft_top = max(ft[1], r6(y_ft + CS / 2))
+    # gate pads above the stack diffusion (licon.poly_space_diff) and its strips' li1
+    y_pad = R.snap_up(max(YN0 + max(w25, w26) + R["licon.poly_space_diff"] + CS / 2,
+                          max(ft_top, dyn[1]) + LIS + LI_W / 2))
+    for g, l, cx in ((g1, l26, r6(g1 - sh)), (g2, l25, r6(g2 + sh))):
+        poly_col(cell, g, l, YN0 - ENDCAP, y_pad)
+        poly_contact(cell, cx, y_pad, g - l / 2, g + l / 2, li="h")
+    # ---------------- P: NH (MN22 / MP19) and NL (MN23 / MP20) inverters, shared rail strip
+    (wn_h, ln_h), (wp_h, lp_h) = d["XMN22"], d["XMP19"]
+    (wn_l, ln_l), (wp_l, lp_l) = d["XMN23"], d["XMP20"]
+    kp, wp_f = m["kp"], m["wp_f"]
+    gh, gl, xnh, xnl = m["p_gh"], m["p_gl"], m["p_nh"], m["p_nl"]
+    e0 = r6(xnh - CS / 2 - ENC_D)
+    # n: NH | [NH col] | VGND | [NL col] | NL
+    diff(cell, "n", e0, gh + ln_h / 2, wn_h)
+    _jog(cell, "n", gh + ln_h / 2, gl - ln_l / 2, wn_h, wn_l)
+    diff(cell, "n", gl - ln_l / 2, m["end"], wn_l)
+    # p: (VPWR | [p-only col] |) NH | [NH col] | VPWR | [NL col] | NL
+    if kp == 2:
+        gp = m["p_gp"]
+        diff(cell, "p", m["p"], gh + lp_h / 2, wp_f)
+        strip(cell, "p", m["p_vp"], wp_f, rail=True)
+    else:
+        diff(cell, "p", e0, gh + lp_h / 2, wp_f)
+    _jog(cell, "p", gh + lp_h / 2, gl - lp_l / 2, wp_f, wp_l)
+    diff(cell, "p", gl - lp_l / 2, m["end"], wp_l)
+    nh_n = strip(cell, "n", xnh, wn_h)
+    nh_p = strip(cell, "p", xnh, wp_f)
+    li_v(cell, xnh, nh_n[1] - LI_W / 2, nh_p[0] + LI_W / 2)            # NH through the band
+    strip(cell, "n", m["p_rn"], min(wn_h, wn_l), rail=True)
+    strip(cell, "p", m["p_rp"], min(wp_f, wp_l), rail=True)
+    nl_n = strip(cell, "n", xnl, wn_l)
+    nl_p = strip(cell, "p", xnl, wp_l)
+    li_v(cell, xnl, nl_n[1] - LI_W / 2, nl_p[0] + LI_W / 2)            # NL through the band
+    # N: pad on the NL column at the N met1 row, below MP20's diffusion
+    assert y_n + CS / 2 + R["licon.poly_space_pdiff"] <= YP1 - wp_l + 1e-9, \
+        f"MP20 W {wp_l}: its p diffusion reaches the N pad row"
+    _mixed_col(cell, gl, ln_l, wn_l, lp_l, wp_l)
+    _mixed_col(cell, gh, ln_h, wn_h, lp_h, wp_f)
+    poly_contact(cell, gl, y_n, gl - min(ln_l, lp_l) / 2, gl + min(ln_l, lp_l) / 2, li="v")
+    mcon(cell, gl, y_n)
+    if lp_l > PAD_X:
+        # MP20's wider poly down onto the pad: no poly notch between them
+        y_top = r6(y_n + PAD_H / 2)
+        if YP1 - wp_l - ENDCAP - y_top < PS:
+            poly_col(cell, gl, lp_l, y_top, YP1 - wp_l - ENDCAP)
+    # N to the NH column (and the p-only finger): poly bar through the band
+    y_b = R.snap_up(YN0 + max(wn_h, wn_l) + SDS)
+    assert y_b + L + SDS <= YP1 - max(wp_f, wp_l) + 1e-9, "no band left for the N bar"
+    if ln_h > lp_h:     # MN22's wide poly ends ENDCAP over its diffusion: the bar meets it or clears it
+        gap = y_b - (YN0 + wn_h + ENDCAP)
+        assert gap <= 1e-9 or gap >= PS - 1e-9, "N bar a notch away from MN22's wide poly"
+    x_b0 = m["p_gp"] if kp == 2 else gh
+    box(cell, "poly", r6(x_b0 - L / 2), y_b, r6(gl + L / 2), r6(y_b + L))
+    if kp == 2:
+        _mixed_col(cell, m["p_gp"], None, None, lp_h, wp_f, p_from=y_b)
+    # ---------------- wiring
+    # NLB: Q's output to the stack's NLB pad; NH: P's NH strip to the stack's NH pad (li1 at
+    # y_pad over the stack's end strips)
+    li_h(cell, m["q_out"], r6(g1 - sh), y_pad)
+    li_h(cell, r6(g2 + sh), xnh, y_pad)
+    # NL: P's NL strip to Q's pad on met1 at y_m
+    mcon(cell, xnl, y_m)
+    m1_h(cell, xq, xnl, y_m)
+    # DYN': mcon for the low DYN met1 line (drawn by the caller)
+    mcon(cell, m["s_dyn"], y_lo)
+    # FT': a via stack at the FT row's height, met2 to FT (by the caller)
+    assert y_ft + hy + M1S <= y_x3 - M1W / 2 + 1e-9, "FT' via stack meets the X3 row"
+    via_stack(cell, m["s_ft"], y_ft)
+    label(cell, "li1_label", "NLB", m["q_out"], y_pad)
+    label(cell, "li1_label", "NH", xnh, y_pad)
+    label(cell, "li1_label", "NL", xnl, y_m)
+    return {"dyn": m["s_dyn"], "ft": (m["s_ft"], y_ft), "nl_x": xnl}
 
 
 def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
@@ -209,11 +448,17 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
         wn_c, wp_c = chain_w[i]
         gxc = r6(a + END + L / 2)
         xr, xo = r6(a + END - GSP - CS / 2), r6(a + END + L + GSP + CS / 2)
-        for row, wv in (("n", wn_c), ("p", wp_c)):
-            diff(cell, row, a, a + 2 * END + L, wv)
+        if i == 2:
+            # mirrored: X3 | [X2] | rail strip shared with the NLB inverter (draw_md)
+            xo = xr
+            for row, wv in (("n", wn_c), ("p", wp_c)):
+                diff(cell, row, a, gxc + L / 2, wv)
+        else:
+            for row, wv in (("n", wn_c), ("p", wp_c)):
+                diff(cell, row, a, a + 2 * END + L, wv)
+            strip(cell, "n", xr, wn_c, rail=True)
+            strip(cell, "p", xr, wp_c, rail=True)
         poly_col(cell, gxc, L, YN0 - ENDCAP, YP1 + ENDCAP)
-        strip(cell, "n", xr, wn_c, rail=True)
-        strip(cell, "p", xr, wp_c, rail=True)
         nlo, nhi = strip(cell, "n", xo, wn_c)
         plo, phi = strip(cell, "p", xo, wp_c)
         outs.append(dict(x=xo, nhi=nhi, plo=plo, gx=gxc))
@@ -224,11 +469,16 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     xp = r6(c0["gx"] - SHIFT)
     poly_contact(cell, xp, y_nb, c0["gx"] - L / 2, c0["gx"] + L / 2, li="v")
     mcon(cell, xp, y_nb)
-    # X1 -> chain 2's gate, X2 -> chain 3's gate (li1)
-    for src, dst in ((c0, c1), (c1, c2)):
-        xq = r6(dst["gx"] - SHIFT)
-        poly_contact(cell, xq, y_cp, dst["gx"] - L / 2, dst["gx"] + L / 2, li="v")
-        li_h(cell, src["x"], xq, y_cp)
+    # X1 -> chain 2's gate (li1)
+    xq = r6(c1["gx"] - SHIFT)
+    poly_contact(cell, xq, y_cp, c1["gx"] - L / 2, c1["gx"] + L / 2, li="v")
+    li_h(cell, c0["x"], xq, y_cp)
+    # X2 -> chain 3's gate: chain 3 is mirrored (its X3 strip left of the gate), so X2
+    # comes on its met1 row to a pad shifted onto the shared rail strip
+    assert y_x2 + CS / 2 + R["licon.poly_space_pdiff"] <= YP1 - chain_w[2][1] + 1e-9
+    xq = r6(c2["gx"] + SHIFT)
+    poly_contact(cell, xq, y_x2, c2["gx"] - L / 2, c2["gx"] + L / 2, li="v")
+    mcon(cell, xq, y_x2)
     # X2, X3 on met1 to the stack
     mcon(cell, c1["x"], y_x2)
     m1_h(cell, xe - M1W / 2, gx[4], y_x2)
@@ -262,8 +512,12 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     mcon(cell, xrail, y_dp)
     m1_v(cell, xrail, y_lo, y_dp)
     # ERR pin on the grid column nearest its strip, li1 clear of X3's strip on the left
-    xmin = c2["x"] + CS / 2 + LIS + LI_W / 2
+    md = draw_md(cell, d, plan["md"], dict(y_n=y_n, y_lo=y_lo, y_x3=y_x3, y_ft=y_ft))
+    # ERR pin on the grid column nearest its strip, li1 clear of NL's li1 on the left and
+    # of K's on the right
+    xmin = md["nl_x"] + CS / 2 + LIS + LI_W / 2
     col = next(k for k in range(200) if pin_x(k) >= xmin - 1e-9)
+    assert pin_x(col) + LI_W / 2 + LIS <= xk - LI_W / 2 + 1e-9, "ERR pin meets K's li1"
     y_err = pin_y(5)
     li_h(cell, pin_x(col), xerr, y_err)
     _pin(cell, "ERR", pin_x(col), y_err)
@@ -344,10 +598,22 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     mcon(cell, xs[5], y_dyn)
     m1_h(cell, xs[5], x_r + M1W / 2, y_dyn)
     m1_v(cell, x_r, y_lo, y_dyn + M1W / 2)
-    # DYN low met1 line over the DYN strips, from the inverters' pad to the riser
+    # DYN low met1 line over the DYN strips, from the detector stack's DYN' (left of the
+    # inverters' pad) to the riser
     for x in (xs[0], xs[3]):
         mcon(cell, x, y_lo)
-    m1(cell, xrail - CS / 2 - M1EE, y_lo - CS / 2 - M1E, x_r + M1W / 2, y_lo + CS / 2 + M1E)
+    m1(cell, md["dyn"] - CS / 2 - M1EE, y_lo - CS / 2 - M1E, x_r + M1W / 2, y_lo + CS / 2 + M1E)
+    label(cell, "li1_label", "DYN", md["dyn"], y_lo)
+    label(cell, "li1_label", "K", xk, y_c)
+    # FT' to FT on met2 along the FT row, to a via stack on it right of the X3 pad's met1
+    # (met1.space) and left of the DYN riser
+    hx = max(CS / 2 + M1EE, R["via.size"] / 2 + R["via.enc_met1_end"])
+    x_f = R.snap_up(px[1] + CS / 2 + M1EE + M1S + hx)
+    assert x_f + hx + M1S <= x_r - M1W / 2 + 1e-9, "no room for FT's via stack"
+    assert xs[1] <= x_f <= xs[5]
+    xf0, yf0 = md["ft"]
+    via_stack(cell, x_f, y_ft)
+    m2(cell, xf0, yf0, x_f, y_ft)
 
     # ------------------------------------------------ N and NB from the latch
     s7 = g.s[6]                                   # NB strip

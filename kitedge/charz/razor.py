@@ -137,6 +137,12 @@ def d_err_point(s: Session, cell: Cell, slew_d: float, load: float) -> dict:
     return {"cell_rise": max(dl) * 1e9, "rise_transition": max(tr) * 1e9}
 
 
+# simulated time after the clearing edge: the ERR fall at the largest load must end inside
+# it (0.9 ns to 50 % at ss 100 C, 50 fF, once the metastability detector's drain joined DYN:
+# 1.0 ns cut the fall's 20 % point off)
+CLEAR_WINDOW_NS = 2.0
+
+
 def clear_point(s: Session, cell: Cell, slew: float, load: float) -> dict:
     """ERR clear: RZ2DFF from the next CLK rise, RZ2DFFS from the DC pin's fall."""
     D, E, ck = cell.data, cell.err, cell.clock
@@ -148,13 +154,13 @@ def clear_point(s: Session, cell: Cell, slew: float, load: float) -> dict:
         tset = 1.0
         d_steps(s, 0, tset, None, 0.05 * RAMP, 10.0, D)
         tdc = 2.5
-        stop = tdc + tr + 1.0
+        stop = tdc + tr + CLEAR_WINDOW_NS
         s.pulse(cell.dc, v, 0, tdc, tr, tr, 1.0, 4 * stop)
         trig, a = f"v({cell.dc}) val={h} fall=1", tdc
     else:
         tm = Timing(s, cell, slew)
         tset = tm.open50(1) + D_MID
-        stop = tm.open_start(2) + tm.trc + 1.0
+        stop = tm.open_start(2) + tm.trc + CLEAR_WINDOW_NS
         d_steps(s, 0, tset, None, 0.05 * RAMP, stop, D)
         trig, a = f"v({ck}) val={h} rise=2", tm.open_start(2)
     s.tran(stop)

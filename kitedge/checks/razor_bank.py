@@ -9,7 +9,8 @@ to every RZ2DFFS DC pin) and CLK (every cell's clock pin) are WIRED in the layou
 layer the cells leave free: a via stack (mcon, met1 pad, via, met2 pad) lands on each li1
 pin where the pad keeps met1.space from the cell's own met1 (access_point searches the pin
 for that place), and one met2 trunk per net runs along the row, one below its pads and one
-above the other's (met2 cannot cross; _route takes the first heights that keep met2.space).
+above the other's (met2 cannot cross; _route takes the first heights that keep met2.space,
+also from the cells' own met2: RZ2DFFS's CLK, and its detector's FT' to FT link).
 Nothing of the cells' insides is assumed: pins, metals and sizes are read from the drawn
 cells and the rule table. CLK becomes the bank's one clock pin (met2), DC one plain label
 (the net inside the bank, probed there); every other label is renamed per instance (D0..,
@@ -156,12 +157,13 @@ def access_point(top, lay: dict, x: float, y: float, avoid1) -> tuple[float, flo
 
 
 def _route(top, lay: dict, pads: dict[str, list[tuple[float, float]]],
-           cut: dict | None = None, fixed: dict | None = None) -> dict[str, float]:
+           cut: dict | None = None, fixed: dict | None = None, avoid=None) -> dict[str, float]:
     """One met2 trunk per wired net along the row and a met2 jog from every via stack to
     it. One net's trunk runs below its pads, the other's above (met2 cannot cross): the
     first order and trunk heights (0.005 um steps away from the pads, up to 1.5 um) whose
     two nets keep met2.space apart are taken; `fixed` = {net: Region}: met2 of a net already
-    drawn by the cells, which the other net keeps clear of too. `cut`: {net: x} leaves a
+    drawn by the cells, which the other net keeps clear of too; `avoid`: a Region of the
+    cells' met2 on neither net, which both keep met2.space from. `cut`: {net: x} leaves a
     0.3 um gap in that net's trunk at x (the damaged case)."""
     import klayout.db as db
     from ..rules import RULES as RU
@@ -182,13 +184,19 @@ def _route(top, lay: dict, pads: dict[str, list[tuple[float, float]]],
     def fixed_of(net):
         return (fixed or {}).get(net, db.Region())
 
+    avoid = avoid if avoid is not None else db.Region()
+
+    def clear(reg):
+        return reg.separation_check(avoid, int(round(sp2 / dbu))).is_empty() and (reg & avoid).is_empty()
+
     for low, high in (nets, nets[::-1]):
         for k in range(0, 301):
             y_lo = round(min(p[1] for p in pads[low]) - k * 0.005, 3)
             y_hi = round(max(p[1] for p in pads[high]) + k * 0.005, 3)
             a, b = shapes(low, y_lo), shapes(high, y_hi)
             fa, fb = (a + fixed_of(low)).merged(), (b + fixed_of(high)).merged()
-            if fa.separation_check(fb, int(round(sp2 / dbu))).is_empty() and (fa & fb).is_empty():
+            if fa.separation_check(fb, int(round(sp2 / dbu))).is_empty() and (fa & fb).is_empty() \
+                    and clear(a) and clear(b):
                 trunks = {low: y_lo, high: y_hi}
                 for net, reg in ((low, a), (high, b)):
                     if cut and net in cut:
@@ -230,7 +238,9 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
     top.flatten(-1, True)
     # the cells' own met2 (RZ2DFFS: CLK from its pin to its DC pull-up's gate, a met2 CLK pin)
     # is part of the CLK net: every met2 label on it must say CLK; its labels and pin shapes
-    # go (the bank's CLK pin is on its trunk), the metal stays and the trunks keep clear of it
+    # go (the bank's CLK pin is on its trunk), the metal stays and the trunks keep clear of it.
+    # Met2 touching no CLK pin shape (RZ2DFFS: its detector's FT' to FT link, unlabelled) is a
+    # cell-internal net: both trunks keep met2.space from it
     own2 = db.Region(top.shapes(lay["met2"])).merged()
     for s in list(top.shapes(lay["met2_label"]).each()):
         if not s.is_text() or s.text.string != "CLK":
@@ -241,8 +251,8 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
     for s in list(top.shapes(lay["met2_pin"]).each()):
         labelled.insert(s.polygon)
         top.shapes(lay["met2_pin"]).erase(s)
-    if not (own2 - own2.interacting(labelled)).is_empty() and not own2.is_empty():
-        raise ToolError("bank: a cell's met2 is not its met2 CLK pin's: the bank wires on met2")
+    clk2 = own2.interacting(labelled)
+    inner2 = own2 - clk2
     pins: dict[str, list] = {n: [] for n in WIRED}
     # every cell pin label, on li1 and on met1 (a jumper covering its own li1 pin,
     # kitedge/cells/cmos.py): a wired net's pin becomes a wired point inside the bank (no pin
@@ -289,7 +299,7 @@ def bank_row(work: Path = WORK, dcgen: str = "DCGEN", nbits: int | None = None,
             b = _stack_boxes(ax, ay)
             for k in ("mcon", "met1", "via"):
                 top.shapes(lay[k]).insert(b[k])
-    trunks = _route(top, lay, pads, cut, fixed={"CLK": own2})
+    trunks = _route(top, lay, pads, cut, fixed={"CLK": clk2}, avoid=inner2)
     m1 = db.Region(top.shapes(lay["met1"]))
     from ..rules import RULES as RU
     if not m1.space_check(int(round(RU["met1.space"] / ly.dbu))).is_empty():

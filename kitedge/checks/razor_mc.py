@@ -53,7 +53,8 @@ Measured per sample (first early pair, both N directions):
   * false-error margin = DC rising through 20 % VDD (footer starts to conduct) minus the
     END of the TD response to the normal clock-to-N transition (PROBES td_end_r / td_end_f:
     the late gate of the conducting pulse stack falling through 20 % VDD: that stack is
-    off); the worse of the two directions per sample. Reported also in sigmas (mean /
+    off; md_end_r / md_end_f the same for the metastability stack; the later of the two,
+    td_end); the worse of the two directions per sample. Reported also in sigmas (mean /
     sigma over the samples).
 Planted fault (`plant_dc_stuck`): a copy of the flop whose TD devices have their DC gate
 cut and tied to a rail. Stuck at 1 (VPWR): footer always on, precharge always off: the
@@ -207,8 +208,13 @@ LOAD_ERR_FF = 2.0     # wiring / OR-tree input on ERR besides ERRSYNC
 # The flop's internal nodes the benches read (one place: a redesign renames them here).
 #   dc: detection clock; n, nb: latch node and storage-inverter output;
 #   td_end_r / td_end_f: the node that falls through 20 % VDD when the detector's response
-#   to N rising / falling ends (the late gate of the pulse stack that conducts).
-PROBES = {"dc": "dc", "n": "n", "nb": "nb", "td_end_r": "x2", "td_end_f": "x3", "q_src": "x2"}
+#   to N rising / falling ends (the late gate of the pulse stack that conducts);
+#   md_end_r / md_end_f: the same for the metastability stack (NH, NLB), which conducts
+#   while N lies between its two readers' switching points: NH falls when N has risen past
+#   the high threshold, NLB when N has fallen past the low one. The detector's response
+#   ends at the later of the two stacks' ends.
+PROBES = {"dc": "dc", "n": "n", "nb": "nb", "td_end_r": "x2", "td_end_f": "x3", "q_src": "x2",
+          "md_end_r": "nh", "md_end_f": "nlb"}
 # Blocks of the RZ2DFF hand schematic for the per-block energy split (razor_bank): every
 # device goes to the block of the first of its drain/source nets listed here.
 BLOCKS = {
@@ -216,7 +222,7 @@ BLOCKS = {
                      "SP", "DC", "DP1"),
     "local clock buffer": ("CKN",),
     "latch": ("N", "NB", "F1", "F2"),
-    "detector": ("X1", "X2", "X3", "P1", "P2", "FT", "DYN", "K"),
+    "detector": ("X1", "X2", "X3", "P1", "P2", "FT", "DYN", "K", "NH", "NL", "NLB", "PM"),
     "Q inverter": ("Q",),
     "ERR inverter": ("ERR",),
 }
@@ -611,6 +617,8 @@ def _meas(ff: str, probes: dict | None = None, sfx: str = "", grid: Grid | None 
         add(f"n_{s}", f"when v({p['n']})={vdd / 2:.4f} cross=1 {td}")
         late = p["td_end_r"] if e.rising else p["td_end_f"]
         add(f"tde_{s}", f"when v({late})={0.2 * vdd:.4f} fall=1 {td}")
+        meta = p["md_end_r"] if e.rising else p["md_end_f"]
+        add(f"tdm_{s}", f"when v({meta})={0.2 * vdd:.4f} fall=1 {td}")
     # latch D -> NB delay (transparent) on the late pair nearest the middle of the CLK high
     # time: surely while the latch is open, even when the grid's edges lie outside it
     lates = [x for x in ev if x.kind == "late"]
@@ -936,6 +944,12 @@ def _lvl(v: float | None, vdd: float = VDD) -> int | None:
     return 1 if v > 0.9 * vdd else 0 if v < 0.1 * vdd else None
 
 
+def td_end(v: dict, d: str) -> float:
+    """The end of the detector's response to N moving at the clock (direction d, r / f):
+    the later of the pulse stack's end (tde) and the metastability stack's end (tdm)."""
+    return max(v[f"tde_{d}"], v[f"tdm_{d}"])
+
+
 def analyse(r: CornerResult) -> CornerResult:
     ns = 1e9
     vdd, clk, grid = r.cond.vdd, r.clk, r.grid or pilot_grid(r.clk)
@@ -950,9 +964,9 @@ def analyse(r: CornerResult) -> CornerResult:
                 per["dcf"].append((v[f"dcf_{d}"] - c) * ns)
                 per["dcr"].append((v[f"dcr_{d}"] - c) * ns)
                 per["dc90"].append((v[f"dcr90_{d}"] - c) * ns)
-                per["tdend"].append((v[f"tde_{d}"] - c) * ns)
-            mr = (v["dcr20_r"] - v["tde_r"]) * ns
-            mf = (v["dcr20_f"] - v["tde_f"]) * ns
+                per["tdend"].append((td_end(v, d) - c) * ns)
+            mr = (v["dcr20_r"] - td_end(v, "r")) * ns
+            mf = (v["dcr20_f"] - td_end(v, "f")) * ns
             per["margin_r"].append(mr)
             per["margin_f"].append(mf)
             per["margin"].append(min(mr, mf))

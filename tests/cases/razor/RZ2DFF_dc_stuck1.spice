@@ -9,8 +9,8 @@
 * the hold constraint the window imposes) and schematics/DCGEN_X1.spice for the generator
 * (DC = NAND(CLK, S), S = CLK through five logic stages: the pulse is timed by logic that
 * follows the detector's own response over process, temperature and supply, issue 19).
-* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 53 here (DCGEN_X1 22 +
-* RZ2DFFS 31) vs 47; RZ2DFFS 31 vs 39 (the paper's flop with a shared DC generator).
+* Transistor counts vs the paper (Razor II, ISSCC 2008): RZ2DFF 61 here (DCGEN_X1 22 +
+* RZ2DFFS 39, of which 8 the metastability detector) vs 47; RZ2DFFS 39 vs 39 (the paper's flop with a shared DC generator).
 * hvt: none used (full keeper on DYN; see kitedge_RZ2DFFS).
 .subckt kitedge_RZ2DFF D CLK Q ERR VPWR VGND VPB VNB
 * DC generator (kitedge_DCGEN_X1; its devices XMG*)
@@ -79,6 +79,30 @@ XMN14 DYN N P1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+* metastability detector (the Razor paper's, MICRO 2003, section 2.1: two readers of N of
+* skewed switching points whose disagreement flags an indeterminate level; issue 52): NH, a
+* high-threshold reader of N (strong pfet, long weak nfet: V_M 0.93 V at tt 25 C 1.8 V, the
+* storage inverter's 0.87), and NL, a low-threshold reader (strong nfet, long weak pfet:
+* 0.71 V), NLB = !NL. While N lies between the two,
+* NH = 1 and NLB = 1, and the stack (NH, NLB) discharges DYN through the DC footer: N
+* hovering near the latch's threshold after CLK falls (a strike that tips the closing latch),
+* or still between levels when DC re-enables the detector, raises ERR even when the slow
+* regenerative flip never makes the transition detector's pulse stacks overlap. svt only:
+* the skew is by width and length. NH and NL drive only the detector (they are outside the
+* data path of the soft-error criterion, spec seu.validity). Sizes: their gates load N
+* (the latch's D -> NB delay grows), and the weak devices end the stack's response to a normal
+* transition of N (NH falling for N rising, NLB falling for N falling), which must end before
+* DC re-enables the detector (the Monte Carlo's false-error margin): long-L weak devices of
+* L 0.5 / 0.35 and a 1.0 um pull-up are the compromise measured on the hand schematic (a
+* 1.5 um / L 1.0 NH and a 1.0 um / L 0.5 NL gave margins of 2.8 / 1.3 sigma at tt / ss 100 C).
+XMN22 NH N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMP19 NH N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMN23 NL N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP20 NL N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
+XMN24 NLB NL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP21 NLB NL VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMN25 DYN NH PM VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+XMN26 PM NLB FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
 XMN18 FT VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMP14 DYN VPWR VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

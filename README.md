@@ -93,9 +93,9 @@ measures it, `tests/test_template.py` asserts the template holds it.
 | NAND2, NOR2, XOR2, OR4 | 3, 3, 7, 6 | static CMOS (XOR2 12T; OR4 = NOR4 + inverter) |
 | LATCHP, LATCHN, DFF | 11, 11, 15 | transmission-gate latches with clocked keepers; DFF master-slave |
 | NAND3/4, NOR3/4, AND2/3, OR2/3, AOI21/22/211, OAI21/22/211 | 4-5 | static CMOS family drawn by one generator (`kitedge/cells/cmos.py`) from the hand schematic and the left-to-right order of its gate columns |
-| RZ2DFFS | 29 | Razor II latch (one local clock inverter) + transition detector, DC as an input pin (pulled to the detector's enabling level while CLK is low) |
+| RZ2DFFS | 37 | Razor II latch (one local clock inverter) + transition detector + metastability detector, DC as an input pin (pulled to the detector's enabling level while CLK is low) |
 | DCGEN | 17 | detection-clock generator, DC = NAND(CLK, S), S = CLK through five logic stages (stacked inverters); drives 8 RZ2DFFS |
-| RZ2DFF | 44 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (53 transistors; the paper's has 47) |
+| RZ2DFF | 52 | RZ2DFFS + its own one-flop generator (`DCGEN_X1` block) in one flat cell (61 transistors; the paper's has 47) |
 | ERRSYNC | 15 | double-latched error (master-slave) |
 
 All devices are `sky130_fd_pr__nfet_01v8` / `__pfet_01v8`, L >= 0.15, nfet W >= 0.42.
@@ -178,7 +178,10 @@ earlier cells): the clock, not the detector. So:
   a detector silently off; off while CLK is high, it never conducts against the DC low
   pulse. Its gate takes CLK on met2 from the CLK pin, so CLK is also a met2 pin of RZ2DFFS
   (as of RZ2DFF). The storage inverter is wider than the latch's other devices, so NB (which
-  the detector reads) follows a struck N sooner. The
+  the detector reads) follows a struck N sooner. The metastability detector (NH,
+  NL, NLB and a two-high stack on DYN, 8 devices) reads N itself; its readers load N, so the
+  transmission gate's pfet is 0.65 um, which keeps the guarded window and the false-error
+  margin of the Monte Carlo at the slow conditions. The
   pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
   stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
 - **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF
@@ -235,18 +238,20 @@ static reader of N (transfer curves swept with N forced).
   charge with the finest charge step of `razor_seu`
   filling where the outcome class changes. `make test` runs a fixed part of it
   (`razor_seu.CI_SWEEPS`: one sample per condition, the issue-52 region at tt, strikes at NB,
-  X2, X3) and every listed case. The full grid has not been run (its size:
+  X2, X3) and every listed case. The full grid has not been run on today's cell (its size:
   `python -m kitedge.checks.razor_seu --plan`); [`reports/razor_seu.md`](reports/razor_seu.md)
-  is the report of the earlier, coarser-step sweep (its header names its command and commit).
+  is the report of the cell before the metastability detector (its header names its command
+  and commit).
 - **Sensitivity** (per sample, by bisection): the smallest flagged charge against the
   smallest charge that flips N, both phases, both stored values and polarities; aim: flag
   no larger than flip in every sample (`test_seu_detector_as_sensitive_as_latch`, row
   `seu-sensitivity` while unmet).
-- **A metastability detector** (the Razor paper, MICRO 2003, section 2.1), to flag N between levels, is not in
-  the library: one was drawn and signed off (NH and NL reading N with skewed switching points,
-  NLB = !NL, a stack (NH, NLB) on DYN through the DC footer; commits 357a82b..0dc7fbb) and
-  removed again in the same issue because its cells broke the block flow's routing (shortfall
-  row `seu-silent-corruption` names the commits and the figures).
+- **The metastability detector** (the Razor paper, MICRO 2003, section 2.1): NH
+  and NL read N with skewed switching points (by width and length, svt), NLB = !NL, and the
+  stack (NH, NLB) discharges DYN through the DC footer while N lies between them: a strike
+  that tips the closing latch into a slow regenerative flip, or N still between levels at
+  re-enable, raises ERR. Its costs (sites, devices, CLK load, the latch's D -> NB delay) are
+  in the session note of issue 52 and in `lib/`.
 - Damaged cases in the tests: Q wired from NB (Q wrong without a flag, caught), the
   detector's flag disabled (caught), levels that are not the transfer curve's unity-gain
   points (rejected), listed-case files garbled or changed (refused), a sensing stage wired
