@@ -29,7 +29,8 @@
 #                    sky130hd; STA/DRC/LVS/sim -> reports/block.md
 # Records and release:
 #   make shortfall   print the shortfall list (shortfall.yaml): every figure not yet met
-#   make summary     the library's headline figures, from the generated reports -> reports/summary.md
+#   make summary     the library's headline figures, from the generated reports -> reports/summary.md;
+#                    the metastability detector's cost against the cell before it -> reports/detector_cost.md
 #   make times       table the run times the targets above recorded in build/times/, make test per
 #                    capability, the unit costs and the growth model they give -> reports/times.md
 #   make release     tag v$(VERSION) with release notes; refuses while the shortfall list holds a row
@@ -52,6 +53,9 @@ export OMP_NUM_THREADS := 1
 TIMED    = $(PY) -m kitedge.timing run $@ --
 # mismatch samples per condition of the soft-error report run (make seu)
 SEU_SAMPLES ?= 10
+# the last commit whose RZ2DFF / RZ2DFFS have no metastability detector (make summary tables
+# the detector's cost against it: reports/detector_cost.md)
+DETECTOR_BASE := b02ab30
 
 .PHONY: all venv library rules primitives signoff views tapspacing mc mc-long bank seu vsweep kitcompare block test \
         shortfall summary times release clean
@@ -118,6 +122,7 @@ shortfall: venv
 
 summary: venv
 	$(PY) -m kitedge.summary
+	$(PY) -m kitedge.checks.detector_cost --base $(DETECTOR_BASE) --report reports/detector_cost.md > /dev/null
 
 times: venv
 	$(PY) -m kitedge.timing report

@@ -183,7 +183,7 @@ CAPABILITIES = {
     "CI, shortfall list, records, house rules": (
         "test_ci", "test_shortfall", "test_asked", "test_errors", "test_time_limits",
         "test_ngspice_threads", "test_run_folders", "test_reports", "test_suite_kept", "test_models",
-        "test_share", "test_cannot_run_sim", "test_spec"),
+        "test_share", "test_cannot_run_sim", "test_spec", "test_detector_cost"),
 }
 HOUR_S = 3600
 TWO_CORES = 2

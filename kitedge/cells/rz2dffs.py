@@ -20,7 +20,11 @@ Wiring:
     NB strip, through the first chain gate's pad), N (mcon on the latch's N row right of
     the B jumper, up to its row); DYN: a line low over the n row on the DYN strips, up
     to the inverters' shared DYN bar pad and up right of the X2 pad to the top DYN row.
-  All met1 clear of the rails.
+  * met2: FT' (the metastability detector's footer node) to FT, a run under the FT row;
+    CLK from its pin over the top pin row to the DC pull-up's gate (clk_to_pullup).
+  All met1 clear of the rails but one VPWR tab over the ERR strip's top end. The ERR pin's
+  router access is the pocket of the band between the DYN riser and the met1 rows, with
+  met2 free above it (the FT run lies low, the tab closes the top end).
 Internal nets N, NB, X2, X3 carry plain li1 labels (named nodes in extraction).
 Sizes from schematics/RZ2DFFS.spice.
 """
@@ -271,8 +275,8 @@ def draw_md(cell, d, m, rows):
     y_lo (DYN low met1 line), y_x3 (lowest band met1 row), y_ft (FT li1 row).
     Returns {"dyn": x of DYN' (mcon at y_lo), "ft": (x, y) of FT' via stack,
     "nl_x": x of NL's output li1 (the ERR pin clears it)}.
-    FT' reaches FT on met2 at the FT row's height, so nothing of the cell's met2 lies below
-    it: a row wiring DC on met2 (kitedge.checks.razor_bank) runs its trunk under it."""
+    FT' reaches FT on met2 drawn by the caller (a run under the FT row, clear of the ERR
+    pin's access)."""
     L = 0.15
     y_n, y_lo, y_x3, y_ft = rows["y_n"], rows["y_lo"], rows["y_x3"], rows["y_ft"]
     hy = max(CS / 2 + M1E, R["via.size"] / 2 + R["via.enc_met1"])      # via stack met1 half height
@@ -521,6 +525,12 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     y_err = pin_y(5)
     li_h(cell, pin_x(col), xerr, y_err)
     _pin(cell, "ERR", pin_x(col), y_err)
+    # VPWR tab over the ERR strip's top end, from the rail down to met1.space over the N row:
+    # a router landing on the pin up there would find no way out but across the rail (the N
+    # row below, the CLK bridge's met2 above); the pin's access is the band's pocket under
+    # the met1 rows
+    box(cell, "met1", r6(xerr - LI_W / 2), r6(y_n + M1W / 2 + M1S), r6(xerr + LI_W / 2),
+        r6(H - T("rail_width") / 2))
     # ------------------------------------------------ stack
     sl = plan["sl"]
     wN, wK = d["XMN14"][0], d["XMN20"][0]
@@ -605,15 +615,24 @@ def build(layout, name, n_sites=None, cell_name="RZ2DFFS", dc_pin=True):
     m1(cell, md["dyn"] - CS / 2 - M1EE, y_lo - CS / 2 - M1E, x_r + M1W / 2, y_lo + CS / 2 + M1E)
     label(cell, "li1_label", "DYN", md["dyn"], y_lo)
     label(cell, "li1_label", "K", xk, y_c)
-    # FT' to FT on met2 along the FT row, to a via stack on it right of the X3 pad's met1
-    # (met1.space) and left of the DYN riser
+    # FT' to FT on met2: down from FT''s via stack, along the row, up to a via stack on the
+    # FT row right of the X3 pad's met1 (met1.space) and left of the DYN riser. The run lies
+    # low enough that a router's via (met2 pad via.size / 2 + met2.enc_via_end high) on pin
+    # row 3 or above keeps met2.space from it: the ERR pin's only met1 access is the band's
+    # pocket between the DYN riser and the met1 rows, and its via to met2 lands there. A row
+    # wiring DC on met2 (kitedge.checks.razor_bank) runs its trunk under the run.
     hx = max(CS / 2 + M1EE, R["via.size"] / 2 + R["via.enc_met1_end"])
     x_f = R.snap_up(px[1] + CS / 2 + M1EE + M1S + hx)
     assert x_f + hx + M1S <= x_r - M1W / 2 + 1e-9, "no room for FT's via stack"
     assert xs[1] <= x_f <= xs[5]
     xf0, yf0 = md["ft"]
     via_stack(cell, x_f, y_ft)
-    m2(cell, xf0, yf0, x_f, y_ft)
+    hv2 = R["via.size"] / 2 + R["met2.enc_via_end"]
+    y_f2 = r6(math.floor(round((pin_y(3) - hv2 - R["met2.space"] - R["met2.width"] / 2) / R.grid, 6)) * R.grid)
+    assert y_f2 + R["met2.width"] / 2 <= y_ft - hv2, "FT's met2 run above its via stacks' pads"
+    m2(cell, xf0, yf0, xf0, y_f2)
+    m2(cell, xf0, y_f2, x_f, y_f2)
+    m2(cell, x_f, y_f2, x_f, y_ft)
 
     # ------------------------------------------------ N and NB from the latch
     s7 = g.s[6]                                   # NB strip

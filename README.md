@@ -250,8 +250,13 @@ static reader of N (transfer curves swept with N forced).
   and NL read N with skewed switching points (by width and length, svt), NLB = !NL, and the
   stack (NH, NLB) discharges DYN through the DC footer while N lies between them: a strike
   that tips the closing latch into a slow regenerative flip, or N still between levels at
-  re-enable, raises ERR. Its costs (sites, devices, CLK load, the latch's D -> NB delay) are
-  in the session note of issue 52 and in `lib/`.
+  re-enable, raises ERR. Its costs against the cell before it (devices, sites, area, D and
+  CLK pin load, energy, the Monte Carlo's margin, window and D -> NB delay) are tabled in
+  [`reports/detector_cost.md`](reports/detector_cost.md) (`make summary`, read from the views
+  and reports of both cells). Its footer node reaches the TD's footer on a met2 run low in
+  the cell, and a VPWR tab closes the top end of the ERR strip, so that the router reaches
+  the ERR pin through the band's pocket with met2 free above it (a first drawing, with the
+  run on the FT row over that pocket, left shorts at the ERR pins in the block flow).
 - Damaged cases in the tests: Q wired from NB (Q wrong without a flag, caught), the
   detector's flag disabled (caught), levels that are not the transfer curve's unity-gain
   points (rejected), listed-case files garbled or changed (refused), a sensing stage wired
