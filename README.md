@@ -180,8 +180,9 @@ earlier cells): the clock, not the detector. So:
   (as of RZ2DFF). The storage inverter is wider than the latch's other devices, so NB (which
   the detector reads) follows a struck N sooner. The metastability detector (NH,
   NL, NLB and a two-high stack on DYN, 8 devices) reads N itself; its readers load N, so the
-  transmission gate's pfet is 0.65 um, which keeps the guarded window and the false-error
-  margin of the Monte Carlo at the slow conditions. The
+  transmission gate's pfet is wider than its nfet (sizes in `schematics/RZ2DFF.spice`), which
+  keeps the guarded window and the false-error margin of the Monte Carlo at the slow
+  conditions. The
   pulse stacks and footer stay wide: narrower ones missed a late D with a slow edge (the
   stack A overlap conducts weakly while N rises slowly), measured on the extracted cell.
 - **DCGEN** (one per group of up to eight RZ2DFFS) and the `DCGEN_X1` block inside RZ2DFF
