@@ -95,19 +95,31 @@ XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * (the latch's D -> NB delay grows), and the weak devices end the stack's response to a normal
 * transition of N (NH falling for N rising, NLB falling for N falling), which must end before
 * DC re-enables the detector (the Monte Carlo's false-error margin): long-L weak devices of
-* L 0.5 / 0.35 and a 1.0 um pull-up are the compromise measured on the hand schematic (a
+* L 0.5 (NH) and a 1.0 um pull-up are the compromise measured on the hand schematic (a
 * 1.5 um / L 1.0 NH and a 1.0 um / L 0.5 NL gave margins of 2.8 / 1.3 sigma at tt / ss 100 C).
 XMN22 NH N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XMP19 NH N VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMN23 NL N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XMP20 NL N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
+* NL reader 1.2 / 0.42 L 0.25 (was 0.84 / 0.42 L 0.35): a stronger pull-up raises NL sooner
+* after N falls at the clock, so NLB (the stack's late gate for N falling) lets go well before
+* X3 (the pulse stack's) instead of beside it, and the wider nfet keeps NL's switching point
+* where it was (0.71 V at tt 25 C 1.8 V, below the storage inverter's V_IL at every Monte
+* Carlo condition). Extracted cell, fs_mm -40 C 1.8 V, 32 samples: X3 end - NLB end 15 / 17
+* -> 50 / 15 ps (mean / sigma).
+XMN23 NL N VGND VNB sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
+XMP20 NL N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 * NLB inverter 0.42 / 0.42 (a lower switching point than 0.42 / 0.64): NLB falls sooner after
 * NL rises, so the stack lets go sooner after N falls at the clock (the falling direction set
 * the false-error margin at ss_mm -40 C: 5.9 sigma with 0.64, 7.2 with 0.42, razor_mc 50 samples)
 XMN24 NLB NL VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP21 NLB NL VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMN25 DYN NH PM VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMN26 PM NLB FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+* Stack 0.65 / 0.65 (was 1.0 / 1.0): its diffusion on DYN, PM and FT is charged by the
+* precharge pfet during the DC low pulse (the nfet keeper ties FT and PM to DYN), and with
+* 1.0 the 8-bit bank (DCGEN + 8 RZ2DFFS) at ss_mm -40 C 1.6 V had samples whose DYN stayed
+* below the keeper inverter's threshold at the end of the pulse, so ERR never cleared (6
+* false errors, 2 of 80 bit-samples); 0 with 0.65 (razor_bank, 10 samples). Narrower also
+* loads NLB less. It still beats the weak pfet keeper (0.42 / L 0.5) with N between levels.
+XMN25 DYN NH PM VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN26 PM NLB FT VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * TD footer (evaluates while DC = 1) and precharge (while DC = 0)
 XMN18 FT DC VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMP14 DYN DC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

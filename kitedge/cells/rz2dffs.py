@@ -358,8 +358,9 @@ def draw_md(cell, d, m, rows):
     _mixed_col(cell, gh, ln_h, wn_h, lp_h, wp_f)
     poly_contact(cell, gl, y_n, gl - min(ln_l, lp_l) / 2, gl + min(ln_l, lp_l) / 2, li="v")
     mcon(cell, gl, y_n)
-    if lp_l > PAD_X:
-        # MP20's wider poly down onto the pad: no poly notch between them
+    if lp_l > min(ln_l, lp_l):
+        # MP20's wider poly down onto the pad: no poly notch between them (also when it is
+        # narrower than the pad: the pad's edges outside the band's column would face it)
         y_top = r6(y_n + PAD_H / 2)
         if YP1 - wp_l - ENDCAP - y_top < PS:
             poly_col(cell, gl, lp_l, y_top, YP1 - wp_l - ENDCAP)
