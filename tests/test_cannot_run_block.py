@@ -382,11 +382,11 @@ def test_real_sta_reads_every_section(tmp_path):
 
 
 def test_real_sta_garbled_liberty(tmp_path):
-    """A Liberty cut off halfway (a garbled file): OpenSTA prints `Error: ... syntax error`
-    and exits 1."""
+    """A Liberty cut off halfway, at the end of a line (a garbled file; a cut inside a quoted
+    string gives another parse error): OpenSTA prints `Error: ... syntax error` and exits 1."""
     lib = tmp_path / "kitedge_tt_025C_1v80.lib"
     txt = TT_LIB.read_text()
-    lib.write_text(txt[:len(txt) // 2])
+    lib.write_text(txt[:txt.rindex("\n", 0, len(txt) // 2) + 1])
     with pytest.raises(ToolError, match=r"OpenSTA exit status 1 .*Error: .*kitedge_tt_025C_1v80.lib line \d+, syntax error"):
         block.sta_at(lib, routed(tmp_path), "tiny", PINS, CLK, tmp_path / "tt.tcl")
 

@@ -195,8 +195,8 @@ def _garbled(tmp_path: Path, how: str) -> Path:
     text = LIB.read_text()
     c = text.index('cell ("kitedge_DCGEN")')
     t = re.compile(r"\bcell_fall\s*\(").search(text, c).start()   # DCGEN's CLK->DC pulse start
-    if how == "truncated":
-        text = text[:len(text) // 2]
+    if how == "truncated":                  # halfway, at the end of a line
+        text = text[:text.rindex("\n", 0, len(text) // 2) + 1]
     elif how == "brace_removed":            # the '}' closing DCGEN's cell_fall table
         i = text.index("}", t)
         text = text[:i] + text[i + 1:]

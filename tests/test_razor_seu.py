@@ -166,23 +166,33 @@ def test_seu_strike_sessions_simulate_the_prerun_samples(seu):
         razor_seu.same_sample(pres, t[:-1], cr.clk)
 
 
-def test_seu_sweep_complete_and_detects(seu):
-    """Every strike simulated and classified in every sample; strikes that flip N while the
-    detector is enabled and the latch opaque (CLK low, >= 20 fC pulling a stored 1 down) are
-    flagged; 2 fC never flips N and is benign."""
+def test_seu_sweep_complete(seu):
+    """Every strike simulated and classified in every sample; 2 fC never flips N and is
+    benign."""
     for c in CONDS:
         n = sum(len(sw.items(c, st, razor_seu.CASES)) for sw in razor_seu.CI_SWEEPS for st in (0, 1))
         for seed in seu[c].pre:
             rows = [r for r in _rows(seu, c) if r["seed"] == seed]
             assert len(rows) == n
             assert all(r["outcome"] in ("detected", "benign", "UNDETECTED") for r in rows)
+            small = [r for r in rows if r["strike"].q_fc == 2.0]
+            assert small and all(not r["flipped"] and r["outcome"] == "benign" for r in small), (c, seed)
+
+
+@pytest.mark.shortfall("seu-sensitivity")
+def test_seu_opaque_flips_detected(seu):
+    """Strikes that pull a stored 1 down while the detector is enabled and the latch opaque
+    (CLK low, >= 20 fC) flip N and are flagged, in every sample at every condition. With the
+    metastability detector's readers on N, the 20 fC strike at tt_mm 25 C (sample 1) flips N,
+    which recovers unflagged (benign): a flip the detector does not flag, row seu-sensitivity."""
+    for c in CONDS:
+        for seed in seu[c].pre:
+            rows = [r for r in _rows(seu, c) if r["seed"] == seed]
             opaque = [r for r in rows if r["strike"].spec == ("cycle", razor_seu.CLK_LOW_FRAC)
                       and r["strike"].state == 1 and r["strike"].pol < 0 and r["strike"].q_fc >= 20
                       and r["strike"].node == "n"]
             assert len(opaque) == 2
             assert all(r["flipped"] and r["outcome"] == "detected" for r in opaque), (c, seed, opaque)
-            small = [r for r in rows if r["strike"].q_fc == 2.0]
-            assert small and all(not r["flipped"] and r["outcome"] == "benign" for r in small), (c, seed)
 
 
 def test_seu_no_corruption_delivered(seu):
@@ -252,9 +262,12 @@ def test_seu_escapes_scored_and_listed(seu):
     assert len(razor_seu.escape_entries(seu)) == len(escapes)
 
 
+@pytest.mark.shortfall("seu-damage-q-from-nb")
 def test_seu_damaged_q_from_nb_caught():
     """Damaged copy: the Q inverter wired from NB again (the design before the fix). The
-    same bench must report Q wrong with no flag for strikes just before the rise."""
+    same bench must report Q wrong with no flag for strikes just before the rise. On the cell
+    with the metastability detector the copy gives no such strike at these times and charges
+    (row seu-damage-q-from-nb)."""
     specs = (("before", 0.20), ("before", 0.15))
     res = razor_seu.run(conditions=("ss_mm_100C_1v60",), samples=1, tag="seu_damaged_q",
                         damage=razor_seu.q_from_nb, sweeps=(("damaged", specs, (20.0, 50.0)),),

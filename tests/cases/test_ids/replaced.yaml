@@ -61,3 +61,10 @@ tests/test_razor_seu.py::test_seu_sensitivity_table_complete[ss_100C_1v60]:
   why: 'the soft-error bench runs at razor_mc''s Monte Carlo conditions with mismatch samples: the same
     check, at the Monte Carlo condition of the same process corner (with mismatch), temperature and supply,
     and at the four other conditions'
+tests/test_razor_seu.py::test_seu_sweep_complete_and_detects:
+  by:
+  - tests/test_razor_seu.py::test_seu_sweep_complete
+  - tests/test_razor_seu.py::test_seu_opaque_flips_detected
+  why: 'split in two: the completeness and 2 fC checks pass on the cell with the metastability detector;
+    the opaque-latch flips flagged (unchanged assertion) fails there (a 20 fC flip recovers unflagged)
+    and is a listed miss of row seu-sensitivity'
