@@ -16,24 +16,24 @@ Registers other than the Razor ones: **dff**. Liberty: lib/kitedge_tt_025C_1v80.
 | flow result | ok | ok | ok | ok |
 | die area (um²) | 7823.4 | 7326.5 | 3154.5 | 6641.4 |
 | core area (um²) | 6831.6 | 6276.0 | 2522.4 | 5641.7 |
-| cell area (um², incl. taps, excl. fill) | 4299.8 | 4100.8 | 1416.4 | 853.9 |
-| utilisation | 0.629 | 0.653 | 0.562 | 0.151 |
-| wirelength (um) | 6778 | 5146 | 1456 | 549 |
-| instances (excl. fill/tap) | 293 | 294 | 113 | 42 |
+| cell area (um², incl. taps, excl. fill) | 4282.9 | 4095.2 | 1416.4 | 853.9 |
+| utilisation | 0.627 | 0.653 | 0.562 | 0.151 |
+| wirelength (um) | 6538 | 4884 | 1456 | 549 |
+| instances (excl. fill/tap) | 292 | 293 | 113 | 42 |
 | routing DRC | 0 | 0 | 0 | 0 |
-| WNS tt_025C_1v80 (ns) | 0.280 | 0.549 | 0.982 | 3.447 |
+| WNS tt_025C_1v80 (ns) | 0.324 | 0.206 | 0.982 | 3.447 |
 | TNS tt_025C_1v80 (ns) | 0.000 | 0.000 | 0.000 | 0.000 |
-| hold WS tt_025C_1v80 (ns) | 0.275 | 0.224 | 0.569 | 0.531 |
-| Razor D hold WS tt_025C_1v80 (ns) | 0.275 | 0.224 | — | — |
-| WNS ss_100C_1v60 (ns) | -2.158 | -1.746 | -3.689 | 2.690 |
-| TNS ss_100C_1v60 (ns) | -6.564 | -5.789 | -15.829 | 0.000 |
-| hold WS ss_100C_1v60 (ns) | 0.157 | 0.285 | 1.144 | 0.797 |
-| Razor D hold WS ss_100C_1v60 (ns) | 1.100 | 0.961 | — | — |
-| Razor CLK high time at the pins vs min_pulse_width_high tt_025C_1v80 (ns) | 1.211 vs 1.090 (met) | 1.249 vs 1.109 (met) | worst slack 0.899 | — |
+| hold WS tt_025C_1v80 (ns) | 0.272 | 0.215 | 0.569 | 0.531 |
+| Razor D hold WS tt_025C_1v80 (ns) | 0.272 | 0.215 | — | — |
+| WNS ss_100C_1v60 (ns) | -2.059 | -2.264 | -3.689 | 2.690 |
+| TNS ss_100C_1v60 (ns) | -5.888 | -5.368 | -15.829 | 0.000 |
+| hold WS ss_100C_1v60 (ns) | 0.153 | 0.298 | 1.144 | 0.797 |
+| Razor D hold WS ss_100C_1v60 (ns) | 1.091 | 0.947 | — | — |
+| Razor CLK high time at the pins vs min_pulse_width_high tt_025C_1v80 (ns) | 1.213 vs 1.097 (met) | 1.251 vs 1.117 (met) | worst slack 0.899 | — |
 | min pulse width violations tt_025C_1v80 | 0 | 0 | 0 | 0 |
-| Razor CLK high time at the pins vs min_pulse_width_high ss_100C_1v60 (ns) | 1.214 vs 1.651 (VIOLATED) | 1.255 vs 1.663 (VIOLATED) | worst slack 0.560 | — |
+| Razor CLK high time at the pins vs min_pulse_width_high ss_100C_1v60 (ns) | 1.215 vs 1.660 (VIOLATED) | 1.257 vs 1.676 (VIOLATED) | worst slack 0.560 | — |
 | min pulse width violations ss_100C_1v60 | 9 | 9 | 0 | 0 |
-| Razor D min arrival tt, from CLK at the pin (ns) | 1.443 | 1.417 | — | — |
+| Razor D min arrival tt, from CLK at the pin (ns) | 1.391 | 1.409 | — | — |
 | Magic drc(full) on 6_final.gds, IO pins as metal | 0 | 0 | — | 0 |
 | KLayout kit deck on 6_final.gds, IO pins as metal | 0 | 0 | — | 0 |
 | netgen LVS | match | match | — | match |
@@ -42,9 +42,9 @@ Registers other than the Razor ones: **dff**. Liberty: lib/kitedge_tt_025C_1v80.
 
 ## Cell counts by type
 
-**kitedge** (779 instances): kitedge_AND2 6, kitedge_AOI21 15, kitedge_AOI211 7, kitedge_AOI22 4, kitedge_BUF_X2 45, kitedge_DFF 19, kitedge_DLYBUF 49, kitedge_ERRSYNC 1, kitedge_FILL1 59, kitedge_FILL2 49, kitedge_FILL4 298, kitedge_INV_X1 16, kitedge_INV_X4 2, kitedge_NAND2 30, kitedge_NAND3 8, kitedge_NAND4 1, kitedge_NOR2 14, kitedge_NOR3 9, kitedge_NOR4 3, kitedge_OAI21 22, kitedge_OAI211 10, kitedge_OAI22 1, kitedge_OR2 2, kitedge_OR3 4, kitedge_OR4 3, kitedge_RZ2DFF 9, kitedge_TAP 80, kitedge_XOR2 13
+**kitedge** (776 instances): kitedge_AND2 6, kitedge_AOI21 15, kitedge_AOI211 7, kitedge_AOI22 4, kitedge_BUF_X2 45, kitedge_DFF 19, kitedge_DLYBUF 48, kitedge_ERRSYNC 1, kitedge_FILL1 52, kitedge_FILL2 51, kitedge_FILL4 301, kitedge_INV_X1 16, kitedge_INV_X4 2, kitedge_NAND2 30, kitedge_NAND3 8, kitedge_NAND4 1, kitedge_NOR2 14, kitedge_NOR3 9, kitedge_NOR4 3, kitedge_OAI21 22, kitedge_OAI211 10, kitedge_OAI22 1, kitedge_OR2 2, kitedge_OR3 4, kitedge_OR4 3, kitedge_RZ2DFF 9, kitedge_TAP 80, kitedge_XOR2 13
 
-**kitedge_rz2dffs** (745 instances): kitedge_AND2 6, kitedge_AOI21 15, kitedge_AOI211 7, kitedge_AOI22 4, kitedge_BUF_X2 41, kitedge_DCGEN 2, kitedge_DFF 19, kitedge_DLYBUF 52, kitedge_ERRSYNC 1, kitedge_FILL1 77, kitedge_FILL2 55, kitedge_FILL4 243, kitedge_INV_X1 18, kitedge_NAND2 30, kitedge_NAND3 8, kitedge_NAND4 1, kitedge_NOR2 14, kitedge_NOR3 9, kitedge_NOR4 3, kitedge_OAI21 22, kitedge_OAI211 10, kitedge_OAI22 1, kitedge_OR2 2, kitedge_OR3 4, kitedge_OR4 3, kitedge_RZ2DFFS 9, kitedge_TAP 76, kitedge_XOR2 13
+**kitedge_rz2dffs** (759 instances): kitedge_AND2 6, kitedge_AOI21 15, kitedge_AOI211 7, kitedge_AOI22 4, kitedge_BUF_X2 41, kitedge_DCGEN 2, kitedge_DFF 19, kitedge_DLYBUF 52, kitedge_ERRSYNC 1, kitedge_FILL1 82, kitedge_FILL2 76, kitedge_FILL4 232, kitedge_INV_X1 16, kitedge_INV_X2 1, kitedge_NAND2 30, kitedge_NAND3 8, kitedge_NAND4 1, kitedge_NOR2 14, kitedge_NOR3 9, kitedge_NOR4 3, kitedge_OAI21 22, kitedge_OAI211 10, kitedge_OAI22 1, kitedge_OR2 2, kitedge_OR3 4, kitedge_OR4 3, kitedge_RZ2DFFS 9, kitedge_TAP 76, kitedge_XOR2 13
 
 **sky130hd** (358 instances): sky130_fd_sc_hd__a21oi_1 7, sky130_fd_sc_hd__a22oi_1 1, sky130_fd_sc_hd__a22oi_2 1, sky130_fd_sc_hd__and2_4 1, sky130_fd_sc_hd__clkbuf_4 3, sky130_fd_sc_hd__clkbuf_8 1, sky130_fd_sc_hd__clkdlybuf4s50_1 28, sky130_fd_sc_hd__dfxtp_1 28, sky130_fd_sc_hd__fa_1 6, sky130_fd_sc_hd__fill_1 58, sky130_fd_sc_hd__fill_2 39, sky130_fd_sc_hd__fill_4 49, sky130_fd_sc_hd__fill_8 69, sky130_fd_sc_hd__ha_1 11, sky130_fd_sc_hd__inv_1 2, sky130_fd_sc_hd__mux2i_1 7, sky130_fd_sc_hd__nand2b_1 1, sky130_fd_sc_hd__nor2_1 8, sky130_fd_sc_hd__nor2_2 2, sky130_fd_sc_hd__nor3_2 1, sky130_fd_sc_hd__o211ai_2 1, sky130_fd_sc_hd__o21ai_0 1, sky130_fd_sc_hd__o21ai_2 1, sky130_fd_sc_hd__tapvpwrvgnd_1 30, sky130_fd_sc_hd__xor2_1 2
 

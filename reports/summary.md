@@ -22,8 +22,8 @@ Source: lib/kitedge_*.lib (`make views`; CLK->Q at 0.1 ns clock slew and 5 fF, r
 
 | figure | value |
 |---|---|
-| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 406 / 366 against 270 / 259 |
-| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 605 / 552 against 408 / 386 |
+| CLK->Q rise / fall at tt_025C_1v80, RZ2DFF against DFF (ps) | 409 / 368 against 270 / 259 |
+| CLK->Q rise / fall at ss_100C_1v60, RZ2DFF against DFF (ps) | 609 / 556 against 408 / 386 |
 | soft errors (razor_seu.md), tt_mm_025C_1v80, grid | 2000 strikes: detected 151, benign 1839, UNDETECTED 10 |
 | soft errors (razor_seu.md), tt_mm_025C_1v80, fine | 1600 strikes: detected 229, benign 1323, UNDETECTED 48 |
 | soft errors (razor_seu.md), ss_mm_100C_1v60, grid | 2000 strikes: detected 197, benign 1778, UNDETECTED 25 |
@@ -52,9 +52,9 @@ Source: reports/block.md (`make block`), where every row and the designs are des
 | | kitedge | kitedge_rz2dffs | sky130hd | kitedge_cover |
 |---|---|---|---|---|
 | flow result | ok | ok | ok | ok |
-| cell area (um², incl. taps, excl. fill) | 4299.8 | 4100.8 | 1416.4 | 853.9 |
-| wirelength (um) | 6778 | 5146 | 1456 | 549 |
-| WNS tt_025C_1v80 (ns) | 0.280 | 0.549 | 0.982 | 3.447 |
-| WNS ss_100C_1v60 (ns) | -2.158 | -1.746 | -3.689 | 2.690 |
+| cell area (um², incl. taps, excl. fill) | 4282.9 | 4095.2 | 1416.4 | 853.9 |
+| wirelength (um) | 6538 | 4884 | 1456 | 549 |
+| WNS tt_025C_1v80 (ns) | 0.324 | 0.206 | 0.982 | 3.447 |
+| WNS ss_100C_1v60 (ns) | -2.059 | -2.264 | -3.689 | 2.690 |
 | netgen LVS | match | match | — | match |
 
