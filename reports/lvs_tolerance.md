@@ -262,9 +262,9 @@ The kit's netgen setup compares W to 1% and L to 1% (relative, of the smaller va
 | RZ2DFFS | XMN16 | nfet_01v8 | 1 | 1 |
 | RZ2DFFS | XMN17 | nfet_01v8 | 1 | 1 |
 | RZ2DFFS | XMP19 | pfet_01v8 | 1 | 1 |
-| RZ2DFFS | XMN23 | nfet_01v8 | 0.84 | 0.84 |
-| RZ2DFFS | XMN25 | nfet_01v8 | 1 | 1 |
-| RZ2DFFS | XMN26 | nfet_01v8 | 1 | 1 |
+| RZ2DFFS | XMN23 | nfet_01v8 | 1.2 | 1.2 |
+| RZ2DFFS | XMN25 | nfet_01v8 | 0.65 | 0.65 |
+| RZ2DFFS | XMN26 | nfet_01v8 | 0.65 | 0.65 |
 | RZ2DFFS | XMN18 | nfet_01v8 | 1 | 1 |
 | RZ2DFFS | XMP15 | pfet_01v8 | 0.64 | 0.64 |
 | RZ2DFFS | XMN21 | nfet_01v8 | 0.65 | 0.65 |
@@ -305,9 +305,9 @@ The kit's netgen setup compares W to 1% and L to 1% (relative, of the smaller va
 | RZ2DFF | XMN16 | nfet_01v8 | 1 | 1 |
 | RZ2DFF | XMN17 | nfet_01v8 | 1 | 1 |
 | RZ2DFF | XMP19 | pfet_01v8 | 1 | 1 |
-| RZ2DFF | XMN23 | nfet_01v8 | 0.84 | 0.84 |
-| RZ2DFF | XMN25 | nfet_01v8 | 1 | 1 |
-| RZ2DFF | XMN26 | nfet_01v8 | 1 | 1 |
+| RZ2DFF | XMN23 | nfet_01v8 | 1.2 | 1.2 |
+| RZ2DFF | XMN25 | nfet_01v8 | 0.65 | 0.65 |
+| RZ2DFF | XMN26 | nfet_01v8 | 0.65 | 0.65 |
 | RZ2DFF | XMN18 | nfet_01v8 | 1 | 1 |
 | RZ2DFF | XMP15 | pfet_01v8 | 0.64 | 0.64 |
 | RZ2DFF | XMN21 | nfet_01v8 | 0.65 | 0.65 |
