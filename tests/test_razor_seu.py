@@ -204,6 +204,7 @@ def test_seu_no_corruption_delivered(seu):
     assert not bad, bad
 
 
+@pytest.mark.shortfall("seu-silent-corruption")
 def test_seu_no_silent_corruption(seu):
     """Issue 52: no strike of make test's grid (every Monte Carlo condition, with its
     sample(s); at N, and at tt_mm 25 C at the other struck nodes and in the region of the
