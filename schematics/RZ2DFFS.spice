@@ -82,7 +82,7 @@ XMN15 P1 X2 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN16 DYN NB P2 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN17 P2 X3 FT VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 * metastability detector (the Razor paper's, MICRO 2003, section 2.1: two readers of N of
-* skewed switching points whose disagreement flags an indeterminate level; issue 52): NH, a
+* skewed switching points whose disagreement flags an indeterminate level; it flags a strike that leaves N between levels): NH, a
 * high-threshold reader of N (strong pfet, long weak nfet: V_M 0.93 V at tt 25 C 1.8 V, the
 * storage inverter's 0.87), and NL, a low-threshold reader (strong nfet, long weak pfet:
 * 0.71 V), NLB = !NL. While N lies between the two,
